@@ -1,0 +1,39 @@
+# 16-phase receive DLL
+CELLS := rx bias dstage tapbuf pd flags cp cmp tspc
+XSCHEM := xschem
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+.PHONY: all netlists test pytest signoff loop clean
+
+all: netlists
+
+# the project's test command, run by CI
+test: netlists pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+	$(SIGNOFF) run signoff/dll.toml
+	@$(PYTHON) scripts/bench_cpu.py build/signoff/dll/report.json
+
+# the closed loop at typical, with its figures and the lock-transient plot
+loop: netlists
+	$(SIGNOFF) sim signoff/dll.toml loop --corner tt
+
+netlists: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, and undo in memory so parallel runs do not collide
+build/xschem/%.spice: cells/%.sch xschemrc $(wildcard cells/devices/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut short"; exit 1; }
+
+clean:
+	rm -rf build

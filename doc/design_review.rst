@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan,
+and who worked failing cases through it. Each finding below has its severity, the fix taken in the
+plan or the design, and the test or run that covers it. "Pending" means that the test does not exist
+yet; such a test is also listed in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Start-up held vctrl at the fast end and moved only the band, so 1.2 GHz at tt and every
+       frequency at ff never saw a late and start-up failed.
+     - breaks start-up and lock time
+     - Three preset levels with a coarse pass at each, levels spaced so that each pass starts below T,
+       then a fine search to the crossing. The band is 9 bits.
+     - Line bench prints D(0) and D(496) at each preset level (``line.d0_pf_ps`` and the rest).
+       Model cold start and the logic case from reset at ff and 1.2 GHz: pending.
+   * - 2
+     - The coarse sweep never reached the last code, so FAIL never fired and the band wrapped.
+     - breaks function
+     - FAIL after the last coarse step at the slow level, c saturates, an assertion forbids a wrap.
+     - Logic bench case that can never reach T: pending.
+   * - 3
+     - ck0 carried about twice a line node's load, putting tap0 2 to 11 ps late against tap16 at ss.
+     - breaks phase error
+     - ck0 is driven by a starved stage copy (S0) and ck16 carries a dummy stage input. The divider and
+       guard samplers hang on tap0 inside its 2 fF.
+     - Line bench: 20-80 % edge times of ck0, ck8 and ck16 and the TB0 against TB16 delay. Phase error
+       at ss in the loop bench.
+   * - 4
+     - The sampled loop with the pump's latency has a bandwidth of 55 to 87 MHz where the formula gave
+       48 MHz.
+     - breaks bandwidth
+     - delta between 0.035 and 0.18 ps, Icp mirrored from the starve current, K = 32.
+     - Model bandwidth at ff and 1.2 GHz: pending.
+   * - 5
+     - Flags cleared before the logic sampled them, so each sample held one decision and lock was never
+       declared.
+     - breaks function
+     - Flags, guard and comparator outputs are registered on clk_div's rising edge and cleared just
+       after; the logic samples on the falling edge.
+     - Flags bench (divider, detector and flags into a flop clocked 150 ps late, alternating decisions):
+       both flags in every divided cycle.
+   * - 6
+     - Pulses between the APB clock and clk_div were dropped at some clock ratios, and ``locked``
+       stayed high through a clock outage.
+     - breaks function
+     - Toggle synchronisers for pulses, handshakes for values, a watchdog that clears ``locked``.
+     - Logic bench with the APB clock at twice and half clk_div, and a clock-stop case: pending.
+   * - 7
+     - A 10 ps input phase step passes straight through a DLL, so comparing the model with the
+       transistors on it tests neither delta nor the latency.
+     - voids the model comparison
+     - Compare on a 2 ps step of the input period, taken in lock.
+     - Loop bench period step and the fault that halves Icp: pending.
+   * - 8
+     - Binary load groups switch many units at a carry, and bits arriving tens of ps apart move an
+       edge in flight by 13 to 24 ps.
+     - risks the ramp row
+     - Superseded by the thermometer loads of the second review (case 1), retimed on one clock node.
+     - Line bench ``line.carry_shift_ps`` at 255 to 256 and back and 127 to 128, edges in flight, with
+       and without a 10 ps coarse/fine skew.
+   * - 9
+     - The spacing budget left out the tap buffers, giving 2.3 ps rms against 2 ps.
+     - risks spacing
+     - Tap buffers with at least 3 fins in and 6 out, stage sigma at most 1.2 ps.
+     - Mismatch bench on buffers alone, line alone and both: pending.
+   * - 10
+     - The whole transistor loop needs 30 to 75 minutes a corner.
+     - cost
+     - Split: a settling run with a behavioural line fitted at the corner, then the whole transistor
+       deck from the settled point.
+     - Loop bench prints the CPU seconds of each run and per transistor cycle.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Binary load groups: at ss and 1.5 GHz a step from band 255 to 256 connects the 16-unit group,
+       whose caps floated while off, while a rising edge is in the line. The edge moves by about
+       16 units, 26 ps, against a 3 ps budget.
+     - breaks the carry budget, risks the ramp row
+     - Thermometer loads: 31 coarse and one fine unit in every stage, so a band step switches at
+       most one unit on and one off in any stage.
+     - Line bench ``line.carry_shift_ps``.
+   * - 2
+     - The held transistor run starts where the behavioural line settled. A fit error of 0.45 % starts
+       tap 16 1 ps off, and with delta = 0.05 ps the 32 cycles never reach the lock point, so a 4 ps
+       detector offset passes the 3 ps row.
+     - voids the phase error and dither rows
+     - The held run must show both decisions. Until it does, its start is moved by the mean error
+       over Kd and the run repeated. Phase error and dither are taken over complete limit cycles only,
+       and the bench reports no figure where both decisions do not occur.
+     - Loop bench ``held`` runs, ``loop.held_limit_cycles``.
+
+Review of the thermometer loads
+-------------------------------
+
+The thermometer loads changed the plan, so the change went to a fresh reviewer with only the
+specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - 512 one-fin switches and 46 retiming flops add about 13 s of CPU per transistor cycle.
+     - cost
+     - Measure the cost on the whole core and set the held cycle count from it; TSPC retiming flops on
+       one clock net.
+     - Loop bench ``loop.held_cpu_s_per_cycle``. Retiming flops: pending.
+   * - 2
+     - Every bottom-plate net carries 0.15 fF, so 32 off units add a fixed load at band 0 and shrink
+       the tuning ratio.
+     - risks the range rows
+     - Unit, inverters and starve devices sized with the plate wire included; range checked at
+       doubled wire too.
+     - Line bench ``tmin_ps`` and ``tmax_ps``. Doubled wire study: pending.
+   * - 3
+     - A skew between coarse and fine lines at a carry moves an edge by 2u, 3.2 ps at ss.
+     - breaks the carry budget
+     - One clock node for the retiming flops and a skew budget of 10 ps.
+     - Line bench carry steps with the coarse line 10 ps ahead of and behind the fine lines.
