@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists test pytest signoff loop clean
+.PHONY: all netlists test pytest signoff loop line plots swaps clean
 
 all: netlists
 
@@ -25,6 +25,24 @@ signoff: netlists
 # the closed loop at typical, with its figures and the lock-transient plot
 loop: netlists
 	$(SIGNOFF) sim signoff/dll.toml loop --corner tt
+
+# the line bench at typical, for the tuning curve
+line: netlists
+	$(SIGNOFF) sim signoff/dll.toml line --corner tt
+
+# line bench with the carry runs (edges in flight across band carries), at the slow and fast corners
+.PHONY: carry
+carry: netlists
+	LINE_CARRY=1 $(SIGNOFF) sim signoff/dll.toml line --corner ss
+	LINE_CARRY=1 $(SIGNOFF) sim signoff/dll.toml line --corner ff
+
+# behavioural stand-ins swapped for transistors one block at a time, at typical
+swaps: netlists
+	LOOP_SWAPS=1 $(SIGNOFF) sim signoff/dll.toml loop --corner tt
+
+# PNG plots in doc/plots from the last loop and line runs at typical (generated, committed)
+plots:
+	$(PYTHON) scripts/plots.py
 
 netlists: $(NETLISTS)
 

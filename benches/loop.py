@@ -69,7 +69,7 @@ def driver_lines(band, pre, cp_en, vdd_net="vdd"):
     names = [(f"c[{j}]", c[j], 4) for j in range(31)] + [(f"f[{i}]", f[i], 2) for i in range(15)]
     names += [("pre1", (pre >> 1) & 1, 2), ("pre0", pre & 1, 2)]
     for net, value, fins in names:
-        src = "llo" if value else "lhi"
+        src = "lhi" if value else "llo"
         tag = net.replace("[", "_").replace("]", "")
         lines.append(f"xd1_{tag} {src} nd_{tag} {vdd_net} 0 drvinv nf=2")
         lines.append(f"xd2_{tag} nd_{tag} {net} {vdd_net} 0 drvinv nf={fins}")
@@ -111,7 +111,7 @@ def core_instance():
 def write_deck(path, title, body, stop, probes, step):
     lines = [f"* {title}"] + body + [
         ".option method=trap",
-        f".tran {step} {stop}",
+        f".tran {step} {stop} uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -151,27 +151,51 @@ def _child_cpu():
 # Runs
 
 def open_loop(workdir, name, band, vctrl, cycles, header, netlist, pre=0):
-    """Whole core, pump off, vctrl started at a level (or held at a preset level)."""
+    """Whole core, pump off, vctrl started at a level (and held there by a preset, if one is given)."""
     deck = workdir / f"{name}.sp"
     body = header_lines(header, netlist, ["line.spice", "div8.spice", "window.spice", "dll_core.spice"])
     body += [DRVINV, "vdd vdd 0 {vdd}"] + clock_source(PERIOD) + core_instance()
     body += driver_lines(band, pre, 0) + ["xdcp llo ndcp vdd 0 drvinv nf=2", "xdcp2 ndcp cp_en vdd 0 drvinv nf=2"]
     if vctrl is not None:
-        body.append(f".ic v(xcore.vctrl)={vctrl}")
-    probes = ["v(tap0)", "v(xcore.ck0)", "v(xcore.ck16)", "v(tap16)", "v(xcore.vctrl)", "v(xcore.late)"]
+        body.append(f".ic v(xcore.vctrl)={vctrl} v(xcore.vn)={vctrl}")
+    probes = ["v(xcore.tap0)", "v(xcore.ck0)", "v(xcore.ck16)", "v(tap16)", "v(xcore.vctrl)", "v(xcore.late)"]
     write_deck(deck, f"open loop {name}: band {band}, vctrl {vctrl}, preset {pre}",
-               body, f"{cycles * PERIOD:.4e}", probes, "1p")
+               body, f"{cycles * PERIOD:.4e}", probes, STEP)
     seconds = run_deck(deck)
     return deck.with_suffix(".txt"), seconds
 
 
+def ladder(workdir, header, netlist):
+    """Ladder levels of the bias cell at this corner (operating point)."""
+    deck = workdir / "ladder.sp"
+    body = header_lines(header, netlist, [])
+    body += ["vdd vdd 0 {vdd}", "vctrl vctrl 0 'vdd/2'", "xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias",
+             ".control", "op", "print v(vhi) v(vlo) v(vpf) v(vpm) v(vps)", "quit", ".endc", ".end"]
+    deck.write_text("* ladder levels\n" + "\n".join(body) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    deck.with_suffix(".log").write_text(result.stdout + result.stderr)
+    levels = {}
+    for line in result.stdout.splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) == 2 and parts[0].startswith("v(") and parts[0][2:-1] in ("vhi", "vlo", "vpf", "vpm", "vps"):
+            levels[parts[0][2:-1]] = float(parts[1])
+    if result.returncode != 0 or len(levels) != 5:
+        raise BenchError(f"ladder run failed: found {sorted(levels)}")
+    return levels
+
+
+def settled(edges):
+    """Edges after the first two periods; the runs start from zero volts on every node (uic)."""
+    return edges[edges > 2 * PERIOD]
+
+
 def delays(wave, skip):
     t, v = dllmeas.read_wrdata(wave)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-    r0 = dllmeas.crossings(t, v["v(tap0)"], vdd / 2, "rise")
-    r16 = dllmeas.crossings(t, v["v(tap16)"], vdd / 2, "rise")
-    c0 = dllmeas.crossings(t, v["v(xcore.ck0)"], vdd / 2, "rise")
-    c16 = dllmeas.crossings(t, v["v(xcore.ck16)"], vdd / 2, "rise")
+    vdd = float(env("SIGNOFF_VDD"))
+    r0 = settled(dllmeas.crossings(t, v["v(xcore.tap0)"], vdd / 2, "rise"))
+    r16 = settled(dllmeas.crossings(t, v["v(tap16)"], vdd / 2, "rise"))
+    c0 = settled(dllmeas.crossings(t, v["v(xcore.ck0)"], vdd / 2, "rise"))
+    c16 = settled(dllmeas.crossings(t, v["v(xcore.ck16)"], vdd / 2, "rise"))
     err = dllmeas.phase_error(r0, r16, PERIOD)
     cerr = dllmeas.phase_error(c0, c16, PERIOD)
     if err.size <= skip or cerr.size <= skip:
@@ -180,46 +204,75 @@ def delays(wave, skip):
     return float(np.mean(err[skip:])), float(np.mean(cerr[skip:])), vctrl
 
 
-def settle_deck(workdir, band, fit, edge_k, header, netlist, cycles, release):
+def settle_deck(workdir, band, fit, edge_k, header, netlist, cycles, release, behavioural=(), name="settle",
+                vmid=0.55):
     """Behavioural receiver and line from the fit; detector, pump, bias, window, divider, flags and the
-    tap buffers that they need are transistors."""
-    deck = workdir / "settle.sp"
+    tap buffers that they need are transistors, except the blocks named in `behavioural` (pd, cp, obs),
+    which the swap runs replace by stand-ins."""
+    deck = workdir / f"{name}.sp"
     p = fit.convert().coef
-    dexpr = "+".join(f"({c:.6e})*pwr(v(vctrl),{k})" for k, c in enumerate(p))
+    dexpr = "+".join(f"({c:.6e})*pwr(x,{k})" for k, c in enumerate(p))
     body = header_lines(header, netlist, ["div8.spice", "window.spice"])
     body += [DRVINV, "vdd vdd 0 {vdd}", f".param tper={PERIOD:.6e} kedge={edge_k:.4f} t0=50p",
              "* behavioural receiver and line: ck_k = ck0 delayed by k/16 of D(vctrl), fitted at this corner",
-             f".func dline(x) {{{dexpr.replace('v(vctrl)', 'x')}}}"]
+             f".func dline(x) {{{dexpr}}}"]
     for k in (0, 4, 12, 16):
         shift = f"{k}/16*dline(v(vctrl))" if k else "0"
         body.append(f"bck{k} ck{k} 0 v='vdd/2*(1+tanh(kedge*sin(2*pi*(time-t0-{shift})/tper)))'")
     body += ["* tap buffers on the nodes that the detector, divider and flags use",
-             "xtb0 ck0 tap0 vdd 0 tapbuf", "xtb4 ck4 tap4 vdd 0 tapbuf",
-             "xtb12 ck12 tap12 vdd 0 tapbuf", "xtb16 ck16 tap16 vdd 0 tapbuf",
-             "cl16 tap16 0 2f", "cl4 tap4 0 1.5f", "cl12 tap12 0 1.5f", "ctap0 tap0 0 'ctap0_dummy*cscale'",
-             "xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias",
-             "xpd ck0 ck16 late vdd 0 pd",
-             "xcp late cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp",
-             "xwin clk_div vctrl vhi vlo cmp_hi cmp_lo vdd 0 window",
-             "xdiv tap0 clk_div vdd 0 div8",
-             "xflags late tap0 tap4 tap12 clk_div late_seen early_seen guard vdd 0 flags"]
-    body += release_lines(band, release)
+             "xtb0 ck0 tap0 vdd 0 tapbuf", "xtb16 ck16 tap16 vdd 0 tapbuf", "cl16 tap16 0 2f"]
+    if "obs" in behavioural:
+        body += ["ctap0 tap0 0 2f"]
+    else:
+        body += ["xtb4 ck4 tap4 vdd 0 tapbuf", "xtb12 ck12 tap12 vdd 0 tapbuf",
+                 "cl4 tap4 0 1.5f", "cl12 tap12 0 1.5f", "ctap0 tap0 0 'ctap0_dummy*cscale'",
+                 "xwin clk_div vctrl vhi vlo cmp_hi cmp_lo vdd 0 window",
+                 "xdiv tap0 clk_div vdd 0 div8",
+                 "xflags late tap0 tap4 tap12 clk_div late_seen early_seen guard vdd 0 flags"]
+    if "pd" in behavioural:
+        body += STANDIN_PD
+    else:
+        body += ["xpd ck0 ck16 late vdd 0 pd"]
+    if "cp" in behavioural:
+        body += [f".param vmid_standin={vmid:.5f}"] + STANDIN_CP
+    else:
+        body += ["xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias",
+                 "xcp late cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp",
+                 f".ic v(vctrl)={vmid:.5f} v(vn)={vmid:.5f}"]
+    body += release_lines(release)
     probes = ["v(tap0)", "v(tap16)", "v(vctrl)", "v(late)"]
-    write_deck(deck, f"settle: behavioural line at band {band}, released at cycle {release}",
-               body, f"{cycles * PERIOD:.4e}", probes, "1p")
+    write_deck(deck, f"{name}: behavioural line at band {band}, released at cycle {release}",
+               body, f"{cycles * PERIOD:.4e}", probes, STEP)
     return deck
 
 
-def release_lines(band, release):
-    """Band lines static; preset at the middle level and pump off until the release cycle."""
-    lines = driver_lines(band, 0, 0)
-    lines = [line for line in lines if "pre1" not in line and "pre0" not in line]
+# Stand-ins for the swap runs only; never part of the IP.
+STANDIN_PD = [
+    "* stand-in detector: late when ck16 is still low at ck0's rising edge",
+    "apdin [ck0 ck16] [dck0 dck16] pdadc",
+    ".model pdadc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-13 fall_delay=1e-13)",
+    "apdff dck16 dck0 pdnul pdnul pdq pdqb pdff",
+    ".model pdff d_dff(clk_delay=1e-13 set_delay=1e-13 reset_delay=1e-13 rise_delay=1e-13 fall_delay=1e-13)",
+    "apdout [pdqb] [late] pddac",
+    ".model pddac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)",
+]
+STANDIN_CP = [
+    "* stand-in pump: Icp into an ideal Cf, steered by late while cp_en, held at the middle level by preset",
+    ".param cf_standin=1p icp_standin='60u*cf_standin/tper'",
+    "cfs vctrl 0 {cf_standin}",
+    "bcp 0 vctrl i='(v(cp_en)>vdd/2)*icp_standin*(2*(v(late)>vdd/2)-1)'",
+    "bpre 0 vctrl i='(v(pre1)>vdd/2)*1e-4*(vmid_standin-v(vctrl))'",
+    ".ic v(vctrl)={vmid_standin}",
+]
+
+
+def release_lines(release):
+    """Preset at the middle level and pump off until the release cycle, through real drivers."""
     t = release * PERIOD
-    lines += [f"vpre1 npre1 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})",
-              f"vpre0 npre0 0 {{vdd}}",
-              f"vcpe ncpe 0 pwl(0 {{vdd}} {t:.4e} {{vdd}} {t + 20e-12:.4e} 0)"]
-    for net in ("pre1", "pre0", "cp_en"):
-        src = {"pre1": "npre1", "pre0": "npre0", "cp_en": "ncpe"}[net]
+    lines = [f"vpre1 npre1 0 pwl(0 {{vdd}} {t:.4e} {{vdd}} {t + 20e-12:.4e} 0)",
+             "vpre0 npre0 0 0",
+             f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})"]
+    for net, src in (("pre1", "npre1"), ("pre0", "npre0"), ("cp_en", "ncpe")):
         lines += [f"xr1_{net} {src} nr_{net} vdd 0 drvinv nf=2", f"xr2_{net} nr_{net} {net} vdd 0 drvinv nf=2"]
     return lines
 
@@ -231,21 +284,21 @@ def held_deck(workdir, name, band, vctrl, cycles, enable, header, netlist):
     body += [DRVINV, "vdd vdd 0 {vdd}"] + clock_source(PERIOD) + core_instance()
     body += driver_lines(band, 0, 0)
     t = enable * PERIOD
-    body += [f"vcpe ncpe 0 pwl(0 {{vdd}} {t:.4e} {{vdd}} {t + 20e-12:.4e} 0)",
+    body += [f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})",
              "xr1_cpe ncpe nr_cpe vdd 0 drvinv nf=2", "xr2_cpe nr_cpe cp_en vdd 0 drvinv nf=2",
-             f".ic v(xcore.vctrl)={vctrl:.6f}"]
-    probes = ["v(tap0)", "v(tap16)", "v(xcore.ck0)", "v(xcore.ck16)", "v(xcore.vctrl)", "v(xcore.late)",
+             f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vn)={vctrl:.6f}"]
+    probes = ["v(xcore.tap0)", "v(tap16)", "v(xcore.ck0)", "v(xcore.ck16)", "v(xcore.vctrl)", "v(xcore.late)",
               "v(late_seen)", "v(early_seen)", "v(guard)", "v(clk_div)"]
     write_deck(deck, f"held: whole transistor core at band {band}, vctrl {vctrl:.6f}",
-               body, f"{cycles * PERIOD:.4e}", probes, "1p")
+               body, f"{cycles * PERIOD:.4e}", probes, STEP)
     return deck
 
 
-def cycle_series(wave, late_name, vctrl_name, vdd):
+def cycle_series(wave, tap0_name, late_name, vctrl_name, vdd):
     """Per-cycle phase error at the tap outputs, the detector's decision and vctrl."""
     t, v = dllmeas.read_wrdata(wave)
-    r0 = dllmeas.crossings(t, v["v(tap0)"], vdd / 2, "rise")
-    r16 = dllmeas.crossings(t, v["v(tap16)"], vdd / 2, "rise")
+    r0 = settled(dllmeas.crossings(t, v[tap0_name], vdd / 2, "rise"))
+    r16 = settled(dllmeas.crossings(t, v["v(tap16)"], vdd / 2, "rise"))
     err = dllmeas.phase_error(r0, r16, PERIOD)
     # tap16 edges paired with later tap0 edges, in order: read the decision half a period after each
     at = r16[-err.size:] + PERIOD / 2 if err.size else np.array([])
@@ -283,8 +336,10 @@ def main():
 
     # band run: two codes at the middle preset level place T inside a band
     mark = _child_cpu()
+    levels = ladder(workdir, header, netlist)
+    log("ladder: " + ", ".join(f"{k} {v:.4f} V" for k, v in levels.items()))
     with ThreadPoolExecutor(2) as pool:
-        jobs = {b: pool.submit(open_loop, workdir, f"band{b}", b, None, BAND_CYCLES, header, netlist, 2)
+        jobs = {b: pool.submit(open_loop, workdir, f"band{b}", b, levels["vpm"], BAND_CYCLES, header, netlist, 2)
                 for b in BAND_CODES}
         waves = {b: job.result()[0] for b, job in jobs.items()}
     low, high = BAND_CODES
@@ -324,11 +379,27 @@ def main():
     log(f"fit run: Kd {kd*1e9:.3f} ps/mV, tap minus node offset {tap_offset*1e12:+.2f} ps, "
         f"ck0 edge {edge*1e12:.1f} ps")
 
+    # swap runs (LOOP_SWAPS=1, outside CI): stand-ins replaced one block at a time
+    if os.environ.get("LOOP_SWAPS") == "1":
+        for stage, standins in enumerate(SWAP_STAGES):
+            mark = _child_cpu()
+            deck = settle_deck(workdir, band, fit, edge_k, header, netlist, SETTLE_CYCLES, RELEASE_CYCLE,
+                               standins, f"swap{stage}", vmid)
+            run_deck(deck)
+            at, e, late, vc = cycle_series(deck.with_suffix(".txt"), "v(tap0)", "v(late)", "v(vctrl)", vdd)
+            keep = at > (RELEASE_CYCLE + 2) * PERIOD
+            within, both, figures, why = judge(e[keep], late[keep])
+            names = ", ".join(standins) or "none"
+            log(f"swap run {stage}: stand-ins {names}; within 10 ps {within}, both decisions {both} {why}")
+            print(f"swap{stage}_locked = {int(within and both)}")
+            print(f"swap{stage}_cpu_s = {_child_cpu() - mark:.1f}")
+
     # settle run: behavioural line, transistors elsewhere, from the middle preset
     mark = _child_cpu()
-    deck = settle_deck(workdir, band, fit, edge_k, header, netlist, SETTLE_CYCLES, RELEASE_CYCLE)
+    deck = settle_deck(workdir, band, fit, edge_k, header, netlist, SETTLE_CYCLES, RELEASE_CYCLE, ("obs",),
+                       vmid=vmid)
     run_deck(deck)
-    at, err_s, late_s, vctrl_s = cycle_series(deck.with_suffix(".txt"), "v(late)", "v(vctrl)", vdd)
+    at, err_s, late_s, vctrl_s = cycle_series(deck.with_suffix(".txt"), "v(tap0)", "v(late)", "v(vctrl)", vdd)
     cpu["settle"] = _child_cpu() - mark
     released = at > (RELEASE_CYCLE + 2) * PERIOD
     within_s, both_s, fig_s, why_s = judge(err_s[released], late_s[released])
@@ -345,7 +416,7 @@ def main():
     for attempt in range(HELD_ATTEMPTS):
         deck = held_deck(workdir, f"held{attempt}", band, start_v, HELD_CYCLES, ENABLE_CYCLE, header, netlist)
         run_deck(deck)
-        at, err_h, late_h, vctrl_h = cycle_series(deck.with_suffix(".txt"), "v(xcore.late)",
+        at, err_h, late_h, vctrl_h = cycle_series(deck.with_suffix(".txt"), "v(xcore.tap0)", "v(xcore.late)",
                                                   "v(xcore.vctrl)", vdd)
         enabled = at > (ENABLE_CYCLE + 2) * PERIOD
         err_h, late_h, vctrl_h, at = err_h[enabled], late_h[enabled], vctrl_h[enabled], at[enabled]
@@ -383,17 +454,19 @@ def save_series(path, at, err, late, vctrl):
     path.write_text("\n".join(rows) + "\n")
 
 
-BAND_CODES = (160, 320)
-BAND_CYCLES = 10
+BAND_CODES = (256, 384)
+BAND_CYCLES = 8
 BAND_OFFSET = 4
 FIT_OFFSETS = (-0.015, 0.0, 0.015)
-FIT_CYCLES = 10
+FIT_CYCLES = 8
 SETTLE_CYCLES = 240
 RELEASE_CYCLE = 6
-HELD_CYCLES = 74
-HELD_WINDOW = 64
+HELD_CYCLES = 40
+HELD_WINDOW = 32
 ENABLE_CYCLE = 3
 HELD_ATTEMPTS = 2
+SWAP_STAGES = [("pd", "cp", "obs"), ("cp", "obs")]
+STEP = f"{PERIOD / 200:.3e}"
 
 
 if __name__ == "__main__":
