@@ -26,8 +26,8 @@ EDGE = 25e-12
 SKEW = 10e-12
 UNITS = 32
 STAGES = 16
-# T/50 moves no figure by more than 0.3 ps against T/200 (see doc/line-bench.md)
-MAX_STEP = PERIOD / 50
+# T/50 aborts with a time step too small at clock_in, the 50 ohm node, so T/200 stays
+MAX_STEP = PERIOD / 200
 CARRY_STEP = PERIOD / 200
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -82,14 +82,10 @@ def inverter(name, a, y, fins):
 
 
 def detector_lines(netlist):
-    """The detector's subcircuit, from the bench's netlist where signoff passes it."""
-    if re.search(r"(?im)^\.subckt\s+pd\s", Path(netlist).read_text()):
-        return []
-    own = ROOT / "build" / "xschem" / "pd.spice"
-    if not own.is_file():
-        raise BenchError("pd is neither in the bench's netlist nor built in build/xschem")
-    log(f"pd is not in the bench's netlist, so {own.relative_to(ROOT)} is included")
-    return [f".include {own}"]
+    """The detector loads ck0 and ck16; its subcircuit must come in the bench's netlist."""
+    if not re.search(r"(?im)^\.subckt\s+pd\s", Path(netlist).read_text()):
+        raise BenchError("pd is not in the bench's netlist: list it in the line bench's cell")
+    return []
 
 
 def header_lines(title, header, netlist, detector=()):
@@ -99,17 +95,29 @@ def header_lines(title, header, netlist, detector=()):
             f".include {ROOT / 'spice' / 'line.spice'}",
             ".param mm=0",
             ".option method=trap",
-            "* off units leave their plates floating, and cold ff finds no operating point without a shunt",
-            ".option rshunt=1e12",
+            "* off units leave their plates floating: 1 nS on every node, under 1 nA, lets the",
+            "* operating point converge without source stepping",
+            ".option rshunt=1e9",
             "vsupply vdd 0 'vdd'", "vground vss 0 0"]
 
 
-def clock_lines(delay=50e-12, start_high=False):
+def clock_lines(delay=50e-12):
     """rxo from a 50 ohm pulse source through two 2-fin inverters."""
     width = PERIOD / 2 - EDGE
-    first, second = ("'vdd'", "0") if start_high else ("0", "'vdd'")
-    return [f"vclock source 0 pulse({first} {second} {delay:.4e} {EDGE:.4e} {EDGE:.4e} {width:.4e} {PERIOD:.4e})",
+    return [f"vclock source 0 pulse(0 'vdd' {delay:.4e} {EDGE:.4e} {EDGE:.4e} {width:.4e} {PERIOD:.4e})",
             "rclock source clock_in 50"] + inverter("ck1", "clock_in", "clock_mid", 2) + inverter("ck2", "clock_mid", "rxo", 2)
+
+
+def start_lines(clock_nodes, mid_nodes):
+    """Nodesets of the clock-low state. Without them the operating point often needs source
+    stepping, which costs 20 to 40 s a run."""
+    values = [f"v({node})=0" for node in ["rxo", *clock_nodes]] + [f"v({node})='vdd'" for node in mid_nodes]
+    return [".nodeset " + " ".join(values[k:k + 8]) for k in range(0, len(values), 8)]
+
+
+def line_start():
+    return start_lines(["ck0", "ck16"] + [f"xline.ck{k}" for k in range(1, 16)],
+                       [f"xline.xs{k}.mid" for k in range(17)] + ["xline.xdummy.mid"])
 
 
 def bias_lines(vctrl):
@@ -160,11 +168,10 @@ def line_instance():
             "xpd ck0 ck16 late vdd vss pd"] + [f"csampler{k} tap{k} vss 2f" for k in range(17)]
 
 
-def write_deck(path, body, stop, probes, step=MAX_STEP, done=None):
-    """A transient deck. done names a node whose first rise to 0.9 vdd ends the run early."""
-    finish = []
-    if done:
-        finish = [".option autostop", f".meas tran done when v({done})='0.9*vdd' rise=1"]
+def write_deck(path, body, stop, probes, step=MAX_STEP, done=()):
+    """A transient deck. The run ends early once every node in done has risen twice to 0.9 vdd."""
+    finish = [".option autostop"] if done else []
+    finish += [f".meas tran done_{node} when v({node})='0.9*vdd' rise=2" for node in done]
     lines = body + finish + [
         f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}",
         ".control",
@@ -190,6 +197,9 @@ def run_deck(path):
            if line.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in line.lower()
            or "aborted" in line.lower() or "no such vector" in line.lower()]
     wave = path.with_suffix(".txt")
+    if any("done_" in line and "out of interval" in line for line in bad):
+        raise BenchError(f"{path.name}: the second rising edge never reached the last tap, so the line "
+                         "lost its pulses or is slower than the run")
     if process.returncode != 0 or bad or not wave.is_file():
         raise BenchError(f"{path.name} failed: " + "; ".join(bad[:3] or [f"exit {process.returncode}"]))
     return usage.ru_utime + usage.ru_stime
@@ -248,28 +258,33 @@ def chain_instances(units):
     lines.append(f"xdummy ck{len(units)} dummy_out vn vp {off} vdd vss dstage")
     lines += [f"xtb{k} ck{k} tap{k} vdd vss tapbuf" for k in range(len(units) + 1)]
     lines += [f"csampler{k} tap{k} vss 2f" for k in range(len(units) + 1)]
+    lines += start_lines([f"ck{k}" for k in range(len(units) + 1)],
+                         [f"xs{k}.mid" for k in range(len(units) + 1)] + ["xdummy.mid"])
     return lines
 
 
 def stage_deck(workdir, name, header, netlist, vctrl, units):
-    # The clock starts high, so every mid node starts low with its off plates at 0 V, as they
-    # are in steady state. The first falling edge then finds the line settled and the first
-    # rising edge is measured, with no cycle spent on settling.
     deck = workdir / f"{name}.sp"
-    body = header_lines(name, header, netlist) + clock_lines(start_high=True) + bias_lines(vctrl)
-    body += chain_instances(units)
-    write_deck(deck, body, 12 * PERIOD, [f"v(tap{k})" for k in range(len(units) + 1)], done=f"tap{len(units)}")
+    body = header_lines(name, header, netlist) + clock_lines() + bias_lines(vctrl) + chain_instances(units)
+    last = len(units)
+    write_deck(deck, body, 12 * PERIOD, [f"v(tap{k})" for k in range(last + 1)], done=[f"tap{last}"])
     return deck
 
 
-def first_edges(wave, nodes, vdd, polarity):
+# The operating point has every mid node high with its off plates at 0 V, so the first rising
+# edge pulls each plate below ground and loses charge through the off switch. The first falling
+# edge and the second rising edge find the plates settled, and only they are measured.
+SETTLED = {"rise": 1, "fall": 0}
+
+
+def settled_edges(wave, nodes, vdd, polarity):
     t, v = dllmeas.read_wrdata(wave)
     edges = []
     for node in nodes:
         found = dllmeas.crossings(t, v[f"v({node})"], vdd / 2, polarity)
-        if found.size == 0:
-            raise BenchError(f"{wave.name}: no {polarity} edge at {node}")
-        edges.append(float(found[0]))
+        if found.size <= SETTLED[polarity]:
+            raise BenchError(f"{wave.name}: no settled {polarity} edge at {node}")
+        edges.append(float(found[SETTLED[polarity]]))
     return np.array(edges)
 
 
@@ -296,15 +311,15 @@ def chain_sum(delay, band):
 PROBES = ["v(tap0)", "v(tap1)", "v(tap2)", "v(tap14)", "v(tap15)", "v(tap16)", "v(ck0)", "v(xline.ck8)", "v(ck16)"]
 
 
-def direct_deck(workdir, name, header, netlist, vctrl, band):
-    """The line at one fixed code, detector on ck0 and ck16, clock starting high."""
+def direct_deck(workdir, name, header, netlist, detector, vctrl, band):
+    """The line at one fixed code, with the detector on ck0 and ck16."""
     coarse, fine = band_lines(band)
     ties = [f"vhold_c{j} c[{j}] {'vdd' if on else 'vss'} 0" for j, on in enumerate(coarse)]
     ties += [f"vhold_f{i} f[{i}] {'vdd' if on else 'vss'} 0" for i, on in enumerate(fine)]
     deck = workdir / f"{name}.sp"
-    body = header_lines(name, header, netlist, detector_lines(netlist)) + clock_lines(start_high=True)
-    body += bias_lines(vctrl) + ["* band lines held, no edge on them"] + ties + line_instance()
-    write_deck(deck, body, 12 * PERIOD, PROBES, done="tap16")
+    body = header_lines(name, header, netlist, detector) + clock_lines()
+    body += bias_lines(vctrl) + ["* band lines held, no edge on them"] + ties + line_instance() + line_start()
+    write_deck(deck, body, 12 * PERIOD, PROBES, done=["ck16", "tap16"])
     return deck
 
 
@@ -312,20 +327,20 @@ def direct_figures(wave, vdd):
     """Rise and fall D, the four end stage delays and the edge times of one direct run."""
     t, v = dllmeas.read_wrdata(wave)
     taps = ["tap0", "tap1", "tap2", "tap14", "tap15", "tap16"]
-    rise = dict(zip(taps, first_edges(wave, taps, vdd, "rise")))
-    fall = dict(zip(taps, first_edges(wave, taps, vdd, "fall")))
+    rise = dict(zip(taps, settled_edges(wave, taps, vdd, "rise")))
+    fall = dict(zip(taps, settled_edges(wave, taps, vdd, "fall")))
     result = {"rise": rise["tap16"] - rise["tap0"], "fall": fall["tap16"] - fall["tap0"],
               "s1": rise["tap1"] - rise["tap0"], "s2": rise["tap2"] - rise["tap1"],
               "s15": rise["tap15"] - rise["tap14"], "s16": rise["tap16"] - rise["tap15"],
               "time": float(t[-1])}
     for node, probe in (("ck0", "v(ck0)"), ("ck8", "v(xline.ck8)"), ("ck16", "v(ck16)")):
         edge_rise, edge_fall = dllmeas.transition_times(t, v[probe], vdd)
-        result[node] = (float(edge_rise[0]), float(edge_fall[0]))
+        if edge_rise.size <= SETTLED["rise"]:
+            raise BenchError(f"{wave.name}: no settled rising edge at {node}")
+        result[node] = (float(edge_rise[SETTLED["rise"]]), float(edge_fall[SETTLED["fall"]]))
     for k in (0, 16):
-        start = dllmeas.crossings(t, v[f"v(ck{k})"], vdd / 2, "rise")
-        if start.size == 0:
-            raise BenchError(f"{wave.name}: no rising edge at ck{k}")
-        result[f"tb{k}"] = rise[f"tap{k}"] - float(start[0])
+        start = settled_edges(wave, [f"ck{k}"], vdd, "rise")[0]
+        result[f"tb{k}"] = rise[f"tap{k}"] - start
     if not 0 < result["rise"] < 6 * PERIOD:
         raise BenchError(f"{wave.name}: rising D of {result['rise']:.4g} s is not a delay of this line")
     return result
@@ -347,7 +362,7 @@ def line_edges(wave, vdd):
     return t, v, edges
 
 
-def carry_deck(workdir, name, header, netlist, vctrl, vdd, low, high, delay):
+def carry_deck(workdir, name, header, netlist, detector, vctrl, vdd, low, high, delay):
     """Toggle low/high under every skew, each step at its own phase of the input.
 
     A short hold lets the edges in flight land before the next step; the first and last holds
@@ -372,8 +387,8 @@ def carry_deck(workdir, name, header, netlist, vctrl, vdd, low, high, delay):
     skew_at[round(at, 15)] = (0.0, 0.0)
     stop = at + long
     deck = workdir / f"{name}.sp"
-    body = header_lines(name, header, netlist, detector_lines(netlist)) + clock_lines() + bias_lines(vctrl)
-    body += driven_lines(steps, vdd, skew=lambda when: skew_at[round(when, 15)]) + line_instance()
+    body = header_lines(name, header, netlist, detector) + clock_lines() + bias_lines(vctrl)
+    body += driven_lines(steps, vdd, skew=lambda when: skew_at[round(when, 15)]) + line_instance() + line_start()
     write_deck(deck, body, stop, ["v(tap0)", "v(tap16)"], step=CARRY_STEP)
     return deck, steps, skew_at, stop
 
@@ -411,11 +426,11 @@ def carry_shift(wave, vdd, steps, skew_at, first, second):
     return worst, reference, caught
 
 
-def carries(workdir, header, netlist, levels, vdd, measured, slow, cpu):
+def carries(workdir, header, netlist, detector, levels, vdd, measured, slow, cpu):
     runs = {}
     for first, second in ((255, 256), (127, 128)):
         guess = 1.1 * max(measured[("pm", 496)]["rise"], slow[second] * measured[("pm", 496)]["rise"] / slow[496])
-        deck, steps, skew_at, _ = carry_deck(workdir, f"carry_{first}", header, netlist,
+        deck, steps, skew_at, _ = carry_deck(workdir, f"carry_{first}", header, netlist, detector,
                                              levels["vpm"], vdd, first, second, guess)
         runs[deck] = (first, second, steps, skew_at)
     cpu.update(run_all(list(runs)))
@@ -449,11 +464,12 @@ def main():
     ends = {"pf": levels["vpf"], "ps": levels["vps"]}
 
     # Direct runs at the preset levels
+    detector = detector_lines(netlist)
     direct = {"pf": [0, 496], "pm": [0, 496], "ps": [0, 496, 511]}
     runs = {}
     for level, codes in direct.items():
         for band in codes:
-            deck = direct_deck(workdir, f"direct_{level}{band}", header, netlist, levels["v" + level], band)
+            deck = direct_deck(workdir, f"direct_{level}{band}", header, netlist, detector, levels["v" + level], band)
             runs[deck] = (level, band)
 
     # Stage delays at every unit level, three chains at each end
@@ -484,7 +500,7 @@ def main():
         chain_runs = []
         for deck, (level, units) in chains.items():
             if level == end:
-                rises = first_edges(deck.with_suffix(".txt"), [f"tap{k}" for k in range(len(units) + 1)], vdd, "rise")
+                rises = settled_edges(deck.with_suffix(".txt"), [f"tap{k}" for k in range(len(units) + 1)], vdd, "rise")
                 chain_runs.append((units, list(np.diff(rises))))
         delay[end] = level_delays(chain_runs, first, last)
         level = delay[end][0]
@@ -534,7 +550,7 @@ def main():
     results["tb_skew_ps"] = (fastest["tb0"] - fastest["tb16"]) * ps
 
     if with_carry:
-        results["carry_shift_ps"] = carries(workdir, header, netlist, levels, vdd, measured, slow, cpu) * ps
+        results["carry_shift_ps"] = carries(workdir, header, netlist, detector, levels, vdd, measured, slow, cpu) * ps
     else:
         log("carry runs left out: set LINE_CARRY=1 (make carry)")
 

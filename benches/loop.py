@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop bench of the DLL at one corner and 1.5 GHz (signoff command bench `loop`).
-
-Runs, in order, each named in the log and beside each figure:
-  band     open-loop whole core at the middle preset level, two codes, to place the band
-  fit      open-loop whole core at the chosen band, vctrl at three levels, for D(v) and Kd
-  settle   behavioural receiver and line fitted to `fit`, every other block transistors,
-           from the middle preset with a phase error until the loop has settled
-  held     whole transistor core started at the settled vctrl, held in lock
-"""
+"""Closed-loop bench of the DLL at one corner and 1.5 GHz (signoff command bench `loop`)."""
 
 import os
 import shutil
@@ -84,7 +76,7 @@ Np y a vdd vdd pmos_rvt nfin=nf
 
 
 def header_lines(header, netlist, extra):
-    lines = [f".include {header}", f".include {netlist}", ".param mm=0 ctap0_dummy=0.5f"]
+    lines = [f".include {header}", f".include {netlist}", ".param mm=0"]
     lines += [f".include {ROOT / 'spice' / name}" for name in extra]
     return lines
 
@@ -225,7 +217,7 @@ def settle_deck(workdir, band, fit, edge_k, header, netlist, cycles, release, be
         body += ["ctap0 tap0 0 2f"]
     else:
         body += ["xtb4 ck4 tap4 vdd 0 tapbuf", "xtb12 ck12 tap12 vdd 0 tapbuf",
-                 "cl4 tap4 0 1.5f", "cl12 tap12 0 1.5f", "ctap0 tap0 0 'ctap0_dummy*cscale'",
+                 "cl4 tap4 0 1.5f", "cl12 tap12 0 1.5f", "ctap0 tap0 0 '1.3f*cscale'",
                  "xwin clk_div vctrl vhi vlo cmp_hi cmp_lo vdd 0 window",
                  "xdiv tap0 clk_div vdd 0 div8",
                  "xflags late tap0 tap4 tap12 clk_div late_seen early_seen guard vdd 0 flags"]
@@ -241,6 +233,8 @@ def settle_deck(workdir, band, fit, edge_k, header, netlist, cycles, release, be
                  f".ic v(vctrl)={vmid:.5f} v(vn)={vmid:.5f}"]
     body += release_lines(release)
     probes = ["v(tap0)", "v(tap16)", "v(vctrl)", "v(late)"]
+    if "cp" not in behavioural:
+        probes += [f"v(xcp.{node})" for node in PUMP_NODES]
     write_deck(deck, f"{name}: behavioural line at band {band}, released at cycle {release}",
                body, f"{cycles * PERIOD:.4e}", probes, STEP)
     return deck
@@ -277,7 +271,7 @@ def release_lines(release):
     return lines
 
 
-def held_deck(workdir, name, band, vctrl, cycles, enable, header, netlist):
+def held_deck(workdir, name, band, vctrl, cycles, enable, header, netlist, pump_state):
     """Whole transistor core from a settled vctrl, pump enabled after `enable` cycles."""
     deck = workdir / f"{name}.sp"
     body = header_lines(header, netlist, ["line.spice", "div8.spice", "window.spice", "dll_core.spice"])
@@ -287,6 +281,8 @@ def held_deck(workdir, name, band, vctrl, cycles, enable, header, netlist):
     body += [f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})",
              "xr1_cpe ncpe nr_cpe vdd 0 drvinv nf=2", "xr2_cpe nr_cpe cp_en vdd 0 drvinv nf=2",
              f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vn)={vctrl:.6f}"]
+    # the pump's replica and dummy settle in tens of ns from zero, so they start where the settle run left them
+    body += [f".ic v(xcore.xcp.{node})={value:.6f}" for node, value in pump_state.items()]
     probes = ["v(xcore.tap0)", "v(tap16)", "v(xcore.ck0)", "v(xcore.ck16)", "v(xcore.vctrl)", "v(xcore.late)",
               "v(late_seen)", "v(early_seen)", "v(guard)", "v(clk_div)"]
     write_deck(deck, f"held: whole transistor core at band {band}, vctrl {vctrl:.6f}",
@@ -406,6 +402,8 @@ def main():
     save_series(workdir / "settle_cycles.csv", at, err_s, late_s, vctrl_s)
     start_error = float(err_s[released][0]) if released.any() else float("nan")
     settled_v = float(np.mean(vctrl_s[-32:]))
+    t_s, v_s = dllmeas.read_wrdata(deck.with_suffix(".txt"))
+    pump_state = {node: float(v_s[f"v(xcp.{node})"][-1]) for node in PUMP_NODES}
     log(f"settle run: error at release {start_error*1e12:+.2f} ps, settled vctrl {settled_v:.5f} V, "
         f"within 10 ps {within_s}, both decisions {both_s} {why_s}")
 
@@ -414,7 +412,8 @@ def main():
     mark = _child_cpu()
     start_v = settled_v
     for attempt in range(HELD_ATTEMPTS):
-        deck = held_deck(workdir, f"held{attempt}", band, start_v, HELD_CYCLES, ENABLE_CYCLE, header, netlist)
+        deck = held_deck(workdir, f"held{attempt}", band, start_v, HELD_CYCLES, ENABLE_CYCLE, header, netlist,
+                         pump_state)
         run_deck(deck)
         at, err_h, late_h, vctrl_h = cycle_series(deck.with_suffix(".txt"), "v(xcore.tap0)", "v(xcore.late)",
                                                   "v(xcore.vctrl)", vdd)
@@ -425,7 +424,9 @@ def main():
             f"within 10 ps {within_h}, both decisions {both_h} {why_h}")
         if both_h:
             break
-        start_v = start_v + float(np.mean(err_h[:8])) / kd
+        # one-sided: the detector's lock point lies further in the direction of its decisions
+        direction = 1.0 if np.mean(late_h) > 0.5 else -1.0
+        start_v = start_v + direction * HELD_STEP / kd
     save_series(workdir / "held_cycles.csv", at, err_h, late_h, vctrl_h)
     cpu["held"] = _child_cpu() - mark
     held_cycles = HELD_CYCLES * (attempt + 1)
@@ -454,17 +455,19 @@ def save_series(path, at, err, late, vctrl):
     path.write_text("\n".join(rows) + "\n")
 
 
-BAND_CODES = (256, 384)
+BAND_CODES = (192, 320)
 BAND_CYCLES = 8
 BAND_OFFSET = 4
 FIT_OFFSETS = (-0.015, 0.0, 0.015)
 FIT_CYCLES = 8
-SETTLE_CYCLES = 240
-RELEASE_CYCLE = 6
+SETTLE_CYCLES = 300
+RELEASE_CYCLE = 60
+PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo")
 HELD_CYCLES = 40
 HELD_WINDOW = 32
 ENABLE_CYCLE = 3
-HELD_ATTEMPTS = 2
+HELD_ATTEMPTS = 3
+HELD_STEP = 1.0e-12
 SWAP_STAGES = [("pd", "cp", "obs"), ("cp", "obs")]
 STEP = f"{PERIOD / 200:.3e}"
 

@@ -368,7 +368,7 @@ C {lab_pin.sym} 20 1470 0 0 {name=l229 lab=mir_1}
 C {lab_pin.sym} -20 1500 0 0 {name=l230 lab=pb}
 C {lab_pin.sym} 20 1530 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 20 1500 0 0 {name=l232 lab=vdd}
-T {8 x 1 fin: sets Icp against the reference} -60 1425 0 0 0.2 0.2 {}
+T {9 x 1 fin: Icp 74 nA at vpm, tt} -60 1425 0 0 0.2 0.2 {}
 C {pfet.sym} 170 1500 0 0 {name=Nmir1 model=pmos_rvt nfin=1}
 C {lab_pin.sym} 190 1470 0 0 {name=l233 lab=mir_2}
 C {lab_pin.sym} 150 1500 0 0 {name=l234 lab=pb}
@@ -406,7 +406,7 @@ C {lab_pin.sym} 1040 1530 0 0 {name=l255 lab=mir_6}
 C {lab_pin.sym} 1040 1500 0 0 {name=l256 lab=vdd}
 T {stack member} 960 1425 0 0 0.2 0.2 {}
 C {pfet.sym} 1190 1500 0 0 {name=Nmir7 model=pmos_rvt nfin=1}
-C {lab_pin.sym} 1210 1470 0 0 {name=l257 lab=nb}
+C {lab_pin.sym} 1210 1470 0 0 {name=l257 lab=mir_8}
 C {lab_pin.sym} 1170 1500 0 0 {name=l258 lab=pb}
 C {lab_pin.sym} 1210 1530 0 0 {name=l259 lab=mir_7}
 C {lab_pin.sym} 1210 1500 0 0 {name=l260 lab=vdd}
@@ -435,6 +435,12 @@ C {lab_pin.sym} 1850 1500 0 0 {name=l274 lab=nb}
 C {lab_pin.sym} 1890 1530 0 0 {name=l275 lab=vss}
 C {lab_pin.sym} 1890 1500 0 0 {name=l276 lab=vss}
 T {stack member} 1810 1425 0 0 0.2 0.2 {}
+C {pfet.sym} 2040 1500 0 0 {name=Nmir8 model=pmos_rvt nfin=1}
+C {lab_pin.sym} 2060 1470 0 0 {name=l535 lab=nb}
+C {lab_pin.sym} 2020 1500 0 0 {name=l536 lab=pb}
+C {lab_pin.sym} 2060 1530 0 0 {name=l537 lab=mir_8}
+C {lab_pin.sym} 2060 1500 0 0 {name=l538 lab=vdd}
+T {stack member, drain on nb} 1980 1425 0 0 0.2 0.2 {}
 T {down source and its replica} -200 1690 0 0 0.2 0.2 {}
 C {nfet.sym} 0 1800 0 0 {name=Ndn0 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 20 1770 0 0 {name=l277 lab=dnx}
@@ -718,14 +724,14 @@ C {lab_pin.sym} 1550 3330 0 0 {name=l459 lab=dummy}
 C {lab_pin.sym} 1550 3300 0 0 {name=l460 lab=vdd}
 T {parks pset on the dummy} 1470 3225 0 0 0.2 0.2 {}
 T {filter, compensation and wire loads} -200 3490 0 0 0.2 0.2 {}
-C {capa.sym} 0 3600 0 0 {name=Cf value="'2p*cscale'"}
+C {capa.sym} 0 3600 0 0 {name=Cf value="'0.8p*cscale'"}
 C {lab_pin.sym} 0 3570 0 0 {name=l461 lab=vctrl}
 C {lab_pin.sym} 0 3630 0 0 {name=l462 lab=vss}
 T {Cf: 60 uV a cycle at 1.5 GHz} -40 3525 0 0 0.2 0.2 {}
-C {capa.sym} 170 3600 0 0 {name=Ccr value="'100f*cscale'"}
+C {capa.sym} 170 3600 0 0 {name=Ccr value="'10f*cscale'"}
 C {lab_pin.sym} 170 3570 0 0 {name=l463 lab=vpu}
 C {lab_pin.sym} 170 3630 0 0 {name=l464 lab=rep}
-T {Miller, replica loop} 130 3525 0 0 0.2 0.2 {}
+T {Miller, replica loop: slews at Icp/Ccr, settles in 25 ns} 130 3525 0 0 0.2 0.2 {}
 C {capa.sym} 340 3600 0 0 {name=Ccb value="'50f*cscale'"}
 C {lab_pin.sym} 340 3570 0 0 {name=l465 lab=bo}
 C {lab_pin.sym} 340 3630 0 0 {name=l466 lab=dummy}

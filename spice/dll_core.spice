@@ -29,6 +29,6 @@ xwin clk_div vctrl vhi vlo cmp_hi cmp_lo vdd vss window
 xdiv tap0 clk_div vdd vss div8
 xflags late tap0 tap4 tap12 clk_div late_seen early_seen guard vdd vss flags
 
-* tap0 makes up its 2 fF sampler load with a dummy
-ctap0 tap0 vss 'ctap0_dummy*cscale'
+* dummy: divider and flags load tap0 with about 0.7 fF of its 2 fF
+ctap0 tap0 vss '1.3f*cscale'
 .ends dll_core

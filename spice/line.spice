@@ -4,9 +4,9 @@
 + c[15] c[14] c[13] c[12] c[11] c[10] c[9] c[8] c[7] c[6] c[5] c[4] c[3] c[2] c[1] c[0] f[14] f[13] f[12]
 + f[11] f[10] f[9] f[8] f[7] f[6] f[5] f[4] f[3] f[2] f[1] f[0] vdd vss
 
-* S0 repeats a line node for ck0, its units always off
-xs0 rxo ck0 vn vp vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vdd vss dstage
+* S0 repeats a line node for ck0, its units switched like S1's so that its edges match
+xs0 rxo ck0 vn vp c[30] c[29] c[28] c[27] c[26] c[25] c[24] c[23] c[22] c[21] c[20] c[19] c[18] c[17] c[16]
++ c[15] c[14] c[13] c[12] c[11] c[10] c[9] c[8] c[7] c[6] c[5] c[4] c[3] c[2] c[1] c[0] f[0] vdd vss dstage
 
 * stage k is band stage k-1, S16 has no fine unit
 xs1 ck0 ck1 vn vp c[30] c[29] c[28] c[27] c[26] c[25] c[24] c[23] c[22] c[21] c[20] c[19] c[18] c[17] c[16]
@@ -48,9 +48,10 @@ xs16 ck15 ck16 vn vp c[30] c[29] c[28] c[27] c[26] c[25] c[24] c[23] c[22] c[21]
 + c[16] c[15] c[14] c[13] c[12] c[11] c[10] c[9] c[8] c[7] c[6] c[5] c[4] c[3] c[2] c[1] c[0] vss vdd vss
 + dstage
 
-* dummy stage so that ck16 carries a stage input like every other node
-xdummy ck16 dummy_out vn vp vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vdd vss dstage
+* dummy stage input on ck16, loaded like S1 so that ck16 sees the load of ck0
+xdummy ck16 dummy_out vn vp c[30] c[29] c[28] c[27] c[26] c[25] c[24] c[23] c[22] c[21] c[20] c[19] c[18]
++ c[17] c[16] c[15] c[14] c[13] c[12] c[11] c[10] c[9] c[8] c[7] c[6] c[5] c[4] c[3] c[2] c[1] c[0] f[0] vdd
++ vss dstage
 
 * tap buffers
 xtb0 ck0 tap0 vdd vss tapbuf

@@ -36,6 +36,28 @@ simulated in ngspice), a behavioural stand-in or the model.
 
 RESULTS_TABLE
 
+## How the closed loop is checked
+
+A whole transistor run from a preset to lock would take hours at the loop's small step, so the loop
+bench (benches/loop.py) splits it as the specification allows. Every run starts from zero volts on
+every node except vctrl, which is set to its starting level (`uic`), because the TSPC stages have no
+DC operating point.
+
+| Run | What is transistors | What it gives |
+|---|---|---|
+| ladder | bias cell | the window and preset levels at the corner |
+| band | whole core, pump off, vctrl at the middle preset | the band at which T lies, from two codes |
+| fit | whole core, pump off, vctrl at three levels | D(vctrl) of ck16 against ck0, Kd and the edge time |
+| settle | detector, pump and bias, with tap buffers on tap0 and tap16; receiver and line are a stand-in that follows the fit | release from the middle preset with the band four codes off the crossing, until the loop has settled |
+| held | whole core, every tap loaded by 2 fF | the loop started at the settled vctrl and held for 40 cycles |
+
+The held run must show both decisions. If its decisions are all one-sided, its start is moved by
+1 ps over Kd in the direction of the decisions and the run is repeated, up to three times, so that
+a fit error cannot leave the loop short of its lock point. Phase error and dither are taken over the
+complete limit cycles of the held run only (`benches/dllmeas.py`). `locked` is 1 when the settle
+run stays within 10 ps for its last 64 cycles and the held run for its last 32, both with both
+decisions.
+
 ## Building and testing
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem,
