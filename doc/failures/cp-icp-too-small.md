@@ -14,10 +14,11 @@ whole time. A pump run of the same cells with the same start reproduces 3.7 uV a
 same run started from its operating point gives 28 uV a cycle (85 nA).
 
 We cut Ccr to 10 fF, which still settles a 5 mV step of vctrl without overshoot at tt. From a cold
-start the replica is now within 2 mV of vctrl after 27 ns at tt and 11 ns at cold ff. That is still
-longer than the 2 to 4 ns that the loop bench allows before it enables the pump, so its settling and
-held runs should start from an operating point (drop uic and keep the .ic lines on vctrl and vn) or
-hold the preset for at least 40 ns. The start-up sequence of the chip holds the preset far longer.
+start the replica is now within 2 mV of vctrl after 27 ns at tt and 11 ns at cold ff. That was still
+longer than the 2 to 4 ns that the loop bench allowed before it enabled the pump. The settle run now holds
+the preset for 60 cycles (40 ns) before it releases the pump, and the held run starts the pump's replica,
+dummy and mirror nodes at the values that the settle run ended with. The start-up sequence of the chip
+holds the preset far longer.
 
 At the same time the PMOS mirror to nb got a ninth stacked device, which brings Icp at vpm from
 84 nA to 74 nA, so the tap-16 step at tt is 0.059 ps a cycle with Cf = 0.8 pF.
