@@ -242,6 +242,11 @@ def ladder(workdir, header, netlist):
 # Short chains cost less than whole lines, since every stage is simulated for as long as the
 # edge takes to cross the chain. Each chain is led by a stage one level below its first, so
 # every measured stage sees the input edge that it would see in the line.
+# Even coarse units load mid, odd ones and the fine unit load out. The chains switch f first,
+# then c[0], c[1] ..., so an odd level here has its extra unit on out, while in the line a stage
+# without the fine unit has it on mid. The sums ignore that difference, a fraction of a ps a
+# stage, which one chain stage cannot resolve. It adds up at a carry from an even c, where 15
+# stages trade f for c[c], so the direct run at 495 next to 496 measures that step.
 CHAINS = [list(range(0, 11)), list(range(11, 22)), list(range(22, 33))]
 
 
@@ -288,6 +293,14 @@ def settled_edges(wave, nodes, vdd, polarity):
     return np.array(edges)
 
 
+def chain_delays(wave, count, vdd):
+    """Stage delays of a chain from the settled rising edge at each tap and the edge before it
+    at the tap ahead, so that a first pulse lost on the way does not shift the count."""
+    t, v = dllmeas.read_wrdata(wave)
+    arrivals = settled_edges(wave, [f"tap{k}" for k in range(1, count + 1)], vdd, "rise")
+    return [float(arrival - source_edge(t, v, f"tap{k}", vdd, "rise", arrival)) for k, arrival in enumerate(arrivals)]
+
+
 def level_delays(runs, first, last):
     """Delay at each unit level from the chains, with the end corrections of S1 and S16."""
     level = {}
@@ -323,23 +336,52 @@ def direct_deck(workdir, name, header, netlist, detector, vctrl, band):
     return deck
 
 
+def source_edge(t, wave, node, vdd, polarity, arrival, delay=0.0):
+    """The edge at node that an edge arriving downstream at arrival came from: the last one
+    before it for a neighbour, or the one nearest arrival - delay for a far node."""
+    found = dllmeas.crossings(t, wave[f"v({node})"], vdd / 2, polarity)
+    if delay:
+        return float(found[np.argmin(abs(found - (arrival - delay)))])
+    before = found[found < arrival]
+    if before.size == 0:
+        raise BenchError(f"no {polarity} edge at {node} before {arrival:.4g} s")
+    return float(before[-1])
+
+
 def direct_figures(wave, vdd):
-    """Rise and fall D, the four end stage delays and the edge times of one direct run."""
+    """Rise and fall D, the four end stage delays and the edge times of one direct run.
+
+    At the slow end of ss -40 C the first high phase dies a few stages before tap16, since the
+    plates are still settling, so the settled edges at tap16 are paired with the edges that
+    made them rather than by count.
+    """
     t, v = dllmeas.read_wrdata(wave)
-    taps = ["tap0", "tap1", "tap2", "tap14", "tap15", "tap16"]
-    rise = dict(zip(taps, settled_edges(wave, taps, vdd, "rise")))
-    fall = dict(zip(taps, settled_edges(wave, taps, vdd, "fall")))
-    result = {"rise": rise["tap16"] - rise["tap0"], "fall": fall["tap16"] - fall["tap0"],
-              "s1": rise["tap1"] - rise["tap0"], "s2": rise["tap2"] - rise["tap1"],
-              "s15": rise["tap15"] - rise["tap14"], "s16": rise["tap16"] - rise["tap15"],
-              "time": float(t[-1])}
+    result = {"time": float(t[-1])}
+    stages = {}
+    for polarity in ("rise", "fall"):
+        arrival = settled_edges(wave, ["tap16"], vdd, polarity)[0]
+        tap15 = source_edge(t, v, "tap15", vdd, polarity, arrival)
+        tap14 = source_edge(t, v, "tap14", vdd, polarity, tap15)
+        late_stages = (arrival - tap15, tap15 - tap14)
+        # the first stages see settled edges early in the run
+        tap2 = settled_edges(wave, ["tap2"], vdd, polarity)[0]
+        tap1 = source_edge(t, v, "tap1", vdd, polarity, tap2)
+        tap0 = source_edge(t, v, "tap0", vdd, polarity, tap1)
+        early_stages = (tap1 - tap0, tap2 - tap1)
+        estimate = sum(early_stages) + sum(late_stages) + 6 * (early_stages[1] + late_stages[1])
+        start = source_edge(t, v, "tap0", vdd, polarity, arrival, estimate)
+        result[polarity] = arrival - start
+        stages[polarity] = early_stages + late_stages[::-1]
+    result.update(zip(("s1", "s2", "s15", "s16"), stages["rise"]))
+    arrival = settled_edges(wave, ["tap16"], vdd, "rise")[0]
+    rise = {"tap0": arrival - result["rise"], "tap16": arrival}
     for node, probe in (("ck0", "v(ck0)"), ("ck8", "v(xline.ck8)"), ("ck16", "v(ck16)")):
         edge_rise, edge_fall = dllmeas.transition_times(t, v[probe], vdd)
         if edge_rise.size <= SETTLED["rise"]:
             raise BenchError(f"{wave.name}: no settled rising edge at {node}")
         result[node] = (float(edge_rise[SETTLED["rise"]]), float(edge_fall[SETTLED["fall"]]))
     for k in (0, 16):
-        start = settled_edges(wave, [f"ck{k}"], vdd, "rise")[0]
+        start = source_edge(t, v, f"ck{k}", vdd, "rise", rise[f"tap{k}"])
         result[f"tb{k}"] = rise[f"tap{k}"] - start
     if not 0 < result["rise"] < 6 * PERIOD:
         raise BenchError(f"{wave.name}: rising D of {result['rise']:.4g} s is not a delay of this line")
@@ -465,7 +507,7 @@ def main():
 
     # Direct runs at the preset levels
     detector = detector_lines(netlist)
-    direct = {"pf": [0, 496], "pm": [0, 496], "ps": [0, 496, 511]}
+    direct = {"pf": [0, 496], "pm": [0, 496], "ps": [0, 495, 496, 511]}
     runs = {}
     for level, codes in direct.items():
         for band in codes:
@@ -479,7 +521,7 @@ def main():
             chains[stage_deck(workdir, f"stages_{end}{number}", header, netlist, vctrl, units)] = (end, units)
 
     # longest runs first, so the two workers finish together
-    order = sorted(list(runs) + list(chains), key=lambda deck: (deck.stem[-3:] not in ("511", "496"), deck.stem))
+    order = sorted(list(runs) + list(chains), key=lambda deck: (deck.stem[-3:] not in ("511", "496", "495"), deck.stem))
     cpu.update(run_all(order))
 
     measured = {}
@@ -500,8 +542,7 @@ def main():
         chain_runs = []
         for deck, (level, units) in chains.items():
             if level == end:
-                rises = settled_edges(deck.with_suffix(".txt"), [f"tap{k}" for k in range(len(units) + 1)], vdd, "rise")
-                chain_runs.append((units, list(np.diff(rises))))
+                chain_runs.append((units, chain_delays(deck.with_suffix(".txt"), len(units), vdd)))
         delay[end] = level_delays(chain_runs, first, last)
         level = delay[end][0]
         log(f"stage delay ps at {end}: " + " ".join(f"{level[n] * 1e12:.2f}" for n in range(UNITS + 1)))
@@ -531,6 +572,7 @@ def main():
         "u_max_ps": float(steps.max() * ps),
         "u_min_ps": float(steps.min() * ps),
         "sum_check_ps": float(max(check, key=abs) * ps),
+        "carry_495_ps": float((measured[("ps", 496)]["rise"] - measured[("ps", 495)]["rise"]) * ps),
     }
     for level in ("pf", "pm", "ps"):
         results[f"d0_{level}_ps"] = measured[(level, 0)]["rise"] * ps

@@ -150,7 +150,8 @@ def open_loop(workdir, name, band, vctrl, cycles, header, netlist, pre=0):
     body += driver_lines(band, pre, 0) + ["xdcp llo ndcp vdd 0 drvinv nf=2", "xdcp2 ndcp cp_en vdd 0 drvinv nf=2"]
     if vctrl is not None:
         body.append(f".ic v(xcore.vctrl)={vctrl} v(xcore.vn)={vctrl}")
-    probes = ["v(xcore.tap0)", "v(xcore.ck0)", "v(xcore.ck16)", "v(tap16)", "v(xcore.vctrl)", "v(xcore.late)"]
+    probes = ["v(xcore.tap0)", "v(xcore.ck0)", "v(xcore.ck16)", "v(xcore.vctrl)", "v(xcore.late)"]
+    probes += [f"v(tap{k})" for k in range(1, 17)]
     write_deck(deck, f"open loop {name}: band {band}, vctrl {vctrl}, preset {pre}",
                body, f"{cycles * PERIOD:.4e}", probes, STEP)
     seconds = run_deck(deck)
@@ -179,6 +180,23 @@ def ladder(workdir, header, netlist):
 def settled(edges):
     """Edges after the first two periods; the runs start from zero volts on every node (uic)."""
     return edges[edges > 2 * PERIOD]
+
+
+def chained_delay(t, v, vdd, skip):
+    """Tap-16 delay from the tap-to-tap steps, each far under half a period, so any D pairs without doubt."""
+    names = ["v(xcore.tap0)"] + [f"v(tap{k})" for k in range(1, 17)]
+    edges = [settled(dllmeas.crossings(t, v[name], vdd / 2, "rise")) for name in names]
+    total = 0.0
+    for before, after in zip(edges, edges[1:]):
+        steps = []
+        for edge in before[skip:]:
+            later = after[after > edge]
+            if later.size:
+                steps.append(later[0] - edge)
+        if not steps:
+            raise BenchError("a tap has no edge after its neighbour's; the line did not run")
+        total += float(np.median(steps))
+    return total
 
 
 def delays(wave, skip):
@@ -339,8 +357,13 @@ def main():
                 for b in BAND_CODES}
         waves = {b: job.result()[0] for b, job in jobs.items()}
     low, high = BAND_CODES
-    err = {b: delays(waves[b], 4)[0] for b in waves}
-    vmid = delays(waves[low], 4)[2]
+    vdd_level = float(env("SIGNOFF_VDD"))
+    err = {}
+    for b, wave in waves.items():
+        t, v = dllmeas.read_wrdata(wave)
+        err[b] = chained_delay(t, v, vdd_level, 2) - PERIOD
+    t, v = dllmeas.read_wrdata(waves[low])
+    vmid = float(np.mean(v["v(xcore.vctrl)"][t > t[-1] / 2]))
     step = (err[high] - err[low]) / (high - low)
     if step <= 0:
         raise BenchError(f"band run: delay does not grow with the band ({err})")

@@ -36,8 +36,9 @@ First review of the plan
      - breaks phase error
      - ck0 is driven by a starved stage copy (S0) and ck16 carries a dummy stage input. The divider and
        guard samplers hang on tap0 inside its 2 fF.
-     - Line bench: 20-80 % edge times of ck0, ck8 and ck16 and the TB0 against TB16 delay. Phase error
-       at ss in the loop bench.
+     - Line bench: 20-80 % edge times of ck0, ck8 and ck16 and the TB0 against TB16 delay (at tt and
+       25 C: 12.4, 11.4 and 12.0 ps rising, 0.04 ps). Phase error at ss in the loop bench. The held
+       run first failed on this case (doc/failures/loop-held-one-sided.md).
    * - 4
      - The sampled loop with the pump's latency has a bandwidth of 55 to 87 MHz where the formula gave
        48 MHz.
@@ -50,8 +51,9 @@ First review of the plan
      - breaks function
      - Flags, guard and comparator outputs are registered on clk_div's rising edge and cleared just
        after; the logic samples on the falling edge.
-     - Flags bench (divider, detector and flags into a flop clocked 150 ps late, alternating decisions):
-       both flags in every divided cycle.
+     - Flags bench (benches/flags_tb.sp: divider, detector and flags into a flop clocked through a
+       clock-tree delay, alternating decisions): both flags in 8 of 8 divided cycles at tt, ss, ss at
+       1.8 GHz, ss at -40 C and ff. Run outside CI, as it takes 8 to 10 CPU minutes.
    * - 6
      - Pulses between the APB clock and clk_div were dropped at some clock ratios, and ``locked``
        stayed high through a clock outage.
@@ -70,7 +72,8 @@ First review of the plan
      - risks the ramp row
      - Superseded by the thermometer loads of the second review (case 1), retimed on one clock node.
      - Line bench ``line.carry_shift_ps`` at 255 to 256 and back and 127 to 128, edges in flight, with
-       and without a 10 ps coarse/fine skew.
+       and without a 10 ps coarse/fine skew (``make carry``): 2.08 ps and 1.85 ps at tt. Not yet run at
+       ss and ff.
    * - 9
      - The spacing budget left out the tap buffers, giving 2.3 ps rms against 2 ps.
      - risks spacing
@@ -81,7 +84,8 @@ First review of the plan
      - cost
      - Split: a settling run with a behavioural line fitted at the corner, then the whole transistor
        deck from the settled point.
-     - Loop bench prints the CPU seconds of each run and per transistor cycle.
+     - Loop bench prints the CPU seconds of each run and per transistor cycle: 14.4 s a cycle for the
+       whole core at tt, against 10 s budgeted.
 
 Second review of the plan
 -------------------------
@@ -102,7 +106,7 @@ Second review of the plan
      - breaks the carry budget, risks the ramp row
      - Thermometer loads: 31 coarse and one fine unit in every stage, so a band step switches at
        most one unit on and one off in any stage.
-     - Line bench ``line.carry_shift_ps``.
+     - Line bench ``line.carry_shift_ps``: 2.08 ps at tt with skew.
    * - 2
      - The held transistor run starts where the behavioural line settled. A fit error of 0.45 % starts
        tap 16 1 ps off, and with delta = 0.05 ps the 32 cycles never reach the lock point, so a 4 ps
@@ -111,7 +115,7 @@ Second review of the plan
      - The held run must show both decisions. Until it does, its start is moved by the mean error
        over Kd and the run repeated. Phase error and dither are taken over complete limit cycles only,
        and the bench reports no figure where both decisions do not occur.
-     - Loop bench ``held`` runs, ``loop.held_limit_cycles``.
+     - Loop bench ``held`` runs, ``loop.held_limit_cycles`` (4 complete limit cycles at tt).
 
 Review of the thermometer loads
 -------------------------------
@@ -133,7 +137,8 @@ specification and the plan.
      - cost
      - Measure the cost on the whole core and set the held cycle count from it; TSPC retiming flops on
        one clock net.
-     - Loop bench ``loop.held_cpu_s_per_cycle``. Retiming flops: pending.
+     - Loop bench ``loop.held_cpu_s_per_cycle`` (14.4 s at tt without the flops). Retiming flops:
+       pending.
    * - 2
      - Every bottom-plate net carries 0.15 fF, so 32 off units add a fixed load at band 0 and shrink
        the tuning ratio.

@@ -41,7 +41,7 @@ def lock_transient(run_dir):
     bottom.set_ylabel("tap 16 error (ps)")
     bottom.set_xlabel("input cycle")
     bottom.legend(fontsize=7)
-    figure.suptitle("Lock transient at tt, 1.5 GHz (loop bench)", fontsize=9)
+    figure.suptitle("Lock transient at tt, 1.5 GHz (loop bench, schematic transistors)", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient_tt.png", dpi=90)
 
@@ -55,17 +55,20 @@ def tuning_curve(run_dir):
         axis.axhline(period_ps, color="grey", lw=0.5, ls=":")
     axis.set_xlabel("band code b")
     axis.set_ylabel("tap 16 delay D (ps)")
-    axis.set_title("Tuning curves at tt (line bench, stage sums)", fontsize=9)
+    axis.set_title("Tuning curves at tt, 25 C (line bench, stage sums of schematic transistors)", fontsize=9)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(OUT / "tuning_tt.png", dpi=90)
 
 
 def main(argv):
+    """plots.py [LOOP_RUN_DIR [LINE_RUN_DIR]]: defaults are the tt runs of `make loop` and `make line`."""
     OUT.mkdir(parents=True, exist_ok=True)
     build = ROOT / "build" / "signoff"
-    lock_transient(build / "dll.sim.loop" / "spec" / "loop" / "tt")
-    tuning_curve(build / "dll.sim.line" / "spec" / "line" / "tt")
+    loop_dir = Path(argv[1]) if len(argv) > 1 else build / "dll.sim.loop" / "spec" / "loop" / "tt"
+    line_dir = Path(argv[2]) if len(argv) > 2 else build / "dll.sim.line" / "spec" / "line" / "tt"
+    lock_transient(loop_dir)
+    tuning_curve(line_dir)
     return 0
 
 

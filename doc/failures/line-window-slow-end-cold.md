@@ -9,5 +9,6 @@ over the corners.
 We raised the bottom of the window to vlo = 0.45 vdd (vps 0.464 vdd) and moved vpm to the middle of the
 new range. At ff 125 C this alone would drop band 511 at the slow end to about 720 ps, so the unit grew
 from 1.4 to 2.0 fF. Band 511 at ff 125 C then reached 934 ps and band 0 at the fast end of ss 125 C stays
-at 386 ps. At ss -40 C band 496 at the slow end came to 224 ps a stage and kept its pulses; the steps
-there are far over 3 ps, which the band overlap allows.
+at 386 ps. At ss -40 C band 496 at the slow end came to about 182 ps a stage and the line kept its
+pulses after the first one (line-bench-first-pulse-lost.md). The steps there are far over 3 ps, which
+the band overlap allows.
