@@ -367,12 +367,23 @@ def main():
     step = (err[high] - err[low]) / (high - low)
     if step <= 0:
         raise BenchError(f"band run: delay does not grow with the band ({err})")
-    lock_band = int(round(low - err[low] / step))
+    # D(b) bends, so one more code from a secant of the nearer pair places the crossing
+    guess = min(511, max(0, int(round(low - err[low] / step))))
+    if guess not in err:
+        wave, _ = open_loop(workdir, f"band{guess}", guess, levels["vpm"], BAND_CYCLES, header, netlist, 2)
+        t, v = dllmeas.read_wrdata(wave)
+        err[guess] = chained_delay(t, v, vdd_level, 2) - PERIOD
+    codes = sorted(err, key=lambda b: abs(err[b]))[:2]
+    first, second = codes
+    step = (err[second] - err[first]) / (second - first) if second != first else step
+    if step <= 0:
+        raise BenchError(f"band run: delay does not grow with the band ({err})")
+    lock_band = int(round(first - err[first] / step))
     band = min(511, max(0, lock_band + BAND_OFFSET))
     cpu["band"] = _child_cpu() - mark
-    log(f"band run: error {err[low]*1e12:.2f} ps at {low}, {err[high]*1e12:.2f} ps at {high}, "
-        f"{step*1e12:.3f} ps a code, vpm {vmid:.4f} V; band {band} ({BAND_OFFSET:+d} codes from the "
-        f"crossing, for a phase error at release)")
+    log("band run: " + ", ".join(f"error {err[b]*1e12:.2f} ps at {b}" for b in sorted(err))
+        + f"; {step*1e12:.3f} ps a code near the crossing, vpm {vmid:.4f} V; band {band} "
+        f"({BAND_OFFSET:+d} codes from the crossing, for a phase error at release)")
 
     # fit run: D(v) of the whole core at that band, pump off
     mark = _child_cpu()
@@ -480,16 +491,16 @@ def save_series(path, at, err, late, vctrl):
 
 BAND_CODES = (192, 320)
 BAND_CYCLES = 8
-BAND_OFFSET = 4
+BAND_OFFSET = 2
 FIT_OFFSETS = (-0.015, 0.0, 0.015)
 FIT_CYCLES = 8
-SETTLE_CYCLES = 300
+SETTLE_CYCLES = 400
 RELEASE_CYCLE = 60
 PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo")
 HELD_CYCLES = 40
 HELD_WINDOW = 32
 ENABLE_CYCLE = 3
-HELD_ATTEMPTS = 3
+HELD_ATTEMPTS = 2
 HELD_STEP = 1.0e-12
 SWAP_STAGES = [("pd", "cp", "obs"), ("cp", "obs")]
 STEP = f"{PERIOD / 200:.3e}"

@@ -36,9 +36,10 @@ First review of the plan
      - breaks phase error
      - ck0 is driven by a starved stage copy (S0) and ck16 carries a dummy stage input. The divider and
        guard samplers hang on tap0 inside its 2 fF.
-     - Line bench: 20-80 % edge times of ck0, ck8 and ck16 and the TB0 against TB16 delay (at tt and
-       25 C: 12.4, 11.4 and 12.0 ps rising, 0.04 ps). Phase error at ss in the loop bench. The held
-       run first failed on this case (doc/failures/loop-held-one-sided.md).
+     - Line bench: 20-80 % edge times of ck0, ck8 and ck16 and the TB0 against TB16 delay (tt at
+       -40 C: 9.6, 9.1 and 9.3 ps rising, 0.01 ps; tt at 125 C: 12.7, 11.9 and 12.1 ps, 0.06 ps).
+       Phase error at ss in the loop bench. The held run first failed on this case
+       (doc/failures/loop-held-one-sided.md).
    * - 4
      - The sampled loop with the pump's latency has a bandwidth of 55 to 87 MHz where the formula gave
        48 MHz.
@@ -72,8 +73,8 @@ First review of the plan
      - risks the ramp row
      - Superseded by the thermometer loads of the second review (case 1), retimed on one clock node.
      - Line bench ``line.carry_shift_ps`` at 255 to 256 and back and 127 to 128, edges in flight, with
-       and without a 10 ps coarse/fine skew (``make carry``): 2.08 ps and 1.85 ps at tt. Not yet run at
-       ss and ff.
+       and without a 10 ps coarse/fine skew (``make carry``): 2.08 ps and 1.85 ps at tt on the earlier
+       stage. Not yet run on the present stage, nor at ss and ff.
    * - 9
      - The spacing budget left out the tap buffers, giving 2.3 ps rms against 2 ps.
      - risks spacing
@@ -106,7 +107,9 @@ Second review of the plan
      - breaks the carry budget, risks the ramp row
      - Thermometer loads: 31 coarse and one fine unit in every stage, so a band step switches at
        most one unit on and one off in any stage.
-     - Line bench ``line.carry_shift_ps``: 2.08 ps at tt with skew.
+     - Line bench ``line.carry_shift_ps``: 2.08 ps at tt with skew, on the earlier stage. The split of
+       the units over both inverters makes carries from an even coarse code about twice an ordinary
+       step (doc/failures/dstage-split-carry-step.md), which this run has yet to bound.
    * - 2
      - The held transistor run starts where the behavioural line settled. A fit error of 0.45 % starts
        tap 16 1 ps off, and with delta = 0.05 ps the 32 cycles never reach the lock point, so a 4 ps

@@ -46,29 +46,31 @@ def lock_transient(run_dir):
     figure.savefig(OUT / "lock_transient_tt.png", dpi=90)
 
 
-def tuning_curve(run_dir):
-    data = read_csv(run_dir / "tuning.csv")
+def tuning_curve(run_dirs):
     figure, axis = plt.subplots(figsize=(7, 4))
-    for key, label in (("d_fast_ps", "usable fast end (vpf)"), ("d_slow_ps", "usable slow end (vps)")):
-        axis.plot(data["band"], data[key], lw=1, label=label)
+    for run_dir in run_dirs:
+        data = read_csv(run_dir / "tuning.csv")
+        where = run_dir.name.replace("_temp_", " at ") + " C"
+        for key, label in (("d_fast_ps", "usable fast end (vpf)"), ("d_slow_ps", "usable slow end (vps)")):
+            axis.plot(data["band"], data[key], lw=1, label=f"{label}, {where}")
     for period_ps in (1e12 / 1.8e9, 1e12 / 1.5e9, 1e12 / 1.2e9):
         axis.axhline(period_ps, color="grey", lw=0.5, ls=":")
     axis.set_xlabel("band code b")
     axis.set_ylabel("tap 16 delay D (ps)")
-    axis.set_title("Tuning curves at tt, 25 C (line bench, stage sums of schematic transistors)", fontsize=9)
+    axis.set_title("Tuning curves at tt (line bench, stage sums of schematic transistors)", fontsize=9)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(OUT / "tuning_tt.png", dpi=90)
 
 
 def main(argv):
-    """plots.py [LOOP_RUN_DIR [LINE_RUN_DIR]]: defaults are the tt runs of `make loop` and `make line`."""
+    """plots.py [LOOP_RUN_DIR [LINE_RUN_DIR ...]]: defaults are the tt runs of `make loop` and `make line`."""
     OUT.mkdir(parents=True, exist_ok=True)
     build = ROOT / "build" / "signoff"
     loop_dir = Path(argv[1]) if len(argv) > 1 else build / "dll.sim.loop" / "spec" / "loop" / "tt"
-    line_dir = Path(argv[2]) if len(argv) > 2 else build / "dll.sim.line" / "spec" / "line" / "tt"
+    line_dirs = [Path(arg) for arg in argv[2:]] or sorted((build / "dll.sim.line" / "spec" / "line").glob("tt_temp_*"))
     lock_transient(loop_dir)
-    tuning_curve(line_dir)
+    tuning_curve(line_dirs)
     return 0
 
 

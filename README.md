@@ -31,51 +31,66 @@ inside that window.
 
 ## Results
 
-Each figure names the run that made it and whether it comes from transistors (schematic netlists
-simulated in ngspice), a behavioural stand-in or the model.
+All figures come from ngspice runs of the schematic netlists (transistors) unless a row says
+otherwise. No figure comes from the model yet, and there is no layout. "loop tt" is the loop bench at
+tt (`make loop`, that is `signoff sim signoff/dll.toml loop --corner tt`); "line X" is the line bench
+through `signoff sim` at corner X and the temperature named; block benches are the decks in benches/
+at the corner named, run outside CI.
 
-All figures are from ngspice runs of the schematic netlists (transistors) unless a row says
-otherwise. No figure here comes from the model yet, and there is no layout. "loop tt" is the loop
-bench at tt (`make loop`, that is `signoff sim signoff/dll.toml loop --corner tt`); "line tt" is the
-line bench run at tt and 25 °C outside `signoff`, with the same deck generator; block benches are
-the decks in benches/ at the corner named.
+### Closed loop at 1.5 GHz
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock at 1.5 GHz, tt | 1 (locked) | 1 | loop tt: settle run, then held run on the whole transistor core |
-| Mean phase error of tap 16, tt | 0.34 ps | 3 ps (row at ss) | loop tt, held run, over 4 complete limit cycles |
-| Dither of tap 16, tt | 0.22 ps peak to peak | 4 ps | loop tt, held run |
-| Dither in the settle run, tt | 0.12 ps peak to peak | | loop tt, settle run (behavioural line, transistor detector, pump and bias) |
-| Settling from a 4.7 ps preset error | about 85 cycles after release | | loop tt, settle run |
-| Kd = -dD/dvctrl at the middle preset | 0.953 ps/mV | | loop tt, fit run |
-| Tap-16 step per cycle (delta) near the middle preset | 0.056 ps | 0.035 to 0.18 ps (plan) | loop tt, settle run, slope of the error before lock |
-| CPU per input cycle, whole transistor core (about 1,200 devices, 200 more in the bench's drivers) | 14.4 s | 10 s (plan) | loop tt, held run, 40 cycles in 577 s |
-| D at band 0, usable fast end (tmin) | 307 ps | at most 555.6 ps | line tt |
-| D at band 511, usable slow end (tmax) | 1804 ps | at least 833.3 ps | line tt |
-| Least overlap of adjacent bands | 99.75 % | at least 10 % | line tt |
-| Largest and smallest band step u | 4.10 and 0.40 ps | 0 < u at most 3 ps (plan) | line tt |
-| D(0) and D(496) at the fast, middle and slow presets | 307/733, 324/811, 586/1767 ps | | line tt |
-| Edge times 20-80 % rising, ck0, ck8, ck16 | 12.4, 11.4, 12.0 ps | within 10 % (plan) | line tt |
-| TB0 against TB16 delay | 0.04 ps | | line tt |
-| Rising minus falling D at the middle preset | +40.6 ps | | line tt |
-| Largest tap-16 shift of an edge in flight at a carry, with a 10 ps coarse/fine skew | 2.08 ps (255 to 256), 1.85 ps (127 to 128) | 3 ps (plan) | line bench carry runs at tt, middle preset, before the S0 and dummy stage took the band |
-| Receiver duty cycle, worst | 50.17 % | 50 ± 2 % (plan) | rx_tb.sp, ss 125 °C, 1.8 GHz, 40 cases over corners, common mode and swing |
-| Receiver power at 1.8 GHz | 86 µW | 250 µW (plan) | rx_tb.sp at tt |
-| Detector offset, nominal devices | -0.002 ps | 1.2 ps (plan) | pd_tb.sp at tt, ss, ff and both temperatures, 1.5 GHz |
-| Detector window | early for 0.55T to T, late for T to 1.49T; late up to 0.53T at the lower edge | (0.5T, 1.5T) | pd_tb.sp and a sweep at tt |
-| Both flags in every divided cycle | 8 of 8 | all | flags_tb.sp at tt, ss 125 °C, ss 1.8 GHz, ss -40 °C, ff -40 °C |
+| Lock, tt | LOOP_LOCKED | 1 | loop tt: settle run, then held run on the whole transistor core |
+| Mean phase error of tap 16, tt | LOOP_PE ps | 3 ps (row at ss) | loop tt, held run, over LOOP_LC complete limit cycles |
+| Dither of tap 16, tt | LOOP_DITHER ps peak to peak | 4 ps | loop tt, held run |
+| Dither in the settle run, tt | LOOP_SDITHER ps peak to peak | | loop tt, settle run (behavioural line, transistor detector, pump and bias) |
+| Phase error at release from the middle preset | LOOP_START ps | | loop tt, settle run |
+| Kd = -dD/dvctrl at the lock point | LOOP_KD ps/mV | | loop tt, fit run |
+| CPU per input cycle, whole transistor core (about 1,200 devices, 200 more in the bench's drivers) | LOOP_CPU s | 10 s (plan) | loop tt, held run |
+
+LOOP_CORNERS
+
+### Line, range and bands
+
+| Run | tmin (ps) | tmax (ps) | overlap (%) | u max / min (ps) | rise minus fall D (ps) | line CPU (s) |
+|---|---|---|---|---|---|---|
+| line tt, -40 C | 246.4 | 1661 | 99.44 | 3.92 / 0.43 | +0.80 | 318 |
+| line tt, 125 C | 289.8 | 1491 | 98.65 | 3.32 / 0.58 | -1.85 | 277 |
+| line ss, -40 C | 328.8 | 2930 | 99.61 | 7.88 / 0.64 | -2.02 | 427 |
+| line ss, 125 C | 385.5 | 2404 | 98.87 | 5.22 / 0.83 | +4.81 | 397 |
+| line ff, -40 C | 191.9 | 931.1 | 99.05 | 2.02 / 0.20 | +0.20 | 264 |
+| line ff, 125 C | 225.5 | 934.5 | 98.68 | 2.01 / 0.43 | +0.72 | 248 |
+| Limit | at most 555.6 | at least 833.3 | at least 10 | plan: 0 < u at most 3, at most 1.6 at ss | | |
+
+The 20-80 % rising edge times of ck0, ck8 and ck16 are 9.6, 9.1 and 9.3 ps at tt and -40 C, and
+12.7, 11.9 and 12.1 ps at 125 C, within the plan's 10 %; tap buffers 0 and 16 differ by 0.01 and 0.06 ps.
+The band step misses the plan's 3 ps at tt and ss, and carries from an even coarse code are about
+twice an ordinary step (doc/failures/dstage-split-carry-step.md). The ss -40 C slow-end runs stop
+before tap 16 has settled, so u there is not trustworthy. The shift of an edge in flight at a
+carry (`make carry`) was 2.08 ps at tt with a 10 ps coarse/fine skew on the previous stage, whose
+units all sat on the first inverter; it has not been run on the present stage.
+
+### Blocks
+
+| Figure | Value | Limit (plan) | Run |
+|---|---|---|---|
+| Receiver duty cycle, worst | 50.17 % | 50 ± 2 % | rx_tb.sp, ss 125 C, 1.8 GHz, worst of 40 cases over corners, common mode and swing |
+| Receiver power at 1.8 GHz | 86 µW | 250 µW | rx_tb.sp at tt |
+| Detector offset, nominal devices | -0.002 ps | 1.2 ps | pd_tb.sp at tt, ss and ff at both temperatures, 1.5 GHz |
+| Detector window | early from 0.55T to T, late from T to 1.49T, and late up to 0.53T at the lower edge | (0.5T, 1.5T) | pd_tb.sp and a sweep at tt |
+| Both flags in every divided cycle | 8 of 8 | all | flags_tb.sp at tt, ss 125 C, ss at 1.8 GHz, ss -40 C, ff -40 C |
 | Divider | divides by 8 from 1.2 to 1.8 GHz | every corner | div8 decks at tt, ss and ff at both temperatures |
-| Pump Icp at vlo+10 mV, vpm, vhi-10 mV | 3.8, 74, 251 nA; up/down mismatch 0.06 % at most | 2 % (plan) | cp_tb.sp at tt |
-| Comparator offset, kickback on the ladder tap | 0.015 mV, 0.023 mV | 10 mV, 0.2 mV (plan) | cmp_tb.sp at tt |
+| Pump Icp at vlo+10 mV, vpm, vhi-10 mV | 3.8, 74, 251 nA, up/down within 0.06 % | 2 % | cp_tb.sp at tt, with the ladder before it was widened |
+| Comparator offset, kickback on the ladder tap | 0.015 mV, 0.023 mV | 10 mV, 0.2 mV | cmp_tb.sp at tt |
 
 The stand-ins were swapped for transistors one block at a time at tt (`make swaps`), and the loop
 locked at every step: stand-in detector and pump, then the transistor detector, then the transistor
 pump and bias (the settle run), then the whole core (the held run). The first two steps come from one
-loop run at tt and the last two from the next, after the pump's current was corrected
-(doc/failures/cp-icp-too-small.md).
+loop run at tt on the previous delay stage, and the last two from the loop run above.
 
-Figures at ss and ff, and every row of the specification that is not met yet, are listed in
-`signoff/pending` with the reason, and printed by CI.
+Every figure not met yet, and every row of the specification that is not built yet, is listed in
+`signoff/pending` with its reason, and CI prints that list.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
