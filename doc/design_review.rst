@@ -38,7 +38,7 @@ First review of the plan
        guard samplers hang on tap0 inside its 2 fF.
      - Line bench: 20-80 % edge times of ck0, ck8 and ck16 and the TB0 against TB16 delay (tt at
        -40 C: 9.6, 9.1 and 9.3 ps rising, 0.01 ps; tt at 125 C: 12.7, 11.9 and 12.1 ps, 0.06 ps).
-       Phase error at ss in the loop bench. The held run first failed on this case
+       Phase error at ss in the loop bench: -0.11 ps. The held run first failed on this case
        (doc/failures/loop-held-one-sided.md).
    * - 4
      - The sampled loop with the pump's latency has a bandwidth of 55 to 87 MHz where the formula gave
@@ -85,8 +85,8 @@ First review of the plan
      - cost
      - Split: a settling run with a behavioural line fitted at the corner, then the whole transistor
        deck from the settled point.
-     - Loop bench prints the CPU seconds of each run and per transistor cycle: 14.4 s a cycle for the
-       whole core at tt, against 10 s budgeted.
+     - Loop bench prints the CPU seconds of each run and per transistor cycle: 14.9 to 16.3 s a cycle
+       for the whole core, against 10 s budgeted. A whole CI run took 38 minutes on eight cores.
 
 Second review of the plan
 -------------------------
@@ -118,7 +118,9 @@ Second review of the plan
      - The held run must show both decisions. Until it does, its start is moved by the mean error
        over Kd and the run repeated. Phase error and dither are taken over complete limit cycles only,
        and the bench reports no figure where both decisions do not occur.
-     - Loop bench ``held`` runs, ``loop.held_limit_cycles`` (4 complete limit cycles at tt).
+     - Loop bench ``held`` runs, ``loop.held_limit_cycles`` (1, 2 and 3 complete limit cycles at tt, ss
+       and ff). At ss the first held run saw only early decisions and the second, moved by 1 ps over
+       Kd, locked.
 
 Review of the thermometer loads
 -------------------------------
@@ -140,7 +142,7 @@ specification and the plan.
      - cost
      - Measure the cost on the whole core and set the held cycle count from it; TSPC retiming flops on
        one clock net.
-     - Loop bench ``loop.held_cpu_s_per_cycle`` (14.4 s at tt without the flops). Retiming flops:
+     - Loop bench ``loop.held_cpu_s_per_cycle`` (14.9 to 16.3 s without the flops). Retiming flops:
        pending.
    * - 2
      - Every bottom-plate net carries 0.15 fF, so 32 off units add a fixed load at band 0 and shrink

@@ -32,35 +32,42 @@ inside that window.
 ## Results
 
 All figures come from ngspice runs of the schematic netlists (transistors) unless a row says
-otherwise. No figure comes from the model yet, and there is no layout. "loop tt" is the loop bench at
-tt (`make loop`, that is `signoff sim signoff/dll.toml loop --corner tt`); "line X" is the line bench
-through `signoff sim` at corner X and the temperature named; block benches are the decks in benches/
-at the corner named, run outside CI.
+otherwise. No figure comes from the model yet, and there is no layout. "loop" is the loop bench at
+each corner in a run of `.ci/run` on a clean clone of commit 195a767 (`make loop` repeats it at tt);
+"line X" is the line bench at corner X and the temperature named, in the same run; block benches are
+the decks in benches/ at the corner named, run outside CI.
 
 ### Closed loop at 1.5 GHz
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Lock, tt | LOOP_LOCKED | 1 | loop tt: settle run, then held run on the whole transistor core |
-| Mean phase error of tap 16, tt | LOOP_PE ps | 3 ps (row at ss) | loop tt, held run, over LOOP_LC complete limit cycles |
-| Dither of tap 16, tt | LOOP_DITHER ps peak to peak | 4 ps | loop tt, held run |
-| Dither in the settle run, tt | LOOP_SDITHER ps peak to peak | | loop tt, settle run (behavioural line, transistor detector, pump and bias) |
-| Phase error at release from the middle preset | LOOP_START ps | | loop tt, settle run |
-| Kd = -dD/dvctrl at the lock point | LOOP_KD ps/mV | | loop tt, fit run |
-| CPU per input cycle, whole transistor core (about 1,200 devices, 200 more in the bench's drivers) | LOOP_CPU s | 10 s (plan) | loop tt, held run |
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Lock (1 = locked) | 1 | 1 | 1 | 1 | loop: settle run, then held run on the whole transistor core |
+| Mean phase error of tap 16 | +0.36 ps | -0.11 ps | +0.47 ps | 3 ps (row at ss) | loop, held run, over complete limit cycles |
+| Complete limit cycles in the held run | 1 | 2 | 3 | | loop, held run |
+| Dither of tap 16, peak to peak | 0.14 ps | 0.15 ps | 0.23 ps | 4 ps | loop, held run |
+| Dither in the settle run, peak to peak | 0.09 ps | 0.06 ps | 0.13 ps | | loop, settle run (behavioural line, transistor detector, pump and bias) |
+| Band used | 289 | 155 | 511 | | loop, band run (two codes and a secant step, then 2 codes off the crossing) |
+| Phase error at release from the middle preset | +4.5 ps | +9.4 ps | -5.1 ps | | loop, settle run |
+| Kd = -dD/dvctrl at the middle preset | 0.62 ps/mV | 0.68 ps/mV | 0.47 ps/mV | | loop, fit run |
+| Held runs needed before both decisions showed | 1 | 2 | 1 | | loop, held runs |
+| CPU per input cycle, whole transistor core | 16.1 s | 14.9 s | 16.3 s | 10 s (plan) | loop, held run, with eight benches sharing eight cores |
+| CPU of the whole loop bench | 1,832 s | 2,324 s | 1,847 s | | loop, sum of its runs |
 
-LOOP_CORNERS
+The whole core has about 1,200 devices, and the bench's drivers about 200 more. At ss the first held
+run started 1.05 ps early of the detector's lock point and saw only early decisions, so the bench moved
+its start by 1 ps over Kd and the second run locked. The same loop at tt on the previous delay stage,
+whose units all sat on the first inverter, gave a phase error of 0.34 ps and a dither of 0.22 ps.
 
 ### Line, range and bands
 
 | Run | tmin (ps) | tmax (ps) | overlap (%) | u max / min (ps) | rise minus fall D (ps) | line CPU (s) |
 |---|---|---|---|---|---|---|
-| line tt, -40 C | 246.4 | 1661 | 99.44 | 3.92 / 0.43 | +0.80 | 318 |
-| line tt, 125 C | 289.8 | 1491 | 98.65 | 3.32 / 0.58 | -1.85 | 277 |
-| line ss, -40 C | 328.8 | 2930 | 99.61 | 7.88 / 0.64 | -2.02 | 427 |
-| line ss, 125 C | 385.5 | 2404 | 98.87 | 5.22 / 0.83 | +4.81 | 397 |
-| line ff, -40 C | 191.9 | 931.1 | 99.05 | 2.02 / 0.20 | +0.20 | 264 |
-| line ff, 125 C | 225.5 | 934.5 | 98.68 | 2.01 / 0.43 | +0.72 | 248 |
+| line tt, -40 C | 246.4 | 1661 | 99.44 | 3.92 / 0.43 | +0.80 | 303 |
+| line tt, 125 C | 289.8 | 1491 | 98.65 | 3.32 / 0.58 | -1.85 | 266 |
+| line ss, -40 C | 328.8 | 2930 | 99.61 | 7.88 / 0.64 | -2.02 | 396 |
+| line ss, 125 C | 385.5 | 2404 | 98.87 | 5.22 / 0.83 | +4.81 | 333 |
+| line ff, -40 C | 191.9 | 931.1 | 99.05 | 2.02 / 0.20 | +0.20 | 250 |
+| line ff, 125 C | 225.5 | 934.5 | 98.68 | 2.01 / 0.43 | +0.72 | 229 |
 | Limit | at most 555.6 | at least 833.3 | at least 10 | plan: 0 < u at most 3, at most 1.6 at ss | | |
 
 The 20-80 % rising edge times of ck0, ck8 and ck16 are 9.6, 9.1 and 9.3 ps at tt and -40 C, and
@@ -82,12 +89,13 @@ units all sat on the first inverter; it has not been run on the present stage.
 | Both flags in every divided cycle | 8 of 8 | all | flags_tb.sp at tt, ss 125 C, ss at 1.8 GHz, ss -40 C, ff -40 C |
 | Divider | divides by 8 from 1.2 to 1.8 GHz | every corner | div8 decks at tt, ss and ff at both temperatures |
 | Pump Icp at vlo+10 mV, vpm, vhi-10 mV | 3.8, 74, 251 nA, up/down within 0.06 % | 2 % | cp_tb.sp at tt, with the ladder before it was widened |
+| Pump up/down mismatch at the bottom of the window | 97 % (ss 125 C), 28 % (ff 125 C) | 2 % | cp_tb.sp; the up device's leakage, not fixed yet |
 | Comparator offset, kickback on the ladder tap | 0.015 mV, 0.023 mV | 10 mV, 0.2 mV | cmp_tb.sp at tt |
 
 The stand-ins were swapped for transistors one block at a time at tt (`make swaps`), and the loop
 locked at every step: stand-in detector and pump, then the transistor detector, then the transistor
 pump and bias (the settle run), then the whole core (the held run). The first two steps come from one
-loop run at tt on the previous delay stage, and the last two from the loop run above.
+loop run at tt on the previous delay stage, and the last two from the loop run at tt above.
 
 Every figure not met yet, and every row of the specification that is not built yet, is listed in
 `signoff/pending` with its reason, and CI prints that list.
