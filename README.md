@@ -70,8 +70,11 @@ whose units all sat on the first inverter, gave a phase error of 0.34 ps and a d
 | line ff, 125 C | 225.5 | 934.5 | 98.68 | 2.01 / 0.43 | +0.72 | 229 |
 | Limit | at most 555.6 | at least 833.3 | at least 10 | plan: 0 < u at most 3, at most 1.6 at ss | | |
 
-The 20-80 % rising edge times of ck0, ck8 and ck16 are 9.6, 9.1 and 9.3 ps at tt and -40 C, and
-12.7, 11.9 and 12.1 ps at 125 C, within the plan's 10 %; tap buffers 0 and 16 differ by 0.01 and 0.06 ps.
+At band 0 and the fast end, the 20-80 % rising edge times of ck0, ck8 and ck16 are 9.6, 9.1 and
+9.3 ps at tt and -40 C, and 12.7, 11.9 and 12.1 ps at 125 C, within the plan's 10 %, and tap buffers 0
+and 16 differ by 0.01 and 0.06 ps. Half the units now sit on the stage outputs, so at the lock bands
+the edges are slower: the loop's fit runs give 40, 42 and 34 ps for ck0 (mean of rise and fall) at tt,
+ss and ff.
 The band step misses the plan's 3 ps at tt and ss, and carries from an even coarse code are about
 twice an ordinary step (doc/failures/dstage-split-carry-step.md). The ss -40 C slow-end runs stop
 before tap 16 has settled, so u there is not trustworthy. The shift of an edge in flight at a
