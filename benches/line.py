@@ -18,6 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dllmeas  # noqa: E402
+from benchcommon import SPICEINIT, BenchError, band_lines, env, log  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 1.5e9
@@ -29,38 +30,9 @@ STAGES = 16
 # T/50 aborts with a time step too small at clock_in, the 50 ohm node, so T/200 stays
 MAX_STEP = PERIOD / 200
 CARRY_STEP = PERIOD / 200
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
-"""
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff")
-    return value
-
-
-def log(text):
-    print(f"# {text}", flush=True)
 
 
 # Band code
-
-def band_lines(band):
-    """Coarse lines c[0..30] and fine lines f[0..14] of b = 16c + f."""
-    if not 0 <= band <= 511:
-        raise BenchError(f"band {band} is outside 0..511")
-    coarse, fine = divmod(band, 16)
-    return [int(coarse > j) for j in range(31)], [int(i < fine) for i in range(15)]
-
 
 def stage_units(band):
     """Units switched on in band stages 0..15."""

@@ -2,7 +2,6 @@
 """Closed-loop bench of the DLL at one corner and 1.5 GHz (signoff command bench `loop`)."""
 
 import os
-import shutil
 import subprocess
 import sys
 import time
@@ -13,45 +12,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dllmeas  # noqa: E402
+from benchcommon import SPICEINIT, BenchError, band_lines, env, log  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 1.5e9
 PERIOD = 1.0 / FREQ
-LEVELS = {"fast": 1, "middle": 2, "slow": 3}
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
-"""
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff")
-    return value
-
-
-def log(text):
-    print(f"# {text}", flush=True)
 
 
 # Deck pieces
-
-def band_lines(band):
-    """Coarse and fine thermometer lines of band code b = 16c + f."""
-    if not 0 <= band <= 511:
-        raise BenchError(f"band {band} is outside 0..511")
-    coarse, fine = divmod(band, 16)
-    c = [1 if coarse > j else 0 for j in range(31)]
-    f = [1 if i < fine else 0 for i in range(15)]
-    return c, f
-
 
 def driver_lines(band, pre, cp_en, vdd_net="vdd"):
     """Logic outputs into the core through inverter pairs, as the logic's drivers would."""
@@ -130,8 +98,6 @@ def run_deck(path):
         raise BenchError(f"{path.name} failed: " + "; ".join(bad[:3] or [f"exit {result.returncode}"]))
     return time.time() - begun
 
-
-_cpu_seen = [0.0]
 
 
 def _child_cpu():

@@ -1,0 +1,33 @@
+"""Pieces that the line and loop benches share."""
+
+import os
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def log(text):
+    print(f"# {text}", flush=True)
+
+
+def band_lines(band):
+    """Coarse lines c[0..30] and fine lines f[0..14] of b = 16c + f, as thermometer codes."""
+    if not 0 <= band <= 511:
+        raise BenchError(f"band {band} is outside 0..511")
+    coarse, fine = divmod(band, 16)
+    return [int(coarse > j) for j in range(31)], [int(i < fine) for i in range(15)]
