@@ -20,7 +20,7 @@ signoff: netlists
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	$(SIGNOFF) run signoff/dll.toml
-	@$(PYTHON) scripts/bench_cpu.py build/signoff/dll/report.json
+	@$(PYTHON) scripts/bench_cpu.py build/signoff/dll
 
 # the closed loop at typical, with its figures and the lock-transient plot
 loop: netlists

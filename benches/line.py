@@ -570,7 +570,7 @@ def main():
 
     main_deck = [deck for deck, key in runs.items() if key == ("ps", 511)][0]
     results["cpu_s_per_cycle"] = cpu[main_deck] / (measured[("ps", 511)]["time"] / PERIOD)
-    results["line_cpu_s"] = sum(cpu.values())
+    results["cpu_s"] = sum(cpu.values())
     log("cpu s: " + ", ".join(f"{d.stem} {c:.1f}" for d, c in cpu.items()) + f", total {sum(cpu.values()):.0f}")
     for name, value in results.items():
         print(f"{name} = {value:.4g}")

@@ -1,37 +1,53 @@
 #!/usr/bin/env python3
-"""Print the CPU seconds that each bench reported in a signoff run."""
+"""CPU seconds of every bench run of a signoff run, from the benches' own logs."""
 
-import json
+import re
 import sys
 from pathlib import Path
 
+FIGURE = re.compile(r"^\s*cpu_s\s*=\s*(\S+)\s*$")
 
-def cpu_figures(node, path=""):
-    if isinstance(node, dict):
-        for key, value in node.items():
-            yield from cpu_figures(value, f"{path}.{key}" if path else str(key))
-    elif isinstance(node, list):
-        for index, value in enumerate(node):
-            yield from cpu_figures(value, f"{path}[{index}]")
-    elif isinstance(node, (int, float)) and "cpu_s" in path:
-        yield path, node
+
+class CpuError(RuntimeError):
+    pass
+
+
+def run_cpu(log):
+    """The `cpu_s` figure that one bench run printed; a run without one, or with two, is an error."""
+    found = [match.group(1) for match in map(FIGURE.match, log.read_text(errors="replace").splitlines()) if match]
+    if len(found) != 1:
+        raise CpuError(f"{log}: {len(found)} cpu_s figures, one expected")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise CpuError(f"{log}: cpu_s is not a number: {found[0]!r}") from None
+    if not seconds >= 0:
+        raise CpuError(f"{log}: cpu_s is {seconds}")
+    return seconds
+
+
+def collect(spec):
+    """{(bench, point): seconds} for every command.log under the run's spec folder."""
+    logs = sorted(spec.glob("*/*/command.log"))
+    if not logs:
+        raise CpuError(f"no bench log under {spec}")
+    return {(log.parent.parent.name, log.parent.name): run_cpu(log) for log in logs}
 
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: bench_cpu.py REPORT.json", file=sys.stderr)
+        print("usage: bench_cpu.py BUILD/signoff/NAME", file=sys.stderr)
         return 2
-    report = Path(argv[1])
-    if not report.is_file():
-        print(f"bench_cpu: no report at {report}", file=sys.stderr)
+    try:
+        table = collect(Path(argv[1]) / "spec")
+    except CpuError as error:
+        print(f"bench_cpu: {error}", file=sys.stderr)
         return 1
-    data = json.loads(report.read_text())
-    rows = sorted(cpu_figures(data.get("figures", {})))
-    print("== CPU seconds of each bench (from the benches' own figures)")
-    if not rows:
-        print("no bench reported its CPU time")
-    for name, seconds in rows:
-        print(f"{name} = {seconds:.1f}")
+    print("== CPU seconds of each bench run (each bench's own cpu_s)")
+    width = max(len(f"{bench} {point}") for bench, point in table)
+    for (bench, point), seconds in table.items():
+        print(f"{bench + ' ' + point:<{width}}  {seconds:9.1f}")
+    print(f"{'total':<{width}}  {sum(table.values()):9.1f}")
     return 0
 
 
