@@ -1,0 +1,128 @@
+"""Compile and run a model testbench with Icarus, and collect its figures."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import modelparams
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# figures every testbench must print
+FIGURES = {
+    "model_step_tb": ("cycles", "vctrl_start", "vctrl_end", "error_end_ps", "late_fraction"),
+    "model_lock_tb": ("lock_cycles", "fail", "band", "vctrl", "error_ps"),
+    "model_ramp_tb": ("ramp_lock_drops", "ramp_tap16_ps", "ramp_band_changes", "band_start",
+                      "band_end"),
+    "model_bw_tb": ("bandwidth_mhz", "bw_amplitude_ps", "bandwidth_small_mhz",
+                    "bw_small_amplitude_ps"),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(1fs\)$")
+PROBLEM = re.compile(r"^\s*(ERROR|FATAL)\b")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def sources(top, root=ROOT):
+    model = sorted((root / "model").glob("*.sv"))
+    rtl = sorted((root / "rtl").glob("*.sv"))
+    bench = root / "tb" / f"{top}.sv"
+    if not model:
+        raise ModelError(f"no model sources in {root / 'model'}")
+    if not bench.is_file():
+        raise ModelError(f"no testbench {bench}")
+    return model + rtl + [bench]
+
+
+def compile_bench(top, workdir, root=ROOT):
+    """Compile once per workdir, again only when a source has changed."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    files = sources(top, root)
+    image = workdir / f"{top}.vvp"
+    stamp = workdir / f"{top}.sources"
+    listing = "\n".join(f"{path} {path.stat().st_mtime_ns}" for path in files)
+    if image.is_file() and stamp.is_file() and stamp.read_text() == listing:
+        return image
+
+    image.unlink(missing_ok=True)
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in files]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ModelError("iverilog is not installed") from None
+    messages = result.stdout + result.stderr
+    if result.returncode != 0 or not image.is_file() or re.search(r"(?i)\b(error|sorry)\b", messages):
+        raise ModelError(f"compile of {top} failed:\n{messages}")
+    stamp.write_text(listing)
+    return image
+
+
+def parse(text, expect=()):
+    """Figures of a run's output. Anything else than a figure, a comment or the finish line fails."""
+    figures = {}
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        if not line.strip() or line.lstrip().startswith("#") or FINISH.match(line):
+            continue
+        if PROBLEM.match(line):
+            detail = "\n".join(lines[number:number + 2])
+            raise ModelError(f"model run stopped:\n{detail}")
+        match = FIGURE.match(line)
+        if not match:
+            raise ModelError(f"unparsed line in model output: {line!r}")
+        name, text_value = match.groups()
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise ModelError(f"figure {name} = {text_value!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"figure {name} is {text_value}")
+        if name in figures:
+            raise ModelError(f"figure {name} printed twice")
+        figures[name] = value
+
+    missing = [name for name in expect if name not in figures]
+    if missing:
+        raise ModelError(f"missing figures: {', '.join(missing)}")
+    if not figures:
+        raise ModelError("the run printed no figures")
+    return figures
+
+
+def run(top, params, workdir, plusargs=None, expect=None, root=ROOT):
+    """Run tb/TOP.sv with +params and the plusargs, return its figures.
+
+    params is a file path or a dict as modelparams.read() returns it.
+    """
+    workdir = Path(workdir).resolve()
+    image = compile_bench(top, workdir, root)
+
+    if isinstance(params, dict):
+        path = workdir / f"{top}.params"
+        modelparams.write(path, **params)
+        params = path
+    params = Path(params).resolve()
+    if not params.is_file():
+        raise ModelError(f"no parameter file {params}")
+
+    command = ["vvp", "-n", str(image), f"+params={params}"]
+    command += [f"+{name}={value}" for name, value in (plusargs or {}).items()]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
+    except FileNotFoundError:
+        raise ModelError("vvp is not installed") from None
+    output = result.stdout + result.stderr
+    (workdir / f"{top}.log").write_text(output)
+
+    if result.returncode != 0:
+        tail = "\n".join(output.splitlines()[-6:])
+        raise ModelError(f"{top} exited with {result.returncode}:\n{tail}")
+    if expect is None:
+        expect = FIGURES.get(top, ())
+    return parse(output, expect)
