@@ -29,8 +29,9 @@ class ModelError(RuntimeError):
 
 
 def sources(top, root=ROOT):
-    model = sorted((root / "model").glob("*.sv"))
-    rtl = sorted((root / "rtl").glob("*.sv"))
+    # packages first, since Icarus needs them before the modules that import them
+    model = sorted((root / "model").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+    rtl = sorted((root / "rtl").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
     bench = root / "tb" / f"{top}.sv"
     if not model:
         raise ModelError(f"no model sources in {root / 'model'}")

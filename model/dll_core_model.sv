@@ -1,0 +1,54 @@
+// Real-number model of the DLL's analog core, stepped once per input edge
+`timescale 1fs/1fs
+
+module dll_core_model (
+  input  logic        ckin,
+  input  logic [30:0] c,
+  input  logic [14:0] f,
+  input  logic [1:0]  pre,
+  input  logic        cp_en,
+  input  real         temp_c,
+  input  logic        locked,
+  output logic        late_seen, early_seen, guard, cmp_hi, cmp_lo, clk_div,
+  output logic        late,
+  output real         vctrl,
+  output real         delay_s,
+  output real         error_s,
+  output int          decisions
+);
+  import dll_model_pkg::*;
+
+  logic tap0, pump_late, pump_valid;
+  real  period_s, line_delay_s, current_a;
+  int   edges, band;
+
+  initial begin
+    string path;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "no parameter file: give +params=PATH");
+    load(path);
+  end
+
+  dll_rx_model rx (.ckin, .tap0, .period_s, .edges);
+
+  dll_line_model line (.tap0, .c, .f, .vctrl, .temp_c, .band, .line_delay_s, .delay_s);
+
+  dll_pd_model pd (.tap0, .period_s, .edges, .line_delay_s, .late, .error_s, .decisions,
+                   .pump_late, .pump_valid);
+
+  dll_pump_model pump (.tap0, .period_s, .edges, .pre, .cp_en, .pump_late, .pump_valid, .temp_c,
+                       .vctrl, .current_a);
+
+  dll_div_model div (.tap0, .clk_div);
+
+  dll_flags_model flags (.tap0, .clk_div, .decisions, .late, .line_delay_s, .period_s,
+                         .late_seen, .early_seen, .guard);
+
+  dll_cmp_model cmp (.clk_div, .vctrl, .cmp_hi, .cmp_lo);
+
+  // line inside the detector's window while locked
+  always @(negedge tap0)
+    if (locked === 1'b1 && period_s > 0.0)
+      assert (line_delay_s > 0.5 * period_s && line_delay_s < 1.5 * period_s)
+        else $error("locked with D = %g ps at T = %g ps", line_delay_s * 1e12, period_s * 1e12);
+
+endmodule

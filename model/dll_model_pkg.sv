@@ -1,0 +1,396 @@
+// Parameters of the real-number model: file reader, tables and their interpolation
+`timescale 1fs/1fs
+
+package dll_model_pkg;
+
+  localparam int BANDS = 512;
+  localparam int NV_MAX = 32;
+  localparam int NT_MAX = 8;
+  localparam int SCALARS = 19;
+
+  // scalars, in the order of the parameter file
+  real vdd, cf, vhi, vlo, vpf, vpm, vps;
+  real cmp_hi_threshold, cmp_hi_sense, cmp_lo_threshold, cmp_lo_sense;
+  real pd_offset, pd_latency, pd_low_edge, pd_high_edge;
+  real tap_offset, rx_duty, timing_noise_rms, noise_seed;
+
+  // tables
+  int  line_nv, line_nt, pump_nv, pump_nt;
+  real line_v [0:NV_MAX-1];
+  real line_t [0:NT_MAX-1];
+  real line_d [0:NT_MAX-1][0:NV_MAX-1][0:BANDS-1];
+  real pump_v [0:NV_MAX-1];
+  real pump_t [0:NT_MAX-1];
+  real pump_up [0:NT_MAX-1][0:NV_MAX-1];
+  real pump_down [0:NT_MAX-1][0:NV_MAX-1];
+  real pump_leak [0:NT_MAX-1][0:NV_MAX-1];
+
+  bit loaded = 0;
+
+  string field0, field1, field2, field3, field4, field5, field6;
+  int line_d_count, pump_count [0:2];
+  int line_d_top [0:1];
+  int pump_top [0:2][0:1];
+
+  // bookkeeping of the reader
+  bit  scalar_seen [0:SCALARS-1];
+  real scalar_value [0:SCALARS-1];
+  bit  count_seen [0:3];
+  int  count_value [0:3];
+  bit  line_v_seen [0:NV_MAX-1];
+  bit  line_t_seen [0:NT_MAX-1];
+  bit  pump_v_seen [0:NV_MAX-1];
+  bit  pump_t_seen [0:NT_MAX-1];
+  bit  line_d_seen [0:NT_MAX-1][0:NV_MAX-1][0:BANDS-1];
+  bit  pump_seen [0:2][0:NT_MAX-1][0:NV_MAX-1];
+
+  function automatic string scalar_name(int id);
+    case (id)
+      0: return "vdd";
+      1: return "cf";
+      2: return "vhi";
+      3: return "vlo";
+      4: return "vpf";
+      5: return "vpm";
+      6: return "vps";
+      7: return "cmp_hi_threshold";
+      8: return "cmp_hi_sense";
+      9: return "cmp_lo_threshold";
+      10: return "cmp_lo_sense";
+      11: return "pd_offset";
+      12: return "pd_latency";
+      13: return "pd_low_edge";
+      14: return "pd_high_edge";
+      15: return "tap_offset";
+      16: return "rx_duty";
+      17: return "timing_noise_rms";
+      18: return "noise_seed";
+      default: return "";
+    endcase
+  endfunction
+
+  function automatic int scalar_id(string name);
+    for (int id = 0; id < SCALARS; id++)
+      if (scalar_name(id) == name) return id;
+    return -1;
+  endfunction
+
+  // Number of integer indices in front of the value, -1 for an unknown name
+  function automatic int index_count(string name);
+    if (name == "line_d") return 3;
+    if (scalar_id(name) >= 0) return 0;
+    if (name == "line_nv" || name == "line_nt" || name == "pump_nv" || name == "pump_nt") return 0;
+    if (name == "line_v" || name == "line_t" || name == "pump_v" || name == "pump_t") return 1;
+    if (name == "pump_up" || name == "pump_down" || name == "pump_leak") return 2;
+    return -1;
+  endfunction
+
+  function automatic void store(string path, int number, string name, int index0, int index1, int index2,
+                               real value);
+    int index [0:2];
+    int id;
+    int count;
+    index[0] = index0;
+    index[1] = index1;
+    index[2] = index2;
+
+    // the bulk of a file, first
+    if (name == "line_d") begin
+      if (index[0] >= NT_MAX || index[1] >= NV_MAX || index[2] >= BANDS)
+        $fatal(1, "%s:%0d: line_d index out of range", path, number);
+      if (line_d_seen[index[0]][index[1]][index[2]])
+        $fatal(1, "%s:%0d: line_d %0d %0d %0d is given twice", path, number, index[0], index[1], index[2]);
+      line_d_seen[index[0]][index[1]][index[2]] = 1;
+      line_d[index[0]][index[1]][index[2]] = value;
+      line_d_count++;
+      if (index[0] > line_d_top[0]) line_d_top[0] = index[0];
+      if (index[1] > line_d_top[1]) line_d_top[1] = index[1];
+      return;
+    end
+
+    id = scalar_id(name);
+    if (id >= 0) begin
+      if (scalar_seen[id]) $fatal(1, "%s:%0d: %s is given twice", path, number, name);
+      scalar_seen[id] = 1;
+      scalar_value[id] = value;
+      return;
+    end
+
+    if (index_count(name) == 0) begin
+      id = name == "line_nv" ? 0 : name == "line_nt" ? 1 : name == "pump_nv" ? 2 : 3;
+      count = int'(value);
+      if (real'(count) != value || count < 1 || count > (id % 2 ? NT_MAX : NV_MAX))
+        $fatal(1, "%s:%0d: %s = %g is not a count the model takes", path, number, name, value);
+      if (count_seen[id]) $fatal(1, "%s:%0d: %s is given twice", path, number, name);
+      count_seen[id] = 1;
+      count_value[id] = count;
+    end else if (name == "line_v" || name == "pump_v") begin
+      if (index[0] >= NV_MAX) $fatal(1, "%s:%0d: %s index %0d is too large", path, number, name, index[0]);
+      if (name == "line_v") begin
+        if (line_v_seen[index[0]]) $fatal(1, "%s:%0d: %s %0d is given twice", path, number, name, index[0]);
+        line_v_seen[index[0]] = 1;
+        line_v[index[0]] = value;
+      end else begin
+        if (pump_v_seen[index[0]]) $fatal(1, "%s:%0d: %s %0d is given twice", path, number, name, index[0]);
+        pump_v_seen[index[0]] = 1;
+        pump_v[index[0]] = value;
+      end
+    end else if (name == "line_t" || name == "pump_t") begin
+      if (index[0] >= NT_MAX) $fatal(1, "%s:%0d: %s index %0d is too large", path, number, name, index[0]);
+      if (name == "line_t") begin
+        if (line_t_seen[index[0]]) $fatal(1, "%s:%0d: %s %0d is given twice", path, number, name, index[0]);
+        line_t_seen[index[0]] = 1;
+        line_t[index[0]] = value;
+      end else begin
+        if (pump_t_seen[index[0]]) $fatal(1, "%s:%0d: %s %0d is given twice", path, number, name, index[0]);
+        pump_t_seen[index[0]] = 1;
+        pump_t[index[0]] = value;
+      end
+    end else begin
+      id = name == "pump_up" ? 0 : name == "pump_down" ? 1 : 2;
+      if (index[0] >= NT_MAX || index[1] >= NV_MAX)
+        $fatal(1, "%s:%0d: %s index out of range", path, number, name);
+      if (pump_seen[id][index[0]][index[1]])
+        $fatal(1, "%s:%0d: %s %0d %0d is given twice", path, number, name, index[0], index[1]);
+      pump_seen[id][index[0]][index[1]] = 1;
+      case (id)
+        0: pump_up[index[0]][index[1]] = value;
+        1: pump_down[index[0]][index[1]] = value;
+        default: pump_leak[index[0]][index[1]] = value;
+      endcase
+    end
+  endfunction
+
+  function automatic string field(int k);
+    case (k)
+      0: return field0;
+      1: return field1;
+      2: return field2;
+      3: return field3;
+      4: return field4;
+      5: return field5;
+      default: return field6;
+    endcase
+  endfunction
+
+  // A comment starts at a word that begins with '#'. Splitting with $sscanf keeps the read of a
+  // 15,000-line file to about a second, where a loop over characters took ten.
+  function automatic void parse_line(string path, int number, string text);
+    int count, indices, whole;
+    int index [0:2];
+    string name, word, rest;
+    real value;
+
+    count = $sscanf(text, "%s %s %s %s %s %s %s", field0, field1, field2, field3, field4, field5, field6);
+    if (count < 0) count = 0;
+    for (int k = 0; k < count; k++) begin
+      word = field(k);
+      if (word.len() > 0 && word[0] == "#") begin
+        count = k;
+        break;
+      end
+    end
+    if (count == 0) return;
+
+    name = field(0);
+    indices = index_count(name);
+    if (indices < 0) $fatal(1, "%s:%0d: unknown entry '%s'", path, number, name);
+    if (count != indices + 2)
+      $fatal(1, "%s:%0d: %s takes %0d indices and one value", path, number, name, indices);
+    index[0] = 0;
+    index[1] = 0;
+    index[2] = 0;
+    for (int k = 0; k < indices; k++) begin
+      word = field(1 + k);
+      rest = "";
+      if ($sscanf(word, "%d%s", whole, rest) != 1 || whole < 0 || word[0] == "+")
+        $fatal(1, "%s:%0d: index '%s' is not a whole number", path, number, word);
+      index[k] = whole;
+    end
+    word = field(count - 1);
+    rest = "";
+    if ($sscanf(word, "%g%s", value, rest) != 1 || value != value || value > 1.0e300 || value < -1.0e300)
+      $fatal(1, "%s:%0d: '%s' is not a number", path, number, word);
+    store(path, number, name, index[0], index[1], index[2], value);
+  endfunction
+
+  function automatic string grid_name(int which);
+    case (which)
+      0: return "line_v";
+      1: return "line_t";
+      2: return "pump_v";
+      default: return "pump_t";
+    endcase
+  endfunction
+
+  function automatic real grid_value(int which, int i);
+    case (which)
+      0: return line_v[i];
+      1: return line_t[i];
+      2: return pump_v[i];
+      default: return pump_t[i];
+    endcase
+  endfunction
+
+  function automatic bit grid_seen(int which, int i);
+    case (which)
+      0: return line_v_seen[i];
+      1: return line_t_seen[i];
+      2: return pump_v_seen[i];
+      default: return pump_t_seen[i];
+    endcase
+  endfunction
+
+  function automatic void check_grid(int which, int count);
+    int size = which % 2 ? NT_MAX : NV_MAX;
+    for (int i = 0; i < size; i++) begin
+      if (i < count && !grid_seen(which, i)) $fatal(1, "parameters: missing entry %s %0d", grid_name(which), i);
+      if (i >= count && grid_seen(which, i))
+        $fatal(1, "parameters: %s %0d lies outside its table size", grid_name(which), i);
+      if (i > 0 && i < count && grid_value(which, i) <= grid_value(which, i - 1))
+        $fatal(1, "parameters: %s must be ascending", grid_name(which));
+    end
+  endfunction
+
+  function automatic string pump_name(int id);
+    case (id)
+      0: return "pump_up";
+      1: return "pump_down";
+      default: return "pump_leak";
+    endcase
+  endfunction
+
+  function automatic void check_complete();
+    for (int id = 0; id < SCALARS; id++)
+      if (!scalar_seen[id]) $fatal(1, "parameters: missing entry %s", scalar_name(id));
+    for (int id = 0; id < 4; id++)
+      if (!count_seen[id])
+        $fatal(1, "parameters: missing entry %s", id == 0 ? "line_nv" : id == 1 ? "line_nt" : id == 2 ? "pump_nv" : "pump_nt");
+    line_nv = count_value[0];
+    line_nt = count_value[1];
+    pump_nv = count_value[2];
+    pump_nt = count_value[3];
+
+    check_grid(0, line_nv);
+    check_grid(1, line_nt);
+    check_grid(2, pump_nv);
+    check_grid(3, pump_nt);
+
+    // no duplicates were taken, so the count and the highest indices prove a full table
+    if (line_d_top[0] >= line_nt || line_d_top[1] >= line_nv)
+      $fatal(1, "parameters: a line_d entry lies outside its table size");
+    if (line_d_count != line_nt * line_nv * BANDS)
+      for (int j = 0; j < line_nt; j++)
+        for (int i = 0; i < line_nv; i++)
+          for (int b = 0; b < BANDS; b++)
+            if (!line_d_seen[j][i][b]) $fatal(1, "parameters: missing entry line_d %0d %0d %0d", j, i, b);
+    for (int id = 0; id < 3; id++) begin
+      if (pump_top[id][0] >= pump_nt || pump_top[id][1] >= pump_nv)
+        $fatal(1, "parameters: a %s entry lies outside its table size", pump_name(id));
+      for (int j = 0; j < pump_nt; j++)
+        for (int i = 0; i < pump_nv; i++)
+          if (!pump_seen[id][j][i]) $fatal(1, "parameters: missing entry %s %0d %0d", pump_name(id), j, i);
+    end
+  endfunction
+
+  function automatic void load(string path);
+    int fd;
+    int number = 0;
+    string text;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "parameters: cannot open '%s'", path);
+    while ($fgets(text, fd) > 0) begin
+      number++;
+      parse_line(path, number, text);
+    end
+    $fclose(fd);
+    check_complete();
+
+    vdd = scalar_value[0];
+    cf = scalar_value[1];
+    vhi = scalar_value[2];
+    vlo = scalar_value[3];
+    vpf = scalar_value[4];
+    vpm = scalar_value[5];
+    vps = scalar_value[6];
+    cmp_hi_threshold = scalar_value[7];
+    cmp_hi_sense = scalar_value[8];
+    cmp_lo_threshold = scalar_value[9];
+    cmp_lo_sense = scalar_value[10];
+    pd_offset = scalar_value[11];
+    pd_latency = scalar_value[12];
+    pd_low_edge = scalar_value[13];
+    pd_high_edge = scalar_value[14];
+    tap_offset = scalar_value[15];
+    rx_duty = scalar_value[16];
+    timing_noise_rms = scalar_value[17];
+    noise_seed = scalar_value[18];
+
+    // values the model cannot run on
+    if (!(vdd > 0.0) || !(cf > 0.0)) $fatal(1, "parameters: vdd and cf must be positive");
+    if (pd_latency != real'(int'(pd_latency)) || pd_latency < 1 || pd_latency > 8)
+      $fatal(1, "parameters: pd_latency = %g must be a whole number of cycles from 1 to 8", pd_latency);
+    if (!(pd_low_edge > 0.0 && pd_low_edge < 1.0 && pd_high_edge > 1.0 && pd_high_edge < 2.0))
+      $fatal(1, "parameters: detector window edges %g and %g are out of order", pd_low_edge, pd_high_edge);
+    if (cmp_hi_sense * cmp_hi_sense != 1.0 || cmp_lo_sense * cmp_lo_sense != 1.0)
+      $fatal(1, "parameters: comparator senses must be +1 or -1");
+    if (!(rx_duty > 0.0 && rx_duty < 1.0)) $fatal(1, "parameters: rx_duty = %g is outside (0, 1)", rx_duty);
+    if (timing_noise_rms < 0.0) $fatal(1, "parameters: timing_noise_rms is negative");
+    if (noise_seed != real'(int'(noise_seed))) $fatal(1, "parameters: noise_seed must be a whole number");
+    loaded = 1;
+  endfunction
+
+  // Lower point of the segment of an ascending grid that holds x, clamped at the ends
+  function automatic int segment(int which, int count, real x);
+    int low = 0;
+    if (count < 2) return 0;
+    while (low < count - 2 && grid_value(which, low + 1) < x) low++;
+    return low;
+  endfunction
+
+  function automatic real weight(int which, int count, int low, real x);
+    real w;
+    if (count < 2) return 0.0;
+    w = (x - grid_value(which, low)) / (grid_value(which, low + 1) - grid_value(which, low));
+    return w < 0.0 ? 0.0 : w > 1.0 ? 1.0 : w;
+  endfunction
+
+  // D(b, v, temp)
+  function automatic real line_delay(int band, real v, real temp);
+    int i, j, jj, ii;
+    real wv, wt;
+    real at_t [0:1];
+    i = segment(0, line_nv, v);
+    j = segment(1, line_nt, temp);
+    wv = weight(0, line_nv, i, v);
+    wt = weight(1, line_nt, j, temp);
+    ii = line_nv > 1 ? i + 1 : i;
+    jj = line_nt > 1 ? j + 1 : j;
+    at_t[0] = (1.0 - wv) * line_d[j][i][band] + wv * line_d[j][ii][band];
+    at_t[1] = (1.0 - wv) * line_d[jj][i][band] + wv * line_d[jj][ii][band];
+    return (1.0 - wt) * at_t[0] + wt * at_t[1];
+  endfunction
+
+  // Icp(v, temp): 0 up, 1 down, 2 leakage
+  function automatic real pump_current(int kind, real v, real temp);
+    int i, j, jj, ii;
+    real wv, wt;
+    real corner [0:1][0:1];
+    i = segment(2, pump_nv, v);
+    j = segment(3, pump_nt, temp);
+    wv = weight(2, pump_nv, i, v);
+    wt = weight(3, pump_nt, j, temp);
+    ii = pump_nv > 1 ? i + 1 : i;
+    jj = pump_nt > 1 ? j + 1 : j;
+    for (int a = 0; a < 2; a++)
+      for (int c = 0; c < 2; c++) begin
+        int row = a ? jj : j;
+        int column = c ? ii : i;
+        corner[a][c] = kind == 0 ? pump_up[row][column] : kind == 1 ? pump_down[row][column] : pump_leak[row][column];
+      end
+    return (1.0 - wt) * ((1.0 - wv) * corner[0][0] + wv * corner[0][1])
+         + wt * ((1.0 - wv) * corner[1][0] + wv * corner[1][1]);
+  endfunction
+
+endpackage
