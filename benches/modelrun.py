@@ -28,7 +28,7 @@ class ModelError(RuntimeError):
     pass
 
 
-def sources(top, root=ROOT):
+def sources(top, root=ROOT, extra=()):
     # packages first, since Icarus needs them before the modules that import them
     model = sorted((root / "model").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
     rtl = sorted((root / "rtl").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
@@ -37,14 +37,14 @@ def sources(top, root=ROOT):
         raise ModelError(f"no model sources in {root / 'model'}")
     if not bench.is_file():
         raise ModelError(f"no testbench {bench}")
-    return model + rtl + [bench]
+    return model + rtl + [Path(path).resolve() for path in extra] + [bench]
 
 
-def compile_bench(top, workdir, root=ROOT):
+def compile_bench(top, workdir, root=ROOT, extra=()):
     """Compile once per workdir, again only when a source has changed."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    files = sources(top, root)
+    files = sources(top, root, extra)
     image = workdir / f"{top}.vvp"
     stamp = workdir / f"{top}.sources"
     listing = "\n".join(f"{path} {path.stat().st_mtime_ns}" for path in files)
@@ -96,13 +96,14 @@ def parse(text, expect=()):
     return figures
 
 
-def run(top, params, workdir, plusargs=None, expect=None, root=ROOT):
+def run(top, params, workdir, plusargs=None, expect=None, root=ROOT, extra=()):
     """Run tb/TOP.sv with +params and the plusargs, return its figures.
 
-    params is a file path or a dict as modelparams.read() returns it.
+    params is a file path or a dict as modelparams.read() returns it. extra names more source
+    files to compile, after rtl/.
     """
     workdir = Path(workdir).resolve()
-    image = compile_bench(top, workdir, root)
+    image = compile_bench(top, workdir, root, extra)
 
     if isinstance(params, dict):
         path = workdir / f"{top}.params"

@@ -13,27 +13,19 @@ module dll_line_model (
 );
   import dll_model_pkg::*;
 
-  function automatic bit thermometer(logic [30:0] lines, int width);
-    for (int j = 1; j < width; j++)
-      if (lines[j] && !lines[j - 1]) return 0;
-    return 1;
-  endfunction
-
-  function automatic int ones(logic [30:0] lines, int width);
-    int count = 0;
-    for (int j = 0; j < width; j++) count += lines[j];
-    return count;
-  endfunction
+  bit legal;
 
   initial begin
     band = 0;
+    legal = 0;
     line_delay_s = 0.0;
     delay_s = 0.0;
   end
 
-  // b = 16c + f
+  // b = 16c + f; a thermometer code plus one is a power of two
   always @(c or f) begin
-    if (!$isunknown(c) && !$isunknown(f)) band = 16 * ones(c, 31) + ones({16'b0, f}, 15);
+    legal = !$isunknown(c) && !$isunknown(f) && ((c & (c + 31'd1)) == 31'd0) && ((f & (f + 15'd1)) == 15'd0);
+    if (legal) band = 16 * $countones(c) + $countones(f);
   end
 
   always @(band or vctrl or temp_c) begin
@@ -43,12 +35,7 @@ module dll_line_model (
     end
   end
 
-  // band lines legal at every edge
-  always @(posedge tap0) begin
-    assert (!$isunknown(c) && !$isunknown(f))
-      else $error("band lines unknown: c %b f %b", c, f);
-    assert (thermometer(c, 31) && thermometer({16'b0, f}, 15))
-      else $error("band lines not a thermometer code: c %b f %b", c, f);
-  end
+  always @(posedge tap0)
+    assert (legal) else $error("band lines not a thermometer code: c %b f %b", c, f);
 
 endmodule
