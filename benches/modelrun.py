@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # figures every testbench must print
 FIGURES = {
-    "model_step_tb": ("cycles", "vctrl_start", "vctrl_end", "error_end_ps", "late_fraction"),
+    "model_step_tb": ("cycles", "vctrl_start", "vctrl_end", "error_end_ps", "late_fraction", "guard_fraction",
+                      "both_flags_fraction"),
     "model_lock_tb": ("lock_cycles", "fail", "band", "vctrl", "error_ps"),
     "model_ramp_tb": ("ramp_lock_drops", "ramp_tap16_ps", "ramp_band_changes", "band_start",
                       "band_end"),

@@ -25,6 +25,9 @@ module model_step_tb;
   int edge_count = 0;
   int late_count = 0;
   real vctrl_cycle, delay_cycle;
+  int divided = 0;
+  int guarded = 0;
+  int both_flags = 0;
   realtime edge_time;
 
   function automatic longint period_of(int cycle);
@@ -70,6 +73,8 @@ module model_step_tb;
     $display("vctrl_end = %.6f", vctrl);
     $display("error_end_ps = %.4f", error_s * 1e12);
     $display("late_fraction = %.4f", real'(late_count) / cycles);
+    $display("guard_fraction = %.4f", divided > 0 ? real'(guarded) / divided : 0.0);
+    $display("both_flags_fraction = %.4f", divided > 0 ? real'(both_flags) / divided : 0.0);
     $finish;
   end
 
@@ -84,6 +89,15 @@ module model_step_tb;
     delay_cycle = delay_s;
     edge_time = $realtime;
     edge_count++;
+  end
+
+  // flags as the logic reads them, from the second divided cycle on
+  always @(negedge clk_div) begin
+    if (edge_count > 16) begin
+      divided++;
+      guarded += guard;
+      both_flags += late_seen && early_seen;
+    end
   end
 
 endmodule

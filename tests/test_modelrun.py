@@ -152,3 +152,44 @@ def test_parse_rejects(text):
 def test_parse_missing_figure():
     with pytest.raises(ModelError, match="missing"):
         modelrun.parse("a = 1\n", ("a", "b"))
+
+
+@pytest.mark.parametrize("ratio, late_fraction", [
+    (0.8, 0.0),     # inside the window, early
+    (1.2, 1.0),     # inside the window, late
+    (0.5, 1.0),     # below pd_low_edge the detector reads late
+    (1.6, 0.0),     # above pd_high_edge it compares with the edge after next
+])
+def test_detector_window(tmp_path, ratio, late_fraction):
+    period_fs = int(round(PERIOD_FS / ratio))
+    figures = modelrun.run("model_step_tb", known_params(), tmp_path,
+                           dict(band=0, vstart=V0, period_fs=period_fs, cycles=40, out="window.csv"))
+    assert figures["late_fraction"] == late_fraction
+
+
+def test_timing_noise_is_seeded(tmp_path):
+    params = known_params()
+    params["scalars"].update(timing_noise_rms=1e-12, noise_seed=7)
+    arguments = dict(band=0, vstart=V0, period_fs=PERIOD_FS, cycles=400, out="noise.csv")
+    first = modelrun.run("model_step_tb", params, tmp_path / "a", arguments)
+    again = modelrun.run("model_step_tb", params, tmp_path / "b", arguments)
+    params["scalars"]["noise_seed"] = 8
+    other = modelrun.run("model_step_tb", params, tmp_path / "c", arguments)
+    assert first == again
+    assert first["vctrl_end"] != other["vctrl_end"]
+    # noise of 1 ps against a 0.04 ps step makes decisions close to a coin toss
+    assert 0.4 < first["late_fraction"] < 0.6
+
+
+@pytest.mark.parametrize("ratio, guard", [(1.0, 1.0), (0.9, 1.0), (2.0, 0.0), (3.0, 0.0)])
+def test_guard_against_harmonics(tmp_path, ratio, guard):
+    period_fs = int(round(PERIOD_FS / ratio))
+    figures = modelrun.run("model_step_tb", known_params(), tmp_path,
+                           dict(band=0, vstart=V0, period_fs=period_fs, cycles=200, out="guard.csv"))
+    assert figures["guard_fraction"] == guard
+
+
+def test_both_flags_in_lock(tmp_path):
+    figures = modelrun.run("model_step_tb", known_params(), tmp_path,
+                           dict(band=0, vstart=V0, period_fs=PERIOD_FS, cycles=400, out="lock.csv"))
+    assert figures["both_flags_fraction"] == 1.0
