@@ -114,7 +114,12 @@ def _parse(path):
     entries = {}
     for number, raw in enumerate(text.splitlines(), 1):
         where = f"{path}:{number}"
-        fields = raw.split("#", 1)[0].split()
+        # a comment starts a word, as in the model's own reader
+        fields = raw.split()
+        for position, field in enumerate(fields):
+            if field.startswith("#"):
+                fields = fields[:position]
+                break
         if not fields:
             continue
         name = fields[0]

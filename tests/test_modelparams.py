@@ -97,6 +97,7 @@ def test_duplicated_entry(written, line):
     ("line_v 1 ", "line_v -1 "),
     ("pump_nv 4", "pump_nv 3.5"),
     ("vdd 0.7", "vddd 0.7"),
+    ("vdd 0.7", "vdd 0.7#volts"),
 ])
 def test_garbled_entry(written, old, new):
     edit(written, old, new)

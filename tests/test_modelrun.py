@@ -94,6 +94,8 @@ def test_missing_params_file_fails(tmp_path):
 
 @pytest.mark.parametrize("old, new", [
     ("cf 1e-12", "cf 1e-12x"),
+    ("cf 1e-12", "cf 1e-12#farad"),
+    ("cf 1e-12", "cf nan"),
     ("cf 1e-12", "cf one"),
     ("cf 1e-12", "cf"),
     ("line_d 0 1 5 ", "line_d 0 x 5 "),
