@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+"""Logic bench: dll_ctrl closed around the core model in Icarus, and the reset test."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import modelparams  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SETS = ("tt", "ss", "ff")
+SET_TEMPERATURE = {"tt": 25.0, "ss": 125.0, "ff": -40.0}
+FALLBACK_SET = "dev"
+
+# out-of-reach inputs sit this far beyond the line's whole table
+REACH_MARGIN = 1.25
+
+RESULT = re.compile(r"^case (\S+): (pass|FAIL)\b.*$")
+CHECKS = re.compile(r"^checks_failed = (\d+)$")
+FIGURE = re.compile(r"^(reset_samples|reset_unknowns) = (\d+)$")
+FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(1fs\)$")
+ERROR = re.compile(r"^(ERROR|FATAL)\b")
+ERROR_DETAIL = re.compile(r"^\s+Time: \d+\s+Scope: \S+$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def params_path(name, root=ROOT):
+    """The set's parameter file, or the model's development set while the set is not measured."""
+    path = root / "tests" / "cases" / f"model_{name}.params"
+    if path.is_file():
+        return path
+    fallback = root / "tests" / "cases" / f"model_{FALLBACK_SET}.params"
+    if not fallback.is_file():
+        raise BenchError(f"no parameter set {path} and no {fallback}")
+    return fallback
+
+
+def line_delay(params, band, vctrl, temp):
+    """D(b, vctrl, temp) from the table, linear and clamped at the ends as in the model."""
+    per_temp = [np.interp(vctrl, params["line_v"], params["line_d"][j, :, band])
+                for j in range(len(params["line_t"]))]
+    return float(np.interp(temp, params["line_t"], per_temp))
+
+
+def frequencies(params, temp):
+    """Input frequencies in Hz that the cases of one set need."""
+    line = np.asarray(params["line_d"], dtype=float)
+    if line.size == 0 or not np.all(np.isfinite(line)) or np.any(line <= 0):
+        raise BenchError("line table empty or not positive")
+    scalars = params["scalars"]
+    v_table = params["line_v"]
+
+    # end codes: vctrl halfway between the comparator threshold and the end of the table
+    low_v = 0.5 * (v_table[0] + scalars["cmp_lo_threshold"])
+    high_v = 0.5 * (v_table[-1] + scalars["cmp_hi_threshold"])
+    if not v_table[0] < scalars["cmp_lo_threshold"] < scalars["cmp_hi_threshold"] < v_table[-1]:
+        raise BenchError("comparator thresholds do not lie inside the line table")
+    return {
+        "above": REACH_MARGIN / line.min(),
+        "below": 1.0 / (REACH_MARGIN * line.max()),
+        "top_start": 1.0 / line_delay(params, 488, scalars["vps"], temp),
+        "top_end": 1.0 / line_delay(params, 511, low_v, temp),
+        "bottom_start": 1.0 / line_delay(params, 12, scalars["vpf"], temp),
+        "bottom_end": 1.0 / line_delay(params, 0, high_v, temp),
+    }
+
+
+def cases(sets):
+    """(label, testbench, parameter set, plusargs) for every case of the bench."""
+    runs = []
+    for name, freq in sets.items():
+        temp = SET_TEMPERATURE[name]
+        for ghz in (1.2, 1.5, 1.8):
+            runs.append((f"lock_{name}_{ghz}GHz", "dll_ctrl_tb", name,
+                         {"case": "lock", "freq": ghz * 1e9, "temp": temp}))
+        for end in ("above", "below"):
+            runs.append((f"unreachable_{name}_{end}", "dll_ctrl_tb", name,
+                         {"case": "unreachable", "freq": freq[end], "temp": temp}))
+    runs += [
+        ("frequency_step_tt", "dll_ctrl_tb", "tt",
+         {"case": "frequency_step", "freq": 1.5e9, "temp": 25.0, "step_freq": 1.44e9}),
+        ("clock_stop_tt", "dll_ctrl_tb", "tt",
+         {"case": "clock_stop", "freq": 1.5e9, "temp": 25.0}),
+        ("reset_in_pass_tt", "dll_ctrl_tb", "tt",
+         {"case": "reset_in_pass", "freq": 1.5e9, "temp": 25.0, "seed": 3}),
+        ("ramp_tt_1.5GHz", "dll_ctrl_tb", "tt",
+         {"case": "ramp", "freq": 1.5e9, "temp": -40.0, "temp_end": 125.0,
+          "ramp_cycles": 150000}),
+        ("top_band_ff", "dll_ctrl_tb", "ff",
+         {"case": "top_band", "freq": sets["ff"]["top_start"], "temp": -40.0,
+          "end_freq": sets["ff"]["top_end"]}),
+        ("bottom_band_ss", "dll_ctrl_tb", "ss",
+         {"case": "bottom_band", "freq": sets["ss"]["bottom_start"], "temp": 125.0,
+          "end_freq": sets["ss"]["bottom_end"]}),
+    ]
+    for ghz in (1.2, 1.8):
+        for ratio in ("pclk_half", "pclk_twice"):
+            runs.append((f"crossings_{ratio}_{ghz}GHz", "dll_ctrl_cross_tb", None,
+                         {"freq": ghz * 1e9, ratio: None, "seed": 11}))
+    return runs
+
+
+def compile_image(top, files, image):
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"missing source {path}")
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(image)] + [str(p) for p in files]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("iverilog is not installed") from None
+    messages = result.stdout + result.stderr
+    if result.returncode != 0 or not image.is_file() or re.search(r"(?i)\b(error|sorry)\b", messages):
+        raise BenchError(f"compile of {top} failed:\n{messages}")
+
+
+def run_image(image, plusargs, log):
+    command = ["vvp", "-n", str(image)]
+    for name, value in plusargs.items():
+        command.append(f"+{name}" if value is None else f"+{name}={value}")
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, cwd=image.parent)
+    except FileNotFoundError:
+        raise BenchError("vvp is not installed") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        tail = "\n".join(output.splitlines()[-6:])
+        raise BenchError(f"{log.name}: vvp exited with {result.returncode}:\n{tail}")
+    return output
+
+
+def parse_case(text, label):
+    """Failures of one case run and its result line. Every error line counts, and a run that
+    reads FAIL counts at least one."""
+    results, checks, errors = [], None, 0
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#") or FINISH.match(line):
+            continue
+        if ERROR.match(line):
+            errors += 1
+        elif ERROR_DETAIL.match(line):
+            continue
+        elif (match := RESULT.match(line)):
+            results.append(match)
+        elif (match := CHECKS.match(line)):
+            if checks is not None:
+                raise BenchError(f"{label}: checks_failed printed twice")
+            checks = int(match.group(1))
+        else:
+            raise BenchError(f"{label}: unparsed line {line!r}")
+    if len(results) != 1 or results[0].group(1) != label:
+        raise BenchError(f"{label}: expected one result line for the case, found {len(results)}")
+    if checks is None:
+        raise BenchError(f"{label}: no checks_failed line")
+    if checks > errors:
+        raise BenchError(f"{label}: {checks} failed checks but {errors} error lines")
+    failed = results[0].group(2) == "FAIL"
+    if not failed and checks > 0:
+        raise BenchError(f"{label}: reads pass with {checks} failed checks")
+    return max(errors, 1 if failed else 0), results[0].group(0)
+
+
+def parse_reset(text):
+    """Unknown output samples of the reset test."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#") or FINISH.match(line):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise BenchError(f"reset test: unparsed line {line!r}")
+        if match.group(1) in figures:
+            raise BenchError(f"reset test: {match.group(1)} printed twice")
+        figures[match.group(1)] = int(match.group(2))
+    if set(figures) != {"reset_samples", "reset_unknowns"}:
+        raise BenchError("reset test: missing figures")
+    if figures["reset_samples"] == 0:
+        raise BenchError("reset test: no samples taken")
+    return figures["reset_unknowns"]
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    # sources, the model's package first
+    model = sorted((ROOT / "model").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not model:
+        raise BenchError(f"no model sources in {ROOT / 'model'}")
+    if not rtl:
+        raise BenchError(f"no RTL sources in {ROOT / 'rtl'}")
+
+    # parameter sets
+    sets, paths = {}, {}
+    for name in SETS:
+        paths[name] = params_path(name)
+        print(f"# set {name}: {paths[name].relative_to(ROOT)} at {SET_TEMPERATURE[name]:g} C")
+        try:
+            sets[name] = frequencies(modelparams.read(paths[name]), SET_TEMPERATURE[name])
+        except modelparams.ParamError as error:
+            raise BenchError(f"parameter set {name}: {error}") from None
+
+    # reset test
+    reset_image = workdir / "dll_ctrl_reset_tb.vvp"
+    compile_image("dll_ctrl_reset_tb", rtl + [ROOT / "tb" / "dll_ctrl_reset_tb.sv"], reset_image)
+    unknowns = parse_reset(run_image(reset_image, {}, workdir / "reset.log"))
+
+    # cases
+    images = {
+        "dll_ctrl_tb": model + rtl + [ROOT / "tb" / "dll_ctrl_tb.sv"],
+        "dll_ctrl_cross_tb": rtl + [ROOT / "tb" / "dll_ctrl_cross_tb.sv"],
+    }
+    for top, files in images.items():
+        compile_image(top, files, workdir / f"{top}.vvp")
+    failures = 0
+    failed_cases = 0
+    runs = cases(sets)
+    for label, top, name, plusargs in runs:
+        args = {"label": label, **plusargs}
+        if name is not None:
+            args["params"] = paths[name]
+        output = run_image(workdir / f"{top}.vvp", args, workdir / f"{label}.log")
+        count, line = parse_case(output, label)
+        if count and line.startswith(f"case {label}: pass"):
+            line = line.replace(": pass", f": FAIL by {count} assertions", 1)
+        print(line, flush=True)
+        failures += count
+        failed_cases += count > 0
+
+    print(f"cases = {len(runs)}")
+    print(f"cases_failed = {failed_cases}")
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, modelparams.ParamError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,109 @@
+// APB register block on pclk, with the event counters
+module dll_regs (
+  input  logic        pclk,
+  input  logic        presetn,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [4:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+  output logic        enable,
+  output logic        track_en,
+  output logic        force_band,
+  output logic [8:0]  forced_band,
+  output logic        restart,
+  output logic [7:0]  lock_count,
+  output logic [7:0]  loss_count,
+  output logic [3:0]  track_count,
+  input  logic        status_locked,
+  input  logic        status_fail,
+  input  logic [2:0]  status_state,
+  input  logic [8:0]  status_band,
+  input  logic        clock_absent,
+  input  logic        loss_event,
+  input  logic        restart_event
+);
+
+  localparam logic [4:0] ADDR_CTRL    = 5'h00;
+  localparam logic [4:0] ADDR_BAND    = 5'h04;
+  localparam logic [4:0] ADDR_STATUS  = 5'h08;
+  localparam logic [4:0] ADDR_LOCKCFG = 5'h0C;
+  localparam logic [4:0] ADDR_EVENTS  = 5'h10;
+
+  logic        mapped, write;
+  logic [15:0] loss_total, restart_total;
+  logic        clock_absent_d, locked_at_outage;
+
+  assign mapped = (paddr == ADDR_CTRL) || (paddr == ADDR_BAND) || (paddr == ADDR_STATUS) ||
+                  (paddr == ADDR_LOCKCFG) || (paddr == ADDR_EVENTS);
+  assign write   = psel && penable && pwrite && mapped;
+  assign pready  = 1'b1;
+  assign pslverr = psel && penable && !mapped;
+
+  // control registers
+  always_ff @(posedge pclk or negedge presetn)
+    if (!presetn) begin
+      enable      <= 1'b1;
+      track_en    <= 1'b1;
+      force_band  <= 1'b0;
+      restart     <= 1'b0;
+      forced_band <= 9'd0;
+      lock_count  <= 8'd32;
+      loss_count  <= 8'd32;
+      track_count <= 4'd4;
+    end else begin
+      restart <= 1'b0;
+      if (write && paddr == ADDR_CTRL) begin
+        enable     <= pwdata[0];
+        restart    <= pwdata[1];
+        track_en   <= pwdata[2];
+        force_band <= pwdata[3];
+      end
+      if (write && paddr == ADDR_BAND)
+        forced_band <= pwdata[8:0];
+      if (write && paddr == ADDR_LOCKCFG) begin
+        lock_count  <= pwdata[7:0];
+        loss_count  <= pwdata[15:8];
+        track_count <= pwdata[19:16];
+      end
+    end
+
+  // event counters, saturating; a clock outage while locked counts as a loss
+  assign locked_at_outage = clock_absent && !clock_absent_d && status_locked;
+
+  always_ff @(posedge pclk or negedge presetn)
+    if (!presetn) begin
+      loss_total     <= '0;
+      restart_total  <= '0;
+      clock_absent_d <= 1'b0;
+    end else begin
+      clock_absent_d <= clock_absent;
+      if (write && paddr == ADDR_EVENTS && pwdata[0])
+        loss_total <= '0;
+      else if ((loss_event || locked_at_outage) && loss_total != 16'hffff)
+        loss_total <= loss_total + 16'd1;
+      if (write && paddr == ADDR_EVENTS && pwdata[16])
+        restart_total <= '0;
+      else if (restart_event && restart_total != 16'hffff)
+        restart_total <= restart_total + 16'd1;
+    end
+
+  // read mux
+  always_comb begin
+    prdata = '0;
+    if (psel && !pwrite)
+      case (paddr)
+        ADDR_CTRL:    prdata = {28'd0, force_band, track_en, 1'b0, enable};
+        ADDR_BAND:    prdata = {23'd0, forced_band};
+        ADDR_STATUS:  prdata = {7'd0, status_band, 9'd0, status_state, 1'b0,
+                                !clock_absent, status_fail, status_locked && !clock_absent};
+        ADDR_LOCKCFG: prdata = {12'd0, track_count, loss_count, lock_count};
+        ADDR_EVENTS:  prdata = {restart_total, loss_total};
+        default:      prdata = '0;
+      endcase
+  end
+
+endmodule

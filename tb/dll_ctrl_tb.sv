@@ -1,0 +1,357 @@
+`timescale 1fs/1fs
+// Closed-loop testbench of dll_ctrl around the core model, one case a run (+case=NAME)
+
+module dll_ctrl_tb;
+
+  localparam int  LOCK_LIMIT_CYCLES = 6000;   // input cycles from reset to lock
+  localparam int  FAIL_LIMIT_CYCLES = 20000;  // input cycles from reset to FAIL
+  localparam int  WATCHDOG_PCLK     = 16;
+  localparam real LOCK_ERROR_S      = 20e-12; // largest |error| while locked
+  localparam int  LOCK_ERROR_GRACE  = 48;     // divided cycles a locked loop may exceed it
+
+  localparam logic [4:0] CTRL = 5'h00, BAND = 5'h04, STATUS = 5'h08, LOCKCFG = 5'h0C,
+                         EVENTS = 5'h10;
+
+  // stimulus
+  string       case_kind, case_name;
+  real         freq_hz, period_fs = 0.0, pclk_fs = 0.0, temp;
+  logic        ckin = 1'b0, clock_on = 1'b1, pclk = 1'b0;
+  logic        rst_n = 1'bx, presetn = 1'bx;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [4:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  int unsigned seed = 1;
+
+  // core and logic
+  logic [30:0] c;
+  logic [14:0] f;
+  logic [1:0]  pre;
+  logic        cp_en, locked, fail, clk_div, clk_div_in, late;
+  logic        late_seen, early_seen, guard, cmp_hi, cmp_lo;
+  logic [31:0] prdata;
+  logic        pready, pslverr;
+  real         vctrl, delay_s, error_s;
+  int          decisions;
+
+  dll_core_model core (
+    .ckin, .c, .f, .pre, .cp_en, .temp_c(temp), .locked,
+    .late_seen, .early_seen, .guard, .cmp_hi, .cmp_lo, .clk_div,
+    .late, .vctrl, .delay_s, .error_s, .decisions
+  );
+
+  dll_ctrl dut (
+    .clk_div(clk_div_in), .rst_n, .late_seen, .early_seen, .guard,
+    .cmp_hi, .cmp_lo, .c, .f, .pre, .cp_en, .locked, .fail,
+    .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr
+  );
+
+  // clocks
+  // both clocks start once their periods are set, the input low for its first half period
+  initial begin
+    wait (period_fs > 0.0 && pclk_fs > 0.0);
+    fork
+      forever begin
+        #(period_fs / 2.0);
+        ckin = 1'b1;
+        #(period_fs / 2.0);
+        ckin = 1'b0;
+      end
+      forever #(pclk_fs / 2.0) pclk = ~pclk;
+    join
+  end
+
+  // The model's receiver holds tap0 high for half of any gap in its input, so it can't resume
+  // after a stop. The clock-stop case therefore stops clk_div at the logic's input.
+  assign clk_div_in = clk_div && clock_on;
+
+  // counters and checks
+  int unsigned cycles = 0, failures = 0, lock_rises = 0, lock_falls = 0, bad_locked = 0;
+  logic        locked_d = 1'b0, ever_locked = 1'b0;
+
+  always @(posedge ckin) cycles++;
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      failures++;
+      $error("case %s: %s", case_name, what);
+    end
+  endtask
+
+  always @(posedge clk_div or negedge locked) begin
+    if (locked && !locked_d) lock_rises++;
+    if (!locked && locked_d) lock_falls++;
+    locked_d = locked;
+    if (locked) ever_locked = 1'b1;
+  end
+
+  // a locked loop must be aligned, apart from a short excursion that the loss count covers
+  always @(posedge clk_div) begin
+    if (locked && (error_s > LOCK_ERROR_S || error_s < -LOCK_ERROR_S)) begin
+      bad_locked++;
+      if (bad_locked == LOCK_ERROR_GRACE)
+        check(1'b0, $sformatf("locked for %0d divided cycles with a phase error of %.1f ps",
+                              bad_locked, error_s * 1e12));
+    end else begin
+      bad_locked = 0;
+    end
+    if (locked && fail) check(1'b0, "locked and fail asserted together");
+  end
+
+  // APB
+  task automatic apb_write(input logic [4:0] address, input logic [31:0] data);
+    @(posedge pclk);
+    psel <= 1'b1; penable <= 1'b0; pwrite <= 1'b1; paddr <= address; pwdata <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    psel <= 1'b0; penable <= 1'b0; pwrite <= 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [4:0] address, output logic [31:0] data,
+                          output logic error);
+    @(posedge pclk);
+    psel <= 1'b1; penable <= 1'b0; pwrite <= 1'b0; paddr <= address;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    data  = prdata;
+    error = pslverr;
+    psel <= 1'b0; penable <= 1'b0;
+  endtask
+
+  function automatic string result;
+    return (failures == 0) ? "pass" : "FAIL";
+  endfunction
+
+  function automatic int band_of(input logic [30:0] coarse, input logic [14:0] fine);
+    return 16 * $countones(coarse) + $countones(fine);
+  endfunction
+
+  // waits, by input cycles or by pclk cycles while the input is stopped
+  task automatic wait_lock(input int limit, output int taken);
+    int start;
+    start = cycles;
+    while (!locked && !fail && cycles - start < limit) @(posedge ckin);
+    taken = cycles - start;
+  endtask
+
+  task automatic hold(input int input_cycles);
+    repeat (input_cycles) @(posedge ckin);
+  endtask
+
+  task automatic power_on;
+    rst_n = 1'b0;
+    presetn = 1'b0;
+    repeat (4) @(posedge pclk);
+    hold(16);
+    rst_n = 1'b1;
+    presetn = 1'b1;
+  endtask
+
+  // cases
+  task automatic case_lock;
+    int taken, band, falls;
+    logic [31:0] data;
+    logic        error;
+    power_on();
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, $sformatf("no lock within %0d input cycles", LOCK_LIMIT_CYCLES));
+    falls = lock_falls;
+    hold(3000);
+    check(lock_falls == falls, "lock dropped while held");
+    band = band_of(c, f);
+    apb_read(STATUS, data, error);
+    check(data[0] && !data[1] && data[2] && !error, $sformatf("STATUS reads %h", data));
+    check(data[24:16] == band, $sformatf("STATUS band %0d, outputs %0d", data[24:16], band));
+    check(data[6:4] == 3'd4, $sformatf("STATUS state %0d while locked", data[6:4]));
+    apb_read(EVENTS, data, error);
+    check(data == 32'd0, $sformatf("EVENTS reads %h after a clean lock", data));
+    $display("case %s: %s, lock after %0d input cycles at band %0d, error %.2f ps, vctrl %.3f V",
+             case_name, result(), taken, band, error_s * 1e12, vctrl);
+  endtask
+
+  task automatic case_unreachable;
+    int taken;
+    power_on();
+    while (!fail && cycles < FAIL_LIMIT_CYCLES) @(posedge ckin);
+    taken = cycles;
+    check(fail, $sformatf("no FAIL within %0d input cycles", FAIL_LIMIT_CYCLES));
+    check(!ever_locked, "locked on an input out of reach");
+    hold(2000);
+    check(fail && !locked, "FAIL not held");
+    $display("case %s: %s, FAIL after %0d input cycles, locked %0d times",
+             case_name, result(), taken, lock_rises);
+  endtask
+
+  // an input step of a few percent, which the loop must track or lose and regain
+  task automatic case_frequency_step;
+    int taken;
+    logic [31:0] events;
+    logic        error;
+    real         new_freq;
+    string       outcome;
+    power_on();
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no first lock");
+    hold(1000);
+    if (!$value$plusargs("step_freq=%f", new_freq)) new_freq = freq_hz * 0.96;
+    period_fs = 1e15 / new_freq;
+    hold(200);
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no lock after the step");
+    hold(2000);
+    check(locked, "lock not held after the step");
+    apb_read(EVENTS, events, error);
+    check(events[15:0] == lock_falls, $sformatf("EVENTS counts %0d losses, %0d seen",
+                                               events[15:0], lock_falls));
+    outcome = (lock_falls == 0) ? "tracked" : "lost and regained";
+    $display("case %s: %s, %s, %0d losses, band %0d, error %.2f ps",
+             case_name, result(), outcome, lock_falls, band_of(c, f), error_s * 1e12);
+  endtask
+
+  task automatic case_clock_stop;
+    int          taken, pclk_cycles;
+    logic [31:0] data;
+    logic        error;
+    power_on();
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no first lock");
+    hold(500);
+
+    // stop in the low half of clk_div
+    @(negedge clk_div);
+    clock_on = 1'b0;
+    pclk_cycles = 0;
+    while (locked && pclk_cycles < 200) begin
+      @(posedge pclk);
+      pclk_cycles++;
+    end
+    check(!locked, "locked still high 200 APB cycles after the clock stopped");
+    check(pclk_cycles <= WATCHDOG_PCLK + 4,
+          $sformatf("locked fell %0d APB cycles after the clock stopped", pclk_cycles));
+    #1;
+    check(c == '0 && f == '0 && pre == 2'd1 && !cp_en,
+          $sformatf("outputs not at reset values: band %0d pre %0d cp_en %0b",
+                    band_of(c, f), pre, cp_en));
+    apb_read(STATUS, data, error);
+    check(!data[2] && !data[0], $sformatf("STATUS reads %h while the clock is absent", data));
+    repeat (300) @(posedge pclk);
+    check(!locked && pre == 2'd1, "preset not held through the outage");
+
+    @(negedge clk_div);
+    clock_on = 1'b1;
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no lock after the clock returned");
+    hold(400);
+    apb_read(STATUS, data, error);
+    check(data[2] && data[0], $sformatf("STATUS reads %h after the clock returned", data));
+    apb_read(EVENTS, data, error);
+    check(data[15:0] == 16'd1, $sformatf("EVENTS counts %0d losses for one outage", data[15:0]));
+    $display("case %s: %s, locked fell after %0d APB cycles, lock again after %0d input cycles",
+             case_name, result(), pclk_cycles, taken);
+  endtask
+
+  task automatic case_reset_in_pass;
+    int          taken, coarse;
+    logic [31:0] data;
+    logic        error;
+    power_on();
+    do apb_read(STATUS, data, error); while (data[6:4] != 3'd2 && cycles < LOCK_LIMIT_CYCLES);
+    check(data[6:4] == 3'd2, "no coarse pass seen");
+    while ($countones(c) < 6 && pre != 2'd0) @(posedge clk_div);
+    hold($urandom(seed) % 16);
+    coarse = $countones(c);
+    rst_n = 1'b0;
+    #1;
+    check(c == '0 && f == '0 && pre == 2'd1 && !cp_en && !locked && !fail,
+          "outputs not at reset values during reset");
+    hold(24);
+    rst_n = 1'b1;
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no lock after the reset");
+    apb_read(EVENTS, data, error);
+    check(data == 32'd0, $sformatf("EVENTS reads %h after a reset", data));
+    $display("case %s: %s, reset at coarse code %0d, lock after %0d input cycles",
+             case_name, result(), coarse, taken);
+  endtask
+
+  // a temperature ramp that tracking must follow without losing lock
+  task automatic case_ramp;
+    int  taken, falls, band_start, ramp_cycles;
+    real temp_end, rise;
+    power_on();
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no first lock");
+    hold(500);
+    falls = lock_falls;
+    band_start = band_of(c, f);
+    if (!$value$plusargs("temp_end=%f", temp_end)) temp_end = 125.0;
+    if (!$value$plusargs("ramp_cycles=%d", ramp_cycles)) ramp_cycles = 150000;
+    rise = 8.0 * (temp_end - temp) / ramp_cycles;
+    for (int cycle = 0; cycle < ramp_cycles; cycle += 8) begin
+      hold(8);
+      temp = temp + rise;
+    end
+    hold(2000);
+    check(lock_falls == falls, $sformatf("lock dropped %0d times in the ramp", lock_falls - falls));
+    check(band_of(c, f) != band_start, "band never moved in the ramp");
+    $display("case %s: %s, band %0d to %0d over %0d input cycles, %0d losses",
+             case_name, result(), band_start, band_of(c, f), ramp_cycles,
+             lock_falls - falls);
+  endtask
+
+  // The input period is drawn out (top) or in (bottom) until the band has run into its end code
+  // with vctrl outside the window, where it must hold without a wrap or a lost lock.
+  task automatic case_end_band(input bit top);
+    int  taken, falls, far, end_code, ramp_cycles;
+    real end_freq, start_period;
+    power_on();
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no first lock");
+    hold(1000);
+    falls = lock_falls;
+    if (!$value$plusargs("end_freq=%f", end_freq)) $fatal(1, "no +end_freq given");
+    if (!$value$plusargs("ramp_cycles=%d", ramp_cycles)) ramp_cycles = 16000;
+    start_period = period_fs;
+    for (int cycle = 0; cycle < ramp_cycles; cycle += 8) begin
+      hold(8);
+      period_fs = start_period + (1e15 / end_freq - start_period) * (cycle + 8) / ramp_cycles;
+    end
+    hold(2000);
+    end_code = top ? 511 : 0;
+    far = end_code;
+    repeat (12000) begin
+      @(posedge ckin);
+      if (top ? band_of(c, f) < far : band_of(c, f) > far) far = band_of(c, f);
+    end
+    check(far == end_code, $sformatf("band left %0d, as far as %0d", end_code, far));
+    check(lock_falls == falls, $sformatf("lock dropped %0d times", lock_falls - falls));
+    check(top ? cmp_lo : cmp_hi, "vctrl inside the window at the end code");
+    $display("case %s: %s, band held at %0d for 12000 input cycles, vctrl %.3f V, %0d losses",
+             case_name, result(), band_of(c, f), vctrl, lock_falls - falls);
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_kind)) $fatal(1, "no +case given");
+    if (!$value$plusargs("label=%s", case_name)) case_name = case_kind;
+    if (!$value$plusargs("freq=%f", freq_hz)) freq_hz = 1.5e9;
+    if (!$value$plusargs("temp=%f", temp)) temp = 27.0;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    period_fs = 1e15 / freq_hz;
+    pclk_fs = 8.0 * period_fs * 1.013;  // pclk near clk_div, off by a little so phases drift
+
+    if (case_kind == "lock")                 case_lock();
+    else if (case_kind == "unreachable")     case_unreachable();
+    else if (case_kind == "frequency_step")  case_frequency_step();
+    else if (case_kind == "clock_stop")      case_clock_stop();
+    else if (case_kind == "reset_in_pass")   case_reset_in_pass();
+    else if (case_kind == "ramp")            case_ramp();
+    else if (case_kind == "top_band")        case_end_band(1'b1);
+    else if (case_kind == "bottom_band")     case_end_band(1'b0);
+    else $fatal(1, "unknown case %s", case_kind);
+
+    $display("checks_failed = %0d", failures);
+    $finish;
+  end
+
+endmodule
