@@ -51,8 +51,8 @@ module model_lock_tb;
     $fwrite(file, "time_s,band,vctrl,locked,pre,cp_en\n");
   end
 
-  // APB clock, unrelated to the input
-  always #(4999) pclk = ~pclk;
+  // APB clock near 100 MHz, unrelated to the input
+  always #(4_999_999) pclk = ~pclk;
 
   // reset released after eight input cycles, away from any clock edge
   // power-on reset: a falling edge at 1 fs, so that asynchronous resets see it

@@ -62,7 +62,7 @@ module model_ramp_tb;
     $fwrite(file, "time_s,temp_c,band,vctrl,locked,error_s\n");
   end
 
-  always #(4999) pclk = ~pclk;
+  always #(4_999_999) pclk = ~pclk;
 
   // power-on reset: a falling edge at 1 fs, so that asynchronous resets see it
   initial begin
