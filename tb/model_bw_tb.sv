@@ -7,28 +7,29 @@ module model_bw_tb;
   // A bang-bang loop's gain falls as the error it sees grows, so its bandwidth rises as the
   // modulation shrinks. We take 1 ps, about the IP's own rms jitter at tap 16 in the jitter
   // budget (1.14 ps), so the detector sees an input of the size its own noise gives it, and
-  // repeat at 0.25 ps as the small-signal case.
-  localparam real AMPLITUDE_S = 1.0e-12;
-  localparam real SMALL_AMPLITUDE_S = 0.25e-12;
-  localparam int POINTS = 10;
+  // repeat at 0.25 ps as the small-signal case. Both can be changed by plusargs.
+  localparam real AMPLITUDE_PS = 1.0;
+  localparam real SMALL_AMPLITUDE_PS = 0.25;
+  localparam int POINTS = 13;
   localparam int SETTLE_CYCLES = 4096;
 
-  // Below 10 MHz the period modulation is a small part of the limit cycle and the fit is noise.
   function automatic real target_mhz(int k);
     case (k)
-      0: return 10.0;
-      1: return 20.0;
-      2: return 30.0;
-      3: return 40.0;
-      4: return 50.0;
-      5: return 70.0;
-      6: return 100.0;
-      7: return 150.0;
-      8: return 200.0;
+      0: return 1.0;
+      1: return 2.0;
+      2: return 5.0;
+      3: return 10.0;
+      4: return 20.0;
+      5: return 30.0;
+      6: return 40.0;
+      7: return 50.0;
+      8: return 70.0;
+      9: return 100.0;
+      10: return 150.0;
+      11: return 200.0;
       default: return 300.0;
     endcase
   endfunction
-  localparam int MIN_CYCLES = 4096;
 
   logic ckin = 1'b0;
   logic [30:0] c;
@@ -43,6 +44,9 @@ module model_bw_tb;
                        .error_s, .decisions);
 
   real freq_hz, period_s, vlock;
+  int min_cycles;
+  real amplitude_ps, small_amplitude_ps;
+  real amplitude_s [0:1];
   int band;
   real edge_s;
   real transfer [0:1][0:POINTS-1];
@@ -61,7 +65,7 @@ module model_bw_tb;
   task automatic measure(real amplitude, int length, output real gain);
     real d_re, d_im, t_re, t_im, delay_read, phase, next_edge, period_now, start;
     int periods, total;
-    periods = (MIN_CYCLES + length - 1) / length;
+    periods = (min_cycles + length - 1) / length;
     if (periods < 4) periods = 4;
     total = 2 * length + periods * length;
     start = edge_s;
@@ -81,13 +85,14 @@ module model_bw_tb;
     gain = $sqrt(d_re * d_re + d_im * d_im) / $sqrt(t_re * t_re + t_im * t_im);
   endtask
 
-  // -3 dB point, interpolated in log frequency between the points around it
+  // -3 dB point, interpolated in log frequency. The search runs down from the top, because
+  // at low f_m a noiseless loop's limit cycle swamps the small period modulation.
   function automatic real crossing(int set);
     real level = 1.0 / $sqrt(2.0);
     real low, high, fraction;
-    if (transfer[set][0] < level) return -1.0;
-    for (int k = 1; k < POINTS; k++)
-      if (transfer[set][k] < level) begin
+    if (transfer[set][POINTS - 1] >= level) return -1.0;
+    for (int k = POINTS - 1; k > 0; k--)
+      if (transfer[set][k - 1] >= level) begin
         low = transfer[set][k - 1];
         high = transfer[set][k];
         fraction = (low - level) / (low - high);
@@ -101,6 +106,13 @@ module model_bw_tb;
     int length;
     if (!$value$plusargs("freq_hz=%f", freq_hz)) $fatal(1, "give +freq_hz");
     if (!$value$plusargs("temp_c=%f", temp_c)) temp_c = 25.0;
+
+    // With timing noise in the parameters the fit needs more cycles, about (noise / T^)^2.
+    if (!$value$plusargs("min_cycles=%d", min_cycles)) min_cycles = 4096;
+    if (!$value$plusargs("amplitude_ps=%f", amplitude_ps)) amplitude_ps = AMPLITUDE_PS;
+    if (!$value$plusargs("small_amplitude_ps=%f", small_amplitude_ps)) small_amplitude_ps = SMALL_AMPLITUDE_PS;
+    amplitude_s[0] = amplitude_ps * 1.0e-12;
+    amplitude_s[1] = small_amplitude_ps * 1.0e-12;
     period_s = 1.0 / freq_hz;
     #10000;
     edge_s = 10.0e-12;
@@ -123,7 +135,7 @@ module model_bw_tb;
     for (int set = 0; set < 2; set++) begin
       for (int k = 0; k < POINTS; k++) begin
         length = int'(freq_hz / (target_mhz(k) * 1.0e6) + 0.5);
-        measure(set == 0 ? AMPLITUDE_S : SMALL_AMPLITUDE_S, length, transfer[set][k]);
+        measure(amplitude_s[set], length, transfer[set][k]);
         $display("%s%0dmhz = %.4f", set == 0 ? "transfer_" : "transfer_small_", int'(target_mhz(k)),
                  transfer[set][k]);
       end
@@ -135,9 +147,10 @@ module model_bw_tb;
     $display("band = %0d", band);
     $display("vlock = %.4f", vlock);
     $display("vctrl_end = %.4f", vctrl);
-    $display("bw_amplitude_ps = %.3f", AMPLITUDE_S * 1e12);
+    $display("bw_min_cycles = %0d", min_cycles);
+    $display("bw_amplitude_ps = %.3f", amplitude_s[0] * 1e12);
     $display("bandwidth_mhz = %.2f", bandwidth[0]);
-    $display("bw_small_amplitude_ps = %.3f", SMALL_AMPLITUDE_S * 1e12);
+    $display("bw_small_amplitude_ps = %.3f", amplitude_s[1] * 1e12);
     $display("bandwidth_small_mhz = %.2f", bandwidth[1]);
     $finish;
   end

@@ -195,3 +195,31 @@ def test_both_flags_in_lock(tmp_path):
     figures = modelrun.run("model_step_tb", known_params(), tmp_path,
                            dict(band=0, vstart=V0, period_fs=PERIOD_FS, cycles=400, out="lock.csv"))
     assert figures["both_flags_fraction"] == 1.0
+
+
+def banded_params(delay_at_vpm):
+    """Known line with D = delay_at_vpm(b) at V0, Kd as above."""
+    params = known_params()
+    bands = np.arange(modelparams.BANDS)
+    params["line_d"] = [[delay_at_vpm(bands) - KD * (v - V0) for v in params["line_v"]]]
+    return params
+
+
+def test_lock_from_reset(tmp_path):
+    # D = T at band 300 and V0, 1 ps a code
+    params = banded_params(lambda b: PERIOD_FS * 1e-15 + 1e-12 * (b - 300))
+    figures = modelrun.run("model_lock_tb", params, tmp_path, dict(freq_hz=1e15 / PERIOD_FS, out="lock.csv"))
+    assert figures["fail"] == 0
+    assert figures["lock_cycles"] < 4000
+    assert abs(figures["error_ps"]) < 0.5
+    assert 150 <= figures["band"] <= 450
+    rows = list(csv.DictReader(open(tmp_path / "lock.csv")))
+    assert rows[-1]["locked"] == "1" and rows[0]["locked"] == "0"
+
+
+def test_lock_fails_when_line_too_short(tmp_path):
+    # D near T/3 at every band and level: the detector reads late throughout and no crossing exists
+    params = banded_params(lambda b: np.full(b.shape, PERIOD_FS * 1e-15 / 3))
+    figures = modelrun.run("model_lock_tb", params, tmp_path, dict(freq_hz=1e15 / PERIOD_FS, out="lock.csv"))
+    assert figures["fail"] == 1
+    assert figures["lock_cycles"] < 4000
