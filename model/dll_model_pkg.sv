@@ -27,12 +27,11 @@ package dll_model_pkg;
 
   bit loaded = 0;
 
-  string field0, field1, field2, field3, field4, field5, field6;
-  int line_d_count, pump_count [0:2];
-  int line_d_top [0:1];
-  int pump_top [0:2][0:1];
-
   // bookkeeping of the reader
+  string field0, field1, field2, field3, field4, field5, field6;
+  int  line_d_count;
+  int  line_d_top [0:1];
+  int  pump_top [0:2][0:1];
   bit  scalar_seen [0:SCALARS-1];
   real scalar_value [0:SCALARS-1];
   bit  count_seen [0:3];
