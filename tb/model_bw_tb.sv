@@ -4,14 +4,17 @@
 module model_bw_tb;
   import dll_model_pkg::*;
 
-  // A bang-bang loop's gain falls as the error it sees grows, so its bandwidth rises as the
-  // modulation shrinks. We take 1 ps, about the IP's own rms jitter at tap 16 in the jitter
-  // budget (1.14 ps), so the detector sees an input of the size its own noise gives it, and
-  // repeat at 0.25 ps as the small-signal case. Both can be changed by plusargs.
+  // The detector sees the period modulation, 2 pi A f_m / f_in, against its own timing noise. We
+  // take A = 1 ps: at 50 MHz and 1.5 GHz that is 0.21 ps, a fifth of the 1.14 ps rms jitter that
+  // the budget gives tap 16, so a loop linearised by its block noise answers in its small-signal
+  // regime near the 50 MHz limit. Without timing noise a bang-bang loop's bandwidth rises as the
+  // amplitude falls, so 0.25 ps is run as well. Both can be set by plusargs.
   localparam real AMPLITUDE_PS = 1.0;
   localparam real SMALL_AMPLITUDE_PS = 0.25;
   localparam int POINTS = 13;
   localparam int SETTLE_CYCLES = 4096;
+  localparam real PI = 3.14159265358979;
+  localparam real UNCERTAINTY = 0.1;
 
   function automatic real target_mhz(int k);
     case (k)
@@ -44,7 +47,9 @@ module model_bw_tb;
                        .error_s, .decisions);
 
   real freq_hz, period_s, vlock;
-  int min_cycles;
+  int min_cycles, max_point_cycles;
+  real wander_s;
+  bit  measured [0:1][0:POINTS-1];
   real amplitude_ps, small_amplitude_ps;
   real amplitude_s [0:1];
   int band;
@@ -61,54 +66,77 @@ module model_bw_tb;
     edge_s = next_edge_s;
   endtask
 
-  // Modulated edges at whole-period counts; |D^| / |T^| from the DFT at f_m
-  task automatic measure(real amplitude, int length, output real gain);
-    real d_re, d_im, t_re, t_im, delay_read, phase, next_edge, period_now, start;
-    int periods, total;
-    periods = (min_cycles + length - 1) / length;
+  // Modulated edges at whole-period counts; |D^| / |T^| from the DFT at f_m. The bins next to
+  // f_m (two either side) hold no modulation, so their mean |D^| over |T^| is the uncertainty.
+  task automatic measure(real amplitude, int length, int cycles, output real gain, output real uncertainty);
+    real re [0:4];
+    real im [0:4];
+    real t_re, t_im, delay_read, phase, next_edge, period_now, start, period_amplitude, spread;
+    int periods, total, window;
+    periods = (cycles + length - 1) / length;
     if (periods < 4) periods = 4;
-    total = 2 * length + periods * length;
+    window = periods * length;
+    total = 2 * length + window;
     start = edge_s;
-    d_re = 0.0; d_im = 0.0; t_re = 0.0; t_im = 0.0;
+    t_re = 0.0;
+    t_im = 0.0;
+    for (int j = 0; j < 5; j++) begin
+      re[j] = 0.0;
+      im[j] = 0.0;
+    end
     for (int n = 0; n < total; n++) begin
-      next_edge = start + (n + 1) * period_s + amplitude * $sin(2.0 * 3.14159265358979 * (n + 1) / length);
+      next_edge = start + (n + 1) * period_s + amplitude * $sin(2.0 * PI * (n + 1) / length);
       period_now = next_edge - edge_s;
       cycle(next_edge, delay_read);
       if (n >= 2 * length) begin
-        phase = 2.0 * 3.14159265358979 * n / length;
-        d_re += delay_read * $cos(phase);
-        d_im -= delay_read * $sin(phase);
+        for (int j = 0; j < 5; j++) begin
+          phase = 2.0 * PI * real'(n) * (periods + j - 2) / window;
+          re[j] += delay_read * $cos(phase);
+          im[j] -= delay_read * $sin(phase);
+        end
+        phase = 2.0 * PI * n / length;
         t_re += period_now * $cos(phase);
         t_im -= period_now * $sin(phase);
       end
     end
-    gain = $sqrt(d_re * d_re + d_im * d_im) / $sqrt(t_re * t_re + t_im * t_im);
+    period_amplitude = $sqrt(t_re * t_re + t_im * t_im);
+    gain = $sqrt(re[2] * re[2] + im[2] * im[2]) / period_amplitude;
+    spread = 0.0;
+    for (int j = 0; j < 5; j++)
+      if (j != 2) spread += $sqrt(re[j] * re[j] + im[j] * im[j]) / 4.0;
+    uncertainty = spread / period_amplitude;
   endtask
 
-  // -3 dB point, interpolated in log frequency. The search runs down from the top, because
-  // at low f_m a noiseless loop's limit cycle swamps the small period modulation.
+  // -3 dB point, interpolated in log frequency between measured points. The search runs down
+  // from the top, because the low points carry the most noise.
   function automatic real crossing(int set);
     real level = 1.0 / $sqrt(2.0);
     real low, high, fraction;
-    if (transfer[set][POINTS - 1] >= level) return -1.0;
-    for (int k = POINTS - 1; k > 0; k--)
-      if (transfer[set][k - 1] >= level) begin
-        low = transfer[set][k - 1];
-        high = transfer[set][k];
-        fraction = (low - level) / (low - high);
-        return $exp($ln(target_mhz(k - 1)) + fraction * ($ln(target_mhz(k)) - $ln(target_mhz(k - 1))));
+    int above = -1;
+    for (int k = POINTS - 1; k >= 0; k--) begin
+      if (measured[set][k]) begin
+        if (transfer[set][k] >= level) begin
+          if (above < 0) return -1.0;
+          low = transfer[set][k];
+          high = transfer[set][above];
+          fraction = (low - level) / (low - high);
+          return $exp($ln(target_mhz(k)) + fraction * ($ln(target_mhz(above)) - $ln(target_mhz(k))));
+        end
+        above = k;
       end
+    end
     return -1.0;
   endfunction
 
   initial begin
-    real delay_read, best;
-    int length;
+    real delay_read, best, uncertainty, predicted;
+    int length, needed;
+    bit tried_all;
     if (!$value$plusargs("freq_hz=%f", freq_hz)) $fatal(1, "give +freq_hz");
     if (!$value$plusargs("temp_c=%f", temp_c)) temp_c = 25.0;
 
-    // With timing noise in the parameters the fit needs more cycles, about (noise / T^)^2.
     if (!$value$plusargs("min_cycles=%d", min_cycles)) min_cycles = 4096;
+    if (!$value$plusargs("max_point_cycles=%d", max_point_cycles)) max_point_cycles = 65536;
     if (!$value$plusargs("amplitude_ps=%f", amplitude_ps)) amplitude_ps = AMPLITUDE_PS;
     if (!$value$plusargs("small_amplitude_ps=%f", small_amplitude_ps)) small_amplitude_ps = SMALL_AMPLITUDE_PS;
     amplitude_s[0] = amplitude_ps * 1.0e-12;
@@ -130,24 +158,59 @@ module model_bw_tb;
     f = 15'((32'd1 << (band % 16)) - 1);
     core.pump.vctrl = vlock;
 
-    for (int n = 0; n < SETTLE_CYCLES; n++) cycle(edge_s + period_s, delay_read);
+    // settle, then the rms wander of D over the second half
+    begin
+      real sum, squares;
+      sum = 0.0;
+      squares = 0.0;
+      for (int n = 0; n < SETTLE_CYCLES; n++) begin
+        cycle(edge_s + period_s, delay_read);
+        if (n >= SETTLE_CYCLES / 2) begin
+          sum += delay_read;
+          squares += delay_read * delay_read;
+        end
+      end
+      sum = sum / (SETTLE_CYCLES / 2);
+      wander_s = squares / (SETTLE_CYCLES / 2) - sum * sum;
+      wander_s = wander_s > 0.0 ? $sqrt(wander_s) : 0.0;
+      if (wander_s < 1.0e-15) wander_s = 1.0e-15;
+    end
 
     for (int set = 0; set < 2; set++) begin
       for (int k = 0; k < POINTS; k++) begin
         length = int'(freq_hz / (target_mhz(k) * 1.0e6) + 0.5);
-        measure(amplitude_s[set], length, transfer[set][k]);
-        $display("%s%0dmhz = %.4f", set == 0 ? "transfer_" : "transfer_small_", int'(target_mhz(k)),
-                 transfer[set][k]);
+        needed = min_cycles;
+        measured[set][k] = 0;
+        tried_all = 0;
+
+        // The uncertainty falls as one over the root of the count, so the next try is sized from
+        // the last one. A point that would need far more than max_point_cycles is left out.
+        while (!measured[set][k] && !tried_all) begin
+          measure(amplitude_s[set], length, needed, transfer[set][k], uncertainty);
+          predicted = needed * 1.5 * (uncertainty / UNCERTAINTY) ** 2;
+          if (uncertainty <= UNCERTAINTY) measured[set][k] = 1;
+          else if (needed >= max_point_cycles || predicted > 4.0 * max_point_cycles) tried_all = 1;
+          else needed = predicted > 2 * needed ? (predicted < max_point_cycles ? int'(predicted) : max_point_cycles)
+                                               : (2 * needed < max_point_cycles ? 2 * needed : max_point_cycles);
+        end
+        if (measured[set][k])
+          $display("%s%0dmhz = %.4f", set == 0 ? "transfer_" : "transfer_small_", int'(target_mhz(k)),
+                   transfer[set][k]);
+        else
+          $display("# %s%0dmhz not measured within %0d cycles", set == 0 ? "transfer_" : "transfer_small_",
+                   int'(target_mhz(k)), max_point_cycles);
       end
       bandwidth[set] = crossing(set);
       if (bandwidth[set] < 0.0)
-        $fatal(1, "no -3 dB crossing between %g and %g MHz", target_mhz(0), target_mhz(POINTS - 1));
+        $fatal(1, "no -3 dB crossing among the measured points from %g to %g MHz", target_mhz(0),
+               target_mhz(POINTS - 1));
     end
 
     $display("band = %0d", band);
     $display("vlock = %.4f", vlock);
     $display("vctrl_end = %.4f", vctrl);
     $display("bw_min_cycles = %0d", min_cycles);
+    $display("bw_wander_ps = %.4f", wander_s * 1e12);
     $display("bw_amplitude_ps = %.3f", amplitude_s[0] * 1e12);
     $display("bandwidth_mhz = %.2f", bandwidth[0]);
     $display("bw_small_amplitude_ps = %.3f", amplitude_s[1] * 1e12);
