@@ -85,7 +85,7 @@ workdir. Times are in fs, and runs are limited by cycle counts.
 | model_step_tb | band, vstart, period_fs, cycles, out; step_fs, step_cycle, temp_c | cycles, vctrl_start, vctrl_end, error_end_ps, late_fraction, guard_fraction, both_flags_fraction |
 | model_lock_tb | freq_hz; max_cycles (8000), hold_cycles (512), temp_c, out | lock_cycles, fail, band, vctrl, error_ps, and dither_pp_ps once locked |
 | model_ramp_tb | freq_hz, dir (1 or -1); max_cycles, settle_cycles (512), out | ramp_lock_drops, ramp_tap16_ps, ramp_band_changes, band_start, band_end, lock_cycles |
-| model_bw_tb | freq_hz; vlock (vpm), temp_c, amplitude_ps (1), small_amplitude_ps (0.25), min_cycles (4096) | transfer_FMHZ, transfer_small_FMHZ, bandwidth_mhz, bandwidth_small_mhz, bw_amplitude_ps, bw_small_amplitude_ps |
+| model_bw_tb | freq_hz; vlock (vpm), temp_c, amplitude_ps (1), small_amplitude_ps (0.25), min_cycles (4096), max_point_cycles (32768) | transfer_FMHZ, transfer_small_FMHZ, bandwidth_mhz, bandwidth_small_mhz, bw_amplitude_ps, bw_small_amplitude_ps, bw_wander_ps |
 
 The step bench writes one CSV row a cycle with the columns cycle, time_s, period_s, delay_s, error_s,
 late and vctrl, where row n holds e[n], s[n], D[n] and v[n]. The loop bench compares it with the
@@ -104,13 +104,19 @@ the line model a table look-up.
 The bandwidth bench fixes the band whose D at vlock lies nearest T, lets the loop settle for 4096
 cycles, and then modulates the input edges by A·sin(2π f_m t) at 13 frequencies from 1 to 300 MHz,
 each a whole number of cycles long. The transfer is |D^|/|T^| at f_m, from the DFT of D and T over
-whole modulation periods after two periods of settling. The -3 dB point is interpolated in log
-frequency, searching down from 300 MHz, because at low f_m a noiseless loop's limit cycle swamps the
-small period modulation. A bang-bang loop's bandwidth depends on the amplitude, so two are run. We
-use 1 ps, about the rms jitter at tap 16 in the jitter budget (1.14 ps), so that the detector sees an
-input of the size its own noise gives it, and 0.25 ps as the small-signal case. With timing noise in
-the parameters the transfer at low f_m needs far more cycles than 4096 (about the square of the noise
-over the period modulation), so min_cycles must be raised, or the crossing can land on a noisy point.
+whole modulation periods after two periods of settling. The two DFT bins on either side of f_m carry
+no modulation, so their mean |D^| over |T^| is the uncertainty of the point. A point is measured
+again with more cycles until that uncertainty is under 0.1, and it is left out (with a comment line
+in the output) when it would need more than max_point_cycles. The -3 dB point is interpolated in
+log frequency between measured points, searching down from 300 MHz, and the run fails when no pair
+of measured points brackets it.
+
+A bang-bang loop's bandwidth depends on the amplitude, so two are run. The detector sees the period
+modulation, 2πA·f_m/f_in. We use 1 ps, which gives 0.21 ps at 50 MHz and 1.5 GHz, a fifth of the
+1.14 ps rms jitter that the budget gives tap 16, so a loop linearised by its block noise stays in its
+small-signal regime near the limit. Without timing noise the bandwidth rises as the amplitude falls,
+so 0.25 ps is run as well. With timing noise in the parameters, 1 ps can be too small to measure at
+the few MHz where such a loop turns over, and the amplitude must be raised by plusarg.
 
 ## Development runs
 
@@ -128,13 +134,15 @@ with compile.
 | ramp down, 1.2 GHz | ramp_lock_drops 0, ramp_tap16_ps 0.22, no band change | 7.6 s |
 | ramp up, 1.8 GHz (180,000 cycles) | ramp_lock_drops 0, ramp_tap16_ps 2.54, 41 band changes (240 to 199) | 16.4 s |
 | ramp down, 1.8 GHz | ramp_lock_drops 0, ramp_tap16_ps 0.10, no band change | 12.8 s |
-| bandwidth, 1.2 / 1.5 / 1.8 GHz, 1 ps | bandwidth_mhz 73.7 / 71.0 / 60.9 | 8 to 9 s each |
+| bandwidth, 1.2 / 1.5 / 1.8 GHz, 1 ps | bandwidth_mhz 73.7 / 71.0 / 61.0 | 14 / 22 / 18 s |
 | bandwidth, 1.2 / 1.5 / 1.8 GHz, 0.25 ps | bandwidth_small_mhz 160.5 / 153.3 / 126.8 | (same runs) |
 | step, 1.5 GHz, band 289, +2 ps at cycle 200 | first late decision 55 cycles after the step, limit cycle of 10 cycles | 1.1 s |
 
 The development set has no timing noise, so the bandwidth above is set by the slew of the bang-bang
 loop alone. It falls as the square root of the amplitude (50.3 MHz at 2 ps, 1.5 GHz), and it is above
-the specification's 50 MHz at 1 ps on these parameters. The same run at 1.5 GHz with 1 ps of timing
-noise added and min_cycles 16384 gave 8.2 MHz at 1 ps in 40 s of CPU. Its 0.25 ps transfers below
-20 MHz read 1.4 to 26, which is noise, so its small-amplitude crossing (20.1 MHz) is not trustworthy. The ramp downward never left the window, because every
-lock at 125 °C ended well inside it. Supply ripple and the jitter estimate are not modelled yet.
+the specification's 50 MHz at 1 ps on these parameters. With 1 ps of timing noise added to the set,
+the 1.5 GHz run at 1 ps failed because no measured pair of points bracketed the crossing. At 5 ps
+and 2.5 ps it gave 8.3 and 12.8 MHz (21 s of CPU), and two earlier versions of the bench gave 9.6 to
+10.2 and 10.6 to 12.4 MHz, so a single figure carries about 20 % of scatter. The ramp downward never
+left the window, because every lock at 125 °C ended well inside it. Supply ripple and the jitter
+estimate are not modelled yet.
