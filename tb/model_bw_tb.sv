@@ -136,7 +136,7 @@ module model_bw_tb;
     if (!$value$plusargs("temp_c=%f", temp_c)) temp_c = 25.0;
 
     if (!$value$plusargs("min_cycles=%d", min_cycles)) min_cycles = 4096;
-    if (!$value$plusargs("max_point_cycles=%d", max_point_cycles)) max_point_cycles = 65536;
+    if (!$value$plusargs("max_point_cycles=%d", max_point_cycles)) max_point_cycles = 32768;
     if (!$value$plusargs("amplitude_ps=%f", amplitude_ps)) amplitude_ps = AMPLITUDE_PS;
     if (!$value$plusargs("small_amplitude_ps=%f", small_amplitude_ps)) small_amplitude_ps = SMALL_AMPLITUDE_PS;
     amplitude_s[0] = amplitude_ps * 1.0e-12;

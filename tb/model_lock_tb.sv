@@ -97,8 +97,9 @@ module model_lock_tb;
   task automatic finish();
     $fclose(file);
     if (lock_cycle < 0) begin
-      $display("lock_cycles = %0d", cycle);
+      $display("lock_cycles = %0d", max_cycles);
       $display("fail = 1");
+      $display("fail_cycle = %0d", cycle);
       $display("error_ps = %.4f", error_s * 1e12);
     end else begin
       $display("lock_cycles = %0d", lock_cycle);

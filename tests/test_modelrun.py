@@ -222,4 +222,5 @@ def test_lock_fails_when_line_too_short(tmp_path):
     params = banded_params(lambda b: np.full(b.shape, PERIOD_FS * 1e-15 / 3))
     figures = modelrun.run("model_lock_tb", params, tmp_path, dict(freq_hz=1e15 / PERIOD_FS, out="lock.csv"))
     assert figures["fail"] == 1
-    assert figures["lock_cycles"] < 4000
+    assert figures["lock_cycles"] == 8000
+    assert figures["fail_cycle"] < 4000

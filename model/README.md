@@ -93,7 +93,7 @@ transistors on the 2 ps period step.
 
 The lock bench counts input cycles from the release of rst_n to the first cycle with `locked` high,
 band search included. When that never happens within max_cycles, or dll_ctrl raises `fail`, it prints
-the count reached and fail = 1. Its CSV holds band, vctrl, locked, pre and cp_en every eighth cycle
+max_cycles as lock_cycles, fail = 1, and the cycle at which it stopped as fail_cycle. Its CSV holds band, vctrl, locked, pre and cp_en every eighth cycle
 for the start-up plot.
 
 The ramp bench locks at the starting temperature, waits settle_cycles, then ramps by 165 °C in
@@ -127,19 +127,22 @@ with compile.
 
 | Run | Figures | CPU |
 |---|---|---|
-| lock, 1.2 GHz, -40 / 25 / 125 °C | lock_cycles 841 / 1097 / 945, band 464 / 432 / 400, error_ps -0.005 / +0.012 / +0.005 | 1.3 s each |
-| lock, 1.5 GHz, -40 / 25 / 125 °C | lock_cycles 1361 / 1081 / 1113, band 320 / 304 / 272, dither 0.16 / 0.15 / 0.14 ps | 1.2 s each |
-| lock, 1.8 GHz, -40 / 25 / 125 °C | lock_cycles 985 / 745 / 1057, band 240 / 224 / 192 | 1.3 s each |
-| ramp up, 1.2 GHz | ramp_lock_drops 0, ramp_tap16_ps 2.51, 58 band changes (464 to 406) | 11.4 s |
-| ramp down, 1.2 GHz | ramp_lock_drops 0, ramp_tap16_ps 0.22, no band change | 7.6 s |
-| ramp up, 1.8 GHz (180,000 cycles) | ramp_lock_drops 0, ramp_tap16_ps 2.54, 41 band changes (240 to 199) | 16.4 s |
-| ramp down, 1.8 GHz | ramp_lock_drops 0, ramp_tap16_ps 0.10, no band change | 12.8 s |
-| bandwidth, 1.2 / 1.5 / 1.8 GHz, 1 ps | bandwidth_mhz 73.7 / 71.0 / 61.0 | 14 / 22 / 18 s |
+| lock, 1.2 GHz, -40 / 25 / 125 °C | lock_cycles 841 / 1097 / 945, band 464 / 432 / 400, error_ps -0.005 / +0.012 / +0.005 | 1.2 to 1.3 s each |
+| lock, 1.5 GHz, -40 / 25 / 125 °C | lock_cycles 1361 / 1081 / 1113, band 320 / 304 / 272, dither 0.16 / 0.15 / 0.14 ps | 0.8 to 1.2 s each |
+| lock, 1.8 GHz, -40 / 25 / 125 °C | lock_cycles 985 / 745 / 1057, band 240 / 224 / 192 | 0.8 to 1.0 s each |
+| ramp up, 1.2 GHz | ramp_lock_drops 0, ramp_tap16_ps 2.51, 58 band changes (464 to 406) | 9.3 s |
+| ramp down, 1.2 GHz | ramp_lock_drops 0, ramp_tap16_ps 0.22, no band change | 9.5 s |
+| ramp up, 1.8 GHz (180,000 cycles) | ramp_lock_drops 0, ramp_tap16_ps 2.54, 41 band changes (240 to 199) | 17.8 s |
+| ramp down, 1.8 GHz | ramp_lock_drops 0, ramp_tap16_ps 0.10, no band change | 14.2 s |
+| bandwidth, 1.2 / 1.5 / 1.8 GHz, 1 ps | bandwidth_mhz 73.7 / 71.0 / 61.0 | 19.5 / 25.2 / 20.1 s |
 | bandwidth, 1.2 / 1.5 / 1.8 GHz, 0.25 ps | bandwidth_small_mhz 160.5 / 153.3 / 126.8 | (same runs) |
-| step, 1.5 GHz, band 289, +2 ps at cycle 200 | first late decision 55 cycles after the step, limit cycle of 10 cycles | 1.1 s |
+| step, 1.5 GHz, band 289, +2 ps at cycle 200 | first late decision 55 cycles after the step, limit cycle of 10 cycles | 1.0 s |
+
+The CPU times were taken with other simulations sharing the machine, and they vary by about 30 %
+from run to run.
 
 The development set has no timing noise, so the bandwidth above is set by the slew of the bang-bang
-loop alone. It falls as the square root of the amplitude (50.3 MHz at 2 ps, 1.5 GHz), and it is above
+loop alone. It falls as the square root of the amplitude (50.3 MHz at 2 ps and 106.7 MHz at 0.5 ps, 1.5 GHz), and it is above
 the specification's 50 MHz at 1 ps on these parameters. With 1 ps of timing noise added to the set,
 the 1.5 GHz run at 1 ps failed because no measured pair of points bracketed the crossing. At 5 ps
 and 2.5 ps it gave 8.3 and 12.8 MHz (21 s of CPU), and two earlier versions of the bench gave 9.6 to
