@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlists test pytest signoff loop line plots swaps clean
+.PHONY: all netlists test pytest signoff loop line logic synth plots swaps clean
 
 all: netlists
 
@@ -25,6 +25,14 @@ signoff: netlists
 # the closed loop at typical, with its figures and the lock-transient plot
 loop: netlists
 	$(SIGNOFF) sim signoff/dll.toml loop --corner tt
+
+# the logic bench: dll_ctrl around the core model in Icarus, and the reset test
+logic:
+	$(SIGNOFF) sim signoff/dll.toml logic
+
+# synthesis check of dll_ctrl: no latch, no error
+synth:
+	yosys -q -p "read_slang rtl/*.sv; synth -top dll_ctrl; check -assert"
 
 # the line bench at typical, for the tuning curve
 line: netlists

@@ -58,18 +58,15 @@ def frequencies(params, temp):
     scalars = params["scalars"]
     v_table = params["line_v"]
 
-    # end codes: vctrl halfway between the comparator threshold and the end of the table
+    # top band: vctrl halfway between the lower threshold and the bottom of the table
     low_v = 0.5 * (v_table[0] + scalars["cmp_lo_threshold"])
-    high_v = 0.5 * (v_table[-1] + scalars["cmp_hi_threshold"])
-    if not v_table[0] < scalars["cmp_lo_threshold"] < scalars["cmp_hi_threshold"] < v_table[-1]:
-        raise BenchError("comparator thresholds do not lie inside the line table")
+    if not v_table[0] < scalars["cmp_lo_threshold"] < v_table[-1]:
+        raise BenchError("the lower comparator threshold does not lie inside the line table")
     return {
         "above": REACH_MARGIN / line.min(),
         "below": 1.0 / (REACH_MARGIN * line.max()),
         "top_start": 1.0 / line_delay(params, 488, scalars["vps"], temp),
         "top_end": 1.0 / line_delay(params, 511, low_v, temp),
-        "bottom_start": 1.0 / line_delay(params, 12, scalars["vpf"], temp),
-        "bottom_end": 1.0 / line_delay(params, 0, high_v, temp),
     }
 
 
@@ -97,9 +94,6 @@ def cases(sets):
         ("top_band_ff", "dll_ctrl_tb", "ff",
          {"case": "top_band", "freq": sets["ff"]["top_start"], "temp": -40.0,
           "end_freq": sets["ff"]["top_end"]}),
-        ("bottom_band_ss", "dll_ctrl_tb", "ss",
-         {"case": "bottom_band", "freq": sets["ss"]["bottom_start"], "temp": 125.0,
-          "end_freq": sets["ss"]["bottom_end"]}),
     ]
     for ghz in (1.2, 1.8):
         for ratio in ("pclk_half", "pclk_twice"):

@@ -3,7 +3,7 @@
 // one coarse step and raises the fine code to the first late, then releases vctrl to the pump.
 // Once released it counts cycles with both flags and the guard to declare lock, counts
 // one-sided cycles to declare a loss (which starts again from the fast level), and steps the
-// band on the window comparator, first as a search and then as slow tracking while locked.
+// band on the window comparator, as a search until lock and as slow tracking after it.
 module dll_sequencer (
   input  logic       clk_div,
   input  logic       rst_n,
@@ -53,7 +53,6 @@ module dll_sequencer (
   logic [3:0]  outside_run, outside_run_n;
   logic        outside_high, outside_high_n;
   logic        seen_early, seen_early_n;
-  logic        searching, searching_n;
   logic        locked_n, fail_n;
 
   // flags and comparator sampled on the falling edge
@@ -104,7 +103,6 @@ module dll_sequencer (
     outside_run_n  = outside_run;
     outside_high_n = outside_high;
     seen_early_n   = seen_early;
-    searching_n    = searching;
     locked_n       = locked;
     fail_n         = 1'b0;
     lock_lost      = 1'b0;
@@ -131,7 +129,6 @@ module dll_sequencer (
             timeout_n     = '0;
             good_run_n    = '0;
             bad_run_n     = '0;
-            searching_n   = 1'b0;
             outside_run_n = '0;
           end else begin
             state_n = COARSE;
@@ -139,13 +136,16 @@ module dll_sequencer (
         end
       end
 
-      // a late before any early means D < T/2, so only a late after an early is the crossing
+      // A late before any early means D < T/2, so only a late after an early is the crossing.
+      // The first decision after a step still sees the old code. Going up that can only add an
+      // early, but after the step back it would be a stale late, so the first fine read skips
+      // one more divided cycle.
       COARSE: begin
         if (wait_count == 4'd0) begin
           if (late_s && seen_early) begin
             state_n = FINE;
             band_n  = band - 9'd16;
-            wait_n  = 4'd1;
+            wait_n  = 4'd2;
           end else begin
             if (early_s)
               seen_early_n = 1'b1;
@@ -175,7 +175,6 @@ module dll_sequencer (
             timeout_n     = '0;
             good_run_n    = '0;
             bad_run_n     = '0;
-            searching_n   = 1'b1;
             outside_run_n = '0;
             wait_n        = 4'd0;
           end else begin
@@ -206,17 +205,14 @@ module dll_sequencer (
           wait_n    = 4'(PRESET_CYCLES - 1);
         end
 
-        // band search, then tracking while locked
+        // band search until lock, then tracking
         if (state_n == RUN) begin
           if (force_band) begin
             band_n = forced_band;
-          end else if (wait_count != 4'd0) begin
-            outside_run_n = '0;
-          end else if (in_window) begin
-            searching_n   = 1'b0;
+          end else if (wait_count != 4'd0 || in_window) begin
             outside_run_n = '0;
           end else if (high_s != low_s) begin
-            if (searching) begin
+            if (!locked) begin
               step_down = high_s;
               step_up   = low_s;
             end else if (locked && track_en) begin
@@ -279,7 +275,6 @@ module dll_sequencer (
       outside_run  <= '0;
       outside_high <= 1'b0;
       seen_early   <= 1'b0;
-      searching    <= 1'b0;
       locked       <= 1'b0;
       fail         <= 1'b0;
     end else begin
@@ -293,7 +288,6 @@ module dll_sequencer (
       outside_run  <= outside_run_n;
       outside_high <= outside_high_n;
       seen_early   <= seen_early_n;
-      searching    <= searching_n;
       locked       <= locked_n;
       fail         <= fail_n;
     end

@@ -8,6 +8,8 @@ module dll_ctrl_tb;
   localparam int  WATCHDOG_PCLK     = 16;
   localparam real LOCK_ERROR_S      = 20e-12; // largest |error| while locked
   localparam int  LOCK_ERROR_GRACE  = 48;     // divided cycles a locked loop may exceed it
+  localparam real RELEASE_LOW_S     = -2e-12;  // error at release: the first late code
+  localparam real RELEASE_HIGH_S    = 10e-12;
 
   localparam logic [4:0] CTRL = 5'h00, BAND = 5'h04, STATUS = 5'h08, LOCKCFG = 5'h0C,
                          EVENTS = 5'h10;
@@ -95,6 +97,19 @@ module dll_ctrl_tb;
       bad_locked = 0;
     end
     if (locked && fail) check(1'b0, "locked and fail asserted together");
+  end
+
+  // The start-up releases at the first code that reads late, so the line is just slow of T, or
+  // of 2T when a pass ends on a harmonic. The error is taken on the second input edge after
+  // release, before the pump has acted.
+  always @(posedge cp_en) begin
+    real period_s, offset_s;
+    repeat (2) @(posedge ckin);
+    period_s = period_fs * 1e-15;
+    offset_s = error_s - period_s * $floor(error_s / period_s + 0.5);
+    if (offset_s < RELEASE_LOW_S || offset_s > RELEASE_HIGH_S)
+      check(1'b0, $sformatf("released at band %0d with a phase error of %.2f ps",
+                            band_of(c, f), error_s * 1e12));
   end
 
   // APB
@@ -300,10 +315,10 @@ module dll_ctrl_tb;
              lock_falls - falls);
   endtask
 
-  // The input period is drawn out (top) or in (bottom) until the band has run into its end code
-  // with vctrl outside the window, where it must hold without a wrap or a lost lock.
-  task automatic case_end_band(input bit top);
-    int  taken, falls, far, end_code, ramp_cycles;
+  // The input period is drawn out until the band has run into code 511 with vctrl under the
+  // window, where it must hold without a wrap or a lost lock.
+  task automatic case_top_band;
+    int  taken, falls, lowest, ramp_cycles;
     real end_freq, start_period;
     power_on();
     wait_lock(LOCK_LIMIT_CYCLES, taken);
@@ -318,15 +333,14 @@ module dll_ctrl_tb;
       period_fs = start_period + (1e15 / end_freq - start_period) * (cycle + 8) / ramp_cycles;
     end
     hold(2000);
-    end_code = top ? 511 : 0;
-    far = end_code;
+    lowest = 511;
     repeat (12000) begin
       @(posedge ckin);
-      if (top ? band_of(c, f) < far : band_of(c, f) > far) far = band_of(c, f);
+      if (band_of(c, f) < lowest) lowest = band_of(c, f);
     end
-    check(far == end_code, $sformatf("band left %0d, as far as %0d", end_code, far));
+    check(lowest == 511, $sformatf("band left 511, down to %0d", lowest));
     check(lock_falls == falls, $sformatf("lock dropped %0d times", lock_falls - falls));
-    check(top ? cmp_lo : cmp_hi, "vctrl inside the window at the end code");
+    check(cmp_lo, "vctrl not under the window at band 511");
     $display("case %s: %s, band held at %0d for 12000 input cycles, vctrl %.3f V, %0d losses",
              case_name, result(), band_of(c, f), vctrl, lock_falls - falls);
   endtask
@@ -346,8 +360,7 @@ module dll_ctrl_tb;
     else if (case_kind == "clock_stop")      case_clock_stop();
     else if (case_kind == "reset_in_pass")   case_reset_in_pass();
     else if (case_kind == "ramp")            case_ramp();
-    else if (case_kind == "top_band")        case_end_band(1'b1);
-    else if (case_kind == "bottom_band")     case_end_band(1'b0);
+    else if (case_kind == "top_band")        case_top_band();
     else $fatal(1, "unknown case %s", case_kind);
 
     $display("checks_failed = %0d", failures);

@@ -1,0 +1,151 @@
+"""Logic bench: reading the testbench output, and the input frequencies drawn from a set."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import logic  # noqa: E402
+from logic import BenchError  # noqa: E402
+
+FINISH = "tb/dll_ctrl_tb.sv:354: $finish called at 9947898741 (1fs)"
+
+
+def output(result="pass", checks=0, errors=0, label="lock_tt_1.5GHz"):
+    lines = []
+    for number in range(errors):
+        lines += [f"ERROR: tb/dll_ctrl_tb.sv:76: case {label}: check {number}",
+                  "       Time: 9947898741  Scope: dll_ctrl_tb.check"]
+    lines += [f"case {label}: {result}, lock after 1078 input cycles at band 304",
+              f"checks_failed = {checks}", FINISH]
+    return "\n".join(lines) + "\n"
+
+
+# case output
+
+def test_pass_counts_nothing():
+    count, line = logic.parse_case(output(), "lock_tt_1.5GHz")
+    assert count == 0
+    assert line.startswith("case lock_tt_1.5GHz: pass")
+
+
+def test_every_error_line_counts():
+    assert logic.parse_case(output("FAIL", 2, 2), "lock_tt_1.5GHz")[0] == 2
+    assert logic.parse_case(output("FAIL", 1, 3), "lock_tt_1.5GHz")[0] == 3
+
+
+def test_assertion_in_a_passing_case_counts():
+    text = ("ERROR: rtl/dll_band_out.sv:45: dll_band_out: coarse lines 101 are not a thermometer code\n"
+            "       Time: 120  Scope: dll_ctrl_tb.dut.band_out\n") + output()
+    assert logic.parse_case(text, "lock_tt_1.5GHz")[0] == 1
+
+
+def test_fail_without_error_line_counts_one():
+    assert logic.parse_case(output("FAIL"), "lock_tt_1.5GHz")[0] == 1
+
+
+@pytest.mark.parametrize("text", [
+    output() + "lock reached\n",
+    output().replace("case lock_tt_1.5GHz: pass", "case lock_tt_1.5GHz passed"),
+    output().replace("checks_failed = 0\n", ""),
+    output() + "checks_failed = 0\n",
+    output() + "case lock_tt_1.5GHz: pass\n",
+    output(label="lock_tt_1.2GHz"),
+    output("FAIL", 3, 1),
+    output("pass", 1, 1),
+    "",
+])
+def test_garbled_case_output_fails(text):
+    with pytest.raises(BenchError):
+        logic.parse_case(text, "lock_tt_1.5GHz")
+
+
+# reset test output
+
+def test_reset_unknowns_read():
+    text = f"# unknown output at 5: x\nreset_samples = 802\nreset_unknowns = 3\n{FINISH}\n"
+    assert logic.parse_reset(text) == 3
+
+
+@pytest.mark.parametrize("text", [
+    "reset_samples = 802\n",
+    "reset_unknowns = 0\n",
+    "reset_samples = 0\nreset_unknowns = 0\n",
+    "reset_samples = 802\nreset_unknowns = 0\nreset_unknowns = 0\n",
+    "reset_samples = 802\nreset_unknowns = none\n",
+])
+def test_garbled_reset_output_fails(text):
+    with pytest.raises(BenchError):
+        logic.parse_reset(text)
+
+
+# parameter sets
+
+def params(reverse=False):
+    bands = np.arange(512)
+    if reverse:
+        bands = bands[::-1]
+    line_v = np.array([0.30, 0.40, 0.60])
+    line_t = np.array([-40.0, 125.0])
+    line_d = np.array([[(400e-12 + 1e-12 * bands) * (1.2 - i * 0.2) * (1 + 0.5 * j)
+                        for i in range(3)] for j in range(2)])
+    scalars = {"vps": 0.35, "cmp_lo_threshold": 0.32}
+    return {"scalars": scalars, "line_v": line_v, "line_t": line_t, "line_d": line_d}
+
+
+def test_line_delay_interpolates_and_clamps():
+    table = params()
+    # halfway in vctrl and in temperature: (1.1 * 1.0 + 1.1 * 1.5) / 2 of band 100
+    assert logic.line_delay(table, 100, 0.35, 42.5) == pytest.approx(500e-12 * 1.1 * 1.25)
+    assert logic.line_delay(table, 0, 0.10, -60.0) == pytest.approx(400e-12 * 1.2)
+    assert logic.line_delay(table, 511, 0.70, 200.0) == pytest.approx(911e-12 * 0.8 * 1.5)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_out_of_reach_frequencies(reverse):
+    freq = logic.frequencies(params(reverse), 25.0)
+    shortest = 400e-12 * 0.8
+    longest = 911e-12 * 1.2 * 1.5
+    assert freq["above"] == pytest.approx(1.25 / shortest)
+    assert freq["below"] == pytest.approx(1.0 / (1.25 * longest))
+
+
+def test_top_band_period_is_drawn_out():
+    freq = logic.frequencies(params(), -40.0)
+    # band 488 at vps = 0.35 against band 511 at vctrl 0.31
+    assert freq["top_start"] == pytest.approx(1.0 / (888e-12 * 1.1))
+    assert freq["top_end"] == pytest.approx(1.0 / (911e-12 * 1.18))
+
+
+def test_thresholds_outside_the_table_fail():
+    table = params()
+    table["scalars"]["cmp_lo_threshold"] = 0.25
+    with pytest.raises(BenchError):
+        logic.frequencies(table, 25.0)
+
+
+def test_table_not_positive_fails():
+    table = params()
+    table["line_d"][0, 0, 7] = 0.0
+    with pytest.raises(BenchError):
+        logic.frequencies(table, 25.0)
+
+
+def test_set_falls_back_to_the_development_set(tmp_path):
+    cases = tmp_path / "tests" / "cases"
+    cases.mkdir(parents=True)
+    with pytest.raises(BenchError):
+        logic.params_path("tt", tmp_path)
+    (cases / "model_dev.params").write_text("vdd 0.7\n")
+    assert logic.params_path("tt", tmp_path).name == "model_dev.params"
+    (cases / "model_tt.params").write_text("vdd 0.7\n")
+    assert logic.params_path("tt", tmp_path).name == "model_tt.params"
+
+
+def test_case_labels_are_unique():
+    sets = {name: logic.frequencies(params(), logic.SET_TEMPERATURE[name]) for name in logic.SETS}
+    labels = [label for label, _, _, _ in logic.cases(sets)]
+    assert len(labels) == len(set(labels))
+    assert all(any(name in label for label in labels) for name in logic.SETS)

@@ -144,6 +144,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/
 | `make plots` | redraws the PNG plots in doc/plots from the last loop and line runs at tt |
 | `make swaps` | the loop at tt with the stand-in swap runs before it |
 | `make carry` | the line bench with its carry-step runs, at ss and ff |
+| `make logic` | the logic bench: dll_ctrl closed around the core model in Icarus, crossing cases and the reset test |
+| `make synth` | synthesis of dll_ctrl with Yosys, which must give no latch and no error |
 
 ## Layout of the project
 
@@ -152,6 +154,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/
 | cells/ | xschem leaf cells and the project's ASAP7 device symbols; the leaves were first laid out by short scripts that are not kept, and are edited as schematics since |
 | spice/ | hand-written levels above the leaves: line, window, div8, dll_core |
 | benches/ | benches (ngspice decks and the scripts around them) and the measurement library |
+| rtl/ | dll_ctrl, the SystemVerilog logic, with its own README (ports, registers, logic bench results) |
+| tb/ | Icarus testbenches of the logic and the model |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, failure notes, plots |
 | tests/ | tests of the measurement code, their cases, planted faults |

@@ -1,0 +1,199 @@
+# dll_ctrl
+
+`dll_ctrl` is the logic of the DLL. It finds the band at start-up with the detector alone, closes
+the loop, declares lock and loss of lock, and keeps the band centred as the die warms or cools. The
+sequencer and the output flops run on clk_div (tap0/8, at most 225 MHz). The registers run on their
+own APB clock, which has no relation to clk_div.
+
+| File | Module |
+|---|---|
+| dll_ctrl.sv | top: resets, crossings, watchdog, registers, sequencer and output flops |
+| dll_sequencer.sv | start-up, lock and loss detection, band search and tracking (clk_div) |
+| dll_band_out.sv | thermometer decode and the output flops of c, f, pre and cp_en |
+| dll_regs.sv | APB registers and event counters (pclk) |
+| dll_watchdog.sv | clk_div watchdog (pclk) |
+| dll_sync_pulse.sv | toggle synchroniser with acknowledge, for pulses |
+| dll_sync_bus.sv | handshake for multi-bit values |
+| dll_sync_level.sv | two-flop synchroniser for levels |
+| dll_reset_sync.sv | reset that asserts at once and releases on the clock |
+
+## Start-up
+
+After reset the sequencer holds vctrl at the fast ladder level (pre = 1) with the band at 0 for
+4 divided cycles, about 32 input cycles, so that vctrl settles. It then runs a coarse pass. Every
+two divided cycles it raises the coarse code by one (16 band codes) and reads the flags of the
+divided cycle that follows the step. A late flag before any early one means D < T/2, and the pass
+simply goes on. The first late after an early marks the crossing of T. The sequencer then steps
+back one coarse code and raises the fine code one step at a time, again every two divided cycles,
+until the first late. At that band it releases the preset (pre = 0) and enables the pump (cp_en).
+If the fine code reaches 15 without a late, the next code up (the coarse code that read late) is
+used.
+
+A pass that reaches coarse code 31 without a crossing moves on to the next level (middle, then
+slow, pre = 2 and 3). At the slow level it ends in FAIL. The coarse code saturates at 31, so the
+band never wraps. As an example, take the lock case at 1.5 GHz with the model's development set at
+25 C. The fast pass reads late at bands 0 to 64, where D < T/2, reads early from band 80 on and
+reads late again at band 320. The fine search starts at 304 and releases at 312, its first late.
+
+The first decision after a step still sees the old code, because an edge was in flight when the
+code changed. Going up, that can only add an early flag. After the step back it would be a stale
+late, so the first fine read waits one more divided cycle.
+
+## Lock, loss and FAIL
+
+Once released, every divided cycle with late_seen, early_seen and guard all high counts towards
+lock, and any other cycle restarts the count. Lock is declared after `lock_count` such cycles in a
+row (32 by default). While locked, `loss_count` cycles in a row without both flags and the guard
+(32 by default) declare a loss. A loss clears `locked`, counts an event and starts a new start-up
+from the fast level. If the loop has not locked 1024 divided cycles after its release, the
+sequencer ends in FAIL. That is what happens when a pass ends on a harmonic (an input above the
+range), because the guard is then low in every cycle. FAIL holds the middle preset with the pump
+off until a restart, or until `enable` is cleared and set again.
+
+Inputs from the core (flags and comparators) are sampled on the falling edge of clk_div. The core
+registers them on the rising edge, so the falling edge leaves half a divided cycle for the
+clock-tree delay.
+
+## Band search and tracking
+
+From release until lock the band is searched: every comparator sample outside the window moves
+the band by one (cmp_hi down, cmp_lo up), followed by a wait of 8 divided cycles. While locked,
+and with `track_en` set, the band tracks: `track_count` consecutive samples on the same side (4 by
+default) move the band by one, followed by the same wait. The band saturates at 0 and 511. At either end it simply holds, and lock is kept as long as
+the loop can still reach T.
+
+With `force_band` set, the start-up skips the passes and releases at the forced code after the
+preset phase. Search and tracking are off, and the band follows BAND.
+
+## Crossings and the watchdog
+
+Pulses cross by toggle synchronisers that return the toggle as an acknowledge. A pulse that
+arrives while the previous one is in flight is held and sent next, so no pulse is dropped at any
+clock ratio. Pulses held together merge, so restarts written closer together than one crossing
+(about 3 cycles of each clock) count as one. Multi-bit values (LOCKCFG, BAND with `force_band`, and the status) cross by a handshake
+that keeps resending the latest value. `enable` and `track_en` cross by two flops. Every crossing
+is reset from both sides (rst_n or presetn), so neither side can see a stale toggle after a
+one-sided reset.
+
+The watchdog on pclk sends a toggle through two clk_div flops and back. When no echo has come
+back for 16 pclk cycles, it reports clk_div absent. This holds the whole clk_div side (sequencer
+and output flops) in reset, which clears `locked` at once and puts the outputs at their reset
+values: band 0, fast preset, pump off. When clk_div returns, the echoes resume and the start-up
+begins again. The echo takes about 3 cycles of each clock, so pclk may run up to about four
+times faster than clk_div. An outage while locked counts as a lock loss in EVENTS.
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk_div | in | 1 | divided clock from the core, tap0/8 |
+| rst_n | in | 1 | asynchronous reset, active low |
+| late_seen, early_seen, guard | in | 1 | flags of the last divided cycle, sampled on the falling edge of clk_div |
+| cmp_hi, cmp_lo | in | 1 | window comparators, sampled on the falling edge of clk_div |
+| c | out | 31 | coarse thermometer lines, c[j] = (coarse > j) |
+| f | out | 15 | fine thermometer lines, f[i] = (fine > i) |
+| pre | out | 2 | 0 released, 1 fast, 2 middle, 3 slow preset level |
+| cp_en | out | 1 | charge pump enabled |
+| locked | out | 1 | lock declared |
+| fail | out | 1 | start-up failed |
+| pclk, presetn | in | 1 | APB clock and reset |
+| psel, penable, pwrite | in | 1 | APB control |
+| paddr | in | 5 | byte address |
+| pwdata, prdata | in, out | 32 | APB data |
+| pready | out | 1 | always 1 |
+| pslverr | out | 1 | access to an unmapped address |
+
+c, f, pre and cp_en come from flops on one rising edge of clk_div. Band b = 16 coarse + fine.
+
+## Registers
+
+| Address | Register | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | enable | RW | 1 |
+| | | 1 | restart, reads 0 | W | 0 |
+| | | 2 | track_en | RW | 1 |
+| | | 3 | force_band | RW | 0 |
+| 0x04 | BAND | 8:0 | forced band code | RW | 0 |
+| 0x08 | STATUS | 0 | locked | RO | 0 |
+| | | 1 | fail | RO | 0 |
+| | | 2 | clock_present | RO | 1 |
+| | | 6:4 | state (table below) | RO | 0 |
+| | | 24:16 | band | RO | 0 |
+| 0x0C | LOCKCFG | 7:0 | lock_count | RW | 32 |
+| | | 15:8 | loss_count (K) | RW | 32 |
+| | | 19:16 | track_count | RW | 4 |
+| 0x10 | EVENTS | 15:0 | lock losses, write 1 to bit 0 to clear | RW1C | 0 |
+| | | 31:16 | restarts, write 1 to bit 16 to clear | RW1C | 0 |
+
+A count of 0 in LOCKCFG acts as 1. The event counters saturate at 65535. STATUS comes through a
+handshake, so it lags the logic by a few cycles of each clock. While clk_div is absent, `locked`
+reads 0, and state and band keep their last values.
+
+| State | Code |
+|---|---|
+| IDLE (enable low) | 0 |
+| PRESET | 1 |
+| COARSE | 2 |
+| FINE | 3 |
+| RUN (released) | 4 |
+| FAIL | 5 |
+
+## Verification
+
+The logic bench (`benches/logic.py`, signoff bench `logic`) compiles three Icarus testbenches and
+prints one line a case, then `failures` (failed checks and assertion errors over all cases) and
+`reset_unknowns`. A compile error, a missing file, a crash or an output line it cannot read makes
+it exit non-zero.
+
+- `tb/dll_ctrl_tb.sv` closes the loop between dll_ctrl and the real-number core model. It runs
+  one case per simulation and checks, in every case, that a locked loop never keeps a phase error
+  above 20 ps for 48 divided cycles, that locked and fail are never high together, and that
+  every release lands on the first late code: two input edges after cp_en rises, the error must
+  lie between -2 and +10 ps of a whole number of periods.
+- `tb/dll_ctrl_cross_tb.sv` runs the crossing cases. Their flags are forced, so the core model
+  plays no part, and the testbench drives clk_div itself at the input frequency over 8.
+- `tb/dll_ctrl_reset_tb.sv` is the reset test. Both resets come up unknown and are asserted, then
+  the flags, comparators and APB bus are driven with random values (seed 7) for 400 cycles of each
+  clock. Any unknown bit on any output at any sample counts.
+
+The model's parameter sets are `tests/cases/model_tt.params`, `model_ss.params` and
+`model_ff.params`. A set that is missing is replaced by the development set `model_dev.params`,
+and the bench says so in its first lines. The out-of-range inputs and the end-band cases take
+their frequencies from the set's line table.
+
+| Case | What is checked |
+|---|---|
+| lock at 1.2, 1.5, 1.8 GHz, each set | lock within 6000 input cycles, held for 1000, STATUS and EVENTS agree |
+| unreachable, above and below, each set | FAIL within 20000 input cycles, never locked (input 25 % beyond the line's whole table) |
+| frequency_step (tt) | 1.5 to 1.44 GHz while locked: tracked, or lost and regained, with the loss counted |
+| clock_stop (tt) | locked falls within 20 APB cycles, outputs at reset values, clock_present reads 0, lock again after the clock returns, one loss counted |
+| reset_in_pass (tt) | rst_n in a coarse pass: outputs at reset values at once, lock again |
+| ramp (tt) | -40 to 125 C in 150000 input cycles (100 us at 1.5 GHz), no lost lock, the band moves |
+| top_band (ff) | input period drawn out until the band holds at 511 with vctrl under the window, for 12000 input cycles without a wrap or a loss |
+| crossings, APB clock at half and twice clk_div, 1.2 and 1.8 GHz | 200 restarts and 200 forced losses at random phase, each counted exactly once, then cleared |
+
+The model's receiver holds tap0 high for half of any gap in its input, so it cannot resume after
+an input clock stop (its own assertion on one decision a cycle fires). The clock_stop case
+therefore stops clk_div between the model and the logic, which is what the watchdog sees.
+
+### Results
+
+Run of `benches/logic.py` on this branch, with the development set in place of all three sets,
+Icarus 13, about 80 s of CPU on one core:
+
+| Figure | Value |
+|---|---|
+| cases | 24 |
+| failures | 0 |
+| reset_unknowns | 0 |
+| lock, development set at 25 C | 950, 814 and 614 input cycles at 1.2, 1.5 and 1.8 GHz |
+
+The bottom band is not held in a closed-loop case. With the development set, band 0 is only used
+far above 1.8 GHz, where the loop lost lock at band steps (see the failure notes).
+
+The planted fault `tests/faults/logic_restart_two_flop.patch` passes the restart pulse through a
+two-flop synchroniser. Applied to a copy, it gives 589 failures, all in the four crossing cases:
+restarts are counted twice with the APB clock at half clk_div, and about half are lost at twice.
+
+`yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"` gives 1421 generic cells, 319 of them flops,
+and no latch. The OpenROAD flow has not been run on this logic here.
