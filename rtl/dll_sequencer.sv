@@ -88,7 +88,7 @@ module dll_sequencer (
   assign coarse = band[8:4];
   assign fine   = band[3:0];
 
-  assign good   = late_s && early_s && guard_s;
+  assign good      = late_s && early_s && guard_s;
   assign in_window = !high_s && !low_s;
 
   // next state
