@@ -179,7 +179,7 @@ therefore stops clk_div between the model and the logic, which is what the watch
 ### Results
 
 Run of `benches/logic.py` on this branch, with the development set in place of all three sets,
-Icarus 13, about 80 s of CPU on one core:
+Icarus 13, about 45 s of CPU on one core:
 
 | Figure | Value |
 |---|---|
