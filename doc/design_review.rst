@@ -25,12 +25,14 @@ First review of the plan
      - Three preset levels with a coarse pass at each, levels spaced so that each pass starts below T,
        then a fine search to the crossing. The band is 9 bits.
      - Line bench prints D(0) and D(496) at each preset level (``line.d0_pf_ps`` and the rest).
-       Model cold start and the logic case from reset at ff and 1.2 GHz: pending.
+       Logic bench ``lock_ff_1.2GHz`` (and every set at 1.2, 1.5 and 1.8 GHz), on the model's
+       development parameter set until the measured sets exist. Model cold start: pending.
    * - 2
      - The coarse sweep never reached the last code, so FAIL never fired and the band wrapped.
      - breaks function
      - FAIL after the last coarse step at the slow level, c saturates, an assertion forbids a wrap.
-     - Logic bench case that can never reach T: pending.
+     - Logic bench ``unreachable`` cases, 25 % beyond the line's table at both ends of each set:
+       FAIL, never locked. The sequencer's assertions forbid a coarse or band wrap.
    * - 3
      - ck0 carried about twice a line node's load, putting tap0 2 to 11 ps late against tap16 at ss.
      - breaks phase error
@@ -60,7 +62,10 @@ First review of the plan
        stayed high through a clock outage.
      - breaks function
      - Toggle synchronisers for pulses, handshakes for values, a watchdog that clears ``locked``.
-     - Logic bench with the APB clock at twice and half clk_div, and a clock-stop case: pending.
+     - Logic bench ``crossings`` at 1.2 and 1.8 GHz with the APB clock at half and twice clk_div:
+       200 restarts and 200 forced losses, each counted once. ``clock_stop``: ``locked`` falls
+       20 APB cycles after clk_div stops. The planted fault that passes the restart pulse through
+       two flops fails the crossing cases.
    * - 7
      - A 10 ps input phase step passes straight through a DLL, so comparing the model with the
        transistors on it tests neither delta nor the latency.
