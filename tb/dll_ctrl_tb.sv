@@ -3,11 +3,11 @@
 
 module dll_ctrl_tb;
 
-  localparam int  LOCK_LIMIT_CYCLES = 6000;   // input cycles from reset to lock
-  localparam int  FAIL_LIMIT_CYCLES = 20000;  // input cycles from reset to FAIL
-  localparam int  WATCHDOG_PCLK     = 16;
-  localparam real LOCK_ERROR_S      = 20e-12; // largest |error| while locked
-  localparam int  LOCK_ERROR_GRACE  = 48;     // divided cycles a locked loop may exceed it
+  localparam int  LOCK_LIMIT_CYCLES = 6000;    // input cycles from reset to lock
+  localparam int  FAIL_LIMIT_CYCLES = 20000;   // input cycles from reset to FAIL
+  localparam int  LOCKED_FALL_PCLK  = 22;      // pclk cycles from a clock stop to locked low
+  localparam real LOCK_ERROR_S      = 20e-12;  // largest |error| while locked
+  localparam int  LOCK_ERROR_GRACE  = 48;      // divided cycles a locked loop may exceed it
   localparam real RELEASE_LOW_S     = -2e-12;  // error at release: the first late code
   localparam real RELEASE_HIGH_S    = 10e-12;
 
@@ -242,7 +242,7 @@ module dll_ctrl_tb;
       pclk_cycles++;
     end
     check(!locked, "locked still high 200 APB cycles after the clock stopped");
-    check(pclk_cycles <= WATCHDOG_PCLK + 4,
+    check(pclk_cycles <= LOCKED_FALL_PCLK,
           $sformatf("locked fell %0d APB cycles after the clock stopped", pclk_cycles));
     #1;
     check(c == '0 && f == '0 && pre == 2'd1 && !cp_en,

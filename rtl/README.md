@@ -166,7 +166,7 @@ their frequencies from the set's line table.
 | lock at 1.2, 1.5, 1.8 GHz, each set | lock within 6000 input cycles, held for 1000, STATUS and EVENTS agree |
 | unreachable, above and below, each set | FAIL within 20000 input cycles, never locked (input 25 % beyond the line's whole table) |
 | frequency_step (tt) | 1.5 to 1.44 GHz while locked: tracked, or lost and regained, with the loss counted |
-| clock_stop (tt) | locked falls within 20 APB cycles, outputs at reset values, clock_present reads 0, lock again after the clock returns, one loss counted |
+| clock_stop (tt) | locked falls within 22 APB cycles (16 silent cycles after the last echo), outputs at reset values, clock_present reads 0, lock again after the clock returns, one loss counted |
 | reset_in_pass (tt) | rst_n in a coarse pass: outputs at reset values at once, lock again |
 | ramp (tt) | -40 to 125 C in 150000 input cycles (100 us at 1.5 GHz), no lost lock, the band moves |
 | top_band (ff) | input period drawn out until the band holds at 511 with vctrl under the window, for 12000 input cycles without a wrap or a loss |
