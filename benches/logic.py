@@ -86,6 +86,8 @@ def cases(sets):
          {"case": "frequency_step", "freq": 1.5e9, "temp": 25.0, "step_freq": 1.44e9}),
         ("clock_stop_tt", "dll_ctrl_tb", "tt",
          {"case": "clock_stop", "freq": 1.5e9, "temp": 25.0}),
+        ("registers_tt", "dll_ctrl_tb", "tt",
+         {"case": "registers", "freq": 1.5e9, "temp": 25.0}),
         ("reset_in_pass_tt", "dll_ctrl_tb", "tt",
          {"case": "reset_in_pass", "freq": 1.5e9, "temp": 25.0, "seed": 3}),
         ("ramp_tt_1.5GHz", "dll_ctrl_tb", "tt",

@@ -23,6 +23,7 @@ module dll_ctrl_tb;
   logic [4:0]  paddr = '0;
   logic [31:0] pwdata = '0;
   int unsigned seed = 1;
+  logic        band_forced = 1'b0;
 
   // core and logic
   logic [30:0] c;
@@ -47,8 +48,7 @@ module dll_ctrl_tb;
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr
   );
 
-  // clocks
-  // both clocks start once their periods are set, the input low for its first half period
+  // clocks start once their periods are set, the input low for its first half period
   initial begin
     wait (period_fs > 0.0 && pclk_fs > 0.0);
     fork
@@ -101,15 +101,17 @@ module dll_ctrl_tb;
 
   // The start-up releases at the first code that reads late, so the line is just slow of T, or
   // of 2T when a pass ends on a harmonic. The error is taken on the second input edge after
-  // release, before the pump has acted.
+  // release, before the pump has acted. A forced band is released wherever it lies.
   always @(posedge cp_en) begin
     real period_s, offset_s;
     repeat (2) @(posedge ckin);
-    period_s = period_fs * 1e-15;
-    offset_s = error_s - period_s * $floor(error_s / period_s + 0.5);
-    if (offset_s < RELEASE_LOW_S || offset_s > RELEASE_HIGH_S)
-      check(1'b0, $sformatf("released at band %0d with a phase error of %.2f ps",
-                            band_of(c, f), error_s * 1e12));
+    if (!band_forced) begin
+      period_s = period_fs * 1e-15;
+      offset_s = error_s - period_s * $floor(error_s / period_s + 0.5);
+      if (offset_s < RELEASE_LOW_S || offset_s > RELEASE_HIGH_S)
+        check(1'b0, $sformatf("released at band %0d with a phase error of %.2f ps",
+                              band_of(c, f), error_s * 1e12));
+    end
   end
 
   // APB
@@ -290,6 +292,48 @@ module dll_ctrl_tb;
              case_name, result(), coarse, taken);
   endtask
 
+  // register reset values, an unmapped address, and a start-up at a forced band
+  task automatic case_registers;
+    int          taken, band, moved;
+    logic [31:0] data;
+    logic        error;
+    power_on();
+    apb_read(CTRL, data, error);
+    check(data == 32'h5 && !error, $sformatf("CTRL reads %h after reset", data));
+    apb_read(LOCKCFG, data, error);
+    check(data == 32'h0004_2020 && !error, $sformatf("LOCKCFG reads %h after reset", data));
+    apb_read(5'h14, data, error);
+    check(error && data == 32'd0, $sformatf("unmapped 0x14 reads %h, pslverr %0b", data, error));
+    apb_write(5'h18, 32'hffff_ffff);
+    apb_read(CTRL, data, error);
+    check(data == 32'h5, $sformatf("CTRL reads %h after a write to 0x18", data));
+
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no first lock");
+    hold(200);
+    band = band_of(c, f) - 3;
+    apb_write(BAND, band);
+    apb_read(BAND, data, error);
+    check(data == band, $sformatf("BAND reads %h", data));
+    band_forced = 1'b1;
+    apb_write(CTRL, 32'h0000_000f);
+    hold(400);
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no lock at the forced band");
+    moved = 0;
+    repeat (2000) begin
+      @(posedge ckin);
+      if (band_of(c, f) != band) moved++;
+    end
+    check(moved == 0, $sformatf("band left the forced code %0d for %0d cycles", band, moved));
+    apb_read(STATUS, data, error);
+    check(data[24:16] == band && data[0], $sformatf("STATUS reads %h at the forced band", data));
+    apb_read(EVENTS, data, error);
+    check(data[31:16] == 16'd1, $sformatf("EVENTS counts %0d restarts for one", data[31:16]));
+    $display("case %s: %s, lock at forced band %0d after %0d input cycles", case_name, result(),
+             band, taken);
+  endtask
+
   // a temperature ramp that tracking must follow without losing lock
   task automatic case_ramp;
     int  taken, falls, band_start, ramp_cycles;
@@ -360,6 +404,7 @@ module dll_ctrl_tb;
     else if (case_kind == "clock_stop")      case_clock_stop();
     else if (case_kind == "reset_in_pass")   case_reset_in_pass();
     else if (case_kind == "ramp")            case_ramp();
+    else if (case_kind == "registers")       case_registers();
     else if (case_kind == "top_band")        case_top_band();
     else $fatal(1, "unknown case %s", case_kind);
 

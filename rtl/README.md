@@ -167,6 +167,7 @@ their frequencies from the set's line table.
 | unreachable, above and below, each set | FAIL within 20000 input cycles, never locked (input 25 % beyond the line's whole table) |
 | frequency_step (tt) | 1.5 to 1.44 GHz while locked: tracked, or lost and regained, with the loss counted |
 | clock_stop (tt) | locked falls within 22 APB cycles (16 silent cycles after the last echo), outputs at reset values, clock_present reads 0, lock again after the clock returns, one loss counted |
+| registers (tt) | reset values of CTRL and LOCKCFG, pslverr and zero data at 0x14, a write to 0x18 ignored, then a restart at a forced band (3 codes below the one found): lock there, the band held for 2000 input cycles, one restart counted |
 | reset_in_pass (tt) | rst_n in a coarse pass: outputs at reset values at once, lock again |
 | ramp (tt) | -40 to 125 C in 150000 input cycles (100 us at 1.5 GHz), no lost lock, the band moves |
 | top_band (ff) | input period drawn out until the band holds at 511 with vctrl under the window, for 12000 input cycles without a wrap or a loss |
@@ -179,11 +180,11 @@ therefore stops clk_div between the model and the logic, which is what the watch
 ### Results
 
 Run of `benches/logic.py` on this branch, with the development set in place of all three sets,
-Icarus 13, about 45 s of CPU on one core:
+Icarus 13, about 55 s of CPU on one core:
 
 | Figure | Value |
 |---|---|
-| cases | 24 |
+| cases | 25 |
 | failures | 0 |
 | reset_unknowns | 0 |
 | lock, development set at 25 C | 950, 814 and 614 input cycles at 1.2, 1.5 and 1.8 GHz |
