@@ -189,7 +189,8 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
 
     # sources, the model's package first
-    model = sorted((ROOT / "model").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+    model = sorted((ROOT / "model").glob("*.sv"),
+                   key=lambda path: (not path.stem.endswith("_pkg"), path.name))
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not model:
         raise BenchError(f"no model sources in {ROOT / 'model'}")
