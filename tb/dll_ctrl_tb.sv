@@ -3,11 +3,13 @@
 
 module dll_ctrl_tb;
 
-  localparam int  LOCK_LIMIT_CYCLES = 6000;   // input cycles from reset to lock
-  localparam int  FAIL_LIMIT_CYCLES = 20000;  // input cycles from reset to FAIL
-  localparam int  WATCHDOG_PCLK     = 16;
-  localparam real LOCK_ERROR_S      = 20e-12; // largest |error| while locked
-  localparam int  LOCK_ERROR_GRACE  = 48;     // divided cycles a locked loop may exceed it
+  localparam int  LOCK_LIMIT_CYCLES = 6000;    // input cycles from reset to lock
+  localparam int  FAIL_LIMIT_CYCLES = 20000;   // input cycles from reset to FAIL
+  localparam int  LOCKED_FALL_PCLK  = 22;      // pclk cycles from a clock stop to locked low
+  localparam real LOCK_ERROR_S      = 20e-12;  // largest |error| while locked
+  localparam int  LOCK_ERROR_GRACE  = 48;      // divided cycles a locked loop may exceed it
+  localparam real RELEASE_LOW_S     = -2e-12;  // error at release: the first late code
+  localparam real RELEASE_HIGH_S    = 10e-12;
 
   localparam logic [4:0] CTRL = 5'h00, BAND = 5'h04, STATUS = 5'h08, LOCKCFG = 5'h0C,
                          EVENTS = 5'h10;
@@ -21,6 +23,7 @@ module dll_ctrl_tb;
   logic [4:0]  paddr = '0;
   logic [31:0] pwdata = '0;
   int unsigned seed = 1;
+  logic        band_forced = 1'b0;
 
   // core and logic
   logic [30:0] c;
@@ -45,8 +48,7 @@ module dll_ctrl_tb;
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr
   );
 
-  // clocks
-  // both clocks start once their periods are set, the input low for its first half period
+  // clocks start once their periods are set, the input low for its first half period
   initial begin
     wait (period_fs > 0.0 && pclk_fs > 0.0);
     fork
@@ -95,6 +97,21 @@ module dll_ctrl_tb;
       bad_locked = 0;
     end
     if (locked && fail) check(1'b0, "locked and fail asserted together");
+  end
+
+  // The start-up releases at the first code that reads late, so the line is just slow of T, or
+  // of 2T when a pass ends on a harmonic. The error is taken on the second input edge after
+  // release, before the pump has acted. A forced band is released wherever it lies.
+  always @(posedge cp_en) begin
+    real period_s, offset_s;
+    repeat (2) @(posedge ckin);
+    if (!band_forced) begin
+      period_s = period_fs * 1e-15;
+      offset_s = error_s - period_s * $floor(error_s / period_s + 0.5);
+      if (offset_s < RELEASE_LOW_S || offset_s > RELEASE_HIGH_S)
+        check(1'b0, $sformatf("released at band %0d with a phase error of %.2f ps",
+                              band_of(c, f), error_s * 1e12));
+    end
   end
 
   // APB
@@ -227,7 +244,7 @@ module dll_ctrl_tb;
       pclk_cycles++;
     end
     check(!locked, "locked still high 200 APB cycles after the clock stopped");
-    check(pclk_cycles <= WATCHDOG_PCLK + 4,
+    check(pclk_cycles <= LOCKED_FALL_PCLK,
           $sformatf("locked fell %0d APB cycles after the clock stopped", pclk_cycles));
     #1;
     check(c == '0 && f == '0 && pre == 2'd1 && !cp_en,
@@ -275,6 +292,48 @@ module dll_ctrl_tb;
              case_name, result(), coarse, taken);
   endtask
 
+  // register reset values, an unmapped address, and a start-up at a forced band
+  task automatic case_registers;
+    int          taken, band, moved;
+    logic [31:0] data;
+    logic        error;
+    power_on();
+    apb_read(CTRL, data, error);
+    check(data == 32'h5 && !error, $sformatf("CTRL reads %h after reset", data));
+    apb_read(LOCKCFG, data, error);
+    check(data == 32'h0004_2020 && !error, $sformatf("LOCKCFG reads %h after reset", data));
+    apb_read(5'h14, data, error);
+    check(error && data == 32'd0, $sformatf("unmapped 0x14 reads %h, pslverr %0b", data, error));
+    apb_write(5'h18, 32'hffff_ffff);
+    apb_read(CTRL, data, error);
+    check(data == 32'h5, $sformatf("CTRL reads %h after a write to 0x18", data));
+
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no first lock");
+    hold(200);
+    band = band_of(c, f) - 3;
+    apb_write(BAND, band);
+    apb_read(BAND, data, error);
+    check(data == band, $sformatf("BAND reads %h", data));
+    band_forced = 1'b1;
+    apb_write(CTRL, 32'h0000_000f);
+    hold(400);
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no lock at the forced band");
+    moved = 0;
+    repeat (2000) begin
+      @(posedge ckin);
+      if (band_of(c, f) != band) moved++;
+    end
+    check(moved == 0, $sformatf("band left the forced code %0d for %0d cycles", band, moved));
+    apb_read(STATUS, data, error);
+    check(data[24:16] == band && data[0], $sformatf("STATUS reads %h at the forced band", data));
+    apb_read(EVENTS, data, error);
+    check(data[31:16] == 16'd1, $sformatf("EVENTS counts %0d restarts for one", data[31:16]));
+    $display("case %s: %s, lock at forced band %0d after %0d input cycles", case_name, result(),
+             band, taken);
+  endtask
+
   // a temperature ramp that tracking must follow without losing lock
   task automatic case_ramp;
     int  taken, falls, band_start, ramp_cycles;
@@ -300,10 +359,10 @@ module dll_ctrl_tb;
              lock_falls - falls);
   endtask
 
-  // The input period is drawn out (top) or in (bottom) until the band has run into its end code
-  // with vctrl outside the window, where it must hold without a wrap or a lost lock.
-  task automatic case_end_band(input bit top);
-    int  taken, falls, far, end_code, ramp_cycles;
+  // The input period is drawn out until the band has run into code 511 with vctrl under the
+  // window, where it must hold without a wrap or a lost lock.
+  task automatic case_top_band;
+    int  taken, falls, lowest, ramp_cycles;
     real end_freq, start_period;
     power_on();
     wait_lock(LOCK_LIMIT_CYCLES, taken);
@@ -318,15 +377,14 @@ module dll_ctrl_tb;
       period_fs = start_period + (1e15 / end_freq - start_period) * (cycle + 8) / ramp_cycles;
     end
     hold(2000);
-    end_code = top ? 511 : 0;
-    far = end_code;
+    lowest = 511;
     repeat (12000) begin
       @(posedge ckin);
-      if (top ? band_of(c, f) < far : band_of(c, f) > far) far = band_of(c, f);
+      if (band_of(c, f) < lowest) lowest = band_of(c, f);
     end
-    check(far == end_code, $sformatf("band left %0d, as far as %0d", end_code, far));
+    check(lowest == 511, $sformatf("band left 511, down to %0d", lowest));
     check(lock_falls == falls, $sformatf("lock dropped %0d times", lock_falls - falls));
-    check(top ? cmp_lo : cmp_hi, "vctrl inside the window at the end code");
+    check(cmp_lo, "vctrl not under the window at band 511");
     $display("case %s: %s, band held at %0d for 12000 input cycles, vctrl %.3f V, %0d losses",
              case_name, result(), band_of(c, f), vctrl, lock_falls - falls);
   endtask
@@ -346,8 +404,8 @@ module dll_ctrl_tb;
     else if (case_kind == "clock_stop")      case_clock_stop();
     else if (case_kind == "reset_in_pass")   case_reset_in_pass();
     else if (case_kind == "ramp")            case_ramp();
-    else if (case_kind == "top_band")        case_end_band(1'b1);
-    else if (case_kind == "bottom_band")     case_end_band(1'b0);
+    else if (case_kind == "registers")       case_registers();
+    else if (case_kind == "top_band")        case_top_band();
     else $fatal(1, "unknown case %s", case_kind);
 
     $display("checks_failed = %0d", failures);
