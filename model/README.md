@@ -121,31 +121,33 @@ the few MHz where such a loop turns over, and the amplitude must be raised by pl
 ## Development runs
 
 scripts/model_dev_runs.py runs every testbench on the development set with dll_ctrl from rtl/ (commit
-c02a965). The figures below come from one run of it. They are model figures on typed-in parameters,
+49f5b91). The figures below come from one run of it. They are model figures on typed-in parameters,
 not the measured tt, ss and ff sets, so none of them is a sign-off figure. CPU is the Icarus run
 with compile.
 
 | Run | Figures | CPU |
 |---|---|---|
-| lock, 1.2 GHz, -40 / 25 / 125 °C | lock_cycles 841 / 1097 / 945, band 464 / 432 / 400, error_ps -0.005 / +0.012 / +0.005 | 1.2 to 1.3 s each |
-| lock, 1.5 GHz, -40 / 25 / 125 °C | lock_cycles 1361 / 1081 / 1113, band 320 / 304 / 272, dither 0.16 / 0.15 / 0.14 ps | 0.8 to 1.2 s each |
-| lock, 1.8 GHz, -40 / 25 / 125 °C | lock_cycles 985 / 745 / 1057, band 240 / 224 / 192 | 0.8 to 1.0 s each |
-| ramp up, 1.2 GHz | ramp_lock_drops 0, ramp_tap16_ps 2.51, 58 band changes (464 to 406) | 9.3 s |
-| ramp down, 1.2 GHz | ramp_lock_drops 0, ramp_tap16_ps 0.22, no band change | 9.5 s |
-| ramp up, 1.8 GHz (180,000 cycles) | ramp_lock_drops 0, ramp_tap16_ps 2.54, 41 band changes (240 to 199) | 17.8 s |
-| ramp down, 1.8 GHz | ramp_lock_drops 0, ramp_tap16_ps 0.10, no band change | 14.2 s |
-| bandwidth, 1.2 / 1.5 / 1.8 GHz, 1 ps | bandwidth_mhz 73.7 / 71.0 / 61.0 | 19.5 / 25.2 / 20.1 s |
+| lock, 1.2 GHz, -40 / 25 / 125 °C | lock_cycles 849 / 953 / 889, band 465 / 441 / 406, error_ps -0.001 / +0.002 / -0.005 | 0.9 to 1.1 s each |
+| lock, 1.5 GHz, -40 / 25 / 125 °C | lock_cycles 937 / 817 / 777, band 334 / 312 / 281, dither 0.08 / 0.08 / 0.12 ps | 1.0 to 1.3 s each |
+| lock, 1.8 GHz, -40 / 25 / 125 °C | lock_cycles 713 / 617 / 721, band 245 / 226 / 199 | 1.1 to 1.4 s each |
+| ramp up, 1.2 GHz | ramp_lock_drops 0, ramp_tap16_ps 2.51, 59 band changes (465 to 406) | 11.6 s |
+| ramp down, 1.2 GHz | ramp_lock_drops 0, ramp_tap16_ps 0.22, no band change | 10.4 s |
+| ramp up, 1.8 GHz (180,000 cycles) | ramp_lock_drops 0, ramp_tap16_ps 2.54, 46 band changes (245 to 199) | 20.4 s |
+| ramp down, 1.8 GHz | ramp_lock_drops 0, ramp_tap16_ps 0.10, no band change | 16.3 s |
+| bandwidth, 1.2 / 1.5 / 1.8 GHz, 1 ps | bandwidth_mhz 73.7 / 71.0 / 61.0 | 17.8 / 20.2 / 14.5 s |
 | bandwidth, 1.2 / 1.5 / 1.8 GHz, 0.25 ps | bandwidth_small_mhz 160.5 / 153.3 / 126.8 | (same runs) |
-| step, 1.5 GHz, band 289, +2 ps at cycle 200 | first late decision 55 cycles after the step, limit cycle of 10 cycles | 1.0 s |
+| step, 1.5 GHz, band 289, +2 ps at cycle 200 | first late decision 55 cycles after the step, limit cycle of 10 cycles | 1.5 s |
 
+Every lock ended with vctrl between 0.564 and 0.574 V, just under vhi, because each crossing was
+found at the fast preset level and the band search stops once vctrl is inside the window. A ramp
+upward therefore steps the band from its start, and a ramp downward has the whole window to use.
 The CPU times were taken with other simulations sharing the machine, and they vary by about 30 %
 from run to run.
 
 The development set has no timing noise, so the bandwidth above is set by the slew of the bang-bang
-loop alone. It falls as the square root of the amplitude (50.3 MHz at 2 ps and 106.7 MHz at 0.5 ps, 1.5 GHz), and it is above
-the specification's 50 MHz at 1 ps on these parameters. With 1 ps of timing noise added to the set,
-the 1.5 GHz run at 1 ps failed because no measured pair of points bracketed the crossing. At 5 ps
-and 2.5 ps it gave 8.3 and 12.8 MHz (21 s of CPU), and two earlier versions of the bench gave 9.6 to
-10.2 and 10.6 to 12.4 MHz, so a single figure carries about 20 % of scatter. The ramp downward never
-left the window, because every lock at 125 °C ended well inside it. Supply ripple and the jitter
-estimate are not modelled yet.
+loop alone. It falls as the square root of the amplitude (50.3 MHz at 2 ps and 106.7 MHz at 0.5 ps,
+1.5 GHz), and it is above the specification's 50 MHz at 1 ps on these parameters. With 1 ps of
+timing noise added to the set, the 1.5 GHz run at 1 ps failed because no measured pair of points
+bracketed the crossing. At 5 ps and 2.5 ps it gave 8.3 and 12.8 MHz (21 s of CPU), and two earlier
+versions of the bench gave 9.6 to 10.2 and 10.6 to 12.4 MHz, so a single figure carries about 20 %
+of scatter. Supply ripple and the jitter estimate are not modelled yet.
