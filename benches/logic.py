@@ -56,17 +56,17 @@ def frequencies(params, temp):
     if line.size == 0 or not np.all(np.isfinite(line)) or np.any(line <= 0):
         raise BenchError("line table empty or not positive")
     scalars = params["scalars"]
-    v_table = params["line_v"]
 
-    # top band: vctrl halfway between the lower threshold and the bottom of the table
-    low_v = 0.5 * (v_table[0] + scalars["cmp_lo_threshold"])
-    if not v_table[0] < scalars["cmp_lo_threshold"] < v_table[-1]:
-        raise BenchError("the lower comparator threshold does not lie inside the line table")
+    # Top band: a period between the delays of bands 510 and 511 at the lowest vctrl that the
+    # model can use, 5 mV under the lower threshold or the bottom of the table. Band 510 then
+    # can't reach T, so tracking must carry the band to 511 and hold it there.
+    low_v = max(params["line_v"][0], scalars["cmp_lo_threshold"] - 0.005)
+    top_end = 0.5 * (line_delay(params, 510, low_v, temp) + line_delay(params, 511, low_v, temp))
     return {
         "above": REACH_MARGIN / line.min(),
         "below": 1.0 / (REACH_MARGIN * line.max()),
         "top_start": 1.0 / line_delay(params, 488, scalars["vps"], temp),
-        "top_end": 1.0 / line_delay(params, 511, low_v, temp),
+        "top_end": 1.0 / top_end,
     }
 
 

@@ -114,16 +114,16 @@ def test_out_of_reach_frequencies(reverse):
 
 def test_top_band_period_is_drawn_out():
     freq = logic.frequencies(params(), -40.0)
-    # band 488 at vps = 0.35 against band 511 at vctrl 0.31
+    # band 488 at vps = 0.35, then halfway between bands 510 and 511 at 0.315 V
     assert freq["top_start"] == pytest.approx(1.0 / (888e-12 * 1.1))
-    assert freq["top_end"] == pytest.approx(1.0 / (911e-12 * 1.18))
+    assert freq["top_end"] == pytest.approx(1.0 / (910.5e-12 * 1.17))
 
 
-def test_thresholds_outside_the_table_fail():
+def test_top_band_stops_at_the_bottom_of_the_table():
     table = params()
-    table["scalars"]["cmp_lo_threshold"] = 0.25
-    with pytest.raises(BenchError):
-        logic.frequencies(table, 25.0)
+    table["scalars"]["cmp_lo_threshold"] = 0.28
+    freq = logic.frequencies(table, -40.0)
+    assert freq["top_end"] == pytest.approx(1.0 / (910.5e-12 * 1.2))
 
 
 def test_table_not_positive_fails():

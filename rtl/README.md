@@ -170,7 +170,7 @@ their frequencies from the set's line table.
 | registers (tt) | reset values of CTRL and LOCKCFG, pslverr and zero data at 0x14, a write to 0x18 ignored, then a restart at a forced band (3 codes below the one found): lock there, the band held for 2000 input cycles, one restart counted |
 | reset_in_pass (tt) | rst_n in a coarse pass: outputs at reset values at once, lock again |
 | ramp (tt) | -40 to 125 C in 150000 input cycles (100 us at 1.5 GHz), no lost lock, the band moves |
-| top_band (ff) | input period drawn out until the band holds at 511 with vctrl under the window, for 12000 input cycles without a wrap or a loss |
+| top_band (ff) | input period drawn out to halfway between the delays of bands 510 and 511 at the lowest usable vctrl: the band runs to 511 and holds for 1500 divided cycles without a wrap or a loss; the line counts the comparator's requests for a higher band that the saturation refused |
 | crossings, APB clock at half and twice clk_div, 1.2 and 1.8 GHz | 200 restarts and 200 forced losses at random phase, each counted exactly once, then cleared |
 
 The model's receiver holds tap0 high for half of any gap in its input, so it cannot resume after
@@ -188,6 +188,16 @@ Icarus 13, about 55 s of CPU on one core:
 | failures | 0 |
 | reset_unknowns | 0 |
 | lock, development set at 25 C | 950, 814 and 614 input cycles at 1.2, 1.5 and 1.8 GHz |
+
+The same run with the model bench's measured ss set (`model_ss.params`, made at its branch's
+commit 632e0ab) in place of the development set also gives 25 cases and no failure. There the
+lock cases end with a phase error of -0.7 to -0.8 ps, the set's detector offset. That set is not
+committed on this branch, and the bench picks it up once it lands.
+
+The top_band case runs on the ff set. The measured sets give the line only from the slow to the
+fast preset level, and the lower threshold lies under that, so the model's line is flat there. On
+the ss set the case lost lock on the way to band 511 (see the failure notes), and a measured ff set
+of the same form is expected to do the same.
 
 The bottom band is not held in a closed-loop case. With the development set, band 0 is only used
 far above 1.8 GHz, where the loop lost lock at band steps (see the failure notes).
