@@ -4,19 +4,56 @@
 import os
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dllmeas  # noqa: E402
+import modelparams  # noqa: E402
+import modelrun  # noqa: E402
 from benchcommon import SPICEINIT, BenchError, band_lines, env, log  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 1.5e9
 PERIOD = 1.0 / FREQ
+
+BAND_CODES = (192, 320)
+BAND_CYCLES = 8
+BAND_OFFSET = 2
+FIT_OFFSETS = (-0.015, 0.0, 0.015)
+FIT_CYCLES = 8
+SETTLE_CYCLES = 400
+RELEASE_CYCLE = 60
+PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo")
+HELD_CYCLES = 40
+HELD_WINDOW = 32
+ENABLE_CYCLE = 3
+# Two held runs at most: the second starts 1 ps over Kd closer to the lock point, which was
+# enough at ss, and a third would cost another 40 transistor cycles with its step run.
+HELD_ATTEMPTS = 2
+HELD_STEP = 1.0e-12
+SWAP_STAGES = [("pd", "cp", "obs"), ("cp", "obs")]
+STEP = f"{PERIOD / 200:.3e}"
+
+# period step: the smallest step the comparison allows, since its recovery costs a transistor cycle
+# for every pump step of about 0.04 ps
+PERIOD_STEP = 1.0e-12
+STEP_CYCLE = 20
+STEP_MARGIN = 1.4
+STEP_TAIL = 10
+STEP_MAX_CYCLES = 90
+SLOPE_SKIP = 3
+PUMP_OFFSETS = (-0.015, -0.0075, 0.0, 0.0075, 0.015)
+DETECTOR_ROUNDS = 12
+MODEL_STEP_CYCLE = 200
+MODEL_ALIGN = 24
+MODEL_AFTER = 400
+LINE_POINTS = 7
 
 
 # Deck pieces
@@ -49,13 +86,42 @@ def header_lines(header, netlist, extra):
     return lines
 
 
+CLOCK_HIGH, CLOCK_LOW = 0.45, 0.25
+CLOCK_EDGE = 25e-12
+CLOCK_DELAY = 20e-12
+
+
 def clock_source(period):
     """Forwarded clock: 50 ohm sources, 25 ps edges, 0.35 V common mode, 200 mV per side."""
-    high, low = 0.45, 0.25
-    width = period / 2 - 25e-12
+    high, low = CLOCK_HIGH, CLOCK_LOW
+    width = period / 2 - CLOCK_EDGE
     return [f"vckp sp 0 pulse({low} {high} 20p 25p 25p {width} {period})",
             f"vckn sn 0 pulse({high} {low} 20p 25p 25p {width} {period})",
             "rckp sp ckin_p 50", "rckn sn ckin_n 50"]
+
+
+def stepped_edges(period, step, step_cycle, cycles):
+    """Start times of the rising edges: period T up to edge `step_cycle`, T + step from there on."""
+    if not 0 < step_cycle < cycles:
+        raise BenchError(f"step cycle {step_cycle} lies outside 1..{cycles - 1}")
+    lengths = np.where(np.arange(cycles) < step_cycle, period, period + step)
+    return CLOCK_DELAY + np.concatenate([[0.0], np.cumsum(lengths)[:-1]]), lengths
+
+
+def stepped_clock(period, step, step_cycle, cycles):
+    """The forwarded clock of clock_source() as two PWL sources, since a pulse source cannot change
+    its period. Each half period keeps the 25 ps edges and the same 50 ohm sources."""
+    starts, lengths = stepped_edges(period, step, step_cycle, cycles)
+    points = [(0.0, 0)]
+    for start, length in zip(starts, lengths):
+        fall = start + length / 2
+        points += [(start, 0), (start + CLOCK_EDGE, 1), (fall, 1), (fall + CLOCK_EDGE, 0)]
+    lines = []
+    for name, node, levels in (("vckp", "sp", (CLOCK_LOW, CLOCK_HIGH)), ("vckn", "sn", (CLOCK_HIGH, CLOCK_LOW))):
+        lines.append(f"{name} {node} 0 pwl(")
+        lines += [f"+ {t:.6e} {levels[state]}" for t, state in points]
+        lines.append("+ )")
+    return lines + ["rckp sp ckin_p 50", "rckn sn ckin_n 50"]
 
 
 def core_instance():
@@ -83,21 +149,41 @@ def write_deck(path, title, body, stop, probes, step):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_deck(path):
-    start = time.process_time()
-    begun = time.time()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
-                            capture_output=True, text=True)
-    log_text = result.stdout + result.stderr
-    (path.with_suffix(".log")).write_text(log_text)
-    cpu = _child_cpu()
+def ngspice(deck, cancel=None):
+    """Run ngspice on a deck in its folder; returns the exit code, the log and the run's own CPU
+    seconds. A set `cancel` event kills the run."""
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                                   stderr=subprocess.STDOUT)
+    finished = threading.Event()
+    if cancel is not None:
+        threading.Thread(target=_stop_on, args=(cancel, finished, process), daemon=True).start()
+    # wait4 rather than wait, for the CPU time of this run alone while others run beside it
+    _, status, usage = os.wait4(process.pid, 0)
+    finished.set()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, log_path.read_text(), usage.ru_utime + usage.ru_stime
+
+
+def _stop_on(cancel, finished, process):
+    while not finished.is_set():
+        if cancel.wait(1.0) and not finished.is_set():
+            process.kill()
+            return
+
+
+def run_deck(path, cancel=None):
+    """Run a deck that writes waveforms; returns its CPU seconds, or None when it was cancelled."""
+    returncode, log_text, seconds = ngspice(path, cancel)
+    if cancel is not None and cancel.is_set():
+        return None
     bad = [line for line in log_text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "timestep too small" in line
            or "simulation(s) aborted" in line]
-    if result.returncode != 0 or bad or not path.with_suffix(".txt").is_file():
-        raise BenchError(f"{path.name} failed: " + "; ".join(bad[:3] or [f"exit {result.returncode}"]))
-    return time.time() - begun
-
+    if returncode != 0 or bad or not path.with_suffix(".txt").is_file():
+        raise BenchError(f"{path.name} failed: " + "; ".join(bad[:3] or [f"exit {returncode}"]))
+    return seconds
 
 
 def _child_cpu():
@@ -255,11 +341,11 @@ def release_lines(release):
     return lines
 
 
-def held_deck(workdir, name, band, vctrl, cycles, enable, header, netlist, pump_state):
+def held_deck(workdir, name, band, vctrl, cycles, enable, header, netlist, pump_state, clock=None):
     """Whole transistor core from a settled vctrl, pump enabled after `enable` cycles."""
     deck = workdir / f"{name}.sp"
     body = header_lines(header, netlist, ["line.spice", "div8.spice", "window.spice", "dll_core.spice"])
-    body += [DRVINV, "vdd vdd 0 {vdd}"] + clock_source(PERIOD) + core_instance()
+    body += [DRVINV, "vdd vdd 0 {vdd}"] + (clock or clock_source(PERIOD)) + core_instance()
     body += driver_lines(band, 0, 0)
     t = enable * PERIOD
     body += [f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})",
@@ -269,9 +355,222 @@ def held_deck(workdir, name, band, vctrl, cycles, enable, header, netlist, pump_
     body += [f".ic v(xcore.xcp.{node})={value:.6f}" for node, value in pump_state.items()]
     probes = ["v(xcore.tap0)", "v(tap16)", "v(xcore.ck0)", "v(xcore.ck16)", "v(xcore.vctrl)", "v(xcore.late)",
               "v(late_seen)", "v(early_seen)", "v(guard)", "v(clk_div)"]
-    write_deck(deck, f"held: whole transistor core at band {band}, vctrl {vctrl:.6f}",
+    title = "held" if clock is None else "period step"
+    write_deck(deck, f"{title}: whole transistor core at band {band}, vctrl {vctrl:.6f}",
                body, f"{cycles * PERIOD:.4e}", probes, STEP)
     return deck
+
+
+# Block runs for the model's parameters
+
+def _ngspice_figures(deck, names):
+    """Run a deck whose control block echoes `name = value` lines, and return those figures."""
+    returncode, text, seconds = ngspice(deck)
+    figures = {"cpu_s": seconds}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in names:
+            try:
+                figures[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                raise BenchError(f"{deck.name}: '{line.strip()}' does not end in a number") from None
+    missing = [name for name in names if name not in figures]
+    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
+    if returncode != 0 or bad or missing:
+        raise BenchError(f"{deck.name} failed: exit {returncode}; "
+                         + "; ".join(bad[:2] + [f"missing {', '.join(missing[:4])}"] * bool(missing)))
+    return figures
+
+
+def pump_block(workdir, header, netlist, levels):
+    """Pump currents on the real bias cell with vctrl held at each level (DC): up with late high,
+    down with late low, and the net leakage into vctrl with cp_en low, in amperes."""
+    deck = workdir / "pump.sp"
+    vdd = float(env("SIGNOFF_VDD"))
+    body = header_lines(header, netlist, [])
+    body += [DRVINV, "vdd vdd 0 {vdd}",
+             "vlate_src late_src 0 0", "ven_src en_src 0 {vdd}", "vpre_src pre_src 0 0",
+             "xl1 late_src nl vdd 0 drvinv nf=2", "xl2 nl late vdd 0 drvinv nf=2",
+             "xe1 en_src ne vdd 0 drvinv nf=2", "xe2 ne en vdd 0 drvinv nf=2",
+             "xp1 pre_src np vdd 0 drvinv nf=2", "xp2 np pre vdd 0 drvinv nf=2",
+             "xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias",
+             "xcp late en pre pre vpf vpm vps vn vp vctrl vdd 0 cp",
+             "vforce force 0 0.4", "rforce force vctrl 1",
+             "* the cold corners find no operating point without the shunt and these guesses",
+             ".option rshunt=1e12",
+             ".nodeset v(nl)={vdd} v(late)=0 v(ne)=0 v(en)={vdd} v(np)={vdd} v(pre)=0",
+             ".control"]
+    names = []
+    for index, level in enumerate(levels):
+        body.append(f"alter vforce dc = {level:.6f}")
+        for state, late, enable, sign in (("up", vdd, vdd, 1), ("down", 0, vdd, -1), ("leak", 0, 0, 1)):
+            body += [f"alter vlate_src dc = {late}", f"alter ven_src dc = {enable}", "op",
+                     f"let current = {sign}*i(vforce)", f'echo "{state}_{index} = $&current"']
+            names.append(f"{state}_{index}")
+    body += ["quit", ".endc", ".end"]
+    deck.write_text("* pump block: currents on a held vctrl\n" + "\n".join(body) + "\n")
+    figures = _ngspice_figures(deck, names)
+    table = {state: np.array([figures[f"{state}_{index}"] for index in range(len(levels))])
+             for state in ("up", "down", "leak")}
+    if np.any(table["up"] <= 0) or np.any(table["down"] <= 0):
+        raise BenchError(f"pump block: a current has the wrong sign (up {table['up']}, down {table['down']})")
+    table["cpu_s"] = figures["cpu_s"]
+    return table
+
+
+DETECTOR_DECK = """* detector block: offset by bisection of the B-minus-A skew, and the decision delay
+.include {header}
+.include {netlist}
+.param mm=0
+.param per={period} edge=25p start=50p
+.csparam vdd={{vdd}}
+.csparam per={{per}}
+.csparam start={{start}}
+.csparam edge={{edge}}
+.option method=trap
+vdd vdd 0 {{vdd}}
+
+* line-like nodes: 50 ohm source, an inverter pair into a stage input's load and a tap buffer
+.subckt node_driver in out vdd vss
+rsrc in in_r 50
+xinv1 in_r mid vdd vss node_inv nf=2
+xinv2 mid out vdd vss node_inv nf=1
+cline out vss 0.25f
+xtap out tap vdd vss tapbuf
+ctap tap vss 2f
+.ends
+.subckt node_inv in out vdd vss nf=1
+Np out in vdd vdd pmos_rvt nfin=nf asej='nf*9.18e-16' adej='nf*9.18e-16' psej='nf*5.4e-8+6.8e-8' pdej='nf*5.4e-8+6.8e-8'
+Nn out in vss vss nmos_rvt nfin=nf asej='nf*9.18e-16' adej='nf*9.18e-16' psej='nf*5.4e-8+6.8e-8' pdej='nf*5.4e-8+6.8e-8'
+cw out vss {{cwire}}
+.ends
+
+* b is the sum of two sources so that its delay can alternate from cycle to cycle
+va a_src 0 pulse(0 {{vdd}} {{start}} {{edge}} {{edge}} {{per/2-edge}} {{per}})
+vb1 b_src b_mid pulse(0 {{vdd}} {{start+per}} {{edge}} {{edge}} {{per/2-edge}} {{per}})
+vb2 b_mid 0 pulse(0 0 0 {{edge}} {{edge}} {{per/2-edge}} {{2*per}})
+xda a_src a vdd 0 node_driver
+xdb b_src b vdd 0 node_driver
+xpd a b late vdd 0 pd
+xload1 late load_n vdd 0 node_inv nf=2
+xload2 late load_f vdd 0 node_inv nf=1
+
+.control
+let vh = vdd/2
+let pw = per/2 - edge
+let t_sample = start + 4.4*per
+let lo = -10p
+let hi = 10p
+let n = 0
+while n < {rounds}
+  let x = (lo + hi) / 2
+  let td = start + per + x
+  alter @vb1[pulse] = [ 0 $&vdd $&td $&edge $&edge $&pw $&per ]
+  tran 1p $&t_sample uic
+  let vlate = v(late)[length(v(late)) - 1]
+  set result = 0
+  if vlate > vh
+    set result = 1
+  end
+  destroy all
+  if $result
+    let hi = x
+  else
+    let lo = x
+  end
+  let n = n + 1
+end
+let mid = (lo + hi) / 2
+let td = start + per + mid
+alter @vb1[pulse] = [ 0 $&vdd $&td $&edge $&edge $&pw $&per ]
+tran 1p $&t_sample uic
+meas tran ta when v(a)=$&vh rise=4
+meas tran tb when v(b)=$&vh rise=3
+let offset = tb - ta
+echo "offset = $&offset"
+destroy all
+let per2 = 2 * per
+let dlate = start + per + mid + 5p
+let dearly = start + 2 * per + mid - 5p
+alter @vb1[pulse] = [ 0 $&vdd $&dlate $&edge $&edge $&pw $&per2 ]
+alter @vb2[pulse] = [ 0 $&vdd $&dearly $&edge $&edge $&pw $&per2 ]
+let t_stop = start + 8.9 * per
+tran 1p $&t_stop uic
+set wr_singlescale
+set wr_vecnames
+wrdata detector.txt v(a) v(late)
+quit
+.endc
+.end
+"""
+
+
+def detector_block(workdir, header, netlist):
+    """Detector offset at its pins (late when ck16 trails the next ck0 by more) and the delay from
+    ck0's edge to the late output, in seconds, from the detector alone between line-like nodes."""
+    deck = workdir / "detector.sp"
+    deck.write_text(DETECTOR_DECK.format(header=header, netlist=netlist, period=f"{PERIOD:.6e}",
+                                         rounds=DETECTOR_ROUNDS))
+    figures = _ngspice_figures(deck, ["offset"])
+    t, v = dllmeas.read_wrdata(deck.with_suffix(".txt"))
+    vdd = float(env("SIGNOFF_VDD"))
+    figures["decision"] = decision_delay(dllmeas.crossings(t, v["v(a)"], vdd / 2, "rise"),
+                                         dllmeas.crossings(t, v["v(late)"], vdd / 2, "rise"))
+    return figures
+
+
+def decision_delay(a_rises, late_rises):
+    """Median delay from a rising edge of A to the next rising edge of late, over every late edge
+    after the first A edge, in seconds. It must lie within a period."""
+    a_rises = np.asarray(a_rises, dtype=float)
+    late_rises = np.asarray(late_rises, dtype=float)
+    if a_rises.size < 2 or late_rises.size < 2:
+        raise BenchError(f"decision delay: {a_rises.size} A edges and {late_rises.size} late edges, two of each needed")
+    late_rises = late_rises[late_rises > a_rises[0]]
+    if late_rises.size == 0:
+        raise BenchError("decision delay: late never rises after an edge of A")
+    before = a_rises[np.searchsorted(a_rises, late_rises) - 1]
+    delay = float(np.median(late_rises - before))
+    if not 0 < delay < PERIOD:
+        raise BenchError(f"decision delay {delay:.3e} s is not within a period")
+    return delay
+
+
+def netlist_capacitor(netlist, cell, name, cscale):
+    """Value of one capacitor of a cell in the netlist, with cscale applied where the netlist uses it."""
+    inside = False
+    for raw in Path(netlist).read_text().splitlines():
+        fields = raw.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0] == name:
+            if len(fields) < 4:
+                break
+            return _spice_value(fields[3].strip("'{}"), cscale)
+    raise BenchError(f"capacitor {name} of {cell} is not in {netlist}")
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _spice_value(text, cscale):
+    factors = text.split("*")
+    value = 1.0
+    for factor in factors:
+        if factor == "cscale":
+            value *= cscale
+            continue
+        number = factor.lower()
+        scale = SUFFIXES.get(number[-1:], 1.0) if number[-1:].isalpha() else 1.0
+        try:
+            value *= float(number[:-1] if number[-1:].isalpha() else number) * scale
+        except ValueError:
+            raise BenchError(f"cannot read the capacitor value '{text}'") from None
+    return value
 
 
 def cycle_series(wave, tap0_name, late_name, vctrl_name, vdd):
@@ -302,6 +601,200 @@ def judge(err, late, window=64):
     return within, True, figures, ""
 
 
+# Period step and its recovery
+
+class Recovery(NamedTuple):
+    step_index: int
+    cycles: int
+    slope: float
+    start_error: float
+    errors: np.ndarray
+    decisions: np.ndarray
+
+
+def recovery(errors, decisions, step_index, stepped_decision, skip=SLOPE_SKIP):
+    """Recovery of the loop from a period step whose first stepped error is errors[step_index].
+
+    Before the step the loop must be in its limit cycle (both decisions). From the step on, every
+    decision must be `stepped_decision` (0 early for a longer period) until the first reversal, and
+    both decisions must follow it, so the loop is back in its limit cycle. The recovery time is the
+    count of cycles from the step to the reversal, and the recovery slope (s per cycle) is the
+    least-squares slope of the error over the one-sided cycles, leaving out the first `skip`, in
+    which the pump still acts on decisions made before the step.
+    """
+    error = np.asarray(errors, dtype=float)
+    late = np.asarray(decisions)
+    if error.ndim != 1 or error.size != late.size:
+        raise BenchError(f"recovery: {error.size} errors for {late.size} decisions")
+    if not np.all(np.isfinite(error)) or not np.all((late == 0) | (late == 1)):
+        raise BenchError("recovery: an error is not finite or a decision is not 0 or 1")
+    if not 0 < step_index < error.size:
+        raise BenchError(f"recovery: step index {step_index} lies outside the {error.size} cycles")
+    before = late[:step_index]
+    if before.min() == before.max():
+        raise BenchError("recovery: the loop showed one decision only before the step, so it was not in lock")
+    if late[step_index] != stepped_decision:
+        raise BenchError(f"recovery: the first decision after the step is {late[step_index]}, "
+                         f"not {stepped_decision}")
+    reversed_at = np.nonzero(late[step_index:] != stepped_decision)[0]
+    if reversed_at.size == 0:
+        raise BenchError("recovery: the decisions never reversed after the step")
+    reversal = step_index + int(reversed_at[0])
+    if not np.any(late[reversal:] == stepped_decision):
+        raise BenchError("recovery: the run ended before the loop was back in its limit cycle")
+    first = step_index + skip
+    if reversal - first < 4:
+        raise BenchError(f"recovery: {reversal - first} one-sided cycles after the first {skip}, 4 needed for a slope")
+    index = np.arange(first, reversal)
+    slope = float(np.polyfit(index, error[first:reversal], 1)[0])
+    return Recovery(step_index, reversal - step_index, slope, float(error[step_index]), error, late)
+
+
+def step_error(transistors, model):
+    """loop.step_error_pct: the larger of the relative differences, model against transistors, of
+    the recovery slope (ps per cycle) and of the recovery time (cycles), in percent."""
+    if transistors.slope == 0 or transistors.cycles <= 0:
+        raise BenchError("step error: the transistor recovery has no slope or no length")
+    slope = abs(model.slope - transistors.slope) / abs(transistors.slope) * 100
+    cycles = abs(model.cycles - transistors.cycles) / transistors.cycles * 100
+    return max(slope, cycles), slope, cycles
+
+
+def step_index_of(at, step_time):
+    """Index of the first error that holds the longer period. An error's reading time `at` lies
+    1.5 periods after its own tap0 edge, and tap0 follows the source within half a period."""
+    later = np.nonzero(np.asarray(at) > step_time + PERIOD)[0]
+    if later.size == 0:
+        raise BenchError("the step run ended before its step")
+    return int(later[0])
+
+
+def save_recoveries(path, transistors, model, before=8):
+    """Both recoveries by cycle from the step, in ps, as far as the shorter record reaches."""
+    start = -min(before, transistors.step_index, model.step_index)
+    stop = min(transistors.errors.size - transistors.step_index, model.errors.size - model.step_index)
+    rows = ["cycle_from_step,transistor_error_ps,transistor_late,model_error_ps,model_late"]
+    for k in range(start, stop):
+        t_index, m_index = transistors.step_index + k, model.step_index + k
+        rows.append(f"{k},{transistors.errors[t_index] * 1e12:.4f},{int(transistors.decisions[t_index])},"
+                    f"{model.errors[m_index] * 1e12:.4f},{int(model.decisions[m_index])}")
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def model_parameters(ladder_levels, vdd, cf, fit, band, code_step, tap_offset, pump_levels, pump, detector):
+    """The model's parameters from this bench's own runs at this corner, as modelparams.write takes them.
+
+    The line is the fit run's D(vctrl) at the lock band, moved by the band run's step per code for
+    the other bands. The comparator thresholds and the detector's window edges are not measured
+    here, since the step run holds the band and stays near D = T; they take the ladder levels and
+    the detector bench's edges at tt.
+    """
+    temp = float(env("SIGNOFF_TEMP"))
+    low, high = fit.domain
+    line_v = np.linspace(low, high, LINE_POINTS)
+    bands = np.arange(512)
+    line_d = np.array([[fit(v) + (bands - band) * code_step for v in line_v]])
+    if np.any(line_d <= 0):
+        raise BenchError("model line table: a band's delay comes out negative")
+    scalars = {
+        "vdd": vdd, "cf": cf,
+        "vhi": ladder_levels["vhi"], "vlo": ladder_levels["vlo"], "vpf": ladder_levels["vpf"],
+        "vpm": ladder_levels["vpm"], "vps": ladder_levels["vps"],
+        "cmp_hi_threshold": ladder_levels["vhi"], "cmp_hi_sense": 1,
+        "cmp_lo_threshold": ladder_levels["vlo"], "cmp_lo_sense": -1,
+        # the model compares the tap-level error with its offset, the detector sees the nodes
+        "pd_offset": detector["offset"] + tap_offset,
+        "pd_latency": latency_cycles(detector["decision"]),
+        "pd_low_edge": 0.53, "pd_high_edge": 1.49,
+        "tap_offset": tap_offset, "rx_duty": 0.5, "timing_noise_rms": 0.0, "noise_seed": 1,
+    }
+    return dict(scalars=scalars, line_v=line_v, line_t=[temp], line_d=line_d,
+                pump_v=pump_levels, pump_t=[temp], pump_up=[pump["up"]], pump_down=[pump["down"]],
+                pump_leak=[pump["leak"]])
+
+
+def latency_cycles(decision):
+    """pd_latency of the model from the detector's decision delay. The model's pump acts on a
+    decision in the cycle after it is made (1) when the decision settles within that cycle."""
+    if not 0 < decision:
+        raise BenchError(f"decision delay {decision:.3e} s is not positive")
+    return int(np.ceil(decision / PERIOD))
+
+
+def model_step(workdir, params, band, start_v, transistors):
+    """The period step in the model from the transistor runs' start, and its recovery.
+
+    A first run without a step gives the model's own limit cycle, and the step is then placed in
+    the cycle whose preceding decisions match those before the transistor step. Without that, the
+    two steps would land at unrelated points of their limit cycles, which alone moves the recovery
+    time by up to L + 1 cycles either way.
+    """
+    rundir = workdir / "model"
+    rundir.mkdir(exist_ok=True)
+    path = workdir / "step_model.params"
+    header = [f"measured by the loop bench at corner {env('SIGNOFF_CORNER')}: fit, band, pump and detector runs",
+              "comparator thresholds are the ladder levels and the window edges are typed in, not measured"]
+    plusargs = {"band": band, "vstart": f"{start_v:.6f}", "period_fs": round(PERIOD * 1e15),
+                "step_fs": round(PERIOD_STEP * 1e15), "temp_c": env("SIGNOFF_TEMP")}
+    try:
+        modelparams.write(path, header=header, **params)
+        modelrun.run("model_step_tb", path, rundir,
+                     dict(plusargs, cycles=MODEL_STEP_CYCLE + MODEL_ALIGN, step_cycle=MODEL_STEP_CYCLE + MODEL_ALIGN,
+                          out="model_held.csv"))
+        held = read_model_series(rundir / "model_held.csv")
+        step_cycle = aligned_step_cycle(held["late"], transistors.decisions[:transistors.step_index],
+                                        MODEL_STEP_CYCLE - MODEL_ALIGN, MODEL_STEP_CYCLE + MODEL_ALIGN)
+        modelrun.run("model_step_tb", path, rundir,
+                     dict(plusargs, cycles=step_cycle + MODEL_AFTER, step_cycle=step_cycle, out="model_step.csv"))
+    except (modelparams.ParamError, modelrun.ModelError) as error:
+        raise BenchError(f"model step run: {error}") from None
+    series = read_model_series(rundir / "model_step.csv")
+    stepped = np.nonzero(series["period_s"] > PERIOD + PERIOD_STEP / 2)[0]
+    if stepped.size == 0:
+        raise BenchError("the model step run holds no cycle of the longer period")
+    return recovery(series["error_s"], series["late"], int(stepped[0]), 0)
+
+
+def aligned_step_cycle(model_late, transistor_before, first, last, longest=8, shortest=4):
+    """First cycle in [first, last) whose preceding model decisions equal the last decisions before
+    the transistor step, trying the longest match first."""
+    model_late = np.asarray(model_late).astype(int)
+    before = np.asarray(transistor_before).astype(int)
+    if last > model_late.size or first < longest:
+        raise BenchError(f"alignment: cycles {first} to {last} do not fit the {model_late.size} model cycles")
+    for length in range(min(longest, before.size), shortest - 1, -1):
+        pattern = before[-length:]
+        for cycle in range(first, last):
+            if np.array_equal(model_late[cycle - length:cycle], pattern):
+                return cycle
+    raise BenchError(f"alignment: no model cycle repeats the last {shortest} decisions before the transistor step")
+
+
+def read_model_series(path):
+    """Per-cycle error_s and late of the model's step run, from the CSV that its testbench writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"the model step run wrote no {path.name}")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path.name} holds no cycles")
+    names = [name.strip() for name in lines[0].split(",")]
+    for name in ("period_s", "error_s", "late"):
+        if name not in names:
+            raise BenchError(f"{path.name} has no column {name}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        if len(fields) != len(names):
+            raise BenchError(f"{path.name} line {number}: {len(fields)} fields, {len(names)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path.name} line {number}: a field is not a number") from None
+    data = np.array(rows)
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
 def main():
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
@@ -316,10 +809,11 @@ def main():
 
     # band run: two codes at the middle preset level place T inside a band
     mark = _child_cpu()
-    levels = ladder(workdir, header, netlist)
-    log("ladder: " + ", ".join(f"{k} {v:.4f} V" for k, v in levels.items()))
+    ladder_levels = ladder(workdir, header, netlist)
+    log("ladder: " + ", ".join(f"{k} {v:.4f} V" for k, v in ladder_levels.items()))
     with ThreadPoolExecutor(2) as pool:
-        jobs = {b: pool.submit(open_loop, workdir, f"band{b}", b, levels["vpm"], BAND_CYCLES, header, netlist, 2)
+        jobs = {b: pool.submit(open_loop, workdir, f"band{b}", b, ladder_levels["vpm"], BAND_CYCLES, header,
+                               netlist, 2)
                 for b in BAND_CODES}
         waves = {b: job.result()[0] for b, job in jobs.items()}
     low, high = BAND_CODES
@@ -336,7 +830,7 @@ def main():
     # D(b) bends, so one more code from a secant of the nearer pair places the crossing
     guess = min(511, max(0, int(round(low - err[low] / step))))
     if guess not in err:
-        wave, _ = open_loop(workdir, f"band{guess}", guess, levels["vpm"], BAND_CYCLES, header, netlist, 2)
+        wave, _ = open_loop(workdir, f"band{guess}", guess, ladder_levels["vpm"], BAND_CYCLES, header, netlist, 2)
         t, v = dllmeas.read_wrdata(wave)
         err[guess] = chained_delay(t, v, vdd_level, 2) - PERIOD
     codes = sorted(err, key=lambda b: abs(err[b]))[:2]
@@ -390,13 +884,21 @@ def main():
             print(f"swap{stage}_locked = {int(within and both)}")
             print(f"swap{stage}_cpu_s = {_child_cpu() - mark:.1f}")
 
-    # settle run: behavioural line, transistors elsewhere, from the middle preset
+    # settle run, with the pump and detector block runs for the model beside it
     mark = _child_cpu()
     deck = settle_deck(workdir, band, fit, edge_k, header, netlist, SETTLE_CYCLES, RELEASE_CYCLE, ("obs",),
                        vmid=vmid)
-    run_deck(deck)
+    pump_levels = np.array([vmid + dv for dv in PUMP_OFFSETS])
+    with ThreadPoolExecutor(3) as pool:
+        settle_job = pool.submit(run_deck, deck)
+        pump_job = pool.submit(pump_block, workdir, header, netlist, pump_levels)
+        detector_job = pool.submit(detector_block, workdir, header, netlist)
+        settle_job.result()
+        pump = pump_job.result()
+        detector = detector_job.result()
     at, err_s, late_s, vctrl_s = cycle_series(deck.with_suffix(".txt"), "v(tap0)", "v(late)", "v(vctrl)", vdd)
-    cpu["settle"] = _child_cpu() - mark
+    cpu["blocks"] = pump["cpu_s"] + detector["cpu_s"]
+    cpu["settle"] = _child_cpu() - mark - cpu["blocks"]
     released = at > (RELEASE_CYCLE + 2) * PERIOD
     within_s, both_s, fig_s, why_s = judge(err_s[released], late_s[released])
     save_series(workdir / "settle_cycles.csv", at, err_s, late_s, vctrl_s)
@@ -406,30 +908,87 @@ def main():
     pump_state = {node: float(v_s[f"v(xcp.{node})"][-1]) for node in PUMP_NODES}
     log(f"settle run: error at release {start_error*1e12:+.2f} ps, settled vctrl {settled_v:.5f} V, "
         f"within 10 ps {within_s}, both decisions {both_s} {why_s}")
+    for level, up, down, leak in zip(pump_levels, pump["up"], pump["down"], pump["leak"]):
+        log(f"pump block: vctrl {level:.4f} V, up {up*1e9:.2f} nA, down {down*1e9:.2f} nA, "
+            f"leakage {leak*1e12:+.2f} pA")
+    log(f"detector block: offset {detector['offset']*1e12:+.3f} ps, decision {detector['decision']*1e12:.1f} ps "
+        f"after ck0")
 
-    # held run: whole transistor core from the settled point; until the decisions alternate,
-    # move the start by the mean error over Kd and run again
-    mark = _child_cpu()
+    # step size in cycles from the pump step expected at the lock point
+    cf = netlist_capacitor(netlist, "cp", "Cf", float(env("SIGNOFF_CSCALE")))
+    icp = float(np.interp(settled_v, pump_levels, (pump["up"] + pump["down"]) / 2))
+    expected = kd * icp * PERIOD / cf
+    if not expected > 0:
+        raise BenchError(f"expected pump step {expected:.3e} s is not positive")
+    step_cycles = min(STEP_MAX_CYCLES,
+                      STEP_CYCLE + int(np.ceil(STEP_MARGIN * PERIOD_STEP / expected)) + STEP_TAIL)
+    starts, _ = stepped_edges(PERIOD, PERIOD_STEP, STEP_CYCLE, step_cycles + 2)
+    clock = stepped_clock(PERIOD, PERIOD_STEP, STEP_CYCLE, step_cycles + 2)
+    log(f"step run: Cf {cf*1e12:.3f} pF, Icp {icp*1e9:.2f} nA, expected step {expected*1e12:.4f} ps a cycle, "
+        f"period +{PERIOD_STEP*1e12:.1f} ps at cycle {STEP_CYCLE}, {step_cycles} cycles")
+
+    # held and step runs side by side from the same start, so the step costs no wall time of its own;
+    # a one-sided held run cancels its step run, which cannot have been in lock either
     start_v = settled_v
+    cpu["held"] = cpu["step"] = 0.0
     for attempt in range(HELD_ATTEMPTS):
         deck = held_deck(workdir, f"held{attempt}", band, start_v, HELD_CYCLES, ENABLE_CYCLE, header, netlist,
                          pump_state)
-        run_deck(deck)
-        at, err_h, late_h, vctrl_h = cycle_series(deck.with_suffix(".txt"), "v(xcore.tap0)", "v(xcore.late)",
-                                                  "v(xcore.vctrl)", vdd)
-        enabled = at > (ENABLE_CYCLE + 2) * PERIOD
-        err_h, late_h, vctrl_h, at = err_h[enabled], late_h[enabled], vctrl_h[enabled], at[enabled]
-        within_h, both_h, fig_h, why_h = judge(err_h, late_h, min(HELD_WINDOW, err_h.size))
-        log(f"held run {attempt}: start vctrl {start_v:.5f} V, mean error {np.mean(err_h)*1e12:+.2f} ps, "
-            f"within 10 ps {within_h}, both decisions {both_h} {why_h}")
+        step_deck = held_deck(workdir, f"step{attempt}", band, start_v, step_cycles, ENABLE_CYCLE, header,
+                              netlist, pump_state, clock)
+        cancel = threading.Event()
+        with ThreadPoolExecutor(1) as pool:
+            step_job = pool.submit(run_deck, step_deck, cancel)
+            try:
+                cpu["held"] += run_deck(deck)
+                at, err_h, late_h, vctrl_h = cycle_series(deck.with_suffix(".txt"), "v(xcore.tap0)",
+                                                          "v(xcore.late)", "v(xcore.vctrl)", vdd)
+                enabled = at > (ENABLE_CYCLE + 2) * PERIOD
+                err_h, late_h, vctrl_h, at = err_h[enabled], late_h[enabled], vctrl_h[enabled], at[enabled]
+                within_h, both_h, fig_h, why_h = judge(err_h, late_h, min(HELD_WINDOW, err_h.size))
+                log(f"held run {attempt}: start vctrl {start_v:.5f} V, mean error {np.mean(err_h)*1e12:+.2f} ps, "
+                    f"within 10 ps {within_h}, both decisions {both_h} {why_h}")
+                if not both_h and attempt + 1 < HELD_ATTEMPTS:
+                    cancel.set()
+            except BaseException:
+                cancel.set()
+                raise
+            finally:
+                step_seconds = step_job.result()
+        cpu["step"] += step_seconds or 0.0
         if both_h:
             break
         # one-sided: the detector's lock point lies further in the direction of its decisions
         direction = 1.0 if np.mean(late_h) > 0.5 else -1.0
         start_v = start_v + direction * HELD_STEP / kd
     save_series(workdir / "held_cycles.csv", at, err_h, late_h, vctrl_h)
-    cpu["held"] = _child_cpu() - mark
     held_cycles = HELD_CYCLES * (attempt + 1)
+
+    # transistor recovery from the period step
+    at, err_t, late_t, vctrl_t = cycle_series(step_deck.with_suffix(".txt"), "v(xcore.tap0)", "v(xcore.late)",
+                                              "v(xcore.vctrl)", vdd)
+    save_series(workdir / "step_cycles.csv", at, err_t, late_t, vctrl_t)
+    enabled = at > (ENABLE_CYCLE + 2) * PERIOD
+    step_time = starts[STEP_CYCLE]
+    comparison, why_step = None, ""
+    try:
+        transistors = recovery(err_t[enabled], late_t[enabled], step_index_of(at[enabled], step_time), 0)
+        log(f"step run: recovery in {transistors.cycles} cycles at {transistors.slope*1e12:+.4f} ps a cycle, "
+            f"from {transistors.start_error*1e12:+.2f} ps")
+
+        # the same step in the model, with the parameters measured above
+        mark = _child_cpu()
+        params = model_parameters(ladder_levels, vdd, cf, fit, band, step, tap_offset, pump_levels, pump,
+                                  detector)
+        model = model_step(workdir, params, band, start_v, transistors)
+        cpu["model"] = _child_cpu() - mark
+        log(f"model step: recovery in {model.cycles} cycles at {model.slope*1e12:+.4f} ps a cycle, "
+            f"from {model.start_error*1e12:+.2f} ps")
+        save_recoveries(workdir / "step_recovery.csv", transistors, model)
+        comparison = (transistors, model, step_error(transistors, model))
+    except BenchError as error:
+        why_step = str(error)
+        log(f"period step not compared: {why_step}")
 
     locked = int(within_s and both_s and within_h and both_h)
     print(f"locked = {locked}")
@@ -444,9 +1003,24 @@ def main():
         print(f"phase_error_signed_ps = {fig_h['mean'] * 1e12:.3f}")
         print(f"dither_pp_ps = {fig_h['peak_to_peak'] * 1e12:.3f}")
         print(f"held_limit_cycles = {fig_h['cycles']}")
+    print(f"held_runs = {attempt + 1}")
+    print(f"step_ps = {PERIOD_STEP * 1e12:.2f}")
+    print(f"step_run_cycles = {step_cycles}")
+    print(f"step_compared = {int(comparison is not None)}")
+    if comparison is not None:
+        transistors, model, (worst, slope_pct, cycles_pct) = comparison
+        print(f"step_error_pct = {worst:.2f}")
+        print(f"step_slope_error_pct = {slope_pct:.2f}")
+        print(f"step_time_error_pct = {cycles_pct:.2f}")
+        print(f"step_slope_ps_per_cycle = {transistors.slope * 1e12:.5f}")
+        print(f"step_slope_model_ps_per_cycle = {model.slope * 1e12:.5f}")
+        print(f"step_recovery_cycles = {transistors.cycles}")
+        print(f"step_recovery_model_cycles = {model.cycles}")
     for name, seconds in cpu.items():
         print(f"{name}_cpu_s = {seconds:.1f}")
     print(f"held_cpu_s_per_cycle = {cpu['held'] / held_cycles:.2f}")
+    own = os.times()
+    print(f"cpu_s = {own.user + own.system + _child_cpu():.1f}")
 
 
 def save_series(path, at, err, late, vctrl):
@@ -454,22 +1028,6 @@ def save_series(path, at, err, late, vctrl):
     rows += [f"{a:.6e},{e:.6e},{int(l)},{v:.6f}" for a, e, l, v in zip(at, err, late, vctrl)]
     path.write_text("\n".join(rows) + "\n")
 
-
-BAND_CODES = (192, 320)
-BAND_CYCLES = 8
-BAND_OFFSET = 2
-FIT_OFFSETS = (-0.015, 0.0, 0.015)
-FIT_CYCLES = 8
-SETTLE_CYCLES = 400
-RELEASE_CYCLE = 60
-PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo")
-HELD_CYCLES = 40
-HELD_WINDOW = 32
-ENABLE_CYCLE = 3
-HELD_ATTEMPTS = 2
-HELD_STEP = 1.0e-12
-SWAP_STAGES = [("pd", "cp", "obs"), ("cp", "obs")]
-STEP = f"{PERIOD / 200:.3e}"
 
 
 if __name__ == "__main__":

@@ -85,3 +85,233 @@ def test_judge_outside_10ps_and_too_short():
     assert not within and both
     with pytest.raises(loop.BenchError):
         loop.judge(err[:10], late[:10])
+
+
+# Period step
+
+def test_stepped_edges_change_period_at_the_step():
+    starts, lengths = loop.stepped_edges(PERIOD, 1e-12, 5, 10)
+    assert np.diff(starts)[:4] == pytest.approx([PERIOD] * 4, abs=1e-18)
+    assert np.diff(starts)[5:] == pytest.approx([PERIOD + 1e-12] * 4, abs=1e-18)
+    assert starts[0] == pytest.approx(loop.CLOCK_DELAY)
+    assert starts[6] - starts[5] == pytest.approx(PERIOD + 1e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("cycle", [0, 10, 12])
+def test_stepped_edges_step_outside_the_run_fails(cycle):
+    with pytest.raises(loop.BenchError):
+        loop.stepped_edges(PERIOD, 1e-12, cycle, 10)
+
+
+def pwl_points(lines, name):
+    start = next(i for i, line in enumerate(lines) if line.startswith(name + " "))
+    points = []
+    for line in lines[start + 1:]:
+        if line == "+ )":
+            break
+        _, t, v = line.split()
+        points.append((float(t), float(v)))
+    return np.array(points)
+
+
+def test_stepped_clock_matches_pulse_source_and_steps():
+    lines = loop.stepped_clock(PERIOD, 2e-12, 4, 8)
+    positive, negative = pwl_points(lines, "vckp"), pwl_points(lines, "vckn")
+    t = np.linspace(0, 8 * PERIOD, 400001)
+    vp = np.interp(t, positive[:, 0], positive[:, 1])
+    vn = np.interp(t, negative[:, 0], negative[:, 1])
+    rises = loop.dllmeas.crossings(t, vp - vn, 0.0, "rise")
+    falls = loop.dllmeas.crossings(t, vp - vn, 0.0, "fall")
+    # the pulse source crosses half way up its 25 ps edge, 20 ps after its start
+    assert rises[0] == pytest.approx(20e-12 + 12.5e-12, abs=1e-14)
+    assert np.diff(rises)[:3] == pytest.approx([PERIOD] * 3, abs=1e-14)
+    assert np.diff(rises)[4:] == pytest.approx([PERIOD + 2e-12] * 3, abs=1e-14)
+    assert falls[5] - rises[5] == pytest.approx((PERIOD + 2e-12) / 2, abs=1e-14)
+    assert positive[:, 1].max() == pytest.approx(0.45) and positive[:, 1].min() == pytest.approx(0.25)
+    assert "rckp sp ckin_p 50" in lines and "rckn sn ckin_n 50" in lines
+
+
+def synthetic_step(slope=0.04e-12, cycles=25, before=12, after=8, step=1e-12):
+    """Limit cycle, then a longer period: early decisions while the error climbs back at `slope`
+    from -step, reversal after `cycles` cycles, then the limit cycle again."""
+    pattern = [0.1e-12, 0.1e-12, -0.1e-12, -0.1e-12]
+    errors = [pattern[k % 4] for k in range(before)]
+    errors += [-step + k * slope for k in range(cycles)]
+    errors += [pattern[k % 4] + 0.02e-12 for k in range(after)]
+    errors = np.array(errors)
+    return errors, (errors > 0).astype(int), before
+
+
+def test_recovery_known_slope_and_time():
+    errors, late, index = synthetic_step()
+    result = loop.recovery(errors, late, index, 0)
+    assert result.cycles == 25
+    assert result.slope == pytest.approx(0.04e-12, rel=1e-6)
+    assert result.start_error == pytest.approx(-1e-12)
+    result = loop.recovery(*synthetic_step(slope=0.08e-12, cycles=12)[:2], index, 0)
+    assert result.cycles == 12 and result.slope == pytest.approx(0.08e-12, rel=1e-6)
+
+
+def test_recovery_shorter_period_climbs_down():
+    errors, late, index = synthetic_step()
+    result = loop.recovery(-errors, 1 - late, index, 1)
+    assert result.cycles == 25
+    assert result.slope == pytest.approx(-0.04e-12, rel=1e-6)
+
+
+def test_recovery_wrong_direction_fails():
+    errors, late, index = synthetic_step()
+    with pytest.raises(loop.BenchError):
+        loop.recovery(errors, late, index, 1)
+
+
+def test_recovery_not_in_lock_before_the_step_fails():
+    errors, late, index = synthetic_step()
+    late[:index] = 0
+    with pytest.raises(loop.BenchError, match="not in lock"):
+        loop.recovery(errors, late, index, 0)
+
+
+def test_recovery_without_reversal_or_return_fails():
+    errors, late, index = synthetic_step()
+    with pytest.raises(loop.BenchError, match="never reversed"):
+        loop.recovery(errors[:index + 20], late[:index + 20], index, 0)
+    cut = index + 26
+    with pytest.raises(loop.BenchError, match="limit cycle"):
+        loop.recovery(errors[:cut], late[:cut], index, 0)
+
+
+def test_recovery_garbled_input_fails():
+    errors, late, index = synthetic_step()
+    bad = errors.copy()
+    bad[5] = np.nan
+    with pytest.raises(loop.BenchError):
+        loop.recovery(bad, late, index, 0)
+    with pytest.raises(loop.BenchError):
+        loop.recovery(errors, late[:-1], index, 0)
+    garbled = late.copy()
+    garbled[3] = 2
+    with pytest.raises(loop.BenchError):
+        loop.recovery(errors, garbled, index, 0)
+    with pytest.raises(loop.BenchError):
+        loop.recovery(errors, late, errors.size, 0)
+
+
+def test_step_error_takes_the_larger_piece_in_either_order():
+    errors, late, index = synthetic_step()
+    transistors = loop.recovery(errors, late, index, 0)
+    # slope 10 % off, time 20 % off: the time sets the figure
+    model = loop.recovery(*synthetic_step(slope=0.044e-12, cycles=20)[:2], index, 0)
+    worst, slope, cycles = loop.step_error(transistors, model)
+    assert slope == pytest.approx(10, abs=1e-6) and cycles == pytest.approx(20)
+    assert worst == pytest.approx(20)
+    # slope 50 % off, time 4 % off: the slope sets it
+    model = loop.recovery(*synthetic_step(slope=0.06e-12, cycles=24, step=1.4e-12)[:2], index, 0)
+    worst, slope, cycles = loop.step_error(transistors, model)
+    assert worst == pytest.approx(50, abs=1e-6) and cycles == pytest.approx(4)
+    # relative to the transistors: swapping the runs changes the figure
+    worst_swapped, _, _ = loop.step_error(model, transistors)
+    assert worst_swapped == pytest.approx(100 / 3, abs=1e-6)
+
+
+def test_step_error_catches_a_factor_of_two_and_a_sign():
+    errors, late, index = synthetic_step()
+    transistors = loop.recovery(errors, late, index, 0)
+    halved = loop.recovery(*synthetic_step(slope=0.02e-12, cycles=50)[:2], index, 0)
+    assert loop.step_error(transistors, halved)[0] == pytest.approx(100)
+    flipped = transistors._replace(slope=-transistors.slope)
+    assert loop.step_error(transistors, flipped)[0] == pytest.approx(200)
+
+
+def test_step_index_of_reading_times():
+    step_time = 10 * PERIOD
+    tap0 = np.arange(30) * PERIOD + 80e-12
+    at = tap0 + 1.5 * PERIOD
+    assert loop.step_index_of(at, step_time) == 10
+    with pytest.raises(loop.BenchError):
+        loop.step_index_of(at[:5], step_time)
+
+
+def test_save_recoveries_aligns_on_the_step(tmp_path):
+    errors, late, index = synthetic_step()
+    transistors = loop.recovery(errors, late, index, 0)
+    longer = np.concatenate([np.full(30, 0.1e-12), errors])
+    longer_late = np.concatenate([np.tile([1, 0], 15), late])
+    model = loop.recovery(longer, longer_late, index + 30, 0)
+    path = tmp_path / "recovery.csv"
+    loop.save_recoveries(path, transistors, model)
+    rows = [line.split(",") for line in path.read_text().splitlines()[1:]]
+    zero = next(row for row in rows if row[0] == "0")
+    assert float(zero[1]) == pytest.approx(-1.0) and float(zero[3]) == pytest.approx(-1.0)
+    assert rows[0][0] == "-8" and len(rows) == 8 + errors.size - index
+
+
+def test_read_model_series(tmp_path):
+    path = tmp_path / "model_step.csv"
+    path.write_text("cycle,time_s,period_s,delay_s,error_s,late,vctrl\n"
+                    "0,1e-9,6.6e-10,6.6e-10,1e-13,1,0.44\n1,2e-9,6.6e-10,6.6e-10,-1e-13,0,0.44\n")
+    series = loop.read_model_series(path)
+    assert list(series["late"]) == [1, 0] and series["error_s"][1] == pytest.approx(-1e-13)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "cycle,period_s,late\n0,6.6e-10,1\n",
+    "cycle,period_s,error_s,late\n0,6.6e-10,abc,1\n",
+    "cycle,period_s,error_s,late\n0,6.6e-10,1e-13\n",
+])
+def test_read_model_series_garbled_fails(tmp_path, text):
+    path = tmp_path / "model_step.csv"
+    path.write_text(text)
+    with pytest.raises(loop.BenchError):
+        loop.read_model_series(path)
+
+
+def test_read_model_series_missing_file_fails(tmp_path):
+    with pytest.raises(loop.BenchError):
+        loop.read_model_series(tmp_path / "none.csv")
+
+
+# Block runs for the model
+
+def test_decision_delay_known_answer():
+    a = np.arange(8) * PERIOD + 50e-12
+    late = a[[2, 4, 6]] + 87e-12
+    assert loop.decision_delay(a, late) == pytest.approx(87e-12)
+    # a late edge before the first A edge is left out
+    assert loop.decision_delay(a, np.concatenate([[10e-12], late])) == pytest.approx(87e-12)
+
+
+def test_decision_delay_bad_input_fails():
+    a = np.arange(8) * PERIOD + 50e-12
+    with pytest.raises(loop.BenchError):
+        loop.decision_delay(a, [])
+    with pytest.raises(loop.BenchError):
+        loop.decision_delay(a[:1], a[:1] + 87e-12)
+
+
+@pytest.mark.parametrize("decision, cycles", [(87e-12, 1), (PERIOD * 0.99, 1), (PERIOD * 1.2, 2)])
+def test_latency_cycles(decision, cycles):
+    assert loop.latency_cycles(decision) == cycles
+
+
+def test_latency_cycles_garbled_fails():
+    with pytest.raises(loop.BenchError):
+        loop.latency_cycles(-1e-12)
+
+
+def test_netlist_capacitor_with_cscale(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\nCf a b 5p\n.ends\n"
+                       ".subckt cp late vctrl vss\nCw0 vctrl vss 'cwire*cscale'\nCf vctrl vss '0.8p*cscale' m=1\n.ends\n")
+    assert loop.netlist_capacitor(netlist, "cp", "Cf", 1.2) == pytest.approx(0.96e-12)
+    assert loop.netlist_capacitor(netlist, "other", "Cf", 1.2) == pytest.approx(5e-12)
+    with pytest.raises(loop.BenchError):
+        loop.netlist_capacitor(netlist, "cp", "Cx", 1.0)
+
+
+def test_netlist_capacitor_garbled_value_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cp vctrl vss\nCf vctrl vss 'big*cscale'\n.ends\n")
+    with pytest.raises(loop.BenchError):
+        loop.netlist_capacitor(netlist, "cp", "Cf", 1.0)
