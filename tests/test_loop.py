@@ -315,3 +315,20 @@ def test_netlist_capacitor_garbled_value_fails(tmp_path):
     netlist.write_text(".subckt cp vctrl vss\nCf vctrl vss 'big*cscale'\n.ends\n")
     with pytest.raises(loop.BenchError):
         loop.netlist_capacitor(netlist, "cp", "Cf", 1.0)
+
+
+def test_aligned_step_cycle_matches_the_transistor_phase():
+    model = np.tile([1, 1, 1, 0, 0, 0], 10)
+    assert loop.aligned_step_cycle(model, [0, 1, 1, 1, 0, 0, 0, 1], 20, 40) == 25
+    assert loop.aligned_step_cycle(model, [1, 0, 0, 0, 1, 1, 1, 0], 20, 40) == 22
+    # the longest match wins over an earlier shorter one
+    model = np.array([0] * 10 + [1, 0, 1, 1, 0, 0] + [1, 1, 0, 0, 0, 0, 1, 1] + [0] * 10)
+    assert loop.aligned_step_cycle(model, [1, 1, 0, 0, 0, 0, 1, 1], 8, 30) == 24
+
+
+def test_aligned_step_cycle_without_a_match_fails():
+    model = np.tile([1, 0], 30)
+    with pytest.raises(loop.BenchError):
+        loop.aligned_step_cycle(model, [1, 1, 1, 0, 0, 0], 20, 40)
+    with pytest.raises(loop.BenchError):
+        loop.aligned_step_cycle(model, [1, 0, 1, 0], 20, 80)
