@@ -5,7 +5,6 @@ import os
 import subprocess
 import sys
 import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
@@ -43,7 +42,9 @@ STEP = f"{PERIOD / 200:.3e}"
 # period step: the smallest step the comparison allows, since its recovery costs a transistor cycle
 # for every pump step of about 0.04 ps
 PERIOD_STEP = 1.0e-12
-STEP_CYCLE = 20
+# The held run at tt starts 0.65 ps short of its lock point and reaches its limit cycle near cycle
+# 28, so the step waits until cycle 36.
+STEP_CYCLE = 36
 STEP_MARGIN = 1.4
 STEP_TAIL = 10
 STEP_MAX_CYCLES = 90

@@ -121,14 +121,64 @@ DC operating point.
 | band | whole core, pump off, vctrl at the middle preset | the band at which T lies, from two codes |
 | fit | whole core, pump off, vctrl at three levels | D(vctrl) of ck16 against ck0, Kd and the edge time |
 | settle | detector, pump and bias, with tap buffers on tap0 and tap16; receiver and line are a stand-in that follows the fit | release from the middle preset with the band four codes off the crossing, until the loop has settled |
+| pump | bias cell and pump, vctrl held by a source at five levels around the middle preset (DC) | Icp up and down and the leakage, for the model |
+| detector | detector between two line-like nodes with tap buffers | its offset and the delay from ck0 to the late output, for the model |
 | held | whole core, every tap loaded by 2 fF | the loop started at the settled vctrl and held for 40 cycles |
+| step | the held run's deck, with the input period 1 ps longer from cycle 36 | the loop's recovery from the period step |
+| model step | the real-number model, with parameters from the runs above | the same step in the model |
+
+The pump and detector runs go beside the settle run, and the step run beside the held run, so they
+add CPU time but little wall time.
 
 The held run must show both decisions. If its decisions are all one-sided, its start is moved by
-1 ps over Kd in the direction of the decisions and the run is repeated, up to three times, so that
-a fit error cannot leave the loop short of its lock point. Phase error and dither are taken over the
-complete limit cycles of the held run only (`benches/dllmeas.py`). `locked` is 1 when the settle
-run stays within 10 ps for its last 64 cycles and the held run for its last 32, both with both
-decisions.
+1 ps over Kd in the direction of the decisions and the run is repeated once (two held runs at most,
+since each costs about ten CPU minutes with its step run), so that a fit error cannot leave the loop
+short of its lock point. The step run of a one-sided held run is stopped, because it cannot have
+been in lock either. Phase error and dither are taken over the complete limit cycles of the held
+run only (`benches/dllmeas.py`). `locked` is 1 when the settle run stays within 10 ps for its last
+64 cycles and the held run for its last 32, both with both decisions.
+
+### Model against transistors on a period step
+
+A DLL passes an input phase step straight through, so we compare the model with the transistors on
+a step of the input period instead. The clock comes from two PWL sources behind the usual 50 ohm,
+with 25 ps edges, and its period grows by 1 ps at cycle 36. The line is then 1 ps short, so the
+detector reads early until the pump has slowed the line by about 1 ps, a pump step a cycle. With a
+pump step near 0.045 ps at tt that takes about 22 cycles. The bench sizes the run from the pump
+step that it expects from Kd, Icp and Cf (1.4 times the recovery, plus 10 cycles for the return to
+the limit cycle).
+
+The recovery is measured on the per-cycle phase error of tap 16 (`recovery()` in benches/loop.py).
+
+| Piece | Definition |
+|---|---|
+| recovery time | cycles from the first stepped cycle to the first late decision |
+| recovery slope | least-squares slope of the phase error over the early cycles, leaving out the first three, in which the pump still acts on decisions made before the step |
+| `step_error_pct` | the larger of the two relative differences, model against transistors, in percent of the transistor value |
+
+A recovery only counts when the loop showed both decisions before the step, every decision from
+the step to the reversal is early, and both decisions follow the reversal. Otherwise the bench
+prints `step_compared = 0` and no `step_error_pct`, and the row fails.
+
+The model runs tb/model_step_tb.sv with a parameter file that the bench writes from its own runs at
+the corner, and never from the step run.
+
+| Model parameter | Source |
+|---|---|
+| line table | the fit run's D(vctrl) at the lock band, moved by the band run's step per code for the other bands |
+| `tap_offset` | the fit run's tap-minus-node offset |
+| pump up, down and leakage | the pump run |
+| `cf` | Cf of the pump cell in the netlist, with cscale |
+| `pd_offset` | the detector run's offset plus `tap_offset`, because the model compares the tap-level error |
+| `pd_latency` | the detector's decision delay in whole periods, rounded up (1 at tt) |
+| ladder levels | the ladder run |
+| comparator thresholds, window edges, duty | not measured here, since the band is held and D stays near T |
+
+Both loops sit somewhere in their limit cycles when the step arrives, and that alone can move the
+recovery time by L + 1 cycles either way. The model therefore runs once without a step, and the
+step is then placed in the first model cycle whose last eight decisions (or fewer, down to four)
+repeat the last ones before the transistor step. Both recoveries are written to
+`step_recovery.csv` in the run folder, by cycle from the step.
 
 ## Building and testing
 
