@@ -66,7 +66,9 @@ First review of the plan
        transistors on it tests neither delta nor the latency.
      - voids the model comparison
      - Compare on a 2 ps step of the input period, taken in lock.
-     - Loop bench period step and the fault that halves Icp: pending.
+     - Loop bench period step (``loop.step_error_pct``): 8.0 % at tt, with a 1 ps step taken in
+       lock (doc/failures/loop-step-before-lock.md). Not run at ss and ff yet. The fault that
+       halves Icp: pending.
    * - 8
      - Binary load groups switch many units at a carry, and bits arriving tens of ps apart move an
        edge in flight by 13 to 24 ps.

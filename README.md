@@ -32,7 +32,7 @@ inside that window.
 ## Results
 
 All figures come from ngspice runs of the schematic netlists (transistors) unless a row says
-otherwise. No figure comes from the model yet, and there is no layout. "loop" is the loop bench at
+otherwise. Only the period step below has model figures, and there is no layout. "loop" is the loop bench at
 each corner in a run of `.ci/run` on a clean clone of commit 195a767 (`make loop` repeats it at tt);
 "line X" is the line bench at corner X and the temperature named, in the same run; block benches are
 the decks in benches/ at the corner named, run outside CI.
@@ -57,6 +57,29 @@ The whole core has about 1,200 devices, and the bench's drivers about 200 more. 
 run started 1.05 ps early of the detector's lock point and saw only early decisions, so the bench moved
 its start by 1 ps over Kd and the second run locked. The same loop at tt on the previous delay stage,
 whose units all sat on the first inverter, gave a phase error of 0.34 ps and a dither of 0.22 ps.
+
+### Period step at tt
+
+These figures come from one run of the loop bench at tt (`signoff sim signoff/dll.toml loop --corner
+tt` on commit 4bec1a1), transistors against the model. The step was not run at ss or ff yet. The
+held-run figures of that run agree with the table above (locked, phase error +0.36 ps, dither
+0.135 ps).
+
+| Figure | Transistors | Model | Limit |
+|---|---|---|---|
+| Recovery slope | 0.0451 ps a cycle | 0.0466 ps a cycle | |
+| Recovery time | 25 cycles | 23 cycles | |
+| `step_error_pct` (slope 3.3 %, time 8.0 %) | 8.0 % | | 20 % |
+| Tap-16 error in the limit cycle before the step | +0.29 to +0.43 ps | -0.50 to -0.36 ps | |
+| CPU of the step run, 73 cycles | 869 s | 0.8 s | |
+| CPU of the whole loop bench | 2,333 s, 24.5 minutes of wall time | | |
+
+The model's parameters came from the same run: Kd 0.622 ps/mV, Icp 100 nA at the lock point,
+Cf 0.8 pF, detector offset -0.002 ps, decision delay 87 ps (pd_latency 1) and a tap-minus-node
+offset of -0.44 ps. Note that the model sits about 0.8 ps below the transistors in lock. The
+detector's offset from its own run and the fit run's tap offset do not account for where the
+whole core locks, and the period step does not test it, since both recoveries are taken
+relative to the step.
 
 ### Line, range and bands
 
