@@ -332,3 +332,54 @@ def test_aligned_step_cycle_without_a_match_fails():
         loop.aligned_step_cycle(model, [1, 1, 1, 0, 0, 0], 20, 40)
     with pytest.raises(loop.BenchError):
         loop.aligned_step_cycle(model, [1, 0, 1, 0], 20, 80)
+
+
+def test_model_parameters_line_table_and_offsets(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    v = np.array([0.43, 0.445, 0.46])
+    fit = loop.dllmeas.fit_delay(v, PERIOD - 0.62e-9 * (v - 0.445), order=2)
+    ladder = dict(vhi=0.57, vlo=0.32, vpf=0.56, vpm=0.445, vps=0.33)
+    levels = np.array([0.43, 0.445, 0.46])
+    pump = dict(up=np.array([8e-8, 9e-8, 1e-7]), down=np.array([8.1e-8, 9.1e-8, 1.01e-7]), leak=np.zeros(3))
+    detector = dict(offset=0.3e-12, decision=87e-12)
+    params = loop.model_parameters(ladder, 0.7, 0.8e-12, fit, 289, 2e-12, -0.44e-12, levels, pump, detector)
+    line_v, line_d = np.asarray(params["line_v"]), np.asarray(params["line_d"])
+    assert line_v[0] == pytest.approx(0.43) and line_v[-1] == pytest.approx(0.46)
+    middle = int(np.argmin(abs(line_v - 0.445)))
+    assert line_d[0, middle, 289] == pytest.approx(PERIOD, abs=1e-15)
+    assert line_d[0, middle, 299] - line_d[0, middle, 289] == pytest.approx(20e-12)
+    assert line_d[0, 0, 289] - line_d[0, -1, 289] == pytest.approx(0.62e-9 * 0.03, rel=1e-6)
+    scalars = params["scalars"]
+    assert scalars["pd_offset"] == pytest.approx(-0.14e-12)
+    assert scalars["tap_offset"] == pytest.approx(-0.44e-12)
+    assert scalars["pd_latency"] == 1 and scalars["cf"] == pytest.approx(0.8e-12)
+    assert list(params["pump_down"][0]) == list(pump["down"]) and params["line_t"] == [25.0]
+
+
+def test_model_parameters_negative_delay_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    v = np.array([0.43, 0.445, 0.46])
+    fit = loop.dllmeas.fit_delay(v, np.full(3, 100e-12) - 0.62e-9 * (v - 0.445), order=2)
+    ladder = dict(vhi=0.57, vlo=0.32, vpf=0.56, vpm=0.445, vps=0.33)
+    pump = dict(up=np.ones(3) * 1e-7, down=np.ones(3) * 1e-7, leak=np.zeros(3))
+    with pytest.raises(loop.BenchError):
+        loop.model_parameters(ladder, 0.7, 0.8e-12, fit, 289, 2e-12, 0.0, v, pump,
+                              dict(offset=0.0, decision=87e-12))
+
+
+@pytest.mark.parametrize("code, text, ok", [
+    (0, "noise line\noffset = -2e-15\n", True),
+    (0, "offset = -2e-15 x\n", False),
+    (0, "nothing printed\n", False),
+    (1, "offset = -2e-15\n", False),
+    (0, "Error: no such vector\noffset = -2e-15\n", False),
+])
+def test_block_figures_parse_or_fail(monkeypatch, tmp_path, code, text, ok):
+    monkeypatch.setattr(loop, "ngspice", lambda deck, cancel=None: (code, text, 1.5))
+    deck = tmp_path / "detector.sp"
+    if ok:
+        figures = loop._ngspice_figures(deck, ["offset"])
+        assert figures["offset"] == pytest.approx(-2e-15) and figures["cpu_s"] == 1.5
+    else:
+        with pytest.raises(loop.BenchError):
+            loop._ngspice_figures(deck, ["offset"])
