@@ -167,9 +167,10 @@ A DLL passes an input phase step straight through, so we compare the model with 
 a step of the input period instead. The clock comes from two PWL sources behind the usual 50 ohm,
 with 25 ps edges, and its period grows by 1 ps at cycle 36. The line is then 1 ps short, so the
 detector reads early until the pump has slowed the line by about 1 ps, a pump step a cycle. With a
-pump step near 0.045 ps at tt that takes about 22 cycles. The bench sizes the run from the pump
-step that it expects from Kd, Icp and Cf (1.4 times the recovery, plus 10 cycles for the return to
-the limit cycle).
+pump step near 0.045 ps at tt that takes about 22 cycles. We step by 1 ps rather than 2 ps because
+every picosecond of step costs about 20 transistor cycles, four CPU minutes at tt. The bench sizes
+the run from the pump step that it expects from Kd, Icp and Cf (1.4 times the recovery, plus 10
+cycles for the return to the limit cycle).
 
 The recovery is measured on the per-cycle phase error of tap 16 (`recovery()` in benches/loop.py).
 
