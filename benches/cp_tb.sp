@@ -1,5 +1,6 @@
 cp testbench: pump currents over the window, step per cycle, replica start-up and preset settling
-* run from /work/main with the kit's .spiceinit: ngspice -b benches/cp_tb.sp
+* Run from the repository root with a .spiceinit that loads the kit's BSIM-CMG OSDI model:
+* ngspice -b benches/cp_tb.sp. benches/cp_corners.py runs it at the other corners and temperatures.
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
@@ -44,10 +45,11 @@ xdrive_late late_src late vdd vss drive
 xdrive_en en_src en vdd vss drive
 xdrive_pre1 pre1_src pre1 vdd vss drive
 xdrive_pre0 pre0_src pre0 vdd vss drive
-* Cold ss and ff find no operating point without the shunt and these guesses. The shunt
-* adds 0.3 pA on vctrl, 0.1 % of Icp at vlo in cold ss.
-.option rshunt=1e12
-.nodeset v(xdrive_late.mid)={vdd} v(late)=0 v(xdrive_en.mid)=0 v(en)={vdd}
+* Cold ss and ff find no operating point without the shunt, the raised iteration limits and the
+* guesses on the preset drivers. The shunt adds at most 0.5 pA on vctrl, 0.03 % of Icp at
+* vlo+10 mV in cold ss. The late and en drivers get no guess, because the sweeps below drive
+* them both ways and a wrong guess stops the first point.
+.option rshunt=1e12 itl1=2000 itl2=2000
 .nodeset v(xdrive_pre1.mid)={vdd} v(pre1)=0 v(xdrive_pre0.mid)={vdd} v(pre0)=0
 
 * the real bias cell: ladder, vn and vp as in the core
@@ -67,9 +69,9 @@ set width=200
 op
 let level = v(vlo) + 0.01
 set level_lo = "$&level"
-set level_mid = "$&v(vpm)"
 let level = v(vhi) - 0.01
 set level_hi = "$&level"
+set level_mid = "$&v(vpm)"
 let level = v(vpf) - 0.001
 set fast_in = "$&level"
 let level = v(vps) + 0.001
@@ -79,56 +81,49 @@ echo "vlo = $&v(vlo)"
 echo "vpm = $&v(vpm)"
 echo "vhi = $&v(vhi)"
 
-* pump currents and leakage at vlo+10 mV, vpm and vhi-10 mV
-set worst_leak = 0
-set worst_mismatch = 0
-set count = 0
-foreach level_value $level_lo $level_mid $level_hi
-  if $count = 0
-    set name = lo
-  end
-  if $count = 1
-    set name = mid
-  end
-  if $count = 2
-    set name = hi
-  end
-  alter vforce dc = $level_value
-  alter elate gain = 1
-  alter een gain = 1
-  op
-  let up = i(vforce)*1e9
-  set up_value = "$&up"
+* Pump currents at nine levels evenly spaced from vhi-10 mV down to vlo+10 mV. The ladder is
+* symmetric, so the middle level is vpm, where Icp sets the loop step. Up and down are taken
+* positive, and leak is the current into vctrl with the pump disabled.
+* We sweep in half steps rather than solve each level alone, because at -40 C the low levels
+* find no operating point without a close one before them. The sweep stops a quarter step past
+* its last level, so that rounding can neither drop it nor add one more.
+let level = (v(vhi) - v(vlo) - 0.02)/16
+set level_step = "$&level"
+let level = v(vlo) + 0.01 - level/2
+set level_stop = "$&level"
+foreach state 1 2 3
   alter elate gain = 0
-  op
-  let down = -i(vforce)*1e9
-  set down_value = "$&down"
-  alter een gain = 0
-  op
-  let leak_current = -i(vforce)*1e9
-  set leak_value = "$&leak_current"
-  let up = $up_value
-  let down = $down_value
-  let mismatch = (up - down)/(up + down)*200
-  let leak = abs($leak_value)/(up + down)*200
-  echo "vctrl_$name = $level_value"
-  echo "icp_up_na_$name = $up_value"
-  echo "icp_dn_na_$name = $down_value"
-  echo "mismatch_pct_$name = $&mismatch"
-  echo "leak_na_$name = $leak_value"
-  echo "leak_pct_$name = $&leak"
-  if abs(mismatch) > $worst_mismatch
-    let worst = abs(mismatch)
-    set worst_mismatch = "$&worst"
+  alter een gain = 1
+  set figure = icp_dn_na_
+  set sign = -1
+  if $state = 1
+    alter elate gain = 1
+    set figure = icp_up_na_
+    set sign = 1
   end
-  if leak > $worst_leak
-    set worst_leak = "$&leak"
+  if $state = 3
+    alter een gain = 0
+    set figure = leak_na_
+    set sign = 1
   end
-  let next = $count + 1
-  set count = "$&next"
+  dc vforce $level_hi $level_stop -$level_step
+  let points = length(i(vforce))
+  if points <> 17
+    echo "error: $&points points in the sweep for $figure"
+  end
+  set count = 0
+  while $count < 9
+    let index = 16 - 2*$count
+    let current = $sign*i(vforce)[index]*1e9
+    echo "$figure$count = $&current"
+    if $state = 1
+      let level = v(vctrl)[index]
+      echo "vctrl_$count = $&level"
+    end
+    let next = $count + 1
+    set count = "$&next"
+  end
 end
-echo "mismatch_pct = $worst_mismatch"
-echo "leak_pct = $worst_leak"
 
 * Replica start-up: every node from 0 V but vctrl, held at vpm. The loop bench starts its
 * runs this way, so the replica must settle well inside its preset.
@@ -136,7 +131,7 @@ alter een gain = 1
 alter elate gain = 1
 alter vforce dc = $level_mid
 tran 5p 60n 0 5p uic
-let replica_error = v(xcp.rep) - v(vctrl)
+let replica_error = abs(v(xcp.rep) - v(vctrl))
 meas tran replica_settle when replica_error=2m fall=last
 let replica_settle_ns = replica_settle*1e9
 echo "replica_settle_ns = $&replica_settle_ns"
