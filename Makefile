@@ -40,6 +40,12 @@ carry: netlists
 swaps: netlists
 	LOOP_SWAPS=1 $(SIGNOFF) sim signoff/dll.toml loop --corner tt
 
+# pump currents of cp_tb.sp at tt, ss and ff, each at -40 and 125 C, and their table in doc/cp_currents.md
+.PHONY: pump
+pump: netlists
+	$(PYTHON) benches/cp_corners.py --currents-only
+	cp build/cp_corners/table.md doc/cp_currents.md
+
 # PNG plots in doc/plots from the last loop and line runs at typical (generated, committed)
 plots:
 	$(PYTHON) scripts/plots.py

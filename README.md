@@ -91,8 +91,8 @@ units all sat on the first inverter; it has not been run on the present stage.
 | Detector window | early from 0.55T to T, late from T to 1.49T, and late up to 0.53T at the lower edge | (0.5T, 1.5T) | pd_tb.sp and a sweep at tt |
 | Both flags in every divided cycle | 8 of 8 | all | flags_tb.sp at tt, ss 125 C, ss at 1.8 GHz, ss -40 C, ff -40 C |
 | Divider | divides by 8 from 1.2 to 1.8 GHz | every corner | div8 decks at tt, ss and ff at both temperatures |
-| Pump Icp at vlo+10 mV, vpm, vhi-10 mV | 3.8, 74, 251 nA, up/down within 0.06 % | 2 % | cp_tb.sp at tt, with the ladder before it was widened |
-| Pump up/down mismatch at the bottom of the window | 97 % (ss 125 C), 28 % (ff 125 C) | 2 % | cp_tb.sp; the up device's leakage, not fixed yet |
+| Pump Icp at vlo+10 mV, vpm, vhi-10 mV | 1.47, 41.1, 156 nA (ss -40 C) to 44.2, 179, 386 nA (ff 125 C) | | cp_corners.py --currents-only, tt, ss and ff at -40 and 125 C |
+| Pump up/down mismatch and leakage over the window | 0.44 % and 0.24 % of Icp, worst of nine levels in six runs (ss -40 C, vlo+10 mV) | 2 % | the same runs; doc/failures/cp-up-leakage.md |
 | Comparator offset, kickback on the ladder tap | 0.015 mV, 0.023 mV | 10 mV, 0.2 mV | cmp_tb.sp at tt |
 
 The stand-ins were swapped for transistors one block at a time at tt (`make swaps`), and the loop
@@ -144,6 +144,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/
 | `make plots` | redraws the PNG plots in doc/plots from the last loop and line runs at tt |
 | `make swaps` | the loop at tt with the stand-in swap runs before it |
 | `make carry` | the line bench with its carry-step runs, at ss and ff |
+| `make pump` | the pump currents of cp_tb.sp at tt, ss and ff, each at -40 and 125 C, with their table in doc/cp_currents.md |
 
 ## Layout of the project
 
