@@ -491,13 +491,13 @@ C {lab_pin.sym} 1210 1830 0 0 {name=l307 lab=vss}
 C {lab_pin.sym} 1210 1800 0 0 {name=l308 lab=vss}
 T {stack member} 1130 1725 0 0 0.2 0.2 {}
 T {up source, replica and steering switches} -200 1990 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2100 0 0 {name=Nup model=pmos_sram nfin=2}
+C {pfet.sym} 0 2100 0 0 {name=Nup model=pmos_sram nfin=4}
 C {lab_pin.sym} 20 2070 0 0 {name=l309 lab=upx}
 C {lab_pin.sym} -20 2100 0 0 {name=l310 lab=vpu}
 C {lab_pin.sym} 20 2130 0 0 {name=l311 lab=vdd}
 C {lab_pin.sym} 20 2100 0 0 {name=l312 lab=vdd}
-T {highest Vt: off current 1/26 of Icp at vlo, hot ss} -60 2025 0 0 0.2 0.2 {}
-C {pfet.sym} 170 2100 0 0 {name=Nupr model=pmos_sram nfin=2}
+T {sram, the highest Vt: off current 1/13 of Icp at vlo, hot ss} -60 2025 0 0 0.2 0.2 {}
+C {pfet.sym} 170 2100 0 0 {name=Nupr model=pmos_sram nfin=4}
 C {lab_pin.sym} 190 2070 0 0 {name=l313 lab=upr}
 C {lab_pin.sym} 150 2100 0 0 {name=l314 lab=vpu}
 C {lab_pin.sym} 190 2130 0 0 {name=l315 lab=vdd}
@@ -576,13 +576,13 @@ C {lab_pin.sym} 830 2400 0 0 {name=l362 lab=vctrl}
 C {lab_pin.sym} 870 2430 0 0 {name=l363 lab=rtail}
 C {lab_pin.sym} 870 2400 0 0 {name=l364 lab=vss}
 T {input pair, 4 fins for offset} 790 2325 0 0 0.2 0.2 {}
-C {pfet.sym} 1020 2400 0 0 {name=Nrl model=pmos_sram nfin=1}
+C {pfet.sym} 1020 2400 0 0 {name=Nrl model=pmos_sram nfin=2}
 C {lab_pin.sym} 1040 2370 0 0 {name=l365 lab=rx}
 C {lab_pin.sym} 1000 2400 0 0 {name=l366 lab=rx}
 C {lab_pin.sym} 1040 2430 0 0 {name=l367 lab=vdd}
 C {lab_pin.sym} 1040 2400 0 0 {name=l368 lab=vdd}
 T {half the up device at half its current: rx sits at vpu} 960 2325 0 0 0.2 0.2 {}
-C {pfet.sym} 1190 2400 0 0 {name=Nrm model=pmos_sram nfin=1}
+C {pfet.sym} 1190 2400 0 0 {name=Nrm model=pmos_sram nfin=2}
 C {lab_pin.sym} 1210 2370 0 0 {name=l369 lab=vpu}
 C {lab_pin.sym} 1170 2400 0 0 {name=l370 lab=rx}
 C {lab_pin.sym} 1210 2430 0 0 {name=l371 lab=vdd}
