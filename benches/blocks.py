@@ -1,0 +1,584 @@
+"""Block measurements at one corner, shared by the model and loop benches."""
+
+import ast
+import operator
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import dllmeas
+import line
+from benchcommon import BenchError, log
+
+ROOT = Path(__file__).resolve().parent.parent
+RANGE_ENDS = (-40.0, 125.0)
+LINE_LEVELS = 5
+PUMP_POINTS = 8
+WINDOW_MARGIN = 0.010
+WORKERS = 2
+
+
+# Running decks
+
+def run_text(deck):
+    """Run a deck that reports by echo; return its log text and CPU seconds."""
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    text = process.stdout.read()
+    _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    deck.with_suffix(".log").write_text(text)
+    bad = [entry for entry in text.splitlines()
+           if entry.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in entry.lower()
+           or "aborted" in entry.lower() or "no such vector" in entry.lower()]
+    if code != 0 or bad:
+        raise BenchError(f"{deck.name} failed: " + "; ".join(bad[:3] or [f"exit {code}"]))
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def run_wave(deck):
+    return None, line.run_deck(deck)
+
+
+def run_jobs(jobs):
+    """Run (runner, deck) pairs on two workers, longest first as given; return {deck: runner's result}."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {deck: pool.submit(runner, deck) for runner, deck in jobs}
+        return {deck: future.result() for deck, future in futures.items()}
+
+
+def echoed(text, name):
+    """The value of a `name = number` line that a deck echoed; exactly one must be there."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"deck printed {name} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{name} = {found[0]} is not a number") from None
+    if not np.isfinite(value):
+        raise BenchError(f"{name} is {found[0]}")
+    return value
+
+
+# Headers at other temperatures
+
+def temperatures(corner_temp):
+    """The corner's own temperature and both ends of the range."""
+    return sorted({float(corner_temp), *RANGE_ENDS})
+
+
+def header_at(header, temp, workdir):
+    """A copy of the corner's header at another temperature."""
+    text = Path(header).read_text()
+    found = re.findall(r"(?im)^\.temp\s+\S+\s*$", text)
+    if len(found) != 1:
+        raise BenchError(f"{header} has {len(found)} .temp lines, so its temperature cannot be changed")
+    path = Path(workdir) / f"header_{temp:+.0f}.spice"
+    path.write_text(re.sub(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp:g}", text))
+    return path
+
+
+# Filter capacitor
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15}
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def spice_value(text, params):
+    """A SPICE value or expression in quotes or braces, with unit suffixes and parameters."""
+    body = text.strip().strip("'{}\"").strip()
+    number = r"(?<![A-Za-z_])(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|[tgkmunpf])?[a-z]*"
+
+    def scale(match):
+        value = float(match.group(1) + (match.group(2) or ""))
+        return repr(value * SUFFIX.get((match.group(3) or "").lower(), 1.0))
+
+    body = re.sub(number, scale, body, flags=re.I)
+    try:
+        tree = ast.parse(body, mode="eval")
+    except SyntaxError:
+        raise BenchError(f"cannot read the value '{text}'") from None
+
+    def evaluate(node):
+        if isinstance(node, ast.Expression):
+            return evaluate(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in params:
+                raise BenchError(f"'{text}' uses {node.id}, which has no value here")
+            return float(params[node.id.lower()])
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](evaluate(node.left), evaluate(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -evaluate(node.operand)
+        raise BenchError(f"cannot read the value '{text}'")
+
+    return evaluate(tree)
+
+
+def filter_capacitance(netlist_text, params, cell="cp", node="vctrl"):
+    """Sum of the capacitors on the pump's vctrl pin inside its subcircuit."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", netlist_text)
+    if not found:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    total, count = 0.0, 0
+    for entry in found.group(0).splitlines():
+        fields = entry.split()
+        if not fields or not fields[0].lower().startswith("c") or len(fields) < 4:
+            continue
+        if node not in (fields[1].lower(), fields[2].lower()):
+            continue
+        extra = [field for field in fields[4:] if field.lower() != "m=1"]
+        if extra:
+            raise BenchError(f"capacitor line with more than a value: {entry}")
+        total += spice_value(fields[3], params)
+        count += 1
+    if count == 0 or total <= 0:
+        raise BenchError(f"no capacitor on {node} in {cell}")
+    return total
+
+
+# Delay line
+
+def line_levels(levels, count=LINE_LEVELS):
+    """vctrl grid of the line table over the usable window."""
+    low, high = levels["vlo"] + WINDOW_MARGIN, levels["vhi"] - WINDOW_MARGIN
+    if not low < high:
+        raise BenchError(f"usable window is empty: {low:.4f} to {high:.4f} V")
+    return np.linspace(low, high, count)
+
+
+def chain_decks(workdir, tag, header, netlist, vctrls):
+    decks = {}
+    for index, vctrl in enumerate(vctrls):
+        for number, units in enumerate(line.CHAINS):
+            deck = line.stage_deck(workdir, f"stages_{tag}_v{index}_{number}", header, netlist, vctrl, units)
+            decks[deck] = (index, units)
+    return decks
+
+
+def level_table(runs, count):
+    """Stage delay at unit levels 0..32 for each vctrl, from (index, units, delays) of the chains."""
+    table = np.full((count, line.UNITS + 1), np.nan)
+    for index in range(count):
+        mine = [(units, delays) for i, units, delays in runs if i == index]
+        level = line.level_delays(mine, 0.0, 0.0)[0]
+        table[index] = [level[n] for n in range(line.UNITS + 1)]
+    if np.any(~np.isfinite(table)) or np.any(table <= 0):
+        raise BenchError("a stage delay is missing or not positive")
+    return table
+
+
+def band_sum(level, band):
+    """Sum of the stage delays of a band from the stage delays at each level."""
+    return float(sum(level[n] for n in line.stage_units(band)))
+
+
+def unit_steps(level):
+    """Smoothed step of one unit at each level, from a cubic through the stage delays.
+
+    A single chain stage is good to about half a ps, so differences of neighbouring levels
+    are too noisy to scale by.
+    """
+    level = np.asarray(level, dtype=float)
+    fit = np.polynomial.Polynomial.fit(np.arange(level.size), level, 3)
+    steps = fit.deriv()(np.arange(level.size))
+    if np.any(steps <= 0):
+        raise BenchError("stage delay does not grow with every unit")
+    return steps
+
+
+def carry_coarse(level, period):
+    """Even coarse code c whose carry 16c+15 to 16c+16 lies nearest to D = period."""
+    return min(range(0, 31, 2), key=lambda c: abs(band_sum(level, 16 * c + 16) - period))
+
+
+def carry_excess(direct_low, direct_high, level, coarse):
+    """Direct step across the carry from even c less the step of the chain sums."""
+    if coarse % 2 or not 0 <= coarse <= 30:
+        raise BenchError(f"carry from c = {coarse} is not a carry from an even c")
+    summed = band_sum(level, 16 * coarse + 16) - band_sum(level, 16 * coarse + 15)
+    return (direct_high - direct_low) - summed
+
+
+def line_table(levels, first, last, excess, coarse, reference):
+    """D(b) at every vctrl of one temperature.
+
+    levels: stage delays [vctrl][0..32]. first, last: end corrections of S1 and S16 at the
+    reference vctrl index. excess: measured carry excess from even c = coarse at the reference.
+
+    A stage without the fine unit at an odd level n carries c[n-1] on mid where the chains had
+    the fine unit on out. Such stages give the odd-c bands 16c+f an error of (16 - f) e(c), so
+    the whole excess e = excess/16 per stage appears at the carry from even c and is returned a
+    code at a time over the odd band that follows. e(c) is scaled from the measured one by the
+    smoothed unit step, and the end corrections by the stage delay at the reference's level.
+    """
+    levels = np.asarray(levels, dtype=float)
+    steps = np.array([unit_steps(row) for row in levels])
+    per_stage = excess / 16.0 / steps[reference][coarse + 1]
+    table = np.zeros((levels.shape[0], 512))
+    for index, level in enumerate(levels):
+        size = level[coarse + 1] / levels[reference][coarse + 1]
+        for band in range(512):
+            c, f = divmod(band, 16)
+            swap = (16 - f) * per_stage * steps[index][c] if c % 2 else 0.0
+            table[index, band] = band_sum(level, band) + (first + last) * size + swap
+    return table
+
+
+def end_corrections(low, high):
+    """S1 and S16 excess over S2 and S15 from direct runs at 16c+15 and 16c+16.
+
+    At 16c+15 band stage 15 (S16) has one unit less than S15, so only 16c+16 gives S16.
+    """
+    first = float(np.mean([low["s1"] - low["s2"], high["s1"] - high["s2"]]))
+    last = float(high["s16"] - high["s15"])
+    return first, last
+
+
+# Charge pump
+
+PUMP_CIRCUIT = """* Static logic levels on the pump's inputs: the sweeps are DC, so no edge needs a driver, and
+* cold the driver stages stopped every operating point with a time step too small.
+elate late 0 vdd 0 1
+een en 0 vdd 0 1
+vpre1 pre1 0 0
+vpre0 pre0 0 0
+xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias
+xcp late en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
+vforce force 0 0.4
+rforce force vctrl 1
+"""
+PUMP_STATES = (("up", 1, 1), ("down", 0, 1), ("leak", 0, 0))
+PUMP_SUBSTEPS = 8
+# Cold, the bias cell's operating point does not converge with a 1 TOhm shunt on every node, so
+# the sweep is repeated with 100 GOhm. That shunt moved Icp by 1 % and leakage by 35 pA at tt 25 C.
+PUMP_SHUNTS = (1e12, 1e11)
+
+
+def pump_deck(workdir, name, header, netlist, points, shunt=PUMP_SHUNTS[0]):
+    """DC sweeps of the forced vctrl from the top of the window down, in each pump state.
+
+    Separate operating points each needed gmin stepping and minutes cold, and a sweep in coarse
+    steps lost convergence on the way, so each sweep takes eight steps between table points.
+    """
+    points = np.asarray(points, dtype=float)
+    step = (points[-1] - points[0]) / (points.size - 1)
+    if points.size < 2 or not np.allclose(np.diff(points), step, rtol=1e-6, atol=0):
+        raise BenchError("pump points must be evenly spaced")
+    fine = step / PUMP_SUBSTEPS
+    deck = Path(workdir) / f"{name}.sp"
+    body = [f"model bench: pump currents {name}", f".include {header}", f".include {netlist}", ".param mm=0",
+            "vsupply vdd 0 'vdd'", "vground vss 0 0", f".option rshunt={shunt:g}", PUMP_CIRCUIT, ".control"]
+    for state, late, enable in PUMP_STATES:
+        body += [f"alter elate gain = {late}", f"alter een gain = {enable}",
+                 f"dc vforce {points[-1]:.7f} {points[0] - fine / 2:.7f} {-fine:.7f}",
+                 "let current = i(vforce)", "let swept = v(force)", "let count = length(current)",
+                 f"echo \"pump_{state}_count = $&count\""]
+        for index in range(points.size):
+            row = (points.size - 1 - index) * PUMP_SUBSTEPS
+            body += [f"let value = current[{row}]", f"echo \"pump_{state}_{index} = $&value\"",
+                     f"let value = swept[{row}]", f"echo \"pump_{state}_v{index} = $&value\""]
+        body.append("destroy all")
+    body += ["quit", ".endc", ".end"]
+    deck.write_text("\n".join(body) + "\n")
+    return deck
+
+
+def run_pump(workdir, name, header, netlist, points):
+    """The pump sweeps with the smallest shunt that converges; returns log text, CPU and the shunt."""
+    cpu, reasons = 0.0, []
+    for shunt in PUMP_SHUNTS:
+        deck = pump_deck(workdir, f"{name}_r{shunt:.0e}", header, netlist, points, shunt)
+        try:
+            text, used = run_text(deck)
+        except BenchError as error:
+            reasons.append(str(error))
+            continue
+        return text, cpu + used, shunt, reasons
+    raise BenchError("pump sweeps failed with every shunt: " + " / ".join(reasons))
+
+
+def pump_currents(text, points, shunt):
+    """Up, down (both positive when they move vctrl the right way) and signed leakage into vctrl.
+
+    Current into vctrl flows on through rforce into vforce's positive pin. The shunt on vctrl
+    itself draws v/R from the source, which is added back.
+    """
+    points = np.asarray(points, dtype=float)
+    count = points.size
+    values = {}
+    for state, _, _ in PUMP_STATES:
+        total = echoed(text, f"pump_{state}_count")
+        if total != (count - 1) * PUMP_SUBSTEPS + 1:
+            raise BenchError(f"the {state} sweep has {total:g} points")
+        swept = np.array([echoed(text, f"pump_{state}_v{k}") for k in range(count)])
+        if not np.allclose(swept, points, rtol=0, atol=1e-5):
+            raise BenchError(f"the {state} sweep did not visit the pump points")
+        values[state] = np.array([echoed(text, f"pump_{state}_{k}") for k in range(count)]) + points / shunt
+    up, down, leak = values["up"], -values["down"], values["leak"]
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise BenchError("the pump does not source while late and sink while early at every point")
+    return up, down, leak
+
+
+def pump_mismatch(up, down):
+    """Largest |up - down| over their mean, in %."""
+    up, down = np.asarray(up, dtype=float), np.asarray(down, dtype=float)
+    if up.size == 0 or up.shape != down.shape or np.any(up <= 0) or np.any(down <= 0):
+        raise BenchError("pump currents must be positive and come in pairs")
+    return float(np.max(np.abs(up - down) / ((up + down) / 2)) * 100)
+
+
+# Detector
+
+PD_CIRCUIT = """.param fin=1.5e9 per={1/fin} edge=25p start=50p
+.csparam vdd={vdd}
+.csparam per={per}
+.csparam start={start}
+.csparam edge={edge}
+.option method=trap
+vsupply vdd 0 {vdd}
+* line-like clock nodes: 50 ohm source, then an inverter into a stage input's load and a tap buffer
+.subckt node_driver in out vdd vss
+rsrc in in_r 50
+xinv1 in_r mid vdd vss node_inv nf=2
+xinv2 mid out vdd vss node_inv nf=1
+cline out vss 0.25f
+xtap out tap vdd vss tapbuf
+ctap tap vss 2f
+.ends
+.subckt node_inv in out vdd vss nf=1
+Np out in vdd vdd pmos_rvt nfin=nf asej='nf*9.18e-16' adej='nf*9.18e-16' psej='nf*5.4e-8+6.8e-8' pdej='nf*5.4e-8+6.8e-8'
+Nn out in vss vss nmos_rvt nfin=nf asej='nf*9.18e-16' adej='nf*9.18e-16' psej='nf*5.4e-8+6.8e-8' pdej='nf*5.4e-8+6.8e-8'
+cw out vss {cwire*cscale}
+.ends
+* b is the sum of two sources so that its delay can alternate from cycle to cycle
+va a_src 0 pulse(0 {vdd} {start} {edge} {edge} {per/2-edge} {per})
+vb1 b_src b_mid pulse(0 {vdd} {start+per} {edge} {edge} {per/2-edge} {per})
+vb2 b_mid 0 pulse(0 0 0 {edge} {edge} {per/2-edge} {2*per})
+xda a_src a vdd 0 node_driver
+xdb b_src b vdd 0 node_driver
+xpd a b late vdd 0 pd
+* next stages: pump switch and flags input
+xload1 late load_n vdd 0 node_inv nf=2
+xload2 late load_f vdd 0 node_inv nf=1
+"""
+
+# one decision after four cycles with b delayed by `frac` periods; sets the variable result to 1
+# for late, since destroy all also drops vectors made after the run
+PD_DECIDE = """let td = start + {frac} * per
+alter @vb1[pulse] = [ 0 $&vdd $&td $&edge $&edge $&pw $&per ]
+alter @vb2[pulse] = [ 0 0 0 $&edge $&edge $&pw $&per ]
+tran 1p $&t_sample 0 4p uic
+let vlate = v(late)[length(v(late)) - 1]
+set result = 0
+if vlate > vh
+  set result = 1
+end
+destroy all"""
+
+
+def pd_deck(workdir, header, netlist, edge_steps=5, offset_steps=9):
+    """Window edges and offset by bisection of b's delay, then the decision delay."""
+    deck = Path(workdir) / "detector.sp"
+    control = [".control", "let vh = vdd/2", "let pw = per/2 - edge", "let t_sample = start + 4.4*per",
+               "let vhs_v = vdd/2", "set vhs = \"$&vhs_v\"", "let level = 0.1*vdd", "set v10 = \"$&level\"",
+               "let level = 0.9*vdd", "set v90 = \"$&level\""]
+    # each bracket must show the decision it is bisected on at both ends
+    for name, low, high in (("low", 0.40, 0.70), ("high", 1.30, 1.60)):
+        control += [f"let lo = {low}", f"let hi = {high}"]
+        for end, frac in (("lo", low), ("hi", high)):
+            control += [PD_DECIDE.format(frac=frac), f"echo \"pd_{name}_{end}_late = $result\""]
+        control += ["let n = 0", f"while n < {edge_steps}", "let x = (lo + hi)/2",
+                    PD_DECIDE.format(frac="x"), "if $result", "let lo = x", "else", "let hi = x", "end",
+                    "let n = n + 1", "end", "let edge_at = (lo + hi)/2", f"echo \"pd_{name}_edge = $&edge_at\""]
+    control += ["let lo = 1 - 10p/per", "let hi = 1 + 10p/per"]
+    for end, frac in (("lo", "lo"), ("hi", "hi")):
+        control += [PD_DECIDE.format(frac=frac), f"echo \"pd_offset_{end}_late = $result\""]
+    control += ["let n = 0", f"while n < {offset_steps}", "let x = (lo + hi)/2", PD_DECIDE.format(frac="x"),
+                "if $result", "let hi = x", "else", "let lo = x", "end", "let n = n + 1", "end",
+                "let mid = (lo + hi)/2", "let bracket = (hi - lo)*per", "echo \"pd_bracket = $&bracket\"",
+                # the same skew at the detector pins, where the drivers end
+                "let td = start + mid*per", "alter @vb1[pulse] = [ 0 $&vdd $&td $&edge $&edge $&pw $&per ]",
+                "tran 1p $&t_sample 0 4p uic",
+                "meas tran ta when v(a)=$&vh rise=5", "meas tran tb when v(b)=$&vh rise=4",
+                "let offset = tb - ta", "echo \"pd_pin_offset = $&offset\"",
+                "let source_offset = (mid - 1)*per", "echo \"pd_source_offset = $&source_offset\"", "destroy all",
+                # alternating decisions 5 ps either side: delay from a's edge to the settled output
+                "let per2 = 2*per", "let t_stop = start + 8.9*per",
+                "let dlate = start + mid*per + 5p", "let dearly = start + (mid + 1)*per - 5p",
+                "alter @vb1[pulse] = [ 0 $&vdd $&dlate $&edge $&edge $&pw $&per2 ]",
+                "alter @vb2[pulse] = [ 0 $&vdd $&dearly $&edge $&edge $&pw $&per2 ]",
+                "tran 1p $&t_stop 0 4p uic",
+                "meas tran t_late_edge when v(a)=$vhs rise=8", "meas tran t_late_set when v(late)=$v90 rise=last",
+                "meas tran t_early_edge when v(a)=$vhs rise=9", "meas tran t_early_set when v(late)=$v10 fall=last",
+                "let decision_late = t_late_set - t_late_edge", "let decision_early = t_early_set - t_early_edge",
+                "echo \"pd_decision_late = $&decision_late\"", "echo \"pd_decision_early = $&decision_early\"",
+                "quit", ".endc"]
+    body = ["model bench: detector window, offset and decision delay", f".include {header}",
+            f".include {netlist}", ".param mm=0", PD_CIRCUIT] + control + [".end"]
+    deck.write_text("\n".join(body) + "\n")
+    return deck
+
+
+def pd_figures(text, period):
+    """Offset, latency and window edges of the detector from its deck's log."""
+    expected = {"pd_low_lo_late": 1, "pd_low_hi_late": 0, "pd_high_lo_late": 1, "pd_high_hi_late": 0,
+                "pd_offset_lo_late": 0, "pd_offset_hi_late": 1}
+    for name, want in expected.items():
+        if echoed(text, name) != want:
+            raise BenchError(f"detector: {name} is {echoed(text, name):g}, so the bisection has no bracket")
+    delay = max(echoed(text, "pd_decision_late"), echoed(text, "pd_decision_early"))
+    if not 0 < delay < period:
+        raise BenchError(f"detector decision delay {delay:.4g} s is not within one period")
+    figures = {
+        "pd_offset": echoed(text, "pd_pin_offset"),
+        "pd_low_edge": echoed(text, "pd_low_edge"),
+        "pd_high_edge": echoed(text, "pd_high_edge"),
+        "pd_decision_delay": delay,
+        "pd_latency": latency_cycles(delay, period),
+    }
+    if not 0 < figures["pd_low_edge"] < 1 < figures["pd_high_edge"] < 2:
+        raise BenchError(f"detector window edges {figures['pd_low_edge']:.3f} and {figures['pd_high_edge']:.3f} "
+                         "do not enclose D = T")
+    return figures
+
+
+def latency_cycles(delay, period):
+    """Cycles from the edge that a decision is about to the first edge whose whole flight sees it.
+
+    The decision on edge n is taken at edge n+1 of tap0 and settles `delay` later, so the first
+    edge launched after it is n + 1 + ceil(delay / T).
+    """
+    if not (delay > 0 and period > 0):
+        raise BenchError("decision delay and period must be positive")
+    return 1 + int(np.ceil(delay / period))
+
+
+# Window comparators
+
+CLOCK_DIV = 225e6
+CMP_SPAN = 0.015
+CMP_CYCLES = 15
+
+
+def cmp_schedule(levels):
+    """vctrl as a PWL: up and down through vhi, then down and up through vlo, one point a clock."""
+    period = 1 / CLOCK_DIV
+    # corners a quarter period off the clock's own, since coincident breakpoints stop the run
+    points, at = [], period / 4
+    for centre, sign in ((levels["vhi"], 1), (levels["vlo"], -1)):
+        start, end = centre - sign * CMP_SPAN, centre + sign * CMP_SPAN
+        points += [(at, start), (at + 2 * period, start)]
+        at += 2 * period
+        points.append((at + CMP_CYCLES * period, end))
+        at += CMP_CYCLES * period
+        points.append((at + CMP_CYCLES * period, start))
+        at += CMP_CYCLES * period
+    segments = [(0.0, points[3][0]), (points[3][0], at)]
+    return points, segments, at + period
+
+
+def cmp_deck(workdir, header, netlist, levels):
+    deck = Path(workdir) / "window.sp"
+    period = 1 / CLOCK_DIV
+    points, segments, stop = cmp_schedule(levels)
+    pwl = " ".join(f"{at:.6e} {value:.6f}" for at, value in points)
+    body = ["model bench: window comparators", f".include {header}", f".include {netlist}",
+            f".include {ROOT / 'spice' / 'window.spice'}", ".param mm=0",
+            ".option method=trap",
+            "vsupply vdd 0 'vdd'", "vground vss 0 0",
+            ".subckt drive in out vdd vss",
+            "nip mid in vdd vdd pmos_rvt nfin=2", "nin mid in vss vss nmos_rvt nfin=2",
+            "nop out mid vdd vdd pmos_rvt nfin=4", "non out mid vss vss nmos_rvt nfin=4",
+            "cmid mid vss 'cwire*cscale'", "cout out vss 'cwire*cscale'", ".ends",
+            # rising edges at half periods, so each one samples a point of the PWL
+            f"vclock clk_src 0 pulse(0 'vdd' {period / 2 - 25e-12:.6e} 25p 25p {period / 2 - 25e-12:.6e} {period:.6e})",
+            "xdrive_clk clk_src clk vdd vss drive",
+            f"vcontrol vctrl 0 pwl({pwl})",
+            "xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias",
+            "xwin clk vctrl vhi vlo cmp_hi cmp_lo vdd vss window",
+            "* next stages: a flop input each",
+            "nhi_p hi_next cmp_hi vdd vdd pmos_rvt nfin=1", "nhi_n hi_next cmp_hi vss vss nmos_rvt nfin=1",
+            "nlo_p lo_next cmp_lo vdd vdd pmos_rvt nfin=1", "nlo_n lo_next cmp_lo vss vss nmos_rvt nfin=1",
+            f".tran 5p {stop:.6e} 0 10p",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            "wrdata window.txt v(clk) v(vctrl) v(cmp_hi) v(cmp_lo) v(vhi) v(vlo)", "quit", ".endc", ".end"]
+    deck.write_text("\n".join(body) + "\n")
+    return deck, segments
+
+
+def comparator(t, clock, vctrl, out, vdd, window, guard=0.003):
+    """Threshold and sense of a clocked comparator from a slow vctrl ramp up and down.
+
+    Each decision is the output just before the next rising clock edge, paired with vctrl at
+    its own edge. The threshold is the mean of the midpoints where the decision changes.
+    Sense +1 means the output is high while vctrl is above the threshold.
+    """
+    edges = dllmeas.crossings(t, clock, vdd / 2, "rise")
+    edges = edges[(edges > window[0]) & (edges < window[1])]
+    if edges.size < 4:
+        raise BenchError(f"only {edges.size} clock edges in the ramp")
+    period = float(np.median(np.diff(edges)))
+    sampled = np.interp(edges[:-1], t, vctrl)
+    decision = np.interp(edges[1:] - 0.05 * period, t, out) > vdd / 2
+    changes = np.nonzero(decision[1:] != decision[:-1])[0]
+    if changes.size == 0:
+        raise BenchError("the comparator never changed its decision on the ramp")
+    if changes.size > 4:
+        raise BenchError(f"the comparator changed its decision {changes.size} times on one ramp")
+    threshold = float(np.mean((sampled[changes] + sampled[changes + 1]) / 2))
+    above = decision[sampled > threshold + guard]
+    below = decision[sampled < threshold - guard]
+    if above.size == 0 or below.size == 0:
+        raise BenchError("the ramp does not reach both sides of the threshold")
+    if above.all() and not below.any():
+        return threshold, 1
+    if below.all() and not above.any():
+        return threshold, -1
+    raise BenchError("the comparator's decisions do not follow vctrl on either side")
+
+
+# Receiver duty
+
+def rx_deck(workdir, header, netlist, levels, period):
+    deck = Path(workdir) / "receiver.sp"
+    width = period / 2 - 25e-12
+    units = " ".join(["vss"] * line.UNITS)
+    body = ["model bench: receiver duty", f".include {header}", f".include {netlist}", ".param mm=0",
+            ".option method=trap", "vsupply vdd 0 'vdd'", "vground vss 0 0",
+            "* forwarded clock: 50 ohm sources, 25 ps edges, 0.35 V common mode, 200 mV per side",
+            f"vckp sp 0 pulse(0.25 0.45 20p 25p 25p {width:.5e} {period:.5e})",
+            f"vckn sn 0 pulse(0.45 0.25 20p 25p 25p {width:.5e} {period:.5e})",
+            "rckp sp ckin_p 50", "rckn sn ckin_n 50",
+            "xrx ckin_p ckin_n rxo vdd vss rx",
+            f"vcontrol vctrl 0 {levels['vpm']:.6f}", "xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias",
+            "* S0 as its load",
+            f"xs0 rxo ck0 vn vp {units} vdd vss dstage",
+            f".tran {period / 400:.4e} {12 * period:.5e} 0 {period / 200:.4e}",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata receiver.txt v(rxo)", "quit",
+            ".endc", ".end"]
+    deck.write_text("\n".join(body) + "\n")
+    return deck
+
+
+def duty(t, values, vdd, period, skip=4):
+    """Mean duty cycle after the first `skip` periods."""
+    keep = t > skip * period
+    if keep.sum() < 2:
+        raise BenchError("the receiver run is shorter than its settling time")
+    try:
+        cycles = dllmeas.duty_cycle(t[keep], values[keep], vdd / 2)
+    except dllmeas.MeasurementError as error:
+        raise BenchError(f"receiver duty: {error}") from None
+    if cycles.size < 3:
+        raise BenchError(f"only {cycles.size} whole receiver cycles")
+    return float(np.mean(cycles))

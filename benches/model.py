@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""Model bench (signoff command bench `model`): the analog blocks measured at the corner, then the model."""
+
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import dllmeas  # noqa: E402
+import line  # noqa: E402
+import modelparams  # noqa: E402
+import modelrun  # noqa: E402
+from benchcommon import SPICEINIT, BenchError, env, log  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+PS = 1e12
+
+
+# Measurements
+
+def line_temperatures(corner_temp):
+    """Both ends of the range. At tt the corner's own 25 C is interpolated between them, which
+    keeps the bench inside its CPU budget."""
+    return sorted(blocks.RANGE_ENDS)
+
+
+def measure(workdir, header, netlist, vdd, corner_temp, passives):
+    """Every block figure that the parameter file needs, at the corner."""
+    levels, _ = line.ladder(workdir, header, netlist)
+    log("ladder " + ", ".join(f"{name} {value:.4f} V" for name, value in levels.items()))
+    line_t = line_temperatures(corner_temp)
+    headers = {temp: blocks.header_at(header, temp, workdir) for temp in line_t}
+    line_v = blocks.line_levels(levels)
+    pump_v = np.linspace(levels["vlo"], levels["vhi"], blocks.PUMP_POINTS)
+    pump_t = line_t
+
+    # first pass: chains, pump, detector, comparators, receiver
+    chains, pumps = {}, {}
+    for temp in line_t:
+        for deck, key in blocks.chain_decks(workdir, f"t{temp:+.0f}", headers[temp], netlist, line_v).items():
+            chains[deck] = (temp,) + key
+        pumps[temp] = f"pump_t{temp:+.0f}"
+    detector = blocks.pd_deck(workdir, header, netlist)
+    window, segments = blocks.cmp_deck(workdir, header, netlist, levels)
+    receiver = blocks.rx_deck(workdir, header, netlist, levels, line.PERIOD)
+    # slow end first, so the two workers finish together
+    order = sorted(chains, key=lambda deck: chains[deck][1])
+    jobs = [(blocks.run_text, detector), (blocks.run_wave, window)]
+    jobs += [(blocks.run_wave, deck) for deck in order]
+    jobs += [(lambda name, temp=temp: blocks.run_pump(workdir, name, headers[temp], netlist, pump_v), name)
+             for temp, name in pumps.items()]
+    jobs.append((blocks.run_wave, receiver))
+    done = blocks.run_jobs(jobs)
+
+    # stage delays at every level, vctrl and temperature
+    reference = blocks.LINE_LEVELS // 2
+    stage = {}
+    for temp in line_t:
+        runs = [(index, units, line.chain_delays(deck.with_suffix(".txt"), len(units), vdd))
+                for deck, (t, index, units) in chains.items() if t == temp]
+        stage[temp] = blocks.level_table(runs, line_v.size)
+        for index, vctrl in enumerate(line_v):
+            log(f"stage delay ps at {temp:g} C, vctrl {vctrl:.4f} V: "
+                + " ".join(f"{d * PS:.2f}" for d in stage[temp][index]))
+
+    # second pass: whole lines across one carry from an even c near D = T, at the middle vctrl
+    detector_ok = line.detector_lines(netlist)
+    carries, directs = {}, {}
+    for temp in line_t:
+        coarse = blocks.carry_coarse(stage[temp][reference], line.PERIOD)
+        carries[temp] = coarse
+        for band in (16 * coarse + 15, 16 * coarse + 16):
+            deck = line.direct_deck(workdir, f"direct_t{temp:+.0f}_{band}", headers[temp], netlist, detector_ok,
+                                    line_v[reference], band)
+            directs[deck] = (temp, band)
+    done.update(blocks.run_jobs([(blocks.run_wave, deck) for deck in directs]))
+    direct = {key: line.direct_figures(deck.with_suffix(".txt"), vdd) for deck, key in directs.items()}
+
+    line_d = np.zeros((len(line_t), line_v.size, 512))
+    tap_offsets = []
+    for j, temp in enumerate(line_t):
+        coarse = carries[temp]
+        low, high = direct[(temp, 16 * coarse + 15)], direct[(temp, 16 * coarse + 16)]
+        excess = blocks.carry_excess(low["rise"], high["rise"], stage[temp][reference], coarse)
+        first, last = blocks.end_corrections(low, high)
+        line_d[j] = blocks.line_table(stage[temp], first, last, excess, coarse, reference)
+        tap_offsets += [high["tb16"] - high["tb0"], low["tb16"] - low["tb0"]]
+        table_low, table_high = line_d[j, reference, 16 * coarse + 15], line_d[j, reference, 16 * coarse + 16]
+        log(f"carry at {temp:g} C, vctrl {line_v[reference]:.4f} V: direct D {low['rise'] * PS:.2f} ps at "
+            f"{16 * coarse + 15}, {high['rise'] * PS:.2f} ps at {16 * coarse + 16}; excess over the chain sums "
+            f"{excess * PS:.2f} ps (measured here). Scaled by the smoothed unit step to every carry from an "
+            "even c at every vctrl, and returned a code at a time over the odd band after it")
+        log(f"end corrections at {temp:g} C: S1 {first * PS:.2f} ps, S16 {last * PS:.2f} ps (measured at the "
+            "middle vctrl, scaled by stage delay elsewhere); direct D less table: "
+            f"{(low['rise'] - table_low) * PS:+.2f} ps, {(high['rise'] - table_high) * PS:+.2f} ps")
+        log(f"line table at {temp:g} C: D(0) {line_d[j, 0, 0] * PS:.1f} to {line_d[j, -1, 0] * PS:.1f} ps, "
+            f"D(511) {line_d[j, 0, 511] * PS:.1f} to {line_d[j, -1, 511] * PS:.1f} ps over vctrl")
+    if np.any(np.diff(line_d, axis=1) >= 0):
+        raise BenchError("the line table does not fall with vctrl at every band")
+
+    # The model adds tap_offset to the table, and the detector sees ck0 and ck16 at its pins,
+    # so the table holds the node delay and the offset moves to tap terms.
+    tap_offset = float(np.mean(tap_offsets))
+    line_d -= tap_offset
+
+    # pump
+    pump_up = np.zeros((len(pump_t), pump_v.size))
+    pump_down, pump_leak = np.zeros_like(pump_up), np.zeros_like(pump_up)
+    for j, temp in enumerate(pump_t):
+        text, _, shunt, failures = done[pumps[temp]]
+        if failures:
+            log(f"pump at {temp:g} C: no convergence with a shunt of {blocks.PUMP_SHUNTS[0]:g} ohm on every node "
+                f"({failures[0]}), so the table is from the sweep with {shunt:g} ohm")
+        pump_up[j], pump_down[j], pump_leak[j] = blocks.pump_currents(text, pump_v, shunt)
+        for i, vctrl in enumerate(pump_v):
+            log(f"pump at {temp:g} C, vctrl {vctrl:.4f} V: up {pump_up[j, i] * 1e9:.3f} nA, down "
+                f"{pump_down[j, i] * 1e9:.3f} nA, leakage {pump_leak[j, i] * 1e12:+.2f} pA")
+    mismatch = blocks.pump_mismatch(pump_up.ravel(), pump_down.ravel())
+
+    # detector, comparators, receiver, filter
+    pd = blocks.pd_figures(done[detector][0], line.PERIOD)
+    log(f"detector: offset {pd['pd_offset'] * PS:+.3f} ps at the pins, window {pd['pd_low_edge']:.3f}T to "
+        f"{pd['pd_high_edge']:.3f}T, decision delay {pd['pd_decision_delay'] * PS:.1f} ps, "
+        f"so latency {pd['pd_latency']} cycles")
+    t, v = dllmeas.read_wrdata(window.with_suffix(".txt"))
+    high_threshold, high_sense = blocks.comparator(t, v["v(clk)"], v["v(vctrl)"], v["v(cmp_hi)"], vdd, segments[0])
+    low_threshold, low_sense = blocks.comparator(t, v["v(clk)"], v["v(vctrl)"], v["v(cmp_lo)"], vdd, segments[1])
+    log(f"comparators: cmp_hi changes at {high_threshold:.4f} V, sense {high_sense:+d}; "
+        f"cmp_lo at {low_threshold:.4f} V, sense {low_sense:+d}")
+    t, v = dllmeas.read_wrdata(receiver.with_suffix(".txt"))
+    rx_duty = blocks.duty(t, v["v(rxo)"], vdd, line.PERIOD)
+    cf = blocks.filter_capacitance(Path(netlist).read_text(), passives)
+    log(f"receiver duty {rx_duty * 100:.2f} %, Cf {cf * 1e15:.1f} fF, tap buffer 16 less tap buffer 0 "
+        f"{tap_offset * PS:+.3f} ps")
+
+    scalars = {"vdd": vdd, "cf": cf, **{name: levels[name] for name in ("vhi", "vlo", "vpf", "vpm", "vps")},
+               "cmp_hi_threshold": high_threshold, "cmp_hi_sense": high_sense,
+               "cmp_lo_threshold": low_threshold, "cmp_lo_sense": low_sense,
+               "pd_offset": pd["pd_offset"] + tap_offset, "pd_latency": pd["pd_latency"],
+               "pd_low_edge": pd["pd_low_edge"], "pd_high_edge": pd["pd_high_edge"],
+               "tap_offset": tap_offset, "rx_duty": rx_duty,
+               # noiseless until the block noise estimate exists
+               "timing_noise_rms": 0.0, "noise_seed": 1}
+    tables = {"line_v": line_v, "line_t": line_t, "line_d": line_d, "pump_v": pump_v, "pump_t": pump_t,
+              "pump_up": pump_up, "pump_down": pump_down, "pump_leak": pump_leak}
+    return scalars, tables, {"pump_mismatch_pct": mismatch}
+
+
+def commit_name():
+    try:
+        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True)
+    except FileNotFoundError:
+        return "unknown (no git)"
+    if found.returncode != 0:
+        return "unknown (not a git checkout)"
+    return found.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
+
+
+# Main
+
+def main():
+    header = env("SIGNOFF_HEADER")
+    netlist = env("SIGNOFF_NETLIST")
+    workdir = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = env("SIGNOFF_CORNER")
+    corner_temp = float(env("SIGNOFF_TEMP"))
+    passives = {"cscale": float(env("SIGNOFF_CSCALE")), "rscale": float(env("SIGNOFF_RSCALE")),
+                "cwire": float(env("SIGNOFF_CWIRE"))}
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT.format(pdk=env("PDK_ROOT")))
+    log(f"corner {corner}, {os.environ.get('SIGNOFF_PROCESS', '?')}, vdd {vdd} V, temp {corner_temp:g} C")
+
+    scalars, tables, figures = measure(workdir, header, netlist, vdd, corner_temp, passives)
+    params = workdir / "model.params"
+    modelparams.write(params, scalars, **tables, header=[
+        f"model parameters from the model bench (benches/model.py) at corner {corner}",
+        f"commit {commit_name()}, transistor schematics, vdd {vdd} V, {corner_temp:g} C",
+        "line_d and pump tables at -40 and 125 C, other entries at the corner's temperature"])
+    modelparams.read(params)
+    log(f"parameters written to {params}")
+    print(f"pump_mismatch_pct = {figures['pump_mismatch_pct']:.4g}")
+
+    model_figures(params, workdir, corner_temp)
+
+    usage_self = resource.getrusage(resource.RUSAGE_SELF)
+    usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage_self.ru_utime + usage_self.ru_stime + usage_children.ru_utime + usage_children.ru_stime
+    print(f"cpu_s = {cpu:.1f}")
+
+
+# Model runs
+
+FREQUENCIES = (1.2e9, 1.5e9, 1.8e9)
+LOCK_LIMIT = 8000
+# the ramp testbench stops with these when dll_ctrl never locks before the ramp
+NO_LOCK = ("no lock in", "dll_ctrl failed")
+
+
+def model_jobs(corner_temp):
+    jobs = []
+    for freq in FREQUENCIES:
+        mhz = round(freq / 1e6)
+        jobs.append((f"lock_{mhz}", "model_lock_tb", {"freq_hz": freq, "temp_c": corner_temp,
+                                                       "max_cycles": LOCK_LIMIT, "out": f"startup_{mhz}.csv"}))
+        for direction, name in ((1, "rising"), (-1, "falling")):
+            jobs.append((f"ramp_{mhz}_{name}", "model_ramp_tb", {"freq_hz": freq, "dir": direction,
+                                                                 "max_cycles": LOCK_LIMIT,
+                                                                 "out": f"ramp_{mhz}_{name}.csv"}))
+        jobs.append((f"bw_{mhz}", "model_bw_tb", {"freq_hz": freq, "temp_c": corner_temp}))
+    return jobs
+
+
+def run_model(params, rundir, job):
+    name, top, plusargs = job
+    try:
+        return modelrun.run(top, params, rundir, plusargs)
+    except modelrun.ModelError as error:
+        if top == "model_ramp_tb" and any(text in str(error) for text in NO_LOCK):
+            return {"no_lock": str(error).splitlines()[-1]}
+        raise
+
+
+def lock_cycles(figures):
+    """Cycles to a lock that holds, or the run's limit when the loop never locked or lost it."""
+    return figures["lock_cycles"] if figures["fail"] == 0 else float(LOCK_LIMIT)
+
+
+def model_figures(params, workdir, corner_temp):
+    rundir = workdir / "model_runs"
+    rundir.mkdir(exist_ok=True)
+    jobs = model_jobs(corner_temp)
+    # compiled one top at a time, since two runs of a top would compile into the same image
+    for top in sorted({top for _, top, _ in jobs}):
+        modelrun.compile_bench(top, rundir)
+    with ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
+        results = dict(zip([name for name, _, _ in jobs], pool.map(lambda job: run_model(params, rundir, job), jobs)))
+
+    for freq in FREQUENCIES:
+        mhz = round(freq / 1e6)
+        lock = results[f"lock_{mhz}"]
+        log(f"start-up at {mhz} MHz: locked {lock['fail'] == 0} after {lock['lock_cycles']:.0f} cycles, band "
+            f"{lock['band']:.0f}, vctrl {lock['vctrl']:.4f} V, mean error {lock['error_ps']:+.3f} ps")
+        name = "lock_cycles" if mhz == 1200 else f"lock_cycles_{mhz}"
+        print(f"{name} = {lock_cycles(lock):.0f}")
+    shutil.copy(rundir / "startup_1200.csv", workdir / "startup_1200.csv")
+
+    drops, excursion, missing = 0, 0.0, []
+    for name, figures in results.items():
+        if not name.startswith("ramp_"):
+            continue
+        if "no_lock" in figures:
+            missing.append(name)
+            log(f"{name}: no ramp, the loop did not lock before it ({figures['no_lock']})")
+            continue
+        drops += int(figures["ramp_lock_drops"])
+        excursion = max(excursion, figures["ramp_tap16_ps"])
+        log(f"{name}: {figures['ramp_lock_drops']:.0f} lock drops, tap 16 within {figures['ramp_tap16_ps']:.2f} ps, "
+            f"{figures['ramp_band_changes']:.0f} band changes from {figures['band_start']:.0f} to "
+            f"{figures['band_end']:.0f}")
+    if missing:
+        log("ramp figures left out, so their rows stay unmeasured: " + ", ".join(missing))
+    else:
+        print(f"ramp_lock_drops = {drops}")
+        print(f"ramp_tap16_ps = {excursion:.4g}")
+
+    worst = None
+    for freq in FREQUENCIES:
+        mhz = round(freq / 1e6)
+        bw = results[f"bw_{mhz}"]
+        log(f"bandwidth at {mhz} MHz: {bw['bandwidth_mhz']:.2f} MHz at {bw['bw_amplitude_ps']:.2f} ps, "
+            f"{bw['bandwidth_small_mhz']:.2f} MHz at {bw['bw_small_amplitude_ps']:.2f} ps, band {bw['band']:.0f}")
+        if worst is None or bw["bandwidth_mhz"] > worst["bandwidth_mhz"]:
+            worst = bw
+    print(f"bandwidth_mhz = {worst['bandwidth_mhz']:.4g}")
+    print(f"bw_amplitude_ps = {worst['bw_amplitude_ps']:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, dllmeas.MeasurementError, modelparams.ParamError, modelrun.ModelError,
+            FileNotFoundError) as error:
+        print(f"# model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
