@@ -231,6 +231,26 @@ def run_model(params, rundir, job):
         raise
 
 
+def ramp_totals(results):
+    """Lock drops summed and the largest tap-16 excursion over every ramp run, or None when a
+    ramp could not start."""
+    ramps = [figures for name, figures in results.items() if name.startswith("ramp_")]
+    if not ramps:
+        raise modelrun.ModelError("no ramp runs")
+    if any("no_lock" in figures for figures in ramps):
+        return None
+    return (sum(int(figures["ramp_lock_drops"]) for figures in ramps),
+            max(figures["ramp_tap16_ps"] for figures in ramps))
+
+
+def widest(results):
+    """The bandwidth run with the highest -3 dB frequency."""
+    runs = [figures for name, figures in results.items() if name.startswith("bw_")]
+    if not runs:
+        raise modelrun.ModelError("no bandwidth runs")
+    return max(runs, key=lambda figures: figures["bandwidth_mhz"])
+
+
 def lock_cycles(figures):
     """Cycles to a lock that holds, or the run's limit when the loop never locked or lost it."""
     return figures["lock_cycles"] if figures["fail"] == 0 else float(LOCK_LIMIT)
@@ -255,33 +275,26 @@ def model_figures(params, workdir, corner_temp):
         print(f"{name} = {lock_cycles(lock):.0f}")
     shutil.copy(rundir / "startup_1200.csv", workdir / "startup_1200.csv")
 
-    drops, excursion, missing = 0, 0.0, []
     for name, figures in results.items():
-        if not name.startswith("ramp_"):
-            continue
-        if "no_lock" in figures:
-            missing.append(name)
+        if name.startswith("ramp_") and "no_lock" in figures:
             log(f"{name}: no ramp, the loop did not lock before it ({figures['no_lock']})")
-            continue
-        drops += int(figures["ramp_lock_drops"])
-        excursion = max(excursion, figures["ramp_tap16_ps"])
-        log(f"{name}: {figures['ramp_lock_drops']:.0f} lock drops, tap 16 within {figures['ramp_tap16_ps']:.2f} ps, "
-            f"{figures['ramp_band_changes']:.0f} band changes from {figures['band_start']:.0f} to "
-            f"{figures['band_end']:.0f}")
-    if missing:
-        log("ramp figures left out, so their rows stay unmeasured: " + ", ".join(missing))
+        elif name.startswith("ramp_"):
+            log(f"{name}: {figures['ramp_lock_drops']:.0f} lock drops, tap 16 within {figures['ramp_tap16_ps']:.2f} "
+                f"ps, {figures['ramp_band_changes']:.0f} band changes from {figures['band_start']:.0f} to "
+                f"{figures['band_end']:.0f}")
+    totals = ramp_totals(results)
+    if totals is None:
+        log("ramp figures left out, so their rows stay unmeasured")
     else:
-        print(f"ramp_lock_drops = {drops}")
-        print(f"ramp_tap16_ps = {excursion:.4g}")
+        print(f"ramp_lock_drops = {totals[0]}")
+        print(f"ramp_tap16_ps = {totals[1]:.4g}")
 
-    worst = None
     for freq in FREQUENCIES:
         mhz = round(freq / 1e6)
         bw = results[f"bw_{mhz}"]
         log(f"bandwidth at {mhz} MHz: {bw['bandwidth_mhz']:.2f} MHz at {bw['bw_amplitude_ps']:.2f} ps, "
             f"{bw['bandwidth_small_mhz']:.2f} MHz at {bw['bw_small_amplitude_ps']:.2f} ps, band {bw['band']:.0f}")
-        if worst is None or bw["bandwidth_mhz"] > worst["bandwidth_mhz"]:
-            worst = bw
+    worst = widest(results)
     print(f"bandwidth_mhz = {worst['bandwidth_mhz']:.4g}")
     print(f"bw_amplitude_ps = {worst['bw_amplitude_ps']:.4g}")
 
