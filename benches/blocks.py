@@ -483,12 +483,16 @@ def cmp_schedule(levels):
         at += CMP_CYCLES * period
         points.append((at + CMP_CYCLES * period, start))
         at += CMP_CYCLES * period
-    segments = [(0.0, points[3][0]), (points[3][0], at)]
+    # each ramp is judged after its hold, so a first decision from the start-up state never counts
+    segments = [(points[1][0], points[3][0]), (points[5][0], points[7][0])]
     return points, segments, at + period
 
 
-def cmp_deck(workdir, header, netlist, levels):
-    deck = Path(workdir) / "window.sp"
+def cmp_deck(workdir, header, netlist, levels, careful=False):
+    """The window on a slow vctrl ramp. careful: 2 ps steps from zero volts (uic), which ff -40 C
+    needs, since there every run from the operating point or with 5 ps steps stopped a few clock
+    edges in with a time step too small."""
+    deck = Path(workdir) / ("window_careful.sp" if careful else "window.sp")
     period = 1 / CLOCK_DIV
     points, segments, stop = cmp_schedule(levels)
     pwl = " ".join(f"{at:.6e} {value:.6f}" for at, value in points)
@@ -509,11 +513,26 @@ def cmp_deck(workdir, header, netlist, levels):
             "* next stages: a flop input each",
             "nhi_p hi_next cmp_hi vdd vdd pmos_rvt nfin=1", "nhi_n hi_next cmp_hi vss vss nmos_rvt nfin=1",
             "nlo_p lo_next cmp_lo vdd vdd pmos_rvt nfin=1", "nlo_n lo_next cmp_lo vss vss nmos_rvt nfin=1",
-            f".tran 5p {stop:.6e} 0 10p",
+            f".tran 2p {stop:.6e} 0 2p uic" if careful else f".tran 5p {stop:.6e} 0 10p",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
-            "wrdata window.txt v(clk) v(vctrl) v(cmp_hi) v(cmp_lo) v(vhi) v(vlo)", "quit", ".endc", ".end"]
+            f"wrdata {deck.stem}.txt v(clk) v(vctrl) v(cmp_hi) v(cmp_lo) v(vhi) v(vlo)", "quit", ".endc", ".end"]
     deck.write_text("\n".join(body) + "\n")
     return deck, segments
+
+
+def run_window(workdir, header, netlist, levels):
+    """The window deck, and its careful form where the first stops; returns the wave file and
+    whether the careful form was needed."""
+    try:
+        deck, _ = cmp_deck(workdir, header, netlist, levels)
+        run_wave(deck)
+        return deck.with_suffix(".txt"), False
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    deck, _ = cmp_deck(workdir, header, netlist, levels, careful=True)
+    run_wave(deck)
+    return deck.with_suffix(".txt"), True
 
 
 def comparator(t, clock, vctrl, out, vdd, window, guard=0.003):

@@ -48,11 +48,11 @@ def measure(workdir, header, netlist, vdd, corner_temp, passives):
             chains[deck] = (temp,) + key
         pumps[temp] = f"pump_t{temp:+.0f}"
     detector = blocks.pd_deck(workdir, header, netlist)
-    window, segments = blocks.cmp_deck(workdir, header, netlist, levels)
+    _, _, segments = blocks.cmp_schedule(levels)
     receiver = blocks.rx_deck(workdir, header, netlist, levels, line.PERIOD)
     # slow end first, so the two workers finish together
     order = sorted(chains, key=lambda deck: chains[deck][1])
-    jobs = [(blocks.run_text, detector), (blocks.run_wave, window)]
+    jobs = [(blocks.run_text, detector), (lambda _: blocks.run_window(workdir, header, netlist, levels), "window")]
     jobs += [(blocks.run_wave, deck) for deck in order]
     jobs += [(lambda name, temp=temp: blocks.run_pump(workdir, name, headers[temp], netlist, pump_v), name)
              for temp, name in pumps.items()]
@@ -130,7 +130,11 @@ def measure(workdir, header, netlist, vdd, corner_temp, passives):
     log(f"detector: offset {pd['pd_offset'] * PS:+.3f} ps at the pins, window {pd['pd_low_edge']:.3f}T to "
         f"{pd['pd_high_edge']:.3f}T, decision delay {pd['pd_decision_delay'] * PS:.1f} ps, "
         f"so latency {pd['pd_latency']} cycles")
-    t, v = dllmeas.read_wrdata(window.with_suffix(".txt"))
+    wave, careful = done["window"]
+    if careful:
+        log("window: the run from the operating point stopped with a time step too small, so the "
+            "comparators were measured from zero volts in 2 ps steps")
+    t, v = dllmeas.read_wrdata(wave)
     high_threshold, high_sense = blocks.comparator(t, v["v(clk)"], v["v(vctrl)"], v["v(cmp_hi)"], vdd, segments[0])
     low_threshold, low_sense = blocks.comparator(t, v["v(clk)"], v["v(vctrl)"], v["v(cmp_lo)"], vdd, segments[1])
     log(f"comparators: cmp_hi changes at {high_threshold:.4f} V, sense {high_sense:+d}; "
@@ -177,6 +181,7 @@ def main():
     corner_temp = float(env("SIGNOFF_TEMP"))
     passives = {"cscale": float(env("SIGNOFF_CSCALE")), "rscale": float(env("SIGNOFF_RSCALE")),
                 "cwire": float(env("SIGNOFF_CWIRE"))}
+    commit = commit_name()
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT.format(pdk=env("PDK_ROOT")))
     log(f"corner {corner}, {os.environ.get('SIGNOFF_PROCESS', '?')}, vdd {vdd} V, temp {corner_temp:g} C")
@@ -185,7 +190,7 @@ def main():
     params = workdir / "model.params"
     modelparams.write(params, scalars, **tables, header=[
         f"model parameters from the model bench (benches/model.py) at corner {corner}",
-        f"commit {commit_name()}, transistor schematics, vdd {vdd} V, {corner_temp:g} C",
+        f"commit {commit}, transistor schematics, vdd {vdd} V, {corner_temp:g} C",
         "line_d and pump tables at -40 and 125 C, other entries at the corner's temperature"])
     modelparams.read(params)
     log(f"parameters written to {params}")
