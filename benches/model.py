@@ -48,7 +48,7 @@ def measure(workdir, header, netlist, vdd, corner_temp, passives):
             chains[deck] = (temp,) + key
         pumps[temp] = f"pump_t{temp:+.0f}"
     detector = blocks.pd_deck(workdir, header, netlist)
-    _, _, segments = blocks.cmp_schedule(levels)
+    _, segments, _ = blocks.cmp_schedule(levels)
     receiver = blocks.rx_deck(workdir, header, netlist, levels, line.PERIOD)
     # slow end first, so the two workers finish together
     order = sorted(chains, key=lambda deck: chains[deck][1])
