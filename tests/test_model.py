@@ -53,3 +53,19 @@ def test_model_jobs_cover_every_run():
     plusargs = dict((name, args) for name, _, args in model.model_jobs(125.0))
     assert plusargs["lock_1200"]["freq_hz"] == 1.2e9 and plusargs["lock_1200"]["temp_c"] == 125.0
     assert plusargs["ramp_1800_falling"]["dir"] == -1
+
+
+def test_ramp_without_lock_is_no_figure_and_other_stops_raise(monkeypatch):
+    def stop(text):
+        def run(*args, **kwargs):
+            raise modelrun.ModelError(text)
+        return run
+
+    monkeypatch.setattr(modelrun, "run", stop("model run stopped:\nFATAL: tb.sv:94: dll_ctrl failed before or during the ramp"))
+    figures = model.run_model("p", "d", ("ramp_1200_rising", "model_ramp_tb", {}))
+    assert figures == {"no_lock": model.NO_LOCK["dll_ctrl failed"]}
+    with pytest.raises(modelrun.ModelError):
+        model.run_model("p", "d", ("lock_1200", "model_lock_tb", {}))
+    monkeypatch.setattr(modelrun, "run", stop("model run stopped:\nERROR: assertion failed"))
+    with pytest.raises(modelrun.ModelError):
+        model.run_model("p", "d", ("ramp_1200_rising", "model_ramp_tb", {}))
