@@ -36,6 +36,11 @@ carry: netlists
 	LINE_CARRY=1 $(SIGNOFF) sim signoff/dll.toml line --corner ss
 	LINE_CARRY=1 $(SIGNOFF) sim signoff/dll.toml line --corner ff
 
+# block measurements into the model's parameters, then the model runs, at typical
+.PHONY: model
+model: netlists
+	$(SIGNOFF) sim signoff/dll.toml model --corner tt
+
 # behavioural stand-ins swapped for transistors one block at a time, at typical
 swaps: netlists
 	LOOP_SWAPS=1 $(SIGNOFF) sim signoff/dll.toml loop --corner tt

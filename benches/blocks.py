@@ -12,7 +12,7 @@ import numpy as np
 
 import dllmeas
 import line
-from benchcommon import BenchError, log
+from benchcommon import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 RANGE_ENDS = (-40.0, 125.0)
@@ -66,11 +66,6 @@ def echoed(text, name):
 
 
 # Headers at other temperatures
-
-def temperatures(corner_temp):
-    """The corner's own temperature and both ends of the range."""
-    return sorted({float(corner_temp), *RANGE_ENDS})
-
 
 def header_at(header, temp, workdir):
     """A copy of the corner's header at another temperature."""

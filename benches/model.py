@@ -25,17 +25,13 @@ PS = 1e12
 
 # Measurements
 
-def line_temperatures(corner_temp):
-    """Both ends of the range. At tt the corner's own 25 C is interpolated between them, which
-    keeps the bench inside its CPU budget."""
-    return sorted(blocks.RANGE_ENDS)
-
-
-def measure(workdir, header, netlist, vdd, corner_temp, passives):
+def measure(workdir, header, netlist, vdd, passives):
     """Every block figure that the parameter file needs, at the corner."""
     levels, _ = line.ladder(workdir, header, netlist)
     log("ladder " + ", ".join(f"{name} {value:.4f} V" for name, value in levels.items()))
-    line_t = line_temperatures(corner_temp)
+    # Both ends of the range at every corner. At tt the model interpolates its own 25 C, which
+    # keeps the bench inside its CPU budget.
+    line_t = sorted(blocks.RANGE_ENDS)
     headers = {temp: blocks.header_at(header, temp, workdir) for temp in line_t}
     line_v = blocks.line_levels(levels)
     pump_v = np.linspace(levels["vlo"], levels["vhi"], blocks.PUMP_POINTS)
@@ -186,7 +182,7 @@ def main():
     (workdir / ".spiceinit").write_text(SPICEINIT.format(pdk=env("PDK_ROOT")))
     log(f"corner {corner}, {os.environ.get('SIGNOFF_PROCESS', '?')}, vdd {vdd} V, temp {corner_temp:g} C")
 
-    scalars, tables, figures = measure(workdir, header, netlist, vdd, corner_temp, passives)
+    scalars, tables, figures = measure(workdir, header, netlist, vdd, passives)
     params = workdir / "model.params"
     modelparams.write(params, scalars, **tables, header=[
         f"model parameters from the model bench (benches/model.py) at corner {corner}",

@@ -46,11 +46,6 @@ def test_header_without_one_temp_line_fails(tmp_path, text):
         blocks.header_at(source, -40.0, tmp_path)
 
 
-def test_temperatures_cover_corner_and_range():
-    assert blocks.temperatures(25) == [-40.0, 25.0, 125.0]
-    assert blocks.temperatures(125) == [-40.0, 125.0]
-
-
 # Filter capacitor
 
 PASSIVES = {"cscale": 1.2, "rscale": 0.8, "cwire": 1.5e-16}
