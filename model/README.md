@@ -1,0 +1,153 @@
+# Real-number model of the DLL core
+
+The model stands in for the analog core around the unchanged dll_ctrl, for the runs that are too
+long for transistors: cold start, the temperature ramp and the jitter transfer. It steps once per
+input edge. Every block is one module, and each reads its numbers from a parameter file that the
+model bench measures at a corner.
+
+## Cycle and equations
+
+Cycle n runs from input edge n to edge n+1, and T[n] is its length. The band code b = 16c + f, the
+control voltage v[n] and the temperature at edge n set the delay of that edge:
+
+    D[n] = D(b, v[n], temp) + tap_offset          line table, linear in v and temp, clamped at its ends
+    e[n] = D[n] - T[n]                            t(tap16, n) - t(tap0, n+1), the port error_s
+    s[n] = late when e[n] + noise > pd_offset     decided at edge n+1
+    v[n+1] = v[n] + I · T[n] / Cf                 clamped to [0, vdd]
+
+The pump current in cycle n follows the decision about cycle n - L, where L is `pd_latency`. It is
+`pump_up(v)` for a late decision and `-pump_down(v)` for an early one while cp_en is high. With cp_en
+low it is `pump_leak(v)`, and under a preset (pre = 1, 2, 3) vctrl is set to vpf, vpm or vps at the
+next edge. L = 1 is the fastest loop that can be built, since the decision about cycle n - 1 only
+exists at edge n. For example, with L = 2 a period step at cycle 100 gives its first early decision
+about cycle 100, and vctrl first moves in cycle 102, so v[103] is the first value that differs.
+
+The detector reads late whenever D/T is below `pd_low_edge`. Above `pd_high_edge` it compares tap 16
+with the edge after next (2T), and one more period for every further period of D. Gaussian timing
+noise of `timing_noise_rms` is added to e[n] before the decision, from `$dist_normal` seeded with
+`noise_seed`, so a run repeats exactly.
+
+| File | Block | What it does |
+|---|---|---|
+| dll_model_pkg.sv | parameters | reads the file, holds the tables, interpolates D and Icp |
+| dll_rx_model.sv | receiver | tap0 from ckin, period of the last cycle, duty `rx_duty` |
+| dll_line_model.sv | line and tap buffers | band from c and f, D(b, v, temp) plus `tap_offset` |
+| dll_pd_model.sv | detector | decision, window edges, noise, latency pipeline |
+| dll_pump_model.sv | pump, bias, Cf | vctrl update, presets, leakage |
+| dll_div_model.sv | divider | clk_div = tap0/8 |
+| dll_flags_model.sv | flags | late_seen, early_seen, guard, registered on clk_div's rising edge |
+| dll_cmp_model.sv | window comparators | cmp_hi, cmp_lo from thresholds and senses, registered on clk_div |
+| dll_core_model.sv | top | joins the blocks, reads `+params=PATH` |
+
+The guard is evaluated at every tap0 edge from D/T of the last cycle. Tap k is taken as high when its
+last rising edge, k·D/16 after a tap0 edge, lies less than `rx_duty`·T back. A divided cycle has
+guard high only when tap 4 was low and tap 12 high at all of its tap0 edges, so D = 2T and D = 3T
+both read low.
+
+The receiver delay is a module parameter (`DELAY_S`, default 0) and not an entry of the file, because
+it moves every tap alike and the loop never sees it. Band lines that change at a clk_div edge act on
+the edge that raised clk_div. The model does not show the shift of an edge in flight at a carry,
+beyond the step in the table.
+
+## Parameter file
+
+The format is plain text, one entry a line, with SI units. benches/modelparams.py writes and reads
+it, and the model has its own reader in dll_model_pkg.sv. Both stop on a missing, duplicated or
+garbled entry, an index outside the stated table size and a grid that is not ascending. A comment
+starts at a word that begins with `#`, so `vdd 0.7 # supply` is read and `vdd 0.7#supply` is
+rejected. The model takes at most 32 vctrl points and 8 temperatures a table, and `pd_latency` must be
+a whole number from 1 to 8.
+
+tests/cases/model_dev.params is a development set typed in from the README's figures and block
+benches, written by scripts/model_dev_params.py. It was not measured by the model bench, and its
+line table is a fitted form. Its first lines say which figures it matches.
+
+## Assertions
+
+| Check | Where | Fires when |
+|---|---|---|
+| vctrl inside the rails | pump | vctrl below 0, above vdd, or not a number |
+| one decision a cycle | detector | the decision count differs from the cycle count |
+| band code legal | line | c or f unknown, or not a thermometer code, at a tap0 edge |
+| window under lock | top | `locked` is high and D lies outside (0.5T, 1.5T) |
+| parameters read | receiver | an input edge arrives before the file was read |
+
+An assertion prints `ERROR`, which benches/modelrun.py turns into a failed run.
+
+## Testbenches
+
+Each testbench prints its figures as `name = value` and is run through `modelrun.run(top, params,
+workdir, plusargs)`, which compiles model/, rtl/ and tb/TOP.sv with `iverilog -g2012` once per
+workdir. Times are in fs, and runs are limited by cycle counts.
+
+| Testbench | Plusargs | Figures |
+|---|---|---|
+| model_step_tb | band, vstart, period_fs, cycles, out; step_fs, step_cycle, temp_c | cycles, vctrl_start, vctrl_end, error_end_ps, late_fraction, guard_fraction, both_flags_fraction |
+| model_lock_tb | freq_hz; max_cycles (8000), hold_cycles (512), temp_c, out | lock_cycles, fail, band, vctrl, error_ps, and dither_pp_ps once locked |
+| model_ramp_tb | freq_hz, dir (1 or -1); max_cycles, settle_cycles (512), out | ramp_lock_drops, ramp_tap16_ps, ramp_band_changes, band_start, band_end, lock_cycles |
+| model_bw_tb | freq_hz; vlock (vpm), temp_c, amplitude_ps (1), small_amplitude_ps (0.25), min_cycles (4096), max_point_cycles (32768) | transfer_FMHZ, transfer_small_FMHZ, bandwidth_mhz, bandwidth_small_mhz, bw_amplitude_ps, bw_small_amplitude_ps, bw_wander_ps |
+
+The step bench writes one CSV row a cycle with the columns cycle, time_s, period_s, delay_s, error_s,
+late and vctrl, where row n holds e[n], s[n], D[n] and v[n]. The loop bench compares it with the
+transistors on the 2 ps period step.
+
+The lock bench counts input cycles from the release of rst_n to the first cycle with `locked` high,
+band search included. When that never happens within max_cycles, or dll_ctrl raises `fail`, it prints
+max_cycles as lock_cycles, fail = 1, and the cycle at which it stopped as fail_cycle. Its CSV holds band, vctrl, locked, pre and cp_en every eighth cycle
+for the start-up plot.
+
+The ramp bench locks at the starting temperature, waits settle_cycles, then ramps by 165 °C in
+100 µs. ramp_tap16_ps is the largest |e[n]| over every cycle of the ramp, band changes included.
+The temperature input moves every eighth cycle (by less than 0.01 °C), because every change costs
+the line model a table look-up.
+
+The bandwidth bench fixes the band whose D at vlock lies nearest T, lets the loop settle for 4096
+cycles, and then modulates the input edges by A·sin(2π f_m t) at 13 frequencies from 1 to 300 MHz,
+each a whole number of cycles long. The transfer is |D^|/|T^| at f_m, from the DFT of D and T over
+whole modulation periods after two periods of settling. The two DFT bins on either side of f_m carry
+no modulation, so their mean |D^| over |T^| is the uncertainty of the point. A point is measured
+again with more cycles until that uncertainty is under 0.1, and it is left out (with a comment line
+in the output) when it would need more than max_point_cycles. The -3 dB point is interpolated in
+log frequency between measured points, searching down from 300 MHz, and the run fails when no pair
+of measured points brackets it.
+
+A bang-bang loop's bandwidth depends on the amplitude, so two are run. The detector sees the period
+modulation, 2πA·f_m/f_in. We use 1 ps, which gives 0.21 ps at 50 MHz and 1.5 GHz, a fifth of the
+1.14 ps rms jitter that the budget gives tap 16, so a loop linearised by its block noise stays in its
+small-signal regime near the limit. Without timing noise the bandwidth rises as the amplitude falls,
+so 0.25 ps is run as well. With timing noise in the parameters, 1 ps can be too small to measure at
+the few MHz where such a loop turns over, and the amplitude must be raised by plusarg.
+
+## Development runs
+
+scripts/model_dev_runs.py runs every testbench on the development set with dll_ctrl from rtl/ (commit
+49f5b91). The figures below come from one run of it. They are model figures on typed-in parameters,
+not the measured tt, ss and ff sets, so none of them is a sign-off figure. CPU is the Icarus run
+with compile.
+
+| Run | Figures | CPU |
+|---|---|---|
+| lock, 1.2 GHz, -40 / 25 / 125 °C | lock_cycles 849 / 953 / 889, band 465 / 441 / 406, error_ps -0.001 / +0.002 / -0.005 | 0.9 to 1.1 s each |
+| lock, 1.5 GHz, -40 / 25 / 125 °C | lock_cycles 937 / 817 / 777, band 334 / 312 / 281, dither 0.08 / 0.08 / 0.12 ps | 1.0 to 1.3 s each |
+| lock, 1.8 GHz, -40 / 25 / 125 °C | lock_cycles 713 / 617 / 721, band 245 / 226 / 199 | 1.1 to 1.4 s each |
+| ramp up, 1.2 GHz | ramp_lock_drops 0, ramp_tap16_ps 2.51, 59 band changes (465 to 406) | 11.6 s |
+| ramp down, 1.2 GHz | ramp_lock_drops 0, ramp_tap16_ps 0.22, no band change | 10.4 s |
+| ramp up, 1.8 GHz (180,000 cycles) | ramp_lock_drops 0, ramp_tap16_ps 2.54, 46 band changes (245 to 199) | 20.4 s |
+| ramp down, 1.8 GHz | ramp_lock_drops 0, ramp_tap16_ps 0.10, no band change | 16.3 s |
+| bandwidth, 1.2 / 1.5 / 1.8 GHz, 1 ps | bandwidth_mhz 73.7 / 71.0 / 61.0 | 17.8 / 20.2 / 14.5 s |
+| bandwidth, 1.2 / 1.5 / 1.8 GHz, 0.25 ps | bandwidth_small_mhz 160.5 / 153.3 / 126.8 | (same runs) |
+| step, 1.5 GHz, band 289, +2 ps at cycle 200 | first late decision 55 cycles after the step, limit cycle of 10 cycles | 1.5 s |
+
+Every lock ended with vctrl between 0.564 and 0.574 V, just under vhi, because each crossing was
+found at the fast preset level and the band search stops once vctrl is inside the window. A ramp
+upward therefore steps the band from its start, and a ramp downward has the whole window to use.
+The CPU times were taken with other simulations sharing the machine, and they vary by about 30 %
+from run to run.
+
+The development set has no timing noise, so the bandwidth above is set by the slew of the bang-bang
+loop alone. It falls as the square root of the amplitude (50.3 MHz at 2 ps and 106.7 MHz at 0.5 ps,
+1.5 GHz), and it is above the specification's 50 MHz at 1 ps on these parameters. With 1 ps of
+timing noise added to the set, the 1.5 GHz run at 1 ps failed because no measured pair of points
+bracketed the crossing. At 5 ps and 2.5 ps it gave 8.3 and 12.8 MHz (21 s of CPU), and two earlier
+versions of the bench gave 9.6 to 10.2 and 10.6 to 12.4 MHz, so a single figure carries about 20 %
+of scatter. Supply ripple and the jitter estimate are not modelled yet.
