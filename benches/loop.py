@@ -12,6 +12,7 @@ from typing import NamedTuple
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import dllmeas  # noqa: E402
 import modelparams  # noqa: E402
 import modelrun  # noqa: E402
@@ -384,39 +385,11 @@ def _ngspice_figures(deck, names):
 
 
 def pump_block(workdir, header, netlist, levels):
-    """Pump currents on the real bias cell with vctrl held at each level (DC): up with late high,
-    down with late low, and the net leakage into vctrl with cp_en low, in amperes."""
-    deck = workdir / "pump.sp"
-    vdd = float(env("SIGNOFF_VDD"))
-    body = header_lines(header, netlist, [])
-    body += [DRVINV, "vdd vdd 0 {vdd}",
-             "vlate_src late_src 0 0", "ven_src en_src 0 {vdd}", "vpre_src pre_src 0 0",
-             "xl1 late_src nl vdd 0 drvinv nf=2", "xl2 nl late vdd 0 drvinv nf=2",
-             "xe1 en_src ne vdd 0 drvinv nf=2", "xe2 ne en vdd 0 drvinv nf=2",
-             "xp1 pre_src np vdd 0 drvinv nf=2", "xp2 np pre vdd 0 drvinv nf=2",
-             "xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias",
-             "xcp late en pre pre vpf vpm vps vn vp vctrl vdd 0 cp",
-             "vforce force 0 0.4", "rforce force vctrl 1",
-             "* the cold corners find no operating point without the shunt and these guesses",
-             ".option rshunt=1e12",
-             ".nodeset v(nl)={vdd} v(late)=0 v(ne)=0 v(en)={vdd} v(np)={vdd} v(pre)=0",
-             ".control"]
-    names = []
-    for index, level in enumerate(levels):
-        body.append(f"alter vforce dc = {level:.6f}")
-        for state, late, enable, sign in (("up", vdd, vdd, 1), ("down", 0, vdd, -1), ("leak", 0, 0, 1)):
-            body += [f"alter vlate_src dc = {late}", f"alter ven_src dc = {enable}", "op",
-                     f"let current = {sign}*i(vforce)", f'echo "{state}_{index} = $&current"']
-            names.append(f"{state}_{index}")
-    body += ["quit", ".endc", ".end"]
-    deck.write_text("* pump block: currents on a held vctrl\n" + "\n".join(body) + "\n")
-    figures = _ngspice_figures(deck, names)
-    table = {state: np.array([figures[f"{state}_{index}"] for index in range(len(levels))])
-             for state in ("up", "down", "leak")}
-    if np.any(table["up"] <= 0) or np.any(table["down"] <= 0):
-        raise BenchError(f"pump block: a current has the wrong sign (up {table['up']}, down {table['down']})")
-    table["cpu_s"] = figures["cpu_s"]
-    return table
+    """Pump currents on the real bias cell with vctrl held at each level, by the model bench's DC
+    sweeps: up with late high, down with late low, and the net leakage into vctrl with cp_en low."""
+    text, seconds, shunt, _ = blocks.run_pump(workdir, "pump", header, netlist, levels)
+    up, down, leak = blocks.pump_currents(text, levels, shunt)
+    return {"up": up, "down": down, "leak": leak, "cpu_s": seconds}
 
 
 DETECTOR_DECK = """* detector block: offset by bisection of the B-minus-A skew, and the decision delay
