@@ -1,4 +1,4 @@
-"""Block measurements at one corner, shared by the model and loop benches."""
+"""Block measurements at one corner for the model's parameter file; the benches import them."""
 
 import ast
 import operator

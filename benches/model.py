@@ -67,13 +67,13 @@ def measure(workdir, header, netlist, vdd, passives):
                 + " ".join(f"{d * PS:.2f}" for d in stage[temp][index]))
 
     # second pass: whole lines across one carry from an even c near D = T, at the middle vctrl
-    detector_ok = line.detector_lines(netlist)
+    pd_lines = line.detector_lines(netlist)
     carries, directs = {}, {}
     for temp in line_t:
         coarse = blocks.carry_coarse(stage[temp][reference], line.PERIOD)
         carries[temp] = coarse
         for band in (16 * coarse + 15, 16 * coarse + 16):
-            deck = line.direct_deck(workdir, f"direct_t{temp:+.0f}_{band}", headers[temp], netlist, detector_ok,
+            deck = line.direct_deck(workdir, f"direct_t{temp:+.0f}_{band}", headers[temp], netlist, pd_lines,
                                     line_v[reference], band)
             directs[deck] = (temp, band)
     done.update(blocks.run_jobs([(blocks.run_wave, deck) for deck in directs]))
