@@ -18,7 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RANGE_ENDS = (-40.0, 125.0)
 LINE_LEVELS = 5
 PUMP_POINTS = 8
-WINDOW_MARGIN = 0.010
+# The loop runs on until the comparators move the band, and the model holds D flat past its table,
+# so the table reaches just past the window. Chains at vlo - 15 mV lost their pulses at ss -40 C.
+LINE_OVERHANG = 0.003
 WORKERS = 2
 
 
@@ -143,10 +145,10 @@ def filter_capacitance(netlist_text, params, cell="cp", node="vctrl"):
 # Delay line
 
 def line_levels(levels, count=LINE_LEVELS):
-    """vctrl grid of the line table over the usable window."""
-    low, high = levels["vlo"] + WINDOW_MARGIN, levels["vhi"] - WINDOW_MARGIN
-    if not low < high:
-        raise BenchError(f"usable window is empty: {low:.4f} to {high:.4f} V")
+    """vctrl grid of the line table over the window and just past it."""
+    low, high = levels["vlo"] - LINE_OVERHANG, levels["vhi"] + LINE_OVERHANG
+    if not levels["vlo"] < levels["vhi"] or low <= 0:
+        raise BenchError(f"window from {levels['vlo']:.4f} to {levels['vhi']:.4f} V gives no line table")
     return np.linspace(low, high, count)
 
 

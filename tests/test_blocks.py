@@ -98,15 +98,16 @@ def test_filter_capacitance_missing_or_garbled_fails(text):
 LEVELS = {"vhi": 0.574, "vlo": 0.315}
 
 
-def test_line_levels_inside_window():
+def test_line_levels_reach_past_the_window():
     grid = blocks.line_levels(LEVELS, 5)
-    assert grid[0] == pytest.approx(0.325) and grid[-1] == pytest.approx(0.564)
+    assert grid[0] == pytest.approx(0.312) and grid[-1] == pytest.approx(0.577)
     assert np.all(np.diff(grid) > 0)
 
 
-def test_line_levels_empty_window_fails():
+@pytest.mark.parametrize("levels", [{"vhi": 0.39, "vlo": 0.40}, {"vhi": 0.40, "vlo": 0.002}])
+def test_line_levels_bad_window_fails(levels):
     with pytest.raises(BenchError):
-        blocks.line_levels({"vhi": 0.40, "vlo": 0.39})
+        blocks.line_levels(levels)
 
 
 def straight(base, step):
