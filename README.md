@@ -105,40 +105,38 @@ loop run at tt on the previous delay stage, and the last two from the loop run a
 The model bench (benches/model.py) measures the analog blocks on the transistor schematics at the
 corner, writes the model's parameter file from them, and then runs the real-number model with
 dll_ctrl in Icarus. Every figure in this table is from the model with those parameters, in one
-`signoff sim signoff/dll.toml model --corner X` run at each corner (tt and ss of commit 4ce57c7, ff
-of 2208f50, whose bench is the same). The model runs noiseless, so no jitter figure is given.
+`signoff sim signoff/dll.toml model --corner X` run at each corner (ss and ff of commit 3e01f36, tt
+of 7885f54, whose bench is the same). The model runs noiseless, so no jitter figure is given.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Input cycles from reset to lock at 1.2 GHz | 1,081 | 777 | 2,097 | 4,000 |
-| Input cycles from reset to lock at 1.5 GHz | 913 | 849 | 1,801 | |
-| Input cycles from reset to lock at 1.8 GHz | 929 | 889 | 1,065 | |
-| Lock drops in the 165 °C ramps, six runs | 0 | 0 | 1 (1.2 GHz, falling) | 0 |
-| Largest tap-16 excursion in the ramps | 4.42 ps | 5.65 ps | 643 ps (the same run) | 10 ps |
-| Bandwidth at 1 ps of period modulation, worst of 1.2, 1.5 and 1.8 GHz | 96.3 MHz (1.5 GHz) | 73.0 MHz (1.2 GHz) | 119 MHz (1.5 GHz) | 50 MHz |
+| Input cycles from reset to lock at 1.2 GHz | 985 | 673 | 2,073 | 4,000 |
+| Input cycles from reset to lock at 1.5 GHz | 793 | 721 | 1,921 | |
+| Input cycles from reset to lock at 1.8 GHz | 785 | 633 | 977 | |
+| Lock drops in the 165 °C ramps, six runs | 0 | 0 | 0 | 0 |
+| Largest tap-16 excursion in the ramps | 2.67 ps | 5.75 ps | 1.49 ps | 10 ps |
+| Bandwidth at 1 ps of period modulation, worst of 1.2, 1.5 and 1.8 GHz | 100.5 MHz (1.5 GHz) | 76.3 MHz (1.2 GHz) | 131.1 MHz (1.2 GHz) | 50 MHz |
 | Pump up/down mismatch, worst over the window at -40 and 125 °C | 1.3 % | 3.9 % | 0.5 % | 2 % (plan) |
-| CPU of the model bench | 628 s | 561 s | 666 s | |
+| CPU of the model bench | 605 s | 648 s | 632 s | |
 
 The parameter file holds the ladder levels and Cf from the netlist, the comparators' thresholds and
 senses, the detector's offset, window edges and latency, the receiver's duty cycle, D(b, vctrl) for
-every band at five vctrl levels from vlo + 10 mV to vhi - 10 mV, and Icp up and down and leakage
-at eight levels from vlo to vhi. The line and pump tables are measured at -40 and 125 °C at every
+every band at five vctrl levels from vlo - 3 mV to vhi + 3 mV, and Icp up and down and leakage at
+eight levels from vlo to vhi. The line and pump tables are measured at -40 and 125 °C at every
 corner, and the model interpolates between them, at tt also for the corner's own 25 °C. D(b) is
 summed from stage delays in short chains, as the line bench does, and two whole-line runs at the
 middle vctrl across a carry from an even c give the carry step that the chains miss. The three files
 are kept as tests/cases/model_tt.params, model_ss.params and model_ff.params for the logic bench.
 
-At ff and 1.2 GHz the loop locks with vctrl at the lowest level of the line table, and in the
-falling ramp vctrl drifts just below it, where the model holds D constant. The loop then loses lock
-at -39 °C and starts again, which fails both ramp rows at ff
-(doc/failures/model-table-ends-at-usable-window.md). The bandwidth misses the specification's
-50 MHz at every corner. The pump figures are from the repaired pump, whose up source no longer stops
-at its off current at the bottom of the window.
+The bandwidth misses the specification's 50 MHz at every corner. The pump figures are from the
+repaired pump, whose up source no longer stops at its off current at the bottom of the window. A
+line table that ended 10 mV inside the window made the model lose lock in one ramp at ff
+(doc/failures/model-table-ends-at-usable-window.md).
 
 The planted fault tests/faults/circuit_window_swap.patch swaps the inputs of the high comparator in
 spice/window.spice. In a run at tt with it, the bench measures cmp_hi's sense as -1, the model acts
 on it, and no start-up locks within 8,000 cycles at 1.2, 1.5 or 1.8 GHz, so lock_time fails (1,081
-cycles without it).
+cycles without it, with the line table of that run).
 
 Every figure not met yet, and every row of the specification that is not built yet, is listed in
 `signoff/pending` with its reason, and CI prints that list.
