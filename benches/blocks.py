@@ -1,4 +1,4 @@
-"""Block measurements at one corner, shared by the model and loop benches."""
+"""Block measurements at one corner for the model's parameter file; the benches import them."""
 
 import ast
 import operator
@@ -16,11 +16,11 @@ from benchcommon import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
 RANGE_ENDS = (-40.0, 125.0)
-LINE_LEVELS = 6
+LINE_LEVELS = 5
 PUMP_POINTS = 8
-# The loop runs up to a few mV past the window before the comparators move the band, and the model
-# holds D flat beyond its table, so the table reaches past the window on both sides.
-LINE_OVERHANG = 0.015
+# The loop runs on until the comparators move the band, and the model holds D flat past its table,
+# so the table reaches just past the window. Chains at vlo - 15 mV lost their pulses at ss -40 C.
+LINE_OVERHANG = 0.003
 WORKERS = 2
 
 
@@ -145,7 +145,7 @@ def filter_capacitance(netlist_text, params, cell="cp", node="vctrl"):
 # Delay line
 
 def line_levels(levels, count=LINE_LEVELS):
-    """vctrl grid of the line table over the window and past it."""
+    """vctrl grid of the line table over the window and just past it."""
     low, high = levels["vlo"] - LINE_OVERHANG, levels["vhi"] + LINE_OVERHANG
     if not levels["vlo"] < levels["vhi"] or low <= 0:
         raise BenchError(f"window from {levels['vlo']:.4f} to {levels['vhi']:.4f} V gives no line table")

@@ -99,12 +99,12 @@ LEVELS = {"vhi": 0.574, "vlo": 0.315}
 
 
 def test_line_levels_reach_past_the_window():
-    grid = blocks.line_levels(LEVELS, 6)
-    assert grid[0] == pytest.approx(0.300) and grid[-1] == pytest.approx(0.589)
+    grid = blocks.line_levels(LEVELS, 5)
+    assert grid[0] == pytest.approx(0.312) and grid[-1] == pytest.approx(0.577)
     assert np.all(np.diff(grid) > 0)
 
 
-@pytest.mark.parametrize("levels", [{"vhi": 0.39, "vlo": 0.40}, {"vhi": 0.40, "vlo": 0.01}])
+@pytest.mark.parametrize("levels", [{"vhi": 0.39, "vlo": 0.40}, {"vhi": 0.40, "vlo": 0.002}])
 def test_line_levels_bad_window_fails(levels):
     with pytest.raises(BenchError):
         blocks.line_levels(levels)
