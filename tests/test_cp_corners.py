@@ -14,12 +14,12 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def test_parse_known_answer():
     figures = cp_corners.parse_figures((CASES / "cp_tb_log.txt").read_text())
-    assert figures["icp_up_na_0"] == pytest.approx(10.7494)
-    assert figures["icp_dn_na_0"] == pytest.approx(10.7569)
-    assert figures["leak_na_7"] == pytest.approx(-0.0202434)
-    assert figures["replica_settle_ns"] == pytest.approx(5.16848)
+    assert figures["icp_up_na_0"] == pytest.approx(10.7498)
+    assert figures["icp_dn_na_0"] == pytest.approx(10.7575)
+    assert figures["leak_na_7"] == pytest.approx(-0.0201106)
+    assert figures["replica_settle_ns"] == pytest.approx(12.6909)
     errors = cp_corners.pump_errors(figures)
-    assert errors["mismatch_pct"] == pytest.approx(-0.069747, rel=1e-4)
+    assert errors["mismatch_pct"] == pytest.approx(-0.0716036, rel=1e-4)
 
 
 def test_parse_ignores_simulator_chatter():
@@ -28,7 +28,7 @@ def test_parse_ignores_simulator_chatter():
 
 
 def test_parse_failed_measurement_fails():
-    log = (CASES / "cp_tb_log.txt").read_text().replace("replica_settle_ns = 5.16848", "replica_settle_ns = ")
+    log = (CASES / "cp_tb_log.txt").read_text().replace("replica_settle_ns = 12.6909", "replica_settle_ns = ")
     with pytest.raises(BenchError, match="replica_settle_ns"):
         cp_corners.parse_figures(log)
 

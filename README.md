@@ -92,7 +92,7 @@ units all sat on the first inverter; it has not been run on the present stage.
 | Both flags in every divided cycle | 8 of 8 | all | flags_tb.sp at tt, ss 125 C, ss at 1.8 GHz, ss -40 C, ff -40 C |
 | Divider | divides by 8 from 1.2 to 1.8 GHz | every corner | div8 decks at tt, ss and ff at both temperatures |
 | Pump Icp at vlo+10 mV, vpm, vhi-10 mV | 1.47, 41.1, 156 nA (ss -40 C) to 44.2, 179, 386 nA (ff 125 C) | | cp_corners.py --currents-only, tt, ss and ff at -40 and 125 C |
-| Pump up/down mismatch and leakage over the window | 0.44 % and 0.24 % of Icp, worst of nine levels in six runs (ss -40 C, vlo+10 mV) | 2 % | the same runs; doc/failures/cp-up-leakage.md |
+| Pump up/down mismatch and leakage over the window | 0.46 % and 0.24 % of Icp, worst of nine levels in six runs (ss -40 C, vlo+10 mV) | 2 % | the same runs; doc/failures/cp-up-leakage.md |
 | Comparator offset, kickback on the ladder tap | 0.015 mV, 0.023 mV | 10 mV, 0.2 mV | cmp_tb.sp at tt |
 
 The stand-ins were swapped for transistors one block at a time at tt (`make swaps`), and the loop
