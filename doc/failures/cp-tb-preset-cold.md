@@ -7,8 +7,9 @@ benches/cp_corners.py fails that run. It happened at ss -40 C on the old pump as
 -40 C the old pump's run was stopped after ten minutes without an answer. The ladder, the pump
 currents, the replica start-up and the step run all finish at -40 C.
 
-At ss -40 C the run stops at the same time point with gear integration, with a 50 ps maximum step,
-with the pump disabled, and with a tighter charge tolerance, and a start from uic stops after 28 ps.
+At ss -40 C the run stops at the same time point with gear integration, a 50 ps maximum step, a
+looser truncation tolerance (trtol=50) or the pump disabled. A tighter charge tolerance stops it
+after 0.9 ps, and a start from uic after 28 ps.
 The cause is not found yet, so the preset settling at -40 C has not been measured. At the hot corners and at tt 25 C
 the run finishes.
 
