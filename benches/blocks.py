@@ -37,9 +37,12 @@ def run_text(deck):
     bad = [entry for entry in text.splitlines()
            if entry.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in entry.lower()
            or "aborted" in entry.lower() or "no such vector" in entry.lower()]
+    seconds = usage.ru_utime + usage.ru_stime
     if code != 0 or bad:
-        raise BenchError(f"{deck.name} failed: " + "; ".join(bad[:3] or [f"exit {code}"]))
-    return text, usage.ru_utime + usage.ru_stime
+        error = BenchError(f"{deck.name} failed: " + "; ".join(bad[:3] or [f"exit {code}"]))
+        error.cpu_s = seconds
+        raise error
+    return text, seconds
 
 
 def run_wave(deck):
@@ -298,6 +301,7 @@ def run_pump(workdir, name, header, netlist, points):
             text, used = run_text(deck)
         except BenchError as error:
             reasons.append(str(error))
+            cpu += getattr(error, "cpu_s", 0.0)
             continue
         return text, cpu + used, shunt, reasons
     raise BenchError("pump sweeps failed with every shunt: " + " / ".join(reasons))
@@ -450,14 +454,16 @@ def pd_figures(text, period):
 
 
 def latency_cycles(delay, period):
-    """Cycles from the edge that a decision is about to the first edge whose whole flight sees it.
+    """The model's pd_latency: cycles from the edge that a decision is about to the first edge whose
+    whole flight sees it, less one.
 
     The decision on edge n is taken at edge n+1 of tap0 and settles `delay` later, so the first
-    edge launched after it is n + 1 + ceil(delay / T).
+    edge launched after it is n + 1 + ceil(delay / T). The model's pump acts on the decision about
+    cycle n - L in cycle n, so that edge is n + 1 + L.
     """
     if not (delay > 0 and period > 0):
         raise BenchError("decision delay and period must be positive")
-    return 1 + int(np.ceil(delay / period))
+    return int(np.ceil(delay / period))
 
 
 # Window comparators

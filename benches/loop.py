@@ -678,21 +678,13 @@ def model_parameters(ladder_levels, vdd, cf, fit, band, code_step, tap_offset, p
         "cmp_lo_threshold": ladder_levels["vlo"], "cmp_lo_sense": -1,
         # the model compares the tap-level error with its offset, the detector sees the nodes
         "pd_offset": detector["offset"] + tap_offset,
-        "pd_latency": latency_cycles(detector["decision"]),
+        "pd_latency": blocks.latency_cycles(detector["decision"], PERIOD),
         "pd_low_edge": 0.53, "pd_high_edge": 1.49,
         "tap_offset": tap_offset, "rx_duty": 0.5, "timing_noise_rms": 0.0, "noise_seed": 1,
     }
     return dict(scalars=scalars, line_v=line_v, line_t=[temp], line_d=line_d,
                 pump_v=pump_levels, pump_t=[temp], pump_up=[pump["up"]], pump_down=[pump["down"]],
                 pump_leak=[pump["leak"]])
-
-
-def latency_cycles(decision):
-    """pd_latency of the model from the detector's decision delay. The model's pump acts on a
-    decision in the cycle after it is made (1) when the decision settles within that cycle."""
-    if not 0 < decision:
-        raise BenchError(f"decision delay {decision:.3e} s is not positive")
-    return int(np.ceil(decision / PERIOD))
 
 
 def model_step(workdir, params, band, start_v, transistors):

@@ -263,7 +263,7 @@ def test_pd_figures():
     assert figures["pd_low_edge"] == pytest.approx(0.5359375)
     assert figures["pd_high_edge"] == pytest.approx(1.539063)
     assert figures["pd_decision_delay"] == pytest.approx(1.09e-10)
-    assert figures["pd_latency"] == 2
+    assert figures["pd_latency"] == 1
 
 
 @pytest.mark.parametrize("old, new", [("pd_low_hi_late = 0", "pd_low_hi_late = 1"),
@@ -276,9 +276,15 @@ def test_pd_figures_bad_bracket_or_missing_fails(old, new):
         blocks.pd_figures(PD_TEXT.replace(old, new), 1 / 1.5e9)
 
 
-@pytest.mark.parametrize("delay, cycles", [(0.1, 2), (0.99, 2), (1.2, 3)])
+@pytest.mark.parametrize("delay, cycles", [(0.1, 1), (0.99, 1), (1.2, 2), (2.5, 3)])
 def test_latency_cycles(delay, cycles):
     assert blocks.latency_cycles(delay * 667e-12, 667e-12) == cycles
+
+
+@pytest.mark.parametrize("delay, period", [(-1e-12, 667e-12), (87e-12, 0.0)])
+def test_latency_cycles_bad_input_fails(delay, period):
+    with pytest.raises(BenchError):
+        blocks.latency_cycles(delay, period)
 
 
 # Comparators

@@ -290,14 +290,6 @@ def test_decision_delay_bad_input_fails():
         loop.decision_delay(a[:1], a[:1] + 87e-12)
 
 
-@pytest.mark.parametrize("decision, cycles", [(87e-12, 1), (PERIOD * 0.99, 1), (PERIOD * 1.2, 2)])
-def test_latency_cycles(decision, cycles):
-    assert loop.latency_cycles(decision) == cycles
-
-
-def test_latency_cycles_garbled_fails():
-    with pytest.raises(loop.BenchError):
-        loop.latency_cycles(-1e-12)
 
 
 def test_netlist_capacitor_with_cscale(tmp_path):
