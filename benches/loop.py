@@ -895,7 +895,9 @@ def main():
 
     # held and step runs side by side from the same start, so the step costs no wall time of its own;
     # a one-sided held run cancels its step run, which cannot have been in lock either
-    start_v = settled_v
+    start_v = held_start(settled_v, held_v, tap_err, kd)
+    log(f"held start: settled vctrl {settled_v:.5f} V, where the fit run puts tap 16 at "
+        f"{(start_v - settled_v) * kd * 1e12:+.2f} ps, so the held runs start at {start_v:.5f} V")
     cpu["held"] = cpu["step"] = 0.0
     for attempt in range(HELD_ATTEMPTS):
         deck = held_deck(workdir, f"held{attempt}", band, start_v, HELD_CYCLES, ENABLE_CYCLE, header, netlist,
@@ -987,6 +989,22 @@ def main():
     print(f"held_cpu_s_per_cycle = {cpu['held'] / held_cycles:.2f}")
     own = os.times()
     print(f"cpu_s = {own.user + own.system + _child_cpu():.1f}")
+
+
+def held_start(settled_v, fit_v, tap_error, kd):
+    """Start of the held runs: the settled vctrl, moved by the tap-16 error that the fit run's whole
+    core shows there, over Kd.
+
+    The settle run's line is behavioural up to the tap buffers, so it settles where the node delay
+    matches and misses the tap buffers' own offset (1.4 ps at ss), which the fit run measures.
+    """
+    tap_fit = dllmeas.fit_delay(fit_v, np.asarray(tap_error, dtype=float) + PERIOD, order=2)
+    low, high = tap_fit.domain
+    if not low <= settled_v <= high:
+        raise BenchError(f"settled vctrl {settled_v:.5f} V lies outside the fit run's {low:.5f} to {high:.5f} V")
+    if not kd > 0:
+        raise BenchError(f"Kd {kd:.3e} s/V is not positive")
+    return settled_v + (tap_fit(settled_v) - PERIOD) / kd
 
 
 def save_series(path, at, err, late, vctrl):

@@ -375,3 +375,24 @@ def test_block_figures_parse_or_fail(monkeypatch, tmp_path, code, text, ok):
     else:
         with pytest.raises(loop.BenchError):
             loop._ngspice_figures(deck, ["offset"])
+
+
+def test_held_start_moves_by_the_fit_error():
+    kd = 0.68e-9
+    v = np.array([0.4077, 0.4227, 0.4377])
+    error = -kd * (v - 0.4350)
+    start = loop.held_start(0.43733, v, error, kd)
+    assert start == pytest.approx(0.4350, abs=1e-6)
+    # a late tap moves the start up, an early one down
+    assert loop.held_start(0.4300, v, error, kd) > 0.4300
+    assert loop.held_start(0.4370, v, error, kd) < 0.4370
+
+
+def test_held_start_bad_input_fails():
+    v = np.array([0.40, 0.42, 0.44])
+    with pytest.raises(loop.BenchError):
+        loop.held_start(0.45, v, [1e-12, 0.0, -1e-12], 0.6e-9)
+    with pytest.raises(loop.BenchError):
+        loop.held_start(0.42, v, [1e-12, 0.0, -1e-12], -0.6e-9)
+    with pytest.raises(Exception):
+        loop.held_start(0.42, v, [1e-12, 0.0], 0.6e-9)
