@@ -51,4 +51,19 @@ module dll_core_model (
       assert (line_delay_s > 0.5 * period_s && line_delay_s < 1.5 * period_s)
         else $error("locked with D = %g ps at T = %g ps", line_delay_s * 1e12, period_s * 1e12);
 
+  // The table holds D flat past its ends, so a loop locked out there has no gain and its result
+  // means nothing. Report the first excursion of each lock only, because a loop locked at the
+  // edge of the table crosses it on every dither.
+  logic table_reported = 1'b0;
+
+  always @(negedge tap0) begin
+    if (locked !== 1'b1) begin
+      table_reported = 1'b0;
+    end else if (!table_reported && (vctrl < line_v[0] || vctrl > line_v[line_nv - 1])) begin
+      table_reported = 1'b1;
+      $error("locked with vctrl = %.4f V outside the line table (%.4f to %.4f V)",
+             vctrl, line_v[0], line_v[line_nv - 1]);
+    end
+  end
+
 endmodule

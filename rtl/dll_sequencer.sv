@@ -53,6 +53,7 @@ module dll_sequencer (
   logic [3:0]  outside_run, outside_run_n;
   logic        outside_high, outside_high_n;
   logic        seen_early, seen_early_n;
+  logic        top, top_n;
   logic        locked_n, fail_n;
 
   // flags and comparator sampled on the falling edge
@@ -103,6 +104,7 @@ module dll_sequencer (
     outside_run_n  = outside_run;
     outside_high_n = outside_high;
     seen_early_n   = seen_early;
+    top_n          = top;
     locked_n       = locked;
     fail_n         = 1'b0;
     lock_lost      = 1'b0;
@@ -149,7 +151,12 @@ module dll_sequencer (
           end else begin
             if (early_s)
               seen_early_n = 1'b1;
-            if (coarse == 5'd31) begin
+            if (coarse == 5'd31 && early_s) begin
+              state_n  = FINE;
+              top_n    = 1'b1;
+              band_n   = band + 9'd1;
+              wait_n   = 4'd1;
+            end else if (coarse == 5'd31) begin
               if (level == 2'd3) begin
                 state_n = FAILED;
               end else begin
@@ -166,10 +173,23 @@ module dll_sequencer (
         end
       end
 
-      // the coarse code above this one read late, so fine code 15 is followed by a known late
+      // Below the top coarse code the code above read late, so fine code 15 is followed by a
+      // known late. Above 496 there is no such code, and a top search that ends without a late
+      // moves on to the next level like a pass without a crossing.
       FINE: begin
         if (wait_count == 4'd0) begin
-          if (late_s || fine == 4'd15) begin
+          if (top && fine == 4'd15 && !late_s) begin
+            top_n = 1'b0;
+            if (level == 2'd3) begin
+              state_n = FAILED;
+            end else begin
+              state_n = PRESET;
+              level_n = level + 2'd1;
+              band_n  = 9'd0;
+              wait_n  = 4'(PRESET_CYCLES - 1);
+            end
+          end else if (late_s || fine == 4'd15) begin
+            top_n         = 1'b0;
             state_n       = RUN;
             band_n        = late_s ? band : band + 9'd1;
             timeout_n     = '0;
@@ -252,6 +272,7 @@ module dll_sequencer (
       level_n  = 2'd1;
       band_n   = 9'd0;
       wait_n   = 4'(PRESET_CYCLES - 1);
+      top_n    = 1'b0;
       locked_n = 1'b0;
       fail_n   = 1'b0;
       lock_lost = 1'b0;
@@ -275,6 +296,7 @@ module dll_sequencer (
       outside_run  <= '0;
       outside_high <= 1'b0;
       seen_early   <= 1'b0;
+      top          <= 1'b0;
       locked       <= 1'b0;
       fail         <= 1'b0;
     end else begin
@@ -288,6 +310,7 @@ module dll_sequencer (
       outside_run  <= outside_run_n;
       outside_high <= outside_high_n;
       seen_early   <= seen_early_n;
+      top          <= top_n;
       locked       <= locked_n;
       fail         <= fail_n;
     end
