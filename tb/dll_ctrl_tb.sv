@@ -6,6 +6,7 @@ module dll_ctrl_tb;
   localparam int  LOCK_LIMIT_CYCLES = 6000;    // input cycles from reset to lock
   localparam int  FAIL_LIMIT_CYCLES = 20000;   // input cycles from reset to FAIL
   localparam int  LOCKED_FALL_PCLK  = 22;      // pclk cycles from a clock stop to locked low
+  localparam real OUTAGE_S          = 3e-6;    // length of the input clock stop
   localparam real LOCK_ERROR_S      = 20e-12;  // largest |error| while locked
   localparam int  LOCK_ERROR_GRACE  = 48;      // divided cycles a locked loop may exceed it
   localparam real RELEASE_LOW_S     = -2e-12;  // error at release: the first late code
@@ -29,7 +30,7 @@ module dll_ctrl_tb;
   logic [30:0] c;
   logic [14:0] f;
   logic [1:0]  pre;
-  logic        cp_en, locked, fail, clk_div, clk_div_in, late;
+  logic        cp_en, locked, fail, clk_div, late;
   logic        late_seen, early_seen, guard, cmp_hi, cmp_lo;
   logic [31:0] prdata;
   logic        pready, pslverr;
@@ -43,7 +44,7 @@ module dll_ctrl_tb;
   );
 
   dll_ctrl dut (
-    .clk_div(clk_div_in), .rst_n, .late_seen, .early_seen, .guard,
+    .clk_div, .rst_n, .late_seen, .early_seen, .guard,
     .cmp_hi, .cmp_lo, .c, .f, .pre, .cp_en, .locked, .fail,
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr
   );
@@ -54,17 +55,13 @@ module dll_ctrl_tb;
     fork
       forever begin
         #(period_fs / 2.0);
-        ckin = 1'b1;
+        ckin = clock_on;
         #(period_fs / 2.0);
         ckin = 1'b0;
       end
       forever #(pclk_fs / 2.0) pclk = ~pclk;
     join
   end
-
-  // The model's receiver holds tap0 high for half of any gap in its input, so it can't resume
-  // after a stop. The clock-stop case therefore stops clk_div at the logic's input.
-  assign clk_div_in = clk_div && clock_on;
 
   // counters and checks
   int unsigned cycles = 0, failures = 0, lock_rises = 0, lock_falls = 0, bad_locked = 0;
@@ -226,8 +223,10 @@ module dll_ctrl_tb;
              case_name, result(), outcome, lock_falls, band_of(c, f), error_s * 1e12);
   endtask
 
+  // The input clock itself stops for a few microseconds. clk_div stops with it, wherever it
+  // happens to be, and the watchdog must take the logic down and hold the fast preset.
   task automatic case_clock_stop;
-    int          taken, pclk_cycles;
+    int          taken, pclk_cycles, outage_pclk, not_preset;
     logic [31:0] data;
     logic        error;
     power_on();
@@ -235,8 +234,9 @@ module dll_ctrl_tb;
     check(locked, "no first lock");
     hold(500);
 
-    // stop in the low half of clk_div
-    @(negedge clk_div);
+    // stop
+    outage_pclk = $rtoi(OUTAGE_S * 1e15 / pclk_fs);
+    @(negedge ckin);
     clock_on = 1'b0;
     pclk_cycles = 0;
     while (locked && pclk_cycles < 200) begin
@@ -252,10 +252,17 @@ module dll_ctrl_tb;
                     band_of(c, f), pre, cp_en));
     apb_read(STATUS, data, error);
     check(!data[2] && !data[0], $sformatf("STATUS reads %h while the clock is absent", data));
-    repeat (300) @(posedge pclk);
-    check(!locked && pre == 2'd1, "preset not held through the outage");
 
-    @(negedge clk_div);
+    // held through the outage, less the three cycles of the status read
+    not_preset = 0;
+    for (int cycle = pclk_cycles + 3; cycle < outage_pclk; cycle++) begin
+      @(posedge pclk);
+      if (locked || pre != 2'd1 || cp_en) not_preset++;
+    end
+    check(not_preset == 0, $sformatf("preset not held for %0d APB cycles of the outage",
+                                     not_preset));
+
+    // restart
     clock_on = 1'b1;
     wait_lock(LOCK_LIMIT_CYCLES, taken);
     check(locked, "no lock after the clock returned");
@@ -264,8 +271,8 @@ module dll_ctrl_tb;
     check(data[2] && data[0], $sformatf("STATUS reads %h after the clock returned", data));
     apb_read(EVENTS, data, error);
     check(data[15:0] == 16'd1, $sformatf("EVENTS counts %0d losses for one outage", data[15:0]));
-    $display("case %s: %s, locked fell after %0d APB cycles, lock again after %0d input cycles",
-             case_name, result(), pclk_cycles, taken);
+    $display("case %s: %s, locked fell after %0d APB cycles, input stopped for %0d APB cycles, lock again after %0d input cycles",
+             case_name, result(), pclk_cycles, outage_pclk, taken);
   endtask
 
   task automatic case_reset_in_pass;
