@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -62,11 +63,17 @@ def frequencies(params, temp):
     # can't reach T, so tracking must carry the band to 511 and hold it there.
     low_v = max(params["line_v"][0], scalars["cmp_lo_threshold"] - 0.005)
     top_end = 0.5 * (line_delay(params, 510, low_v, temp) + line_delay(params, 511, low_v, temp))
+
+    # A crossing among the fine codes of the top coarse code (497 to 511) at the slow level, which
+    # the start-up must find with no coarse code above it.
+    top_fine = 0.5 * (line_delay(params, 503, scalars["vps"], temp)
+                      + line_delay(params, 504, scalars["vps"], temp))
     return {
         "above": REACH_MARGIN / line.min(),
         "below": 1.0 / (REACH_MARGIN * line.max()),
         "top_start": 1.0 / line_delay(params, 488, scalars["vps"], temp),
         "top_end": 1.0 / top_end,
+        "top_fine": 1.0 / top_fine,
     }
 
 
@@ -96,6 +103,8 @@ def cases(sets):
         ("top_band_ff", "dll_ctrl_tb", "ff",
          {"case": "top_band", "freq": sets["ff"]["top_start"], "temp": -40.0,
           "end_freq": sets["ff"]["top_end"]}),
+        ("top_fine_ff", "dll_ctrl_tb", "ff",
+         {"case": "lock", "freq": sets["ff"]["top_fine"], "temp": -40.0}),
     ]
     for ghz in (1.2, 1.8):
         for ratio in ("pclk_half", "pclk_twice"):
@@ -240,9 +249,20 @@ def main():
     print(f"reset_unknowns = {unknowns}")
 
 
+def cpu_seconds():
+    """User and system CPU of this process and of every simulator run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 if __name__ == "__main__":
+    # the figure is printed on a failed run too, because the CPU was spent all the same
+    status = 0
     try:
         main()
     except (BenchError, modelparams.ParamError) as error:
         print(f"logic bench: {error}", file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+    sys.exit(status)

@@ -1,5 +1,6 @@
 """Logic bench: reading the testbench output, and the input frequencies drawn from a set."""
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -149,3 +150,16 @@ def test_case_labels_are_unique():
     labels = [label for label, _, _, _ in logic.cases(sets)]
     assert len(labels) == len(set(labels))
     assert all(any(name in label for label in labels) for name in logic.SETS)
+
+
+def test_top_fine_period_lies_between_bands_503_and_504_at_the_slow_level():
+    freq = logic.frequencies(params(), -40.0)
+    # vps = 0.35 lies halfway between the first two vctrl points, so D is 1.1 times (400 ps + b)
+    assert freq["top_fine"] == pytest.approx(1.0 / (903.5e-12 * 1.1))
+    assert freq["top_fine"] < freq["top_start"]
+
+
+def test_cpu_seconds_include_the_simulator_runs():
+    before = logic.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    assert logic.cpu_seconds() - before > 0.05
