@@ -30,7 +30,7 @@ noise of `timing_noise_rms` is added to e[n] before the decision, from `$dist_no
 | File | Block | What it does |
 |---|---|---|
 | dll_model_pkg.sv | parameters | reads the file, holds the tables, interpolates D and Icp |
-| dll_rx_model.sv | receiver | tap0 from ckin, period of the last cycle, duty `rx_duty` |
+| dll_rx_model.sv | receiver | tap0 from ckin, period of the last cycle, duty `rx_duty`, resumes after a gap |
 | dll_line_model.sv | line and tap buffers | band from c and f, D(b, v, temp) plus `tap_offset` |
 | dll_pd_model.sv | detector | decision, window edges, noise, latency pipeline |
 | dll_pump_model.sv | pump, bias, Cf | vctrl update, presets, leakage |
@@ -43,6 +43,17 @@ The guard is evaluated at every tap0 edge from D/T of the last cycle. Tap k is t
 last rising edge, k·D/16 after a tap0 edge, lies less than `rx_duty`·T back. A divided cycle has
 guard high only when tap 4 was low and tap 12 high at all of its tap0 edges, so D = 2T and D = 3T
 both read low.
+
+When the input stops, tap0 stops with it after its high time. A cycle more than twice as long as
+the one before is taken as a gap. Its period (the port period_s, which the detector and pump use)
+is the whole gap, but its high time is taken from the cycle before, so tap0 toggles again from the
+first edge back. For example, after a 3 us stop at 1.5 GHz the first cycle back has D/T far under
+`pd_low_edge`, so it reads late, and the pump integrates its leakage over the 3 us unless a preset
+holds vctrl.
+
+The model holds D flat past the ends of the line table, where the loop has no gain. A set whose
+table stops short of the window can then lose lock for reasons the circuit does not have, so a lock
+with vctrl outside the table is reported as an error.
 
 The receiver delay is a module parameter (`DELAY_S`, default 0) and not an entry of the file, because
 it moves every tap alike and the loop never sees it. Band lines that change at a clk_div edge act on
@@ -70,6 +81,7 @@ line table is a fitted form. Its first lines say which figures it matches.
 | one decision a cycle | detector | the decision count differs from the cycle count |
 | band code legal | line | c or f unknown, or not a thermometer code, at a tap0 edge |
 | window under lock | top | `locked` is high and D lies outside (0.5T, 1.5T) |
+| line table under lock | top | `locked` is high and vctrl lies outside the line table, once per lock |
 | parameters read | receiver | an input edge arrives before the file was read |
 
 An assertion prints `ERROR`, which benches/modelrun.py turns into a failed run.

@@ -29,11 +29,15 @@ until the first late. At that band it releases the preset (pre = 0) and enables 
 If the fine code reaches 15 without a late, the next code up (the coarse code that read late) is
 used.
 
-A pass that reaches coarse code 31 without a crossing moves on to the next level (middle, then
-slow, pre = 2 and 3). At the slow level it ends in FAIL. The coarse code saturates at 31, so the
-band never wraps. As an example, take the lock case at 1.5 GHz with the model's development set at
-25 C. The fast pass reads late at bands 0 to 64, where D < T/2, reads early from band 80 on and
-reads late again at band 320. The fine search starts at 304 and releases at 312, its first late.
+Coarse code 31 (band 496) has no code above it. When it reads early, the fine search runs upward
+from it to band 511 and releases at the first late. Band 511 reading early too means T is beyond
+the line at this level, so the search moves on like a pass without a crossing. A pass that reaches
+coarse code 31 without a crossing moves on to the next level (middle, then slow, pre = 2 and 3).
+At the slow level it ends in FAIL. The coarse code saturates at 31, so the band never wraps.
+
+As an example, take the lock case at 1.5 GHz with the model's development set at 25 C. The fast
+pass reads late at bands 0 to 64, where D < T/2, reads early from band 80 on and reads late again
+at band 320. The fine search starts at 304 and releases at 312, its first late.
 
 The first decision after a step still sees the old code, because an edge was in flight when the
 code changed. Going up, that can only add an early flag. After the step back it would be a stale
@@ -166,45 +170,58 @@ their frequencies from the set's line table.
 | lock at 1.2, 1.5, 1.8 GHz, each set | lock within 6000 input cycles, held for 1000, STATUS and EVENTS agree |
 | unreachable, above and below, each set | FAIL within 20000 input cycles, never locked (input 25 % beyond the line's whole table) |
 | frequency_step (tt) | 1.5 to 1.44 GHz while locked: tracked, or lost and regained, with the loss counted |
-| clock_stop (tt) | locked falls within 22 APB cycles (16 silent cycles after the last echo), outputs at reset values, clock_present reads 0, lock again after the clock returns, one loss counted |
+| clock_stop (tt) | ckin stopped for 3 us: locked falls within 22 APB cycles (16 silent cycles after the last echo), outputs at reset values, clock_present reads 0, fast preset and pump off for the whole outage, lock again after the clock returns, one loss counted |
 | registers (tt) | reset values of CTRL and LOCKCFG, pslverr and zero data at 0x14, a write to 0x18 ignored, then a restart at a forced band (3 codes below the one found): lock there, the band held for 2000 input cycles, one restart counted |
 | reset_in_pass (tt) | rst_n in a coarse pass: outputs at reset values at once, lock again |
 | ramp (tt) | -40 to 125 C in 150000 input cycles (100 us at 1.5 GHz), no lost lock, the band moves |
 | top_band (ff) | input period drawn out to halfway between the delays of bands 510 and 511 at the lowest usable vctrl: the band runs to 511 and holds for 1500 divided cycles without a wrap or a loss; the line counts the comparator's requests for a higher band that the saturation refused |
+| top_fine (ff) | T halfway between the delays of bands 503 and 504 at the slow preset level: lock as in the lock cases, found by the upward fine search from coarse code 31 |
 | crossings, APB clock at half and twice clk_div, 1.2 and 1.8 GHz | 200 restarts and 200 forced losses at random phase, each counted exactly once, then cleared |
 
-The model's receiver holds tap0 high for half of any gap in its input, so it cannot resume after
-an input clock stop (its own assertion on one decision a cycle fires). The clock_stop case
-therefore stops clk_div between the model and the logic, which is what the watchdog sees.
+The clock_stop case stops ckin itself. The model's receiver stops toggling with it and starts
+again on the first edge back, so clk_div stops and returns as it would on the die.
+
+The bench prints its own CPU as `cpu_s`, the user and system time of the script and of every
+Icarus run it waited for.
 
 ### Results
 
-Run of `benches/logic.py` on this branch, with the development set in place of all three sets,
-Icarus 13, about 55 s of CPU on one core:
+Run of `signoff sim signoff/dll.toml logic` on this branch, with the measured tt, ss and ff sets
+that it holds (transistor schematics through the model bench, ff made at its commit 2208f50),
+Icarus 13, one core:
 
 | Figure | Value |
 |---|---|
-| cases | 25 |
-| failures | 0 |
+| cases | 26 |
+| cases_failed | 2 |
+| failures | 7 |
 | reset_unknowns | 0 |
-| lock, development set at 25 C | 950, 814 and 614 input cycles at 1.2, 1.5 and 1.8 GHz |
+| cpu_s | 27.3 |
 
-The same run with the model bench's measured ss set (`model_ss.params`, made at its branch's
-commit 632e0ab) in place of the development set also gives 25 cases and no failure. There the
-lock cases end with a phase error of -0.7 to -0.8 ps, the set's detector offset. That set is not
-committed on this branch, and the bench picks it up once it lands.
+Both failures come from the ff set, whose line table ends at the preset levels (0.341 to 0.593 V)
+while the window runs from 0.330 to 0.602 V. The model reports every lock with vctrl outside the
+table. In top_band_ff vctrl drifts under the table in each of five locks, and every one is lost
+because D is flat there. The case ends in FAIL once the period lies beyond band 511 at the slow
+level. lock_ff_1.8GHz locks at
+0.592 V and crosses the top of the table. The failure note on the top band at ff has the details.
 
-The top_band case runs on the ff set. The measured sets give the line only from the slow to the
-fast preset level, and the lower threshold lies under that, so the model's line is flat there. On
-the ss set the case lost lock on the way to band 511 (see the failure notes), and a measured ff set
-of the same form is expected to do the same.
+The same bench on a copy of this branch with the sets re-measured on the model bench's branch
+(line table from 3 mV under the window to 3 mV over it) gives 26 cases and no failure, with 31 s
+of CPU. There top_band_ff holds band 511 at 0.328 V for 1500 divided cycles without a loss, and the
+sequencer refuses 137 requests for a higher band. top_fine_ff locks at band 504 on both sets, and
+the sequencer before the upward fine search ends it in FAIL at band 496.
 
-The bottom band is not held in a closed-loop case. With the development set, band 0 is only used
-far above 1.8 GHz, where the loop lost lock at band steps (see the failure notes).
+The start-up on the ff set now takes about 240 input cycles longer when the crossing lies at the
+slow level, because the fast and middle passes run the fine codes of coarse code 31 as well. In
+lock_ff_1.2GHz the lock took 2574 input cycles, against 2094 before.
+
+The bottom band is not held in a closed-loop case. Band 0 is only used far above 1.8 GHz, where
+the loop lost lock at band steps on the development set (see the failure notes).
 
 The planted fault `tests/faults/logic_restart_two_flop.patch` passes the restart pulse through a
-two-flop synchroniser. Applied to a copy, it gives 589 failures, all in the four crossing cases:
-restarts are counted twice with the APB clock at half clk_div, and about half are lost at twice.
+two-flop synchroniser. Applied to a copy of this branch, it gives 596 failures. Of these, 589 are in
+the four crossing cases, where restarts are counted twice with the APB clock at half clk_div and
+about half are lost at twice. The other 7 are the two ff failures above.
 
-`yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"` gives 1421 generic cells, 319 of them flops,
-and no latch. The OpenROAD flow has not been run on this logic here.
+`yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"` gives 1495 generic cells, 320 of them flops,
+and no latch (`make synth` passes). The OpenROAD flow has not been run on this logic here.
