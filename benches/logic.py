@@ -68,12 +68,19 @@ def frequencies(params, temp):
     # the start-up must find with no coarse code above it.
     top_fine = 0.5 * (line_delay(params, 503, scalars["vps"], temp)
                       + line_delay(params, 504, scalars["vps"], temp))
+    # Bottom band: the mirror image, from band 24 at the fast level to a quarter of the step from
+    # band 0 to band 1 at 5 mV over the upper threshold. Halfway would leave vctrl on the threshold
+    # itself, because the steps at the bottom are small, and the refusals would go untested.
+    high_v = min(params["line_v"][-1], scalars["cmp_hi_threshold"] + 0.005)
+    bottom_end = 0.75 * line_delay(params, 0, high_v, temp) + 0.25 * line_delay(params, 1, high_v, temp)
     return {
         "above": REACH_MARGIN / line.min(),
         "below": 1.0 / (REACH_MARGIN * line.max()),
         "top_start": 1.0 / line_delay(params, 488, scalars["vps"], temp),
         "top_end": 1.0 / top_end,
         "top_fine": 1.0 / top_fine,
+        "bottom_start": 1.0 / line_delay(params, 24, scalars["vpf"], temp),
+        "bottom_end": 1.0 / bottom_end,
     }
 
 
@@ -103,6 +110,9 @@ def cases(sets):
         ("top_band_ff", "dll_ctrl_tb", "ff",
          {"case": "top_band", "freq": sets["ff"]["top_start"], "temp": -40.0,
           "end_freq": sets["ff"]["top_end"]}),
+        ("bottom_band_tt", "dll_ctrl_tb", "tt",
+         {"case": "bottom_band", "freq": sets["tt"]["bottom_start"], "temp": 25.0,
+          "end_freq": sets["tt"]["bottom_end"]}),
         ("top_fine_ff", "dll_ctrl_tb", "ff",
          {"case": "lock", "freq": sets["ff"]["top_fine"], "temp": -40.0}),
     ]

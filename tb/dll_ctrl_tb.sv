@@ -366,13 +366,13 @@ module dll_ctrl_tb;
              lock_falls - falls);
   endtask
 
-  // The input period is drawn out until tracking has carried the band to 511, where it must
-  // hold without a wrap or a lost lock. Where the model's line table reaches under the lower
-  // threshold, vctrl ends under the window and the comparator keeps asking for a higher band,
-  // which the case counts.
-  task automatic case_top_band;
-    int  taken, falls, lowest, ramp_cycles, asked;
-    real end_freq, start_period;
+  // The input period is drawn out (top) or in (bottom) until tracking has carried the band to 511
+  // or 0, where it must hold without a wrap or a lost lock. vctrl then ends outside the window
+  // and the comparator keeps asking for a band beyond the end, which the case counts.
+  task automatic case_end_band(input bit top);
+    int    taken, falls, farthest, ramp_cycles, asked, end_band;
+    real   end_freq, start_period;
+    string beyond;
     power_on();
     wait_lock(LOCK_LIMIT_CYCLES, taken);
     check(locked, "no first lock");
@@ -386,17 +386,23 @@ module dll_ctrl_tb;
       period_fs = start_period + (1e15 / end_freq - start_period) * (cycle + 8) / ramp_cycles;
     end
     hold(2000);
-    lowest = 511;
+
+    end_band = top ? 511 : 0;
+    farthest = end_band;
     asked = 0;
     repeat (1500) begin
       @(posedge clk_div);
-      if (band_of(c, f) < lowest) lowest = band_of(c, f);
-      if (dut.sequencer.step_up && dut.sequencer.band == 9'd511) asked++;
+      if (top ? band_of(c, f) < farthest : band_of(c, f) > farthest) farthest = band_of(c, f);
+      if (top ? dut.sequencer.step_up && dut.sequencer.band == 9'd511
+              : dut.sequencer.step_down && dut.sequencer.band == 9'd0)
+        asked++;
     end
-    check(lowest == 511, $sformatf("band left 511, down to %0d", lowest));
+    check(farthest == end_band, $sformatf("band left %0d, as far as %0d", end_band, farthest));
     check(lock_falls == falls, $sformatf("lock dropped %0d times", lock_falls - falls));
-    $display("case %s: %s, band held at %0d for 1500 divided cycles, vctrl %.3f V, %0d losses, %0d requests for a higher band",
-             case_name, result(), band_of(c, f), vctrl, lock_falls - falls, asked);
+    if (top) beyond = "higher";
+    else     beyond = "lower";
+    $display("case %s: %s, band held at %0d for 1500 divided cycles, vctrl %.3f V, %0d losses, %0d requests for a %s band",
+             case_name, result(), band_of(c, f), vctrl, lock_falls - falls, asked, beyond);
   endtask
 
   initial begin
@@ -415,7 +421,8 @@ module dll_ctrl_tb;
     else if (case_kind == "reset_in_pass")   case_reset_in_pass();
     else if (case_kind == "ramp")            case_ramp();
     else if (case_kind == "registers")       case_registers();
-    else if (case_kind == "top_band")        case_top_band();
+    else if (case_kind == "top_band")        case_end_band(1'b1);
+    else if (case_kind == "bottom_band")     case_end_band(1'b0);
     else $fatal(1, "unknown case %s", case_kind);
 
     $display("checks_failed = %0d", failures);

@@ -92,7 +92,7 @@ def params(reverse=False):
     line_t = np.array([-40.0, 125.0])
     line_d = np.array([[(400e-12 + 1e-12 * bands) * (1.2 - i * 0.2) * (1 + 0.5 * j)
                         for i in range(3)] for j in range(2)])
-    scalars = {"vps": 0.35, "cmp_lo_threshold": 0.32}
+    scalars = {"vps": 0.35, "vpf": 0.55, "cmp_lo_threshold": 0.32, "cmp_hi_threshold": 0.50}
     return {"scalars": scalars, "line_v": line_v, "line_t": line_t, "line_d": line_d}
 
 
@@ -157,6 +157,21 @@ def test_top_fine_period_lies_between_bands_503_and_504_at_the_slow_level():
     # vps = 0.35 lies halfway between the first two vctrl points, so D is 1.1 times (400 ps + b)
     assert freq["top_fine"] == pytest.approx(1.0 / (903.5e-12 * 1.1))
     assert freq["top_fine"] < freq["top_start"]
+
+
+def test_bottom_band_period_is_drawn_in():
+    freq = logic.frequencies(params(), -40.0)
+    # band 24 at vpf = 0.55 (0.85 times), then a quarter of the way from band 0 to band 1 at
+    # 0.505 V (0.895 times)
+    assert freq["bottom_start"] == pytest.approx(1.0 / (424e-12 * 0.85))
+    assert freq["bottom_end"] == pytest.approx(1.0 / (400.25e-12 * 0.895))
+
+
+def test_bottom_band_stops_at_the_top_of_the_table():
+    table = params()
+    table["scalars"]["cmp_hi_threshold"] = 0.62
+    freq = logic.frequencies(table, -40.0)
+    assert freq["bottom_end"] == pytest.approx(1.0 / (400.25e-12 * 0.8))
 
 
 def test_cpu_seconds_include_the_simulator_runs():

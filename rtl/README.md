@@ -175,6 +175,7 @@ their frequencies from the set's line table.
 | reset_in_pass (tt) | rst_n in a coarse pass: outputs at reset values at once, lock again |
 | ramp (tt) | -40 to 125 C in 150000 input cycles (100 us at 1.5 GHz), no lost lock, the band moves |
 | top_band (ff) | input period drawn out to halfway between the delays of bands 510 and 511 at the lowest usable vctrl: the band runs to 511 and holds for 1500 divided cycles without a wrap or a loss; the line counts the comparator's requests for a higher band that the saturation refused |
+| bottom_band (tt) | the mirror image: from band 24 at the fast level, the period drawn in to a quarter of the step from band 0 to band 1 at 5 mV over the upper threshold, band 0 held for 1500 divided cycles without a wrap or a loss, refused requests for a lower band counted |
 | top_fine (ff) | T halfway between the delays of bands 503 and 504 at the slow preset level: lock as in the lock cases, found by the upward fine search from coarse code 31 |
 | crossings, APB clock at half and twice clk_div, 1.2 and 1.8 GHz | 200 restarts and 200 forced losses at random phase, each counted exactly once, then cleared |
 
@@ -187,26 +188,26 @@ Icarus run it waited for.
 ### Results
 
 Run of `signoff sim signoff/dll.toml logic` on this branch, with the measured tt, ss and ff sets
-that it holds (transistor schematics through the model bench, ff made at its commit 2208f50),
+that it holds (transistor schematics through the model bench, ss and ff made at its commit 2208f50),
 Icarus 13, one core:
 
 | Figure | Value |
 |---|---|
-| cases | 26 |
+| cases | 27 |
 | cases_failed | 2 |
 | failures | 7 |
 | reset_unknowns | 0 |
-| cpu_s | 27.3 |
+| cpu_s | 32.2 |
 
 Both failures come from the ff set, whose line table ends at the preset levels (0.341 to 0.593 V)
 while the window runs from 0.330 to 0.602 V. The model reports every lock with vctrl outside the
 table. In top_band_ff vctrl drifts under the table in each of five locks, and every one is lost
 because D is flat there. The case ends in FAIL once the period lies beyond band 511 at the slow
-level. lock_ff_1.8GHz locks at
-0.592 V and crosses the top of the table. The failure note on the top band at ff has the details.
+level. lock_ff_1.8GHz locks at 0.592 V and crosses the top of the table. The failure note on the
+top band at ff has the details.
 
 The same bench on a copy of this branch with the sets re-measured on the model bench's branch
-(line table from 3 mV under the window to 3 mV over it) gives 26 cases and no failure, with 31 s
+(line table from 3 mV under the window to 3 mV over it) gives 27 cases and no failure, with 37 s
 of CPU. There top_band_ff holds band 511 at 0.328 V for 1500 divided cycles without a loss, and the
 sequencer refuses 137 requests for a higher band. top_fine_ff locks at band 504 on both sets, and
 the sequencer before the upward fine search ends it in FAIL at band 496.
@@ -215,11 +216,13 @@ The start-up on the ff set now takes about 240 input cycles longer when the cros
 slow level, because the fast and middle passes run the fine codes of coarse code 31 as well. In
 lock_ff_1.2GHz the lock took 2574 input cycles, against 2094 before.
 
-The bottom band is not held in a closed-loop case. Band 0 is only used far above 1.8 GHz, where
-the loop lost lock at band steps on the development set (see the failure notes).
+Band 0 is only used far above the specified range, at about 3.8 GHz on the tt set, so the case
+checks the logic rather than a use of the line. bottom_band_tt holds band 0 at 0.576 V, over the
+upper threshold, for 1500 divided cycles with no loss, and the sequencer refuses 136 requests for a
+lower band.
 
 The planted fault `tests/faults/logic_restart_two_flop.patch` passes the restart pulse through a
-two-flop synchroniser. Applied to a copy of this branch, it gives 596 failures. Of these, 589 are in
+two-flop synchroniser. Applied to a copy of this branch at aeb341f, it gives 596 failures. Of these, 589 are in
 the four crossing cases, where restarts are counted twice with the APB clock at half clk_div and
 about half are lost at twice. The other 7 are the two ff failures above.
 
