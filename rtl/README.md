@@ -188,8 +188,8 @@ Icarus run it waited for.
 ### Results
 
 Run of `signoff sim signoff/dll.toml logic` on this branch, with the measured tt, ss and ff sets
-that it holds (transistor schematics through the model bench, ss made at its commit 4ce57c7 and ff at 2208f50),
-Icarus 13, one core:
+that it holds (transistor schematics through the model bench, ss made at its commit 4ce57c7 and ff
+at 2208f50), Icarus 13, one core:
 
 | Figure | Value |
 |---|---|
