@@ -6,6 +6,7 @@ module dll_ctrl_tb;
   localparam int  LOCK_LIMIT_CYCLES = 6000;    // input cycles from reset to lock
   localparam int  FAIL_LIMIT_CYCLES = 20000;   // input cycles from reset to FAIL
   localparam int  LOCKED_FALL_PCLK  = 22;      // pclk cycles from a clock stop to locked low
+  localparam real OUTAGE_S          = 3e-6;    // length of the input clock stop
   localparam real LOCK_ERROR_S      = 20e-12;  // largest |error| while locked
   localparam int  LOCK_ERROR_GRACE  = 48;      // divided cycles a locked loop may exceed it
   localparam real RELEASE_LOW_S     = -2e-12;  // error at release: the first late code
@@ -29,7 +30,7 @@ module dll_ctrl_tb;
   logic [30:0] c;
   logic [14:0] f;
   logic [1:0]  pre;
-  logic        cp_en, locked, fail, clk_div, clk_div_in, late;
+  logic        cp_en, locked, fail, clk_div, late;
   logic        late_seen, early_seen, guard, cmp_hi, cmp_lo;
   logic [31:0] prdata;
   logic        pready, pslverr;
@@ -43,7 +44,7 @@ module dll_ctrl_tb;
   );
 
   dll_ctrl dut (
-    .clk_div(clk_div_in), .rst_n, .late_seen, .early_seen, .guard,
+    .clk_div, .rst_n, .late_seen, .early_seen, .guard,
     .cmp_hi, .cmp_lo, .c, .f, .pre, .cp_en, .locked, .fail,
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr
   );
@@ -54,17 +55,13 @@ module dll_ctrl_tb;
     fork
       forever begin
         #(period_fs / 2.0);
-        ckin = 1'b1;
+        ckin = clock_on;
         #(period_fs / 2.0);
         ckin = 1'b0;
       end
       forever #(pclk_fs / 2.0) pclk = ~pclk;
     join
   end
-
-  // The model's receiver holds tap0 high for half of any gap in its input, so it can't resume
-  // after a stop. The clock-stop case therefore stops clk_div at the logic's input.
-  assign clk_div_in = clk_div && clock_on;
 
   // counters and checks
   int unsigned cycles = 0, failures = 0, lock_rises = 0, lock_falls = 0, bad_locked = 0;
@@ -226,8 +223,10 @@ module dll_ctrl_tb;
              case_name, result(), outcome, lock_falls, band_of(c, f), error_s * 1e12);
   endtask
 
+  // The input clock itself stops for a few microseconds. clk_div stops with it, wherever it
+  // happens to be, and the watchdog must take the logic down and hold the fast preset.
   task automatic case_clock_stop;
-    int          taken, pclk_cycles;
+    int          taken, pclk_cycles, outage_pclk, not_preset;
     logic [31:0] data;
     logic        error;
     power_on();
@@ -235,8 +234,9 @@ module dll_ctrl_tb;
     check(locked, "no first lock");
     hold(500);
 
-    // stop in the low half of clk_div
-    @(negedge clk_div);
+    // stop
+    outage_pclk = $rtoi(OUTAGE_S * 1e15 / pclk_fs);
+    @(negedge ckin);
     clock_on = 1'b0;
     pclk_cycles = 0;
     while (locked && pclk_cycles < 200) begin
@@ -252,10 +252,17 @@ module dll_ctrl_tb;
                     band_of(c, f), pre, cp_en));
     apb_read(STATUS, data, error);
     check(!data[2] && !data[0], $sformatf("STATUS reads %h while the clock is absent", data));
-    repeat (300) @(posedge pclk);
-    check(!locked && pre == 2'd1, "preset not held through the outage");
 
-    @(negedge clk_div);
+    // held through the outage, less the three cycles of the status read
+    not_preset = 0;
+    for (int cycle = pclk_cycles + 3; cycle < outage_pclk; cycle++) begin
+      @(posedge pclk);
+      if (locked || pre != 2'd1 || cp_en) not_preset++;
+    end
+    check(not_preset == 0, $sformatf("preset not held for %0d APB cycles of the outage",
+                                     not_preset));
+
+    // restart
     clock_on = 1'b1;
     wait_lock(LOCK_LIMIT_CYCLES, taken);
     check(locked, "no lock after the clock returned");
@@ -264,8 +271,8 @@ module dll_ctrl_tb;
     check(data[2] && data[0], $sformatf("STATUS reads %h after the clock returned", data));
     apb_read(EVENTS, data, error);
     check(data[15:0] == 16'd1, $sformatf("EVENTS counts %0d losses for one outage", data[15:0]));
-    $display("case %s: %s, locked fell after %0d APB cycles, lock again after %0d input cycles",
-             case_name, result(), pclk_cycles, taken);
+    $display("case %s: %s, locked fell after %0d APB cycles, input stopped for %0d APB cycles, lock again after %0d input cycles",
+             case_name, result(), pclk_cycles, outage_pclk, taken);
   endtask
 
   task automatic case_reset_in_pass;
@@ -359,13 +366,13 @@ module dll_ctrl_tb;
              lock_falls - falls);
   endtask
 
-  // The input period is drawn out until tracking has carried the band to 511, where it must
-  // hold without a wrap or a lost lock. Where the model's line table reaches under the lower
-  // threshold, vctrl ends under the window and the comparator keeps asking for a higher band,
-  // which the case counts.
-  task automatic case_top_band;
-    int  taken, falls, lowest, ramp_cycles, asked;
-    real end_freq, start_period;
+  // The input period is drawn out (top) or in (bottom) until tracking has carried the band to 511
+  // or 0, where it must hold without a wrap or a lost lock. vctrl then ends outside the window
+  // and the comparator keeps asking for a band beyond the end, which the case counts.
+  task automatic case_end_band(input bit top);
+    int    taken, falls, farthest, ramp_cycles, asked, end_band;
+    real   end_freq, start_period;
+    string beyond;
     power_on();
     wait_lock(LOCK_LIMIT_CYCLES, taken);
     check(locked, "no first lock");
@@ -379,17 +386,23 @@ module dll_ctrl_tb;
       period_fs = start_period + (1e15 / end_freq - start_period) * (cycle + 8) / ramp_cycles;
     end
     hold(2000);
-    lowest = 511;
+
+    end_band = top ? 511 : 0;
+    farthest = end_band;
     asked = 0;
     repeat (1500) begin
       @(posedge clk_div);
-      if (band_of(c, f) < lowest) lowest = band_of(c, f);
-      if (dut.sequencer.step_up && dut.sequencer.band == 9'd511) asked++;
+      if (top ? band_of(c, f) < farthest : band_of(c, f) > farthest) farthest = band_of(c, f);
+      if (top ? dut.sequencer.step_up && dut.sequencer.band == 9'd511
+              : dut.sequencer.step_down && dut.sequencer.band == 9'd0)
+        asked++;
     end
-    check(lowest == 511, $sformatf("band left 511, down to %0d", lowest));
+    check(farthest == end_band, $sformatf("band left %0d, as far as %0d", end_band, farthest));
     check(lock_falls == falls, $sformatf("lock dropped %0d times", lock_falls - falls));
-    $display("case %s: %s, band held at %0d for 1500 divided cycles, vctrl %.3f V, %0d losses, %0d requests for a higher band",
-             case_name, result(), band_of(c, f), vctrl, lock_falls - falls, asked);
+    if (top) beyond = "higher";
+    else     beyond = "lower";
+    $display("case %s: %s, band held at %0d for 1500 divided cycles, vctrl %.3f V, %0d losses, %0d requests for a %s band",
+             case_name, result(), band_of(c, f), vctrl, lock_falls - falls, asked, beyond);
   endtask
 
   initial begin
@@ -408,7 +421,8 @@ module dll_ctrl_tb;
     else if (case_kind == "reset_in_pass")   case_reset_in_pass();
     else if (case_kind == "ramp")            case_ramp();
     else if (case_kind == "registers")       case_registers();
-    else if (case_kind == "top_band")        case_top_band();
+    else if (case_kind == "top_band")        case_end_band(1'b1);
+    else if (case_kind == "bottom_band")     case_end_band(1'b0);
     else $fatal(1, "unknown case %s", case_kind);
 
     $display("checks_failed = %0d", failures);
