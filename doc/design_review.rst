@@ -25,8 +25,9 @@ First review of the plan
      - Three preset levels with a coarse pass at each, levels spaced so that each pass starts below T,
        then a fine search to the crossing. The band is 9 bits.
      - Line bench prints D(0) and D(496) at each preset level (``line.d0_pf_ps`` and the rest).
-       Logic bench ``lock_ff_1.2GHz`` (and every set at 1.2, 1.5 and 1.8 GHz), on the model's
-       development parameter set until the measured sets exist. Model cold start: pending.
+       Logic bench ``lock_ff_1.2GHz`` and every measured set (tt, ss, ff) at 1.2, 1.5 and 1.8 GHz.
+       Model bench cold start from reset at 1.2 GHz (``model.lock_cycles``) and at 1.5 and 1.8 GHz,
+       at every corner, on parameters measured in the same run.
    * - 2
      - The coarse sweep never reached the last code, so FAIL never fired and the band wrapped.
      - breaks function
@@ -47,7 +48,11 @@ First review of the plan
        48 MHz.
      - breaks bandwidth
      - delta between 0.035 and 0.18 ps, Icp mirrored from the starve current, K = 32.
-     - Model bandwidth at ff and 1.2 GHz: pending.
+     - Model bench ``model.bandwidth_mhz`` at 1.2, 1.5 and 1.8 GHz at every corner, with the
+       modulation amplitude printed. It misses: noiseless, the bang-bang gain is set by the 1 ps
+       modulation alone, and the measured pump step spreads from 0.003 to 0.27 ps over the window
+       (doc/failures/model-bandwidth-noiseless.md). Pending until the jitter estimate gives the
+       detector's own noise.
    * - 5
      - Flags cleared before the logic sampled them, so each sample held one decision and lock was never
        declared.
@@ -71,9 +76,11 @@ First review of the plan
        transistors on it tests neither delta nor the latency.
      - voids the model comparison
      - Compare on a 2 ps step of the input period, taken in lock.
-     - Loop bench period step (``loop.step_error_pct``): 8.0 % at tt, with a 1 ps step taken in
-       lock (doc/failures/loop-step-before-lock.md). Not run at ss and ff yet. The fault that
-       halves Icp: pending.
+     - Loop bench period step (``loop.step_error_pct``) at every corner: a 1 ps step of the
+       period on the whole transistor core in lock against the same step in the model, whose
+       parameters come from the bench's own block runs (doc/failures/loop-step-before-lock.md).
+       The circuit fault that moves a model row is the window comparator swap on the lock time
+       row, for the reason given here.
    * - 8
      - Binary load groups switch many units at a carry, and bits arriving tens of ps apart move an
        edge in flight by 13 to 24 ps.
@@ -116,7 +123,10 @@ Second review of the plan
        most one unit on and one off in any stage.
      - Line bench ``line.carry_shift_ps``: 2.08 ps at tt with skew, on the earlier stage. The split of
        the units over both inverters makes carries from an even coarse code about twice an ordinary
-       step (doc/failures/dstage-split-carry-step.md), which this run has yet to bound.
+       step (doc/failures/dstage-split-carry-step.md). The model bench measures that carry step in
+       whole-line runs at each temperature end, puts it into the model's line table at every even
+       coarse carry, and runs the 165 C ramps through it (``model.ramp_tap16_ps``). The edge in
+       flight at a carry on the present stage (``make carry``) is not run yet.
    * - 2
      - The held transistor run starts where the behavioural line settled. A fit error of 0.45 % starts
        tap 16 1 ps off, and with delta = 0.05 ps the 32 cycles never reach the lock point, so a 4 ps
@@ -124,10 +134,13 @@ Second review of the plan
      - voids the phase error and dither rows
      - The held run must show both decisions. Until it does, its start is moved by the mean error
        over Kd and the run repeated. Phase error and dither are taken over complete limit cycles only,
-       and the bench reports no figure where both decisions do not occur.
-     - Loop bench ``held`` runs, ``loop.held_limit_cycles`` (1, 2 and 3 complete limit cycles at tt, ss
-       and ff). At ss the first held run saw only early decisions and the second, moved by 1 ps over
-       Kd, locked.
+       and the bench reports no figure where both decisions do not occur. The held runs now start at
+       the settled vctrl moved by the tap-16 error that the fit run's whole core shows there, since
+       the behavioural settle line misses the tap buffers' offset (1.4 ps at ss).
+     - Loop bench ``held`` runs and ``loop.held_limit_cycles`` at every corner. Before the start was
+       corrected, the first held run at ss saw only early decisions (mean -1.05 ps, where the fit run
+       predicted about -1.3 ps) and the second, moved by 1 ps over Kd, locked. The period step only
+       counts when the step run shows both decisions before its step and after its recovery.
 
 Review of the thermometer loads
 -------------------------------

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Draw the committed PNG plots from the CSV files that the loop and line benches leave in build/."""
+"""Draw the committed PNG plots from the CSV files that the loop, line and model benches leave in build/."""
 
+import argparse
 import csv
 import sys
 from pathlib import Path
@@ -63,14 +64,45 @@ def tuning_curve(run_dirs):
     figure.savefig(OUT / "tuning_tt.png", dpi=90)
 
 
+def startup(run_dir):
+    data = read_csv(run_dir / "startup_1200.csv")
+    time_us = [t * 1e6 for t in data["time_s"]]
+    figure, (band, vctrl, locked) = plt.subplots(3, 1, figsize=(7, 5.5), sharex=True)
+    band.step(time_us, data["band"], where="post", lw=1)
+    band.set_ylabel("band code b")
+    vctrl.plot(time_us, data["vctrl"], lw=1, color="C1")
+    vctrl.set_ylabel("vctrl (V)")
+    locked.step(time_us, data["locked"], where="post", lw=1, color="C2", label="locked")
+    locked.step(time_us, [1.2 if p else 0 for p in data["pre"]], where="post", lw=0.8, color="grey",
+                ls="--", label="preset held")
+    locked.set_ylabel("state")
+    locked.set_yticks([0, 1])
+    locked.set_xlabel("time from reset release (us)")
+    locked.legend(fontsize=7, loc="center right")
+    corner = run_dir.name
+    figure.suptitle(f"Start-up from reset at 1.2 GHz, {corner} (real-number model with dll_ctrl, "
+                    "parameters from the model bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / f"startup_{corner}.png", dpi=90)
+
+
 def main(argv):
-    """plots.py [LOOP_RUN_DIR [LINE_RUN_DIR ...]]: defaults are the tt runs of `make loop` and `make line`."""
-    OUT.mkdir(parents=True, exist_ok=True)
+    """Defaults are the tt runs of `make loop`, `make line` and `make model`."""
     build = ROOT / "build" / "signoff"
-    loop_dir = Path(argv[1]) if len(argv) > 1 else build / "dll.sim.loop" / "spec" / "loop" / "tt"
-    line_dirs = [Path(arg) for arg in argv[2:]] or sorted((build / "dll.sim.line" / "spec" / "line").glob("tt_temp_*"))
-    lock_transient(loop_dir)
-    tuning_curve(line_dirs)
+    parser = argparse.ArgumentParser(description="redraw doc/plots from bench runs")
+    parser.add_argument("--loop", type=Path, default=build / "dll.sim.loop" / "spec" / "loop" / "tt")
+    parser.add_argument("--line", type=Path, nargs="*")
+    parser.add_argument("--model", type=Path, default=build / "dll.sim.model" / "spec" / "model" / "tt")
+    parser.add_argument("--only", choices=["loop", "line", "model"], nargs="*")
+    args = parser.parse_args(argv[1:])
+    OUT.mkdir(parents=True, exist_ok=True)
+    chosen = set(args.only or ["loop", "line", "model"])
+    if "loop" in chosen:
+        lock_transient(args.loop)
+    if "line" in chosen:
+        tuning_curve(args.line or sorted((build / "dll.sim.line" / "spec" / "line").glob("tt_temp_*")))
+    if "model" in chosen:
+        startup(args.model)
     return 0
 
 
