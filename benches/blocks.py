@@ -21,7 +21,7 @@ PUMP_POINTS = 8
 # The loop runs on until the comparators move the band, and the model holds D flat past its table,
 # so the table reaches just past the window. Chains at vlo - 15 mV lost their pulses at ss -40 C.
 LINE_OVERHANG = 0.003
-WORKERS = 2
+WORKERS = 3
 
 
 # Running decks
@@ -50,7 +50,7 @@ def run_wave(deck):
 
 
 def run_jobs(jobs):
-    """Run (runner, deck) pairs on two workers, longest first as given; return {deck: runner's result}."""
+    """Run (runner, deck) pairs on the workers, longest first as given; return {deck: runner's result}."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {deck: pool.submit(runner, deck) for runner, deck in jobs}
         return {deck: future.result() for deck, future in futures.items()}

@@ -46,7 +46,7 @@ def measure(workdir, header, netlist, vdd, passives):
     detector = blocks.pd_deck(workdir, header, netlist)
     _, segments, _ = blocks.cmp_schedule(levels)
     receiver = blocks.rx_deck(workdir, header, netlist, levels, line.PERIOD)
-    # slow end first, so the two workers finish together
+    # slow end first, so the workers finish together
     order = sorted(chains, key=lambda deck: chains[deck][1])
     jobs = [(blocks.run_text, detector), (lambda _: blocks.run_window(workdir, header, netlist, levels), "window")]
     jobs += [(blocks.run_wave, deck) for deck in order]
