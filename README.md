@@ -21,8 +21,9 @@ and capacitors.
 ```
 
 The line is 16 current-starved inverter pairs. Each stage carries 32 equal switched capacitor
-units on its first inverter's output, so the band code b = 16c + f sets the load in single-unit
-steps (31 coarse lines shared by all stages, 15 fine lines that add one unit to one stage each). The
+units, the even coarse ones on its first inverter's output and the odd ones and the fine unit on the
+second's, so the band code b = 16c + f sets the load in single-unit steps (31 coarse lines shared by
+all stages, 15 fine lines that add one unit to one stage each). The
 control voltage vctrl moves the delay within a band. A bang-bang detector built from three
 cross-coupled RS latches decides once per cycle whether tap 16 is late, and a current-steering
 charge pump moves vctrl by a small fixed step. The detector locks only when the line delay lies
@@ -182,7 +183,7 @@ DC operating point.
 | band | whole core, pump off, vctrl at the middle preset | the band at which T lies, from two codes |
 | fit | whole core, pump off, vctrl at three levels | D(vctrl) of ck16 against ck0, Kd and the edge time |
 | settle | detector, pump and bias, with tap buffers on tap0 and tap16; receiver and line are a stand-in that follows the fit | release from the middle preset with the band four codes off the crossing, until the loop has settled |
-| pump | bias cell and pump, vctrl held by a source at five levels around the middle preset (DC) | Icp up and down and the leakage, for the model |
+| pump | bias cell and pump, vctrl swept in DC over five levels around the middle preset, by the model bench's method (benches/blocks.py) | Icp up and down and the leakage, for the model |
 | detector | detector between two line-like nodes with tap buffers | its offset and the delay from ck0 to the late output, for the model |
 | held | whole core, every tap loaded by 2 fF | the loop started at the settled vctrl and held for 40 cycles |
 | step | the held run's deck, with the input period 1 ps longer from cycle 36 | the loop's recovery from the period step |
@@ -190,6 +191,11 @@ DC operating point.
 
 The pump and detector runs go beside the settle run, and the step run beside the held run, so they
 add CPU time but little wall time.
+
+The held runs start at the settled vctrl moved by the tap-16 error that the fit run's whole core
+shows there, over Kd. The settle run's line is behavioural up to the tap buffers, so it settles where
+the node delay matches and misses the buffers' own offset, which is 1.4 ps at ss. Before this
+correction the first held run at ss always started 1.05 ps early and had to be repeated.
 
 The held run must show both decisions. If its decisions are all one-sided, its start is moved by
 1 ps over Kd in the direction of the decisions and the run is repeated once (two held runs at most,
@@ -232,7 +238,7 @@ the corner, and never from the step run.
 | pump up, down and leakage | the pump run |
 | `cf` | Cf of the pump cell in the netlist, with cscale |
 | `pd_offset` | the detector run's offset plus `tap_offset`, because the model compares the tap-level error |
-| `pd_latency` | the detector's decision delay in whole periods, rounded up (1 at tt) |
+| `pd_latency` | the detector's decision delay in whole periods, rounded up (1 at every corner), as the model bench takes it |
 | ladder levels | the ladder run |
 | comparator thresholds, window edges, duty | not measured here, since the band is held and D stays near T |
 
@@ -253,7 +259,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/
 |---|---|
 | `make loop` | builds the netlists and runs the closed loop at typical, printing its figures |
 | `make test` | the test command (CI runs it through `.ci/run`): netlists, the measurement tests, and `signoff run` on every configuration |
-| `make plots` | redraws the PNG plots in doc/plots from the last loop and line runs at tt |
+| `make plots` | redraws the PNG plots in doc/plots from the last loop, line and model runs at tt |
 | `make swaps` | the loop at tt with the stand-in swap runs before it |
 | `make carry` | the line bench with its carry-step runs, at ss and ff |
 | `make logic` | the logic bench: dll_ctrl closed around the core model in Icarus, crossing cases and the reset test |
@@ -269,6 +275,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/
 | spice/ | hand-written levels above the leaves: line, window, div8, dll_core |
 | benches/ | benches (ngspice decks and the scripts around them) and the measurement library |
 | rtl/ | dll_ctrl, the SystemVerilog logic, with its own README (ports, registers, logic bench results) |
+| model/ | the real-number SystemVerilog model of the analog core, with its own README (equations, parameter file, assertions) |
 | tb/ | Icarus testbenches of the logic and the model |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, failure notes, plots |
