@@ -10,5 +10,5 @@ the fit run measures the tap buffers' offset from the node delay at 1.4 ps at ss
 0.2 ps at ff). At the settled vctrl the fit run already predicted a tap-16 error of about -1.3 ps.
 
 The held runs now start at the settled vctrl moved by the fit run's tap-16 error there, over Kd
-(`held_start` in benches/loop.py). In a loop run at ff after the change the first held run started
-0.28 ps from its mean and showed both decisions. The one-sided retry stays as it was.
+(`held_start` in benches/loop.py). In a loop run at ff after the change the first held run had a
+mean error of +0.28 ps and showed both decisions. The one-sided retry stays as it was.
