@@ -11,3 +11,7 @@ figures.
 Fix: both benches now take L = ceil(decision delay / T) from one function (blocks.latency_cycles),
 whose tests hold 87 ps at 1.5 GHz to L = 1. The loop bench's period step at tt, whose recovery time
 matched the transistors within 2 cycles with L = 1, supports that reading.
+
+The logic bench's parameter sets in tests/cases were measured before the fix and still carry L = 2.
+The logic bench closes its loops around the model with them, which is one cycle slower than the
+circuit, and passes all its cases so.
