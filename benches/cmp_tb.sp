@@ -1,5 +1,5 @@
 cmp testbench: offset, kickback and clock-to-out of the clocked comparator
-* run from /work/main with the kit's .spiceinit: ngspice -b benches/cmp_tb.sp
+* run from the repository root with the kit's .spiceinit: ngspice -b benches/cmp_tb.sp
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25

@@ -1,5 +1,5 @@
 * flags_tb: divider, detector and flags into a flop on clk_div's falling edge through a clock-tree delay
-* run from /work/main after make build/xschem/{pd,flags,tspc,tapbuf}.spice: ngspice -b benches/flags_tb.sp
+* run from the repository root after make build/xschem/{pd,flags,tspc,tapbuf}.spice: ngspice -b benches/flags_tb.sp
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25

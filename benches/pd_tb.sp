@@ -1,5 +1,5 @@
 * pd_tb: bang-bang detector offset, window and decision delay
-* run from /work/main after make build/xschem/pd.spice build/xschem/tapbuf.spice: ngspice -b benches/pd_tb.sp
+* run from the repository root after make build/xschem/pd.spice build/xschem/tapbuf.spice: ngspice -b benches/pd_tb.sp
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25

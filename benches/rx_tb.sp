@@ -1,5 +1,5 @@
 rx testbench: differential forwarded clock to one stage input
-* run from /work/main with the kit's .spiceinit: ngspice -b benches/rx_tb.sp
+* run from the repository root with the kit's .spiceinit: ngspice -b benches/rx_tb.sp
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25

@@ -32,66 +32,132 @@ inside that window.
 
 ## Results
 
-All figures come from ngspice runs of the schematic netlists (transistors) unless a row says
-otherwise, and the Model table below comes from the real-number model. There is no layout. "loop" is the loop bench at
-each corner in a run of `.ci/run` on a clean clone of commit 195a767 (`make loop` repeats it at tt);
-"line X" is the line bench at corner X and the temperature named, in the same run; block benches are
-the decks in benches/ at the corner named, run outside CI.
+Every figure below names its run and says whether it comes from transistors (ngspice on the
+schematic netlists) or from the model (the real-number SystemVerilog model with dll_ctrl in Icarus,
+on parameters that the model bench measured on transistors at the same corner). There is no layout.
+"CI run" is one run of `.ci/run` on a clean clone of commit fcd9728 with the lock beside it: `signoff
+run signoff/dll.toml` with every bench at every corner. Block benches are the decks in benches/ at the
+corner named, run outside CI.
+
+### Sign-off rows
+
+| Row | Limit | tt | ss | ff | Source, run | State |
+|---|---|---|---|---|---|---|
+| range_fast, tmin at -40 / 125 C | at most 555.6 ps | 246.4 / 289.8 ps | 328.8 / 385.5 ps | 191.9 / 225.5 ps | transistors, line bench, CI run | met |
+| range_slow, tmax at -40 / 125 C | at least 833.3 ps | 1661 / 1491 ps | 2930 / 2404 ps | 931.1 / 934.5 ps | transistors, line bench, CI run | met |
+| band_overlap at -40 / 125 C | at least 10 % | 99.44 / 98.65 % | 99.61 / 98.87 % | 99.05 / 98.68 % | transistors, line bench, CI run | met |
+| lock and lock_typical at 1.5 GHz | 1 | @@LOCKTT | @@LOCKSS | @@LOCKFF | transistors, loop bench, CI run | @@ |
+| phase_error (row at ss) | at most 3 ps | @@PETT | @@PESS | @@PEFF | transistors, loop bench held run, CI run | @@ |
+| dither | at most 4 ps | @@DTT | @@DSS | @@DFF | transistors, loop bench held run, CI run | @@ |
+| model_match (1 ps period step) | at most 20 % | @@MMTT | @@MMSS | @@MMFF | transistors against the model, loop bench, CI run | @@ |
+| lock_time at 1.2 GHz | at most 4,000 cycles | 985 | 673 | 2,553 | model, model bench, CI run | met |
+| ramp_lock, six 165 C ramps | 0 drops | 0 | 0 | 0 | model, model bench, CI run | met |
+| ramp_tap16 | at most 10 ps | 2.77 ps | 5.78 ps | 1.58 ps | model, model bench, CI run | met |
+| bandwidth, worst of 1.2, 1.5, 1.8 GHz at 1 ps | at most 50 MHz | 98.7 MHz | 75.9 MHz | 131.0 MHz | model (noiseless), model bench, CI run | missed, pending |
+| logic_bench (failed checks) | 0 | 0 of 27 cases | | | model with dll_ctrl, logic bench, CI run | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | dll_ctrl in Icarus, logic bench, CI run | met |
+| jitter, spacing, power | | | | | not built | pending |
+| logic_setup, logic_hold, logic_drc | | | | | flow not built | pending |
+
+The planted faults of signoff/dll.toml were caught in the CI run: the restart pulse through a
+two-flop synchroniser fails logic_bench, and the high window comparator with its inputs swapped
+fails lock_time at @@FAULTCORNERS.
 
 ### Closed loop at 1.5 GHz
 
+All figures are transistors, from the loop bench in the CI run.
+
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lock (1 = locked) | 1 | 1 | 1 | 1 | loop: settle run, then held run on the whole transistor core |
-| Mean phase error of tap 16 | +0.36 ps | -0.11 ps | +0.47 ps | 3 ps (row at ss) | loop, held run, over complete limit cycles |
-| Complete limit cycles in the held run | 1 | 2 | 3 | | loop, held run |
-| Dither of tap 16, peak to peak | 0.14 ps | 0.15 ps | 0.23 ps | 4 ps | loop, held run |
-| Dither in the settle run, peak to peak | 0.09 ps | 0.06 ps | 0.13 ps | | loop, settle run (behavioural line, transistor detector, pump and bias) |
-| Band used | 289 | 155 | 511 | | loop, band run (two codes and a secant step, then 2 codes off the crossing) |
-| Phase error at release from the middle preset | +4.5 ps | +9.4 ps | -5.1 ps | | loop, settle run |
-| Kd = -dD/dvctrl at the middle preset | 0.62 ps/mV | 0.68 ps/mV | 0.47 ps/mV | | loop, fit run |
-| Held runs needed before both decisions showed | 1 | 2 | 1 | | loop, held runs |
-| CPU per input cycle, whole transistor core | 16.1 s | 14.9 s | 16.3 s | 10 s (plan) | loop, held run, with eight benches sharing eight cores |
-| CPU of the whole loop bench | 1,832 s | 2,324 s | 1,847 s | | loop, sum of its runs |
+| Lock (1 = locked) | @@ | @@ | @@ | 1 | settle run, then held run on the whole transistor core |
+| Mean phase error of tap 16 | @@ | @@ | @@ | 3 ps (row at ss) | held run, over complete limit cycles |
+| Complete limit cycles in the held run | @@ | @@ | @@ | | held run |
+| Dither of tap 16, peak to peak | @@ | @@ | @@ | 4 ps | held run |
+| Held runs needed before both decisions showed | @@ | @@ | @@ | | held runs |
+| Band used | @@ | @@ | @@ | | band run, then 2 codes off the crossing |
+| Kd = -dD/dvctrl at the middle preset | @@ | @@ | @@ | | fit run |
+| CPU per input cycle, whole transistor core | @@ | @@ | @@ | 10 s (plan) | held run, with every bench of CI sharing eight cores |
+| CPU of the whole loop bench | @@ | @@ | @@ | | sum of its runs |
 
-The whole core has about 1,200 devices, and the bench's drivers about 200 more. At ss the first held
-run started 1.05 ps early of the detector's lock point and saw only early decisions, so the bench moved
-its start by 1 ps over Kd and the second run locked. The same loop at tt on the previous delay stage,
-whose units all sat on the first inverter, gave a phase error of 0.34 ps and a dither of 0.22 ps.
+The whole core has about 1,200 devices, and the bench's drivers about 200 more.
 
-### Period step at tt
+### Period step, model against transistors
 
-These figures come from one run of the loop bench at tt (`signoff sim signoff/dll.toml loop --corner
-tt` on commit 4bec1a1), transistors against the model. The step was not run at ss or ff yet. The
-held-run figures of that run agree with the table above (locked, phase error +0.36 ps, dither
-0.135 ps).
+A 1 ps step of the input period in lock, on the whole transistor core and in the model with the
+parameters that the same bench measured at the corner (loop bench, CI run).
 
-| Figure | Transistors | Model | Limit |
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| Recovery slope | 0.0451 ps a cycle | 0.0466 ps a cycle | |
-| Recovery time | 25 cycles | 23 cycles | |
-| `step_error_pct` (slope 3.3 %, time 8.0 %) | 8.0 % | | 20 % |
-| Tap-16 error in the limit cycle before the step | +0.29 to +0.43 ps | -0.50 to -0.36 ps | |
-| CPU of the step run, 73 cycles | 869 s | 0.8 s | |
-| CPU of the whole loop bench | 2,333 s, 24.5 minutes of wall time | | |
+| Recovery slope, transistors / model (ps a cycle) | @@ | @@ | @@ |
+| Recovery time, transistors / model (cycles) | @@ | @@ | @@ |
+| `step_error_pct` (limit 20 %) | @@ | @@ | @@ |
+| Step run length (transistor cycles) | @@ | @@ | @@ |
 
-The model's parameters came from the same run: Kd 0.622 ps/mV, Icp 100 nA at the lock point,
-Cf 0.8 pF, detector offset -0.002 ps, decision delay 87 ps (pd_latency 1) and a tap-minus-node
-offset of -0.44 ps. Note that the model sits about 0.8 ps below the transistors in lock. The
-detector's offset from its own run and the fit run's tap offset do not account for where the
-whole core locks, and the period step does not test it, since both recoveries are taken
-relative to the step.
+### Model
+
+The model bench (benches/model.py) measures the analog blocks on transistors at the corner, writes
+the model's parameter file from them, and runs the model with dll_ctrl. Every figure in this table is
+from the model, in the CI run. The model runs noiseless, so it gives no jitter figure.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Input cycles from reset to lock at 1.2 GHz | 985 | 673 | 2,553 | 4,000 |
+| Input cycles from reset to lock at 1.5 GHz | 793 | 721 | 2,401 | |
+| Input cycles from reset to lock at 1.8 GHz | 785 | 633 | 977 | |
+| Lock drops in the six 165 °C ramps (1.2, 1.5, 1.8 GHz, rising and falling) | 0 | 0 | 0 | 0 |
+| Largest tap-16 excursion in the ramps | 2.77 ps | 5.78 ps | 1.58 ps | 10 ps |
+| Band changes in the rising ramps at 1.2 / 1.5 / 1.8 GHz | 74 / 61 / 59 | 50 / 49 / 48 | 5 / 0 / 89 | |
+| Bandwidth at 1 ps of modulation, 1.2 / 1.5 / 1.8 GHz | 62.0 / 98.7 / 61.2 MHz | 75.9 / 49.5 / 69.8 MHz | 131.0 / 121.9 / 71.9 MHz | 50 MHz |
+| Bandwidth at 0.25 ps of modulation, worst | 209 MHz | 164 MHz | 297 MHz | |
+| Detector window, decision delay | 0.536T to 1.539T, 109 ps | 0.555T to 1.548T, 166 ps | 0.527T to 1.530T, 74 ps | |
+| Pump up/down mismatch, worst over vlo to vhi at -40 and 125 °C | 1.2 % | 3.9 % | 0.5 % | 2 % (plan) |
+| CPU of the model bench | 656 s | 607 s | 632 s | |
+
+Start-up is slowest at ff, where the crossing lies on the slow preset level, so the fast and middle
+passes run to their end first. The falling ramps change no band at any corner, because every start-up
+locks with vctrl near the top of the window and a cooling line only needs less current. The bandwidth
+misses the specification's 50 MHz almost everywhere. Without noise the bang-bang detector's gain is
+set by the modulation alone, and the plan sized the pump step for a detector linearised by its own
+timing noise, which the jitter estimate (not built yet) will give. The measured pump step also
+spreads far wider over the window than the plan's 0.035 to 0.18 ps
+(doc/failures/model-bandwidth-noiseless.md). The model bench's pump mismatch at ss comes from the
+sweep's bottom point, vlo itself, where Icp is about 1 nA. Over the usable window the pump bench
+(`make pump`) gives 0.46 % at worst.
+
+The parameter file holds the ladder levels and Cf from the netlist, the comparators' thresholds and
+senses, the detector's offset, window edges and latency, the receiver's duty cycle, D(b, vctrl) for
+every band at five vctrl levels from vlo - 3 mV to vhi + 3 mV, and Icp up and down and leakage at
+eight levels from vlo to vhi. The line and pump tables are measured at -40 and 125 °C at every
+corner, and the model interpolates between them, at tt also for the corner's own 25 °C. D(b) is
+summed from stage delays in short chains, as the line bench does, and two whole-line runs at the
+middle vctrl across a carry from an even c give the carry step that the chains miss. The three files
+are kept as tests/cases/model_tt.params, model_ss.params and model_ff.params for the logic bench.
+
+The planted fault tests/faults/circuit_window_swap.patch swaps the inputs of the high comparator in
+spice/window.spice. With it the bench measures cmp_hi's sense as -1, the model acts on it, and no
+start-up locks within 8,000 cycles, so lock_time fails (a model bench run at tt on an earlier line
+table, and the CI run).
+
+![Start-up at 1.2 GHz, tt (model)](doc/plots/startup_tt.png)
+
+### Logic
+
+dll_ctrl closed around the model at the measured tt, ss and ff sets (tests/cases/model_*.params,
+each naming the model bench run that made it), logic bench in the CI run: 27 cases, none failed,
+no unknown output after reset. rtl/README.md lists the cases and the logic's own figures.
 
 ### Line, range and bands
 
+Transistors, line bench in the CI run, at each corner and temperature end.
+
 | Run | tmin (ps) | tmax (ps) | overlap (%) | u max / min (ps) | rise minus fall D (ps) | line CPU (s) |
 |---|---|---|---|---|---|---|
-| line tt, -40 C | 246.4 | 1661 | 99.44 | 3.92 / 0.43 | +0.80 | 303 |
-| line tt, 125 C | 289.8 | 1491 | 98.65 | 3.32 / 0.58 | -1.85 | 266 |
-| line ss, -40 C | 328.8 | 2930 | 99.61 | 7.88 / 0.64 | -2.02 | 396 |
-| line ss, 125 C | 385.5 | 2404 | 98.87 | 5.22 / 0.83 | +4.81 | 333 |
-| line ff, -40 C | 191.9 | 931.1 | 99.05 | 2.02 / 0.20 | +0.20 | 250 |
-| line ff, 125 C | 225.5 | 934.5 | 98.68 | 2.01 / 0.43 | +0.72 | 229 |
+| line tt, -40 C | 246.4 | 1661 | 99.44 | 3.92 / 0.43 | +0.80 | 233 |
+| line tt, 125 C | 289.8 | 1491 | 98.65 | 3.32 / 0.58 | -1.85 | 195 |
+| line ss, -40 C | 328.8 | 2930 | 99.61 | 7.88 / 0.64 | -2.02 | 314 |
+| line ss, 125 C | 385.5 | 2404 | 98.87 | 5.22 / 0.83 | +4.81 | 252 |
+| line ff, -40 C | 191.9 | 931.1 | 99.05 | 2.02 / 0.20 | +0.20 | 188 |
+| line ff, 125 C | 225.5 | 934.5 | 98.68 | 2.01 / 0.43 | +0.72 | 168 |
 | Limit | at most 555.6 | at least 833.3 | at least 10 | plan: 0 < u at most 3, at most 1.6 at ss | | |
 
 At band 0 and the fast end, the 20-80 % rising edge times of ck0, ck8 and ck16 are 9.6, 9.1 and
@@ -124,51 +190,15 @@ locked at every step: stand-in detector and pump, then the transistor detector, 
 pump and bias (the settle run), then the whole core (the held run). The first two steps come from one
 loop run at tt on the previous delay stage, and the last two from the loop run at tt above.
 
-### Model
-
-The model bench (benches/model.py) measures the analog blocks on the transistor schematics at the
-corner, writes the model's parameter file from them, and then runs the real-number model with
-dll_ctrl in Icarus. Every figure in this table is from the model with those parameters, in one
-`signoff sim signoff/dll.toml model --corner X` run at each corner (ss and ff of commit 3e01f36, tt
-of 7885f54, whose bench is the same). The model runs noiseless, so no jitter figure is given.
-
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Input cycles from reset to lock at 1.2 GHz | 985 | 673 | 2,073 | 4,000 |
-| Input cycles from reset to lock at 1.5 GHz | 793 | 721 | 1,921 | |
-| Input cycles from reset to lock at 1.8 GHz | 785 | 633 | 977 | |
-| Lock drops in the 165 °C ramps, six runs | 0 | 0 | 0 | 0 |
-| Largest tap-16 excursion in the ramps | 2.67 ps | 5.75 ps | 1.49 ps | 10 ps |
-| Bandwidth at 1 ps of period modulation, worst of 1.2, 1.5 and 1.8 GHz | 100.5 MHz (1.5 GHz) | 76.3 MHz (1.2 GHz) | 131.1 MHz (1.2 GHz) | 50 MHz |
-| Pump up/down mismatch, worst over the window at -40 and 125 °C | 1.3 % | 3.9 % | 0.5 % | 2 % (plan) |
-| CPU of the model bench | 605 s | 648 s | 632 s | |
-
-The parameter file holds the ladder levels and Cf from the netlist, the comparators' thresholds and
-senses, the detector's offset, window edges and latency, the receiver's duty cycle, D(b, vctrl) for
-every band at five vctrl levels from vlo - 3 mV to vhi + 3 mV, and Icp up and down and leakage at
-eight levels from vlo to vhi. The line and pump tables are measured at -40 and 125 °C at every
-corner, and the model interpolates between them, at tt also for the corner's own 25 °C. D(b) is
-summed from stage delays in short chains, as the line bench does, and two whole-line runs at the
-middle vctrl across a carry from an even c give the carry step that the chains miss. The three files
-are kept as tests/cases/model_tt.params, model_ss.params and model_ff.params for the logic bench.
-
-The bandwidth misses the specification's 50 MHz at every corner. The pump figures are from the
-repaired pump, whose up source no longer stops at its off current at the bottom of the window. A
-line table that ended 10 mV inside the window made the model lose lock in one ramp at ff
-(doc/failures/model-table-ends-at-usable-window.md).
-
-The planted fault tests/faults/circuit_window_swap.patch swaps the inputs of the high comparator in
-spice/window.spice. In a run at tt with it, the bench measures cmp_hi's sense as -1, the model acts
-on it, and no start-up locks within 8,000 cycles at 1.2, 1.5 or 1.8 GHz, so lock_time fails (1,081
-cycles without it, with the line table of that run).
-
 Every figure not met yet, and every row of the specification that is not built yet, is listed in
 `signoff/pending` with its reason, and CI prints that list.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
-The plots are generated by scripts/plots.py from the CSV files that the loop and line benches write.
+The plots are generated by scripts/plots.py from the CSV files that the loop, line and model benches
+write. The lock transient and the tuning curves come from the loop and line runs at tt named in their
+titles; the start-up plot comes from the model bench at tt in the CI run.
 
 ## How the closed loop is checked
 
