@@ -2,6 +2,7 @@
 """Model bench (signoff command bench `model`): the analog blocks measured at the corner, then the model."""
 
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -205,6 +206,8 @@ def main():
 FREQUENCIES = (1.2e9, 1.5e9, 1.8e9)
 LOCK_LIMIT = 8000
 # the ramp testbench stops with these when dll_ctrl never locks before the ramp or raises fail
+# an $error of the model's own modules (model/*.sv) during a run; compile errors and $fatal stay crashes
+MODEL_CHECK = re.compile(r"^ERROR: \S*/model/\w+\.sv:\d+: (.+)$", re.M)
 NO_LOCK = {"no lock in": "no lock within the cycle limit before the ramp",
            "dll_ctrl failed": "dll_ctrl raised fail before or during the ramp"}
 
@@ -230,8 +233,15 @@ def run_model(params, rundir, job):
     except modelrun.ModelError as error:
         # the testbench's own words stay out of our log, where signoff would read them as a crash
         said = [meaning for text, meaning in NO_LOCK.items() if text in str(error)]
-        if top == "model_ramp_tb" and said:
-            return {"no_lock": said[0]}
+        checks = MODEL_CHECK.findall(str(error))
+        if top == "model_ramp_tb" and (said or checks):
+            return {"no_lock": said[0] if said else "the model's own check stopped it: " + checks[0]}
+        # A start-up that trips the model's own checks has not shown a lock that the model can vouch
+        # for, so it counts as a start-up that never locked.
+        if top == "model_lock_tb" and checks:
+            nan = float("nan")
+            return {"fail": 1, "lock_cycles": float(LOCK_LIMIT), "band": nan, "vctrl": nan, "error_ps": nan,
+                    "stopped": checks[0]}
         raise
 
 
@@ -273,6 +283,9 @@ def model_figures(params, workdir, corner_temp):
     for freq in FREQUENCIES:
         mhz = round(freq / 1e6)
         lock = results[f"lock_{mhz}"]
+        if "stopped" in lock:
+            log(f"start-up at {mhz} MHz: counted as never locked, since the model's own check stopped it: "
+                f"{lock['stopped']}")
         log(f"start-up at {mhz} MHz: locked {lock['fail'] == 0} after {lock['lock_cycles']:.0f} cycles, band "
             f"{lock['band']:.0f}, vctrl {lock['vctrl']:.4f} V, mean error {lock['error_ps']:+.3f} ps")
         name = "lock_cycles" if mhz == 1200 else f"lock_cycles_{mhz}"

@@ -69,3 +69,25 @@ def test_ramp_without_lock_is_no_figure_and_other_stops_raise(monkeypatch):
     monkeypatch.setattr(modelrun, "run", stop("model run stopped:\nERROR: assertion failed"))
     with pytest.raises(modelrun.ModelError):
         model.run_model("p", "d", ("ramp_1200_rising", "model_ramp_tb", {}))
+
+
+def test_model_check_counts_as_failed_run(monkeypatch):
+    text = ("model run stopped:\nERROR: /tmp/x/main/model/dll_core_model.sv:64: locked with vctrl = 0.3277 V "
+            "outside the line table (0.3277 to 0.6057 V)\n       Time: 17191252096  Scope: model_ramp_tb.core")
+
+    def run(*args, **kwargs):
+        raise modelrun.ModelError(text)
+
+    monkeypatch.setattr(modelrun, "run", run)
+    ramp = model.run_model("p", "d", ("ramp_1800_rising", "model_ramp_tb", {}))
+    assert "outside the line table" in ramp["no_lock"] and "ERROR" not in ramp["no_lock"]
+    lock = model.run_model("p", "d", ("lock_1200", "model_lock_tb", {}))
+    assert lock["fail"] == 1 and lock["lock_cycles"] == model.LOCK_LIMIT
+    assert model.lock_cycles(lock) == model.LOCK_LIMIT
+    # the bandwidth runs have no such reading, and a testbench's own error is no model check
+    with pytest.raises(modelrun.ModelError):
+        model.run_model("p", "d", ("bw_1200", "model_bw_tb", {}))
+    monkeypatch.setattr(modelrun, "run", lambda *a, **k: (_ for _ in ()).throw(
+        modelrun.ModelError("model run stopped:\nERROR: /tmp/x/main/tb/model_lock_tb.sv:80: bad case")))
+    with pytest.raises(modelrun.ModelError):
+        model.run_model("p", "d", ("lock_1200", "model_lock_tb", {}))

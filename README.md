@@ -46,10 +46,10 @@ corner named, run outside CI.
 | range_fast, tmin at -40 / 125 C | at most 555.6 ps | 246.4 / 289.8 ps | 328.8 / 385.5 ps | 191.9 / 225.5 ps | transistors, line bench, CI run | met |
 | range_slow, tmax at -40 / 125 C | at least 833.3 ps | 1661 / 1491 ps | 2930 / 2404 ps | 931.1 / 934.5 ps | transistors, line bench, CI run | met |
 | band_overlap at -40 / 125 C | at least 10 % | 99.44 / 98.65 % | 99.61 / 98.87 % | 99.05 / 98.68 % | transistors, line bench, CI run | met |
-| lock and lock_typical at 1.5 GHz | 1 | @@LOCKTT | @@LOCKSS | @@LOCKFF | transistors, loop bench, CI run | @@ |
-| phase_error (row at ss) | at most 3 ps | @@PETT | @@PESS | @@PEFF | transistors, loop bench held run, CI run | @@ |
-| dither | at most 4 ps | @@DTT | @@DSS | @@DFF | transistors, loop bench held run, CI run | @@ |
-| model_match (1 ps period step) | at most 20 % | @@MMTT | @@MMSS | @@MMFF | transistors against the model, loop bench, CI run | @@ |
+| lock and lock_typical at 1.5 GHz | 1 | 1 | 1 | 1 | transistors, loop bench, CI run | met |
+| phase_error (row at ss) | at most 3 ps | +0.37 ps | -0.10 ps | +0.47 ps | transistors, loop bench held run, CI run | met |
+| dither | at most 4 ps | 0.20 ps | 0.15 ps | 0.23 ps | transistors, loop bench held run, CI run | met |
+| model_match (1 ps period step) | at most 20 % | 4.7 % | 5.7 % | 16.7 % | transistors against the model, loop bench, CI run | met |
 | lock_time at 1.2 GHz | at most 4,000 cycles | 985 | 673 | 2,553 | model, model bench, CI run | met |
 | ramp_lock, six 165 C ramps | 0 drops | 0 | 0 | 0 | model, model bench, CI run | met |
 | ramp_tap16 | at most 10 ps | 2.77 ps | 5.78 ps | 1.58 ps | model, model bench, CI run | met |
@@ -69,15 +69,15 @@ All figures are transistors, from the loop bench in the CI run.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lock (1 = locked) | @@ | @@ | @@ | 1 | settle run, then held run on the whole transistor core |
-| Mean phase error of tap 16 | @@ | @@ | @@ | 3 ps (row at ss) | held run, over complete limit cycles |
-| Complete limit cycles in the held run | @@ | @@ | @@ | | held run |
-| Dither of tap 16, peak to peak | @@ | @@ | @@ | 4 ps | held run |
-| Held runs needed before both decisions showed | @@ | @@ | @@ | | held runs |
-| Band used | @@ | @@ | @@ | | band run, then 2 codes off the crossing |
-| Kd = -dD/dvctrl at the middle preset | @@ | @@ | @@ | | fit run |
-| CPU per input cycle, whole transistor core | @@ | @@ | @@ | 10 s (plan) | held run, with every bench of CI sharing eight cores |
-| CPU of the whole loop bench | @@ | @@ | @@ | | sum of its runs |
+| Lock (1 = locked) | 1 | 1 | 1 | 1 | settle run, then held run on the whole transistor core |
+| Mean phase error of tap 16 | +0.37 ps | -0.10 ps | +0.47 ps | 3 ps (row at ss) | held run, over complete limit cycles |
+| Complete limit cycles in the held run | 3 | 4 | 3 | | held run |
+| Dither of tap 16, peak to peak | 0.20 ps | 0.15 ps | 0.23 ps | 4 ps | held run |
+| Held runs needed before both decisions showed | 1 | 1 | 1 | | held runs |
+| Band used | 289 | 155 | 511 | | band run, then 2 codes off the crossing |
+| Kd = -dD/dvctrl at the middle preset | 0.62 ps/mV | 0.68 ps/mV | 0.47 ps/mV | | fit run |
+| CPU per input cycle, whole transistor core | 10.7 s | 10.2 s | 12.0 s | 10 s (plan) | held run, with every bench of CI sharing eight cores |
+| CPU of the whole loop bench | 2,091 s | 2,067 s | 2,245 s | | sum of its runs |
 
 The whole core has about 1,200 devices, and the bench's drivers about 200 more.
 
@@ -88,10 +88,15 @@ parameters that the same bench measured at the corner (loop bench, CI run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Recovery slope, transistors / model (ps a cycle) | @@ | @@ | @@ |
-| Recovery time, transistors / model (cycles) | @@ | @@ | @@ |
-| `step_error_pct` (limit 20 %) | @@ | @@ | @@ |
-| Step run length (transistor cycles) | @@ | @@ | @@ |
+| Recovery slope, transistors / model (ps a cycle) | 0.0445 / 0.0465 | 0.0318 / 0.0320 | 0.0592 / 0.0680 |
+| Recovery time, transistors / model (cycles) | 24 / 23 | 35 / 33 | 18 / 15 |
+| `step_error_pct` (limit 20 %) | 4.7 % | 5.7 % | 16.7 % |
+| Step run length (transistor cycles) and its CPU | 73, 787 s | 83, 832 s | 70, 818 s |
+
+At ff the model's pump step is 15 % larger than the transistors' (0.068 against 0.059 ps a cycle),
+so it recovers three cycles sooner. That leaves ff with the least margin of the three corners. The
+model's step there is built from the fit run's Kd at the middle preset and the pump run's Icp at the
+lock point, and the larger of the two differences sets the figure.
 
 ### Model
 
