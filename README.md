@@ -288,7 +288,9 @@ repeat the last ones before the transistor step. Both recoveries are written to
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem,
 Python 3.11 with numpy, Icarus Verilog and Yosys, and `signoff`, the project's sign-off command.
 `signoff run signoff/dll.toml` prints a verdict as its last line, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. After the
+sign-off run, `make test` prints the CPU seconds of every bench run from the `cpu_s` figure that each
+bench prints (scripts/bench_cpu.py), and fails if a run printed none.
 
 | Command | What it does |
 |---|---|
