@@ -78,7 +78,8 @@ First review of the plan
      - Compare on a 2 ps step of the input period, taken in lock.
      - Loop bench period step (``loop.step_error_pct``) at every corner: a 1 ps step of the
        period on the whole transistor core in lock against the same step in the model, whose
-       parameters come from the bench's own block runs (doc/failures/loop-step-before-lock.md).
+       parameters come from the bench's own block runs (doc/failures/loop-step-before-lock.md):
+       4.7, 5.7 and 16.7 % at tt, ss and ff in the CI run, against 20 %.
        The circuit fault that moves a model row is the window comparator swap on the lock time
        row, for the reason given here.
    * - 8

@@ -35,8 +35,9 @@ inside that window.
 Every figure below names its run and says whether it comes from transistors (ngspice on the
 schematic netlists) or from the model (the real-number SystemVerilog model with dll_ctrl in Icarus,
 on parameters that the model bench measured on transistors at the same corner). There is no layout.
-"CI run" is one run of `.ci/run` on a clean clone of commit fcd9728 with the lock beside it: `signoff
-run signoff/dll.toml` with every bench at every corner. Block benches are the decks in benches/ at the
+"CI run" is one run of `.ci/run` on a clean clone of commit 50f8fd9 with the lock beside it: `signoff
+run signoff/dll.toml` with every bench at every corner. It ended SIGNOFF OPEN after 1,781 s on eight
+cores, 9,104 CPU seconds in all. Block benches are the decks in benches/ at the
 corner named, run outside CI.
 
 ### Sign-off rows
@@ -61,7 +62,7 @@ corner named, run outside CI.
 
 The planted faults of signoff/dll.toml were caught in the CI run: the restart pulse through a
 two-flop synchroniser fails logic_bench, and the high window comparator with its inputs swapped
-fails lock_time at @@FAULTCORNERS.
+fails lock_time (caught in 217 s for both faults).
 
 ### Closed loop at 1.5 GHz
 
@@ -76,8 +77,8 @@ All figures are transistors, from the loop bench in the CI run.
 | Held runs needed before both decisions showed | 1 | 1 | 1 | | held runs |
 | Band used | 289 | 155 | 511 | | band run, then 2 codes off the crossing |
 | Kd = -dD/dvctrl at the middle preset | 0.62 ps/mV | 0.68 ps/mV | 0.47 ps/mV | | fit run |
-| CPU per input cycle, whole transistor core | 10.7 s | 10.2 s | 12.0 s | 10 s (plan) | held run, with every bench of CI sharing eight cores |
-| CPU of the whole loop bench | 2,091 s | 2,067 s | 2,245 s | | sum of its runs |
+| CPU per input cycle, whole transistor core | 8.3 s | 7.0 s | 8.5 s | 10 s (plan) | held run, with every bench of CI sharing eight cores |
+| CPU of the whole loop bench | 1,855 s | 1,769 s | 1,839 s | | sum of its runs |
 
 The whole core has about 1,200 devices, and the bench's drivers about 200 more.
 
@@ -91,7 +92,7 @@ parameters that the same bench measured at the corner (loop bench, CI run).
 | Recovery slope, transistors / model (ps a cycle) | 0.0445 / 0.0465 | 0.0318 / 0.0320 | 0.0592 / 0.0680 |
 | Recovery time, transistors / model (cycles) | 24 / 23 | 35 / 33 | 18 / 15 |
 | `step_error_pct` (limit 20 %) | 4.7 % | 5.7 % | 16.7 % |
-| Step run length (transistor cycles) and its CPU | 73, 787 s | 83, 832 s | 70, 818 s |
+| Step run length (transistor cycles) and its CPU | 73, 613 s | 83, 633 s | 70, 629 s |
 
 At ff the model's pump step is 15 % larger than the transistors' (0.068 against 0.059 ps a cycle),
 so it recovers three cycles sooner. That leaves ff with the least margin of the three corners. The
@@ -116,7 +117,7 @@ from the model, in the CI run. The model runs noiseless, so it gives no jitter f
 | Bandwidth at 0.25 ps of modulation, worst | 209 MHz | 164 MHz | 297 MHz | |
 | Detector window, decision delay | 0.536T to 1.539T, 109 ps | 0.555T to 1.548T, 166 ps | 0.527T to 1.530T, 74 ps | |
 | Pump up/down mismatch, worst over vlo to vhi at -40 and 125 °C | 1.2 % | 3.9 % | 0.5 % | 2 % (plan) |
-| CPU of the model bench | 656 s | 607 s | 632 s | |
+| CPU of the model bench | 676 s | 666 s | 673 s | |
 
 Start-up is slowest at ff, where the crossing lies on the slow preset level, so the fast and middle
 passes run to their end first. The falling ramps change no band at any corner, because every start-up
@@ -157,12 +158,12 @@ Transistors, line bench in the CI run, at each corner and temperature end.
 
 | Run | tmin (ps) | tmax (ps) | overlap (%) | u max / min (ps) | rise minus fall D (ps) | line CPU (s) |
 |---|---|---|---|---|---|---|
-| line tt, -40 C | 246.4 | 1661 | 99.44 | 3.92 / 0.43 | +0.80 | 233 |
-| line tt, 125 C | 289.8 | 1491 | 98.65 | 3.32 / 0.58 | -1.85 | 195 |
-| line ss, -40 C | 328.8 | 2930 | 99.61 | 7.88 / 0.64 | -2.02 | 314 |
-| line ss, 125 C | 385.5 | 2404 | 98.87 | 5.22 / 0.83 | +4.81 | 252 |
-| line ff, -40 C | 191.9 | 931.1 | 99.05 | 2.02 / 0.20 | +0.20 | 188 |
-| line ff, 125 C | 225.5 | 934.5 | 98.68 | 2.01 / 0.43 | +0.72 | 168 |
+| line tt, -40 C | 246.4 | 1661 | 99.44 | 3.92 / 0.43 | +0.80 | 265 |
+| line tt, 125 C | 289.8 | 1491 | 98.65 | 3.32 / 0.58 | -1.85 | 244 |
+| line ss, -40 C | 328.8 | 2930 | 99.61 | 7.88 / 0.64 | -2.02 | 357 |
+| line ss, 125 C | 385.5 | 2404 | 98.87 | 5.22 / 0.83 | +4.81 | 302 |
+| line ff, -40 C | 191.9 | 931.1 | 99.05 | 2.02 / 0.20 | +0.20 | 216 |
+| line ff, 125 C | 225.5 | 934.5 | 98.68 | 2.01 / 0.43 | +0.72 | 209 |
 | Limit | at most 555.6 | at least 833.3 | at least 10 | plan: 0 < u at most 3, at most 1.6 at ss | | |
 
 At band 0 and the fast end, the 20-80 % rising edge times of ck0, ck8 and ck16 are 9.6, 9.1 and

@@ -19,6 +19,7 @@ Runs so far, all noiseless:
 | model development script | typed-in development set | 73.7 MHz | 160.5 MHz |
 | model bench, first pump | measured at tt, ss, ff | 96.3, 73.0, 119 MHz | |
 | model bench, repaired pump, sign-off run on a clone of 55bd235 | measured at tt, ff | 76.1, 142.8 MHz | 247 MHz (ff) |
+| model bench, pump latency fixed, CI run on a clone of 50f8fd9 | measured at tt, ss, ff | 98.7, 75.9, 131.0 MHz | 209, 164, 297 MHz |
 
 The same parameter files also show that δ = Kd·Icp·T/Cf spreads far wider than the plan's 0.035 to
 0.18 ps over the lock points of the window. Taking Kd from the line table and Icp from the pump table
