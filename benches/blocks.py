@@ -604,3 +604,144 @@ def duty(t, values, vdd, period, skip=4):
     if cycles.size < 3:
         raise BenchError(f"only {cycles.size} whole receiver cycles")
     return float(np.mean(cycles))
+
+
+# Supply sensitivity
+
+SUPPLY_STEP = 0.010
+SUPPLY_CYCLES = 6
+# input edges measured, after the first rising edge has charged the plates
+SUPPLY_EDGES = (2, 3, 4)
+SUPPLY_PATHS = ("rx", "line", "tb0", "tb16")
+SUPPLY_PROBES = ["v(sp)", "v(sn)", "v(ck0)", "v(tap0)", "v(ck16)", "v(tap16)"]
+
+
+def receiver_lines(period):
+    """The forwarded clock as the receiver bench drives it: 50 ohm, 25 ps edges, 0.35 V common
+    mode, 200 mV per side."""
+    width = period / 2 - 25e-12
+    return [f"vckp sp 0 pulse(0.25 0.45 20p 25p 25p {width:.5e} {period:.5e})",
+            f"vckn sn 0 pulse(0.45 0.25 20p 25p 25p {width:.5e} {period:.5e})",
+            "rckp sp ckin_p 50", "rckn sn ckin_n 50", "xrx ckin_p ckin_n rxo vdd vss rx"]
+
+
+def supply_body(title, header, netlist, vctrl, band, supply, period, writer="benches/blocks.py"):
+    """Receiver, line with the detector, tap buffers and bias at a fixed band and vctrl. supply is
+    the text of the supply source's value, a number or a sin()."""
+    coarse, fine = line.band_lines(band)
+    body = [entry if entry != "vsupply vdd 0 'vdd'" else f"vsupply vdd 0 {supply}"
+            for entry in line.header_lines(title, header, netlist, line.detector_lines(netlist))]
+    body[:2] = [title, f"* written by {writer}"]
+    if f"vsupply vdd 0 {supply}" not in body:
+        raise BenchError("the line deck's supply source has changed, so its value cannot be set")
+    body += receiver_lines(period) + line.bias_lines(vctrl) + ["* band lines held on the core supply"]
+    body += [f"vhold_c{j} c[{j}] {'vdd' if on else 'vss'} 0" for j, on in enumerate(coarse)]
+    body += [f"vhold_f{i} f[{i}] {'vdd' if on else 'vss'} 0" for i, on in enumerate(fine)]
+    return body + line.line_instance() + line.line_start()
+
+
+def supply_deck(workdir, name, header, netlist, vctrl, band, supply, period=line.PERIOD):
+    deck = Path(workdir) / f"{name}.sp"
+    body = supply_body(f"model bench: supply sensitivity {name}", header, netlist, vctrl, band, f"{supply:.6f}",
+                       period)
+    line.write_deck(deck, body, SUPPLY_CYCLES * period, SUPPLY_PROBES)
+    return deck
+
+
+def path_edges(t, v, vdd, period, edges=SUPPLY_EDGES):
+    """Rising edges at ck0, tap0, ck16 and tap16 that come from the given input edges.
+
+    ck0 and tap0 follow their input edge within a period. ck16 is the edge nearest a period after
+    ck0, which holds for a line locked near D = T.
+    """
+    missing = [probe for probe in SUPPLY_PROBES if probe not in v]
+    if missing:
+        raise BenchError(f"the run has no {', '.join(missing)}")
+    inputs = dllmeas.crossings(t, v["v(sp)"] - v["v(sn)"], 0.0, "rise")
+    nodes = {node: dllmeas.crossings(t, v[f"v({node})"], vdd / 2, "rise") for node in ("ck0", "tap0", "ck16", "tap16")}
+    found = []
+    for k in edges:
+        if k >= inputs.size:
+            raise BenchError(f"input edge {k} is missing")
+        start = inputs[k]
+        ck0 = _next_edge(nodes["ck0"], start, period, "ck0")
+        tap0 = _next_edge(nodes["tap0"], ck0, period / 4, "tap0")
+        if nodes["ck16"].size == 0:
+            raise BenchError("no rising edge at ck16")
+        ck16 = float(nodes["ck16"][np.argmin(abs(nodes["ck16"] - ck0 - period))])
+        if abs(ck16 - ck0 - period) > period / 4:
+            raise BenchError(f"ck16 lies {(ck16 - ck0) / period:.3f} periods after ck0, so the line is not near lock")
+        tap16 = _next_edge(nodes["tap16"], ck16, period / 4, "tap16")
+        found.append((start, ck0, tap0, ck16, tap16))
+    return np.array(found)
+
+
+def _next_edge(edges, after, within, name):
+    later = edges[edges > after]
+    if later.size == 0 or later[0] - after > within:
+        raise BenchError(f"no rising edge at {name} within {within * 1e12:.0f} ps of {after * 1e12:.1f} ps")
+    return float(later[0])
+
+
+def supply_delays(wave, vdd, period):
+    """Mean delays of the receiver (input to ck0), the line (ck0 to ck16) and tap buffers 0 and 16."""
+    t, v = dllmeas.read_wrdata(wave)
+    start, ck0, tap0, ck16, tap16 = path_edges(t, v, vdd, period).T
+    return {"rx": float(np.mean(ck0 - start)), "line": float(np.mean(ck16 - ck0)),
+            "tb0": float(np.mean(tap0 - ck0)), "tb16": float(np.mean(tap16 - ck16))}
+
+
+def supply_slopes(rows, nominal):
+    """Least-squares slope of each path's delay against the supply, in s/V, and its delay at the
+    nominal supply. rows: (supply, {path: delay}) for at least two supplies."""
+    supplies = np.array([supply for supply, _ in rows], dtype=float)
+    if np.unique(supplies).size < 2:
+        raise BenchError("the supply sensitivity needs runs at two supplies at least")
+    if not np.all(np.isfinite(supplies)):
+        raise BenchError("a supply of the sensitivity runs is not a number")
+    slopes, delays = {}, {}
+    for path in SUPPLY_PATHS:
+        missing = [supply for supply, figures in rows if path not in figures]
+        if missing:
+            raise BenchError(f"no {path} delay at {missing[0]:.4f} V")
+        values = np.array([figures[path] for _, figures in rows], dtype=float)
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise BenchError(f"the {path} delays are not all positive numbers")
+        slope, intercept = np.polyfit(supplies - nominal, values, 1)
+        slopes[path], delays[path] = float(slope), float(intercept)
+    return slopes, delays
+
+
+def supply_parameters(slopes, delays):
+    """The model's entries: receiver and mean tap buffer in s/V, line relative in 1/V."""
+    return {"rx_vdd_sens": slopes["rx"], "line_vdd_sens": slopes["line"] / delays["line"],
+            "tap_vdd_sens": (slopes["tb0"] + slopes["tb16"]) / 2}
+
+
+def lock_band(level, period):
+    """The band whose chain sum at one vctrl lies nearest the period."""
+    return min(range(512), key=lambda band: abs(band_sum(level, band) - period))
+
+
+def supply_band(stage, reference, temp, period):
+    """Band nearest D = period at the reference vctrl, from chain sums interpolated to temp."""
+    temps = sorted(stage)
+    levels = np.array([stage[t][reference] for t in temps])
+    level = [float(np.interp(temp, temps, levels[:, n])) for n in range(levels.shape[1])]
+    return lock_band(level, period)
+
+
+def supply_decks(workdir, header, netlist, vctrl, band, vdd):
+    """Runs at the nominal supply and SUPPLY_STEP either side; returns {deck: supply}."""
+    decks = {}
+    for sign, tag in ((-1, "low"), (0, "nominal"), (1, "high")):
+        supply = vdd + sign * SUPPLY_STEP
+        decks[supply_deck(workdir, f"supply_{tag}", header, netlist, vctrl, band, supply)] = supply
+    return decks
+
+
+def supply_entries(decks, vdd, period):
+    """The model's supply entries from the runs, with the slopes and nominal delays they came from."""
+    rows = [(supply, supply_delays(deck.with_suffix(".txt"), supply, period)) for deck, supply in decks.items()]
+    slopes, delays = supply_slopes(rows, vdd)
+    return supply_parameters(slopes, delays), slopes, delays

@@ -77,7 +77,11 @@ def measure(workdir, header, netlist, vdd, passives):
             deck = line.direct_deck(workdir, f"direct_t{temp:+.0f}_{band}", headers[temp], netlist, pd_lines,
                                     line_v[reference], band)
             directs[deck] = (temp, band)
-    done.update(blocks.run_jobs([(blocks.run_wave, deck) for deck in directs]))
+    supply_temp = float(env("SIGNOFF_TEMP"))
+    supply_band = blocks.supply_band(stage, reference, supply_temp, line.PERIOD)
+    supplies = blocks.supply_decks(workdir, header, netlist, levels["vpm"], supply_band, vdd)
+    done.update(blocks.run_jobs([(blocks.run_wave, deck) for deck in directs]
+                                + [(blocks.run_wave, deck) for deck in supplies]))
     direct = {key: line.direct_figures(deck.with_suffix(".txt"), vdd) for deck, key in directs.items()}
 
     line_d = np.zeros((len(line_t), line_v.size, 512))
@@ -139,6 +143,10 @@ def measure(workdir, header, netlist, vdd, passives):
     t, v = dllmeas.read_wrdata(receiver.with_suffix(".txt"))
     rx_duty = blocks.duty(t, v["v(rxo)"], vdd, line.PERIOD)
     cf = blocks.filter_capacitance(Path(netlist).read_text(), passives)
+    supply, slopes, delays = blocks.supply_entries(supplies, vdd, line.PERIOD)
+    log(f"supply at {supply_temp:g} C, band {supply_band}, vctrl {levels['vpm']:.4f} V, per 10 mV: "
+        + ", ".join(f"{path} {delays[path] * PS:.2f} ps moves {slopes[path] * PS * 0.01:+.3f} ps"
+                    for path in blocks.SUPPLY_PATHS))
     log(f"receiver duty {rx_duty * 100:.2f} %, Cf {cf * 1e15:.1f} fF, tap buffer 16 less tap buffer 0 "
         f"{tap_offset * PS:+.3f} ps")
 
@@ -147,7 +155,7 @@ def measure(workdir, header, netlist, vdd, passives):
                "cmp_lo_threshold": low_threshold, "cmp_lo_sense": low_sense,
                "pd_offset": pd["pd_offset"] + tap_offset, "pd_latency": pd["pd_latency"],
                "pd_low_edge": pd["pd_low_edge"], "pd_high_edge": pd["pd_high_edge"],
-               "tap_offset": tap_offset, "rx_duty": rx_duty,
+               "tap_offset": tap_offset, "rx_duty": rx_duty, **supply,
                # noiseless until the block noise estimate exists
                "timing_noise_rms": 0.0, "noise_seed": 1}
     tables = {"line_v": line_v, "line_t": line_t, "line_d": line_d, "pump_v": pump_v, "pump_t": pump_t,
@@ -204,6 +212,7 @@ def main():
 # Model runs
 
 FREQUENCIES = (1.2e9, 1.5e9, 1.8e9)
+SUPPLY_FREQUENCY = 1.5e9
 LOCK_LIMIT = 8000
 # the ramp testbench stops with these when dll_ctrl never locks before the ramp or raises fail
 # an $error of the model's own modules (model/*.sv) during a run; compile errors and $fatal stay crashes
@@ -223,6 +232,7 @@ def model_jobs(corner_temp):
                                                                  "max_cycles": LOCK_LIMIT,
                                                                  "out": f"ramp_{mhz}_{name}.csv"}))
         jobs.append((f"bw_{mhz}", "model_bw_tb", {"freq_hz": freq, "temp_c": corner_temp}))
+    jobs.append(("supply", "model_supply_tb", {"freq_hz": SUPPLY_FREQUENCY, "temp_c": corner_temp}))
     return jobs
 
 
@@ -314,6 +324,14 @@ def model_figures(params, workdir, corner_temp):
     worst = widest(results)
     print(f"bandwidth_mhz = {worst['bandwidth_mhz']:.4g}")
     print(f"bw_amplitude_ps = {worst['bw_amplitude_ps']:.4g}")
+
+    supply = results["supply"]
+    if "supply_jitter_pp_ps" not in supply:
+        raise modelrun.ModelError("the supply run printed no supply_jitter_pp_ps")
+    log("supply ripple of 10 mV amplitude at 1.5 GHz, noiseless, tap 16 peak to peak: "
+        + ", ".join(f"{name[10:-3]} MHz {value:.2f} ps" for name, value in supply.items()
+                    if name.startswith("supply_pp_")))
+    print(f"supply_jitter_pp_ps = {supply['supply_jitter_pp_ps']:.4g}")
 
 
 if __name__ == "__main__":

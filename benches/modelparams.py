@@ -15,6 +15,10 @@ SCALARS = (
     "tap_offset", "rx_duty", "timing_noise_rms", "noise_seed",
 )
 
+# Supply sensitivities: receiver and tap buffer in s/V, line relative in 1/V. Sets measured before
+# the supply was modelled have none of them, so the group is read all or none.
+SUPPLY = ("rx_vdd_sens", "line_vdd_sens", "tap_vdd_sens")
+
 # name: number of integer indices in front of the value
 TABLES = {
     "line_nv": 0, "line_v": 1, "line_nt": 0, "line_t": 1, "line_d": 3,
@@ -70,9 +74,10 @@ def write(path, scalars, line_v, line_t, line_d, pump_v, pump_t, pump_up, pump_d
           header=()):
     """Write a parameter file. header lines go first as comments."""
     missing = [name for name in SCALARS if name not in scalars]
-    unknown = [name for name in scalars if name not in SCALARS]
+    unknown = [name for name in scalars if name not in SCALARS + SUPPLY]
     if missing or unknown:
         raise ParamError(f"scalars missing {missing}, unknown {unknown}")
+    supply = _supply_group(scalars)
 
     line_v = _grid(line_v, "line_v")
     line_t = _grid(line_t, "line_t")
@@ -84,7 +89,7 @@ def write(path, scalars, line_v, line_t, line_d, pump_v, pump_t, pump_up, pump_d
                                  ("pump_leak", pump_leak))}
 
     lines = [f"# {text}" for text in header]
-    lines += [f"{name} {_value(scalars[name], name)}" for name in SCALARS]
+    lines += [f"{name} {_value(scalars[name], name)}" for name in SCALARS + supply]
 
     lines.append(f"line_nv {line_v.size}")
     lines += [f"line_v {i} {_value(v, 'line_v')}" for i, v in enumerate(line_v)]
@@ -123,7 +128,7 @@ def _parse(path):
         if not fields:
             continue
         name = fields[0]
-        if name in SCALARS:
+        if name in SCALARS + SUPPLY:
             indices = 0
         elif name in TABLES:
             indices = TABLES[name]
@@ -139,6 +144,15 @@ def _parse(path):
             raise ParamError(f"{where}: {' '.join(map(str, key))} is given twice")
         entries[key] = _number(fields[-1], where)
     return entries
+
+
+def _supply_group(scalars):
+    """The supply entries present, which must be all of them or none."""
+    present = tuple(name for name in SUPPLY if name in scalars)
+    if present and len(present) != len(SUPPLY):
+        missing = [name for name in SUPPLY if name not in present]
+        raise ParamError(f"missing entry {missing[0]}: the supply entries come all together or not at all")
+    return present
 
 
 def _count(entries, name):
@@ -169,6 +183,10 @@ def read(path):
         if (name,) not in entries:
             raise ParamError(f"missing entry {name}")
         scalars[name] = entries.pop((name,))
+    for name in SUPPLY:
+        if (name,) in entries:
+            scalars[name] = entries.pop((name,))
+    _supply_group(scalars)
 
     line_nv = _count(entries, "line_nv")
     line_nt = _count(entries, "line_nt")

@@ -8,18 +8,24 @@ module dll_core_model (
   input  logic [1:0]  pre,
   input  logic        cp_en,
   input  real         temp_c,
+  // Core supply less the parameter file's vdd. The model samples it at every rising and falling
+  // input edge, so a testbench must hold it steady across each edge.
+  input  real         supply_ripple_v = 0.0,
   input  logic        locked,
   output logic        late_seen, early_seen, guard, cmp_hi, cmp_lo, clk_div,
   output logic        late,
   output real         vctrl,
   output real         delay_s,
   output real         error_s,
+  output real         tap16_s,
   output int          decisions
 );
   import dll_model_pkg::*;
 
   logic tap0, pump_late, pump_valid;
   real  period_s, line_delay_s, current_a;
+  real  edge_ripple_v = 0.0;
+  real  flight_ripple_v = 0.0;
   int   edges, band;
 
   initial begin
@@ -28,12 +34,22 @@ module dll_core_model (
     load(path);
   end
 
+  // Supply samples. The receiver and tap buffers see the supply at the input edge, and the line
+  // sees it half a period on, when the edge is halfway down a locked line.
+  always @(posedge ckin) begin
+    if (supply_ripple_v != 0.0 && loaded && !supply_known)
+      $fatal(1, "supply ripple on a parameter set without supply sensitivities");
+    edge_ripple_v = supply_ripple_v;
+  end
+
+  always @(negedge ckin) flight_ripple_v = supply_ripple_v;
+
   dll_rx_model rx (.ckin, .tap0, .period_s, .edges);
 
-  dll_line_model line (.tap0, .c, .f, .vctrl, .temp_c, .band, .line_delay_s, .delay_s);
+  dll_line_model line (.tap0, .c, .f, .vctrl, .temp_c, .flight_ripple_v, .band, .line_delay_s, .delay_s);
 
-  dll_pd_model pd (.tap0, .period_s, .edges, .line_delay_s, .late, .error_s, .decisions,
-                   .pump_late, .pump_valid);
+  dll_pd_model pd (.tap0, .period_s, .edges, .line_delay_s, .edge_ripple_v, .late, .error_s, .tap16_s,
+                   .decisions, .pump_late, .pump_valid);
 
   dll_pump_model pump (.tap0, .period_s, .edges, .pre, .cp_en, .pump_late, .pump_valid, .temp_c,
                        .vctrl, .current_a);

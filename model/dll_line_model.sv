@@ -1,4 +1,4 @@
-// Delay line with tap buffers: D(b, vctrl, temp) from the table, tap offset added
+// Delay line with tap buffers: D(b, vctrl, temp) from the table, scaled by the supply, tap offset added
 `timescale 1fs/1fs
 
 module dll_line_model (
@@ -7,6 +7,7 @@ module dll_line_model (
   input  logic [14:0] f,
   input  real         vctrl,
   input  real         temp_c,
+  input  real         flight_ripple_v,
   output int          band,
   output real         line_delay_s,
   output real         delay_s
@@ -28,9 +29,9 @@ module dll_line_model (
     if (legal) band = 16 * $countones(c) + $countones(f);
   end
 
-  always @(band or vctrl or temp_c) begin
+  always @(band or vctrl or temp_c or flight_ripple_v) begin
     if (loaded) begin
-      line_delay_s = line_delay(band, vctrl, temp_c);
+      line_delay_s = line_delay(band, vctrl, temp_c) * (1.0 + line_vdd_sens * flight_ripple_v);
       delay_s = line_delay_s + tap_offset;
     end
   end

@@ -7,12 +7,16 @@ package dll_model_pkg;
   localparam int NV_MAX = 32;
   localparam int NT_MAX = 8;
   localparam int SCALARS = 19;
+  // rx_vdd_sens, line_vdd_sens, tap_vdd_sens: all or none, since older sets have none
+  localparam int SUPPLY_SCALARS = 3;
 
   // scalars, in the order of the parameter file
   real vdd, cf, vhi, vlo, vpf, vpm, vps;
   real cmp_hi_threshold, cmp_hi_sense, cmp_lo_threshold, cmp_lo_sense;
   real pd_offset, pd_latency, pd_low_edge, pd_high_edge;
   real tap_offset, rx_duty, timing_noise_rms, noise_seed;
+  real rx_vdd_sens, line_vdd_sens, tap_vdd_sens;
+  bit  supply_known = 0;
 
   // tables
   int  line_nv, line_nt, pump_nv, pump_nt;
@@ -32,8 +36,8 @@ package dll_model_pkg;
   int  line_d_count;
   int  line_d_top [0:1];
   int  pump_top [0:2][0:1];
-  bit  scalar_seen [0:SCALARS-1];
-  real scalar_value [0:SCALARS-1];
+  bit  scalar_seen [0:SCALARS+SUPPLY_SCALARS-1];
+  real scalar_value [0:SCALARS+SUPPLY_SCALARS-1];
   bit  count_seen [0:3];
   int  count_value [0:3];
   bit  line_v_seen [0:NV_MAX-1];
@@ -64,12 +68,15 @@ package dll_model_pkg;
       16: return "rx_duty";
       17: return "timing_noise_rms";
       18: return "noise_seed";
+      19: return "rx_vdd_sens";
+      20: return "line_vdd_sens";
+      21: return "tap_vdd_sens";
       default: return "";
     endcase
   endfunction
 
   function automatic int scalar_id(string name);
-    for (int id = 0; id < SCALARS; id++)
+    for (int id = 0; id < SCALARS + SUPPLY_SCALARS; id++)
       if (scalar_name(id) == name) return id;
     return -1;
   endfunction
@@ -262,6 +269,13 @@ package dll_model_pkg;
   function automatic void check_complete();
     for (int id = 0; id < SCALARS; id++)
       if (!scalar_seen[id]) $fatal(1, "parameters: missing entry %s", scalar_name(id));
+    supply_known = 0;
+    for (int id = SCALARS; id < SCALARS + SUPPLY_SCALARS; id++)
+      if (scalar_seen[id]) supply_known = 1;
+    if (supply_known)
+      for (int id = SCALARS; id < SCALARS + SUPPLY_SCALARS; id++)
+        if (!scalar_seen[id])
+          $fatal(1, "parameters: missing entry %s (the supply entries come all together)", scalar_name(id));
     for (int id = 0; id < 4; id++)
       if (!count_seen[id])
         $fatal(1, "parameters: missing entry %s", id == 0 ? "line_nv" : id == 1 ? "line_nt" : id == 2 ? "pump_nv" : "pump_nt");
@@ -325,6 +339,9 @@ package dll_model_pkg;
     rx_duty = scalar_value[16];
     timing_noise_rms = scalar_value[17];
     noise_seed = scalar_value[18];
+    rx_vdd_sens = supply_known ? scalar_value[19] : 0.0;
+    line_vdd_sens = supply_known ? scalar_value[20] : 0.0;
+    tap_vdd_sens = supply_known ? scalar_value[21] : 0.0;
 
     // values the model cannot run on
     if (!(vdd > 0.0) || !(cf > 0.0)) $fatal(1, "parameters: vdd and cf must be positive");

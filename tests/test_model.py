@@ -49,8 +49,9 @@ def test_model_jobs_cover_every_run():
     names = [name for name, _, _ in model.model_jobs(25.0)]
     assert sorted(names) == sorted([f"{kind}_{mhz}" for kind in ("lock", "bw") for mhz in (1200, 1500, 1800)]
                                    + [f"ramp_{mhz}_{way}" for mhz in (1200, 1500, 1800)
-                                      for way in ("rising", "falling")])
+                                      for way in ("rising", "falling")] + ["supply"])
     plusargs = dict((name, args) for name, _, args in model.model_jobs(125.0))
+    assert plusargs["supply"] == {"freq_hz": 1.5e9, "temp_c": 125.0}
     assert plusargs["lock_1200"]["freq_hz"] == 1.2e9 and plusargs["lock_1200"]["temp_c"] == 125.0
     assert plusargs["ramp_1800_falling"]["dir"] == -1
 

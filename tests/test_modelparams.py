@@ -140,3 +140,61 @@ def test_missing_scalar_on_write(tmp_path):
     del arguments["scalars"]["pd_offset"]
     with pytest.raises(ParamError, match="pd_offset"):
         modelparams.write(tmp_path / "bad.params", **arguments)
+
+
+# Supply sensitivities
+
+SUPPLY = {"rx_vdd_sens": -1.5e-10, "line_vdd_sens": -1.25, "tap_vdd_sens": -2.5e-11}
+
+
+@pytest.fixture
+def with_supply(tmp_path):
+    arguments = example()
+    arguments["scalars"].update(SUPPLY)
+    path = tmp_path / "supply.params"
+    modelparams.write(path, **arguments)
+    return path
+
+
+def test_supply_round_trip(with_supply):
+    scalars = modelparams.read(with_supply)["scalars"]
+    assert {name: scalars[name] for name in SUPPLY} == SUPPLY
+
+
+def test_set_without_supply_reads_without_it(written):
+    scalars = modelparams.read(written)["scalars"]
+    assert not set(SUPPLY) & set(scalars)
+
+
+@pytest.mark.parametrize("name", sorted(SUPPLY))
+def test_partial_supply_group_fails(with_supply, tmp_path, name):
+    text = with_supply.read_text()
+    start = text.index(f"{name} ")
+    end = text.index("\n", start) + 1
+    with_supply.write_text(text[:start] + text[end:])
+    with pytest.raises(ParamError, match=f"missing entry {name}"):
+        modelparams.read(with_supply)
+    arguments = example()
+    arguments["scalars"].update({other: value for other, value in SUPPLY.items() if other != name})
+    with pytest.raises(ParamError, match=name):
+        modelparams.write(tmp_path / "bad.params", **arguments)
+
+
+@pytest.mark.parametrize("old, new", [("line_vdd_sens -1.25", "line_vdd_sens -1,25"),
+                                      ("tap_vdd_sens -2.5e-11", "tap_vdd_sens inf")])
+def test_garbled_supply_entry(with_supply, old, new):
+    edit(with_supply, old, new)
+    with pytest.raises(ParamError):
+        modelparams.read(with_supply)
+
+
+def test_duplicated_supply_entry(with_supply):
+    with_supply.write_text(with_supply.read_text() + "rx_vdd_sens -1.5e-10\n")
+    with pytest.raises(ParamError, match="twice"):
+        modelparams.read(with_supply)
+
+
+@pytest.mark.parametrize("case", ["model_dev", "model_tt", "model_ss", "model_ff"])
+def test_kept_sets_still_read(case):
+    path = Path(__file__).resolve().parent / "cases" / f"{case}.params"
+    assert modelparams.read(path)["scalars"]["vdd"] > 0

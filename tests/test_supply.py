@@ -1,0 +1,139 @@
+"""Known answers for the supply sensitivity of the model bench."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks  # noqa: E402
+from benchcommon import BenchError  # noqa: E402
+
+VDD = 0.7
+PERIOD = 1 / 1.5e9
+PS = 1e-12
+
+
+# Slopes
+
+def table(slopes, delays, supplies=(0.69, 0.70, 0.71)):
+    return [(supply, {path: delays[path] + slopes[path] * (supply - VDD) for path in blocks.SUPPLY_PATHS})
+            for supply in supplies]
+
+
+SLOPES = {"rx": -121 * PS / 1.0, "line": -880 * PS, "tb0": -74 * PS, "tb16": -72 * PS}
+DELAYS = {"rx": 78 * PS, "line": 669 * PS, "tb0": 25.6 * PS, "tb16": 25.2 * PS}
+
+
+def test_known_slopes_and_nominal_delays():
+    slopes, delays = blocks.supply_slopes(table(SLOPES, DELAYS), VDD)
+    for path in blocks.SUPPLY_PATHS:
+        assert slopes[path] == pytest.approx(SLOPES[path], rel=1e-9)
+        assert delays[path] == pytest.approx(DELAYS[path], rel=1e-9)
+
+
+def test_row_order_does_not_matter():
+    forward = blocks.supply_slopes(table(SLOPES, DELAYS), VDD)[0]
+    backward = blocks.supply_slopes(table(SLOPES, DELAYS)[::-1], VDD)[0]
+    assert forward == pytest.approx(backward)
+
+
+def test_sign_follows_the_delays():
+    rising = {path: -slope for path, slope in SLOPES.items()}
+    slopes, _ = blocks.supply_slopes(table(rising, DELAYS), VDD)
+    assert all(slopes[path] > 0 for path in blocks.SUPPLY_PATHS)
+    # supplies swapped against their delays flip every sign
+    swapped = [(supply, figures) for supply, (_, figures) in
+               zip((0.71, 0.70, 0.69), table(SLOPES, DELAYS))]
+    slopes, _ = blocks.supply_slopes(swapped, VDD)
+    assert slopes["line"] == pytest.approx(-SLOPES["line"])
+
+
+def test_two_supplies_are_enough_and_nominal_is_interpolated():
+    slopes, delays = blocks.supply_slopes(table(SLOPES, DELAYS, (0.69, 0.71)), VDD)
+    assert slopes["rx"] == pytest.approx(SLOPES["rx"])
+    assert delays["line"] == pytest.approx(DELAYS["line"])
+
+
+def test_model_entries():
+    entries = blocks.supply_parameters(SLOPES, DELAYS)
+    assert entries["rx_vdd_sens"] == pytest.approx(-121e-12)
+    assert entries["line_vdd_sens"] == pytest.approx(-880 / 669)
+    assert entries["tap_vdd_sens"] == pytest.approx(-73e-12)
+
+
+@pytest.mark.parametrize("rows", [
+    table(SLOPES, DELAYS, (0.70,)),
+    table(SLOPES, DELAYS, (0.70, 0.70)),
+    [(0.69, {"rx": 1e-10, "line": 6e-10, "tb0": 2e-11}), (0.71, {"rx": 1e-10, "line": 6e-10, "tb0": 2e-11})],
+    [(0.69, dict(DELAYS, line=float("nan"))), (0.71, DELAYS)],
+    [(0.69, dict(DELAYS, tb16=-1e-12)), (0.71, DELAYS)],
+    [(float("nan"), DELAYS), (0.71, DELAYS)],
+])
+def test_missing_or_garbled_rows_fail(rows):
+    with pytest.raises(BenchError):
+        blocks.supply_slopes(rows, VDD)
+
+
+# Edges of one run
+
+def ramps(edges, vdd=VDD, rise=20e-12, step=1e-12, stop=6 * PERIOD):
+    """A node that rises at each of edges (time of the half-way point) and falls half a period on."""
+    t = np.arange(0.0, stop, step)
+    v = np.zeros_like(t)
+    for at in edges:
+        up = np.clip((t - at) / rise + 0.5, 0, 1)
+        down = np.clip((t - at - PERIOD / 2) / rise + 0.5, 0, 1)
+        v = np.maximum(v, vdd * (up - down))
+    return t, v
+
+
+def run(rx=78e-12, line=669e-12, tb0=25e-12, tb16=26e-12):
+    inputs = 40e-12 + PERIOD * np.arange(6)
+    t, positive = ramps(inputs, vdd=0.2)
+    wave = {"v(sp)": 0.25 + positive, "v(sn)": 0.45 - positive}
+    ck0 = inputs + rx
+    for node, at in (("ck0", ck0), ("tap0", ck0 + tb0), ("ck16", ck0 + line), ("tap16", ck0 + line + tb16)):
+        wave[f"v({node})"] = ramps(at)[1]
+    return t, wave
+
+
+def write(path, t, wave):
+    names = ["time"] + list(wave)
+    rows = [" ".join(f"{value:.12e}" for value in [t[k]] + [wave[name][k] for name in wave]) for k in range(t.size)]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_path_delays_from_a_run(tmp_path):
+    wave = tmp_path / "supply.txt"
+    write(wave, *run())
+    delays = blocks.supply_delays(wave, VDD, PERIOD)
+    assert delays["rx"] == pytest.approx(78e-12, abs=0.05e-12)
+    assert delays["line"] == pytest.approx(669e-12, abs=0.05e-12)
+    assert delays["tb0"] == pytest.approx(25e-12, abs=0.05e-12)
+    assert delays["tb16"] == pytest.approx(26e-12, abs=0.05e-12)
+
+
+def test_line_far_from_lock_fails():
+    t, wave = run(line=400e-12)
+    with pytest.raises(BenchError, match="not near lock"):
+        blocks.path_edges(t, wave, VDD, PERIOD)
+
+
+def test_tap_before_its_node_fails():
+    t, wave = run(tb16=-10e-12)
+    with pytest.raises(BenchError, match="tap16"):
+        blocks.path_edges(t, wave, VDD, PERIOD)
+
+
+def test_missing_probe_fails():
+    t, wave = run()
+    del wave["v(ck16)"]
+    with pytest.raises(BenchError, match="ck16"):
+        blocks.path_edges(t, wave, VDD, PERIOD)
+
+
+def test_missing_wave_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        blocks.supply_delays(tmp_path / "none.txt", VDD, PERIOD)
