@@ -49,6 +49,12 @@ carry: netlists
 model: netlists
 	$(SIGNOFF) sim signoff/dll.toml model --corner tt
 
+# supply ripple at 250 MHz on transistors against the model's open-loop prediction, at typical;
+# reads the parameter file of the last model bench run at tt
+.PHONY: ripple
+ripple: netlists
+	$(PYTHON) benches/ripple.py
+
 # behavioural stand-ins swapped for transistors one block at a time, at typical
 swaps: netlists
 	LOOP_SWAPS=1 $(SIGNOFF) sim signoff/dll.toml loop --corner tt

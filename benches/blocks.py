@@ -21,7 +21,8 @@ PUMP_POINTS = 8
 # The loop runs on until the comparators move the band, and the model holds D flat past its table,
 # so the table reaches just past the window. Chains at vlo - 15 mV lost their pulses at ss -40 C.
 LINE_OVERHANG = 0.003
-WORKERS = 3
+# MODEL_WORKERS lowers it on a shared machine
+WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
 
 
 # Running decks

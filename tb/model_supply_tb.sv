@@ -69,8 +69,8 @@ module model_supply_tb;
   endtask
 
   initial begin
-    real best, tap16_read, low, high, worst, worst_mhz, cycles_per_period;
-    int settle, window, periods, only_mhz, enable;
+    real best, tap16_read, low, high, worst, worst_mhz, cycles_per_period, mhz;
+    int settle, window, periods, only_mhz, enable, count;
     if (!$value$plusargs("freq_hz=%f", freq_hz)) freq_hz = 1.5e9;
     if (!$value$plusargs("temp_c=%f", temp_c)) temp_c = 25.0;
     if (!$value$plusargs("amplitude_v=%f", amplitude_v)) amplitude_v = AMPLITUDE_V;
@@ -78,6 +78,9 @@ module model_supply_tb;
     if (!$value$plusargs("cp_en=%d", enable)) enable = 1;
     cp_en = enable != 0;
     period_s = 1.0 / freq_hz;
+    if (only_mhz < 0 || only_mhz * 1.0e6 >= freq_hz / 2.0)
+      $fatal(1, "ripple_mhz = %0d is not between 0 and half the input frequency", only_mhz);
+    count = only_mhz != 0 ? 1 : FREQUENCIES;
     #10000;
     if (!supply_known) $fatal(1, "the parameter set has no supply sensitivities");
     if (!$value$plusargs("vlock=%f", vlock)) vlock = vpm;
@@ -98,11 +101,11 @@ module model_supply_tb;
 
     worst = -1.0;
     worst_mhz = 0.0;
-    for (int k = 0; k < FREQUENCIES; k++) begin
-      if (only_mhz != 0 && int'(target_mhz(k)) != only_mhz) continue;
+    for (int k = 0; k < count; k++) begin
+      mhz = only_mhz != 0 ? real'(only_mhz) : target_mhz(k);
 
       // settle on the new ripple, then whole ripple periods
-      ripple_hz = target_mhz(k) * 1.0e6;
+      ripple_hz = mhz * 1.0e6;
       ripple_start_s = $realtime * 1.0e-15;
       cycles_per_period = freq_hz / ripple_hz;
       settle = int'($ceil(3.0 * cycles_per_period));
@@ -119,13 +122,12 @@ module model_supply_tb;
         if (tap16_read < low) low = tap16_read;
         if (tap16_read > high) high = tap16_read;
       end
-      $display("supply_pp_%0dmhz = %.4f", int'(target_mhz(k)), (high - low) * 1e12);
+      $display("supply_pp_%0dmhz = %.4f", int'(mhz), (high - low) * 1e12);
       if (high - low > worst) begin
         worst = high - low;
-        worst_mhz = target_mhz(k);
+        worst_mhz = mhz;
       end
     end
-    if (worst < 0.0) $fatal(1, "no ripple frequency was run (ripple_mhz = %0d)", only_mhz);
 
     $display("band = %0d", band);
     $display("vlock = %.4f", vlock);

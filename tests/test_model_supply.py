@@ -58,6 +58,7 @@ def test_ripple_on_a_set_without_sensitivities_fails(tmp_path):
                      expect=["supply_jitter_pp_ps"])
 
 
-def test_unknown_ripple_frequency_fails(tmp_path):
-    with pytest.raises(ModelError, match="no ripple frequency"):
-        ripple(tmp_path, supply_params(rx=-1e-10), 7, 0)
+@pytest.mark.parametrize("mhz", [750, -5])
+def test_ripple_the_edges_cannot_sample_fails(tmp_path, mhz):
+    with pytest.raises(ModelError, match="half the input frequency"):
+        ripple(tmp_path, supply_params(rx=-1e-10), mhz, 0)

@@ -137,3 +137,45 @@ def test_missing_probe_fails():
 def test_missing_wave_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         blocks.supply_delays(tmp_path / "none.txt", VDD, PERIOD)
+
+
+# Transistor ripple check
+
+import ripple  # noqa: E402
+
+
+def test_whole_period_pp_of_a_sampled_sine():
+    cycles = 6.0
+    values = 3e-12 * np.sin(2 * np.pi * np.arange(30) / cycles + 0.3)
+    pp, periods = ripple.whole_period_pp(values, cycles)
+    assert periods == 5
+    expected = values[:30].max() - values[:30].min()
+    assert pp == pytest.approx(expected)
+    assert 5.5e-12 < pp <= 6e-12
+
+
+def test_partial_period_is_left_out():
+    values = np.r_[np.zeros(12), 9e-12, 0.0]
+    pp, periods = ripple.whole_period_pp(values, 6.0)
+    assert (pp, periods) == (0.0, 2)
+    # a longer period reaches the outlier
+    assert ripple.whole_period_pp(values, 7.0) == (pytest.approx(9e-12), 2)
+
+
+@pytest.mark.parametrize("values, cycles", [([1e-12] * 5, 6.0), ([1e-12, float("nan")] * 6, 6.0),
+                                            ([1e-12] * 12, 0.0), ([], 6.0)])
+def test_too_short_or_garbled_times_fail(values, cycles):
+    with pytest.raises(BenchError):
+        ripple.whole_period_pp(values, cycles)
+
+
+def test_tap16_against_the_next_input_edge():
+    t, wave = run(rx=78e-12, line=669e-12, tb16=26e-12)
+    times = ripple.tap16_times(t, wave, VDD, PERIOD, [1, 2, 3])
+    assert times == pytest.approx([78e-12 + 669e-12 + 26e-12 - PERIOD] * 3, abs=0.05e-12)
+    # the input stops after edge 4, so edge 4 has no next edge to be measured against
+    quiet = t > 4.5 * PERIOD
+    wave["v(sp)"][quiet], wave["v(sn)"][quiet] = 0.25, 0.45
+    assert ripple.tap16_times(t, wave, VDD, PERIOD, [1, 2, 3]).size == 3
+    with pytest.raises(BenchError, match="input edge 5"):
+        ripple.tap16_times(t, wave, VDD, PERIOD, [1, 2, 3, 4])
