@@ -83,6 +83,8 @@ module model_supply_tb;
     count = only_mhz != 0 ? 1 : FREQUENCIES;
     #10000;
     if (!supply_known) $fatal(1, "the parameter set has no supply sensitivities");
+    // Noise off: the excursion of a noiseless run is the deterministic ripple response.
+    timing_noise_rms = 0.0;
     if (!$value$plusargs("vlock=%f", vlock)) vlock = vpm;
 
     // lock point: the band whose D at vlock is nearest T

@@ -62,3 +62,11 @@ def test_ripple_on_a_set_without_sensitivities_fails(tmp_path):
 def test_ripple_the_edges_cannot_sample_fails(tmp_path, mhz):
     with pytest.raises(ModelError, match="half the input frequency"):
         ripple(tmp_path, supply_params(rx=-1e-10), mhz, 0)
+
+
+def test_timing_noise_of_the_set_is_switched_off(tmp_path):
+    # with the pump on, noise would move the decisions and so vctrl and tap 16
+    quiet = ripple(tmp_path, supply_params(line=-1.0), 5, 1)
+    noisy = supply_params(line=-1.0)
+    noisy["scalars"]["timing_noise_rms"] = 2e-12
+    assert ripple(tmp_path, noisy, 5, 1) == quiet
