@@ -22,6 +22,22 @@ next edge. L = 1 is the fastest loop that can be built, since the decision about
 exists at edge n. For example, with L = 2 a period step at cycle 100 gives its first early decision
 about cycle 100, and vctrl first moves in cycle 102, so v[103] is the first value that differs.
 
+The core supply enters through the port `supply_ripple_v`, the supply less the parameter file's
+vdd. It defaults to 0, so a testbench that leaves it open runs at the nominal supply. The model
+samples it at rising input edge n (u[n]) for the receiver and the tap buffers, and at the falling
+edge half a period later (m[n]) for the line, since by then the edge is halfway down a locked line:
+
+    D[n] = D(b, v[n], temp) · (1 + line_vdd_sens · m[n])
+    r[n] = rx_vdd_sens · u[n]                               receiver shift of edge n
+    e[n] = D[n] + tap_offset + r[n] - r[n+1] - T[n]         what the detector sees
+    q[n] = D[n] + r[n] + tap_vdd_sens · u[n+1] - T[n]       t(tap16, n) - t(input, n+1), the port tap16_s
+
+The receiver moves ck0 and ck16 of the same edge alike, so the detector sees only its change from
+one edge to the next. Tap buffer 16 of edge n switches at about the time of edge n+1, so it takes
+u[n+1], the sample that tap buffer 0 of edge n+1 takes too, and the buffers cancel in e[n]. q[n]
+leaves out the nominal delays of the receiver and tap buffer 16, which are constant. The model reads
+the supply only at input edges, so a testbench must hold it steady across each edge.
+
 The detector reads late whenever D/T is below `pd_low_edge`. Above `pd_high_edge` it compares tap 16
 with the edge after next (2T), and one more period for every further period of D. Gaussian timing
 noise of `timing_noise_rms` is added to e[n] before the decision, from `$dist_normal` seeded with
@@ -31,13 +47,13 @@ noise of `timing_noise_rms` is added to e[n] before the decision, from `$dist_no
 |---|---|---|
 | dll_model_pkg.sv | parameters | reads the file, holds the tables, interpolates D and Icp |
 | dll_rx_model.sv | receiver | tap0 from ckin, period of the last cycle, duty `rx_duty`, resumes after a gap |
-| dll_line_model.sv | line and tap buffers | band from c and f, D(b, v, temp) plus `tap_offset` |
-| dll_pd_model.sv | detector | decision, window edges, noise, latency pipeline |
+| dll_line_model.sv | line and tap buffers | band from c and f, D(b, v, temp) scaled by the supply, plus `tap_offset` |
+| dll_pd_model.sv | detector | decision, window edges, noise, latency pipeline, receiver shift, tap16_s |
 | dll_pump_model.sv | pump, bias, Cf | vctrl update, presets, leakage |
 | dll_div_model.sv | divider | clk_div = tap0/8 |
 | dll_flags_model.sv | flags | late_seen, early_seen, guard, registered on clk_div's rising edge |
 | dll_cmp_model.sv | window comparators | cmp_hi, cmp_lo from thresholds and senses, registered on clk_div |
-| dll_core_model.sv | top | joins the blocks, reads `+params=PATH` |
+| dll_core_model.sv | top | joins the blocks, reads `+params=PATH`, samples the supply |
 
 The guard is evaluated at every tap0 edge from D/T of the last cycle. Tap k is taken as high when its
 last rising edge, k·D/16 after a tap0 edge, lies less than `rx_duty`·T back. A divided cycle has
@@ -69,6 +85,11 @@ starts at a word that begins with `#`, so `vdd 0.7 # supply` is read and `vdd 0.
 rejected. The model takes at most 32 vctrl points and 8 temperatures a table, and `pd_latency` must be
 a whole number from 1 to 8.
 
+The supply entries are `rx_vdd_sens` and `tap_vdd_sens` in s/V and `line_vdd_sens` in 1/V, relative
+to D. They come all three or none, because the sets in tests/cases were measured before the supply
+was modelled. Both readers take such a set with the three at zero, and the model stops with `$fatal`
+when a nonzero supply ripple reaches a set without them.
+
 tests/cases/model_dev.params is a development set typed in from the README's figures and block
 benches, written by scripts/model_dev_params.py. It was not measured by the model bench, and its
 line table is a fitted form. Its first lines say which figures it matches.
@@ -83,6 +104,7 @@ line table is a fitted form. Its first lines say which figures it matches.
 | window under lock | top | `locked` is high and D lies outside (0.5T, 1.5T) |
 | line table under lock | top | `locked` is high and vctrl lies outside the line table, once per lock |
 | parameters read | receiver | an input edge arrives before the file was read |
+| supply known | top | `supply_ripple_v` is nonzero on a set without supply entries ($fatal) |
 
 An assertion prints `ERROR`, which benches/modelrun.py turns into a failed run.
 
@@ -98,6 +120,7 @@ workdir. Times are in fs, and runs are limited by cycle counts.
 | model_lock_tb | freq_hz; max_cycles (8000), hold_cycles (512), temp_c, out | lock_cycles, fail, band, vctrl, error_ps, and dither_pp_ps once locked |
 | model_ramp_tb | freq_hz, dir (1 or -1); max_cycles, settle_cycles (512), out | ramp_lock_drops, ramp_tap16_ps, ramp_band_changes, band_start, band_end, lock_cycles |
 | model_bw_tb | freq_hz; vlock (vpm), temp_c, amplitude_ps (1), small_amplitude_ps (0.25), min_cycles (4096), max_point_cycles (32768) | transfer_FMHZ, transfer_small_FMHZ, bandwidth_mhz, bandwidth_small_mhz, bw_amplitude_ps, bw_small_amplitude_ps, bw_wander_ps |
+| model_supply_tb | freq_hz (1.5e9), temp_c, vlock (vpm), amplitude_v (0.01), ripple_mhz (0: all ten), cp_en (1) | supply_pp_FMHZ, supply_jitter_pp_ps, supply_worst_mhz, supply_amplitude_mv, band, vlock, vctrl_end |
 
 The step bench writes one CSV row a cycle with the columns cycle, time_s, period_s, delay_s, error_s,
 late and vctrl, where row n holds e[n], s[n], D[n] and v[n]. The loop bench compares it with the
