@@ -153,6 +153,78 @@ small-signal regime near the limit. Without timing noise the bandwidth rises as 
 so 0.25 ps is run as well. With timing noise in the parameters, 1 ps can be too small to measure at
 the few MHz where such a loop turns over, and the amplitude must be raised by plusarg.
 
+The supply bench locks the way the bandwidth bench does: the band whose D at vlock lies nearest T,
+vctrl set to vlock, and 4096 cycles with the pump on. It then applies a sinusoidal ripple of 10 mV
+amplitude (20 mV peak to peak, which is how we read the specification's "10 mV of ripple") at 1, 2,
+5, 10, 20, 50, 100, 200, 350 and 499 MHz in turn. Each frequency starts at zero phase and settles
+for 2048 cycles or three ripple periods, whichever is longer. q[n] is then taken over whole ripple
+periods, at least four of them and at least 2048 cycles, and `supply_pp_FMHZ` is its peak to peak.
+`supply_jitter_pp_ps` is the worst of the ten. The top frequency is 499 MHz because 500 MHz is a
+third of 1.5 GHz, where every edge would see the same three phases of the ripple and the figure
+would depend on where the ripple started. The bench sets the timing noise to zero whatever the set
+holds, so its figure is the deterministic response to the ripple and never random jitter. With
+cp_en = 0 the pump is held off and the run is open loop.
+
+## Supply ripple
+
+The model bench measures the supply sensitivities on transistors at the corner's own temperature.
+The deck holds the receiver (driven as in the receiver bench, 50 Ω sources with 25 ps edges), the
+line with S0, the detector and the dummy stage, all 17 tap buffers into 2 fF, and the bias cell, all
+on one supply source. vctrl is held at vpm by a source to ground, as the filter capacitor holds it,
+and the band lines are tied to the same supply. The band is the one whose chain sum lies nearest
+666.7 ps at the middle vctrl, interpolated to the corner's temperature. Three runs at vdd - 10 mV,
+vdd and vdd + 10 mV, six input cycles each, give the delays of input edges 2 to 4, and a straight
+line through the three gives each slope. The receiver's delay runs from the input crossing at the
+sources to ck0, so it includes S0. `tap_vdd_sens` is the mean of tap buffers 0 and 16.
+
+Model bench at tt (25 °C, band 288, vpm = 0.4445 V), transistor schematics:
+
+| Path | Delay at 0.70 V | Change for +10 mV | Model entry |
+|---|---|---|---|
+| Receiver, input to ck0 | 78.02 ps | -1.212 ps | rx_vdd_sens = -1.212e-10 s/V |
+| Line, ck0 to ck16 | 669.09 ps | -8.798 ps | line_vdd_sens = -1.315 /V |
+| Tap buffer 0 | 25.65 ps | -0.740 ps | tap_vdd_sens = -7.34e-11 s/V (mean) |
+| Tap buffer 16 | 25.60 ps | -0.728 ps | |
+
+The bench does not print the CPU of the three supply runs apart. A development run of the same
+decks at tt took 32 to 42 s each, so about 115 s in all. In that run the line's delay was not quite
+linear in the supply: it moved by 8.97 ps from 0.69 to 0.70 V and by 8.62 ps from 0.70 to 0.71 V.
+
+The model figures below come from one model bench run at tt on this branch (`signoff sim
+signoff/dll.toml model --corner tt`, 893 CPU seconds for the whole bench). Tap 16 against the next
+input edge, peak to peak, for 10 mV amplitude at 1.5 GHz, noiseless:
+
+| Ripple | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz | 350 MHz | 499 MHz |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (ps) | 4.12 | 11.13 | 20.33 | 21.28 | 21.52 | 21.85 | 21.66 | 21.16 | 20.50 | 23.88 |
+
+`supply_jitter_pp_ps` is 23.88 ps at tt, against the specification's 8 ps (a stretch row, missed).
+The open-loop sum of the three shares is 21.5 ps, of which the line holds 17.6 ps. The loop takes
+out the line's share only up to about 1 MHz, since a bang-bang loop slews by one pump step a
+cycle. doc/failures/supply-ripple-line-share.md has the cause and the changes we see.
+
+### Transistor check
+
+`make ripple` (benches/ripple.py, outside CI) puts 10 mV of ripple at 250 MHz on the supply source
+of the same deck as the sensitivity runs, at tt, 25 °C and 1.5 GHz, with the band and vctrl of the
+model's open-loop run. The ripple starts at zero phase on input edge 2, and tap 16 against the next
+input edge is taken over edges 8 to 37, five whole ripple periods, in a 40-cycle run. The model runs
+model_supply_tb at the same frequency with cp_en = 0, on the parameter file of the last model bench
+run at tt. At 250 MHz each ripple period is six input cycles, so both see the same six phases.
+
+| Figure | Value |
+|---|---|
+| Transistors, tap 16 peak to peak | 19.86 ps |
+| Model, open loop, same frequency | 20.95 ps |
+| Model less transistors | +5.4 % |
+| CPU of the transistor run | 255 s (40 cycles, about 880 devices) |
+
+The model is 5.4 % high. It takes the line's supply at one instant, while a real edge crosses the
+line over a whole D, which averages a sine by sinc(π f D): 0.955 at 250 MHz and 669 ps. That
+accounts for most of the difference, and it makes the model's figure pessimistic. At 499 MHz the
+same factor is 0.83, so the model overstates the line's share there by about 20 %. The check was
+run once, at tt only.
+
 ## Development runs
 
 scripts/model_dev_runs.py runs every testbench on the development set with dll_ctrl from rtl/ (commit
