@@ -146,7 +146,8 @@ def measure(workdir, header, netlist, vdd, passives):
     supply, slopes, delays = blocks.supply_entries(supplies, vdd, line.PERIOD)
     log(f"supply at {supply_temp:g} C, band {supply_band}, vctrl {levels['vpm']:.4f} V, per 10 mV: "
         + ", ".join(f"{path} {delays[path] * PS:.2f} ps moves {slopes[path] * PS * 0.01:+.3f} ps"
-                    for path in blocks.SUPPLY_PATHS))
+                    for path in blocks.SUPPLY_PATHS)
+        + f"; {sum(done[deck][1] for deck in supplies):.0f} CPU s for the three runs")
     log(f"receiver duty {rx_duty * 100:.2f} %, Cf {cf * 1e15:.1f} fF, tap buffer 16 less tap buffer 0 "
         f"{tap_offset * PS:+.3f} ps")
 
