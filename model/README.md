@@ -186,8 +186,8 @@ Model bench at tt (25 °C, band 288, vpm = 0.4445 V), transistor schematics:
 | Tap buffer 0 | 25.65 ps | -0.740 ps | tap_vdd_sens = -7.34e-11 s/V (mean) |
 | Tap buffer 16 | 25.60 ps | -0.728 ps | |
 
-The bench does not print the CPU of the three supply runs apart. A development run of the same
-decks at tt took 32 to 42 s each, so about 115 s in all. In that run the line's delay was not quite
+The bench logs the CPU of the three supply runs, but the tt run below was made before that line
+was added. A development run of the same decks at tt took 32 to 42 s each, so about 115 s in all. In that run the line's delay was not quite
 linear in the supply: it moved by 8.97 ps from 0.69 to 0.70 V and by 8.62 ps from 0.70 to 0.71 V.
 
 The model figures below come from one model bench run at tt on this branch (`signoff sim
