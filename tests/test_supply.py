@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import blocks  # noqa: E402
+import ripple  # noqa: E402
 from benchcommon import BenchError  # noqa: E402
 
 VDD = 0.7
@@ -140,8 +141,6 @@ def test_missing_wave_file_fails(tmp_path):
 
 
 # Transistor ripple check
-
-import ripple  # noqa: E402
 
 
 def test_whole_period_pp_of_a_sampled_sine():
