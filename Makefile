@@ -50,7 +50,7 @@ model: netlists
 	$(SIGNOFF) sim signoff/dll.toml model --corner tt
 
 # supply ripple at 250 MHz on transistors against the model's open-loop prediction, at typical;
-# reads the parameter file of the last model bench run at tt
+# reads the parameter file of the last model bench run at tt, so run make model first
 .PHONY: ripple
 ripple: netlists
 	$(PYTHON) benches/ripple.py
