@@ -177,31 +177,44 @@ vdd and vdd + 10 mV, six input cycles each, give the delays of input edges 2 to 
 line through the three gives each slope. The receiver's delay runs from the input crossing at the
 sources to ck0, so it includes S0. `tap_vdd_sens` is the mean of tap buffers 0 and 16.
 
-Model bench at tt (25 °C, band 288, vpm = 0.4445 V), transistor schematics:
+Model bench runs on this branch (`signoff sim signoff/dll.toml model --corner X`), transistor
+schematics, each corner at its own supply and temperature. Delays are at the corner's vdd, and the
+change is for 10 mV more supply:
 
-| Path | Delay at 0.70 V | Change for +10 mV | Model entry |
-|---|---|---|---|
-| Receiver, input to ck0 | 78.02 ps | -1.212 ps | rx_vdd_sens = -1.212e-10 s/V |
-| Line, ck0 to ck16 | 669.09 ps | -8.798 ps | line_vdd_sens = -1.315 /V |
-| Tap buffer 0 | 25.65 ps | -0.740 ps | tap_vdd_sens = -7.34e-11 s/V (mean) |
-| Tap buffer 16 | 25.60 ps | -0.728 ps | |
+| Corner | Band, vctrl | Receiver, input to ck0 | Line, ck0 to ck16 | Tap buffers 0 / 16 |
+|---|---|---|---|---|
+| tt, 0.70 V, 25 °C | 288, 0.4445 V | 78.02 ps, -1.212 ps | 669.09 ps, -8.798 ps | 25.65 / 25.60 ps, -0.740 / -0.728 ps |
+| ss, 0.665 V, 125 °C | 151, 0.4223 V | 96.13 ps, -1.561 ps | 666.63 ps, -7.543 ps | 32.80 / 31.53 ps, -0.875 / -0.809 ps |
+| ff, 0.735 V, -40 °C | 511, 0.4667 V | 67.58 ps, -0.871 ps | 661.66 ps, -8.608 ps | 19.42 / 19.15 ps, -0.561 / -0.537 ps |
 
-The bench logs the CPU of the three supply runs, but the tt run below was made before that line
-was added. A development run of the same decks at tt took 32 to 42 s each, so about 115 s in all. In that run the line's delay was not quite
-linear in the supply: it moved by 8.97 ps from 0.69 to 0.70 V and by 8.62 ps from 0.70 to 0.71 V.
+| Corner | rx_vdd_sens | line_vdd_sens | tap_vdd_sens | CPU of the three supply runs | CPU of the whole bench |
+|---|---|---|---|---|---|
+| tt | -1.212e-10 s/V | -1.315 /V | -7.34e-11 s/V | not logged in this run | 893 s |
+| ss | -1.561e-10 s/V | -1.132 /V | -8.42e-11 s/V | 84 s | 643 s |
+| ff | -8.71e-11 s/V | -1.301 /V | -5.49e-11 s/V | 142 s | 743 s |
 
-The model figures below come from one model bench run at tt on this branch (`signoff sim
-signoff/dll.toml model --corner tt`, 893 CPU seconds for the whole bench). Tap 16 against the next
-input edge, peak to peak, for 10 mV amplitude at 1.5 GHz, noiseless:
+At ff and -40 °C even band 511 is 5 ps short of T at vpm, so the runs sit at the top band. The
+bench ran twice at ss with the same figures, because each `signoff sim` empties the folder of the
+corner before, and the table holds the second run (722 s of CPU in the first). The CPU figures were
+taken with other simulations sharing the machine. The tt run was made before the
+bench logged the supply runs' CPU. A development run of the same decks at tt took 32 to 42 s each,
+and in it the line's delay was not quite linear in the supply: it moved by 8.97 ps from 0.69 to
+0.70 V and by 8.62 ps from 0.70 to 0.71 V.
+
+Tap 16 against the next input edge, peak to peak, for 10 mV amplitude at 1.5 GHz, noiseless, from
+the same runs (model):
 
 | Ripple | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz | 350 MHz | 499 MHz |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt (ps) | 4.12 | 11.13 | 20.33 | 21.28 | 21.52 | 21.85 | 21.66 | 21.16 | 20.50 | 23.88 |
+| ss (ps) | 5.44 | 15.98 | 19.49 | 19.86 | 19.97 | 19.96 | 19.86 | 19.49 | 18.69 | 19.65 |
+| ff (ps) | 3.17 | 4.47 | 17.83 | 19.85 | 20.25 | 20.77 | 20.61 | 20.06 | 19.86 | 24.81 |
 
-`supply_jitter_pp_ps` is 23.88 ps at tt, against the specification's 8 ps (a stretch row, missed).
-The open-loop sum of the three shares is 21.5 ps, of which the line holds 17.6 ps. The loop takes
-out the line's share only up to about 1 MHz, since a bang-bang loop slews by one pump step a
-cycle. doc/failures/supply-ripple-line-share.md has the cause and the changes we see.
+`supply_jitter_pp_ps` is 23.88 ps at tt, 19.97 ps at ss and 24.81 ps at ff, against the
+specification's 8 ps. The row is a stretch row and is missed at every corner. At tt the open-loop
+sum of the three shares is 21.5 ps, of which the line holds 17.6 ps. The loop takes out the line's
+share only up to a few MHz, since a bang-bang loop slews by one pump step a cycle.
+doc/failures/supply-ripple-line-share.md has the cause and the changes we see.
 
 ### Transistor check
 

@@ -1,8 +1,9 @@
 # Supply ripple: the line's share is three times the stretch row
 
-The model bench at tt gives supply_jitter_pp_ps = 23.9 ps against the specification's 8 ps for
-10 mV of ripple (model, on sensitivities measured on the transistor schematics at tt and 25 °C).
-The row is a stretch row, so it gates nothing, but it is missed by a factor of three.
+The model bench gives supply_jitter_pp_ps = 23.9 ps at tt, 20.0 ps at ss and 24.8 ps at ff against
+the specification's 8 ps for 10 mV of ripple (model, on sensitivities measured on the transistor
+schematics at each corner). The row is a stretch row, so it gates nothing, but it is missed by a
+factor of two and a half to three.
 
 ## Cause
 
