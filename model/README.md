@@ -195,8 +195,9 @@ change is for 10 mV more supply:
 
 At ff and -40 °C even band 511 is 5 ps short of T at vpm, so the runs sit at the top band. The
 bench ran twice at ss with the same figures, because each `signoff sim` empties the folder of the
-corner before, and the table holds the second run (722 s of CPU in the first). The CPU figures were
-taken with other simulations sharing the machine. The tt run was made before the
+corner before, and the table holds the second run (722 s of CPU in the first). These runs set
+MODEL_WORKERS=2, which lets the bench run two simulations at a time instead of three, and the CPU
+figures were taken with other simulations sharing the machine. The tt run was made before the
 bench logged the supply runs' CPU. A development run of the same decks at tt took 32 to 42 s each,
 and in it the line's delay was not quite linear in the supply: it moved by 8.97 ps from 0.69 to
 0.70 V and by 8.62 ps from 0.70 to 0.71 V.
