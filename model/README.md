@@ -193,14 +193,13 @@ change is for 10 mV more supply:
 | ss | -1.561e-10 s/V | -1.132 /V | -8.42e-11 s/V | 84 s | 643 s |
 | ff | -8.71e-11 s/V | -1.301 /V | -5.49e-11 s/V | 142 s | 743 s |
 
-At ff and -40 °C even band 511 is 5 ps short of T at vpm, so the runs sit at the top band. The
-bench ran twice at tt and twice at ss with the same figures, because each `signoff sim` empties the
-folder of the corner before, and the table holds the second runs (893 s and 722 s of CPU in the
-first ones). These runs set
-MODEL_WORKERS=2, which lets the bench run two simulations at a time instead of three, and the CPU
-figures were taken with other simulations sharing the machine. In a development run of the same decks at tt
-the line's delay was not quite linear in the supply: it moved by 8.97 ps from 0.69 to
-0.70 V and by 8.62 ps from 0.70 to 0.71 V.
+At ff and -40 °C even band 511 is 5 ps short of T at vpm, so the runs sit at the top band. The bench
+ran twice at tt and twice at ss with the same figures, because each `signoff sim` empties the folder
+of the corner before, and the table holds the second runs (893 s and 722 s of CPU in the first
+ones). These runs set MODEL_WORKERS=2, which lets the bench run two simulations at a time instead of
+three, and the CPU figures were taken with other simulations sharing the machine. In a development
+run of the same decks at tt the line's delay was not quite linear in the supply: it moved by 8.97 ps
+from 0.69 to 0.70 V and by 8.62 ps from 0.70 to 0.71 V.
 
 Tap 16 against the next input edge, peak to peak, for 10 mV amplitude at 1.5 GHz, noiseless, from
 the same runs (model):
