@@ -205,6 +205,8 @@ def main():
 
 FREQUENCIES = (1.2e9, 1.5e9, 1.8e9)
 LOCK_LIMIT = 8000
+# bandwidth lock points, as fractions of the usable window from its slow end
+WINDOW_POINTS = (0.0, 0.25, 0.5)
 # the ramp testbench stops with these when dll_ctrl never locks before the ramp or raises fail
 # an $error of the model's own modules (model/*.sv) during a run; compile errors and $fatal stay crashes
 MODEL_CHECK = re.compile(r"^ERROR: \S*/model/\w+\.sv:\d+: (.+)$", re.M)
@@ -222,7 +224,9 @@ def model_jobs(corner_temp):
             jobs.append((f"ramp_{mhz}_{name}", "model_ramp_tb", {"freq_hz": freq, "dir": direction,
                                                                  "max_cycles": LOCK_LIMIT,
                                                                  "out": f"ramp_{mhz}_{name}.csv"}))
-        jobs.append((f"bw_{mhz}", "model_bw_tb", {"freq_hz": freq, "temp_c": corner_temp}))
+        for point in WINDOW_POINTS:
+            jobs.append((f"bw_{mhz}_{round(point * 100)}", "model_bw_tb",
+                         {"freq_hz": freq, "temp_c": corner_temp, "window_point": point}))
     return jobs
 
 
@@ -306,11 +310,10 @@ def model_figures(params, workdir, corner_temp):
         print(f"ramp_lock_drops = {totals[0]}")
         print(f"ramp_tap16_ps = {totals[1]:.4g}")
 
-    for freq in FREQUENCIES:
-        mhz = round(freq / 1e6)
-        bw = results[f"bw_{mhz}"]
-        log(f"bandwidth at {mhz} MHz: {bw['bandwidth_mhz']:.2f} MHz at {bw['bw_amplitude_ps']:.2f} ps, "
-            f"{bw['bandwidth_small_mhz']:.2f} MHz at {bw['bw_small_amplitude_ps']:.2f} ps, band {bw['band']:.0f}")
+    for name, bw in results.items():
+        if name.startswith("bw_"):
+            log(f"bandwidth {name}: {bw['bandwidth_mhz']:.2f} MHz at band {bw['band']:.0f}, started at vctrl "
+                f"{bw['vlock']:.4f} V, period modulated by {bw['bw_amplitude_ps']:.2f} ps")
     worst = widest(results)
     print(f"bandwidth_mhz = {worst['bandwidth_mhz']:.4g}")
     print(f"bw_amplitude_ps = {worst['bw_amplitude_ps']:.4g}")

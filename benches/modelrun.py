@@ -16,8 +16,7 @@ FIGURES = {
     "model_lock_tb": ("lock_cycles", "fail", "band", "vctrl", "error_ps"),
     "model_ramp_tb": ("ramp_lock_drops", "ramp_tap16_ps", "ramp_band_changes", "band_start",
                       "band_end"),
-    "model_bw_tb": ("bandwidth_mhz", "bw_amplitude_ps", "bandwidth_small_mhz",
-                    "bw_small_amplitude_ps"),
+    "model_bw_tb": ("bandwidth_mhz", "bw_amplitude_ps", "band", "vlock"),
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")

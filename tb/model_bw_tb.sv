@@ -4,13 +4,11 @@
 module model_bw_tb;
   import dll_model_pkg::*;
 
-  // The detector sees the period modulation, 2 pi A f_m / f_in, against its own timing noise. We
-  // take A = 1 ps: at 50 MHz and 1.5 GHz that is 0.21 ps, a fifth of the 1.14 ps rms jitter that
-  // the budget gives tap 16, so a loop linearised by its block noise answers in its small-signal
-  // regime near the 50 MHz limit. Without timing noise a bang-bang loop's bandwidth rises as the
-  // amplitude falls, so 0.25 ps is run as well. Both can be set by plusargs.
-  localparam real AMPLITUDE_PS = 1.0;
-  localparam real SMALL_AMPLITUDE_PS = 0.25;
+  // The input period is modulated by a fixed amplitude at every point, so the error that the
+  // detector sees stays below its own timing noise from the parameters (0.65 ps rms at ss) and the
+  // bang-bang loop answers in its small-signal regime at every modulation frequency. A fixed phase
+  // amplitude would leave the low points buried in the loop's own wander.
+  localparam real PERIOD_AMPLITUDE_PS = 0.25;
   localparam int POINTS = 13;
   localparam int SETTLE_CYCLES = 4096;
   localparam real PI = 3.14159265358979;
@@ -46,16 +44,15 @@ module model_bw_tb;
                        .early_seen, .guard, .cmp_hi, .cmp_lo, .clk_div, .late, .vctrl, .delay_s,
                        .error_s, .decisions);
 
-  real freq_hz, period_s, vlock;
+  real freq_hz, period_s, vlock, window_point;
   int min_cycles, max_point_cycles;
   real wander_s;
-  bit  measured [0:1][0:POINTS-1];
-  real amplitude_ps, small_amplitude_ps;
-  real amplitude_s [0:1];
+  bit  measured [0:POINTS-1];
+  real amplitude_ps, amplitude_s;
   int band;
   real edge_s;
-  real transfer [0:1][0:POINTS-1];
-  real bandwidth [0:1];
+  real transfer [0:POINTS-1];
+  real bandwidth;
 
   // One input cycle: edge at edge_s, D read at the falling edge, next edge after period.
   task automatic cycle(real next_edge_s, output real delay_read);
@@ -68,16 +65,17 @@ module model_bw_tb;
 
   // Modulated edges at whole-period counts; |D^| / |T^| from the DFT at f_m. The bins next to
   // f_m (two either side) hold no modulation, so their mean |D^| over |T^| is the uncertainty.
-  task automatic measure(real amplitude, int length, int cycles, output real gain, output real uncertainty);
+  task automatic measure(real period_amplitude_in, int length, int cycles, output real gain, output real uncertainty);
     real re [0:4];
     real im [0:4];
-    real t_re, t_im, delay_read, phase, next_edge, period_now, start, period_amplitude, spread;
+    real t_re, t_im, delay_read, phase, next_edge, period_now, start, period_amplitude, spread, amplitude;
     int periods, total, window;
     periods = (cycles + length - 1) / length;
     if (periods < 4) periods = 4;
     window = periods * length;
     total = 2 * length + window;
     start = edge_s;
+    amplitude = period_amplitude_in / (2.0 * $sin(PI / length));
     t_re = 0.0;
     t_im = 0.0;
     for (int j = 0; j < 5; j++) begin
@@ -109,16 +107,16 @@ module model_bw_tb;
 
   // -3 dB point, interpolated in log frequency between measured points. The search runs down
   // from the top, because the low points carry the most noise.
-  function automatic real crossing(int set);
+  function automatic real crossing();
     real level = 1.0 / $sqrt(2.0);
     real low, high, fraction;
     int above = -1;
     for (int k = POINTS - 1; k >= 0; k--) begin
-      if (measured[set][k]) begin
-        if (transfer[set][k] >= level) begin
+      if (measured[k]) begin
+        if (transfer[k] >= level) begin
           if (above < 0) return -1.0;
-          low = transfer[set][k];
-          high = transfer[set][above];
+          low = transfer[k];
+          high = transfer[above];
           fraction = (low - level) / (low - high);
           return $exp($ln(target_mhz(k)) + fraction * ($ln(target_mhz(above)) - $ln(target_mhz(k))));
         end
@@ -137,14 +135,15 @@ module model_bw_tb;
 
     if (!$value$plusargs("min_cycles=%d", min_cycles)) min_cycles = 4096;
     if (!$value$plusargs("max_point_cycles=%d", max_point_cycles)) max_point_cycles = 32768;
-    if (!$value$plusargs("amplitude_ps=%f", amplitude_ps)) amplitude_ps = AMPLITUDE_PS;
-    if (!$value$plusargs("small_amplitude_ps=%f", small_amplitude_ps)) small_amplitude_ps = SMALL_AMPLITUDE_PS;
-    amplitude_s[0] = amplitude_ps * 1.0e-12;
-    amplitude_s[1] = small_amplitude_ps * 1.0e-12;
+    if (!$value$plusargs("amplitude_ps=%f", amplitude_ps)) amplitude_ps = PERIOD_AMPLITUDE_PS;
+    amplitude_s = amplitude_ps * 1.0e-12;
     period_s = 1.0 / freq_hz;
     #10000;
     edge_s = 10.0e-12;
-    if (!$value$plusargs("vlock=%f", vlock)) vlock = vpm;
+    // Lock point as a fraction of the usable window from its slow end (vlo + 10 mV). The pump
+    // step peaks in the lower half, where Kd is steep and Icp has not yet fallen away.
+    if (!$value$plusargs("window_point=%f", window_point)) window_point = 0.5;
+    if (!$value$plusargs("vlock=%f", vlock)) vlock = vlo + 0.010 + window_point * (vhi - vlo - 0.020);
 
     // lock point: the band whose D at vlock is nearest T
     band = 0;
@@ -176,45 +175,38 @@ module model_bw_tb;
       if (wander_s < 1.0e-15) wander_s = 1.0e-15;
     end
 
-    for (int set = 0; set < 2; set++) begin
-      for (int k = 0; k < POINTS; k++) begin
-        length = int'(freq_hz / (target_mhz(k) * 1.0e6) + 0.5);
-        needed = min_cycles;
-        measured[set][k] = 0;
-        tried_all = 0;
+    for (int k = 0; k < POINTS; k++) begin
+      length = int'(freq_hz / (target_mhz(k) * 1.0e6) + 0.5);
+      needed = min_cycles;
+      measured[k] = 0;
+      tried_all = 0;
 
-        // The uncertainty falls as one over the root of the count, so the next try is sized from
-        // the last one. A point that would need far more than max_point_cycles is left out.
-        while (!measured[set][k] && !tried_all) begin
-          measure(amplitude_s[set], length, needed, transfer[set][k], uncertainty);
-          predicted = needed * 1.5 * (uncertainty / UNCERTAINTY) ** 2;
-          if (uncertainty <= UNCERTAINTY) measured[set][k] = 1;
-          else if (needed >= max_point_cycles || predicted > 4.0 * max_point_cycles) tried_all = 1;
-          else needed = predicted > 2 * needed ? (predicted < max_point_cycles ? int'(predicted) : max_point_cycles)
-                                               : (2 * needed < max_point_cycles ? 2 * needed : max_point_cycles);
-        end
-        if (measured[set][k])
-          $display("%s%0dmhz = %.4f", set == 0 ? "transfer_" : "transfer_small_", int'(target_mhz(k)),
-                   transfer[set][k]);
-        else
-          $display("# %s%0dmhz not measured within %0d cycles", set == 0 ? "transfer_" : "transfer_small_",
-                   int'(target_mhz(k)), max_point_cycles);
+      // The uncertainty falls as one over the root of the count, so the next try is sized from
+      // the last one. A point that would need far more than max_point_cycles is left out.
+      while (!measured[k] && !tried_all) begin
+        measure(amplitude_s, length, needed, transfer[k], uncertainty);
+        predicted = needed * 1.5 * (uncertainty / UNCERTAINTY) ** 2;
+        if (uncertainty <= UNCERTAINTY) measured[k] = 1;
+        else if (needed >= max_point_cycles || predicted > 4.0 * max_point_cycles) tried_all = 1;
+        else needed = predicted > 2 * needed ? (predicted < max_point_cycles ? int'(predicted) : max_point_cycles)
+                                             : (2 * needed < max_point_cycles ? 2 * needed : max_point_cycles);
       end
-      bandwidth[set] = crossing(set);
-      if (bandwidth[set] < 0.0)
-        $fatal(1, "no -3 dB crossing among the measured points from %g to %g MHz", target_mhz(0),
-               target_mhz(POINTS - 1));
+      if (measured[k]) $display("transfer_%0dmhz = %.4f", int'(target_mhz(k)), transfer[k]);
+      else $display("# transfer_%0dmhz not measured within %0d cycles", int'(target_mhz(k)), max_point_cycles);
     end
+    bandwidth = crossing();
+    if (bandwidth < 0.0)
+      $fatal(1, "no -3 dB crossing among the measured points from %g to %g MHz", target_mhz(0),
+             target_mhz(POINTS - 1));
 
     $display("band = %0d", band);
     $display("vlock = %.4f", vlock);
     $display("vctrl_end = %.4f", vctrl);
     $display("bw_min_cycles = %0d", min_cycles);
     $display("bw_wander_ps = %.4f", wander_s * 1e12);
-    $display("bw_amplitude_ps = %.3f", amplitude_s[0] * 1e12);
-    $display("bandwidth_mhz = %.2f", bandwidth[0]);
-    $display("bw_small_amplitude_ps = %.3f", amplitude_s[1] * 1e12);
-    $display("bandwidth_small_mhz = %.2f", bandwidth[1]);
+    $display("bw_amplitude_ps = %.3f", amplitude_s * 1e12);
+    $display("bw_noise_ps = %.3f", timing_noise_rms * 1e12);
+    $display("bandwidth_mhz = %.2f", bandwidth);
     $finish;
   end
 
