@@ -49,6 +49,11 @@ carry: netlists
 model: netlists
 	$(SIGNOFF) sim signoff/dll.toml model --corner tt
 
+# mismatch bench at ss, then the line alone and the tap buffers alone with 30 seeds each (outside CI)
+.PHONY: mismatch
+mismatch: netlists
+	MISMATCH_SPLIT=1 $(SIGNOFF) sim signoff/dll.toml mismatch --corner ss
+
 # behavioural stand-ins swapped for transistors one block at a time, at typical
 swaps: netlists
 	LOOP_SWAPS=1 $(SIGNOFF) sim signoff/dll.toml loop --corner tt
