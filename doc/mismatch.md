@@ -93,8 +93,8 @@ band 150 (c = 9, f = 6) at vctrl 0.4179 V, where a code is worth 2.74 ps.
 | Largest edge move between launches | 0.16 ps |
 
 The row is met with 0.17 ps to spare, but two contributors are over their budgets. The band's share
-comes from the six stages that carry the fine unit, each 2.74 ps slower than the other ten, and it
-would be largest at f = 8 (u/2, about 1.37 ps). The tap buffers give about 0.9 ps each against 0.45 ps.
+comes from the six stages that carry the fine unit, each 2.74 ps slower than the other ten. It is
+largest at f = 8, and a scratch run of the full set at band 152 gave 1.87 ps there. The tap buffers give about 0.9 ps each against 0.45 ps.
 The line alone is well inside its budget, since the starved devices have 16 to 32 fins.
 doc/failures/mismatch-budget-contributors.md has the numbers and the changes that would restore the
 budget.
