@@ -61,8 +61,8 @@ tap buffers alone (`spacing_taps_*`).
 ## Cost
 
 A dry run of `signoff run` with a stand-in command showed that signoff runs a command bench only at
-the corners of its rows, so CI runs this bench once, at ss. Each run is about 1,000 transistors for
-4.5 cycles, 28 to 36 CPU seconds depending on the load of the machine.
+the corners of its rows, so CI runs this bench once, at ss. Each run is 860 devices for 4.5 cycles,
+28 to 36 CPU seconds depending on the load of the machine.
 
 | Run | Lock point | 30 seeds | Line alone and buffers alone | Total | Wall, two workers |
 |---|---|---|---|---|---|
@@ -94,7 +94,12 @@ band 150 (c = 9, f = 6) at vctrl 0.4179 V, where a code is worth 2.74 ps.
 
 The row is met with 0.17 ps to spare, but two contributors are over their budgets. The band's share
 comes from the six stages that carry the fine unit, each 2.74 ps slower than the other ten. It is
-largest at f = 8, and a scratch run of the full set at band 152 gave 1.87 ps there. The tap buffers give about 0.9 ps each against 0.45 ps.
-The line alone is well inside its budget, since the starved devices have 16 to 32 fins.
-doc/failures/mismatch-budget-contributors.md has the numbers and the changes that would restore the
-budget.
+largest at f = 8, and a scratch run of the full set at band 152 gave 1.87 ps there. The tap buffers
+give about 0.9 ps each against 0.45 ps, while the line alone is well inside its budget, since the
+starved devices have 16 to 32 fins. The failure note "Mismatch: tap buffers and band share over their
+budgets" has the numbers and the changes that would restore the budget.
+
+The loop locks ck16 to ck0, so it removes the line's own spread of t_16 but keeps the skew of TB16
+against TB0. That skew is 1.30 ps rms under mismatch, against 0.5 ps for both buffers in the plan's
+phase error budget, which is set for nominal devices. The datasheet's phase error under mismatch
+should carry it.
