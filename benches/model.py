@@ -18,6 +18,7 @@ import dllmeas  # noqa: E402
 import line  # noqa: E402
 import modelparams  # noqa: E402
 import modelrun  # noqa: E402
+import noise  # noqa: E402
 from benchcommon import SPICEINIT, BenchError, env, log  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -148,7 +149,7 @@ def measure(workdir, header, netlist, vdd, passives):
                "pd_offset": pd["pd_offset"] + tap_offset, "pd_latency": pd["pd_latency"],
                "pd_low_edge": pd["pd_low_edge"], "pd_high_edge": pd["pd_high_edge"],
                "tap_offset": tap_offset, "rx_duty": rx_duty,
-               # noiseless until the block noise estimate exists
+               # set from the jitter estimate in main()
                "timing_noise_rms": 0.0, "noise_seed": 1}
     tables = {"line_v": line_v, "line_t": line_t, "line_d": line_d, "pump_v": pump_v, "pump_t": pump_t,
               "pump_up": pump_up, "pump_down": pump_down, "pump_leak": pump_leak}
@@ -184,6 +185,11 @@ def main():
     log(f"corner {corner}, {os.environ.get('SIGNOFF_PROCESS', '?')}, vdd {vdd} V, temp {corner_temp:g} C")
 
     scalars, tables, figures = measure(workdir, header, netlist, vdd, passives)
+    jitter, sigma_e = noise.estimate(workdir, header, netlist, scalars, tables, corner_temp, vdd,
+                                     f"model bench at {corner}, commit {commit}, transistor schematics")
+    scalars["timing_noise_rms"] = sigma_e
+    for name, value in jitter.items():
+        print(f"{name} = {value:.4g}")
     params = workdir / "model.params"
     modelparams.write(params, scalars, **tables, header=[
         f"model parameters from the model bench (benches/model.py) at corner {corner}",

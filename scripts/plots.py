@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -86,6 +87,33 @@ def startup(run_dir):
     figure.savefig(OUT / f"startup_{corner}.png", dpi=90)
 
 
+def phase_noise(run_dir):
+    """Tap 16 phase noise by source from the model bench's jitter estimate."""
+    data = read_csv(run_dir / "phase_noise.csv")
+    frequency = data["frequency_hz"]
+    f_in = 1.5e9
+    figure, axis = plt.subplots(figsize=(7, 4))
+    for key in [key for key in data if key.endswith("_s2_per_hz")]:
+        # L(f) = S_phi / 2 with S_phi = (2 pi f_in)^2 S_t, both one-sided
+        level = [10 * math.log10(max((2 * math.pi * f_in) ** 2 * value / 2, 1e-300)) for value in data[key]]
+        label = key.replace("_s2_per_hz", "").replace("rx", "receiver").replace("tapbuf", "tap buffer 16")
+        axis.semilogx(frequency, level, lw=2 if label == "total" else 1, label=label,
+                      color="black" if label == "total" else None)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("phase noise of tap 16 (dBc/Hz)")
+    axis.set_ylim(bottom=max(axis.get_ylim()[0], -200))
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=7)
+    try:
+        where = run_dir.resolve().relative_to(ROOT)
+    except ValueError:
+        where = run_dir
+    axis.set_title(f"Tap 16 at 1.5 GHz, {run_dir.name}: estimate from simulated sensitivities and device noise\n"
+                   f"(model bench, schematic transistors, run folder {where})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / f"phase_noise_{run_dir.name}.png", dpi=90)
+
+
 def main(argv):
     """Defaults are the tt runs of `make loop`, `make line` and `make model`."""
     build = ROOT / "build" / "signoff"
@@ -94,8 +122,13 @@ def main(argv):
     parser.add_argument("--line", type=Path, nargs="*")
     parser.add_argument("--model", type=Path, default=build / "dll.sim.model" / "spec" / "model" / "tt")
     parser.add_argument("--only", choices=["loop", "line", "model"], nargs="*")
+    parser.add_argument("--noise", type=Path, nargs="?", const=build / "dll.sim.model" / "spec" / "model" / "ss",
+                        help="draw only the phase noise plot, from this model bench run (default: ss)")
     args = parser.parse_args(argv[1:])
     OUT.mkdir(parents=True, exist_ok=True)
+    if args.noise:
+        phase_noise(args.noise)
+        return 0
     chosen = set(args.only or ["loop", "line", "model"])
     if "loop" in chosen:
         lock_transient(args.loop)

@@ -1,0 +1,288 @@
+"""Tests of the jitter estimate's arithmetic (benches/noise.py)."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import dllmeas  # noqa: E402
+import noise  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+F_IN = noise.FREQ
+
+
+# White and flicker parts of one node
+
+def test_white_jitter_matches_a_sampled_noise_current():
+    # a flat h of 4e3 s/C over 30 ps under white current noise of 8e-24 A^2/Hz (one-sided):
+    # sigma^2 = S/2 * h^2 * W, checked against noise drawn sample by sample
+    density, height, width = 8e-24, 4e3, 30e-12
+    taus = np.linspace(-1, 1, 5)
+    first, second = noise.isf_integrals(taus, [height] * 5, width / 2.5)
+    assert second == pytest.approx(height ** 2 * width)
+    assert first == pytest.approx(height * width)
+    node = noise.NodeClass("flat", "n", "rise", "g", "c", "x", "n", {}, {"tapbuf": 1})
+    white, _ = noise.white_and_flicker([node], {"flat": (first, second)}, {"flat": (density, 0.0, 0.0)})
+    expected = density / 2 * height ** 2 * width
+    assert white["tapbuf"] == pytest.approx(expected)
+
+    rng = np.random.default_rng(7)
+    step = 0.1e-12
+    samples = rng.normal(0, np.sqrt(density / 2 / step), size=(20000, int(round(width / step))))
+    shifts = height * samples.sum(axis=1) * step
+    assert np.var(shifts) == pytest.approx(expected, rel=0.05)
+
+
+def test_node_counts_scale_the_variance():
+    node = noise.NodeClass("stage", "n", "rise", "g", "c", "x", "n", {}, {"line": 16, "rx": 1})
+    white, flicker = noise.white_and_flicker([node], {"stage": (2.0, 3.0)}, {"stage": (1.0, 5.0, 0.0)})
+    assert white["line"] == pytest.approx(16 * 0.5 * 3.0)
+    assert white["rx"] == pytest.approx(0.5 * 3.0)
+    assert flicker["line"] == pytest.approx(16 * 4.0 * 5.0)
+    assert white["tapbuf"] == 0.0
+
+
+def test_white_sequence_integrates_to_its_variance():
+    frequency = np.linspace(1.0, F_IN / 2, 20001)
+    white = {source: 0.0 for source in noise.SOURCES}
+    flicker = dict(white)
+    white["tapbuf"] = (0.3e-12) ** 2
+    spectra = noise.tap16_spectra(frequency, white, flicker, np.zeros_like(frequency), 0.05, 2)
+    assert noise.integrate(frequency, spectra["tapbuf"]) == pytest.approx(white["tapbuf"], rel=1e-3)
+
+
+def test_flicker_integral_over_the_band():
+    frequency = np.logspace(6, np.log10(600e6), 4000)
+    white = {source: 0.0 for source in noise.SOURCES}
+    flicker = dict(white)
+    flicker["tapbuf"] = 2e-30
+    spectra = noise.tap16_spectra(frequency, white, flicker, np.zeros_like(frequency), 0.05, 2)
+    assert noise.integrate(frequency, spectra["tapbuf"]) == pytest.approx(2e-30 * np.log(600), rel=1e-3)
+
+
+def test_fit_finds_white_and_flicker():
+    frequency = np.logspace(3, 11, 81)
+    spectrum = 2e-23 + 3e-17 / frequency
+    white, flicker, misfit = noise.fit_white_flicker(frequency, spectrum)
+    assert white == pytest.approx(2e-23, rel=1e-6)
+    assert flicker == pytest.approx(3e-17, rel=1e-6)
+    assert misfit < 1e-6
+
+
+def test_fit_of_white_noise_alone_has_no_flicker():
+    frequency = np.logspace(3, 11, 81)
+    white, flicker, _ = noise.fit_white_flicker(frequency, np.full(frequency.size, 5e-24))
+    assert white == pytest.approx(5e-24, rel=1e-6)
+    assert flicker == pytest.approx(0.0, abs=1e-30)
+
+
+# Loop shaping
+
+def simulate(gain, latency, cycles=200000, seed=3):
+    """The model's loop, cycle by cycle: line noise l and receiver noise r at tap 16."""
+    rng = np.random.default_rng(seed)
+    line_noise, receiver = rng.normal(0, 1, cycles), rng.normal(0, 1, cycles + 1)
+    out = {}
+    for name in ("line", "rx"):
+        delay = np.zeros(cycles + 1)
+        errors = np.zeros(cycles)
+        for n in range(cycles):
+            x = line_noise[n] if name == "line" else receiver[n] - receiver[n + 1]
+            errors[n] = delay[n] + x
+            delay[n + 1] = delay[n] - (gain * errors[n - latency] if n >= latency else 0.0)
+        tap16 = delay[:cycles] + (line_noise if name == "line" else receiver[:cycles])
+        out[name] = np.var(tap16[1000:])
+    return out
+
+
+@pytest.mark.parametrize("latency", [1, 2])
+def test_shaping_matches_the_loop_cycle_by_cycle(latency):
+    gain = 0.2
+    frequency = np.linspace(1.0, F_IN / 2, 40001)
+    shaping = noise.transfers(frequency, gain, latency)
+    measured = simulate(gain, latency)
+    for name in ("line", "rx"):
+        predicted = noise.integrate(frequency, 2 / F_IN * np.abs(shaping[name]) ** 2)
+        assert measured[name] == pytest.approx(predicted, rel=0.03)
+
+
+def test_shaping_ends():
+    shaping = noise.transfers(np.array([1e3, F_IN / 2]), 0.05, 2)
+    assert abs(shaping["line"][0]) < 1e-3
+    assert abs(shaping["line"][1]) == pytest.approx(1, rel=0.1)
+    assert abs(shaping["detector"][0]) == pytest.approx(1, rel=1e-3)
+    assert abs(shaping["rx"][0]) == pytest.approx(1, rel=1e-3)
+
+
+def test_swapped_loop_gain_fails():
+    noise.check_stable(0.05, 2)
+    with pytest.raises(noise.NoiseError):
+        noise.check_stable(-0.05, 2)
+    with pytest.raises(noise.NoiseError):
+        noise.check_stable(1.5, 2)
+
+
+def test_bandwidth_of_a_loop_without_latency():
+    # a first-order sampled loop: g f_in / 2 pi for a small g
+    assert noise.bandwidth(0.02, 0) == pytest.approx(0.02 * F_IN / (2 * np.pi), rel=0.03)
+    assert noise.bandwidth(0.02, 2) > noise.bandwidth(0.02, 0)
+
+
+# Lock point from the line table
+
+def tables(slope=-1.0e-9):
+    line_v = np.linspace(0.30, 0.54, 5)
+    bands = np.arange(512)
+    line_d = np.array([[[600e-12 + 0.5e-12 * b + slope * (v - 0.42) for b in bands] for v in line_v]] * 2)
+    return {"line_t": np.array([-40.0, 125.0]), "line_v": line_v, "line_d": line_d,
+            "pump_t": np.array([-40.0, 125.0]), "pump_v": np.linspace(0.30, 0.54, 8),
+            "pump_up": np.full((2, 8), 60e-9), "pump_down": np.full((2, 8), 40e-9)}
+
+
+def test_lock_point_reads_the_table():
+    point = noise.lock_point({"tap_offset": 0.0}, tables(), 125.0)
+    assert point["band"] == 133
+    assert noise.PERIOD == pytest.approx(600e-12 + 0.5e-12 * 133 - 1e-9 * (point["vctrl"] - 0.42), rel=1e-9)
+    assert point["kd"] == pytest.approx(1e-9)
+    assert point["icp"] == pytest.approx(50e-9)
+
+
+def test_lock_point_fails_on_a_rising_table():
+    with pytest.raises(noise.NoiseError):
+        noise.lock_point({"tap_offset": 0.0}, tables(slope=+1.0e-9), 125.0)
+
+
+# Kick extraction
+
+ORDER = ["rxo", "ck0", "xline.ck4", "xline.ck12", "ck16", "tap16"]
+POLARITY = {node: edge for node, edge, _ in noise.WAVE}
+
+
+def synthetic(waves, truth, charges, drift=0.0, jitter=0.0, seed=5):
+    """Edges of every read-out node, each wave's edge moved by the kicks upstream of it."""
+    rng = np.random.default_rng(seed)
+    base = {"rxo": 90e-12, "ck0": 130e-12, "xline.ck4": 300e-12, "xline.ck12": 640e-12,
+            "ck16": 795e-12, "tap16": 826e-12, "xpd.an": 146e-12, "xpd.bn": 811e-12}
+    timing = {"edges": base, "level": {node: 0.35 for node in base}, "cycle": 0}
+    group_after = {"rx": "rxo", "stage": "xline.ck4", "tapbuf": "ck16"}
+    stop = (max(waves) + 2) * noise.PERIOD
+    t = np.arange(0, stop, 0.5e-12)
+    v = {}
+    for node in base:
+        wave = np.zeros_like(t)
+        for index in waves:
+            shift = drift * index + jitter * rng.normal()
+            for group, (node_class, tau, sign) in waves[index].items():
+                moved = sign * truth[(node_class.name, tau)] * charges[node_class.name]
+                if group in group_after and node in ORDER and ORDER.index(node) > ORDER.index(group_after[group]):
+                    shift += moved
+                if group == "detector_a" and node == "xpd.an" or group == "detector_b" and node == "xpd.bn":
+                    shift += moved
+            if node == "xpd.an":
+                shift += sum(s * truth[(c.name, tau)] * charges[c.name] for g, (c, tau, s) in waves[index].items()
+                             if g == "rx")
+            if node == "xpd.bn":
+                shift += sum(s * truth[(c.name, tau)] * charges[c.name] for g, (c, tau, s) in waves[index].items()
+                             if g in ("rx", "stage"))
+            at = base[node] + index * noise.PERIOD + shift
+            pulse = np.clip((t - at) / 10e-12 + 0.5, 0, 1) - np.clip((t - at - noise.PERIOD / 2) / 10e-12 + 0.5, 0, 1)
+            wave += pulse
+        v[f"v({node})"] = 0.7 * (wave if POLARITY[node] == "rise" else 1 - wave)
+    return t, v, timing
+
+
+def plan():
+    waves = noise.schedule(noise.kick_plan(taus=(-1.0, 0.0, 1.0)), settle=2)
+    charges = {node_class.name: 1e-16 for node_class in noise.CLASSES}
+    truth = {}
+    for k, node_class in enumerate(noise.CLASSES):
+        for j, tau in enumerate((-1.0, 0.0, 1.0)):
+            truth[(node_class.name, tau)] = (1 + k) * 1e3 * (1 + j) * (-1) ** k
+    return waves, charges, truth
+
+
+def test_kick_extraction_recovers_known_shifts():
+    waves, charges, truth = plan()
+    t, v, timing = synthetic(waves, truth, charges, drift=0.02e-12)
+    sensitivity, scatter = noise.kick_shifts(t, v, timing, waves, charges)
+    for (name, tau), value in truth.items():
+        assert sensitivity[name][tau] == pytest.approx(value, rel=0.02, abs=20.0)
+    assert max(scatter.values()) < 0.002e-12
+
+
+def test_kick_extraction_fails_when_shifts_sink_in_the_scatter():
+    waves, charges, truth = plan()
+    truth = {key: value * 1e-3 for key, value in truth.items()}
+    t, v, timing = synthetic(waves, truth, charges, jitter=0.02e-12)
+    with pytest.raises(noise.NoiseError, match="scatter"):
+        noise.kick_shifts(t, v, timing, waves, charges)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_largest_shift_is_found_in_either_order(reverse):
+    # one class has a single large kick among small ones, first or last in tau
+    waves, charges, truth = plan()
+    taus = (-1.0, 0.0, 1.0)
+    for node_class in noise.CLASSES:
+        for tau in taus:
+            truth[(node_class.name, tau)] = 30.0
+        truth[(node_class.name, taus[-1] if reverse else taus[0])] = 3000.0
+    t, v, timing = synthetic(waves, truth, charges, jitter=0.002e-12)
+    sensitivity, _ = noise.kick_shifts(t, v, timing, waves, charges)
+    big = taus[-1] if reverse else taus[0]
+    assert sensitivity["stage_mid"][big] == pytest.approx(3000.0, rel=0.05)
+
+
+def test_missing_probe_in_the_kick_run_fails():
+    waves, charges, truth = plan()
+    t, v, timing = synthetic(waves, truth, charges)
+    del v["v(tap16)"]
+    with pytest.raises(noise.NoiseError, match="tap16"):
+        noise.kick_shifts(t, v, timing, waves, charges)
+
+
+def test_garbled_kick_log_fails(tmp_path):
+    path = tmp_path / "noise_kicks.txt"
+    path.write_text(" time v(tap16)\n 0.0 0.1\n 1e-12 garbled\n")
+    with pytest.raises(dllmeas.MeasurementError):
+        dllmeas.read_wrdata(path)
+
+
+def test_every_kick_needs_both_signs():
+    waves, charges, truth = plan()
+    t, v, timing = synthetic(waves, truth, charges)
+    first = next(index for index, kicks in waves.items() if kicks)
+    waves[first] = {group: (node_class, tau, -sign) for group, (node_class, tau, sign) in waves[first].items()}
+    with pytest.raises(noise.NoiseError, match="both signs"):
+        noise.kick_shifts(t, v, timing, waves, charges)
+
+
+# .noise tables
+
+def test_noise_table_reads_density_squared():
+    frequency, spectrum = noise.read_spectrum(CASES / "noise_resistor.txt")
+    # 1 kOhm at 27 C: 4kT/R
+    assert spectrum[0] == pytest.approx(4 * 1.380649e-23 * 300.15 / 1e3, rel=1e-3)
+    assert frequency[0] == pytest.approx(1e3)
+
+
+def test_missing_noise_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        noise.read_spectrum(tmp_path / "noise_absent.txt")
+
+
+def test_garbled_noise_table_fails(tmp_path):
+    path = tmp_path / "noise_garbled.txt"
+    path.write_text((CASES / "noise_resistor.txt").read_text().replace("4.0713715295e-12", "4.07e-12x", 1))
+    with pytest.raises(dllmeas.MeasurementError):
+        noise.read_spectrum(path)
+
+
+def test_noise_table_without_the_spectrum_fails(tmp_path):
+    path = tmp_path / "noise_other.txt"
+    path.write_text((CASES / "noise_resistor.txt").read_text().replace("onoise_spectrum", "inoise_spectrum"))
+    with pytest.raises(noise.NoiseError, match="onoise_spectrum"):
+        noise.read_spectrum(path)
