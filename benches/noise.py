@@ -4,7 +4,7 @@ import csv
 import os
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -40,11 +40,10 @@ STAGE = 8
 
 @dataclass(frozen=True)
 class NodeClass:
-    """A kicked node: its edge's polarity in the rising wave, the cell copy for .noise with the pins
-    held at their values of that moment, and where its noise enters the loop (source: count)."""
+    """A kicked node, the cell copy for .noise with the pins held at their values of its crossing, and
+    where its noise enters the loop (source: count)."""
     name: str
     node: str
-    polarity: str
     group: str
     cell: str
     instance: str
@@ -64,22 +63,22 @@ STAGE_COUNTS = {"line": 16, "rx": 1}
 # for S0, whose edge reaches tap 16 the way the receiver's does. Kicks of different groups share a
 # cycle, since each group's shift is read between two edges that no other group's kick can reach.
 CLASSES = (
-    NodeClass("rx_pair_a", "xrx.amp_a", "rise", "rx", "rx", "xrx", "amp_a", RX_PINS, {"rx": 1}),
-    NodeClass("rx_pair_b", "xrx.amp_b", "fall", "rx", "rx", "xrx", "amp_b", RX_PINS, {"rx": 1}),
-    NodeClass("rx_out", "rxo", "rise", "rx", "rx", "xrx", "out", {**RX_PINS, "mid_b": "xrx.mid_b"}, {"rx": 1},
+    NodeClass("rx_pair_a", "xrx.amp_a", "rx", "rx", "xrx", "amp_a", RX_PINS, {"rx": 1}),
+    NodeClass("rx_pair_b", "xrx.amp_b", "rx", "rx", "xrx", "amp_b", RX_PINS, {"rx": 1}),
+    NodeClass("rx_out", "rxo", "rx", "rx", "xrx", "out", {**RX_PINS, "mid_b": "xrx.mid_b"}, {"rx": 1},
               ("stage",)),
-    NodeClass("stage_mid", f"xline.xs{STAGE}.mid", "fall", "stage", "dstage", f"xline.xs{STAGE}", "mid",
+    NodeClass("stage_mid", f"xline.xs{STAGE}.mid", "stage", "dstage", f"xline.xs{STAGE}", "mid",
               STAGE_PINS, STAGE_COUNTS),
-    NodeClass("stage_out", f"xline.ck{STAGE}", "rise", "stage", "dstage", f"xline.xs{STAGE}", "out",
+    NodeClass("stage_out", f"xline.ck{STAGE}", "stage", "dstage", f"xline.xs{STAGE}", "out",
               {"in": STAGE_PINS["in"], "mid": f"xline.xs{STAGE}.mid", "vn": "vn", "vp": "vp"}, STAGE_COUNTS,
               ("stage", "tapbuf")),
-    NodeClass("tapbuf_mid", "xline.xtb16.mid", "fall", "tapbuf", "tapbuf", "xline.xtb16", "mid",
+    NodeClass("tapbuf_mid", "xline.xtb16.mid", "tapbuf", "tapbuf", "xline.xtb16", "mid",
               {"in": "ck16", "out": "tap16"}, {"tapbuf": 1}, (), "ck16"),
-    NodeClass("tapbuf_out", "tap16", "rise", "tapbuf", "tapbuf", "xline.xtb16", "out",
+    NodeClass("tapbuf_out", "tap16", "tapbuf", "tapbuf", "xline.xtb16", "out",
               {"in": "ck16", "mid": "xline.xtb16.mid"}, {"tapbuf": 1}, ("sampler",), "ck16"),
-    NodeClass("detector_a", "xpd.an", "fall", "detector_a", "pd", "xpd", "an", {"a": "ck0", "b": "ck16"},
+    NodeClass("detector_a", "xpd.an", "detector_a", "pd", "xpd", "an", {"a": "ck0", "b": "ck16"},
               {"detector": 1}, (), "ck0"),
-    NodeClass("detector_b", "xpd.bn", "fall", "detector_b", "pd", "xpd", "bn", {"a": "ck0", "b": "ck16"},
+    NodeClass("detector_b", "xpd.bn", "detector_b", "pd", "xpd", "bn", {"a": "ck0", "b": "ck16"},
               {"detector": 1}, (), "ck16"),
 )
 SOURCES = ("line", "rx", "tapbuf", "detector", "control")
@@ -255,7 +254,7 @@ def transition(t, values, at, low, high):
     return float(last[0] - first[-1])
 
 
-def timing_figures(wave, netlist_text, vdd, cycle=3):
+def timing_figures(wave, netlist_text, cycle=3):
     """Crossings, transition times and the bias of every kicked cell at its node's crossing, from
     the timing run's wave that starts at input edge `cycle`."""
     t, v = dllmeas.read_wrdata(wave)
@@ -314,7 +313,8 @@ def noise_deck(workdir, header, netlist, node_class, bias, band):
             pins.append(f"free_{port}")
     deck = Path(workdir) / f"noise_{node_class.name}.sp"
     body = [f"noise estimate: device noise into {node_class.node} at its crossing", f".include {header}",
-            f".include {netlist}", ".param mm=0", ".option rshunt=1e9", *cell_copy(netlist_text, node_class.cell, copy, exposed),
+            f".include {netlist}", ".param mm=0", ".option rshunt=1e9",
+            *cell_copy(netlist_text, node_class.cell, copy, exposed),
             "vsupply vdd 0 'vdd'", "vground vss 0 0",
             f"vsense sense 0 dc {bias['level']:.6f} ac 1", "hmeter meter 0 vsense 1"]
     body += [f"vhold_{pin} hold_{pin} 0 {value:.6f}" for pin, value in bias["held"].items()]
@@ -343,15 +343,13 @@ def load_lines(loads, bias, band):
     return lines
 
 
-def noise_control(deck, output, admittance=True):
-    lines = [".control"]
-    if admittance:
-        lines += ["ac lin 1 1e9 1e9", "let cnode = abs(imag(i(vsense)))/(2*pi*1e9)", "echo \"cnode = $&cnode\""]
-    lines += [f"noise {output} dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
-              "setplot noise1",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {deck.with_suffix('.txt').name} onoise_spectrum", "quit", ".endc", ".end"]
-    return lines
+def noise_control(deck, output):
+    """The node's capacitance at 1 GHz, then the noise spectrum. noise1 holds the spectrum and noise2
+    the integrated noise."""
+    return [".control", "ac lin 1 1e9 1e9", "let cnode = abs(imag(i(vsense)))/(2*pi*1e9)",
+            "echo \"cnode = $&cnode\"", f"noise {output} dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
+            "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {deck.with_suffix('.txt').name} onoise_spectrum", "quit", ".endc", ".end"]
 
 
 # Kicks
@@ -380,8 +378,8 @@ def schedule(groups, settle=SETTLE_CYCLES, every=REFERENCE_EVERY):
     return waves
 
 
-def kick_charge(capacitance, low, high):
-    return KICK_FRACTION * capacitance * (high - low)
+def kick_charge(capacitance, swing):
+    return KICK_FRACTION * capacitance * swing
 
 
 def kick_deck(workdir, header, netlist, point, vdd, timing, charges, waves):
@@ -702,14 +700,14 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label):
 
     deck = timing_deck(folder, header, netlist, point, vdd)
     cpu += run(deck)
-    timing = timing_figures(deck.with_suffix(".txt"), netlist_text, vdd)
+    timing = timing_figures(deck.with_suffix(".txt"), netlist_text)
 
     fits, charges = {}, {}
     for node_class in CLASSES:
         deck = noise_deck(folder, header, netlist, node_class, timing["bias"][node_class.name], point["band"])
         cpu += run(deck)
         capacitance = echoed(deck.with_suffix(".log").read_text(), "cnode")
-        charges[node_class.name] = kick_charge(capacitance, 0.0, timing["swing"][node_class.node])
+        charges[node_class.name] = kick_charge(capacitance, timing["swing"][node_class.node])
         fits[node_class.name] = fit_white_flicker(*read_spectrum(deck.with_suffix(".txt")))
         white, flicker, misfit = fits[node_class.name]
         log(f"noise: {node_class.name} ({node_class.node}): {capacitance * 1e15:.2f} fF at its crossing, "

@@ -24,7 +24,7 @@ def test_white_jitter_matches_a_sampled_noise_current():
     first, second = noise.isf_integrals(taus, [height] * 5, width / 2.5)
     assert second == pytest.approx(height ** 2 * width)
     assert first == pytest.approx(height * width)
-    node = noise.NodeClass("flat", "n", "rise", "g", "c", "x", "n", {}, {"tapbuf": 1})
+    node = noise.NodeClass("flat", "n", "g", "c", "x", "n", {}, {"tapbuf": 1})
     white, _ = noise.white_and_flicker([node], {"flat": (first, second)}, {"flat": (density, 0.0, 0.0)})
     expected = density / 2 * height ** 2 * width
     assert white["tapbuf"] == pytest.approx(expected)
@@ -37,7 +37,7 @@ def test_white_jitter_matches_a_sampled_noise_current():
 
 
 def test_node_counts_scale_the_variance():
-    node = noise.NodeClass("stage", "n", "rise", "g", "c", "x", "n", {}, {"line": 16, "rx": 1})
+    node = noise.NodeClass("stage", "n", "g", "c", "x", "n", {}, {"line": 16, "rx": 1})
     white, flicker = noise.white_and_flicker([node], {"stage": (2.0, 3.0)}, {"stage": (1.0, 5.0, 0.0)})
     assert white["line"] == pytest.approx(16 * 0.5 * 3.0)
     assert white["rx"] == pytest.approx(0.5 * 3.0)
