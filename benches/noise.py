@@ -742,8 +742,9 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label):
         taus = sorted(sensitivity[node_class.name])
         h = [sensitivity[node_class.name][tau] for tau in taus]
         isf[node_class.name] = isf_integrals(taus, h, timing["rise"][node_class.name])
+        scale = node_class.scale or node_class.node
         log(f"noise: shift of {node_class.node} kicks at tau/t " + ", ".join(f"{tau:+.1f}" for tau in taus)
-            + f" ({timing['rise'][node_class.name] * PS:.1f} ps, the 20-80 % time of {node_class.scale or node_class.node}): "
+            + f" (t {timing['rise'][node_class.name] * PS:.1f} ps, the 20-80 % time of {scale}): "
             + ", ".join(f"{value * charges[node_class.name] * PS:+.4f}" for value in h)
             + f" ps for {charges[node_class.name] * 1e15:.4f} fC")
     kicks = sum(len(group) for group in waves.values())
@@ -762,8 +763,12 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label):
 
     log(f"noise: ESTIMATE from simulated sensitivities and device noise ({label}), not a noise simulation: "
         "ngspice has no periodic noise analysis and its devices are silent in transient")
-    log(f"noise: the kit's models give flicker noise (K/f) on every node class; the largest corner is "
-        f"{max(fits[c.name][1] / fits[c.name][0] for c in CLASSES if fits[c.name][0] > 0) / 1e6:.1f} MHz")
+    corners = [fits[c.name][1] / fits[c.name][0] for c in CLASSES if fits[c.name][1] > 0 and fits[c.name][0] > 0]
+    if corners:
+        log(f"noise: the kit's models give flicker noise (K/f) on {len(corners)} of {len(CLASSES)} node classes, "
+            f"with corners up to {max(corners) / 1e6:.1f} MHz")
+    else:
+        log("noise: the kit's models give no flicker noise on any node class")
     log(f"noise: per-edge white rms line {np.sqrt(white['line']) * PS:.3f} ps (stage S{STAGE} times "
         f"{STAGE_COUNTS['line']}), receiver {np.sqrt(white['rx']) * PS:.3f} ps (with S0), tap buffer 16 "
         f"{np.sqrt(white['tapbuf']) * PS:.3f} ps, detector {np.sqrt(white['detector']) * PS:.3f} ps")
