@@ -21,9 +21,9 @@ BAND_LOW, BAND_HIGH = 1e6, 600e6
 FREQUENCY_POINTS = 400
 
 # Kicks
-KICK_FRACTION = 0.03
+KICK_FRACTION = 0.05
 KICK_WIDTH = 2e-12
-TAUS = (-1.5, -1.0, -0.5, 0.0, 0.6)
+TAUS = (-1.2, -0.6, 0.0, 0.6)
 SIGNS = (1, -1)
 SETTLE_CYCLES = 5
 TIMING_CYCLES = 5
@@ -52,6 +52,7 @@ class NodeClass:
     counts: dict
     loads: tuple = ()
     scale: str = ""
+    kicked_as: str = ""
 
 
 RX_PINS = {"ckin_p": "ckin_p", "ckin_n": "ckin_n"}
@@ -62,6 +63,9 @@ STAGE_COUNTS = {"line": 16, "rx": 1}
 # kicks are spread over that edge (scale). Every line stage is alike, so S8 stands for S1 to S16, and
 # for S0, whose edge reaches tap 16 the way the receiver's does. Kicks of different groups share a
 # cycle, since each group's shift is read between two edges that no other group's kick can reach.
+# The detector's inputs switch together in lock, so a kick on an reaches ck0 through the input
+# inverter and a kick on bn reaches the next cycle's ck0. The receiver's kicks therefore wait until
+# the detector's are done, and bn takes the sensitivity of an, its mirror image.
 CLASSES = (
     NodeClass("rx_pair_a", "xrx.amp_a", "rx", "rx", "xrx", "amp_a", RX_PINS, {"rx": 1}),
     NodeClass("rx_pair_b", "xrx.amp_b", "rx", "rx", "xrx", "amp_b", RX_PINS, {"rx": 1}),
@@ -79,7 +83,7 @@ CLASSES = (
     NodeClass("detector_a", "xpd.an", "detector_a", "pd", "xpd", "an", {"a": "ck0", "b": "ck16"},
               {"detector": 1}, (), "ck0"),
     NodeClass("detector_b", "xpd.bn", "detector_b", "pd", "xpd", "bn", {"a": "ck0", "b": "ck16"},
-              {"detector": 1}, (), "ck16"),
+              {"detector": 1}, (), "ck16", "detector_a"),
 )
 SOURCES = ("line", "rx", "tapbuf", "detector", "control")
 
@@ -91,7 +95,8 @@ WAVE = (("xrx.amp_a", "rise", None), ("xrx.amp_b", "fall", None), ("rxo", "rise"
         ("xpd.an", "fall", "ck0"), ("xpd.bn", "fall", "ck16"))
 # The shift of each group is read as the shift of the later edge less that of the earlier.
 READOUT = {"rx": (None, "xline.ck4"), "stage": ("xline.ck4", "xline.ck12"), "tapbuf": ("ck16", "tap16"),
-           "detector_a": ("ck0", "xpd.an"), "detector_b": ("ck16", "xpd.bn")}
+           "detector_a": ("ck0", "xpd.an")}
+WAITS_FOR = {"rx": "detector_a"}
 
 
 class NoiseError(BenchError):
@@ -359,6 +364,8 @@ def kick_plan(taus=TAUS, signs=SIGNS):
     difference cancels what the kick's own time points and the second order add to the shift."""
     groups = {}
     for node_class in CLASSES:
+        if node_class.kicked_as:
+            continue
         groups.setdefault(node_class.group, []).extend(
             (node_class, tau, sign) for tau in taus for sign in signs)
     return groups
@@ -372,7 +379,8 @@ def schedule(groups, settle=SETTLE_CYCLES, every=REFERENCE_EVERY):
         if (wave - settle) % every == 0:
             waves[wave] = {}
         else:
-            waves[wave] = {name: queue.pop(0) for name, queue in queues.items() if queue}
+            waves[wave] = {name: queue.pop(0) for name, queue in queues.items()
+                           if queue and not queues.get(WAITS_FOR.get(name, ""))}
         wave += 1
     waves[wave] = {}
     return waves
@@ -469,7 +477,11 @@ def kick_shifts(t, v, timing, waves, charges):
         if set(pair) != {1, -1}:
             raise NoiseError(f"{name} at tau {tau:g} was not kicked in both signs")
         sensitivity[name][tau] = (pair[1] - pair[-1]) / (2 * charges[name])
+    kicked = [node_class for node_class in CLASSES if not node_class.kicked_as]
     for node_class in CLASSES:
+        if node_class.kicked_as:
+            sensitivity[node_class.name] = dict(sensitivity[node_class.kicked_as])
+    for node_class in kicked:
         largest = max(abs(h) for h in sensitivity[node_class.name].values()) * charges[node_class.name]
         floor = SHIFT_MARGIN * scatter[node_class.group]
         if not largest > floor:
@@ -743,6 +755,9 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label):
         h = [sensitivity[node_class.name][tau] for tau in taus]
         isf[node_class.name] = isf_integrals(taus, h, timing["rise"][node_class.name])
         scale = node_class.scale or node_class.node
+        if node_class.kicked_as:
+            log(f"noise: {node_class.node} not kicked, it takes the sensitivity of {node_class.kicked_as}")
+            continue
         log(f"noise: shift of {node_class.node} kicks at tau/t " + ", ".join(f"{tau:+.1f}" for tau in taus)
             + f" (t {timing['rise'][node_class.name] * PS:.1f} ps, the 20-80 % time of {scale}): "
             + ", ".join(f"{value * charges[node_class.name] * PS:+.4f}" for value in h)
