@@ -221,7 +221,11 @@ def test_receiver_kicks_wait_for_the_detector():
     receiver = [wave for wave, kicks in waves.items() if "rx" in kicks]
     assert detector and receiver
     assert max(detector) < min(receiver)
-    assert all(len(kicks) > 0 for wave, kicks in waves.items() if (wave - noise.SETTLE_CYCLES) % noise.REFERENCE_EVERY)
+    # every wave off the reference grid carries a kick, and the last one is a reference after the kicks
+    last = max(waves)
+    assert all(kicks for wave, kicks in waves.items() if (wave - noise.SETTLE_CYCLES) % noise.REFERENCE_EVERY
+               and wave != last)
+    assert not waves[last]
 
 
 def test_kick_extraction_fails_when_shifts_sink_in_the_scatter():
