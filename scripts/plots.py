@@ -4,6 +4,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -104,12 +105,12 @@ def phase_noise(run_dir):
     axis.set_ylim(bottom=max(axis.get_ylim()[0], -200))
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=7)
-    try:
-        where = run_dir.resolve().relative_to(ROOT)
-    except ValueError:
-        where = run_dir
+    params = run_dir / "model.params"
+    found = re.search(r"^# commit ([0-9a-f]+( with local changes)?)", params.read_text(), re.M) if params.is_file() else None
+    if not found:
+        raise SystemExit(f"plots: {params} names no commit, so the plot could not name its run")
     axis.set_title(f"Tap 16 at 1.5 GHz, {run_dir.name}: estimate from simulated sensitivities and device noise\n"
-                   f"(model bench, schematic transistors, run folder {where})", fontsize=8)
+                   f"(model bench at {run_dir.name}, commit {found.group(1)}, schematic transistors)", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / f"phase_noise_{run_dir.name}.png", dpi=90)
 

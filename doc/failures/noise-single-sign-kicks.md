@@ -11,7 +11,7 @@ around the edge, and with the default tolerances and a T/200 step that moves a c
 a cycle for this circuit.
 
 Fix: every kick is applied once with each sign and h is half the difference of the two shifts,
-which cancels what the time points add and the second order. Kicks are 3 % of the swing, output
+which cancels what the time points add and the second order. Kicks are larger (now 5 % of the swing), output
 nodes include the next stage's input in the capacitance that sizes them, and the reference is
 interpolated between unkicked cycles, because the line drifts by about 0.3 ps over the run. The
 receiver output then gave -0.15, -0.46, -0.48, -0.25 and -0.04 ps for τ = -1.2 to +1.2 (at 1 %).
