@@ -130,6 +130,129 @@ small-signal regime near the limit. Without timing noise the bandwidth rises as 
 so 0.25 ps is run as well. With timing noise in the parameters, 1 ps can be too small to measure at
 the few MHz where such a loop turns over, and the amplitude must be raised by plusarg.
 
+## Jitter estimate
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the random
+jitter of tap 16 is an estimate built from simulated impulse sensitivities and device noise
+(benches/noise.py). The model bench runs it after its block measurements, at the corner and
+1.5 GHz, at the band and vctrl where its own line table gives D = T. The same estimate gives σe,
+the white timing noise that the detector sees once per decision, which the bench writes into
+`timing_noise_rms` before the bandwidth runs. Every deck of the estimate runs in the run folder's
+noise/ subfolder, one at a time.
+
+The circuit that carries the edge is simulated alone: receiver, line with its bias at the fixed
+vctrl, tap buffers and the detector, with the pump off. A five-cycle timing run gives the crossing
+and the 20-80 % time of every kicked node, and the voltages of its cell at that moment. A second
+transient then carries the kicks, each a 2 ps triangular current pulse of 5 % of the node's charge
+swing, placed at τ = -1.2, -0.6, 0 and +0.6 times a time scale from the crossing. The time scale is
+the node's own 20-80 % time, or that of the line node in front of it for the tap buffer and the
+detector, whose fast nodes stay sensitive for as long as the slow edge that drives them. Each kick
+is applied once with each sign, and half the difference of the two shifts gives h(τ). That cancels
+the second order and most of what the kick's own time points add, which was as large as the shift
+itself for the small receiver nodes when only one sign was used
+(doc/failures/noise-single-sign-kicks.md).
+
+One kick of each group shares a cycle, since each group's shift is read between two edges that no
+other group's kick reaches, and every fourth cycle is left unkicked. The detector's inputs switch
+together in lock, so its kicks reach ck0, and the receiver's kicks only start once the detector's
+are done (doc/failures/noise-detector-kick-coupling.md). The unkicked cycles give the reference,
+interpolated between neighbours because the line drifts by a few tenths of a ps over the run, and
+the scatter, from their second differences. The estimate stops with an error when no kick of a class
+moves its edge by five times that scatter. With 4 values of τ the run has 64 kicks in 44 cycles
+after 5 settling cycles.
+
+| Class | Node | Shift read as | Time scale | Counted in |
+|---|---|---|---|---|
+| rx_pair_a, rx_pair_b | amp_a, amp_b of the receiver | ck4 | own edge | receiver |
+| rx_out | rxo | ck4 | own edge | receiver |
+| stage_mid, stage_out | mid and out of S8 | ck12 less ck4 | own edge | 16 times line, once receiver (S0) |
+| tapbuf_mid, tapbuf_out | mid and out of tap buffer 16 | tap16 less ck16 | ck16 | tap buffer |
+| detector_a | an of the detector | an less ck0 | ck0 | detector |
+| detector_b | bn of the detector | not kicked, takes h of an | ck16 | detector |
+
+For each class, a copy of its cell is biased as it is at the node's crossing. The node is held at
+mid-swing by a source, and the cell's pins and the driving gate are held at their transient values.
+A 1 ohm CCVS on that source makes .noise print the noise current S_i(f) in A²/Hz, from 1 kHz to
+100 GHz, and S_i = S_white + K/f is fitted up to 10 GHz. The kit's models give flicker noise on
+every node, with corners of a few MHz. The node's capacitance from an AC run at 1 GHz, with the next
+stage's input on output nodes, sizes its kick. The timing noise of one edge then follows as
+
+    σ² = ½ · S_white · ∫ h(τ)² dτ            white, one value per edge
+    S_t(f) = (∫ h(τ) dτ)² · K / f            flicker, slow against the edge
+
+with each sample of h standing for the interval halfway to its neighbours. A white per-edge
+sequence of variance σ² has the one-sided density 2σ²/f_in up to f_in/2.
+
+The control path is the pump's noise current into vctrl (the mean of its up and down states),
+integrated on Cf, and the bias cell's noise on vn and vp with vctrl held. The rising edge's delay
+is split evenly between the falling mid node (vn) and the rising out node (vp) of each stage, so
+vn and vp are referred to vctrl through half of their gains from vctrl, and both reach tap 16 through
+Kd, taken across the two line-table segments around the lock point.
+
+The loop shapes each source as the model's own equations do. With x the white noise at the
+detector and w the control path's drift per cycle, e[n] = D[n] + x[n] and D[n+1] = D[n] - g·e[n-L]
++ w[n], where L is `pd_latency` and g = δ·sqrt(2/π)/σe with δ = Kd·Icp·T/Cf at the lock point. The
+noise of a line edge reaches both tap 16 and the detector, the receiver's enters the detector as
+r[n] - r[n+1], and tap buffer 16 is outside the loop.
+
+| Source | Transfer to tap 16 |
+|---|---|
+| line, control path | E(z) = (z - 1) / (z - 1 + g·z^-L) |
+| receiver and S0 | 1 + g·z^-L (z - 1) / (z - 1 + g·z^-L) |
+| detector | E(z) - 1 |
+| tap buffer 16 | 1 |
+
+σe is the square root of line + 2 × receiver + detector, white parts only. The total density is
+integrated from 1 to 600 MHz for `jitter_rms_ps`, and the bench also prints `sigma_e_ps`, each
+source's share of the variance (`jitter_share_SOURCE_pct`), the loop gain g
+(`noise_loop_gain`), the -3 dB frequency of the linearised closed loop (`noise_bandwidth_mhz`), the
+number of kicks and the largest reference scatter. phase_noise.csv in the run folder holds the
+density by source, and `scripts/plots.py --noise RUN_FOLDER` draws it as phase noise.
+
+The estimate leaves some things out. The device noise is taken at the bias of the crossing, so its
+cyclostationary shape is carried by h alone. One stage stands for all sixteen, and only tap buffer 16
+is kicked. The receiver's latch nodes (inv_a, inv_b, mid_a and mid_b) are not kicked, so the
+receiver's figure misses their part. The even split of Kd between vn and vp is assumed, not measured.
+
+### Results
+
+Each column is one run of `signoff sim signoff/dll.toml model --corner X` on the schematic
+transistors, at the commit named. The bench stopped after the estimate at both corners, in the
+bandwidth runs (below), so signoff recorded no model row there, the jitter row included.
+
+| Figure | ss (commit 834fd3d) | ff (commit 42354da, a failure note edited beside it) |
+|---|---|---|
+| `jitter_rms_ps`, 1 to 600 MHz (the specification's limit is 1.5 ps at ss) | 0.518 ps | 0.262 ps |
+| `sigma_e_ps` | 0.651 ps | 0.326 ps |
+| Share of the variance: line, receiver, tap buffer 16, detector, control path | 70.2, 14.5, 12.7, 0.9, 1.8 % | 66.0, 10.2, 11.1, 8.7, 4.0 % |
+| White rms per edge: line (S8 × 16), receiver with S0, tap buffer 16, detector | 0.476, 0.218, 0.206, 0.320 ps | 0.216, 0.088, 0.098, 0.209 ps |
+| Lock point from the line table: band, vctrl, Kd, Icp | 151, 0.4221 V, 0.749 ps/mV, 69.1 nA | 511, 0.4661 V, 0.570 ps/mV, 139.2 nA |
+| Pump step δ, latency L, loop gain g | 0.0359 ps, 1, 0.0441 | 0.0826 ps, 1, 0.2025 |
+| -3 dB of the linearised loop (`noise_bandwidth_mhz`), and -ln(1 - g)·f_in/2π | 11.3 and 10.8 MHz | 75.6 and 54.0 MHz |
+| Kicks, largest scatter of the unkicked cycles | 64, 0.027 ps | 64, 0.130 ps (detector read-out) |
+| CPU of the estimate's ngspice runs | 290 s | 416 s |
+
+At ss the line's own edges set most of the jitter, and they pass the loop almost unchanged above
+its 11 MHz. Below it, the detector's noise, which the loop follows, takes over
+(doc/plots/phase_noise_ss.png). The flicker corners of the nodes lie under 6 MHz at ss (under 16 MHz at ff), so
+flicker adds little in the band.
+
+At ff and -40 °C the lock point sits on the top band, where the pump step is 0.083 ps, and σe is
+half that of ss. The linearised loop then has g = 0.20 and a -3 dB point of 75.6 MHz at 1.5 GHz,
+so on this estimate the bandwidth row would still miss the specification's 50 MHz at ff with the
+detector's own noise in place. At ff the unkicked cycles scatter by 0.13 ps at the detector's an
+node, and the largest an kick cleared that by 5.8 times. We have not traced that scatter. The
+latches deciding at D = T and kicking back onto an is the likely cause.
+
+With σe in `timing_noise_rms`, model_bw_tb can no longer measure the transfer under 20 MHz at 1 ps
+of modulation and stops without a -3 dB crossing at every frequency, which ends the bench
+(doc/failures/model-bw-timing-noise.md). Run by hand on the ss parameters of an earlier run of the
+estimate (commit 4932b92, σe 0.648 ps), the loop turns over near 24 MHz at 1.2 GHz and near 7.5 MHz
+at 1.5 GHz (with 3 ps of modulation), both under the specification's 50 MHz and close to the
+11.3 MHz of the linearised loop.
+
+![Phase noise of tap 16 at ss (estimate)](../doc/plots/phase_noise_ss.png)
+
 ## Development runs
 
 scripts/model_dev_runs.py runs every testbench on the development set with dll_ctrl from rtl/ (commit
