@@ -82,30 +82,35 @@ def test_fit_of_white_noise_alone_has_no_flicker():
 # Loop shaping
 
 def simulate(gain, latency, cycles=200000, seed=3):
-    """The model's loop, cycle by cycle: line noise l and receiver noise r at tap 16."""
+    """The model's loop, cycle by cycle, with unit white noise from one source at a time: a line
+    edge, the receiver, the detector alone, or a drift per cycle of the control path."""
     rng = np.random.default_rng(seed)
-    line_noise, receiver = rng.normal(0, 1, cycles), rng.normal(0, 1, cycles + 1)
+    noise_in = rng.normal(0, 1, cycles + 1)
     out = {}
-    for name in ("line", "rx"):
+    for name in ("line", "rx", "detector", "control"):
         delay = np.zeros(cycles + 1)
         errors = np.zeros(cycles)
         for n in range(cycles):
-            x = line_noise[n] if name == "line" else receiver[n] - receiver[n + 1]
+            x = {"line": noise_in[n], "rx": noise_in[n] - noise_in[n + 1], "detector": noise_in[n]}.get(name, 0.0)
             errors[n] = delay[n] + x
-            delay[n + 1] = delay[n] - (gain * errors[n - latency] if n >= latency else 0.0)
-        tap16 = delay[:cycles] + (line_noise if name == "line" else receiver[:cycles])
-        out[name] = np.var(tap16[1000:])
+            drift = noise_in[n] if name == "control" else 0.0
+            delay[n + 1] = delay[n] - (gain * errors[n - latency] if n >= latency else 0.0) + drift
+        own = noise_in[:cycles] if name in ("line", "rx") else 0.0
+        out[name] = np.var((delay[:cycles] + own)[1000:])
     return out
 
 
 @pytest.mark.parametrize("latency", [1, 2])
 def test_shaping_matches_the_loop_cycle_by_cycle(latency):
     gain = 0.2
-    frequency = np.linspace(1.0, F_IN / 2, 40001)
+    frequency = np.linspace(F_IN * 1e-5, F_IN / 2, 400001)
     shaping = noise.transfers(frequency, gain, latency)
     measured = simulate(gain, latency)
-    for name in ("line", "rx"):
-        predicted = noise.integrate(frequency, 2 / F_IN * np.abs(shaping[name]) ** 2)
+    z = np.exp(2j * np.pi * frequency / F_IN)
+    for name in ("line", "rx", "detector", "control"):
+        # the control path's drift is a random walk before the loop, W / (z - 1)
+        own = 2 / F_IN / (np.abs(z - 1) ** 2 if name == "control" else 1.0)
+        predicted = noise.integrate(frequency, own * np.abs(shaping[name]) ** 2)
         assert measured[name] == pytest.approx(predicted, rel=0.03)
 
 
