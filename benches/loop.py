@@ -25,6 +25,8 @@ PERIOD = 1.0 / FREQ
 BAND_CODES = (192, 320)
 BAND_CYCLES = 8
 BAND_OFFSET = 2
+# band runs added where the crossing lies outside the codes run
+BAND_EXTRA = 2
 FIT_OFFSETS = (-0.015, 0.0, 0.015)
 FIT_CYCLES = 8
 SETTLE_CYCLES = 400
@@ -799,12 +801,21 @@ def main():
         wave, _ = open_loop(workdir, f"band{guess}", guess, ladder_levels["vpm"], BAND_CYCLES, header, netlist, 2)
         t, v = dllmeas.read_wrdata(wave)
         err[guess] = chained_delay(t, v, vdd_level, 2) - PERIOD
-    codes = sorted(err, key=lambda b: abs(err[b]))[:2]
-    first, second = codes
-    step = (err[second] - err[first]) / (second - first) if second != first else step
-    if step <= 0:
-        raise BenchError(f"band run: delay does not grow with the band ({err})")
-    lock_band = int(round(first - err[first] / step))
+    # A crossing found by extrapolation can miss by several codes where D(b) bends, and the fit
+    # run then misses the settled vctrl, so a band outside the codes run gets a run of its own.
+    for extra in range(BAND_EXTRA + 1):
+        codes = sorted(err, key=lambda b: abs(err[b]))[:2]
+        first, second = codes
+        step = (err[second] - err[first]) / (second - first) if second != first else step
+        if step <= 0:
+            raise BenchError(f"band run: delay does not grow with the band ({err})")
+        lock_band = min(511, max(0, int(round(first - err[first] / step))))
+        if min(err) <= lock_band <= max(err) or lock_band in err or extra == BAND_EXTRA:
+            break
+        wave, _ = open_loop(workdir, f"band{lock_band}", lock_band, ladder_levels["vpm"], BAND_CYCLES, header,
+                            netlist, 2)
+        t, v = dllmeas.read_wrdata(wave)
+        err[lock_band] = chained_delay(t, v, vdd_level, 2) - PERIOD
     band = min(511, max(0, lock_band + BAND_OFFSET))
     cpu["band"] = _child_cpu() - mark
     log("band run: " + ", ".join(f"error {err[b]*1e12:.2f} ps at {b}" for b in sorted(err))
