@@ -72,5 +72,29 @@ build/xschem/%.spice: cells/%.sch xschemrc $(wildcard cells/devices/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut short"; exit 1; }
 
+# each block's shortest bench at the crossings of the ranges, outside CI; table in build/crossings
+.PHONY: crossings
+crossings: netlists
+	$(PYTHON) benches/crossings.py
+
+# every bench at every corner with the wire load doubled, one run at a time, then doc/wires.rst;
+# a run whose rows fail still counts, so its exit code is kept beside it for scripts/wires.py
+WIRE_BENCHES ?= line loop $(filter power mismatch model,$(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/dll.toml))
+WIRE_CORNERS ?= tt ss ff
+WIRE_LOAD := cwire=3e-16
+NOMINAL ?= build/signoff/dll
+
+.PHONY: wires wire-runs
+wires: wire-runs
+	$(PYTHON) scripts/wires.py --nominal $(NOMINAL) --doubled build/wires --out doc/wires.rst
+
+wire-runs: netlists
+	@mkdir -p build/wires
+	@for bench in $(WIRE_BENCHES); do for corner in $(WIRE_CORNERS); do \
+	  echo "== $$bench $$corner $(WIRE_LOAD)"; \
+	  $(SIGNOFF) sim signoff/dll.toml $$bench --corner $$corner --at $(WIRE_LOAD) --out build/wires/$$bench-$$corner; \
+	  echo $$? > build/wires/$$bench-$$corner.rc; \
+	done; done
+
 clean:
 	rm -rf build
