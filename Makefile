@@ -92,6 +92,7 @@ wire-runs: netlists
 	@mkdir -p build/wires
 	@for bench in $(WIRE_BENCHES); do for corner in $(WIRE_CORNERS); do \
 	  echo "== $$bench $$corner $(WIRE_LOAD)"; \
+	  git rev-parse --short HEAD > build/wires/$$bench-$$corner.commit; \
 	  $(SIGNOFF) sim signoff/dll.toml $$bench --corner $$corner --at $(WIRE_LOAD) --out build/wires/$$bench-$$corner; \
 	  echo $$? > build/wires/$$bench-$$corner.rc; \
 	done; done
