@@ -77,7 +77,7 @@ build/xschem/%.spice: cells/%.sch xschemrc $(wildcard cells/devices/*.sym)
 crossings: netlists
 	$(PYTHON) benches/crossings.py
 
-# every bench at every corner with the wire load doubled, one run at a time, then doc/wires.rst;
+# every bench at every corner with the wire load doubled, one run at a time (-j 1), then doc/wires.rst;
 # a run whose rows fail still counts, so its exit code is kept beside it for scripts/wires.py
 WIRE_BENCHES ?= line loop $(filter power mismatch model,$(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/dll.toml))
 WIRE_CORNERS ?= tt ss ff
@@ -93,7 +93,7 @@ wire-runs: netlists
 	@for bench in $(WIRE_BENCHES); do for corner in $(WIRE_CORNERS); do \
 	  echo "== $$bench $$corner $(WIRE_LOAD)"; \
 	  git rev-parse --short HEAD > build/wires/$$bench-$$corner.commit; \
-	  $(SIGNOFF) sim signoff/dll.toml $$bench --corner $$corner --at $(WIRE_LOAD) --out build/wires/$$bench-$$corner; \
+	  $(SIGNOFF) sim signoff/dll.toml $$bench -j 1 --corner $$corner --at $(WIRE_LOAD) --out build/wires/$$bench-$$corner; \
 	  echo $$? > build/wires/$$bench-$$corner.rc; \
 	done; done
 

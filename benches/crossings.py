@@ -220,7 +220,7 @@ def line_command(crossing, folder):
     return ["signoff", "sim", "signoff/dll.toml", "line", "--corner", crossing.process,
             "--at", f"vdd={crossing.vdd:g}", "--at", f"temp={crossing.temp:g}",
             "--at", f"rscale={crossing.rscale:g}", "--at", f"cscale={crossing.cscale:g}",
-            "--out", str(folder)]
+            "--out", str(folder), "-j", "1"]
 
 
 def line_values(values_csv, limits):
