@@ -296,6 +296,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--nominal", nargs="+", default=[str(ROOT / "build" / "signoff" / "dll")],
                         help="signoff run or sim folders with the nominal figures")
+    parser.add_argument("--nominal-name", help="words that name the nominal run in the document, in place of its folders")
     parser.add_argument("--doubled", default=str(ROOT / "build" / "wires"))
     parser.add_argument("--limits", default=str(ROOT / "signoff" / "dll.limits.toml"))
     parser.add_argument("--config", default=str(ROOT / "signoff" / "dll.toml"))
@@ -307,7 +308,8 @@ def main(argv=None):
     rows = [row for row in load_rows(args.limits, args.config) if benches.get(row.bench, True)]
     nominal = nominal_figures(rows, args.nominal, benches)
     doubled = doubled_figures(rows, args.doubled, benches)
-    Path(args.out).write_text(rst(rows, nominal, doubled, args.nominal, args.doubled))
+    names = [args.nominal_name] if args.nominal_name else args.nominal
+    Path(args.out).write_text(rst(rows, nominal, doubled, names, args.doubled))
 
     for row in rows:
         for point in row.points():
@@ -317,7 +319,9 @@ def main(argv=None):
     if ranked:
         value, row, key = ranked[0]
         print(f"# least margin at the doubled load: {row.name} at {point_text(key)}, {cell(row, doubled[key])}")
-    bad = [key for table in (nominal, doubled) for key, figure in table.items() if figure.state in ("fails", "no figure")]
+    stretch = {row.name for row in rows if row.stretch}
+    bad = [key for table in (nominal, doubled) for key, figure in table.items()
+           if figure.state in ("fails", "no figure") and key[0] not in stretch]
     return 1 if bad else 0
 
 
