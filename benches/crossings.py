@@ -148,7 +148,9 @@ def flags_rows(text):
     if cycles < 1:
         raise BenchError("flags bench counted no divided cycle")
     missed = cycles - echoed(text, "both_flags_cycles")
+    guard_missed = cycles - echoed(text, "guard_cycles")
     return [("both_flags_missed_cycles", missed, None, 0),
+            ("guard_missed_cycles", guard_missed, None, 0),
             ("late_only_cycles_of_3", echoed(text, "late_only_cycles"), 3, None),
             ("clear_margin_ps", echoed(text, "clear_margin_ps"), 0, None)]
 
@@ -196,8 +198,10 @@ def judged(block, crossing, rows, cpu_s, run):
             for figure, value, low, high in rows]
 
 
-def run_block(block, crossing, out, netlists, commit):
+def run_block(block, crossing, out, netlists, commit, earlier=None):
     workdir = out / crossing.name / block.name
+    if earlier is not None:
+        return judge_again(block, crossing, workdir / block.deck, earlier)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk")))
     text = (ROOT / "benches" / block.deck).read_text()
@@ -212,6 +216,28 @@ def run_block(block, crossing, out, netlists, commit):
     except BenchError as error:
         return [Row(block.name, crossing.name, "run", None, "completes", False, getattr(error, "cpu_s", None),
                     run, str(error))]
+
+
+def judge_again(block, crossing, deck, earlier):
+    """A block's rows from the log that an earlier run left, with that run's CPU seconds and command."""
+    log = deck.with_suffix(".log")
+    before = earlier.get((block.name, crossing.name))
+    if before is None or not log.is_file():
+        raise BenchError(f"no earlier run of {block.name} at {crossing.name} to judge again")
+    cpu_s, run = before
+    try:
+        return judged(block.name, crossing.name, block.rows(log.read_text()), cpu_s, run)
+    except BenchError as error:
+        return [Row(block.name, crossing.name, "run", None, "completes", False, cpu_s, run, str(error))]
+
+
+def earlier_runs(results_csv):
+    """{(block, crossing): (cpu_s, run)} of an earlier results.csv."""
+    found = {}
+    with open(results_csv, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            found[(entry["block"], entry["crossing"])] = (float(entry["cpu_s"]) if entry["cpu_s"] else None, entry["run"])
+    return found
 
 
 # Line bench through signoff
@@ -305,6 +331,8 @@ def main(argv=None):
     parser.add_argument("--block", nargs="+", choices=["line", *(block.name for block in BLOCKS)])
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
     parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "xschem")
+    parser.add_argument("--judge-again", action="store_true",
+                        help="judge the block decks' logs of the last run again instead of running them")
     args = parser.parse_args(argv)
 
     crossings = [crossing for crossing in CROSSINGS if not args.crossing or crossing.name in args.crossing]
@@ -312,14 +340,21 @@ def main(argv=None):
     out = args.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
     commit = commit_of()
+    earlier = earlier_runs(out / "results.csv") if args.judge_again else None
+    if earlier is not None:
+        kept = [row for row in csv.DictReader(open(out / "results.csv", newline="")) if row["block"] == "line"]
 
     # block decks two at a time, then the line runs alone since each runs two simulators itself
     jobs = [(block, crossing) for block in blocks for crossing in crossings]
     with ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
-        futures = [pool.submit(run_block, block, crossing, out, args.netlists.resolve(), commit)
+        futures = [pool.submit(run_block, block, crossing, out, args.netlists.resolve(), commit, earlier)
                    for block, crossing in jobs]
         rows = [row for future in futures for row in future.result()]
-    if not args.block or "line" in args.block:
+    if earlier is not None:
+        rows += [Row(entry["block"], entry["crossing"], entry["figure"], float(entry["value"]) if entry["value"] else None,
+                     entry["limit"], entry["state"] == "pass", float(entry["cpu_s"]) if entry["cpu_s"] else None,
+                     entry["run"], entry["note"]) for entry in kept]
+    elif not args.block or "line" in args.block:
         for crossing in crossings:
             rows += run_line(crossing, out, commit)
 

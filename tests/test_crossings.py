@@ -85,13 +85,16 @@ def test_pd_swapped_window_edge_and_negative_offset_miss():
 
 
 def test_flags_missed_cycle():
-    log = "div_cycles = 8\nboth_flags_cycles = 7\nlate_only_cycles = 3\nclear_margin_ps = 40\n"
+    log = "div_cycles = 8\nboth_flags_cycles = 7\nguard_cycles = 8\nlate_only_cycles = 3\nclear_margin_ps = 40\n"
     figures = by_figure(crossings.flags_rows(log))
     assert figures["both_flags_missed_cycles"] == (1, False)
+    assert figures["guard_missed_cycles"] == (0, True)
     assert figures["late_only_cycles_of_3"] == (3, True)
     log = log.replace("both_flags_cycles = 7", "both_flags_cycles = 8").replace("= 40", "= -5")
+    log = log.replace("guard_cycles = 8", "guard_cycles = 7")
     figures = by_figure(crossings.flags_rows(log))
     assert figures["both_flags_missed_cycles"] == (0, True)
+    assert figures["guard_missed_cycles"] == (1, False)
     assert figures["clear_margin_ps"] == (-5, False)
 
 
@@ -159,3 +162,14 @@ def test_limits_text_and_within():
     assert crossings.within(10, low=10) and not crossings.within(9.99, low=10)
     assert crossings.within(1.2, high=1.2) and not crossings.within(1.21, high=1.2)
     assert not crossings.within(None, high=1)
+
+
+def test_judge_again_reads_the_earlier_log(tmp_path):
+    block = next(block for block in crossings.BLOCKS if block.name == "rx")
+    (tmp_path / "rx_tb.log").write_text("duty_pct = 53\npower_uw = 86\n")
+    earlier = {("rx", SLOW_COLD.name): (12.5, "abc, ngspice -b rx_tb.sp")}
+    rows = crossings.judge_again(block, SLOW_COLD, tmp_path / "rx_tb.sp", earlier)
+    assert [(row.figure, row.state, row.cpu_s) for row in rows] == [("duty_pct", "miss", 12.5), ("power_uw", "pass", 12.5)]
+    (tmp_path / "rx_tb.log").unlink()
+    with pytest.raises(BenchError, match="no earlier run"):
+        crossings.judge_again(block, SLOW_COLD, tmp_path / "rx_tb.sp", earlier)
