@@ -162,13 +162,25 @@ def cp_rows(text):
             ("leak_pct", errors["leak_pct"], None, 2)]
 
 
+def maybe_echoed(text, name):
+    """Like echoed, but a line left empty by a failed measurement gives None."""
+    if re.search(rf"^{re.escape(name)}\s*=\s*$", text, re.M):
+        return None
+    return echoed(text, name)
+
+
 def cmp_rows(text):
+    # a common mode at which the comparator never switched prints an empty offset
     modes = ("cm054", "cm035", "cm070")
-    figures = {f"{kind}_{mode}": echoed(text, f"{kind}_{mode}")
-               for kind in ("offset_mv", "kickback_mv_inn") for mode in modes}
-    _, offset = worst_magnitude(figures, [f"offset_mv_{mode}" for mode in modes])
-    _, kickback = worst_magnitude(figures, [f"kickback_mv_inn_{mode}" for mode in modes])
-    return [("offset_abs_mv", abs(offset), None, 10), ("kickback_inn_mv", abs(kickback), None, 0.2)]
+    offsets = {mode: maybe_echoed(text, f"offset_mv_{mode}") for mode in modes}
+    kicks = {mode: echoed(text, f"kickback_mv_inn_{mode}") for mode in modes}
+    decided = [mode for mode in modes if offsets[mode] is not None]
+    rows = [("cm_cases_decided_of_3", len(decided), 3, None)]
+    if decided:
+        _, offset = worst_magnitude(offsets, decided)
+        rows.append(("offset_abs_mv", abs(offset), None, 10))
+    _, kickback = worst_magnitude(kicks, list(modes))
+    return rows + [("kickback_inn_mv", abs(kickback), None, 0.2)]
 
 
 def div8_rows(text):

@@ -105,9 +105,17 @@ def cmp_log(offsets, kicks):
 
 def test_cmp_worst_in_both_orders():
     assert by_figure(crossings.cmp_rows(cmp_log((0.1, -12, 3), (0.05, 0.3, 0.1)))) == {
-        "offset_abs_mv": (12, False), "kickback_inn_mv": (0.3, False)}
-    assert by_figure(crossings.cmp_rows(cmp_log((3, -12, 0.1), (0.1, 0.3, 0.05)))) == {
-        "offset_abs_mv": (12, False), "kickback_inn_mv": (0.3, False)}
+        "cm_cases_decided_of_3": (3, True), "offset_abs_mv": (12, False), "kickback_inn_mv": (0.3, False)}
+    assert by_figure(crossings.cmp_rows(cmp_log((-12, 3, 0.1), (0.3, 0.1, 0.05)))) == {
+        "cm_cases_decided_of_3": (3, True), "offset_abs_mv": (12, False), "kickback_inn_mv": (0.3, False)}
+
+
+def test_cmp_undecided_case_misses_and_garbled_fails():
+    figures = by_figure(crossings.cmp_rows(cmp_log((0.04, 0.035, ""), (0.16, 0.16, 0.2015))))
+    assert figures == {"cm_cases_decided_of_3": (2, False), "offset_abs_mv": (0.04, True),
+                       "kickback_inn_mv": (0.2015, False)}
+    with pytest.raises(BenchError, match="offset_mv_cm035"):
+        crossings.cmp_rows(cmp_log((0.04, "nan", 0.1), (0.16, 0.16, 0.1)))
     assert by_figure(crossings.cmp_rows(cmp_log((0.015, 0.01, -0.02), (0.023, 0.01, 0.02))))["kickback_inn_mv"] == (0.023, True)
 
 
