@@ -285,8 +285,8 @@ Flags at fast_hot. One divided cycle of eight had no guard in the alternating ru
 had early_seen in the all-late run. In both runs it is the first cycle counted. At this crossing the
 clock tree's first rising edge comes one divided cycle earlier than at the other crossings (rise 3
 of logic_clk at 5.00 ns here against 11.78 ns at slow_cold), so the bench's edge count starts in
-the cycle that still holds the start-up from zero volts
-(doc/failures/crossing-flags-first-cycle-fast-hot.md).
+the cycle that still holds the start-up from zero volts. A copy of the deck that counts from the
+next edge gave 8 of 8 and 3 of 3 (doc/failures/crossing-flags-first-cycle-fast-hot.md).
 
 Comparators at fast_hot. At the 0.70 V common mode the comparator never switched, so the offset
 measure failed, and its kickback was 0.202 mV. That common mode lies 35 mV above the 0.665 V
@@ -299,9 +299,8 @@ Comparators at ff_heavy_rc. Kickback on inn is 0.204 mV at 0.35 V common mode, t
 at ff, -40 C. With 100 fF on the tap instead of 50 fF the same deck gives 0.102 mV
 (doc/failures/crossing-cmp-kickback-ff-heavy-rc.md).
 
-None of these calls for a change to the line, detector, pump or divider. The kickback case needs a
-capacitor on the ladder taps in the bias cell, and the other two need bench changes, so all three
-have gone to the lead with their evidence.
+Only the kickback case needs a circuit change, a capacitor on the ladder taps in the bias cell. The
+other two are bench changes in flags_tb.sp and cmp_tb.sp. None of the three is made here.
 
 Running it
 ----------
