@@ -307,13 +307,13 @@ def rst_table(rows, crossings):
     about = {crossing.name: crossing.conditions() for crossing in crossings}
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Block", "     - Crossing", "     - Figure", "     - Value", "     - Limit",
-             "     - State", "     - CPU (s)"]
+             "     - State", "     - CPU (s)", "     - Run"]
     for row in rows:
         value = "none" if row.value is None else f"{row.value:.4g}"
         cpu = "" if row.cpu_s is None else f"{row.cpu_s:.0f}"
         lines += [f"   * - {row.block}", f"     - {row.crossing} ({about.get(row.crossing, '')})",
                   f"     - {row.figure}", f"     - {value}", f"     - {row.limit}", f"     - {row.state}",
-                  f"     - {cpu}"]
+                  f"     - {cpu}", f"     - {row.run}"]
     return "\n".join(lines) + "\n"
 
 
