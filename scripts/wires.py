@@ -281,6 +281,11 @@ def rst(rows, nominal, doubled, nominal_runs, doubled_folder):
         figure = doubled[key]
         if figure.state in ("fails", "no figure"):
             lines.append(f"At the doubled wire load, {row.name} at {point_text(key)} fails first ({cell(row, figure)}).")
+            met = [entry for entry in ranked if entry[0] >= 0]
+            if met:
+                value, row, key = met[0]
+                lines.append(f"Of the rows that are met, {row.name} at {point_text(key)} has the least margin left "
+                             f"({value * 100:.1f} % of its limit).")
         else:
             lines.append(f"At the doubled wire load every row that ran is met, and {row.name} at {point_text(key)} "
                          f"has the least margin left ({value * 100:.1f} % of its limit).")

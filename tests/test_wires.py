@@ -163,7 +163,9 @@ def test_missing_doubled_figure_fails(project):
     values = project / "wires" / "line-ss" / "spec" / "values.csv"
     values.write_text("\n".join(line for line in values.read_text().splitlines() if "range_fast,ss cwire=3e-16 temp=125" not in line) + "\n")
     assert run(project) == 1
-    assert "range_fast at ss temp 125 fails first (no figure)" in (project / "wires.rst").read_text()
+    text = (project / "wires.rst").read_text()
+    assert "range_fast at ss temp 125 fails first (no figure)" in text
+    assert "Of the rows that are met, range_slow at ff temp -40 has the least margin left (11.7 % of its limit)" in text
 
 
 def test_doubled_run_without_values_fails(project):
