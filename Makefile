@@ -84,9 +84,14 @@ WIRE_CORNERS ?= tt ss ff
 WIRE_LOAD := cwire=3e-16
 NOMINAL ?= build/signoff/dll
 
-.PHONY: wires wire-runs
+.PHONY: wires wire-runs wires-doc
 wires: wire-runs
-	$(PYTHON) scripts/wires.py --nominal $(NOMINAL) --doubled build/wires --out doc/wires.rst
+	$(MAKE) wires-doc
+
+# the document alone, from runs already made
+wires-doc:
+	$(PYTHON) scripts/wires.py --nominal $(NOMINAL) $(if $(NOMINAL_NAME),--nominal-name "$(NOMINAL_NAME)") \
+	  --doubled build/wires --out doc/wires.rst
 
 wire-runs: netlists
 	@mkdir -p build/wires
