@@ -42,9 +42,9 @@ Benches and limits
 
 Each block runs the bench that the README's Blocks table and line rows use, with the deck's own
 stimulus and only the models, temperature and parameters changed. The line goes through signoff
-(`signoff sim signoff/dll.toml line --corner ss --at vdd=0.665 --at temp=-40 --at rscale=1.2
---at cscale=1.2`), so it gets exactly one temperature per crossing. The pump runs the ladder and
-current part of cp_tb.sp, as `make pump` does. The divider had no kept deck, so we wrote
+(``signoff sim signoff/dll.toml line --corner ss --at vdd=0.665 --at temp=-40 --at rscale=1.2
+--at cscale=1.2``), so it gets exactly one temperature per crossing. The pump runs the ladder and
+current part of cp_tb.sp, as ``make pump`` does. The divider had no kept deck, so we wrote
 benches/div8_tb.sp: tap 0's driver, tap buffer and load into div8, at 1.2 and 1.8 GHz, started
 from zero volts.
 
@@ -87,7 +87,7 @@ from zero volts.
      - 8 (7.99 to 8.01)
 
 The corner runs already cover one crossing. The ss corner's line bench sweeps -40 C at 0.665 V
-with the passives at 1.2, which is slow_cold, and so do the pump currents of `make pump` at ss,
+with the passives at 1.2, which is slow_cold, and so do the pump currents of ``make pump`` at ss,
 -40 C. Our slow_cold runs repeat both to the last digit (328.8 ps, 2930 ps and 99.61 % for the
 line, 0.46 % and 0.24 % for the pump), which also shows that the crossing runner sets the same
 conditions as signoff. The other three crossings are new.
@@ -95,11 +95,11 @@ conditions as signoff. The other three crossings are new.
 Results
 -------
 
-All figures are transistors on the schematic netlists, from one `make crossings` run at commit
+All figures are transistors on the schematic netlists, from one ``make crossings`` run at commit
 bdebd0c (benches/crossings.py, two simulators at a time, 3,416 CPU seconds in all). The runner
 writes every run's command and CPU time to build/crossings/results.csv. The flags guard row and
 the comparator's decided-cases row were added after that run, and their figures were read from the
-same logs (`benches/crossings.py --judge-again`).
+same logs (``benches/crossings.py --judge-again``).
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +305,7 @@ other two are bench changes in flags_tb.sp and cmp_tb.sp. None of the three is m
 Running it
 ----------
 
-`make crossings` runs everything and prints each figure as `block.crossing.figure = value`, then
+``make crossings`` runs everything and prints each figure as ``block.crossing.figure = value``, then
 fails if any figure misses. The tables go to build/crossings/table.rst and results.csv.
-`benches/crossings.py --crossing fast_hot --block flags` runs a single case. The run took about
+``benches/crossings.py --crossing fast_hot --block flags`` runs a single case. The run took about
 40 minutes on two cores with the machine otherwise busy.
