@@ -58,7 +58,8 @@ deck, so we wrote benches/div8_tb.sp: tap 0's driver, tap buffer and load into d
    * - line, bias, tap buffers
      - line bench
      - tmin_ps, tmax_ps, overlap_pct
-     - rows range_fast (at most 555.6 ps), range_slow (at least 833.3 ps), band_overlap (at least 10 %)
+     - rows range_fast (at most 555.6 ps), range_slow (at least 833.3 ps), band_overlap (at least
+       10 %)
    * - receiver
      - rx_tb.sp, 1.8 GHz, 0.30 V common mode, 0.15 V swing
      - duty_pct, power_uw
@@ -296,8 +297,8 @@ the third case at the supply itself decided normally. The same case gives the 5.
 ss_light_rc (doc/failures/crossing-cmp-common-mode-above-supply.md).
 
 Comparators at ff_heavy_rc. Kickback on inn is 0.204 mV at 0.35 V common mode, the case left open
-at ff, -40 C (doc/failures/cmp-preamp-node-caps.md). With 100 fF on the tap instead of 50 fF the same deck gives 0.102 mV
-(doc/failures/crossing-cmp-kickback-ff-heavy-rc.md).
+at ff, -40 C (doc/failures/cmp-preamp-node-caps.md). With 100 fF on the tap instead of 50 fF the
+same deck gives 0.102 mV (doc/failures/crossing-cmp-kickback-ff-heavy-rc.md).
 
 Only the kickback case needs a circuit change, a capacitor on the ladder taps in the bias cell. The
 other two are bench changes in flags_tb.sp and cmp_tb.sp. None of the three is made here.
