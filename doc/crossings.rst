@@ -313,7 +313,10 @@ most at ss, so range_fast at ss and 125 C keeps only 9.2 % of its limit (504.5 p
 555.6 ps). The loop locks at tt and ff with figures close to the nominal ones (dither 0.14 and
 0.24 ps, model_match 11.3 and 13.7 %). At ss the loop bench stopped before its held run, because
 its band run extrapolated the crossing below its lowest sampled code
-(doc/failures/wires-loop-ss-band-extrapolated.md). LOOPFIX
+(doc/failures/wires-loop-ss-band-extrapolated.md). With the band run's codes moved to 96 and 192
+in a copy of the bench, so that the secant no longer extrapolates, the loop locked at ss in band 96
+with a phase error of 0.12 ps, 0.18 ps of dither and model_match at 9.7 % (1,816 CPU seconds).
+That run is not in doc/wires.rst, because its bench differs from the one in the repository.
 
 At ff and -40 C the line bench's smallest band step came out at -0.06 ps with doubled wires, so
 D(b) there is no longer monotonic by a hair, against the plan's u > 0. The power, mismatch and model

@@ -14,7 +14,12 @@ held run's start correction cannot use.
 The loop itself did what it should. vctrl moved the right way, and the pump and detector blocks
 were normal (Icp 68.6 nA at vpm, offset -0.002 ps).
 
+To check the loop itself, we ran a copy of the bench (in the build folder) with the band run's
+codes moved from 192 and 320 to 96 and 192. The secant then placed the crossing near 94, and the
+loop locked at ss with doubled wires in band 96: phase error 0.12 ps, dither 0.18 ps, model_match
+9.7 % (1,816 CPU seconds, at commit 66fe049).
+
 Proposed fix, in benches/loop.py: when the secant's guess lies outside the sampled codes, run one
 more band run at the guess and take the secant again through the two nearest codes. Otherwise the
-fit span could follow the settled vctrl. Until that is in, the doubled-wire loop row at ss has no
-figure.
+fit span could follow the settled vctrl. Until that is in, the doubled-wire loop rows at ss have no
+figure in the wire study.
