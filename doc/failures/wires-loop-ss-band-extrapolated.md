@@ -19,7 +19,7 @@ codes moved from 192 and 320 to 96 and 192. The secant then placed the crossing 
 loop locked at ss with doubled wires in band 96: phase error 0.12 ps, dither 0.18 ps, model_match
 9.7 % (1,816 CPU seconds, at commit 66fe049).
 
-Proposed fix, in benches/loop.py: when the secant's guess lies outside the sampled codes, run one
-more band run at the guess and take the secant again through the two nearest codes. Otherwise the
-fit span could follow the settled vctrl. Until that is in, the doubled-wire loop rows at ss have no
+Proposed fix, in benches/loop.py: while the secant's crossing lies outside the codes already run
+(98 here, below 116), run one more band run there and take the secant again through the two nearest
+codes, for at most two extra runs. Otherwise the fit span could follow the settled vctrl. Until that is in, the doubled-wire loop rows at ss have no
 figure in the wire study.
