@@ -83,5 +83,35 @@ build/xschem/%.spice: cells/%.sch xschemrc $(wildcard cells/devices/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut short"; exit 1; }
 
+# each block's shortest bench at the crossings of the ranges, outside CI; table in build/crossings
+.PHONY: crossings
+crossings: netlists
+	$(PYTHON) benches/crossings.py
+
+# every bench at every corner with the wire load doubled, one run at a time (-j 1), then doc/wires.rst;
+# a run whose rows fail still counts, so its exit code is kept beside it for scripts/wires.py
+WIRE_BENCHES ?= line loop $(filter power mismatch model,$(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/dll.toml))
+WIRE_CORNERS ?= tt ss ff
+WIRE_LOAD := cwire=3e-16
+NOMINAL ?= build/signoff/dll
+
+.PHONY: wires wire-runs wires-doc
+wires: wire-runs
+	$(MAKE) wires-doc
+
+# the document alone, from runs already made
+wires-doc:
+	$(PYTHON) scripts/wires.py --nominal $(NOMINAL) $(if $(NOMINAL_NAME),--nominal-name "$(NOMINAL_NAME)") \
+	  --doubled build/wires --out doc/wires.rst
+
+wire-runs: netlists
+	@mkdir -p build/wires
+	@for bench in $(WIRE_BENCHES); do for corner in $(WIRE_CORNERS); do \
+	  echo "== $$bench $$corner $(WIRE_LOAD)"; \
+	  git rev-parse --short HEAD > build/wires/$$bench-$$corner.commit; \
+	  $(SIGNOFF) sim signoff/dll.toml $$bench -j 1 --corner $$corner --at $(WIRE_LOAD) --out build/wires/$$bench-$$corner; \
+	  echo $$? > build/wires/$$bench-$$corner.rc; \
+	done; done
+
 clean:
 	rm -rf build
