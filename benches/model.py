@@ -194,21 +194,28 @@ def main():
     log(f"corner {corner}, {os.environ.get('SIGNOFF_PROCESS', '?')}, vdd {vdd} V, temp {corner_temp:g} C")
 
     scalars, tables, figures = measure(workdir, header, netlist, vdd, passives)
-    jitter, sigma_e = noise.estimate(workdir, header, netlist, scalars, tables, corner_temp, vdd,
-                                     f"model bench at {corner}, commit {commit}, transistor schematics")
-    scalars["timing_noise_rms"] = sigma_e
-    for name, value in jitter.items():
-        print(f"{name} = {value:.4g}")
-    params = workdir / "model.params"
-    modelparams.write(params, scalars, **tables, header=[
-        f"model parameters from the model bench (benches/model.py) at corner {corner}",
-        f"commit {commit}, transistor schematics, vdd {vdd} V, {corner_temp:g} C",
-        "line_d and pump tables at -40 and 125 C, other entries at the corner's temperature"])
-    modelparams.read(params)
-    log(f"parameters written to {params}")
     print(f"pump_mismatch_pct = {figures['pump_mismatch_pct']:.4g}")
+    header_lines = [f"model parameters from the model bench (benches/model.py) at corner {corner}",
+                    f"commit {commit}, transistor schematics, vdd {vdd} V, {corner_temp:g} C",
+                    "line_d and pump tables at -40 and 125 C, other entries at the corner's temperature"]
 
-    model_figures(params, workdir, corner_temp)
+    # The start-up, ramp and supply runs are noiseless and start at once. The jitter estimate runs
+    # beside them, and only the bandwidth runs wait for its timing noise.
+    quiet = workdir / "model_noiseless.params"
+    modelparams.write(quiet, scalars, **tables, header=header_lines + ["timing noise off"])
+    modelparams.read(quiet)
+
+    def noisy():
+        jitter, sigma_e = noise.estimate(workdir, header, netlist, scalars, tables, corner_temp, vdd,
+                                         f"model bench at {corner}, commit {commit}, transistor schematics")
+        params = workdir / "model.params"
+        modelparams.write(params, dict(scalars, timing_noise_rms=sigma_e), **tables,
+                          header=header_lines + ["timing noise from the jitter estimate"])
+        modelparams.read(params)
+        log(f"parameters written to {quiet} and {params}")
+        return jitter, params
+
+    model_figures(quiet, noisy, workdir, corner_temp)
 
     usage_self = resource.getrusage(resource.RUSAGE_SELF)
     usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -291,15 +298,25 @@ def lock_cycles(figures):
     return figures["lock_cycles"] if figures["fail"] == 0 else float(LOCK_LIMIT)
 
 
-def model_figures(params, workdir, corner_temp):
+def model_figures(quiet, noisy, workdir, corner_temp):
+    """Model runs: every run but the bandwidth's on the noiseless parameters, started while noisy()
+    makes the parameter file with the timing noise, which the bandwidth runs then use."""
     rundir = workdir / "model_runs"
     rundir.mkdir(exist_ok=True)
     jobs = model_jobs(corner_temp)
     # compiled one top at a time, since two runs of a top would compile into the same image
     for top in sorted({top for _, top, _ in jobs}):
         modelrun.compile_bench(top, rundir)
-    with ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
-        results = dict(zip([name for name, _, _ in jobs], pool.map(lambda job: run_model(params, rundir, job), jobs)))
+    with ThreadPoolExecutor(max_workers=1) as side, ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
+        estimate = side.submit(noisy)
+        futures = {name: pool.submit(run_model, quiet, rundir, (name, top, plusargs))
+                   for name, top, plusargs in jobs if top != "model_bw_tb"}
+        jitter, params = estimate.result()
+        futures.update({name: pool.submit(run_model, params, rundir, (name, top, plusargs))
+                        for name, top, plusargs in jobs if top == "model_bw_tb"})
+        results = {name: futures[name].result() for name, _, _ in jobs}
+    for name, value in jitter.items():
+        print(f"{name} = {value:.4g}")
 
     for freq in FREQUENCIES:
         mhz = round(freq / 1e6)
