@@ -44,6 +44,11 @@ carry: netlists
 	LINE_CARRY=1 $(SIGNOFF) sim signoff/dll.toml line --corner ss
 	LINE_CARRY=1 $(SIGNOFF) sim signoff/dll.toml line --corner ff
 
+# supply power of the whole core in lock at 1.8 GHz, with each block's share, at typical
+.PHONY: power
+power: netlists
+	$(SIGNOFF) sim signoff/dll.toml power --corner tt
+
 # block measurements into the model's parameters, then the model runs, at typical
 .PHONY: model
 model: netlists

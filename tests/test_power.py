@@ -1,0 +1,284 @@
+"""Known answers for the power bench's averaging, lock window and netlist split."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import power  # noqa: E402
+
+PERIOD = power.PERIOD
+VDD = 0.7
+
+
+# Synthetic supply currents
+
+SHARES = {"receiver": 90e-6, "line": 420e-6, "tap_buffers": 130e-6, "detector": 40e-6,
+          "pump": 70e-6, "window": 5e-6, "divider": 25e-6}
+
+
+def pulse(t, peak, width=40e-12, delay=60e-12):
+    """A triangular current pulse once a period, of mean peak * width / period."""
+    x = (t - delay) % PERIOD
+    return peak * np.clip(1 - np.abs(x - width) / width, 0, None)
+
+
+def waves(cycles=12):
+    """Block currents made of a steady part and a pulse each cycle, each block's mean known, on an
+    uneven time grid like the simulator's."""
+    rng = np.random.default_rng(3)
+    t = np.cumsum(rng.uniform(0.2e-12, 2e-12, size=int(cycles * PERIOD / 1.1e-12)))
+    t = t[t < cycles * PERIOD]
+    # fine points around every pulse, so the trapezoid rule meets the corners
+    corners = np.concatenate([k * PERIOD + 60e-12 + np.array([0, 40e-12, 80e-12]) for k in range(cycles)])
+    t = np.unique(np.concatenate([[0.0], t, corners]))
+    columns = {}
+    for block, mean in SHARES.items():
+        # half of the mean is steady, half comes in the pulse (of mean peak * 40 ps / T)
+        columns[f"i(vsense_{block})"] = mean / 2 + pulse(t, mean / 2 * PERIOD / 40e-12)
+    columns["i(vdd)"] = -sum(columns[f"i(vsense_{block})"] for block in SHARES)
+    return t, columns
+
+
+def test_cycle_average_known_answer():
+    t, v = waves()
+    mean = power.cycle_average(t, v["i(vsense_line)"], 2 * PERIOD, PERIOD, 8)
+    assert mean == pytest.approx(SHARES["line"], rel=1e-4)
+
+
+def test_cycle_average_any_phase_of_whole_cycles():
+    t = np.linspace(0, 10 * PERIOD, 20001)
+    wave = 1e-4 + 5e-4 * np.sin(2 * np.pi * t / PERIOD)
+    for start in (0.3 * PERIOD, 1.77 * PERIOD):
+        assert power.cycle_average(t, wave, start, PERIOD, 6) == pytest.approx(1e-4, rel=1e-3)
+
+
+@pytest.mark.parametrize("cycles", [2.5, 0, -1, True])
+def test_cycle_average_whole_cycles_only(cycles):
+    t, v = waves()
+    with pytest.raises(power.PowerError):
+        power.cycle_average(t, v["i(vsense_line)"], PERIOD, PERIOD, cycles)
+
+
+def test_cycle_average_window_past_the_record_fails():
+    t, v = waves(cycles=6)
+    with pytest.raises(power.PowerError):
+        power.cycle_average(t, v["i(vsense_line)"], 2 * PERIOD, PERIOD, 5)
+
+
+def test_block_powers_known_answer():
+    t, v = waves()
+    total, powers = power.block_powers(t, v, VDD, 2 * PERIOD, PERIOD, 8)
+    assert total == pytest.approx(VDD * sum(SHARES.values()), rel=1e-4)
+    for block, mean in SHARES.items():
+        assert powers[block] == pytest.approx(VDD * mean, rel=1e-4)
+    assert set(powers) == set(power.BLOCKS)
+
+
+def test_block_powers_supply_sign():
+    t, v = waves()
+    v["i(vdd)"] = -v["i(vdd)"]
+    with pytest.raises(power.PowerError):
+        power.block_powers(t, v, VDD, 2 * PERIOD, PERIOD, 8)
+
+
+def test_block_powers_reversed_sense_source():
+    t, v = waves()
+    v["i(vsense_receiver)"] = -v["i(vsense_receiver)"]
+    with pytest.raises(power.PowerError):
+        power.block_powers(t, v, VDD, 2 * PERIOD, PERIOD, 8)
+
+
+def test_block_powers_unsensed_path():
+    t, v = waves()
+    v["i(vdd)"] = 2 * v["i(vdd)"]
+    with pytest.raises(power.PowerError):
+        power.block_powers(t, v, VDD, 2 * PERIOD, PERIOD, 8)
+
+
+@pytest.mark.parametrize("name", ["i(vdd)", "i(vsense_divider)", "i(vsense_tap_buffers)"])
+def test_block_powers_missing_wave(name):
+    t, v = waves()
+    del v[name]
+    with pytest.raises(power.PowerError):
+        power.block_powers(t, v, VDD, 2 * PERIOD, PERIOD, 8)
+
+
+def test_block_powers_garbled_wave():
+    t, v = waves()
+    v["i(vsense_pump)"] = v["i(vsense_pump)"].copy()
+    v["i(vsense_pump)"][100] = np.nan
+    with pytest.raises(power.PowerError):
+        power.block_powers(t, v, VDD, 2 * PERIOD, PERIOD, 8)
+    t, v = waves()
+    v["i(vsense_line)"] = v["i(vsense_line)"][:-5]
+    with pytest.raises(power.PowerError):
+        power.block_powers(t, v, VDD, 2 * PERIOD, PERIOD, 8)
+    t, v = waves()
+    t = t.copy()
+    t[50] = t[49]
+    with pytest.raises(power.PowerError):
+        power.block_powers(t, v, VDD, 2 * PERIOD, PERIOD, 8)
+
+
+# Lock window
+
+ORIGIN = 20e-12
+
+
+def decisions(pattern):
+    at = ORIGIN + (np.arange(len(pattern)) + 3.4) * PERIOD
+    return at, np.array([int(c) for c in pattern])
+
+
+def test_lock_window_starts_after_the_first_change():
+    at, late = decisions("1111111111" + "0011001100110011")
+    # the first early decision is read in cycle 13, so the window starts at 14 and holds one
+    # divided cycle by cycle 29
+    assert power.lock_window(at, late, ORIGIN, PERIOD, 6, 29) == (14, 22, True)
+
+
+def test_lock_window_whole_divided_cycles():
+    at, late = decisions("10" * 14)
+    assert power.lock_window(at, late, ORIGIN, PERIOD, 6, 31) == (6, 30, True)
+    assert power.lock_window(at, late, ORIGIN, PERIOD, 6, 21) == (6, 14, True)
+    assert power.lock_window(at, late, ORIGIN, PERIOD, 6, 13)[:2] == (6, 6)
+
+
+@pytest.mark.parametrize("pattern", ["1" * 24, "0" * 24])
+def test_lock_window_one_sided_is_not_locked(pattern):
+    at, late = decisions(pattern)
+    assert not power.lock_window(at, late, ORIGIN, PERIOD, 6, 27)[2]
+
+
+@pytest.mark.parametrize("pattern", ["0" * 8 + "1" * 16, "1" * 8 + "0" * 16])
+def test_lock_window_single_change_is_one_sided(pattern):
+    # after a single change every decision in the window is the same
+    at, late = decisions(pattern)
+    start, stop, both = power.lock_window(at, late, ORIGIN, PERIOD, 6, 27)
+    assert (start, stop, both) == (12, 20, False)
+
+
+def test_lock_window_garbled_decisions_fail():
+    at, late = decisions("1010")
+    with pytest.raises(power.PowerError):
+        power.lock_window(at, np.array([1, 0, 2, 1]), ORIGIN, PERIOD, 6, 27)
+    with pytest.raises(power.PowerError):
+        power.lock_window(at[:3], late, ORIGIN, PERIOD, 6, 27)
+
+
+# Tap offset
+
+def clock(t, delay, edge=10e-12, vdd=VDD):
+    x = (t - 100e-12 - delay) % PERIOD
+    return vdd * np.where(x < PERIOD / 2, np.clip(x / edge, 0, 1), np.clip(1 - (x - PERIOD / 2) / edge, 0, 1))
+
+
+@pytest.mark.parametrize("tap, node", [(0.4e-12, -0.3e-12), (-0.3e-12, 0.4e-12)])
+def test_tap_offset_known_answer_both_signs(tap, node):
+    t = np.arange(0, 8 * PERIOD, 0.5e-12)
+    v = {"v(xcore.ck0)": clock(t, 0), "v(xcore.ck16)": clock(t, PERIOD + node),
+         "v(xcore.tap0)": clock(t, 15e-12), "v(tap16)": clock(t, 15e-12 + PERIOD + tap)}
+    assert power.tap_offset(t, v, VDD, PERIOD) == pytest.approx(tap - node, abs=0.02e-12)
+
+
+def test_tap_offset_missing_node_fails():
+    t = np.arange(0, 8 * PERIOD, 0.5e-12)
+    v = {"v(xcore.ck0)": clock(t, 0), "v(xcore.tap0)": clock(t, 15e-12), "v(tap16)": clock(t, 15e-12 + PERIOD)}
+    with pytest.raises(power.PowerError):
+        power.tap_offset(t, v, VDD, PERIOD)
+
+
+# Band and start level
+
+def test_crossing_band_known_answer_both_orders():
+    delays = {128: 480e-12, 384: 760e-12}
+    code, delay, step = power.crossing_band(delays, PERIOD)
+    assert step == pytest.approx(280e-12 / 256)
+    assert code == round(128 + (PERIOD - 480e-12) / step)
+    assert delay == pytest.approx(480e-12 + (code - 128) * step)
+    assert power.crossing_band(dict(reversed(list(delays.items()))), PERIOD)[0] == code
+
+
+def test_crossing_band_takes_the_nearest_pair():
+    delays = {128: 480e-12, 384: 760e-12, 200: 552e-12}
+    code, _, step = power.crossing_band(delays, PERIOD)
+    # 128 and 200 lie nearest: 1 ps a code, and 3.56 ps short at 200
+    assert step == pytest.approx(1e-12)
+    assert code == 204
+
+
+def test_crossing_band_falling_delay_fails():
+    with pytest.raises(power.PowerError):
+        power.crossing_band({128: 760e-12, 384: 480e-12}, PERIOD)
+
+
+def test_start_level_known_answer():
+    # Kd 0.6 ps/mV: 3 ps too slow at 0.45 V needs 5 mV more
+    level, kd = power.start_level(PERIOD + 3e-12, 0.45, PERIOD + 3e-12 - 9e-12, 0.465, PERIOD)
+    assert kd == pytest.approx(0.6e-9)
+    assert level == pytest.approx(0.455)
+    level, _ = power.start_level(PERIOD - 3e-12, 0.45, PERIOD - 12e-12, 0.465, PERIOD)
+    assert level == pytest.approx(0.445)
+
+
+def test_start_level_wrong_slope_fails():
+    with pytest.raises(power.PowerError):
+        power.start_level(PERIOD, 0.45, PERIOD + 9e-12, 0.465, PERIOD)
+
+
+# Netlist split
+
+def test_split_core_of_the_project():
+    text = power.split_core((ROOT / "spice" / "dll_core.spice").read_text())
+    lines = power.logical_lines(text)
+    assert lines[0].split()[-8:] == [f"vdd_{block}" for block in power.BLOCKS] + ["vss"]
+    inner = [line.split() for line in lines[1:-1] if line and not line.startswith("*")]
+    assert not any("vdd" in fields for fields in inner)
+    by_name = {fields[0]: fields for fields in inner}
+    assert "vdd_receiver" in by_name["xrx"] and "vdd_pump" in by_name["xcp"]
+    assert by_name["xline"][-4:] == ["vdd_line", "vdd_tap_buffers", "vss", "line_split"]
+
+
+def test_split_line_of_the_project():
+    text = power.split_line((ROOT / "spice" / "line.spice").read_text())
+    lines = [line.split() for line in power.logical_lines(text)]
+    assert lines[0][-3:] == ["vdd", "vdd_tap", "vss"]
+    buffers = [fields for fields in lines if fields and fields[-1] == "tapbuf"]
+    stages = [fields for fields in lines if fields and fields[-1] == "dstage"]
+    assert len(buffers) == 17 and all("vdd_tap" in fields for fields in buffers)
+    assert len(stages) == 18 and all("vdd" in fields and "vdd_tap" not in fields for fields in stages)
+
+
+CORE = """.subckt dll_core a b vdd vss
+xrx a b o vdd vss rx
+xline o vdd vss line
+xbias v vdd vss bias
+xpd o o l vdd vss pd
+xcp l vdd vss cp
+xwin o vdd vss window
+xdiv o d vdd vss div8
+xflags l d vdd vss flags
+.ends dll_core
+"""
+
+
+def test_split_core_unknown_block_fails():
+    with pytest.raises(power.PowerError):
+        power.split_core(CORE.replace(".ends", "xextra o vdd vss inv\n.ends"))
+    with pytest.raises(power.PowerError):
+        power.split_core(CORE.replace(".ends", "cdecap vdd vss 1p\n.ends"))
+
+
+def test_split_core_missing_block_fails():
+    with pytest.raises(power.PowerError):
+        power.split_core(CORE.replace("xcp l vdd vss cp\n", ""))
+
+
+def test_split_line_missing_buffer_fails():
+    text = (ROOT / "spice" / "line.spice").read_text().replace("xtb7 ck7 tap7 vdd vss tapbuf\n", "")
+    with pytest.raises(power.PowerError):
+        power.split_line(text)
