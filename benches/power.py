@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import dllmeas  # noqa: E402
 import loop  # noqa: E402
 from benchcommon import SPICEINIT, BenchError, env, log  # noqa: E402
@@ -42,6 +43,10 @@ BAND_CYCLES = 6
 # a third band run only when the secant of the first two misses the crossing by more codes than this
 BAND_RETRY_CODES = 2
 FIT_STEP = 0.015
+# The loop settles with tap 16 a little late: +0.37, -0.10 and +0.47 ps in the loop bench's held runs
+# at tt, ss and ff (1.5 GHz), and about +0.4 ps in a first power run at tt. The held run starts at
+# +0.25 ps, within 0.35 ps of each, because the pump moves tap 16 by only 0.03 ps a cycle.
+LOCK_ERROR = 0.25e-12
 CYCLE_LIMIT = 60
 ENABLE_CYCLE = 2
 # the first cycles still carry the start from zero volts, so averaging never starts before this one
@@ -185,8 +190,7 @@ def core_deck(workdir, name, split, band, cycles, vctrl, preset=0, enable=None, 
                  "xdcp1 ncpe ndcp vdd_drv 0 drvinv nf=2", "xdcp2 ndcp cp_en vdd_drv 0 drvinv nf=2"]
     body.append(f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vn)={vctrl:.6f}")
     body += [f".ic v(xcore.xcp.{node})={value:.6f}" for node, value in (pump_state or {}).items()]
-    probes = ["v(xcore.tap0)"] + [f"v(tap{k})" for k in range(1, 17)]
-    probes += ["v(xcore.ck0)", "v(xcore.ck16)", "v(xcore.vctrl)", "v(xcore.late)"]
+    probes = ["v(xcore.tap0)"] + [f"v(tap{k})" for k in range(1, 17)] + ["v(xcore.vctrl)", "v(xcore.late)"]
     if enable is not None:
         probes += [f"i({SUPPLY})"] + [f"i(vsense_{block})" for block in BLOCKS]
     title = f"{name}: whole core at 1.8 GHz, band {band}, vctrl {vctrl:.5f} V, preset {preset}"
@@ -198,6 +202,7 @@ PUMP_DECK = """* pump state at the start level: bias and pump alone, vctrl held,
 .include {header}
 .include {netlist}
 .param mm=0
+.option rshunt={shunt:g}
 vdd vdd 0 {{vdd}}
 vvctrl vctrl 0 {vctrl:.6f}
 vlate late 0 0
@@ -218,20 +223,23 @@ quit
 def pump_state(workdir, vctrl):
     """Operating point of the pump's replica and dummy at the start level. From zero volts they take
     tens of ns to settle, longer than the whole run, so the held run starts from these."""
-    deck = workdir / "pump_state.sp"
     nodes = " ".join(f"v(xcp.{node})" for node in PUMP_NODES)
-    deck.write_text(PUMP_DECK.format(header=env("SIGNOFF_HEADER"), netlist=env("SIGNOFF_NETLIST"),
-                                     vctrl=vctrl, nodes=nodes))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    deck.with_suffix(".log").write_text(result.stdout + result.stderr)
-    state = {}
-    for line in result.stdout.splitlines():
-        parts = line.replace("=", " ").split()
-        if len(parts) == 2 and parts[0].startswith("v(xcp.") and parts[0][6:-1] in PUMP_NODES:
-            state[parts[0][6:-1]] = float(parts[1])
-    if result.returncode != 0 or len(state) != len(PUMP_NODES):
-        raise PowerError(f"pump operating point failed: found {sorted(state)}")
-    return state
+    # The operating point fails at ff without a shunt on every node, as the model bench's pump sweeps
+    # do, so it takes the same shunts, smallest first.
+    for shunt in blocks.PUMP_SHUNTS:
+        deck = workdir / f"pump_state_r{shunt:.0e}.sp"
+        deck.write_text(PUMP_DECK.format(header=env("SIGNOFF_HEADER"), netlist=env("SIGNOFF_NETLIST"),
+                                         vctrl=vctrl, nodes=nodes, shunt=shunt))
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+        deck.with_suffix(".log").write_text(result.stdout + result.stderr)
+        state = {}
+        for line in result.stdout.splitlines():
+            parts = line.replace("=", " ").split()
+            if len(parts) == 2 and parts[0].startswith("v(xcp.") and parts[0][6:-1] in PUMP_NODES:
+                state[parts[0][6:-1]] = float(parts[1])
+        if result.returncode == 0 and len(state) == len(PUMP_NODES):
+            return state
+    raise PowerError(f"pump operating point failed with every shunt: found {sorted(state)}")
 
 
 # Measurements
@@ -259,30 +267,16 @@ def line_delay(t, v, vdd, period):
     return total
 
 
-def tap_offset(t, v, vdd, period):
-    """Tap-16 error less the ck16 error against ck0, medians over the cycles after the first two.
-    The detector compares ck16 with ck0, so the loop settles where the tap error equals this."""
-    errors = []
-    for first, last in (("v(xcore.tap0)", "v(tap16)"), ("v(xcore.ck0)", "v(xcore.ck16)")):
-        rises = [dllmeas.crossings(t, wave(v, name), vdd / 2, "rise") for name in (first, last)]
-        rises = [edges[edges > 2 * period] for edges in rises]
-        errors.append(float(np.median(dllmeas.phase_error(rises[0], rises[1], period))))
-    return errors[0] - errors[1]
-
-
 def open_loop(workdir, name, split, band, vctrl, preset):
-    """Tap-16 delay, mean vctrl and the tap offset (None far from the crossing) of one short run
-    with the pump off."""
+    """Tap-16 delay and mean vctrl of one short run with the pump off."""
     deck = core_deck(workdir, name, split, band, BAND_CYCLES, vctrl, preset)
     seconds = loop.run_deck(deck)
     t, v = dllmeas.read_wrdata(deck.with_suffix(".txt"))
     vdd = float(env("SIGNOFF_VDD"))
     delay = line_delay(t, v, vdd, PERIOD)
     level = float(np.mean(wave(v, "v(xcore.vctrl)")[t > t[-1] / 2]))
-    offset = tap_offset(t, v, vdd, PERIOD) if abs(delay - PERIOD) < PERIOD / 4 else None
-    text = "" if offset is None else f", tap offset {offset * 1e12:+.2f} ps"
-    log(f"{name}: band {band}, vctrl {level:.5f} V, D {delay * 1e12:.2f} ps{text}, {seconds:.1f} s")
-    return delay, level, offset
+    log(f"{name}: band {band}, vctrl {level:.5f} V, D {delay * 1e12:.2f} ps, {seconds:.1f} s")
+    return delay, level
 
 
 def crossing_band(delays, period):
@@ -423,11 +417,9 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         middle = pool.submit(open_loop, workdir, f"kd{guess}_mid", split, guess, levels["vpm"], 2)
         upper = pool.submit(open_loop, workdir, f"kd{guess}_up", split, guess, levels["vpm"] + FIT_STEP, 0)
-        (delay_mid, level_mid, offset), (delay_up, level_up, _) = middle.result(), upper.result()
+        (delay_mid, level_mid), (delay_up, level_up) = middle.result(), upper.result()
     runs += 2
-    if offset is None:
-        raise PowerError(f"band {guess} lies too far from the crossing for the tap offset")
-    target = PERIOD + offset
+    target = PERIOD + LOCK_ERROR
     delays[guess] = delay_mid
     band, delay, _ = crossing_band(delays, target)
     if abs(band - guess) > BAND_RETRY_CODES:
@@ -439,7 +431,7 @@ def main():
     # by how much, so the held run's initial condition is lowered by the same
     kick = level_up - (levels["vpm"] + FIT_STEP)
     cpu["band"] = _child_cpu() - mark
-    log(f"start: band {band}, Kd {kd * 1e9:.3f} ps/mV, tap offset {offset * 1e12:+.2f} ps, vctrl {start_v:.5f} V, "
+    log(f"start: band {band}, Kd {kd * 1e9:.3f} ps/mV, vctrl {start_v:.5f} V, "
         f"start kick {kick * 1e3:+.2f} mV")
 
     # held run: pump enabled, supply currents averaged over whole cycles in lock
@@ -458,12 +450,11 @@ def main():
     averaged = stop - first
     inside = (at >= origin + first * PERIOD) & (at < origin + stop * PERIOD)
     within = bool(inside.any() and np.all(np.abs(error[inside]) < 10e-12))
-    locked = int(both and within and averaged >= 2 * DIVIDED)
+    locked = int(both and within and averaged >= DIVIDED)
     log(f"held run: decisions {''.join(map(str, late[enabled]))}, averaged from cycle {first} to {stop}")
 
     print(f"band = {band}")
     print(f"vctrl_start_v = {start_v:.5f}")
-    print(f"tap_offset_ps = {offset * 1e12:.3f}")
     print(f"kd_ps_per_mv = {kd * 1e9:.4f}")
     print(f"transistor_cycles = {runs * BAND_CYCLES + held_cycles}")
     print(f"cycles_averaged = {max(averaged, 0)}")

@@ -170,28 +170,6 @@ def test_lock_window_garbled_decisions_fail():
         power.lock_window(at[:3], late, ORIGIN, PERIOD, 6, 27)
 
 
-# Tap offset
-
-def clock(t, delay, edge=10e-12, vdd=VDD):
-    x = (t - 100e-12 - delay) % PERIOD
-    return vdd * np.where(x < PERIOD / 2, np.clip(x / edge, 0, 1), np.clip(1 - (x - PERIOD / 2) / edge, 0, 1))
-
-
-@pytest.mark.parametrize("tap, node", [(0.4e-12, -0.3e-12), (-0.3e-12, 0.4e-12)])
-def test_tap_offset_known_answer_both_signs(tap, node):
-    t = np.arange(0, 8 * PERIOD, 0.5e-12)
-    v = {"v(xcore.ck0)": clock(t, 0), "v(xcore.ck16)": clock(t, PERIOD + node),
-         "v(xcore.tap0)": clock(t, 15e-12), "v(tap16)": clock(t, 15e-12 + PERIOD + tap)}
-    assert power.tap_offset(t, v, VDD, PERIOD) == pytest.approx(tap - node, abs=0.02e-12)
-
-
-def test_tap_offset_missing_node_fails():
-    t = np.arange(0, 8 * PERIOD, 0.5e-12)
-    v = {"v(xcore.ck0)": clock(t, 0), "v(xcore.tap0)": clock(t, 15e-12), "v(tap16)": clock(t, 15e-12 + PERIOD)}
-    with pytest.raises(power.PowerError):
-        power.tap_offset(t, v, VDD, PERIOD)
-
-
 # Band and start level
 
 def test_crossing_band_known_answer_both_orders():

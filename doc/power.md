@@ -1,0 +1,64 @@
+# Power of the analog core
+
+The power bench (benches/power.py, `make power`) runs the whole transistor core in lock at 1.8 GHz,
+with every tap loaded by 2 fF, and averages the supply current over whole input cycles. The core
+has one vdd pin, so the bench writes its own copy of spice/dll_core.spice and spice/line.spice into
+the run folder, in which every block has its own supply net. Each of these nets is fed from the core
+supply through a 0 V source, so the shares add up to the total exactly. The bench checks that they
+do, to 0.1 %, which catches a supply path that no source senses.
+
+| Share | Instances |
+|---|---|
+| receiver | xrx (the differential pair and its output stage, as in rx_tb.sp) |
+| line | S0 to S16 and the dummy stage, with their switched loads |
+| tap_buffers | the 17 tap buffers, each driving its 2 fF (tap0's load is the divider, the flags and ctap0) |
+| detector | xpd and xflags |
+| pump | xcp and xbias (replica bias and ladder) |
+| window | the two comparators |
+| divider | the three TSPC stages |
+
+S0 is the receiver's starved stage in the block diagram, but it sits in the line netlist, so it
+counts with the line. The band-line drivers, the preset and cp_en drivers and the clock sources
+belong to the bench. They run from their own supply and stay out of the total, and so does the
+power that the 50 ohm clock sources deliver into ckin_p and ckin_n.
+
+## How the bench gets to lock
+
+Every run starts from zero volts except vctrl (and the pump's replica and dummy nodes in the held
+run), because the TSPC stages have no DC operating point. All runs are at 1.8 GHz and together use
+at most 60 transistor cycles.
+
+| Run | Cycles | What it gives |
+|---|---|---|
+| ladder | operating point | vpm, the middle preset level |
+| band128, band384 | 6 each, side by side | D(b) at the middle preset, and a first crossing code by their secant |
+| kd runs | 6 each, side by side | D at that code at vpm and at vpm + 15 mV, so the local Kd |
+| band run | 6, only when the crossing moved by more than 2 codes | D at the new code, for the band nearest the crossing |
+| pump state | operating point | bias and pump alone at the start level |
+| held | the rest of the 60 | the whole core with the pump enabled from cycle 2 |
+
+The delay D is summed from the tap-to-tap steps, so it pairs without doubt at any band. The held
+run starts at the band nearest the crossing and at the vctrl where the local Kd puts tap 16 0.25 ps
+late, which is about where the loop settles (`LOCK_ERROR` in the bench). Note that vctrl steps up by
+about half a millivolt while the core starts from zero, so the initial condition is lowered by the
+step that the free kd run shows. The pump's replica and dummy take tens of nanoseconds to settle
+from zero, longer than the held run, so they start from the operating point of the bias and pump
+cells at the start level.
+
+The average starts at the first whole input cycle after the detector's first change of decision,
+and never before cycle 6. It runs over whole divided cycles (8 input cycles), because the
+comparators and the divider run on clk_div. The loop counts as locked when both decisions are read
+inside the averaged cycles, tap 16 stays within 10 ps there, and at least one divided cycle is
+averaged. The bench exits non-zero when a run fails or the loop is not locked.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `power_mw` | core supply power, the row power (at most 1.2 mW at tt) |
+| `power_BLOCK_mw` | each share of the table above |
+| `band`, `vctrl_start_v`, `kd_ps_per_mv` | the held run's band, its start level and the local Kd |
+| `cycles_averaged`, `both_decisions`, `locked` | the averaged window and the lock check |
+| `phase_error_mean_ps` | mean tap-16 error over the averaged cycles |
+| `transistor_cycles` | cycles of every run together |
+| `band_cpu_s`, `held_cpu_s`, `cpu_s` | CPU seconds of the band runs, of the held run, and of the whole bench |
