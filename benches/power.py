@@ -43,10 +43,10 @@ BAND_CYCLES = 6
 # a third band run only when the secant of the first two misses the crossing by more codes than this
 BAND_RETRY_CODES = 2
 FIT_STEP = 0.015
-# The loop settles with tap 16 a little late: +0.37, -0.10 and +0.47 ps in the loop bench's held runs
-# at tt, ss and ff (1.5 GHz), and about +0.4 ps in a first power run at tt. The held run starts at
-# +0.25 ps, within 0.35 ps of each, because the pump moves tap 16 by only 0.03 ps a cycle.
-LOCK_ERROR = 0.25e-12
+# The loop settles with tap 16 a little off the next input edge: +0.37, -0.10 and +0.49 ps at tt, ss
+# and ff in this bench's held runs. The held run starts in the middle, because the pump moves tap 16
+# by only 0.03 ps a cycle.
+LOCK_ERROR = 0.2e-12
 CYCLE_LIMIT = 60
 ENABLE_CYCLE = 2
 # the first cycles still carry the start from zero volts, so averaging never starts before this one
@@ -293,15 +293,15 @@ def crossing_band(delays, period):
     return code, delays[low] + (code - low) * step, step
 
 
-def start_level(delay, level, delay_up, level_up, period):
-    """vctrl where the line delay equals the period, from the delay at `level` and the local
+def start_level(delay, level, delay_up, level_up, target):
+    """vctrl where the line delay equals `target`, from the delay at `level` and the local
     Kd = -dD/dvctrl of two runs at one band."""
     if level_up == level:
         raise PowerError("the two levels of the Kd runs are equal")
     kd = -(delay_up - delay) / (level_up - level)
     if not kd > 0:
         raise PowerError(f"Kd {kd:.3e} s/V is not positive, so vctrl does not speed the line")
-    return level + (delay - period) / kd, kd
+    return level + (delay - target) / kd, kd
 
 
 def cycle_decisions(t, v, vdd, period):

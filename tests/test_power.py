@@ -170,6 +170,43 @@ def test_lock_window_garbled_decisions_fail():
         power.lock_window(at[:3], late, ORIGIN, PERIOD, 6, 27)
 
 
+# Decisions of the held run
+
+def ramp_clock(t, delays, edge=10e-12):
+    """Rising edges at 100 ps + k * T + delays[k], falling half a period later, 10 ps ramps."""
+    v = np.zeros_like(t)
+    for k, delay in enumerate(delays):
+        rise = 100e-12 + k * PERIOD + delay
+        v += np.clip((t - rise) / edge, 0, 1) - np.clip((t - rise - PERIOD / 2) / edge, 0, 1)
+    return VDD * v
+
+
+def test_cycle_decisions_known_answer():
+    t = np.arange(0, 12 * PERIOD, 0.5e-12)
+    errors = np.array([0.8, -0.6, 0.4, -0.2, 0.3, -0.5, 0.7, -0.9, 0.1, -0.3, 0.6, -0.4, 0.2]) * 1e-12
+    tap16 = ramp_clock(t, PERIOD + errors[:12])
+    # late is asserted from each tap16 edge to the next when that edge was late
+    late = np.zeros_like(t)
+    for k in range(12):
+        rise = 100e-12 + (k + 1) * PERIOD + errors[k]
+        late[(t > rise) & (t <= rise + PERIOD)] = VDD * (errors[k] > 0)
+    v = {"v(xcore.tap0)": ramp_clock(t, np.zeros(13)), "v(tap16)": tap16, "v(xcore.late)": late}
+    error, at, decisions = power.cycle_decisions(t, v, VDD, PERIOD)
+    # the first cycles fall before the settled edges, so find where the record starts
+    first = int(np.argmin(np.abs(errors - error[0])))
+    assert error.size >= 8
+    assert error == pytest.approx(errors[first:first + error.size], abs=0.01e-12)
+    assert list(decisions) == [int(e > 0) for e in errors[first:first + error.size]]
+    assert np.all(np.diff(at) == pytest.approx(PERIOD, abs=2e-12))
+
+
+def test_cycle_decisions_missing_late_fails():
+    t = np.arange(0, 8 * PERIOD, 0.5e-12)
+    v = {"v(xcore.tap0)": ramp_clock(t, np.zeros(8)), "v(tap16)": ramp_clock(t, np.full(7, PERIOD))}
+    with pytest.raises(power.PowerError):
+        power.cycle_decisions(t, v, VDD, PERIOD)
+
+
 # Band and start level
 
 def test_crossing_band_known_answer_both_orders():
