@@ -39,7 +39,7 @@ TAP_BUFFERS = 17
 SUPPLY = "vdd"
 
 BAND_CODES = (128, 384)
-BAND_CYCLES = 6
+BAND_CYCLES = 5
 # a third band run only when the secant of the first two misses the crossing by more codes than this
 BAND_RETRY_CODES = 2
 FIT_STEP = 0.015

@@ -31,15 +31,16 @@ at most 60 transistor cycles.
 | Run | Cycles | What it gives |
 |---|---|---|
 | ladder | operating point | vpm, the middle preset level |
-| band128, band384 | 6 each, side by side | D(b) at the middle preset, and a first crossing code by their secant |
-| kd runs | 6 each, side by side | D at that code at vpm and at vpm + 15 mV, so the local Kd |
-| band run | 6, only when the crossing moved by more than 2 codes | D at the new code, for the band nearest the crossing |
+| band128, band384 | 5 each, side by side | D(b) at the middle preset, and a first crossing code by their secant |
+| kd runs | 5 each, side by side | D at that code at vpm and at vpm + 15 mV, so the local Kd |
+| band run | 5, only when the crossing moved by more than 2 codes | D at the new code, for the band nearest the crossing |
 | pump state | operating point | bias and pump alone at the start level |
 | held | the rest of the 60 | the whole core with the pump enabled from cycle 2 |
 
 The delay D is summed from the tap-to-tap steps, so it pairs without doubt at any band. The held
-run starts at the band nearest the crossing and at the vctrl where the local Kd puts tap 16 0.25 ps
-late, which is about where the loop settles (`LOCK_ERROR` in the bench). Note that vctrl steps up by
+run starts at the band nearest the crossing and at the vctrl where the local Kd puts tap 16 0.2 ps
+late (`LOCK_ERROR` in the bench). The loop settles between -0.1 and +0.5 ps over the corners, and the
+pump moves tap 16 by only about 0.03 ps a cycle, so the start has to lie close to the lock point. Note that vctrl steps up by
 about half a millivolt while the core starts from zero, so the initial condition is lowered by the
 step that the free kd run shows. The pump's replica and dummy take tens of nanoseconds to settle
 from zero, longer than the held run, so they start from the operating point of the bias and pump

@@ -4,13 +4,14 @@ The first power run at tt started its held run where the open-loop runs put tap 
 next input edge (band 229, vctrl 0.44422 V). Every decision was early for 25 of the 27 read cycles,
 so no whole cycles were left after lock and the bench failed. Two things added up. The loop settles
 with tap 16 about 0.4 ps late, not at zero error (the loop bench's held runs give +0.37, -0.10 and
-+0.47 ps at tt, ss and ff). And vctrl steps up by about 0.5 mV while the core starts from zero volts,
-which put the start another 0.25 ps early. At 1.8 GHz the pump moves tap 16 by only 0.03 ps a cycle,
-so 0.65 ps took most of the run.
++0.47 ps at tt, ss and ff). And vctrl steps up by about 0.5 mV while the core starts from zero
+volts, which put the start another 0.25 ps early. At 1.8 GHz the pump moves tap 16 by only 0.03 ps a
+cycle, so 0.65 ps took most of the run.
 
-Aiming at the ck16 node error instead does not help. The open-loop runs at 1.8 GHz give a tap-minus-node
-offset of -0.49 ps, so a node-level start would have been about 0.9 ps early.
+Aiming at the ck16 node error instead does not help. The open-loop runs at tt and 1.8 GHz give a
+tap-minus-node offset of -0.49 ps, so a node-level start would have been about 0.9 ps early.
 
 The bench now lowers the held run's initial vctrl by the step that its free Kd run shows (+0.49 mV
-at tt), and aims at a tap-16 error of +0.25 ps, which lies within 0.35 ps of every lock point seen so
-far. The averaged window needs one divided cycle (8 input cycles) after the first change of decision.
+at tt), and aims at a tap-16 error of +0.2 ps. Its own held runs at 1.8 GHz then settled at +0.37,
+-0.10 and +0.49 ps at tt, ss and ff, so the start lies within 0.3 ps of each. The averaged window
+needs at least one divided cycle (8 input cycles) after the first change of decision.
