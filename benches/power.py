@@ -43,7 +43,7 @@ BAND_CYCLES = 5
 # a third band run only when the secant of the first two misses the crossing by more codes than this
 BAND_RETRY_CODES = 2
 FIT_STEP = 0.015
-# The loop settles with tap 16 a little off the next input edge: +0.37, -0.10 and +0.49 ps at tt, ss
+# The loop settles with tap 16 a little off the next input edge: +0.36, -0.10 and +0.47 ps at tt, ss
 # and ff in this bench's held runs. The held run starts in the middle, because the pump moves tap 16
 # by only 0.03 ps a cycle.
 LOCK_ERROR = 0.2e-12

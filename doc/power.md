@@ -63,3 +63,36 @@ averaged. The bench exits non-zero when a run fails or the loop is not locked.
 | `phase_error_mean_ps` | mean tap-16 error over the averaged cycles |
 | `transistor_cycles` | cycles of every run together |
 | `band_cpu_s`, `held_cpu_s`, `cpu_s` | CPU seconds of the band runs, of the held run, and of the whole bench |
+
+## Results
+
+Transistors (the schematic netlists), one power bench run at each corner with `signoff sim`, outside
+CI. Every figure below comes from the same version of the bench, and each run used exactly 60
+transistor cycles. Shares are in % of the core's total at that corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Core power (`power_mw`, at most 1.2 mW at tt) | 937.2 µW | 662.8 µW | 1314.8 µW |
+| Line (S0 to S16, dummy stage, loads) | 705.9 µW, 75.3 % | 486.4 µW, 73.4 % | 992.1 µW, 75.5 % |
+| Receiver | 85.6 µW, 9.1 % | 63.6 µW, 9.6 % | 127.7 µW, 9.7 % |
+| Pump and bias | 69.2 µW, 7.4 % | 43.5 µW, 6.6 % | 108.3 µW, 8.2 % |
+| Tap buffers, 17 into 2 fF | 59.2 µW, 6.3 % | 53.7 µW, 8.1 % | 66.2 µW, 5.0 % |
+| Detector and flags | 10.1 µW, 1.1 % | 9.6 µW, 1.5 % | 11.0 µW, 0.8 % |
+| Window comparators | 5.5 µW, 0.6 % | 4.4 µW, 0.7 % | 7.5 µW, 0.6 % |
+| Divider | 1.8 µW, 0.2 % | 1.7 µW, 0.3 % | 2.0 µW, 0.2 % |
+| Band of the held run | 229 | 105 | 418 |
+| Kd at that band, middle preset | 0.467 ps/mV | 0.499 ps/mV | 0.362 ps/mV |
+| Whole input cycles averaged | 16 (12 to 28) | 16 (18 to 34) | 16 (13 to 29) |
+| Mean tap-16 error over them | +0.36 ps | -0.10 ps | +0.47 ps |
+| CPU of the bench (band runs, held run) | 522 s (207, 314) | 505 s (203, 301) | 602 s (229, 372) |
+
+Both decisions were read in the averaged cycles at every corner, so the loop was in lock there. The
+row is met at tt with 263 µW to spare, which the logic's own power must fit into (the goal
+total_power_mw). The plan's budget for the analog core (830 µW at tt and 1.8 GHz) is exceeded by
+107 µW, and the line alone takes three quarters of the total. The receiver and the tap buffers are
+well inside their budgets (250 and 150 µW). The bias cell's own budget (60 µW) cannot be checked
+from the pump and bias share, which also holds the pump. The receiver's share agrees
+with the 86 µW of rx_tb.sp at tt.
+
+At ff the core draws 1.31 mW, above the 1.2 mW that the specification sets at tt alone. The ff
+figure belongs in the datasheet, and the line's share sets it there too.

@@ -12,6 +12,9 @@ Aiming at the ck16 node error instead does not help. The open-loop runs at tt an
 tap-minus-node offset of -0.49 ps, so a node-level start would have been about 0.9 ps early.
 
 The bench now lowers the held run's initial vctrl by the step that its free Kd run shows (+0.49 mV
-at tt), and aims at a tap-16 error of +0.2 ps. Its own held runs at 1.8 GHz then settled at +0.37,
--0.10 and +0.49 ps at tt, ss and ff, so the start lies within 0.3 ps of each. The averaged window
+at tt), and aims at a tap-16 error of +0.2 ps. Its own held runs at 1.8 GHz then settled at +0.36 ps
+at tt, -0.10 ps at ss and +0.47 ps at ff, so the start lies within 0.3 ps of each. At ss the loop
+still needed 13 one-sided cycles, and with six cycles a band run only one divided cycle was left to
+average. The band runs now take five cycles, which moves their delays near the crossing by 0.04 ps
+at most, and the held run gets 35 or 40 cycles. Every corner then averaged 16 cycles, and the window
 needs at least one divided cycle (8 input cycles) after the first change of decision.
