@@ -37,14 +37,14 @@ at most 60 transistor cycles.
 | pump state | operating point | bias and pump alone at the start level |
 | held | the rest of the 60 | the whole core with the pump enabled from cycle 2 |
 
-The delay D is summed from the tap-to-tap steps, so it pairs without doubt at any band. The held
-run starts at the band nearest the crossing and at the vctrl where the local Kd puts tap 16 0.2 ps
-late (`LOCK_ERROR` in the bench). The loop settles between -0.1 and +0.5 ps over the corners, and the
-pump moves tap 16 by only about 0.03 ps a cycle, so the start has to lie close to the lock point. Note that vctrl steps up by
-about half a millivolt while the core starts from zero, so the initial condition is lowered by the
-step that the free kd run shows. The pump's replica and dummy take tens of nanoseconds to settle
-from zero, longer than the held run, so they start from the operating point of the bias and pump
-cells at the start level.
+The delay D is summed from the tap-to-tap steps, so it pairs without doubt at any band. The held run
+starts at the band nearest the crossing and at the vctrl where the local Kd puts tap 16 0.2 ps late
+(`LOCK_ERROR` in the bench). The loop settles between -0.1 and +0.5 ps over the corners, and the
+pump moves tap 16 by only about 0.03 ps a cycle, so the start has to lie close to the lock point.
+Note that vctrl steps up by about half a millivolt while the core starts from zero, so the initial
+condition is lowered by the step that the free kd run shows. The pump's replica and dummy take tens
+of nanoseconds to settle from zero, longer than the held run, so they start from the operating point
+of the bias and pump cells at the start level.
 
 The average starts at the first whole input cycle after the detector's first change of decision,
 and never before cycle 6. It runs over whole divided cycles (8 input cycles), because the
@@ -67,8 +67,9 @@ averaged. The bench exits non-zero when a run fails or the loop is not locked.
 ## Results
 
 Transistors (the schematic netlists), one power bench run at each corner with `signoff sim`, outside
-CI. Every figure below comes from the same version of the bench, and each run used exactly 60
-transistor cycles. Shares are in % of the core's total at that corner.
+CI, while other benches shared the eight cores. Every figure below comes from the same version of
+the bench, and each run used exactly 60 transistor cycles. Shares are in % of the core's total at
+that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -81,18 +82,19 @@ transistor cycles. Shares are in % of the core's total at that corner.
 | Window comparators | 5.5 µW, 0.6 % | 4.4 µW, 0.7 % | 7.5 µW, 0.6 % |
 | Divider | 1.8 µW, 0.2 % | 1.7 µW, 0.3 % | 2.0 µW, 0.2 % |
 | Band of the held run | 229 | 105 | 418 |
-| Kd at that band, middle preset | 0.467 ps/mV | 0.499 ps/mV | 0.362 ps/mV |
+| Kd at the kd runs' code (217, 112, 422) | 0.467 ps/mV | 0.499 ps/mV | 0.362 ps/mV |
+| Band runs, held run cycles | 5, 35 | 5, 35 | 5, 35 |
 | Whole input cycles averaged | 16 (12 to 28) | 16 (18 to 34) | 16 (13 to 29) |
 | Mean tap-16 error over them | +0.36 ps | -0.10 ps | +0.47 ps |
 | CPU of the bench (band runs, held run) | 522 s (207, 314) | 505 s (203, 301) | 602 s (229, 372) |
 
 Both decisions were read in the averaged cycles at every corner, so the loop was in lock there. The
 row is met at tt with 263 µW to spare, which the logic's own power must fit into (the goal
-total_power_mw). The plan's budget for the analog core (830 µW at tt and 1.8 GHz) is exceeded by
-107 µW, and the line alone takes three quarters of the total. The receiver and the tap buffers are
-well inside their budgets (250 and 150 µW). The bias cell's own budget (60 µW) cannot be checked
-from the pump and bias share, which also holds the pump. The receiver's share agrees
-with the 86 µW of rx_tb.sp at tt.
+total_power_mw). The plan's budget for the analog core (830 µW at tt and 1.8 GHz) is exceeded by 107
+µW, and the line alone takes three quarters of the total. The receiver and the tap buffers are well
+inside their budgets (250 and 150 µW). The bias cell's own budget (60 µW) cannot be checked from the
+pump and bias share, which also holds the pump. The receiver's share agrees with the 86 µW of
+rx_tb.sp at tt.
 
-At ff the core draws 1.31 mW, above the 1.2 mW that the specification sets at tt alone. The ff
-figure belongs in the datasheet, and the line's share sets it there too.
+At ff the core draws 1.31 mW, above the 1.2 mW that the specification sets at tt alone, so the
+figure only goes into the datasheet. The line takes three quarters there as well.
