@@ -185,11 +185,11 @@ def test_cycle_decisions_known_answer():
     t = np.arange(0, 12 * PERIOD, 0.5e-12)
     errors = np.array([0.8, -0.6, 0.4, -0.2, 0.3, -0.5, 0.7, -0.9, 0.1, -0.3, 0.6, -0.4, 0.2]) * 1e-12
     tap16 = ramp_clock(t, PERIOD + errors[:12])
-    # late is asserted from each tap16 edge to the next when that edge was late
+    # the detector sets late 100 ps after each tap16 edge and holds it for a period
     late = np.zeros_like(t)
     for k in range(12):
-        rise = 100e-12 + (k + 1) * PERIOD + errors[k]
-        late[(t > rise) & (t <= rise + PERIOD)] = VDD * (errors[k] > 0)
+        decided = 100e-12 + (k + 1) * PERIOD + errors[k] + 100e-12
+        late[(t > decided) & (t <= decided + PERIOD)] = VDD * (errors[k] > 0)
     v = {"v(xcore.tap0)": ramp_clock(t, np.zeros(13)), "v(tap16)": tap16, "v(xcore.late)": late}
     error, at, decisions = power.cycle_decisions(t, v, VDD, PERIOD)
     # the first cycles fall before the settled edges, so find where the record starts
