@@ -48,11 +48,12 @@ First review of the plan
        48 MHz.
      - breaks bandwidth
      - delta between 0.035 and 0.18 ps, Icp mirrored from the starve current, K = 32.
-     - Model bench ``model.bandwidth_mhz`` at 1.2, 1.5 and 1.8 GHz at every corner, with the
-       modulation amplitude printed. It misses: noiseless, the bang-bang gain is set by the 1 ps
-       modulation alone, and the measured pump step spreads from 0.003 to 0.27 ps over the window
-       (doc/failures/model-bandwidth-noiseless.md). Pending until the jitter estimate gives the
-       detector's own noise.
+     - Model bench ``model.bandwidth_mhz`` at 1.2, 1.5 and 1.8 GHz at every corner, each at three
+       lock points from the window's slow end to its middle, with the detector's timing noise from the
+       jitter estimate (``model.sigma_e_ps``) and the input period modulated by 0.25 ps. Met at tt and
+       ss, missed at ff, where sigma_e is 0.33 ps and the pump step reaches about 0.19 ps low in the
+       window (doc/failures/model-bandwidth-noiseless.md). Pending; the fix is in the review of the
+       pump step below.
    * - 5
      - Flags cleared before the logic sampled them, so each sample held one decision and lock was never
        declared.
@@ -94,7 +95,11 @@ First review of the plan
      - The spacing budget left out the tap buffers, giving 2.3 ps rms against 2 ps.
      - risks spacing
      - Tap buffers with at least 3 fins in and 6 out, stage sigma at most 1.2 ps.
-     - Mismatch bench on buffers alone, line alone and both: pending.
+     - Mismatch bench (``mismatch.spacing_rms_ps``, 30 seeds at ss): 1.83 ps in the full run.
+       ``make mismatch`` adds the line alone (0.51 ps) and the tap buffers alone (1.26 ps, against
+       0.64 ps budgeted), so the buffers remain the largest contributor
+       (doc/failures/mismatch-budget-contributors.md). The planted fault with one-fin buffer inputs
+       (tests/faults/circuit_tapbuf_one_fin.patch) raises the spacing to 3.54 ps and fails the row.
    * - 10
      - The whole transistor loop needs 30 to 75 minutes a corner.
      - cost
@@ -171,9 +176,74 @@ specification and the plan.
      - risks the range rows
      - Unit, inverters and starve devices sized with the plate wire included; range checked at
        doubled wire too.
-     - Line bench ``tmin_ps`` and ``tmax_ps``. Doubled wire study: pending.
+     - Line bench ``tmin_ps`` and ``tmax_ps``. Doubled wire study (doc/wires.rst): range_fast keeps
+       the least margin, 504.5 ps against 555.6 ps at ss and 125 C.
    * - 3
      - A skew between coarse and fine lines at a carry moves an edge by 2u, 3.2 ps at ss.
      - breaks the carry budget
      - One clock node for the retiming flops and a skew budget of 10 ps.
      - Line bench carry steps with the coarse line 10 ps ahead of and behind the fine lines.
+
+Review of the pump step
+-----------------------
+
+The bandwidth row missed at ff once the detector had its own timing noise, and we proposed raising
+Cf from 0.8 to 2.0 pF, with the preset switch scaled to match, to cut every pump step by 2.5. That
+changes the plan's loop, so it went to a fresh reviewer with only the specification, the plan and
+the proposal. The review showed that no value of Cf meets both ends, and the change was not made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The step spreads about 110 times over corners, lock points and frequencies. Loss of lock after
+       K = 32 one-sided divided cycles needs delta of at least 0.023 ps against a 6 ps carry, while
+       the 50 MHz row needs delta below about 0.1 ps at ff. A larger Cf takes the smallest steps to
+       0.001 ps.
+     - breaks the ramp row where delta is smallest
+     - Shape Icp against Kd (a floor and a clamp, or Cf switched with the band) so the spread stays
+       within about 4 times, and set K from the measured smallest step. Not made.
+     - Pending with the bandwidth row. The model's ramps at the present Cf show no lock drop at any
+       corner (``model.ramp_lock_drops``).
+   * - 2
+     - At the smallest step the loop slews 1.2 ps a microsecond, so a 3 ps band step takes 2.5 us.
+     - risks the ramp row
+     - As 1.
+     - Model ramps at 1.2, 1.5 and 1.8 GHz at every corner.
+   * - 3
+     - Settling takes error over delta cycles, so the 100-cycle settle budget needs delta of at least
+       0.03 ps.
+     - risks lock time
+     - As 1.
+     - Model ``lock_cycles`` at every corner (2,553 at ff, the largest).
+   * - 4
+     - The transistor loop bench's 1 ps period step recovers in 1 ps over delta cycles, which at
+       delta = 0.02 ps no longer fits the bench's run.
+     - cost, risks model_match
+     - Keep the step at most about 46 delta at the bench's lock point.
+     - Loop bench step runs at every corner (unchanged Cf).
+   * - 5
+     - The worst bandwidth lock point of the proposal was not simulated, and sigma_e at ff was not
+       known. At ff it came out at 0.33 ps.
+     - risks bandwidth
+     - Simulate every corner's worst lock point with sigma_e computed.
+     - Model bench bandwidth at three lock points a frequency with sigma_e from the estimate.
+   * - 6
+     - A 10-fin preset switch leaks 2.5 times more into an unchanged Icp near vlo.
+     - cost
+     - A T-switch with its middle held at vctrl by the dummy buffer.
+     - Not made, since Cf was not changed.
+   * - 7
+     - Outside the change: the comparator's kickback budget, 0.2 mV on 0.8 pF, is 0.16 fC a divided
+       cycle. If it were all of one sign it would act as 24 nA on vctrl, more than the 13 nA of Icp
+       near vlo at ff and -40 C.
+     - risks phase error near vlo
+     - Budget the kickback as net charge against Icp·T.
+     - cmp_tb.sp measures the kickback on the ladder input (0.023 mV at tt). The net charge into
+       vctrl is not measured yet and is listed in ``signoff/pending``.

@@ -34,7 +34,36 @@ at each band whose range holds T gives:
 The largest steps sit at the bottom of the window, where the starved line's Kd is highest. Icp
 follows the starve current, but Kd grows faster than Icp falls there.
 
-Fix, not made yet: the row needs σe from the jitter estimate in the model's timing noise, and the
-step needs a narrower spread, for example a pump current that also scales with the coarse code, or a
-window that keeps the lock point off the steep bottom of D(vctrl). Both change the plan and go to a
-fresh reviewer first. Until then the row stays pending with these figures.
+## With the detector's own noise
+
+The jitter estimate now gives σe, the rms timing noise at the detector, and the model bench puts it
+into the model before the bandwidth runs. The runs modulate the input period by 0.25 ps (small
+against σe) and lock at three points of the usable window a frequency: its slow end, a quarter of
+the way up and the middle (doc/failures/model-bw-timing-noise.md).
+
+| Run | σe | Worst bandwidth, its lock point |
+|---|---|---|
+| model bench at tt, commit ae65af6 | 0.436 ps | 43.4 MHz, 1.5 GHz, band 288 at vpm |
+| model bench at ff, commit 207de12 (before the runs beside the estimate) | 0.326 ps | 172 MHz |
+| model_bw_tb by hand on the ss file of commit 834fd3d | 0.648 ps | 11.1 MHz, 1.8 GHz at vpm (8.6 MHz at 1.2 GHz, slow end) |
+
+So the row is met at tt and ss and missed at ff, where the noise is smallest and the line locks low
+in the window at 1.2 GHz (band 511 is too fast at vpm, so vctrl falls to about 0.37 V, where Kd is
+about 3.5 ps/mV). With σe = 0.5 ps typed into the ff file the same runs gave 97 MHz at 1.2 GHz.
+
+## A larger Cf, in the model only
+
+Scaling Cf by 2.5 in the ff file (σe = 0.5 ps) took the worst bandwidth from 97 to 32 MHz, and start-up
+(2,577 cycles at ff and 1.2 GHz) and the 165 C ramps (no lock drop, tap 16 within 5.83 ps at ss)
+still held. A fresh review of that change (doc/design_review.rst, review of the pump step) showed
+that Cf alone cannot serve both ends. The step spreads about 110 times over corners, lock points and
+frequencies, so a Cf that brings the largest steps under 0.1 ps leaves the smallest near 0.001 ps,
+far below what loss-of-lock detection with K = 32, settling and the loop bench's period step need.
+With σe = 0.33 ps at ff the factor of 2.5 would not be enough either.
+
+## Fix, not made
+
+The pump current must follow 1/Kd closely enough to keep the step within about four times over the
+window, for example a floor and a clamp on Icp, or Cf switched with the band group. That is a pump
+redesign, and it would go to a fresh reviewer before the work. The row stays pending with the
+figures above and those of the CI run.

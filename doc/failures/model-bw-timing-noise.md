@@ -21,8 +21,13 @@ the estimate, and the 1.5 ps set still has no measured point above 0.707, so the
 too. Raising max_point_cycles to 262,144 at 1 ps measured nothing more under 20 MHz. The runs were
 vvp on the compiled model_bw_tb of that bench run, outside the bench.
 
-Proposed fix, not made (the testbench and the bench's bandwidth lines are outside the estimate): pass
-larger amplitudes to model_bw_tb from the model bench (3 ps and above for the large set, and a small
-set that still brackets the crossing), or let the testbench report a missing crossing as a figure
-instead of stopping, so that the other model rows are still measured. On the evidence above the
-bandwidth row would then be met with the noise in place.
+Fix. model_bw_tb now modulates the input period by a fixed 0.25 ps at every point, so the phase
+amplitude grows as the modulation frequency falls (48 ps at 1 MHz and 1.5 GHz) and the error the
+detector sees stays below σe. One set is run, at three lock points a frequency (the usable window's
+slow end, a quarter of the way up, and the middle), and every point is measured within its cycle
+limit. On the same ss parameter file the loop turns over at 5.4 to 11 MHz at 1.5 and 1.8 GHz and at
+8.6 MHz at 1.2 GHz from the slow end (vvp outside the bench). With 0.1 ps instead of 0.25 ps at
+1.5 GHz the -3 dB point moved from 5.4 to 7.0 MHz, so the measurement is close to small-signal.
+
+The row is still missed, but at ff, where σe is only 0.33 ps and the pump step at the lock points
+low in the window reaches about 0.19 ps (doc/failures/model-bandwidth-noiseless.md).
