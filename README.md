@@ -304,6 +304,11 @@ bench prints (scripts/bench_cpu.py), and fails if a run printed none.
 | `make synth` | synthesis of dll_ctrl with Yosys, which must give no latch and no error |
 | `make pump` | the pump currents of cp_tb.sp at tt, ss and ff, each at -40 and 125 C, with their table in doc/cp_currents.md |
 | `make model` | the model bench at typical: block measurements, parameter file and model runs |
+| `make power` | the power bench at typical: the whole core in lock at 1.8 GHz, with each block's share |
+| `make mismatch` | the mismatch bench at ss, then the line alone and the tap buffers alone, 30 seeds each |
+| `make ripple` | 10 mV of supply ripple at 250 MHz on transistors against the model (after `make model`) |
+| `make crossings` | each block's shortest bench at the crossings of the corner ranges (doc/crossings.rst) |
+| `make wires` | every bench at every corner with the wire load doubled, then doc/wires.rst |
 
 ## Layout of the project
 
