@@ -10,6 +10,7 @@ cmp testbench: offset, kickback and clock-to-out of the clocked comparator
 .option method=trap
 
 .param freq=225e6 period='1/freq' tedge=25p
+.csparam vdd={vdd}
 .param ramp=3m step=40m
 
 vsupply vdd 0 'vdd'
@@ -54,7 +55,9 @@ cnext next vss 'cwire*cscale'
 .control
 set width=200
 let count = 0
-foreach cm 0.54 0.35 0.70
+let supply = vdd
+* common modes as fractions of vdd, the names give their level at tt
+foreach fraction 0.77 0.5 1.0
   if count = 0
     set name = cm054
   end
@@ -64,8 +67,9 @@ foreach cm 0.54 0.35 0.70
   if count = 2
     set name = cm070
   end
-  alter vcm_p dc = $cm
-  alter vcm_n dc = $cm
+  let cm = $fraction * supply
+  alter vcm_p dc = $&cm
+  alter vcm_n dc = $&cm
   tran 5p 267.1n 0 5p
   let vhalf = v(vdd)[0]/2
   let diff = v(inp) - v(inn)

@@ -96,6 +96,7 @@ xf_guard logic_clk guard seen_guard vdd 0 logic_flop
 let vh = vdd / 2
 set vhs = "$&vh"
 let t_stop = start + (8 * cycles + 0.5) * per
+let t_count = start + 2 * 8 * per
 * uic because the TSPC stages have floating nodes and no operating point
 tran 2p $&t_stop uic
 
@@ -110,14 +111,16 @@ let div_delay_ps = (t_div_rise - t_tap0) * 1e12
 echo "tree_delay_ps = $&tree_delay_ps"
 echo "div_delay_ps = $&div_delay_ps"
 
-* count the divided cycles in which the logic's flops saw both flags, from the third edge
+* count the divided cycles in which the logic's flops saw both flags
+* Edges are counted from two divided cycles after the start, not by number from time zero, because
+* the tree makes short edges while it settles and their count differs between corners.
 let div_cycles = 0
 let both_flags_cycles = 0
 let guard_cycles = 0
-let k = 3
-while k < cycles
+let k = 1
+while k <= cycles - 3
   set kk = "$&k"
-  meas tran t_edge when v(logic_clk)=$vhs rise=$kk
+  meas tran t_edge when v(logic_clk)=$vhs rise=$kk td=$&t_count
   let t_look = t_edge + 60p
   meas tran s_late find v(seen_late) at=$&t_look
   meas tran s_early find v(seen_early) at=$&t_look
@@ -156,10 +159,10 @@ alter @vb2[pulse] = [ 0 0 0 $&edge $&edge $&pw $&per ]
 let t_stop = start + 6.5 * 8 * per
 tran 2p $&t_stop uic
 let late_only_cycles = 0
-let k = 3
-while k < 6
+let k = 1
+while k <= 3
   set kk = "$&k"
-  meas tran t_edge when v(logic_clk)=$vhs rise=$kk
+  meas tran t_edge when v(logic_clk)=$vhs rise=$kk td=$&t_count
   let t_look = t_edge + 60p
   meas tran s_late find v(seen_late) at=$&t_look
   meas tran s_early find v(seen_early) at=$&t_look
