@@ -70,7 +70,7 @@ deck, so we wrote benches/div8_tb.sp: tap 0's driver, tap buffer and load into d
        and 0.3 ps
      - plan: 1.2 ps; late, early, late, early; 24 of 24 right
    * - flags
-     - flags_tb.sp, 1.5 GHz
+     - flags_tb.sp, 1.5 GHz, logic_clk edges counted from two divided cycles after the start
      - divided cycles that missed both flags or the guard, late-only cycles in the all-late run,
        clear margin
      - 0 missed, 3 of 3, above 0
@@ -79,7 +79,7 @@ deck, so we wrote benches/div8_tb.sp: tap 0's driver, tap buffer and load into d
      - worst up/down mismatch and leakage of the nine levels from vlo + 10 mV to vhi - 10 mV
      - plan: 2 % of Icp each
    * - comparators
-     - cmp_tb.sp, 225 MHz, common modes 0.54, 0.35 and 0.70 V
+     - cmp_tb.sp, 225 MHz, common modes 0.77, 0.5 and 1.0 of vdd
      - cases that decided, worst offset, worst kickback on inn (the ladder tap)
      - 3 of 3; plan: 10 mV, 0.2 mV
    * - divider
@@ -96,11 +96,16 @@ conditions as signoff. The other three crossings are new.
 Results
 -------
 
-All figures are transistors on the schematic netlists, from one ``make crossings`` run at commit
-bdebd0c (benches/crossings.py, two simulators at a time, 3,416 CPU seconds in all). The runner
-writes every run's command and CPU time to build/crossings/results.csv. The flags guard row and
-the comparator's decided-cases row were added after that run, and their figures were read from the
-same logs (``benches/crossings.py --judge-again``).
+All figures are transistors on the schematic netlists. The line, receiver, detector, pump and
+divider rows come from one ``make crossings`` run at commit bdebd0c (benches/crossings.py, two
+simulators at a time, 3,416 CPU seconds in all). The runner writes every run's command and CPU time
+to build/crossings/results.csv.
+
+The flags and comparator rows come from a rerun at commit 3f6e1bd, after the two bench fixes
+described under Bench faults. Each block and crossing ran on its own, one simulator at a time, for
+example ``benches/crossings.py --crossing fast_hot --block flags --out
+build/crossings_fix/flags-fast_hot``, which leaves its results.csv in that folder. These eight
+runs took 1,440 CPU seconds (1,180 for flags, 260 for the comparators).
 
 .. list-table::
    :header-rows: 1
@@ -167,13 +172,13 @@ same logs (``benches/crossings.py --judge-again``).
      - 0
    * - flags, cycles without the guard
      - 0 of 8
-     - **1 of 8**
+     - 0 of 8
      - 0 of 8
      - 0 of 8
      - 0
    * - flags, late-only cycles in the all-late run
      - 3 of 3
-     - **2 of 3**
+     - 3 of 3
      - 3 of 3
      - 3 of 3
      - 3 of 3
@@ -197,21 +202,21 @@ same logs (``benches/crossings.py --judge-again``).
      - at most 2
    * - comparator cases that decided
      - 3 of 3
-     - **2 of 3**
+     - 3 of 3
      - 3 of 3
      - 3 of 3
      - 3 of 3
    * - comparator offset, worst (mV)
      - 0.019
-     - 0.038
-     - 5.76
-     - 0.082
+     - 5.82
+     - 5.79
+     - 0.089
      - at most 10
    * - comparator kickback on inn, worst (mV)
      - 0.102
-     - **0.202**
-     - 0.110
-     - **0.204**
+     - 0.167
+     - 0.099
+     - **0.203**
      - at most 0.2
    * - divider ratio at 1.2 / 1.8 GHz
      - 8 / 8
@@ -236,20 +241,20 @@ CPU seconds of each run:
      - 183
      - 216
    * - flags_tb.sp
-     - 311
-     - 309
-     - 327
-     - 337
+     - 267
+     - 294
+     - 317
+     - 302
    * - pd_tb.sp
      - 106
      - 121
      - 134
      - 123
    * - cmp_tb.sp
-     - 81
-     - 92
-     - 87
-     - 84
+     - 58
+     - 56
+     - 73
+     - 73
    * - div8_tb.sp
      - 53
      - 48
@@ -272,8 +277,9 @@ What works
 The line keeps its range at every crossing. The least room is tmax at fast_hot, 1082 ps against
 833.3 ps, which is still more than the ff corner's own 931 ps, because the low supply slows the
 line. The receiver, detector, pump and divider pass everywhere with wide margins, and the detector
-gives the right decision in every case. The pump is at its worst at slow_cold, where
-Icp at vlo + 10 mV is only 1.5 nA.
+gives the right decision in every case. With the fixed benches the flags are right in every counted
+cycle at every crossing, and the comparators decide in every case. The pump is at its worst at
+slow_cold, where Icp at vlo + 10 mV is only 1.5 nA.
 
 Two side figures of the line bench are worth knowing. The largest band step u is 7.88 ps at
 slow_cold and 3.78 ps at ss_light_rc, against the plan's 3 ps, which is the known miss at ss
@@ -282,26 +288,37 @@ slow_cold and 3.78 ps at ss_light_rc, against the plan's 3 ps, which is the know
 What misses
 -----------
 
+Comparators at ff_heavy_rc. Kickback on inn is 0.203 mV at half the supply (0.368 V), the case left
+open at ff, -40 C (failure note "cmp: capacitors on the preamplifier outputs"). Before the common
+modes followed the supply it was 0.204 mV at 0.35 V. With 100 fF on the tap instead of 50 fF the
+same deck gave 0.102 mV (failure note "cmp: kickback on the ladder tap over 0.2 mV at ff with heavy
+passives"). This needs a circuit change, a capacitor on the ladder taps in the bias cell, which is
+not made here.
+
+Bench faults
+------------
+
+The first run found two faults in block testbenches, not in circuits. Both decks are fixed at
+3f6e1bd, and the flags and comparator rows above are from the rerun.
+
 Flags at fast_hot. One divided cycle of eight had no guard in the alternating run, and one of three
-had early_seen in the all-late run. In both runs it is the first cycle counted. At this crossing the
-clock tree's first rising edge comes one divided cycle earlier than at the other crossings (rise 3
-of logic_clk at 5.00 ns here against 11.78 ns at slow_cold), so the bench's edge count starts in
-the cycle that still holds the start-up from zero volts. A copy of the deck that counts from the
-next edge gave 8 of 8 and 3 of 3 (doc/failures/crossing-flags-first-cycle-fast-hot.md).
+had early_seen in the all-late run. In both runs it was the first cycle counted. The bench counted
+logic_clk's rising edges by number from time zero and started at the third. At this crossing the
+clock tree's third rising edge comes one divided cycle earlier than at the other crossings (5.00 ns
+here against 11.78 ns at slow_cold), so the count started in the cycle that still held the start-up
+from zero volts. The deck now counts its edges from two divided cycles after the start (10.72 ns),
+with the same number of cycles and the same figures. It now starts at 11.78 ns at slow_cold, as
+before, and at 15.67 ns at fast_hot, where the edge at 10.33 ns falls just before the fixed time.
+In the rerun every counted cycle was right at every crossing, and the clear margins did not change
+(failure note "flags bench: the first counted cycle holds the start-up at ff, 0.665 V, 125 C").
 
-Comparators at fast_hot. At the 0.70 V common mode the comparator never switched, so the offset
-measure failed, and its kickback was 0.202 mV. That common mode lies 35 mV above the 0.665 V
-supply, and the comparators never see it in the core, where vhi is 0.545 V at this supply. At the
-two other common modes the offset is 0.04 mV and the kickback 0.16 mV, and a copy of the deck with
-the third case at the supply itself decided normally. The same case gives the 5.76 mV offset at
-ss_light_rc (doc/failures/crossing-cmp-common-mode-above-supply.md).
-
-Comparators at ff_heavy_rc. Kickback on inn is 0.204 mV at 0.35 V common mode, the case left open
-at ff, -40 C (doc/failures/cmp-preamp-node-caps.md). With 100 fF on the tap instead of 50 fF the
-same deck gives 0.102 mV (doc/failures/crossing-cmp-kickback-ff-heavy-rc.md).
-
-Only the kickback case needs a circuit change, a capacitor on the ladder taps in the bias cell. The
-other two are bench changes in flags_tb.sp and cmp_tb.sp. None of the three is made here.
+Comparators at the 0.665 V crossings. The third common mode was a fixed 0.70 V, which lies 35 mV
+above the supply there. At fast_hot the comparator never switched at that level, so the offset
+measure failed. The three common modes are now 0.77, 0.5 and 1.0 of vdd, the old values at tt, and
+in the rerun every case decided at every crossing. At the rail the offset is 5.82 mV at fast_hot and
+5.79 mV at ss_light_rc (5.76 mV at 0.70 V before), against at most 0.04 mV at the lower common
+modes. So the large offset at 125 C comes from the rail itself, and it is inside the 10 mV limit
+(failure note "cmp bench: a common mode above the supply at 0.665 V").
 
 Doubled wire load
 -----------------

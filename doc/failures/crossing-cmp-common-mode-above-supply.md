@@ -14,5 +14,26 @@ with an offset of 5.82 mV, kickback of 0.167 mV and 68 ps from clock to output (
 build folder only). So the comparator works up to its rail at this crossing, although the offset
 grows there.
 
-Proposed fix, in cmp_tb.sp: give the common modes as fractions of vdd (0.77, 0.5 and 1.0 of vdd,
-which are the present values at tt), so that every supply sees the same cases.
+Fix, in cmp_tb.sp at 3f6e1bd: the common modes are now 0.77, 0.5 and 1.0 of vdd, which are the
+old values at tt (0.539 V instead of 0.54 V for the first), so every supply sees the same cases.
+The figure names (cm054, cm035, cm070) are kept and give the levels at tt.
+
+At tt the new deck gives a worst offset of 0.044 mV and a worst kickback on inn of 0.143 mV, the
+same as the old deck run beside it to within 0.0001 mV (83 CPU seconds, transistors on the
+schematic netlists, build folder only). Note that neither deck gives the 0.015 mV and 0.023 mV
+that the project's Blocks table quotes for cmp_tb.sp at tt.
+
+Rerun at 3f6e1bd, one crossing at a time (for example `benches/crossings.py --crossing fast_hot
+--block cmp --out build/crossings_fix/cmp-fast_hot`). Every case decided at every crossing.
+
+| Crossing | Worst offset (mV) | Worst kickback on inn (mV) | CPU (s) |
+|---|---|---|---|
+| slow_cold | 0.019 | 0.102 | 58 |
+| fast_hot | 5.82 (at vdd) | 0.167 (at vdd) | 56 |
+| ss_light_rc | 5.79 (at vdd) | 0.099 (at vdd) | 73 |
+| ff_heavy_rc | 0.089 (at vdd) | 0.203 (at 0.5 vdd) | 73 |
+
+The offset at the rail grows to about 5.8 mV at both 125 C crossings at 0.665 V, against at most
+0.04 mV in the other cases there, and stays inside the 10 mV limit. The ff_heavy_rc kickback, 0.203
+mV against 0.204 mV before, is still over the plan's 0.2 mV. It is the open item of the note "cmp:
+kickback on the ladder tap over 0.2 mV at ff with heavy passives" and this fix does not mend it.

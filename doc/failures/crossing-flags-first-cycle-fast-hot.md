@@ -16,6 +16,25 @@ A copy of the deck that counts from the fourth edge (one more cycle at the end) 
 of 8, both flags in 8 of 8 and late-only in 3 of 3, with the same 198 ps clear margin (337 CPU
 seconds, build folder only). The flags cell itself works at this crossing.
 
-Proposed fix, in flags_tb.sp: count logic_clk's edges from a fixed time, two divided cycles after
-the start (`td` on the edge measure), instead of by number from time zero, so that no corner can
-start the count inside the start-up window.
+Fix, in flags_tb.sp at 3f6e1bd: both runs of the deck now count logic_clk's rising edges from a
+fixed time two divided cycles after the start (10.72 ns, `td` on the edge measures) instead of by
+number from time zero, so no corner starts the count inside the start-up window. The number of
+counted cycles (8 and 3) and every figure name are unchanged.
+
+At tt the new deck counts from 11.69 ns and gives both flags and the guard in 8 of 8, late-only in
+3 of 3 and a clear margin of 183 ps (300 CPU seconds, transistors on the schematic netlists, build
+folder only).
+
+Rerun at 3f6e1bd, one crossing at a time (for example `benches/crossings.py --crossing fast_hot
+--block flags --out build/crossings_fix/flags-fast_hot`). At fast_hot the edge at 10.33 ns falls
+before the fixed time, so the count now starts at 15.67 ns. At slow_cold it still starts at
+11.78 ns, as before.
+
+Every counted cycle was right at every crossing.
+
+| Crossing | First counted edge (ns) | Both flags | Guard | Late-only | Clear margin (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| slow_cold | 11.78 | 8 of 8 | 8 of 8 | 3 of 3 | 133 | 267 |
+| fast_hot | 15.67 | 8 of 8 | 8 of 8 | 3 of 3 | 198 | 294 |
+| ss_light_rc | 15.81 | 8 of 8 | 8 of 8 | 3 of 3 | 132 | 317 |
+| ff_heavy_rc | 11.61 | 8 of 8 | 8 of 8 | 3 of 3 | 221 | 302 |
