@@ -89,8 +89,10 @@ First review of the plan
      - risks the ramp row
      - Superseded by the thermometer loads of the second review (case 1), retimed on one clock node.
      - Line bench ``line.carry_shift_ps`` at 255 to 256 and back and 127 to 128, edges in flight, with
-       and without a 10 ps coarse/fine skew (``make carry``): 2.08 ps and 1.85 ps at tt on the earlier
-       stage. Not yet run on the present stage, nor at ss and ff.
+       and without a 10 ps coarse/fine skew (``make carry``). On the present stage at commit 034db29:
+       2.10 and 1.95 ps at ff (-40 and 125 C), but 6.99 and 7.33 ps at ss, where a unit is worth up
+       to 7.9 ps (doc/failures/line-carry-shift-ss.md). Missed at ss and listed in
+       ``signoff/pending``.
    * - 9
      - The spacing budget left out the tap buffers, giving 2.3 ps rms against 2 ps.
      - risks spacing
@@ -132,7 +134,8 @@ Second review of the plan
        step (doc/failures/dstage-split-carry-step.md). The model bench measures that carry step in
        whole-line runs at each temperature end, puts it into the model's line table at every even
        coarse carry, and runs the 165 C ramps through it (``model.ramp_tap16_ps``). The edge in
-       flight at a carry on the present stage (``make carry``) is not run yet.
+       flight at a carry on the present stage (``make carry``, commit 034db29) moves by 2.1 ps at ff
+       but 7.3 ps at ss, over the 3 ps budget (doc/failures/line-carry-shift-ss.md, pending).
    * - 2
      - The held transistor run starts where the behavioural line settled. A fit error of 0.45 % starts
        tap 16 1 ps off, and with delta = 0.05 ps the 32 cycles never reach the lock point, so a 4 ps

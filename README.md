@@ -103,7 +103,8 @@ lock point, and the larger of the two differences sets the figure.
 
 The model bench (benches/model.py) measures the analog blocks on transistors at the corner, writes
 the model's parameter file from them, and runs the model with dll_ctrl. Every figure in this table is
-from the model, in the CI run. The model runs noiseless, so it gives no jitter figure.
+from the model, in the CI run. Start-up, the ramps and the supply runs are noiseless. The bandwidth
+runs carry the detector's timing noise from the jitter estimate.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -113,22 +114,27 @@ from the model, in the CI run. The model runs noiseless, so it gives no jitter f
 | Lock drops in the six 165 °C ramps (1.2, 1.5, 1.8 GHz, rising and falling) | 0 | 0 | 0 | 0 |
 | Largest tap-16 excursion in the ramps | 2.77 ps | 5.78 ps | 1.58 ps | 10 ps |
 | Band changes in the rising ramps at 1.2 / 1.5 / 1.8 GHz | 74 / 61 / 59 | 50 / 49 / 48 | 5 / 0 / 89 | |
-| Bandwidth at 1 ps of modulation, 1.2 / 1.5 / 1.8 GHz | 62.0 / 98.7 / 61.2 MHz | 75.9 / 49.5 / 69.8 MHz | 131.0 / 121.9 / 71.9 MHz | 50 MHz |
-| Bandwidth at 0.25 ps of modulation, worst | 209 MHz | 164 MHz | 297 MHz | |
+| Timing noise at the detector, sigma_e (estimate) | @SIG_TT@ ps | @SIG_SS@ ps | @SIG_FF@ ps | |
+| Bandwidth, worst of 1.2, 1.5, 1.8 GHz and three lock points | @BW_TT@ MHz | @BW_SS@ MHz | @BW_FF@ MHz | 50 MHz |
 | Detector window, decision delay | 0.536T to 1.539T, 109 ps | 0.555T to 1.548T, 166 ps | 0.527T to 1.530T, 74 ps | |
 | Pump up/down mismatch, worst over vlo to vhi at -40 and 125 °C | 1.2 % | 3.9 % | 0.5 % | 2 % (plan) |
 | CPU of the model bench | 676 s | 666 s | 673 s | |
 
 Start-up is slowest at ff, where the crossing lies on the slow preset level, so the fast and middle
 passes run to their end first. The falling ramps change no band at any corner, because every start-up
-locks with vctrl near the top of the window and a cooling line only needs less current. The bandwidth
-misses the specification's 50 MHz almost everywhere. Without noise the bang-bang detector's gain is
-set by the modulation alone, and the plan sized the pump step for a detector linearised by its own
-timing noise, which the jitter estimate (not built yet) will give. The measured pump step also
-spreads far wider over the window than the plan's 0.035 to 0.18 ps
-(doc/failures/model-bandwidth-noiseless.md). The model bench's pump mismatch at ss comes from the
-sweep's bottom point, vlo itself, where Icp is about 1 nA. Over the usable window the pump bench
-(`make pump`) gives 0.46 % at worst.
+locks with vctrl near the top of the window and a cooling line only needs less current.
+
+The bandwidth runs hold the band at a lock point and modulate the input period by 0.25 ps, which
+stays small against the detector's own timing noise, so the bang-bang detector acts as a linear
+gain of delta·sqrt(2/π)/sigma_e. Each frequency runs at three lock points: the usable window's slow
+end, a quarter of the way up and its middle, because the pump step is largest in the lower half.
+The row is missed at ff, where sigma_e is smallest and at 1.2 GHz the line must lock low in the
+window, where Kd is steep (band 511 is too fast at vpm). Neither a larger Cf nor a narrower window
+fixes it without breaking loss-of-lock detection or settling at the smallest steps, which a fresh
+review showed (doc/design_review.rst, review of the pump step). The fix is a pump current shaped
+against Kd, not made yet (doc/failures/model-bandwidth-noiseless.md). The model bench's pump
+mismatch at ss comes from the sweep's bottom point, vlo itself, where Icp is about 1 nA. Over the
+usable window the pump bench (`make pump`) gives 0.46 % at worst.
 
 The parameter file holds the ladder levels and Cf from the netlist, the comparators' thresholds and
 senses, the detector's offset, window edges and latency, the receiver's duty cycle, D(b, vctrl) for
@@ -145,6 +151,40 @@ start-up locks within 8,000 cycles, so lock_time fails (a model bench run at tt 
 table, and the CI run).
 
 ![Start-up at 1.2 GHz, tt (model)](doc/plots/startup_tt.png)
+
+### Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random
+jitter is an estimate from simulated sensitivities and device noise, made by benches/noise.py inside
+the model bench at the corner and 1.5 GHz. One transient with 64 small charge kicks (in plus and
+minus pairs, 5 % of each node's charge swing) gives the impulse sensitivity of the receiver, one
+line stage (standing for all 16), tap buffer 16 and the detector's inputs. `.noise` at each node's
+crossing bias gives its white and flicker current noise, and the pump and bias give the control
+path's. The line, control and receiver shares are shaped by the loop's linearised transfer from the
+model's own parameters, and the total is integrated from 1 MHz to 600 MHz. The figures are from the
+CI run.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Added jitter at tap 16, rms, 1 to 600 MHz (estimate) | @JIT_TT@ ps | @JIT_SS@ ps | @JIT_FF@ ps | 1.5 ps (row at ss) |
+| Share of the line / receiver / tap buffer / detector / control path | @SH_TT@ % | @SH_SS@ % | @SH_FF@ % | |
+
+The line's flicker and white noise dominate at every corner. The kit's models do give flicker
+noise, and every node class has it.
+
+![Phase noise by source at ss (estimate)](doc/plots/phase_noise_ss.png)
+
+### Supply ripple
+
+The model bench measures how the receiver, the line and the tap buffers move with vdd on
+transistors (three runs at vdd and ±10 mV) and the model then takes tap 16 against the input edge
+with 10 mV amplitude of ripple (20 mV peak to peak) at ten frequencies from 1 to 499 MHz at 1.5 GHz,
+noiseless, so the figure is the deterministic ripple response. The line moves by about 1.3 % of its
+delay for 10 mV, and the loop follows only up to a few MHz, so the stretch row is missed at every
+corner (CI run): @SUP_TT@, @SUP_SS@ and @SUP_FF@ ps peak to peak at tt, ss and ff against 8 ps. A
+transistor run of the same deck with 10 mV at 250 MHz, open loop at tt (`make ripple`), gave 19.86 ps
+against 20.95 ps in the model (run on the supply branch at commit 05ab7df). A regulated or filtered
+supply for the line and bias would be the fix (doc/failures/supply-ripple-line-share.md).
 
 ### Logic
 
@@ -174,8 +214,73 @@ ss and ff.
 The band step misses the plan's 3 ps at tt and ss, and carries from an even coarse code are about
 twice an ordinary step (doc/failures/dstage-split-carry-step.md). The ss -40 C slow-end runs stop
 before tap 16 has settled, so u there is not trustworthy. The shift of an edge in flight at a
-carry (`make carry`) was 2.08 ps at tt with a 10 ps coarse/fine skew on the previous stage, whose
-units all sat on the first inverter; it has not been run on the present stage.
+carry (`make carry` at commit 034db29, with a 10 ps coarse/fine skew) is 2.10 and 1.95 ps at ff
+(-40 and 125 C), within the plan's 3 ps, but 6.99 and 7.33 ps at ss, where a unit is worth up to
+7.9 ps. That misses the budget and is listed in `signoff/pending`
+(doc/failures/line-carry-shift-ss.md).
+
+### Power
+
+The power bench (benches/power.py) runs the whole transistor core at 1.8 GHz with every tap loaded
+by 2 fF, started from the band and vctrl that its own short band runs find, and averages each
+block's supply current over whole divided cycles once both decisions have been seen. The band-line
+drivers and the clock sources are the bench's and are left out. The row is at tt (CI run). The ss
+and ff columns come from `signoff sim signoff/dll.toml power --corner X` on the power branch at
+commit 0b2cf4a, for the datasheet.
+
+| Block | tt | ss | ff |
+|---|---|---|---|
+| Whole analog core (row: at most 1.2 mW at tt) | @PW_TT@ mW | 0.663 mW | 1.315 mW |
+| Line (S0 to S16 and loads) | @PL_TT@ µW | 486 µW | 992 µW |
+| Receiver | @PR_TT@ µW | 64 µW | 128 µW |
+| Pump and bias | @PP_TT@ µW | 44 µW | 108 µW |
+| Tap buffers | @PB_TT@ µW | 54 µW | 66 µW |
+| Detector and flags | @PD_TT@ µW | 10 µW | 11 µW |
+| Window comparators | @PC_TT@ µW | 4 µW | 8 µW |
+| Divider | @PV_TT@ µW | 2 µW | 2 µW |
+
+The line takes three quarters of the power, and the analog core is over the plan's 830 µW at tt.
+ff draws 1.31 mW, which the specification does not bind. The logic's own power comes from the
+flow, which is not built yet, so the goal total_power_mw is still open.
+
+### Tap spacing under mismatch
+
+The mismatch bench (benches/mismatch.py) runs line, bias and tap buffers open loop at 1.5 GHz at
+ss, at the band and vctrl that nominal devices lock to, over 30 seeds with every device's threshold
+offset by agauss(0, 15 mV/sqrt(nfin)) through delvtrand. Rising edges only. Spacing error is
+(t_k − t_k−1) − t_16/16 at the tap buffer outputs, pooled over 16 spacings and 30 seeds (CI run
+unless named).
+
+| Figure | Value | Budget (plan) |
+|---|---|---|
+| Spacing error, rms (row: at most 2 ps at ss) | @SP@ ps | 1.66 ps |
+| Worst single spacing error | @SPW@ ps | |
+| With nominal devices (band and load) | @SPN@ ps | |
+| Line and bias alone, 30 seeds (`make mismatch`, mismatch branch at e8cd57f) | 0.51 ps | 1.2 ps |
+| Tap buffers alone, 30 seeds (the same run) | 1.26 ps | 0.64 ps |
+| Tap 16 against tap 0 over seeds, open loop | @T16@ ps rms | |
+
+The row is met, but the tap buffers are twice their budget and the band's share is larger than
+planned because a code step is 2.7 ps at ss (doc/failures/mismatch-budget-contributors.md). The
+loop locks ck16 to ck0, so the 1.30 ps rms skew of tap buffer 16 against tap buffer 0 stays as a
+phase error under mismatch. The planted fault tests/faults/circuit_tapbuf_one_fin.patch draws the
+buffers' first inverter with one fin a side, which takes the spacing to 3.54 ps (a run of the bench
+with the patch at ss), so the row fails.
+
+### Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings of the corner ranges: ss at
+-40 C, ff at 0.665 V and 125 C, and the passives against the transistors (0.8 on ss, 1.2 on ff), see
+doc/crossings.rst (`make crossings`). Every block works at every crossing. The comparator's kickback
+at ff, 0.735 V and -40 C with the passives at 1.2 is 0.203 mV against the plan's 0.2 mV, on the
+bench's assumed 50 fF behind the ladder tap, and it is listed in `signoff/pending`. Two testbench
+faults found there (the flags bench counted a start-up cycle at ff and 125 C, the comparator bench
+used a common mode above a 0.665 V supply) were fixed and rerun.
+
+### Doubled wire load
+
+Every bench was run again with cwire doubled to 0.3 fF (`make wires`), and doc/wires.rst compares
+every row's margin with the CI run. @WIRES@
 
 ### Blocks
 
@@ -189,7 +294,7 @@ units all sat on the first inverter; it has not been run on the present stage.
 | Divider | divides by 8 from 1.2 to 1.8 GHz | every corner | div8 decks at tt, ss and ff at both temperatures |
 | Pump Icp at vlo+10 mV, vpm, vhi-10 mV | 1.47, 41.1, 156 nA (ss -40 C) to 44.2, 179, 386 nA (ff 125 C) | | cp_corners.py --currents-only, tt, ss and ff at -40 and 125 C |
 | Pump up/down mismatch and leakage over the window | 0.46 % and 0.24 % of Icp, worst of nine levels in six runs (ss -40 C, vlo+10 mV) | 2 % | the same runs; doc/failures/cp-up-leakage.md |
-| Comparator offset, kickback on the ladder tap | 0.015 mV, 0.023 mV | 10 mV, 0.2 mV | cmp_tb.sp at tt |
+| Comparator offset, kickback on the ladder tap | 0.044 mV, 0.143 mV | 10 mV, 0.2 mV | cmp_tb.sp at tt, worst of three common modes (crossings rerun at 3f6e1bd and the deck before it) |
 
 The stand-ins were swapped for transistors one block at a time at tt (`make swaps`), and the loop
 locked at every step: stand-in detector and pump, then the transistor detector, then the transistor
