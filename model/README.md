@@ -119,7 +119,7 @@ workdir. Times are in fs, and runs are limited by cycle counts.
 | model_step_tb | band, vstart, period_fs, cycles, out; step_fs, step_cycle, temp_c | cycles, vctrl_start, vctrl_end, error_end_ps, late_fraction, guard_fraction, both_flags_fraction |
 | model_lock_tb | freq_hz; max_cycles (8000), hold_cycles (512), temp_c, out | lock_cycles, fail, band, vctrl, error_ps, and dither_pp_ps once locked |
 | model_ramp_tb | freq_hz, dir (1 or -1); max_cycles, settle_cycles (512), out | ramp_lock_drops, ramp_tap16_ps, ramp_band_changes, band_start, band_end, lock_cycles |
-| model_bw_tb | freq_hz; vlock (vpm), temp_c, amplitude_ps (1), small_amplitude_ps (0.25), min_cycles (4096), max_point_cycles (32768) | transfer_FMHZ, transfer_small_FMHZ, bandwidth_mhz, bandwidth_small_mhz, bw_amplitude_ps, bw_small_amplitude_ps, bw_wander_ps |
+| model_bw_tb | freq_hz; window_point (0.5) or vlock, temp_c, amplitude_ps (0.25, of the period), min_cycles (4096), max_point_cycles (32768) | transfer_FMHZ, bandwidth_mhz, bw_amplitude_ps, bw_noise_ps, bw_wander_ps, band, vlock, vctrl_end |
 | model_supply_tb | freq_hz (1.5e9), temp_c, vlock (vpm), amplitude_v (0.01), ripple_mhz (0: all ten), cp_en (1) | supply_pp_FMHZ, supply_jitter_pp_ps, supply_worst_mhz, supply_amplitude_mv, band, vlock, vctrl_end |
 
 The step bench writes one CSV row a cycle with the columns cycle, time_s, period_s, delay_s, error_s,
@@ -137,21 +137,24 @@ The temperature input moves every eighth cycle (by less than 0.01 °C), because 
 the line model a table look-up.
 
 The bandwidth bench fixes the band whose D at vlock lies nearest T, lets the loop settle for 4096
-cycles, and then modulates the input edges by A·sin(2π f_m t) at 13 frequencies from 1 to 300 MHz,
-each a whole number of cycles long. The transfer is |D^|/|T^| at f_m, from the DFT of D and T over
-whole modulation periods after two periods of settling. The two DFT bins on either side of f_m carry
-no modulation, so their mean |D^| over |T^| is the uncertainty of the point. A point is measured
-again with more cycles until that uncertainty is under 0.1, and it is left out (with a comment line
-in the output) when it would need more than max_point_cycles. The -3 dB point is interpolated in
-log frequency between measured points, searching down from 300 MHz, and the run fails when no pair
-of measured points brackets it.
+cycles, and then modulates the input period by a fixed amplitude (0.25 ps) at 13 frequencies from 1
+to 300 MHz, each a whole number of cycles long, so the phase amplitude is 0.25 ps / (2 sin(π f_m /
+f_in)). The transfer is |D^|/|T^| at f_m, from the DFT of D and T over whole modulation periods after
+two periods of settling. The two DFT bins on either side of f_m carry no modulation, so their mean
+|D^| over |T^| is the uncertainty of the point. A point is measured again with more cycles until that
+uncertainty is under 0.1, and it is left out (with a comment line in the output) when it would need
+more than max_point_cycles. The -3 dB point is interpolated in log frequency between measured points,
+searching down from 300 MHz, and the run fails when no pair of measured points brackets it.
 
-A bang-bang loop's bandwidth depends on the amplitude, so two are run. The detector sees the period
-modulation, 2πA·f_m/f_in. We use 1 ps, which gives 0.21 ps at 50 MHz and 1.5 GHz, a fifth of the
-1.14 ps rms jitter that the budget gives tap 16, so a loop linearised by its block noise stays in its
-small-signal regime near the limit. Without timing noise the bandwidth rises as the amplitude falls,
-so 0.25 ps is run as well. With timing noise in the parameters, 1 ps can be too small to measure at
-the few MHz where such a loop turns over, and the amplitude must be raised by plusarg.
+vlock is the usable window's slow end (vlo + 10 mV) plus window_point times the usable window, and
+the model bench runs 0, 0.25 and 0.5 at each frequency, because the pump step is largest in the
+lower half of the window. The runs use the parameter file with the detector's timing noise from the
+jitter estimate, so the detector acts as a gain of delta·sqrt(2/π)/sigma_e. A fixed period amplitude
+keeps the error that the detector sees below sigma_e at every modulation frequency. With a fixed phase
+amplitude of 1 ps instead, the points under 20 MHz were buried in the loop's own wander and the run
+found no crossing (doc/failures/model-bw-timing-noise.md). On the ss file of that run, 0.1 ps instead
+of 0.25 ps moved the -3 dB point at 1.5 GHz from 5.4 to 7.0 MHz, so the figure is close to the
+small-signal one.
 
 The supply bench locks the way the bandwidth bench does: the band whose D at vlock lies nearest T,
 vctrl set to vlock, and 4096 cycles with the pump on. It then applies a sinusoidal ripple of 10 mV
@@ -378,7 +381,7 @@ with compile.
 | ramp up, 1.8 GHz (180,000 cycles) | ramp_lock_drops 0, ramp_tap16_ps 2.54, 46 band changes (245 to 199) | 20.4 s |
 | ramp down, 1.8 GHz | ramp_lock_drops 0, ramp_tap16_ps 0.10, no band change | 16.3 s |
 | bandwidth, 1.2 / 1.5 / 1.8 GHz, 1 ps | bandwidth_mhz 73.7 / 71.0 / 61.0 | 17.8 / 20.2 / 14.5 s |
-| bandwidth, 1.2 / 1.5 / 1.8 GHz, 0.25 ps | bandwidth_small_mhz 160.5 / 153.3 / 126.8 | (same runs) |
+| bandwidth, 1.2 / 1.5 / 1.8 GHz, 0.25 ps phase | 160.5 / 153.3 / 126.8 MHz | (same runs) |
 | step, 1.5 GHz, band 289, +2 ps at cycle 200 | first late decision 55 cycles after the step, limit cycle of 10 cycles | 1.5 s |
 
 Every lock ended with vctrl between 0.564 and 0.574 V, just under vhi, because each crossing was
@@ -393,4 +396,5 @@ loop alone. It falls as the square root of the amplitude (50.3 MHz at 2 ps and 1
 timing noise added to the set, the 1.5 GHz run at 1 ps failed because no measured pair of points
 bracketed the crossing. At 5 ps and 2.5 ps it gave 8.3 and 12.8 MHz (21 s of CPU), and two earlier
 versions of the bench gave 9.6 to 10.2 and 10.6 to 12.4 MHz, so a single figure carries about 20 %
-of scatter. Supply ripple and the jitter estimate are not modelled yet.
+of scatter. These runs predate the supply ripple model and the jitter estimate, and the bandwidth
+bench has since changed to a fixed period amplitude.
