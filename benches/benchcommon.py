@@ -21,6 +21,12 @@ def env(name):
     return value
 
 
+def below_loop():
+    """Run this bench's simulations below the loop bench's priority. The loop's chain of runs is the
+    longest of a sign-off run, so it sets the run's wall time when every bench shares the cores."""
+    os.nice(10)
+
+
 def log(text):
     print(f"# {text}", flush=True)
 

@@ -18,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dllmeas  # noqa: E402
-from benchcommon import SPICEINIT, BenchError, band_lines, env, log  # noqa: E402
+from benchcommon import SPICEINIT, BenchError, band_lines, below_loop, env, log  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 1.5e9
@@ -461,6 +461,7 @@ def carries(workdir, header, netlist, detector, levels, vdd, measured, slow, cpu
 # Main
 
 def main():
+    below_loop()
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))

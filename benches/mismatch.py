@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dllmeas  # noqa: E402
 import line  # noqa: E402
-from benchcommon import SPICEINIT, BenchError, band_lines, env, log  # noqa: E402
+from benchcommon import SPICEINIT, BenchError, band_lines, below_loop, env, log  # noqa: E402
 
 FREQ = 1.5e9
 PERIOD = 1.0 / FREQ
@@ -21,7 +21,7 @@ SEEDS = 30
 FIRST_SEED = 1
 SIGMA_ONE_FIN = 0.015
 CYCLES = 4.5
-WORKERS = 2
+WORKERS = 3
 
 # The first rising edge finds the off plates pulled below ground (see line.py), and the next
 # still carries 0.1 ps of it in places, so launches 2 and 3 are averaged. Launch 3 reaches
@@ -300,6 +300,7 @@ def report(label, nodes, taps, nominal_taps):
 
 
 def main():
+    below_loop()
     header = Path(env("SIGNOFF_HEADER"))
     netlist = Path(env("SIGNOFF_NETLIST"))
     workdir = Path(env("SIGNOFF_DIR"))

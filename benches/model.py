@@ -19,7 +19,7 @@ import line  # noqa: E402
 import modelparams  # noqa: E402
 import modelrun  # noqa: E402
 import noise  # noqa: E402
-from benchcommon import SPICEINIT, BenchError, env, log  # noqa: E402
+from benchcommon import SPICEINIT, BenchError, below_loop, env, log  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PS = 1e12
@@ -180,6 +180,7 @@ def commit_name():
 # Main
 
 def main():
+    below_loop()
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))
@@ -228,8 +229,9 @@ def main():
 FREQUENCIES = (1.2e9, 1.5e9, 1.8e9)
 SUPPLY_FREQUENCY = 1.5e9
 LOCK_LIMIT = 8000
-# bandwidth lock points, as fractions of the usable window from its slow end
-WINDOW_POINTS = (0.0, 0.25, 0.5)
+# Bandwidth lock points, as fractions of the usable window from its slow end. The slow end itself
+# was never the worst point at any corner, since Icp falls away there faster than Kd grows.
+WINDOW_POINTS = (0.25, 0.5)
 # the ramp testbench stops with these when dll_ctrl never locks before the ramp or raises fail
 # an $error of the model's own modules (model/*.sv) during a run; compile errors and $fatal stay crashes
 MODEL_CHECK = re.compile(r"^ERROR: \S*/model/\w+\.sv:\d+: (.+)$", re.M)

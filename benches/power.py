@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import dllmeas  # noqa: E402
 import loop  # noqa: E402
-from benchcommon import SPICEINIT, BenchError, env, log  # noqa: E402
+from benchcommon import SPICEINIT, BenchError, below_loop, env, log  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 1.8e9
@@ -392,6 +392,7 @@ def block_powers(time, waves, vdd, start, period, cycles):
 # Bench
 
 def main():
+    below_loop()
     vdd = float(env("SIGNOFF_VDD"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))

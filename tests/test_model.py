@@ -48,14 +48,14 @@ def test_lock_cycles_counts_a_failed_start_as_the_limit():
 def test_model_jobs_cover_every_run():
     names = [name for name, _, _ in model.model_jobs(25.0)]
     assert sorted(names) == sorted([f"lock_{mhz}" for mhz in (1200, 1500, 1800)]
-                                   + [f"bw_{mhz}_{point}" for mhz in (1200, 1500, 1800) for point in (0, 25, 50)]
+                                   + [f"bw_{mhz}_{point}" for mhz in (1200, 1500, 1800) for point in (25, 50)]
                                    + [f"ramp_{mhz}_{way}" for mhz in (1200, 1500, 1800)
                                       for way in ("rising", "falling")] + ["supply"])
     plusargs = dict((name, args) for name, _, args in model.model_jobs(125.0))
     assert plusargs["supply"] == {"freq_hz": 1.5e9, "temp_c": 125.0}
     assert plusargs["lock_1200"]["freq_hz"] == 1.2e9 and plusargs["lock_1200"]["temp_c"] == 125.0
     assert plusargs["ramp_1800_falling"]["dir"] == -1
-    assert plusargs["bw_1500_25"]["window_point"] == 0.25 and plusargs["bw_1200_0"]["freq_hz"] == 1.2e9
+    assert plusargs["bw_1500_25"]["window_point"] == 0.25 and plusargs["bw_1200_25"]["freq_hz"] == 1.2e9
 
 
 def test_ramp_without_lock_is_no_figure_and_other_stops_raise(monkeypatch):
