@@ -48,8 +48,8 @@ First review of the plan
        48 MHz.
      - breaks bandwidth
      - delta between 0.035 and 0.18 ps, Icp mirrored from the starve current, K = 32.
-     - Model bench ``model.bandwidth_mhz`` at 1.2, 1.5 and 1.8 GHz at every corner, each at three
-       lock points from the window's slow end to its middle, with the detector's timing noise from the
+     - Model bench ``model.bandwidth_mhz`` at 1.2, 1.5 and 1.8 GHz at every corner, each at two
+       lock points in the lower half of the window and at its middle, with the detector's timing noise from the
        jitter estimate (``model.sigma_e_ps``) and the input period modulated by 0.25 ps. Met at tt and
        ss, missed at ff, where sigma_e is 0.33 ps and the pump step reaches about 0.19 ps low in the
        window (doc/failures/model-bandwidth-noiseless.md). Pending; the fix is in the review of the
@@ -236,7 +236,8 @@ the proposal. The review showed that no value of Cf meets both ends, and the cha
        known. At ff it came out at 0.33 ps.
      - risks bandwidth
      - Simulate every corner's worst lock point with sigma_e computed.
-     - Model bench bandwidth at three lock points a frequency with sigma_e from the estimate.
+     - Model bench bandwidth at two lock points a frequency with sigma_e from the estimate (the
+       window's slow end was run once as well, at commit 2f23edd, and was never the worst).
    * - 6
      - A 10-fin preset switch leaks 2.5 times more into an unchanged Icp near vlo.
      - cost

@@ -115,7 +115,7 @@ runs carry the detector's timing noise from the jitter estimate.
 | Largest tap-16 excursion in the ramps | 2.77 ps | 5.78 ps | 1.58 ps | 10 ps |
 | Band changes in the rising ramps at 1.2 / 1.5 / 1.8 GHz | 74 / 61 / 59 | 50 / 49 / 48 | 5 / 0 / 89 | |
 | Timing noise at the detector, sigma_e (estimate) | @SIG_TT@ ps | @SIG_SS@ ps | @SIG_FF@ ps | |
-| Bandwidth, worst of 1.2, 1.5, 1.8 GHz and three lock points | @BW_TT@ MHz | @BW_SS@ MHz | @BW_FF@ MHz | 50 MHz |
+| Bandwidth, worst of 1.2, 1.5, 1.8 GHz and two lock points | @BW_TT@ MHz | @BW_SS@ MHz | @BW_FF@ MHz | 50 MHz |
 | Detector window, decision delay | 0.536T to 1.539T, 109 ps | 0.555T to 1.548T, 166 ps | 0.527T to 1.530T, 74 ps | |
 | Pump up/down mismatch, worst over vlo to vhi at -40 and 125 °C | 1.2 % | 3.9 % | 0.5 % | 2 % (plan) |
 | CPU of the model bench | 676 s | 666 s | 673 s | |
@@ -126,8 +126,9 @@ locks with vctrl near the top of the window and a cooling line only needs less c
 
 The bandwidth runs hold the band at a lock point and modulate the input period by 0.25 ps, which
 stays small against the detector's own timing noise, so the bang-bang detector acts as a linear
-gain of delta·sqrt(2/π)/sigma_e. Each frequency runs at three lock points: the usable window's slow
-end, a quarter of the way up and its middle, because the pump step is largest in the lower half.
+gain of delta·sqrt(2/π)/sigma_e. Each frequency runs at two lock points, a quarter of the way up the
+usable window and its middle, because the pump step is largest in the lower half. The window's slow
+end itself was run too, at commit 2f23edd, and was never the worst point (at most 42.6 MHz at ff).
 The row is missed at ff, where sigma_e is smallest and at 1.2 GHz the line must lock low in the
 window, where Kd is steep (band 511 is too fast at vpm). Neither a larger Cf nor a narrower window
 fixes it without breaking loss-of-lock detection or settling at the smallest steps, which a fresh

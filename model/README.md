@@ -147,8 +147,8 @@ more than max_point_cycles. The -3 dB point is interpolated in log frequency bet
 searching down from 300 MHz, and the run fails when no pair of measured points brackets it.
 
 vlock is the usable window's slow end (vlo + 10 mV) plus window_point times the usable window, and
-the model bench runs 0, 0.25 and 0.5 at each frequency, because the pump step is largest in the
-lower half of the window. The runs use the parameter file with the detector's timing noise from the
+the model bench runs 0.25 and 0.5 at each frequency, because the pump step is largest in the lower
+half of the window. A run at 0 as well (commit 2f23edd) never gave the worst point at any corner. The runs use the parameter file with the detector's timing noise from the
 jitter estimate, so the detector acts as a gain of delta·sqrt(2/π)/sigma_e. A fixed period amplitude
 keeps the error that the detector sees below sigma_e at every modulation frequency. With a fixed phase
 amplitude of 1 ps instead, the points under 20 MHz were buried in the loop's own wander and the run

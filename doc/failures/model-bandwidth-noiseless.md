@@ -38,8 +38,9 @@ follows the starve current, but Kd grows faster than Icp falls there.
 
 The jitter estimate now gives σe, the rms timing noise at the detector, and the model bench puts it
 into the model before the bandwidth runs. The runs modulate the input period by 0.25 ps (small
-against σe) and lock at three points of the usable window a frequency: its slow end, a quarter of
-the way up and the middle (doc/failures/model-bw-timing-noise.md).
+against σe) and lock at two points of the usable window a frequency, a quarter of the way up and
+the middle (doc/failures/model-bw-timing-noise.md). The window's slow end, run as well at commit
+2f23edd, was never the worst point.
 
 | Run | σe | Worst bandwidth, its lock point |
 |---|---|---|

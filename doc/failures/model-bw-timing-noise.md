@@ -23,8 +23,8 @@ vvp on the compiled model_bw_tb of that bench run, outside the bench.
 
 Fix. model_bw_tb now modulates the input period by a fixed 0.25 ps at every point, so the phase
 amplitude grows as the modulation frequency falls (48 ps at 1 MHz and 1.5 GHz) and the error the
-detector sees stays below σe. One set is run, at three lock points a frequency (the usable window's
-slow end, a quarter of the way up, and the middle), and every point is measured within its cycle
+detector sees stays below σe. One set is run, at lock points a quarter of the way up the usable window and at its
+middle (the slow end as well until commit 2f23edd), and every point is measured within its cycle
 limit. On the same ss parameter file the loop turns over at 5.4 to 11 MHz at 1.5 and 1.8 GHz and at
 8.6 MHz at 1.2 GHz from the slow end (vvp outside the bench). With 0.1 ps instead of 0.25 ps at
 1.5 GHz the -3 dB point moved from 5.4 to 7.0 MHz, so the measurement is close to small-signal.
