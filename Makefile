@@ -107,7 +107,7 @@ wires: wire-runs
 # the document alone, from runs already made
 wires-doc:
 	$(PYTHON) scripts/wires.py --nominal $(NOMINAL) $(if $(NOMINAL_NAME),--nominal-name "$(NOMINAL_NAME)") \
-	  --doubled build/wires --out doc/wires.rst
+	  --doubled build/wires --out doc/wires.rst --why doc/wires-why.txt
 
 wire-runs: netlists
 	@mkdir -p build/wires

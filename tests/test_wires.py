@@ -185,3 +185,20 @@ def test_missing_nominal_folder_fails(project):
         wires.main(["--nominal", str(project / "nowhere"), "--doubled", str(project / "wires"),
                     "--limits", str(project / "limits.toml"), "--config", str(project / "config.toml"),
                     "--out", str(project / "wires.rst")])
+
+
+def test_reasons_follow_the_least_margin(project):
+    why = project / "why.txt"
+    why.write_text("The slow end is set by the last band at ff.\n")
+    assert run(project, "--why", str(why)) == 0
+    text = (project / "wires.rst").read_text()
+    assert text.index("has the least margin left") < text.index("The slow end is set by the last band at ff.")
+
+
+def test_empty_or_missing_reasons_fail(project):
+    why = project / "why.txt"
+    why.write_text("\n")
+    with pytest.raises(wires.WireError, match="empty"):
+        run(project, "--why", str(why))
+    with pytest.raises(OSError):
+        run(project, "--why", str(project / "nowhere.txt"))
