@@ -48,21 +48,26 @@ corner named, run outside CI.
 | range_slow, tmax at -40 / 125 C | at least 833.3 ps | 1661 / 1491 ps | 2930 / 2404 ps | 931.1 / 934.5 ps | transistors, line bench, CI run | met |
 | band_overlap at -40 / 125 C | at least 10 % | 99.44 / 98.65 % | 99.61 / 98.87 % | 99.05 / 98.68 % | transistors, line bench, CI run | met |
 | lock and lock_typical at 1.5 GHz | 1 | 1 | 1 | 1 | transistors, loop bench, CI run | met |
-| phase_error (row at ss) | at most 3 ps | +0.37 ps | -0.10 ps | +0.47 ps | transistors, loop bench held run, CI run | met |
-| dither | at most 4 ps | 0.20 ps | 0.15 ps | 0.23 ps | transistors, loop bench held run, CI run | met |
-| model_match (1 ps period step) | at most 20 % | 4.7 % | 5.7 % | 16.7 % | transistors against the model, loop bench, CI run | met |
+| phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.37 ps | -0.10 ps | +0.47 ps | transistors, loop bench held run, CI run | met |
+| dither | at most 4 ps | 0.20 ps | 0.18 ps | 0.23 ps | transistors, loop bench held run, CI run | met |
+| model_match (1 ps period step) | at most 20 % | 4.7 % | 5.9 % | 16.7 % | transistors against the model, loop bench, CI run | met |
+| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 0.937 mW | 0.663 mW | 1.315 mW | transistors, power bench; tt in the CI run, ss and ff from `signoff sim` at 0b2cf4a | met |
+| spacing (row at ss), 30 seeds | at most 2 ps rms | | 1.83 ps | | transistors, mismatch bench, CI run | met |
+| jitter (row at ss), 1 to 600 MHz | at most 1.5 ps rms | 0.370 ps | 0.518 ps | 0.262 ps | model, estimate from simulated sensitivities and device noise, model bench, CI run | met |
 | lock_time at 1.2 GHz | at most 4,000 cycles | 985 | 673 | 2,553 | model, model bench, CI run | met |
 | ramp_lock, six 165 C ramps | 0 drops | 0 | 0 | 0 | model, model bench, CI run | met |
 | ramp_tap16 | at most 10 ps | 2.77 ps | 5.78 ps | 1.58 ps | model, model bench, CI run | met |
-| bandwidth, worst of 1.2, 1.5, 1.8 GHz at 1 ps | at most 50 MHz | 98.7 MHz | 75.9 MHz | 131.0 MHz | model (noiseless), model bench, CI run | missed, pending |
+| bandwidth, worst of 1.2, 1.5, 1.8 GHz, detector noise from the estimate | at most 50 MHz | 43.4 MHz | 23.6 MHz | 172.3 MHz | model, model bench, CI run | missed at ff, pending |
+| supply_jitter (stretch), 10 mV at 1 to 499 MHz | at most 8 ps pp | 23.9 ps | 20.0 ps | 24.8 ps | model, noiseless, sensitivities from transistors, model bench, CI run | missed, gates nothing |
 | logic_bench (failed checks) | 0 | 0 of 27 cases | | | model with dll_ctrl, logic bench, CI run | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | dll_ctrl in Icarus, logic bench, CI run | met |
-| jitter, spacing, power | | | | | not built | pending |
 | logic_setup, logic_hold, logic_drc | | | | | flow not built | pending |
 
-The planted faults of signoff/dll.toml were caught in the CI run: the restart pulse through a
-two-flop synchroniser fails logic_bench, and the high window comparator with its inputs swapped
-fails lock_time (caught in 217 s for both faults).
+The mean phase error and dither at tt and ff, and power at ss and ff, are printed for the datasheet;
+the specification binds them at one corner. The planted faults of signoff/dll.toml were caught in
+the CI run: the restart pulse through a two-flop synchroniser fails logic_bench, the high window
+comparator with its inputs swapped fails lock_time, and tap buffers with one-fin inputs fail
+spacing.
 
 ### Closed loop at 1.5 GHz
 
@@ -114,8 +119,8 @@ runs carry the detector's timing noise from the jitter estimate.
 | Lock drops in the six 165 °C ramps (1.2, 1.5, 1.8 GHz, rising and falling) | 0 | 0 | 0 | 0 |
 | Largest tap-16 excursion in the ramps | 2.77 ps | 5.78 ps | 1.58 ps | 10 ps |
 | Band changes in the rising ramps at 1.2 / 1.5 / 1.8 GHz | 74 / 61 / 59 | 50 / 49 / 48 | 5 / 0 / 89 | |
-| Timing noise at the detector, sigma_e (estimate) | @SIG_TT@ ps | @SIG_SS@ ps | @SIG_FF@ ps | |
-| Bandwidth, worst of 1.2, 1.5, 1.8 GHz and two lock points | @BW_TT@ MHz | @BW_SS@ MHz | @BW_FF@ MHz | 50 MHz |
+| Timing noise at the detector, sigma_e (estimate) | 0.436 ps | 0.651 ps | 0.326 ps | |
+| Bandwidth, worst of 1.2, 1.5, 1.8 GHz and two lock points | 43.4 MHz | 23.6 MHz | 172.3 MHz | 50 MHz |
 | Detector window, decision delay | 0.536T to 1.539T, 109 ps | 0.555T to 1.548T, 166 ps | 0.527T to 1.530T, 74 ps | |
 | Pump up/down mismatch, worst over vlo to vhi at -40 and 125 °C | 1.2 % | 3.9 % | 0.5 % | 2 % (plan) |
 | CPU of the model bench | 676 s | 666 s | 673 s | |
@@ -167,8 +172,8 @@ CI run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Added jitter at tap 16, rms, 1 to 600 MHz (estimate) | @JIT_TT@ ps | @JIT_SS@ ps | @JIT_FF@ ps | 1.5 ps (row at ss) |
-| Share of the line / receiver / tap buffer / detector / control path | @SH_TT@ % | @SH_SS@ % | @SH_FF@ % | |
+| Added jitter at tap 16, rms, 1 to 600 MHz (estimate) | 0.370 ps | 0.518 ps | 0.262 ps | 1.5 ps (row at ss) |
+| Share of the line / receiver / tap buffer / detector / control path | 69 / 12 / 14 / 2 / 3 % | 70 / 15 / 13 / 1 / 2 % | 66 / 10 / 11 / 9 / 4 % | |
 
 The line's flicker and white noise dominate at every corner. The kit's models do give flicker
 noise, and every node class has it.
@@ -182,7 +187,7 @@ transistors (three runs at vdd and ±10 mV) and the model then takes tap 16 agai
 with 10 mV amplitude of ripple (20 mV peak to peak) at ten frequencies from 1 to 499 MHz at 1.5 GHz,
 noiseless, so the figure is the deterministic ripple response. The line moves by about 1.3 % of its
 delay for 10 mV, and the loop follows only up to a few MHz, so the stretch row is missed at every
-corner (CI run): @SUP_TT@, @SUP_SS@ and @SUP_FF@ ps peak to peak at tt, ss and ff against 8 ps. A
+corner (CI run): 23.9, 20.0 and 24.8 ps peak to peak at tt, ss and ff against 8 ps. A
 transistor run of the same deck with 10 mV at 250 MHz, open loop at tt (`make ripple`), gave 19.86 ps
 against 20.95 ps in the model (run on the supply branch at commit 05ab7df). A regulated or filtered
 supply for the line and bias would be the fix (doc/failures/supply-ripple-line-share.md).
@@ -231,14 +236,14 @@ commit 0b2cf4a, for the datasheet.
 
 | Block | tt | ss | ff |
 |---|---|---|---|
-| Whole analog core (row: at most 1.2 mW at tt) | @PW_TT@ mW | 0.663 mW | 1.315 mW |
-| Line (S0 to S16 and loads) | @PL_TT@ µW | 486 µW | 992 µW |
-| Receiver | @PR_TT@ µW | 64 µW | 128 µW |
-| Pump and bias | @PP_TT@ µW | 44 µW | 108 µW |
-| Tap buffers | @PB_TT@ µW | 54 µW | 66 µW |
-| Detector and flags | @PD_TT@ µW | 10 µW | 11 µW |
-| Window comparators | @PC_TT@ µW | 4 µW | 8 µW |
-| Divider | @PV_TT@ µW | 2 µW | 2 µW |
+| Whole analog core (row: at most 1.2 mW at tt) | 0.937 mW | 0.663 mW | 1.315 mW |
+| Line (S0 to S16 and loads) | 706 µW | 486 µW | 992 µW |
+| Receiver | 86 µW | 64 µW | 128 µW |
+| Pump and bias | 69 µW | 44 µW | 108 µW |
+| Tap buffers | 59 µW | 54 µW | 66 µW |
+| Detector and flags | 10 µW | 10 µW | 11 µW |
+| Window comparators | 6 µW | 4 µW | 8 µW |
+| Divider | 2 µW | 2 µW | 2 µW |
 
 The line takes three quarters of the power, and the analog core is over the plan's 830 µW at tt.
 ff draws 1.31 mW, which the specification does not bind. The logic's own power comes from the
@@ -254,12 +259,12 @@ unless named).
 
 | Figure | Value | Budget (plan) |
 |---|---|---|
-| Spacing error, rms (row: at most 2 ps at ss) | @SP@ ps | 1.66 ps |
-| Worst single spacing error | @SPW@ ps | |
-| With nominal devices (band and load) | @SPN@ ps | |
+| Spacing error, rms (row: at most 2 ps at ss) | 1.83 ps | 1.66 ps |
+| Worst single spacing error | 5.80 ps | |
+| With nominal devices (band and load) | 1.29 ps | |
 | Line and bias alone, 30 seeds (`make mismatch`, mismatch branch at e8cd57f) | 0.51 ps | 1.2 ps |
 | Tap buffers alone, 30 seeds (the same run) | 1.26 ps | 0.64 ps |
-| Tap 16 against tap 0 over seeds, open loop | @T16@ ps rms | |
+| Tap 16 against tap 0 over seeds, open loop | 3.20 ps rms | |
 
 The row is met, but the tap buffers are twice their budget and the band's share is larger than
 planned because a code step is 2.7 ps at ss (doc/failures/mismatch-budget-contributors.md). The
@@ -281,7 +286,12 @@ used a common mode above a 0.665 V supply) were fixed and rerun.
 ### Doubled wire load
 
 Every bench was run again with cwire doubled to 0.3 fF (`make wires`), and doc/wires.rst compares
-every row's margin with the CI run. @WIRES@
+every row's margin with the CI run. At the doubled load the model bench at ff stopped inside its jitter estimate, whose
+kicks on tap buffer 16 no longer cleared the read-out's scatter, so no model row at ff has a figure
+there. Of the rows with figures the bandwidth fails first (61.3 MHz at tt against 43.4 MHz at the
+nominal load), and of the rows that are met, range_fast at ss and 125 C keeps the least margin:
+504.5 ps against 555.6 ps (9.2 % left). Every transistor row of the loop, the power and the spacing
+still holds.
 
 ### Blocks
 
