@@ -78,14 +78,16 @@ All figures are transistors, from the loop bench in the CI run.
 | Lock (1 = locked) | 1 | 1 | 1 | 1 | settle run, then held run on the whole transistor core |
 | Mean phase error of tap 16 | +0.37 ps | -0.10 ps | +0.47 ps | 3 ps (row at ss) | held run, over complete limit cycles |
 | Complete limit cycles in the held run | 3 | 4 | 3 | | held run |
-| Dither of tap 16, peak to peak | 0.20 ps | 0.15 ps | 0.23 ps | 4 ps | held run |
+| Dither of tap 16, peak to peak | 0.20 ps | 0.18 ps | 0.23 ps | 4 ps | held run |
 | Held runs needed before both decisions showed | 1 | 1 | 1 | | held runs |
-| Band used | 289 | 155 | 511 | | band run, then 2 codes off the crossing |
+| Band used | 289 | 154 | 511 | | band run, then 2 codes off the crossing |
 | Kd = -dD/dvctrl at the middle preset | 0.62 ps/mV | 0.68 ps/mV | 0.47 ps/mV | | fit run |
-| CPU per input cycle, whole transistor core | 8.3 s | 7.0 s | 8.5 s | 10 s (plan) | held run, with every bench of CI sharing eight cores |
-| CPU of the whole loop bench | 1,855 s | 1,769 s | 1,839 s | | sum of its runs |
+| CPU per input cycle, whole transistor core | 12.3 s | 10.9 s | 12.6 s | 10 s (plan) | held run, with every bench of CI sharing eight cores |
+| CPU of the whole loop bench | 2,244 s | 2,341 s | 2,353 s | | sum of its runs |
 
 The whole core has about 1,200 devices, and the bench's drivers about 200 more.
+The same held run cost 7.0 to 8.5 s a cycle in a CI run with fewer benches beside it, so a
+cycle costs about half as much again when every core is busy.
 
 ### Period step, model against transistors
 
@@ -94,10 +96,10 @@ parameters that the same bench measured at the corner (loop bench, CI run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Recovery slope, transistors / model (ps a cycle) | 0.0445 / 0.0465 | 0.0318 / 0.0320 | 0.0592 / 0.0680 |
-| Recovery time, transistors / model (cycles) | 24 / 23 | 35 / 33 | 18 / 15 |
-| `step_error_pct` (limit 20 %) | 4.7 % | 5.7 % | 16.7 % |
-| Step run length (transistor cycles) and its CPU | 73, 613 s | 83, 633 s | 70, 629 s |
+| Recovery slope, transistors / model (ps a cycle) | 0.0445 / 0.0465 | 0.0315 / 0.0326 | 0.0592 / 0.0680 |
+| Recovery time, transistors / model (cycles) | 24 / 23 | 34 / 32 | 18 / 15 |
+| `step_error_pct` (limit 20 %) | 4.7 % | 5.9 % | 16.7 % |
+| Step run length (transistor cycles) and its CPU | 73, 894 s | 85, 936 s | 70, 883 s |
 
 At ff the model's pump step is 15 % larger than the transistors' (0.068 against 0.059 ps a cycle),
 so it recovers three cycles sooner. That leaves ff with the least margin of the three corners. The
@@ -123,7 +125,7 @@ runs carry the detector's timing noise from the jitter estimate.
 | Bandwidth, worst of 1.2, 1.5, 1.8 GHz and two lock points | 43.4 MHz | 23.6 MHz | 172.3 MHz | 50 MHz |
 | Detector window, decision delay | 0.536T to 1.539T, 109 ps | 0.555T to 1.548T, 166 ps | 0.527T to 1.530T, 74 ps | |
 | Pump up/down mismatch, worst over vlo to vhi at -40 and 125 °C | 1.2 % | 3.9 % | 0.5 % | 2 % (plan) |
-| CPU of the model bench | 676 s | 666 s | 673 s | |
+| CPU of the model bench, jitter estimate included | 1,367 s | 1,293 s | 1,406 s | |
 
 Start-up is slowest at ff, where the crossing lies on the slow preset level, so the fast and middle
 passes run to their end first. The falling ramps change no band at any corner, because every start-up
