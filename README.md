@@ -287,8 +287,9 @@ used a common mode above a 0.665 V supply) were fixed and rerun.
 
 ### Doubled wire load
 
-Every bench was run again with cwire doubled to 0.3 fF (`make wires`), and doc/wires.rst compares
-every row's margin with the CI run. At the doubled load the model bench at ff stopped inside its jitter estimate, whose
+Every bench was run again with cwire doubled to 0.3 fF (`make wires`), at every corner of its rows
+(the power bench at tt and the mismatch bench at ss, where their rows are), and doc/wires.rst
+compares every row's margin with the CI run and names the commit of each doubled run. At the doubled load the model bench at ff stopped inside its jitter estimate, whose
 kicks on tap buffer 16 no longer cleared the read-out's scatter, so no model row at ff has a figure
 there. Of the rows with figures the bandwidth fails first (61.3 MHz at tt against 43.4 MHz at the
 nominal load), and of the rows that are met, range_fast at ss and 125 C keeps the least margin:
