@@ -108,7 +108,9 @@ First review of the plan
      - Split: a settling run with a behavioural line fitted at the corner, then the whole transistor
        deck from the settled point.
      - Loop bench prints the CPU seconds of each run and per transistor cycle: 14.9 to 16.3 s a cycle
-       for the whole core, against 10 s budgeted. A whole CI run took 38 minutes on eight cores.
+       for the whole core, against 10 s budgeted, and 10.9 to 12.6 s in the CI run on 132f173, where
+       every bench shares the cores. That run took 3,622 s (60 minutes) on eight cores, over the 45 minutes allowed
+       (doc/failures/ci-run-time.md, pending).
 
 Second review of the plan
 -------------------------

@@ -35,10 +35,14 @@ inside that window.
 Every figure below names its run and says whether it comes from transistors (ngspice on the
 schematic netlists) or from the model (the real-number SystemVerilog model with dll_ctrl in Icarus,
 on parameters that the model bench measured on transistors at the same corner). There is no layout.
-"CI run" is one run of `.ci/run` on a clean clone of commit 50f8fd9 with the lock beside it: `signoff
-run signoff/dll.toml` with every bench at every corner. It ended SIGNOFF OPEN after 1,781 s on eight
-cores, 9,104 CPU seconds in all. Block benches are the decks in benches/ at the
-corner named, run outside CI.
+"CI run" is one run of `.ci/run` on a clean clone of commit 132f173 with the lock beside it: `signoff
+run signoff/dll.toml` with every bench at the corners of its rows. Its spec part ended OPEN, every
+failure on the pending list, after 2,058 s. The whole run took 3,622 s (60 minutes) on eight cores,
+14,410 CPU seconds in the benches, which is over the 45 minutes we allow
+(doc/failures/ci-run-time.md), and it failed in its fault part: the planted one-fin tap buffer fault
+patches a schematic, and its entry did not build the netlists again, so the spacing row could not
+move. The entry now builds them (doc/failures/fault-tapbuf-netlist-not-rebuilt.md). Block benches
+are the decks in benches/ at the corner named, run outside CI.
 
 ### Sign-off rows
 
@@ -64,10 +68,11 @@ corner named, run outside CI.
 | logic_setup, logic_hold, logic_drc | | | | | flow not built | pending |
 
 The mean phase error and dither at tt and ff, and power at ss and ff, are printed for the datasheet;
-the specification binds them at one corner. The planted faults of signoff/dll.toml were caught in
-the CI run: the restart pulse through a two-flop synchroniser fails logic_bench, the high window
-comparator with its inputs swapped fails lock_time, and tap buffers with one-fin inputs fail
-spacing.
+the specification binds them at one corner. Two planted faults of signoff/dll.toml were caught in
+the CI run: the restart pulse through a two-flop synchroniser fails logic_bench, and the high window
+comparator with its inputs swapped fails lock_time. The third, tap buffers with one-fin inputs, was
+not, because its entry did not build the patched netlist; with the build added it fails spacing
+(in a run of `signoff run signoff/dll.toml --only faults` after the fix, the fault copy's spacing row read 3.54 ps against 2 ps and failed).
 
 ### Closed loop at 1.5 GHz
 
