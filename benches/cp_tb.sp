@@ -38,11 +38,14 @@ vlate late_src late_static pwl(0 0 '2*period' 0 '2*period+tedge' 'vdd'
 + '14*period' 0 '14*period+tedge' 'vdd' '15*period' 'vdd' '15*period+tedge' 0
 + '16*period' 0 '16*period+tedge' 'vdd' '17*period' 'vdd' '17*period+tedge' 0)
 een en_src 0 vdd 0 1
+* pulse held high, so the steering is static as while the pulse lasts
+epulse pulse_src 0 vdd 0 1
 * preset: fast level at 20 ns, slow level at 1020 ns
 vpre1 pre1_src 0 pwl(0 0 1020n 0 '1020n+tedge' 'vdd' 2020n 'vdd' '2020n+tedge' 0)
 vpre0 pre0_src 0 pwl(0 0 20n 0 '20n+tedge' 'vdd' 2020n 'vdd' '2020n+tedge' 0)
 xdrive_late late_src late vdd vss drive
 xdrive_en en_src en vdd vss drive
+xdrive_pulse pulse_src pulse vdd vss drive
 xdrive_pre1 pre1_src pre1 vdd vss drive
 xdrive_pre0 pre0_src pre0 vdd vss drive
 * Cold ss and ff find no operating point without the shunt, the raised iteration limits and the
@@ -54,7 +57,7 @@ xdrive_pre0 pre0_src pre0 vdd vss drive
 
 * the real bias cell: ladder, vn and vp as in the core
 xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias
-xcp late en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
+xcp late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
 
 * vctrl is forced through rforce for the DC part and left free for the step run.
 * The ladder puts vpm at exactly 0.61 vdd.
