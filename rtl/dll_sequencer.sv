@@ -3,7 +3,8 @@
 // one coarse step and raises the fine code to the first late, then releases vctrl to the pump.
 // Once released it counts cycles with both flags and the guard to declare lock, counts
 // one-sided cycles to declare a loss (which starts again from the fast level), and steps the
-// band on the window comparator, as a search until lock and as slow tracking after it.
+// band on the window comparator, as a search until lock and as slow tracking after it. The
+// one-sided cycles in which the pump slews back after a tracking step do not count as a loss.
 module dll_sequencer (
   input  logic       clk_div,
   input  logic       rst_n,
@@ -34,6 +35,7 @@ module dll_sequencer (
   localparam int PRESET_CYCLES = 4;
   localparam int BAND_WAIT_CYCLES = 8;
   localparam int TIMEOUT_CYCLES = 1024;
+  localparam int SLEW_CYCLES = 255;
 
   typedef enum logic [2:0] {
     IDLE   = 3'd0,
@@ -50,6 +52,7 @@ module dll_sequencer (
   logic [3:0]  wait_count, wait_n;
   logic [10:0] timeout, timeout_n;
   logic [7:0]  good_run, good_run_n, bad_run, bad_run_n;
+  logic [7:0]  slew, slew_n;
   logic [3:0]  outside_run, outside_run_n;
   logic        outside_high, outside_high_n;
   logic        seen_early, seen_early_n;
@@ -101,6 +104,7 @@ module dll_sequencer (
     timeout_n      = timeout;
     good_run_n     = good_run;
     bad_run_n      = bad_run;
+    slew_n         = slew;
     outside_run_n  = outside_run;
     outside_high_n = outside_high;
     seen_early_n   = seen_early;
@@ -131,6 +135,7 @@ module dll_sequencer (
             timeout_n     = '0;
             good_run_n    = '0;
             bad_run_n     = '0;
+            slew_n        = '0;
             outside_run_n = '0;
           end else begin
             state_n = COARSE;
@@ -195,6 +200,7 @@ module dll_sequencer (
             timeout_n     = '0;
             good_run_n    = '0;
             bad_run_n     = '0;
+            slew_n        = '0;
             outside_run_n = '0;
             wait_n        = 4'd0;
           end else begin
@@ -206,8 +212,12 @@ module dll_sequencer (
 
       RUN: begin
         // lock and loss
+        // A tracking step leaves the line one band step off, which the pump takes u / delta input
+        // cycles to remove, so one-sided cycles are not counted until both flags return or
+        // SLEW_CYCLES have passed.
+        slew_n     = (good || slew == 8'd0) ? 8'd0 : slew - 8'd1;
         good_run_n = good ? ((good_run == 8'hff) ? good_run : good_run + 8'd1) : 8'd0;
-        bad_run_n  = good ? 8'd0 : ((bad_run == 8'hff) ? bad_run : bad_run + 8'd1);
+        bad_run_n  = (good || slew_n != 8'd0) ? 8'd0 : ((bad_run == 8'hff) ? bad_run : bad_run + 8'd1);
         if (!locked) begin
           if (good_run_n >= lock_limit) begin
             locked_n = 1'b1;
@@ -249,6 +259,8 @@ module dll_sequencer (
           // codes hold at both ends
           if (step_down || step_up)
             wait_n = 4'(BAND_WAIT_CYCLES - 1);
+          if ((step_down || step_up) && locked)
+            slew_n = 8'(SLEW_CYCLES);
           if (step_down && band != 9'd0)
             band_n = band - 9'd1;
           if (step_up && band != 9'd511)
@@ -293,6 +305,7 @@ module dll_sequencer (
       timeout      <= '0;
       good_run     <= '0;
       bad_run      <= '0;
+      slew         <= '0;
       outside_run  <= '0;
       outside_high <= 1'b0;
       seen_early   <= 1'b0;
@@ -307,6 +320,7 @@ module dll_sequencer (
       timeout      <= timeout_n;
       good_run     <= good_run_n;
       bad_run      <= bad_run_n;
+      slew         <= slew_n;
       outside_run  <= outside_run_n;
       outside_high <= outside_high_n;
       seen_early   <= seen_early_n;

@@ -49,7 +49,11 @@ Once released, every divided cycle with late_seen, early_seen and guard all high
 lock, and any other cycle restarts the count. Lock is declared after `lock_count` such cycles in a
 row (32 by default). While locked, `loss_count` cycles in a row without both flags and the guard
 (32 by default) declare a loss. A loss clears `locked`, counts an event and starts a new start-up
-from the fast level. If the loop has not locked 1024 divided cycles after its release, the
+from the fast level. A tracking step moves tap 16 by one band step u, and the pump takes u / delta
+input cycles to pull it back, which is longer than 32 divided cycles wherever the step is small
+(for example 7 ps at 0.008 ps a cycle is 110 divided cycles). So after a tracking step the
+one-sided cycles are not counted until a cycle shows both flags and the guard again, or until 255
+divided cycles have passed, after which the count runs as usual. If the loop has not locked 1024 divided cycles after its release, the
 sequencer ends in FAIL. That is what happens when a pass ends on a harmonic (an input above the
 range), because the guard is then low in every cycle. FAIL holds the middle preset with the pump
 off until a restart, or until `enable` is cleared and set again.
