@@ -23,10 +23,11 @@ SUPPLY = ("rx_vdd_sens", "line_vdd_sens", "tap_vdd_sens")
 TABLES = {
     "line_nv": 0, "line_v": 1, "line_nt": 0, "line_t": 1, "line_d": 3,
     "pump_nv": 0, "pump_v": 1, "pump_nt": 0, "pump_t": 1,
-    "pump_up": 2, "pump_down": 2, "pump_leak": 2,
+    "pump_up": 2, "pump_down": 2, "pump_leak": 2, "pump_pulse": 1,
 }
 
-ARRAYS = ("line_v", "line_t", "line_d", "pump_v", "pump_t", "pump_up", "pump_down", "pump_leak")
+ARRAYS = ("line_v", "line_t", "line_d", "pump_v", "pump_t", "pump_up", "pump_down", "pump_leak",
+          "pump_pulse")
 
 INDEX = re.compile(r"^[0-9]+$")
 
@@ -70,8 +71,18 @@ def _table(values, shape, name):
     return table
 
 
+def _pulse(values, size):
+    """pump_pulse over pump_t: the charge into vctrl per cycle over the DC current, in s."""
+    if values is None:
+        raise ParamError("pump_pulse is missing: every set needs the pump's pulse width")
+    pulse = _table(values, (size,), "pump_pulse")
+    if np.any(pulse <= 0):
+        raise ParamError("pump_pulse must be positive at every temperature")
+    return pulse
+
+
 def write(path, scalars, line_v, line_t, line_d, pump_v, pump_t, pump_up, pump_down, pump_leak,
-          header=()):
+          header=(), pump_pulse=None):
     """Write a parameter file. header lines go first as comments."""
     missing = [name for name in SCALARS if name not in scalars]
     unknown = [name for name in scalars if name not in SCALARS + SUPPLY]
@@ -87,6 +98,7 @@ def write(path, scalars, line_v, line_t, line_d, pump_v, pump_t, pump_up, pump_d
     pump = {name: _table(values, (pump_t.size, pump_v.size), name)
             for name, values in (("pump_up", pump_up), ("pump_down", pump_down),
                                  ("pump_leak", pump_leak))}
+    pulse = _pulse(pump_pulse, pump_t.size)
 
     lines = [f"# {text}" for text in header]
     lines += [f"{name} {_value(scalars[name], name)}" for name in SCALARS + supply]
@@ -106,6 +118,7 @@ def write(path, scalars, line_v, line_t, line_d, pump_v, pump_t, pump_up, pump_d
     for name, table in pump.items():
         for j in range(pump_t.size):
             lines += [f"{name} {j} {i} {float(table[j, i])!r}" for i in range(pump_v.size)]
+    lines += [f"pump_pulse {j} {float(width)!r}" for j, width in enumerate(pulse)]
 
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -201,6 +214,7 @@ def read(path):
     result["pump_t"] = _grid(_collect(entries, "pump_t", (pump_nt,)), "pump_t")
     for name in ("pump_up", "pump_down", "pump_leak"):
         result[name] = _collect(entries, name, (pump_nt, pump_nv))
+    result["pump_pulse"] = _pulse(_collect(entries, "pump_pulse", (pump_nt,)), pump_nt)
 
     # anything left over lies outside the stated table sizes
     if entries:

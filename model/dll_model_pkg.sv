@@ -28,6 +28,8 @@ package dll_model_pkg;
   real pump_up [0:NT_MAX-1][0:NV_MAX-1];
   real pump_down [0:NT_MAX-1][0:NV_MAX-1];
   real pump_leak [0:NT_MAX-1][0:NV_MAX-1];
+  // charge into vctrl per cycle over the DC current, per pump temperature
+  real pump_pulse [0:NT_MAX-1];
 
   bit loaded = 0;
 
@@ -46,6 +48,7 @@ package dll_model_pkg;
   bit  pump_t_seen [0:NT_MAX-1];
   bit  line_d_seen [0:NT_MAX-1][0:NV_MAX-1][0:BANDS-1];
   bit  pump_seen [0:2][0:NT_MAX-1][0:NV_MAX-1];
+  bit  pulse_seen [0:NT_MAX-1];
 
   function automatic string scalar_name(int id);
     case (id)
@@ -87,6 +90,7 @@ package dll_model_pkg;
     if (scalar_id(name) >= 0) return 0;
     if (name == "line_nv" || name == "line_nt" || name == "pump_nv" || name == "pump_nt") return 0;
     if (name == "line_v" || name == "line_t" || name == "pump_v" || name == "pump_t") return 1;
+    if (name == "pump_pulse") return 1;
     if (name == "pump_up" || name == "pump_down" || name == "pump_leak") return 2;
     return -1;
   endfunction
@@ -141,6 +145,12 @@ package dll_model_pkg;
         pump_v_seen[index[0]] = 1;
         pump_v[index[0]] = value;
       end
+    end else if (name == "pump_pulse") begin
+      if (index[0] >= NT_MAX) $fatal(1, "%s:%0d: %s index %0d is too large", path, number, name, index[0]);
+      if (pulse_seen[index[0]]) $fatal(1, "%s:%0d: %s %0d is given twice", path, number, name, index[0]);
+      if (!(value > 0.0)) $fatal(1, "%s:%0d: pump_pulse %0d = %g is not positive", path, number, index[0], value);
+      pulse_seen[index[0]] = 1;
+      pump_pulse[index[0]] = value;
     end else if (name == "line_t" || name == "pump_t") begin
       if (index[0] >= NT_MAX) $fatal(1, "%s:%0d: %s index %0d is too large", path, number, name, index[0]);
       if (name == "line_t") begin
@@ -304,6 +314,10 @@ package dll_model_pkg;
         for (int i = 0; i < pump_nv; i++)
           if (!pump_seen[id][j][i]) $fatal(1, "parameters: missing entry %s %0d %0d", pump_name(id), j, i);
     end
+    for (int j = 0; j < NT_MAX; j++) begin
+      if (j < pump_nt && !pulse_seen[j]) $fatal(1, "parameters: missing entry pump_pulse %0d", j);
+      if (j >= pump_nt && pulse_seen[j]) $fatal(1, "parameters: pump_pulse %0d lies outside its table size", j);
+    end
   endfunction
 
   function automatic void load(string path);
@@ -388,6 +402,19 @@ package dll_model_pkg;
   // Icp(v, temp) of one table: 0 up, 1 down, 2 leakage
   function automatic real pump_entry(int kind, int j, int i);
     return kind == 0 ? pump_up[j][i] : kind == 1 ? pump_down[j][i] : pump_leak[j][i];
+  endfunction
+
+  // pulse width at temp: linear over pump_t, clamped at its ends
+  function automatic real pulse_width(real temp);
+    int j = 0;
+    real wt = 0.0;
+    if (pump_nt > 1) begin
+      while (j < pump_nt - 2 && pump_t[j + 1] < temp) j++;
+      wt = (temp - pump_t[j]) / (pump_t[j + 1] - pump_t[j]);
+      wt = wt < 0.0 ? 0.0 : wt > 1.0 ? 1.0 : wt;
+    end
+    if (wt == 0.0) return pump_pulse[j];
+    return pump_pulse[j] + wt * (pump_pulse[j + 1] - pump_pulse[j]);
   endfunction
 
   function automatic real pump_current(int kind, real v, real temp);

@@ -18,6 +18,7 @@ KD = 1.0e-9          # s/V, D falls as vctrl rises
 ICP = 60e-9
 CF = 1.0e-12
 LATENCY = 2
+PULSE = 127e-12
 STEP_CYCLE = 100
 
 
@@ -32,7 +33,7 @@ def known_params(latency=LATENCY):
     line_d = [[[d] * modelparams.BANDS for d in delay]]
     pump = [[ICP, ICP]]
     return dict(scalars=scalars, line_v=line_v, line_t=[25.0], line_d=line_d, pump_v=line_v,
-                pump_t=[25.0], pump_up=pump, pump_down=pump, pump_leak=[[0.0, 0.0]])
+                pump_t=[25.0], pump_up=pump, pump_down=pump, pump_leak=[[0.0, 0.0]], pump_pulse=[PULSE])
 
 
 def step_run(workdir, step_fs, latency=LATENCY):
@@ -100,6 +101,11 @@ def test_missing_params_file_fails(tmp_path):
     ("cf 1e-12", "cf"),
     ("line_d 0 1 5 ", "line_d 0 x 5 "),
     ("vdd 0.7", "vddd 0.7"),
+    ("pump_pulse 0 1.27e-10", "pump_pulse 0 1.27e-10x"),
+    ("pump_pulse 0 1.27e-10", "pump_pulse 0 0.0"),
+    ("pump_pulse 0 1.27e-10", "pump_pulse 0 -1.27e-10"),
+    ("pump_pulse 0 1.27e-10", "pump_pulse 1.27e-10"),
+    ("pump_pulse 0 1.27e-10", "pump_pulse 0 1.27e-10\npump_pulse 1 1e-10"),
 ])
 def test_garbled_params_file_fails(tmp_path, old, new):
     path = tmp_path / "garbled.params"
@@ -112,7 +118,7 @@ def test_garbled_params_file_fails(tmp_path, old, new):
                      dict(band=0, vstart=V0, period_fs=PERIOD_FS, cycles=10, out="step.csv"))
 
 
-@pytest.mark.parametrize("line", ["line_d 0 1 511 ", "pump_leak 0 0 ", "pd_latency "])
+@pytest.mark.parametrize("line", ["line_d 0 1 511 ", "pump_leak 0 0 ", "pd_latency ", "pump_pulse 0 "])
 def test_missing_entry_fails(tmp_path, line):
     path = tmp_path / "short.params"
     modelparams.write(path, **known_params())
