@@ -15,14 +15,14 @@ from modelrun import ModelError  # noqa: E402
 PERIOD_FS = 666667
 V0 = 0.45
 KD = 1.0e-9          # s/V, D falls as vctrl rises
-ICP = 60e-9
+ICP = 300e-9
 CF = 1.0e-12
 LATENCY = 2
 PULSE = 127e-12
 STEP_CYCLE = 100
 
 
-def known_params(latency=LATENCY):
+def known_params(latency=LATENCY, pulse=PULSE, leak=0.0):
     """A line whose D depends on vctrl alone, with D = T at V0, and a constant pump."""
     scalars = {name: 0.0 for name in modelparams.SCALARS}
     scalars.update(vdd=0.7, cf=CF, vhi=0.6, vlo=0.3, vpf=0.59, vpm=V0, vps=0.31,
@@ -33,11 +33,11 @@ def known_params(latency=LATENCY):
     line_d = [[[d] * modelparams.BANDS for d in delay]]
     pump = [[ICP, ICP]]
     return dict(scalars=scalars, line_v=line_v, line_t=[25.0], line_d=line_d, pump_v=line_v,
-                pump_t=[25.0], pump_up=pump, pump_down=pump, pump_leak=[[0.0, 0.0]], pump_pulse=[PULSE])
+                pump_t=[25.0], pump_up=pump, pump_down=pump, pump_leak=[[leak, leak]], pump_pulse=[pulse])
 
 
-def step_run(workdir, step_fs, latency=LATENCY):
-    figures = modelrun.run("model_step_tb", known_params(latency), workdir,
+def step_run(workdir, step_fs, latency=LATENCY, params=None):
+    figures = modelrun.run("model_step_tb", params or known_params(latency), workdir,
                            dict(band=100, vstart=V0, period_fs=PERIOD_FS, cycles=260, step_fs=step_fs,
                                 step_cycle=STEP_CYCLE, out="step.csv"))
     with open(Path(workdir) / "step.csv") as handle:
@@ -51,21 +51,45 @@ def test_period_step_slope_and_recovery(tmp_path, step_fs, sign):
     assert figures["cycles"] == 260
     assert len(rows) == 260
 
-    # vctrl moves by Icp T / Cf a cycle, against the step
+    # vctrl moves by Icp tau / Cf a cycle, against the step
     period = (PERIOD_FS + step_fs) * 1e-15
     vctrl = np.array([float(row["vctrl"]) for row in rows])
     start = STEP_CYCLE + LATENCY + 5
     slope = (vctrl[start + 30] - vctrl[start]) / 30
-    assert slope == pytest.approx(sign * ICP * period / CF, rel=5e-3)
+    assert slope == pytest.approx(sign * ICP * PULSE / CF, rel=5e-3)
 
-    # the error closes at Kd Icp T / Cf a cycle: 2 ps in about 50 cycles, plus the latency
+    # the error closes at Kd Icp tau / Cf a cycle: 2 ps in about 50 cycles, plus the latency
     late = [int(row["late"]) for row in rows]
     after = late[STEP_CYCLE:]
     settled = int(sign < 0)
     assert all(value != settled for value in after[:40])
     recovery = next(k for k, value in enumerate(after) if value == settled)
-    expected = abs(step_fs) * 1e-15 / (KD * ICP * period / CF) + LATENCY
+    expected = abs(step_fs) * 1e-15 / (KD * ICP * PULSE / CF) + LATENCY
     assert abs(recovery - expected) <= 4
+
+
+@pytest.mark.parametrize("pulse, charged", [(100e-12, 100e-12), (500e-12, 0.5 * (PERIOD_FS + 2000) * 1e-15)])
+def test_pulse_cut_by_rising_tap0(tmp_path, pulse, charged):
+    # a pulse longer than tap0's low time ends at the next rising edge
+    _, rows = step_run(tmp_path, 2000, params=known_params(pulse=pulse))
+    vctrl = np.array([float(row["vctrl"]) for row in rows])
+    start = STEP_CYCLE + LATENCY + 5
+    slope = (vctrl[start + 10] - vctrl[start]) / 10
+    assert slope == pytest.approx(-ICP * charged / CF, rel=2e-3)
+
+
+@pytest.mark.parametrize("pause_ns, leak", [(100, -2e-9), (20, 3e-9)])
+def test_pause_gives_leakage_and_one_pulse(tmp_path, pause_ns, leak):
+    pause_cycle = 150
+    figures = modelrun.run("model_step_tb", known_params(leak=leak), tmp_path,
+                           dict(band=100, vstart=V0, period_fs=PERIOD_FS, cycles=200, out="pause.csv",
+                                pause_fs=pause_ns * 1000000, pause_cycle=pause_cycle))
+    assert figures["cycles"] == 200
+    rows = list(csv.DictReader(open(tmp_path / "pause.csv")))
+    assert float(rows[pause_cycle]["period_s"]) == pytest.approx(PERIOD_FS * 1e-15 + pause_ns * 1e-9)
+    change = float(rows[pause_cycle + 1]["vctrl"]) - float(rows[pause_cycle]["vctrl"])
+    leakage = leak * (PERIOD_FS * 1e-15 + pause_ns * 1e-9) / CF
+    assert abs(change - leakage) == pytest.approx(ICP * PULSE / CF, rel=1e-3)
 
 
 def test_error_and_delay_columns(tmp_path):

@@ -13,12 +13,21 @@ control voltage v[n] and the temperature at edge n set the delay of that edge:
     D[n] = D(b, v[n], temp) + tap_offset          line table, linear in v and temp, clamped at its ends
     e[n] = D[n] - T[n]                            t(tap16, n) - t(tap0, n+1), the port error_s
     s[n] = late when e[n] + noise > pd_offset     decided at edge n+1
-    v[n+1] = v[n] + I · T[n] / Cf                 clamped to [0, vdd]
+    W[n] = min(pump_pulse(temp), (1 - rx_duty) · T[n])
+    v[n+1] = v[n] + (I · W[n] + pump_leak(v) · T[n]) / Cf      clamped to [0, vdd]
 
-The pump current in cycle n follows the decision about cycle n - L, where L is `pd_latency`. It is
-`pump_up(v)` for a late decision and `-pump_down(v)` for an early one while cp_en is high. With cp_en
-low it is `pump_leak(v)`, and under a preset (pre = 1, 2, 3) vctrl is set to vpf, vpm or vps at the
-next edge. L = 1 is the fastest loop that can be built, since the decision about cycle n - 1 only
+The pump steers its current into vctrl only during the pulse that pgen makes after each falling
+tap0 edge, so a cycle carries one pulse of charge I · W. The pulse lasts `pump_pulse` unless the next
+rising tap0 edge cuts it short, which is why W is the smaller of the two. `pump_pulse` is the charge
+per cycle divided by the DC current at the same vctrl, so it also takes in the pump's switching
+edges. Leakage reaches Cf for the whole cycle. I in cycle n follows the decision about cycle n - L,
+where L is `pd_latency`. It is `pump_up(v)` for a late decision and `-pump_down(v)` for an early one
+while cp_en is high. With cp_en low only the leakage term is left, and under a preset (pre = 1, 2, 3)
+vctrl is set to vpf, vpm or vps at the next edge.
+
+The loop step is therefore δ = Kd · Icp · W / Cf, not Kd · Icp · T / Cf as before pgen. At 1.5 GHz
+and tt the pulse is near 127 ps of a 667 ps period (pgen alone), so the same Icp moves vctrl about
+five times less per cycle. L = 1 is the fastest loop that can be built, since the decision about cycle n - 1 only
 exists at edge n. For example, with L = 2 a period step at cycle 100 gives its first early decision
 about cycle 100, and vctrl first moves in cycle 102, so v[103] is the first value that differs.
 
@@ -64,8 +73,9 @@ When the input stops, tap0 stops with it after its high time. A cycle more than 
 the one before is taken as a gap. Its period (the port period_s, which the detector and pump use)
 is the whole gap, but its high time is taken from the cycle before, so tap0 toggles again from the
 first edge back. For example, after a 3 us stop at 1.5 GHz the first cycle back has D/T far under
-`pd_low_edge`, so it reads late, and the pump integrates its leakage over the 3 us unless a preset
-holds vctrl.
+`pd_low_edge`, so it reads late. The pump integrates its leakage over the 3 us and adds the one pulse
+that followed the last falling tap0 edge before the stop, unless a preset holds vctrl. The pump
+stops with the input, so nothing else reaches Cf during a pause.
 
 The model holds D flat past the ends of the line table, where the loop has no gain. A set whose
 table stops short of the window can then lose lock for reasons the circuit does not have, so a lock
@@ -84,6 +94,10 @@ garbled entry, an index outside the stated table size and a grid that is not asc
 starts at a word that begins with `#`, so `vdd 0.7 # supply` is read and `vdd 0.7#supply` is
 rejected. The model takes at most 32 vctrl points and 8 temperatures a table, and `pd_latency` must be
 a whole number from 1 to 8.
+
+`pump_pulse J` holds the pulse width in seconds at each temperature of `pump_t`, interpolated
+linearly and held at the ends like the current tables. Every set needs it, and both readers stop on
+a width that is missing, garbled or not positive.
 
 The supply entries are `rx_vdd_sens` and `tap_vdd_sens` in s/V and `line_vdd_sens` in 1/V, relative
 to D. They come all three or none, because the sets in tests/cases were measured before the supply
