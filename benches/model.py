@@ -38,6 +38,7 @@ def measure(workdir, header, netlist, vdd, passives):
     line_v = blocks.line_levels(levels)
     pump_v = np.linspace(levels["vlo"], levels["vhi"], blocks.PUMP_POINTS)
     pump_t = line_t
+    pulse_index = int(np.argmin(abs(pump_v - levels["vpm"])))
 
     # first pass: chains, pump, detector, comparators, receiver
     chains, pumps = {}, {}
@@ -45,6 +46,8 @@ def measure(workdir, header, netlist, vdd, passives):
         for deck, key in blocks.chain_decks(workdir, f"t{temp:+.0f}", headers[temp], netlist, line_v).items():
             chains[deck] = (temp,) + key
         pumps[temp] = f"pump_t{temp:+.0f}"
+    pulses = {temp: blocks.pulse_deck(workdir, f"pulse_t{temp:+.0f}", headers[temp], netlist, pump_v[pulse_index],
+                                      temp, line.PERIOD) for temp in pump_t}
     detector = blocks.pd_deck(workdir, header, netlist)
     _, segments, _ = blocks.cmp_schedule(levels)
     receiver = blocks.rx_deck(workdir, header, netlist, levels, line.PERIOD)
@@ -55,6 +58,7 @@ def measure(workdir, header, netlist, vdd, passives):
     jobs += [(blocks.run_wave, deck) for deck in order]
     jobs += [(lambda name, temp=temp: blocks.run_pump(workdir, name, headers[temp], netlist, pump_v, temp), name)
              for temp, name in pumps.items()]
+    jobs += [(blocks.run_wave, deck) for deck in pulses.values()]
     jobs.append((blocks.run_wave, receiver))
     pool = ThreadPoolExecutor(max_workers=blocks.WORKERS)
     try:
@@ -139,6 +143,20 @@ def measure(workdir, header, netlist, vdd, passives):
                 f"{pump_down[j, i] * 1e9:.3f} nA, leakage {pump_leak[j, i] * 1e12:+.2f} pA")
     mismatch = blocks.pump_mismatch(pump_up.ravel(), pump_down.ravel())
 
+    # pulse width: charge per cycle over the DC current at the same vctrl
+    pump_pulse = np.zeros(len(pump_t))
+    pulse_cpu = 0.0
+    for j, temp in enumerate(pump_t):
+        t, v = dllmeas.read_wrdata(pulses[temp].with_suffix(".txt"))
+        found = blocks.pulse_figures(t, v, vdd, line.PERIOD, pump_up[j, pulse_index], pump_down[j, pulse_index])
+        pump_pulse[j] = found["pulse"]
+        pulse_cpu += done[pulses[temp]][1]
+        log(f"pump pulse at {temp:g} C, vctrl {pump_v[pulse_index]:.4f} V (vpm {levels['vpm']:.4f} V), 1.5 GHz: "
+            f"{found['charge_up'] * 1e18:.3f} aC up and {found['charge_down'] * 1e18:.3f} aC down a cycle against "
+            f"{pump_up[j, pulse_index] * 1e9:.2f} and {pump_down[j, pulse_index] * 1e9:.2f} nA DC, so pump_pulse "
+            f"{pump_pulse[j] * PS:.2f} ps; pgen's output above vdd/2 for {found['pgen_width'] * PS:.1f} ps")
+    log(f"pump pulse runs: {pulse_cpu:.1f} CPU s")
+
     # detector, comparators, receiver, filter
     pd = blocks.pd_figures(done[detector][0], line.PERIOD)
     log(f"detector: offset {pd['pd_offset'] * PS:+.3f} ps at the pins, window {pd['pd_low_edge']:.3f}T to "
@@ -173,8 +191,31 @@ def measure(workdir, header, netlist, vdd, passives):
                # set from the jitter estimate in main()
                "timing_noise_rms": 0.0, "noise_seed": 1}
     tables = {"line_v": line_v, "line_t": line_t, "line_d": line_d, "pump_v": pump_v, "pump_t": pump_t,
-              "pump_up": pump_up, "pump_down": pump_down, "pump_leak": pump_leak}
-    return scalars, tables, {"pump_mismatch_pct": mismatch}
+              "pump_up": pump_up, "pump_down": pump_down, "pump_leak": pump_leak, "pump_pulse": pump_pulse}
+    return scalars, tables, {"pump_mismatch_pct": mismatch, "pulse_cpu_s": pulse_cpu}
+
+
+PUMP_PORTS = re.compile(r"(?im)^\.subckt\s+cp\s+late\s+pulse\s+en\s+(.*)$")
+
+
+def noise_netlist(netlist, workdir):
+    """The netlist for the jitter estimate. Its control deck wires the pump without the pulse pin,
+    so while it does, the pump is wrapped with the pulse held high, which is the static steering
+    that its DC and .noise runs assume."""
+    if "xcp late en pre1 pre0" not in Path(noise.__file__).read_text():
+        return netlist
+    text = Path(netlist).read_text()
+    found = PUMP_PORTS.findall(text)
+    if len(found) != 1:
+        raise BenchError("the netlist has no pump with a pulse pin to wrap for the jitter estimate")
+    rest = found[0].split()
+    wrapped = PUMP_PORTS.sub(lambda match: f".subckt cp_pulsed late pulse en {match.group(1)}", text)
+    wrapped += "\n".join(["", "* pump with its pulse held high, for the jitter estimate's control deck",
+                          f".subckt cp late en {' '.join(rest)}",
+                          f"xpulsed late {rest[-2]} en {' '.join(rest)} cp_pulsed", ".ends cp", ""])
+    path = Path(workdir) / "cells_noise.spice"
+    path.write_text(wrapped)
+    return path
 
 
 def commit_name():
@@ -208,6 +249,10 @@ def main():
 
     scalars, tables, figures = measure(workdir, header, netlist, vdd, passives)
     print(f"pump_mismatch_pct = {figures['pump_mismatch_pct']:.4g}")
+    pulse_at = float(np.interp(corner_temp, tables["pump_t"], tables["pump_pulse"]))
+    print(f"pump_pulse_ps = {pulse_at * PS:.4g}")
+    for temp, width in zip(tables["pump_t"], tables["pump_pulse"]):
+        log(f"pump_pulse at {temp:g} C: {width * PS:.2f} ps")
     header_lines = [f"model parameters from the model bench (benches/model.py) at corner {corner}",
                     f"commit {commit}, transistor schematics, vdd {vdd} V, {corner_temp:g} C",
                     "line_d and pump tables at -40 and 125 C, other entries at the corner's temperature"]
@@ -219,7 +264,8 @@ def main():
     modelparams.read(quiet)
 
     def noisy():
-        jitter, sigma_e = noise.estimate(workdir, header, netlist, scalars, tables, corner_temp, vdd,
+        jitter, sigma_e = noise.estimate(workdir, header, noise_netlist(netlist, workdir), scalars, tables,
+                                         corner_temp, vdd,
                                          f"model bench at {corner}, commit {commit}, transistor schematics")
         params = workdir / "model.params"
         modelparams.write(params, dict(scalars, timing_noise_rms=sigma_e), **tables,
