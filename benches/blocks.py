@@ -351,7 +351,9 @@ PULSE_CYCLES = 5
 PULSE_SETTLE = 2
 PULSE_START = 50e-12
 PULSE_STEP = 5e-12
-PULSE_PROBES = ["v(tap0)", "v(pulse)", "v(late)", "i(vforce)"]
+PULSE_PROBES = ["v(ck0)", "v(tap0)", "v(pulse)", "v(late)", "i(vforce)"]
+# pgen alone starts its pulse about 25 ps after tap0 falls
+PGEN_START = 25e-12
 
 PULSE_CIRCUIT = """* logic sources through inverter pairs
 .subckt pulse_drive in out vdd vss
@@ -447,6 +449,11 @@ def pulse_figures(t, v, vdd, period, up, down, start=PULSE_START, cycles=PULSE_C
     rise = dllmeas.crossings(t, v["v(pulse)"], vdd / 2, "rise")
     widths = [float(high[high > r][0] - r) for r in rise[rise > start + settle * period] if np.any(high > r)]
     figures["pgen_width"] = float(np.mean(widths)) if widths else float("nan")
+    falls = dllmeas.crossings(t, v["v(ck0)"], vdd / 2, "fall")
+    leads = [float(r - falls[falls < r][-1]) for r in rise[rise > start + settle * period] if np.any(falls < r)]
+    if not leads or not all(0 < lead < period / 2 for lead in leads):
+        raise BenchError("the pulses do not follow the falling ck0 edges within half a period")
+    figures["pulse_start"] = float(np.mean(leads))
     return figures
 
 
@@ -542,7 +549,7 @@ def pd_deck(workdir, header, netlist, edge_steps=5, offset_steps=9):
     return deck
 
 
-def pd_figures(text, period):
+def pd_figures(text, period, pulse_start=PGEN_START, duty=0.5):
     """Offset, latency and window edges of the detector from its deck's log."""
     expected = {"pd_low_lo_late": 1, "pd_low_hi_late": 0, "pd_high_lo_late": 1, "pd_high_hi_late": 0,
                 "pd_offset_lo_late": 0, "pd_offset_hi_late": 1}
@@ -557,7 +564,7 @@ def pd_figures(text, period):
         "pd_low_edge": echoed(text, "pd_low_edge"),
         "pd_high_edge": echoed(text, "pd_high_edge"),
         "pd_decision_delay": delay,
-        "pd_latency": latency_cycles(delay, period),
+        "pd_latency": latency_cycles(delay, period, pulse_start, duty),
     }
     if not 0 < figures["pd_low_edge"] < 1 < figures["pd_high_edge"] < 2:
         raise BenchError(f"detector window edges {figures['pd_low_edge']:.3f} and {figures['pd_high_edge']:.3f} "
@@ -565,17 +572,20 @@ def pd_figures(text, period):
     return figures
 
 
-def latency_cycles(delay, period):
-    """The model's pd_latency: cycles from the edge that a decision is about to the first edge whose
-    whole flight sees it, less one.
+def latency_cycles(delay, period, pulse_start=PGEN_START, duty=0.5):
+    """The model's pd_latency: the model's pump acts in cycle n on the decision about cycle n - L.
 
-    The decision on edge n is taken at edge n+1 of tap0 and settles `delay` later, so the first
-    edge launched after it is n + 1 + ceil(delay / T). The model's pump acts on the decision about
-    cycle n - L in cycle n, so that edge is n + 1 + L.
+    The decision about cycle n is taken at input edge n+1 and settles `delay` later. The pump
+    only moves vctrl during the pulse after the falling tap0 edge, duty * period after edge n+1
+    and pulse_start on from the falling ck0 edge (tap buffer 0 and pgen). A decision that settles
+    before the pulse starts reaches vctrl in cycle n+1 (L = 1), and each period later moves it
+    one cycle on. The default pulse_start is pgen's own 25 ps without the tap buffer, which errs
+    towards the longer latency.
     """
-    if not (delay > 0 and period > 0):
-        raise BenchError("decision delay and period must be positive")
-    return int(np.ceil(delay / period))
+    if not (delay > 0 and period > 0 and pulse_start >= 0 and 0 < duty < 1):
+        raise BenchError("decision delay, period, pulse start and duty must be positive")
+    lead = duty * period + pulse_start
+    return 1 + max(0, int(np.ceil((delay - lead) / period)))
 
 
 # Window comparators

@@ -145,23 +145,34 @@ def measure(workdir, header, netlist, vdd, passives):
 
     # pulse width: charge per cycle over the DC current at the same vctrl
     pump_pulse = np.zeros(len(pump_t))
+    starts = np.zeros(len(pump_t))
     pulse_cpu = 0.0
     for j, temp in enumerate(pump_t):
         t, v = dllmeas.read_wrdata(pulses[temp].with_suffix(".txt"))
         found = blocks.pulse_figures(t, v, vdd, line.PERIOD, pump_up[j, pulse_index], pump_down[j, pulse_index])
         pump_pulse[j] = found["pulse"]
+        starts[j] = found["pulse_start"]
         pulse_cpu += done[pulses[temp]][1]
         log(f"pump pulse at {temp:g} C, vctrl {pump_v[pulse_index]:.4f} V (vpm {levels['vpm']:.4f} V), 1.5 GHz: "
             f"{found['charge_up'] * 1e18:.3f} aC up and {found['charge_down'] * 1e18:.3f} aC down a cycle against "
             f"{pump_up[j, pulse_index] * 1e9:.2f} and {pump_down[j, pulse_index] * 1e9:.2f} nA DC, so pump_pulse "
-            f"{pump_pulse[j] * PS:.2f} ps; pgen's output above vdd/2 for {found['pgen_width'] * PS:.1f} ps")
+            f"{pump_pulse[j] * PS:.2f} ps; pgen's output above vdd/2 for {found['pgen_width'] * PS:.1f} ps, from "
+            f"{found['pulse_start'] * PS:.1f} ps after the falling ck0")
     log(f"pump pulse runs: {pulse_cpu:.1f} CPU s")
 
     # detector, comparators, receiver, filter
-    pd = blocks.pd_figures(done[detector][0], line.PERIOD)
+    t, v = dllmeas.read_wrdata(receiver.with_suffix(".txt"))
+    rx_duty = blocks.duty(t, v["v(rxo)"], vdd, line.PERIOD)
+    pulse_start = float(np.interp(float(env("SIGNOFF_TEMP")), pump_t, starts))
+    pd = blocks.pd_figures(done[detector][0], line.PERIOD, pulse_start, rx_duty)
+    lead = rx_duty * line.PERIOD + pulse_start
     log(f"detector: offset {pd['pd_offset'] * PS:+.3f} ps at the pins, window {pd['pd_low_edge']:.3f}T to "
-        f"{pd['pd_high_edge']:.3f}T, decision delay {pd['pd_decision_delay'] * PS:.1f} ps, "
-        f"so latency {pd['pd_latency']} cycles")
+        f"{pd['pd_high_edge']:.3f}T, decision delay {pd['pd_decision_delay'] * PS:.1f} ps against "
+        f"{lead * PS:.1f} ps to the pump's pulse (duty {rx_duty:.3f} of 1.5 GHz, pulse {pulse_start * PS:.1f} ps "
+        f"after the falling ck0), so latency {pd['pd_latency']} cycles")
+    for freq in (1.2e9, 1.8e9):
+        log(f"detector at {freq / 1e9:g} GHz: latency {blocks.latency_cycles(pd['pd_decision_delay'], 1 / freq, pulse_start, rx_duty)}"
+            " cycles by the same rule")
     wave, careful = done["window"]
     if careful:
         log("window: the run from the operating point stopped with a time step too small, so the "
@@ -171,8 +182,6 @@ def measure(workdir, header, netlist, vdd, passives):
     low_threshold, low_sense = blocks.comparator(t, v["v(clk)"], v["v(vctrl)"], v["v(cmp_lo)"], vdd, segments[1])
     log(f"comparators: cmp_hi changes at {high_threshold:.4f} V, sense {high_sense:+d}; "
         f"cmp_lo at {low_threshold:.4f} V, sense {low_sense:+d}")
-    t, v = dllmeas.read_wrdata(receiver.with_suffix(".txt"))
-    rx_duty = blocks.duty(t, v["v(rxo)"], vdd, line.PERIOD)
     cf = blocks.filter_capacitance(Path(netlist).read_text(), passives)
     supply, slopes, delays = blocks.supply_entries(supplies, vdd, line.PERIOD)
     log(f"supply at {supply_temp:g} C, band {supply_band}, vctrl {levels['vpm']:.4f} V, per 10 mV: "

@@ -28,7 +28,10 @@ vctrl is set to vpf, vpm or vps at the next edge.
 The loop step is therefore δ = Kd · Icp · W / Cf, not Kd · Icp · T / Cf as before pgen. At 1.5 GHz
 and tt the pulse is near 127 ps of a 667 ps period (pgen alone), so the same Icp moves vctrl about
 five times less per cycle. L = 1 is the fastest loop that can be built, since the decision about cycle n - 1 only
-exists at edge n. For example, with L = 2 a period step at cycle 100 gives its first early decision
+exists at edge n. The model bench sets L from the detector's decision delay. The decision about
+cycle n settles that long after edge n+1, and the pump's pulse starts rx_duty · T after the same edge
+plus the delay of tap buffer 0 and pgen from the falling ck0 edge, which the pulse run measures. A
+decision that settles before the pulse starts gives L = 1, and each further period adds one. For example, with L = 2 a period step at cycle 100 gives its first early decision
 about cycle 100, and vctrl first moves in cycle 102, so v[103] is the first value that differs.
 
 The core supply enters through the port `supply_ripple_v`, the supply less the parameter file's
