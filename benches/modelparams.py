@@ -81,6 +81,13 @@ def _pulse(values, size):
     return pulse
 
 
+def line_delay(line_v, delays, v):
+    """D at v from one band's column of the line table, as the model reads it: ln D linear in v,
+    held at the ends."""
+    line_v = np.asarray(line_v, dtype=float)
+    return np.exp(np.interp(v, line_v, np.log(np.asarray(delays, dtype=float))))
+
+
 def write(path, scalars, line_v, line_t, line_d, pump_v, pump_t, pump_up, pump_down, pump_leak,
           header=(), pump_pulse=None):
     """Write a parameter file. header lines go first as comments."""
@@ -95,6 +102,8 @@ def write(path, scalars, line_v, line_t, line_d, pump_v, pump_t, pump_up, pump_d
     pump_v = _grid(pump_v, "pump_v")
     pump_t = _grid(pump_t, "pump_t")
     line_d = _table(line_d, (line_t.size, line_v.size, BANDS), "line_d")
+    if np.any(line_d <= 0):
+        raise ParamError("line_d must be positive, since the model interpolates ln D")
     pump = {name: _table(values, (pump_t.size, pump_v.size), name)
             for name, values in (("pump_up", pump_up), ("pump_down", pump_down),
                                  ("pump_leak", pump_leak))}
@@ -210,6 +219,8 @@ def read(path):
     result["line_v"] = _grid(_collect(entries, "line_v", (line_nv,)), "line_v")
     result["line_t"] = _grid(_collect(entries, "line_t", (line_nt,)), "line_t")
     result["line_d"] = _collect(entries, "line_d", (line_nt, line_nv, BANDS))
+    if np.any(result["line_d"] <= 0):
+        raise ParamError("line_d must be positive, since the model interpolates ln D")
     result["pump_v"] = _grid(_collect(entries, "pump_v", (pump_nv,)), "pump_v")
     result["pump_t"] = _grid(_collect(entries, "pump_t", (pump_nt,)), "pump_t")
     for name in ("pump_up", "pump_down", "pump_leak"):

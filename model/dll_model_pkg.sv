@@ -359,6 +359,10 @@ package dll_model_pkg;
 
     // values the model cannot run on
     if (!(vdd > 0.0) || !(cf > 0.0)) $fatal(1, "parameters: vdd and cf must be positive");
+    for (int j = 0; j < line_nt; j++)
+      for (int i = 0; i < line_nv; i++)
+        for (int b = 0; b < BANDS; b++)
+          if (!(line_d[j][i][b] > 0.0)) $fatal(1, "parameters: line_d %0d %0d %0d is not positive", j, i, b);
     if (pd_latency != real'(int'(pd_latency)) || pd_latency < 1 || pd_latency > 8)
       $fatal(1, "parameters: pd_latency = %g must be a whole number of cycles from 1 to 8", pd_latency);
     if (!(pd_low_edge > 0.0 && pd_low_edge < 1.0 && pd_high_edge > 1.0 && pd_high_edge < 2.0))
@@ -374,7 +378,9 @@ package dll_model_pkg;
   // Interpolation reads the arrays directly, because a function call per grid point made the
   // model three times slower in Icarus.
 
-  // D(b, v, temp): linear in v and temp, clamped at the table ends
+  // D(b, v, temp): ln D linear in v, D linear in temp, clamped at the table ends. The starve device
+  // is near threshold at the slow end, where D bends like an exponential in v, so a straight
+  // line in D between five levels would spread the steep part over the whole bottom segment.
   function automatic real line_delay(int band, real v, real temp);
     int i = 0;
     int j = 0;
@@ -392,10 +398,10 @@ package dll_model_pkg;
       wt = wt < 0.0 ? 0.0 : wt > 1.0 ? 1.0 : wt;
     end
     low = line_d[j][i][band];
-    if (wv > 0.0) low = low + wv * (line_d[j][i + 1][band] - low);
+    if (wv > 0.0) low = low * $exp(wv * $ln(line_d[j][i + 1][band] / low));
     if (wt == 0.0) return low;
     high = line_d[j + 1][i][band];
-    if (wv > 0.0) high = high + wv * (line_d[j + 1][i + 1][band] - high);
+    if (wv > 0.0) high = high * $exp(wv * $ln(line_d[j + 1][i + 1][band] / high));
     return low + wt * (high - low);
   endfunction
 

@@ -143,6 +143,7 @@ def test_grid_not_ascending(written):
     ("pump_pulse", lambda d: [d[0], 0.0, d[2]]),
     ("pump_pulse", lambda d: [d[0], -d[1], d[2]]),
     ("pump_pulse", lambda d: None),
+    ("line_d", lambda d: -np.asarray(d)),
 ])
 def test_wrong_table_size_on_write(tmp_path, name, change):
     arguments = example()

@@ -29,7 +29,8 @@ def known_params(latency=LATENCY, pulse=PULSE, leak=0.0):
                    cmp_hi_threshold=0.6, cmp_hi_sense=1, cmp_lo_threshold=0.3, cmp_lo_sense=-1,
                    pd_latency=latency, pd_low_edge=0.53, pd_high_edge=1.49, rx_duty=0.5, noise_seed=1)
     line_v = [0.3, 0.6]
-    delay = [PERIOD_FS * 1e-15 - KD * (v - V0) for v in line_v]
+    # ln D is linear in v, as the model interpolates it, with dD/dv = -KD at V0
+    delay = [PERIOD_FS * 1e-15 * np.exp(-KD / (PERIOD_FS * 1e-15) * (v - V0)) for v in line_v]
     line_d = [[[d] * modelparams.BANDS for d in delay]]
     pump = [[ICP, ICP]]
     return dict(scalars=scalars, line_v=line_v, line_t=[25.0], line_d=line_d, pump_v=line_v,
@@ -96,7 +97,8 @@ def test_error_and_delay_columns(tmp_path):
     _, rows = step_run(tmp_path, 2000)
     row = rows[STEP_CYCLE]
     error = float(row["error_s"])
-    assert error == pytest.approx(float(row["delay_s"]) - float(row["period_s"]), abs=2e-18)
+    # the CSV keeps seven digits, 0.1 fs of D
+    assert error == pytest.approx(float(row["delay_s"]) - float(row["period_s"]), abs=1e-16)
     assert float(row["period_s"]) == pytest.approx((PERIOD_FS + 2000) * 1e-15)
     assert error == pytest.approx(-2e-12, abs=0.3e-12)
 
@@ -231,7 +233,7 @@ def banded_params(delay_at_vpm):
     """Known line with D = delay_at_vpm(b) at V0, Kd as above."""
     params = known_params()
     bands = np.arange(modelparams.BANDS)
-    params["line_d"] = [[delay_at_vpm(bands) - KD * (v - V0) for v in params["line_v"]]]
+    params["line_d"] = [[delay_at_vpm(bands) * np.exp(-KD / delay_at_vpm(bands) * (v - V0)) for v in params["line_v"]]]
     return params
 
 
@@ -254,3 +256,17 @@ def test_lock_fails_when_line_too_short(tmp_path):
     assert figures["fail"] == 1
     assert figures["lock_cycles"] == 8000
     assert figures["fail_cycle"] < 4000
+
+
+@pytest.mark.parametrize("vstart, expected", [(0.45, 0.6e-9 * np.sqrt(2)), (0.375, 0.6e-9 * 2 ** 0.75),
+                                              (0.25, 1.2e-9)])
+def test_line_interpolates_ln_delay(tmp_path, vstart, expected):
+    # D halves from 0.3 to 0.6 V; a straight line in D would give 0.9 ns at 0.45 V
+    params = known_params()
+    params["line_d"] = [[[1.2e-9] * modelparams.BANDS, [0.6e-9] * modelparams.BANDS]]
+    params["pump_up"] = params["pump_down"] = [[1e-18, 1e-18]]
+    modelrun.run("model_step_tb", params, tmp_path,
+                 dict(band=7, vstart=vstart, period_fs=PERIOD_FS, cycles=8, out="line.csv"))
+    rows = list(csv.DictReader(open(tmp_path / "line.csv")))
+    assert float(rows[2]["delay_s"]) == pytest.approx(expected, rel=1e-6)
+    assert modelparams.line_delay([0.3, 0.6], [1.2e-9, 0.6e-9], vstart) == pytest.approx(expected, rel=1e-12)

@@ -10,7 +10,7 @@ model bench measures at a corner.
 Cycle n runs from input edge n to edge n+1, and T[n] is its length. The band code b = 16c + f, the
 control voltage v[n] and the temperature at edge n set the delay of that edge:
 
-    D[n] = D(b, v[n], temp) + tap_offset          line table, linear in v and temp, clamped at its ends
+    D[n] = D(b, v[n], temp) + tap_offset          line table, ln D linear in v, D linear in temp, clamped at its ends
     e[n] = D[n] - T[n]                            t(tap16, n) - t(tap0, n+1), the port error_s
     s[n] = late when e[n] + noise > pd_offset     decided at edge n+1
     W[n] = min(pump_pulse(temp), (1 - rx_duty) · T[n])
@@ -33,6 +33,13 @@ cycle n settles that long after edge n+1, and the pump's pulse starts rx_duty ·
 plus the delay of tap buffer 0 and pgen from the falling ck0 edge, which the pulse run measures. A
 decision that settles before the pulse starts gives L = 1, and each further period adds one. For example, with L = 2 a period step at cycle 100 gives its first early decision
 about cycle 100, and vctrl first moves in cycle 102, so v[103] is the first value that differs.
+
+The line table has five vctrl levels from 3 mV under vlo to 3 mV over vhi. At the window's slow end
+the line is 55 to 65 % starved through a device near threshold, so D bends there like an exponential
+in v, and a straight line in D through the bottom segment would give the slow end a Kd averaged
+over the whole segment. The model therefore interpolates ln D between levels, which follows such a
+bend and costs no transistor runs. More levels would have cost a set of chain decks each at both
+temperatures.
 
 The core supply enters through the port `supply_ripple_v`, the supply less the parameter file's
 vdd. It defaults to 0, so a testbench that leaves it open runs at the nominal supply. The model
