@@ -258,6 +258,13 @@ def main():
 
     scalars, tables, figures = measure(workdir, header, netlist, vdd, passives)
     print(f"pump_mismatch_pct = {figures['pump_mismatch_pct']:.4g}")
+    points = lock_points(dict(scalars=scalars, **tables))
+    for name, point in zip(("step_min_ps", "step_max_ps"), step_extremes(points)):
+        print(f"{name} = {point['step'] * PS:.4g}")
+        log(f"{name} at band {point['band']}, vctrl {point['vctrl']:.4f} V, {point['freq'] / 1e9:g} GHz, "
+            f"{point['temp']:g} C, pump {point['direction']}: Kd {point['kd'] * 1e9:.3f} ps/mV, Icp "
+            f"{point['icp'] * 1e9:.2f} nA")
+    log(f"{len(points) // 2} lock points over 1.2, 1.5 and 1.8 GHz at both temperatures")
     pulse_at = float(np.interp(corner_temp, tables["pump_t"], tables["pump_pulse"]))
     print(f"pump_pulse_ps = {pulse_at * PS:.4g}")
     for temp, width in zip(tables["pump_t"], tables["pump_pulse"]):
@@ -304,6 +311,75 @@ WINDOW_POINTS = (0.25, 0.5)
 MODEL_CHECK = re.compile(r"^ERROR: \S*/model/\w+\.sv:\d+: (.+)$", re.M)
 NO_LOCK = {"no lock in": "no lock within the cycle limit before the ramp",
            "dll_ctrl failed": "dll_ctrl raised fail before or during the ramp"}
+
+
+# the usable window lies this far inside the comparators' window at each end
+WINDOW_MARGIN = 0.010
+
+
+def lock_points(params, frequencies=FREQUENCIES, margin=WINDOW_MARGIN):
+    """Every lock point that the set allows: each band whose D over the usable window contains T,
+    at each temperature of the line table, with vctrl where D = T and the step there.
+
+    D is read as the model reads it (ln D linear in vctrl), so Kd is the slope of that segment at
+    D = T. The step is Kd * Icp * pump_pulse / Cf with the pump's up and down currents in turn,
+    interpolated to the line table's temperature.
+    """
+    missing = [name for name in ("line_v", "line_t", "line_d", "pump_v", "pump_t", "pump_up", "pump_down",
+                                 "pump_pulse") if name not in params]
+    if missing:
+        raise BenchError(f"the set has no {', '.join(missing)}")
+    scalars = params["scalars"]
+    line_v = np.asarray(params["line_v"], dtype=float)
+    table = np.asarray(params["line_d"], dtype=float)
+    low, high = scalars["vlo"] + margin, scalars["vhi"] - margin
+    if not low < high:
+        raise BenchError("the usable window is empty")
+    if np.any(table <= 0) or np.any(np.diff(table, axis=1) >= 0):
+        raise BenchError("the line table must be positive and fall with vctrl at every band")
+    pump_t = np.asarray(params["pump_t"], dtype=float)
+    pump_v = np.asarray(params["pump_v"], dtype=float)
+    for name in ("pump_up", "pump_down", "pump_pulse"):
+        if not np.all(np.asarray(params[name], dtype=float) > 0):
+            raise BenchError(f"{name} must be positive")
+    points = []
+    for j, temp in enumerate(params["line_t"]):
+        logs = np.log(table[j])
+        usable = [modelparams.line_delay(line_v, table[j, :, band], [low, high]) for band in range(512)]
+        width = float(np.interp(temp, pump_t, params["pump_pulse"]))
+        for freq in frequencies:
+            period = 1 / freq
+            for band in range(512):
+                slow, fast = usable[band]
+                if not fast <= period <= slow:
+                    continue
+                i = int(np.searchsorted(-table[j, :, band], -period)) - 1
+                i = min(max(i, 0), line_v.size - 2)
+                slope = (logs[i + 1, band] - logs[i, band]) / (line_v[i + 1] - line_v[i])
+                vctrl = line_v[i] + (np.log(period) - logs[i, band]) / slope
+                kd = -period * slope
+                for name in ("pump_up", "pump_down"):
+                    current = np.array([np.interp(vctrl, pump_v, row) for row in np.asarray(params[name])])
+                    icp = float(np.interp(temp, pump_t, current))
+                    points.append({"band": band, "vctrl": float(vctrl), "freq": freq, "temp": float(temp),
+                                   "kd": float(kd), "icp": icp, "direction": name[5:],
+                                   "step": float(kd * icp * width / scalars["cf"])})
+    if not points:
+        raise BenchError("no band reaches D = T inside the usable window at any frequency")
+    missing = [freq for freq in frequencies if not any(point["freq"] == freq for point in points)]
+    if missing:
+        raise BenchError(f"no band locks {missing[0] / 1e9:g} GHz inside the usable window")
+    return points
+
+
+def step_extremes(points):
+    """The lock points with the smallest and the largest step."""
+    if not points:
+        raise BenchError("no lock points")
+    steps = [point["step"] for point in points]
+    if not all(np.isfinite(steps)) or min(steps) <= 0:
+        raise BenchError("a lock point's step is not a positive number")
+    return min(points, key=lambda point: point["step"]), max(points, key=lambda point: point["step"])
 
 
 def model_jobs(corner_temp):

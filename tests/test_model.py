@@ -122,3 +122,66 @@ def test_noise_netlist_without_a_pulsed_pump_fails(tmp_path):
     if "xcp late en pre1 pre0" in Path(model.noise.__file__).read_text():
         with pytest.raises(model.BenchError):
             model.noise_netlist(netlist, tmp_path)
+
+
+# Lock points and steps
+
+import numpy as np  # noqa: E402
+
+STEP_CF = 1e-12
+STEP_SLOPE = 2.0   # ln D falls by 2 per volt
+
+
+def step_set(bands_at=lambda b: 500e-12 + 1e-12 * b, pulse=(150e-12, 100e-12), up=100e-9, down=80e-9):
+    """D = D0(b) exp(-2 (v - 0.45)), so Kd = 2 T at D = T; constant pump currents."""
+    line_v = np.array([0.30, 0.40, 0.50, 0.60])
+    bands = np.arange(512)
+    line_d = np.array([[bands_at(bands) * np.exp(-STEP_SLOPE * (v - 0.45)) for v in line_v]] * 2)
+    return {"scalars": {"vlo": 0.32, "vhi": 0.58, "cf": STEP_CF}, "line_v": line_v, "line_t": [-40.0, 125.0],
+            "line_d": line_d, "pump_v": [0.3, 0.6], "pump_t": [-40.0, 125.0],
+            "pump_up": [[up, up], [up, up]], "pump_down": [[down, down], [down, down]], "pump_pulse": list(pulse)}
+
+
+def test_steps_known_answer():
+    points = model.lock_points(step_set())
+    smallest, largest = model.step_extremes(points)
+    # Kd = 2 T, so the step grows as T squared, and the wider pulse is at -40 C
+    assert largest["step"] == pytest.approx(2 / 1.2e9 / 1.2e9 * 100e-9 * 150e-12 / STEP_CF, rel=1e-9)
+    assert (largest["freq"], largest["temp"], largest["direction"]) == (1.2e9, -40.0, "up")
+    assert smallest["step"] == pytest.approx(2 / 1.8e9 / 1.8e9 * 80e-9 * 100e-12 / STEP_CF, rel=1e-9)
+    assert (smallest["freq"], smallest["temp"], smallest["direction"]) == (1.8e9, 125.0, "down")
+    # the crossing of band 300 at 1.5 GHz: 800 ps exp(-2 (v - 0.45)) = 666.7 ps
+    point = next(p for p in points if p["band"] == 300 and p["freq"] == 1.5e9)
+    assert point["vctrl"] == pytest.approx(0.45 + np.log(800 / 666.6667) / 2, abs=1e-6)
+
+
+def test_steps_worst_in_both_orders():
+    forward = model.step_extremes(model.lock_points(step_set(pulse=(100e-12, 150e-12))))
+    assert (forward[0]["temp"], forward[1]["temp"]) == (-40.0, 125.0)
+    backward = model.step_extremes(model.lock_points(step_set(), frequencies=(1.8e9, 1.5e9, 1.2e9)))
+    assert (backward[0]["freq"], backward[1]["freq"]) == (1.8e9, 1.2e9)
+
+
+def test_usable_window_bounds_the_bands():
+    points = model.lock_points(step_set())
+    for point in points:
+        assert 0.33 - 1e-9 <= point["vctrl"] <= 0.57 + 1e-9
+    bands = {p["band"] for p in points if p["freq"] == 1.5e9 and p["temp"] == -40.0}
+    # D over the usable window: D0 exp(0.24) to D0 exp(-0.24)
+    expected = {b for b in range(512) if (500 + b) * np.exp(-0.24) <= 666.6667 <= (500 + b) * np.exp(0.24)}
+    assert bands == expected
+
+
+@pytest.mark.parametrize("change", ["short line", "rising line", "no pulse", "negative current"])
+def test_steps_bad_set_fails(change):
+    params = step_set()
+    if change == "short line":
+        params = step_set(bands_at=lambda b: np.full(b.shape, 300e-12))
+    if change == "rising line":
+        params["line_d"] = params["line_d"][:, ::-1, :]
+    if change == "no pulse":
+        del params["pump_pulse"]
+    if change == "negative current":
+        params = step_set(down=-80e-9)
+    with pytest.raises(model.BenchError):
+        model.step_extremes(model.lock_points(params))
