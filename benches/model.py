@@ -290,7 +290,11 @@ def main():
         log(f"parameters written to {quiet} and {params}")
         return jitter, params
 
-    model_figures(quiet, noisy, workdir, corner_temp)
+    # the slowest lock point of each frequency at the corner's temperature, for the bandwidth runs
+    here = lock_points(dict(scalars=scalars, **tables), temps=[corner_temp])
+    lowest = {freq: min((point for point in here if point["freq"] == freq), key=lambda point: point["vctrl"])
+              for freq in FREQUENCIES}
+    model_figures(quiet, noisy, workdir, corner_temp, lowest)
 
     usage_self = resource.getrusage(resource.RUSAGE_SELF)
     usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -317,13 +321,14 @@ NO_LOCK = {"no lock in": "no lock within the cycle limit before the ramp",
 WINDOW_MARGIN = 0.010
 
 
-def lock_points(params, frequencies=FREQUENCIES, margin=WINDOW_MARGIN):
+def lock_points(params, frequencies=FREQUENCIES, margin=WINDOW_MARGIN, temps=None):
     """Every lock point that the set allows: each band whose D over the usable window contains T,
     at each temperature of the line table, with vctrl where D = T and the step there.
 
     D is read as the model reads it (ln D linear in vctrl), so Kd is the slope of that segment at
     D = T. The step is Kd * Icp * pump_pulse / Cf with the pump's up and down currents in turn,
-    interpolated to the line table's temperature.
+    interpolated to the line table's temperature. temps gives other temperatures, at which the
+    line table is interpolated linearly, as in the model.
     """
     missing = [name for name in ("line_v", "line_t", "line_d", "pump_v", "pump_t", "pump_up", "pump_down",
                                  "pump_pulse") if name not in params]
@@ -342,8 +347,13 @@ def lock_points(params, frequencies=FREQUENCIES, margin=WINDOW_MARGIN):
     for name in ("pump_up", "pump_down", "pump_pulse"):
         if not np.all(np.asarray(params[name], dtype=float) > 0):
             raise BenchError(f"{name} must be positive")
+    line_t = np.asarray(params["line_t"], dtype=float)
+    if temps is not None:
+        table = np.array([[[np.interp(temp, line_t, table[:, i, band]) for band in range(512)]
+                           for i in range(line_v.size)] for temp in temps])
+        line_t = np.asarray(temps, dtype=float)
     points = []
-    for j, temp in enumerate(params["line_t"]):
+    for j, temp in enumerate(line_t):
         logs = np.log(table[j])
         usable = [modelparams.line_delay(line_v, table[j, :, band], [low, high]) for band in range(512)]
         width = float(np.interp(temp, pump_t, params["pump_pulse"]))
@@ -443,7 +453,24 @@ def lock_cycles(figures):
     return figures["lock_cycles"] if figures["fail"] == 0 else float(LOCK_LIMIT)
 
 
-def model_figures(quiet, noisy, workdir, corner_temp):
+def bandwidth_jobs(corner_temp, lowest, locks):
+    """Bandwidth runs at the slowest lock point of each frequency and at the point its start-up
+    locked in, which need the start-ups' results first."""
+    jobs = []
+    for freq in FREQUENCIES:
+        mhz = round(freq / 1e6)
+        jobs.append((f"bw_{mhz}_lowest", "model_bw_tb", {"freq_hz": freq, "temp_c": corner_temp,
+                                                          "vlock": f"{lowest[freq]['vctrl']:.6f}"}))
+        lock = locks[f"lock_{mhz}"]
+        if lock["fail"] == 0 and np.isfinite(lock["vctrl"]):
+            jobs.append((f"bw_{mhz}_startup", "model_bw_tb", {"freq_hz": freq, "temp_c": corner_temp,
+                                                               "vlock": f"{lock['vctrl']:.6f}"}))
+        else:
+            log(f"bandwidth at {mhz} MHz: no run at the start-up's lock point, since the start-up never locked")
+    return jobs
+
+
+def model_figures(quiet, noisy, workdir, corner_temp, lowest):
     """Model runs: every run but the bandwidth's on the noiseless parameters, started while noisy()
     makes the parameter file with the timing noise, which the bandwidth runs then use."""
     rundir = workdir / "model_runs"
@@ -459,6 +486,11 @@ def model_figures(quiet, noisy, workdir, corner_temp):
         jitter, params = estimate.result()
         futures.update({name: pool.submit(run_model, params, rundir, (name, top, plusargs))
                         for name, top, plusargs in jobs if top == "model_bw_tb"})
+        locks = {name: futures[name].result() for name, _, _ in jobs if name.startswith("lock_")}
+        extra = bandwidth_jobs(corner_temp, lowest, locks)
+        futures.update({name: pool.submit(run_model, params, rundir, (name, top, plusargs))
+                        for name, top, plusargs in extra})
+        jobs += extra
         results = {name: futures[name].result() for name, _, _ in jobs}
     for name, value in jitter.items():
         print(f"{name} = {value:.4g}")
@@ -494,6 +526,8 @@ def model_figures(quiet, noisy, workdir, corner_temp):
             log(f"bandwidth {name}: {bw['bandwidth_mhz']:.2f} MHz at band {bw['band']:.0f}, started at vctrl "
                 f"{bw['vlock']:.4f} V, period modulated by {bw['bw_amplitude_ps']:.2f} ps")
     worst = widest(results)
+    worst_name = next(name for name, figures in results.items() if figures is worst)
+    log(f"widest loop: {worst_name}, band {worst['band']:.0f}, vctrl {worst['vlock']:.4f} V")
     print(f"bandwidth_mhz = {worst['bandwidth_mhz']:.4g}")
     print(f"bw_amplitude_ps = {worst['bw_amplitude_ps']:.4g}")
 

@@ -185,3 +185,25 @@ def test_steps_bad_set_fails(change):
         params = step_set(down=-80e-9)
     with pytest.raises(model.BenchError):
         model.step_extremes(model.lock_points(params))
+
+
+def test_bandwidth_jobs_at_the_slowest_and_the_startup_points():
+    lowest = {freq: {"vctrl": 0.33 + freq / 1e12} for freq in model.FREQUENCIES}
+    locks = {"lock_1200": {"fail": 0, "vctrl": 0.51}, "lock_1500": {"fail": 1, "vctrl": float("nan")},
+             "lock_1800": {"fail": 0, "vctrl": 0.55}}
+    jobs = {name: plusargs for name, top, plusargs in model.bandwidth_jobs(25.0, lowest, locks)}
+    assert sorted(jobs) == ["bw_1200_lowest", "bw_1200_startup", "bw_1500_lowest", "bw_1800_lowest",
+                            "bw_1800_startup"]
+    assert jobs["bw_1500_lowest"]["vlock"] == "0.331500"
+    assert jobs["bw_1800_startup"]["vlock"] == "0.550000"
+    assert jobs["bw_1200_startup"]["temp_c"] == 25.0
+
+
+def test_lock_points_at_the_corner_temperature():
+    params = step_set()
+    params["line_d"][1] *= 1.1
+    points = model.lock_points(params, frequencies=(1.5e9,), temps=[42.5])
+    assert {point["temp"] for point in points} == {42.5}
+    point = next(p for p in points if p["band"] == 300)
+    # halfway in temperature: D0 = 800 ps times 1.05
+    assert point["vctrl"] == pytest.approx(0.45 + np.log(840 / 666.6667) / 2, abs=1e-6)
