@@ -18,6 +18,8 @@ SETS = ("tt", "ss", "ff")
 SET_TEMPERATURE = {"tt": 25.0, "ss": 125.0, "ff": -40.0}
 FALLBACK_SET = "dev"
 
+PAUSES_NS = (20, 100, 200)
+
 # out-of-reach inputs sit this far beyond the line's whole table
 REACH_MARGIN = 1.25
 
@@ -45,8 +47,9 @@ def params_path(name, root=ROOT):
 
 
 def line_delay(params, band, vctrl, temp):
-    """D(b, vctrl, temp) from the table, linear and clamped at the ends as in the model."""
-    per_temp = [np.interp(vctrl, params["line_v"], params["line_d"][j, :, band])
+    """D(b, vctrl, temp) from the table as in the model: ln D linear in vctrl, D linear in temp,
+    clamped at the ends."""
+    per_temp = [modelparams.line_delay(params["line_v"], params["line_d"][j, :, band], vctrl)
                 for j in range(len(params["line_t"]))]
     return float(np.interp(temp, params["line_t"], per_temp))
 
@@ -92,6 +95,9 @@ def cases(sets):
         for ghz in (1.2, 1.5, 1.8):
             runs.append((f"lock_{name}_{ghz}GHz", "dll_ctrl_tb", name,
                          {"case": "lock", "freq": ghz * 1e9, "temp": temp}))
+        for pause in PAUSES_NS:
+            runs.append((f"pause_{name}_{pause}ns", "dll_ctrl_tb", name,
+                         {"case": "pause", "freq": 1.5e9, "temp": temp, "pause_ns": pause}))
         for end in ("above", "below"):
             runs.append((f"unreachable_{name}_{end}", "dll_ctrl_tb", name,
                          {"case": "unreachable", "freq": freq[end], "temp": temp}))

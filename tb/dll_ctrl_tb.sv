@@ -275,6 +275,63 @@ module dll_ctrl_tb;
              case_name, result(), pclk_cycles, outage_pclk, taken);
   endtask
 
+  // A short pause of the input while locked. The pump stops with tap0, so vctrl may only move by
+  // the leakage over the pause and the one pulse after the last falling edge, unless the watchdog
+  // sees clk_div absent and presets it.
+  task automatic case_pause;
+    int       taken;
+    string    outcome;
+    real      pause_s, gap_s, v_before, v_after, bound, width, error_back;
+    realtime  last_rise;
+    bit       preset;
+    if (!$value$plusargs("pause_ns=%f", pause_s)) $fatal(1, "give +pause_ns");
+    pause_s = pause_s * 1e-9;
+    power_on();
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no first lock");
+    hold(500);
+
+    // stop after a falling edge, so the cycle in flight carries the pause
+    @(posedge ckin);
+    last_rise = $realtime;
+    @(negedge ckin);
+    v_before = vctrl;
+    width = dll_model_pkg::pulse_width(temp);
+    bound = ($abs(dll_model_pkg::pump_current(2, v_before, temp)) * (pause_s + period_fs * 1e-15)
+             + width * (dll_model_pkg::pump_current(0, v_before, temp) > dll_model_pkg::pump_current(1, v_before, temp)
+                        ? dll_model_pkg::pump_current(0, v_before, temp) : dll_model_pkg::pump_current(1, v_before, temp)))
+            / dll_model_pkg::cf;
+    clock_on = 1'b0;
+    #(pause_s * 1e15);
+    clock_on = 1'b1;
+
+    // the first edge back integrates the whole gap
+    @(posedge ckin);
+    gap_s = ($realtime - last_rise) * 1e-15;
+    preset = pre != 2'd0 || !locked;
+    @(negedge ckin);
+    v_after = vctrl;
+    if (preset)
+      check($abs(v_after - dll_model_pkg::vpf) < 1e-6 || $abs(v_after - v_before) <= bound * (1.0 + 1e-6) + 1e-9,
+            $sformatf("vctrl %.4f V after a preset pause, neither vpf nor within the pump's bound", v_after));
+    else
+      check($abs(v_after - v_before) <= bound * (1.0 + 1e-6) + 1e-9,
+            $sformatf("vctrl moved %.4f mV over a %.0f ns gap, more than the %.4f mV of leakage and one pulse",
+                      (v_after - v_before) * 1e3, gap_s * 1e9, bound * 1e3));
+    @(negedge ckin);
+    error_back = error_s;
+
+    // lock kept, or regained after a preset
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no lock after the pause");
+    hold(200);
+    check($abs(error_s) < LOCK_ERROR_S, $sformatf("tap-16 error %.2f ps 200 cycles after the pause", error_s * 1e12));
+    outcome = preset ? "preset by the watchdog, lock regained" : "lock kept";
+    $display("case %s: %s, pause %.0f ns, %s after %0d input cycles, vctrl moved %+.4f mV (bound %.4f mV), tap-16 error on return %+.2f ps",
+             case_name, result(), pause_s * 1e9, outcome, taken, (v_after - v_before) * 1e3, bound * 1e3,
+             error_back * 1e12);
+  endtask
+
   task automatic case_reset_in_pass;
     int          taken, coarse;
     logic [31:0] data;
@@ -418,6 +475,7 @@ module dll_ctrl_tb;
     else if (case_kind == "unreachable")     case_unreachable();
     else if (case_kind == "frequency_step")  case_frequency_step();
     else if (case_kind == "clock_stop")      case_clock_stop();
+    else if (case_kind == "pause")           case_pause();
     else if (case_kind == "reset_in_pass")   case_reset_in_pass();
     else if (case_kind == "ramp")            case_ramp();
     else if (case_kind == "registers")       case_registers();
