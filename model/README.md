@@ -170,9 +170,19 @@ uncertainty is under 0.1, and it is left out (with a comment line in the output)
 more than max_point_cycles. The -3 dB point is interpolated in log frequency between measured points,
 searching down from 300 MHz, and the run fails when no pair of measured points brackets it.
 
-vlock is the usable window's slow end (vlo + 10 mV) plus window_point times the usable window, and
-the model bench runs 0.25 and 0.5 at each frequency, because the pump step is largest in the lower
-half of the window. A run at 0 as well (commit 2f23edd) never gave the worst point at any corner. The runs use the parameter file with the detector's timing noise from the
+vlock is the usable window's slow end (vlo + 10 mV) plus window_point times the usable window, or
+the vlock plusarg. The model bench runs 0.25 and 0.5 at each frequency, and two more points: the
+lowest vctrl at which the frequency can lock at the corner's temperature (for example band 511 near
+the slow end at ff and 1.2 GHz), and the band and vctrl that its own start-up run locked in. The
+lowest point comes from the same lock points as the step figures below, and `bandwidth_mhz` is the
+widest of all the runs.
+
+The bench also prints `step_min_ps` and `step_max_ps`, the smallest and largest loop step
+δ = Kd · Icp · pump_pulse / Cf over every lock point of its own tables. A lock point is a band whose D
+over the usable window contains T at 1.2, 1.5 or 1.8 GHz, at -40 or 125 °C, and the step is taken
+there with the up and the down current in turn. Kd is the slope of ln D between the two levels
+around the point, as the model reads the table. Comment lines give the band, vctrl, frequency and
+temperature of both. The runs use the parameter file with the detector's timing noise from the
 jitter estimate, so the detector acts as a gain of delta·sqrt(2/π)/sigma_e. A fixed period amplitude
 keeps the error that the detector sees below sigma_e at every modulation frequency. With a fixed phase
 amplitude of 1 ps instead, the points under 20 MHz were buried in the loop's own wander and the run
@@ -191,6 +201,25 @@ third of 1.5 GHz, where every edge would see the same three phases of the ripple
 would depend on where the ripple started. The bench sets the timing noise to zero whatever the set
 holds, so its figure is the deterministic response to the ripple and never random jitter. With
 cp_en = 0 the pump is held off and the run is open loop.
+
+## Pump pulse
+
+The model bench measures `pump_pulse` on transistors at -40 and 125 °C. The deck holds the bias cell,
+the pump and pgen, with vctrl forced at vpm by a source through 1 Ω. pgen's ck is tap0 as the core
+makes it, a driven ck0 at 1.5 GHz into tap buffer 0 with 1.7 fF·cscale beside pgen for the divider,
+the flags and the dummy. late is high for five cycles and low for five, changing 0.15 T after a rising
+edge as the detector's output does. The charge per cycle is the source's current integrated over the
+last three whole cycles of each half, and
+
+    pump_pulse = (Q_up - Q_down) / (Icp_up + Icp_down)
+
+with the DC currents of the pump table at the same vctrl. The pump table has nine points, which
+puts vpm on its grid. Leakage and the 1 TΩ shunt (100 GΩ cold) are alike in both halves and drop out.
+The same run gives the time from the falling ck0 edge to the start of the pulse, which sets
+`pd_latency` (see the equations). Each run is 10 cycles with 5 ps steps, and the bench prints its
+CPU. At tt and 25 °C a development run of the same deck gave 135.6 ps against 138 ps of pgen's output
+above vdd/2 (transistors, a 14-cycle form of the deck with 2 ps steps, 98 CPU s with a static copy of
+the pump beside it).
 
 ## Supply ripple
 
