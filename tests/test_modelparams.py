@@ -224,7 +224,14 @@ def test_duplicated_supply_entry(with_supply):
         modelparams.read(with_supply)
 
 
-@pytest.mark.parametrize("case", ["model_dev", "model_tt", "model_ss", "model_ff"])
+KEPT = sorted(path.stem for path in (Path(__file__).resolve().parent / "cases").glob("model_*.params"))
+
+
+def test_development_and_tt_sets_are_kept():
+    assert {"model_dev", "model_tt"} <= set(KEPT)
+
+
+@pytest.mark.parametrize("case", KEPT)
 def test_kept_sets_still_read(case):
     path = Path(__file__).resolve().parent / "cases" / f"{case}.params"
     assert modelparams.read(path)["scalars"]["vdd"] > 0

@@ -125,7 +125,7 @@ line table is a fitted form. Its first lines say which figures it matches.
 | vctrl inside the rails | pump | vctrl below 0, above vdd, or not a number |
 | one decision a cycle | detector | the decision count differs from the cycle count |
 | band code legal | line | c or f unknown, or not a thermometer code, at a tap0 edge |
-| window under lock | top | `locked` is high and D lies outside (0.5T, 1.5T) |
+| window under lock | top | `locked` is high and D lies outside (0.5T, 1.5T), in any cycle but a gap |
 | line table under lock | top | `locked` is high and vctrl lies outside the line table, once per lock |
 | parameters read | receiver | an input edge arrives before the file was read |
 | supply known | top | `supply_ripple_v` is nonzero on a set without supply entries ($fatal) |
