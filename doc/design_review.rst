@@ -254,3 +254,92 @@ the proposal. The review showed that no value of Cf meets both ends, and the cha
      - Budget the kickback as net charge against Icp·T.
      - cmp_tb.sp measures the kickback on the ladder input (0.023 mV at tt). The net charge into
        vctrl is not measured yet and is listed in ``signoff/pending``.
+
+Review of the pulsed pump
+-------------------------
+
+With Icp mirrored from the starve current and flowing for the whole cycle, the step is
+
+.. code-block:: text
+
+   delta = Kd * Icp * T / Cf = T^2 * S(v) * Icp(v) / Cf,     S = -d ln D / d vctrl, Kd = T * S in lock
+
+S times Icp is roughly flat over the window at one corner, because S falls as the line is starved
+less while Icp rises, but it spreads about 2.7 times from ss to ff, and T squared spreads 2.25 times
+over 1.2 to 1.8 GHz. We proposed to let the pump steer into vctrl only during a pulse of fixed width
+tau after every falling tap0 edge, made by a new cell (pgen: three 1-fin inverters into 2 fF each,
+then a NAND), and to double Icp (a reference mirror stack of five instead of nine). Then
+
+.. code-block:: text
+
+   delta = Kd * Icp * tau / Cf = T * tau * S(v) * Icp(v) / Cf
+   G     = delta * sqrt(2/pi) / sigma_e
+   f_bw  ~ 1.15 * G * f_in / (2 pi) = 1.15 * sqrt(2/pi) * tau * S * Icp / (2 pi * Cf * sigma_e)
+
+so the bandwidth no longer depends on the input frequency. tau is set by capacitors times cscale,
+like Cf, so the passive spread cancels, and it follows the gate speed, which is slowest at ss, where
+S times Icp is smallest. The pulse starts about T/2 after the input edge, well after the detector has
+decided (74 to 166 ps), and ends before the next decision. With no input clock there is no tap0 edge
+and no pulse, so the pump stops within a cycle and only leakage reaches Cf (third review, finding
+15). The proposal estimated the step from the old model tables and pgen alone (127 ps at tt, 197 and
+215 ps at ss, 72 and 81 ps at ff) as 0.002 to 0.064 ps, with its smallest figures at the window's slow
+end, where a line table of five vctrl points linear in v misses how steep the line is.
+
+The proposal went to a fresh reviewer with only the specification, the plan and the proposal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With K = 32 the loop has 256 input cycles of one-sided decisions to pull back a tracking step.
+       At 0.006 ps a cycle that is 1.5 ps, against band steps of 1.6 to 3 ps and carries of 7 ps at
+       ss, so a tracking step near the window's slow end declares a loss. K is an 8-bit field.
+     - breaks ramp_lock
+     - The sequencer no longer counts one-sided cycles after a tracking step until a cycle shows
+       both flags and the guard again, or until 255 divided cycles (2,040 input cycles) have passed.
+       K stays 32 for every other loss.
+     - Model ramps at 1.2, 1.5 and 1.8 GHz at every corner (``model.ramp_lock_drops``); the model
+       bench prints the smallest step (``model.step_min_ps``) and where it lies.
+   * - 2
+     - f_bw grows with delta times f_in, so the worst case is ff at 1.8 GHz, not 1.2 GHz. Calibrated
+       against the old model run (171 MHz where the formula gave 143 MHz), the proposal's largest step
+       gives about 41 MHz, and a 1.22 times error in S at that lock point would fail the row.
+     - risks bandwidth
+     - The model's line table is read as ln D linear in vctrl, so its slope follows the starved
+       line's exponential bottom, and the bandwidth runs include each frequency's lowest lock point
+       and the point where the start-up ends.
+     - Model bench ``model.bandwidth_mhz``, worst over 1.2, 1.5 and 1.8 GHz and every lock point,
+       at every corner.
+   * - 3
+     - A smaller step makes the loop bench's period step recover more slowly (1 ps over 0.014 to
+       0.021 ps a cycle, 50 to 70 cycles), past the 80 transistor cycles budgeted, and leaves 32
+       held cycles little room to pull in an error left by the behavioural settle run.
+     - cost, risks phase_error
+     - The held run still restarts 1 ps over Kd closer when its decisions are one-sided. The run
+       length follows the step that the bench expects.
+     - Loop bench at every corner, with its CPU printed.
+   * - 4
+     - A fine search that ends across a carry leaves up to 2u (7 ps at ss), which at 0.003 ps a cycle
+       takes 2,333 cycles to settle, so lock can take 4,400 cycles at 1.2 GHz.
+     - risks lock_time
+     - As 1 and 2: the step is measured, not taken from the old table.
+     - Model ``lock_cycles`` at 1.2 GHz at every corner, and start-ups at 1.5 and 1.8 GHz.
+   * - 5
+     - pgen's input adds about 0.1 fF to tap0 that tap16 does not carry, about 0.3 ps of phase error
+       against a 0.3 ps margin in the plan's phase-error budget.
+     - risks phase_error
+     - tap0's dummy capacitor goes from 1.3 to 1.2 fF, so its 2 fF stays the same.
+     - Loop bench ``loop.phase_error_ps`` at ss (and tt, ff for the datasheet).
+
+The reviewer also noted that a 215 ps pulse at ss leaves only about 40 ps of the low phase at
+1.8 GHz (the pulse is then cut at the next rising tap0, which only lowers the step), that leakage now
+counts against the charge of one pulse rather than a whole cycle, and that the switches now toggle
+twice a cycle, so their up/down skew and charge injection count against the pump budget too. The
+pump bench gives the pulse width and the model bench measures the charge per cycle on transistors
+(``pump_pulse``), so both enter the model as measured.
