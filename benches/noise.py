@@ -28,7 +28,11 @@ KICK_WIDTH = 2e-12
 TAUS = (-1.2, -0.6, 0.0, 0.6)
 # The receiver's and the line's nodes stay sensitive well beyond their own 20-80 % time (a third of
 # the peak at -1.2 and half of it at +0.6 at ss), so their kicks reach further out on both sides.
+# A stage's mid node is held only by its starved device before its edge and keeps 11 % of its peak
+# at -1.8, so the stage reaches out to -2.4. Its group is shorter than the receiver's, so that costs
+# no cycles.
 WIDE_TAUS = (-1.8, -1.2, -0.6, 0.0, 0.6, 1.2, 1.8)
+STAGE_TAUS = (-2.4, *WIDE_TAUS)
 SIGNS = (1, -1)
 # The kick schedule is cut in time into decks that run side by side, each cut at an unkicked wave
 # that ends every pair of kicks. A deck per tau instead doubled the kicks' CPU and failed the margin
@@ -90,10 +94,10 @@ CLASSES = (
     NodeClass("rx_out", "rxo", "rx", "rx", "xrx", "out", {**RX_PINS, "mid_b": "xrx.mid_b"}, {"rx": 1},
               ("stage",), taus=WIDE_TAUS),
     NodeClass("stage_mid", f"xline.xs{STAGE}.mid", "stage", "dstage", f"xline.xs{STAGE}", "mid",
-              STAGE_PINS, STAGE_COUNTS, taus=WIDE_TAUS),
+              STAGE_PINS, STAGE_COUNTS, taus=STAGE_TAUS),
     NodeClass("stage_out", f"xline.ck{STAGE}", "stage", "dstage", f"xline.xs{STAGE}", "out",
               {"in": STAGE_PINS["in"], "mid": f"xline.xs{STAGE}.mid", "vn": "vn", "vp": "vp"}, STAGE_COUNTS,
-              ("stage", "tapbuf"), taus=WIDE_TAUS),
+              ("stage", "tapbuf"), taus=STAGE_TAUS),
     NodeClass("tapbuf_mid", "xline.xtb16.mid", "tapbuf", "tapbuf", "xline.xtb16", "mid",
               {"in": "ck16", "out": "tap16"}, {"tapbuf": 1}, (), "ck16"),
     NodeClass("tapbuf_out", "tap16", "tapbuf", "tapbuf", "xline.xtb16", "out",

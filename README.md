@@ -169,13 +169,19 @@ table, and the CI run).
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random
 jitter is an estimate from simulated sensitivities and device noise, made by benches/noise.py inside
-the model bench at the corner and 1.5 GHz. Two transients, one schedule cut in time, with 64 small
-charge kicks (in plus and minus pairs, 5 % of each node's charge swing) gives the impulse sensitivity of the receiver, one
-line stage (standing for all 16), tap buffer 16 and the detector's inputs. `.noise` at each node's
-crossing bias gives its white and flicker current noise, and the pump and bias give the control
-path's. The line, control and receiver shares are shaped by the loop's linearised transfer from the
-model's own parameters, and the total is integrated from 1 MHz to 600 MHz. The figures are from the
-CI run.
+the model bench at the corner and 1.5 GHz. Two transients, one schedule cut in time, with 94 small
+charge kicks (in plus and minus pairs, 5 % of each node's charge swing) give the impulse sensitivity
+of the receiver, one line stage (standing for all 16), tap buffer 16 and the detector's inputs. The
+kicks reach out until the sensitivity has fallen to a tenth of its peak at both ends, and the
+estimate stops if it has not. `.noise` at each node's crossing bias gives its white and flicker
+current noise. The control path (the pump's current noise into vctrl and the bias cell's noise on vn
+and vp) is taken from the simulated spectra themselves, interpolated between the sweep's points,
+because a white plus flicker fit missed the bias noise by up to 40 times between 10 and 300 MHz. The
+line, control and receiver shares are shaped by the loop's linearised transfer from the model's own
+parameters, and the total is integrated from 1 MHz to 600 MHz. The detector's timing noise sigma_e,
+which the bandwidth runs use, carries the shared bias noise as the loop shapes it. The figures are
+from the CI run on c561f38, which still fitted the control path with white plus K/f and left the
+bias noise out of sigma_e (doc/failures/noise-control-path-fit.md).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|

@@ -256,9 +256,12 @@ The circuit that carries the edge is simulated alone: receiver, line with its bi
 vctrl, tap buffers and the detector, with the pump off. A five-cycle timing run gives the crossing
 and the 20-80 % time of every kicked node, and the voltages of its cell at that moment. A second
 transient then carries the kicks, each a 2 ps triangular current pulse of 5 % of the node's charge
-swing, placed at τ = -1.2, -0.6, 0 and +0.6 times a time scale from the crossing. The time scale is
-the node's own 20-80 % time, or that of the line node in front of it for the tap buffer and the
-detector, whose fast nodes stay sensitive for as long as the slow edge that drives them. Each kick
+swing, placed at τ times a time scale from the crossing. The time scale is the node's own 20-80 %
+time, or that of the line node in front of it for the tap buffer and the detector, whose fast nodes
+stay sensitive for as long as the slow edge that drives them. The tap buffer and the detector are
+kicked at τ = -1.2, -0.6, 0 and +0.6. The receiver and the line stage stay sensitive well beyond
+their own edge (a third of the peak at -1.2 and half of it at +0.6 at ss), so they are kicked from
+-1.8 to +1.8 in steps of 0.6. Each kick
 is applied once with each sign, and half the difference of the two shifts gives h(τ). That cancels
 the second order and most of what the kick's own time points add, which was as large as the shift
 itself for the small receiver nodes when only one sign was used
@@ -270,10 +273,12 @@ together in lock, so its kicks reach ck0, and the receiver's kicks only start on
 are done (doc/failures/noise-detector-kick-coupling.md). The unkicked cycles give the reference,
 interpolated between neighbours because the line drifts by a few tenths of a ps over the run, and
 the scatter, from their second differences. The estimate stops with an error when no kick of a class
-moves its edge by five times that scatter. With 4 values of τ the schedule has 64 kicks in 44 cycles
-after 5 settling cycles. It is cut in two at the unkicked cycle 29, where every group has finished
-its pairs, and each half runs as a deck of its own with its own 5 settling cycles (30 and 25 cycles),
-so the two run side by side. The scatter is pooled over both decks. Cut per τ instead, each deck had
+moves its edge by five times that scatter. It also stops when the shift at the first or the last τ
+of a class is still above 10 % of its largest shift, unless it is within twice the scatter, where it
+cannot be told from zero. `noise_kick_lead_pct` and `noise_kick_tail_pct` give the largest share at
+each end. The schedule has 94 kicks in 68 cycles after 5 settling cycles. It is cut in two at the
+unkicked cycle 37, where every group has finished its pairs, and each half runs as a deck of its own
+with its own 5 settling cycles (38 and 41 cycles), so the two run side by side. The scatter is pooled over both decks. Cut per τ instead, each deck had
 only four unkicked cycles and the check failed at ff (doc/failures/noise-kick-decks-per-tau-scatter.md).
 
 | Class | Node | Shift read as | Time scale | Counted in |
@@ -302,7 +307,18 @@ The control path is the pump's noise current into vctrl (the mean of its up and 
 integrated on Cf, and the bias cell's noise on vn and vp with vctrl held. The rising edge's delay
 is split evenly between the falling mid node (vn) and the rising out node (vp) of each stage, so
 vn and vp are referred to vctrl through half of their gains from vctrl, and both reach tap 16 through
-Kd, taken across the two line-table segments around the lock point.
+Kd, taken across the two line-table segments around the lock point. Both are taken from the .noise
+spectra themselves, interpolated in log-log between the sweep's points (10 a decade), and a
+frequency outside the sweep stops the estimate. A white plus K/f fit does not describe them. The
+bias noise is flat up to a pole near 500 MHz, and at ss such a fit missed it by 25 to 40 times from
+10 to 300 MHz (doc/failures/noise-control-path-fit.md). The log gives the factor by which a fit
+would miss each spectrum in the band, and `noise_control_sweep_low_hz` and
+`noise_control_sweep_high_hz` give the span that the interpolation covers.
+
+The pump's share takes the share of each input cycle for which the pump steers its currents into
+vctrl (`pump_duty` of the estimate, 1 for today's static pump). A pulsed pump of width τ passes its
+white noise scaled by τ/T and its flicker by (τ/T)², and the estimate scales the whole density by
+τ/T, the larger of the two.
 
 The loop shapes each source as the model's own equations do. With x the white noise at the
 detector and w the control path's drift per cycle, e[n] = D[n] + x[n] and D[n+1] = D[n] - g·e[n-L]
@@ -317,17 +333,24 @@ r[n] - r[n+1], and tap buffer 16 is outside the loop.
 | detector | E(z) - 1 |
 | tap buffer 16 | 1 |
 
-σe is the square root of line + 2 × receiver + detector, white parts only. The total density is
-integrated from 1 to 600 MHz for `jitter_rms_ps`, and the bench also prints `sigma_e_ps`, each
-source's share of the variance (`jitter_share_SOURCE_pct`), the loop gain g
-(`noise_loop_gain`), the -3 dB frequency of the linearised closed loop (`noise_bandwidth_mhz`), the
-number of kicks and the largest reference scatter. phase_noise.csv in the run folder holds the
+σe² is line + 2 × receiver + detector, white parts only, plus the shared bias noise as the detector
+sees it, which is its open-loop density through |E|² integrated up to f_in/2, the Nyquist frequency
+of the decisions. E depends on g and so on σe itself, and the two are solved together by iteration.
+The bias part is printed as `noise_sigma_e_bias_ps`. The pump's part and the flicker parts are left
+out of σe, because the loop follows them and what is left lies near the loop's bandwidth. The total
+density is integrated from 1 to 600 MHz for `jitter_rms_ps`, and the bench also prints `sigma_e_ps`,
+each source's share of the variance (`jitter_share_SOURCE_pct`), the control path's rms at tap 16
+(`noise_control_rms_ps`), the loop gain g (`noise_loop_gain`), the -3 dB frequency of the linearised
+closed loop (`noise_bandwidth_mhz`), the number of kicks and the largest reference scatter. phase_noise.csv in the run folder holds the
 density by source, and `scripts/plots.py --noise RUN_FOLDER` draws it as phase noise.
 
 The estimate leaves some things out. The device noise is taken at the bias of the crossing, so its
 cyclostationary shape is carried by h alone. One stage stands for all sixteen, and only tap buffer 16
 is kicked. The receiver's latch nodes (inv_a, inv_b, mid_a and mid_b) are not kicked, so the
 receiver's figure misses their part. The even split of Kd between vn and vp is assumed, not measured.
+The bias noise is taken to move every stage at once, while an edge really crosses the sixteen
+stages over one period and so averages it. That averaging would lower the bias share at tap 16 by
+about 7 % at ss. Bias noise above f_in/2 is not folded into σe.
 
 ### Results
 
