@@ -28,9 +28,8 @@ KICK_WIDTH = 2e-12
 TAUS = (-1.2, -0.6, 0.0, 0.6)
 # The receiver's and the line's nodes stay sensitive well beyond their own 20-80 % time (a third of
 # the peak at -1.2 and half of it at +0.6 at ss), so their kicks reach further out on both sides.
-# A stage's mid node is held only by its starved device before its edge and keeps 11 % of its peak
-# at -1.8, so the stage reaches out to -2.4. Its group is shorter than the receiver's, so that costs
-# no cycles.
+# A stage's mid node still keeps 11 % of its peak at -1.8, so the stage reaches out to -2.4. Its
+# group is shorter than the receiver's, so that costs no cycles.
 WIDE_TAUS = (-1.8, -1.2, -0.6, 0.0, 0.6, 1.2, 1.8)
 STAGE_TAUS = (-2.4, *WIDE_TAUS)
 SIGNS = (1, -1)
