@@ -32,6 +32,9 @@ TAUS = (-1.2, -0.6, 0.0, 0.6)
 # group is shorter than the receiver's, so that costs no cycles.
 WIDE_TAUS = (-1.8, -1.2, -0.6, 0.0, 0.6, 1.2, 1.8)
 STAGE_TAUS = (-2.4, *WIDE_TAUS)
+# tap16 read 2 to 15 % of its peak at -1.2 in three runs at ss, so the tap buffer starts at -1.8,
+# which also costs no cycles.
+TAPBUF_TAUS = (-1.8, *TAUS)
 SIGNS = (1, -1)
 # The kick schedule is cut in time into decks that run side by side, each cut at an unkicked wave
 # that ends every pair of kicks. A deck per tau instead doubled the kicks' CPU and failed the margin
@@ -98,9 +101,9 @@ CLASSES = (
               {"in": STAGE_PINS["in"], "mid": f"xline.xs{STAGE}.mid", "vn": "vn", "vp": "vp"}, STAGE_COUNTS,
               ("stage", "tapbuf"), taus=STAGE_TAUS),
     NodeClass("tapbuf_mid", "xline.xtb16.mid", "tapbuf", "tapbuf", "xline.xtb16", "mid",
-              {"in": "ck16", "out": "tap16"}, {"tapbuf": 1}, (), "ck16"),
+              {"in": "ck16", "out": "tap16"}, {"tapbuf": 1}, (), "ck16", taus=TAPBUF_TAUS),
     NodeClass("tapbuf_out", "tap16", "tapbuf", "tapbuf", "xline.xtb16", "out",
-              {"in": "ck16", "mid": "xline.xtb16.mid"}, {"tapbuf": 1}, ("sampler",), "ck16"),
+              {"in": "ck16", "mid": "xline.xtb16.mid"}, {"tapbuf": 1}, ("sampler",), "ck16", taus=TAPBUF_TAUS),
     NodeClass("detector_a", "xpd.an", "detector_a", "pd", "xpd", "an", {"a": "ck0", "b": "ck16"},
               {"detector": 1}, (), "ck0"),
     NodeClass("detector_b", "xpd.bn", "detector_b", "pd", "xpd", "bn", {"a": "ck0", "b": "ck16"},
