@@ -169,7 +169,7 @@ table, and the CI run).
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random
 jitter is an estimate from simulated sensitivities and device noise, made by benches/noise.py inside
-the model bench at the corner and 1.5 GHz. Two transients, one schedule cut in time, with 98 small
+the model bench at the corner and 1.5 GHz. Two transients, one schedule cut in time, with 102 small
 charge kicks (in plus and minus pairs, 5 % of each node's charge swing) give the impulse sensitivity
 of the receiver, one line stage (standing for all 16), tap buffer 16 and the detector's inputs. The
 kicks reach out until the sensitivity has fallen to a tenth of its peak at both ends, and the

@@ -258,11 +258,12 @@ and the 20-80 % time of every kicked node, and the voltages of its cell at that 
 transient then carries the kicks, each a 2 ps triangular current pulse of 5 % of the node's charge
 swing, placed at τ times a time scale from the crossing. The time scale is the node's own 20-80 %
 time, or that of the line node in front of it for the tap buffer and the detector, whose fast nodes
-stay sensitive for as long as the slow edge that drives them. The tap buffer and the detector are
-kicked at τ = -1.2, -0.6, 0 and +0.6. The receiver and the line stage stay sensitive well beyond
-their own edge (a third of the peak at -1.2 and half of it at +0.6 at ss), so they are kicked in
-steps of 0.6 from -1.8 to +1.8, and the stage from -2.4, since its mid node still keeps 11 % of its
-peak at -1.8. The stage's group is shorter than the receiver's, so its extra τ costs no cycles. Each kick
+stay sensitive for as long as the slow edge that drives them. The detector is kicked at τ = -1.2,
+-0.6, 0 and +0.6, and the tap buffer from -1.8, since tap16 read up to 15 % of its peak at -1.2.
+The receiver and the line stage stay sensitive well beyond their own edge (a third of the peak at
+-1.2 and half of it at +0.6 at ss), so they are kicked in steps of 0.6 from -1.8 to +1.8, and the
+stage from -2.4, since its mid node still keeps 11 % of its peak at -1.8. The receiver's group sets
+the schedule's length, so the extra τ of the stage and the tap buffer cost no cycles. Each kick
 is applied once with each sign, and half the difference of the two shifts gives h(τ). That cancels
 the second order and most of what the kick's own time points add, which was as large as the shift
 itself for the small receiver nodes when only one sign was used
@@ -277,7 +278,7 @@ the scatter, from their second differences. The estimate stops with an error whe
 moves its edge by five times that scatter. It also stops when the shift at the first or the last τ
 of a class is still above 10 % of its largest shift, unless it is within twice the scatter, where it
 cannot be told from zero. `noise_kick_lead_pct` and `noise_kick_tail_pct` give the largest share at
-each end. The schedule has 98 kicks in 68 cycles after 5 settling cycles. It is cut in two at the
+each end. The schedule has 102 kicks in 68 cycles after 5 settling cycles. It is cut in two at the
 unkicked cycle 37, where every group has finished its pairs, and each half runs as a deck of its own
 with its own 5 settling cycles (38 and 41 cycles), so the two run side by side. The scatter is pooled over both decks. Cut per τ instead, each deck had
 only four unkicked cycles and the check failed at ff (doc/failures/noise-kick-decks-per-tau-scatter.md).
