@@ -176,7 +176,7 @@ kicks reach out until the sensitivity has fallen to a tenth of its peak at both 
 estimate stops if it has not. `.noise` at each node's crossing bias gives its white and flicker
 current noise. The control path (the pump's current noise into vctrl and the bias cell's noise on vn
 and vp) is taken from the simulated spectra themselves, interpolated between the sweep's points,
-because a white plus flicker fit missed the bias noise by up to 40 times between 10 and 300 MHz. The
+because a white plus flicker fit missed the bias noise by up to 43 times in the band at ss. The
 line, control and receiver shares are shaped by the loop's linearised transfer from the model's own
 parameters, and the total is integrated from 1 MHz to 600 MHz. The detector's timing noise sigma_e,
 which the bandwidth runs use, carries the shared bias noise as the loop shapes it. The figures are

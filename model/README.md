@@ -312,8 +312,8 @@ vn and vp are referred to vctrl through half of their gains from vctrl, and both
 Kd, taken across the two line-table segments around the lock point. Both are taken from the .noise
 spectra themselves, interpolated in log-log between the sweep's points (10 a decade), and a
 frequency outside the sweep stops the estimate. A white plus K/f fit does not describe them. The
-bias noise is flat up to a pole near 500 MHz, and at ss such a fit missed it by 25 to 40 times from
-10 to 300 MHz (doc/failures/noise-control-path-fit.md). The log gives the factor by which a fit
+bias noise is nearly flat from 10 to 200 MHz and halves near 600 MHz, and at ss such a fit missed
+it by 4 times at 10 MHz and up to 43 times near 400 MHz (doc/failures/noise-control-path-fit.md). The log gives the factor by which a fit
 would miss each spectrum in the band, and `noise_control_sweep_low_hz` and
 `noise_control_sweep_high_hz` give the span that the interpolation covers.
 

@@ -47,16 +47,29 @@ pump to come.
 ## Figures
 
 Both columns are estimates from simulated sensitivities and device noise, from the model bench at ss
-on transistor schematics (1.5 GHz, band 151, vctrl 0.4221 V).
+on transistor schematics, at 1.5 GHz on band 151 and vctrl 0.4221 V. The run after the fix is
+`signoff sim signoff/dll.toml model --corner ss -j 2` with MODEL_WORKERS=2 at commit d3600dd.
 
-| Figure | Before (CI run on c561f38) | After (commit COMMIT) |
+| Figure | Before (CI run on c561f38) | After (commit d3600dd) |
 |---|---|---|
-| `jitter_rms_ps` | 0.518 ps | |
-| `sigma_e_ps` | 0.651 ps | |
-| Control path at tap 16, rms | 0.07 ps | |
-| Share of the variance: line, receiver, tap buffer 16, detector, control path | 70, 14, 13, 1, 2 % | |
-| Loop gain g, -3 dB of the linearised loop | 0.0441, 11.9 MHz | |
+| `jitter_rms_ps` | 0.518 ps | 0.621 ps |
+| `sigma_e_ps` | 0.651 ps | 0.745 ps |
+| Share of the variance: line, receiver, tap buffer 16, detector, control path | 70, 14, 13, 1, 2 % | 49.4, 10.0, 8.2, 0.5, 31.9 % |
+| Control path at tap 16, rms (`noise_control_rms_ps`) | 0.07 ps | 0.351 ps (pump 0.018, bias 0.350) |
+| Bias part of sigma_e (`noise_sigma_e_bias_ps`) | none | 0.375 ps |
+| Loop gain g, -3 dB of the linearised loop | | 0.0385, 9.8 MHz |
+| Largest share of the peak at the first and the last τ | 34 and 54 % (development run) | 6.7 and 1.9 % |
 | Kicks, cycles of the two kick decks | 64, 30 and 25 | 102, 38 and 41 |
-| CPU of the kick decks | | |
+| CPU of the kick decks, of the whole estimate | 701 s, 814 s (development run) | 789 s, 886 s |
 
-Run: `signoff sim signoff/dll.toml model --corner ss -j 2` with MODEL_WORKERS=2 at commit COMMIT.
+The white noise at the detector alone gives 0.644 ps in the run after the fix, so the bias noise
+raises sigma_e by 16 %. With the white plus K/f fit on the same run's spectra and loop, the control
+path would give 0.069 ps, the figure that the CI run's 2 % share stands for. The kick decks now run
+24 more cycles in all (79 against 55), and the longer deck 11 more (41 against 30). At the 10 CPU
+seconds a cycle of the run above that is about 240 CPU seconds for each model bench run. The CPU
+per cycle depends on what runs beside the bench, which is why the development run's 55 cycles cost
+701 s.
+
+In the same run the model's bandwidth row gave 10.68 MHz (bw_1200_50), against 23.7 MHz in the CI
+run. The lower loop gain of a larger sigma_e accounts for a 13 % drop, not for half, and we have
+not looked into the rest yet.
