@@ -280,8 +280,9 @@ of a class is still above 10 % of its largest shift, unless it is within twice t
 cannot be told from zero. `noise_kick_lead_pct` and `noise_kick_tail_pct` give the largest share at
 each end. The schedule has 102 kicks in 68 cycles after 5 settling cycles. It is cut in two at the
 unkicked cycle 37, where every group has finished its pairs, and each half runs as a deck of its own
-with its own 5 settling cycles (38 and 41 cycles), so the two run side by side. The scatter is pooled over both decks. Cut per τ instead, each deck had
-only four unkicked cycles and the check failed at ff (doc/failures/noise-kick-decks-per-tau-scatter.md).
+with its own 5 settling cycles (38 and 41 cycles), so the two run side by side. The scatter is
+pooled over both decks. Cut per τ instead, each deck had only four unkicked cycles and the check
+failed at ff (doc/failures/noise-kick-decks-per-tau-scatter.md).
 
 | Class | Node | Shift read as | Time scale | Counted in |
 |---|---|---|---|---|
@@ -313,14 +314,15 @@ Kd, taken across the two line-table segments around the lock point. Both are tak
 spectra themselves, interpolated in log-log between the sweep's points (10 a decade), and a
 frequency outside the sweep stops the estimate. A white plus K/f fit does not describe them. The
 bias noise is nearly flat from 10 to 200 MHz and halves near 600 MHz, and at ss such a fit missed
-it by 4 times at 10 MHz and up to 43 times near 400 MHz (doc/failures/noise-control-path-fit.md). The log gives the factor by which a fit
-would miss each spectrum in the band, and `noise_control_sweep_low_hz` and
-`noise_control_sweep_high_hz` give the span that the interpolation covers.
+it by 4 times at 10 MHz and up to 43 times near 400 MHz (doc/failures/noise-control-path-fit.md).
+The log gives the factor by which a fit would miss each spectrum in the band, and
+`noise_control_sweep_low_hz` and `noise_control_sweep_high_hz` give the span that the interpolation
+covers.
 
 The pump's share takes the share of each input cycle for which the pump steers its currents into
-vctrl (`pump_duty` of the estimate, 1 for today's static pump). A pulsed pump of width τ passes its
-white noise scaled by τ/T and its flicker by (τ/T)², and the estimate scales the whole density by
-τ/T, the larger of the two.
+vctrl (`pump_duty` of the estimate, 1 for today's static pump). A pump pulsed for t_p in each cycle
+passes its white noise scaled by t_p/T and its flicker by (t_p/T)², and the estimate scales the
+whole density by t_p/T, the larger of the two.
 
 The loop shapes each source as the model's own equations do. With x the white noise at the
 detector and w the control path's drift per cycle, e[n] = D[n] + x[n] and D[n+1] = D[n] - g·e[n-L]
@@ -343,8 +345,8 @@ out of σe, because the loop follows them and what is left lies near the loop's 
 density is integrated from 1 to 600 MHz for `jitter_rms_ps`, and the bench also prints `sigma_e_ps`,
 each source's share of the variance (`jitter_share_SOURCE_pct`), the control path's rms at tap 16
 (`noise_control_rms_ps`), the loop gain g (`noise_loop_gain`), the -3 dB frequency of the linearised
-closed loop (`noise_bandwidth_mhz`), the number of kicks and the largest reference scatter. phase_noise.csv in the run folder holds the
-density by source, and `scripts/plots.py --noise RUN_FOLDER` draws it as phase noise.
+closed loop (`noise_bandwidth_mhz`), the number of kicks and the largest reference scatter.
+phase_noise.csv in the run folder holds the density by source, and `scripts/plots.py --noise RUN_FOLDER` draws it as phase noise.
 
 The estimate leaves some things out. The device noise is taken at the bias of the crossing, so its
 cyclostationary shape is carried by h alone. One stage stands for all sixteen, and only tap buffer 16
