@@ -204,29 +204,6 @@ def measure(workdir, header, netlist, vdd, passives):
     return scalars, tables, {"pump_mismatch_pct": mismatch, "pulse_cpu_s": pulse_cpu}
 
 
-PUMP_PORTS = re.compile(r"(?im)^\.subckt\s+cp\s+late\s+pulse\s+en\s+(.*)$")
-
-
-def noise_netlist(netlist, workdir):
-    """The netlist for the jitter estimate. Its control deck wires the pump without the pulse pin,
-    so while it does, the pump is wrapped with the pulse held high, which is the static steering
-    that its DC and .noise runs assume."""
-    if "xcp late en pre1 pre0" not in Path(noise.__file__).read_text():
-        return netlist
-    text = Path(netlist).read_text()
-    found = PUMP_PORTS.findall(text)
-    if len(found) != 1:
-        raise BenchError("the netlist has no pump with a pulse pin to wrap for the jitter estimate")
-    rest = found[0].split()
-    wrapped = PUMP_PORTS.sub(lambda match: f".subckt cp_pulsed late pulse en {match.group(1)}", text)
-    wrapped += "\n".join(["", "* pump with its pulse held high, for the jitter estimate's control deck",
-                          f".subckt cp late en {' '.join(rest)}",
-                          f"xpulsed late {rest[-2]} en {' '.join(rest)} cp_pulsed", ".ends cp", ""])
-    path = Path(workdir) / "cells_noise.spice"
-    path.write_text(wrapped)
-    return path
-
-
 def commit_name():
     try:
         found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -280,7 +257,7 @@ def main():
     modelparams.read(quiet)
 
     def noisy():
-        jitter, sigma_e = noise.estimate(workdir, header, noise_netlist(netlist, workdir), scalars, tables,
+        jitter, sigma_e = noise.estimate(workdir, header, netlist, scalars, tables,
                                          corner_temp, vdd,
                                          f"model bench at {corner}, commit {commit}, transistor schematics")
         params = workdir / "model.params"

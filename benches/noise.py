@@ -130,26 +130,32 @@ class NoiseError(BenchError):
 # Lock point
 
 def lock_point(scalars, tables, temp, period=PERIOD):
-    """Band, vctrl, Kd and Icp where the line table gives D = T at temp, as the model reads its tables."""
+    """Band, vctrl, Kd, Icp and the pump's pulse where the line table gives D = T at temp, read as the
+    model reads it (ln D linear in vctrl between the table's points)."""
     line_t = np.asarray(tables["line_t"], dtype=float)
     line_v = np.asarray(tables["line_v"], dtype=float)
     table = np.asarray(tables["line_d"], dtype=float)
     if table.ndim != 3 or table.shape[:2] != (line_t.size, line_v.size):
         raise NoiseError("line table has the wrong shape")
+    if np.any(table <= 0):
+        raise NoiseError("line table holds a delay that is not positive")
     delay = np.array([[np.interp(temp, line_t, table[:, i, b]) for b in range(table.shape[2])]
-                      for i in range(line_v.size)]) + scalars["tap_offset"]
+                      for i in range(line_v.size)])
+    offset = scalars["tap_offset"]
     middle = line_v.size // 2
-    band = int(np.argmin(np.abs(delay[middle] - period)))
+    band = int(np.argmin(np.abs(delay[middle] + offset - period)))
     column = delay[:, band]
     if np.any(np.diff(column) >= 0):
         raise NoiseError(f"D of band {band} does not fall with vctrl")
-    if not column[-1] <= period <= column[0]:
+    if not column[-1] + offset <= period <= column[0] + offset:
         raise NoiseError(f"band {band} does not reach D = T inside the line table")
-    vctrl = float(np.interp(period, column[::-1], line_v[::-1]))
-    # The table is piecewise linear, so its slope jumps at every grid point. Kd is taken across
-    # the two segments around the nearest grid point.
-    near = int(np.clip(np.argmin(np.abs(line_v - vctrl)), 1, line_v.size - 2))
-    kd = -(column[near + 1] - column[near - 1]) / (line_v[near + 1] - line_v[near - 1])
+
+    # segment that holds D = T, then ln D linear across it
+    segment = int(np.clip(np.searchsorted(-(column + offset), -period) - 1, 0, line_v.size - 2))
+    low, high = line_v[segment], line_v[segment + 1]
+    slope = (np.log(column[segment + 1]) - np.log(column[segment])) / (high - low)
+    vctrl = float(low + (np.log(period - offset) - np.log(column[segment])) / slope)
+    kd = -slope * (period - offset)
 
     pump_t = np.asarray(tables["pump_t"], dtype=float)
     pump_v = np.asarray(tables["pump_v"], dtype=float)
@@ -160,7 +166,15 @@ def lock_point(scalars, tables, temp, period=PERIOD):
     icp = float(np.mean(currents))
     if not (kd > 0 and icp > 0):
         raise NoiseError(f"lock point gives Kd {kd:.3g} s/V and Icp {icp:.3g} A")
-    return {"band": band, "vctrl": vctrl, "kd": float(kd), "icp": icp}
+
+    # the pulse ends early at the next rising tap0 when it outlasts the low phase
+    if "pump_pulse" not in tables:
+        raise NoiseError("the set has no pump_pulse")
+    pulse = float(np.interp(temp, pump_t, np.asarray(tables["pump_pulse"], dtype=float)))
+    pulse = min(pulse, (1.0 - scalars["rx_duty"]) * period)
+    if not pulse > 0:
+        raise NoiseError(f"pump pulse {pulse:.3g} s is not positive")
+    return {"band": band, "vctrl": vctrl, "kd": float(kd), "icp": icp, "pulse": pulse}
 
 
 # Decks
@@ -724,7 +738,8 @@ def control_lines(title, header, netlist, vctrl, vdd, band):
             f"vlate late 0 {vdd:.4f}", f"ven en 0 {vdd:.4f}", "vpre1 pre1 0 0", "vpre0 pre0 0 0",
             f"vsense vctrl 0 dc {vctrl:.6f} ac 1", "hmeter meter 0 vsense 1",
             "xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias",
-            "xcp late en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp"]
+            f"vpulse pulse 0 {vdd:.4f}",
+            "xcp late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp"]
     body += [f"xload{k} vss load{k} vn vp {gates} {'vdd' if k < len(fine) and fine[k] else 'vss'} vdd vss dstage"
              for k in range(line.STAGES + 2)]
     return body
@@ -898,11 +913,11 @@ def write_csv(path, frequency, spectra):
             writer.writerow([f"{f:.6e}", *[f"{value:.6e}" for value in row], f"{sum(row):.6e}"])
 
 
-def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, workers=None, pump_duty=1.0):
+def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, workers=None, pump_duty=None):
     """The jitter estimate at one corner; returns its figures. Its decks run in workdir/noise with
     the .spiceinit of workdir, the timing run first and the others side by side on `workers` threads
     (blocks.WORKERS by default). pump_duty is the share of each input cycle for which the pump steers
-    its currents into vctrl."""
+    its currents into vctrl, by default its pulse over the period at the lock point."""
     if workers is None:
         workers = blocks.WORKERS
     folder = Path(workdir) / "noise"
@@ -915,6 +930,8 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
     cpu = 0.0
 
     point = lock_point(scalars, tables, temp)
+    if pump_duty is None:
+        pump_duty = point["pulse"] / PERIOD
     latency = int(scalars["pd_latency"])
     cf = float(scalars["cf"])
     log(f"noise: lock point at {temp:g} C from the line table: band {point['band']}, vctrl {point['vctrl']:.4f} V, "
@@ -1013,7 +1030,7 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
 
     white, flicker = white_and_flicker(CLASSES, isf, fits)
     white_detector = white["line"] + 2 * white["rx"] + white["detector"]
-    step = point["kd"] * point["icp"] * PERIOD / cf
+    step = point["kd"] * point["icp"] * point["pulse"] / cf
     nyquist = np.logspace(np.log10(NYQUIST_LOW), np.log10(FREQ / 2), NYQUIST_POINTS)
     bias_open = bias_spectrum(nyquist, point["kd"], control_tables["bias"])
     sigma_e, gain, bias_variance = detector_noise(white_detector, nyquist, bias_open, step, latency)

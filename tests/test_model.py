@@ -96,34 +96,6 @@ def test_model_check_counts_as_failed_run(monkeypatch):
         model.run_model("p", "d", ("lock_1200", "model_lock_tb", {}))
 
 
-CELLS = """.subckt cp late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss
-Nx vctrl late vss vss nmos_rvt nfin=1
-.ends
-.subckt pgen ck pulse vdd vss
-.ends
-"""
-
-
-def test_noise_netlist_wraps_the_pump_with_its_pulse_high(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(CELLS)
-    text = Path(model.noise_netlist(netlist, tmp_path)).read_text()
-    if "xcp late en pre1 pre0" not in Path(model.noise.__file__).read_text():
-        assert text == CELLS
-        return
-    assert ".subckt cp_pulsed late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss" in text
-    assert ".subckt cp late en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss" in text
-    assert "xpulsed late vdd en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp_pulsed" in text
-
-
-def test_noise_netlist_without_a_pulsed_pump_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(CELLS.replace("late pulse en", "late en"))
-    if "xcp late en pre1 pre0" in Path(model.noise.__file__).read_text():
-        with pytest.raises(model.BenchError):
-            model.noise_netlist(netlist, tmp_path)
-
-
 # Lock points and steps
 
 import numpy as np  # noqa: E402

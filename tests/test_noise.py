@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import dllmeas  # noqa: E402
+import modelparams  # noqa: E402
 import noise  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -144,20 +145,41 @@ def tables(slope=-1.0e-9):
     line_d = np.array([[[600e-12 + 0.5e-12 * b + slope * (v - 0.42) for b in bands] for v in line_v]] * 2)
     return {"line_t": np.array([-40.0, 125.0]), "line_v": line_v, "line_d": line_d,
             "pump_t": np.array([-40.0, 125.0]), "pump_v": np.linspace(0.30, 0.54, 8),
-            "pump_up": np.full((2, 8), 60e-9), "pump_down": np.full((2, 8), 40e-9)}
+            "pump_up": np.full((2, 8), 60e-9), "pump_down": np.full((2, 8), 40e-9),
+            "pump_pulse": np.array([120e-12, 140e-12])}
 
 
 def test_lock_point_reads_the_table():
-    point = noise.lock_point({"tap_offset": 0.0}, tables(), 125.0)
+    point = noise.lock_point({"tap_offset": 0.0, "rx_duty": 0.5}, tables(), 125.0)
     assert point["band"] == 133
-    assert noise.PERIOD == pytest.approx(600e-12 + 0.5e-12 * 133 - 1e-9 * (point["vctrl"] - 0.42), rel=1e-9)
-    assert point["kd"] == pytest.approx(1e-9)
+    table = tables()
+    column = table["line_d"][1, :, 133]
+    assert noise.PERIOD == pytest.approx(modelparams.line_delay(table["line_v"], column, point["vctrl"]), rel=1e-9)
+    # T lies in the segment from 0.36 to 0.42 V, where ln D falls by ln(726.5 / 666.5) over 60 mV
+    assert 0.36 < point["vctrl"] < 0.42
+    assert point["kd"] == pytest.approx(noise.PERIOD * np.log(726.5 / 666.5) / 0.06, rel=1e-6)
     assert point["icp"] == pytest.approx(50e-9)
+    assert point["pulse"] == pytest.approx(140e-12)
+
+
+def test_lock_point_pulse_follows_temperature_and_ends_at_the_low_phase():
+    assert noise.lock_point({"tap_offset": 0.0, "rx_duty": 0.5}, tables(), -40.0)["pulse"] == pytest.approx(120e-12)
+    table = tables()
+    table["pump_pulse"] = np.array([500e-12, 500e-12])
+    point = noise.lock_point({"tap_offset": 0.0, "rx_duty": 0.6}, table, 25.0)
+    assert point["pulse"] == pytest.approx(0.4 * noise.PERIOD)
+
+
+def test_lock_point_without_a_pulse_fails():
+    table = tables()
+    del table["pump_pulse"]
+    with pytest.raises(noise.NoiseError):
+        noise.lock_point({"tap_offset": 0.0, "rx_duty": 0.5}, table, 25.0)
 
 
 def test_lock_point_fails_on_a_rising_table():
     with pytest.raises(noise.NoiseError):
-        noise.lock_point({"tap_offset": 0.0}, tables(slope=+1.0e-9), 125.0)
+        noise.lock_point({"tap_offset": 0.0, "rx_duty": 0.5}, tables(slope=+1.0e-9), 125.0)
 
 
 # Kick extraction

@@ -13,10 +13,8 @@ on the step.
 
 ## Fix
 
-Until noise.py wires the pulse pin and uses pump_pulse in the step, the model bench hands the
-estimate a copy of the netlist in which the pump is wrapped with its pulse tied to vdd
-(`model.noise_netlist`, written to cells_noise.spice in the run folder). That is the static steering
-which the control deck's DC and .noise runs assume. The pump's noise then reaches vctrl for the whole
-cycle instead of only during the pulse, which overstates the control path's share by about T over
-pump_pulse. The wrapper goes away by itself as soon as noise.py names the pulse pin. The jitter
-figure and the loop gain of the estimate must be taken again once noise.py takes pump_pulse.
+The control deck now wires the pump's pulse pin to vdd through its own source, which is the static
+steering that its DC and .noise runs assume, and the estimate takes the loop step as
+Kd · Icp · pump_pulse / Cf and the pump's noise with a duty of pump_pulse over T, both at the lock
+point's temperature and cut at the low phase of tap0 as the model cuts them. For a while the model
+bench wrapped the pump for the estimate with its pulse held high; that wrapper is gone.
