@@ -255,6 +255,86 @@ the proposal. The review showed that no value of Cf meets both ends, and the cha
      - cmp_tb.sp measures the kickback on the ladder input (0.023 mV at tt). The net charge into
        vctrl is not measured yet and is listed in ``signoff/pending``.
 
+Third review
+------------
+
+After the logic, the model and the margins were built, outside runs of the model and the logic and a
+read of the netlists, benches and run folders found eight more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - Icp mirrored from the starve current and flowing for the whole cycle gives
+       delta = T^2 * S(v) * Icp(v) / Cf, which spread from 0.003 to 0.27 ps over corners, lock points
+       and frequencies; at ff and 1.2 GHz the line locks near vctrl = 0.37 V and the bandwidth was
+       171 MHz.
+     - breaks bandwidth
+     - The pulsed pump below (review of the pulsed pump): the pump steers into vctrl only for a
+       fixed pulse after each falling tap0 edge, so delta = T * tau * S * Icp / Cf.
+     - Model bench ``model.bandwidth_mhz`` at every corner, worst over 1.2, 1.5 and 1.8 GHz at two
+       window points, each frequency's lowest lock point and the start-up's lock point;
+       ``model.step_min_ps`` and ``model.step_max_ps`` over every usable lock point.
+   * - 14
+     - After a 1.2 to 1.8 GHz step while locked, ``locked`` stays high for 33 divided cycles with
+       D near 1.5T, and band tracking moves the band meanwhile.
+     - breaks function
+     - Lock to fall with the guard, tracking only while the guard holds. Not built yet.
+     - Pending (``signoff/pending``, finding-14-lock-guard).
+   * - 15
+     - The pump was steered statically, so a clock pause shorter than the watchdog's 16 APB cycles
+       kept Icp flowing into Cf with ``locked`` high, about 50 mV in 160 ns at the top of the
+       window.
+     - breaks function after a pause
+     - The pump steers only during pgen's pulse, which needs a falling tap0 edge, so it stops within
+       a cycle of the last edge. The model's pump adds one pulse of charge a cycle and integrates
+       its leakage over the whole cycle, pauses included.
+     - Whole-core transistor runs at tt with the input stopped for 20, 100 and 200 ns in lock
+       (``make pause``, doc/pause.md); logic bench cases ``pause_*_20ns``, ``pause_*_100ns`` and
+       ``pause_*_200ns`` at every measured set.
+   * - 16
+     - The sequencer releases at the preset level of the crossing, so start-ups end a few mV from
+       a window edge, while the transistor loop, power and mismatch runs settle at the middle
+       preset.
+     - voids the transistor rows' operating point
+     - Not built yet.
+     - Pending (finding-16-lock-point).
+   * - 17
+     - The receiver was run only at a 0.30 V common mode into a 2-fin load, nine times lighter than
+       S0.
+     - risks duty and the slow end
+     - Not built yet.
+     - Pending (finding-17-receiver-load).
+   * - 18
+     - The window comparators' 4-fin pairs give about 10.6 mV offset sigma, against 10 mV between
+       each preset level and its window edge.
+     - risks start-up and tracking
+     - Not built yet.
+     - Pending (finding-18-comparator-mismatch).
+   * - 19
+     - The preset wait is 4 divided cycles (18 to 27 ns), but vctrl settles to a preset in 111 to
+       189 ns, and the model's preset is instant.
+     - risks start-up
+     - Not built yet.
+     - Pending (finding-19-preset-wait).
+   * - 20
+     - The jitter estimate fitted the shared bias noise on vn and vp with white plus K/f, which
+       missed the simulated spectrum 25 to 40 times from 10 to 300 MHz, and sigma_e left that
+       noise out.
+     - understates jitter and sigma_e
+     - The control path uses the simulated spectra, interpolated in log-log, and a frequency
+       outside the sweep stops the estimate; the bias noise enters sigma_e through the loop's error
+       transfer; the kicks reach out until every class has fallen under 10 % of its peak, or the
+       estimate stops (doc/failures/noise-control-path-fit.md).
+     - tests/test_noise.py: a spectrum with a pole that the old fit misses by more than two times,
+       integrated within 2 %; the jitter row at ss in the model bench.
+
 Review of the pulsed pump
 -------------------------
 
