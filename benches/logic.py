@@ -23,6 +23,10 @@ PAUSES_NS = (20, 100, 200)
 # out-of-reach inputs sit this far beyond the line's whole table
 REACH_MARGIN = 1.25
 
+# Under the pull-back of one tracking step at tt (about 10 divided cycles), so the hold-off after
+# the step is what keeps the lock.
+SLEW_LOSS_COUNT = 4
+
 RESULT = re.compile(r"^case (\S+): (pass|FAIL)\b.*$")
 CHECKS = re.compile(r"^checks_failed = (\d+)$")
 FIGURE = re.compile(r"^(reset_samples|reset_unknowns) = (\d+)$")
@@ -113,6 +117,12 @@ def cases(sets):
         ("ramp_tt_1.5GHz", "dll_ctrl_tb", "tt",
          {"case": "ramp", "freq": 1.5e9, "temp": -40.0, "temp_end": 125.0,
           "ramp_cycles": 150000}),
+        ("slew_tt", "dll_ctrl_tb", "tt",
+         {"case": "slew", "freq": 1.5e9, "temp": 25.0, "loss_count": SLEW_LOSS_COUNT}),
+        ("slew_loss_tt_1.2GHz", "dll_ctrl_tb", "tt",
+         {"case": "slew_loss", "freq": 1.5e9, "temp": 25.0, "step_freq": 1.2e9}),
+        ("slew_loss_tt_2.0GHz", "dll_ctrl_tb", "tt",
+         {"case": "slew_loss", "freq": 1.5e9, "temp": 25.0, "step_freq": 2.0e9}),
         ("top_band_ff", "dll_ctrl_tb", "ff",
          {"case": "top_band", "freq": sets["ff"]["top_start"], "temp": -40.0,
           "end_freq": sets["ff"]["top_end"]}),

@@ -185,3 +185,11 @@ def test_pause_cases_at_every_set():
     pauses = {label: plusargs for label, _, _, plusargs in logic.cases(sets) if label.startswith("pause_")}
     assert len(pauses) == 9
     assert pauses["pause_ss_200ns"] == {"case": "pause", "freq": 1.5e9, "temp": 125.0, "pause_ns": 200}
+
+
+def test_slew_cases_pull_back_past_loss_count():
+    sets = {name: logic.frequencies(params(), logic.SET_TEMPERATURE[name]) for name in logic.SETS}
+    runs = {label: plusargs for label, _, _, plusargs in logic.cases(sets)}
+    assert runs["slew_tt"]["loss_count"] < 32
+    assert runs["slew_loss_tt_1.2GHz"]["step_freq"] < runs["slew_loss_tt_1.2GHz"]["freq"]
+    assert runs["slew_loss_tt_2.0GHz"]["step_freq"] > runs["slew_loss_tt_2.0GHz"]["freq"]

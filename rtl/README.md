@@ -178,10 +178,22 @@ their frequencies from the set's line table.
 | registers (tt) | reset values of CTRL and LOCKCFG, pslverr and zero data at 0x14, a write to 0x18 ignored, then a restart at a forced band (3 codes below the one found): lock there, the band held for 2000 input cycles, one restart counted |
 | reset_in_pass (tt) | rst_n in a coarse pass: outputs at reset values at once, lock again |
 | ramp (tt) | -40 to 125 C in 150000 input cycles (100 us at 1.5 GHz), no lost lock, the band moves |
+| slew (tt) | loss_count set to 4 through LOCKCFG, then a warming ramp of 25 C over 10000 input cycles at 1.5 GHz: at least one tracking step whose one-sided run is longer than loss_count, and no lost lock. The line gives the longest run and the loss_count |
+| slew_loss at 1.2 and 2.0 GHz (tt) | the same ramp until the first tracking step, then the input jumps from 1.5 GHz to 1.2 or 2.0 GHz: lock falls within SLEW_CYCLES + loss_count (287) divided cycles of the step. The line gives the count |
 | top_band (ff) | input period drawn out to halfway between the delays of bands 510 and 511 at the lowest usable vctrl: the band runs to 511 and holds for 1500 divided cycles without a wrap or a loss; the line counts the comparator's requests for a higher band that the saturation refused |
 | bottom_band (tt) | the mirror image: from band 24 at the fast level, the period drawn in to a quarter of the step from band 0 to band 1 at 5 mV over the upper threshold, band 0 held for 1500 divided cycles without a wrap or a loss, refused requests for a lower band counted |
 | top_fine (ff) | T halfway between the delays of bands 503 and 504 at the slow preset level: lock as in the lock cases, found by the upward fine search from coarse code 31 |
 | crossings, APB clock at half and twice clk_div, 1.2 and 1.8 GHz | 200 restarts and 200 forced losses at random phase, each counted exactly once, then cleared |
+
+The slew case lowers loss_count rather than the loop step because the measured tt set then stays
+as it is and the model needs no new knob. A tracking step near the fast end of the window at tt
+moves tap 16 by about 2 ps, and the pump takes about 10 divided cycles to pull it back, so a
+loss_count of 4 must ride on the hold-off alone. The testbench samples the flags on the falling
+edge as the sequencer does. After each step it skips up to two cycles that still show both flags,
+because those carry decisions made before the step, and then counts one-sided cycles until both
+flags and the guard come back. In the slew_loss cases the phase-error check allows SLEW_CYCLES +
+loss_count + 1 divided cycles instead of 48, since the hold-off keeps `locked` high that long by
+design.
 
 The clock_stop case stops ckin itself. The model's receiver stops toggling with it and starts
 again on the first edge back, so clk_div stops and returns as it would on the die.
@@ -191,19 +203,36 @@ Icarus run it waited for.
 
 ### Results
 
-Run of `signoff sim signoff/dll.toml logic` on this branch, with the measured tt, ss and ff sets
-that it holds (transistor schematics through the model bench, ss made at its commit 4ce57c7 and ff
-at 2208f50), Icarus 13, one core:
+Run of `signoff sim signoff/dll.toml logic` on this branch, Icarus 13, one core. The branch holds
+the measured tt set only, so ss and ff run on the development set:
 
 | Figure | Value |
 |---|---|
-| cases | 27 |
+| cases | 39 |
 | cases_failed | 2 |
-| failures | 7 |
+| failures | 4 |
 | reset_unknowns | 0 |
-| cpu_s | 32.2 |
+| cpu_s | 102.2 |
 
-Both failures come from the ff set, whose line table ends at the preset levels (0.341 to 0.593 V)
+Both failed cases guard the hold-off after a tracking step, and both are misses of the sequencer.
+
+- slew_tt loses lock 6 times in 6 tracking steps. The flags of the divided cycle in flight at the
+  step still show both flags, because they reach the sequencer one cycle late through the core's
+  flops and the falling-edge sample. That one cycle clears `slew` at once, so the pull-back is
+  counted as usual and lock falls after 4 one-sided cycles. The sequencer before the hold-off
+  fails the same way. On a copy of this branch where `slew` ignores `good` for the first two cycles after
+  a step, the case passes with 10 steps, a longest run of 10 divided cycles and no loss.
+- slew_loss_tt_2.0GHz is still locked 1148 divided cycles after the step, with 104 further tracking
+  steps. The input at 2.0 GHz drives vctrl to the upper threshold, so the comparator keeps asking
+  for a lower band, and every step loads `slew` again. The sequencer before the hold-off declares
+  the loss after 34 divided cycles. The copy with the two skipped cycles fails the same way as
+  this branch.
+
+slew_loss_tt_1.2GHz passes with the loss declared after 34 divided cycles, only because the stale
+cycle clears the hold-off. With the two skipped cycles it takes 286, just inside the limit of 287.
+
+An earlier run, with measured ss and ff sets (ss made at the model bench's commit 4ce57c7 and ff
+at 2208f50), gave 27 cases, 2 failed and 7 failures. Both failures came from the ff set, whose line table ends at the preset levels (0.341 to 0.593 V)
 while the window runs from 0.330 to 0.602 V. The model reports every lock with vctrl outside the
 table. In top_band_ff vctrl drifts under the table in each of five locks, and every one is lost
 because D is flat there. The case ends in FAIL once the period lies beyond band 511 at the slow
