@@ -52,7 +52,10 @@ module dll_sequencer (
   logic [3:0]  wait_count, wait_n;
   logic [10:0] timeout, timeout_n;
   logic [7:0]  good_run, good_run_n, bad_run, bad_run_n;
-  logic [7:0]  slew, slew_n;
+  logic [7:0]  since_good, since_good_n;
+  logic        stepped, stepped_n, spent, spent_n;
+  logic [1:0]  stale, stale_n;
+  logic        fresh, slewing;
   logic [3:0]  outside_run, outside_run_n;
   logic        outside_high, outside_high_n;
   logic        seen_early, seen_early_n;
@@ -104,7 +107,12 @@ module dll_sequencer (
     timeout_n      = timeout;
     good_run_n     = good_run;
     bad_run_n      = bad_run;
-    slew_n         = slew;
+    since_good_n   = since_good;
+    stepped_n      = stepped;
+    spent_n        = spent;
+    stale_n        = (stale != 2'd0) ? stale - 2'd1 : 2'd0;
+    fresh          = 1'b0;
+    slewing        = 1'b0;
     outside_run_n  = outside_run;
     outside_high_n = outside_high;
     seen_early_n   = seen_early;
@@ -135,7 +143,9 @@ module dll_sequencer (
             timeout_n     = '0;
             good_run_n    = '0;
             bad_run_n     = '0;
-            slew_n        = '0;
+            since_good_n  = '0;
+            stepped_n     = 1'b0;
+            spent_n       = 1'b0;
             outside_run_n = '0;
           end else begin
             state_n = COARSE;
@@ -200,7 +210,9 @@ module dll_sequencer (
             timeout_n     = '0;
             good_run_n    = '0;
             bad_run_n     = '0;
-            slew_n        = '0;
+            since_good_n  = '0;
+            stepped_n     = 1'b0;
+            spent_n       = 1'b0;
             outside_run_n = '0;
             wait_n        = 4'd0;
           end else begin
@@ -213,11 +225,18 @@ module dll_sequencer (
       RUN: begin
         // lock and loss
         // A tracking step leaves the line one band step off, which the pump takes u / delta input
-        // cycles to remove, so one-sided cycles are not counted until both flags return or
-        // SLEW_CYCLES have passed.
-        slew_n     = (good || slew == 8'd0) ? 8'd0 : slew - 8'd1;
-        good_run_n = good ? ((good_run == 8'hff) ? good_run : good_run + 8'd1) : 8'd0;
-        bad_run_n  = (good || slew_n != 8'd0) ? 8'd0 : ((bad_run == 8'hff) ? bad_run : bad_run + 8'd1);
+        // cycles to remove. One-sided cycles after it are not counted until a cycle shows both
+        // flags and the guard again, for at most SLEW_CYCLES from the last such cycle. A second
+        // step before that ends the hold-off, because a loop that follows its band pulls vctrl
+        // back into the window meanwhile. The flags of the two cycles after a step were registered
+        // before it, so they do not end the hold-off.
+        fresh        = good && (stale == 2'd0);
+        since_good_n = fresh ? 8'd0 : ((since_good == 8'hff) ? since_good : since_good + 8'd1);
+        stepped_n    = fresh ? 1'b0 : stepped;
+        spent_n      = fresh ? 1'b0 : spent;
+        slewing      = stepped_n && !spent_n && (since_good_n < 8'(SLEW_CYCLES));
+        good_run_n   = good ? ((good_run == 8'hff) ? good_run : good_run + 8'd1) : 8'd0;
+        bad_run_n    = (good || slewing) ? 8'd0 : ((bad_run == 8'hff) ? bad_run : bad_run + 8'd1);
         if (!locked) begin
           if (good_run_n >= lock_limit) begin
             locked_n = 1'b1;
@@ -259,8 +278,11 @@ module dll_sequencer (
           // codes hold at both ends
           if (step_down || step_up)
             wait_n = 4'(BAND_WAIT_CYCLES - 1);
-          if ((step_down || step_up) && locked)
-            slew_n = 8'(SLEW_CYCLES);
+          if ((step_down || step_up) && locked) begin
+            spent_n   = stepped_n;
+            stepped_n = 1'b1;
+            stale_n   = 2'd2;
+          end
           if (step_down && band != 9'd0)
             band_n = band - 9'd1;
           if (step_up && band != 9'd511)
@@ -305,7 +327,10 @@ module dll_sequencer (
       timeout      <= '0;
       good_run     <= '0;
       bad_run      <= '0;
-      slew         <= '0;
+      since_good   <= '0;
+      stepped      <= 1'b0;
+      spent        <= 1'b0;
+      stale        <= '0;
       outside_run  <= '0;
       outside_high <= 1'b0;
       seen_early   <= 1'b0;
@@ -320,7 +345,10 @@ module dll_sequencer (
       timeout      <= timeout_n;
       good_run     <= good_run_n;
       bad_run      <= bad_run_n;
-      slew         <= slew_n;
+      since_good   <= since_good_n;
+      stepped      <= stepped_n;
+      spent        <= spent_n;
+      stale        <= stale_n;
       outside_run  <= outside_run_n;
       outside_high <= outside_high_n;
       seen_early   <= seen_early_n;

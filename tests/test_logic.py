@@ -193,3 +193,10 @@ def test_slew_cases_pull_back_past_loss_count():
     assert runs["slew_tt"]["loss_count"] < 32
     assert runs["slew_loss_tt_1.2GHz"]["step_freq"] < runs["slew_loss_tt_1.2GHz"]["freq"]
     assert runs["slew_loss_tt_2.0GHz"]["step_freq"] > runs["slew_loss_tt_2.0GHz"]["freq"]
+
+
+def test_listed_misses_are_cases_with_a_reason():
+    sets = {name: logic.frequencies(params(), logic.SET_TEMPERATURE[name]) for name in logic.SETS}
+    labels = {label for label, _, _, _ in logic.cases(sets)}
+    assert set(logic.LISTED_MISSES) <= labels
+    assert all(len(reason) > 20 for reason in logic.LISTED_MISSES.values())

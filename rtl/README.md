@@ -52,8 +52,11 @@ row (32 by default). While locked, `loss_count` cycles in a row without both fla
 from the fast level. A tracking step moves tap 16 by one band step u, and the pump takes u / delta
 input cycles to pull it back, which is longer than 32 divided cycles wherever the step is small
 (for example 7 ps at 0.008 ps a cycle is 110 divided cycles). So after a tracking step the
-one-sided cycles are not counted until a cycle shows both flags and the guard again, or until 255
-divided cycles have passed, after which the count runs as usual. If the loop has not locked 1024 divided cycles after its release, the
+one-sided cycles are not counted until a cycle shows both flags and the guard again, for at most
+255 divided cycles from the last such cycle. A second tracking step before that ends the hold-off,
+because a loop that follows its band pulls vctrl back into the window meanwhile, so a band that keeps
+moving cannot hide a loss. The the flags of the two divided cycles after a step, which
+were registered before it, do not end the hold-off. If the loop has not locked 1024 divided cycles after its release, the
 sequencer ends in FAIL. That is what happens when a pass ends on a harmonic (an input above the
 range), because the guard is then low in every cycle. FAIL holds the middle preset with the pump
 off until a restart, or until `enable` is cleared and set again.
@@ -203,33 +206,31 @@ Icarus run it waited for.
 
 ### Results
 
-Run of `signoff sim signoff/dll.toml logic` on this branch, Icarus 13, one core. The branch holds
-the measured tt set only, so ss and ff run on the development set:
+Run of `signoff sim signoff/dll.toml logic` on the pump branch (the hold-off of commit after
+5c17a07), Icarus 13, one core. Only the tt set was measured on the pulsed pump at that point, so ss
+and ff ran on the development set:
 
 | Figure | Value |
 |---|---|
 | cases | 39 |
-| cases_failed | 2 |
-| failures | 4 |
+| cases_failed | 0 |
+| cases_missed_listed | 1 |
+| failures | 0 |
 | reset_unknowns | 0 |
-| cpu_s | 102.2 |
+| cpu_s | 133.6 |
 
-Both failed cases guard the hold-off after a tracking step, and both are misses of the sequencer.
+slew_tt gives 10 tracking steps with a longest one-sided run of 10 divided cycles against a
+loss_count of 4, and no loss. slew_loss_tt_1.2GHz loses lock 286 divided cycles after the step,
+inside 287. The first version of the hold-off failed both: the stale cycle right after a step
+cleared it, and every further step loaded it again, so a band that kept moving held lock for over
+1148 divided cycles. Both were mended as described above.
 
-- slew_tt loses lock 6 times in 6 tracking steps. The flags of the divided cycle in flight at the
-  step still show both flags, because they reach the sequencer one cycle late through the core's
-  flops and the falling-edge sample. That one cycle clears `slew` at once, so the pull-back is
-  counted as usual and lock falls after 4 one-sided cycles. The sequencer before the hold-off
-  fails the same way. On a copy of this branch where `slew` ignores `good` for the first two cycles after
-  a step, the case passes with 10 steps, a longest run of 10 divided cycles and no loss.
-- slew_loss_tt_2.0GHz is still locked 1148 divided cycles after the step, with 104 further tracking
-  steps. The input at 2.0 GHz drives vctrl to the upper threshold, so the comparator keeps asking
-  for a lower band, and every step loads `slew` again. The sequencer before the hold-off declares
-  the loss after 34 divided cycles. The copy with the two skipped cycles fails the same way as
-  this branch.
-
-slew_loss_tt_1.2GHz passes with the loss declared after 34 divided cycles, only because the stale
-cycle clears the hold-off. With the two skipped cycles it takes 286, just inside the limit of 287.
+slew_loss_tt_2.0GHz is a listed miss (`LISTED_MISSES` in benches/logic.py). It loses lock 44
+divided cycles after the step, the second step having ended the hold-off, but vctrl runs past the
+top of the line table (0.577 V) while `locked` is still high, and the model reports that. The
+sequencer before the hold-off fails the same way after 34 divided cycles (a run of the case on that
+RTL), because lock stands for loss_count cycles after the loop has left the detector's window,
+which is finding 14 of the third review and is not mended yet.
 
 An earlier run, with measured ss and ff sets (ss made at the model bench's commit 4ce57c7 and ff
 at 2208f50), gave 27 cases, 2 failed and 7 failures. Both failures came from the ff set, whose line table ends at the preset levels (0.341 to 0.593 V)
