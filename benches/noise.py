@@ -24,6 +24,7 @@ FREQUENCY_POINTS = 400
 
 # Kicks
 KICK_FRACTION = 0.05
+RX_KICK_FRACTION = 0.10
 KICK_WIDTH = 2e-12
 TAUS = (-1.2, -0.6, 0.0, 0.6)
 # The receiver's and the line's nodes stay sensitive well beyond their own 20-80 % time (a third of
@@ -77,6 +78,7 @@ class NodeClass:
     scale: str = ""
     kicked_as: str = ""
     taus: tuple = TAUS
+    fraction: float = KICK_FRACTION
 
 
 RX_PINS = {"ckin_p": "ckin_p", "ckin_n": "ckin_n"}
@@ -90,11 +92,15 @@ STAGE_COUNTS = {"line": 16, "rx": 1}
 # The detector's inputs switch together in lock, so a kick on an reaches ck0 through the input
 # inverter and a kick on bn reaches the next cycle's ck0. The receiver's kicks therefore wait until
 # the detector's are done, and bn takes the sensitivity of an, its mirror image.
+# The receiver's nodes are small and fast, so at ff a kick of 5 % of their swing moved rxo by only
+# about five times the read-out's scatter; they are kicked with twice that share.
 CLASSES = (
-    NodeClass("rx_pair_a", "xrx.amp_a", "rx", "rx", "xrx", "amp_a", RX_PINS, {"rx": 1}, taus=WIDE_TAUS),
-    NodeClass("rx_pair_b", "xrx.amp_b", "rx", "rx", "xrx", "amp_b", RX_PINS, {"rx": 1}, taus=WIDE_TAUS),
+    NodeClass("rx_pair_a", "xrx.amp_a", "rx", "rx", "xrx", "amp_a", RX_PINS, {"rx": 1}, taus=WIDE_TAUS,
+              fraction=RX_KICK_FRACTION),
+    NodeClass("rx_pair_b", "xrx.amp_b", "rx", "rx", "xrx", "amp_b", RX_PINS, {"rx": 1}, taus=WIDE_TAUS,
+              fraction=RX_KICK_FRACTION),
     NodeClass("rx_out", "rxo", "rx", "rx", "xrx", "out", {**RX_PINS, "mid_b": "xrx.mid_b"}, {"rx": 1},
-              ("stage",), taus=WIDE_TAUS),
+              ("stage",), taus=WIDE_TAUS, fraction=RX_KICK_FRACTION),
     NodeClass("stage_mid", f"xline.xs{STAGE}.mid", "stage", "dstage", f"xline.xs{STAGE}", "mid",
               STAGE_PINS, STAGE_COUNTS, taus=STAGE_TAUS),
     NodeClass("stage_out", f"xline.ck{STAGE}", "stage", "dstage", f"xline.xs{STAGE}", "out",
@@ -453,8 +459,8 @@ def split_waves(waves, parts, settle=SETTLE_CYCLES):
     return decks
 
 
-def kick_charge(capacitance, swing):
-    return KICK_FRACTION * capacitance * swing
+def kick_charge(capacitance, swing, fraction=KICK_FRACTION):
+    return fraction * capacitance * swing
 
 
 def kick_deck(workdir, name, header, netlist, point, vdd, timing, charges, waves):
@@ -958,7 +964,8 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
                 deck, done = noise_runs[node_class.name]
                 cpu += done.result()
                 capacitance = echoed(deck.with_suffix(".log").read_text(), "cnode")
-                charges[node_class.name] = kick_charge(capacitance, timing["swing"][node_class.node])
+                charges[node_class.name] = kick_charge(capacitance, timing["swing"][node_class.node],
+                                                       node_class.fraction)
                 fits[node_class.name] = fit_white_flicker(*read_spectrum(deck.with_suffix(".txt")))
                 white, flicker, misfit = fits[node_class.name]
                 log(f"noise: {node_class.name} ({node_class.node}): {capacitance * 1e15:.2f} fF at its crossing, "

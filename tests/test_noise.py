@@ -709,3 +709,10 @@ def test_largest_tails_in_either_order(reverse):
 def test_largest_tails_of_nothing_fails():
     with pytest.raises(noise.NoiseError):
         noise.largest_tails({})
+
+
+def test_kick_charge_takes_each_class_share():
+    assert noise.kick_charge(2e-15, 0.7) == pytest.approx(0.05 * 2e-15 * 0.7)
+    shares = {node_class.name: node_class.fraction for node_class in noise.CLASSES}
+    assert shares["rx_out"] == pytest.approx(2 * shares["stage_mid"])
+    assert noise.kick_charge(2e-15, 0.7, shares["rx_pair_a"]) == pytest.approx(0.1 * 2e-15 * 0.7)
