@@ -17,6 +17,7 @@ and capacitors.
                                          │ latches  │                  (Cf)
                                          └──────────┘──► FLAGS (late_seen, early_seen, guard)
   tap0 ─► DIV8 (TSPC) ─► clk_div ─► window comparators on vctrl (cmp_hi, cmp_lo)
+  tap0 ─► PGEN ─► pulse ─► CP (steers into vctrl only while the pulse is high)
   band lines c[30:0], f[14:0] ─► switched loads of S1..S16
 ```
 
@@ -26,7 +27,12 @@ second's, so the band code b = 16c + f sets the load in single-unit steps (31 co
 all stages, 15 fine lines that add one unit to one stage each). The
 control voltage vctrl moves the delay within a band. A bang-bang detector built from three
 cross-coupled RS latches decides once per cycle whether tap 16 is late, and a current-steering
-charge pump moves vctrl by a small fixed step. The detector locks only when the line delay lies
+charge pump moves vctrl by a small step. The pump steers its current into the filter capacitor only
+during a pulse of fixed width (about 130 ps at tt) that a small cell (pgen) makes after every falling
+tap0 edge, half a period after the detector has decided. The charge per cycle is then Icp times the
+pulse width rather than Icp times T, so the loop's bandwidth no longer grows at low input
+frequencies, the pulse's gate delays slow down at ss where the pump current is weakest, and the pump
+stops within a cycle when the input clock stops. The detector locks only when the line delay lies
 between half and one and a half periods, so harmonic lock cannot occur once start-up places the line
 inside that window.
 
