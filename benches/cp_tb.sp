@@ -1,4 +1,4 @@
-cp testbench: pump currents over the window, step per cycle, replica start-up and preset settling
+cp testbench: pump currents over the window, pulse width, step per cycle, replica start-up and preset settling
 * Run from the repository root with a .spiceinit that loads the kit's BSIM-CMG OSDI model:
 * ngspice -b benches/cp_tb.sp. benches/cp_corners.py runs it at the other corners and temperatures.
 
@@ -8,6 +8,7 @@ cp testbench: pump currents over the window, step per cycle, replica start-up an
 
 .include build/xschem/cp.spice
 .include build/xschem/bias.spice
+.include build/xschem/pgen.spice
 
 * Trap is damped (xmu) because with 100 ps steps in the preset run it stops at the logic
 * edges with a timestep too small inside the input drivers.
@@ -58,6 +59,17 @@ xdrive_pre0 pre0_src pre0 vdd vss drive
 * the real bias cell: ladder, vn and vp as in the core
 xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias
 xcp late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
+
+* pulse generator on a tap0-like clock: a pulse source through an inverter pair into tap0's dummy
+* load, and two 1-fin inverters on the pulse for the gate load of the pump's two steering NANDs
+vpgck pgck_src 0 pulse(0 'vdd' 100p 20p 20p '0.5*period-20p' 'period')
+xdrive_pgck pgck_src pgck vdd vss drive
+cpgck pgck vss '1.2f*cscale'
+xpg pgck pgpulse vdd vss pgen
+npgl1p pgl1 pgpulse vdd vdd pmos_rvt nfin=1
+npgl1n pgl1 pgpulse vss vss nmos_rvt nfin=1
+npgl2p pgl2 pgpulse vdd vdd pmos_rvt nfin=1
+npgl2n pgl2 pgpulse vss vss nmos_rvt nfin=1
 
 * vctrl is forced through rforce for the DC part and left free for the step run.
 * The ladder puts vpm at exactly 0.61 vdd.
@@ -127,6 +139,18 @@ foreach state 1 2 3
     set count = "$&next"
   end
 end
+
+* Pulse width at half supply after the fourth falling clock edge, and its delay from that edge.
+* The pump's own pulse pin stays tied high here, so the runs below steer statically.
+tran 1p 3.4n 0 1p
+let half = v(vdd)[0]/2
+meas tran pg_ck_fall when v(pgck)=$&half fall=4
+meas tran pg_rise when v(pgpulse)=$&half rise=4
+meas tran pg_fall when v(pgpulse)=$&half fall=4
+let pulse_width_ps = (pg_fall - pg_rise)*1e12
+let pulse_delay_ps = (pg_rise - pg_ck_fall)*1e12
+echo "pulse_width_ps = $&pulse_width_ps"
+echo "pulse_delay_ps = $&pulse_delay_ps"
 
 * Replica start-up: every node from 0 V but vctrl, held at vpm. The loop bench starts its
 * runs this way, so the replica must settle well inside its preset.

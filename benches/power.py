@@ -31,6 +31,8 @@ CORE_BLOCKS = {
     "xflags": "detector",
     "xbias": "pump",
     "xcp": "pump",
+    # the pulse generator only gates the pump, so its supply counts with the pump's
+    "xpg": "pump",
     "xwin": "window",
     "xdiv": "divider",
 }
@@ -198,7 +200,7 @@ def core_deck(workdir, name, split, band, cycles, vctrl, preset=0, enable=None, 
     return deck
 
 
-PUMP_DECK = """* pump state at the start level: bias and pump alone, vctrl held, cp_en high, late low
+PUMP_DECK = """* pump state at the start level: bias and pump alone, vctrl held, cp_en high, late low, pulse high
 .include {header}
 .include {netlist}
 .param mm=0
@@ -206,11 +208,12 @@ PUMP_DECK = """* pump state at the start level: bias and pump alone, vctrl held,
 vdd vdd 0 {{vdd}}
 vvctrl vctrl 0 {vctrl:.6f}
 vlate late 0 0
+vpulse pulse 0 {{vdd}}
 ven en 0 {{vdd}}
 vpre1 pre1 0 0
 vpre0 pre0 0 0
 xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias
-xcp late en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp
+xcp late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp
 .control
 op
 print {nodes}
