@@ -96,6 +96,13 @@ def pump_errors(figures):
     return errors
 
 
+def pulse_checks(figures, period_ps=1e12 / 1.5e9):
+    """The pulse must start after the falling clock edge and end within the period."""
+    width, delay = figures["pulse_width_ps"], figures["pulse_delay_ps"]
+    if not 0 < width < period_ps or not 0 < delay < period_ps - width:
+        raise BenchError(f"pulse of {width:g} ps, {delay:g} ps after the falling edge, does not fit the period")
+
+
 def worst(runs, name):
     """Run and value with the largest magnitude of a figure."""
     if not runs:
@@ -121,6 +128,7 @@ def run_one(process, temp, workdir, netlists, names):
     if failures:
         raise BenchError(f"{process} {temp:g} C: {failures[0].strip()}")
     figures = parse_figures(log, names)
+    pulse_checks(figures)
     figures.update(pump_errors(figures))
     return figures
 

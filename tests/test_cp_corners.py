@@ -117,3 +117,13 @@ def test_corner_deck_without_header_line_fails():
     text = cp_corners.DECK.read_text().replace(".temp 25", ".temp 27")
     with pytest.raises(BenchError, match="temp"):
         cp_corners.corner_deck(text, "tt", 125, 0.7, 1, 1, Path("/x"))
+
+
+def test_pulse_checks_take_a_pulse_inside_the_period():
+    cp_corners.pulse_checks({"pulse_width_ps": 138.1, "pulse_delay_ps": 37.4})
+
+
+@pytest.mark.parametrize("width, delay", [(-138.1, 37.4), (138.1, -37.4), (700.0, 37.4), (400.0, 300.0)])
+def test_pulse_checks_fail_outside_the_period(width, delay):
+    with pytest.raises(BenchError, match="pulse"):
+        cp_corners.pulse_checks({"pulse_width_ps": width, "pulse_delay_ps": delay})
