@@ -130,7 +130,7 @@ clean:
 	rm -rf build
 
 # pauses of 20, 100 and 200 ns of the input clock on the whole transistor core at tt, from the lock
-# point of the last loop bench run at tt (build/loop-tt); figures in doc/pause.md
+# point of the loop bench run at tt in build/loop-tt; figures in doc/pause.md
 .PHONY: pause
 pause: netlists
-	$(PYTHON) benches/pause.py --loop build/loop-tt --out build/pause
+	$(PYTHON) benches/pause.py --loop build/loop-tt/spec/loop/tt --out build/pause

@@ -151,6 +151,9 @@ let pulse_width_ps = (pg_fall - pg_rise)*1e12
 let pulse_delay_ps = (pg_rise - pg_ck_fall)*1e12
 echo "pulse_width_ps = $&pulse_width_ps"
 echo "pulse_delay_ps = $&pulse_delay_ps"
+* The runs below need no pulse, and the generator's clock edges stop the 100 ps preset run with a
+* timestep too small, so its clock is held low from here on.
+alter @vpgck[pulse] = [ 0 0 100p 20p 20p 313p 667p ]
 
 * Replica start-up: every node from 0 V but vctrl, held at vpm. The loop bench starts its
 * runs this way, so the replica must settle well inside its preset.

@@ -185,7 +185,7 @@ def write_setup(workdir):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--loop", type=Path, default=ROOT / "build" / "loop-tt",
+    parser.add_argument("--loop", type=Path, default=ROOT / "build" / "loop-tt" / "spec" / "loop" / "tt",
                         help="run folder of the loop bench at tt, for its lock point")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "pause")
     args = parser.parse_args()

@@ -127,3 +127,20 @@ def test_pulse_checks_take_a_pulse_inside_the_period():
 def test_pulse_checks_fail_outside_the_period(width, delay):
     with pytest.raises(BenchError, match="pulse"):
         cp_corners.pulse_checks({"pulse_width_ps": width, "pulse_delay_ps": delay})
+
+
+def run_figures(up, down, leak, width):
+    figures = levels([up] * 9, [down] * 9, [leak] * 9)
+    figures.update({f"vctrl_{level}": 0.3 + 0.03 * level for level in range(9)})
+    figures.update({"pulse_width_ps": width, "pulse_delay_ps": 37.4})
+    figures.update(cp_corners.pump_errors(figures))
+    return figures
+
+
+def test_table_names_the_run_and_every_level():
+    runs = {"tt -40 C": run_figures(102.0, 98.0, -0.5, 138.1), "ss 125 C": run_figures(50.0, 50.0, 0.0, 210.0)}
+    text = cp_corners.table(runs, "python3 benches/cp_corners.py --currents-only", "abc1234")
+    assert "`python3 benches/cp_corners.py --currents-only` at commit abc1234" in text
+    assert "| tt -40 C | 100.00 / 100.0 / 100.0 | +4.00 | 0.50 | 138.1 | 37.4 |" in text
+    assert "| ss 125 C | 50.00 / 50.0 / 50.0 | +0.00 | 0.00 | 210.0 | 37.4 |" in text
+    assert text.count("| tt -40 C | 0.") == 9
