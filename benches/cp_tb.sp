@@ -62,13 +62,15 @@ xcp late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
 
 * pulse generator on a tap0-like clock: a pulse source through an inverter pair into tap0's dummy
 * load, and two 1-fin inverters on the pulse for the gate load of the pump's two steering NANDs
+* (their own supply, so that the runs after the pulse run can switch them off)
+vpgsupply pgvdd 0 'vdd'
 vpgck pgck_src 0 pulse(0 'vdd' 100p 20p 20p '0.5*period-20p' 'period')
-xdrive_pgck pgck_src pgck vdd vss drive
+xdrive_pgck pgck_src pgck pgvdd vss drive
 cpgck pgck vss '1.2f*cscale'
-xpg pgck pgpulse vdd vss pgen
-npgl1p pgl1 pgpulse vdd vdd pmos_rvt nfin=1
+xpg pgck pgpulse pgvdd vss pgen
+npgl1p pgl1 pgpulse pgvdd pgvdd pmos_rvt nfin=1
 npgl1n pgl1 pgpulse vss vss nmos_rvt nfin=1
-npgl2p pgl2 pgpulse vdd vdd pmos_rvt nfin=1
+npgl2p pgl2 pgpulse pgvdd pgvdd pmos_rvt nfin=1
 npgl2n pgl2 pgpulse vss vss nmos_rvt nfin=1
 
 * vctrl is forced through rforce for the DC part and left free for the step run.
@@ -151,9 +153,10 @@ let pulse_width_ps = (pg_fall - pg_rise)*1e12
 let pulse_delay_ps = (pg_rise - pg_ck_fall)*1e12
 echo "pulse_width_ps = $&pulse_width_ps"
 echo "pulse_delay_ps = $&pulse_delay_ps"
-* The runs below need no pulse, and the generator's clock edges stop the 100 ps preset run with a
-* timestep too small, so its clock is held low from here on.
-alter @vpgck[pulse] = [ 0 0 100p 20p 20p 313p 667p ]
+* The runs below need no pulse, and the running generator stops the 100 ps preset run with a
+* timestep too small, so its supply is switched off from here on. Holding its clock low instead
+* stopped the same run at the first preset edge.
+alter vpgsupply dc = 0
 
 * Replica start-up: every node from 0 V but vctrl, held at vpm. The loop bench starts its
 * runs this way, so the replica must settle well inside its preset.

@@ -46,8 +46,8 @@ BAND_CYCLES = 5
 BAND_RETRY_CODES = 2
 FIT_STEP = 0.015
 # The loop settles with tap 16 a little off the next input edge: +0.36, -0.10 and +0.47 ps at tt, ss
-# and ff in this bench's held runs. The held run starts in the middle, because the pump moves tap 16
-# by only 0.03 ps a cycle.
+# and ff in this bench's held runs, before the pump was pulsed. The held run starts in the middle,
+# because the pulsed pump moves tap 16 by only about 0.02 ps a cycle.
 LOCK_ERROR = 0.2e-12
 CYCLE_LIMIT = 60
 ENABLE_CYCLE = 2
