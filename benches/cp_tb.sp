@@ -62,8 +62,9 @@ xcp late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
 
 * pulse generator on a tap0-like clock: a pulse source through an inverter pair into tap0's dummy
 * load, and two 1-fin inverters on the pulse for the gate load of the pump's two steering NANDs
-* (their own supply, so that the runs after the pulse run can switch them off)
-vpgsupply pgvdd 0 'vdd'
+* (on their own supply, which is on for the pulse run alone: with the generator running, the
+* 100 ps preset run stopped with a timestep too small, and the -40 C sweeps found no operating point)
+vpgsupply pgvdd 0 0
 vpgck pgck_src 0 pulse(0 'vdd' 100p 20p 20p '0.5*period-20p' 'period')
 xdrive_pgck pgck_src pgck pgvdd vss drive
 cpgck pgck vss '1.2f*cscale'
@@ -143,9 +144,13 @@ foreach state 1 2 3
 end
 
 * Pulse width at half supply after the fourth falling clock edge, and its delay from that edge.
-* The pump's own pulse pin stays tied high here, so the runs below steer statically.
-tran 1p 3.4n 0 1p
-let half = v(vdd)[0]/2
+* The pump's own pulse pin stays tied high here, so the runs below steer statically. The run
+* starts from zero volts (uic), because the cold operating point fails with the generator on.
+let supply = v(vdd)[0]
+set supply_level = "$&supply"
+alter vpgsupply dc = $supply_level
+tran 1p 3.4n 0 1p uic
+let half = $supply_level/2
 meas tran pg_ck_fall when v(pgck)=$&half fall=4
 meas tran pg_rise when v(pgpulse)=$&half rise=4
 meas tran pg_fall when v(pgpulse)=$&half fall=4
@@ -153,9 +158,6 @@ let pulse_width_ps = (pg_fall - pg_rise)*1e12
 let pulse_delay_ps = (pg_rise - pg_ck_fall)*1e12
 echo "pulse_width_ps = $&pulse_width_ps"
 echo "pulse_delay_ps = $&pulse_delay_ps"
-* The runs below need no pulse, and the running generator stops the 100 ps preset run with a
-* timestep too small, so its supply is switched off from here on. Holding its clock low instead
-* stopped the same run at the first preset edge.
 alter vpgsupply dc = 0
 
 * Replica start-up: every node from 0 V but vctrl, held at vpm. The loop bench starts its

@@ -85,7 +85,7 @@ def test_worst_takes_largest_magnitude_in_either_order(order):
 def test_currents_only_stops_before_the_transients():
     text = cp_corners.currents_only(cp_corners.DECK.read_text())
     runs = [line for line in text.splitlines() if line.startswith("tran ")]
-    assert runs == ["tran 1p 3.4n 0 1p"] and "dc vforce" in text and text.endswith(".endc\n.end\n")
+    assert runs == ["tran 1p 3.4n 0 1p uic"] and "dc vforce" in text and text.endswith(".endc\n.end\n")
     assert "pulse_width_ps" in text and "replica_settle" not in text
 
 
