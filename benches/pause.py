@@ -19,8 +19,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = loop.PERIOD
 CELLS = ("rx", "bias", "dstage", "tapbuf", "pd", "flags", "cp", "pgen", "cmp", "tspc")
 PAUSES = (20e-9, 100e-9, 200e-9)
-# The held run of the loop bench reaches its limit cycle about 15 cycles after the enable at tt.
-BEFORE_CYCLES = 24
+# The start may lie half a picosecond or more off the lock point, which the pulsed pump takes some
+# 25 cycles to cross, so the first pause waits for 40 cycles.
+BEFORE_CYCLES = 40
 AFTER_CYCLES = 24
 ENABLE_CYCLE = 3
 # A coarser step than the loop bench's T/200, so that the quiet pauses cost few time points. Every
@@ -207,11 +208,10 @@ def main():
     print(f"vctrl_start_v = {vctrl:.6f}")
     print(f"input_cycles = {starts.size}")
     print(f"time_points = {t.size}")
+    failures = []
     for index, pause in enumerate(PAUSES):
         tag = f"{pause * 1e9:g}ns"
         before, after = runs[index], runs[index + 1]
-        low, high = dither_band(before[0][-BAND_CYCLES:], before[1][-BAND_CYCLES:])
-        low, high = low - BAND_MARGIN, high + BAND_MARGIN
         last_fall = dllmeas.crossings(t, v["v(xcore.tap0)"], vdd / 2, "fall")
         last_fall = last_fall[last_fall < pieces[index + 1][0]][-1]
         resume = pieces[index + 1][0]
@@ -221,12 +221,23 @@ def main():
         print(f"pause_{tag}_last_pulse_charge_ac = {charge['pulse'] * 1e18:.3f}")
         print(f"pause_{tag}_charge_after_last_pulse_ac = {charge['after'] * 1e18:.3f}")
         print(f"pause_{tag}_pulse_end_after_last_fall_ps = {(charge['pulse_end'] - last_fall) * 1e12:.1f}")
-        print(f"pause_{tag}_dither_low_ps = {low * 1e12:.3f}")
-        print(f"pause_{tag}_dither_high_ps = {high * 1e12:.3f}")
+        print(f"pause_{tag}_error_before_ps = {before[0][-1] * 1e12:.3f}")
         for cycle in range(3):
             print(f"pause_{tag}_error_{cycle}_ps = {after[0][cycle] * 1e12:.3f}")
-        print(f"pause_{tag}_return_cycles = {return_cycles(after[0], low, high)}")
+        # the return is judged against the limit cycle before the pause, which must be there
+        try:
+            low, high = dither_band(before[0][-BAND_CYCLES:], before[1][-BAND_CYCLES:])
+            low, high = low - BAND_MARGIN, high + BAND_MARGIN
+            print(f"pause_{tag}_dither_low_ps = {low * 1e12:.3f}")
+            print(f"pause_{tag}_dither_high_ps = {high * 1e12:.3f}")
+            print(f"pause_{tag}_return_cycles = {return_cycles(after[0], low, high)}")
+        except BenchError as error:
+            failures.append(f"{tag}: {error}")
     print(f"cpu_s = {seconds:.1f}")
+    np.savetxt(args.out / "pause_cycles.csv", np.concatenate([run[0] for run in runs]) * 1e12, fmt="%.4f",
+               header="tap-16 error by cycle (ps), the runs between pauses one after the other")
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":
