@@ -190,6 +190,7 @@ def main():
                         help="run folder of the loop bench at tt, for its lock point")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "pause")
     args = parser.parse_args()
+    args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd, cscale = write_setup(args.out)
     band, vctrl, state = lock_point(args.loop)
