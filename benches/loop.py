@@ -31,27 +31,29 @@ FIT_CYCLES = 8
 SETTLE_CYCLES = 600
 RELEASE_CYCLE = 60
 PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo")
-HELD_CYCLES = 32
+# The pulsed pump moves tap 16 by only about 0.015 ps a cycle, so the held part gives the loop 45
+# cycles after the enable to reach its limit cycle from a start up to half a picosecond off.
+HELD_CYCLES = 48
 HELD_WINDOW = 32
 ENABLE_CYCLE = 3
-# Two held runs at most: the second starts 1 ps over Kd closer to the lock point, which was
-# enough at ss, and a third would cost another whole held and step run.
+# Two held runs at most: the second starts 0.5 ps over Kd closer to the lock point, about what
+# the pulsed pump crosses in the held part, and a third would cost another whole held and step run.
 HELD_ATTEMPTS = 2
-HELD_STEP = 1.0e-12
+HELD_STEP = 0.5e-12
 SWAP_STAGES = [("pd", "cp", "obs"), ("cp", "obs")]
 STEP = f"{PERIOD / 200:.3e}"
 
 # period step: the smallest step the comparison allows, since its recovery costs a transistor cycle
-# for every pump step of about 0.04 ps
+# for every pump step of about 0.015 ps
 PERIOD_STEP = 1.0e-12
-# The held figures come from the cycles before the step, so one transistor run serves both. At tt
-# and ff the loop starts 0.6 to 0.8 ps short of its limit cycle and reaches it, six cycles
-# long, near cycle 20, which leaves two whole limit cycles before the step.
+# The held figures come from the cycles before the step, so one transistor run serves both.
 STEP_CYCLE = HELD_CYCLES
-STEP_MARGIN = 1.3
+# The run at tt on 32592f7 recovered at 0.0136 ps a cycle against 0.0190 expected from Kd at the
+# middle preset, so the expectation now takes Kd at the settled vctrl and keeps this margin.
+STEP_MARGIN = 1.4
 # after the reversal, the rest of one limit cycle
 STEP_TAIL = 6
-STEP_MAX_CYCLES = 140
+STEP_MAX_CYCLES = 180
 SLOPE_SKIP = 3
 PUMP_OFFSETS = (-0.015, -0.0075, 0.0, 0.0075, 0.015)
 DETECTOR_ROUNDS = 12
@@ -978,25 +980,30 @@ def main():
     # step size in cycles from the pump step expected at the lock point
     cf = netlist_capacitor(netlist, "cp", "Cf", float(env("SIGNOFF_CSCALE")))
     icp = float(np.interp(settled_v, pump_levels, (pump["up"] + pump["down"]) / 2))
-    expected = kd * icp * pulse["width"] / cf
+    kd_lock = dllmeas.delay_gain(fit, settled_v)
+    expected = kd_lock * icp * pulse["width"] / cf
     if not expected > 0:
         raise BenchError(f"expected pump step {expected:.3e} s is not positive")
     step_cycles = min(STEP_MAX_CYCLES,
                       STEP_CYCLE + int(np.ceil(STEP_MARGIN * PERIOD_STEP / expected)) + STEP_TAIL)
     starts, _ = stepped_edges(PERIOD, PERIOD_STEP, STEP_CYCLE, step_cycles + 2)
     clock = stepped_clock(PERIOD, PERIOD_STEP, STEP_CYCLE, step_cycles + 2)
-    log(f"step run: Cf {cf*1e12:.3f} pF, Icp {icp*1e9:.2f} nA, expected step {expected*1e12:.4f} ps a cycle, "
+    log(f"step run: Cf {cf*1e12:.3f} pF, Icp {icp*1e9:.2f} nA, Kd {kd_lock*1e9:.3f} ps/mV, expected step {expected*1e12:.4f} ps a cycle, "
         f"period +{PERIOD_STEP*1e12:.1f} ps at cycle {STEP_CYCLE}, {step_cycles} cycles")
 
     # one run holds the loop for the held figures and then steps the period
     start_v = held_start(settled_v, held_v, tap_err, kd)
+    # vctrl steps up while the core starts from zero volts; the fit runs show by how much, so the
+    # held run's initial condition is lowered by the same
+    kick = float(np.mean(held_v - np.array(levels)))
     log(f"held start: settled vctrl {settled_v:.5f} V, where the fit run puts tap 16 at "
-        f"{(start_v - settled_v) * kd * 1e12:+.2f} ps, so the held runs start at {start_v:.5f} V")
+        f"{(start_v - settled_v) * kd * 1e12:+.2f} ps, so the held runs start at {start_v:.5f} V, "
+        f"set {kick * 1e3:.2f} mV lower for the start kick")
     step_time = starts[STEP_CYCLE]
     cpu["step"] = 0.0
     for attempt in range(HELD_ATTEMPTS):
-        step_deck = held_deck(workdir, f"step{attempt}", band, start_v, step_cycles, ENABLE_CYCLE, header,
-                              netlist, pump_state, clock)
+        step_deck = held_deck(workdir, f"step{attempt}", band, start_v - kick, step_cycles, ENABLE_CYCLE,
+                              header, netlist, pump_state, clock)
         cpu["step"] += run_deck(step_deck)
         at, err_t, late_t, vctrl_t = cycle_series(step_deck.with_suffix(".txt"), "v(xcore.tap0)",
                                                   "v(xcore.late)", "v(xcore.vctrl)", vdd)

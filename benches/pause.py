@@ -22,11 +22,11 @@ PAUSES = (20e-9, 100e-9, 200e-9)
 # The start may lie half a picosecond or more off the lock point, which the pulsed pump takes some
 # 25 cycles to cross, so the first pause waits for 40 cycles.
 BEFORE_CYCLES = 40
-AFTER_CYCLES = 24
+AFTER_CYCLES = 16
 ENABLE_CYCLE = 3
-# A coarser step than the loop bench's T/200, so that the quiet pauses cost few time points. Every
-# figure compares cycles of this one run, which share the step.
-STEP = f"{PERIOD / 50:.3e}"
+# The loop bench's maximum step. At T/50 the receiver stopped the run with a timestep too small at
+# its third input edge, so the quiet pauses cost a time point every T/200 too.
+STEP = loop.STEP
 # complete limit cycles before a pause give its dither band, widened by a margin for the
 # simulator's own scatter from one limit cycle to the next
 BAND_CYCLES = 12
@@ -79,7 +79,7 @@ def paused_clock(starts, period):
     return lines + ["rckp sp ckin_p 50", "rckn sn ckin_n 50"]
 
 
-def pause_deck(workdir, header, netlist, band, vctrl, pump_state, starts):
+def pause_deck(workdir, header, netlist, band, vctrl, pump_state, starts, pauses):
     deck = workdir / "pause.sp"
     body = loop.header_lines(header, netlist, ["line.spice", "div8.spice", "window.spice", "dll_core.spice"])
     body += [loop.DRVINV, "vdd vdd 0 {vdd}"] + paused_clock(starts, PERIOD) + loop.core_instance()
@@ -92,7 +92,7 @@ def pause_deck(workdir, header, netlist, band, vctrl, pump_state, starts):
     probes = ["v(xcore.tap0)", "v(tap16)", "v(xcore.vctrl)", "v(xcore.late)", "v(xcore.pulse)"]
     stop = starts[-1] + PERIOD
     loop.write_deck(deck, f"pause: whole transistor core at band {band}, vctrl {vctrl:.6f}, pauses of "
-                    + ", ".join(f"{pause * 1e9:g}" for pause in PAUSES) + " ns", body, f"{stop:.5e}", probes, STEP)
+                    + ", ".join(f"{pause * 1e9:g}" for pause in pauses) + " ns", body, f"{stop:.5e}", probes, STEP)
     return deck
 
 
@@ -189,20 +189,23 @@ def main():
     parser.add_argument("--loop", type=Path, default=ROOT / "build" / "loop-tt" / "spec" / "loop" / "tt",
                         help="run folder of the loop bench at tt, for its lock point")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "pause")
+    parser.add_argument("--pauses", type=float, nargs="+", default=[pause * 1e9 for pause in PAUSES],
+                        help="pause lengths in ns, in the order run")
     args = parser.parse_args()
     args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
     header, netlist, vdd, cscale = write_setup(args.out)
     band, vctrl, state = lock_point(args.loop)
     cf = loop.netlist_capacitor(netlist, "cp", "Cf", cscale)
-    starts = paused_edges(PERIOD, PAUSES, BEFORE_CYCLES, AFTER_CYCLES)
+    pauses = [pause * 1e-9 for pause in args.pauses]
+    starts = paused_edges(PERIOD, pauses, BEFORE_CYCLES, AFTER_CYCLES)
     log(f"pause run: band {band}, vctrl {vctrl:.6f} V, {starts.size} input cycles, Cf {cf * 1e12:.3f} pF")
 
-    deck = pause_deck(args.out, header, netlist, band, vctrl, state, starts)
+    deck = pause_deck(args.out, header, netlist, band, vctrl, state, starts, pauses)
     seconds = loop.run_deck(deck)
     t, v = dllmeas.read_wrdata(deck.with_suffix(".txt"))
     rises = dllmeas.crossings(t, v["v(xcore.tap0)"], vdd / 2, "rise")
-    pieces = split_segments(rises[rises > 2 * PERIOD], PERIOD, len(PAUSES) + 1)
+    pieces = split_segments(rises[rises > 2 * PERIOD], PERIOD, len(pauses) + 1)
     runs = [series(t, v, piece, vdd) for piece in pieces]
 
     print(f"band = {band}")
@@ -210,7 +213,7 @@ def main():
     print(f"input_cycles = {starts.size}")
     print(f"time_points = {t.size}")
     failures = []
-    for index, pause in enumerate(PAUSES):
+    for index, pause in enumerate(pauses):
         tag = f"{pause * 1e9:g}ns"
         before, after = runs[index], runs[index + 1]
         last_fall = dllmeas.crossings(t, v["v(xcore.tap0)"], vdd / 2, "fall")
