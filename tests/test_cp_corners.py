@@ -14,12 +14,13 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def test_parse_known_answer():
     figures = cp_corners.parse_figures((CASES / "cp_tb_log.txt").read_text())
-    assert figures["icp_up_na_0"] == pytest.approx(10.7498)
-    assert figures["icp_dn_na_0"] == pytest.approx(10.7575)
-    assert figures["leak_na_7"] == pytest.approx(-0.0201106)
-    assert figures["replica_settle_ns"] == pytest.approx(12.6909)
+    assert figures["icp_up_na_0"] == pytest.approx(19.7408)
+    assert figures["icp_dn_na_0"] == pytest.approx(19.747)
+    assert figures["leak_na_7"] == pytest.approx(-0.0202156)
+    assert figures["replica_settle_ns"] == pytest.approx(5.19853)
+    assert figures["pulse_width_ps"] == pytest.approx(138.131)
     errors = cp_corners.pump_errors(figures)
-    assert errors["mismatch_pct"] == pytest.approx(-0.0716036, rel=1e-4)
+    assert errors["mismatch_pct"] == pytest.approx(-0.040472, rel=1e-4)
 
 
 def test_parse_ignores_simulator_chatter():
@@ -28,7 +29,7 @@ def test_parse_ignores_simulator_chatter():
 
 
 def test_parse_failed_measurement_fails():
-    log = (CASES / "cp_tb_log.txt").read_text().replace("replica_settle_ns = 12.6909", "replica_settle_ns = ")
+    log = (CASES / "cp_tb_log.txt").read_text().replace("replica_settle_ns = 5.19853", "replica_settle_ns = ")
     with pytest.raises(BenchError, match="replica_settle_ns"):
         cp_corners.parse_figures(log)
 
@@ -144,3 +145,9 @@ def test_table_names_the_run_and_every_level():
     assert "| tt -40 C | 100.00 / 100.0 / 100.0 | +4.00 | 0.50 | 138.1 | 37.4 |" in text
     assert "| ss 125 C | 50.00 / 50.0 / 50.0 | +0.00 | 0.00 | 210.0 | 37.4 |" in text
     assert text.count("| tt -40 C | 0.") == 9
+
+
+def test_parse_missing_pulse_width_fails():
+    log = (CASES / "cp_tb_log.txt").read_text().replace("pulse_width_ps = 138.131", "pulse_width_ps = ")
+    with pytest.raises(BenchError, match="pulse_width_ps"):
+        cp_corners.parse_figures(log, cp_corners.CURRENTS)
