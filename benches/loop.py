@@ -23,17 +23,17 @@ PERIOD = 1.0 / FREQ
 
 BAND_CODES = (192, 320)
 BAND_CYCLES = 8
-BAND_OFFSET = 2
+BAND_OFFSET = 1
 # band runs added where the crossing lies outside the codes run
 BAND_EXTRA = 2
 FIT_OFFSETS = (-0.015, 0.0, 0.015)
 FIT_CYCLES = 8
-SETTLE_CYCLES = 600
+SETTLE_CYCLES = 400
 RELEASE_CYCLE = 60
 PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo")
-# The pulsed pump moves tap 16 by only about 0.015 ps a cycle, so the held part gives the loop 45
+# The pulsed pump moves tap 16 by only about 0.015 ps a cycle, so the held part gives the loop 37
 # cycles after the enable to reach its limit cycle from a start up to half a picosecond off.
-HELD_CYCLES = 48
+HELD_CYCLES = 40
 HELD_WINDOW = 32
 ENABLE_CYCLE = 3
 # Two held runs at most: the second starts 0.5 ps over Kd closer to the lock point, about what
@@ -43,17 +43,17 @@ HELD_STEP = 0.5e-12
 SWAP_STAGES = [("pd", "cp", "obs"), ("cp", "obs")]
 STEP = f"{PERIOD / 200:.3e}"
 
-# period step: the smallest step the comparison allows, since its recovery costs a transistor cycle
-# for every pump step of about 0.015 ps
-PERIOD_STEP = 1.0e-12
+# period step: half a picosecond, still about three dither widths, since its recovery costs a
+# transistor cycle for every pump step of about 0.015 ps
+PERIOD_STEP = 0.5e-12
 # The held figures come from the cycles before the step, so one transistor run serves both.
 STEP_CYCLE = HELD_CYCLES
 # The run at tt on 32592f7 recovered at 0.0136 ps a cycle against 0.0190 expected from Kd at the
 # middle preset, so the expectation now takes Kd at the settled vctrl and keeps this margin.
-STEP_MARGIN = 1.4
+STEP_MARGIN = 1.3
 # after the reversal, the rest of one limit cycle
 STEP_TAIL = 6
-STEP_MAX_CYCLES = 180
+STEP_MAX_CYCLES = 120
 SLOPE_SKIP = 3
 PUMP_OFFSETS = (-0.015, -0.0075, 0.0, 0.0075, 0.015)
 DETECTOR_ROUNDS = 12
