@@ -144,23 +144,25 @@ locks with vctrl near the top of the window and a cooling line only needs less c
 
 The bandwidth runs hold the band at a lock point and modulate the input period by 0.25 ps, which
 stays small against the detector's own timing noise, so the bang-bang detector acts as a linear
-gain of delta·sqrt(2/π)/sigma_e. Each frequency runs at two lock points, a quarter of the way up the
-usable window and its middle, because the pump step is largest in the lower half. The window's slow
-end itself was run too, at commit 2f23edd, and was never the worst point (at most 42.6 MHz at ff).
-The row is missed at ff, where sigma_e is smallest and at 1.2 GHz the line must lock low in the
-window, where Kd is steep (band 511 is too fast at vpm). Neither a larger Cf nor a narrower window
-fixes it without breaking loss-of-lock detection or settling at the smallest steps, which a fresh
-review showed (doc/design_review.rst, review of the pump step). The fix is a pump current shaped
-against Kd, not made yet (doc/failures/model-bandwidth-noiseless.md). The model bench's pump
-mismatch at ss comes from the sweep's bottom point, vlo itself, where Icp is about 1 nA. Over the
-usable window the pump bench (`make pump`) gives 0.46 % at worst.
+gain of delta·sqrt(2/π)/sigma_e. Each frequency runs at four lock points: a quarter of the way up
+the usable window, its middle, the lowest vctrl at which that frequency can lock at the corner, and
+the point where the model's own start-up at that frequency ends. With the pulsed pump the step is
+delta = Kd · Icp · pump_pulse / Cf, and the bench prints its smallest and largest value over every
+lock point that the corner can use at 1.2, 1.5 and 1.8 GHz and both temperature ends
+(`model.step_min_ps`, `model.step_max_ps`, with where each lies). The plan budgeted 0.035 to
+0.18 ps for the whole-cycle pump; the pulsed pump's steps are smaller, and the loss count after a
+tracking step is held off until the pump has pulled the step back (rtl/README.md). The row was
+missed at ff (171 MHz) before the pump was pulsed (doc/failures/model-bandwidth-noiseless.md).
 
 The parameter file holds the ladder levels and Cf from the netlist, the comparators' thresholds and
 senses, the detector's offset, window edges and latency, the receiver's duty cycle, D(b, vctrl) for
-every band at five vctrl levels from vlo - 3 mV to vhi + 3 mV, and Icp up and down and leakage at
-eight levels from vlo to vhi. The line and pump tables are measured at -40 and 125 °C at every
-corner, and the model interpolates between them, at tt also for the corner's own 25 °C. D(b) is
-summed from stage delays in short chains, as the line bench does, and two whole-line runs at the
+every band at five vctrl levels from vlo - 3 mV to vhi + 3 mV, Icp up and down and leakage at nine
+levels from vlo to vhi, and the pump's pulse width (`pump_pulse`, the charge that one pulse puts on
+Cf over the DC current, from a transient of the bias cell, pump and pgen at vpm). The line and pump
+tables are measured at -40 and 125 °C at every corner, and the model interpolates between them, at
+tt also for the corner's own 25 °C. The model reads ln D as linear in vctrl between the table's
+points, since a starved line's delay grows roughly exponentially at the bottom of the window. D(b)
+is summed from stage delays in short chains, as the line bench does, and two whole-line runs at the
 middle vctrl across a carry from an even c give the carry step that the chains miss. The three files
 are kept as tests/cases/model_tt.params, model_ss.params and model_ff.params for the logic bench.
 
@@ -176,12 +178,13 @@ table, and the CI run).
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random
 jitter is an estimate from simulated sensitivities and device noise, made by benches/noise.py inside
 the model bench at the corner and 1.5 GHz. Two transients, one schedule cut in time, with 102 small
-charge kicks (in plus and minus pairs, 5 % of each node's charge swing) give the impulse sensitivity
+charge kicks (in plus and minus pairs, 5 % of each node's charge swing, 10 % on the receiver's small
+and fast nodes) give the impulse sensitivity
 of the receiver, one line stage (standing for all 16), tap buffer 16 and the detector's inputs. The
 kicks reach out until the sensitivity has fallen to a tenth of its peak at both ends, and the
 estimate stops if it has not. `.noise` at each node's crossing bias gives its white and flicker
-current noise. The control path (the pump's current noise into vctrl and the bias cell's noise on vn
-and vp) is taken from the simulated spectra themselves, interpolated between the sweep's points,
+current noise. The control path (the pump's current noise into vctrl, which reaches it only during
+the pulse, and the bias cell's noise on vn and vp) is taken from the simulated spectra themselves, interpolated between the sweep's points,
 because a white plus flicker fit missed the bias noise by up to 43 times in the band at ss. The
 line, control and receiver shares are shaped by the loop's linearised transfer from the model's own
 parameters, and the total is integrated from 1 MHz to 600 MHz. The detector's timing noise sigma_e,
