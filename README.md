@@ -357,10 +357,11 @@ DC operating point.
 | ladder | bias cell | the window and preset levels at the corner |
 | band | whole core, pump off, vctrl at the middle preset | the band at which T lies, from two codes |
 | fit | whole core, pump off, vctrl at three levels | D(vctrl) of ck16 against ck0, Kd and the edge time |
-| settle | detector, pump and bias, with tap buffers on tap0 and tap16; receiver and line are a stand-in that follows the fit | release from the middle preset with the band four codes off the crossing, until the loop has settled |
+| settle | detector, pump, pgen and bias, with tap buffers on tap0 and tap16; receiver and line are a stand-in that follows the fit | release from the middle preset with the band one code off the crossing (2 to 3 ps of phase error), 400 cycles, until the loop has settled |
 | pump | bias cell and pump, vctrl swept in DC over five levels around the middle preset, by the model bench's method (benches/blocks.py) | Icp up and down and the leakage, for the model |
 | detector | detector between two line-like nodes with tap buffers | its offset and the delay from ck0 to the late output, for the model |
-| held and step | whole core, every tap loaded by 2 fF | the loop started at the settled vctrl and held for 40 cycles (the held figures), then the input period 1 ps longer from cycle 40 (the recovery) |
+| pulse | bias cell, pump and pgen, vctrl held at the settled level, pgen clocked like tap0 for 12 cycles | the charge of one pulse over the DC current (`pump_pulse`), for the model and the expected step |
+| held and step | whole core, every tap loaded by 2 fF | the loop started at the settled vctrl and held for 40 cycles (the held figures), then the input period 0.5 ps longer from cycle 40 (the recovery) |
 | model step | the real-number model, with parameters from the runs above | the same step in the model |
 
 The pump and detector runs go beside the settle run, so they add CPU time but little wall time.
@@ -374,26 +375,27 @@ the node delay matches and misses the buffers' own offset, which is 1.4 ps at ss
 correction the first held run at ss always started 1.05 ps early and had to be repeated.
 
 The held run must show both decisions before the step. If its decisions there are all one-sided,
-its start is moved by 1 ps over Kd in the direction of the decisions and the whole run is repeated
-once (two runs at most, since each costs about twelve CPU minutes), so that a fit error cannot
+its start is moved by 0.5 ps over Kd in the direction of the decisions and the whole run is repeated
+once (two runs at most, since each costs about fifteen CPU minutes), so that a fit error cannot
 leave the loop short of its lock point. Phase error and dither are taken over the complete limit
 cycles of the held cycles only (`benches/dllmeas.py`). `locked` is 1 when the settle run stays
-within 10 ps for its last 64 cycles and the held run for its 28 cycles between the pump's enable
-and the step, both with both decisions. The loop reaches its six-cycle limit cycle about 15 cycles
-after the enable at tt and ff and 7 at ss, so two or three whole limit cycles come before the step;
-being periodic, they give the same phase error and dither as the three or four of a 40-cycle hold to 0.01 ps
-(the held cycles of the CI run on 132f173 read both ways).
+within 10 ps for its last 64 cycles and the held run for its cycles between the pump's enable and
+the step, both with both decisions. The pulsed pump moves tap 16 by only about 0.015 to 0.02 ps a
+cycle at this lock point, so the held run's start also takes off the small kick that vctrl gets
+while the core starts from zero volts (the fit runs show its size), and the held part is 40 cycles
+long, so that the loop can cross half a picosecond and still show whole limit cycles.
 
 ### Model against transistors on a period step
 
 A DLL passes an input phase step straight through, so we compare the model with the transistors on
 a step of the input period instead. The clock comes from two PWL sources behind the usual 50 ohm,
-with 25 ps edges, and its period grows by 1 ps at cycle 40. The line is then 1 ps short, so the
-detector reads early until the pump has slowed the line by about 1 ps, a pump step a cycle. With a
-pump step near 0.045 ps at tt that takes about 22 cycles. We step by 1 ps rather than 2 ps because
-every picosecond of step costs about 20 transistor cycles, four CPU minutes at tt. The bench sizes
-the run from the pump step that it expects from Kd, Icp and Cf (1.4 times the recovery, plus 10
-cycles for the return to the limit cycle).
+with 25 ps edges, and its period grows by 0.5 ps at cycle 40. The line is then 0.5 ps short, so
+the detector reads early until the pump has slowed the line by that much, a pump step a cycle. With
+a pump step near 0.017 ps at tt that takes about 30 cycles. We step by 0.5 ps rather than the
+plan's 2 ps because every picosecond of step costs about 60 transistor cycles with the pulsed pump,
+about fifteen CPU minutes; 0.5 ps is still about three times the dither. The bench sizes the run
+from the pump step that it expects from Kd at the settled vctrl, Icp, pump_pulse and Cf (1.3 times
+the recovery, plus 6 cycles for the return to the limit cycle, 120 cycles at most).
 
 The recovery is measured on the per-cycle phase error of tap 16 (`recovery()` in benches/loop.py).
 
@@ -415,9 +417,10 @@ the corner, and never from the step run.
 | line table | the fit run's D(vctrl) at the lock band, moved by the band run's step per code for the other bands |
 | `tap_offset` | the fit run's tap-minus-node offset |
 | pump up, down and leakage | the pump run |
+| `pump_pulse` | the pulse run |
 | `cf` | Cf of the pump cell in the netlist, with cscale |
 | `pd_offset` | the detector run's offset plus `tap_offset`, because the model compares the tap-level error |
-| `pd_latency` | the detector's decision delay in whole periods, rounded up (1 at every corner), as the model bench takes it |
+| `pd_latency` | 1 when the detector has decided before the pump's pulse starts after the falling tap0 edge, else 2, as the model bench takes it |
 | ladder levels | the ladder run |
 | comparator thresholds, window edges, duty | not measured here, since the band is held and D stays near T |
 
