@@ -36,6 +36,7 @@ module dll_sequencer (
   localparam int BAND_WAIT_CYCLES = 8;
   localparam int TIMEOUT_CYCLES = 1024;
   localparam int SLEW_CYCLES = 255;
+  localparam int SETTLED_CYCLES = 4;
 
   typedef enum logic [2:0] {
     IDLE   = 3'd0,
@@ -52,10 +53,10 @@ module dll_sequencer (
   logic [3:0]  wait_count, wait_n;
   logic [10:0] timeout, timeout_n;
   logic [7:0]  good_run, good_run_n, bad_run, bad_run_n;
-  logic [7:0]  since_good, since_good_n;
+  logic [7:0]  since_step, since_step_n;
   logic        stepped, stepped_n, spent, spent_n;
-  logic [1:0]  stale, stale_n;
-  logic        fresh, slewing;
+  logic [2:0]  stale, stale_n;
+  logic        settled, slewing;
   logic [3:0]  outside_run, outside_run_n;
   logic        outside_high, outside_high_n;
   logic        seen_early, seen_early_n;
@@ -107,11 +108,11 @@ module dll_sequencer (
     timeout_n      = timeout;
     good_run_n     = good_run;
     bad_run_n      = bad_run;
-    since_good_n   = since_good;
+    since_step_n   = since_step;
     stepped_n      = stepped;
     spent_n        = spent;
-    stale_n        = (stale != 2'd0) ? stale - 2'd1 : 2'd0;
-    fresh          = 1'b0;
+    stale_n        = (stale != 3'd0) ? stale - 3'd1 : 3'd0;
+    settled        = 1'b0;
     slewing        = 1'b0;
     outside_run_n  = outside_run;
     outside_high_n = outside_high;
@@ -143,7 +144,7 @@ module dll_sequencer (
             timeout_n     = '0;
             good_run_n    = '0;
             bad_run_n     = '0;
-            since_good_n  = '0;
+            since_step_n  = '0;
             stepped_n     = 1'b0;
             spent_n       = 1'b0;
             outside_run_n = '0;
@@ -210,7 +211,7 @@ module dll_sequencer (
             timeout_n     = '0;
             good_run_n    = '0;
             bad_run_n     = '0;
-            since_good_n  = '0;
+            since_step_n  = '0;
             stepped_n     = 1'b0;
             spent_n       = 1'b0;
             outside_run_n = '0;
@@ -225,17 +226,18 @@ module dll_sequencer (
       RUN: begin
         // lock and loss
         // A tracking step leaves the line one band step off, which the pump takes u / delta input
-        // cycles to remove. One-sided cycles after it are not counted until a cycle shows both
-        // flags and the guard again, for at most SLEW_CYCLES from the last such cycle. A second
-        // step before that ends the hold-off, because a loop that follows its band pulls vctrl
-        // back into the window meanwhile. The flags of the two cycles after a step were registered
-        // before it, so they do not end the hold-off.
-        fresh        = good && (stale == 2'd0);
-        since_good_n = fresh ? 8'd0 : ((since_good == 8'hff) ? since_good : since_good + 8'd1);
-        stepped_n    = fresh ? 1'b0 : stepped;
-        spent_n      = fresh ? 1'b0 : spent;
-        slewing      = stepped_n && !spent_n && (since_good_n < 8'(SLEW_CYCLES));
+        // cycles to remove. One-sided cycles after it are not counted until the loop shows both
+        // flags and the guard in SETTLED_CYCLES divided cycles in a row, for at most SLEW_CYCLES
+        // from the step. A second step before that ends the hold-off, because a loop that follows
+        // its band pulls vctrl back into the window meanwhile. A single cycle with both flags does
+        // not end it, since the detector's noise gives one now and then while the pump slews, and
+        // the flags of the cycles right after a step were registered before it.
         good_run_n   = good ? ((good_run == 8'hff) ? good_run : good_run + 8'd1) : 8'd0;
+        settled      = (good_run_n >= 8'(SETTLED_CYCLES)) && (stale == 3'd0);
+        since_step_n = (since_step == 8'hff) ? since_step : since_step + 8'd1;
+        stepped_n    = settled ? 1'b0 : stepped;
+        spent_n      = settled ? 1'b0 : spent;
+        slewing      = stepped_n && !spent_n && (since_step_n < 8'(SLEW_CYCLES));
         bad_run_n    = (good || slewing) ? 8'd0 : ((bad_run == 8'hff) ? bad_run : bad_run + 8'd1);
         if (!locked) begin
           if (good_run_n >= lock_limit) begin
@@ -279,9 +281,11 @@ module dll_sequencer (
           if (step_down || step_up)
             wait_n = 4'(BAND_WAIT_CYCLES - 1);
           if ((step_down || step_up) && locked) begin
-            spent_n   = stepped_n;
-            stepped_n = 1'b1;
-            stale_n   = 2'd2;
+            spent_n      = stepped_n;
+            stepped_n    = 1'b1;
+            since_step_n = '0;
+            stale_n      = 3'd3;
+            good_run_n   = '0;
           end
           if (step_down && band != 9'd0)
             band_n = band - 9'd1;
@@ -327,7 +331,7 @@ module dll_sequencer (
       timeout      <= '0;
       good_run     <= '0;
       bad_run      <= '0;
-      since_good   <= '0;
+      since_step   <= '0;
       stepped      <= 1'b0;
       spent        <= 1'b0;
       stale        <= '0;
@@ -345,7 +349,7 @@ module dll_sequencer (
       timeout      <= timeout_n;
       good_run     <= good_run_n;
       bad_run      <= bad_run_n;
-      since_good   <= since_good_n;
+      since_step   <= since_step_n;
       stepped      <= stepped_n;
       spent        <= spent_n;
       stale        <= stale_n;

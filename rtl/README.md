@@ -52,11 +52,13 @@ row (32 by default). While locked, `loss_count` cycles in a row without both fla
 from the fast level. A tracking step moves tap 16 by one band step u, and the pump takes u / delta
 input cycles to pull it back, which is longer than 32 divided cycles wherever the step is small
 (for example 7 ps at 0.008 ps a cycle is 110 divided cycles). So after a tracking step the
-one-sided cycles are not counted until a cycle shows both flags and the guard again, for at most
-255 divided cycles from the last such cycle. A second tracking step before that ends the hold-off,
-because a loop that follows its band pulls vctrl back into the window meanwhile, so a band that keeps
-moving cannot hide a loss. The the flags of the two divided cycles after a step, which
-were registered before it, do not end the hold-off. If the loop has not locked 1024 divided cycles after its release, the
+one-sided cycles are not counted until the loop shows both flags and the guard in 4 divided cycles
+in a row, for at most 255 divided cycles from the step. A single cycle with both flags does not end
+the hold-off, because the detector's own noise gives one now and then while the pump slews back
+(at tt and -1.4 ps, about one divided cycle in twelve), and the flags of the three divided cycles
+after a step were registered before it. A second tracking step before the loop has settled ends
+the hold-off, because a loop that follows its band pulls vctrl back into the window meanwhile, so a
+band that keeps moving cannot hide a loss. If the loop has not locked 1024 divided cycles after its release, the
 sequencer ends in FAIL. That is what happens when a pass ends on a harmonic (an input above the
 range), because the guard is then low in every cycle. FAIL holds the middle preset with the pump
 off until a restart, or until `enable` is cleared and set again.
@@ -206,9 +208,8 @@ Icarus run it waited for.
 
 ### Results
 
-Run of `signoff sim signoff/dll.toml logic` on the pump branch (the hold-off of commit after
-5c17a07), Icarus 13, one core. Only the tt set was measured on the pulsed pump at that point, so ss
-and ff ran on the development set:
+Run of `signoff sim signoff/dll.toml logic` on the pump branch with the hold-off as described
+above, Icarus 13, one core, on the sets measured by the model bench at commit 0c80525:
 
 | Figure | Value |
 |---|---|
@@ -219,11 +220,12 @@ and ff ran on the development set:
 | reset_unknowns | 0 |
 | cpu_s | 133.6 |
 
-slew_tt gives 10 tracking steps with a longest one-sided run of 10 divided cycles against a
+slew_tt gives 10 tracking steps with a longest one-sided run of 8 divided cycles against a
 loss_count of 4, and no loss. slew_loss_tt_1.2GHz loses lock 286 divided cycles after the step,
-inside 287. The first version of the hold-off failed both: the stale cycle right after a step
-cleared it, and every further step loaded it again, so a band that kept moving held lock for over
-1148 divided cycles. Both were mended as described above.
+inside 287. Two earlier versions of the hold-off failed these cases: the first ended on the stale
+cycle right after a step and was loaded again by every further step, so a band that kept moving held
+lock for over 1148 divided cycles, and the second ended on a single cycle with both flags, which the
+detector's noise gave in the middle of a pull-back on the measured tt set, and lost lock.
 
 slew_loss_tt_2.0GHz is a listed miss (`LISTED_MISSES` in benches/logic.py). It loses lock 44
 divided cycles after the step, the second step having ended the hold-off, but vctrl runs past the
