@@ -31,9 +31,10 @@ FIT_CYCLES = 8
 SETTLE_CYCLES = 400
 RELEASE_CYCLE = 60
 PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo")
-# The pulsed pump moves tap 16 by only about 0.015 ps a cycle, so the held part gives the loop 37
-# cycles after the enable to reach its limit cycle from a start up to half a picosecond off.
-HELD_CYCLES = 40
+# The pulsed pump moves tap 16 by only about 0.015 ps a cycle, so the held part gives the loop 45
+# cycles after the enable to reach its limit cycle from a start up to half a picosecond off (the
+# first held run at ff with 40 cycles started 0.3 to 0.5 ps short and read early throughout).
+HELD_CYCLES = 48
 HELD_WINDOW = 32
 ENABLE_CYCLE = 3
 # Two held runs at most: the second starts 0.5 ps over Kd closer to the lock point, about what

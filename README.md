@@ -361,7 +361,7 @@ DC operating point.
 | pump | bias cell and pump, vctrl swept in DC over five levels around the middle preset, by the model bench's method (benches/blocks.py) | Icp up and down and the leakage, for the model |
 | detector | detector between two line-like nodes with tap buffers | its offset and the delay from ck0 to the late output, for the model |
 | pulse | bias cell, pump and pgen, vctrl held at the settled level, pgen clocked like tap0 for 12 cycles | the charge of one pulse over the DC current (`pump_pulse`), for the model and the expected step |
-| held and step | whole core, every tap loaded by 2 fF | the loop started at the settled vctrl and held for 40 cycles (the held figures), then the input period 0.5 ps longer from cycle 40 (the recovery) |
+| held and step | whole core, every tap loaded by 2 fF | the loop started at the settled vctrl and held for 48 cycles (the held figures), then the input period 0.5 ps longer from cycle 48 (the recovery) |
 | model step | the real-number model, with parameters from the runs above | the same step in the model |
 
 The pump and detector runs go beside the settle run, so they add CPU time but little wall time.
@@ -382,14 +382,14 @@ cycles of the held cycles only (`benches/dllmeas.py`). `locked` is 1 when the se
 within 10 ps for its last 64 cycles and the held run for its cycles between the pump's enable and
 the step, both with both decisions. The pulsed pump moves tap 16 by only about 0.015 to 0.02 ps a
 cycle at this lock point, so the held run's start also takes off the small kick that vctrl gets
-while the core starts from zero volts (the fit runs show its size), and the held part is 40 cycles
+while the core starts from zero volts (the fit runs show its size), and the held part is 48 cycles
 long, so that the loop can cross half a picosecond and still show whole limit cycles.
 
 ### Model against transistors on a period step
 
 A DLL passes an input phase step straight through, so we compare the model with the transistors on
 a step of the input period instead. The clock comes from two PWL sources behind the usual 50 ohm,
-with 25 ps edges, and its period grows by 0.5 ps at cycle 40. The line is then 0.5 ps short, so
+with 25 ps edges, and its period grows by 0.5 ps at cycle 48. The line is then 0.5 ps short, so
 the detector reads early until the pump has slowed the line by that much, a pump step a cycle. With
 a pump step near 0.017 ps at tt that takes about 30 cycles. We step by 0.5 ps rather than the
 plan's 2 ps because every picosecond of step costs about 60 transistor cycles with the pulsed pump,
