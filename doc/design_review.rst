@@ -384,8 +384,11 @@ The proposal went to a fresh reviewer with only the specification, the plan and 
      - The sequencer no longer counts one-sided cycles after a tracking step until a cycle shows
        both flags and the guard again, or until 255 divided cycles (2,040 input cycles) have passed.
        K stays 32 for every other loss.
-     - Model ramps at 1.2, 1.5 and 1.8 GHz at every corner (``model.ramp_lock_drops``); the model
-       bench prints the smallest step (``model.step_min_ps``) and where it lies.
+     - Model ramps at 1.2, 1.5 and 1.8 GHz at every corner (``model.ramp_lock_drops``, 0 at tt, ss
+       and ff on commit 0c80525); the model bench prints the smallest step (``model.step_min_ps``:
+       0.0067, 0.0045 and 0.0076 ps at tt, ss and ff) and where it lies. Logic bench cases
+       ``slew_tt`` (K = 4, a pull-back of 8 divided cycles, no loss) and ``slew_loss_tt`` at 1.2 and
+       2.0 GHz (doc/failures/logic-slew-holdoff.md).
    * - 2
      - f_bw grows with delta times f_in, so the worst case is ff at 1.8 GHz, not 1.2 GHz. Calibrated
        against the old model run (171 MHz where the formula gave 143 MHz), the proposal's largest step
@@ -395,7 +398,9 @@ The proposal went to a fresh reviewer with only the specification, the plan and 
        line's exponential bottom, and the bandwidth runs include each frequency's lowest lock point
        and the point where the start-up ends.
      - Model bench ``model.bandwidth_mhz``, worst over 1.2, 1.5 and 1.8 GHz and every lock point,
-       at every corner.
+       at every corner: 8.47, 6.88 and 12.75 MHz at tt, ss and ff on commit 0c80525, the worst at
+       ff being 1.2 GHz at band 511 a quarter up the window. ``model.step_max_ps`` 0.046, 0.051 and
+       0.042 ps.
    * - 3
      - A smaller step makes the loop bench's period step recover more slowly (1 ps over 0.014 to
        0.021 ps a cycle, 50 to 70 cycles), past the 80 transistor cycles budgeted, and leaves 32
@@ -403,19 +408,23 @@ The proposal went to a fresh reviewer with only the specification, the plan and 
      - cost, risks phase_error
      - The held run still restarts 1 ps over Kd closer when its decisions are one-sided. The run
        length follows the step that the bench expects.
-     - Loop bench at every corner, with its CPU printed.
+     - Loop bench at every corner, with its CPU printed. The period step is 0.5 ps, and the held
+       part 48 cycles. On commit cd5b936 (40 held cycles) tt and ss locked in the first held run,
+       and ff needed the second (doc/failures/loop-held-start-pulsed.md).
    * - 4
      - A fine search that ends across a carry leaves up to 2u (7 ps at ss), which at 0.003 ps a cycle
        takes 2,333 cycles to settle, so lock can take 4,400 cycles at 1.2 GHz.
      - risks lock_time
      - As 1 and 2: the step is measured, not taken from the old table.
-     - Model ``lock_cycles`` at 1.2 GHz at every corner, and start-ups at 1.5 and 1.8 GHz.
+     - Model ``lock_cycles`` at 1.2 GHz at every corner, and start-ups at 1.5 and 1.8 GHz: 1,025,
+       721 and 2,441 cycles at tt, ss and ff on commit 0c80525.
    * - 5
      - pgen's input adds about 0.1 fF to tap0 that tap16 does not carry, about 0.3 ps of phase error
        against a 0.3 ps margin in the plan's phase-error budget.
      - risks phase_error
      - tap0's dummy capacitor goes from 1.3 to 1.2 fF, so its 2 fF stays the same.
-     - Loop bench ``loop.phase_error_ps`` at ss (and tt, ff for the datasheet).
+     - Loop bench ``loop.phase_error_ps`` at ss (and tt, ff for the datasheet): 0.051 ps at ss and
+       0.386 ps at tt on commit cd5b936.
 
 The reviewer also noted that a 215 ps pulse at ss leaves only about 40 ps of the low phase at
 1.8 GHz (the pulse is then cut at the next rising tap0, which only lowers the step), that leakage now
