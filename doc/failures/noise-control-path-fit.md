@@ -73,3 +73,17 @@ per cycle depends on what runs beside the bench, which is why the development ru
 In the same run the model's bandwidth row gave 10.68 MHz (bw_1200_50), against 23.7 MHz in the CI
 run. The lower loop gain of a larger sigma_e accounts for a 13 % drop, not for half, and we have
 not looked into the rest yet.
+
+The run at d3600dd was still on the whole-cycle pump's loop step (Kd · Icp · T / Cf) with the pump's
+noise at a duty of one, because the estimate's control deck then wired the pump without its new
+pulse pin. The estimate now takes the step as Kd · Icp · pump_pulse / Cf and the pump's noise at a
+duty of pump_pulse over T, and the lock point reads the line table as ln D, as the model does.
+
+## The receiver's kicks at ff
+
+On those wider kicks the first model bench run at ff stopped in the margin check: rx_pair_a's largest
+kick moved rxo by 0.215 ps against five times a read-out scatter of 0.044 ps. The receiver's nodes
+are small and fast at ff, so 5 % of their charge swing barely clears the scatter there. They are now
+kicked with 10 % of their swing (still in plus and minus pairs, so the even-order part cancels),
+and the run at ff on commit 0c80525 passed, with a jitter estimate of 0.349 ps and sigma_e of
+0.410 ps (transistor schematics, model bench at ff).
