@@ -31,6 +31,10 @@ STEP = loop.STEP
 # simulator's own scatter from one limit cycle to the next
 BAND_CYCLES = 12
 BAND_MARGIN = 0.05e-12
+# We take the drift from 1.5 ns after the last falling tap0 edge up to the first input edge back.
+# Before that, vctrl still carries the running line's ripple of some 50 uV and settles about 250 uV
+# lower as the last edges leave the line, some 1.3 ns after that tap0 edge.
+QUIET_DELAY = 1.5e-9
 
 
 # Lock point and clock
@@ -134,23 +138,58 @@ def return_cycles(errors, low, high):
     return int(outside[-1] + 1)
 
 
-def charge_after_last_pulse(t, vctrl, pulse, resume, cf, vdd):
-    """Charge into vctrl from the end of the last pulse before `resume` up to `resume`, and the
-    charge of that last pulse itself, both from vctrl and Cf."""
+def checked_trace(t, values):
+    try:
+        t = np.asarray(t, dtype=float)
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise BenchError("a waveform holds a value that is not a number") from None
+    if t.ndim != 1 or t.shape != values.shape or t.size < 2:
+        raise BenchError("a waveform needs matching time and value series of two or more samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(values))) or np.any(np.diff(t) <= 0):
+        raise BenchError("a waveform must be finite and its time strictly increasing")
+    return t, values
+
+
+def quiet_drift(t, vctrl, start, stop, cf):
+    """Change of vctrl from start to stop, the charge into Cf and the mean current it stands for,
+    and the largest departure of vctrl from the straight line between the two ends."""
+    t, vctrl = checked_trace(t, vctrl)
+    if not (np.isfinite(start) and np.isfinite(stop) and t[0] <= start < stop <= t[-1]):
+        raise BenchError("the quiet window must be ordered and lie inside the record")
+    inside = (t > start) & (t < stop)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("the quiet window holds fewer than two time points")
+    ends = np.interp([start, stop], t, vctrl)
+    drift = float(ends[1] - ends[0])
+    line = ends[0] + drift * (t[inside] - start) / (stop - start)
+    return {"drift": drift, "charge": cf * drift, "current": cf * drift / (stop - start),
+            "seconds": float(stop - start), "bend": float(np.max(np.abs(vctrl[inside] - line)))}
+
+
+def same_phase_change(t, vctrl, before, after):
+    """vctrl at one edge after the pause less vctrl at one edge before it."""
+    t, vctrl = checked_trace(t, vctrl)
+    if not (np.isfinite(before) and np.isfinite(after) and t[0] <= before < after <= t[-1]):
+        raise BenchError("the edges for vctrl must be ordered and lie inside the record")
+    levels = np.interp([before, after], t, vctrl)
+    return float(levels[0]), float(levels[1] - levels[0])
+
+
+def last_pulse_end(t, pulse, last_fall, resume, vdd):
+    """End of the pulse that follows the last falling tap0 edge, checked to be the last pulse
+    before the clock returns."""
+    t, pulse = checked_trace(t, pulse)
     rises = dllmeas.crossings(t, pulse, vdd / 2, "rise")
     falls = dllmeas.crossings(t, pulse, vdd / 2, "fall")
-    falls = falls[falls < resume]
-    if falls.size == 0:
-        raise BenchError("no pulse ends before the return of the clock")
-    end = falls[-1]
-    starts = rises[rises < end]
-    if starts.size == 0:
-        raise BenchError("the last pulse before the return has no start")
-    if np.any((rises > end) & (rises < resume)):
-        raise BenchError("a pulse starts after the last one ends")
-    level = lambda moment: float(np.interp(moment, t, vctrl))  # noqa: E731
-    return {"pulse_end": float(end), "after": cf * (level(resume) - level(end)),
-            "pulse": cf * (level(end) - level(starts[-1])), "quiet_s": float(resume - end)}
+    rises = rises[(rises > last_fall) & (rises < resume)]
+    falls = falls[(falls > last_fall) & (falls < resume)]
+    if rises.size == 0 or falls.size == 0:
+        raise BenchError("no pulse follows the last falling tap0 edge before the return of the clock")
+    if rises.size > 1 or falls.size > 1 or falls[0] < rises[0]:
+        raise BenchError(f"{rises.size} pulse starts and {falls.size} ends between the last falling tap0 edge "
+                         "and the return, one of each expected")
+    return float(falls[0])
 
 
 def series(t, v, rises, vdd):
@@ -191,9 +230,13 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "pause")
     parser.add_argument("--pauses", type=float, nargs="+", default=[pause * 1e9 for pause in PAUSES],
                         help="pause lengths in ns, in the order run")
+    parser.add_argument("--measure-only", action="store_true",
+                        help="measure the waveforms of an earlier run in --out again, without ngspice")
     args = parser.parse_args()
     args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
+    kept = ("pause.sp", "header.spice", "cells.spice")
+    earlier = {name: (args.out / name).read_text() for name in kept if (args.out / name).is_file()}
     header, netlist, vdd, cscale = write_setup(args.out)
     band, vctrl, state = lock_point(args.loop)
     cf = loop.netlist_capacitor(netlist, "cp", "Cf", cscale)
@@ -202,9 +245,18 @@ def main():
     log(f"pause run: band {band}, vctrl {vctrl:.6f} V, {starts.size} input cycles, Cf {cf * 1e12:.3f} pF")
 
     deck = pause_deck(args.out, header, netlist, band, vctrl, state, starts, pauses)
-    seconds = loop.run_deck(deck)
+    seconds = None
+    if not args.measure_only:
+        seconds = loop.run_deck(deck)
+    elif earlier != {name: (args.out / name).read_text() for name in kept} or not deck.with_suffix(".txt").is_file():
+        # put the earlier run's deck and netlists back, so the folder still matches its waveforms
+        for name, text in earlier.items():
+            (args.out / name).write_text(text)
+        raise BenchError(f"{args.out} holds no finished run of this deck and these netlists to measure")
     t, v = dllmeas.read_wrdata(deck.with_suffix(".txt"))
-    rises = dllmeas.crossings(t, v["v(xcore.tap0)"], vdd / 2, "rise")
+    tap0, vctrl_wave = v["v(xcore.tap0)"], v["v(xcore.vctrl)"]
+    rises = dllmeas.crossings(t, tap0, vdd / 2, "rise")
+    falls = dllmeas.crossings(t, tap0, vdd / 2, "fall")
     pieces = split_segments(rises[rises > 2 * PERIOD], PERIOD, len(pauses) + 1)
     runs = [series(t, v, piece, vdd) for piece in pieces]
 
@@ -216,15 +268,20 @@ def main():
     for index, pause in enumerate(pauses):
         tag = f"{pause * 1e9:g}ns"
         before, after = runs[index], runs[index + 1]
-        last_fall = dllmeas.crossings(t, v["v(xcore.tap0)"], vdd / 2, "fall")
-        last_fall = last_fall[last_fall < pieces[index + 1][0]][-1]
         resume = pieces[index + 1][0]
-        level = lambda moment: float(np.interp(moment, t, v["v(xcore.vctrl)"]))  # noqa: E731
-        charge = charge_after_last_pulse(t, v["v(xcore.vctrl)"], v["v(xcore.pulse)"], resume, cf, vdd)
-        print(f"pause_{tag}_vctrl_change_uv = {(level(resume) - level(last_fall)) * 1e6:.3f}")
-        print(f"pause_{tag}_last_pulse_charge_ac = {charge['pulse'] * 1e18:.3f}")
-        print(f"pause_{tag}_charge_after_last_pulse_ac = {charge['after'] * 1e18:.3f}")
-        print(f"pause_{tag}_pulse_end_after_last_fall_ps = {(charge['pulse_end'] - last_fall) * 1e12:.1f}")
+        last_fall = falls[falls < resume][-1]
+        back = starts[np.searchsorted(starts, last_fall)]
+        quiet = quiet_drift(t, vctrl_wave, last_fall + QUIET_DELAY, back, cf)
+        level, change = same_phase_change(t, vctrl_wave, pieces[index][-1], pieces[index + 1][1])
+        pulse_end = last_pulse_end(t, v["v(xcore.pulse)"], last_fall, resume, vdd)
+        print(f"pause_{tag}_quiet_ns = {quiet['seconds'] * 1e9:.3f}")
+        print(f"pause_{tag}_quiet_drift_uv = {quiet['drift'] * 1e6:.3f}")
+        print(f"pause_{tag}_quiet_charge_ac = {quiet['charge'] * 1e18:.3f}")
+        print(f"pause_{tag}_quiet_current_pa = {quiet['current'] * 1e12:.2f}")
+        print(f"pause_{tag}_quiet_bend_uv = {quiet['bend'] * 1e6:.3f}")
+        print(f"pause_{tag}_vctrl_before_mv = {level * 1e3:.4f}")
+        print(f"pause_{tag}_vctrl_same_phase_change_uv = {change * 1e6:.3f}")
+        print(f"pause_{tag}_pulse_end_after_last_fall_ps = {(pulse_end - last_fall) * 1e12:.1f}")
         print(f"pause_{tag}_error_before_ps = {before[0][-1] * 1e12:.3f}")
         for cycle in range(3):
             print(f"pause_{tag}_error_{cycle}_ps = {after[0][cycle] * 1e12:.3f}")
@@ -237,7 +294,15 @@ def main():
             print(f"pause_{tag}_return_cycles = {return_cycles(after[0], low, high)}")
         except BenchError as error:
             failures.append(f"{tag}: {error}")
-    print(f"cpu_s = {seconds:.1f}")
+        # the limit cycle the loop settles into after the return, for comparison, without the margin
+        try:
+            low, high = dither_band(after[0][-BAND_CYCLES:], after[1][-BAND_CYCLES:])
+            print(f"pause_{tag}_dither_after_low_ps = {low * 1e12:.3f}")
+            print(f"pause_{tag}_dither_after_high_ps = {high * 1e12:.3f}")
+        except BenchError as error:
+            log(f"{tag} after the return: {error}")
+    if seconds is not None:
+        print(f"cpu_s = {seconds:.1f}")
     np.savetxt(args.out / "pause_cycles.csv", np.concatenate([run[0] for run in runs]) * 1e12, fmt="%.4f",
                header="tap-16 error by cycle (ps), the runs between pauses one after the other")
     if failures:

@@ -96,38 +96,120 @@ def test_return_cycles_never_back_or_garbled_fails(errors, low, high):
         pause.return_cycles(np.array(errors), low, high)
 
 
-def pumped(after_slope=0.0):
-    """vctrl steps up by 1 uV in each of two pulses, then drifts at `after_slope` V/s to 20 ns."""
+# Synthetic vctrl around one pause: a ripple locked to tap0 while the line runs, a 250 uV sag
+# once the last edges have left it, a steady drift through the pause, and the sag undone on return.
+RUNNING = 8
+GAP = 20e-9
+RIPPLE = 50e-6
+SAG = 250e-6
+
+
+def paused_vctrl(slope):
+    edges = np.arange(RUNNING) * PERIOD
+    edges = np.concatenate([edges, edges[-1] + PERIOD + GAP + np.arange(RUNNING) * PERIOD])
+    last_fall = edges[RUNNING - 1] + PERIOD / 2
+    back = edges[RUNNING] - 0.1e-9
+    t = np.arange(0.0, edges[-1] + PERIOD, 1e-12)
+    running = (t < last_fall) | (t >= edges[RUNNING])
+    vctrl = 0.45 + np.where(running, RIPPLE * np.cos(2 * np.pi * t / PERIOD), 0.0)
+    vctrl -= SAG * np.clip((t - last_fall) / 1e-9, 0, 1) * (t < edges[RUNNING])
+    vctrl += slope * (np.clip(t, last_fall, back) - last_fall)
+    return t, vctrl, edges, last_fall, back
+
+
+@pytest.mark.parametrize("slope", [1e3, -1e3, 2e3, 0.0])
+def test_quiet_drift_gives_the_drift_not_the_ripple(slope):
+    t, vctrl, _, last_fall, back = paused_vctrl(slope)
+    start = last_fall + pause.QUIET_DELAY
+    figures = pause.quiet_drift(t, vctrl, start, back, 0.8e-12)
+    assert figures["drift"] == pytest.approx(slope * (back - start), rel=1e-4, abs=1e-9)
+    assert figures["charge"] == pytest.approx(0.8e-12 * slope * (back - start), rel=1e-4, abs=1e-21)
+    assert figures["current"] == pytest.approx(0.8e-12 * slope, rel=1e-4, abs=1e-15)
+    assert figures["seconds"] == pytest.approx(back - start)
+    assert figures["bend"] < 1e-9
+
+
+def test_quiet_drift_catches_a_factor_and_a_sign():
+    t, vctrl, _, last_fall, back = paused_vctrl(1e3)
+    start = last_fall + pause.QUIET_DELAY
+    up = pause.quiet_drift(t, vctrl, start, back, 0.8e-12)["charge"]
+    down = pause.quiet_drift(t, 0.9 - vctrl, start, back, 0.8e-12)["charge"]
+    double = pause.quiet_drift(t, vctrl, start, back, 1.6e-12)["charge"]
+    assert up == pytest.approx(0.8e-12 * 1e3 * (back - start), rel=1e-4)
+    assert down == pytest.approx(-up, rel=1e-4)
+    assert double == pytest.approx(2 * up, rel=1e-4)
+
+
+def test_quiet_drift_shows_a_window_that_is_not_quiet():
+    t, vctrl, _, last_fall, back = paused_vctrl(0.0)
+    assert pause.quiet_drift(t, vctrl, last_fall, back, 0.8e-12)["bend"] > 100e-6
+
+
+def test_same_phase_change_known_answer():
+    t, vctrl, edges, last_fall, back = paused_vctrl(1e3)
+    level, change = pause.same_phase_change(t, vctrl, edges[RUNNING - 1], edges[RUNNING + 1])
+    assert level == pytest.approx(0.45 + RIPPLE, abs=1e-9)
+    assert change == pytest.approx(1e3 * (back - last_fall), abs=1e-9)
+    _, flipped = pause.same_phase_change(t, 0.9 - vctrl, edges[RUNNING - 1], edges[RUNNING + 1])
+    assert flipped == pytest.approx(-change, abs=1e-9)
+
+
+def test_falling_to_rising_edge_would_read_the_ripple():
+    t, vctrl, edges, last_fall, back = paused_vctrl(0.0)
+    _, change = pause.same_phase_change(t, vctrl, last_fall, edges[RUNNING])
+    assert abs(change) > RIPPLE
+
+
+@pytest.mark.parametrize("start, stop", [(5e-9, 5e-9), (6e-9, 5e-9), (-1e-9, 5e-9), (5e-9, 1.0), (np.nan, 5e-9)])
+def test_quiet_drift_bad_window_fails(start, stop):
+    t, vctrl, *_ = paused_vctrl(1e3)
+    with pytest.raises(BenchError):
+        pause.quiet_drift(t, vctrl, start, stop, 0.8e-12)
+
+
+def test_quiet_drift_window_without_points_fails():
+    t = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(BenchError, match="fewer than two"):
+        pause.quiet_drift(t, np.full(3, 0.45), 0.2e-9, 0.8e-9, 0.8e-12)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "backwards", "text", "empty"])
+def test_vctrl_garbled_fails(garble):
+    t, vctrl, edges, last_fall, back = paused_vctrl(1e3)
+    if garble == "nan":
+        vctrl[len(vctrl) // 2] = np.nan
+    elif garble == "short":
+        vctrl = vctrl[:-1]
+    elif garble == "backwards":
+        t = t[::-1].copy()
+    elif garble == "text":
+        vctrl = ["0.45"] * (len(t) - 1) + ["x"]
+    else:
+        t, vctrl = np.array([]), np.array([])
+    with pytest.raises(BenchError):
+        pause.quiet_drift(t, vctrl, last_fall + pause.QUIET_DELAY, back, 0.8e-12)
+    with pytest.raises(BenchError):
+        pause.same_phase_change(t, vctrl, edges[RUNNING - 1], edges[RUNNING + 1])
+
+
+def pulses(starts, width=0.13e-9):
     t = np.linspace(0, 20e-9, 20001)
     pulse = np.zeros_like(t)
-    vctrl = np.full_like(t, 0.45)
-    for start in (0.5e-9, 1.2e-9):
-        on = (t >= start) & (t < start + 0.13e-9)
-        pulse[on] = 0.7
-        vctrl += np.clip((t - start) / 0.13e-9, 0, 1) * 1e-6
-    end = 1.2e-9 + 0.13e-9
-    vctrl += np.where(t > end, (t - end) * after_slope, 0.0)
-    return t, vctrl, pulse
+    for start in starts:
+        pulse[(t >= start) & (t < start + width)] = 0.7
+    return t, pulse
 
 
-def test_charge_after_last_pulse_known_answer():
-    t, vctrl, pulse = pumped(after_slope=100.0)
-    figures = pause.charge_after_last_pulse(t, vctrl, pulse, 20e-9, 1e-12, 0.7)
-    assert figures["pulse"] == pytest.approx(1e-18, rel=0.02)
-    assert figures["after"] == pytest.approx(1e-12 * 100.0 * (20e-9 - 1.33e-9), rel=0.02)
-    assert figures["pulse_end"] == pytest.approx(1.33e-9, abs=2e-12)
+def test_last_pulse_end_known_answer():
+    t, pulse = pulses([0.5e-9, 1.2e-9])
+    assert pause.last_pulse_end(t, pulse, 1.17e-9, 20e-9, 0.7) == pytest.approx(1.33e-9, abs=2e-12)
 
 
-def test_charge_after_last_pulse_sign_follows_vctrl():
-    t, vctrl, pulse = pumped(after_slope=-100.0)
-    figures = pause.charge_after_last_pulse(t, vctrl, pulse, 20e-9, 1e-12, 0.7)
-    assert figures["after"] < 0 < figures["pulse"]
-
-
-def test_charge_after_last_pulse_without_pulse_fails():
-    t, vctrl, pulse = pumped()
-    with pytest.raises(BenchError, match="no pulse"):
-        pause.charge_after_last_pulse(t, vctrl, np.zeros_like(pulse), 20e-9, 1e-12, 0.7)
+@pytest.mark.parametrize("starts", [[0.5e-9], [0.5e-9, 1.2e-9, 9e-9], []])
+def test_last_pulse_end_missing_or_extra_pulse_fails(starts):
+    t, pulse = pulses(starts)
+    with pytest.raises(BenchError, match="pulse"):
+        pause.last_pulse_end(t, pulse, 1.17e-9, 20e-9, 0.7)
 
 
 def test_lock_point_reads_the_last_step_deck(tmp_path):
