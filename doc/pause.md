@@ -58,52 +58,53 @@ Transistors, at tt. The lock point is that of the loop bench's second held run a
 (band 289, initial vctrl 0.449875 V). The 20 and 100 ns pauses ran as one run of 72 input cycles
 (`python3 benches/pause.py --loop build/loop-tt/spec/loop/tt --out build/pause --pauses 20 100`),
 which took 52,152 time points and 2,528 CPU seconds. The 200 ns pause ran beside it as a run of its
-own (`--out build/pause200 --pauses 200`). Both decks are those of the bench at cd5b936, and the
-figures below come from `--measure-only` on their waveforms at ddf0667.
+own (`--out build/pause200 --pauses 200`) of 56 input cycles, which took 72,570 time points and
+3,195 CPU seconds. Both decks are those of the bench at cd5b936, and the figures below come from
+`--measure-only` on their waveforms at ddf0667.
 
-| Figure | 20 ns | 100 ns |
-|---|---|---|
-| Quiet window | 18.72 ns | 98.72 ns |
-| vctrl drift over the quiet window | -4.88 µV | -25.22 µV |
-| Charge into Cf (0.8 pF) | -3.90 aC | -20.18 aC |
-| Mean current into Cf | -208.6 pA | -204.4 pA |
-| Departure from a straight line | 0.11 µV | 0.10 µV |
-| Pump leakage times the window over Cf | -0.28 µV | -1.45 µV |
-| vctrl at the rising tap0 edge before the pause | 450.771 mV | 450.816 mV |
-| Change at that edge, second cycle after the pause | -6.79 µV | -27.16 µV |
-| End of the last pulse after the last falling tap0 edge | 174.1 ps | 174.1 ps |
-| Tap-16 error in the last cycle before the pause | +0.449 ps | +0.425 ps |
-| Tap-16 error of the first three cycles after the return | -0.172, +0.281, +0.481 ps | -0.227, +0.238, +0.537 ps |
-| Dither band before the pause (with the 0.05 ps margin) | +0.307 to +0.537 ps | +0.301 to +0.514 ps |
-| Limit cycle after the return (no margin) | +0.351 to +0.464 ps | +0.342 to +0.542 ps |
-| Cycles until the error stays in the dither band | 2 | none within the 16 cycles |
+| Figure | 20 ns | 100 ns | 200 ns |
+|---|---|---|---|
+| Quiet window | 18.72 ns | 98.72 ns | 198.72 ns |
+| vctrl drift over the quiet window | -4.88 µV | -25.22 µV | -50.69 µV |
+| Charge into Cf (0.8 pF) | -3.90 aC | -20.18 aC | -40.55 aC |
+| Mean current into Cf | -208.6 pA | -204.4 pA | -204.1 pA |
+| Departure from a straight line | 0.11 µV | 0.10 µV | 0.14 µV |
+| Pump leakage times the window over Cf | -0.28 µV | -1.45 µV | -2.93 µV |
+| vctrl at the rising tap0 edge before the pause | 450.771 mV | 450.816 mV | 450.771 mV |
+| Change at that edge, second cycle after the pause | -6.79 µV | -27.16 µV | -52.59 µV |
+| End of the last pulse after the last falling tap0 edge | 174.1 ps | 174.1 ps | 174.1 ps |
+| Tap-16 error in the last cycle before the pause | +0.449 ps | +0.425 ps | +0.449 ps |
+| Tap-16 error of the first three cycles after the return | -0.172, +0.281, +0.481 ps | -0.227, +0.238, +0.537 ps | -0.081, +0.280, +0.479 ps |
+| Dither band before the pause (with the 0.05 ps margin) | +0.307 to +0.537 ps | +0.301 to +0.514 ps | +0.307 to +0.537 ps |
+| Limit cycle after the return (no margin) | +0.351 to +0.464 ps | +0.342 to +0.542 ps | +0.350 to +0.522 ps |
+| Cycles until the error stays in the dither band | 2 | none within the 16 cycles | 7 |
 
-The pump stops with the clock. In both pauses the pulse after the last falling tap0 edge ends
+The pump stops with the clock. In every pause the pulse after the last falling tap0 edge ends
 174 ps after that edge, and no other pulse follows until the clock returns.
 
-Over the quiet part of a pause vctrl falls along a straight line (it departs from one by 0.1 µV at
-most) at the same rate in both pauses, about -0.26 µV/ns. That is a steady current of about 205 pA out
-of Cf. The pump's own leakage at this level is -11.8 pA (the loop bench's pump block at 0.452 V),
-which alone would move vctrl by -0.28 µV in 20 ns and -1.45 µV in 100 ns. So the pump accounts for
-about 6 % of the drift, and the rest leaves vctrl through its other loads (the bias cell
-with vn and the line behind it, and the window comparators), which this run does not separate. At
-a Kd of 0.62 ps/mV the drift moves tap 16 by 0.003 ps in 20 ns and 0.016 ps in 100 ns, far below
-the dither of about 0.11 ps, and a 200 ns pause at the same rate would move it by about 0.03 ps.
+Over the quiet part of a pause vctrl falls along a straight line (it departs from one by 0.14 µV at
+most) at the same rate in all three pauses, about -0.26 µV/ns. That is a steady current of about
+205 pA out of Cf. The pump's own leakage at this level is -11.8 pA (the loop bench's pump block at
+0.452 V), which alone would move vctrl by -0.28, -1.45 and -2.93 µV over the three windows. So the
+pump accounts for about 6 % of the drift, and the rest leaves vctrl through its other loads (the
+bias cell with vn and the line behind it, and the window comparators), which this run does not
+separate. At a Kd of 0.62 ps/mV the drift moves tap 16 by 0.003, 0.016 and 0.032 ps over the three
+pauses, well below the dither of about 0.11 ps.
 
 At the same phase of the cycle, the change of vctrl from the last cycle before the pause to the
-second cycle after it is within 2 µV of the quiet drift in both cases. The last pulse before the
+second cycle after it is within 2 µV of the quiet drift in every case. The last pulse before the
 pause and the first pulse after it (some 30 µV each) therefore went in opposite directions and
 cancel to within those 2 µV.
 
-On return the first tap-16 edge is about 0.6 ps early against the cycle before the pause, and
+On return the first tap-16 edge is 0.5 to 0.65 ps early against the cycle before the pause, and
 the second is within 0.2 ps of the lock. After the 20 ns pause the error stays in the dither band
 from the third cycle on, in a limit cycle of +0.351 to +0.464 ps. After the 100 ns pause the loop
 settles by the third cycle into a wider limit cycle of +0.342 to +0.542 ps (0.20 ps peak to peak
 against 0.11 ps before the pause), whose top lies 0.03 ps over the band, so the bench reports no
 return and fails. This is a different limit cycle rather than a loss of lock, but the 16 cycles
-after the pause are too few to show whether the loop falls back into the narrower one.
-
-The 200 ns run had not finished when these figures were taken.
+after the pause are too few to show whether the loop falls back into the narrower one. After the
+200 ns pause the error leaves the band once more in the seventh cycle (+0.551 ps) and then stays
+in it, in a limit cycle of +0.350 to +0.522 ps.
 
 ## Pauses with the logic
 
