@@ -296,8 +296,12 @@ read of the netlists, benches and run folders found eight more cases.
        a cycle of the last edge. The model's pump adds one pulse of charge a cycle and integrates
        its leakage over the whole cycle, pauses included.
      - Whole-core transistor runs at tt with the input stopped for 20, 100 and 200 ns in lock
-       (``make pause``, doc/pause.md); logic bench cases ``pause_*_20ns``, ``pause_*_100ns`` and
-       ``pause_*_200ns`` at every measured set.
+       (``make pause``, doc/pause.md): the last pulse ends 174 ps after the last falling tap0 edge
+       and none follows, and vctrl drifts by 5, 25 and 51 µV over the pauses (about 205 pA, of
+       which the pump's own leakage is 12 pA), 0.03 ps of tap 16 at most. Logic bench cases
+       ``pause_*_20ns``, ``pause_*_100ns`` and ``pause_*_200ns`` at every measured set: lock is
+       kept over 20 ns, and the longer pauses outlast the watchdog's 16 APB cycles, which presets
+       vctrl, so the loop locks again.
    * - 16
      - The sequencer releases at the preset level of the crossing, so start-ups end a few mV from
        a window edge, while the transistor loop, power and mismatch runs settle at the middle
