@@ -1,5 +1,5 @@
 # 16-phase receive DLL
-CELLS := rx bias dstage tapbuf pd flags cp pgen cmp tspc
+CELLS := rx bias dstage tapbuf pd flags cp cmp tspc
 XSCHEM := xschem
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -128,9 +128,3 @@ wire-runs: netlists
 
 clean:
 	rm -rf build
-
-# pauses of 20, 100 and 200 ns of the input clock on the whole transistor core at tt, from the lock
-# point of the loop bench run at tt in build/loop-tt; figures in doc/pause.md
-.PHONY: pause
-pause: netlists
-	$(PYTHON) benches/pause.py --loop build/loop-tt/spec/loop/tt --out build/pause

@@ -16,8 +16,7 @@ from benchcommon import BenchError
 ROOT = Path(__file__).resolve().parent.parent
 RANGE_ENDS = (-40.0, 125.0)
 LINE_LEVELS = 5
-# Nine points put vpm, the middle of the ladder, on the grid, where the pulse width is measured.
-PUMP_POINTS = 9
+PUMP_POINTS = 8
 # The loop runs on until the comparators move the band, and the model holds D flat past its table,
 # so the table reaches just past the window. Chains at vlo - 15 mV lost their pulses at ss -40 C.
 LINE_OVERHANG = 0.003
@@ -245,10 +244,8 @@ elate late 0 vdd 0 1
 een en 0 vdd 0 1
 vpre1 pre1 0 0
 vpre0 pre0 0 0
-* pulse held high, so the pump steers into vctrl all the time
-epulse pulse 0 vdd 0 1
 xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias
-xcp late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
+xcp late en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
 vforce force 0 0.4
 rforce force vctrl 1
 """
@@ -340,121 +337,6 @@ def pump_mismatch(up, down):
     if up.size == 0 or up.shape != down.shape or np.any(up <= 0) or np.any(down <= 0):
         raise BenchError("pump currents must be positive and come in pairs")
     return float(np.max(np.abs(up - down) / ((up + down) / 2)) * 100)
-
-
-# Pump pulse
-
-# Late is held high for PULSE_CYCLES, then low for as many. The first PULSE_SETTLE cycles of each
-# half are left out: the charge per cycle settles to 0.3 % in two. A 5 ps step moved it by 0.3 %
-# against 2 ps at tt, for 27 % less CPU.
-PULSE_CYCLES = 5
-PULSE_SETTLE = 2
-PULSE_START = 50e-12
-PULSE_STEP = 5e-12
-PULSE_PROBES = ["v(ck0)", "v(tap0)", "v(pulse)", "v(late)", "i(vforce)"]
-# pgen alone starts its pulse about 25 ps after tap0 falls
-PGEN_START = 25e-12
-
-PULSE_CIRCUIT = """* logic sources through inverter pairs
-.subckt pulse_drive in out vdd vss
-nip mid in vdd vdd pmos_rvt nfin=2
-nin mid in vss vss nmos_rvt nfin=2
-nop out mid vdd vdd pmos_rvt nfin=2
-non out mid vss vss nmos_rvt nfin=2
-cmid mid vss 'cwire*cscale'
-cout out vss 'cwire*cscale'
-.ends
-* tap0 as in the core: a driven ck0 into tap buffer 0, which carries pgen, the divider and the
-* flags (about 0.5 fF) and the core's 1.2 fF dummy
-vclock ck_src 0 pulse(0 'vdd' {start:.4e} 25p 25p {width:.5e} {period:.5e})
-xdrive_ck ck_src ck0 vdd vss pulse_drive
-cck0 ck0 vss '0.25f*cscale'
-xtap ck0 tap0 vdd vss tapbuf
-ctap0 tap0 vss '1.7f*cscale'
-xpg tap0 pulse vdd vss pgen
-* late changes shortly after a rising tap0 edge, as the detector's decision does
-vlate late_src 0 pwl(0 'vdd' {switch:.5e} 'vdd' {switch_end:.5e} 0)
-xdrive_late late_src late vdd vss pulse_drive
-een en 0 vdd 0 1
-vpre1 pre1 0 0
-vpre0 pre0 0 0
-xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias
-xcp late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
-vforce force 0 {level:.6f}
-rforce force vctrl 1
-"""
-
-
-def pulse_deck(workdir, name, header, netlist, level, temp, period):
-    """The pump pulsed by pgen at a forced vctrl, late high and then low."""
-    deck = Path(workdir) / f"{name}.sp"
-    switch = PULSE_START + (PULSE_CYCLES + 0.15) * period
-    stop = PULSE_START + 2 * PULSE_CYCLES * period
-    shunt = pump_shunts(temp)[0]
-    body = [f"model bench: pump pulse {name}", f".include {header}", f".include {netlist}", ".param mm=0",
-            ".option method=trap",
-            f".option rshunt={shunt:g} itl1=2000 itl2=2000",
-            "vsupply vdd 0 'vdd'", "vground vss 0 0",
-            PULSE_CIRCUIT.format(start=PULSE_START, width=period / 2 - 25e-12, period=period, switch=switch,
-                                 switch_end=switch + 20e-12, level=level),
-            f".tran {PULSE_STEP / 2:.3e} {stop:.5e} 0 {PULSE_STEP:.3e}",
-            ".control", "run", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {name}.txt " + " ".join(PULSE_PROBES), "quit", ".endc", ".end"]
-    deck.write_text("\n".join(body) + "\n")
-    return deck
-
-
-def _integral(t, values, start, end):
-    inside = (t > start) & (t < end)
-    times = np.concatenate([[start], t[inside], [end]])
-    samples = np.concatenate([[np.interp(start, t, values)], values[inside], [np.interp(end, t, values)]])
-    return float(np.sum(np.diff(times) * (samples[1:] + samples[:-1]) / 2))
-
-
-def pulse_figures(t, v, vdd, period, up, down, start=PULSE_START, cycles=PULSE_CYCLES, settle=PULSE_SETTLE):
-    """Charge per cycle into vctrl, late high and then low, and the pulse width against the DC
-    currents up and down (both positive) of the pump table at the same vctrl.
-
-    The windows run over whole input cycles, whose edges fall while tap0 is high, so no pulse is
-    cut. The leakage is alike in both halves and drops out of the difference, as does the shunt.
-    """
-    missing = [probe for probe in PULSE_PROBES if probe not in v]
-    if missing:
-        raise BenchError(f"the pulse run has no {', '.join(missing)}")
-    if cycles - settle < 2:
-        raise BenchError("the pulse run needs two settled cycles in each half")
-    if t[-1] < start + 2 * cycles * period - period / 100:
-        raise BenchError(f"the pulse run stops at {t[-1] * 1e9:.3f} ns, short of its last cycle")
-    t = np.asarray(t, dtype=float)
-    figures = {}
-    for state, first in (("up", settle), ("down", cycles + settle)):
-        begin, end = start + first * period, start + (first + cycles - settle) * period
-        count = cycles - settle
-        late = np.interp(begin + (np.arange(50) + 0.5) * (end - begin) / 50, t, v["v(late)"]) > vdd / 2
-        if not np.all(late == (state == "up")):
-            raise BenchError(f"late is not {'high' if state == 'up' else 'low'} over the {state} cycles")
-        pulses = dllmeas.crossings(t, v["v(pulse)"], vdd / 2, "rise")
-        pulses = pulses[(pulses > begin) & (pulses < end)]
-        if pulses.size != count:
-            raise BenchError(f"pgen gave {pulses.size} pulses in {count} {state} cycles")
-        figures[f"charge_{state}"] = _integral(t, v["i(vforce)"], begin, end) / count
-    if not (figures["charge_up"] > 0 > figures["charge_down"]):
-        raise BenchError("the pulsed pump does not source while late and sink while early")
-    if not (up > 0 and down > 0):
-        raise BenchError("the DC currents up and down must both be positive")
-    figures["pulse"] = (figures["charge_up"] - figures["charge_down"]) / (up + down)
-    if not 0 < figures["pulse"] < period:
-        raise BenchError(f"pulse width {figures['pulse'] * 1e12:.1f} ps is not within one period")
-    high = dllmeas.crossings(t, v["v(pulse)"], vdd / 2, "fall")
-    rise = dllmeas.crossings(t, v["v(pulse)"], vdd / 2, "rise")
-    widths = [float(high[high > r][0] - r) for r in rise[rise > start + settle * period] if np.any(high > r)]
-    figures["pgen_width"] = float(np.mean(widths)) if widths else float("nan")
-    falls = dllmeas.crossings(t, v["v(ck0)"], vdd / 2, "fall")
-    leads = [float(r - falls[falls < r][-1]) for r in rise[rise > start + settle * period] if np.any(falls < r)]
-    if not leads or not all(0 < lead < period / 2 for lead in leads):
-        raise BenchError("the pulses do not follow the falling ck0 edges within half a period")
-    figures["pulse_start"] = float(np.mean(leads))
-    return figures
 
 
 # Detector
@@ -549,7 +431,7 @@ def pd_deck(workdir, header, netlist, edge_steps=5, offset_steps=9):
     return deck
 
 
-def pd_figures(text, period, pulse_start=PGEN_START, duty=0.5):
+def pd_figures(text, period):
     """Offset, latency and window edges of the detector from its deck's log."""
     expected = {"pd_low_lo_late": 1, "pd_low_hi_late": 0, "pd_high_lo_late": 1, "pd_high_hi_late": 0,
                 "pd_offset_lo_late": 0, "pd_offset_hi_late": 1}
@@ -564,7 +446,7 @@ def pd_figures(text, period, pulse_start=PGEN_START, duty=0.5):
         "pd_low_edge": echoed(text, "pd_low_edge"),
         "pd_high_edge": echoed(text, "pd_high_edge"),
         "pd_decision_delay": delay,
-        "pd_latency": latency_cycles(delay, period, pulse_start, duty),
+        "pd_latency": latency_cycles(delay, period),
     }
     if not 0 < figures["pd_low_edge"] < 1 < figures["pd_high_edge"] < 2:
         raise BenchError(f"detector window edges {figures['pd_low_edge']:.3f} and {figures['pd_high_edge']:.3f} "
@@ -572,20 +454,17 @@ def pd_figures(text, period, pulse_start=PGEN_START, duty=0.5):
     return figures
 
 
-def latency_cycles(delay, period, pulse_start=PGEN_START, duty=0.5):
-    """The model's pd_latency: the model's pump acts in cycle n on the decision about cycle n - L.
+def latency_cycles(delay, period):
+    """The model's pd_latency: cycles from the edge that a decision is about to the first edge whose
+    whole flight sees it, less one.
 
-    The decision about cycle n is taken at input edge n+1 and settles `delay` later. The pump
-    only moves vctrl during the pulse after the falling tap0 edge, duty * period after edge n+1
-    and pulse_start on from the falling ck0 edge (tap buffer 0 and pgen). A decision that settles
-    before the pulse starts reaches vctrl in cycle n+1 (L = 1), and each period later moves it
-    one cycle on. The default pulse_start is pgen's own 25 ps without the tap buffer, which errs
-    towards the longer latency.
+    The decision on edge n is taken at edge n+1 of tap0 and settles `delay` later, so the first
+    edge launched after it is n + 1 + ceil(delay / T). The model's pump acts on the decision about
+    cycle n - L in cycle n, so that edge is n + 1 + L.
     """
-    if not (delay > 0 and period > 0 and pulse_start >= 0 and 0 < duty < 1):
-        raise BenchError("decision delay, period, pulse start and duty must be positive")
-    lead = duty * period + pulse_start
-    return 1 + max(0, int(np.ceil((delay - lead) / period)))
+    if not (delay > 0 and period > 0):
+        raise BenchError("decision delay and period must be positive")
+    return int(np.ceil(delay / period))
 
 
 # Window comparators

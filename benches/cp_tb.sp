@@ -1,4 +1,4 @@
-cp testbench: pump currents over the window, pulse width, step per cycle, replica start-up and preset settling
+cp testbench: pump currents over the window, step per cycle, replica start-up and preset settling
 * Run from the repository root with a .spiceinit that loads the kit's BSIM-CMG OSDI model:
 * ngspice -b benches/cp_tb.sp. benches/cp_corners.py runs it at the other corners and temperatures.
 
@@ -8,7 +8,6 @@ cp testbench: pump currents over the window, pulse width, step per cycle, replic
 
 .include build/xschem/cp.spice
 .include build/xschem/bias.spice
-.include build/xschem/pgen.spice
 
 * Trap is damped (xmu) because with 100 ps steps in the preset run it stops at the logic
 * edges with a timestep too small inside the input drivers.
@@ -39,14 +38,11 @@ vlate late_src late_static pwl(0 0 '2*period' 0 '2*period+tedge' 'vdd'
 + '14*period' 0 '14*period+tedge' 'vdd' '15*period' 'vdd' '15*period+tedge' 0
 + '16*period' 0 '16*period+tedge' 'vdd' '17*period' 'vdd' '17*period+tedge' 0)
 een en_src 0 vdd 0 1
-* pulse held high, so the steering is static as while the pulse lasts
-epulse pulse_src 0 vdd 0 1
 * preset: fast level at 20 ns, slow level at 1020 ns
 vpre1 pre1_src 0 pwl(0 0 1020n 0 '1020n+tedge' 'vdd' 2020n 'vdd' '2020n+tedge' 0)
 vpre0 pre0_src 0 pwl(0 0 20n 0 '20n+tedge' 'vdd' 2020n 'vdd' '2020n+tedge' 0)
 xdrive_late late_src late vdd vss drive
 xdrive_en en_src en vdd vss drive
-xdrive_pulse pulse_src pulse vdd vss drive
 xdrive_pre1 pre1_src pre1 vdd vss drive
 xdrive_pre0 pre0_src pre0 vdd vss drive
 * Cold ss and ff find no operating point without the shunt, the raised iteration limits and the
@@ -58,21 +54,7 @@ xdrive_pre0 pre0_src pre0 vdd vss drive
 
 * the real bias cell: ladder, vn and vp as in the core
 xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias
-xcp late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
-
-* pulse generator on a tap0-like clock: a pulse source through an inverter pair into tap0's dummy
-* load, and two 1-fin inverters on the pulse for the gate load of the pump's two steering NANDs
-* (on their own supply, which is on for the pulse run alone: with the generator running, the
-* 100 ps preset run stopped with a timestep too small, and the -40 C sweeps found no operating point)
-vpgsupply pgvdd 0 0
-vpgck pgck_src 0 pulse(0 'vdd' 100p 20p 20p '0.5*period-20p' 'period')
-xdrive_pgck pgck_src pgck pgvdd vss drive
-cpgck pgck vss '1.2f*cscale'
-xpg pgck pgpulse pgvdd vss pgen
-npgl1p pgl1 pgpulse pgvdd pgvdd pmos_rvt nfin=1
-npgl1n pgl1 pgpulse vss vss nmos_rvt nfin=1
-npgl2p pgl2 pgpulse pgvdd pgvdd pmos_rvt nfin=1
-npgl2n pgl2 pgpulse vss vss nmos_rvt nfin=1
+xcp late en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
 
 * vctrl is forced through rforce for the DC part and left free for the step run.
 * The ladder puts vpm at exactly 0.61 vdd.
@@ -142,23 +124,6 @@ foreach state 1 2 3
     set count = "$&next"
   end
 end
-
-* Pulse width at half supply after the fourth falling clock edge, and its delay from that edge.
-* The pump's own pulse pin stays tied high here, so the runs below steer statically. The run
-* starts from zero volts (uic), because the cold operating point fails with the generator on.
-let supply = v(vdd)[0]
-set supply_level = "$&supply"
-alter vpgsupply dc = $supply_level
-tran 1p 3.4n 0 1p uic
-let half = $supply_level/2
-meas tran pg_ck_fall when v(pgck)=$&half fall=4
-meas tran pg_rise when v(pgpulse)=$&half rise=4
-meas tran pg_fall when v(pgpulse)=$&half fall=4
-let pulse_width_ps = (pg_fall - pg_rise)*1e12
-let pulse_delay_ps = (pg_rise - pg_ck_fall)*1e12
-echo "pulse_width_ps = $&pulse_width_ps"
-echo "pulse_delay_ps = $&pulse_delay_ps"
-alter vpgsupply dc = 0
 
 * Replica start-up: every node from 0 V but vctrl, held at vpm. The loop bench starts its
 * runs this way, so the replica must settle well inside its preset.

@@ -23,7 +23,7 @@ PERIOD = 1.0 / FREQ
 
 BAND_CODES = (192, 320)
 BAND_CYCLES = 8
-BAND_OFFSET = 1
+BAND_OFFSET = 2
 # band runs added where the crossing lies outside the codes run
 BAND_EXTRA = 2
 FIT_OFFSETS = (-0.015, 0.0, 0.015)
@@ -31,30 +31,27 @@ FIT_CYCLES = 8
 SETTLE_CYCLES = 400
 RELEASE_CYCLE = 60
 PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo")
-# The pulsed pump moves tap 16 by only about 0.015 ps a cycle, so the held part gives the loop 45
-# cycles after the enable to reach its limit cycle from a start up to half a picosecond off (the
-# first held run at ff with 40 cycles started 0.3 to 0.5 ps short and read early throughout).
-HELD_CYCLES = 48
+HELD_CYCLES = 32
 HELD_WINDOW = 32
 ENABLE_CYCLE = 3
-# Two held runs at most: the second starts 0.5 ps over Kd closer to the lock point, about what
-# the pulsed pump crosses in the held part, and a third would cost another whole held and step run.
+# Two held runs at most: the second starts 1 ps over Kd closer to the lock point, which was
+# enough at ss, and a third would cost another whole held and step run.
 HELD_ATTEMPTS = 2
-HELD_STEP = 0.5e-12
+HELD_STEP = 1.0e-12
 SWAP_STAGES = [("pd", "cp", "obs"), ("cp", "obs")]
 STEP = f"{PERIOD / 200:.3e}"
 
-# period step: half a picosecond, still about three dither widths, since its recovery costs a
-# transistor cycle for every pump step of about 0.015 ps
-PERIOD_STEP = 0.5e-12
-# The held figures come from the cycles before the step, so one transistor run serves both.
+# period step: the smallest step the comparison allows, since its recovery costs a transistor cycle
+# for every pump step of about 0.04 ps
+PERIOD_STEP = 1.0e-12
+# The held figures come from the cycles before the step, so one transistor run serves both. At tt
+# and ff the loop starts 0.6 to 0.8 ps short of its limit cycle and reaches it, six cycles
+# long, near cycle 20, which leaves two whole limit cycles before the step.
 STEP_CYCLE = HELD_CYCLES
-# The run at tt on 32592f7 recovered at 0.0136 ps a cycle against 0.0190 expected from Kd at the
-# middle preset, so the expectation now takes Kd at the settled vctrl and keeps this margin.
-STEP_MARGIN = 1.3
+STEP_MARGIN = 1.4
 # after the reversal, the rest of one limit cycle
 STEP_TAIL = 6
-STEP_MAX_CYCLES = 120
+STEP_MAX_CYCLES = 90
 SLOPE_SKIP = 3
 PUMP_OFFSETS = (-0.015, -0.0075, 0.0, 0.0075, 0.015)
 DETECTOR_ROUNDS = 12
@@ -278,13 +275,11 @@ def settle_deck(workdir, band, fit, edge_k, header, netlist, cycles, release, be
         body.append(f"bck{k} ck{k} 0 v='vdd/2*(1+tanh(kedge*sin(2*pi*(time-t0-{shift})/tper)))'")
     body += ["* tap buffers on the nodes that the detector, divider and flags use",
              "xtb0 ck0 tap0 vdd 0 tapbuf", "xtb16 ck16 tap16 vdd 0 tapbuf", "cl16 tap16 0 2f"]
-    body += ["* pulse after each falling tap0 edge, as in the core", "xpg tap0 pulse vdd 0 pgen"]
     if "obs" in behavioural:
-        # tap0's whole load in the core, less the pulse generator's input
-        body += ["ctap0 tap0 0 1.9f"]
+        body += ["ctap0 tap0 0 2f"]
     else:
         body += ["xtb4 ck4 tap4 vdd 0 tapbuf", "xtb12 ck12 tap12 vdd 0 tapbuf",
-                 "cl4 tap4 0 1.5f", "cl12 tap12 0 1.5f", "ctap0 tap0 0 '1.2f*cscale'",
+                 "cl4 tap4 0 1.5f", "cl12 tap12 0 1.5f", "ctap0 tap0 0 '1.3f*cscale'",
                  "xwin clk_div vctrl vhi vlo cmp_hi cmp_lo vdd 0 window",
                  "xdiv tap0 clk_div vdd 0 div8",
                  "xflags late tap0 tap4 tap12 clk_div late_seen early_seen guard vdd 0 flags"]
@@ -296,7 +291,7 @@ def settle_deck(workdir, band, fit, edge_k, header, netlist, cycles, release, be
         body += [f".param vmid_standin={vmid:.5f}"] + STANDIN_CP
     else:
         body += ["xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias",
-                 "xcp late pulse cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp",
+                 "xcp late cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp",
                  f".ic v(vctrl)={vmid:.5f} v(vn)={vmid:.5f}"]
     body += release_lines(release)
     probes = ["v(tap0)", "v(tap16)", "v(vctrl)", "v(late)"]
@@ -386,96 +381,6 @@ def pump_block(workdir, header, netlist, levels):
     text, seconds, shunt, _ = blocks.run_pump(workdir, "pump", header, netlist, levels, temp)
     up, down, leak = blocks.pump_currents(text, levels, shunt)
     return {"up": up, "down": down, "leak": leak, "cpu_s": seconds}
-
-
-# pulse block: cycles of each decision, the first ones left out while the pump's nodes move
-PULSE_CYCLES = 6
-PULSE_SKIP = 2
-PULSE_DECISION = 0.15
-
-
-def pulse_deck(workdir, header, netlist, vctrl, shunt):
-    """Bias, pump and pulse generator with vctrl forced at `vctrl` and the generator's ck driven
-    like tap0 at 1.5 GHz; late is high for PULSE_CYCLES cycles, then low for as many."""
-    deck = workdir / "pulse.sp"
-    cycles = 2 * PULSE_CYCLES
-    switch = CLOCK_DELAY + (PULSE_CYCLES + PULSE_DECISION) * PERIOD
-    width = PERIOD / 2 - CLOCK_EDGE
-    body = header_lines(header, netlist, []) + [
-        DRVINV, "vdd vdd 0 {vdd}", f".option rshunt={shunt:g}",
-        f"vforce vctrl 0 {vctrl:.6f}",
-        "* tap0-like clock: an inverter pair from the source into tap0's load",
-        f"vck nck_src 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {width:.6e} {PERIOD:.6e})",
-        "xck1 nck_src nck vdd 0 drvinv nf=2", "xck2 nck tap0 vdd 0 drvinv nf=4", "ctap0 tap0 0 1.9f",
-        "xpg tap0 pulse vdd 0 pgen",
-        "* late high, then low a decision delay after a rising tap0 edge; enabled, no preset",
-        f"vlate nlate_src 0 pwl(0 {{vdd}} {switch:.6e} {{vdd}} {switch + 20e-12:.6e} 0)",
-        "venable nen_src 0 {vdd}", "vpreset npre_src 0 0"]
-    for net, src in (("late", "nlate_src"), ("cp_en", "nen_src"), ("pre1", "npre_src"), ("pre0", "npre_src")):
-        body += [f"xp1_{net} {src} np_{net} vdd 0 drvinv nf=2", f"xp2_{net} np_{net} {net} vdd 0 drvinv nf=2"]
-    body += ["xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias",
-             "xcp late pulse cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp"]
-    lines = [f"* pulse block: pump charge per cycle at vctrl {vctrl:.5f} V"] + body + [
-        ".option method=trap",
-        f".tran {STEP} {CLOCK_DELAY + cycles * PERIOD:.6e}",
-        ".control", "run", "set wr_singlescale", "set wr_vecnames",
-        "wrdata pulse.txt v(tap0) v(pulse) v(late) i(vforce)", "quit", ".endc", ".end"]
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
-
-
-def charge_between(t, current, start, stop):
-    """Charge of a sampled current from start to stop, trapezoids with both ends interpolated."""
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if t.ndim != 1 or t.size != current.size or t.size < 2:
-        raise BenchError("charge: times and currents must be equal 1-D records of two samples or more")
-    if not np.all(np.isfinite(current)) or np.any(np.diff(t) <= 0):
-        raise BenchError("charge: a current is not finite or the times do not ascend")
-    if not t[0] <= start < stop <= t[-1]:
-        raise BenchError(f"charge: {start:.4e} to {stop:.4e} s lies outside the record")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate([[start], t[inside], [stop]])
-    values = np.concatenate([[np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]])
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)))
-
-
-def pulse_width(t, current, edges, up_cycles, down_cycles, icp_up, icp_down, leak, period):
-    """pump_pulse: the pump's charge into vctrl per cycle, less the leakage over the cycle, over its
-    DC current at the same vctrl. Cycles run from one rising tap0 edge to the next; `up_cycles` and
-    `down_cycles` index the cycles with late high and low. Returns the mean and the two widths."""
-    edges = np.asarray(edges, dtype=float)
-    if not icp_up > 0 or not icp_down > 0:
-        raise BenchError(f"pulse width: Icp up {icp_up:.3e} A and down {icp_down:.3e} A must be positive")
-    widths = []
-    for cycles, icp, sign in ((up_cycles, icp_up, 1.0), (down_cycles, icp_down, -1.0)):
-        if len(cycles) == 0 or min(cycles) < 0 or max(cycles) + 1 >= edges.size:
-            raise BenchError(f"pulse width: cycles {list(cycles)} do not fit {edges.size} edges")
-        charges = [charge_between(t, current, edges[k], edges[k + 1]) - leak * (edges[k + 1] - edges[k])
-                   for k in cycles]
-        widths.append(sign * float(np.mean(charges)) / icp)
-    if not all(0 < width < period for width in widths):
-        raise BenchError(f"pulse width: {widths[0]:.3e} s up and {widths[1]:.3e} s down, not within a period")
-    return (widths[0] + widths[1]) / 2, widths[0], widths[1]
-
-
-def pulse_block(workdir, header, netlist, vctrl, pump_levels, pump):
-    """pump_pulse at vctrl from the pulse deck, with Icp and leakage of the DC sweeps there."""
-    temp = float(env("SIGNOFF_TEMP"))
-    if not pump_levels[0] <= vctrl <= pump_levels[-1]:
-        raise BenchError(f"pulse block: vctrl {vctrl:.5f} V lies outside the pump levels "
-                         f"{pump_levels[0]:.5f} to {pump_levels[-1]:.5f} V")
-    shunt = blocks.pump_shunts(temp)[0]
-    deck = pulse_deck(workdir, header, netlist, vctrl, shunt)
-    seconds = run_deck(deck)
-    t, v = dllmeas.read_wrdata(deck.with_suffix(".txt"))
-    # the shunt on vctrl draws vctrl/R from the source, which belongs to the pump's current
-    current = v["i(vforce)"] + vctrl / shunt
-    edges = CLOCK_DELAY + np.arange(2 * PULSE_CYCLES + 1) * PERIOD
-    icp_up, icp_down, leak = (float(np.interp(vctrl, pump_levels, pump[name])) for name in ("up", "down", "leak"))
-    width, up, down = pulse_width(t, current, edges, range(PULSE_SKIP, PULSE_CYCLES),
-                                  range(PULSE_CYCLES + PULSE_SKIP, 2 * PULSE_CYCLES), icp_up, icp_down, leak, PERIOD)
-    return {"width": width, "up": up, "down": down, "cpu_s": seconds}
 
 
 DETECTOR_DECK = """* detector block: offset by bisection of the B-minus-A skew, and the decision delay
@@ -741,8 +646,7 @@ def save_recoveries(path, transistors, model, before=8):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def model_parameters(ladder_levels, vdd, cf, fit, band, code_step, tap_offset, pump_levels, pump, detector,
-                     pulse):
+def model_parameters(ladder_levels, vdd, cf, fit, band, code_step, tap_offset, pump_levels, pump, detector):
     """The model's parameters from this bench's own runs at this corner, as modelparams.write takes them.
 
     The line is the fit run's D(vctrl) at the lock band, moved by the band run's step per code for
@@ -771,7 +675,7 @@ def model_parameters(ladder_levels, vdd, cf, fit, band, code_step, tap_offset, p
     }
     return dict(scalars=scalars, line_v=line_v, line_t=[temp], line_d=line_d,
                 pump_v=pump_levels, pump_t=[temp], pump_up=[pump["up"]], pump_down=[pump["down"]],
-                pump_leak=[pump["leak"]], pump_pulse=[pulse["width"]])
+                pump_leak=[pump["leak"]])
 
 
 def model_step(workdir, params, band, start_v, transistors):
@@ -971,40 +875,28 @@ def main():
     log(f"detector block: offset {detector['offset']*1e12:+.3f} ps, decision {detector['decision']*1e12:.1f} ps "
         f"after ck0")
 
-    # pump pulse at the settled vctrl, for the model and the expected step
-    mark = _child_cpu()
-    pulse = pulse_block(workdir, header, netlist, settled_v, pump_levels, pump)
-    cpu["pulse"] = _child_cpu() - mark
-    log(f"pulse block: charge per cycle over Icp at {settled_v:.5f} V is {pulse['width']*1e12:.1f} ps "
-        f"({pulse['up']*1e12:.1f} ps up, {pulse['down']*1e12:.1f} ps down)")
-
     # step size in cycles from the pump step expected at the lock point
     cf = netlist_capacitor(netlist, "cp", "Cf", float(env("SIGNOFF_CSCALE")))
     icp = float(np.interp(settled_v, pump_levels, (pump["up"] + pump["down"]) / 2))
-    kd_lock = dllmeas.delay_gain(fit, settled_v)
-    expected = kd_lock * icp * pulse["width"] / cf
+    expected = kd * icp * PERIOD / cf
     if not expected > 0:
         raise BenchError(f"expected pump step {expected:.3e} s is not positive")
     step_cycles = min(STEP_MAX_CYCLES,
                       STEP_CYCLE + int(np.ceil(STEP_MARGIN * PERIOD_STEP / expected)) + STEP_TAIL)
     starts, _ = stepped_edges(PERIOD, PERIOD_STEP, STEP_CYCLE, step_cycles + 2)
     clock = stepped_clock(PERIOD, PERIOD_STEP, STEP_CYCLE, step_cycles + 2)
-    log(f"step run: Cf {cf*1e12:.3f} pF, Icp {icp*1e9:.2f} nA, Kd {kd_lock*1e9:.3f} ps/mV, expected step {expected*1e12:.4f} ps a cycle, "
+    log(f"step run: Cf {cf*1e12:.3f} pF, Icp {icp*1e9:.2f} nA, expected step {expected*1e12:.4f} ps a cycle, "
         f"period +{PERIOD_STEP*1e12:.1f} ps at cycle {STEP_CYCLE}, {step_cycles} cycles")
 
     # one run holds the loop for the held figures and then steps the period
     start_v = held_start(settled_v, held_v, tap_err, kd)
-    # vctrl steps up while the core starts from zero volts; the fit runs show by how much, so the
-    # held run's initial condition is lowered by the same
-    kick = float(np.mean(held_v - np.array(levels)))
     log(f"held start: settled vctrl {settled_v:.5f} V, where the fit run puts tap 16 at "
-        f"{(start_v - settled_v) * kd * 1e12:+.2f} ps, so the held runs start at {start_v:.5f} V, "
-        f"set {kick * 1e3:.2f} mV lower for the start kick")
+        f"{(start_v - settled_v) * kd * 1e12:+.2f} ps, so the held runs start at {start_v:.5f} V")
     step_time = starts[STEP_CYCLE]
     cpu["step"] = 0.0
     for attempt in range(HELD_ATTEMPTS):
-        step_deck = held_deck(workdir, f"step{attempt}", band, start_v - kick, step_cycles, ENABLE_CYCLE,
-                              header, netlist, pump_state, clock)
+        step_deck = held_deck(workdir, f"step{attempt}", band, start_v, step_cycles, ENABLE_CYCLE, header,
+                              netlist, pump_state, clock)
         cpu["step"] += run_deck(step_deck)
         at, err_t, late_t, vctrl_t = cycle_series(step_deck.with_suffix(".txt"), "v(xcore.tap0)",
                                                   "v(xcore.late)", "v(xcore.vctrl)", vdd)
@@ -1033,7 +925,7 @@ def main():
         # the same step in the model, with the parameters measured above
         mark = _child_cpu()
         params = model_parameters(ladder_levels, vdd, cf, fit, band, step, tap_offset, pump_levels, pump,
-                                  detector, pulse)
+                                  detector)
         model = model_step(workdir, params, band, start_v, transistors)
         cpu["model"] = _child_cpu() - mark
         log(f"model step: recovery in {model.cycles} cycles at {model.slope*1e12:+.4f} ps a cycle, "

@@ -38,7 +38,6 @@ def measure(workdir, header, netlist, vdd, passives):
     line_v = blocks.line_levels(levels)
     pump_v = np.linspace(levels["vlo"], levels["vhi"], blocks.PUMP_POINTS)
     pump_t = line_t
-    pulse_index = int(np.argmin(abs(pump_v - levels["vpm"])))
 
     # first pass: chains, pump, detector, comparators, receiver
     chains, pumps = {}, {}
@@ -46,8 +45,6 @@ def measure(workdir, header, netlist, vdd, passives):
         for deck, key in blocks.chain_decks(workdir, f"t{temp:+.0f}", headers[temp], netlist, line_v).items():
             chains[deck] = (temp,) + key
         pumps[temp] = f"pump_t{temp:+.0f}"
-    pulses = {temp: blocks.pulse_deck(workdir, f"pulse_t{temp:+.0f}", headers[temp], netlist, pump_v[pulse_index],
-                                      temp, line.PERIOD) for temp in pump_t}
     detector = blocks.pd_deck(workdir, header, netlist)
     _, segments, _ = blocks.cmp_schedule(levels)
     receiver = blocks.rx_deck(workdir, header, netlist, levels, line.PERIOD)
@@ -58,7 +55,6 @@ def measure(workdir, header, netlist, vdd, passives):
     jobs += [(blocks.run_wave, deck) for deck in order]
     jobs += [(lambda name, temp=temp: blocks.run_pump(workdir, name, headers[temp], netlist, pump_v, temp), name)
              for temp, name in pumps.items()]
-    jobs += [(blocks.run_wave, deck) for deck in pulses.values()]
     jobs.append((blocks.run_wave, receiver))
     pool = ThreadPoolExecutor(max_workers=blocks.WORKERS)
     try:
@@ -143,36 +139,11 @@ def measure(workdir, header, netlist, vdd, passives):
                 f"{pump_down[j, i] * 1e9:.3f} nA, leakage {pump_leak[j, i] * 1e12:+.2f} pA")
     mismatch = blocks.pump_mismatch(pump_up.ravel(), pump_down.ravel())
 
-    # pulse width: charge per cycle over the DC current at the same vctrl
-    pump_pulse = np.zeros(len(pump_t))
-    starts = np.zeros(len(pump_t))
-    pulse_cpu = 0.0
-    for j, temp in enumerate(pump_t):
-        t, v = dllmeas.read_wrdata(pulses[temp].with_suffix(".txt"))
-        found = blocks.pulse_figures(t, v, vdd, line.PERIOD, pump_up[j, pulse_index], pump_down[j, pulse_index])
-        pump_pulse[j] = found["pulse"]
-        starts[j] = found["pulse_start"]
-        pulse_cpu += done[pulses[temp]][1]
-        log(f"pump pulse at {temp:g} C, vctrl {pump_v[pulse_index]:.4f} V (vpm {levels['vpm']:.4f} V), 1.5 GHz: "
-            f"{found['charge_up'] * 1e18:.3f} aC up and {found['charge_down'] * 1e18:.3f} aC down a cycle against "
-            f"{pump_up[j, pulse_index] * 1e9:.2f} and {pump_down[j, pulse_index] * 1e9:.2f} nA DC, so pump_pulse "
-            f"{pump_pulse[j] * PS:.2f} ps; pgen's output above vdd/2 for {found['pgen_width'] * PS:.1f} ps, from "
-            f"{found['pulse_start'] * PS:.1f} ps after the falling ck0")
-    log(f"pump pulse runs: {pulse_cpu:.1f} CPU s")
-
     # detector, comparators, receiver, filter
-    t, v = dllmeas.read_wrdata(receiver.with_suffix(".txt"))
-    rx_duty = blocks.duty(t, v["v(rxo)"], vdd, line.PERIOD)
-    pulse_start = float(np.interp(float(env("SIGNOFF_TEMP")), pump_t, starts))
-    pd = blocks.pd_figures(done[detector][0], line.PERIOD, pulse_start, rx_duty)
-    lead = rx_duty * line.PERIOD + pulse_start
+    pd = blocks.pd_figures(done[detector][0], line.PERIOD)
     log(f"detector: offset {pd['pd_offset'] * PS:+.3f} ps at the pins, window {pd['pd_low_edge']:.3f}T to "
-        f"{pd['pd_high_edge']:.3f}T, decision delay {pd['pd_decision_delay'] * PS:.1f} ps against "
-        f"{lead * PS:.1f} ps to the pump's pulse (duty {rx_duty:.3f} of 1.5 GHz, pulse {pulse_start * PS:.1f} ps "
-        f"after the falling ck0), so latency {pd['pd_latency']} cycles")
-    for freq in (1.2e9, 1.8e9):
-        log(f"detector at {freq / 1e9:g} GHz: latency {blocks.latency_cycles(pd['pd_decision_delay'], 1 / freq, pulse_start, rx_duty)}"
-            " cycles by the same rule")
+        f"{pd['pd_high_edge']:.3f}T, decision delay {pd['pd_decision_delay'] * PS:.1f} ps, "
+        f"so latency {pd['pd_latency']} cycles")
     wave, careful = done["window"]
     if careful:
         log("window: the run from the operating point stopped with a time step too small, so the "
@@ -182,6 +153,8 @@ def measure(workdir, header, netlist, vdd, passives):
     low_threshold, low_sense = blocks.comparator(t, v["v(clk)"], v["v(vctrl)"], v["v(cmp_lo)"], vdd, segments[1])
     log(f"comparators: cmp_hi changes at {high_threshold:.4f} V, sense {high_sense:+d}; "
         f"cmp_lo at {low_threshold:.4f} V, sense {low_sense:+d}")
+    t, v = dllmeas.read_wrdata(receiver.with_suffix(".txt"))
+    rx_duty = blocks.duty(t, v["v(rxo)"], vdd, line.PERIOD)
     cf = blocks.filter_capacitance(Path(netlist).read_text(), passives)
     supply, slopes, delays = blocks.supply_entries(supplies, vdd, line.PERIOD)
     log(f"supply at {supply_temp:g} C, band {supply_band}, vctrl {levels['vpm']:.4f} V, per 10 mV: "
@@ -200,8 +173,8 @@ def measure(workdir, header, netlist, vdd, passives):
                # set from the jitter estimate in main()
                "timing_noise_rms": 0.0, "noise_seed": 1}
     tables = {"line_v": line_v, "line_t": line_t, "line_d": line_d, "pump_v": pump_v, "pump_t": pump_t,
-              "pump_up": pump_up, "pump_down": pump_down, "pump_leak": pump_leak, "pump_pulse": pump_pulse}
-    return scalars, tables, {"pump_mismatch_pct": mismatch, "pulse_cpu_s": pulse_cpu}
+              "pump_up": pump_up, "pump_down": pump_down, "pump_leak": pump_leak}
+    return scalars, tables, {"pump_mismatch_pct": mismatch}
 
 
 def commit_name():
@@ -235,17 +208,6 @@ def main():
 
     scalars, tables, figures = measure(workdir, header, netlist, vdd, passives)
     print(f"pump_mismatch_pct = {figures['pump_mismatch_pct']:.4g}")
-    points = lock_points(dict(scalars=scalars, **tables))
-    for name, point in zip(("step_min_ps", "step_max_ps"), step_extremes(points)):
-        print(f"{name} = {point['step'] * PS:.4g}")
-        log(f"{name} at band {point['band']}, vctrl {point['vctrl']:.4f} V, {point['freq'] / 1e9:g} GHz, "
-            f"{point['temp']:g} C, pump {point['direction']}: Kd {point['kd'] * 1e9:.3f} ps/mV, Icp "
-            f"{point['icp'] * 1e9:.2f} nA")
-    log(f"{len(points) // 2} lock points over 1.2, 1.5 and 1.8 GHz at both temperatures")
-    pulse_at = float(np.interp(corner_temp, tables["pump_t"], tables["pump_pulse"]))
-    print(f"pump_pulse_ps = {pulse_at * PS:.4g}")
-    for temp, width in zip(tables["pump_t"], tables["pump_pulse"]):
-        log(f"pump_pulse at {temp:g} C: {width * PS:.2f} ps")
     header_lines = [f"model parameters from the model bench (benches/model.py) at corner {corner}",
                     f"commit {commit}, transistor schematics, vdd {vdd} V, {corner_temp:g} C",
                     "line_d and pump tables at -40 and 125 C, other entries at the corner's temperature"]
@@ -257,8 +219,7 @@ def main():
     modelparams.read(quiet)
 
     def noisy():
-        jitter, sigma_e = noise.estimate(workdir, header, netlist, scalars, tables,
-                                         corner_temp, vdd,
+        jitter, sigma_e = noise.estimate(workdir, header, netlist, scalars, tables, corner_temp, vdd,
                                          f"model bench at {corner}, commit {commit}, transistor schematics")
         params = workdir / "model.params"
         modelparams.write(params, dict(scalars, timing_noise_rms=sigma_e), **tables,
@@ -267,11 +228,7 @@ def main():
         log(f"parameters written to {quiet} and {params}")
         return jitter, params
 
-    # the slowest lock point of each frequency at the corner's temperature, for the bandwidth runs
-    here = lock_points(dict(scalars=scalars, **tables), temps=[corner_temp])
-    lowest = {freq: min((point for point in here if point["freq"] == freq), key=lambda point: point["vctrl"])
-              for freq in FREQUENCIES}
-    model_figures(quiet, noisy, workdir, corner_temp, lowest)
+    model_figures(quiet, noisy, workdir, corner_temp)
 
     usage_self = resource.getrusage(resource.RUSAGE_SELF)
     usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -292,81 +249,6 @@ WINDOW_POINTS = (0.25, 0.5)
 MODEL_CHECK = re.compile(r"^ERROR: \S*/model/\w+\.sv:\d+: (.+)$", re.M)
 NO_LOCK = {"no lock in": "no lock within the cycle limit before the ramp",
            "dll_ctrl failed": "dll_ctrl raised fail before or during the ramp"}
-
-
-# the usable window lies this far inside the comparators' window at each end
-WINDOW_MARGIN = 0.010
-
-
-def lock_points(params, frequencies=FREQUENCIES, margin=WINDOW_MARGIN, temps=None):
-    """Every lock point that the set allows: each band whose D over the usable window contains T,
-    at each temperature of the line table, with vctrl where D = T and the step there.
-
-    D is read as the model reads it (ln D linear in vctrl), so Kd is the slope of that segment at
-    D = T. The step is Kd * Icp * pump_pulse / Cf with the pump's up and down currents in turn,
-    interpolated to the line table's temperature. temps gives other temperatures, at which the
-    line table is interpolated linearly, as in the model.
-    """
-    missing = [name for name in ("line_v", "line_t", "line_d", "pump_v", "pump_t", "pump_up", "pump_down",
-                                 "pump_pulse") if name not in params]
-    if missing:
-        raise BenchError(f"the set has no {', '.join(missing)}")
-    scalars = params["scalars"]
-    line_v = np.asarray(params["line_v"], dtype=float)
-    table = np.asarray(params["line_d"], dtype=float)
-    low, high = scalars["vlo"] + margin, scalars["vhi"] - margin
-    if not low < high:
-        raise BenchError("the usable window is empty")
-    if np.any(table <= 0) or np.any(np.diff(table, axis=1) >= 0):
-        raise BenchError("the line table must be positive and fall with vctrl at every band")
-    pump_t = np.asarray(params["pump_t"], dtype=float)
-    pump_v = np.asarray(params["pump_v"], dtype=float)
-    for name in ("pump_up", "pump_down", "pump_pulse"):
-        if not np.all(np.asarray(params[name], dtype=float) > 0):
-            raise BenchError(f"{name} must be positive")
-    line_t = np.asarray(params["line_t"], dtype=float)
-    if temps is not None:
-        table = np.array([[[np.interp(temp, line_t, table[:, i, band]) for band in range(512)]
-                           for i in range(line_v.size)] for temp in temps])
-        line_t = np.asarray(temps, dtype=float)
-    points = []
-    for j, temp in enumerate(line_t):
-        logs = np.log(table[j])
-        usable = [modelparams.line_delay(line_v, table[j, :, band], [low, high]) for band in range(512)]
-        width = float(np.interp(temp, pump_t, params["pump_pulse"]))
-        for freq in frequencies:
-            period = 1 / freq
-            for band in range(512):
-                slow, fast = usable[band]
-                if not fast <= period <= slow:
-                    continue
-                i = int(np.searchsorted(-table[j, :, band], -period)) - 1
-                i = min(max(i, 0), line_v.size - 2)
-                slope = (logs[i + 1, band] - logs[i, band]) / (line_v[i + 1] - line_v[i])
-                vctrl = line_v[i] + (np.log(period) - logs[i, band]) / slope
-                kd = -period * slope
-                for name in ("pump_up", "pump_down"):
-                    current = np.array([np.interp(vctrl, pump_v, row) for row in np.asarray(params[name])])
-                    icp = float(np.interp(temp, pump_t, current))
-                    points.append({"band": band, "vctrl": float(vctrl), "freq": freq, "temp": float(temp),
-                                   "kd": float(kd), "icp": icp, "direction": name[5:],
-                                   "step": float(kd * icp * width / scalars["cf"])})
-    if not points:
-        raise BenchError("no band reaches D = T inside the usable window at any frequency")
-    missing = [freq for freq in frequencies if not any(point["freq"] == freq for point in points)]
-    if missing:
-        raise BenchError(f"no band locks {missing[0] / 1e9:g} GHz inside the usable window")
-    return points
-
-
-def step_extremes(points):
-    """The lock points with the smallest and the largest step."""
-    if not points:
-        raise BenchError("no lock points")
-    steps = [point["step"] for point in points]
-    if not all(np.isfinite(steps)) or min(steps) <= 0:
-        raise BenchError("a lock point's step is not a positive number")
-    return min(points, key=lambda point: point["step"]), max(points, key=lambda point: point["step"])
 
 
 def model_jobs(corner_temp):
@@ -430,24 +312,7 @@ def lock_cycles(figures):
     return figures["lock_cycles"] if figures["fail"] == 0 else float(LOCK_LIMIT)
 
 
-def bandwidth_jobs(corner_temp, lowest, locks):
-    """Bandwidth runs at the slowest lock point of each frequency and at the point its start-up
-    locked in, which need the start-ups' results first."""
-    jobs = []
-    for freq in FREQUENCIES:
-        mhz = round(freq / 1e6)
-        jobs.append((f"bw_{mhz}_lowest", "model_bw_tb", {"freq_hz": freq, "temp_c": corner_temp,
-                                                          "vlock": f"{lowest[freq]['vctrl']:.6f}"}))
-        lock = locks[f"lock_{mhz}"]
-        if lock["fail"] == 0 and np.isfinite(lock["vctrl"]):
-            jobs.append((f"bw_{mhz}_startup", "model_bw_tb", {"freq_hz": freq, "temp_c": corner_temp,
-                                                               "vlock": f"{lock['vctrl']:.6f}"}))
-        else:
-            log(f"bandwidth at {mhz} MHz: no run at the start-up's lock point, since the start-up never locked")
-    return jobs
-
-
-def model_figures(quiet, noisy, workdir, corner_temp, lowest):
+def model_figures(quiet, noisy, workdir, corner_temp):
     """Model runs: every run but the bandwidth's on the noiseless parameters, started while noisy()
     makes the parameter file with the timing noise, which the bandwidth runs then use."""
     rundir = workdir / "model_runs"
@@ -463,11 +328,6 @@ def model_figures(quiet, noisy, workdir, corner_temp, lowest):
         jitter, params = estimate.result()
         futures.update({name: pool.submit(run_model, params, rundir, (name, top, plusargs))
                         for name, top, plusargs in jobs if top == "model_bw_tb"})
-        locks = {name: futures[name].result() for name, _, _ in jobs if name.startswith("lock_")}
-        extra = bandwidth_jobs(corner_temp, lowest, locks)
-        futures.update({name: pool.submit(run_model, params, rundir, (name, top, plusargs))
-                        for name, top, plusargs in extra})
-        jobs += extra
         results = {name: futures[name].result() for name, _, _ in jobs}
     for name, value in jitter.items():
         print(f"{name} = {value:.4g}")
@@ -503,8 +363,6 @@ def model_figures(quiet, noisy, workdir, corner_temp, lowest):
             log(f"bandwidth {name}: {bw['bandwidth_mhz']:.2f} MHz at band {bw['band']:.0f}, started at vctrl "
                 f"{bw['vlock']:.4f} V, period modulated by {bw['bw_amplitude_ps']:.2f} ps")
     worst = widest(results)
-    worst_name = next(name for name, figures in results.items() if figures is worst)
-    log(f"widest loop: {worst_name}, band {worst['band']:.0f}, vctrl {worst['vlock']:.4f} V")
     print(f"bandwidth_mhz = {worst['bandwidth_mhz']:.4g}")
     print(f"bw_amplitude_ps = {worst['bw_amplitude_ps']:.4g}")
 

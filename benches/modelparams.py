@@ -23,11 +23,10 @@ SUPPLY = ("rx_vdd_sens", "line_vdd_sens", "tap_vdd_sens")
 TABLES = {
     "line_nv": 0, "line_v": 1, "line_nt": 0, "line_t": 1, "line_d": 3,
     "pump_nv": 0, "pump_v": 1, "pump_nt": 0, "pump_t": 1,
-    "pump_up": 2, "pump_down": 2, "pump_leak": 2, "pump_pulse": 1,
+    "pump_up": 2, "pump_down": 2, "pump_leak": 2,
 }
 
-ARRAYS = ("line_v", "line_t", "line_d", "pump_v", "pump_t", "pump_up", "pump_down", "pump_leak",
-          "pump_pulse")
+ARRAYS = ("line_v", "line_t", "line_d", "pump_v", "pump_t", "pump_up", "pump_down", "pump_leak")
 
 INDEX = re.compile(r"^[0-9]+$")
 
@@ -71,25 +70,8 @@ def _table(values, shape, name):
     return table
 
 
-def _pulse(values, size):
-    """pump_pulse over pump_t: the charge into vctrl per cycle over the DC current, in s."""
-    if values is None:
-        raise ParamError("pump_pulse is missing: every set needs the pump's pulse width")
-    pulse = _table(values, (size,), "pump_pulse")
-    if np.any(pulse <= 0):
-        raise ParamError("pump_pulse must be positive at every temperature")
-    return pulse
-
-
-def line_delay(line_v, delays, v):
-    """D at v from one band's column of the line table, as the model reads it: ln D linear in v,
-    held at the ends."""
-    line_v = np.asarray(line_v, dtype=float)
-    return np.exp(np.interp(v, line_v, np.log(np.asarray(delays, dtype=float))))
-
-
 def write(path, scalars, line_v, line_t, line_d, pump_v, pump_t, pump_up, pump_down, pump_leak,
-          header=(), pump_pulse=None):
+          header=()):
     """Write a parameter file. header lines go first as comments."""
     missing = [name for name in SCALARS if name not in scalars]
     unknown = [name for name in scalars if name not in SCALARS + SUPPLY]
@@ -102,12 +84,9 @@ def write(path, scalars, line_v, line_t, line_d, pump_v, pump_t, pump_up, pump_d
     pump_v = _grid(pump_v, "pump_v")
     pump_t = _grid(pump_t, "pump_t")
     line_d = _table(line_d, (line_t.size, line_v.size, BANDS), "line_d")
-    if np.any(line_d <= 0):
-        raise ParamError("line_d must be positive, since the model interpolates ln D")
     pump = {name: _table(values, (pump_t.size, pump_v.size), name)
             for name, values in (("pump_up", pump_up), ("pump_down", pump_down),
                                  ("pump_leak", pump_leak))}
-    pulse = _pulse(pump_pulse, pump_t.size)
 
     lines = [f"# {text}" for text in header]
     lines += [f"{name} {_value(scalars[name], name)}" for name in SCALARS + supply]
@@ -127,7 +106,6 @@ def write(path, scalars, line_v, line_t, line_d, pump_v, pump_t, pump_up, pump_d
     for name, table in pump.items():
         for j in range(pump_t.size):
             lines += [f"{name} {j} {i} {float(table[j, i])!r}" for i in range(pump_v.size)]
-    lines += [f"pump_pulse {j} {float(width)!r}" for j, width in enumerate(pulse)]
 
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -219,13 +197,10 @@ def read(path):
     result["line_v"] = _grid(_collect(entries, "line_v", (line_nv,)), "line_v")
     result["line_t"] = _grid(_collect(entries, "line_t", (line_nt,)), "line_t")
     result["line_d"] = _collect(entries, "line_d", (line_nt, line_nv, BANDS))
-    if np.any(result["line_d"] <= 0):
-        raise ParamError("line_d must be positive, since the model interpolates ln D")
     result["pump_v"] = _grid(_collect(entries, "pump_v", (pump_nv,)), "pump_v")
     result["pump_t"] = _grid(_collect(entries, "pump_t", (pump_nt,)), "pump_t")
     for name in ("pump_up", "pump_down", "pump_leak"):
         result[name] = _collect(entries, name, (pump_nt, pump_nv))
-    result["pump_pulse"] = _pulse(_collect(entries, "pump_pulse", (pump_nt,)), pump_nt)
 
     # anything left over lies outside the stated table sizes
     if entries:

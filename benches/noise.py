@@ -24,18 +24,8 @@ FREQUENCY_POINTS = 400
 
 # Kicks
 KICK_FRACTION = 0.05
-RX_KICK_FRACTION = 0.10
 KICK_WIDTH = 2e-12
 TAUS = (-1.2, -0.6, 0.0, 0.6)
-# The receiver's and the line's nodes stay sensitive well beyond their own 20-80 % time (a third of
-# the peak at -1.2 and half of it at +0.6 at ss), so their kicks reach further out on both sides.
-# A stage's mid node still keeps 11 % of its peak at -1.8, so the stage reaches out to -2.4. Its
-# group is shorter than the receiver's, so that costs no cycles.
-WIDE_TAUS = (-1.8, -1.2, -0.6, 0.0, 0.6, 1.2, 1.8)
-STAGE_TAUS = (-2.4, *WIDE_TAUS)
-# tap16 read 2 to 15 % of its peak at -1.2 in three runs at ss, so the tap buffer starts at -1.8,
-# which also costs no cycles.
-TAPBUF_TAUS = (-1.8, *TAUS)
 SIGNS = (1, -1)
 # The kick schedule is cut in time into decks that run side by side, each cut at an unkicked wave
 # that ends every pair of kicks. A deck per tau instead doubled the kicks' CPU and failed the margin
@@ -47,18 +37,10 @@ REFERENCE_EVERY = 4
 MAX_STEP = PERIOD / 200
 # A kick must move its edge by this many times the scatter of the unkicked cycles.
 SHIFT_MARGIN = 5.0
-# At the first and the last tau the shift must have fallen to this share of the largest one, or to
-# within this many times the scatter, where it cannot be told from zero.
-TAIL_LIMIT = 0.10
-TAIL_SCATTER = 2.0
 
 # .noise sweep and the white plus flicker fit
 NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 100e9, 10
 FIT_STOP = 10e9
-
-# grid of the detector's bias noise, up to f_in/2
-NYQUIST_LOW = 10e3
-NYQUIST_POINTS = 800
 STAGE = 8
 
 
@@ -77,8 +59,6 @@ class NodeClass:
     loads: tuple = ()
     scale: str = ""
     kicked_as: str = ""
-    taus: tuple = TAUS
-    fraction: float = KICK_FRACTION
 
 
 RX_PINS = {"ckin_p": "ckin_p", "ckin_n": "ckin_n"}
@@ -92,24 +72,20 @@ STAGE_COUNTS = {"line": 16, "rx": 1}
 # The detector's inputs switch together in lock, so a kick on an reaches ck0 through the input
 # inverter and a kick on bn reaches the next cycle's ck0. The receiver's kicks therefore wait until
 # the detector's are done, and bn takes the sensitivity of an, its mirror image.
-# The receiver's nodes are small and fast, so at ff a kick of 5 % of their swing moved rxo by only
-# about five times the read-out's scatter; they are kicked with twice that share.
 CLASSES = (
-    NodeClass("rx_pair_a", "xrx.amp_a", "rx", "rx", "xrx", "amp_a", RX_PINS, {"rx": 1}, taus=WIDE_TAUS,
-              fraction=RX_KICK_FRACTION),
-    NodeClass("rx_pair_b", "xrx.amp_b", "rx", "rx", "xrx", "amp_b", RX_PINS, {"rx": 1}, taus=WIDE_TAUS,
-              fraction=RX_KICK_FRACTION),
+    NodeClass("rx_pair_a", "xrx.amp_a", "rx", "rx", "xrx", "amp_a", RX_PINS, {"rx": 1}),
+    NodeClass("rx_pair_b", "xrx.amp_b", "rx", "rx", "xrx", "amp_b", RX_PINS, {"rx": 1}),
     NodeClass("rx_out", "rxo", "rx", "rx", "xrx", "out", {**RX_PINS, "mid_b": "xrx.mid_b"}, {"rx": 1},
-              ("stage",), taus=WIDE_TAUS, fraction=RX_KICK_FRACTION),
+              ("stage",)),
     NodeClass("stage_mid", f"xline.xs{STAGE}.mid", "stage", "dstage", f"xline.xs{STAGE}", "mid",
-              STAGE_PINS, STAGE_COUNTS, taus=STAGE_TAUS),
+              STAGE_PINS, STAGE_COUNTS),
     NodeClass("stage_out", f"xline.ck{STAGE}", "stage", "dstage", f"xline.xs{STAGE}", "out",
               {"in": STAGE_PINS["in"], "mid": f"xline.xs{STAGE}.mid", "vn": "vn", "vp": "vp"}, STAGE_COUNTS,
-              ("stage", "tapbuf"), taus=STAGE_TAUS),
+              ("stage", "tapbuf")),
     NodeClass("tapbuf_mid", "xline.xtb16.mid", "tapbuf", "tapbuf", "xline.xtb16", "mid",
-              {"in": "ck16", "out": "tap16"}, {"tapbuf": 1}, (), "ck16", taus=TAPBUF_TAUS),
+              {"in": "ck16", "out": "tap16"}, {"tapbuf": 1}, (), "ck16"),
     NodeClass("tapbuf_out", "tap16", "tapbuf", "tapbuf", "xline.xtb16", "out",
-              {"in": "ck16", "mid": "xline.xtb16.mid"}, {"tapbuf": 1}, ("sampler",), "ck16", taus=TAPBUF_TAUS),
+              {"in": "ck16", "mid": "xline.xtb16.mid"}, {"tapbuf": 1}, ("sampler",), "ck16"),
     NodeClass("detector_a", "xpd.an", "detector_a", "pd", "xpd", "an", {"a": "ck0", "b": "ck16"},
               {"detector": 1}, (), "ck0"),
     NodeClass("detector_b", "xpd.bn", "detector_b", "pd", "xpd", "bn", {"a": "ck0", "b": "ck16"},
@@ -136,32 +112,26 @@ class NoiseError(BenchError):
 # Lock point
 
 def lock_point(scalars, tables, temp, period=PERIOD):
-    """Band, vctrl, Kd, Icp and the pump's pulse where the line table gives D = T at temp, read as the
-    model reads it (ln D linear in vctrl between the table's points)."""
+    """Band, vctrl, Kd and Icp where the line table gives D = T at temp, as the model reads its tables."""
     line_t = np.asarray(tables["line_t"], dtype=float)
     line_v = np.asarray(tables["line_v"], dtype=float)
     table = np.asarray(tables["line_d"], dtype=float)
     if table.ndim != 3 or table.shape[:2] != (line_t.size, line_v.size):
         raise NoiseError("line table has the wrong shape")
-    if np.any(table <= 0):
-        raise NoiseError("line table holds a delay that is not positive")
     delay = np.array([[np.interp(temp, line_t, table[:, i, b]) for b in range(table.shape[2])]
-                      for i in range(line_v.size)])
-    offset = scalars["tap_offset"]
+                      for i in range(line_v.size)]) + scalars["tap_offset"]
     middle = line_v.size // 2
-    band = int(np.argmin(np.abs(delay[middle] + offset - period)))
+    band = int(np.argmin(np.abs(delay[middle] - period)))
     column = delay[:, band]
     if np.any(np.diff(column) >= 0):
         raise NoiseError(f"D of band {band} does not fall with vctrl")
-    if not column[-1] + offset <= period <= column[0] + offset:
+    if not column[-1] <= period <= column[0]:
         raise NoiseError(f"band {band} does not reach D = T inside the line table")
-
-    # segment that holds D = T, then ln D linear across it
-    segment = int(np.clip(np.searchsorted(-(column + offset), -period) - 1, 0, line_v.size - 2))
-    low, high = line_v[segment], line_v[segment + 1]
-    slope = (np.log(column[segment + 1]) - np.log(column[segment])) / (high - low)
-    vctrl = float(low + (np.log(period - offset) - np.log(column[segment])) / slope)
-    kd = -slope * (period - offset)
+    vctrl = float(np.interp(period, column[::-1], line_v[::-1]))
+    # The table is piecewise linear, so its slope jumps at every grid point. Kd is taken across
+    # the two segments around the nearest grid point.
+    near = int(np.clip(np.argmin(np.abs(line_v - vctrl)), 1, line_v.size - 2))
+    kd = -(column[near + 1] - column[near - 1]) / (line_v[near + 1] - line_v[near - 1])
 
     pump_t = np.asarray(tables["pump_t"], dtype=float)
     pump_v = np.asarray(tables["pump_v"], dtype=float)
@@ -172,15 +142,7 @@ def lock_point(scalars, tables, temp, period=PERIOD):
     icp = float(np.mean(currents))
     if not (kd > 0 and icp > 0):
         raise NoiseError(f"lock point gives Kd {kd:.3g} s/V and Icp {icp:.3g} A")
-
-    # the pulse ends early at the next rising tap0 when it outlasts the low phase
-    if "pump_pulse" not in tables:
-        raise NoiseError("the set has no pump_pulse")
-    pulse = float(np.interp(temp, pump_t, np.asarray(tables["pump_pulse"], dtype=float)))
-    pulse = min(pulse, (1.0 - scalars["rx_duty"]) * period)
-    if not pulse > 0:
-        raise NoiseError(f"pump pulse {pulse:.3g} s is not positive")
-    return {"band": band, "vctrl": vctrl, "kd": float(kd), "icp": icp, "pulse": pulse}
+    return {"band": band, "vctrl": vctrl, "kd": float(kd), "icp": icp}
 
 
 # Decks
@@ -403,16 +365,15 @@ def noise_control(deck, output):
 
 # Kicks
 
-def kick_plan(taus=None, signs=SIGNS):
-    """(class, tau, sign) kicks of each group, at each class's own taus unless `taus` is given. Every
-    kick comes in both signs, and half their difference cancels what the kick's own time points and
-    the second order add to the shift."""
+def kick_plan(taus=TAUS, signs=SIGNS):
+    """(class, tau, sign) kicks of each group. Every kick comes in both signs, and half their
+    difference cancels what the kick's own time points and the second order add to the shift."""
     groups = {}
     for node_class in CLASSES:
         if node_class.kicked_as:
             continue
         groups.setdefault(node_class.group, []).extend(
-            (node_class, tau, sign) for tau in (taus or node_class.taus) for sign in signs)
+            (node_class, tau, sign) for tau in taus for sign in signs)
     return groups
 
 
@@ -459,8 +420,8 @@ def split_waves(waves, parts, settle=SETTLE_CYCLES):
     return decks
 
 
-def kick_charge(capacitance, swing, fraction=KICK_FRACTION):
-    return fraction * capacitance * swing
+def kick_charge(capacitance, swing):
+    return KICK_FRACTION * capacitance * swing
 
 
 def kick_deck(workdir, name, header, netlist, point, vdd, timing, charges, waves):
@@ -560,10 +521,9 @@ def read_kick_deck(t, v, timing, waves):
     return shifts, second
 
 
-def merge_kick_decks(decks, charges, taus=None):
-    """h(tau) of every class in s/C from the (shifts, second differences) of every kick deck, at each
-    class's own taus unless `taus` is given, and the scatter of each group's read-out, pooled as the
-    RMS of every deck's second differences."""
+def merge_kick_decks(decks, charges, taus=TAUS):
+    """h(tau) of every class in s/C from the (shifts, second differences) of every kick deck, and
+    the scatter of each group's read-out, pooled as the RMS of every deck's second differences."""
     if not decks:
         raise NoiseError("no kick decks to merge")
     shifts = {}
@@ -584,7 +544,7 @@ def merge_kick_decks(decks, charges, taus=None):
     sensitivity = {}
     for node_class in kicked:
         sensitivity[node_class.name] = {}
-        for tau in taus or node_class.taus:
+        for tau in taus:
             pair = [shifts.pop((node_class.name, tau, sign), None) for sign in (1, -1)]
             if None in pair:
                 raise NoiseError(f"{node_class.name} has no kick pair at tau {tau:g} in any deck")
@@ -604,35 +564,6 @@ def merge_kick_decks(decks, charges, taus=None):
                              f"under {SHIFT_MARGIN:g} times the scatter of the unkicked waves "
                              f"({scatter[node_class.group] * PS:.4f} ps)")
     return sensitivity, scatter
-
-
-def kick_tails(sensitivity, charges, scatter):
-    """Shift at the first and the last tau as shares of the largest, for every kicked class. Fails
-    where either end is above TAIL_LIMIT and clear of the scatter, since h would then be cut off."""
-    tails = {}
-    for node_class in CLASSES:
-        if node_class.kicked_as:
-            continue
-        order = sorted(sensitivity[node_class.name])
-        shifts = np.array([abs(sensitivity[node_class.name][tau]) for tau in order]) * charges[node_class.name]
-        peak = float(shifts.max())
-        if not peak > 0:
-            raise NoiseError(f"{node_class.name}: no kick moved its edge")
-        floor = TAIL_SCATTER * scatter[node_class.group]
-        for end, tau, shift in (("first", order[0], shifts[0]), ("last", order[-1], shifts[-1])):
-            if shift > TAIL_LIMIT * peak and shift > floor:
-                raise NoiseError(f"{node_class.name}: the kick at the {end} tau ({tau:+g}) still moves its edge by "
-                                 f"{shift * PS:.4f} ps, {100 * shift / peak:.0f} % of the largest shift and above "
-                                 f"{TAIL_SCATTER:g} times the scatter ({scatter[node_class.group] * PS:.4f} ps)")
-        tails[node_class.name] = (float(shifts[0] / peak), float(shifts[-1] / peak))
-    return tails
-
-
-def largest_tails(tails):
-    """The largest share at the first tau and the largest at the last, over the classes."""
-    if not tails:
-        raise NoiseError("no kicked class to take the ends of h from")
-    return max(lead for lead, _ in tails.values()), max(tail for _, tail in tails.values())
 
 
 def isf_integrals(taus, h, rise):
@@ -744,8 +675,7 @@ def control_lines(title, header, netlist, vctrl, vdd, band):
             f"vlate late 0 {vdd:.4f}", f"ven en 0 {vdd:.4f}", "vpre1 pre1 0 0", "vpre0 pre0 0 0",
             f"vsense vctrl 0 dc {vctrl:.6f} ac 1", "hmeter meter 0 vsense 1",
             "xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias",
-            f"vpulse pulse 0 {vdd:.4f}",
-            "xcp late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp"]
+            "xcp late en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp"]
     body += [f"xload{k} vss load{k} vn vp {gates} {'vdd' if k < len(fine) and fine[k] else 'vss'} vdd vss dstage"
              for k in range(line.STAGES + 2)]
     return body
@@ -819,95 +749,13 @@ def tap16_spectra(frequency, white, flicker, control, gain, latency, f_in=FREQ):
     return spectra
 
 
-def spectrum_at(frequency, table):
-    """Density of a .noise table (frequency, density) at `frequency`, interpolated in log-log between
-    the sweep's points. Nothing is extrapolated, so a frequency outside the sweep fails."""
-    table_frequency, table_density = (np.asarray(values, dtype=float) for values in table)
-    frequency = np.asarray(frequency, dtype=float)
-    if table_frequency.ndim != 1 or table_frequency.shape != table_density.shape or table_frequency.size < 2:
-        raise NoiseError("a noise table needs two or more points of frequency and density")
-    if np.any(np.diff(table_frequency) <= 0) or table_frequency[0] <= 0:
-        raise NoiseError("a noise table's frequencies must rise from above zero")
-    if not np.all(np.isfinite(table_density)) or np.any(table_density <= 0):
-        raise NoiseError("a noise table holds a density that is not a positive number")
-    low, high = table_frequency[0] * (1 - 1e-9), table_frequency[-1] * (1 + 1e-9)
-    if frequency.size and (frequency.min() < low or frequency.max() > high):
-        raise NoiseError(f"{frequency.min():.3g} to {frequency.max():.3g} Hz is not inside the noise sweep, "
-                         f"{table_frequency[0]:.3g} to {table_frequency[-1]:.3g} Hz")
-    return np.exp(np.interp(np.log(frequency), np.log(table_frequency), np.log(table_density)))
-
-
-def common_sweep(tables):
-    """Lowest and highest frequency that every .noise table reaches."""
-    tables = list(tables)
-    if not tables:
-        raise NoiseError("no noise tables")
-    return max(float(table[0][0]) for table in tables), min(float(table[0][-1]) for table in tables)
-
-
-def pump_spectrum(frequency, kd, cf, up, down, duty=1.0):
-    """Open-loop tap-16 delay noise (s^2/Hz) of the pump: the mean of its noise currents while it
-    sources and while it sinks, on for `duty` of each input cycle, integrated on Cf and through Kd.
-
-    A pulsed pump steers its current into vctrl only during the pulse. Noise that is white across the
-    pulse's harmonics then reaches vctrl scaled by the duty, and flicker, slow against the cycle, by
-    the duty squared, so the duty alone is the larger of the two. A static pump has a duty of 1.
-    """
-    if not 0 < duty <= 1:
-        raise NoiseError(f"pump duty {duty:g} is not in (0, 1]")
-    current = duty * (spectrum_at(frequency, up) + spectrum_at(frequency, down)) / 2
-    return kd ** 2 * current / (2 * np.pi * np.asarray(frequency, dtype=float) * cf) ** 2
-
-
-def bias_spectrum(frequency, kd, bias):
-    """Open-loop tap-16 delay noise (s^2/Hz) of the bias cell's noise on vn and vp, referred to vctrl."""
-    return kd ** 2 * spectrum_at(frequency, bias)
-
-
-def control_spectrum(frequency, kd, cf, up, down, bias, duty=1.0):
-    return pump_spectrum(frequency, kd, cf, up, down, duty) + bias_spectrum(frequency, kd, bias)
-
-
-def fit_misfit_in_band(table, low=BAND_LOW, high=BAND_HIGH):
-    """The largest factor by which a white plus K/f fit (to FIT_STOP) misses the table in the band,
-    for the log, since the control path uses the table itself."""
-    frequency, density = (np.asarray(values, dtype=float) for values in table)
-    white, flicker, _ = fit_white_flicker(frequency, density)
-    keep = (frequency >= low) & (frequency <= high)
-    if not np.any(keep):
-        raise NoiseError("the noise table has no point in the band")
-    ratio = (white + flicker / frequency[keep]) / density[keep]
-    return float(max(ratio.max(), 1 / ratio.min()))
-
-
-def detector_noise(white_variance, frequency, bias, step, latency, f_in=FREQ):
-    """sigma_e (s), the loop gain g and the bias share of sigma_e^2 (s^2), from the white timing
-    noise at the detector (variance per decision) and the shared bias noise (open-loop density on
-    `frequency`, which must run up to f_in/2).
-
-    The detector sees the bias noise as the loop shapes D, through E(z), and E(z) depends on g and so
-    on sigma_e itself. The two are solved together by iteration, which converges because more noise
-    lowers g and the loop then passes a little more of it.
-    """
-    frequency, bias = np.asarray(frequency, dtype=float), np.asarray(bias, dtype=float)
-    if frequency.size < 2 or frequency.shape != bias.shape or np.any(np.diff(frequency) <= 0):
-        raise NoiseError("the bias noise for sigma_e needs a rising frequency grid")
-    if abs(frequency[-1] / (f_in / 2) - 1) > 1e-6:
-        raise NoiseError(f"the bias noise for sigma_e ends at {frequency[-1]:.4g} Hz, not at f_in/2")
-    if not white_variance > 0 or not step > 0:
-        raise NoiseError(f"white variance {white_variance:.3g} s^2 and pump step {step:.3g} s must be positive")
-    sigma = np.sqrt(white_variance)
-    for _ in range(200):
-        gain = step * np.sqrt(2 / np.pi) / sigma
-        check_stable(gain, latency)
-        shaped = integrate(frequency, bias * np.abs(transfers(frequency, gain, latency, f_in)["control"]) ** 2)
-        updated = np.sqrt(white_variance + shaped)
-        if abs(updated - sigma) <= 1e-9 * updated:
-            gain = step * np.sqrt(2 / np.pi) / updated
-            check_stable(gain, latency)
-            return float(updated), float(gain), float(shaped)
-        sigma = updated
-    raise NoiseError("sigma_e with the bias noise did not converge")
+def control_spectrum(frequency, kd, cf, pump, bias):
+    """Open-loop tap-16 delay noise of the control path: pump current integrated on Cf, and the bias
+    cell's noise referred to vctrl, both through Kd."""
+    white, flicker = (pump[0], pump[1])
+    pump_density = (white + flicker / frequency) / (2 * np.pi * frequency * cf) ** 2
+    bias_density = bias[0] + bias[1] / frequency
+    return kd ** 2 * (pump_density + bias_density)
 
 
 def write_csv(path, frequency, spectra):
@@ -919,11 +767,10 @@ def write_csv(path, frequency, spectra):
             writer.writerow([f"{f:.6e}", *[f"{value:.6e}" for value in row], f"{sum(row):.6e}"])
 
 
-def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, workers=None, pump_duty=None):
+def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, workers=None):
     """The jitter estimate at one corner; returns its figures. Its decks run in workdir/noise with
     the .spiceinit of workdir, the timing run first and the others side by side on `workers` threads
-    (blocks.WORKERS by default). pump_duty is the share of each input cycle for which the pump steers
-    its currents into vctrl, by default its pulse over the period at the lock point."""
+    (blocks.WORKERS by default)."""
     if workers is None:
         workers = blocks.WORKERS
     folder = Path(workdir) / "noise"
@@ -936,8 +783,6 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
     cpu = 0.0
 
     point = lock_point(scalars, tables, temp)
-    if pump_duty is None:
-        pump_duty = point["pulse"] / PERIOD
     latency = int(scalars["pd_latency"])
     cf = float(scalars["cf"])
     log(f"noise: lock point at {temp:g} C from the line table: band {point['band']}, vctrl {point['vctrl']:.4f} V, "
@@ -964,8 +809,7 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
                 deck, done = noise_runs[node_class.name]
                 cpu += done.result()
                 capacitance = echoed(deck.with_suffix(".log").read_text(), "cnode")
-                charges[node_class.name] = kick_charge(capacitance, timing["swing"][node_class.node],
-                                                       node_class.fraction)
+                charges[node_class.name] = kick_charge(capacitance, timing["swing"][node_class.node])
                 fits[node_class.name] = fit_white_flicker(*read_spectrum(deck.with_suffix(".txt")))
                 white, flicker, misfit = fits[node_class.name]
                 log(f"noise: {node_class.name} ({node_class.node}): {capacitance * 1e15:.2f} fF at its crossing, "
@@ -990,14 +834,12 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
             weights = (0.5 / gains[0], 0.5 / gains[1])
             deck = control_deck(folder, header, netlist, point["vctrl"], vdd, point["band"], weights)
             cpu += pool.submit(run, deck, False).result()
-            control_tables = {name: read_spectrum(folder / f"noise_control_{name}.txt")
-                              for name in ("up", "down", "bias")}
-            sweep = common_sweep(control_tables.values())
-            log(f"noise: control path from the simulated spectra, log-log between their points over "
-                f"{sweep[0]:.3g} to {sweep[1]:.3g} Hz; a white + K/f fit would miss the pump up, pump down and "
-                "bias spectra in the band by up to "
-                + ", ".join(f"{fit_misfit_in_band(control_tables[name]):.1f}" for name in ("up", "down", "bias"))
-                + f" times; dvn/dvctrl {gains[0]:.3f}, dvp/dvctrl {gains[1]:.3f}, pump duty {pump_duty:g}")
+            control_fits = {name: fit_white_flicker(*read_spectrum(folder / f"noise_control_{name}.txt"))
+                            for name in ("up", "down", "bias")}
+            pump = tuple((control_fits["up"][k] + control_fits["down"][k]) / 2 for k in range(2))
+            log(f"noise: pump into vctrl {pump[0]:.3e} A^2/Hz + {pump[1]:.3e} A^2 / f (mean of up and down); "
+                f"bias referred to vctrl {control_fits['bias'][0]:.3e} V^2/Hz + {control_fits['bias'][1]:.3e} "
+                f"V^2 / f; dvn/dvctrl {gains[0]:.3f}, dvp/dvctrl {gains[1]:.3f}")
 
             decks, kick_cpu = [], 0.0
             for deck, waves, done in kick_runs:
@@ -1028,33 +870,16 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
             + ", ".join(f"{value * charges[node_class.name] * PS:+.4f}" for value in h)
             + f" ps for {charges[node_class.name] * 1e15:.4f} fC")
 
-    tails = kick_tails(sensitivity, charges, scatter)
-    for node_class in CLASSES:
-        if node_class.name in tails:
-            lead, tail = tails[node_class.name]
-            log(f"noise: {node_class.name} kicks at the first and last tau move its edge by {lead * 100:.1f} "
-                f"and {tail * 100:.1f} % of its largest shift")
-
     white, flicker = white_and_flicker(CLASSES, isf, fits)
-    white_detector = white["line"] + 2 * white["rx"] + white["detector"]
-    step = point["kd"] * point["icp"] * point["pulse"] / cf
-    nyquist = np.logspace(np.log10(NYQUIST_LOW), np.log10(FREQ / 2), NYQUIST_POINTS)
-    bias_open = bias_spectrum(nyquist, point["kd"], control_tables["bias"])
-    sigma_e, gain, bias_variance = detector_noise(white_detector, nyquist, bias_open, step, latency)
-    log(f"noise: sigma_e {sigma_e * PS:.3f} ps from white noise at the detector {np.sqrt(white_detector) * PS:.3f} ps "
-        f"and the shared bias noise {np.sqrt(bias_variance) * PS:.3f} ps rms, shaped by E(z) up to f_in/2")
+    sigma_e = float(np.sqrt(white["line"] + 2 * white["rx"] + white["detector"]))
+    step = point["kd"] * point["icp"] * PERIOD / cf
+    gain = step * np.sqrt(2 / np.pi) / sigma_e
+    check_stable(gain, latency)
     frequency = np.logspace(np.log10(BAND_LOW), np.log10(BAND_HIGH), FREQUENCY_POINTS)
-    control = control_spectrum(frequency, point["kd"], cf, control_tables["up"], control_tables["down"],
-                               control_tables["bias"], pump_duty)
+    control = control_spectrum(frequency, point["kd"], cf, pump, control_fits["bias"])
     spectra = tap16_spectra(frequency, white, flicker, control, gain, latency)
     variance = {source: integrate(frequency, spectra[source]) for source in SOURCES}
     total = sum(variance.values())
-    closed = np.abs(transfers(frequency, gain, latency)["control"]) ** 2
-    parts = {"pump": pump_spectrum(frequency, point["kd"], cf, control_tables["up"], control_tables["down"], pump_duty),
-             "bias": bias_spectrum(frequency, point["kd"], control_tables["bias"])}
-    log("noise: control path at tap 16, 1 to 600 MHz, " + ", ".join(
-        f"{name} {np.sqrt(integrate(frequency, density * closed)) * PS:.3f} ps" for name, density in parts.items())
-        + f" rms, together {np.sqrt(variance['control']) * PS:.3f} ps")
     write_csv(Path(workdir) / "phase_noise.csv", frequency, spectra)
 
     log(f"noise: ESTIMATE from simulated sensitivities and device noise ({label}), not a noise simulation: "
@@ -1070,13 +895,8 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
         f"{np.sqrt(white['tapbuf']) * PS:.3f} ps, detector {np.sqrt(white['detector']) * PS:.3f} ps")
     log(f"noise: pump step {step * PS:.4f} ps, latency {latency}, loop gain {gain:.4f}, sampled-loop "
         f"formula {-np.log(1 - min(gain, 0.999)) * FREQ / (2 * np.pi) / 1e6:.2f} MHz")
-    lead, tail = largest_tails(tails)
     figures = {"jitter_rms_ps": np.sqrt(total) * PS, "sigma_e_ps": sigma_e * PS,
                **{f"jitter_share_{source}_pct": 100 * variance[source] / total for source in SOURCES},
                "noise_loop_gain": gain, "noise_bandwidth_mhz": bandwidth(gain, latency) / 1e6,
-               "noise_control_rms_ps": np.sqrt(variance["control"]) * PS,
-               "noise_sigma_e_bias_ps": np.sqrt(bias_variance) * PS,
-               "noise_control_sweep_low_hz": sweep[0], "noise_control_sweep_high_hz": sweep[1],
-               "noise_kicks": kicks, "noise_kick_lead_pct": 100 * lead, "noise_kick_tail_pct": 100 * tail,
-               "noise_scatter_ps": max(scatter.values()) * PS, "noise_cpu_s": cpu}
+               "noise_kicks": kicks, "noise_scatter_ps": max(scatter.values()) * PS, "noise_cpu_s": cpu}
     return figures, sigma_e

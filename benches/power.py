@@ -31,8 +31,6 @@ CORE_BLOCKS = {
     "xflags": "detector",
     "xbias": "pump",
     "xcp": "pump",
-    # the pulse generator only gates the pump, so its supply counts with the pump's
-    "xpg": "pump",
     "xwin": "window",
     "xdiv": "divider",
 }
@@ -46,8 +44,8 @@ BAND_CYCLES = 5
 BAND_RETRY_CODES = 2
 FIT_STEP = 0.015
 # The loop settles with tap 16 a little off the next input edge: +0.36, -0.10 and +0.47 ps at tt, ss
-# and ff in this bench's held runs, before the pump was pulsed. The held run starts in the middle,
-# because the pulsed pump moves tap 16 by only about 0.02 ps a cycle.
+# and ff in this bench's held runs. The held run starts in the middle, because the pump moves tap 16
+# by only 0.03 ps a cycle.
 LOCK_ERROR = 0.2e-12
 CYCLE_LIMIT = 60
 ENABLE_CYCLE = 2
@@ -200,7 +198,7 @@ def core_deck(workdir, name, split, band, cycles, vctrl, preset=0, enable=None, 
     return deck
 
 
-PUMP_DECK = """* pump state at the start level: bias and pump alone, vctrl held, cp_en high, late low, pulse high
+PUMP_DECK = """* pump state at the start level: bias and pump alone, vctrl held, cp_en high, late low
 .include {header}
 .include {netlist}
 .param mm=0
@@ -208,12 +206,11 @@ PUMP_DECK = """* pump state at the start level: bias and pump alone, vctrl held,
 vdd vdd 0 {{vdd}}
 vvctrl vctrl 0 {vctrl:.6f}
 vlate late 0 0
-vpulse pulse 0 {{vdd}}
 ven en 0 {{vdd}}
 vpre1 pre1 0 0
 vpre0 pre0 0 0
 xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias
-xcp late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp
+xcp late en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp
 .control
 op
 print {nodes}

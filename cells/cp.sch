@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=late}
-C {ipin.sym} -400 -40 0 0 {name=p13 lab=pulse}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=en}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=pre1}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=pre0}
@@ -148,7 +147,7 @@ T {1 fin: logic} 280 525 0 0 0.2 0.2 {}
 C {nfet.sym} 510 600 0 0 {name=Nupbnb model=nmos_rvt nfin=1}
 C {lab_pin.sym} 530 570 0 0 {name=l85 lab=upb_m}
 C {lab_pin.sym} 490 600 0 0 {name=l86 lab=late}
-C {lab_pin.sym} 530 630 0 0 {name=l87 lab=upb_m2}
+C {lab_pin.sym} 530 630 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 530 600 0 0 {name=l88 lab=vss}
 T {1 fin: logic} 450 525 0 0 0.2 0.2 {}
 C {pfet.sym} 680 600 0 0 {name=Nupp model=pmos_rvt nfin=1}
@@ -184,7 +183,7 @@ T {1 fin: logic} 1300 525 0 0 0.2 0.2 {}
 C {nfet.sym} 1530 600 0 0 {name=Ndnbnb model=nmos_rvt nfin=1}
 C {lab_pin.sym} 1550 570 0 0 {name=l109 lab=dnb_m}
 C {lab_pin.sym} 1510 600 0 0 {name=l110 lab=lateb}
-C {lab_pin.sym} 1550 630 0 0 {name=l111 lab=dnb_m2}
+C {lab_pin.sym} 1550 630 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1550 600 0 0 {name=l112 lab=vss}
 T {1 fin: logic} 1470 525 0 0 0.2 0.2 {}
 C {pfet.sym} 1700 600 0 0 {name=Ndnp model=pmos_rvt nfin=1}
@@ -369,7 +368,7 @@ C {lab_pin.sym} 20 1470 0 0 {name=l229 lab=mir_1}
 C {lab_pin.sym} -20 1500 0 0 {name=l230 lab=pb}
 C {lab_pin.sym} 20 1530 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 20 1500 0 0 {name=l232 lab=vdd}
-T {5 x 1 fin: Icp twice a 9-stack, since it flows only for the pulse} -60 1425 0 0 0.2 0.2 {}
+T {9 x 1 fin: Icp 74 nA at vpm, tt} -60 1425 0 0 0.2 0.2 {}
 C {pfet.sym} 170 1500 0 0 {name=Nmir1 model=pmos_rvt nfin=1}
 C {lab_pin.sym} 190 1470 0 0 {name=l233 lab=mir_2}
 C {lab_pin.sym} 150 1500 0 0 {name=l234 lab=pb}
@@ -382,6 +381,36 @@ C {lab_pin.sym} 320 1500 0 0 {name=l238 lab=pb}
 C {lab_pin.sym} 360 1530 0 0 {name=l239 lab=mir_2}
 C {lab_pin.sym} 360 1500 0 0 {name=l240 lab=vdd}
 T {stack member} 280 1425 0 0 0.2 0.2 {}
+C {pfet.sym} 510 1500 0 0 {name=Nmir3 model=pmos_rvt nfin=1}
+C {lab_pin.sym} 530 1470 0 0 {name=l241 lab=mir_4}
+C {lab_pin.sym} 490 1500 0 0 {name=l242 lab=pb}
+C {lab_pin.sym} 530 1530 0 0 {name=l243 lab=mir_3}
+C {lab_pin.sym} 530 1500 0 0 {name=l244 lab=vdd}
+T {stack member} 450 1425 0 0 0.2 0.2 {}
+C {pfet.sym} 680 1500 0 0 {name=Nmir4 model=pmos_rvt nfin=1}
+C {lab_pin.sym} 700 1470 0 0 {name=l245 lab=mir_5}
+C {lab_pin.sym} 660 1500 0 0 {name=l246 lab=pb}
+C {lab_pin.sym} 700 1530 0 0 {name=l247 lab=mir_4}
+C {lab_pin.sym} 700 1500 0 0 {name=l248 lab=vdd}
+T {stack member} 620 1425 0 0 0.2 0.2 {}
+C {pfet.sym} 850 1500 0 0 {name=Nmir5 model=pmos_rvt nfin=1}
+C {lab_pin.sym} 870 1470 0 0 {name=l249 lab=mir_6}
+C {lab_pin.sym} 830 1500 0 0 {name=l250 lab=pb}
+C {lab_pin.sym} 870 1530 0 0 {name=l251 lab=mir_5}
+C {lab_pin.sym} 870 1500 0 0 {name=l252 lab=vdd}
+T {stack member} 790 1425 0 0 0.2 0.2 {}
+C {pfet.sym} 1020 1500 0 0 {name=Nmir6 model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1040 1470 0 0 {name=l253 lab=mir_7}
+C {lab_pin.sym} 1000 1500 0 0 {name=l254 lab=pb}
+C {lab_pin.sym} 1040 1530 0 0 {name=l255 lab=mir_6}
+C {lab_pin.sym} 1040 1500 0 0 {name=l256 lab=vdd}
+T {stack member} 960 1425 0 0 0.2 0.2 {}
+C {pfet.sym} 1190 1500 0 0 {name=Nmir7 model=pmos_rvt nfin=1}
+C {lab_pin.sym} 1210 1470 0 0 {name=l257 lab=mir_8}
+C {lab_pin.sym} 1170 1500 0 0 {name=l258 lab=pb}
+C {lab_pin.sym} 1210 1530 0 0 {name=l259 lab=mir_7}
+C {lab_pin.sym} 1210 1500 0 0 {name=l260 lab=vdd}
+T {stack member} 1130 1425 0 0 0.2 0.2 {}
 C {nfet.sym} 1360 1500 0 0 {name=Nnbd0 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 1380 1470 0 0 {name=l261 lab=nb}
 C {lab_pin.sym} 1340 1500 0 0 {name=l262 lab=nb}
@@ -406,16 +435,10 @@ C {lab_pin.sym} 1850 1500 0 0 {name=l274 lab=nb}
 C {lab_pin.sym} 1890 1530 0 0 {name=l275 lab=vss}
 C {lab_pin.sym} 1890 1500 0 0 {name=l276 lab=vss}
 T {stack member} 1810 1425 0 0 0.2 0.2 {}
-C {pfet.sym} 510 1500 0 0 {name=Nmir3 model=pmos_rvt nfin=1}
-C {lab_pin.sym} 530 1470 0 0 {name=l241 lab=mir_4}
-C {lab_pin.sym} 490 1500 0 0 {name=l242 lab=pb}
-C {lab_pin.sym} 530 1530 0 0 {name=l243 lab=mir_3}
-C {lab_pin.sym} 530 1500 0 0 {name=l244 lab=vdd}
-T {stack member} 450 1425 0 0 0.2 0.2 {}
 C {pfet.sym} 2040 1500 0 0 {name=Nmir8 model=pmos_rvt nfin=1}
 C {lab_pin.sym} 2060 1470 0 0 {name=l535 lab=nb}
 C {lab_pin.sym} 2020 1500 0 0 {name=l536 lab=pb}
-C {lab_pin.sym} 2060 1530 0 0 {name=l537 lab=mir_4}
+C {lab_pin.sym} 2060 1530 0 0 {name=l537 lab=mir_8}
 C {lab_pin.sym} 2060 1500 0 0 {name=l538 lab=vdd}
 T {stack member, drain on nb} 1980 1425 0 0 0.2 0.2 {}
 T {down source and its replica} -200 1690 0 0 0.2 0.2 {}
@@ -816,24 +839,3 @@ C {lab_pin.sym} 700 3750 0 0 {name=l532 lab=vss}
 C {capa.sym} 800 3720 0 0 {name=Cw32 value="'cwire*cscale'"}
 C {lab_pin.sym} 800 3690 0 0 {name=l533 lab=pset}
 C {lab_pin.sym} 800 3750 0 0 {name=l534 lab=vss}
-T {third input: steer only during the pulse} 2900 525 0 0 0.2 0.2 {}
-C {pfet.sym} 3000 600 0 0 {name=Nupbpc model=pmos_rvt nfin=1}
-C {lab_pin.sym} 3020 570 0 0 {name=l901 lab=upb}
-C {lab_pin.sym} 2980 600 0 0 {name=l902 lab=pulse}
-C {lab_pin.sym} 3020 630 0 0 {name=l903 lab=vdd}
-C {lab_pin.sym} 3020 600 0 0 {name=l904 lab=vdd}
-C {nfet.sym} 3170 600 0 0 {name=Nupbnc model=nmos_rvt nfin=1}
-C {lab_pin.sym} 3190 570 0 0 {name=l905 lab=upb_m2}
-C {lab_pin.sym} 3150 600 0 0 {name=l906 lab=pulse}
-C {lab_pin.sym} 3190 630 0 0 {name=l907 lab=vss}
-C {lab_pin.sym} 3190 600 0 0 {name=l908 lab=vss}
-C {pfet.sym} 3340 600 0 0 {name=Ndnbpc model=pmos_rvt nfin=1}
-C {lab_pin.sym} 3360 570 0 0 {name=l909 lab=dnb}
-C {lab_pin.sym} 3320 600 0 0 {name=l910 lab=pulse}
-C {lab_pin.sym} 3360 630 0 0 {name=l911 lab=vdd}
-C {lab_pin.sym} 3360 600 0 0 {name=l912 lab=vdd}
-C {nfet.sym} 3510 600 0 0 {name=Ndnbnc model=nmos_rvt nfin=1}
-C {lab_pin.sym} 3530 570 0 0 {name=l913 lab=dnb_m2}
-C {lab_pin.sym} 3490 600 0 0 {name=l914 lab=pulse}
-C {lab_pin.sym} 3530 630 0 0 {name=l915 lab=vss}
-C {lab_pin.sym} 3530 600 0 0 {name=l916 lab=vss}

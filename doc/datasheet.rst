@@ -6,11 +6,10 @@ forwarded clock (1.2 to 1.8 GHz, differential) and delivers 16 sampler clocks sp
 tap 16 aligned to the next input edge. It runs from 0.7 V ±5 % over -40 to 125 °C. The line is 16
 current-starved inverter pairs with switched capacitor loads, set by a 9-bit band code and by the
 control voltage vctrl. A bang-bang detector of three RS latches decides once per cycle whether tap
-16 is late, and a charge pump moves vctrl up or down on one filter capacitor (Cf). The detector
-reads late or early only while the line delay lies between half and one and a half periods, so the
-loop cannot lock on a harmonic once start-up has placed the line there. The SystemVerilog logic
-dll_ctrl finds the band at start-up, declares lock and tracks temperature. This version is
-pre-layout, at transistor level on the kit's predictive models, with ideal resistors and
+16 is late and drives a charge pump onto one filter capacitor. The detector reads late or early only
+while the line delay lies between half and one and a half periods, so the loop cannot lock on a
+harmonic once start-up has placed the line there. The SystemVerilog logic dll_ctrl finds the band at start-up, declares lock and tracks temperature. This
+version is pre-layout, at transistor level on the kit's predictive models, with ideal resistors and
 capacitors.
 
 ::
@@ -24,35 +23,10 @@ capacitors.
                                           │ detector  │─► late ─► pump ─► vctrl ─► bias ─► vn, vp
                                           │ 3 RS      │                   (Cf)         (S0..S16)
                                           └───────────┘─► flags: late_seen, early_seen, guard
-    tap0 ─► pgen ─► pulse ─► pump (steers into Cf only while the pulse is high)
     tap0 ─► divide by 8 (TSPC) ─► clk_div ─► window comparators on vctrl: cmp_hi, cmp_lo
     dll_ctrl on clk_div, registers on pclk (APB)
           ─► c[30:0], f[14:0] (band b = 16c + f, switched loads of S1..S16)
           ─► pre[1:0], cp_en (pump), locked, fail
-
-The pump steers its current into Cf only while a pulse of fixed width is high. A small cell (pgen,
-three 1-fin inverters into 2 fF each, a NAND and a driver) makes this pulse after every falling
-tap0 edge, about half a period after the input edge and well after the detector has decided. The
-pulse lasts about 130 ps at tt. It is set by gate delays and capacitors, so it is longest at ss,
-where the pump current is weakest, and it follows Cf over the spread of the passives. Each cycle
-then moves a charge of Icp times the pulse width (pump_pulse) onto Cf, and the loop step at tap 16
-is
-
-.. code-block:: text
-
-   delta = Kd * Icp * pump_pulse / Cf
-
-where Kd is the slope of the line delay against vctrl at the lock point. The loop bandwidth goes
-with the step times the input frequency. Kd grows with the period, but the charge per cycle no
-longer does, so the bandwidth no longer grows at low input frequencies, as it did when the pump ran
-for the whole cycle. The pump's reference mirror is a stack of five devices, against nine in the
-whole-cycle pump, for a larger Icp.
-
-When the input clock stops, tap0 stops with it and no further pulse is made, so the pump stops
-within a cycle and only its leakage reaches Cf. In a 20 ns pause of the input on the whole
-transistor core at tt, the last pulse ended 174 ps after the last falling tap0 edge, and two cycles
-after the clock returned vctrl was within 7 µV of its value before the pause (pause bench at commit
-5a9b195, one run). pgen hangs on tap0 inside its 2 fF load, so tap0's dummy capacitor is 1.2 fF.
 
 Operating conditions
 --------------------
@@ -104,8 +78,7 @@ SystemVerilog), which meet at the band, preset, pump, flag and comparator ports.
      - forwarded clock
    * - tap1 to tap16
      - out
-     - sampler clocks, 2 fF each (tap0 is internal and clocks the divider, the guard samplers and
-       pgen)
+     - sampler clocks, 2 fF each (tap0 is internal and clocks the divider and the guard samplers)
    * - c[30:0], f[14:0]
      - in
      - band b = 16c + f as thermometer lines, larger is slower
@@ -368,10 +341,10 @@ Closed loop at 1.5 GHz
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The loop bench settles the loop from a preset with a phase error, with a behavioural line fitted at
-the corner and the detector, pump, pgen and bias on transistors. It then runs the whole transistor
-core from the settled point, held in lock for 48 cycles and then with the input period 0.5 ps
-longer. The phase error is the signed mean of t(tap16, n) - t(tap0, n+1) over the whole limit
-cycles of the held part, and the row judges its magnitude.
+the corner and the detector, pump and bias on transistors. It then runs the whole transistor core
+from the settled point, held in lock and then with the input period 1 ps longer. The phase error is
+the signed mean of t(tap16, n) - t(tap0, n+1) over whole limit cycles, and the row judges its
+magnitude.
 
 .. list-table:: Transistors, loop bench, CI run (model_match also runs the model)
    :header-rows: 1
@@ -460,22 +433,11 @@ Jitter and bandwidth
 
 ngspice has no periodic noise analysis, and its devices are silent in transient. The jitter is
 therefore an estimate from simulated sensitivities and device noise, not a simulated jitter. The
-model bench takes the impulse sensitivity of each node from small charge kicks in plus and minus
-pairs (5 % of the node's charge swing, 10 % on the receiver's nodes), placed out to where the
-sensitivity has fallen to a tenth of its peak on both sides of the edge. The node's white and
-flicker current noise comes from ``.noise`` at its crossing bias. The control path (the pump's
-noise into vctrl, which reaches it only during the pulse, and the bias cell's noise on vn and vp)
-is taken from the simulated spectra themselves, because a white and flicker fit misses the bias
-noise many times over. The loop's linearised transfer from the model's own parameters then shapes
-each share, at 1.5 GHz. The detector's timing noise sigma_e carries the white noise at the
-detector and the shared bias noise as the loop shapes it.
-
-The bandwidth runs carry sigma_e as the detector's noise and modulate the input period by 0.25 ps.
-Each of 1.2, 1.5 and 1.8 GHz runs at four lock points: a quarter of the way up the usable window,
-its middle, the lowest vctrl at which that frequency can lock at the corner, and the point where the
-model's own start-up at that frequency ends. The row takes the widest of the twelve. The bench also
-gives the smallest and largest loop step over every lock point of its tables at the three
-frequencies and both temperature ends.
+model bench takes the impulse sensitivity of each node from small charge kicks in one transient and
+the node's white and flicker current noise from ``.noise`` at its crossing bias. The loop's
+linearised transfer from the model's own parameters then shapes each share, at 1.5 GHz. The
+bandwidth runs carry the detector's timing noise sigma_e from the same estimate and modulate the
+input period by 0.25 ps at two lock points a frequency.
 
 .. list-table:: Model, model bench, CI run
    :header-rows: 1
@@ -634,24 +596,20 @@ The power of dll_ctrl is not included, so the total power of the IP is open.
 Wire load and corner crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Both studies below were run on the whole-cycle pump and have not been repeated since the pump was
-pulsed. Their line, spacing and block figures still describe this version, but their loop and model
-figures, the bandwidth in particular, do not.
-
 Every bench was run again with the wire load doubled to 0.3 fF at the corners of its rows, and the
 document "Doubled wire load" compares each row with the CI run of commit 132f173 and names the
-commit of each doubled run. Of the rows that were met, range_fast at ss and 125 °C kept the least
-margin (504.5 ps against 555.6 ps, 9.2 % left). The bandwidth at tt, which the whole-cycle pump
-met at the nominal load, failed at the doubled load (61.3 MHz). At ff the model bench stopped
-inside its jitter estimate at the doubled load, so no model row at ff had a figure there. Every
-transistor row of the loop, the power and the spacing still held.
+commit of each doubled run. Of the rows with a figure, the bandwidth at tt fails first (61.3 MHz
+against 43.4 MHz at the nominal load). Of the rows that are met, range_fast at ss and 125 °C keeps
+the least margin (504.5 ps against 555.6 ps, 9.2 % left). At ff the model bench stopped inside its
+jitter estimate at the doubled load, so no model row at ff has a figure there. Every transistor row
+of the loop, the power and the spacing still holds.
 
 Each block's shortest bench was also run once, outside CI, at the crossings of the corner ranges
 (ss at -40 °C, ff at 0.665 V and 125 °C, and the passives against the transistors), with
 ``make crossings`` and a rerun of the flags and comparator decks at commit 3f6e1bd. Every block
 works at every crossing. The one figure over its budget is the comparator kickback at ff, 0.735 V
 and -40 °C with the passives at 1.2 (0.203 mV against 0.2 mV). The document "Crossings of the
-corner ranges" holds the figures. pgen was not part of these runs.
+corner ranges" holds the figures.
 
 Logic
 -----
@@ -668,12 +626,6 @@ saw both flags and the guard. While locked, loss_count cycles in a row without t
 count an event and start again from the fast level. With track_en set, track_count window samples
 on the same side move the band by one. The guard keeps a start-up on a harmonic from ever locking,
 so it ends in FAIL.
-
-A tracking step moves tap 16 by one band step, and at the pulsed pump's small step the loop can
-take longer than loss_count divided cycles to pull it back. After a tracking step the sequencer
-therefore holds the loss count off until 4 divided cycles in a row show both flags and the guard,
-for at most 255 divided cycles from the step. A second tracking step ends the hold-off, so a band that keeps moving cannot keep a lost loop
-marked as locked.
 
 .. list-table:: Model with dll_ctrl in Icarus, logic bench, CI run
    :header-rows: 1
@@ -695,10 +647,8 @@ sign-off's pending list (``signoff/pending``), and no figure is given for them.
 Plots
 -----
 
-The plots were drawn by the project's plot script from bench runs before the pump was pulsed and
-were not redrawn from the CI run. The lock transient and the start-up therefore show the
-whole-cycle pump's larger step, and the phase noise shows the control path as a white and flicker
-fit, which left most of the bias noise out.
+The plots were drawn by the project's plot script from bench runs before c561f38 and were not
+redrawn from the CI run.
 
 .. figure:: plots/tuning_tt.png
 

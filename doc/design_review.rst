@@ -277,10 +277,11 @@ read of the netlists, benches and run folders found eight more cases.
        171 MHz.
      - breaks bandwidth
      - The pulsed pump below (review of the pulsed pump): the pump steers into vctrl only for a
-       fixed pulse after each falling tap0 edge, so delta = T * tau * S * Icp / Cf.
-     - Model bench ``model.bandwidth_mhz`` at every corner, worst over 1.2, 1.5 and 1.8 GHz at two
-       window points, each frequency's lowest lock point and the start-up's lock point;
-       ``model.step_min_ps`` and ``model.step_max_ps`` over every usable lock point.
+       fixed pulse after each falling tap0 edge, so delta = T * tau * S * Icp / Cf. Built and run,
+       but not landed, because its transistor loop failed lock and model_match at ff
+       (doc/failures/pump-pulsed-not-landed.md).
+     - Pending with the bandwidth row. In the runs of the pulsed pump the model's bandwidth was
+       8.47, 6.88 and 12.75 MHz at tt, ss and ff.
    * - 14
      - After a 1.2 to 1.8 GHz step while locked, ``locked`` stays high for 33 divided cycles with
        D near 1.5T, and band tracking moves the band meanwhile.
@@ -292,16 +293,11 @@ read of the netlists, benches and run folders found eight more cases.
        kept Icp flowing into Cf with ``locked`` high, about 50 mV in 160 ns at the top of the
        window.
      - breaks function after a pause
-     - The pump steers only during pgen's pulse, which needs a falling tap0 edge, so it stops within
-       a cycle of the last edge. The model's pump adds one pulse of charge a cycle and integrates
-       its leakage over the whole cycle, pauses included.
-     - Whole-core transistor runs at tt with the input stopped for 20, 100 and 200 ns in lock
-       (``make pause``, doc/pause.md): the last pulse ends 174 ps after the last falling tap0 edge
-       and none follows, and vctrl drifts by 5, 25 and 51 µV over the pauses (about 205 pA, of
-       which the pump's own leakage is 12 pA), 0.03 ps of tap 16 at most. Logic bench cases
-       ``pause_*_20ns``, ``pause_*_100ns`` and ``pause_*_200ns`` at every measured set: lock is
-       kept over 20 ns, and the longer pauses outlast the watchdog's 16 APB cycles, which presets
-       vctrl, so the loop locks again.
+     - The pulsed pump stops within a cycle of the last tap0 edge, and its model integrates the
+       leakage over a pause. Not landed with it (doc/failures/pump-pulsed-not-landed.md).
+     - Pending (finding-15-pump-pause). The whole-core pause runs of the pulsed pump at tt showed
+       the last pulse ending 174 ps after the last falling tap0 edge and vctrl drifting by 5, 25
+       and 51 µV over 20, 100 and 200 ns.
    * - 16
      - The sequencer releases at the preset level of the crossing, so start-ups end a few mV from
        a window edge, while the transistor loop, power and mismatch runs settle at the middle
@@ -320,7 +316,7 @@ read of the netlists, benches and run folders found eight more cases.
        each preset level and its window edge.
      - risks start-up and tracking
      - Not built yet.
-     - Pending (finding-18-comparator-mismatch).
+     - Pending (finding-18-cmp-mismatch).
    * - 19
      - The preset wait is 4 divided cycles (18 to 27 ns), but vctrl settles to a preset in 111 to
        189 ns, and the model's preset is instant.
@@ -332,12 +328,11 @@ read of the netlists, benches and run folders found eight more cases.
        missed the simulated spectrum 25 to 40 times from 10 to 300 MHz, and sigma_e left that
        noise out.
      - understates jitter and sigma_e
-     - The control path uses the simulated spectra, interpolated in log-log, and a frequency
-       outside the sweep stops the estimate; the bias noise enters sigma_e through the loop's error
-       transfer; the kicks reach out until every class has fallen under 10 % of its peak, or the
-       estimate stops (doc/failures/noise-control-path-fit.md).
-     - tests/test_noise.py: a spectrum with a pole that the old fit misses by more than two times,
-       integrated within 2 %; the jitter row at ss in the model bench.
+     - The control path from the simulated spectra, interpolated in log-log, the bias noise in
+       sigma_e through the loop's error transfer, and kicks that reach out until every class has
+       fallen under 10 % of its peak. Built with the pulsed pump and not landed with it.
+     - Pending (finding-20-control-noise). With it the jitter estimate at ss was 0.688 ps, the
+       control path 45 % of the variance.
 
 Review of the pulsed pump
 -------------------------
@@ -370,6 +365,11 @@ and no pulse, so the pump stops within a cycle and only leakage reaches Cf (thir
 end, where a line table of five vctrl points linear in v misses how steep the line is.
 
 The proposal went to a fresh reviewer with only the specification, the plan and the proposal.
+The change was then built and run through CI, where the transistor loop at ff failed lock (the
+settle run released at the top band did not settle in 400 cycles) and model_match (35.8 %), so it
+was taken out again before landing. Its commits stay in the history of main, and
+doc/failures/pump-pulsed-not-landed.md gives its figures and what it needs. The runs named below
+are those of the change.
 
 .. list-table::
    :header-rows: 1
@@ -385,14 +385,14 @@ The proposal went to a fresh reviewer with only the specification, the plan and 
        At 0.006 ps a cycle that is 1.5 ps, against band steps of 1.6 to 3 ps and carries of 7 ps at
        ss, so a tracking step near the window's slow end declares a loss. K is an 8-bit field.
      - breaks ramp_lock
-     - The sequencer no longer counts one-sided cycles after a tracking step until a cycle shows
-       both flags and the guard again, or until 255 divided cycles (2,040 input cycles) have passed.
-       K stays 32 for every other loss.
+     - The sequencer of the change held the loss count off after a tracking step until 4 divided
+       cycles in a row showed both flags and the guard, for at most 255 divided cycles (2,040
+       input cycles), ended by a second step. K stayed 32 for every other loss.
      - Model ramps at 1.2, 1.5 and 1.8 GHz at every corner (``model.ramp_lock_drops``, 0 at tt, ss
        and ff on commit 0c80525); the model bench prints the smallest step (``model.step_min_ps``:
        0.0067, 0.0045 and 0.0076 ps at tt, ss and ff) and where it lies. Logic bench cases
        ``slew_tt`` (K = 4, a pull-back of 8 divided cycles, no loss) and ``slew_loss_tt`` at 1.2 and
-       2.0 GHz (doc/failures/logic-slew-holdoff.md).
+       2.0 GHz (doc/failures/pump-pulsed-not-landed.md).
    * - 2
      - f_bw grows with delta times f_in, so the worst case is ff at 1.8 GHz, not 1.2 GHz. Calibrated
        against the old model run (171 MHz where the formula gave 143 MHz), the proposal's largest step
@@ -414,7 +414,7 @@ The proposal went to a fresh reviewer with only the specification, the plan and 
        length follows the step that the bench expects.
      - Loop bench at every corner, with its CPU printed. The period step is 0.5 ps, and the held
        part 48 cycles. On commit cd5b936 (40 held cycles) tt and ss locked in the first held run,
-       and ff needed the second (doc/failures/loop-held-start-pulsed.md).
+       and ff needed the second (doc/failures/pump-pulsed-not-landed.md).
    * - 4
      - A fine search that ends across a carry leaves up to 2u (7 ps at ss), which at 0.003 ps a cycle
        takes 2,333 cycles to settle, so lock can take 4,400 cycles at 1.2 GHz.

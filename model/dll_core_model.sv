@@ -61,16 +61,11 @@ module dll_core_model (
 
   dll_cmp_model cmp (.clk_div, .vctrl, .cmp_hi, .cmp_lo);
 
-  // Line inside the detector's window while locked. A gap in the input (a cycle over twice the
-  // one before, as the receiver takes it) is left out, since the watchdog only sees it later.
-  real last_period_s = 0.0;
-
-  always @(negedge tap0) begin
-    if (locked === 1'b1 && period_s > 0.0 && !(last_period_s > 0.0 && period_s > 2.0 * last_period_s))
+  // line inside the detector's window while locked
+  always @(negedge tap0)
+    if (locked === 1'b1 && period_s > 0.0)
       assert (line_delay_s > 0.5 * period_s && line_delay_s < 1.5 * period_s)
         else $error("locked with D = %g ps at T = %g ps", line_delay_s * 1e12, period_s * 1e12);
-    last_period_s = period_s;
-  end
 
   // The table holds D flat past its ends, so a loop locked out there has no gain and its result
   // means nothing. Report the first excursion of each lock only, because a loop locked at the

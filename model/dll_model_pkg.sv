@@ -28,8 +28,6 @@ package dll_model_pkg;
   real pump_up [0:NT_MAX-1][0:NV_MAX-1];
   real pump_down [0:NT_MAX-1][0:NV_MAX-1];
   real pump_leak [0:NT_MAX-1][0:NV_MAX-1];
-  // charge into vctrl per cycle over the DC current, per pump temperature
-  real pump_pulse [0:NT_MAX-1];
 
   bit loaded = 0;
 
@@ -48,7 +46,6 @@ package dll_model_pkg;
   bit  pump_t_seen [0:NT_MAX-1];
   bit  line_d_seen [0:NT_MAX-1][0:NV_MAX-1][0:BANDS-1];
   bit  pump_seen [0:2][0:NT_MAX-1][0:NV_MAX-1];
-  bit  pulse_seen [0:NT_MAX-1];
 
   function automatic string scalar_name(int id);
     case (id)
@@ -90,7 +87,6 @@ package dll_model_pkg;
     if (scalar_id(name) >= 0) return 0;
     if (name == "line_nv" || name == "line_nt" || name == "pump_nv" || name == "pump_nt") return 0;
     if (name == "line_v" || name == "line_t" || name == "pump_v" || name == "pump_t") return 1;
-    if (name == "pump_pulse") return 1;
     if (name == "pump_up" || name == "pump_down" || name == "pump_leak") return 2;
     return -1;
   endfunction
@@ -145,12 +141,6 @@ package dll_model_pkg;
         pump_v_seen[index[0]] = 1;
         pump_v[index[0]] = value;
       end
-    end else if (name == "pump_pulse") begin
-      if (index[0] >= NT_MAX) $fatal(1, "%s:%0d: %s index %0d is too large", path, number, name, index[0]);
-      if (pulse_seen[index[0]]) $fatal(1, "%s:%0d: %s %0d is given twice", path, number, name, index[0]);
-      if (!(value > 0.0)) $fatal(1, "%s:%0d: pump_pulse %0d = %g is not positive", path, number, index[0], value);
-      pulse_seen[index[0]] = 1;
-      pump_pulse[index[0]] = value;
     end else if (name == "line_t" || name == "pump_t") begin
       if (index[0] >= NT_MAX) $fatal(1, "%s:%0d: %s index %0d is too large", path, number, name, index[0]);
       if (name == "line_t") begin
@@ -314,10 +304,6 @@ package dll_model_pkg;
         for (int i = 0; i < pump_nv; i++)
           if (!pump_seen[id][j][i]) $fatal(1, "parameters: missing entry %s %0d %0d", pump_name(id), j, i);
     end
-    for (int j = 0; j < NT_MAX; j++) begin
-      if (j < pump_nt && !pulse_seen[j]) $fatal(1, "parameters: missing entry pump_pulse %0d", j);
-      if (j >= pump_nt && pulse_seen[j]) $fatal(1, "parameters: pump_pulse %0d lies outside its table size", j);
-    end
   endfunction
 
   function automatic void load(string path);
@@ -359,10 +345,6 @@ package dll_model_pkg;
 
     // values the model cannot run on
     if (!(vdd > 0.0) || !(cf > 0.0)) $fatal(1, "parameters: vdd and cf must be positive");
-    for (int j = 0; j < line_nt; j++)
-      for (int i = 0; i < line_nv; i++)
-        for (int b = 0; b < BANDS; b++)
-          if (!(line_d[j][i][b] > 0.0)) $fatal(1, "parameters: line_d %0d %0d %0d is not positive", j, i, b);
     if (pd_latency != real'(int'(pd_latency)) || pd_latency < 1 || pd_latency > 8)
       $fatal(1, "parameters: pd_latency = %g must be a whole number of cycles from 1 to 8", pd_latency);
     if (!(pd_low_edge > 0.0 && pd_low_edge < 1.0 && pd_high_edge > 1.0 && pd_high_edge < 2.0))
@@ -378,9 +360,7 @@ package dll_model_pkg;
   // Interpolation reads the arrays directly, because a function call per grid point made the
   // model three times slower in Icarus.
 
-  // D(b, v, temp): ln D linear in v, D linear in temp, clamped at the table ends. The starve device
-  // is near threshold at the slow end, where D bends like an exponential in v, so a straight
-  // line in D between five levels would spread the steep part over the whole bottom segment.
+  // D(b, v, temp): linear in v and temp, clamped at the table ends
   function automatic real line_delay(int band, real v, real temp);
     int i = 0;
     int j = 0;
@@ -398,29 +378,16 @@ package dll_model_pkg;
       wt = wt < 0.0 ? 0.0 : wt > 1.0 ? 1.0 : wt;
     end
     low = line_d[j][i][band];
-    if (wv > 0.0) low = low * $exp(wv * $ln(line_d[j][i + 1][band] / low));
+    if (wv > 0.0) low = low + wv * (line_d[j][i + 1][band] - low);
     if (wt == 0.0) return low;
     high = line_d[j + 1][i][band];
-    if (wv > 0.0) high = high * $exp(wv * $ln(line_d[j + 1][i + 1][band] / high));
+    if (wv > 0.0) high = high + wv * (line_d[j + 1][i + 1][band] - high);
     return low + wt * (high - low);
   endfunction
 
   // Icp(v, temp) of one table: 0 up, 1 down, 2 leakage
   function automatic real pump_entry(int kind, int j, int i);
     return kind == 0 ? pump_up[j][i] : kind == 1 ? pump_down[j][i] : pump_leak[j][i];
-  endfunction
-
-  // pulse width at temp: linear over pump_t, clamped at its ends
-  function automatic real pulse_width(real temp);
-    int j = 0;
-    real wt = 0.0;
-    if (pump_nt > 1) begin
-      while (j < pump_nt - 2 && pump_t[j + 1] < temp) j++;
-      wt = (temp - pump_t[j]) / (pump_t[j + 1] - pump_t[j]);
-      wt = wt < 0.0 ? 0.0 : wt > 1.0 ? 1.0 : wt;
-    end
-    if (wt == 0.0) return pump_pulse[j];
-    return pump_pulse[j] + wt * (pump_pulse[j + 1] - pump_pulse[j]);
   endfunction
 
   function automatic real pump_current(int kind, real v, real temp);

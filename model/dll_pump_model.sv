@@ -1,4 +1,4 @@
-// Charge pump with bias and filter: one pulse of charge per cycle, leakage over the whole cycle
+// Charge pump with bias and filter: dv = I(v) T / Cf per cycle, presets and leakage
 `timescale 1fs/1fs
 
 module dll_pump_model (
@@ -28,31 +28,21 @@ module dll_pump_model (
     endcase
   endfunction
 
-  // The pulse starts at the falling tap0 edge and is cut short by the next rising one, so it
-  // lasts the pulse width or the low time of tap0, whichever is shorter.
-  function automatic real pulse_length(real period, real temp);
-    real width, low_time;
-    width = pulse_width(temp);
-    low_time = (1.0 - rx_duty) * period;
-    return width < low_time ? width : low_time;
-  endfunction
-
   // Integrates the cycle that just ended. Pump inputs are the registered values of that cycle.
-  // current_a is the mean current into vctrl over that cycle.
   always @(posedge tap0) begin
-    real charge, next;
+    real current, next;
     if (edges > 1) begin
       if (pre != 2'd0) begin
-        charge = 0.0;
+        current = 0.0;
         next = preset_level(pre);
       end else begin
-        charge = pump_current(2, vctrl, temp_c) * period_s;
         if (cp_en === 1'b1 && pump_valid)
-          charge += (pump_late ? pump_current(0, vctrl, temp_c) : -pump_current(1, vctrl, temp_c))
-                    * pulse_length(period_s, temp_c);
-        next = vctrl + charge / cf;
+          current = pump_late ? pump_current(0, vctrl, temp_c) : -pump_current(1, vctrl, temp_c);
+        else
+          current = pump_current(2, vctrl, temp_c);
+        next = vctrl + current * period_s / cf;
       end
-      current_a <= period_s > 0.0 ? charge / period_s : 0.0;
+      current_a <= current;
       vctrl <= next < 0.0 ? 0.0 : next > vdd ? vdd : next;
     end
   end

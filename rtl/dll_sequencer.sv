@@ -3,8 +3,7 @@
 // one coarse step and raises the fine code to the first late, then releases vctrl to the pump.
 // Once released it counts cycles with both flags and the guard to declare lock, counts
 // one-sided cycles to declare a loss (which starts again from the fast level), and steps the
-// band on the window comparator, as a search until lock and as slow tracking after it. The
-// one-sided cycles in which the pump slews back after a tracking step do not count as a loss.
+// band on the window comparator, as a search until lock and as slow tracking after it.
 module dll_sequencer (
   input  logic       clk_div,
   input  logic       rst_n,
@@ -35,8 +34,6 @@ module dll_sequencer (
   localparam int PRESET_CYCLES = 4;
   localparam int BAND_WAIT_CYCLES = 8;
   localparam int TIMEOUT_CYCLES = 1024;
-  localparam int SLEW_CYCLES = 255;
-  localparam int SETTLED_CYCLES = 4;
 
   typedef enum logic [2:0] {
     IDLE   = 3'd0,
@@ -53,10 +50,6 @@ module dll_sequencer (
   logic [3:0]  wait_count, wait_n;
   logic [10:0] timeout, timeout_n;
   logic [7:0]  good_run, good_run_n, bad_run, bad_run_n;
-  logic [7:0]  since_step, since_step_n;
-  logic        stepped, stepped_n, spent, spent_n;
-  logic [2:0]  stale, stale_n;
-  logic        settled, slewing;
   logic [3:0]  outside_run, outside_run_n;
   logic        outside_high, outside_high_n;
   logic        seen_early, seen_early_n;
@@ -108,12 +101,6 @@ module dll_sequencer (
     timeout_n      = timeout;
     good_run_n     = good_run;
     bad_run_n      = bad_run;
-    since_step_n   = since_step;
-    stepped_n      = stepped;
-    spent_n        = spent;
-    stale_n        = (stale != 3'd0) ? stale - 3'd1 : 3'd0;
-    settled        = 1'b0;
-    slewing        = 1'b0;
     outside_run_n  = outside_run;
     outside_high_n = outside_high;
     seen_early_n   = seen_early;
@@ -144,9 +131,6 @@ module dll_sequencer (
             timeout_n     = '0;
             good_run_n    = '0;
             bad_run_n     = '0;
-            since_step_n  = '0;
-            stepped_n     = 1'b0;
-            spent_n       = 1'b0;
             outside_run_n = '0;
           end else begin
             state_n = COARSE;
@@ -211,9 +195,6 @@ module dll_sequencer (
             timeout_n     = '0;
             good_run_n    = '0;
             bad_run_n     = '0;
-            since_step_n  = '0;
-            stepped_n     = 1'b0;
-            spent_n       = 1'b0;
             outside_run_n = '0;
             wait_n        = 4'd0;
           end else begin
@@ -225,20 +206,8 @@ module dll_sequencer (
 
       RUN: begin
         // lock and loss
-        // A tracking step leaves the line one band step off, which the pump takes u / delta input
-        // cycles to remove. One-sided cycles after it are not counted until the loop shows both
-        // flags and the guard in SETTLED_CYCLES divided cycles in a row, for at most SLEW_CYCLES
-        // from the step. A second step before that ends the hold-off, because a loop that follows
-        // its band pulls vctrl back into the window meanwhile. A single cycle with both flags does
-        // not end it, since the detector's noise gives one now and then while the pump slews, and
-        // the flags of the cycles right after a step were registered before it.
-        good_run_n   = good ? ((good_run == 8'hff) ? good_run : good_run + 8'd1) : 8'd0;
-        settled      = (good_run_n >= 8'(SETTLED_CYCLES)) && (stale == 3'd0);
-        since_step_n = (since_step == 8'hff) ? since_step : since_step + 8'd1;
-        stepped_n    = settled ? 1'b0 : stepped;
-        spent_n      = settled ? 1'b0 : spent;
-        slewing      = stepped_n && !spent_n && (since_step_n < 8'(SLEW_CYCLES));
-        bad_run_n    = (good || slewing) ? 8'd0 : ((bad_run == 8'hff) ? bad_run : bad_run + 8'd1);
+        good_run_n = good ? ((good_run == 8'hff) ? good_run : good_run + 8'd1) : 8'd0;
+        bad_run_n  = good ? 8'd0 : ((bad_run == 8'hff) ? bad_run : bad_run + 8'd1);
         if (!locked) begin
           if (good_run_n >= lock_limit) begin
             locked_n = 1'b1;
@@ -280,13 +249,6 @@ module dll_sequencer (
           // codes hold at both ends
           if (step_down || step_up)
             wait_n = 4'(BAND_WAIT_CYCLES - 1);
-          if ((step_down || step_up) && locked) begin
-            spent_n      = stepped_n;
-            stepped_n    = 1'b1;
-            since_step_n = '0;
-            stale_n      = 3'd3;
-            good_run_n   = '0;
-          end
           if (step_down && band != 9'd0)
             band_n = band - 9'd1;
           if (step_up && band != 9'd511)
@@ -331,10 +293,6 @@ module dll_sequencer (
       timeout      <= '0;
       good_run     <= '0;
       bad_run      <= '0;
-      since_step   <= '0;
-      stepped      <= 1'b0;
-      spent        <= 1'b0;
-      stale        <= '0;
       outside_run  <= '0;
       outside_high <= 1'b0;
       seen_early   <= 1'b0;
@@ -349,10 +307,6 @@ module dll_sequencer (
       timeout      <= timeout_n;
       good_run     <= good_run_n;
       bad_run      <= bad_run_n;
-      since_step   <= since_step_n;
-      stepped      <= stepped_n;
-      spent        <= spent_n;
-      stale        <= stale_n;
       outside_run  <= outside_run_n;
       outside_high <= outside_high_n;
       seen_early   <= seen_early_n;

@@ -19,11 +19,8 @@ xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias
 * detector on ck0 and ck16
 xpd ck0 ck16 late vdd vss pd
 
-* pulse after each falling tap0 edge: the pump steers into vctrl only then, and stops with the clock
-xpg tap0 pulse vdd vss pgen
-
 * charge pump, filter and preset
-xcp late pulse cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
+xcp late cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
 
 * window comparators on vctrl
 xwin clk_div vctrl vhi vlo cmp_hi cmp_lo vdd vss window
@@ -32,6 +29,6 @@ xwin clk_div vctrl vhi vlo cmp_hi cmp_lo vdd vss window
 xdiv tap0 clk_div vdd vss div8
 xflags late tap0 tap4 tap12 clk_div late_seen early_seen guard vdd vss flags
 
-* dummy: divider, flags and pulse generator load tap0 with about 0.8 fF of its 2 fF
-ctap0 tap0 vss '1.2f*cscale'
+* dummy: divider and flags load tap0 with about 0.7 fF of its 2 fF
+ctap0 tap0 vss '1.3f*cscale'
 .ends dll_core

@@ -11,7 +11,6 @@ module dll_ctrl_tb;
   localparam int  LOCK_ERROR_GRACE  = 48;      // divided cycles a locked loop may exceed it
   localparam real RELEASE_LOW_S     = -2e-12;  // error at release: the first late code
   localparam real RELEASE_HIGH_S    = 10e-12;
-  localparam int  SLEW_CYCLES       = 255;     // the sequencer's hold-off after a tracking step
 
   localparam logic [4:0] CTRL = 5'h00, BAND = 5'h04, STATUS = 5'h08, LOCKCFG = 5'h0C,
                          EVENTS = 5'h10;
@@ -66,7 +65,6 @@ module dll_ctrl_tb;
 
   // counters and checks
   int unsigned cycles = 0, failures = 0, lock_rises = 0, lock_falls = 0, bad_locked = 0;
-  int unsigned divided_cycles = 0, error_grace = LOCK_ERROR_GRACE;
   logic        locked_d = 1'b0, ever_locked = 1'b0;
 
   always @(posedge ckin) cycles++;
@@ -89,7 +87,7 @@ module dll_ctrl_tb;
   always @(posedge clk_div) begin
     if (locked && (error_s > LOCK_ERROR_S || error_s < -LOCK_ERROR_S)) begin
       bad_locked++;
-      if (bad_locked == error_grace)
+      if (bad_locked == LOCK_ERROR_GRACE)
         check(1'b0, $sformatf("locked for %0d divided cycles with a phase error of %.1f ps",
                               bad_locked, error_s * 1e12));
     end else begin
@@ -277,63 +275,6 @@ module dll_ctrl_tb;
              case_name, result(), pclk_cycles, outage_pclk, taken);
   endtask
 
-  // A short pause of the input while locked. The pump stops with tap0, so vctrl may only move by
-  // the leakage over the pause and the one pulse after the last falling edge, unless the watchdog
-  // sees clk_div absent and presets it.
-  task automatic case_pause;
-    int       taken;
-    string    outcome;
-    real      pause_s, gap_s, v_before, v_after, bound, width, error_back;
-    realtime  last_rise;
-    bit       preset;
-    if (!$value$plusargs("pause_ns=%f", pause_s)) $fatal(1, "give +pause_ns");
-    pause_s = pause_s * 1e-9;
-    power_on();
-    wait_lock(LOCK_LIMIT_CYCLES, taken);
-    check(locked, "no first lock");
-    hold(500);
-
-    // stop after a falling edge, so the cycle in flight carries the pause
-    @(posedge ckin);
-    last_rise = $realtime;
-    @(negedge ckin);
-    v_before = vctrl;
-    width = dll_model_pkg::pulse_width(temp);
-    bound = ($abs(dll_model_pkg::pump_current(2, v_before, temp)) * (pause_s + period_fs * 1e-15)
-             + width * (dll_model_pkg::pump_current(0, v_before, temp) > dll_model_pkg::pump_current(1, v_before, temp)
-                        ? dll_model_pkg::pump_current(0, v_before, temp) : dll_model_pkg::pump_current(1, v_before, temp)))
-            / dll_model_pkg::cf;
-    clock_on = 1'b0;
-    #(pause_s * 1e15);
-    clock_on = 1'b1;
-
-    // the first edge back integrates the whole gap
-    @(posedge ckin);
-    gap_s = ($realtime - last_rise) * 1e-15;
-    preset = pre != 2'd0 || !locked;
-    @(negedge ckin);
-    v_after = vctrl;
-    if (preset)
-      check($abs(v_after - dll_model_pkg::vpf) < 1e-6 || $abs(v_after - v_before) <= bound * (1.0 + 1e-6) + 1e-9,
-            $sformatf("vctrl %.4f V after a preset pause, neither vpf nor within the pump's bound", v_after));
-    else
-      check($abs(v_after - v_before) <= bound * (1.0 + 1e-6) + 1e-9,
-            $sformatf("vctrl moved %.4f mV over a %.0f ns gap, more than the %.4f mV of leakage and one pulse",
-                      (v_after - v_before) * 1e3, gap_s * 1e9, bound * 1e3));
-    @(negedge ckin);
-    error_back = error_s;
-
-    // lock kept, or regained after a preset
-    wait_lock(LOCK_LIMIT_CYCLES, taken);
-    check(locked, "no lock after the pause");
-    hold(200);
-    check($abs(error_s) < LOCK_ERROR_S, $sformatf("tap-16 error %.2f ps 200 cycles after the pause", error_s * 1e12));
-    outcome = preset ? "preset by the watchdog, lock regained" : "lock kept";
-    $display("case %s: %s, pause %.0f ns, %s after %0d input cycles, vctrl moved %+.4f mV (bound %.4f mV), tap-16 error on return %+.2f ps",
-             case_name, result(), pause_s * 1e9, outcome, taken, (v_after - v_before) * 1e3, bound * 1e3,
-             error_back * 1e12);
-  endtask
-
   task automatic case_reset_in_pass;
     int          taken, coarse;
     logic [31:0] data;
@@ -464,119 +405,6 @@ module dll_ctrl_tb;
              case_name, result(), band_of(c, f), vctrl, lock_falls - falls, asked, beyond);
   endtask
 
-  // Flags as the sequencer sees them, sampled on the falling edge of clk_div. After every
-  // tracking step of a locked loop the run of one-sided cycles is measured up to the first cycle
-  // with both flags and the guard. The flags of the cycle in flight at the step may still show
-  // both, so up to two such cycles are passed over before a run must start.
-  logic        late_fall, early_fall, guard_fall, tracking_step;
-  int          steps = 0, one_sided = 0, longest_run = 0, since_step = -1, step_at = 0;
-
-  always @(negedge clk_div) begin
-    late_fall  <= late_seen;
-    early_fall <= early_seen;
-    guard_fall <= guard;
-  end
-
-  assign tracking_step = dut.sequencer.locked &&
-                         (dut.sequencer.step_up || dut.sequencer.step_down);
-
-  always @(posedge clk_div) begin
-    divided_cycles++;
-    if (tracking_step) begin
-      steps++;
-      step_at = divided_cycles;
-      one_sided = 0;
-      since_step = 0;
-    end else if (!locked) begin
-      since_step = -1;
-    end else if (since_step >= 0) begin
-      since_step++;
-      if (!(late_fall && early_fall && guard_fall)) begin
-        one_sided++;
-        if (one_sided > longest_run) longest_run = one_sided;
-      end else if (one_sided > 0 || since_step > 2) begin
-        since_step = -1;
-      end
-    end
-  end
-
-  task automatic write_loss_count(input int loss_count);
-    apb_write(LOCKCFG, {12'd0, 4'd4, 8'(loss_count), 8'd32});
-  endtask
-
-  // A slow warming ramp makes the band track downwards. loss_count is set under the pull-back of
-  // one band step, so every step must ride through a one-sided run longer than the count.
-  task automatic case_slew;
-    int  taken, falls, ramp_cycles, loss_count;
-    real temp_end, rise;
-    if (!$value$plusargs("loss_count=%d", loss_count)) loss_count = 32;
-    if (!$value$plusargs("temp_end=%f", temp_end)) temp_end = temp + 25.0;
-    if (!$value$plusargs("ramp_cycles=%d", ramp_cycles)) ramp_cycles = 10000;
-    power_on();
-    write_loss_count(loss_count);
-    wait_lock(LOCK_LIMIT_CYCLES, taken);
-    check(locked, "no first lock");
-    hold(500);
-    falls = lock_falls;
-
-    rise = 8.0 * (temp_end - temp) / ramp_cycles;
-    for (int cycle = 0; cycle < ramp_cycles; cycle += 8) begin
-      hold(8);
-      temp = temp + rise;
-    end
-    hold(2000);
-
-    check(steps > 0, "no tracking step in the ramp");
-    check(lock_falls == falls, $sformatf("lock dropped %0d times after tracking steps",
-                                         lock_falls - falls));
-
-    // a loss cuts its run short at loss_count, so the length only tells when lock was kept
-    if (lock_falls == falls)
-      check(longest_run > loss_count, $sformatf("longest one-sided run %0d is not above loss_count %0d",
-                                                longest_run, loss_count));
-    $display("case %s: %s, %0d tracking steps, longest one-sided run %0d divided cycles, loss_count %0d, %0d losses",
-             case_name, result(), steps, longest_run, loss_count, lock_falls - falls);
-  endtask
-
-  // The same ramp until the first tracking step, then the input jumps out of reach. The hold-off
-  // must not hide this loss for longer than SLEW_CYCLES + loss_count divided cycles, and the
-  // phase-error check gets the same allowance because the hold-off keeps locked high that long.
-  task automatic case_slew_loss;
-    int  taken, divided, limit, loss_count, ramp_cycle, first_step, further;
-    real new_freq, rise;
-    if (!$value$plusargs("step_freq=%f", new_freq)) $fatal(1, "no +step_freq given");
-    loss_count = 32;
-    limit = SLEW_CYCLES + loss_count;
-    error_grace = limit + 1;
-    power_on();
-    wait_lock(LOCK_LIMIT_CYCLES, taken);
-    check(locked, "no first lock");
-    hold(500);
-
-    rise = 25.0 / 10000;
-    ramp_cycle = 0;
-    while (steps == 0 && locked && ramp_cycle < 40000) begin
-      @(posedge ckin);
-      ramp_cycle++;
-      if (ramp_cycle % 8 == 0) temp = temp + 8.0 * rise;
-    end
-    check(steps > 0 && locked, "no tracking step while locked");
-    period_fs = 1e15 / new_freq;
-
-    first_step = step_at;
-    steps = 0;
-    while (locked && divided_cycles - first_step < 4 * limit) @(posedge clk_div);
-    divided = divided_cycles - first_step;
-    further = steps;
-    if (locked)
-      check(1'b0, $sformatf("still locked %0d divided cycles after the tracking step", divided));
-    else
-      check(divided <= limit, $sformatf("lock fell %0d divided cycles after the tracking step, limit %0d",
-                                        divided, limit));
-    $display("case %s: %s, input to %.3f GHz after a tracking step, lock fell after %0d divided cycles (limit %0d), %0d further tracking steps",
-             case_name, result(), new_freq * 1e-9, divided, limit, further);
-  endtask
-
   initial begin
     if (!$value$plusargs("case=%s", case_kind)) $fatal(1, "no +case given");
     if (!$value$plusargs("label=%s", case_name)) case_name = case_kind;
@@ -590,11 +418,8 @@ module dll_ctrl_tb;
     else if (case_kind == "unreachable")     case_unreachable();
     else if (case_kind == "frequency_step")  case_frequency_step();
     else if (case_kind == "clock_stop")      case_clock_stop();
-    else if (case_kind == "pause")           case_pause();
     else if (case_kind == "reset_in_pass")   case_reset_in_pass();
     else if (case_kind == "ramp")            case_ramp();
-    else if (case_kind == "slew")            case_slew();
-    else if (case_kind == "slew_loss")       case_slew_loss();
     else if (case_kind == "registers")       case_registers();
     else if (case_kind == "top_band")        case_end_band(1'b1);
     else if (case_kind == "bottom_band")     case_end_band(1'b0);

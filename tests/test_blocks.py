@@ -276,32 +276,15 @@ def test_pd_figures_bad_bracket_or_missing_fails(old, new):
         blocks.pd_figures(PD_TEXT.replace(old, new), 1 / 1.5e9)
 
 
-@pytest.mark.parametrize("delay, cycles", [(100e-12, 1), (370e-12, 1), (377e-12, 2), (1035e-12, 2),
-                                           (1045e-12, 3)])
-def test_latency_cycles_around_the_pulse(delay, cycles):
-    # the pulse starts 0.5 * 667 + 40 = 373.5 ps after the input edge
-    assert blocks.latency_cycles(delay, 667e-12, 40e-12, 0.5) == cycles
+@pytest.mark.parametrize("delay, cycles", [(0.1, 1), (0.99, 1), (1.2, 2), (2.5, 3)])
+def test_latency_cycles(delay, cycles):
+    assert blocks.latency_cycles(delay * 667e-12, 667e-12) == cycles
 
 
-def test_latency_cycles_duty_and_default_start():
-    assert blocks.latency_cycles(350e-12, 667e-12, 40e-12, 0.5) == 1
-    assert blocks.latency_cycles(350e-12, 667e-12, 40e-12, 0.45) == 2
-    # pgen's own 25 ps: 358.5 ps
-    assert blocks.latency_cycles(355e-12, 667e-12) == 1
-    assert blocks.latency_cycles(362e-12, 667e-12) == 2
-
-
-def test_pd_figures_latency_past_the_pulse():
-    text = PD_TEXT.replace("pd_decision_late = 1.09e-10", "pd_decision_late = 4.0e-10")
-    assert blocks.pd_figures(text, 1 / 1.5e9, 40e-12, 0.5)["pd_latency"] == 2
-    assert blocks.pd_figures(text, 1 / 1.2e9, 40e-12, 0.5)["pd_latency"] == 1
-
-
-@pytest.mark.parametrize("delay, period, start, duty", [(-1e-12, 667e-12, 25e-12, 0.5), (87e-12, 0.0, 25e-12, 0.5),
-                                                        (87e-12, 667e-12, -1e-12, 0.5), (87e-12, 667e-12, 25e-12, 1.0)])
-def test_latency_cycles_bad_input_fails(delay, period, start, duty):
+@pytest.mark.parametrize("delay, period", [(-1e-12, 667e-12), (87e-12, 0.0)])
+def test_latency_cycles_bad_input_fails(delay, period):
     with pytest.raises(BenchError):
-        blocks.latency_cycles(delay, period, start, duty)
+        blocks.latency_cycles(delay, period)
 
 
 # Comparators
@@ -357,69 +340,3 @@ def test_duty_known_and_short_fails():
     assert blocks.duty(t, wave, VDD, period) == pytest.approx(0.4, abs=0.005)
     with pytest.raises(BenchError):
         blocks.duty(t[t < 5 * period], wave[t < 5 * period], VDD, period)
-
-
-# Pump pulse
-
-PULSE_PERIOD = 1 / 1.5e9
-
-
-def pulse_wave(width=130e-12, up=150e-9, down=140e-9, leak=-20e-12, cycles=5, drop=None):
-    """Pulses of width after every falling tap0 edge, late high for `cycles` and then low."""
-    start = blocks.PULSE_START
-    t = np.arange(0, start + 2 * cycles * PULSE_PERIOD + 1e-12, 0.5e-12)
-    phase = (t - start) % PULSE_PERIOD
-    cycle = np.floor((t - start) / PULSE_PERIOD)
-    pulse = (phase > PULSE_PERIOD / 2 + 25e-12) & (phase < PULSE_PERIOD / 2 + 25e-12 + width) & (t > start)
-    if drop is not None:
-        pulse &= cycle != drop
-    late = cycle < cycles
-    current = leak + np.where(pulse, np.where(late, up, -down), 0.0)
-    vdd = 0.7
-    return t, {"v(ck0)": vdd * (phase < PULSE_PERIOD / 2), "v(tap0)": vdd * (phase < PULSE_PERIOD / 2), "v(pulse)": vdd * pulse, "v(late)": vdd * late,
-               "i(vforce)": current}
-
-
-def test_pulse_width_known_answer():
-    t, v = pulse_wave()
-    figures = blocks.pulse_figures(t, v, 0.7, PULSE_PERIOD, 150e-9, 140e-9)
-    assert figures["pulse"] == pytest.approx(130e-12, rel=2e-3)
-    assert figures["pulse_start"] == pytest.approx(25e-12, abs=1e-12)
-    assert figures["charge_up"] == pytest.approx(150e-9 * 130e-12 - 20e-12 * PULSE_PERIOD, rel=2e-3)
-    assert figures["charge_down"] == pytest.approx(-140e-9 * 130e-12 - 20e-12 * PULSE_PERIOD, rel=2e-3)
-    assert figures["pgen_width"] == pytest.approx(130e-12, abs=1e-12)
-    # the DC currents scale the answer
-    assert blocks.pulse_figures(t, v, 0.7, PULSE_PERIOD, 300e-9, 280e-9)["pulse"] == pytest.approx(65e-12, rel=2e-3)
-
-
-def test_pulse_signs_swapped_fail():
-    t, v = pulse_wave()
-    v["i(vforce)"] = -v["i(vforce)"]
-    with pytest.raises(BenchError, match="source"):
-        blocks.pulse_figures(t, v, 0.7, PULSE_PERIOD, 150e-9, 140e-9)
-    t, v = pulse_wave()
-    with pytest.raises(BenchError, match="positive"):
-        blocks.pulse_figures(t, v, 0.7, PULSE_PERIOD, 150e-9, -140e-9)
-
-
-@pytest.mark.parametrize("change", ["probe", "short", "missing pulse", "late"])
-def test_pulse_run_garbled_fails(change):
-    t, v = pulse_wave(drop=3 if change == "missing pulse" else None)
-    if change == "probe":
-        del v["i(vforce)"]
-    if change == "short":
-        keep = t < blocks.PULSE_START + 8 * PULSE_PERIOD
-        t, v = t[keep], {name: values[keep] for name, values in v.items()}
-    if change == "late":
-        v["v(late)"] = np.full(t.shape, 0.7)
-    with pytest.raises(BenchError):
-        blocks.pulse_figures(t, v, 0.7, PULSE_PERIOD, 150e-9, 140e-9)
-
-
-def test_pulse_deck_pins(tmp_path):
-    deck = blocks.pulse_deck(tmp_path, "pulse", "header.spice", "cells.spice", 0.4445, -40.0, PULSE_PERIOD).read_text()
-    assert "xcp late pulse en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp" in deck
-    assert "xpg tap0 pulse vdd vss pgen" in deck
-    assert "vforce force 0 0.444500" in deck
-    assert ".option rshunt=1e+11" in deck
-    assert "wrdata pulse.txt v(ck0) v(tap0) v(pulse) v(late) i(vforce)" in deck

@@ -14,13 +14,12 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def test_parse_known_answer():
     figures = cp_corners.parse_figures((CASES / "cp_tb_log.txt").read_text())
-    assert figures["icp_up_na_0"] == pytest.approx(19.7408)
-    assert figures["icp_dn_na_0"] == pytest.approx(19.747)
-    assert figures["leak_na_7"] == pytest.approx(-0.0202156)
-    assert figures["replica_settle_ns"] == pytest.approx(5.19853)
-    assert figures["pulse_width_ps"] == pytest.approx(138.131)
+    assert figures["icp_up_na_0"] == pytest.approx(10.7498)
+    assert figures["icp_dn_na_0"] == pytest.approx(10.7575)
+    assert figures["leak_na_7"] == pytest.approx(-0.0201106)
+    assert figures["replica_settle_ns"] == pytest.approx(12.6909)
     errors = cp_corners.pump_errors(figures)
-    assert errors["mismatch_pct"] == pytest.approx(-0.040472, rel=1e-4)
+    assert errors["mismatch_pct"] == pytest.approx(-0.0716036, rel=1e-4)
 
 
 def test_parse_ignores_simulator_chatter():
@@ -29,7 +28,7 @@ def test_parse_ignores_simulator_chatter():
 
 
 def test_parse_failed_measurement_fails():
-    log = (CASES / "cp_tb_log.txt").read_text().replace("replica_settle_ns = 5.19853", "replica_settle_ns = ")
+    log = (CASES / "cp_tb_log.txt").read_text().replace("replica_settle_ns = 12.6909", "replica_settle_ns = ")
     with pytest.raises(BenchError, match="replica_settle_ns"):
         cp_corners.parse_figures(log)
 
@@ -85,9 +84,7 @@ def test_worst_takes_largest_magnitude_in_either_order(order):
 
 def test_currents_only_stops_before_the_transients():
     text = cp_corners.currents_only(cp_corners.DECK.read_text())
-    runs = [line for line in text.splitlines() if line.startswith("tran ")]
-    assert runs == ["tran 1p 3.4n 0 1p uic"] and "dc vforce" in text and text.endswith(".endc\n.end\n")
-    assert "pulse_width_ps" in text and "replica_settle" not in text
+    assert "tran " not in text and "dc vforce" in text and text.endswith(".endc\n.end\n")
 
 
 def test_currents_only_without_mark_fails():
@@ -118,36 +115,3 @@ def test_corner_deck_without_header_line_fails():
     text = cp_corners.DECK.read_text().replace(".temp 25", ".temp 27")
     with pytest.raises(BenchError, match="temp"):
         cp_corners.corner_deck(text, "tt", 125, 0.7, 1, 1, Path("/x"))
-
-
-def test_pulse_checks_take_a_pulse_inside_the_period():
-    cp_corners.pulse_checks({"pulse_width_ps": 138.1, "pulse_delay_ps": 37.4})
-
-
-@pytest.mark.parametrize("width, delay", [(-138.1, 37.4), (138.1, -37.4), (700.0, 37.4), (400.0, 300.0)])
-def test_pulse_checks_fail_outside_the_period(width, delay):
-    with pytest.raises(BenchError, match="pulse"):
-        cp_corners.pulse_checks({"pulse_width_ps": width, "pulse_delay_ps": delay})
-
-
-def run_figures(up, down, leak, width):
-    figures = levels([up] * 9, [down] * 9, [leak] * 9)
-    figures.update({f"vctrl_{level}": 0.3 + 0.03 * level for level in range(9)})
-    figures.update({"pulse_width_ps": width, "pulse_delay_ps": 37.4})
-    figures.update(cp_corners.pump_errors(figures))
-    return figures
-
-
-def test_table_names_the_run_and_every_level():
-    runs = {"tt -40 C": run_figures(102.0, 98.0, -0.5, 138.1), "ss 125 C": run_figures(50.0, 50.0, 0.0, 210.0)}
-    text = cp_corners.table(runs, "python3 benches/cp_corners.py --currents-only", "abc1234")
-    assert "`python3 benches/cp_corners.py --currents-only` at commit abc1234" in text
-    assert "| tt -40 C | 100.00 / 100.0 / 100.0 | +4.00 | 0.50 | 138.1 | 37.4 |" in text
-    assert "| ss 125 C | 50.00 / 50.0 / 50.0 | +0.00 | 0.00 | 210.0 | 37.4 |" in text
-    assert text.count("| tt -40 C | 0.") == 9
-
-
-def test_parse_missing_pulse_width_fails():
-    log = (CASES / "cp_tb_log.txt").read_text().replace("pulse_width_ps = 138.131", "pulse_width_ps = ")
-    with pytest.raises(BenchError, match="pulse_width_ps"):
-        cp_corners.parse_figures(log, cp_corners.CURRENTS)

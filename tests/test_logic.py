@@ -98,8 +98,8 @@ def params(reverse=False):
 
 def test_line_delay_interpolates_and_clamps():
     table = params()
-    # halfway in vctrl, geometrically as the model reads ln D, and linearly in temperature
-    assert logic.line_delay(table, 100, 0.35, 42.5) == pytest.approx(500e-12 * np.sqrt(1.2) * 1.25)
+    # halfway in vctrl and in temperature: (1.1 * 1.0 + 1.1 * 1.5) / 2 of band 100
+    assert logic.line_delay(table, 100, 0.35, 42.5) == pytest.approx(500e-12 * 1.1 * 1.25)
     assert logic.line_delay(table, 0, 0.10, -60.0) == pytest.approx(400e-12 * 1.2)
     assert logic.line_delay(table, 511, 0.70, 200.0) == pytest.approx(911e-12 * 0.8 * 1.5)
 
@@ -116,8 +116,8 @@ def test_out_of_reach_frequencies(reverse):
 def test_top_band_period_is_drawn_out():
     freq = logic.frequencies(params(), -40.0)
     # band 488 at vps = 0.35, then halfway between bands 510 and 511 at 0.315 V
-    assert freq["top_start"] == pytest.approx(1.0 / (888e-12 * np.sqrt(1.2)))
-    assert freq["top_end"] == pytest.approx(1.0 / (910.5e-12 * 1.2 ** 0.85))
+    assert freq["top_start"] == pytest.approx(1.0 / (888e-12 * 1.1))
+    assert freq["top_end"] == pytest.approx(1.0 / (910.5e-12 * 1.17))
 
 
 def test_top_band_stops_at_the_bottom_of_the_table():
@@ -154,17 +154,17 @@ def test_case_labels_are_unique():
 
 def test_top_fine_period_lies_between_bands_503_and_504_at_the_slow_level():
     freq = logic.frequencies(params(), -40.0)
-    # vps = 0.35 lies halfway between the first two vctrl points, so D is sqrt(1.2) times (400 ps + b)
-    assert freq["top_fine"] == pytest.approx(1.0 / (903.5e-12 * np.sqrt(1.2)))
+    # vps = 0.35 lies halfway between the first two vctrl points, so D is 1.1 times (400 ps + b)
+    assert freq["top_fine"] == pytest.approx(1.0 / (903.5e-12 * 1.1))
     assert freq["top_fine"] < freq["top_start"]
 
 
 def test_bottom_band_period_is_drawn_in():
     freq = logic.frequencies(params(), -40.0)
-    # band 24 at vpf = 0.55 (0.8 ** 0.75 times), then a quarter of the way from band 0 to band 1
-    # at 0.505 V (0.8 ** 0.525 times)
-    assert freq["bottom_start"] == pytest.approx(1.0 / (424e-12 * 0.8 ** 0.75))
-    assert freq["bottom_end"] == pytest.approx(1.0 / (400.25e-12 * 0.8 ** 0.525))
+    # band 24 at vpf = 0.55 (0.85 times), then a quarter of the way from band 0 to band 1 at
+    # 0.505 V (0.895 times)
+    assert freq["bottom_start"] == pytest.approx(1.0 / (424e-12 * 0.85))
+    assert freq["bottom_end"] == pytest.approx(1.0 / (400.25e-12 * 0.895))
 
 
 def test_bottom_band_stops_at_the_top_of_the_table():
@@ -178,25 +178,3 @@ def test_cpu_seconds_include_the_simulator_runs():
     before = logic.cpu_seconds()
     subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
     assert logic.cpu_seconds() - before > 0.05
-
-
-def test_pause_cases_at_every_set():
-    sets = {name: logic.frequencies(params(), logic.SET_TEMPERATURE[name]) for name in logic.SETS}
-    pauses = {label: plusargs for label, _, _, plusargs in logic.cases(sets) if label.startswith("pause_")}
-    assert len(pauses) == 9
-    assert pauses["pause_ss_200ns"] == {"case": "pause", "freq": 1.5e9, "temp": 125.0, "pause_ns": 200}
-
-
-def test_slew_cases_pull_back_past_loss_count():
-    sets = {name: logic.frequencies(params(), logic.SET_TEMPERATURE[name]) for name in logic.SETS}
-    runs = {label: plusargs for label, _, _, plusargs in logic.cases(sets)}
-    assert runs["slew_tt"]["loss_count"] < 32
-    assert runs["slew_loss_tt_1.2GHz"]["step_freq"] < runs["slew_loss_tt_1.2GHz"]["freq"]
-    assert runs["slew_loss_tt_2.0GHz"]["step_freq"] > runs["slew_loss_tt_2.0GHz"]["freq"]
-
-
-def test_listed_misses_are_cases_with_a_reason():
-    sets = {name: logic.frequencies(params(), logic.SET_TEMPERATURE[name]) for name in logic.SETS}
-    labels = {label for label, _, _, _ in logic.cases(sets)}
-    assert set(logic.LISTED_MISSES) <= labels
-    assert all(len(reason) > 20 for reason in logic.LISTED_MISSES.values())

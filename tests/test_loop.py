@@ -334,8 +334,7 @@ def test_model_parameters_line_table_and_offsets(monkeypatch):
     levels = np.array([0.43, 0.445, 0.46])
     pump = dict(up=np.array([8e-8, 9e-8, 1e-7]), down=np.array([8.1e-8, 9.1e-8, 1.01e-7]), leak=np.zeros(3))
     detector = dict(offset=0.3e-12, decision=87e-12)
-    params = loop.model_parameters(ladder, 0.7, 0.8e-12, fit, 289, 2e-12, -0.44e-12, levels, pump, detector,
-                                   dict(width=131e-12))
+    params = loop.model_parameters(ladder, 0.7, 0.8e-12, fit, 289, 2e-12, -0.44e-12, levels, pump, detector)
     line_v, line_d = np.asarray(params["line_v"]), np.asarray(params["line_d"])
     assert line_v[0] == pytest.approx(0.43) and line_v[-1] == pytest.approx(0.46)
     middle = int(np.argmin(abs(line_v - 0.445)))
@@ -347,7 +346,6 @@ def test_model_parameters_line_table_and_offsets(monkeypatch):
     assert scalars["tap_offset"] == pytest.approx(-0.44e-12)
     assert scalars["pd_latency"] == 1 and scalars["cf"] == pytest.approx(0.8e-12)
     assert list(params["pump_down"][0]) == list(pump["down"]) and params["line_t"] == [25.0]
-    assert params["pump_pulse"] == [pytest.approx(131e-12)] and params["pump_t"] == [25.0]
 
 
 def test_model_parameters_negative_delay_fails(monkeypatch):
@@ -358,7 +356,7 @@ def test_model_parameters_negative_delay_fails(monkeypatch):
     pump = dict(up=np.ones(3) * 1e-7, down=np.ones(3) * 1e-7, leak=np.zeros(3))
     with pytest.raises(loop.BenchError):
         loop.model_parameters(ladder, 0.7, 0.8e-12, fit, 289, 2e-12, 0.0, v, pump,
-                              dict(offset=0.0, decision=87e-12), dict(width=131e-12))
+                              dict(offset=0.0, decision=87e-12))
 
 
 @pytest.mark.parametrize("code, text, ok", [
@@ -398,60 +396,3 @@ def test_held_start_bad_input_fails():
         loop.held_start(0.42, v, [1e-12, 0.0, -1e-12], -0.6e-9)
     with pytest.raises(Exception):
         loop.held_start(0.42, v, [1e-12, 0.0], 0.6e-9)
-
-
-def pulsed_current(width, up, down, leak, cycles=8, step=0.5e-12):
-    """Pump current into vctrl: a pulse 25 ps after each falling edge (at half a period), up for the
-    first half of the cycles and down for the rest, with a steady leakage."""
-    t = np.arange(0, cycles * PERIOD + step / 2, step)
-    phase = np.mod(t, PERIOD) - PERIOD / 2 - 25e-12
-    on = (phase >= 0) & (phase < width)
-    sign = np.where(t < cycles / 2 * PERIOD, up, -down)
-    return t, on * sign + leak
-
-
-def test_charge_between_known_answer():
-    t = np.linspace(0, 1e-9, 11)
-    assert loop.charge_between(t, np.full(11, 2e-6), 0.15e-9, 0.85e-9) == pytest.approx(1.4e-15)
-    assert loop.charge_between(t, t * 1e3, 0, 1e-9) == pytest.approx(0.5e-15)
-
-
-@pytest.mark.parametrize("leak", [0.0, 2e-10, -3e-10])
-def test_pulse_width_known_answer(leak):
-    t, current = pulsed_current(130e-12, 100e-9, 90e-9, leak)
-    edges = np.arange(9) * PERIOD
-    width, up, down = loop.pulse_width(t, current, edges, range(1, 4), range(5, 8), 100e-9, 90e-9, leak, PERIOD)
-    assert width == pytest.approx(130e-12, rel=0.01)
-    assert up == pytest.approx(130e-12, rel=0.01) and down == pytest.approx(130e-12, rel=0.01)
-
-
-def test_pulse_width_catches_a_factor_of_two_and_each_direction():
-    t, current = pulsed_current(130e-12, 100e-9, 90e-9, 0.0)
-    edges = np.arange(9) * PERIOD
-    _, up, down = loop.pulse_width(t, current, edges, range(1, 4), range(5, 8), 200e-9, 90e-9, 0.0, PERIOD)
-    assert up == pytest.approx(65e-12, rel=0.01) and down == pytest.approx(130e-12, rel=0.01)
-    _, up, down = loop.pulse_width(t, current, edges, range(1, 4), range(5, 8), 100e-9, 45e-9, 0.0, PERIOD)
-    assert up == pytest.approx(130e-12, rel=0.01) and down == pytest.approx(260e-12, rel=0.01)
-
-
-def test_pulse_width_swapped_sign_fails():
-    t, current = pulsed_current(130e-12, 100e-9, 90e-9, 0.0)
-    with pytest.raises(loop.BenchError, match="not within a period"):
-        loop.pulse_width(t, -current, np.arange(9) * PERIOD, range(1, 4), range(5, 8), 100e-9, 90e-9, 0.0, PERIOD)
-
-
-@pytest.mark.parametrize("case", ["nan", "cycles", "icp", "short"])
-def test_pulse_width_garbled_input_fails(case):
-    t, current = pulsed_current(130e-12, 100e-9, 90e-9, 0.0)
-    edges = np.arange(9) * PERIOD
-    up_cycles, icp = range(1, 4), 100e-9
-    if case == "nan":
-        current[100] = np.nan
-    elif case == "cycles":
-        up_cycles = range(1, 9)
-    elif case == "icp":
-        icp = 0.0
-    else:
-        t, current = t[:10], current[:10]
-    with pytest.raises(loop.BenchError):
-        loop.pulse_width(t, current, edges, up_cycles, range(5, 8), icp, 90e-9, 0.0, PERIOD)

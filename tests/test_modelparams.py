@@ -27,10 +27,8 @@ def example():
     pump_up = [[1e-8 * (i + 1) * (j + 1) for i in range(4)] for j in range(3)]
     pump_down = [[1.01e-8 * (i + 1) * (j + 1) for i in range(4)] for j in range(3)]
     pump_leak = [[-1e-11 * (i - j) for i in range(4)] for j in range(3)]
-    pump_pulse = [1.97e-10, 1.27e-10, 8.1e-11]
     return dict(scalars=scalars, line_v=line_v, line_t=line_t, line_d=line_d, pump_v=pump_v,
-                pump_t=pump_t, pump_up=pump_up, pump_down=pump_down, pump_leak=pump_leak,
-                pump_pulse=pump_pulse)
+                pump_t=pump_t, pump_up=pump_up, pump_down=pump_down, pump_leak=pump_leak)
 
 
 @pytest.fixture
@@ -56,8 +54,6 @@ def test_round_trip_is_exact(written):
     assert result["line_d"].shape == (2, 3, 512)
     assert result["line_d"][1, 2, 511] == original["line_d"][1][2][511]
     assert result["pump_leak"][0, 3] == pytest.approx(-3e-11)
-    assert result["pump_pulse"].shape == (3,)
-    assert result["pump_pulse"][2] == 8.1e-11
 
 
 def test_comments_and_blank_lines(written):
@@ -71,8 +67,7 @@ def test_missing_file(tmp_path):
         modelparams.read(tmp_path / "none.params")
 
 
-@pytest.mark.parametrize("line", ["cf 8e-13\n", "line_d 1 2 511 ", "pump_down 2 3 ", "line_nt 2\n",
-                                  "pump_pulse 1 ", "pump_pulse 2 "])
+@pytest.mark.parametrize("line", ["cf 8e-13\n", "line_d 1 2 511 ", "pump_down 2 3 ", "line_nt 2\n"])
 def test_missing_entry(written, line):
     text = written.read_text()
     start = text.index(line)
@@ -82,7 +77,7 @@ def test_missing_entry(written, line):
         modelparams.read(written)
 
 
-@pytest.mark.parametrize("line", ["vhi 0.52", "line_d 0 1 7 ", "pump_t 1 ", "pump_pulse 0 "])
+@pytest.mark.parametrize("line", ["vhi 0.52", "line_d 0 1 7 ", "pump_t 1 "])
 def test_duplicated_entry(written, line):
     text = written.read_text()
     start = text.index(line)
@@ -103,12 +98,6 @@ def test_duplicated_entry(written, line):
     ("pump_nv 4", "pump_nv 3.5"),
     ("vdd 0.7", "vddd 0.7"),
     ("vdd 0.7", "vdd 0.7#volts"),
-    ("pump_pulse 1 1.27e-10", "pump_pulse 1 1.27e-10s"),
-    ("pump_pulse 1 1.27e-10", "pump_pulse 1 1.27e-10 0"),
-    ("pump_pulse 1 1.27e-10", "pump_pulse 1.27e-10"),
-    ("pump_pulse 1 1.27e-10", "pump_pulse 1 0.0"),
-    ("pump_pulse 1 1.27e-10", "pump_pulse 1 -1.27e-10"),
-    ("pump_pulse 1 1.27e-10", "pump_pulse 1 inf"),
 ])
 def test_garbled_entry(written, old, new):
     edit(written, old, new)
@@ -138,30 +127,11 @@ def test_grid_not_ascending(written):
     ("pump_up", lambda d: np.asarray(d).T),
     ("pump_leak", lambda d: np.asarray(d)[:2]),
     ("line_v", lambda d: d[::-1]),
-    ("pump_pulse", lambda d: d[:2]),
-    ("pump_pulse", lambda d: [d]),
-    ("pump_pulse", lambda d: [d[0], 0.0, d[2]]),
-    ("pump_pulse", lambda d: [d[0], -d[1], d[2]]),
-    ("pump_pulse", lambda d: None),
-    ("line_d", lambda d: -np.asarray(d)),
 ])
 def test_wrong_table_size_on_write(tmp_path, name, change):
     arguments = example()
     arguments[name] = change(arguments[name])
     with pytest.raises(ParamError):
-        modelparams.write(tmp_path / "bad.params", **arguments)
-
-
-def test_pulse_outside_table_size(written):
-    written.write_text(written.read_text() + "pump_pulse 3 1e-10\n")
-    with pytest.raises(ParamError, match="outside"):
-        modelparams.read(written)
-
-
-def test_pulse_required_on_write(tmp_path):
-    arguments = example()
-    del arguments["pump_pulse"]
-    with pytest.raises(ParamError, match="pump_pulse"):
         modelparams.write(tmp_path / "bad.params", **arguments)
 
 
@@ -224,14 +194,7 @@ def test_duplicated_supply_entry(with_supply):
         modelparams.read(with_supply)
 
 
-KEPT = sorted(path.stem for path in (Path(__file__).resolve().parent / "cases").glob("model_*.params"))
-
-
-def test_development_and_tt_sets_are_kept():
-    assert {"model_dev", "model_tt"} <= set(KEPT)
-
-
-@pytest.mark.parametrize("case", KEPT)
+@pytest.mark.parametrize("case", ["model_dev", "model_tt", "model_ss", "model_ff"])
 def test_kept_sets_still_read(case):
     path = Path(__file__).resolve().parent / "cases" / f"{case}.params"
     assert modelparams.read(path)["scalars"]["vdd"] > 0

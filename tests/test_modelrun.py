@@ -15,30 +15,28 @@ from modelrun import ModelError  # noqa: E402
 PERIOD_FS = 666667
 V0 = 0.45
 KD = 1.0e-9          # s/V, D falls as vctrl rises
-ICP = 300e-9
+ICP = 60e-9
 CF = 1.0e-12
 LATENCY = 2
-PULSE = 127e-12
 STEP_CYCLE = 100
 
 
-def known_params(latency=LATENCY, pulse=PULSE, leak=0.0):
+def known_params(latency=LATENCY):
     """A line whose D depends on vctrl alone, with D = T at V0, and a constant pump."""
     scalars = {name: 0.0 for name in modelparams.SCALARS}
     scalars.update(vdd=0.7, cf=CF, vhi=0.6, vlo=0.3, vpf=0.59, vpm=V0, vps=0.31,
                    cmp_hi_threshold=0.6, cmp_hi_sense=1, cmp_lo_threshold=0.3, cmp_lo_sense=-1,
                    pd_latency=latency, pd_low_edge=0.53, pd_high_edge=1.49, rx_duty=0.5, noise_seed=1)
     line_v = [0.3, 0.6]
-    # ln D is linear in v, as the model interpolates it, with dD/dv = -KD at V0
-    delay = [PERIOD_FS * 1e-15 * np.exp(-KD / (PERIOD_FS * 1e-15) * (v - V0)) for v in line_v]
+    delay = [PERIOD_FS * 1e-15 - KD * (v - V0) for v in line_v]
     line_d = [[[d] * modelparams.BANDS for d in delay]]
     pump = [[ICP, ICP]]
     return dict(scalars=scalars, line_v=line_v, line_t=[25.0], line_d=line_d, pump_v=line_v,
-                pump_t=[25.0], pump_up=pump, pump_down=pump, pump_leak=[[leak, leak]], pump_pulse=[pulse])
+                pump_t=[25.0], pump_up=pump, pump_down=pump, pump_leak=[[0.0, 0.0]])
 
 
-def step_run(workdir, step_fs, latency=LATENCY, params=None):
-    figures = modelrun.run("model_step_tb", params or known_params(latency), workdir,
+def step_run(workdir, step_fs, latency=LATENCY):
+    figures = modelrun.run("model_step_tb", known_params(latency), workdir,
                            dict(band=100, vstart=V0, period_fs=PERIOD_FS, cycles=260, step_fs=step_fs,
                                 step_cycle=STEP_CYCLE, out="step.csv"))
     with open(Path(workdir) / "step.csv") as handle:
@@ -52,53 +50,28 @@ def test_period_step_slope_and_recovery(tmp_path, step_fs, sign):
     assert figures["cycles"] == 260
     assert len(rows) == 260
 
-    # vctrl moves by Icp tau / Cf a cycle, against the step
+    # vctrl moves by Icp T / Cf a cycle, against the step
     period = (PERIOD_FS + step_fs) * 1e-15
     vctrl = np.array([float(row["vctrl"]) for row in rows])
     start = STEP_CYCLE + LATENCY + 5
     slope = (vctrl[start + 30] - vctrl[start]) / 30
-    assert slope == pytest.approx(sign * ICP * PULSE / CF, rel=5e-3)
+    assert slope == pytest.approx(sign * ICP * period / CF, rel=5e-3)
 
-    # the error closes at Kd Icp tau / Cf a cycle: 2 ps in about 50 cycles, plus the latency
+    # the error closes at Kd Icp T / Cf a cycle: 2 ps in about 50 cycles, plus the latency
     late = [int(row["late"]) for row in rows]
     after = late[STEP_CYCLE:]
     settled = int(sign < 0)
     assert all(value != settled for value in after[:40])
     recovery = next(k for k, value in enumerate(after) if value == settled)
-    expected = abs(step_fs) * 1e-15 / (KD * ICP * PULSE / CF) + LATENCY
+    expected = abs(step_fs) * 1e-15 / (KD * ICP * period / CF) + LATENCY
     assert abs(recovery - expected) <= 4
-
-
-@pytest.mark.parametrize("pulse, charged", [(100e-12, 100e-12), (500e-12, 0.5 * (PERIOD_FS + 2000) * 1e-15)])
-def test_pulse_cut_by_rising_tap0(tmp_path, pulse, charged):
-    # a pulse longer than tap0's low time ends at the next rising edge
-    _, rows = step_run(tmp_path, 2000, params=known_params(pulse=pulse))
-    vctrl = np.array([float(row["vctrl"]) for row in rows])
-    start = STEP_CYCLE + LATENCY + 5
-    slope = (vctrl[start + 10] - vctrl[start]) / 10
-    assert slope == pytest.approx(-ICP * charged / CF, rel=2e-3)
-
-
-@pytest.mark.parametrize("pause_ns, leak", [(100, -2e-9), (20, 3e-9)])
-def test_pause_gives_leakage_and_one_pulse(tmp_path, pause_ns, leak):
-    pause_cycle = 150
-    figures = modelrun.run("model_step_tb", known_params(leak=leak), tmp_path,
-                           dict(band=100, vstart=V0, period_fs=PERIOD_FS, cycles=200, out="pause.csv",
-                                pause_fs=pause_ns * 1000000, pause_cycle=pause_cycle))
-    assert figures["cycles"] == 200
-    rows = list(csv.DictReader(open(tmp_path / "pause.csv")))
-    assert float(rows[pause_cycle]["period_s"]) == pytest.approx(PERIOD_FS * 1e-15 + pause_ns * 1e-9)
-    change = float(rows[pause_cycle + 1]["vctrl"]) - float(rows[pause_cycle]["vctrl"])
-    leakage = leak * (PERIOD_FS * 1e-15 + pause_ns * 1e-9) / CF
-    assert abs(change - leakage) == pytest.approx(ICP * PULSE / CF, rel=1e-3)
 
 
 def test_error_and_delay_columns(tmp_path):
     _, rows = step_run(tmp_path, 2000)
     row = rows[STEP_CYCLE]
     error = float(row["error_s"])
-    # the CSV keeps seven digits, 0.1 fs of D
-    assert error == pytest.approx(float(row["delay_s"]) - float(row["period_s"]), abs=1e-16)
+    assert error == pytest.approx(float(row["delay_s"]) - float(row["period_s"]), abs=2e-18)
     assert float(row["period_s"]) == pytest.approx((PERIOD_FS + 2000) * 1e-15)
     assert error == pytest.approx(-2e-12, abs=0.3e-12)
 
@@ -127,11 +100,6 @@ def test_missing_params_file_fails(tmp_path):
     ("cf 1e-12", "cf"),
     ("line_d 0 1 5 ", "line_d 0 x 5 "),
     ("vdd 0.7", "vddd 0.7"),
-    ("pump_pulse 0 1.27e-10", "pump_pulse 0 1.27e-10x"),
-    ("pump_pulse 0 1.27e-10", "pump_pulse 0 0.0"),
-    ("pump_pulse 0 1.27e-10", "pump_pulse 0 -1.27e-10"),
-    ("pump_pulse 0 1.27e-10", "pump_pulse 1.27e-10"),
-    ("pump_pulse 0 1.27e-10", "pump_pulse 0 1.27e-10\npump_pulse 1 1e-10"),
 ])
 def test_garbled_params_file_fails(tmp_path, old, new):
     path = tmp_path / "garbled.params"
@@ -144,7 +112,7 @@ def test_garbled_params_file_fails(tmp_path, old, new):
                      dict(band=0, vstart=V0, period_fs=PERIOD_FS, cycles=10, out="step.csv"))
 
 
-@pytest.mark.parametrize("line", ["line_d 0 1 511 ", "pump_leak 0 0 ", "pd_latency ", "pump_pulse 0 "])
+@pytest.mark.parametrize("line", ["line_d 0 1 511 ", "pump_leak 0 0 ", "pd_latency "])
 def test_missing_entry_fails(tmp_path, line):
     path = tmp_path / "short.params"
     modelparams.write(path, **known_params())
@@ -233,7 +201,7 @@ def banded_params(delay_at_vpm):
     """Known line with D = delay_at_vpm(b) at V0, Kd as above."""
     params = known_params()
     bands = np.arange(modelparams.BANDS)
-    params["line_d"] = [[delay_at_vpm(bands) * np.exp(-KD / delay_at_vpm(bands) * (v - V0)) for v in params["line_v"]]]
+    params["line_d"] = [[delay_at_vpm(bands) - KD * (v - V0) for v in params["line_v"]]]
     return params
 
 
@@ -256,17 +224,3 @@ def test_lock_fails_when_line_too_short(tmp_path):
     assert figures["fail"] == 1
     assert figures["lock_cycles"] == 8000
     assert figures["fail_cycle"] < 4000
-
-
-@pytest.mark.parametrize("vstart, expected", [(0.45, 0.6e-9 * np.sqrt(2)), (0.375, 0.6e-9 * 2 ** 0.75),
-                                              (0.25, 1.2e-9)])
-def test_line_interpolates_ln_delay(tmp_path, vstart, expected):
-    # D halves from 0.3 to 0.6 V; a straight line in D would give 0.9 ns at 0.45 V
-    params = known_params()
-    params["line_d"] = [[[1.2e-9] * modelparams.BANDS, [0.6e-9] * modelparams.BANDS]]
-    params["pump_up"] = params["pump_down"] = [[1e-18, 1e-18]]
-    modelrun.run("model_step_tb", params, tmp_path,
-                 dict(band=7, vstart=vstart, period_fs=PERIOD_FS, cycles=8, out="line.csv"))
-    rows = list(csv.DictReader(open(tmp_path / "line.csv")))
-    assert float(rows[2]["delay_s"]) == pytest.approx(expected, rel=1e-6)
-    assert modelparams.line_delay([0.3, 0.6], [1.2e-9, 0.6e-9], vstart) == pytest.approx(expected, rel=1e-12)

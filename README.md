@@ -17,7 +17,6 @@ and capacitors.
                                          │ latches  │                  (Cf)
                                          └──────────┘──► FLAGS (late_seen, early_seen, guard)
   tap0 ─► DIV8 (TSPC) ─► clk_div ─► window comparators on vctrl (cmp_hi, cmp_lo)
-  tap0 ─► PGEN ─► pulse ─► CP (steers into vctrl only while the pulse is high)
   band lines c[30:0], f[14:0] ─► switched loads of S1..S16
 ```
 
@@ -27,12 +26,7 @@ second's, so the band code b = 16c + f sets the load in single-unit steps (31 co
 all stages, 15 fine lines that add one unit to one stage each). The
 control voltage vctrl moves the delay within a band. A bang-bang detector built from three
 cross-coupled RS latches decides once per cycle whether tap 16 is late, and a current-steering
-charge pump moves vctrl by a small step. The pump steers its current into the filter capacitor only
-during a pulse of fixed width (about 130 ps at tt) that a small cell (pgen) makes after every falling
-tap0 edge, half a period after the detector has decided. The charge per cycle is then Icp times the
-pulse width rather than Icp times T, so the loop's bandwidth no longer grows at low input
-frequencies, the pulse's gate delays slow down at ss where the pump current is weakest, and the pump
-stops within a cycle when the input clock stops. The detector locks only when the line delay lies
+charge pump moves vctrl by a small fixed step. The detector locks only when the line delay lies
 between half and one and a half periods, so harmonic lock cannot occur once start-up places the line
 inside that window.
 
@@ -144,25 +138,25 @@ locks with vctrl near the top of the window and a cooling line only needs less c
 
 The bandwidth runs hold the band at a lock point and modulate the input period by 0.25 ps, which
 stays small against the detector's own timing noise, so the bang-bang detector acts as a linear
-gain of delta·sqrt(2/π)/sigma_e. Each frequency runs at four lock points: a quarter of the way up
-the usable window, its middle, the lowest vctrl at which that frequency can lock at the corner, and
-the point where the model's own start-up at that frequency ends. With the pulsed pump the step is
-delta = Kd · Icp · pump_pulse / Cf, and the bench prints its smallest and largest value over every
-lock point that the corner can use at 1.2, 1.5 and 1.8 GHz and both temperature ends
-(`model.step_min_ps`, `model.step_max_ps`, with where each lies). The plan budgeted 0.035 to
-0.18 ps for the whole-cycle pump; the pulsed pump's steps are smaller, and the loss count after a
-tracking step is held off until the pump has pulled the step back (rtl/README.md). The row was
-missed at ff (171 MHz) before the pump was pulsed (doc/failures/model-bandwidth-noiseless.md).
+gain of delta·sqrt(2/π)/sigma_e. Each frequency runs at two lock points, a quarter of the way up the
+usable window and its middle, because the pump step is largest in the lower half. The window's slow
+end itself was run too, at commit 2f23edd, and was never the worst point (at most 42.6 MHz at ff).
+The row is missed at ff, where sigma_e is smallest and at 1.2 GHz the line must lock low in the
+window, where Kd is steep (band 511 is too fast at vpm). Neither a larger Cf nor a narrower window
+fixes it without breaking loss-of-lock detection or settling at the smallest steps, which a fresh
+review showed (doc/design_review.rst, review of the pump step). The fix is a pump current shaped
+against Kd, not made yet (doc/failures/model-bandwidth-noiseless.md). A pump steered only during a
+fixed pulse after each falling tap0 edge met the row in the model at every corner but failed lock and
+model_match at ff on transistors, so it was not landed (doc/failures/pump-pulsed-not-landed.md). The model bench's pump
+mismatch at ss comes from the sweep's bottom point, vlo itself, where Icp is about 1 nA. Over the
+usable window the pump bench (`make pump`) gives 0.46 % at worst.
 
 The parameter file holds the ladder levels and Cf from the netlist, the comparators' thresholds and
 senses, the detector's offset, window edges and latency, the receiver's duty cycle, D(b, vctrl) for
-every band at five vctrl levels from vlo - 3 mV to vhi + 3 mV, Icp up and down and leakage at nine
-levels from vlo to vhi, and the pump's pulse width (`pump_pulse`, the charge that one pulse puts on
-Cf over the DC current, from a transient of the bias cell, pump and pgen at vpm). The line and pump
-tables are measured at -40 and 125 °C at every corner, and the model interpolates between them, at
-tt also for the corner's own 25 °C. The model reads ln D as linear in vctrl between the table's
-points, since a starved line's delay grows roughly exponentially at the bottom of the window. D(b)
-is summed from stage delays in short chains, as the line bench does, and two whole-line runs at the
+every band at five vctrl levels from vlo - 3 mV to vhi + 3 mV, and Icp up and down and leakage at
+eight levels from vlo to vhi. The line and pump tables are measured at -40 and 125 °C at every
+corner, and the model interpolates between them, at tt also for the corner's own 25 °C. D(b) is
+summed from stage delays in short chains, as the line bench does, and two whole-line runs at the
 middle vctrl across a carry from an even c give the carry step that the chains miss. The three files
 are kept as tests/cases/model_tt.params, model_ss.params and model_ff.params for the logic bench.
 
@@ -177,20 +171,13 @@ table, and the CI run).
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random
 jitter is an estimate from simulated sensitivities and device noise, made by benches/noise.py inside
-the model bench at the corner and 1.5 GHz. Two transients, one schedule cut in time, with 102 small
-charge kicks (in plus and minus pairs, 5 % of each node's charge swing, 10 % on the receiver's small
-and fast nodes) give the impulse sensitivity
-of the receiver, one line stage (standing for all 16), tap buffer 16 and the detector's inputs. The
-kicks reach out until the sensitivity has fallen to a tenth of its peak at both ends, and the
-estimate stops if it has not. `.noise` at each node's crossing bias gives its white and flicker
-current noise. The control path (the pump's current noise into vctrl, which reaches it only during
-the pulse, and the bias cell's noise on vn and vp) is taken from the simulated spectra themselves, interpolated between the sweep's points,
-because a white plus flicker fit missed the bias noise by up to 43 times in the band at ss. The
-line, control and receiver shares are shaped by the loop's linearised transfer from the model's own
-parameters, and the total is integrated from 1 MHz to 600 MHz. The detector's timing noise sigma_e,
-which the bandwidth runs use, carries the shared bias noise as the loop shapes it. The figures are
-from the CI run on c561f38, which still fitted the control path with white plus K/f and left the
-bias noise out of sigma_e (doc/failures/noise-control-path-fit.md).
+the model bench at the corner and 1.5 GHz. Two transients, one schedule cut in time, with 64 small
+charge kicks (in plus and minus pairs, 5 % of each node's charge swing) gives the impulse sensitivity of the receiver, one
+line stage (standing for all 16), tap buffer 16 and the detector's inputs. `.noise` at each node's
+crossing bias gives its white and flicker current noise, and the pump and bias give the control
+path's. The line, control and receiver shares are shaped by the loop's linearised transfer from the
+model's own parameters, and the total is integrated from 1 MHz to 600 MHz. The figures are from the
+CI run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -357,11 +344,10 @@ DC operating point.
 | ladder | bias cell | the window and preset levels at the corner |
 | band | whole core, pump off, vctrl at the middle preset | the band at which T lies, from two codes |
 | fit | whole core, pump off, vctrl at three levels | D(vctrl) of ck16 against ck0, Kd and the edge time |
-| settle | detector, pump, pgen and bias, with tap buffers on tap0 and tap16; receiver and line are a stand-in that follows the fit | release from the middle preset with the band one code off the crossing (2 to 3 ps of phase error), 400 cycles, until the loop has settled |
+| settle | detector, pump and bias, with tap buffers on tap0 and tap16; receiver and line are a stand-in that follows the fit | release from the middle preset with the band four codes off the crossing, until the loop has settled |
 | pump | bias cell and pump, vctrl swept in DC over five levels around the middle preset, by the model bench's method (benches/blocks.py) | Icp up and down and the leakage, for the model |
 | detector | detector between two line-like nodes with tap buffers | its offset and the delay from ck0 to the late output, for the model |
-| pulse | bias cell, pump and pgen, vctrl held at the settled level, pgen clocked like tap0 for 12 cycles | the charge of one pulse over the DC current (`pump_pulse`), for the model and the expected step |
-| held and step | whole core, every tap loaded by 2 fF | the loop started at the settled vctrl and held for 48 cycles (the held figures), then the input period 0.5 ps longer from cycle 48 (the recovery) |
+| held and step | whole core, every tap loaded by 2 fF | the loop started at the settled vctrl and held for 40 cycles (the held figures), then the input period 1 ps longer from cycle 40 (the recovery) |
 | model step | the real-number model, with parameters from the runs above | the same step in the model |
 
 The pump and detector runs go beside the settle run, so they add CPU time but little wall time.
@@ -375,27 +361,26 @@ the node delay matches and misses the buffers' own offset, which is 1.4 ps at ss
 correction the first held run at ss always started 1.05 ps early and had to be repeated.
 
 The held run must show both decisions before the step. If its decisions there are all one-sided,
-its start is moved by 0.5 ps over Kd in the direction of the decisions and the whole run is repeated
-once (two runs at most, since each costs about fifteen CPU minutes), so that a fit error cannot
+its start is moved by 1 ps over Kd in the direction of the decisions and the whole run is repeated
+once (two runs at most, since each costs about twelve CPU minutes), so that a fit error cannot
 leave the loop short of its lock point. Phase error and dither are taken over the complete limit
 cycles of the held cycles only (`benches/dllmeas.py`). `locked` is 1 when the settle run stays
-within 10 ps for its last 64 cycles and the held run for its cycles between the pump's enable and
-the step, both with both decisions. The pulsed pump moves tap 16 by only about 0.015 to 0.02 ps a
-cycle at this lock point, so the held run's start also takes off the small kick that vctrl gets
-while the core starts from zero volts (the fit runs show its size), and the held part is 48 cycles
-long, so that the loop can cross half a picosecond and still show whole limit cycles.
+within 10 ps for its last 64 cycles and the held run for its 28 cycles between the pump's enable
+and the step, both with both decisions. The loop reaches its six-cycle limit cycle about 15 cycles
+after the enable at tt and ff and 7 at ss, so two or three whole limit cycles come before the step;
+being periodic, they give the same phase error and dither as the three or four of a 40-cycle hold to 0.01 ps
+(the held cycles of the CI run on 132f173 read both ways).
 
 ### Model against transistors on a period step
 
 A DLL passes an input phase step straight through, so we compare the model with the transistors on
 a step of the input period instead. The clock comes from two PWL sources behind the usual 50 ohm,
-with 25 ps edges, and its period grows by 0.5 ps at cycle 48. The line is then 0.5 ps short, so
-the detector reads early until the pump has slowed the line by that much, a pump step a cycle. With
-a pump step near 0.017 ps at tt that takes about 30 cycles. We step by 0.5 ps rather than the
-plan's 2 ps because every picosecond of step costs about 60 transistor cycles with the pulsed pump,
-about fifteen CPU minutes; 0.5 ps is still about three times the dither. The bench sizes the run
-from the pump step that it expects from Kd at the settled vctrl, Icp, pump_pulse and Cf (1.3 times
-the recovery, plus 6 cycles for the return to the limit cycle, 120 cycles at most).
+with 25 ps edges, and its period grows by 1 ps at cycle 40. The line is then 1 ps short, so the
+detector reads early until the pump has slowed the line by about 1 ps, a pump step a cycle. With a
+pump step near 0.045 ps at tt that takes about 22 cycles. We step by 1 ps rather than 2 ps because
+every picosecond of step costs about 20 transistor cycles, four CPU minutes at tt. The bench sizes
+the run from the pump step that it expects from Kd, Icp and Cf (1.4 times the recovery, plus 10
+cycles for the return to the limit cycle).
 
 The recovery is measured on the per-cycle phase error of tap 16 (`recovery()` in benches/loop.py).
 
@@ -417,10 +402,9 @@ the corner, and never from the step run.
 | line table | the fit run's D(vctrl) at the lock band, moved by the band run's step per code for the other bands |
 | `tap_offset` | the fit run's tap-minus-node offset |
 | pump up, down and leakage | the pump run |
-| `pump_pulse` | the pulse run |
 | `cf` | Cf of the pump cell in the netlist, with cscale |
 | `pd_offset` | the detector run's offset plus `tap_offset`, because the model compares the tap-level error |
-| `pd_latency` | 1 when the detector has decided before the pump's pulse starts after the falling tap0 edge, else 2, as the model bench takes it |
+| `pd_latency` | the detector's decision delay in whole periods, rounded up (1 at every corner), as the model bench takes it |
 | ladder levels | the ladder run |
 | comparator thresholds, window edges, duty | not measured here, since the band is held and D stays near T |
 

@@ -10,36 +10,17 @@ model bench measures at a corner.
 Cycle n runs from input edge n to edge n+1, and T[n] is its length. The band code b = 16c + f, the
 control voltage v[n] and the temperature at edge n set the delay of that edge:
 
-    D[n] = D(b, v[n], temp) + tap_offset          line table, ln D linear in v, D linear in temp, clamped at its ends
+    D[n] = D(b, v[n], temp) + tap_offset          line table, linear in v and temp, clamped at its ends
     e[n] = D[n] - T[n]                            t(tap16, n) - t(tap0, n+1), the port error_s
     s[n] = late when e[n] + noise > pd_offset     decided at edge n+1
-    W[n] = min(pump_pulse(temp), (1 - rx_duty) · T[n])
-    v[n+1] = v[n] + (I · W[n] + pump_leak(v) · T[n]) / Cf      clamped to [0, vdd]
+    v[n+1] = v[n] + I · T[n] / Cf                 clamped to [0, vdd]
 
-The pump steers its current into vctrl only during the pulse that pgen makes after each falling
-tap0 edge, so a cycle carries one pulse of charge I · W. The pulse lasts `pump_pulse` unless the next
-rising tap0 edge cuts it short, which is why W is the smaller of the two. `pump_pulse` is the charge
-per cycle divided by the DC current at the same vctrl, so it also takes in the pump's switching
-edges. Leakage reaches Cf for the whole cycle. I in cycle n follows the decision about cycle n - L,
-where L is `pd_latency`. It is `pump_up(v)` for a late decision and `-pump_down(v)` for an early one
-while cp_en is high. With cp_en low only the leakage term is left, and under a preset (pre = 1, 2, 3)
-vctrl is set to vpf, vpm or vps at the next edge.
-
-The loop step is therefore δ = Kd · Icp · W / Cf, not Kd · Icp · T / Cf as before pgen. At 1.5 GHz
-and tt the pulse is near 127 ps of a 667 ps period (pgen alone), so the same Icp moves vctrl about
-five times less per cycle. L = 1 is the fastest loop that can be built, since the decision about cycle n - 1 only
-exists at edge n. The model bench sets L from the detector's decision delay. The decision about
-cycle n settles that long after edge n+1, and the pump's pulse starts rx_duty · T after the same edge
-plus the delay of tap buffer 0 and pgen from the falling ck0 edge, which the pulse run measures. A
-decision that settles before the pulse starts gives L = 1, and each further period adds one. For example, with L = 2 a period step at cycle 100 gives its first early decision
+The pump current in cycle n follows the decision about cycle n - L, where L is `pd_latency`. It is
+`pump_up(v)` for a late decision and `-pump_down(v)` for an early one while cp_en is high. With cp_en
+low it is `pump_leak(v)`, and under a preset (pre = 1, 2, 3) vctrl is set to vpf, vpm or vps at the
+next edge. L = 1 is the fastest loop that can be built, since the decision about cycle n - 1 only
+exists at edge n. For example, with L = 2 a period step at cycle 100 gives its first early decision
 about cycle 100, and vctrl first moves in cycle 102, so v[103] is the first value that differs.
-
-The line table has five vctrl levels from 3 mV under vlo to 3 mV over vhi. At the window's slow end
-the line is 55 to 65 % starved through a device near threshold, so D bends there like an exponential
-in v, and a straight line in D through the bottom segment would give the slow end a Kd averaged
-over the whole segment. The model therefore interpolates ln D between levels, which follows such a
-bend and costs no transistor runs. More levels would have cost a set of chain decks each at both
-temperatures.
 
 The core supply enters through the port `supply_ripple_v`, the supply less the parameter file's
 vdd. It defaults to 0, so a testbench that leaves it open runs at the nominal supply. The model
@@ -83,9 +64,8 @@ When the input stops, tap0 stops with it after its high time. A cycle more than 
 the one before is taken as a gap. Its period (the port period_s, which the detector and pump use)
 is the whole gap, but its high time is taken from the cycle before, so tap0 toggles again from the
 first edge back. For example, after a 3 us stop at 1.5 GHz the first cycle back has D/T far under
-`pd_low_edge`, so it reads late. The pump integrates its leakage over the 3 us and adds the one pulse
-that followed the last falling tap0 edge before the stop, unless a preset holds vctrl. The pump
-stops with the input, so nothing else reaches Cf during a pause.
+`pd_low_edge`, so it reads late, and the pump integrates its leakage over the 3 us unless a preset
+holds vctrl.
 
 The model holds D flat past the ends of the line table, where the loop has no gain. A set whose
 table stops short of the window can then lose lock for reasons the circuit does not have, so a lock
@@ -105,10 +85,6 @@ starts at a word that begins with `#`, so `vdd 0.7 # supply` is read and `vdd 0.
 rejected. The model takes at most 32 vctrl points and 8 temperatures a table, and `pd_latency` must be
 a whole number from 1 to 8.
 
-`pump_pulse J` holds the pulse width in seconds at each temperature of `pump_t`, interpolated
-linearly and held at the ends like the current tables. Every set needs it, and both readers stop on
-a width that is missing, garbled or not positive.
-
 The supply entries are `rx_vdd_sens` and `tap_vdd_sens` in s/V and `line_vdd_sens` in 1/V, relative
 to D. They come all three or none, because the sets in tests/cases were measured before the supply
 was modelled. Both readers take such a set with the three at zero, and the model stops with `$fatal`
@@ -125,7 +101,7 @@ line table is a fitted form. Its first lines say which figures it matches.
 | vctrl inside the rails | pump | vctrl below 0, above vdd, or not a number |
 | one decision a cycle | detector | the decision count differs from the cycle count |
 | band code legal | line | c or f unknown, or not a thermometer code, at a tap0 edge |
-| window under lock | top | `locked` is high and D lies outside (0.5T, 1.5T), in any cycle but a gap |
+| window under lock | top | `locked` is high and D lies outside (0.5T, 1.5T) |
 | line table under lock | top | `locked` is high and vctrl lies outside the line table, once per lock |
 | parameters read | receiver | an input edge arrives before the file was read |
 | supply known | top | `supply_ripple_v` is nonzero on a set without supply entries ($fatal) |
@@ -170,19 +146,9 @@ uncertainty is under 0.1, and it is left out (with a comment line in the output)
 more than max_point_cycles. The -3 dB point is interpolated in log frequency between measured points,
 searching down from 300 MHz, and the run fails when no pair of measured points brackets it.
 
-vlock is the usable window's slow end (vlo + 10 mV) plus window_point times the usable window, or
-the vlock plusarg. The model bench runs 0.25 and 0.5 at each frequency, and two more points: the
-lowest vctrl at which the frequency can lock at the corner's temperature (for example band 511 near
-the slow end at ff and 1.2 GHz), and the band and vctrl that its own start-up run locked in. The
-lowest point comes from the same lock points as the step figures below, and `bandwidth_mhz` is the
-widest of all the runs.
-
-The bench also prints `step_min_ps` and `step_max_ps`, the smallest and largest loop step
-δ = Kd · Icp · pump_pulse / Cf over every lock point of its own tables. A lock point is a band whose D
-over the usable window contains T at 1.2, 1.5 or 1.8 GHz, at -40 or 125 °C, and the step is taken
-there with the up and the down current in turn. Kd is the slope of ln D between the two levels
-around the point, as the model reads the table. Comment lines give the band, vctrl, frequency and
-temperature of both. The runs use the parameter file with the detector's timing noise from the
+vlock is the usable window's slow end (vlo + 10 mV) plus window_point times the usable window, and
+the model bench runs 0.25 and 0.5 at each frequency, because the pump step is largest in the lower
+half of the window. A run at 0 as well (commit 2f23edd) never gave the worst point at any corner. The runs use the parameter file with the detector's timing noise from the
 jitter estimate, so the detector acts as a gain of delta·sqrt(2/π)/sigma_e. A fixed period amplitude
 keeps the error that the detector sees below sigma_e at every modulation frequency. With a fixed phase
 amplitude of 1 ps instead, the points under 20 MHz were buried in the loop's own wander and the run
@@ -201,25 +167,6 @@ third of 1.5 GHz, where every edge would see the same three phases of the ripple
 would depend on where the ripple started. The bench sets the timing noise to zero whatever the set
 holds, so its figure is the deterministic response to the ripple and never random jitter. With
 cp_en = 0 the pump is held off and the run is open loop.
-
-## Pump pulse
-
-The model bench measures `pump_pulse` on transistors at -40 and 125 °C. The deck holds the bias cell,
-the pump and pgen, with vctrl forced at vpm by a source through 1 Ω. pgen's ck is tap0 as the core
-makes it, a driven ck0 at 1.5 GHz into tap buffer 0 with 1.7 fF·cscale beside pgen for the divider,
-the flags and the dummy. late is high for five cycles and low for five, changing 0.15 T after a rising
-edge as the detector's output does. The charge per cycle is the source's current integrated over the
-last three whole cycles of each half, and
-
-    pump_pulse = (Q_up - Q_down) / (Icp_up + Icp_down)
-
-with the DC currents of the pump table at the same vctrl. The pump table has nine points, which
-puts vpm on its grid. Leakage and the 1 TΩ shunt (100 GΩ cold) are alike in both halves and drop out.
-The same run gives the time from the falling ck0 edge to the start of the pulse, which sets
-`pd_latency` (see the equations). Each run is 10 cycles with 5 ps steps, and the bench prints its
-CPU. At tt and 25 °C a development run of the same deck gave 135.6 ps against 138 ps of pgen's output
-above vdd/2 (transistors, a 14-cycle form of the deck with 2 ps steps, 98 CPU s with a static copy of
-the pump beside it).
 
 ## Supply ripple
 
@@ -309,14 +256,9 @@ The circuit that carries the edge is simulated alone: receiver, line with its bi
 vctrl, tap buffers and the detector, with the pump off. A five-cycle timing run gives the crossing
 and the 20-80 % time of every kicked node, and the voltages of its cell at that moment. A second
 transient then carries the kicks, each a 2 ps triangular current pulse of 5 % of the node's charge
-swing, placed at τ times a time scale from the crossing. The time scale is the node's own 20-80 %
-time, or that of the line node in front of it for the tap buffer and the detector, whose fast nodes
-stay sensitive for as long as the slow edge that drives them. The detector is kicked at τ = -1.2,
--0.6, 0 and +0.6, and the tap buffer from -1.8, since tap16 read up to 15 % of its peak at -1.2.
-The receiver and the line stage stay sensitive well beyond their own edge (a third of the peak at
--1.2 and half of it at +0.6 at ss), so they are kicked in steps of 0.6 from -1.8 to +1.8, and the
-stage from -2.4, since its mid node still keeps 11 % of its peak at -1.8. The receiver's group sets
-the schedule's length, so the extra τ of the stage and the tap buffer cost no cycles. Each kick
+swing, placed at τ = -1.2, -0.6, 0 and +0.6 times a time scale from the crossing. The time scale is
+the node's own 20-80 % time, or that of the line node in front of it for the tap buffer and the
+detector, whose fast nodes stay sensitive for as long as the slow edge that drives them. Each kick
 is applied once with each sign, and half the difference of the two shifts gives h(τ). That cancels
 the second order and most of what the kick's own time points add, which was as large as the shift
 itself for the small receiver nodes when only one sign was used
@@ -328,14 +270,11 @@ together in lock, so its kicks reach ck0, and the receiver's kicks only start on
 are done (doc/failures/noise-detector-kick-coupling.md). The unkicked cycles give the reference,
 interpolated between neighbours because the line drifts by a few tenths of a ps over the run, and
 the scatter, from their second differences. The estimate stops with an error when no kick of a class
-moves its edge by five times that scatter. It also stops when the shift at the first or the last τ
-of a class is still above 10 % of its largest shift, unless it is within twice the scatter, where it
-cannot be told from zero. `noise_kick_lead_pct` and `noise_kick_tail_pct` give the largest share at
-each end. The schedule has 102 kicks in 68 cycles after 5 settling cycles. It is cut in two at the
-unkicked cycle 37, where every group has finished its pairs, and each half runs as a deck of its own
-with its own 5 settling cycles (38 and 41 cycles), so the two run side by side. The scatter is
-pooled over both decks. Cut per τ instead, each deck had only four unkicked cycles and the check
-failed at ff (doc/failures/noise-kick-decks-per-tau-scatter.md).
+moves its edge by five times that scatter. With 4 values of τ the schedule has 64 kicks in 44 cycles
+after 5 settling cycles. It is cut in two at the unkicked cycle 29, where every group has finished
+its pairs, and each half runs as a deck of its own with its own 5 settling cycles (30 and 25 cycles),
+so the two run side by side. The scatter is pooled over both decks. Cut per τ instead, each deck had
+only four unkicked cycles and the check failed at ff (doc/failures/noise-kick-decks-per-tau-scatter.md).
 
 | Class | Node | Shift read as | Time scale | Counted in |
 |---|---|---|---|---|
@@ -363,19 +302,7 @@ The control path is the pump's noise current into vctrl (the mean of its up and 
 integrated on Cf, and the bias cell's noise on vn and vp with vctrl held. The rising edge's delay
 is split evenly between the falling mid node (vn) and the rising out node (vp) of each stage, so
 vn and vp are referred to vctrl through half of their gains from vctrl, and both reach tap 16 through
-Kd, taken across the two line-table segments around the lock point. Both are taken from the .noise
-spectra themselves, interpolated in log-log between the sweep's points (10 a decade), and a
-frequency outside the sweep stops the estimate. A white plus K/f fit does not describe them. The
-bias noise is nearly flat from 10 to 200 MHz and halves near 600 MHz, and at ss such a fit missed
-it by 4 times at 10 MHz and up to 43 times near 400 MHz (doc/failures/noise-control-path-fit.md).
-The log gives the factor by which a fit would miss each spectrum in the band, and
-`noise_control_sweep_low_hz` and `noise_control_sweep_high_hz` give the span that the interpolation
-covers.
-
-The pump's share takes the share of each input cycle for which the pump steers its currents into
-vctrl (`pump_duty` of the estimate, 1 for today's static pump). A pump pulsed for t_p in each cycle
-passes its white noise scaled by t_p/T and its flicker by (t_p/T)², and the estimate scales the
-whole density by t_p/T, the larger of the two.
+Kd, taken across the two line-table segments around the lock point.
 
 The loop shapes each source as the model's own equations do. With x the white noise at the
 detector and w the control path's drift per cycle, e[n] = D[n] + x[n] and D[n+1] = D[n] - g·e[n-L]
@@ -390,24 +317,17 @@ r[n] - r[n+1], and tap buffer 16 is outside the loop.
 | detector | E(z) - 1 |
 | tap buffer 16 | 1 |
 
-σe² is line + 2 × receiver + detector, white parts only, plus the shared bias noise as the detector
-sees it, which is its open-loop density through |E|² integrated up to f_in/2, the Nyquist frequency
-of the decisions. E depends on g and so on σe itself, and the two are solved together by iteration.
-The bias part is printed as `noise_sigma_e_bias_ps`. The pump's part and the flicker parts are left
-out of σe, because the loop follows them and what is left lies near the loop's bandwidth. The total
-density is integrated from 1 to 600 MHz for `jitter_rms_ps`, and the bench also prints `sigma_e_ps`,
-each source's share of the variance (`jitter_share_SOURCE_pct`), the control path's rms at tap 16
-(`noise_control_rms_ps`), the loop gain g (`noise_loop_gain`), the -3 dB frequency of the linearised
-closed loop (`noise_bandwidth_mhz`), the number of kicks and the largest reference scatter.
-phase_noise.csv in the run folder holds the density by source, and `scripts/plots.py --noise RUN_FOLDER` draws it as phase noise.
+σe is the square root of line + 2 × receiver + detector, white parts only. The total density is
+integrated from 1 to 600 MHz for `jitter_rms_ps`, and the bench also prints `sigma_e_ps`, each
+source's share of the variance (`jitter_share_SOURCE_pct`), the loop gain g
+(`noise_loop_gain`), the -3 dB frequency of the linearised closed loop (`noise_bandwidth_mhz`), the
+number of kicks and the largest reference scatter. phase_noise.csv in the run folder holds the
+density by source, and `scripts/plots.py --noise RUN_FOLDER` draws it as phase noise.
 
 The estimate leaves some things out. The device noise is taken at the bias of the crossing, so its
 cyclostationary shape is carried by h alone. One stage stands for all sixteen, and only tap buffer 16
 is kicked. The receiver's latch nodes (inv_a, inv_b, mid_a and mid_b) are not kicked, so the
 receiver's figure misses their part. The even split of Kd between vn and vp is assumed, not measured.
-The bias noise is taken to move every stage at once, while an edge really crosses the sixteen
-stages over one period and so averages it. That averaging would lower the bias share at tap 16 by
-about 7 % at ss. Bias noise above f_in/2 is not folded into σe.
 
 ### Results
 

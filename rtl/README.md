@@ -49,16 +49,7 @@ Once released, every divided cycle with late_seen, early_seen and guard all high
 lock, and any other cycle restarts the count. Lock is declared after `lock_count` such cycles in a
 row (32 by default). While locked, `loss_count` cycles in a row without both flags and the guard
 (32 by default) declare a loss. A loss clears `locked`, counts an event and starts a new start-up
-from the fast level. A tracking step moves tap 16 by one band step u, and the pump takes u / delta
-input cycles to pull it back, which is longer than 32 divided cycles wherever the step is small
-(for example 7 ps at 0.008 ps a cycle is 110 divided cycles). So after a tracking step the
-one-sided cycles are not counted until the loop shows both flags and the guard in 4 divided cycles
-in a row, for at most 255 divided cycles from the step. A single cycle with both flags does not end
-the hold-off, because the detector's own noise gives one now and then while the pump slews back
-(at tt and -1.4 ps, about one divided cycle in twelve), and the flags of the three divided cycles
-after a step were registered before it. A second tracking step before the loop has settled ends
-the hold-off, because a loop that follows its band pulls vctrl back into the window meanwhile, so a
-band that keeps moving cannot hide a loss. If the loop has not locked 1024 divided cycles after its release, the
+from the fast level. If the loop has not locked 1024 divided cycles after its release, the
 sequencer ends in FAIL. That is what happens when a pass ends on a harmonic (an input above the
 range), because the guard is then low in every cycle. FAIL holds the middle preset with the pump
 off until a restart, or until `enable` is cleared and set again.
@@ -183,22 +174,10 @@ their frequencies from the set's line table.
 | registers (tt) | reset values of CTRL and LOCKCFG, pslverr and zero data at 0x14, a write to 0x18 ignored, then a restart at a forced band (3 codes below the one found): lock there, the band held for 2000 input cycles, one restart counted |
 | reset_in_pass (tt) | rst_n in a coarse pass: outputs at reset values at once, lock again |
 | ramp (tt) | -40 to 125 C in 150000 input cycles (100 us at 1.5 GHz), no lost lock, the band moves |
-| slew (tt) | loss_count set to 4 through LOCKCFG, then a warming ramp of 25 C over 10000 input cycles at 1.5 GHz: at least one tracking step whose one-sided run is longer than loss_count, and no lost lock. The line gives the longest run and the loss_count |
-| slew_loss at 1.2 and 2.0 GHz (tt) | the same ramp until the first tracking step, then the input jumps from 1.5 GHz to 1.2 or 2.0 GHz: lock falls within SLEW_CYCLES + loss_count (287) divided cycles of the step. The line gives the count |
 | top_band (ff) | input period drawn out to halfway between the delays of bands 510 and 511 at the lowest usable vctrl: the band runs to 511 and holds for 1500 divided cycles without a wrap or a loss; the line counts the comparator's requests for a higher band that the saturation refused |
 | bottom_band (tt) | the mirror image: from band 24 at the fast level, the period drawn in to a quarter of the step from band 0 to band 1 at 5 mV over the upper threshold, band 0 held for 1500 divided cycles without a wrap or a loss, refused requests for a lower band counted |
 | top_fine (ff) | T halfway between the delays of bands 503 and 504 at the slow preset level: lock as in the lock cases, found by the upward fine search from coarse code 31 |
 | crossings, APB clock at half and twice clk_div, 1.2 and 1.8 GHz | 200 restarts and 200 forced losses at random phase, each counted exactly once, then cleared |
-
-The slew case lowers loss_count rather than the loop step because the measured tt set then stays
-as it is and the model needs no new knob. A tracking step near the fast end of the window at tt
-moves tap 16 by about 2 ps, and the pump takes about 10 divided cycles to pull it back, so a
-loss_count of 4 must ride on the hold-off alone. The testbench samples the flags on the falling
-edge as the sequencer does. After each step it skips up to two cycles that still show both flags,
-because those carry decisions made before the step, and then counts one-sided cycles until both
-flags and the guard come back. In the slew_loss cases the phase-error check allows SLEW_CYCLES +
-loss_count + 1 divided cycles instead of 48, since the hold-off keeps `locked` high that long by
-design.
 
 The clock_stop case stops ckin itself. The model's receiver stops toggling with it and starts
 again on the first edge back, so clk_div stops and returns as it would on the die.
@@ -208,34 +187,19 @@ Icarus run it waited for.
 
 ### Results
 
-Run of `signoff sim signoff/dll.toml logic` on the pump branch with the hold-off as described
-above, Icarus 13, one core, on the sets measured by the model bench at commit 0c80525:
+Run of `signoff sim signoff/dll.toml logic` on this branch, with the measured tt, ss and ff sets
+that it holds (transistor schematics through the model bench, ss made at its commit 4ce57c7 and ff
+at 2208f50), Icarus 13, one core:
 
 | Figure | Value |
 |---|---|
-| cases | 39 |
-| cases_failed | 0 |
-| cases_missed_listed | 1 |
-| failures | 0 |
+| cases | 27 |
+| cases_failed | 2 |
+| failures | 7 |
 | reset_unknowns | 0 |
-| cpu_s | 133.6 |
+| cpu_s | 32.2 |
 
-slew_tt gives 10 tracking steps with a longest one-sided run of 8 divided cycles against a
-loss_count of 4, and no loss. slew_loss_tt_1.2GHz loses lock 286 divided cycles after the step,
-inside 287. Two earlier versions of the hold-off failed these cases: the first ended on the stale
-cycle right after a step and was loaded again by every further step, so a band that kept moving held
-lock for over 1148 divided cycles, and the second ended on a single cycle with both flags, which the
-detector's noise gave in the middle of a pull-back on the measured tt set, and lost lock.
-
-slew_loss_tt_2.0GHz is a listed miss (`LISTED_MISSES` in benches/logic.py). It loses lock 44
-divided cycles after the step, the second step having ended the hold-off, but vctrl runs past the
-top of the line table (0.577 V) while `locked` is still high, and the model reports that. The
-sequencer before the hold-off fails the same way after 34 divided cycles (a run of the case on that
-RTL), because lock stands for loss_count cycles after the loop has left the detector's window,
-which is finding 14 of the third review and is not mended yet.
-
-An earlier run, with measured ss and ff sets (ss made at the model bench's commit 4ce57c7 and ff
-at 2208f50), gave 27 cases, 2 failed and 7 failures. Both failures came from the ff set, whose line table ends at the preset levels (0.341 to 0.593 V)
+Both failures come from the ff set, whose line table ends at the preset levels (0.341 to 0.593 V)
 while the window runs from 0.330 to 0.602 V. The model reports every lock with vctrl outside the
 table. In top_band_ff vctrl drifts under the table in each of five locks, and every one is lost
 because D is flat there. The case ends in FAIL once the period lies beyond band 511 at the slow

@@ -62,27 +62,13 @@ frequencies, so a Cf that brings the largest steps under 0.1 ps leaves the small
 far below what loss-of-lock detection with K = 32, settling and the loop bench's period step need.
 With σe = 0.33 ps at ff the factor of 2.5 would not be enough either.
 
-## Fix
+## Fix, not made
 
-The spread came mostly from the whole-cycle pump: with Icp flowing for all of T, the step is
-T² · S(v) · Icp(v) / Cf, where S = -d ln D / d vctrl. S · Icp is fairly flat over the window at one
-corner, but T² spreads 2.25 times over the input range and S · Icp about 2.7 times from ss to ff.
-The pump now steers into vctrl only during a pulse of fixed width after each falling tap0 edge
-(pgen, about 77 ps at ff, 133 ps at tt and 231 ps at ss and 125 °C), so the step is
-T · τ · S · Icp / Cf and the loop's bandwidth no longer grows at low input frequencies. The pulse's
-gate delays are slowest at ss, where S · Icp is weakest, so the corners come closer too. The reference
-mirror went from nine to five devices (Icp about 1.8 times) to keep the smallest steps useful. A
-fresh review of the change is in doc/design_review.rst (review of the pulsed pump).
+The pump current must follow 1/Kd closely enough to keep the step within about four times over the
+window, for example a floor and a clamp on Icp, or Cf switched with the band group. That is a pump
+redesign, and it would go to a fresh reviewer before the work. The row stays pending with the
+figures above and those of the CI run.
 
-Model bench runs on the pulsed pump, with σe from the jitter estimate that now includes the bias
-noise (`signoff sim signoff/dll.toml model --corner X`, transistor schematics, commit 0c80525 for ss
-and ff):
-
-| Corner | σe (estimate) | Step over every usable lock point | Worst bandwidth and its point |
-|---|---|---|---|
-| ss | 0.812 ps | 0.0045 to 0.051 ps | 6.88 MHz, 1.8 GHz, window middle |
-| ff | 0.410 ps | 0.0076 to 0.042 ps | 12.75 MHz, 1.2 GHz, band 511 a quarter up the window |
-
-The bandwidth runs now include each frequency's lowest lock point and the point where the
-start-up ends, besides the quarter and middle of the window. The row is met at every corner; the CI
-figures are in the README.
+A pump that steers into Cf only during a fixed pulse after each falling tap0 edge was then built
+and run: the model's bandwidth was 8.47, 6.88 and 12.75 MHz at tt, ss and ff, but the transistor
+loop at ff failed lock and model_match, so it was not landed (doc/failures/pump-pulsed-not-landed.md).
