@@ -463,10 +463,11 @@ input period by 0.25 ps at two lock points a frequency.
      - 23.7 MHz
      - 171.3 MHz, missed
 
-The line's flicker and white noise give about two thirds of the jitter variance at every corner. The
-bandwidth is missed at ff because the detector's noise is smallest there and at 1.2 GHz the line
-must lock low in the window, where Kd and with it the pump step are largest. The fix is a pump
-current shaped against Kd, which is not made in this version.
+The line's flicker and white noise give about two thirds of the jitter variance at every corner.
+This estimate leaves most of the bias noise out (see the open items). The bandwidth is missed at ff
+because the detector's noise is smallest there and at 1.2 GHz the line must lock low in the window,
+where Kd and with it the pump step are largest. The fix is a pump current shaped against Kd, which
+is not made in this version.
 
 Supply ripple
 ~~~~~~~~~~~~~
@@ -672,11 +673,30 @@ redrawn from the CI run.
 Open items
 ----------
 
-- The bandwidth row is missed at ff.
+- The bandwidth row is missed at ff. A pump that steers its current into Cf only during a pulse of
+  fixed width after each falling tap0 edge met the row in the model at every corner (at most
+  12.75 MHz, at ff). In the CI run on ce200f4 its transistor loop failed lock and model_match at
+  ff, so it is not part of this version, and the Performance section does not use that run.
 - The logic's OpenROAD flow is not built, so logic_setup, logic_hold, logic_drc, the logic's power
   and the total power have no figure, and the planted layout fault does not exist yet.
 - The pump step spreads about 110 times over corners, lock points and frequencies. Loss of lock,
   settling and the 50 MHz bandwidth cannot all hold until the pump current is shaped against Kd.
+- The pump is steered statically, so during an input pause shorter than the watchdog's 16 APB
+  cycles it keeps driving Cf with ``locked`` high (about 50 mV in 160 ns at the top of the window).
+- After a frequency step across the range while locked (1.2 to 1.8 GHz, for example), ``locked``
+  stays high for loss_count divided cycles with the line outside the detector's window, and band
+  tracking moves the band meanwhile.
+- The jitter estimate fits the bias noise on vn and vp with white and flicker noise, which misses
+  its simulated spectrum 25 to 40 times from 10 to 300 MHz, and leaves it out of sigma_e. The jitter
+  and sigma_e above are therefore low. Taken from the simulated spectra, with the pulsed pump of
+  the CI run on ce200f4, the estimate was 0.688 ps at ss against the limit of 1.5 ps.
+- The transistor loop, power and mismatch runs settle at the middle preset, while a start-up ends a
+  few mV from a window edge.
+- The receiver has been run only at a 0.30 V common mode into a load much lighter than S0.
+- The window comparators' offset (about 10.6 mV sigma from their 4-fin pairs) has not been run
+  against the 10 mV between each preset level and its window edge.
+- The preset wait of 4 divided cycles (18 to 27 ns) is shorter than the 111 to 189 ns that vctrl
+  takes to settle to a preset, and the model's preset is instant.
 - The comparators' net kickback charge into vctrl is not measured.
 - The comparator kickback at ff, 0.735 V and -40 °C with the passives at 1.2 is 0.203 mV against
   its budget of 0.2 mV.
