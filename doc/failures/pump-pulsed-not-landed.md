@@ -45,6 +45,10 @@ of ce200f4 (spec part 2,426 s):
 The whole-core pause runs at tt showed the last pulse ending 174 ps after the last falling tap0 edge
 and vctrl drifting by 5, 25 and 51 µV over 20, 100 and 200 ns.
 
+The CI run on ce200f4 was stopped in its fault part once the two failures were known. Only the
+logic fault had finished there (caught, 589 failed checks); the window and tap buffer faults have
+no result on the pulsed pump. The benches of its spec part used about 18,100 CPU seconds.
+
 ## Why it failed at ff
 
 - lock = 0: at ff and 1.5 GHz the line needs band 511 at the middle preset, so the settle run
