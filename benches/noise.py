@@ -24,8 +24,18 @@ FREQUENCY_POINTS = 400
 
 # Kicks
 KICK_FRACTION = 0.05
+RX_KICK_FRACTION = 0.10
 KICK_WIDTH = 2e-12
 TAUS = (-1.2, -0.6, 0.0, 0.6)
+# The receiver and the line stage stay sensitive well beyond their own 20-80 % time, so their kicks
+# reach out to -1.8 and +1.8, and the stage's mid node, held only by its starved device before its
+# edge, to -2.4. The stage's h peaks sharply and keeps steps of 0.6. The receiver's is broad, and
+# steps of 0.9 change its white variance by under 3 % against steps of 0.6, so its group, which
+# sets the schedule's length, stays short.
+RX_TAUS = (-1.8, -0.9, 0.0, 0.9, 1.8)
+STAGE_TAUS = (-2.4, -1.8, -1.2, -0.6, 0.0, 0.6, 1.2, 1.8)
+# tap16 read 2 to 15 % of its peak at -1.2 in three runs at ss, so the tap buffer starts at -1.8.
+TAPBUF_TAUS = (-1.8, *TAUS)
 SIGNS = (1, -1)
 # The kick schedule is cut in time into decks that run side by side, each cut at an unkicked wave
 # that ends every pair of kicks. A deck per tau instead doubled the kicks' CPU and failed the margin
@@ -37,10 +47,18 @@ REFERENCE_EVERY = 4
 MAX_STEP = PERIOD / 200
 # A kick must move its edge by this many times the scatter of the unkicked cycles.
 SHIFT_MARGIN = 5.0
+# At the first and the last tau the shift must have fallen to this share of the largest one, or to
+# within this many times the scatter, where it cannot be told from zero.
+TAIL_LIMIT = 0.10
+TAIL_SCATTER = 2.0
 
 # .noise sweep and the white plus flicker fit
 NOISE_START, NOISE_STOP, NOISE_PER_DECADE = 1e3, 100e9, 10
 FIT_STOP = 10e9
+
+# grid of the detector's bias noise, up to f_in/2
+NYQUIST_LOW = 10e3
+NYQUIST_POINTS = 800
 STAGE = 8
 
 
@@ -59,6 +77,8 @@ class NodeClass:
     loads: tuple = ()
     scale: str = ""
     kicked_as: str = ""
+    taus: tuple = TAUS
+    fraction: float = KICK_FRACTION
 
 
 RX_PINS = {"ckin_p": "ckin_p", "ckin_n": "ckin_n"}
@@ -72,20 +92,24 @@ STAGE_COUNTS = {"line": 16, "rx": 1}
 # The detector's inputs switch together in lock, so a kick on an reaches ck0 through the input
 # inverter and a kick on bn reaches the next cycle's ck0. The receiver's kicks therefore wait until
 # the detector's are done, and bn takes the sensitivity of an, its mirror image.
+# The receiver's nodes are kicked with 10 % of their swing, because they are small and fast and at
+# ff a kick of 5 % moved rxo by only about five times the read-out's scatter.
 CLASSES = (
-    NodeClass("rx_pair_a", "xrx.amp_a", "rx", "rx", "xrx", "amp_a", RX_PINS, {"rx": 1}),
-    NodeClass("rx_pair_b", "xrx.amp_b", "rx", "rx", "xrx", "amp_b", RX_PINS, {"rx": 1}),
+    NodeClass("rx_pair_a", "xrx.amp_a", "rx", "rx", "xrx", "amp_a", RX_PINS, {"rx": 1}, taus=RX_TAUS,
+              fraction=RX_KICK_FRACTION),
+    NodeClass("rx_pair_b", "xrx.amp_b", "rx", "rx", "xrx", "amp_b", RX_PINS, {"rx": 1}, taus=RX_TAUS,
+              fraction=RX_KICK_FRACTION),
     NodeClass("rx_out", "rxo", "rx", "rx", "xrx", "out", {**RX_PINS, "mid_b": "xrx.mid_b"}, {"rx": 1},
-              ("stage",)),
+              ("stage",), taus=RX_TAUS, fraction=RX_KICK_FRACTION),
     NodeClass("stage_mid", f"xline.xs{STAGE}.mid", "stage", "dstage", f"xline.xs{STAGE}", "mid",
-              STAGE_PINS, STAGE_COUNTS),
+              STAGE_PINS, STAGE_COUNTS, taus=STAGE_TAUS),
     NodeClass("stage_out", f"xline.ck{STAGE}", "stage", "dstage", f"xline.xs{STAGE}", "out",
               {"in": STAGE_PINS["in"], "mid": f"xline.xs{STAGE}.mid", "vn": "vn", "vp": "vp"}, STAGE_COUNTS,
-              ("stage", "tapbuf")),
+              ("stage", "tapbuf"), taus=STAGE_TAUS),
     NodeClass("tapbuf_mid", "xline.xtb16.mid", "tapbuf", "tapbuf", "xline.xtb16", "mid",
-              {"in": "ck16", "out": "tap16"}, {"tapbuf": 1}, (), "ck16"),
+              {"in": "ck16", "out": "tap16"}, {"tapbuf": 1}, (), "ck16", taus=TAPBUF_TAUS),
     NodeClass("tapbuf_out", "tap16", "tapbuf", "tapbuf", "xline.xtb16", "out",
-              {"in": "ck16", "mid": "xline.xtb16.mid"}, {"tapbuf": 1}, ("sampler",), "ck16"),
+              {"in": "ck16", "mid": "xline.xtb16.mid"}, {"tapbuf": 1}, ("sampler",), "ck16", taus=TAPBUF_TAUS),
     NodeClass("detector_a", "xpd.an", "detector_a", "pd", "xpd", "an", {"a": "ck0", "b": "ck16"},
               {"detector": 1}, (), "ck0"),
     NodeClass("detector_b", "xpd.bn", "detector_b", "pd", "xpd", "bn", {"a": "ck0", "b": "ck16"},
@@ -365,15 +389,16 @@ def noise_control(deck, output):
 
 # Kicks
 
-def kick_plan(taus=TAUS, signs=SIGNS):
-    """(class, tau, sign) kicks of each group. Every kick comes in both signs, and half their
-    difference cancels what the kick's own time points and the second order add to the shift."""
+def kick_plan(taus=None, signs=SIGNS):
+    """(class, tau, sign) kicks of each group, at each class's own taus unless `taus` is given. Every
+    kick comes in both signs, and half their difference cancels what the kick's own time points and
+    the second order add to the shift."""
     groups = {}
     for node_class in CLASSES:
         if node_class.kicked_as:
             continue
         groups.setdefault(node_class.group, []).extend(
-            (node_class, tau, sign) for tau in taus for sign in signs)
+            (node_class, tau, sign) for tau in (taus or node_class.taus) for sign in signs)
     return groups
 
 
@@ -420,8 +445,8 @@ def split_waves(waves, parts, settle=SETTLE_CYCLES):
     return decks
 
 
-def kick_charge(capacitance, swing):
-    return KICK_FRACTION * capacitance * swing
+def kick_charge(capacitance, swing, fraction=KICK_FRACTION):
+    return fraction * capacitance * swing
 
 
 def kick_deck(workdir, name, header, netlist, point, vdd, timing, charges, waves):
@@ -521,9 +546,10 @@ def read_kick_deck(t, v, timing, waves):
     return shifts, second
 
 
-def merge_kick_decks(decks, charges, taus=TAUS):
-    """h(tau) of every class in s/C from the (shifts, second differences) of every kick deck, and
-    the scatter of each group's read-out, pooled as the RMS of every deck's second differences."""
+def merge_kick_decks(decks, charges, taus=None):
+    """h(tau) of every class in s/C from the (shifts, second differences) of every kick deck, at each
+    class's own taus unless `taus` is given, and the scatter of each group's read-out, pooled as the
+    RMS of every deck's second differences."""
     if not decks:
         raise NoiseError("no kick decks to merge")
     shifts = {}
@@ -544,7 +570,7 @@ def merge_kick_decks(decks, charges, taus=TAUS):
     sensitivity = {}
     for node_class in kicked:
         sensitivity[node_class.name] = {}
-        for tau in taus:
+        for tau in taus or node_class.taus:
             pair = [shifts.pop((node_class.name, tau, sign), None) for sign in (1, -1)]
             if None in pair:
                 raise NoiseError(f"{node_class.name} has no kick pair at tau {tau:g} in any deck")
@@ -564,6 +590,35 @@ def merge_kick_decks(decks, charges, taus=TAUS):
                              f"under {SHIFT_MARGIN:g} times the scatter of the unkicked waves "
                              f"({scatter[node_class.group] * PS:.4f} ps)")
     return sensitivity, scatter
+
+
+def kick_tails(sensitivity, charges, scatter):
+    """Shift at the first and the last tau as shares of the largest, for every kicked class. Fails
+    where either end is above TAIL_LIMIT and clear of the scatter, since h would then be cut off."""
+    tails = {}
+    for node_class in CLASSES:
+        if node_class.kicked_as:
+            continue
+        order = sorted(sensitivity[node_class.name])
+        shifts = np.array([abs(sensitivity[node_class.name][tau]) for tau in order]) * charges[node_class.name]
+        peak = float(shifts.max())
+        if not peak > 0:
+            raise NoiseError(f"{node_class.name}: no kick moved its edge")
+        floor = TAIL_SCATTER * scatter[node_class.group]
+        for end, tau, shift in (("first", order[0], shifts[0]), ("last", order[-1], shifts[-1])):
+            if shift > TAIL_LIMIT * peak and shift > floor:
+                raise NoiseError(f"{node_class.name}: the kick at the {end} tau ({tau:+g}) still moves its edge by "
+                                 f"{shift * PS:.4f} ps, {100 * shift / peak:.0f} % of the largest shift and above "
+                                 f"{TAIL_SCATTER:g} times the scatter ({scatter[node_class.group] * PS:.4f} ps)")
+        tails[node_class.name] = (float(shifts[0] / peak), float(shifts[-1] / peak))
+    return tails
+
+
+def largest_tails(tails):
+    """The largest share at the first tau and the largest at the last, over the classes."""
+    if not tails:
+        raise NoiseError("no kicked class to take the ends of h from")
+    return max(lead for lead, _ in tails.values()), max(tail for _, tail in tails.values())
 
 
 def isf_integrals(taus, h, rise):
@@ -749,13 +804,89 @@ def tap16_spectra(frequency, white, flicker, control, gain, latency, f_in=FREQ):
     return spectra
 
 
-def control_spectrum(frequency, kd, cf, pump, bias):
-    """Open-loop tap-16 delay noise of the control path: pump current integrated on Cf, and the bias
-    cell's noise referred to vctrl, both through Kd."""
-    white, flicker = (pump[0], pump[1])
-    pump_density = (white + flicker / frequency) / (2 * np.pi * frequency * cf) ** 2
-    bias_density = bias[0] + bias[1] / frequency
-    return kd ** 2 * (pump_density + bias_density)
+def spectrum_at(frequency, table):
+    """Density of a .noise table (frequency, density) at `frequency`, interpolated in log-log between
+    the sweep's points. Nothing is extrapolated, so a frequency outside the sweep fails."""
+    table_frequency, table_density = (np.asarray(values, dtype=float) for values in table)
+    frequency = np.asarray(frequency, dtype=float)
+    if table_frequency.ndim != 1 or table_frequency.shape != table_density.shape or table_frequency.size < 2:
+        raise NoiseError("a noise table needs two or more points of frequency and density")
+    if np.any(np.diff(table_frequency) <= 0) or table_frequency[0] <= 0:
+        raise NoiseError("a noise table's frequencies must rise from above zero")
+    if not np.all(np.isfinite(table_density)) or np.any(table_density <= 0):
+        raise NoiseError("a noise table holds a density that is not a positive number")
+    low, high = table_frequency[0] * (1 - 1e-9), table_frequency[-1] * (1 + 1e-9)
+    if frequency.size and (frequency.min() < low or frequency.max() > high):
+        raise NoiseError(f"{frequency.min():.3g} to {frequency.max():.3g} Hz is not inside the noise sweep, "
+                         f"{table_frequency[0]:.3g} to {table_frequency[-1]:.3g} Hz")
+    return np.exp(np.interp(np.log(frequency), np.log(table_frequency), np.log(table_density)))
+
+
+def common_sweep(tables):
+    """Lowest and highest frequency that every .noise table reaches."""
+    tables = list(tables)
+    if not tables:
+        raise NoiseError("no noise tables")
+    return max(float(table[0][0]) for table in tables), min(float(table[0][-1]) for table in tables)
+
+
+def pump_spectrum(frequency, kd, cf, up, down):
+    """Open-loop tap-16 delay noise (s^2/Hz) of the pump: the mean of its noise currents while it
+    sources and while it sinks, integrated on Cf and through Kd. The pump steers its current into
+    vctrl for the whole cycle."""
+    current = (spectrum_at(frequency, up) + spectrum_at(frequency, down)) / 2
+    return kd ** 2 * current / (2 * np.pi * np.asarray(frequency, dtype=float) * cf) ** 2
+
+
+def bias_spectrum(frequency, kd, bias):
+    """Open-loop tap-16 delay noise (s^2/Hz) of the bias cell's noise on vn and vp, referred to vctrl."""
+    return kd ** 2 * spectrum_at(frequency, bias)
+
+
+def control_spectrum(frequency, kd, cf, up, down, bias):
+    return pump_spectrum(frequency, kd, cf, up, down) + bias_spectrum(frequency, kd, bias)
+
+
+def fit_misfit_in_band(table, low=BAND_LOW, high=BAND_HIGH):
+    """The largest factor by which a white plus K/f fit (to FIT_STOP) misses the table in the band,
+    for the log, since the control path uses the table itself."""
+    frequency, density = (np.asarray(values, dtype=float) for values in table)
+    white, flicker, _ = fit_white_flicker(frequency, density)
+    keep = (frequency >= low) & (frequency <= high)
+    if not np.any(keep):
+        raise NoiseError("the noise table has no point in the band")
+    ratio = (white + flicker / frequency[keep]) / density[keep]
+    return float(max(ratio.max(), 1 / ratio.min()))
+
+
+def detector_noise(white_variance, frequency, bias, step, latency, f_in=FREQ):
+    """sigma_e (s), the loop gain g and the bias share of sigma_e^2 (s^2), from the white timing
+    noise at the detector (variance per decision) and the shared bias noise (open-loop density on
+    `frequency`, which must run up to f_in/2).
+
+    The detector sees the bias noise as the loop shapes D, through E(z), and E(z) depends on g and so
+    on sigma_e itself. The two are solved together by iteration, which converges because more noise
+    lowers g and the loop then passes a little more of it.
+    """
+    frequency, bias = np.asarray(frequency, dtype=float), np.asarray(bias, dtype=float)
+    if frequency.size < 2 or frequency.shape != bias.shape or np.any(np.diff(frequency) <= 0):
+        raise NoiseError("the bias noise for sigma_e needs a rising frequency grid")
+    if abs(frequency[-1] / (f_in / 2) - 1) > 1e-6:
+        raise NoiseError(f"the bias noise for sigma_e ends at {frequency[-1]:.4g} Hz, not at f_in/2")
+    if not white_variance > 0 or not step > 0:
+        raise NoiseError(f"white variance {white_variance:.3g} s^2 and pump step {step:.3g} s must be positive")
+    sigma = np.sqrt(white_variance)
+    for _ in range(200):
+        gain = step * np.sqrt(2 / np.pi) / sigma
+        check_stable(gain, latency)
+        shaped = integrate(frequency, bias * np.abs(transfers(frequency, gain, latency, f_in)["control"]) ** 2)
+        updated = np.sqrt(white_variance + shaped)
+        if abs(updated - sigma) <= 1e-9 * updated:
+            gain = step * np.sqrt(2 / np.pi) / updated
+            check_stable(gain, latency)
+            return float(updated), float(gain), float(shaped)
+        sigma = updated
+    raise NoiseError("sigma_e with the bias noise did not converge")
 
 
 def write_csv(path, frequency, spectra):
@@ -809,7 +940,8 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
                 deck, done = noise_runs[node_class.name]
                 cpu += done.result()
                 capacitance = echoed(deck.with_suffix(".log").read_text(), "cnode")
-                charges[node_class.name] = kick_charge(capacitance, timing["swing"][node_class.node])
+                charges[node_class.name] = kick_charge(capacitance, timing["swing"][node_class.node],
+                                                       node_class.fraction)
                 fits[node_class.name] = fit_white_flicker(*read_spectrum(deck.with_suffix(".txt")))
                 white, flicker, misfit = fits[node_class.name]
                 log(f"noise: {node_class.name} ({node_class.node}): {capacitance * 1e15:.2f} fF at its crossing, "
@@ -834,12 +966,14 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
             weights = (0.5 / gains[0], 0.5 / gains[1])
             deck = control_deck(folder, header, netlist, point["vctrl"], vdd, point["band"], weights)
             cpu += pool.submit(run, deck, False).result()
-            control_fits = {name: fit_white_flicker(*read_spectrum(folder / f"noise_control_{name}.txt"))
-                            for name in ("up", "down", "bias")}
-            pump = tuple((control_fits["up"][k] + control_fits["down"][k]) / 2 for k in range(2))
-            log(f"noise: pump into vctrl {pump[0]:.3e} A^2/Hz + {pump[1]:.3e} A^2 / f (mean of up and down); "
-                f"bias referred to vctrl {control_fits['bias'][0]:.3e} V^2/Hz + {control_fits['bias'][1]:.3e} "
-                f"V^2 / f; dvn/dvctrl {gains[0]:.3f}, dvp/dvctrl {gains[1]:.3f}")
+            control_tables = {name: read_spectrum(folder / f"noise_control_{name}.txt")
+                              for name in ("up", "down", "bias")}
+            sweep = common_sweep(control_tables.values())
+            log(f"noise: control path from the simulated spectra, log-log between their points over "
+                f"{sweep[0]:.3g} to {sweep[1]:.3g} Hz; a white + K/f fit would miss the pump up, pump down and "
+                "bias spectra in the band by up to "
+                + ", ".join(f"{fit_misfit_in_band(control_tables[name]):.1f}" for name in ("up", "down", "bias"))
+                + f" times; dvn/dvctrl {gains[0]:.3f}, dvp/dvctrl {gains[1]:.3f}")
 
             decks, kick_cpu = [], 0.0
             for deck, waves, done in kick_runs:
@@ -870,16 +1004,33 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
             + ", ".join(f"{value * charges[node_class.name] * PS:+.4f}" for value in h)
             + f" ps for {charges[node_class.name] * 1e15:.4f} fC")
 
+    tails = kick_tails(sensitivity, charges, scatter)
+    for node_class in CLASSES:
+        if node_class.name in tails:
+            lead, tail = tails[node_class.name]
+            log(f"noise: {node_class.name} kicks at the first and last tau move its edge by {lead * 100:.1f} "
+                f"and {tail * 100:.1f} % of its largest shift")
+
     white, flicker = white_and_flicker(CLASSES, isf, fits)
-    sigma_e = float(np.sqrt(white["line"] + 2 * white["rx"] + white["detector"]))
+    white_detector = white["line"] + 2 * white["rx"] + white["detector"]
     step = point["kd"] * point["icp"] * PERIOD / cf
-    gain = step * np.sqrt(2 / np.pi) / sigma_e
-    check_stable(gain, latency)
+    nyquist = np.logspace(np.log10(NYQUIST_LOW), np.log10(FREQ / 2), NYQUIST_POINTS)
+    bias_open = bias_spectrum(nyquist, point["kd"], control_tables["bias"])
+    sigma_e, gain, bias_variance = detector_noise(white_detector, nyquist, bias_open, step, latency)
+    log(f"noise: sigma_e {sigma_e * PS:.3f} ps from white noise at the detector {np.sqrt(white_detector) * PS:.3f} ps "
+        f"and the shared bias noise {np.sqrt(bias_variance) * PS:.3f} ps rms, shaped by E(z) up to f_in/2")
     frequency = np.logspace(np.log10(BAND_LOW), np.log10(BAND_HIGH), FREQUENCY_POINTS)
-    control = control_spectrum(frequency, point["kd"], cf, pump, control_fits["bias"])
+    control = control_spectrum(frequency, point["kd"], cf, control_tables["up"], control_tables["down"],
+                               control_tables["bias"])
     spectra = tap16_spectra(frequency, white, flicker, control, gain, latency)
     variance = {source: integrate(frequency, spectra[source]) for source in SOURCES}
     total = sum(variance.values())
+    closed = np.abs(transfers(frequency, gain, latency)["control"]) ** 2
+    parts = {"pump": pump_spectrum(frequency, point["kd"], cf, control_tables["up"], control_tables["down"]),
+             "bias": bias_spectrum(frequency, point["kd"], control_tables["bias"])}
+    log("noise: control path at tap 16, 1 to 600 MHz, " + ", ".join(
+        f"{name} {np.sqrt(integrate(frequency, density * closed)) * PS:.3f} ps" for name, density in parts.items())
+        + f" rms, together {np.sqrt(variance['control']) * PS:.3f} ps")
     write_csv(Path(workdir) / "phase_noise.csv", frequency, spectra)
 
     log(f"noise: ESTIMATE from simulated sensitivities and device noise ({label}), not a noise simulation: "
@@ -895,8 +1046,13 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
         f"{np.sqrt(white['tapbuf']) * PS:.3f} ps, detector {np.sqrt(white['detector']) * PS:.3f} ps")
     log(f"noise: pump step {step * PS:.4f} ps, latency {latency}, loop gain {gain:.4f}, sampled-loop "
         f"formula {-np.log(1 - min(gain, 0.999)) * FREQ / (2 * np.pi) / 1e6:.2f} MHz")
+    lead, tail = largest_tails(tails)
     figures = {"jitter_rms_ps": np.sqrt(total) * PS, "sigma_e_ps": sigma_e * PS,
                **{f"jitter_share_{source}_pct": 100 * variance[source] / total for source in SOURCES},
                "noise_loop_gain": gain, "noise_bandwidth_mhz": bandwidth(gain, latency) / 1e6,
-               "noise_kicks": kicks, "noise_scatter_ps": max(scatter.values()) * PS, "noise_cpu_s": cpu}
+               "noise_control_rms_ps": np.sqrt(variance["control"]) * PS,
+               "noise_sigma_e_bias_ps": np.sqrt(bias_variance) * PS,
+               "noise_control_sweep_low_hz": sweep[0], "noise_control_sweep_high_hz": sweep[1],
+               "noise_kicks": kicks, "noise_kick_lead_pct": 100 * lead, "noise_kick_tail_pct": 100 * tail,
+               "noise_scatter_ps": max(scatter.values()) * PS, "noise_cpu_s": cpu}
     return figures, sigma_e

@@ -454,3 +454,235 @@ def test_split_into_too_many_decks_fails():
     waves = noise.schedule(noise.kick_plan())
     with pytest.raises(noise.NoiseError):
         noise.split_waves(waves, 8)
+
+
+# Control path from the simulated spectra
+
+def noise_sweep(start=noise.NOISE_START, stop=noise.NOISE_STOP):
+    decades = np.log10(stop / start)
+    return start * 10 ** (np.arange(int(round(decades * noise.NOISE_PER_DECADE)) + 1) / noise.NOISE_PER_DECADE)
+
+
+def pole_spectrum(frequency, low=4e-16, high=4e-18, pole=300e6):
+    """White above and below a pole: high + (low - high) / (1 + (f/pole)^2)."""
+    return high + (low - high) / (1 + (frequency / pole) ** 2)
+
+
+def pole_integral(f1, f2, low=4e-16, high=4e-18, pole=300e6):
+    return high * (f2 - f1) + (low - high) * pole * (np.arctan(f2 / pole) - np.arctan(f1 / pole))
+
+
+def test_interpolated_pole_spectrum_integrates_to_the_analytic_answer():
+    sweep = noise_sweep()
+    table = (sweep, pole_spectrum(sweep))
+    band = np.logspace(np.log10(noise.BAND_LOW), np.log10(noise.BAND_HIGH), noise.FREQUENCY_POINTS)
+    kd = 0.75e-9
+    expected = kd ** 2 * pole_integral(noise.BAND_LOW, noise.BAND_HIGH)
+    assert noise.integrate(band, noise.bias_spectrum(band, kd, table)) == pytest.approx(expected, rel=0.02)
+
+    # the white plus K/f fit of the same table is out by more than a factor of two in the band
+    white, flicker, misfit = noise.fit_white_flicker(*table)
+    fitted = kd ** 2 * noise.integrate(band, white + flicker / band)
+    assert fitted < expected / 2
+    assert misfit > 0.9
+    assert noise.fit_misfit_in_band(table) > 20
+
+
+def test_fit_misfit_in_band_counts_misses_above_and_below():
+    sweep = noise_sweep()
+    smooth = 2e-23 + 3e-17 / sweep
+    assert noise.fit_misfit_in_band((sweep, smooth)) == pytest.approx(1.0, abs=1e-6)
+    # a fit that undershoots a bump and one that overshoots a notch, both of 20 times
+    band = (sweep > 50e6) & (sweep < 100e6)
+    bump, notch = smooth.copy(), smooth.copy()
+    bump[band] *= 20
+    notch[band] /= 20
+    assert noise.fit_misfit_in_band((sweep, bump)) > 15
+    assert noise.fit_misfit_in_band((sweep, notch)) > 15
+
+
+def test_spectrum_interpolates_in_log_log():
+    table = (np.array([1e6, 1e8]), np.array([1e-20, 1e-24]))
+    # 1/f^2 between the points: a tenth of the frequency span in log is a fifth of the density's
+    assert noise.spectrum_at(1e7, table) == pytest.approx(1e-22, rel=1e-9)
+    assert noise.spectrum_at(np.array([1e6, 1e8]), table) == pytest.approx([1e-20, 1e-24], rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency", [0.9e6, 1.1e8])
+def test_spectrum_outside_the_sweep_fails(frequency):
+    table = (np.array([1e6, 1e7, 1e8]), np.array([1e-20, 1e-22, 1e-24]))
+    with pytest.raises(noise.NoiseError, match="not inside the noise sweep"):
+        noise.spectrum_at(np.array([2e6, frequency]), table)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-22, np.nan])
+def test_spectrum_with_a_bad_density_fails(bad):
+    table = (np.array([1e6, 1e7, 1e8]), np.array([1e-20, bad, 1e-24]))
+    with pytest.raises(noise.NoiseError, match="positive"):
+        noise.spectrum_at(np.array([2e6]), table)
+
+
+def test_noise_sweep_that_stops_short_of_the_band_fails():
+    # the resistor's sweep ends at 100 MHz
+    table = noise.read_spectrum(CASES / "noise_resistor.txt")
+    band = np.logspace(np.log10(noise.BAND_LOW), np.log10(noise.BAND_HIGH), 50)
+    with pytest.raises(noise.NoiseError, match="not inside the noise sweep"):
+        noise.bias_spectrum(band, 1e-9, table)
+
+
+def test_truncated_noise_table_fails(tmp_path):
+    path = tmp_path / "noise_control_bias.txt"
+    path.write_text("\n".join((CASES / "noise_resistor.txt").read_text().splitlines()[:6]) + "\n")
+    with pytest.raises(noise.NoiseError, match="rising frequency sweep"):
+        noise.read_spectrum(path)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_common_sweep_is_the_narrowest(reverse):
+    wide = (np.array([1e2, 1e12]), np.ones(2))
+    short_top = (np.array([1e2, 1e9]), np.ones(2))
+    late_start = (np.array([1e4, 1e12]), np.ones(2))
+    tables = [wide, short_top, late_start]
+    if reverse:
+        tables.reverse()
+    assert noise.common_sweep(tables) == (1e4, 1e9)
+
+
+def test_pump_spectrum_integrates_white_current_on_cf():
+    sweep = noise_sweep()
+    up = (sweep, np.full(sweep.size, 6e-26))
+    down = (sweep, np.full(sweep.size, 2e-26))
+    kd, cf = 0.75e-9, 0.96e-12
+    frequency = np.array([1e6, 1e7, 1e8])
+    expected = kd ** 2 * 4e-26 / (2 * np.pi * frequency * cf) ** 2
+    assert noise.pump_spectrum(frequency, kd, cf, up, down) == pytest.approx(expected, rel=1e-9)
+
+
+def test_control_spectrum_is_the_pump_and_the_bias_together():
+    sweep = noise_sweep()
+    up, down = (sweep, np.full(sweep.size, 6e-26)), (sweep, np.full(sweep.size, 2e-26))
+    bias = (sweep, pole_spectrum(sweep))
+    frequency = np.array([1e6, 1e8])
+    kd, cf = 0.75e-9, 0.96e-12
+    both = noise.control_spectrum(frequency, kd, cf, up, down, bias)
+    assert both == pytest.approx(noise.pump_spectrum(frequency, kd, cf, up, down)
+                                 + kd ** 2 * pole_spectrum(frequency), rel=1e-3)
+    # the pump falls as 1/f^2 on Cf, so at 1 MHz it dominates and at 100 MHz the bias does
+    assert noise.pump_spectrum(frequency, kd, cf, up, down)[0] > both[0] / 2
+    assert noise.pump_spectrum(frequency, kd, cf, up, down)[1] < both[1] / 100
+
+
+# sigma_e with the shared bias noise
+
+def nyquist_grid():
+    return np.logspace(np.log10(noise.NYQUIST_LOW), np.log10(F_IN / 2), noise.NYQUIST_POINTS)
+
+
+def test_sigma_e_without_bias_noise_is_the_white_part():
+    frequency = nyquist_grid()
+    white, step = (0.6e-12) ** 2, 0.036e-12
+    sigma, gain, bias = noise.detector_noise(white, frequency, np.zeros_like(frequency), step, 1)
+    assert sigma == pytest.approx(0.6e-12, rel=1e-9)
+    assert gain == pytest.approx(step * np.sqrt(2 / np.pi) / 0.6e-12, rel=1e-9)
+    assert bias == 0.0
+
+
+def test_sigma_e_matches_the_closed_loop_of_white_bias_noise():
+    # L = 0 and white bias noise of variance b per cycle: E(z) passes b * 2 / (2 - g) to the
+    # detector, and g = step sqrt(2/pi) / sigma_e closes the loop on sigma_e itself
+    frequency = nyquist_grid()
+    white, step, per_cycle = (0.5e-12) ** 2, 0.1e-12, (0.4e-12) ** 2
+    density = np.full(frequency.size, 2 * per_cycle / F_IN)
+    sigma, gain, bias = noise.detector_noise(white, frequency, density, step, 0)
+
+    low, high = np.sqrt(white), 2e-12
+    for _ in range(100):
+        middle = (low + high) / 2
+        g = step * np.sqrt(2 / np.pi) / middle
+        if middle ** 2 - white - per_cycle * 2 / (2 - g) > 0:
+            high = middle
+        else:
+            low = middle
+    assert sigma == pytest.approx(middle, rel=2e-3)
+    assert gain == pytest.approx(step * np.sqrt(2 / np.pi) / middle, rel=2e-3)
+    assert bias == pytest.approx(sigma ** 2 - white, rel=1e-6)
+    # about 0.65 ps, against 0.5 ps without the bias noise
+    assert 0.6e-12 < sigma < 0.7e-12
+
+
+def test_sigma_e_grid_must_reach_half_the_input_frequency():
+    frequency = np.logspace(4, np.log10(F_IN / 4), 100)
+    with pytest.raises(noise.NoiseError, match="f_in/2"):
+        noise.detector_noise(1e-24, frequency, np.zeros_like(frequency), 1e-13, 1)
+
+
+def test_sigma_e_with_a_swapped_pump_step_fails():
+    frequency = nyquist_grid()
+    with pytest.raises(noise.NoiseError):
+        noise.detector_noise(1e-24, frequency, np.zeros_like(frequency), -1e-13, 1)
+
+
+# Ends of h
+
+def kicked_sensitivity(ends, taus=(-1.2, -0.6, 0.0, 0.6, 1.2)):
+    """h of every kicked class with a peak of 1e4 s/C at tau 0 and the given (first, last) shares."""
+    sensitivity = {}
+    for node_class in noise.CLASSES:
+        first, last = ends.get(node_class.name, (0.02, 0.03))
+        values = {tau: 0.5e4 for tau in taus}
+        values[0.0] = 1e4
+        values[taus[0]], values[taus[-1]] = first * 1e4, -last * 1e4
+        sensitivity[node_class.name] = values
+    return sensitivity
+
+
+CHARGES = {node_class.name: 1e-16 for node_class in noise.CLASSES}
+QUIET = {group: 0.01e-15 for group in noise.READOUT}
+
+
+def test_kick_tails_give_both_ends_as_shares_of_the_peak():
+    tails = noise.kick_tails(kicked_sensitivity({"stage_mid": (0.04, 0.08)}), CHARGES, QUIET)
+    assert tails["stage_mid"] == pytest.approx((0.04, 0.08))
+    assert tails["rx_out"] == pytest.approx((0.02, 0.03))
+    assert "detector_b" not in tails
+
+
+@pytest.mark.parametrize("name", ["rx_pair_a", "detector_a"])
+@pytest.mark.parametrize("end", [0, 1])
+def test_kick_tail_above_the_limit_fails(name, end):
+    # the first and the last kicked class, at either end of tau
+    ends = [0.02, 0.03]
+    ends[end] = 0.4
+    with pytest.raises(noise.NoiseError, match=f"{name}.*{'first' if end == 0 else 'last'} tau"):
+        noise.kick_tails(kicked_sensitivity({name: tuple(ends)}), CHARGES, QUIET)
+
+
+def test_kick_tail_within_the_scatter_passes():
+    # 0.4 of a 1 fs shift is 0.4 fs, under twice a scatter of 0.3 fs
+    sensitivity = kicked_sensitivity({"stage_out": (0.02, 0.4)})
+    noisy = dict(QUIET, stage=0.3e-15)
+    charges = dict(CHARGES, stage_out=1e-19)
+    tails = noise.kick_tails(sensitivity, charges, noisy)
+    assert tails["stage_out"][1] == pytest.approx(0.4)
+    with pytest.raises(noise.NoiseError, match="stage_out"):
+        noise.kick_tails(sensitivity, charges, QUIET)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_largest_tails_in_either_order(reverse):
+    tails = {"a": (0.03, 0.09), "b": (0.07, 0.01), "c": (0.05, 0.05)}
+    if reverse:
+        tails = dict(reversed(list(tails.items())))
+    assert noise.largest_tails(tails) == (0.07, 0.09)
+
+
+def test_largest_tails_of_nothing_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.largest_tails({})
+
+
+def test_kick_charge_takes_each_class_share():
+    assert noise.kick_charge(2e-15, 0.7) == pytest.approx(0.05 * 2e-15 * 0.7)
+    shares = {node_class.name: node_class.fraction for node_class in noise.CLASSES}
+    assert shares["rx_out"] == pytest.approx(2 * shares["stage_mid"])
+    assert noise.kick_charge(2e-15, 0.7, shares["rx_pair_a"]) == pytest.approx(0.1 * 2e-15 * 0.7)
