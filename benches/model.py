@@ -208,6 +208,13 @@ def main():
 
     scalars, tables, figures = measure(workdir, header, netlist, vdd, passives)
     print(f"pump_mismatch_pct = {figures['pump_mismatch_pct']:.4g}")
+    points = lock_points(dict(scalars=scalars, **tables))
+    for name, point in zip(("step_min_ps", "step_max_ps"), step_extremes(points)):
+        print(f"{name} = {point['step'] * PS:.4g}")
+        log(f"{name} at band {point['band']}, vctrl {point['vctrl']:.4f} V, {point['freq'] / 1e9:g} GHz, "
+            f"{point['temp']:g} C, pump {point['direction']}: Kd {point['kd'] * 1e9:.3f} ps/mV, Icp "
+            f"{point['icp'] * 1e9:.2f} nA")
+    log(f"{len(points) // 2} lock points over 1.2, 1.5 and 1.8 GHz at -40 and 125 C")
     header_lines = [f"model parameters from the model bench (benches/model.py) at corner {corner}",
                     f"commit {commit}, transistor schematics, vdd {vdd} V, {corner_temp:g} C",
                     "line_d and pump tables at -40 and 125 C, other entries at the corner's temperature"]
@@ -228,7 +235,10 @@ def main():
         log(f"parameters written to {quiet} and {params}")
         return jitter, params
 
-    model_figures(quiet, noisy, workdir, corner_temp)
+    # slowest lock point of each frequency at the corner's temperature, for the bandwidth runs
+    here = lock_points(dict(scalars=scalars, **tables), temps=[corner_temp])
+    lowest = slowest_points(here)
+    model_figures(quiet, noisy, workdir, corner_temp, lowest)
 
     usage_self = resource.getrusage(resource.RUSAGE_SELF)
     usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -249,6 +259,92 @@ WINDOW_POINTS = (0.25, 0.5)
 MODEL_CHECK = re.compile(r"^ERROR: \S*/model/\w+\.sv:\d+: (.+)$", re.M)
 NO_LOCK = {"no lock in": "no lock within the cycle limit before the ramp",
            "dll_ctrl failed": "dll_ctrl raised fail before or during the ramp"}
+
+
+# the usable window lies this far inside the comparators' window at each end
+WINDOW_MARGIN = 0.010
+BANDS = 512
+
+
+def lock_points(params, frequencies=FREQUENCIES, margin=WINDOW_MARGIN, temps=None):
+    """Every lock point that the set allows: each band whose D over the usable window reaches the
+    period, at each temperature of the line table (or at temps, interpolated as the model does),
+    with vctrl where the detector's decisions balance and the pump step there.
+
+    D is piecewise linear in vctrl, as the model reads it, and Kd is the slope of the segment that
+    holds the lock point. The step is Kd * Icp * T / Cf with the pump's up and down currents in turn.
+    """
+    missing = [name for name in ("line_v", "line_t", "line_d", "pump_v", "pump_t", "pump_up", "pump_down")
+               if name not in params]
+    if missing:
+        raise BenchError(f"the set has no {', '.join(missing)}")
+    scalars = params["scalars"]
+    line_v = np.asarray(params["line_v"], dtype=float)
+    line_t = np.asarray(params["line_t"], dtype=float)
+    table = np.asarray(params["line_d"], dtype=float)
+    if table.ndim != 3 or table.shape[:2] != (line_t.size, line_v.size) or table.shape[2] != BANDS:
+        raise BenchError("the line table has the wrong shape")
+    if np.any(table <= 0) or np.any(np.diff(table, axis=1) >= 0):
+        raise BenchError("the line table must be positive and fall with vctrl at every band")
+    low, high = scalars["vlo"] + margin, scalars["vhi"] - margin
+    if not low < high:
+        raise BenchError("the usable window is empty")
+    pump_t = np.asarray(params["pump_t"], dtype=float)
+    pump_v = np.asarray(params["pump_v"], dtype=float)
+    for name in ("pump_up", "pump_down"):
+        if not np.all(np.asarray(params[name], dtype=float) > 0):
+            raise BenchError(f"{name} must be positive")
+    if not scalars["cf"] > 0:
+        raise BenchError("cf must be positive")
+    if temps is not None:
+        table = np.array([[[np.interp(temp, line_t, table[:, i, band]) for band in range(BANDS)]
+                           for i in range(line_v.size)] for temp in temps])
+        line_t = np.asarray(temps, dtype=float)
+
+    # The model's detector reads late when D + tap_offset - T passes pd_offset.
+    offset = scalars["tap_offset"] - scalars["pd_offset"]
+    points = []
+    for j, temp in enumerate(line_t):
+        slow = np.array([np.interp(low, line_v, table[j, :, band]) for band in range(BANDS)]) + offset
+        fast = np.array([np.interp(high, line_v, table[j, :, band]) for band in range(BANDS)]) + offset
+        for freq in frequencies:
+            period = 1 / freq
+            for band in np.nonzero((fast <= period) & (period <= slow))[0]:
+                column = table[j, :, band] + offset
+                i = int(np.clip(np.searchsorted(-column, -period) - 1, 0, line_v.size - 2))
+                kd = -(column[i + 1] - column[i]) / (line_v[i + 1] - line_v[i])
+                vctrl = line_v[i] + (column[i] - period) / kd
+                for name in ("pump_up", "pump_down"):
+                    current = np.array([np.interp(vctrl, pump_v, row) for row in np.asarray(params[name], dtype=float)])
+                    icp = float(np.interp(temp, pump_t, current))
+                    points.append({"band": int(band), "vctrl": float(vctrl), "freq": freq, "temp": float(temp),
+                                   "kd": float(kd), "icp": icp, "direction": name[5:],
+                                   "step": float(kd * icp * period / scalars["cf"])})
+    missing = [freq for freq in frequencies if not any(point["freq"] == freq for point in points)]
+    if missing:
+        raise BenchError(f"no band locks {missing[0] / 1e9:g} GHz inside the usable window")
+    return points
+
+
+def step_extremes(points):
+    """The lock points with the smallest and the largest step."""
+    if not points:
+        raise BenchError("no lock points")
+    steps = [point["step"] for point in points]
+    if not all(np.isfinite(steps)) or min(steps) <= 0:
+        raise BenchError("a lock point's step is not a positive number")
+    return min(points, key=lambda point: point["step"]), max(points, key=lambda point: point["step"])
+
+
+def slowest_points(points, frequencies=FREQUENCIES):
+    """The lock point with the lowest vctrl at each frequency."""
+    lowest = {}
+    for freq in frequencies:
+        here = [point for point in points if point["freq"] == freq]
+        if not here:
+            raise BenchError(f"no lock point at {freq / 1e9:g} GHz")
+        lowest[freq] = min(here, key=lambda point: point["vctrl"])
+    return lowest
 
 
 def model_jobs(corner_temp):
@@ -312,7 +408,24 @@ def lock_cycles(figures):
     return figures["lock_cycles"] if figures["fail"] == 0 else float(LOCK_LIMIT)
 
 
-def model_figures(quiet, noisy, workdir, corner_temp):
+def bandwidth_jobs(corner_temp, lowest, locks):
+    """Bandwidth runs at the slowest lock point of each frequency and at the point where its
+    start-up locked, which need the start-ups' results first."""
+    jobs = []
+    for freq in FREQUENCIES:
+        mhz = round(freq / 1e6)
+        jobs.append((f"bw_{mhz}_lowest", "model_bw_tb", {"freq_hz": freq, "temp_c": corner_temp,
+                                                          "vlock": f"{lowest[freq]['vctrl']:.6f}"}))
+        lock = locks[f"lock_{mhz}"]
+        if lock["fail"] == 0 and np.isfinite(lock["vctrl"]):
+            jobs.append((f"bw_{mhz}_startup", "model_bw_tb", {"freq_hz": freq, "temp_c": corner_temp,
+                                                               "vlock": f"{lock['vctrl']:.6f}"}))
+        else:
+            log(f"bandwidth at {mhz} MHz: no run at the start-up's lock point, since the start-up never locked")
+    return jobs
+
+
+def model_figures(quiet, noisy, workdir, corner_temp, lowest):
     """Model runs: every run but the bandwidth's on the noiseless parameters, started while noisy()
     makes the parameter file with the timing noise, which the bandwidth runs then use."""
     rundir = workdir / "model_runs"
@@ -328,6 +441,11 @@ def model_figures(quiet, noisy, workdir, corner_temp):
         jitter, params = estimate.result()
         futures.update({name: pool.submit(run_model, params, rundir, (name, top, plusargs))
                         for name, top, plusargs in jobs if top == "model_bw_tb"})
+        locks = {name: futures[name].result() for name, _, _ in jobs if name.startswith("lock_")}
+        extra = bandwidth_jobs(corner_temp, lowest, locks)
+        futures.update({name: pool.submit(run_model, params, rundir, (name, top, plusargs))
+                        for name, top, plusargs in extra})
+        jobs += extra
         results = {name: futures[name].result() for name, _, _ in jobs}
     for name, value in jitter.items():
         print(f"{name} = {value:.4g}")
@@ -363,6 +481,8 @@ def model_figures(quiet, noisy, workdir, corner_temp):
             log(f"bandwidth {name}: {bw['bandwidth_mhz']:.2f} MHz at band {bw['band']:.0f}, started at vctrl "
                 f"{bw['vlock']:.4f} V, period modulated by {bw['bw_amplitude_ps']:.2f} ps")
     worst = widest(results)
+    worst_name = next(name for name, figures in results.items() if figures is worst)
+    log(f"widest loop: {worst_name}, band {worst['band']:.0f}, vctrl {worst['vlock']:.4f} V")
     print(f"bandwidth_mhz = {worst['bandwidth_mhz']:.4g}")
     print(f"bw_amplitude_ps = {worst['bw_amplitude_ps']:.4g}")
 

@@ -94,3 +94,113 @@ def test_model_check_counts_as_failed_run(monkeypatch):
         modelrun.ModelError("model run stopped:\nERROR: /tmp/x/main/tb/model_lock_tb.sv:80: bad case")))
     with pytest.raises(modelrun.ModelError):
         model.run_model("p", "d", ("lock_1200", "model_lock_tb", {}))
+
+
+# Lock points and steps
+
+import numpy as np  # noqa: E402
+
+STEP_CF = 1e-12
+KD = 1e-9   # 1 ps/mV everywhere in the table
+TAP_OFFSET, PD_OFFSET = 2e-12, 0.5e-12
+
+
+def step_set(base=lambda b: 500e-12 + 0.5e-12 * b, up=(100e-9, 120e-9), down=(80e-9, 60e-9)):
+    """D = D0(b) - KD (v - 0.45), straight in vctrl; pump currents flat in vctrl, one per temperature."""
+    line_v = np.array([0.30, 0.40, 0.50, 0.60])
+    bands = np.arange(512)
+    line_d = np.array([[base(bands) - KD * (v - 0.45) for v in line_v]] * 2)
+    return {"scalars": {"vlo": 0.32, "vhi": 0.58, "cf": STEP_CF, "tap_offset": TAP_OFFSET, "pd_offset": PD_OFFSET},
+            "line_v": line_v, "line_t": [-40.0, 125.0], "line_d": line_d, "pump_v": [0.3, 0.6],
+            "pump_t": [-40.0, 125.0], "pump_up": [[up[0]] * 2, [up[1]] * 2],
+            "pump_down": [[down[0]] * 2, [down[1]] * 2]}
+
+
+def test_steps_known_answer():
+    points = model.lock_points(step_set())
+    smallest, largest = model.step_extremes(points)
+    # the step grows as T, and the largest current is up at 125 C, the smallest down at 125 C
+    assert largest["step"] == pytest.approx(KD * 120e-9 / 1.2e9 / STEP_CF, rel=1e-9)
+    assert (largest["freq"], largest["temp"], largest["direction"]) == (1.2e9, 125.0, "up")
+    assert smallest["step"] == pytest.approx(KD * 60e-9 / 1.8e9 / STEP_CF, rel=1e-9)
+    assert (smallest["freq"], smallest["temp"], smallest["direction"]) == (1.8e9, 125.0, "down")
+    assert all(point["kd"] == pytest.approx(KD, rel=1e-9) for point in points)
+    # band 300 at 1.5 GHz: 650 ps - KD (v - 0.45) + 2 ps - 0.5 ps = 666.67 ps
+    point = next(p for p in points if p["band"] == 300 and p["freq"] == 1.5e9)
+    assert point["vctrl"] == pytest.approx(0.45 + (650e-12 + 1.5e-12 - 1 / 1.5e9) / KD, abs=1e-7)
+
+
+def test_steps_worst_in_both_orders():
+    forward = model.step_extremes(model.lock_points(step_set(up=(120e-9, 100e-9), down=(60e-9, 80e-9))))
+    assert (forward[0]["temp"], forward[1]["temp"]) == (-40.0, -40.0)
+    backward = model.step_extremes(model.lock_points(step_set(), frequencies=(1.8e9, 1.5e9, 1.2e9)))
+    assert (backward[0]["freq"], backward[1]["freq"]) == (1.8e9, 1.2e9)
+    points = model.lock_points(step_set())
+    assert model.step_extremes(points[::-1])[1]["step"] == model.step_extremes(points)[1]["step"]
+
+
+def test_usable_window_bounds_the_bands():
+    points = model.lock_points(step_set())
+    for point in points:
+        assert 0.33 - 1e-9 <= point["vctrl"] <= 0.57 + 1e-9
+    bands = {p["band"] for p in points if p["freq"] == 1.5e9 and p["temp"] == -40.0}
+    # D + 1.5 ps over the usable window: D0 + 121.5 ps down to D0 - 118.5 ps
+    period = 1 / 1.5e9
+    expected = {b for b in range(512) if 500e-12 + 0.5e-12 * b - 118.5e-12 <= period <= 500e-12 + 0.5e-12 * b + 121.5e-12}
+    assert bands == expected
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slowest_points_in_both_orders(reverse):
+    points = model.lock_points(step_set(), temps=[25.0])
+    if reverse:
+        points = points[::-1]
+    lowest = model.slowest_points(points)
+    # at 1.5 GHz the first band whose D reaches T at vlo + 10 mV is 91 (D0 545.5 ps)
+    assert lowest[1.5e9]["band"] == 91
+    assert lowest[1.5e9]["vctrl"] == pytest.approx(0.45 + (545.5e-12 + 1.5e-12 - 1 / 1.5e9) / KD, abs=1e-7)
+    assert set(lowest) == set(model.FREQUENCIES)
+
+
+@pytest.mark.parametrize("change", ["short line", "rising line", "negative current", "no pump table", "no filter"])
+def test_steps_bad_set_fails(change):
+    params = step_set()
+    if change == "short line":
+        params = step_set(base=lambda b: np.full(b.shape, 300e-12))
+    if change == "rising line":
+        params["line_d"] = params["line_d"][:, ::-1, :]
+    if change == "negative current":
+        params = step_set(down=(-80e-9, 60e-9))
+    if change == "no pump table":
+        del params["pump_down"]
+    if change == "no filter":
+        params["scalars"]["cf"] = 0.0
+    with pytest.raises(model.BenchError):
+        model.step_extremes(model.lock_points(params))
+
+
+def test_lock_points_at_the_corner_temperature():
+    params = step_set()
+    params["line_d"][1] += 10e-12
+    points = model.lock_points(params, frequencies=(1.5e9,), temps=[42.5])
+    assert {point["temp"] for point in points} == {42.5}
+    point = next(p for p in points if p["band"] == 300)
+    # halfway in temperature: D0 = 650 ps + 5 ps
+    assert point["vctrl"] == pytest.approx(0.45 + (655e-12 + 1.5e-12 - 1 / 1.5e9) / KD, abs=1e-7)
+    # the currents interpolate to the same temperature: 110 nA up
+    up = next(p for p in points if p["band"] == 300 and p["direction"] == "up")
+    assert up["icp"] == pytest.approx(100e-9 + 20e-9 * (42.5 + 40) / 165, rel=1e-9)
+
+
+def test_bandwidth_jobs_at_the_slowest_and_the_startup_points():
+    lowest = {freq: {"vctrl": 0.33 + freq / 1e12} for freq in model.FREQUENCIES}
+    locks = {"lock_1200": {"fail": 0, "vctrl": 0.51}, "lock_1500": {"fail": 1, "vctrl": float("nan")},
+             "lock_1800": {"fail": 0, "vctrl": 0.55}}
+    jobs = {name: plusargs for name, top, plusargs in model.bandwidth_jobs(25.0, lowest, locks)}
+    assert sorted(jobs) == ["bw_1200_lowest", "bw_1200_startup", "bw_1500_lowest", "bw_1800_lowest",
+                            "bw_1800_startup"]
+    assert jobs["bw_1500_lowest"]["vlock"] == "0.331500"
+    assert jobs["bw_1800_startup"]["vlock"] == "0.550000"
+    assert jobs["bw_1200_startup"]["temp_c"] == 25.0
+    with pytest.raises(KeyError):
+        model.bandwidth_jobs(25.0, lowest, {"lock_1200": locks["lock_1200"]})
