@@ -56,18 +56,23 @@ gives the same figures for a user of the IP, with the ports and the register map
 | model_match (1 ps period step) | at most 20 % | 4.5 % | 5.6 % | 16.7 % | transistors against the model, loop bench, CI run | met |
 | power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 0.937 mW | 0.663 mW | 1.315 mW | transistors, power bench; tt in the CI run, ss and ff from `signoff sim` at 0b2cf4a | met |
 | spacing (row at ss), 30 seeds | at most 2 ps rms | | 1.83 ps | | transistors, mismatch bench, CI run | met |
-| jitter (row at ss), 1 to 600 MHz | at most 1.5 ps rms | 0.370 ps | 0.518 ps | 0.264 ps | model, estimate from simulated sensitivities and device noise, model bench, CI run | met |
+| jitter (row at ss), 1 to 600 MHz | at most 1.5 ps rms | 0.370 ps (earlier method) | 0.621 ps | 0.264 ps (earlier method) | model, estimate from simulated sensitivities and device noise, model bench; ss at 005429c, tt and ff in the CI run | met |
 | lock_time at 1.2 GHz | at most 4,000 cycles | 985 | 673 | 2,553 | model, model bench, CI run | met |
 | ramp_lock, six 165 C ramps | 0 drops | 0 | 0 | 0 | model, model bench, CI run | met |
 | ramp_tap16 | at most 10 ps | 2.77 ps | 5.78 ps | 1.58 ps | model, model bench, CI run | met |
-| bandwidth, worst of 1.2, 1.5, 1.8 GHz, detector noise from the estimate | at most 50 MHz | 43.7 MHz | 23.7 MHz | 171.3 MHz | model, model bench, CI run | missed at ff, pending |
+| bandwidth, worst of 1.2, 1.5, 1.8 GHz, detector noise from the estimate | at most 50 MHz | 43.7 MHz (earlier method) | 12.2 MHz | 171.3 MHz (earlier method) | model, model bench; ss at 005429c, tt and ff in the CI run | missed at ff, pending |
 | supply_jitter (stretch), 10 mV at 1 to 499 MHz | at most 8 ps pp | 23.9 ps | 20.0 ps | 24.8 ps | model, noiseless, sensitivities from transistors, model bench, CI run | missed, gates nothing |
 | logic_bench (failed checks) | 0 | 0 of 27 cases | | | model with dll_ctrl, logic bench, CI run | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | dll_ctrl in Icarus, logic bench, CI run | met |
 | logic_setup, logic_hold, logic_drc | | | | | flow not built | pending |
 
 The mean phase error and dither at tt and ff, and power at ss and ff, are printed for the datasheet;
-the specification binds them at one corner. The three planted faults of signoff/dll.toml were caught
+the specification binds them at one corner. The jitter estimate and the bandwidth runs have changed
+since the CI run (the control path from the simulated spectra, the bias noise in sigma_e, wider
+kicks, four lock points a frequency). Their ss figures come from the model bench at ss on commit
+005429c (`signoff sim signoff/dll.toml model --corner ss`), and their tt and ff figures are still
+those of the CI run with the earlier method. The model bench was not run at tt and ff on the new
+method. The three planted faults of signoff/dll.toml were caught
 in the CI run: the restart pulse through a two-flop synchroniser fails logic_bench (589 failed
 checks), the high window comparator with its inputs swapped fails lock_time (8,000 cycles at ss,
 the model's limit, and at least 4,457 at every corner), and tap buffers drawn with one-fin inputs
@@ -115,8 +120,11 @@ lock point, and the larger of the two differences sets the figure.
 
 The model bench (benches/model.py) measures the analog blocks on transistors at the corner, writes
 the model's parameter file from them, and runs the model with dll_ctrl. Every figure in this table is
-from the model, in the CI run. Start-up, the ramps and the supply runs are noiseless. The bandwidth
-runs carry the detector's timing noise from the jitter estimate.
+from the model. The tt and ff columns come from the CI run, and the ss column from the model bench
+at ss on commit 005429c, with the jitter estimate and the bandwidth runs of the method below. The
+start-up, ramp and supply figures at ss are the same in both runs. Start-up, the ramps and the
+supply runs are noiseless. The bandwidth runs carry the detector's timing noise from the jitter
+estimate.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -126,11 +134,12 @@ runs carry the detector's timing noise from the jitter estimate.
 | Lock drops in the six 165 °C ramps (1.2, 1.5, 1.8 GHz, rising and falling) | 0 | 0 | 0 | 0 |
 | Largest tap-16 excursion in the ramps | 2.77 ps | 5.78 ps | 1.58 ps | 10 ps |
 | Band changes in the rising ramps at 1.2 / 1.5 / 1.8 GHz | 74 / 61 / 59 | 50 / 49 / 48 | 5 / 0 / 89 | |
-| Timing noise at the detector, sigma_e (estimate) | 0.436 ps | 0.651 ps | 0.328 ps | |
-| Bandwidth, worst of 1.2, 1.5, 1.8 GHz and two lock points | 43.7 MHz | 23.7 MHz | 171.3 MHz | 50 MHz |
+| Timing noise at the detector, sigma_e (estimate) | 0.436 ps (earlier method) | 0.745 ps | 0.328 ps (earlier method) | |
+| Bandwidth, worst of 1.2, 1.5, 1.8 GHz and the lock points below | 43.7 MHz (two points) | 12.2 MHz (four points, worst where the 1.2 GHz start-up locked) | 171.3 MHz (two points) | 50 MHz |
+| Pump step Kd·Icp·T/Cf over every usable lock point at 1.2, 1.5, 1.8 GHz, -40 and 125 °C | | 0.0062 to 0.124 ps | | |
 | Detector window, decision delay | 0.536T to 1.539T, 109 ps | 0.555T to 1.548T, 166 ps | 0.527T to 1.530T, 74 ps | |
 | Pump up/down mismatch, worst over vlo to vhi at -40 and 125 °C | 1.2 % | 3.9 % | 0.5 % | 2 % (plan) |
-| CPU of the model bench, jitter estimate included | 1,197 s | 1,178 s | 1,174 s | |
+| CPU of the model bench, jitter estimate included | 1,197 s | 1,524 s | 1,174 s | |
 
 Start-up is slowest at ff, where the crossing lies on the slow preset level, so the fast and middle
 passes run to their end first. The falling ramps change no band at any corner, because every start-up
@@ -138,9 +147,14 @@ locks with vctrl near the top of the window and a cooling line only needs less c
 
 The bandwidth runs hold the band at a lock point and modulate the input period by 0.25 ps, which
 stays small against the detector's own timing noise, so the bang-bang detector acts as a linear
-gain of delta·sqrt(2/π)/sigma_e. Each frequency runs at two lock points, a quarter of the way up the
-usable window and its middle, because the pump step is largest in the lower half. The window's slow
-end itself was run too, at commit 2f23edd, and was never the worst point (at most 42.6 MHz at ff).
+gain of delta·sqrt(2/π)/sigma_e. Each frequency runs at four lock points: a quarter of the way up
+the usable window, its middle, the lowest vctrl at which any band locks at the corner's temperature,
+and the point where the model's start-up locked. The CI run had only the first two. At ss the widest
+loop is now at 1.2 GHz where the start-up locked (band 227, vctrl 0.5428 V), and the lowest points
+gave 5.3 to 8.1 MHz. The bench also prints the smallest and the largest pump step over every band
+that can lock at 1.2, 1.5 and 1.8 GHz inside the usable window at -40 and 125 °C (`step_min_ps`,
+`step_max_ps`). At ss they are 0.0062 ps (band 11, 1.5 GHz, -40 °C, sourcing) and 0.124 ps (band 201,
+1.2 GHz, -40 °C, sinking), a spread of 20 times at one corner.
 The row is missed at ff, where sigma_e is smallest and at 1.2 GHz the line must lock low in the
 window, where Kd is steep (band 511 is too fast at vpm). Neither a larger Cf nor a narrower window
 fixes it without breaking loss-of-lock detection or settling at the smallest steps, which a fresh
@@ -171,21 +185,31 @@ table, and the CI run).
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random
 jitter is an estimate from simulated sensitivities and device noise, made by benches/noise.py inside
-the model bench at the corner and 1.5 GHz. Two transients, one schedule cut in time, with 64 small
-charge kicks (in plus and minus pairs, 5 % of each node's charge swing) gives the impulse sensitivity of the receiver, one
-line stage (standing for all 16), tap buffer 16 and the detector's inputs. `.noise` at each node's
-crossing bias gives its white and flicker current noise, and the pump and bias give the control
-path's. The line, control and receiver shares are shaped by the loop's linearised transfer from the
-model's own parameters, and the total is integrated from 1 MHz to 600 MHz. The figures are from the
-CI run.
+the model bench at the corner and 1.5 GHz. Two transients, one schedule cut in time, with 90 small
+charge kicks (in plus and minus pairs, 5 % of each node's charge swing and 10 % on the receiver's
+small nodes) give the impulse sensitivity of the receiver, one line stage (standing for all 16), tap
+buffer 16 and the detector's inputs. The kicks reach out until the sensitivity has fallen to a tenth
+of its peak at both ends, and the estimate stops if it has not. `.noise` at each node's crossing
+bias gives its white and flicker current noise. The control path (the pump's current noise into
+vctrl and the bias cell's noise on vn and vp) is taken from the simulated spectra themselves,
+interpolated between the sweep's points, because a white plus flicker fit missed the bias noise by
+up to 43 times in the band at ss (doc/failures/noise-control-path-fit.md). The line, control and
+receiver shares are shaped by the loop's linearised transfer from the model's own parameters, and
+the total is integrated from 1 MHz to 600 MHz. The detector's timing noise sigma_e, which the
+bandwidth runs use, carries the shared bias noise as the loop shapes it.
 
-| Figure | tt | ss | ff | Limit |
+The ss column comes from the model bench at ss on commit 005429c. The tt and ff columns come from
+the CI run, which fitted the control path with white plus K/f, left the bias noise out of sigma_e
+and kicked over a narrower span, so they are lower than the present method would give.
+
+| Figure | tt (earlier method) | ss | ff (earlier method) | Limit |
 |---|---|---|---|---|
-| Added jitter at tap 16, rms, 1 to 600 MHz (estimate) | 0.370 ps | 0.518 ps | 0.264 ps | 1.5 ps (row at ss) |
-| Share of the line / receiver / tap buffer / detector / control path | 70 / 11 / 14 / 2 / 3 % | 70 / 14 / 13 / 1 / 2 % | 65 / 11 / 11 / 9 / 4 % | |
+| Added jitter at tap 16, rms, 1 to 600 MHz (estimate) | 0.370 ps | 0.621 ps | 0.264 ps | 1.5 ps (row at ss) |
+| Timing noise at the detector, sigma_e (estimate), and its bias part | 0.436 ps | 0.745 ps, 0.375 ps | 0.328 ps | |
+| Share of the line / receiver / tap buffer / detector / control path | 70 / 11 / 14 / 2 / 3 % | 49 / 10 / 8 / 0.4 / 32 % | 65 / 11 / 11 / 9 / 4 % | |
 
-The line's flicker and white noise dominate at every corner. The kit's models do give flicker
-noise, and every node class has it.
+At ss the line's flicker and white noise and the bias noise on vn and vp, which every stage shares,
+set most of the jitter. The kit's models do give flicker noise, and every node class has it.
 
 ![Phase noise by source at ss (estimate)](doc/plots/phase_noise_ss.png)
 
@@ -330,7 +354,8 @@ Every figure not met yet, and every row of the specification that is not built y
 
 The plots are generated by scripts/plots.py from the CSV files that the loop, line and model benches
 write. The lock transient and the tuning curves come from the loop and line runs at tt named in their
-titles; the start-up plot comes from the model bench at tt in the CI run.
+titles. The start-up plot comes from the model bench at tt in the CI run, and the phase noise plot
+from the model bench at ss on commit 005429c.
 
 ## How the closed loop is checked
 

@@ -146,15 +146,29 @@ uncertainty is under 0.1, and it is left out (with a comment line in the output)
 more than max_point_cycles. The -3 dB point is interpolated in log frequency between measured points,
 searching down from 300 MHz, and the run fails when no pair of measured points brackets it.
 
-vlock is the usable window's slow end (vlo + 10 mV) plus window_point times the usable window, and
-the model bench runs 0.25 and 0.5 at each frequency, because the pump step is largest in the lower
-half of the window. A run at 0 as well (commit 2f23edd) never gave the worst point at any corner. The runs use the parameter file with the detector's timing noise from the
-jitter estimate, so the detector acts as a gain of delta·sqrt(2/π)/sigma_e. A fixed period amplitude
+vlock is the usable window's slow end (vlo + 10 mV) plus window_point times the usable window, or
+given outright. The model bench runs each frequency at four lock points: window_point 0.25 and 0.5,
+the lowest vctrl at which any band reaches D = T inside the usable window at the corner's
+temperature, and the vctrl where the model's start-up at that frequency locked (left out, with a
+line in the log, when the start-up never locked). The last two wait for the start-up runs and the
+line table, and the bench logs which run gave the widest loop. The runs use the parameter file with
+the detector's timing noise from the jitter estimate, so the detector acts as a gain of
+delta·sqrt(2/π)/sigma_e. A fixed period amplitude
 keeps the error that the detector sees below sigma_e at every modulation frequency. With a fixed phase
 amplitude of 1 ps instead, the points under 20 MHz were buried in the loop's own wander and the run
 found no crossing (doc/failures/model-bw-timing-noise.md). On the ss file of that run, 0.1 ps instead
 of 0.25 ps moved the -3 dB point at 1.5 GHz from 5.4 to 7.0 MHz, so the figure is close to the
 small-signal one.
+
+The lock points come from the parameter file alone (`lock_points` in benches/model.py). A band can
+lock at a frequency when its D over the usable window, read as the model reads it (piecewise linear
+in vctrl, linear in temperature), reaches T. The lock point is the vctrl where
+D + tap_offset - pd_offset = T, which is where the model's detector reads late and early alike, and
+Kd is the slope of the table segment that holds it. Over every such point at 1.2, 1.5 and 1.8 GHz,
+at -40 and 125 °C and with the sourcing and sinking currents in turn, the bench prints the smallest
+and the largest pump step Kd·Icp·T/Cf as `step_min_ps` and `step_max_ps`, and logs where each lies.
+At ss (commit 005429c) the 889 lock points give 0.0062 ps (band 11, 1.5 GHz, -40 °C, Kd 5.0 ps/mV,
+Icp 1.8 nA) to 0.124 ps (band 201, 1.2 GHz, -40 °C, Kd 14.0 ps/mV, Icp 10.2 nA).
 
 The supply bench locks the way the bandwidth bench does: the band whose D at vlock lies nearest T,
 vctrl set to vlock, and 4096 cycles with the pump on. It then applies a sinusoidal ripple of 10 mV
@@ -247,7 +261,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 jitter of tap 16 is an estimate built from simulated impulse sensitivities and device noise
 (benches/noise.py). The model bench runs it after its block measurements, at the corner and
 1.5 GHz, at the band and vctrl where its own line table gives D = T. The same estimate gives σe,
-the white timing noise that the detector sees once per decision, which the bench writes into
+the timing noise that the detector sees once per decision, which the bench writes into
 `timing_noise_rms` before the bandwidth runs. Every deck of the estimate runs in the run folder's
 noise/ subfolder. After the timing run, the .noise, gain and control decks and the two kick decks
 run side by side on a pool.
@@ -256,13 +270,29 @@ The circuit that carries the edge is simulated alone: receiver, line with its bi
 vctrl, tap buffers and the detector, with the pump off. A five-cycle timing run gives the crossing
 and the 20-80 % time of every kicked node, and the voltages of its cell at that moment. A second
 transient then carries the kicks, each a 2 ps triangular current pulse of 5 % of the node's charge
-swing, placed at τ = -1.2, -0.6, 0 and +0.6 times a time scale from the crossing. The time scale is
-the node's own 20-80 % time, or that of the line node in front of it for the tap buffer and the
-detector, whose fast nodes stay sensitive for as long as the slow edge that drives them. Each kick
-is applied once with each sign, and half the difference of the two shifts gives h(τ). That cancels
-the second order and most of what the kick's own time points add, which was as large as the shift
-itself for the small receiver nodes when only one sign was used
-(doc/failures/noise-single-sign-kicks.md).
+swing, placed at τ times a time scale from the crossing. The receiver's small, fast nodes get 10 %
+of their swing, because at ff 5 % moved rxo by only about five times the read-out's scatter. The
+time scale is the node's own 20-80 % time, or that of the line node in
+front of it for the tap buffer and the detector, whose fast nodes stay sensitive for as long as the
+slow edge that drives them. Each kick is applied once with each sign, and half the difference of
+the two shifts gives h(τ). That cancels the second order and most of what the kick's own time
+points add, which was as large as the shift itself for the small receiver nodes when only one sign
+was used (doc/failures/noise-single-sign-kicks.md).
+
+The kicks reach out until h has fallen off at both ends.
+
+| Class | τ | Why |
+|---|---|---|
+| receiver | -1.8 to +1.8 in steps of 0.9 | a third of the peak at -1.2 and half at +0.6; h is broad, and steps of 0.6 change its white variance by under 3 % |
+| line stage | -2.4 to +1.8 in steps of 0.6 | the mid node keeps 11 % of its peak at -1.8; h peaks sharply |
+| tap buffer 16 | -1.8 to +0.6 in steps of 0.6 | tap16 read up to 15 % of its peak at -1.2 |
+| detector | -1.2 to +0.6 in steps of 0.6 | |
+
+The receiver's group waits for the detector's and sets the schedule's length, which is why it has
+the coarser steps (doc/failures/noise-control-path-fit.md). The estimate stops when the shift at
+the first or the last τ of a class is still above 10 % of its largest shift, unless it is within
+twice the scatter, where it cannot be told from zero. `noise_kick_lead_pct` and
+`noise_kick_tail_pct` give the largest share at each end.
 
 One kick of each group shares a cycle, since each group's shift is read between two edges that no
 other group's kick reaches, and every fourth cycle is left unkicked. The detector's inputs switch
@@ -270,11 +300,11 @@ together in lock, so its kicks reach ck0, and the receiver's kicks only start on
 are done (doc/failures/noise-detector-kick-coupling.md). The unkicked cycles give the reference,
 interpolated between neighbours because the line drifts by a few tenths of a ps over the run, and
 the scatter, from their second differences. The estimate stops with an error when no kick of a class
-moves its edge by five times that scatter. With 4 values of τ the schedule has 64 kicks in 44 cycles
-after 5 settling cycles. It is cut in two at the unkicked cycle 29, where every group has finished
-its pairs, and each half runs as a deck of its own with its own 5 settling cycles (30 and 25 cycles),
-so the two run side by side. The scatter is pooled over both decks. Cut per τ instead, each deck had
-only four unkicked cycles and the check failed at ff (doc/failures/noise-kick-decks-per-tau-scatter.md).
+moves its edge by five times that scatter. The schedule has 90 kicks in 52 cycles after 5 settling
+cycles. It is cut in two at the unkicked cycle 29, where every group has finished its pairs, and
+each half runs as a deck of its own with its own 5 settling cycles (30 and 33 cycles), so the two
+run side by side. The scatter is pooled over both decks. Cut per τ instead, each deck had only four
+unkicked cycles and the check failed at ff (doc/failures/noise-kick-decks-per-tau-scatter.md).
 
 | Class | Node | Shift read as | Time scale | Counted in |
 |---|---|---|---|---|
@@ -299,10 +329,17 @@ with each sample of h standing for the interval halfway to its neighbours. A whi
 sequence of variance σ² has the one-sided density 2σ²/f_in up to f_in/2.
 
 The control path is the pump's noise current into vctrl (the mean of its up and down states),
-integrated on Cf, and the bias cell's noise on vn and vp with vctrl held. The rising edge's delay
-is split evenly between the falling mid node (vn) and the rising out node (vp) of each stage, so
-vn and vp are referred to vctrl through half of their gains from vctrl, and both reach tap 16 through
-Kd, taken across the two line-table segments around the lock point.
+integrated on Cf for the whole cycle, and the bias cell's noise on vn and vp with vctrl held. The
+rising edge's delay is split evenly between the falling mid node (vn) and the rising out node (vp)
+of each stage, so vn and vp are referred to vctrl through half of their gains from vctrl, and both
+reach tap 16 through Kd, taken across the two line-table segments around the lock point. Both are
+taken from the .noise spectra themselves, interpolated in log-log between the sweep's points (10 a
+decade), and a frequency outside the sweep stops the estimate. A white plus K/f fit does not
+describe them. The bias noise is nearly flat from 10 to 200 MHz and halves near 600 MHz, and at ss
+such a fit missed it by 4 times at 10 MHz and up to 43 times near 400 MHz
+(doc/failures/noise-control-path-fit.md). The log gives the factor by which a fit would miss each
+spectrum in the band, and `noise_control_sweep_low_hz` and `noise_control_sweep_high_hz` give the
+span that the interpolation covers.
 
 The loop shapes each source as the model's own equations do. With x the white noise at the
 detector and w the control path's drift per cycle, e[n] = D[n] + x[n] and D[n+1] = D[n] - g·e[n-L]
@@ -317,54 +354,61 @@ r[n] - r[n+1], and tap buffer 16 is outside the loop.
 | detector | E(z) - 1 |
 | tap buffer 16 | 1 |
 
-σe is the square root of line + 2 × receiver + detector, white parts only. The total density is
-integrated from 1 to 600 MHz for `jitter_rms_ps`, and the bench also prints `sigma_e_ps`, each
-source's share of the variance (`jitter_share_SOURCE_pct`), the loop gain g
-(`noise_loop_gain`), the -3 dB frequency of the linearised closed loop (`noise_bandwidth_mhz`), the
-number of kicks and the largest reference scatter. phase_noise.csv in the run folder holds the
-density by source, and `scripts/plots.py --noise RUN_FOLDER` draws it as phase noise.
+σe² is line + 2 × receiver + detector, white parts only, plus the shared bias noise as the detector
+sees it, which is its open-loop density through |E|² integrated up to f_in/2, the Nyquist frequency
+of the decisions. E depends on g and so on σe itself, and the two are solved together by iteration.
+The bias part is printed as `noise_sigma_e_bias_ps`. The pump's part and the flicker parts are left
+out of σe, because the loop follows them and what is left lies near the loop's bandwidth. The total
+density is integrated from 1 to 600 MHz for `jitter_rms_ps`, and the bench also prints `sigma_e_ps`,
+each source's share of the variance (`jitter_share_SOURCE_pct`), the control path's rms at tap 16
+(`noise_control_rms_ps`), the loop gain g (`noise_loop_gain`), the -3 dB frequency of the linearised
+closed loop (`noise_bandwidth_mhz`), the number of kicks and the largest reference scatter.
+phase_noise.csv in the run folder holds the density by source, and `scripts/plots.py --noise
+RUN_FOLDER` draws it as phase noise.
 
 The estimate leaves some things out. The device noise is taken at the bias of the crossing, so its
 cyclostationary shape is carried by h alone. One stage stands for all sixteen, and only tap buffer 16
 is kicked. The receiver's latch nodes (inv_a, inv_b, mid_a and mid_b) are not kicked, so the
 receiver's figure misses their part. The even split of Kd between vn and vp is assumed, not measured.
+The bias noise is taken to move every stage at once, while an edge really crosses the sixteen
+stages over one period and so averages it. That averaging would lower the bias share at tap 16 by
+about 7 % at ss. Bias noise above f_in/2 is not folded into σe.
 
 ### Results
 
 Each column is one run of `signoff sim signoff/dll.toml model --corner X` on the schematic
-transistors, at the commit named. The bench stopped after the estimate at both corners, in the
-bandwidth runs (below), so signoff recorded no model row there, the jitter row included.
+transistors, at the commit named. The ss column is the method above. The ff column is the earlier
+method, which fitted the control path with white plus K/f, left the bias noise out of σe and kicked
+every class from -1.2 to +0.6. That run stopped after the estimate, in the bandwidth runs of the time
+(doc/failures/model-bw-timing-noise.md), so signoff recorded no model row there.
 
-| Figure | ss (commit 834fd3d) | ff (commit 42354da, a failure note edited beside it) |
+| Figure | ss (commit 005429c) | ff (commit 42354da, earlier method) |
 |---|---|---|
-| `jitter_rms_ps`, 1 to 600 MHz (the specification's limit is 1.5 ps at ss) | 0.518 ps | 0.262 ps |
-| `sigma_e_ps` | 0.651 ps | 0.326 ps |
-| Share of the variance: line, receiver, tap buffer 16, detector, control path | 70.2, 14.5, 12.7, 0.9, 1.8 % | 66.0, 10.2, 11.1, 8.7, 4.0 % |
-| White rms per edge: line (S8 × 16), receiver with S0, tap buffer 16, detector | 0.476, 0.218, 0.206, 0.320 ps | 0.216, 0.088, 0.098, 0.209 ps |
+| `jitter_rms_ps`, 1 to 600 MHz (the specification's limit is 1.5 ps at ss) | 0.621 ps | 0.262 ps |
+| `sigma_e_ps`, and its bias part `noise_sigma_e_bias_ps` | 0.745 ps, 0.375 ps | 0.326 ps, none |
+| Share of the variance: line, receiver, tap buffer 16, detector, control path | 49.2, 10.2, 8.3, 0.4, 31.8 % | 66.0, 10.2, 11.1, 8.7, 4.0 % |
+| Control path at tap 16, rms: pump, bias, together | 0.018, 0.350, 0.351 ps | |
+| White rms per edge: line (S8 × 16), receiver with S0, tap buffer 16, detector | 0.479, 0.220, 0.200, 0.298 ps | 0.216, 0.088, 0.098, 0.209 ps |
 | Lock point from the line table: band, vctrl, Kd, Icp | 151, 0.4221 V, 0.749 ps/mV, 69.1 nA | 511, 0.4661 V, 0.570 ps/mV, 139.2 nA |
-| Pump step δ, latency L, loop gain g | 0.0359 ps, 1, 0.0441 | 0.0826 ps, 1, 0.2025 |
-| -3 dB of the linearised loop (`noise_bandwidth_mhz`), and -ln(1 - g)·f_in/2π | 11.3 and 10.8 MHz | 75.6 and 54.0 MHz |
-| Kicks, largest scatter of the unkicked cycles | 64, 0.027 ps | 64, 0.130 ps (detector read-out) |
-| CPU of the estimate's ngspice runs | 290 s | 416 s |
+| Pump step δ, latency L, loop gain g | 0.0359 ps, 1, 0.0385 | 0.0826 ps, 1, 0.2025 |
+| -3 dB of the linearised loop (`noise_bandwidth_mhz`), and -ln(1 - g)·f_in/2π | 9.76 and 9.36 MHz | 75.6 and 54.0 MHz |
+| Largest share of the peak at the first and the last τ | 6.7 and 1.4 % | |
+| Kicks, largest scatter of the unkicked cycles | 90, 0.048 ps | 64, 0.130 ps (detector read-out) |
+| CPU of the estimate's ngspice runs (`noise_cpu_s`), of its kick decks | 638 s, 560 s | 416 s |
 
-At ss the line's own edges set most of the jitter, and they pass the loop almost unchanged above
-its 11 MHz. Below it, the detector's noise, which the loop follows, takes over
-(doc/plots/phase_noise_ss.png). The flicker corners of the nodes lie under 6 MHz at ss (under 16 MHz at ff), so
-flicker adds little in the band.
+At ss the line's own edges and the bias noise on vn and vp, which every stage shares, set most of
+the jitter. Both pass the loop almost unchanged above its 10 MHz. Below it, the detector's noise,
+which the loop follows, takes over (doc/plots/phase_noise_ss.png). The flicker corners of the nodes
+lie under 6 MHz at ss (under 16 MHz at ff), so flicker adds little in the band. The model's own
+bandwidth runs in the same run at ss gave 4.3 to 12.2 MHz over twelve lock points, around the
+9.8 MHz of the linearised loop.
 
 At ff and -40 °C the lock point sits on the top band, where the pump step is 0.083 ps, and σe is
-half that of ss. The linearised loop then has g = 0.20 and a -3 dB point of 75.6 MHz at 1.5 GHz,
-so on this estimate the bandwidth row would still miss the specification's 50 MHz at ff with the
+half that of ss. On the earlier method the linearised loop then has g = 0.20 and a -3 dB point of
+75.6 MHz at 1.5 GHz, so the bandwidth row would still miss the specification's 50 MHz at ff with the
 detector's own noise in place. At ff the unkicked cycles scatter by 0.13 ps at the detector's an
 node, and the largest an kick cleared that by 5.8 times. We have not traced that scatter. The
 latches deciding at D = T and kicking back onto an is the likely cause.
-
-With σe in `timing_noise_rms`, model_bw_tb can no longer measure the transfer under 20 MHz at 1 ps
-of modulation and stops without a -3 dB crossing at every frequency, which ends the bench
-(doc/failures/model-bw-timing-noise.md). Run by hand on the ss parameters of an earlier run of the
-estimate (commit 4932b92, σe 0.648 ps), the loop turns over near 24 MHz at 1.2 GHz and near 7.5 MHz
-at 1.5 GHz (with 3 ps of modulation), both under the specification's 50 MHz and close to the
-11.3 MHz of the linearised loop.
 
 ![Phase noise of tap 16 at ss (estimate)](../doc/plots/phase_noise_ss.png)
 
