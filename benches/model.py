@@ -219,8 +219,8 @@ def main():
                     f"commit {commit}, transistor schematics, vdd {vdd} V, {corner_temp:g} C",
                     "line_d and pump tables at -40 and 125 C, other entries at the corner's temperature"]
 
-    # The start-up, ramp and supply runs are noiseless and start at once. The jitter estimate runs
-    # beside them, and only the bandwidth runs wait for its timing noise.
+    # The start-up, ramp and supply runs are noiseless and start at once. The jitter estimate starts
+    # once every start-up has locked, and the bandwidth runs wait for its timing noise.
     quiet = workdir / "model_noiseless.params"
     modelparams.write(quiet, scalars, **tables, header=header_lines + ["timing noise off"])
     modelparams.read(quiet)
@@ -403,6 +403,13 @@ def widest(results):
     return max(runs, key=lambda figures: figures["bandwidth_mhz"])
 
 
+def unlocked_frequencies(locks):
+    """Start-up frequencies in MHz, as text, whose lock run never locked."""
+    if not locks:
+        raise modelrun.ModelError("no start-up runs")
+    return [name.split("_")[1] for name, figures in sorted(locks.items()) if figures["fail"] != 0]
+
+
 def lock_cycles(figures):
     """Cycles to a lock that holds, or the run's limit when the loop never locked or lost it."""
     return figures["lock_cycles"] if figures["fail"] == 0 else float(LOCK_LIMIT)
@@ -426,26 +433,33 @@ def bandwidth_jobs(corner_temp, lowest, locks):
 
 
 def model_figures(quiet, noisy, workdir, corner_temp, lowest):
-    """Model runs: every run but the bandwidth's on the noiseless parameters, started while noisy()
-    makes the parameter file with the timing noise, which the bandwidth runs then use."""
+    """Model runs: every run but the bandwidth's on the noiseless parameters. Once the start-ups
+    have locked, noisy() makes the parameter file with the timing noise, which the bandwidth runs use."""
     rundir = workdir / "model_runs"
     rundir.mkdir(exist_ok=True)
     jobs = model_jobs(corner_temp)
     # compiled one top at a time, since two runs of a top would compile into the same image
     for top in sorted({top for _, top, _ in jobs}):
         modelrun.compile_bench(top, rundir)
-    with ThreadPoolExecutor(max_workers=1) as side, ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
-        estimate = side.submit(noisy)
+    with ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
         futures = {name: pool.submit(run_model, quiet, rundir, (name, top, plusargs))
                    for name, top, plusargs in jobs if top != "model_bw_tb"}
-        jitter, params = estimate.result()
-        futures.update({name: pool.submit(run_model, params, rundir, (name, top, plusargs))
-                        for name, top, plusargs in jobs if top == "model_bw_tb"})
         locks = {name: futures[name].result() for name, _, _ in jobs if name.startswith("lock_")}
-        extra = bandwidth_jobs(corner_temp, lowest, locks)
-        futures.update({name: pool.submit(run_model, params, rundir, (name, top, plusargs))
-                        for name, top, plusargs in extra})
-        jobs += extra
+
+        # The estimate and the bandwidth runs sit at lock points that a start-up must have reached.
+        # Without one they are not run, and their figures stay unprinted, so their rows fail.
+        unlocked = unlocked_frequencies(locks)
+        jitter = {}
+        if unlocked:
+            log(f"start-up never locked at {', '.join(unlocked)} MHz: the jitter estimate and the bandwidth "
+                "runs are not run, so the jitter, sigma_e and bandwidth rows stay unmeasured")
+            jobs = [job for job in jobs if job[1] != "model_bw_tb"]
+        else:
+            jitter, params = noisy()
+            extra = bandwidth_jobs(corner_temp, lowest, locks)
+            futures.update({name: pool.submit(run_model, params, rundir, (name, top, plusargs))
+                            for name, top, plusargs in jobs + extra if top == "model_bw_tb"})
+            jobs += extra
         results = {name: futures[name].result() for name, _, _ in jobs}
     for name, value in jitter.items():
         print(f"{name} = {value:.4g}")
@@ -476,6 +490,9 @@ def model_figures(quiet, noisy, workdir, corner_temp, lowest):
         print(f"ramp_lock_drops = {totals[0]}")
         print(f"ramp_tap16_ps = {totals[1]:.4g}")
 
+    if unlocked:
+        print_supply(results)
+        return
     for name, bw in results.items():
         if name.startswith("bw_"):
             log(f"bandwidth {name}: {bw['bandwidth_mhz']:.2f} MHz at band {bw['band']:.0f}, started at vctrl "
@@ -485,7 +502,10 @@ def model_figures(quiet, noisy, workdir, corner_temp, lowest):
     log(f"widest loop: {worst_name}, band {worst['band']:.0f}, vctrl {worst['vlock']:.4f} V")
     print(f"bandwidth_mhz = {worst['bandwidth_mhz']:.4g}")
     print(f"bw_amplitude_ps = {worst['bw_amplitude_ps']:.4g}")
+    print_supply(results)
 
+
+def print_supply(results):
     supply = results["supply"]
     if "supply_jitter_pp_ps" not in supply:
         raise modelrun.ModelError("the supply run printed no supply_jitter_pp_ps")

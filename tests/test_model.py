@@ -204,3 +204,41 @@ def test_bandwidth_jobs_at_the_slowest_and_the_startup_points():
     assert jobs["bw_1200_startup"]["temp_c"] == 25.0
     with pytest.raises(KeyError):
         model.bandwidth_jobs(25.0, lowest, {"lock_1200": locks["lock_1200"]})
+
+
+def test_unlocked_frequencies_name_each_failed_start_in_order():
+    locks = {"lock_1800": {"fail": 1}, "lock_1200": {"fail": 0}, "lock_1500": {"fail": 1}}
+    assert model.unlocked_frequencies(locks) == ["1500", "1800"]
+    assert model.unlocked_frequencies({"lock_1200": {"fail": 0}}) == []
+
+
+def test_unlocked_frequencies_without_runs_or_results_fail():
+    with pytest.raises(modelrun.ModelError):
+        model.unlocked_frequencies({})
+    with pytest.raises(KeyError):
+        model.unlocked_frequencies({"lock_1200": {}})
+
+
+def test_no_estimate_or_bandwidth_without_a_lock(monkeypatch, tmp_path, capsys):
+    def fake_run(params, rundir, job):
+        name, top, _ = job
+        assert top != "model_bw_tb"
+        if name.startswith("lock_"):
+            (rundir / "startup_1200.csv").write_text("cycle\n")
+            return {"fail": int(name == "lock_1500"), "lock_cycles": 900.0, "band": 200.0, "vctrl": 0.5,
+                    "error_ps": 0.1}
+        if name.startswith("ramp_"):
+            return {"ramp_lock_drops": 0.0, "ramp_tap16_ps": 2.0, "ramp_band_changes": 3.0,
+                    "band_start": 200.0, "band_end": 203.0}
+        return {"supply_jitter_pp_ps": 20.0, "supply_pp_100MHz": 20.0}
+
+    def noisy():
+        raise AssertionError("the estimate ran without a lock")
+
+    monkeypatch.setattr(model.modelrun, "compile_bench", lambda top, rundir: None)
+    monkeypatch.setattr(model, "run_model", fake_run)
+    model.model_figures(tmp_path / "quiet.params", noisy, tmp_path, 25.0, {})
+    printed = capsys.readouterr().out
+    assert "lock_cycles_1500 = 8000" in printed
+    assert "supply_jitter_pp_ps = 20" in printed
+    assert "bandwidth_mhz" not in printed and "jitter_rms_ps" not in printed
