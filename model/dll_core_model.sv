@@ -22,8 +22,8 @@ module dll_core_model (
 );
   import dll_model_pkg::*;
 
-  logic tap0, pump_late, pump_valid;
-  real  period_s, line_delay_s, current_a;
+  logic tap0, pump_late, pump_valid, run;
+  real  period_s, clock_period_s, line_delay_s, current_a;
   real  edge_ripple_v = 0.0;
   real  flight_ripple_v = 0.0;
   int   edges, band;
@@ -44,15 +44,15 @@ module dll_core_model (
 
   always @(negedge ckin) flight_ripple_v = supply_ripple_v;
 
-  dll_rx_model rx (.ckin, .tap0, .period_s, .edges);
+  dll_rx_model rx (.ckin, .tap0, .period_s, .clock_period_s, .edges);
 
   dll_line_model line (.tap0, .c, .f, .vctrl, .temp_c, .flight_ripple_v, .band, .line_delay_s, .delay_s);
 
   dll_pd_model pd (.tap0, .period_s, .edges, .line_delay_s, .edge_ripple_v, .late, .error_s, .tap16_s,
                    .decisions, .pump_late, .pump_valid);
 
-  dll_pump_model pump (.tap0, .period_s, .edges, .pre, .cp_en, .pump_late, .pump_valid, .temp_c,
-                       .vctrl, .current_a);
+  dll_pump_model pump (.tap0, .line_delay_s, .period_s, .edges, .pre, .cp_en, .pump_late, .pump_valid,
+                       .temp_c, .vctrl, .current_a, .run);
 
   dll_div_model div (.tap0, .clk_div);
 
@@ -61,11 +61,13 @@ module dll_core_model (
 
   dll_cmp_model cmp (.clk_div, .vctrl, .cmp_hi, .cmp_lo);
 
-  // line inside the detector's window while locked
+  // Line inside the detector's window while locked. The check takes the clock's own period, which
+  // the receiver holds through a gap, because the first cycle after a pause of the input spans the
+  // whole pause and says nothing about where the line sits against the clock.
   always @(negedge tap0)
-    if (locked === 1'b1 && period_s > 0.0)
-      assert (line_delay_s > 0.5 * period_s && line_delay_s < 1.5 * period_s)
-        else $error("locked with D = %g ps at T = %g ps", line_delay_s * 1e12, period_s * 1e12);
+    if (locked === 1'b1 && clock_period_s > 0.0)
+      assert (line_delay_s > 0.5 * clock_period_s && line_delay_s < 1.5 * clock_period_s)
+        else $error("locked with D = %g ps at T = %g ps", line_delay_s * 1e12, clock_period_s * 1e12);
 
   // The table holds D flat past its ends, so a loop locked out there has no gain and its result
   // means nothing. Report the first excursion of each lock only, because a loop locked at the

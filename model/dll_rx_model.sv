@@ -7,17 +7,17 @@ module dll_rx_model #(
   input  logic ckin,
   output logic tap0,
   output real  period_s,
+  output real  clock_period_s,
   output int   edges
 );
   import dll_model_pkg::*;
 
   realtime last_edge;
-  real     high_period_s;
 
   initial begin
     tap0 = 1'b0;
     period_s = 0.0;
-    high_period_s = 0.0;
+    clock_period_s = 0.0;
     edges = 0;
   end
 
@@ -29,13 +29,13 @@ module dll_rx_model #(
     // last period's, so tap0 toggles again from the first edge back as a real receiver would.
     if (edges > 0) begin
       if (edges == 1 || ($realtime - last_edge) * 1.0e-15 < 2.0 * period_s)
-        high_period_s = ($realtime - last_edge) * 1.0e-15;
+        clock_period_s = ($realtime - last_edge) * 1.0e-15;
       period_s = ($realtime - last_edge) * 1.0e-15;
     end
     last_edge = $realtime;
     edges = edges + 1;
     tap0 <= #(DELAY_S * 1.0e15) 1'b1;
-    if (edges > 1) tap0 <= #((DELAY_S + rx_duty * high_period_s) * 1.0e15) 1'b0;
+    if (edges > 1) tap0 <= #((DELAY_S + rx_duty * clock_period_s) * 1.0e15) 1'b0;
   end
 
   // first cycle, before the period is known

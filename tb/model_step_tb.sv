@@ -17,8 +17,8 @@ module model_step_tb;
   dll_core_model dut (.ckin, .c, .f, .pre, .cp_en, .temp_c, .locked(1'b0), .late_seen, .early_seen,
                       .guard, .cmp_hi, .cmp_lo, .clk_div, .late, .vctrl, .delay_s, .error_s, .decisions);
 
-  int band, cycles, step_cycle;
-  longint period_fs, step_fs;
+  int band, cycles, step_cycle, pause_cycle;
+  longint period_fs, step_fs, pause_fs;
   real vstart;
   string out;
   int file;
@@ -30,8 +30,9 @@ module model_step_tb;
   int both_flags = 0;
   realtime edge_time;
 
+  // a pause of the input makes one cycle longer by pause_fs
   function automatic longint period_of(int cycle);
-    return cycle < step_cycle ? period_fs : period_fs + step_fs;
+    return (cycle < step_cycle ? period_fs : period_fs + step_fs) + (cycle == pause_cycle ? pause_fs : 0);
   endfunction
 
   // settings
@@ -43,6 +44,8 @@ module model_step_tb;
     if (!$value$plusargs("out=%s", out)) $fatal(1, "give +out");
     if (!$value$plusargs("step_fs=%d", step_fs)) step_fs = 0;
     if (!$value$plusargs("step_cycle=%d", step_cycle)) step_cycle = cycles;
+    if (!$value$plusargs("pause_fs=%d", pause_fs)) pause_fs = 0;
+    if (!$value$plusargs("pause_cycle=%d", pause_cycle)) pause_cycle = -1;
     if (!$value$plusargs("temp_c=%f", temp_c)) temp_c = 25.0;
     if (band < 0 || band > 511) $fatal(1, "band %0d outside 0..511", band);
     c = 31'((64'd1 << (band / 16)) - 1);
@@ -57,13 +60,15 @@ module model_step_tb;
 
   // forwarded clock, cycle n from edge n to edge n+1
   initial begin
-    longint period;
+    longint period, high;
     #10000;
     for (int n = 0; n <= cycles; n++) begin
       period = period_of(n);
+      // the input stops low after a normal high time
+      high = (period - (n == pause_cycle ? pause_fs : 0)) / 2;
       ckin = 1'b1;
-      #(period / 2) ckin = 1'b0;
-      #(period - period / 2);
+      #(high) ckin = 1'b0;
+      #(period - high);
     end
     ckin = 1'b1;
     #(period_fs / 2);

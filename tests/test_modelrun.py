@@ -21,7 +21,7 @@ LATENCY = 2
 STEP_CYCLE = 100
 
 
-def known_params(latency=LATENCY):
+def known_params(latency=LATENCY, leak=0.0):
     """A line whose D depends on vctrl alone, with D = T at V0, and a constant pump."""
     scalars = {name: 0.0 for name in modelparams.SCALARS}
     scalars.update(vdd=0.7, cf=CF, vhi=0.6, vlo=0.3, vpf=0.59, vpm=V0, vps=0.31,
@@ -32,7 +32,7 @@ def known_params(latency=LATENCY):
     line_d = [[[d] * modelparams.BANDS for d in delay]]
     pump = [[ICP, ICP]]
     return dict(scalars=scalars, line_v=line_v, line_t=[25.0], line_d=line_d, pump_v=line_v,
-                pump_t=[25.0], pump_up=pump, pump_down=pump, pump_leak=[[0.0, 0.0]])
+                pump_t=[25.0], pump_up=pump, pump_down=pump, pump_leak=[[leak, leak]])
 
 
 def step_run(workdir, step_fs, latency=LATENCY):
@@ -65,6 +65,41 @@ def test_period_step_slope_and_recovery(tmp_path, step_fs, sign):
     recovery = next(k for k, value in enumerate(after) if value == settled)
     expected = abs(step_fs) * 1e-15 / (KD * ICP * period / CF) + LATENCY
     assert abs(recovery - expected) <= 4
+
+
+@pytest.mark.parametrize("ratio, share", [(0.5, 0.75), (0.6, -0.9)])
+def test_pump_gated_by_the_taps(tmp_path, ratio, share):
+    # run = tap0 ^ tap8 | tap4 ^ tap12 is high 3D/4 after every tap0 edge, so Icp reaches Cf for
+    # 1.5 D/T of the cycle below D = 2T/3: late at 0.5 T (under the window), early at 0.6 T
+    period_fs = int(round(PERIOD_FS / ratio))
+    modelrun.run("model_step_tb", known_params(), tmp_path,
+                 dict(band=0, vstart=V0, period_fs=period_fs, cycles=60, out="gate.csv"))
+    vctrl = np.array([float(row["vctrl"]) for row in csv.DictReader(open(tmp_path / "gate.csv"))])
+    slope = (vctrl[50] - vctrl[20]) / 30
+    assert slope == pytest.approx(share * ICP * period_fs * 1e-15 / CF, rel=1e-2)
+
+
+@pytest.mark.parametrize("pause_ns, leak", [(100, -2e-9), (20, 3e-9)])
+def test_pause_gives_the_tail_and_leakage(tmp_path, pause_ns, leak):
+    # Icp flows for tap0's high time and 3D/4 after its last falling edge, leakage for the rest of
+    # the gap, and the first edge back integrates it all
+    pause_cycle = 150
+    figures = modelrun.run("model_step_tb", known_params(leak=leak), tmp_path,
+                           dict(band=100, vstart=V0, period_fs=PERIOD_FS, cycles=200, out="pause.csv",
+                                pause_fs=pause_ns * 1000000, pause_cycle=pause_cycle))
+    assert figures["cycles"] == 200
+    rows = list(csv.DictReader(open(tmp_path / "pause.csv")))
+    gap = PERIOD_FS * 1e-15 + pause_ns * 1e-9
+    assert float(rows[pause_cycle]["period_s"]) == pytest.approx(gap)
+    change = float(rows[pause_cycle + 1]["vctrl"]) - float(rows[pause_cycle]["vctrl"])
+    delay = float(rows[pause_cycle]["delay_s"])
+    on = 0.5 * PERIOD_FS * 1e-15 + 0.75 * delay
+    assert abs(change - leak * (gap - on) / CF) == pytest.approx(ICP * on / CF, rel=1e-3)
+
+    # the cycles either side are whole cycles of Icp
+    for cycle in (pause_cycle - 1, pause_cycle + 1):
+        step = float(rows[cycle + 1]["vctrl"]) - float(rows[cycle]["vctrl"])
+        assert abs(step) == pytest.approx(ICP * PERIOD_FS * 1e-15 / CF, rel=1e-3)
 
 
 def test_error_and_delay_columns(tmp_path):
