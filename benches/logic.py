@@ -21,6 +21,9 @@ FALLBACK_SET = "dev"
 # out-of-reach inputs sit this far beyond the line's whole table
 REACH_MARGIN = 1.25
 
+# input pauses while locked, at 1.5 GHz on every set
+PAUSES_NS = (20, 100, 200)
+
 RESULT = re.compile(r"^case (\S+): (pass|FAIL)\b.*$")
 CHECKS = re.compile(r"^checks_failed = (\d+)$")
 FIGURE = re.compile(r"^(reset_samples|reset_unknowns) = (\d+)$")
@@ -92,6 +95,9 @@ def cases(sets):
         for ghz in (1.2, 1.5, 1.8):
             runs.append((f"lock_{name}_{ghz}GHz", "dll_ctrl_tb", name,
                          {"case": "lock", "freq": ghz * 1e9, "temp": temp}))
+        for pause in PAUSES_NS:
+            runs.append((f"pause_{name}_{pause}ns", "dll_ctrl_tb", name,
+                         {"case": "pause", "freq": 1.5e9, "temp": temp, "pause_ns": pause}))
         for end in ("above", "below"):
             runs.append((f"unreachable_{name}_{end}", "dll_ctrl_tb", name,
                          {"case": "unreachable", "freq": freq[end], "temp": temp}))

@@ -11,6 +11,8 @@ module dll_ctrl_tb;
   localparam int  LOCK_ERROR_GRACE  = 48;      // divided cycles a locked loop may exceed it
   localparam real RELEASE_LOW_S     = -2e-12;  // error at release: the first late code
   localparam real RELEASE_HIGH_S    = 10e-12;
+  localparam int  PAUSE_QUIET_PCLK  = 8;       // pauses shorter than this never trip the watchdog
+  localparam int  PAUSE_FIRE_PCLK   = 24;      // pauses longer than this always do
 
   localparam logic [4:0] CTRL = 5'h00, BAND = 5'h04, STATUS = 5'h08, LOCKCFG = 5'h0C,
                          EVENTS = 5'h10;
@@ -68,6 +70,9 @@ module dll_ctrl_tb;
   logic        locked_d = 1'b0, ever_locked = 1'b0;
 
   always @(posedge ckin) cycles++;
+
+  int unsigned watchdog_fires = 0;
+  always @(posedge dut.clock_absent) watchdog_fires++;
 
   task automatic check(input bit condition, input string what);
     if (!condition) begin
@@ -275,6 +280,84 @@ module dll_ctrl_tb;
              case_name, result(), pclk_cycles, outage_pclk, taken);
   endtask
 
+  // A pause of the input while locked. The pump's run gate falls 3D/4 after the last tap0 edge,
+  // so unless the watchdog presets vctrl it may move only by Icp over the last cycle and that tail,
+  // and by the leakage over the whole gap. The first edge back integrates all of it.
+  task automatic case_pause;
+    int          taken, falls, gap_pclk, fires;
+    real         pause_s, gap_s, clock_s, delay_s, v_before, v_after, bound, leak, drive;
+    real         error_before, error_back;
+    realtime     last_rise;
+    bit          fired, preset, kept;
+    string       watchdog, outcome, bound_name;
+    if (!$value$plusargs("pause_ns=%f", pause_s)) $fatal(1, "no +pause_ns given");
+    pause_s = pause_s * 1e-9;
+    clock_s = period_fs * 1e-15;
+    power_on();
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no first lock");
+    hold(500);
+    falls = lock_falls;
+
+    // bound from the state of the cycle that carries the pause
+    @(posedge ckin);
+    last_rise = $realtime;
+    @(negedge ckin);
+    error_before = error_s;
+    v_before = vctrl;
+    delay_s = core.line_delay_s;
+    drive = dll_model_pkg::pump_current(0, v_before, temp);
+    if (dll_model_pkg::pump_current(1, v_before, temp) > drive)
+      drive = dll_model_pkg::pump_current(1, v_before, temp);
+    leak = $abs(dll_model_pkg::pump_current(2, v_before, temp));
+
+    // stop after a falling edge
+    fires = watchdog_fires;
+    clock_on = 1'b0;
+    #(pause_s * 1e15);
+    clock_on = 1'b1;
+    @(posedge ckin);
+    gap_s = ($realtime - last_rise) * 1e-15;
+    gap_pclk = $rtoi(gap_s * 1e15 / pclk_fs);
+    preset = pre != 2'd0;
+    bound = (drive * (clock_s + 0.75 * delay_s) + leak * gap_s) / dll_model_pkg::cf;
+    @(negedge ckin);
+    v_after = vctrl;
+    @(negedge ckin);
+    error_back = error_s;
+    if (preset)
+      check($abs(v_after - dll_model_pkg::vpf) < 1e-9,
+            $sformatf("vctrl %.4f V after a pause that preset it, not the fast level %.4f V",
+                      v_after, dll_model_pkg::vpf));
+    else
+      check($abs(v_after - v_before) <= bound * (1.0 + 1e-6),
+            $sformatf("vctrl moved %.4f mV over a %.1f ns gap, more than the pump's bound of %.4f mV",
+                      (v_after - v_before) * 1e3, gap_s * 1e9, bound * 1e3));
+
+    // lock kept, or lost to the watchdog and found again
+    hold(64);
+    fired = watchdog_fires != fires;
+    if (gap_pclk < PAUSE_QUIET_PCLK) check(!fired, "the watchdog fired on a short pause");
+    if (gap_pclk > PAUSE_FIRE_PCLK) check(fired, "the watchdog missed a long pause");
+    kept = !fired && lock_falls == falls;
+    if (!kept) wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no lock after the pause");
+    hold(600);
+    check(locked, "lock not held after the pause");
+    check(lock_falls - falls == (fired ? 1 : 0),
+          $sformatf("%0d lock losses, %0d watchdog time-outs", lock_falls - falls,
+                    watchdog_fires - fires));
+    if (fired) watchdog = "watchdog fired";
+    else       watchdog = "watchdog quiet";
+    if (kept) outcome = "lock kept";
+    else      outcome = $sformatf("relocked after %0d input cycles", taken);
+    if (preset) bound_name = "preset, pump bound";
+    else        bound_name = "bound";
+    $display("case %s: %s, gap %.2f ns (%0d APB cycles), %s, %s, vctrl moved %+.4f mV (%s %.4f mV), tap-16 error %+.2f ps before, %+.2f ps on return",
+             case_name, result(), gap_s * 1e9, gap_pclk, watchdog, outcome, (v_after - v_before) * 1e3,
+             bound_name, bound * 1e3, error_before * 1e12, error_back * 1e12);
+  endtask
+
   task automatic case_reset_in_pass;
     int          taken, coarse;
     logic [31:0] data;
@@ -418,6 +501,7 @@ module dll_ctrl_tb;
     else if (case_kind == "unreachable")     case_unreachable();
     else if (case_kind == "frequency_step")  case_frequency_step();
     else if (case_kind == "clock_stop")      case_clock_stop();
+    else if (case_kind == "pause")           case_pause();
     else if (case_kind == "reset_in_pass")   case_reset_in_pass();
     else if (case_kind == "ramp")            case_ramp();
     else if (case_kind == "registers")       case_registers();

@@ -178,3 +178,23 @@ def test_cpu_seconds_include_the_simulator_runs():
     before = logic.cpu_seconds()
     subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
     assert logic.cpu_seconds() - before > 0.05
+
+
+def test_pause_cases_at_every_set():
+    sets = {name: logic.frequencies(params(), logic.SET_TEMPERATURE[name]) for name in logic.SETS}
+    pauses = {label: plusargs for label, _, _, plusargs in logic.cases(sets) if label.startswith("pause_")}
+    assert sorted(pauses) == sorted(f"pause_{name}_{ns}ns" for name in ("tt", "ss", "ff") for ns in (20, 100, 200))
+    assert pauses["pause_ss_200ns"] == {"case": "pause", "freq": 1.5e9, "temp": 125.0, "pause_ns": 200}
+    assert pauses["pause_ff_20ns"]["temp"] == -40.0
+
+
+def test_pause_case_that_exceeds_its_bound_fails():
+    label = "pause_tt_20ns"
+    line = (f"case {label}: FAIL, gap 20.67 ns (3 APB cycles), watchdog quiet, lock kept, "
+            "vctrl moved -6.7469 mV (bound 0.3820 mV), tap-16 error -0.41 ps before, +1.26 ps on return")
+    text = (f"ERROR: tb/dll_ctrl_tb.sv:80: case {label}: vctrl moved -6.7469 mV over a 20.7 ns gap\n"
+            "       Time: 911332422  Scope: dll_ctrl_tb.check\n"
+            f"{line}\nchecks_failed = 1\n{FINISH}\n")
+    assert logic.parse_case(text, label) == (1, line)
+    with pytest.raises(BenchError):
+        logic.parse_case(text.replace("checks_failed = 1", "checks_failed = 2"), label)
