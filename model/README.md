@@ -13,14 +13,32 @@ control voltage v[n] and the temperature at edge n set the delay of that edge:
     D[n] = D(b, v[n], temp) + tap_offset          line table, linear in v and temp, clamped at its ends
     e[n] = D[n] - T[n]                            t(tap16, n) - t(tap0, n+1), the port error_s
     s[n] = late when e[n] + noise > pd_offset     decided at edge n+1
-    v[n+1] = v[n] + I · T[n] / Cf                 clamped to [0, vdd]
+    R[n] = time in cycle n with run high          run = (tap0 ⊕ tap8) | (tap4 ⊕ tap12)
+    v[n+1] = v[n] + (I · R[n] + pump_leak(v) · (T[n] - R[n])) / Cf      clamped to [0, vdd]
 
-The pump current in cycle n follows the decision about cycle n - L, where L is `pd_latency`. It is
-`pump_up(v)` for a late decision and `-pump_down(v)` for an early one while cp_en is high. With cp_en
-low it is `pump_leak(v)`, and under a preset (pre = 1, 2, 3) vctrl is set to vpf, vpm or vps at the
-next edge. L = 1 is the fastest loop that can be built, since the decision about cycle n - 1 only
-exists at edge n. For example, with L = 2 a period step at cycle 100 gives its first early decision
-about cycle 100, and vctrl first moves in cycle 102, so v[103] is the first value that differs.
+The pump steers Icp into Cf only while run is high, and into its dummy branch otherwise. Tap k is
+tap0 delayed by k·D/16, and the model makes taps 4, 8 and 12 as transport delays of tap0, each
+edge with the D of the cycle it was launched in. For a running clock run is high for the whole
+cycle when 2T/3 ≤ D ≤ 4T/3, so R[n] = T[n] in lock and the loop is the same as with a pump
+steered for the whole cycle. Below 2T/3 run is high for 3D/4 after each tap0 edge, which leaves
+R/T = 0.75 at the window's fast edge D = T/2, and the same holds mirrored up to the slow edge
+1.5T. Near D = 2T run is high for only about |D - 2T| of each cycle, so a loop released on that
+harmonic hardly moves.
+
+The current I in cycle n follows the decision about cycle n - L, where L is `pd_latency`. It is
+`pump_up(v)` for a late decision and `-pump_down(v)` for an early one while cp_en is high. Both tables
+are the net current into vctrl with the pump steering into Cf, so they carry the leakage of that
+state, and `pump_leak(v)` covers the rest of the cycle. With cp_en low the whole cycle is leakage,
+and under a preset (pre = 1, 2, 3) vctrl is set to vpf, vpm or vps at the next edge. L = 1 is the
+fastest loop that can be built, since the decision about cycle n - 1 only exists at edge n. For
+example, with L = 2 a period step at cycle 100 gives its first early decision about cycle 100, and
+vctrl first moves in cycle 102, so v[103] is the first value that differs.
+
+We checked the lock case against the whole-cycle pump of commit 7a45af8 with the step testbench: a
+2 ps period step at 1.5 GHz from the band and vctrl where D = T, on the tt, ss and ff sets at their
+own temperatures. Every cycle's vctrl agreed to the 1 nV that the testbench prints, so the recovery
+slopes (0.0402, 0.0358 and 0.0389 ps a cycle) are unchanged (model, step testbench runs on this
+branch).
 
 The core supply enters through the port `supply_ripple_v`, the supply less the parameter file's
 vdd. It defaults to 0, so a testbench that leaves it open runs at the nominal supply. The model
@@ -49,7 +67,7 @@ noise of `timing_noise_rms` is added to e[n] before the decision, from `$dist_no
 | dll_rx_model.sv | receiver | tap0 from ckin, period of the last cycle, duty `rx_duty`, resumes after a gap |
 | dll_line_model.sv | line and tap buffers | band from c and f, D(b, v, temp) scaled by the supply, plus `tap_offset` |
 | dll_pd_model.sv | detector | decision, window edges, noise, latency pipeline, receiver shift, tap16_s |
-| dll_pump_model.sv | pump, bias, Cf | vctrl update, presets, leakage |
+| dll_pump_model.sv | pump, bias, Cf | run gate from taps 4, 8 and 12, vctrl update, presets, leakage |
 | dll_div_model.sv | divider | clk_div = tap0/8 |
 | dll_flags_model.sv | flags | late_seen, early_seen, guard, registered on clk_div's rising edge |
 | dll_cmp_model.sv | window comparators | cmp_hi, cmp_lo from thresholds and senses, registered on clk_div |
@@ -64,8 +82,12 @@ When the input stops, tap0 stops with it after its high time. A cycle more than 
 the one before is taken as a gap. Its period (the port period_s, which the detector and pump use)
 is the whole gap, but its high time is taken from the cycle before, so tap0 toggles again from the
 first edge back. For example, after a 3 us stop at 1.5 GHz the first cycle back has D/T far under
-`pd_low_edge`, so it reads late, and the pump integrates its leakage over the 3 us unless a preset
-holds vctrl.
+`pd_low_edge`, so it reads late. Unless a preset holds vctrl, the first edge back integrates the
+whole gap: run stays high through tap0's last high time and falls 3D/4 after its last falling edge,
+and the leakage flows for the rest. At 1.5 GHz that is Icp for about 1.25T, where a pump steered for
+the whole cycle would have charged Cf for the whole pause. The window check under lock compares D
+with the clock's own period, which the receiver holds through a gap, because the first cycle after a
+pause spans the whole pause and says nothing about where the line sits against the clock.
 
 The model holds D flat past the ends of the line table, where the loop has no gain. A set whose
 table stops short of the window can then lose lock for reasons the circuit does not have, so a lock
@@ -101,7 +123,7 @@ line table is a fitted form. Its first lines say which figures it matches.
 | vctrl inside the rails | pump | vctrl below 0, above vdd, or not a number |
 | one decision a cycle | detector | the decision count differs from the cycle count |
 | band code legal | line | c or f unknown, or not a thermometer code, at a tap0 edge |
-| window under lock | top | `locked` is high and D lies outside (0.5T, 1.5T) |
+| window under lock | top | `locked` is high and D lies outside (0.5T, 1.5T), with T the clock's period held through a gap |
 | line table under lock | top | `locked` is high and vctrl lies outside the line table, once per lock |
 | parameters read | receiver | an input edge arrives before the file was read |
 | supply known | top | `supply_ripple_v` is nonzero on a set without supply entries ($fatal) |
@@ -116,7 +138,7 @@ workdir. Times are in fs, and runs are limited by cycle counts.
 
 | Testbench | Plusargs | Figures |
 |---|---|---|
-| model_step_tb | band, vstart, period_fs, cycles, out; step_fs, step_cycle, temp_c | cycles, vctrl_start, vctrl_end, error_end_ps, late_fraction, guard_fraction, both_flags_fraction |
+| model_step_tb | band, vstart, period_fs, cycles, out; step_fs, step_cycle, temp_c, pause_fs, pause_cycle | cycles, vctrl_start, vctrl_end, error_end_ps, late_fraction, guard_fraction, both_flags_fraction |
 | model_lock_tb | freq_hz; max_cycles (8000), hold_cycles (512), temp_c, out | lock_cycles, fail, band, vctrl, error_ps, and dither_pp_ps once locked |
 | model_ramp_tb | freq_hz, dir (1 or -1); max_cycles, settle_cycles (512), out | ramp_lock_drops, ramp_tap16_ps, ramp_band_changes, band_start, band_end, lock_cycles |
 | model_bw_tb | freq_hz; window_point (0.5) or vlock, temp_c, amplitude_ps (0.25, of the period), min_cycles (4096), max_point_cycles (32768) | transfer_FMHZ, bandwidth_mhz, bw_amplitude_ps, bw_noise_ps, bw_wander_ps, band, vlock, vctrl_end |
@@ -124,7 +146,8 @@ workdir. Times are in fs, and runs are limited by cycle counts.
 
 The step bench writes one CSV row a cycle with the columns cycle, time_s, period_s, delay_s, error_s,
 late and vctrl, where row n holds e[n], s[n], D[n] and v[n]. The loop bench compares it with the
-transistors on the 2 ps period step.
+transistors on the 2 ps period step. With pause_fs the input stops low after the normal high time of
+cycle pause_cycle, which then lasts pause_fs longer.
 
 The lock bench counts input cycles from the release of rst_n to the first cycle with `locked` high,
 band search included. When that never happens within max_cycles, or dll_ctrl raises `fail`, it prints

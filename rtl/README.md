@@ -170,6 +170,7 @@ their frequencies from the set's line table.
 | lock at 1.2, 1.5, 1.8 GHz, each set | lock within 6000 input cycles, held for 1000, STATUS and EVENTS agree |
 | unreachable, above and below, each set | FAIL within 20000 input cycles, never locked (input 25 % beyond the line's whole table) |
 | frequency_step (tt) | 1.5 to 1.44 GHz while locked: tracked, or lost and regained, with the loss counted |
+| pause at 20, 100 and 200 ns, each set | ckin stopped low for the pause at 1.5 GHz while locked: vctrl within the pump's bound below, or at vpf when the watchdog has preset it, the watchdog quiet for a gap under 8 APB cycles and fired for one over 24, lock kept without a time-out and regained with one loss after it |
 | clock_stop (tt) | ckin stopped for 3 us: locked falls within 22 APB cycles (16 silent cycles after the last echo), outputs at reset values, clock_present reads 0, fast preset and pump off for the whole outage, lock again after the clock returns, one loss counted |
 | registers (tt) | reset values of CTRL and LOCKCFG, pslverr and zero data at 0x14, a write to 0x18 ignored, then a restart at a forced band (3 codes below the one found): lock there, the band held for 2000 input cycles, one restart counted |
 | reset_in_pass (tt) | rst_n in a coarse pass: outputs at reset values at once, lock again |
@@ -182,24 +183,60 @@ their frequencies from the set's line table.
 The clock_stop case stops ckin itself. The model's receiver stops toggling with it and starts
 again on the first edge back, so clk_div stops and returns as it would on the die.
 
+The pause cases check the pump's run gate. The gate falls 3D/4 after the last tap0 edge, so from the
+last rising edge before the pause to the first one back the pump can charge Cf for less than
+T + 3D/4, and the leakage flows for the whole gap. Unless the watchdog has preset vctrl, its change
+over the gap must stay within
+
+    (max(pump_up(v), pump_down(v)) · (T + 3D/4) + |pump_leak(v)| · gap) / Cf
+
+with v and D taken in the cycle that carries the pause. The model evaluates its currents at that
+same v, so the bound holds exactly and needs no margin. A pump steered for the whole cycle breaks it
+about 17 times over at 20 ns. The case also prints the tap-16 error of the cycle before the pause and
+of the first whole cycle back.
+
 The bench prints its own CPU as `cpu_s`, the user and system time of the script and of every
 Icarus run it waited for.
 
 ### Results
 
-Run of `signoff sim signoff/dll.toml logic` on this branch, with the measured tt, ss and ff sets
-that it holds (transistor schematics through the model bench, ss made at its commit 4ce57c7 and ff
-at 2208f50), Icarus 13, one core:
+Run of `make logic` (`signoff sim signoff/dll.toml logic`) at commit 58976fe, with the measured tt,
+ss and ff sets in tests/cases, Icarus 13, one core, with other simulations sharing the machine:
 
 | Figure | Value |
 |---|---|
-| cases | 27 |
-| cases_failed | 2 |
-| failures | 7 |
+| cases | 36 |
+| cases_failed | 0 |
+| failures | 0 |
 | reset_unknowns | 0 |
-| cpu_s | 32.2 |
+| cpu_s | 86.0 |
 
-Both failures come from the ff set, whose line table ends at the preset levels (0.341 to 0.593 V)
+The 27 cases other than the pauses printed the same lines as the bench at commit 7a45af8, whose
+pump was steered for the whole cycle and which took 60.2 s of CPU in a run on the same machine. The
+rest of the difference is the model's copies of tap0 for the run gate, which it makes at every
+edge. The pause cases gave these figures (model, same run), all at 1.5 GHz:
+
+| Case | Gap | Watchdog | Lock | vctrl change | Pump's bound | Tap-16 error before / on return |
+|---|---|---|---|---|---|---|
+| pause_tt_20ns | 20.67 ns, 3 APB cycles | quiet | kept | -0.273 mV | 0.382 mV | -0.41 / -0.29 ps |
+| pause_tt_100ns | 100.67 ns, 18 APB cycles | fired | regained after 752 input cycles | preset to vpf | | -0.41 / -403.2 ps |
+| pause_tt_200ns | 200.67 ns, 37 APB cycles | fired | regained after 752 input cycles | preset to vpf | | -0.41 / -403.2 ps |
+| pause_ss_20ns | 20.67 ns, 3 APB cycles | quiet | kept | +0.157 mV | 0.221 mV | -0.65 / -0.73 ps |
+| pause_ss_100ns | 100.67 ns, 18 APB cycles | fired | regained after 672 input cycles | preset to vpf | | -0.65 / -282.2 ps |
+| pause_ss_200ns | 200.67 ns, 37 APB cycles | fired | regained after 672 input cycles | preset to vpf | | -0.65 / -282.2 ps |
+| pause_ff_20ns | 20.67 ns, 3 APB cycles | quiet | kept | +0.017 mV | 0.025 mV | -0.14 / -0.24 ps |
+| pause_ff_100ns | 100.67 ns, 18 APB cycles | fired | regained after 2352 input cycles | preset to vpf | | -0.14 / -476.8 ps |
+| pause_ff_200ns | 200.67 ns, 37 APB cycles | fired | regained after 2352 input cycles | preset to vpf | | -0.14 / -476.8 ps |
+
+At 20 ns the change is Icp over about 1.25T, the last high time of tap0 and the 3D/4 tail, and the
+leakage over the gap moves vctrl by under 2 µV more, so the change comes to 0.66 to 0.71 of the
+bound. After a time-out the first
+error back is that of band 0 at the fast preset, where the start-up begins again. The same testbench
+with the model of commit 7a45af8 fails pause_tt_20ns: its pump moves vctrl by -6.75 mV over the
+20.67 ns gap, and its window check fires on the gap (doc/failures/model-window-check-pause.md).
+
+An earlier run on this branch, with the ss set made at commit 4ce57c7 and the ff set at 2208f50,
+gave 27 cases with 2 failed and 7 failures, in 32.2 s of CPU. Both failures come from the ff set, whose line table ends at the preset levels (0.341 to 0.593 V)
 while the window runs from 0.330 to 0.602 V. The model reports every lock with vctrl outside the
 table. In top_band_ff vctrl drifts under the table in each of five locks, and every one is lost
 because D is flat there. The case ends in FAIL once the period lies beyond band 511 at the slow
