@@ -213,8 +213,9 @@ ss and ff sets in tests/cases, Icarus 13, one core, with other simulations shari
 
 The 27 cases other than the pauses printed the same lines as the bench at commit 7a45af8, whose
 pump was steered for the whole cycle and which took 60.2 s of CPU in a run on the same machine. The
-rest of the difference is the model's copies of tap0 for the run gate, which it makes at every
-edge. The pause cases gave these figures (model, same run), all at 1.5 GHz:
+rest of the difference is the model's copies of tap0 for the run gate, which add three events and
+their time steps to every tap0 edge. Single runs of the ramp case took 1.2 to 1.8 times as long as
+at 7a45af8, a spread that comes from the other simulations on the machine. The pause cases gave these figures (model, same run), all at 1.5 GHz:
 
 | Case | Gap | Watchdog | Lock | vctrl change | Pump's bound | Tap-16 error before / on return |
 |---|---|---|---|---|---|---|
