@@ -18,6 +18,7 @@ module dll_pump_model (
   import dll_model_pkg::*;
 
   logic    tap4, tap8, tap12;
+  bit      run_seen;
   realtime run_mark;
   real     run_time_s;
 
@@ -27,6 +28,7 @@ module dll_pump_model (
     tap4 = 1'b0;
     tap8 = 1'b0;
     tap12 = 1'b0;
+    run_seen = 0;
     run_mark = 0.0;
     run_time_s = 0.0;
   end
@@ -54,17 +56,17 @@ module dll_pump_model (
 
   assign run = (tap0 ^ tap8) | (tap4 ^ tap12);
 
-  // time with run high since the last integration
+  // Time with run high since the last integration. The sum follows its own copy of run, because
+  // a tap0 edge wakes the integration and this block in either order.
   always @(run) begin
-    if (!run) run_time_s += ($realtime - run_mark) * 1.0e-15;
+    if (run_seen) run_time_s += ($realtime - run_mark) * 1.0e-15;
+    run_seen = run;
     run_mark = $realtime;
   end
 
   function automatic real run_time_now();
-    if (run) begin
-      run_time_s += ($realtime - run_mark) * 1.0e-15;
-      run_mark = $realtime;
-    end
+    if (run_seen) run_time_s += ($realtime - run_mark) * 1.0e-15;
+    run_mark = $realtime;
     return run_time_s;
   endfunction
 
