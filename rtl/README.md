@@ -200,7 +200,7 @@ Icarus run it waited for.
 
 ### Results
 
-Run of `make logic` (`signoff sim signoff/dll.toml logic`) at commit 58976fe, with the measured tt,
+Run of `make logic` (`signoff sim signoff/dll.toml logic`) at commit f4a3444, with the measured tt,
 ss and ff sets in tests/cases, Icarus 13, one core, with other simulations sharing the machine:
 
 | Figure | Value |
@@ -209,7 +209,7 @@ ss and ff sets in tests/cases, Icarus 13, one core, with other simulations shari
 | cases_failed | 0 |
 | failures | 0 |
 | reset_unknowns | 0 |
-| cpu_s | 86.0 |
+| cpu_s | 80.4 |
 
 The 27 cases other than the pauses printed the same lines as the bench at commit 7a45af8, whose
 pump was steered for the whole cycle and which took 60.2 s of CPU in a run on the same machine. The
