@@ -236,6 +236,12 @@ error back is that of band 0 at the fast preset, where the start-up begins again
 with the model of commit 7a45af8 fails pause_tt_20ns: its pump moves vctrl by -6.75 mV over the
 20.67 ns gap, and its window check fires on the gap (doc/failures/model-window-check-pause.md).
 
+The same case run by hand at tt with pauses of 50, 70 and 85 ns (gaps of 9, 13 and 15 APB cycles)
+kept lock at 50 and 70 ns, with vctrl moved by -0.274 and -0.275 mV. At 85 ns the watchdog fired
+after the clock had come back, because its silence also counts the echo's way back through the
+crossings. vctrl had moved by -0.276 mV, within the bound, and the loop then started again from the
+preset and locked after 752 input cycles with one loss counted.
+
 An earlier run on this branch, with the ss set made at commit 4ce57c7 and the ff set at 2208f50,
 gave 27 cases with 2 failed and 7 failures, in 32.2 s of CPU. Both failures come from the ff set, whose line table ends at the preset levels (0.341 to 0.593 V)
 while the window runs from 0.330 to 0.602 V. The model reports every lock with vctrl outside the
