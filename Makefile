@@ -1,5 +1,5 @@
 # 16-phase receive DLL
-CELLS := rx bias dstage tapbuf pd flags cp cmp tspc
+CELLS := rx bias dstage tapbuf pd flags cp pgate cmp tspc
 XSCHEM := xschem
 PYTHON ?= python3
 SIGNOFF ?= signoff

@@ -1,4 +1,4 @@
-cp testbench: pump currents over the window, step per cycle, replica start-up and preset settling
+cp testbench: pump currents over the window, the run gate, step per cycle, replica start-up and preset settling
 * Run from the repository root with a .spiceinit that loads the kit's BSIM-CMG OSDI model:
 * ngspice -b benches/cp_tb.sp. benches/cp_corners.py runs it at the other corners and temperatures.
 
@@ -38,11 +38,15 @@ vlate late_src late_static pwl(0 0 '2*period' 0 '2*period+tedge' 'vdd'
 + '14*period' 0 '14*period+tedge' 'vdd' '15*period' 'vdd' '15*period+tedge' 0
 + '16*period' 0 '16*period+tedge' 'vdd' '17*period' 'vdd' '17*period+tedge' 0)
 een en_src 0 vdd 0 1
+* run: high for the sweeps and the later runs, one 0.5 ns pulse in the gate run
+erun run_static 0 vdd 0 1
+vrun run_src run_static pwl(0 0 300p 0 '300p+tedge' 'vdd' 800p 'vdd' '800p+tedge' 0)
 * preset: fast level at 20 ns, slow level at 1020 ns
 vpre1 pre1_src 0 pwl(0 0 1020n 0 '1020n+tedge' 'vdd' 2020n 'vdd' '2020n+tedge' 0)
 vpre0 pre0_src 0 pwl(0 0 20n 0 '20n+tedge' 'vdd' 2020n 'vdd' '2020n+tedge' 0)
 xdrive_late late_src late vdd vss drive
 xdrive_en en_src en vdd vss drive
+xdrive_run run_src run vdd vss drive
 xdrive_pre1 pre1_src pre1 vdd vss drive
 xdrive_pre0 pre0_src pre0 vdd vss drive
 * Cold ss and ff find no operating point without the shunt, the raised iteration limits and the
@@ -54,7 +58,7 @@ xdrive_pre0 pre0_src pre0 vdd vss drive
 
 * the real bias cell: ladder, vn and vp as in the core
 xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias
-xcp late en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
+xcp late run en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
 
 * vctrl is forced through rforce for the DC part and left free for the step run.
 * The ladder puts vpm at exactly 0.61 vdd.
@@ -83,7 +87,8 @@ echo "vhi = $&v(vhi)"
 
 * Pump currents at nine levels evenly spaced from vhi-10 mV down to vlo+10 mV. The ladder is
 * symmetric, so the middle level is vpm, where Icp sets the loop step. Up and down are taken
-* positive, and leak is the current into vctrl with the pump disabled.
+* positive, and leak is the current into vctrl with the pump disabled. idle_up and idle_dn are
+* the current into vctrl with the pump enabled but run low, late high and low.
 * We sweep in half steps rather than solve each level alone, because at -40 C the low levels
 * find no operating point without a close one before them. The sweep stops a quarter step past
 * its last level, so that rounding can neither drop it nor add one more.
@@ -91,7 +96,7 @@ let level = (v(vhi) - v(vlo) - 0.02)/16
 set level_step = "$&level"
 let level = v(vlo) + 0.01 - level/2
 set level_stop = "$&level"
-foreach state 1 2 3
+foreach state 1 2 3 4 5
   alter elate gain = 0
   alter een gain = 1
   set figure = icp_dn_na_
@@ -104,6 +109,17 @@ foreach state 1 2 3
   if $state = 3
     alter een gain = 0
     set figure = leak_na_
+    set sign = 1
+  end
+  if $state = 4
+    alter erun gain = 0
+    alter elate gain = 1
+    set figure = idle_up_na_
+    set sign = 1
+  end
+  if $state = 5
+    alter erun gain = 0
+    set figure = idle_dn_na_
     set sign = 1
   end
   dc vforce $level_hi $level_stop -$level_step
@@ -124,6 +140,26 @@ foreach state 1 2 3
     set count = "$&next"
   end
 end
+
+* One run pulse (0.5 ns) at vpm, late high and then low, with vctrl held through rforce so that
+* the charge is the integral of i(vforce). late stays static until its first edge at 2 periods.
+* Half the sum of the two charges is what the switching injects, half the difference is Icp's.
+alter erun gain = 0
+alter een gain = 1
+alter vforce dc = $level_mid
+foreach state 1 0
+  alter elate gain = $state
+  tran 1p 1.3n
+  meas tran charge integ i(vforce) from=100p to=1.3n
+  let charge_ac = charge*1e18
+  if $state = 1
+    echo "run_charge_up_ac = $&charge_ac"
+  else
+    echo "run_charge_dn_ac = $&charge_ac"
+  end
+end
+alter erun gain = 1
+alter vrun pwl = [ 0 0 1u 0 ]
 
 * Replica start-up: every node from 0 V but vctrl, held at vpm. The loop bench starts its
 * runs this way, so the replica must settle well inside its preset.

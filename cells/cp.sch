@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=late}
+C {ipin.sym} -400 -40 0 0 {name=p13 lab=run}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=en}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=pre1}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=pre0}
@@ -147,7 +148,7 @@ T {1 fin: logic} 280 525 0 0 0.2 0.2 {}
 C {nfet.sym} 510 600 0 0 {name=Nupbnb model=nmos_rvt nfin=1}
 C {lab_pin.sym} 530 570 0 0 {name=l85 lab=upb_m}
 C {lab_pin.sym} 490 600 0 0 {name=l86 lab=late}
-C {lab_pin.sym} 530 630 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 530 630 0 0 {name=l87 lab=upb_m2}
 C {lab_pin.sym} 530 600 0 0 {name=l88 lab=vss}
 T {1 fin: logic} 450 525 0 0 0.2 0.2 {}
 C {pfet.sym} 680 600 0 0 {name=Nupp model=pmos_rvt nfin=1}
@@ -183,7 +184,7 @@ T {1 fin: logic} 1300 525 0 0 0.2 0.2 {}
 C {nfet.sym} 1530 600 0 0 {name=Ndnbnb model=nmos_rvt nfin=1}
 C {lab_pin.sym} 1550 570 0 0 {name=l109 lab=dnb_m}
 C {lab_pin.sym} 1510 600 0 0 {name=l110 lab=lateb}
-C {lab_pin.sym} 1550 630 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 1550 630 0 0 {name=l111 lab=dnb_m2}
 C {lab_pin.sym} 1550 600 0 0 {name=l112 lab=vss}
 T {1 fin: logic} 1470 525 0 0 0.2 0.2 {}
 C {pfet.sym} 1700 600 0 0 {name=Ndnp model=pmos_rvt nfin=1}
@@ -839,3 +840,28 @@ C {lab_pin.sym} 700 3750 0 0 {name=l532 lab=vss}
 C {capa.sym} 800 3720 0 0 {name=Cw32 value="'cwire*cscale'"}
 C {lab_pin.sym} 800 3690 0 0 {name=l533 lab=pset}
 C {lab_pin.sym} 800 3750 0 0 {name=l534 lab=vss}
+T {third input: no steering into vctrl while run is low} 2900 525 0 0 0.2 0.2 {}
+C {pfet.sym} 3000 600 0 0 {name=Nupbpc model=pmos_rvt nfin=1}
+C {lab_pin.sym} 3020 570 0 0 {name=l901 lab=upb}
+C {lab_pin.sym} 2980 600 0 0 {name=l902 lab=run}
+C {lab_pin.sym} 3020 630 0 0 {name=l903 lab=vdd}
+C {lab_pin.sym} 3020 600 0 0 {name=l904 lab=vdd}
+T {1 fin: logic} 2940 555 0 0 0.2 0.2 {}
+C {nfet.sym} 3170 600 0 0 {name=Nupbnc model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3190 570 0 0 {name=l905 lab=upb_m2}
+C {lab_pin.sym} 3150 600 0 0 {name=l906 lab=run}
+C {lab_pin.sym} 3190 630 0 0 {name=l907 lab=vss}
+C {lab_pin.sym} 3190 600 0 0 {name=l908 lab=vss}
+T {1 fin: logic} 3110 555 0 0 0.2 0.2 {}
+C {pfet.sym} 3340 600 0 0 {name=Ndnbpc model=pmos_rvt nfin=1}
+C {lab_pin.sym} 3360 570 0 0 {name=l909 lab=dnb}
+C {lab_pin.sym} 3320 600 0 0 {name=l910 lab=run}
+C {lab_pin.sym} 3360 630 0 0 {name=l911 lab=vdd}
+C {lab_pin.sym} 3360 600 0 0 {name=l912 lab=vdd}
+T {1 fin: logic} 3280 555 0 0 0.2 0.2 {}
+C {nfet.sym} 3510 600 0 0 {name=Ndnbnc model=nmos_rvt nfin=1}
+C {lab_pin.sym} 3530 570 0 0 {name=l913 lab=dnb_m2}
+C {lab_pin.sym} 3490 600 0 0 {name=l914 lab=run}
+C {lab_pin.sym} 3530 630 0 0 {name=l915 lab=vss}
+C {lab_pin.sym} 3530 600 0 0 {name=l916 lab=vss}
+T {1 fin: logic} 3450 555 0 0 0.2 0.2 {}

@@ -19,8 +19,11 @@ xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias
 * detector on ck0 and ck16
 xpd ck0 ck16 late vdd vss pd
 
+* pump gate: run is high while the clock runs and falls 3D/4 after the last tap0 edge
+xpg tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 run vdd vss pgate
+
 * charge pump, filter and preset
-xcp late cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
+xcp late run cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
 
 * window comparators on vctrl
 xwin clk_div vctrl vhi vlo cmp_hi cmp_lo vdd vss window
@@ -29,6 +32,6 @@ xwin clk_div vctrl vhi vlo cmp_hi cmp_lo vdd vss window
 xdiv tap0 clk_div vdd vss div8
 xflags late tap0 tap4 tap12 clk_div late_seen early_seen guard vdd vss flags
 
-* dummy: divider and flags load tap0 with about 0.7 fF of its 2 fF
+* dummy: divider and flags load tap0 with about 0.7 fF of its 2 fF (the pump gate loads every tap alike)
 ctap0 tap0 vss '1.3f*cscale'
 .ends dll_core
