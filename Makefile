@@ -128,3 +128,9 @@ wire-runs: netlists
 
 clean:
 	rm -rf build
+
+# pauses of the input clock on the whole transistor core at tt, from the loop bench's lock point
+# (its band run and fit run), three decks side by side; figures in doc/pause.md
+.PHONY: pause
+pause: netlists
+	$(PYTHON) benches/pause.py --out build/pause

@@ -245,7 +245,7 @@ een en 0 vdd 0 1
 vpre1 pre1 0 0
 vpre0 pre0 0 0
 xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias
-xcp late en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
+xcp late vdd en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp
 vforce force 0 0.4
 rforce force vctrl 1
 """

@@ -290,8 +290,9 @@ def settle_deck(workdir, band, fit, edge_k, header, netlist, cycles, release, be
     if "cp" in behavioural:
         body += [f".param vmid_standin={vmid:.5f}"] + STANDIN_CP
     else:
+        # the stand-in line has no tap8, so there is no pump gate and run is tied high
         body += ["xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias",
-                 "xcp late cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp",
+                 "xcp late vdd cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp",
                  f".ic v(vctrl)={vmid:.5f} v(vn)={vmid:.5f}"]
     body += release_lines(release)
     probes = ["v(tap0)", "v(tap16)", "v(vctrl)", "v(late)"]

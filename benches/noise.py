@@ -675,7 +675,7 @@ def control_lines(title, header, netlist, vctrl, vdd, band):
             f"vlate late 0 {vdd:.4f}", f"ven en 0 {vdd:.4f}", "vpre1 pre1 0 0", "vpre0 pre0 0 0",
             f"vsense vctrl 0 dc {vctrl:.6f} ac 1", "hmeter meter 0 vsense 1",
             "xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias",
-            "xcp late en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp"]
+            "xcp late vdd en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp"]
     body += [f"xload{k} vss load{k} vn vp {gates} {'vdd' if k < len(fine) and fine[k] else 'vss'} vdd vss dstage"
              for k in range(line.STAGES + 2)]
     return body

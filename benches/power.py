@@ -31,10 +31,11 @@ CORE_BLOCKS = {
     "xflags": "detector",
     "xbias": "pump",
     "xcp": "pump",
+    "xpg": "pump_gate",
     "xwin": "window",
     "xdiv": "divider",
 }
-BLOCKS = ("receiver", "line", "tap_buffers", "detector", "pump", "window", "divider")
+BLOCKS = ("receiver", "line", "tap_buffers", "detector", "pump", "pump_gate", "window", "divider")
 TAP_BUFFERS = 17
 SUPPLY = "vdd"
 
@@ -210,7 +211,7 @@ ven en 0 {{vdd}}
 vpre1 pre1 0 0
 vpre0 pre0 0 0
 xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias
-xcp late en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp
+xcp late vdd en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp
 .control
 op
 print {nodes}

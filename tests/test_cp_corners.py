@@ -14,12 +14,17 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def test_parse_known_answer():
     figures = cp_corners.parse_figures((CASES / "cp_tb_log.txt").read_text())
-    assert figures["icp_up_na_0"] == pytest.approx(10.7498)
-    assert figures["icp_dn_na_0"] == pytest.approx(10.7575)
-    assert figures["leak_na_7"] == pytest.approx(-0.0201106)
-    assert figures["replica_settle_ns"] == pytest.approx(12.6909)
+    assert figures["icp_up_na_0"] == pytest.approx(10.7499)
+    assert figures["icp_dn_na_0"] == pytest.approx(10.7571)
+    assert figures["leak_na_7"] == pytest.approx(-0.0201462)
+    assert figures["idle_dn_na_4"] == pytest.approx(-0.0115086)
+    assert figures["run_charge_up_ac"] == pytest.approx(39.1707)
+    assert figures["replica_settle_ns"] == pytest.approx(12.692)
     errors = cp_corners.pump_errors(figures)
-    assert errors["mismatch_pct"] == pytest.approx(-0.0716036, rel=1e-4)
+    assert errors["mismatch_pct"] == pytest.approx(-0.0669549, rel=1e-4)
+    gate = cp_corners.gate_figures(figures)
+    assert gate["run_injection_ac"] == pytest.approx(-5.22055, rel=1e-4)
+    assert gate["run_steered_ac"] == pytest.approx(44.39125, rel=1e-4)
 
 
 def test_parse_ignores_simulator_chatter():
@@ -28,7 +33,7 @@ def test_parse_ignores_simulator_chatter():
 
 
 def test_parse_failed_measurement_fails():
-    log = (CASES / "cp_tb_log.txt").read_text().replace("replica_settle_ns = 12.6909", "replica_settle_ns = ")
+    log = (CASES / "cp_tb_log.txt").read_text().replace("replica_settle_ns = 12.692", "replica_settle_ns = ")
     with pytest.raises(BenchError, match="replica_settle_ns"):
         cp_corners.parse_figures(log)
 
@@ -82,9 +87,10 @@ def test_worst_takes_largest_magnitude_in_either_order(order):
     assert cp_corners.worst(runs, "m") == ("ff 125 C", 6.0)
 
 
-def test_currents_only_stops_before_the_transients():
+def test_currents_only_stops_before_the_long_transients():
     text = cp_corners.currents_only(cp_corners.DECK.read_text())
-    assert "tran " not in text and "dc vforce" in text and text.endswith(".endc\n.end\n")
+    assert "dc vforce" in text and "tran 1p 1.3n" in text and text.endswith(".endc\n.end\n")
+    assert "tran 5p" not in text and "tran 100p" not in text
 
 
 def test_currents_only_without_mark_fails():
@@ -115,3 +121,57 @@ def test_corner_deck_without_header_line_fails():
     text = cp_corners.DECK.read_text().replace(".temp 25", ".temp 27")
     with pytest.raises(BenchError, match="temp"):
         cp_corners.corner_deck(text, "tt", 125, 0.7, 1, 1, Path("/x"))
+
+
+def gate(ups=(100.0,) * 9, downs=(100.0,) * 9, idle_up=(0.01,) * 9, idle_dn=(-0.01,) * 9, up=60.0, down=-40.0):
+    figures = levels(ups, downs, [0.0] * 9)
+    for level in range(9):
+        figures[f"idle_up_na_{level}"] = idle_up[level]
+        figures[f"idle_dn_na_{level}"] = idle_dn[level]
+    figures.update({"run_charge_up_ac": up, "run_charge_dn_ac": down})
+    return figures
+
+
+def test_gate_figures_known_answer():
+    figures = cp_corners.gate_figures(gate())
+    assert figures["run_injection_ac"] == pytest.approx(10.0)
+    assert figures["run_steered_ac"] == pytest.approx(50.0)
+    assert figures["run_width_ps"] == pytest.approx(500.0)
+    assert figures["idle_pct"] == pytest.approx(0.01)
+
+
+def test_gate_figures_injection_sign():
+    figures = cp_corners.gate_figures(gate(up=40.0, down=-60.0))
+    assert figures["run_injection_ac"] == pytest.approx(-10.0)
+    assert figures["run_steered_ac"] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_figures_worst_idle_in_either_order(order):
+    idle_up = [0.01, 0.01, 0.5, 0.01, 0.01, 0.01, 0.01, 0.2, 0.01][::order]
+    idle_dn = [-0.01, -0.01, -0.01, -0.01, -0.01, -0.01, -0.01, -0.3, -0.01][::order]
+    figures = cp_corners.gate_figures(gate(idle_up=idle_up, idle_dn=idle_dn))
+    assert figures["idle_pct"] == pytest.approx(0.5)
+    worst = 2 if order == 1 else 6
+    assert figures[f"idle_na_{worst}"] == pytest.approx(0.5)
+    other = 7 if order == 1 else 1
+    assert figures[f"idle_na_{other}"] == pytest.approx(-0.3)
+
+
+@pytest.mark.parametrize("up, down", [(-40.0, -60.0), (60.0, 40.0), (0.0, -40.0)])
+def test_gate_figures_wrong_signs_fail(up, down):
+    with pytest.raises(BenchError):
+        cp_corners.gate_figures(gate(up=up, down=down))
+
+
+def test_gate_figures_missing_idle_fails():
+    figures = gate()
+    del figures["idle_dn_na_3"]
+    with pytest.raises(KeyError):
+        cp_corners.gate_figures(figures)
+
+
+def test_parse_missing_gate_figure_fails():
+    log = (CASES / "cp_tb_log.txt").read_text().replace("run_charge_dn_ac =", "run_charge_dn:")
+    with pytest.raises(BenchError, match="run_charge_dn_ac"):
+        cp_corners.parse_figures(log)

@@ -17,7 +17,7 @@ VDD = 0.7
 # Synthetic supply currents
 
 SHARES = {"receiver": 90e-6, "line": 420e-6, "tap_buffers": 130e-6, "detector": 40e-6,
-          "pump": 70e-6, "window": 5e-6, "divider": 25e-6}
+          "pump": 70e-6, "pump_gate": 12e-6, "window": 5e-6, "divider": 25e-6}
 
 
 def pulse(t, peak, width=40e-12, delay=60e-12):
@@ -250,11 +250,12 @@ def test_start_level_wrong_slope_fails():
 def test_split_core_of_the_project():
     text = power.split_core((ROOT / "spice" / "dll_core.spice").read_text())
     lines = power.logical_lines(text)
-    assert lines[0].split()[-8:] == [f"vdd_{block}" for block in power.BLOCKS] + ["vss"]
+    assert lines[0].split()[-len(power.BLOCKS) - 1:] == [f"vdd_{block}" for block in power.BLOCKS] + ["vss"]
     inner = [line.split() for line in lines[1:-1] if line and not line.startswith("*")]
     assert not any("vdd" in fields for fields in inner)
     by_name = {fields[0]: fields for fields in inner}
     assert "vdd_receiver" in by_name["xrx"] and "vdd_pump" in by_name["xcp"]
+    assert "vdd_pump_gate" in by_name["xpg"] and "vdd_pump" not in by_name["xpg"]
     assert by_name["xline"][-4:] == ["vdd_line", "vdd_tap_buffers", "vss", "line_split"]
 
 
@@ -274,6 +275,7 @@ xline o vdd vss line
 xbias v vdd vss bias
 xpd o o l vdd vss pd
 xcp l vdd vss cp
+xpg o r vdd vss pgate
 xwin o vdd vss window
 xdiv o d vdd vss div8
 xflags l d vdd vss flags
