@@ -38,20 +38,21 @@ vlate late_src late_static pwl(0 0 '2*period' 0 '2*period+tedge' 'vdd'
 + '14*period' 0 '14*period+tedge' 'vdd' '15*period' 'vdd' '15*period+tedge' 0
 + '16*period' 0 '16*period+tedge' 'vdd' '17*period' 'vdd' '17*period+tedge' 0)
 een en_src 0 vdd 0 1
-* run: high for the sweeps and the later runs, one 0.5 ns pulse in the gate run
+* run: high for the sweeps and the later runs, one 0.5 ns pulse in the gate run. It comes
+* straight from the sources with 20 ps edges, because cold a driver pair on it stopped the
+* leakage sweep at tt -40 C.
 erun run_static 0 vdd 0 1
-vrun run_src run_static pwl(0 0 300p 0 '300p+tedge' 'vdd' 800p 'vdd' '800p+tedge' 0)
+vrun run run_static pwl(0 0 300p 0 '300p+tedge' 'vdd' 800p 'vdd' '800p+tedge' 0)
 * preset: fast level at 20 ns, slow level at 1020 ns
 vpre1 pre1_src 0 pwl(0 0 1020n 0 '1020n+tedge' 'vdd' 2020n 'vdd' '2020n+tedge' 0)
 vpre0 pre0_src 0 pwl(0 0 20n 0 '20n+tedge' 'vdd' 2020n 'vdd' '2020n+tedge' 0)
 xdrive_late late_src late vdd vss drive
 xdrive_en en_src en vdd vss drive
-xdrive_run run_src run vdd vss drive
 xdrive_pre1 pre1_src pre1 vdd vss drive
 xdrive_pre0 pre0_src pre0 vdd vss drive
 * Cold ss and ff find no operating point without the shunt, the raised iteration limits and the
-* guesses on the preset drivers. The shunt adds at most 0.5 pA on vctrl, 0.03 % of Icp at
-* vlo+10 mV in cold ss. The late and en drivers get no guess, because the sweeps below drive
+* guesses on the preset drivers. The sweeps add the shunt's current on vctrl (at most 0.6 pA)
+* back to every current. The late and en drivers get no guess, because the sweeps below drive
 * them both ways and a wrong guess stops the first point.
 .option rshunt=1e12 itl1=2000 itl2=2000
 .nodeset v(xdrive_pre1.mid)={vdd} v(pre1)=0 v(xdrive_pre0.mid)={vdd} v(pre0)=0
@@ -68,6 +69,7 @@ rforce force vctrl 1
 
 .control
 set width=200
+set shunt = 1e12
 
 * ladder, kept in variables since vectors stay with their plot
 op
@@ -130,7 +132,7 @@ foreach state 1 2 3 4 5
   set count = 0
   while $count < 9
     let index = 16 - 2*$count
-    let current = $sign*i(vforce)[index]*1e9
+    let current = $sign*(i(vforce)[index] + v(vctrl)[index]/$shunt)*1e9
     echo "$figure$count = $&current"
     if $state = 1
       let level = v(vctrl)[index]

@@ -175,3 +175,19 @@ def test_parse_missing_gate_figure_fails():
     log = (CASES / "cp_tb_log.txt").read_text().replace("run_charge_dn_ac =", "run_charge_dn:")
     with pytest.raises(BenchError, match="run_charge_dn_ac"):
         cp_corners.parse_figures(log)
+
+
+def test_with_shunt_swaps_both_lines():
+    text = cp_corners.with_shunt(cp_corners.DECK.read_text(), 1e11)
+    assert ".option rshunt=1e+11 " in text and "set shunt = 1e+11" in text and "1e12" not in text
+
+
+def test_with_shunt_without_its_line_fails():
+    text = cp_corners.DECK.read_text().replace("set shunt = 1e12", "set shunt = 1e9")
+    with pytest.raises(BenchError, match="set shunt"):
+        cp_corners.with_shunt(text, 1e11)
+
+
+def test_currents_only_drives_the_inputs_straight():
+    text = cp_corners.currents_only(cp_corners.DECK.read_text())
+    assert "xdrive_late" not in text and "vdirect_late late_src late 0" in text and "xdrive_pre1.mid" not in text

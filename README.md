@@ -17,6 +17,7 @@ and capacitors.
                                          │ latches  │                  (Cf)
                                          └──────────┘──► FLAGS (late_seen, early_seen, guard)
   tap0 ─► DIV8 (TSPC) ─► clk_div ─► window comparators on vctrl (cmp_hi, cmp_lo)
+  tap0..tap16 ─► PGATE ─► run ─► CP steering (Icp into Cf only while run is high)
   band lines c[30:0], f[14:0] ─► switched loads of S1..S16
 ```
 
@@ -29,6 +30,19 @@ cross-coupled RS latches decides once per cycle whether tap 16 is late, and a cu
 charge pump moves vctrl by a small fixed step. The detector locks only when the line delay lies
 between half and one and a half periods, so harmonic lock cannot occur once start-up places the line
 inside that window.
+
+The pump only steers into Cf while the clock runs. The pump gate (pgate) hangs one 1-fin inverter
+on every tap, so all seventeen taps keep the same load, and makes run = (tap0 XOR tap8) OR (tap4 XOR
+tap12) from four of them. In lock tap8 is tap0 delayed by half a period, so the first XOR is high
+except for short gaps at the edges, and the gaps of the second lie a quarter period away. run
+therefore stays high for any input duty cycle from 25 to 75 %. When the forwarded clock stops, the
+line brings every tap to tap0's level and run falls 3D/4 after the last tap0 edge. The pump's up and
+down steering gates take run as a third input, so while run is low Icp flows into the dummy branch
+and only leakage reaches Cf. Without the gate, a pause shorter than the watchdog's 16 APB cycles
+kept Icp flowing into Cf by the static `late` (about 0.3 mV/ns at the top of the window) while
+`locked` stayed asserted. Note that the two XORs' gaps overlap once |D - T| exceeds T/3, so far from
+lock the pump runs for part of each cycle only. The loop is closed with |D - T| < u, where this
+cannot happen.
 
 ## Results
 
@@ -434,7 +448,7 @@ points and each planted fault gets three cores.
 | `make carry` | the line bench with its carry-step runs, at ss and ff |
 | `make logic` | the logic bench: dll_ctrl closed around the core model in Icarus, crossing cases and the reset test |
 | `make synth` | synthesis of dll_ctrl with Yosys, which must give no latch and no error |
-| `make pump` | the pump currents of cp_tb.sp at tt, ss and ff, each at -40 and 125 C, with their table in doc/cp_currents.md |
+| `make pump` | the pump currents of cp_tb.sp with run high and low, and the charge of one run pulse, at tt, ss and ff, each at -40 and 125 C, with their table in doc/cp_currents.md |
 | `make model` | the model bench at typical: block measurements, parameter file and model runs |
 | `make power` | the power bench at typical: the whole core in lock at 1.8 GHz, with each block's share |
 | `make mismatch` | the mismatch bench at ss, then the line alone and the tap buffers alone, 30 seeds each |
@@ -442,6 +456,7 @@ points and each planted fault gets three cores.
 | `make crossings` | each block's shortest bench at the crossings of the corner ranges (doc/crossings.rst) |
 | `make wires` | every bench at every corner with the wire load doubled, then doc/wires.rst |
 | `make window` | the window comparators at typical: thresholds against the ladder (offset budget 10 mV) and their sense; fails on a miss |
+| `make pause` | the whole transistor core at tt from the loop bench's lock point, with the input stopped for 20, 100 and 200 ns low, 100 ns high and 100 ns parked; figures in doc/pause.md |
 
 ## Layout of the project
 
