@@ -324,8 +324,9 @@ def measure(wave, pauses, starts, vdd, cf):
         before, after = runs[index], runs[index + 1]
         resume = stretches[index + 1][0]
         stopped = stretches[index][-1] + PERIOD
-        # a parked input is brought back low half a period before its first edge back
-        back = resume - PERIOD / 2 if mode == "parked" else resume
+        # a parked input is brought back low, and a held-high one falls, half a period before the
+        # first rising edge back
+        back = resume if mode == "low" else resume - PERIOD / 2
         last = last_edge(tap0_edges, back)
         if last is None or last < rises[index][-1]:
             raise BenchError(f"{tag}: no tap0 edge in the cycle before the pause")
@@ -404,9 +405,12 @@ def main():
     parser.add_argument("--lock", type=Path, help="lock point of an earlier --lock-only run")
     parser.add_argument("--lock-only", action="store_true", help="find the lock point, write lock.json and stop")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--measure-only", action="store_true",
+                        help="measure the waveforms of an earlier run in --out again, without ngspice")
     args = parser.parse_args()
     args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
+    kept = {path: path.read_text() for path in args.out.glob("*.sp*") if path.suffix in (".sp", ".spice")}
     header, netlist, vdd, cscale = write_setup(args.out)
     groups = [[parse_pause(text) for text in group.split(",")] for group in args.pauses]
 
@@ -431,8 +435,19 @@ def main():
         deck = pause_deck(args.out, f"pause{index}", header, netlist, lock, points, starts[-1] + PERIOD, title)
         log(f"{deck.name}, {title}: {starts.size} input cycles, Cf {cf * 1e12:.3f} pF")
         decks.append((deck, pauses, starts))
-    with ThreadPoolExecutor(max(1, args.jobs)) as pool:
-        seconds = list(pool.map(loop.run_deck, [deck for deck, _, _ in decks]))
+    if args.measure_only:
+        changed = [path.name for path, text in kept.items() if path.read_text() != text]
+        missing = [deck.name for deck, _, _ in decks if deck not in kept or not deck.with_suffix(".txt").is_file()]
+        if changed or missing:
+            # put the earlier run's files back, so the folder still matches its waveforms
+            for path, text in kept.items():
+                path.write_text(text)
+            raise BenchError(f"{args.out} holds no finished run of these decks and netlists to measure "
+                             f"(changed {changed}, missing {missing})")
+        seconds = [float("nan")] * len(decks)
+    else:
+        with ThreadPoolExecutor(max(1, args.jobs)) as pool:
+            seconds = list(pool.map(loop.run_deck, [deck for deck, _, _ in decks]))
 
     failures = []
     for (deck, pauses, starts), used in zip(decks, seconds):
@@ -440,12 +455,14 @@ def main():
         t, _ = dllmeas.read_wrdata(deck.with_suffix(".txt"))
         print(f"{deck.stem}_input_cycles = {starts.size}")
         print(f"{deck.stem}_time_points = {t.size}")
-        print(f"{deck.stem}_cpu_s = {used:.1f}")
+        if not args.measure_only:
+            print(f"{deck.stem}_cpu_s = {used:.1f}")
         print("\n".join(lines))
         np.savetxt(deck.with_name(f"{deck.stem}_cycles.csv"), errors * 1e12, fmt="%.4f",
                    header="tap-16 error by cycle (ps), the runs between pauses one after the other")
         failures += failed
-    print(f"cpu_s = {loop._child_cpu():.1f}")
+    if not args.measure_only:
+        print(f"cpu_s = {loop._child_cpu():.1f}")
     if failures:
         raise BenchError("; ".join(failures))
 
