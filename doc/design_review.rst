@@ -281,7 +281,10 @@ read of the netlists, benches and run folders found eight more cases.
        but not landed, because its transistor loop failed lock and model_match at ff
        (doc/failures/pump-pulsed-not-landed.md).
      - Pending with the bandwidth row. In the runs of the pulsed pump the model's bandwidth was
-       8.47, 6.88 and 12.75 MHz at tt, ss and ff.
+       8.47, 6.88 and 12.75 MHz at tt, ss and ff. On the whole-cycle pump the model bench prints the
+       step's spread (``model.step_min_ps``, ``model.step_max_ps``) and runs the bandwidth at each
+       frequency's slowest lock point and where its start-up locked: 0.0062 to 0.124 ps and
+       12.2 MHz at ss (model bench at ss on commit 005429c).
    * - 14
      - After a 1.2 to 1.8 GHz step while locked, ``locked`` stays high for 33 divided cycles with
        D near 1.5T, and band tracking moves the band meanwhile.
@@ -293,11 +296,18 @@ read of the netlists, benches and run folders found eight more cases.
        kept Icp flowing into Cf with ``locked`` high, about 50 mV in 160 ns at the top of the
        window.
      - breaks function after a pause
-     - The pulsed pump stops within a cycle of the last tap0 edge, and its model integrates the
-       leakage over a pause. Not landed with it (doc/failures/pump-pulsed-not-landed.md).
-     - Pending (finding-15-pump-pause). The whole-core pause runs of the pulsed pump at tt showed
-       the last pulse ending 174 ps after the last falling tap0 edge and vctrl drifting by 5, 25
-       and 51 µV over 20, 100 and 200 ns.
+     - The pump gate below (review of the pump gate): the pump steers into vctrl only while
+       run = (tap0 XOR tap8) OR (tap4 XOR tap12) is high, which falls 3D/4 after the last tap0
+       edge. The model's pump integrates run and the leakage over time, pauses included. (The pulsed
+       pump, not landed, also stopped within a cycle.)
+     - Logic bench cases ``pause_tt_20ns`` to ``pause_ff_200ns`` (20, 100 and 200 ns on each set), which
+       fail where vctrl moves by more than Icp over T + 3D/4 and the leakage over the gap allow:
+       at 20 ns vctrl moved -0.273, +0.157 and +0.017 mV at tt, ss and ff with lock kept, and the
+       longer pauses set off the watchdog, which preset vctrl and relocked (logic bench at commit
+       f4a3444, model). Transistor pause runs at tt (pause bench, ``make pause``, doc/pause.md):
+       run falls 561 ps after the last tap0 edge, and vctrl drifts by -4.9 and -50.6 µV over 20
+       and 200 ns stopped low and -25.3 µV over 100 ns parked, where the ungated pump would have
+       moved it about 0.12 mV/ns. The other corners are not run (pending, pump-gate-corners).
    * - 16
      - The sequencer releases at the preset level of the crossing, so start-ups end a few mV from
        a window edge, while the transistor loop, power and mismatch runs settle at the middle
@@ -330,9 +340,12 @@ read of the netlists, benches and run folders found eight more cases.
      - understates jitter and sigma_e
      - The control path from the simulated spectra, interpolated in log-log, the bias noise in
        sigma_e through the loop's error transfer, and kicks that reach out until every class has
-       fallen under 10 % of its peak. Built with the pulsed pump and not landed with it.
-     - Pending (finding-20-control-noise). With it the jitter estimate at ss was 0.688 ps, the
-       control path 45 % of the variance.
+       fallen under 10 % of its peak (the receiver in steps of 0.9 tau, since its sensitivity
+       is broad).
+     - Model bench ``model.jitter_rms_ps``, with the control path's share printed, and tests with a
+       known spectrum that the old fit misses by more than twice: 0.621 ps at ss with the control
+       path 32 % of the variance and sigma_e 0.745 ps (model bench at ss on commit 005429c), against
+       0.518 and 0.651 ps with the fit.
 
 Review of the pulsed pump
 -------------------------
@@ -436,3 +449,98 @@ counts against the charge of one pulse rather than a whole cycle, and that the s
 twice a cycle, so their up/down skew and charge injection count against the pump budget too. The
 pump bench gives the pulse width and the model bench measures the charge per cycle on transistors
 (``pump_pulse``), so both enter the model as measured.
+
+Review of the pump gate
+-----------------------
+
+The pump steered Icp into Cf for the whole cycle by the detector's static ``late``, so a clock
+pause shorter than the watchdog's 16 APB cycles kept charging Cf (third review, finding 15). We
+proposed a gate that the line itself times. A new cell (pgate) makes
+
+.. code-block:: text
+
+   run = (tap0 XOR tap8) OR (tap4 XOR tap12)
+
+and the pump's up and down steering take run as a third input, so Icp reaches Cf only while run is
+high and goes to the dummy branch otherwise. tap_k is tap0 delayed by k*D/16. With the clock
+running and D near T, each XOR is high but for a short gap at its taps' edges, and the two XORs'
+gaps sit a quarter period apart, so run stays high for any gap under T/4. Over a cycle the share of
+time that run is high is
+
+.. code-block:: text
+
+   g(D) = 1                      for 2T/3 <= D <= 4T/3
+   g(D) = 0.75                   at D = 0.5T and 1.5T, the detector's window edges
+
+so the step delta = Kd * Icp * T * g / Cf, the bandwidth and the limit cycle of the whole-cycle pump
+stay as they were in lock. When the clock stops with tap0 at either level, the line brings tap4,
+tap8 and tap12 to tap0's level, run falls 3D/4 after the last tap0 edge, and only leakage reaches Cf.
+Every tap, tap0 to tap16, drives one identical one-fin inverter of pgate, so the taps keep equal
+loads. The model's pump integrates run and the leakage over time, pauses included.
+
+The first form of the proposal gated with tap0 XOR tap8 alone and loaded only tap8 beyond its 2 fF.
+It went to a fresh reviewer with only the specification, the plan and the proposal, whose five
+findings changed it to the form above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - An input parked at zero differential (ckin_p = ckin_n at the common mode) or a swing that
+       decays to nothing leaves the self-biased receiver at its trip point. tap0 may sit mid-rail or
+       chatter, or pulses may reach tap0 that the starved stages swallow, so run stays partly on while
+       clk_div keeps the watchdog quiet.
+     - risks a pause
+     - A failsafe offset or hysteresis in the receiver belongs with the receiver's input range and
+       load (third review, finding 17), which is not built yet.
+     - Pause bench at tt (doc/pause.md): with both inputs parked at 0.35 V for 100 ns no tap0 edge
+       arrived, run fell 561 ps after the last tap0 edge and vctrl drifted by -25.3 µV, but the loop
+       had not settled back into its dither band within the 16 cycles after the return. A decaying
+       swing, the other corners and a receiver failsafe are not run (pending, pump-gate-corners and
+       finding-17-receiver-load).
+   * - 2
+     - tap8 is not D/2 in the line: the fine units sit on stages 0 to f-1, so tap8 - D/2 =
+       (min(f, 8) - f/2) u, up to 4u, and duty errors of the input and the taps add to it. With one
+       XOR, run has two gaps a cycle and g falls to 0.93 to 0.96 in lock, and to 1 - 2|e| for an
+       input duty error e (0.6 at 30 % duty), below what K * 8 * delta_min > 2u needs.
+     - breaks ramp_lock at a skewed duty
+     - The second XOR on tap4 and tap12, ORed with the first, so run stays high in lock for any duty
+       from 25 to 75 %, the guard's own range.
+     - Pause bench at tt: run never fell below 0.699 V (vdd 0.7 V) while the clock ran. Model:
+       the gate's share of the cycle is 0.75 at D = 0.5T and 0.9 at D = 0.6T (tests of the model's
+       pump). Model ramps with a skewed input duty (30 and 70 %) are not run.
+   * - 3
+     - With one XOR the steering switches toggle at every tap0 edge in lock, often as runt pulses,
+       and their charge injection and the dummy branch's offset leave a charge on Cf each cycle that
+       the pump bench never measured.
+     - risks phase_error and the pump budget
+     - As 2, run stays high in lock, so the steering does not toggle while the clock runs.
+     - ``make pump`` at tt, ss and ff at -40 and 125 °C on commit ce95a67 (doc/cp_currents.md):
+       with run low the current into vctrl lies within 0.4 pA of the leakage at every level, and one
+       run pulse injects -7.8 to +6.1 aC, which happens once a pause, against 15 to 94 aC steered in
+       the same 0.5 ns pulse.
+   * - 4
+     - The gate's input loaded tap8 (and with the second XOR tap4 and tap12) beyond the other taps,
+       and replaced part of tap0's linear dummy with a gate.
+     - risks spacing and phase_error
+     - One identical one-fin inverter on every tap, tap0 to tap16, with its output loaded alike, so
+       every tap keeps the same load and tap0's dummy capacitor stays as it was.
+     - Loop bench at ss on the gated core (``signoff sim`` at commit 8da7c51): phase error -0.101 ps,
+       dither 0.177 ps, ``step_error_pct`` 5.56 %, against -0.10 ps, 0.18 ps and 5.6 % without the
+       gate. The mismatch bench's line does not carry pgate's inverters, which load every tap alike.
+   * - 5
+     - The pause was to be shown at tt with a clean stop only, and the model stepped once per input
+       edge, so it could show neither the gate's tail nor the leakage over a pause.
+     - leaves the claim unshown at other corners
+     - The model's pump integrates run and the leakage over time. Transistor pauses at tt stopped
+       low, high and parked. The other corners are not run.
+     - Step testbench of the model at tt, ss and ff: vctrl and the decisions equal to those of the
+       ungated model in every cycle of a period step. Logic bench cases ``pause_tt_20ns`` to
+       ``pause_ff_200ns`` (finding 15 above). Transistor pauses at tt only (pending,
+       pump-gate-corners).
