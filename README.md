@@ -42,7 +42,10 @@ and only leakage reaches Cf. Without the gate, a pause shorter than the watchdog
 kept Icp flowing into Cf by the static `late` (about 0.3 mV/ns at the top of the window) while
 `locked` stayed asserted. Note that the two XORs' gaps overlap once |D - T| exceeds T/3, so far from
 lock the pump runs for part of each cycle only. The loop is closed with |D - T| < u, where this
-cannot happen.
+cannot happen. The loop bench at ss with the gate (transistor schematics, `signoff sim`
+outside CI at commit 8da7c51) locked with a mean phase error of -0.10 ps, a dither of 0.18 ps and a
+`step_error_pct` of 5.56 %, the figures of the CI run without the gate. The pump bench and the pause
+runs of the gate are in doc/cp_currents.md and doc/pause.md.
 
 ## Results
 
