@@ -42,28 +42,30 @@ measures the waveforms already in `--out` again, and refuses if the decks or net
 
 ## Results
 
-Transistors, at tt, from the pause decks of the bench at commit 8da7c51, measured by the bench at
-commit 3b9eed1. The lock point is band 289 (crossing at 287) and a start vctrl of 0.451336 V. The
+Transistors, at tt, from the pause decks of the bench at commit 8da7c51, measured again with
+`--measure-only` by the bench at commit 3b9eed1, whose held-high return starts at the input's
+falling edge. The lock point is band 289 (crossing at 287) and a start vctrl of 0.451336 V. The
 loop bench's CI run at tt used the same band.
 
 | Figure | 20 ns low | 100 ns low | 200 ns low | 100 ns high | 100 ns parked |
 |---|---|---|---|---|---|
-| tap0 edges during the pause | 0 | B | 0 | B | 0 |
-| run falls after the last tap0 edge | 560.8 ps | B | 560.9 ps | B | 560.8 ps |
-| Lowest run before the pause (vdd 0.7 V) | 0.699 V | B | 0.699 V | B | 0.699 V |
-| Quiet window | 18.72 ns | B | 198.72 ns | B | 98.72 ns |
-| vctrl drift over the quiet window | -4.92 µV | B | -50.64 µV | B | -25.26 µV |
-| Mean current into Cf (0.8 pF) | -210 pA | B | -204 pA | B | -205 pA |
-| vctrl at the rising tap0 edge before the pause | 450.857 mV | B | 450.708 mV | B | 450.857 mV |
-| Change at that edge, second cycle after the pause | -61.4 µV | B | +42.4 µV | B | -81.8 µV |
-| Tap-16 error in the last cycle before the pause | +0.365 ps | B | +0.425 ps | B | +0.365 ps |
-| Tap-16 error of the first three cycles after the return | -0.225, +0.229, +0.431 ps | B | -0.125, +0.218, +0.429 ps | B | -0.243, +0.202, +0.512 ps |
-| Dither band before the pause (with the 0.05 ps margin) | +0.251 to +0.485 ps | B | +0.260 to +0.492 ps | B | +0.251 to +0.485 ps |
-| Limit cycle after the return (no margin) | +0.310 to +0.442 ps | B | +0.292 to +0.456 ps | B | +0.215 to +0.426 ps |
-| Cycles until the error stays in the dither band | 2 | B | 2 | B | none within the 16 cycles |
+| tap0 edges during the pause | 0 | 0 | 0 | 0 | 0 |
+| run falls after the last tap0 edge | 560.8 ps | 560.8 ps | 560.9 ps | 568.0 ps | 560.8 ps |
+| Lowest run before the pause (vdd 0.7 V) | 0.699 V | 0.699 V | 0.699 V | 0.699 V | 0.699 V |
+| Quiet window | 18.72 ns | 98.72 ns | 198.72 ns | 98.72 ns | 98.72 ns |
+| vctrl drift over the quiet window | -4.92 µV | -25.26 µV | -50.64 µV | -25.23 µV | -25.26 µV |
+| Mean current into Cf (0.8 pF) | -210 pA | -205 pA | -204 pA | -204 pA | -205 pA |
+| vctrl at the rising tap0 edge before the pause | 450.857 mV | 450.857 mV | 450.708 mV | 450.798 mV | 450.857 mV |
+| Change at that edge, second cycle after the pause | -61.4 µV | -81.7 µV | +42.4 µV | -141.9 µV | -81.8 µV |
+| Tap-16 error in the last cycle before the pause | +0.365 ps | +0.365 ps | +0.425 ps | +0.396 ps | +0.365 ps |
+| Tap-16 error of the first three cycles after the return | -0.225, +0.229, +0.431 ps | -0.244, +0.300, +0.414 ps | -0.125, +0.218, +0.429 ps | +0.095, +0.367, +0.501 ps | -0.243, +0.202, +0.512 ps |
+| Dither band before the pause (with the 0.05 ps margin) | +0.251 to +0.485 ps | +0.251 to +0.485 ps | +0.260 to +0.492 ps | +0.222 to +0.487 ps | +0.251 to +0.485 ps |
+| Limit cycle after the return (no margin) | +0.310 to +0.442 ps | +0.272 to +0.437 ps | +0.292 to +0.456 ps | +0.287 to +0.451 ps | +0.215 to +0.426 ps |
+| Cycles until the error stays in the dither band | 2 | 5 | 2 | 3 | none within the 16 cycles |
 
-The pump stops with the clock. In every pause run falls 561 ps after the last tap0 edge, which is
-3D/4 (500 ps) and the gate's own delay, and stays low until the clock returns. While the clock runs,
+The pump stops with the clock. run falls 561 ps after the last tap0 edge of every stopped-low and
+parked pause, and 568 ps after the last (rising) tap0 edge of the held-high one. That is 3D/4
+(500 ps) and the gate's own delay, and run then stays low until the clock returns. While the clock runs,
 run never leaves the supply rail by more than 1 mV, so the gate takes nothing from the pump in
 lock.
 
@@ -82,9 +84,10 @@ after it, each with a whole pump step of some 77 µV (Icp times T over Cf), so i
 loop's own decisions around the pause. The charge that one run pulse injects by its switching
 (-5.2 aC at tt and 25 °C, about 7 µV) is too small to see beside them.
 
-On return the first tap-16 edge is 0.55 to 0.61 ps early against the cycle before the pause and the
-second is back in the limit cycle. After the 20 and 200 ns pauses the error stays inside the dither
-band from the third cycle on, and the decisions fall back into a limit cycle of both signs.
+On return the first tap-16 edge is 0.55 to 0.61 ps early against the cycle before a stopped-low or
+parked pause and 0.30 ps early after the held-high one, and the second is back in the limit cycle.
+After every stopped pause, low or high, the error comes back inside the dither band within two to
+five cycles and stays there, and the decisions fall back into a limit cycle of both signs.
 
 With the input parked at 0.35 V on both sides, the receiver did not sit at its trip point in this
 run. Its output stayed low when the inputs moved from their low levels to 0.35 V, tap0 stayed
@@ -94,7 +97,7 @@ receiver's own asymmetry decides the level. Whether a real receiver chatters the
 offset is still open. After the park the loop settled into a limit cycle of both decisions
 (+0.215 to +0.426 ps) that lies 0.036 ps below the band before the pause, so the bench reports no
 return for it and fails. This is a shift of the limit cycle by less than one pump step (about
-0.05 ps at tap 16), not a loss of lock.
+0.04 ps at tap 16), not a loss of lock.
 
 ## Runs
 
@@ -102,12 +105,12 @@ return for it and fails. This is a shift of the limit cycle by less than one pum
 |---|---|---|---|---|
 | lock point (`--lock-only`) | band run of three codes, fit run at three levels, pump operating point | | | 724 s |
 | pause0 of build/pause-a | 20 ns low, then 200 ns low | 62 | 79,915 | 3,091 s |
-| pause0 of build/pause-b | 100 ns low, then 100 ns high | B | B | B |
+| pause0 of build/pause-b | 100 ns low, then 100 ns high | 62 | 73,914 | 2,854 s |
 | pause0 of build/pause-c | 100 ns parked | 46 | 40,451 | 1,636 s |
 
 The commands were `python3 benches/pause.py --out build/pause-lock --lock-only --jobs 1`, then for
 each deck `python3 benches/pause.py --out build/pause-X --lock build/pause-lock/lock.json --pauses
-...`, the three decks side by side with the loop bench at ss. `make pause` runs the same decks from
+...`, the three decks side by side, the first beside the loop bench at ss. `make pause` runs the same decks from
 one command.
 
 ## Pauses with the logic
