@@ -6,7 +6,8 @@ forwarded clock (1.2 to 1.8 GHz, differential) and delivers 16 sampler clocks sp
 tap 16 aligned to the next input edge. It runs from 0.7 V ±5 % over -40 to 125 °C. The line is 16
 current-starved inverter pairs with switched capacitor loads, set by a 9-bit band code and by the
 control voltage vctrl. A bang-bang detector of three RS latches decides once per cycle whether tap
-16 is late and drives a charge pump onto one filter capacitor. The detector reads late or early only
+16 is late and drives a charge pump onto one filter capacitor. A gate made from the taps lets the
+pump steer only while the clock runs, so a pause of the input leaves vctrl where it was. The detector reads late or early only
 while the line delay lies between half and one and a half periods, so the loop cannot lock on a
 harmonic once start-up has placed the line there. The SystemVerilog logic dll_ctrl finds the band at start-up, declares lock and tracks temperature. This
 version is pre-layout, at transistor level on the kit's predictive models, with ideal resistors and
@@ -428,16 +429,59 @@ Start-up and temperature ramps
 Start-up is slowest at ff and 1.2 or 1.5 GHz, where the crossing lies at the slow preset level, so
 the fast and middle passes run to their end first.
 
+Input pauses
+~~~~~~~~~~~~
+
+The pump steers into vctrl only while run = (tap0 XOR tap8) OR (tap4 XOR tap12) is high. While the
+clock runs, run stays high, and when the input stops the line brings the taps to tap0's level, so
+run falls about 3D/4 after the last tap0 edge and only leakage reaches Cf. A pause of 16 APB cycles
+or more sets off the watchdog, which presets vctrl and starts again.
+
+.. list-table:: Transistors, whole core at tt and 1.5 GHz, pause bench (doc/pause.md), loop held in lock through the pause
+   :header-rows: 1
+
+   * - Pause
+     - run falls after the last tap0 edge
+     - vctrl drift over the pause
+     - Cycles back into the dither band
+   * - 20 ns, input stopped low
+     - 560.8 ps
+     - -4.92 µV
+     - 2
+   * - 100 ns, stopped low
+     - 560.8 ps
+     - -25.26 µV
+     - 5
+   * - 200 ns, stopped low
+     - 560.9 ps
+     - -50.64 µV
+     - 2
+   * - 100 ns, held high
+     - 568.0 ps
+     - -25.23 µV
+     - 3
+   * - 100 ns, both inputs parked at 0.35 V
+     - 560.8 ps
+     - -25.26 µV
+     - limit cycle 0.036 ps below its band before the pause
+
+In the model (logic bench, each parameter set at 1.5 GHz), a 20 ns pause moved vctrl by -0.273,
++0.157 and +0.017 mV at tt, ss and ff with lock kept, and pauses of 100 and 200 ns set off the
+watchdog, after which the loop locked again.
+
 Jitter and bandwidth
 ~~~~~~~~~~~~~~~~~~~~
 
 ngspice has no periodic noise analysis, and its devices are silent in transient. The jitter is
 therefore an estimate from simulated sensitivities and device noise, not a simulated jitter. The
 model bench takes the impulse sensitivity of each node from small charge kicks in one transient and
-the node's white and flicker current noise from ``.noise`` at its crossing bias. The loop's
+the node's white and flicker current noise from ``.noise`` at its crossing bias. The bias noise on
+vn and vp, which every stage shares, is taken from its simulated spectrum itself. The loop's
 linearised transfer from the model's own parameters then shapes each share, at 1.5 GHz. The
-bandwidth runs carry the detector's timing noise sigma_e from the same estimate and modulate the
-input period by 0.25 ps at two lock points a frequency.
+bandwidth runs carry the detector's timing noise sigma_e from the same estimate, bias noise
+included, and modulate the input period by 0.25 ps at four lock points a frequency: a quarter up and
+the middle of the usable window, the slowest point at which the frequency can lock, and the point
+where its start-up locked.
 
 .. list-table:: Model, model bench, CI run
    :header-rows: 1
@@ -681,15 +725,11 @@ Open items
   and the total power have no figure, and the planted layout fault does not exist yet.
 - The pump step spreads about 110 times over corners, lock points and frequencies. Loss of lock,
   settling and the 50 MHz bandwidth cannot all hold until the pump current is shaped against Kd.
-- The pump is steered statically, so during an input pause shorter than the watchdog's 16 APB
-  cycles it keeps driving Cf with ``locked`` high (about 50 mV in 160 ns at the top of the window).
+- The pump gate's pauses have been run on transistors at tt only. The other corners, a decaying
+  input swing and an input parked with noise and offset in the receiver are not run.
 - After a frequency step across the range while locked (1.2 to 1.8 GHz, for example), ``locked``
   stays high for loss_count divided cycles with the line outside the detector's window, and band
   tracking moves the band meanwhile.
-- The jitter estimate fits the bias noise on vn and vp with white and flicker noise, which misses
-  its simulated spectrum 25 to 40 times from 10 to 300 MHz, and leaves it out of sigma_e. The jitter
-  and sigma_e above are therefore low. Taken from the simulated spectra, with the pulsed pump of
-  the CI run on ce200f4, the estimate was 0.688 ps at ss against the limit of 1.5 ps.
 - The transistor loop, power and mismatch runs settle at the middle preset, while a start-up ends a
   few mV from a window edge.
 - The receiver has been run only at a 0.30 V common mode into a load much lighter than S0.

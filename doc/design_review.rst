@@ -305,9 +305,10 @@ read of the netlists, benches and run folders found eight more cases.
        at 20 ns vctrl moved -0.273, +0.157 and +0.017 mV at tt, ss and ff with lock kept, and the
        longer pauses set off the watchdog, which preset vctrl and relocked (logic bench at commit
        f4a3444, model). Transistor pause runs at tt (pause bench, ``make pause``, doc/pause.md):
-       run falls 561 ps after the last tap0 edge, and vctrl drifts by -4.9 and -50.6 µV over 20
-       and 200 ns stopped low and -25.3 µV over 100 ns parked, where the ungated pump would have
-       moved it about 0.12 mV/ns. The other corners are not run (pending, pump-gate-corners).
+       run falls 561 to 568 ps after the last tap0 edge, and vctrl drifts by -4.9, -25.3 and
+       -50.6 µV over 20, 100 and 200 ns stopped low, -25.2 µV over 100 ns held high and -25.3 µV
+       over 100 ns parked, where the ungated pump would have moved it about 0.12 mV/ns. The other
+       corners are not run (pending, pump-gate-corners).
    * - 16
      - The sequencer releases at the preset level of the crossing, so start-ups end a few mV from
        a window edge, while the transistor loop, power and mismatch runs settle at the middle
@@ -499,11 +500,12 @@ findings changed it to the form above.
      - risks a pause
      - A failsafe offset or hysteresis in the receiver belongs with the receiver's input range and
        load (third review, finding 17), which is not built yet.
-     - Pause bench at tt (doc/pause.md): with both inputs parked at 0.35 V for 100 ns no tap0 edge
-       arrived, run fell 561 ps after the last tap0 edge and vctrl drifted by -25.3 µV, but the loop
-       had not settled back into its dither band within the 16 cycles after the return. A decaying
-       swing, the other corners and a receiver failsafe are not run (pending, pump-gate-corners and
-       finding-17-receiver-load).
+     - Pause bench at tt (doc/pause.md): with both inputs parked at 0.35 V for 100 ns the noiseless
+       receiver held tap0 within 1 µV of ground, run fell 561 ps after the last tap0 edge and vctrl
+       drifted by -25.3 µV. The limit cycle after the return sat 0.036 ps below its band before the
+       pause, under one pump step, which the bench counts as no return, so ``make pause`` fails on
+       this case. A receiver with noise and offset, a decaying swing, the other corners and a
+       failsafe are not run (pending, pump-gate-corners and finding-17-receiver-load).
    * - 2
      - tap8 is not D/2 in the line: the fine units sit on stages 0 to f-1, so tap8 - D/2 =
        (min(f, 8) - f/2) u, up to 4u, and duty errors of the input and the taps add to it. With one
