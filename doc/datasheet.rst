@@ -286,11 +286,11 @@ Performance
 -----------
 
 Unless a table says otherwise, a figure comes from the CI run, which is one run of ``.ci/run`` on a
-clean clone of commit c561f38. It runs ``signoff run signoff/dll.toml`` with every bench at the
+clean clone of commit 9778da8. It runs ``signoff run signoff/dll.toml`` with every bench at the
 corners of its rows. "Transistors" means ngspice on the schematic netlists. "Model" means the real-number
 SystemVerilog model with dll_ctrl in Icarus, on parameters that the model bench measured on
 transistors at the same corner. Every limit is the specification's. A blank limit means that the
-specification does not bind the figure at that corner, or at all. The CI run took 2,341 s and ended
+specification does not bind the figure at that corner, or at all. The CI run took 3,190 s and ended
 SIGNOFF OPEN. Its spec part failed the bandwidth and the three rows of the logic's flow, and the
 goal for the total power had no figure. All of these are on the pending list. The three planted
 faults were caught.
@@ -362,17 +362,17 @@ magnitude.
      - 1
    * - Mean phase error of tap 16 (phase_error)
      - magnitude at most 3 ps at ss
-     - +0.369 ps
-     - -0.104 ps
-     - +0.467 ps
+     - +0.354 ps
+     - -0.101 ps
+     - +0.469 ps
    * - Dither of tap 16, peak to peak (dither)
      - at most 4 ps
-     - 0.195 ps
-     - 0.179 ps
-     - 0.225 ps
+     - 0.197 ps
+     - 0.177 ps
+     - 0.228 ps
    * - Model against transistors on a 1 ps period step (model_match)
      - at most 20 %
-     - 4.46 %
+     - 5.77 %
      - 5.56 %
      - 16.67 %
    * - Recovery time after the step, transistors / model
@@ -422,9 +422,9 @@ Start-up and temperature ramps
      - 0
    * - Largest tap-16 excursion in the ramps (ramp_tap16)
      - at most 10 ps
-     - 2.767 ps
-     - 5.777 ps
-     - 1.582 ps
+     - 2.760 ps
+     - 5.672 ps
+     - 1.595 ps
 
 Start-up is slowest at ff and 1.2 or 1.5 GHz, where the crossing lies at the slow preset level, so
 the fast and middle passes run to their end first.
@@ -493,22 +493,22 @@ where its start-up locked.
      - ff
    * - Added jitter at tap 16, rms, 1 to 600 MHz, estimate (jitter)
      - at most 1.5 ps at ss
-     - 0.3701 ps
-     - 0.5176 ps
-     - 0.2637 ps
+     - 0.4632 ps
+     - 0.6213 ps
+     - 0.324 ps
    * - Timing noise at the detector, sigma_e, estimate
      -
-     - 0.4358 ps
-     - 0.6505 ps
-     - 0.3283 ps
+     - 0.5297 ps
+     - 0.7454 ps
+     - 0.3705 ps
    * - Jitter-transfer bandwidth, worst of 1.2, 1.5 and 1.8 GHz (bandwidth)
      - at most 50 MHz
-     - 43.71 MHz
-     - 23.7 MHz
-     - 171.3 MHz, missed
+     - 31.01 MHz
+     - 12.23 MHz
+     - 148.4 MHz, missed
 
-The line's flicker and white noise give about two thirds of the jitter variance at every corner.
-This estimate leaves most of the bias noise out (see the open items). The bandwidth is missed at ff
+The line's flicker and white noise give 42 to 49 % of the jitter variance and the control path,
+mostly the bias noise on vn and vp that every stage shares, 32 to 37 %. The bandwidth is missed at ff
 because the detector's noise is smallest there and at 1.2 GHz the line must lock low in the window,
 where Kd and with it the pump step are largest. The fix is a pump current shaped against Kd, which
 is not made in this version.
@@ -585,7 +585,8 @@ Power
 The power bench runs the whole transistor core in lock at 1.8 GHz with every tap loaded by 2 fF,
 and averages each block's supply current over whole divided cycles. The clock sources and the band
 line drivers belong to the bench and are left out. The tt column is from the CI run. The ss and ff
-columns come from ``signoff sim signoff/dll.toml power --corner X`` at commit 0b2cf4a.
+columns come from ``signoff sim signoff/dll.toml power --corner X`` at commit 0b2cf4a, before the
+pump gate was added, and are not rerun.
 
 .. list-table:: Transistors, power bench at 1.8 GHz
    :header-rows: 1
@@ -597,9 +598,9 @@ columns come from ``signoff sim signoff/dll.toml power --corner X`` at commit 0b
      - ff
    * - Whole analog core (power)
      - at most 1.2 mW at tt
-     - 0.9372 mW
-     - 0.663 mW
-     - 1.315 mW
+     - 0.9523 mW
+     - 0.663 mW (without the pump gate)
+     - 1.315 mW (without the pump gate)
    * - Line, S0 to S16 with their loads
      -
      - 705.9 µW
@@ -617,7 +618,7 @@ columns come from ``signoff sim signoff/dll.toml power --corner X`` at commit 0b
      - 108 µW
    * - Tap buffers
      -
-     - 59.2 µW
+     - 60.8 µW
      - 54 µW
      - 66 µW
    * - Detector and flags
@@ -635,6 +636,11 @@ columns come from ``signoff sim signoff/dll.toml power --corner X`` at commit 0b
      - 1.8 µW
      - 2 µW
      - 2 µW
+   * - Pump gate
+     -
+     - 13.4 µW
+     -
+     -
 
 The power of dll_ctrl is not included, so the total power of the IP is open.
 
@@ -692,8 +698,9 @@ sign-off's pending list (``signoff/pending``), and no figure is given for them.
 Plots
 -----
 
-The plots were drawn by the project's plot script from bench runs before c561f38 and were not
-redrawn from the CI run.
+The plots were drawn by the project's plot script from the bench runs named under each, and were
+not redrawn from the CI run. The lock transient and the tuning curves predate the pump gate, which
+leaves the loop in lock as it was.
 
 .. figure:: plots/tuning_tt.png
 
@@ -712,7 +719,7 @@ redrawn from the CI run.
 .. figure:: plots/phase_noise_ss.png
 
    Phase noise of tap 16 by source at 1.5 GHz, ss (estimate from simulated sensitivities and
-   device noise, model bench at ss, commit 834fd3d).
+   device noise, model bench at ss, commit 005429c, whose estimate equals the CI run's 0.621 ps).
 
 Open items
 ----------
@@ -723,8 +730,9 @@ Open items
   ff, so it is not part of this version, and the Performance section does not use that run.
 - The logic's OpenROAD flow is not built, so logic_setup, logic_hold, logic_drc, the logic's power
   and the total power have no figure, and the planted layout fault does not exist yet.
-- The pump step spreads about 110 times over corners, lock points and frequencies. Loss of lock,
-  settling and the 50 MHz bandwidth cannot all hold until the pump current is shaped against Kd.
+- The pump step spreads from 0.0062 ps (ss) to 0.255 ps (ff) over corners, lock points and
+  frequencies (model bench, CI run), against the plan's 0.035 to 0.18 ps. Loss of lock, settling and
+  the 50 MHz bandwidth cannot all hold until the pump current is shaped against Kd.
 - The pump gate's pauses have been run on transistors at tt only. The other corners, a decaying
   input swing and an input parked with noise and offset in the receiver are not run.
 - After a frequency step across the range while locked (1.2 to 1.8 GHz, for example), ``locked``

@@ -52,11 +52,12 @@ runs of the gate are in doc/cp_currents.md and doc/pause.md.
 Every figure below names its run and says whether it comes from transistors (ngspice on the
 schematic netlists) or from the model (the real-number SystemVerilog model with dll_ctrl in Icarus,
 on parameters that the model bench measured on transistors at the same corner). There is no layout.
-"CI run" is one run of `.ci/run` on a clean clone of commit c561f38 with the lock beside it: `signoff
-run signoff/dll.toml` with every bench at the corners of its rows. Its spec part ended OPEN, every
-failure on the pending list, after 1,567 s, and its three planted faults were caught in 749 s. The
-whole run took 2,341 s (39 minutes) on eight cores, 12,043 CPU seconds in the benches, against the
-45 minutes we allow (doc/failures/ci-run-time.md). Block benches
+"CI run" is one run of `.ci/run` on a clean clone of commit 9778da8 with the lock beside it and an
+empty HOME: `signoff run signoff/dll.toml` with every bench at the corners of its rows. pytest
+passed 579 tests. Its spec part ended OPEN, every failure on the pending list, after 2,386 s, and its
+three planted faults were caught in 770 s. The whole run took 3,190 s (53 minutes) on eight cores,
+17,821 CPU seconds in the spec benches and 4,601 in the faults' benches, against the 45 minutes and
+300 CPU minutes we aim at (doc/failures/ci-run-time.md). Block benches
 are the decks in benches/ at the corner named, run outside CI. The datasheet (doc/datasheet.rst)
 gives the same figures for a user of the IP, with the ports and the register map.
 
@@ -68,32 +69,29 @@ gives the same figures for a user of the IP, with the ports and the register map
 | range_slow, tmax at -40 / 125 C | at least 833.3 ps | 1661 / 1491 ps | 2930 / 2404 ps | 931.1 / 934.5 ps | transistors, line bench, CI run | met |
 | band_overlap at -40 / 125 C | at least 10 % | 99.44 / 98.65 % | 99.61 / 98.87 % | 99.05 / 98.68 % | transistors, line bench, CI run | met |
 | lock and lock_typical at 1.5 GHz | 1 | 1 | 1 | 1 | transistors, loop bench, CI run | met |
-| phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.37 ps | -0.10 ps | +0.47 ps | transistors, loop bench held cycles, CI run | met |
+| phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.35 ps | -0.10 ps | +0.47 ps | transistors, loop bench held cycles, CI run | met |
 | dither | at most 4 ps | 0.20 ps | 0.18 ps | 0.23 ps | transistors, loop bench held cycles, CI run | met |
-| model_match (1 ps period step) | at most 20 % | 4.5 % | 5.6 % | 16.7 % | transistors against the model, loop bench, CI run | met |
-| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 0.937 mW | 0.663 mW | 1.315 mW | transistors, power bench; tt in the CI run, ss and ff from `signoff sim` at 0b2cf4a | met |
+| model_match (1 ps period step) | at most 20 % | 5.8 % | 5.6 % | 16.7 % | transistors against the model, loop bench, CI run | met |
+| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 0.952 mW | 0.663 mW (without the pump gate) | 1.315 mW (without the pump gate) | transistors, power bench; tt in the CI run, ss and ff from `signoff sim` at 0b2cf4a | met |
 | spacing (row at ss), 30 seeds | at most 2 ps rms | | 1.83 ps | | transistors, mismatch bench, CI run | met |
-| jitter (row at ss), 1 to 600 MHz | at most 1.5 ps rms | 0.370 ps (earlier method) | 0.621 ps | 0.264 ps (earlier method) | model, estimate from simulated sensitivities and device noise, model bench; ss at 005429c, tt and ff in the CI run | met |
+| jitter (row at ss), 1 to 600 MHz | at most 1.5 ps rms | 0.463 ps | 0.621 ps | 0.324 ps | model, estimate from simulated sensitivities and device noise, model bench, CI run | met |
 | lock_time at 1.2 GHz | at most 4,000 cycles | 985 | 673 | 2,553 | model, model bench, CI run | met |
 | ramp_lock, six 165 C ramps | 0 drops | 0 | 0 | 0 | model, model bench, CI run | met |
-| ramp_tap16 | at most 10 ps | 2.77 ps | 5.78 ps | 1.58 ps | model, model bench, CI run | met |
-| bandwidth, worst of 1.2, 1.5, 1.8 GHz, detector noise from the estimate | at most 50 MHz | 43.7 MHz (earlier method) | 12.2 MHz | 171.3 MHz (earlier method) | model, model bench; ss at 005429c, tt and ff in the CI run | missed at ff, pending |
-| supply_jitter (stretch), 10 mV at 1 to 499 MHz | at most 8 ps pp | 23.9 ps | 20.0 ps | 24.8 ps | model, noiseless, sensitivities from transistors, model bench, CI run | missed, gates nothing |
-| logic_bench (failed checks) | 0 | 0 of 27 cases | | | model with dll_ctrl, logic bench, CI run | met |
+| ramp_tap16 | at most 10 ps | 2.76 ps | 5.67 ps | 1.60 ps | model, model bench, CI run | met |
+| bandwidth, worst of 1.2, 1.5, 1.8 GHz at four lock points each, detector noise from the estimate | at most 50 MHz | 31.0 MHz | 12.2 MHz | 148.4 MHz | model, model bench, CI run | missed at ff, pending |
+| supply_jitter (stretch), 10 mV at 1 to 499 MHz | at most 8 ps pp | 23.8 ps | 20.0 ps | 24.8 ps | model, noiseless, sensitivities from transistors, model bench, CI run | missed, gates nothing |
+| logic_bench (failed checks) | 0 | 0 of 36 cases | | | model with dll_ctrl, logic bench, CI run | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | dll_ctrl in Icarus, logic bench, CI run | met |
 | logic_setup, logic_hold, logic_drc | | | | | flow not built | pending |
 
 The mean phase error and dither at tt and ff, and power at ss and ff, are printed for the datasheet;
-the specification binds them at one corner. The jitter estimate and the bandwidth runs have changed
-since the CI run (the control path from the simulated spectra, the bias noise in sigma_e, wider
-kicks, four lock points a frequency). Their ss figures come from the model bench at ss on commit
-005429c (`signoff sim signoff/dll.toml model --corner ss`), and their tt and ff figures are still
-those of the CI run with the earlier method. The model bench was not run at tt and ff on the new
-method. The three planted faults of signoff/dll.toml were caught
+the specification binds them at one corner. The three planted faults of signoff/dll.toml were caught
 in the CI run: the restart pulse through a two-flop synchroniser fails logic_bench (589 failed
 checks), the high window comparator with its inputs swapped fails lock_time (8,000 cycles at ss,
 the model's limit, and at least 4,457 at every corner), and tap buffers drawn with one-fin inputs
-fail spacing (3.54 ps against 2 ps).
+fail spacing (3.54 ps against 2 ps). Under the window fault the model bench at tt and ss ran no
+jitter estimate or bandwidth runs, because some start-ups never locked, while at ff every start-up
+locked late (4,249 to 5,233 cycles) and the whole bench ran.
 
 ### Closed loop at 1.5 GHz
 
@@ -102,19 +100,19 @@ All figures are transistors, from the loop bench in the CI run.
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Lock (1 = locked) | 1 | 1 | 1 | 1 | settle run, then the held cycles on the whole transistor core |
-| Mean phase error of tap 16 | +0.37 ps | -0.10 ps | +0.47 ps | 3 ps (row at ss) | held cycles, over complete limit cycles |
-| Complete limit cycles in the held cycles | 2 | 3 | 2 | | held cycles |
+| Mean phase error of tap 16 | +0.35 ps | -0.10 ps | +0.47 ps | 3 ps (row at ss) | held cycles, over complete limit cycles |
+| Complete limit cycles in the held cycles | 1 | 3 | 2 | | held cycles |
 | Dither of tap 16, peak to peak | 0.20 ps | 0.18 ps | 0.23 ps | 4 ps | held cycles |
 | Runs needed before both decisions showed | 1 | 1 | 1 | | held and step runs |
 | Band used | 289 | 154 | 511 | | band run, then 2 codes off the crossing |
 | Kd = -dD/dvctrl at the middle preset | 0.62 ps/mV | 0.68 ps/mV | 0.47 ps/mV | | fit run |
-| CPU per input cycle, whole transistor core | 10.9 s | 10.9 s | 11.0 s | 10 s (plan) | held and step run, with every bench of CI sharing eight cores |
-| CPU of the whole loop bench | 1,619 s | 1,895 s | 1,606 s | | sum of its runs |
+| CPU per input cycle, whole transistor core | 16.9 s | 16.0 s | 17.3 s | 10 s (plan) | held and step run, with every bench of CI sharing eight cores |
+| CPU of the whole loop bench | 2,444 s | 2,773 s | 2,420 s | | sum of its runs |
 
-The whole core has about 1,200 devices, and the bench's drivers about 200 more. A cycle's CPU
-depends on what runs beside it: 10.9 to 11.0 s in this CI run, 12.1 to 14.5 s in a run with every
-bench job started at once (doc/failures/ci-run-time.md), and 7.0 to 8.5 s in an early CI run with
-fewer benches.
+The whole core has about 1,300 devices with the pump gate's 112, and the bench's drivers about 200
+more. A cycle's CPU depends on what runs beside it: 16.0 to 17.3 s in this CI run, 10.9 to 11.0 s in
+the CI run on c561f38 (before the pump gate, with fewer model runs beside it), and 7.0 to 8.5 s in an
+early CI run with fewer benches.
 
 ### Period step, model against transistors
 
@@ -123,12 +121,12 @@ parameters that the same bench measured at the corner (loop bench, CI run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Recovery slope, transistors / model (ps a cycle) | 0.0446 / 0.0465 | 0.0316 / 0.0326 | 0.0593 / 0.0680 |
+| Recovery slope, transistors / model (ps a cycle) | 0.0440 / 0.0465 | 0.0313 / 0.0326 | 0.0599 / 0.0680 |
 | Recovery time, transistors / model (cycles) | 24 / 23 | 36 / 34 | 18 / 15 |
-| `step_error_pct` (limit 20 %) | 4.5 % | 5.6 % | 16.7 % |
-| Held and step run length (transistor cycles) and its CPU | 65, 712 s | 77, 838 s | 62, 681 s |
+| `step_error_pct` (limit 20 %) | 5.8 % | 5.6 % | 16.7 % |
+| Held and step run length (transistor cycles) and its CPU | 65, 1,096 s | 77, 1,228 s | 62, 1,074 s |
 
-At ff the model's pump step is 15 % larger than the transistors' (0.068 against 0.059 ps a cycle),
+At ff the model's pump step is 14 % larger than the transistors' (0.068 against 0.060 ps a cycle),
 so it recovers three cycles sooner. That leaves ff with the least margin of the three corners. The
 model's step there is built from the fit run's Kd at the middle preset and the pump run's Icp at the
 lock point, and the larger of the two differences sets the figure.
@@ -137,10 +135,7 @@ lock point, and the larger of the two differences sets the figure.
 
 The model bench (benches/model.py) measures the analog blocks on transistors at the corner, writes
 the model's parameter file from them, and runs the model with dll_ctrl. Every figure in this table is
-from the model. The tt and ff columns come from the CI run, and the ss column from the model bench
-at ss on commit 005429c, with the jitter estimate and the bandwidth runs of the method below. The
-start-up, ramp and supply figures at ss are the same in both runs. Start-up, the ramps and the
-supply runs are noiseless. The bandwidth runs carry the detector's timing noise from the jitter
+from the model, in the CI run. Start-up, the ramps and the supply runs are noiseless. The bandwidth runs carry the detector's timing noise from the jitter
 estimate.
 
 | Figure | tt | ss | ff | Limit |
@@ -149,14 +144,14 @@ estimate.
 | Input cycles from reset to lock at 1.5 GHz | 793 | 721 | 2,401 | |
 | Input cycles from reset to lock at 1.8 GHz | 785 | 633 | 977 | |
 | Lock drops in the six 165 °C ramps (1.2, 1.5, 1.8 GHz, rising and falling) | 0 | 0 | 0 | 0 |
-| Largest tap-16 excursion in the ramps | 2.77 ps | 5.78 ps | 1.58 ps | 10 ps |
+| Largest tap-16 excursion in the ramps | 2.76 ps | 5.67 ps | 1.60 ps | 10 ps |
 | Band changes in the rising ramps at 1.2 / 1.5 / 1.8 GHz | 74 / 61 / 59 | 50 / 49 / 48 | 5 / 0 / 89 | |
-| Timing noise at the detector, sigma_e (estimate) | 0.436 ps (earlier method) | 0.745 ps | 0.328 ps (earlier method) | |
-| Bandwidth, worst of 1.2, 1.5, 1.8 GHz and the lock points below | 43.7 MHz (two points) | 12.2 MHz (four points, worst where the 1.2 GHz start-up locked) | 171.3 MHz (two points) | 50 MHz |
-| Pump step Kd·Icp·T/Cf over every usable lock point at 1.2, 1.5, 1.8 GHz, -40 and 125 °C | | 0.0062 to 0.124 ps | | |
+| Timing noise at the detector, sigma_e (estimate), bias noise included | 0.530 ps | 0.745 ps | 0.371 ps | |
+| Bandwidth, worst of 1.2, 1.5, 1.8 GHz and the four lock points below | 31.0 MHz (1.5 GHz, middle of the window) | 12.2 MHz (1.2 GHz, where the start-up locked) | 148.4 MHz (1.2 GHz, band 511, middle of the window) | 50 MHz |
+| Pump step Kd·Icp·T/Cf over every usable lock point at 1.2, 1.5, 1.8 GHz, -40 and 125 °C | 0.0134 to 0.219 ps | 0.0062 to 0.124 ps | 0.0297 to 0.255 ps | 0.035 to 0.18 ps (plan) |
 | Detector window, decision delay | 0.536T to 1.539T, 109 ps | 0.555T to 1.548T, 166 ps | 0.527T to 1.530T, 74 ps | |
 | Pump up/down mismatch, worst over vlo to vhi at -40 and 125 °C | 1.2 % | 3.9 % | 0.5 % | 2 % (plan) |
-| CPU of the model bench, jitter estimate included | 1,197 s | 1,524 s | 1,174 s | |
+| CPU of the model bench, jitter estimate included | 1,883 s | 1,868 s | 1,826 s | |
 
 Start-up is slowest at ff, where the crossing lies on the slow preset level, so the fast and middle
 passes run to their end first. The falling ramps change no band at any corner, because every start-up
@@ -166,9 +161,10 @@ The bandwidth runs hold the band at a lock point and modulate the input period b
 stays small against the detector's own timing noise, so the bang-bang detector acts as a linear
 gain of delta·sqrt(2/π)/sigma_e. Each frequency runs at four lock points: a quarter of the way up
 the usable window, its middle, the lowest vctrl at which any band locks at the corner's temperature,
-and the point where the model's start-up locked. The CI run had only the first two. At ss the widest
-loop is now at 1.2 GHz where the start-up locked (band 227, vctrl 0.5428 V), and the lowest points
-gave 5.3 to 8.1 MHz. The bench also prints the smallest and the largest pump step over every band
+and the point where the model's start-up locked. At ss the widest loop is at 1.2 GHz where the
+start-up locked (band 227, vctrl 0.5428 V), and the lowest points gave 5.2 to 6.7 MHz. At ff the
+lowest points gave 21 to 38 MHz, and the widest loop is at 1.2 GHz in band 511, where the line must
+lock at any vctrl. The bench also prints the smallest and the largest pump step over every band
 that can lock at 1.2, 1.5 and 1.8 GHz inside the usable window at -40 and 125 °C (`step_min_ps`,
 `step_max_ps`). At ss they are 0.0062 ps (band 11, 1.5 GHz, -40 °C, sourcing) and 0.124 ps (band 201,
 1.2 GHz, -40 °C, sinking), a spread of 20 times at one corner.
@@ -216,18 +212,16 @@ receiver shares are shaped by the loop's linearised transfer from the model's ow
 the total is integrated from 1 MHz to 600 MHz. The detector's timing noise sigma_e, which the
 bandwidth runs use, carries the shared bias noise as the loop shapes it.
 
-The ss column comes from the model bench at ss on commit 005429c. The tt and ff columns come from
-the CI run, which fitted the control path with white plus K/f, left the bias noise out of sigma_e
-and kicked over a narrower span, so they are lower than the present method would give.
+Every column comes from the CI run.
 
-| Figure | tt (earlier method) | ss | ff (earlier method) | Limit |
+| Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Added jitter at tap 16, rms, 1 to 600 MHz (estimate) | 0.370 ps | 0.621 ps | 0.264 ps | 1.5 ps (row at ss) |
-| Timing noise at the detector, sigma_e (estimate), and its bias part | 0.436 ps | 0.745 ps, 0.375 ps | 0.328 ps | |
-| Share of the line / receiver / tap buffer / detector / control path | 70 / 11 / 14 / 2 / 3 % | 49 / 10 / 8 / 0.4 / 32 % | 65 / 11 / 11 / 9 / 4 % | |
+| Added jitter at tap 16, rms, 1 to 600 MHz (estimate) | 0.463 ps | 0.621 ps | 0.324 ps | 1.5 ps (row at ss) |
+| Timing noise at the detector, sigma_e (estimate), and its bias part | 0.530 ps, 0.302 ps | 0.745 ps, 0.375 ps | 0.371 ps, 0.207 ps | |
+| Share of the line / receiver / tap buffer / detector / control path | 44 / 8 / 10 / 1 / 37 % | 49 / 10 / 8 / 0.4 / 32 % | 42 / 7 / 11 / 3 / 36 % | |
 
-At ss the line's flicker and white noise and the bias noise on vn and vp, which every stage shares,
-set most of the jitter. The kit's models do give flicker noise, and every node class has it.
+At every corner the line's flicker and white noise and the bias noise on vn and vp, which every
+stage shares, set most of the jitter. The kit's models do give flicker noise, and every node class has it.
 
 ![Phase noise by source at ss (estimate)](doc/plots/phase_noise_ss.png)
 
@@ -255,12 +249,12 @@ Transistors, line bench in the CI run, at each corner and temperature end.
 
 | Run | tmin (ps) | tmax (ps) | overlap (%) | u max / min (ps) | rise minus fall D (ps) | line CPU (s) |
 |---|---|---|---|---|---|---|
-| line tt, -40 C | 246.4 | 1661 | 99.44 | 3.92 / 0.43 | +0.80 | 265 |
-| line tt, 125 C | 289.8 | 1491 | 98.65 | 3.32 / 0.58 | -1.85 | 244 |
-| line ss, -40 C | 328.8 | 2930 | 99.61 | 7.88 / 0.64 | -2.02 | 357 |
-| line ss, 125 C | 385.5 | 2404 | 98.87 | 5.22 / 0.83 | +4.81 | 302 |
-| line ff, -40 C | 191.9 | 931.1 | 99.05 | 2.02 / 0.20 | +0.20 | 216 |
-| line ff, 125 C | 225.5 | 934.5 | 98.68 | 2.01 / 0.43 | +0.72 | 209 |
+| line tt, -40 C | 246.4 | 1661 | 99.44 | 3.92 / 0.43 | +0.80 | 354 |
+| line tt, 125 C | 289.8 | 1491 | 98.65 | 3.32 / 0.58 | -1.85 | 314 |
+| line ss, -40 C | 328.8 | 2930 | 99.61 | 7.88 / 0.64 | -2.02 | 446 |
+| line ss, 125 C | 385.5 | 2404 | 98.87 | 5.22 / 0.83 | +4.81 | 394 |
+| line ff, -40 C | 191.9 | 931.1 | 99.05 | 2.02 / 0.20 | +0.20 | 292 |
+| line ff, 125 C | 225.5 | 934.5 | 98.68 | 2.01 / 0.43 | +0.72 | 272 |
 | Limit | at most 555.6 | at least 833.3 | at least 10 | plan: 0 < u at most 3, at most 1.6 at ss | | |
 
 At band 0 and the fast end, the 20-80 % rising edge times of ck0, ck8 and ck16 are 9.6, 9.1 and
@@ -373,8 +367,9 @@ Every figure not met yet, and every row of the specification that is not built y
 
 The plots are generated by scripts/plots.py from the CSV files that the loop, line and model benches
 write. The lock transient and the tuning curves come from the loop and line runs at tt named in their
-titles. The start-up plot comes from the model bench at tt in the CI run, and the phase noise plot
-from the model bench at ss on commit 005429c.
+titles. The start-up plot comes from the model bench at tt in the CI run on c561f38, whose start-up
+locked after the same 985 cycles as in the present CI run, and the phase noise plot from the model
+bench at ss on commit 005429c, whose jitter estimate gave the same 0.621 ps as the CI run.
 
 ## How the closed loop is checked
 

@@ -60,3 +60,28 @@ A second CI run, on a clean clone of d8daa13 (the same benches, with the run-fol
 loop and window benches moved to benchcommon), gave the same figure for every row and took 2,277 s:
 spec part 1,726 s, faults 528 s, 13,156 CPU seconds in the benches. The two runs differ by about
 three minutes in each part with nothing else running, which is the spread to expect between runs.
+
+## The run on 9778da8
+
+The pump gate, the jitter estimate from the simulated spectra and the bandwidth at four lock points
+a frequency made the run longer again. On a clean clone of 9778da8 it took 3,190 s (53 minutes):
+pytest and the netlists about 34 s, the spec part 2,386 s and the faults 770 s. The spec benches
+used 17,821 CPU seconds and the faults' benches 4,601, about 374 CPU minutes in all.
+
+| Bench | CPU a corner on 9778da8 | On c561f38 | Why it grew |
+|---|---|---|---|
+| loop | 2,420 to 2,773 s | 1,606 to 1,895 s | 16.0 to 17.3 s a core cycle against 10.9 to 11.0 s, with the pump gate's 112 devices and heavier neighbours |
+| model | 1,826 to 1,883 s | 1,174 to 1,197 s | 8 more kick cycles, 6 more bandwidth runs, the gated pump's tap copies in the model, about 700 to 760 s of estimate |
+| mismatch (ss) | 1,515 s | about 1,200 s | neighbours only |
+| line (6 points) | 2,072 s | about 1,490 s | neighbours only |
+
+The load average stayed near 18 on eight cores through the spec part, because the nine signoff
+jobs each run pools of their own (the model bench four workers and its estimate more, the mismatch
+bench three, the line bench two), so every bench paid about a third more CPU than on an idle machine.
+
+One mend was made here: the model bench starts its jitter estimate and bandwidth runs only once every
+start-up has locked. Under the window fault the benches at tt and ss then took 698 and 737 CPU s
+instead of about 1,800, while at ff the faulty start-ups still locked (late) and the bench ran in
+full. The mends still to make are the loop's band and fit runs (about 880 CPU s a corner at ss on the
+whole core), fewer pool workers per bench so that the machine is not oversubscribed, and a cheaper
+kick schedule in the estimate.
