@@ -42,10 +42,12 @@ and only leakage reaches Cf. Without the gate, a pause shorter than the watchdog
 kept Icp flowing into Cf by the static `late` (about 0.3 mV/ns at the top of the window) while
 `locked` stayed asserted. Note that the two XORs' gaps overlap once |D - T| exceeds T/3, so far from
 lock the pump runs for part of each cycle only. The loop is closed with |D - T| < u, where this
-cannot happen. The loop bench at ss with the gate (transistor schematics, `signoff sim`
-outside CI at commit 8da7c51) locked with a mean phase error of -0.10 ps, a dither of 0.18 ps and a
-`step_error_pct` of 5.56 %, the figures of the CI run without the gate. The pump bench and the pause
-runs of the gate are in doc/cp_currents.md and doc/pause.md.
+cannot happen. With the gate the loop bench's phase error and dither stay within 0.02 ps of the CI
+run on c561f38 at every corner, and model_match within 1.4 points (CI run below), and the whole-core pause runs at tt (`make pause`,
+transistors) show run falling 561 to 568 ps after the last tap0 edge and vctrl drifting by about
+0.25 µV/ns through the pause, against about 0.12 mV/ns for the ungated pump there. `make pause` exits
+non-zero on its parked-input case, whose limit cycle came back 0.036 ps below its band before the
+pause. The pump bench and the pause runs are in doc/cp_currents.md and doc/pause.md.
 
 ## Results
 
