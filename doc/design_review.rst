@@ -413,9 +413,10 @@ are those of the change.
        against the old model run (171 MHz where the formula gave 143 MHz), the proposal's largest step
        gives about 41 MHz, and a 1.22 times error in S at that lock point would fail the row.
      - risks bandwidth
-     - The model's line table is read as ln D linear in vctrl, so its slope follows the starved
-       line's exponential bottom, and the bandwidth runs include each frequency's lowest lock point
-       and the point where the start-up ends.
+     - The change read the model's line table as ln D linear in vctrl, so its slope followed the
+       starved line's exponential bottom, and its bandwidth runs included each frequency's lowest
+       lock point and the point where the start-up ends. The bandwidth points are on main with the
+       whole-cycle pump; the ln D table left with the change.
      - Model bench ``model.bandwidth_mhz``, worst over 1.2, 1.5 and 1.8 GHz and every lock point,
        at every corner: 8.47, 6.88 and 12.75 MHz at tt, ss and ff on commit 0c80525, the worst at
        ff being 1.2 GHz at band 511 a quarter up the window. ``model.step_max_ps`` 0.046, 0.051 and
@@ -425,8 +426,8 @@ are those of the change.
        0.021 ps a cycle, 50 to 70 cycles), past the 80 transistor cycles budgeted, and leaves 32
        held cycles little room to pull in an error left by the behavioural settle run.
      - cost, risks phase_error
-     - The held run still restarts 1 ps over Kd closer when its decisions are one-sided. The run
-       length follows the step that the bench expects.
+     - The held run still restarted 1 ps over Kd closer when its decisions were one-sided, and the
+       change sized the run length from the step that the bench expected.
      - Loop bench at every corner, with its CPU printed. The period step is 0.5 ps, and the held
        part 48 cycles. On commit cd5b936 (40 held cycles) tt and ss locked in the first held run,
        and ff needed the second (doc/failures/pump-pulsed-not-landed.md).
@@ -441,7 +442,7 @@ are those of the change.
      - pgen's input adds about 0.1 fF to tap0 that tap16 does not carry, about 0.3 ps of phase error
        against a 0.3 ps margin in the plan's phase-error budget.
      - risks phase_error
-     - tap0's dummy capacitor goes from 1.3 to 1.2 fF, so its 2 fF stays the same.
+     - The change took tap0's dummy capacitor from 1.3 to 1.2 fF, so its 2 fF stayed the same.
      - Loop bench ``loop.phase_error_ps`` at ss (and tt, ff for the datasheet): 0.051 ps at ss and
        0.386 ps at tt on commit cd5b936.
 
