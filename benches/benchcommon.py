@@ -1,7 +1,11 @@
 """Pieces that the benches share."""
 
 import os
+import tomllib
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "dll.limits.toml"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -30,6 +34,40 @@ def signoff_run():
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT.format(pdk=env("PDK_ROOT")))
     return header, netlist, vdd, workdir
+
+
+def corner_settings(name, limits=LIMITS):
+    """One [[corner]] table of the locked limits, by name."""
+    with open(limits, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    for corner in corners:
+        if corner["name"] == name:
+            return corner
+    raise BenchError(f"no corner {name} in {limits}")
+
+
+def write_setup(workdir, corner, cells):
+    """Header, cell netlists and .spiceinit for a bench run outside signoff, at one corner of the
+    limits, from the netlists that make netlists writes."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    params = corner["params"]
+    header = workdir / "header.spice"
+    header.write_text("\n".join([
+        f"* {corner['name']}", f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+        f".temp {corner['temp']}", f".param vdd={corner['vdd']}", f".param rscale={params['rscale']}",
+        f".param cscale={params['cscale']}", f".param cwire={params['cwire']}"]) + "\n")
+    texts = []
+    for cell in cells:
+        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"no netlist {path}: run make netlists")
+        texts.append(path.read_text())
+    netlist = workdir / "cells.spice"
+    netlist.write_text("\n".join(texts))
+    (workdir / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    return header, netlist
 
 
 def below_loop():

@@ -13,11 +13,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
-import cp_corners  # noqa: E402
 import dllmeas  # noqa: E402
 import loop  # noqa: E402
 import power  # noqa: E402
-from benchcommon import SPICEINIT, BenchError, log  # noqa: E402
+import benchcommon  # noqa: E402
+from benchcommon import BenchError, log  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = loop.PERIOD
@@ -376,23 +376,11 @@ def measure(wave, pauses, starts, vdd, cf):
 # Run
 
 def write_setup(workdir):
-    vdd, rscale, cscale = cp_corners.corner_settings("tt")
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    header = workdir / "header.spice"
-    header.write_text("\n".join([
-        "* tt", f".include {pdk}/asap7/models/ngspice/7nm_TT.pm", ".temp 25", f".param vdd={vdd}",
-        f".param rscale={rscale}", f".param cscale={cscale}", ".param cwire=1.5e-16"]) + "\n")
-    texts = []
-    for cell in CELLS:
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not path.is_file():
-            raise BenchError(f"no netlist {path}: run make netlists")
-        texts.append(path.read_text())
-    netlist = workdir / "cells.spice"
-    netlist.write_text("\n".join(texts))
-    (workdir / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    corner = benchcommon.corner_settings("tt")
+    header, netlist = benchcommon.write_setup(workdir, corner, CELLS)
+    vdd, cscale = corner["vdd"], corner["params"]["cscale"]
     # the loop bench's helpers read the corner from the environment, as under signoff
-    os.environ.update({"SIGNOFF_VDD": str(vdd), "SIGNOFF_CSCALE": str(cscale), "SIGNOFF_TEMP": "25"})
+    os.environ.update({"SIGNOFF_VDD": str(vdd), "SIGNOFF_CSCALE": str(cscale), "SIGNOFF_TEMP": str(corner["temp"])})
     return header, netlist, vdd, cscale
 
 

@@ -2,10 +2,8 @@
 """Supply ripple on transistors against the model's open-loop prediction, at tt and 1.5 GHz."""
 
 import argparse
-import os
 import resource
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,10 +14,9 @@ import dllmeas  # noqa: E402
 import line  # noqa: E402
 import modelparams  # noqa: E402
 import modelrun  # noqa: E402
-from benchcommon import SPICEINIT, BenchError, log  # noqa: E402
+from benchcommon import BenchError, corner_settings, log, write_setup  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "dll.limits.toml"
 CELLS = ("rx", "bias", "dstage", "tapbuf", "pd")
 PARAMS = ROOT / "build" / "signoff" / "dll.sim.model" / "spec" / "model" / "tt" / "model.params"
 CORNER = "tt"
@@ -60,37 +57,6 @@ def whole_period_pp(values, cycles_per_period):
 
 # Setup
 
-def corner_settings(name, limits=LIMITS):
-    with open(limits, "rb") as handle:
-        corners = tomllib.load(handle)["corner"]
-    for corner in corners:
-        if corner["name"] == name:
-            return corner
-    raise BenchError(f"no corner {name} in {limits}")
-
-
-def write_setup(workdir, corner):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("PDK_ROOT is not set")
-    params = corner["params"]
-    header = workdir / "header.spice"
-    header.write_text("\n".join([
-        f"* {corner['name']}", f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
-        f".temp {corner['temp']}", f".param vdd={corner['vdd']}", f".param rscale={params['rscale']}",
-        f".param cscale={params['cscale']}", f".param cwire={params['cwire']}"]) + "\n")
-    texts = []
-    for cell in CELLS:
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not path.is_file():
-            raise BenchError(f"no netlist {path}: run make netlists")
-        texts.append(path.read_text())
-    netlist = workdir / "cells.spice"
-    netlist.write_text("\n".join(texts))
-    (workdir / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
-    return header, netlist
-
-
 def ripple_deck(workdir, header, netlist, vctrl, band, vdd, period):
     """The supply source carries the ripple, zero phase at input edge RIPPLE_EDGE."""
     start = 20e-12 + 12.5e-12 + RIPPLE_EDGE * period
@@ -129,7 +95,7 @@ def main():
         f"{model_pp * 1e12:.3f} ps peak to peak at {RIPPLE_MHZ} MHz")
 
     # transistors, the same band and vctrl
-    header, netlist = write_setup(args.workdir, corner)
+    header, netlist = write_setup(args.workdir, corner, CELLS)
     deck = ripple_deck(args.workdir, header, netlist, vlock, band, corner["vdd"], period)
     spice_cpu = line.run_deck(deck)
     t, v = dllmeas.read_wrdata(deck.with_suffix(".txt"))

@@ -178,3 +178,26 @@ def test_tap16_against_the_next_input_edge():
     assert ripple.tap16_times(t, wave, VDD, PERIOD, [1, 2, 3]).size == 3
     with pytest.raises(BenchError, match="input edge 5"):
         ripple.tap16_times(t, wave, VDD, PERIOD, [1, 2, 3, 4])
+
+
+def test_setup_header_and_cells_from_the_corner(tmp_path, monkeypatch):
+    import benchcommon
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    corner = benchcommon.corner_settings("ss")
+    header, netlist = benchcommon.write_setup(tmp_path, corner, ("rx",))
+    text = header.read_text()
+    assert "7nm_SS.pm" in text and ".param vdd=0.665" in text and ".param cscale=1.2" in text
+    assert ".subckt rx" in netlist.read_text()
+    assert "/pdk/asap7" in (tmp_path / ".spiceinit").read_text()
+
+
+def test_setup_fails_without_pdk_corner_or_netlist(tmp_path, monkeypatch):
+    import benchcommon
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(benchcommon.BenchError):
+        benchcommon.write_setup(tmp_path, benchcommon.corner_settings("tt"), ("rx",))
+    with pytest.raises(benchcommon.BenchError):
+        benchcommon.corner_settings("nokit")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    with pytest.raises(benchcommon.BenchError):
+        benchcommon.write_setup(tmp_path, benchcommon.corner_settings("tt"), ("nocell",))
