@@ -437,7 +437,7 @@ clock runs, run stays high, and when the input stops the line brings the taps to
 run falls about 3D/4 after the last tap0 edge and only leakage reaches Cf. A pause of 16 APB cycles
 or more sets off the watchdog, which presets vctrl and starts again.
 
-.. list-table:: Transistors, whole core at tt and 1.5 GHz, pause bench (doc/pause.md), loop held in lock through the pause
+.. list-table:: Transistors, whole core at tt and 1.5 GHz, pause bench (decks at commit 8da7c51, doc/pause.md), loop held in lock through the pause
    :header-rows: 1
 
    * - Pause
@@ -465,7 +465,7 @@ or more sets off the watchdog, which presets vctrl and starts again.
      - -25.26 µV
      - limit cycle 0.036 ps below its band before the pause
 
-In the model (logic bench, each parameter set at 1.5 GHz), a 20 ns pause moved vctrl by -0.273,
+In the model (logic bench at commit f4a3444, each parameter set at 1.5 GHz), a 20 ns pause moved vctrl by -0.273,
 +0.157 and +0.017 mV at tt, ss and ff with lock kept, and pauses of 100 and 200 ns set off the
 watchdog, after which the loop locked again.
 

@@ -115,5 +115,16 @@ one command.
 
 ## Pauses with the logic
 
-`locked` comes from the logic, which the transistor run does not hold. The logic bench's pause cases
-run on the model, whose pump does not stop with the clock, so they were not rerun for the gate.
+`locked` comes from the logic, which the transistor run does not hold. The logic bench holds the
+same pauses on the model, whose pump integrates run and the leakage over time (cases
+`pause_tt_20ns` to `pause_ff_200ns`, logic bench at commit f4a3444, model).
+
+| Set | 20 ns | 100 ns | 200 ns |
+|---|---|---|---|
+| tt | vctrl -0.273 mV, lock kept | watchdog preset, relock after 752 cycles | watchdog preset, relock after 752 cycles |
+| ss | vctrl +0.157 mV, lock kept | watchdog preset, relock after 672 cycles | watchdog preset, relock after 672 cycles |
+| ff | vctrl +0.017 mV, lock kept | watchdog preset, relock after 2,352 cycles | watchdog preset, relock after 2,352 cycles |
+
+The pauses of 100 and 200 ns are longer than the watchdog's 16 APB cycles, so the logic presets vctrl
+and starts again, as it should. A 20 ns pause keeps lock, and vctrl moves by less than Icp over
+T + 3D/4 and the leakage over the gap allow.

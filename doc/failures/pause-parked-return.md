@@ -1,0 +1,21 @@
+# Pause bench: the parked-input case counts as no return
+
+With both inputs of the receiver parked at 0.35 V for 100 ns (whole transistor core at tt, pause
+bench decks at commit 8da7c51), the pump gate stopped the pump as in the other pauses and vctrl
+drifted by only -25.3 µV. After the return the loop settled into a limit cycle of both decisions
+from +0.215 to +0.426 ps, which lies 0.036 ps below the dither band it held before the pause. The
+bench asks the error to come back inside that band (widened by 0.05 ps) and stay there, so it
+reports no return for this case and `make pause` exits non-zero.
+
+## Cause
+
+The shift is less than one pump step at tap 16 (about 0.04 ps), so the loop came back to a limit
+cycle one step lower rather than to the same one. The parked stretch ends with half a period held
+low before the next edge, which gives the first cycles after the return a different start from the
+stopped pauses. Why this lands one step lower has not been traced.
+
+## Fix
+
+None yet. The case stays in the bench as a miss, and its criterion is not widened. The open
+questions about a parked receiver (noise, offset, a failsafe) are on the pending list under
+pump-gate-corners and the receiver's finding.
