@@ -684,7 +684,7 @@ so it ends in FAIL.
    * - Figure
      - Limit
      - Value
-   * - Failed checks over 27 cases, closed around the model at tt, ss and ff (logic_bench)
+   * - Failed checks over 36 cases, closed around the model at tt, ss and ff (logic_bench)
      - 0
      - 0
    * - Unknown outputs after reset (logic_reset)

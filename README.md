@@ -242,7 +242,7 @@ supply for the line and bias would be the fix (doc/failures/supply-ripple-line-s
 ### Logic
 
 dll_ctrl closed around the model at the measured tt, ss and ff sets (tests/cases/model_*.params,
-each naming the model bench run that made it), logic bench in the CI run: 27 cases, none failed,
+each naming the model bench run that made it), logic bench in the CI run: 36 cases (9 of them input pauses), none failed,
 no unknown output after reset. rtl/README.md lists the cases and the logic's own figures.
 
 ### Line, range and bands
