@@ -286,11 +286,11 @@ Performance
 -----------
 
 Unless a table says otherwise, a figure comes from the CI run, which is one run of ``.ci/run`` on a
-clean clone of commit 9778da8. It runs ``signoff run signoff/dll.toml`` with every bench at the
+clean clone of commit 4eeaef2. It runs ``signoff run signoff/dll.toml`` with every bench at the
 corners of its rows. "Transistors" means ngspice on the schematic netlists. "Model" means the real-number
 SystemVerilog model with dll_ctrl in Icarus, on parameters that the model bench measured on
 transistors at the same corner. Every limit is the specification's. A blank limit means that the
-specification does not bind the figure at that corner, or at all. The CI run took 3,190 s and ended
+specification does not bind the figure at that corner, or at all. The CI run took 3,100 s and ended
 SIGNOFF OPEN. Its spec part failed the bandwidth and the three rows of the logic's flow, and the
 goal for the total power had no figure. All of these are on the pending list. The three planted
 faults were caught.

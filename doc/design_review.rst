@@ -283,7 +283,7 @@ read of the netlists, benches and run folders found eight more cases.
      - Pending with the bandwidth row. In the runs of the pulsed pump the model's bandwidth was
        8.47, 6.88 and 12.75 MHz at tt, ss and ff. On the whole-cycle pump the model bench prints the
        step's spread (``model.step_min_ps``, ``model.step_max_ps``) and runs the bandwidth at each
-       frequency's slowest lock point and where its start-up locked. In the CI run on 9778da8 the
+       frequency's slowest lock point and where its start-up locked. In the CI runs on 9778da8 and 4eeaef2 the
        step spans 0.0134 to 0.219, 0.0062 to 0.124 and 0.0297 to 0.255 ps at tt, ss and ff, and the
        bandwidth is 31.0, 12.2 and 148.4 MHz.
    * - 14
@@ -345,7 +345,7 @@ read of the netlists, benches and run folders found eight more cases.
        fallen under 10 % of its peak (the receiver in steps of 0.9 tau, since its sensitivity
        is broad).
      - Model bench ``model.jitter_rms_ps``, with the control path's share printed, and tests with a
-       known spectrum that the old fit misses by more than twice. In the CI run on 9778da8: 0.463,
+       known spectrum that the old fit misses by more than twice. In the CI runs on 9778da8 and 4eeaef2: 0.463,
        0.621 and 0.324 ps at tt, ss and ff, the control path 37, 32 and 36 % of the variance, and
        sigma_e 0.530, 0.745 and 0.371 ps, against 0.518 and 0.651 ps at ss with the fit.
 

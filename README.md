@@ -54,12 +54,13 @@ pause. The pump bench and the pause runs are in doc/cp_currents.md and doc/pause
 Every figure below names its run and says whether it comes from transistors (ngspice on the
 schematic netlists) or from the model (the real-number SystemVerilog model with dll_ctrl in Icarus,
 on parameters that the model bench measured on transistors at the same corner). There is no layout.
-"CI run" is one run of `.ci/run` on a clean clone of commit 9778da8 with the lock beside it and an
+"CI run" is one run of `.ci/run` on a clean clone of commit 4eeaef2 with the lock beside it and an
 empty HOME: `signoff run signoff/dll.toml` with every bench at the corners of its rows. pytest
-passed 579 tests. Its spec part ended OPEN, every failure on the pending list, after 2,386 s, and its
-three planted faults were caught in 770 s. The whole run took 3,190 s (53 minutes) on eight cores,
-17,821 CPU seconds in the spec benches and 4,601 in the faults' benches, against the 45 minutes and
-300 CPU minutes we aim at (doc/failures/ci-run-time.md). Block benches
+passed 581 tests. Its spec part ended OPEN, every failure on the pending list, after 2,288 s, and its
+three planted faults were caught in 775 s. The whole run took 3,100 s (52 minutes) on eight cores,
+17,398 CPU seconds in the spec benches and 4,855 in the faults' benches, against the 45 minutes and
+300 CPU minutes we aim at (doc/failures/ci-run-time.md). An earlier run on 9778da8, whose benches
+differ only in how the pause and ripple benches write their set-up, gave every row the same figure. Block benches
 are the decks in benches/ at the corner named, run outside CI. The datasheet (doc/datasheet.rst)
 gives the same figures for a user of the IP, with the ports and the register map.
 

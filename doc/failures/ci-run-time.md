@@ -85,3 +85,7 @@ instead of about 1,800, while at ff the faulty start-ups still locked (late) and
 full. The mends still to make are the loop's band and fit runs (about 880 CPU s a corner at ss on the
 whole core), fewer pool workers per bench so that the machine is not oversubscribed, and a cheaper
 kick schedule in the estimate.
+
+A second run, on a clean clone of 4eeaef2 (the pause and ripple benches' set-up moved into
+benchcommon, nothing in CI changed), gave every row the same figure and took 3,100 s: spec part
+2,288 s, faults 775 s, 17,398 CPU seconds in the spec benches and 4,855 in the faults' benches.
