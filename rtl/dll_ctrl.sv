@@ -54,7 +54,8 @@ module dll_ctrl (
   // registers
   logic       reg_enable, reg_track_en, reg_force_band, reg_restart;
   logic [8:0] reg_forced_band;
-  logic [7:0] reg_lock_count, reg_loss_count;
+  logic [7:0] reg_lock_count;
+  logic [9:0] reg_loss_count;
   logic [3:0] reg_track_count;
   logic       status_locked, status_fail;
   logic [2:0] status_state;
@@ -73,8 +74,12 @@ module dll_ctrl (
   // pclk to clk_div
   logic       enable, track_en, force_band, restart;
   logic [8:0] forced_band;
-  logic [7:0] lock_count, loss_count;
+  logic [7:0] lock_count;
+  logic [9:0] loss_count;
   logic [3:0] track_count;
+
+  // the register block's reset values, for the clk_div side until the first handshake
+  localparam logic [9:0] LOSS_COUNT_RESET = 10'd288;
 
   dll_sync_level #(.WIDTH(2), .RESET_VALUE(2'b11)) level_sync (
     .clk(clk_div), .rst_n(div_cross_n),
@@ -86,7 +91,7 @@ module dll_ctrl (
     .dest_clk(clk_div), .dest_rst_n(div_cross_n), .data_out({force_band, forced_band})
   );
 
-  dll_sync_bus #(.WIDTH(20), .RESET_VALUE({4'd4, 8'd32, 8'd32})) lockcfg_sync (
+  dll_sync_bus #(.WIDTH(22), .RESET_VALUE({4'd4, LOSS_COUNT_RESET, 8'd32})) lockcfg_sync (
     .source_clk(pclk), .source_rst_n(pclk_cross_n),
     .data_in({reg_track_count, reg_loss_count, reg_lock_count}),
     .dest_clk(clk_div), .dest_rst_n(div_cross_n),

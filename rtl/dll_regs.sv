@@ -16,7 +16,7 @@ module dll_regs (
   output logic [8:0]  forced_band,
   output logic        restart,
   output logic [7:0]  lock_count,
-  output logic [7:0]  loss_count,
+  output logic [9:0]  loss_count,
   output logic [3:0]  track_count,
   input  logic        status_locked,
   input  logic        status_fail,
@@ -33,9 +33,17 @@ module dll_regs (
   localparam logic [4:0] ADDR_LOCKCFG = 5'h0C;
   localparam logic [4:0] ADDR_EVENTS  = 5'h10;
 
+  // The loss count must cover the slowest recovery from a band step, 2u / (8 delta) divided
+  // cycles over every lock point of the measured sets (benches/lockrange.py), with margin.
+  localparam logic [9:0] LOSS_COUNT_RESET = 10'd288;
+
+  // state of the sequencer while the watchdog holds it
+  localparam logic [2:0] STATE_PRESET = 3'd1;
+
   logic        mapped, write;
   logic [15:0] loss_total, restart_total;
   logic        clock_absent_d, locked_at_outage;
+  logic [4:0]  status_hold;
 
   assign mapped = (paddr == ADDR_CTRL) || (paddr == ADDR_BAND) || (paddr == ADDR_STATUS) ||
                   (paddr == ADDR_LOCKCFG) || (paddr == ADDR_EVENTS);
@@ -52,7 +60,7 @@ module dll_regs (
       restart     <= 1'b0;
       forced_band <= 9'd0;
       lock_count  <= 8'd32;
-      loss_count  <= 8'd32;
+      loss_count  <= LOSS_COUNT_RESET;
       track_count <= 4'd4;
     end else begin
       restart <= 1'b0;
@@ -66,8 +74,8 @@ module dll_regs (
         forced_band <= pwdata[8:0];
       if (write && paddr == ADDR_LOCKCFG) begin
         lock_count  <= pwdata[7:0];
-        loss_count  <= pwdata[15:8];
-        track_count <= pwdata[19:16];
+        loss_count  <= pwdata[17:8];
+        track_count <= pwdata[23:20];
       end
     end
 
@@ -91,6 +99,18 @@ module dll_regs (
         restart_total <= restart_total + 16'd1;
     end
 
+  // The status crossing stops with clk_div, so it shows the last running state through an
+  // outage and for a few cycles after the clock returns. STATUS shows the held sequencer instead,
+  // until 16 APB cycles after the outage, by when a value sent after it has arrived as long as
+  // pclk runs at most four times faster than clk_div (as the watchdog needs too).
+  always_ff @(posedge pclk or negedge presetn)
+    if (!presetn)
+      status_hold <= '0;
+    else if (clock_absent)
+      status_hold <= 5'd16;
+    else if (status_hold != 5'd0)
+      status_hold <= status_hold - 5'd1;
+
   // read mux
   always_comb begin
     prdata = '0;
@@ -98,9 +118,11 @@ module dll_regs (
       case (paddr)
         ADDR_CTRL:    prdata = {28'd0, force_band, track_en, 1'b0, enable};
         ADDR_BAND:    prdata = {23'd0, forced_band};
-        ADDR_STATUS:  prdata = {7'd0, status_band, 9'd0, status_state, 1'b0,
-                                !clock_absent, status_fail, status_locked && !clock_absent};
-        ADDR_LOCKCFG: prdata = {12'd0, track_count, loss_count, lock_count};
+        ADDR_STATUS:  prdata = (clock_absent || status_hold != 5'd0) ?
+                               {25'd0, STATE_PRESET, 1'b0, !clock_absent, 2'd0} :
+                               {7'd0, status_band, 9'd0, status_state, 1'b0, 1'b1, status_fail,
+                                status_locked};
+        ADDR_LOCKCFG: prdata = {8'd0, track_count, 2'd0, loss_count, lock_count};
         ADDR_EVENTS:  prdata = {restart_total, loss_total};
         default:      prdata = '0;
       endcase

@@ -1,9 +1,10 @@
 // Start-up, lock detection and band control of the DLL, on clk_div. After a preset phase at each
 // ladder level it raises the coarse code until the first late that follows an early, steps back
 // one coarse step and raises the fine code to the first late, then releases vctrl to the pump.
-// Once released it counts cycles with both flags and the guard to declare lock, counts
-// one-sided cycles to declare a loss (which starts again from the fast level), and steps the
-// band on the window comparator, as a search until lock and as slow tracking after it.
+// Once released it counts cycles with both flags and the guard to declare lock. A loss, which
+// starts again from the fast level, follows a run of cycles without both flags or a shorter run
+// with the guard low. The band steps on the window comparator, as a search until lock and as
+// slow tracking after it.
 module dll_sequencer (
   input  logic       clk_div,
   input  logic       rst_n,
@@ -17,7 +18,7 @@ module dll_sequencer (
   input  logic       force_band,
   input  logic [8:0] forced_band,
   input  logic [7:0] lock_count,
-  input  logic [7:0] loss_count,
+  input  logic [9:0] loss_count,
   input  logic [3:0] track_count,
   input  logic       restart,
   output logic [8:0] band_next,
@@ -34,6 +35,7 @@ module dll_sequencer (
   localparam int PRESET_CYCLES = 4;
   localparam int BAND_WAIT_CYCLES = 8;
   localparam int TIMEOUT_CYCLES = 1024;
+  localparam int GUARD_LOSS_CYCLES = 4;
 
   typedef enum logic [2:0] {
     IDLE   = 3'd0,
@@ -49,7 +51,9 @@ module dll_sequencer (
   logic [8:0]  band_n;
   logic [3:0]  wait_count, wait_n;
   logic [10:0] timeout, timeout_n;
-  logic [7:0]  good_run, good_run_n, bad_run, bad_run_n;
+  logic [7:0]  good_run, good_run_n;
+  logic [9:0]  bad_run, bad_run_n;
+  logic [2:0]  guard_low_run, guard_low_run_n;
   logic [3:0]  outside_run, outside_run_n;
   logic        outside_high, outside_high_n;
   logic        seen_early, seen_early_n;
@@ -75,11 +79,12 @@ module dll_sequencer (
     end
 
   // thresholds, where zero acts as one
-  logic [7:0] lock_limit, loss_limit;
+  logic [7:0] lock_limit;
+  logic [9:0] loss_limit;
   logic [3:0] track_limit;
 
   assign lock_limit  = (lock_count  == 8'd0) ? 8'd1 : lock_count;
-  assign loss_limit  = (loss_count  == 8'd0) ? 8'd1 : loss_count;
+  assign loss_limit  = (loss_count  == 10'd0) ? 10'd1 : loss_count;
   assign track_limit = (track_count == 4'd0) ? 4'd1 : track_count;
 
   logic good, in_window, step_down, step_up;
@@ -101,6 +106,7 @@ module dll_sequencer (
     timeout_n      = timeout;
     good_run_n     = good_run;
     bad_run_n      = bad_run;
+    guard_low_run_n = '0;
     outside_run_n  = outside_run;
     outside_high_n = outside_high;
     seen_early_n   = seen_early;
@@ -207,7 +213,13 @@ module dll_sequencer (
       RUN: begin
         // lock and loss
         good_run_n = good ? ((good_run == 8'hff) ? good_run : good_run + 8'd1) : 8'd0;
-        bad_run_n  = good ? 8'd0 : ((bad_run == 8'hff) ? bad_run : bad_run + 8'd1);
+        bad_run_n  = good ? 10'd0 : ((bad_run == 10'h3ff) ? bad_run : bad_run + 10'd1);
+
+        // A line outside the guard's window has left lock, so a few such cycles clear it well
+        // before the one-sided count, which must be long enough to ride out a band step.
+        if (locked)
+          guard_low_run_n = guard_s ? 3'd0 : guard_low_run + 3'd1;
+
         if (!locked) begin
           if (good_run_n >= lock_limit) begin
             locked_n = 1'b1;
@@ -216,7 +228,7 @@ module dll_sequencer (
           end else begin
             timeout_n = timeout + 11'd1;
           end
-        end else if (bad_run_n >= loss_limit) begin
+        end else if (bad_run_n >= loss_limit || guard_low_run_n == 3'(GUARD_LOSS_CYCLES)) begin
           locked_n  = 1'b0;
           lock_lost = 1'b1;
           state_n   = PRESET;
@@ -225,11 +237,12 @@ module dll_sequencer (
           wait_n    = 4'(PRESET_CYCLES - 1);
         end
 
-        // band search until lock, then tracking
+        // Band search until lock, then tracking. A locked cycle with the guard low says nothing
+        // about the band, so it clears the tracking run.
         if (state_n == RUN) begin
           if (force_band) begin
             band_n = forced_band;
-          end else if (wait_count != 4'd0 || in_window) begin
+          end else if (wait_count != 4'd0 || in_window || (locked && !guard_s)) begin
             outside_run_n = '0;
           end else if (high_s != low_s) begin
             if (!locked) begin
@@ -293,6 +306,7 @@ module dll_sequencer (
       timeout      <= '0;
       good_run     <= '0;
       bad_run      <= '0;
+      guard_low_run <= '0;
       outside_run  <= '0;
       outside_high <= 1'b0;
       seen_early   <= 1'b0;
@@ -307,6 +321,7 @@ module dll_sequencer (
       timeout      <= timeout_n;
       good_run     <= good_run_n;
       bad_run      <= bad_run_n;
+      guard_low_run <= guard_low_run_n;
       outside_run  <= outside_run_n;
       outside_high <= outside_high_n;
       seen_early   <= seen_early_n;

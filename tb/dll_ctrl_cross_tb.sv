@@ -97,7 +97,7 @@ module dll_ctrl_cross_tb;
     repeat (4) @(posedge pclk);
     rst_n = 1'b1;
     presetn = 1'b1;
-    apb_write(LOCKCFG, {12'd0, 4'd4, 8'd4, 8'd4});
+    apb_write(LOCKCFG, {8'd0, 4'd4, 2'd0, 10'd4, 8'd4});
 
     restarts = 0;
     losses = 0;
