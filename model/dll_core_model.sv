@@ -61,13 +61,43 @@ module dll_core_model (
 
   dll_cmp_model cmp (.clk_div, .vctrl, .cmp_hi, .cmp_lo);
 
-  // Line inside the detector's window while locked. The check takes the clock's own period, which
-  // the receiver holds through a gap, because the first cycle after a pause of the input spans the
-  // whole pause and says nothing about where the line sits against the clock.
+  // Line inside the detector's window while locked, judged once a divided cycle against the mean
+  // input period of its eight cycles, so that one missing input edge does not trip it. A gap
+  // counts with the clock's own period, which the receiver holds through it, because the first
+  // cycle after a pause spans the whole pause. The logic takes up to WINDOW_GRACE divided cycles
+  // to clear locked once the line has left (4 with the guard low, one to register the flags and
+  // one to sample them), so only a longer run of cycles outside is an error.
+  localparam int WINDOW_GRACE = 6;
+
+  real window_period_sum = 0.0;
+  real window_delay_sum = 0.0;
+  int  window_samples = 0;
+  int  window_outside = 0;
+
   always @(negedge tap0)
-    if (locked === 1'b1 && clock_period_s > 0.0)
-      assert (line_delay_s > 0.5 * clock_period_s && line_delay_s < 1.5 * clock_period_s)
-        else $error("locked with D = %g ps at T = %g ps", line_delay_s * 1e12, clock_period_s * 1e12);
+    if (clock_period_s > 0.0) begin
+      window_period_sum += clock_period_s;
+      window_delay_sum += line_delay_s;
+      window_samples++;
+    end
+
+  always @(posedge clk_div) begin
+    real period_mean, delay_mean;
+    if (window_samples > 0) begin
+      period_mean = window_period_sum / window_samples;
+      delay_mean = window_delay_sum / window_samples;
+      if (delay_mean > 0.5 * period_mean && delay_mean < 1.5 * period_mean)
+        window_outside = 0;
+      else
+        window_outside++;
+      if (locked === 1'b1 && window_outside > WINDOW_GRACE)
+        $error("locked for %0d divided cycles with D = %g ps at a mean T of %g ps", window_outside,
+               delay_mean * 1e12, period_mean * 1e12);
+    end
+    window_period_sum = 0.0;
+    window_delay_sum = 0.0;
+    window_samples = 0;
+  end
 
   // The table holds D flat past its ends, so a loop locked out there has no gain and its result
   // means nothing. Report the first excursion of each lock only, because a loop locked at the

@@ -76,7 +76,9 @@ noise of `timing_noise_rms` is added to e[n] before the decision, from `$dist_no
 The guard is evaluated at every tap0 edge from D/T of the last cycle. Tap k is taken as high when its
 last rising edge, k·D/16 after a tap0 edge, lies less than `rx_duty`·T back. A divided cycle has
 guard high only when tap 4 was low and tap 12 high at all of its tap0 edges, so D = 2T and D = 3T
-both read low.
+both read low. Every tap takes the receiver's duty, so the model cannot show a duty that changes
+along the line. With a duty under 50 % the guard reads high just past 2T, from 2.0023T to 2.0070T
+on the tt set, and a loop whose harmonic lock point lies there locks (doc/lock_range.md).
 
 When the input stops, tap0 stops with it after its high time. A cycle more than twice as long as
 the one before is taken as a gap. Its period (the port period_s, which the detector and pump use)
@@ -85,9 +87,17 @@ first edge back. For example, after a 3 us stop at 1.5 GHz the first cycle back 
 `pd_low_edge`, so it reads late. Unless a preset holds vctrl, the first edge back integrates the
 whole gap: run stays high through tap0's last high time and falls 3D/4 after its last falling edge,
 and the leakage flows for the rest. At 1.5 GHz that is Icp for about 1.25T, where a pump steered for
-the whole cycle would have charged Cf for the whole pause. The window check under lock compares D
-with the clock's own period, which the receiver holds through a gap, because the first cycle after a
-pause spans the whole pause and says nothing about where the line sits against the clock.
+the whole cycle would have charged Cf for the whole pause.
+
+The window check under lock judges the line once a divided cycle, with the mean of D and of the
+input period over its eight cycles. A gap counts with the clock's own period, which the receiver
+holds through it, because the first cycle after a pause spans the whole pause and says nothing
+about where the line sits against the clock. A single missing input edge, a cycle of 2T, then
+moves the mean period by at most T/8 and cannot trip it, while a line outside the window for a
+whole divided cycle still counts. The logic needs up to six divided cycles to clear `locked` once
+the line has left (four with the guard low, one for the core to register the flags and one for
+the logic to sample them), so the check fires only after more than six such divided cycles in a
+row with `locked` high.
 
 The model holds D flat past the ends of the line table, where the loop has no gain. A set whose
 table stops short of the window can then lose lock for reasons the circuit does not have, so a lock
@@ -123,7 +133,7 @@ line table is a fitted form. Its first lines say which figures it matches.
 | vctrl inside the rails | pump | vctrl below 0, above vdd, or not a number |
 | one decision a cycle | detector | the decision count differs from the cycle count |
 | band code legal | line | c or f unknown, or not a thermometer code, at a tap0 edge |
-| window under lock | top | `locked` is high and D lies outside (0.5T, 1.5T), with T the clock's period held through a gap |
+| window under lock | top | `locked` is high after more than six divided cycles in a row whose mean D lies outside (0.5T, 1.5T), with T their mean period and a gap taken at the clock's period |
 | line table under lock | top | `locked` is high and vctrl lies outside the line table, once per lock |
 | parameters read | receiver | an input edge arrives before the file was read |
 | supply known | top | `supply_ripple_v` is nonzero on a set without supply entries ($fatal) |
