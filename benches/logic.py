@@ -24,6 +24,41 @@ REACH_MARGIN = 1.25
 # input pauses while locked, at 1.5 GHz on every set
 PAUSES_NS = (20, 100, 200)
 
+# ---- Lock and loss with the guard: input steps and missing edges while locked, the ends of the
+# range that locks, and a harmonic lock that the guard lets through
+
+# Input steps while locked, at every set: across the whole range both ways, 1.5 to 1.25 GHz, and
+# about 10, 25 and 40 % up from 1.2 GHz and down from 1.8 GHz.
+STEP_RATIOS = (1.10, 1.25, 1.40)
+STEP_PAIRS = ((1.2e9, 1.8e9), (1.8e9, 1.2e9), (1.5e9, 1.25e9))
+
+# missing input edges, at each of the eight positions of a divided cycle
+MISSING_EDGE_SET = "tt"
+MISSING_EDGE_FREQUENCY = 1.5e9
+
+# inputs this far past the ends of the range that the start-up locks on
+PAST_END_MARGIN = 1.02
+
+# At a tap duty just under 50 % the guard reads high just past 2T (doc/lock_range.md). This
+# detector offset, as a fraction of T past the tap offset, puts the loop's lock point on 2T inside
+# that zone for an input past the fast end.
+HARMONIC_SET = "tt"
+HARMONIC_OFFSET = 0.0064
+
+# cases that fail, kept in the bench as listed misses, whose failures count apart
+COUNT_ONLY = ("the step leaves D inside the guard's window, so only the loss count clears locked "
+              "and the error stays over 20 ps for more than 48 divided cycles")
+COUNT_ONLY_STEPS = ("1.5_to_1.25", "1.2_to_1.32", "1.2_to_1.5", "1.8_to_1.636", "1.8_to_1.44",
+                    "1.8_to_1.286")
+LISTED_MISSES = {
+    **{f"step_{name}_{step}GHz": COUNT_ONLY for name in SETS for step in COUNT_ONLY_STEPS},
+    "step_ff_1.8_to_1.2GHz": "the step lands on the guard's edge at 2T/3, and the pump carries D "
+                             "back inside within a divided cycle, so only the loss count is left",
+    "harmonic_tt": "the guard reads high just past 2T at a tap duty under 50 %, so the loop locks "
+                   "on the harmonic of an input above the range",
+}
+
+
 RESULT = re.compile(r"^case (\S+): (pass|FAIL)\b.*$")
 CHECKS = re.compile(r"^checks_failed = (\d+)$")
 FIGURE = re.compile(r"^(reset_samples|reset_unknowns) = (\d+)$")
@@ -87,6 +122,62 @@ def frequencies(params, temp):
     }
 
 
+def range_ends(params, temp):
+    """Inputs just past both ends of the range that the start-up locks on, at temp. Band 0 must read
+    early at the fast preset and band 511 late at the slow preset, with the detector's offset."""
+    scalars = params["scalars"]
+    offset = scalars["tap_offset"] - scalars["pd_offset"]
+    shortest = line_delay(params, 0, scalars["vpf"], temp) + offset
+    longest = line_delay(params, 511, scalars["vps"], temp) + offset
+    if not 0 < shortest < longest:
+        raise BenchError(f"no range that locks at {temp:g} C")
+    return {"past_fast": PAST_END_MARGIN / shortest, "past_slow": 1.0 / (PAST_END_MARGIN * longest)}
+
+
+def offset_set(source, target, offset_s):
+    """A copy of a parameter file with pd_offset moved to tap_offset + offset_s."""
+    lines = Path(source).read_text().splitlines()
+    tap = [line for line in lines if line.split()[:1] == ["tap_offset"]]
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["pd_offset"]]
+    if len(tap) != 1 or len(found) != 1:
+        raise BenchError(f"{source}: expected one tap_offset and one pd_offset entry")
+    try:
+        tap_offset = float(tap[0].split()[1])
+    except (IndexError, ValueError):
+        raise BenchError(f"{source}: tap_offset unreadable") from None
+    lines[found[0]] = f"pd_offset {tap_offset + offset_s!r}"
+    header = f"# {Path(source).name} with pd_offset moved to tap_offset + {offset_s:.6g} s by benches/logic.py"
+    Path(target).write_text("\n".join([header] + lines) + "\n")
+    return Path(target)
+
+
+def lock_guard_cases(sets):
+    runs = []
+    for name, freq in sets.items():
+        temp = SET_TEMPERATURE[name]
+        pairs = list(STEP_PAIRS)
+        pairs += [(1.2e9, 1.2e9 * ratio) for ratio in STEP_RATIOS]
+        pairs += [(1.8e9, 1.8e9 / ratio) for ratio in STEP_RATIOS]
+        for start, end in pairs:
+            runs.append((f"step_{name}_{start / 1e9:.4g}_to_{end / 1e9:.4g}GHz", "dll_ctrl_tb", name,
+                         {"case": "step", "freq": start, "step_freq": end, "temp": temp}))
+        for end in ("past_fast", "past_slow"):
+            runs.append((f"{end}_{name}", "dll_ctrl_tb", name,
+                         {"case": "unreachable", "freq": freq[end], "temp": temp}))
+    name = MISSING_EDGE_SET
+    for position in range(8):
+        runs.append((f"missing_edge_{name}_{position}", "dll_ctrl_tb", name,
+                     {"case": "missing_edge", "freq": MISSING_EDGE_FREQUENCY, "position": position,
+                      "temp": SET_TEMPERATURE[name]}))
+    runs.append((f"missing_edges_{name}_16_apart", "dll_ctrl_tb", name,
+                 {"case": "missing_edge", "freq": MISSING_EDGE_FREQUENCY, "position": 3, "count": 2,
+                  "temp": SET_TEMPERATURE[name]}))
+    runs.append((f"harmonic_{HARMONIC_SET}", "dll_ctrl_tb", f"{HARMONIC_SET}_harmonic",
+                 {"case": "unreachable", "freq": sets[HARMONIC_SET]["past_fast"],
+                  "temp": SET_TEMPERATURE[HARMONIC_SET]}))
+    return runs
+
+
 def cases(sets):
     """(label, testbench, parameter set, plusargs) for every case of the bench."""
     runs = []
@@ -126,6 +217,7 @@ def cases(sets):
         for ratio in ("pclk_half", "pclk_twice"):
             runs.append((f"crossings_{ratio}_{ghz}GHz", "dll_ctrl_cross_tb", None,
                          {"freq": ghz * 1e9, ratio: None, "seed": 11}))
+    runs += lock_guard_cases(sets)
     return runs
 
 
@@ -209,6 +301,20 @@ def parse_reset(text):
     return figures["reset_unknowns"]
 
 
+def tally(counts, listed=None):
+    """Failures over (label, count) pairs. A listed miss counts apart, in misses."""
+    listed = LISTED_MISSES if listed is None else listed
+    totals = {"cases_failed": 0, "cases_missed": 0, "misses": 0, "failures": 0}
+    for label, count in counts:
+        if label in listed:
+            totals["misses"] += count
+            totals["cases_missed"] += count > 0
+        else:
+            totals["failures"] += count
+            totals["cases_failed"] += count > 0
+    return totals
+
+
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -228,9 +334,17 @@ def main():
         paths[name] = params_path(name)
         print(f"# set {name}: {paths[name].relative_to(ROOT)} at {SET_TEMPERATURE[name]:g} C")
         try:
-            sets[name] = frequencies(modelparams.read(paths[name]), SET_TEMPERATURE[name])
+            params = modelparams.read(paths[name])
+            sets[name] = frequencies(params, SET_TEMPERATURE[name])
+            sets[name].update(range_ends(params, SET_TEMPERATURE[name]))
         except modelparams.ParamError as error:
             raise BenchError(f"parameter set {name}: {error}") from None
+
+    # the harmonic case's set, its lock point on 2T moved into the guard's high zone
+    period = 1.0 / sets[HARMONIC_SET]["past_fast"]
+    paths[f"{HARMONIC_SET}_harmonic"] = offset_set(paths[HARMONIC_SET], workdir / "harmonic.params",
+                                                   HARMONIC_OFFSET * period)
+    modelparams.read(paths[f"{HARMONIC_SET}_harmonic"])
 
     # reset test
     reset_image = workdir / "dll_ctrl_reset_tb.vvp"
@@ -244,8 +358,7 @@ def main():
     }
     for top, files in images.items():
         compile_image(top, files, workdir / f"{top}.vvp")
-    failures = 0
-    failed_cases = 0
+    counts = []
     runs = cases(sets)
     for label, top, name, plusargs in runs:
         args = {"label": label, **plusargs}
@@ -256,12 +369,15 @@ def main():
         if count and line.startswith(f"case {label}: pass"):
             line = line.replace(": pass", f": FAIL by {count} assertions", 1)
         print(line, flush=True)
-        failures += count
-        failed_cases += count > 0
+        if label in LISTED_MISSES:
+            state = "still fails" if count else "now passes"
+            print(f"# listed miss {label} {state}: {LISTED_MISSES[label]}", flush=True)
+        counts.append((label, count))
 
+    totals = tally(counts)
     print(f"cases = {len(runs)}")
-    print(f"cases_failed = {failed_cases}")
-    print(f"failures = {failures}")
+    for name in ("cases_failed", "cases_missed", "misses", "failures"):
+        print(f"{name} = {totals[name]}")
     print(f"reset_unknowns = {unknowns}")
 
 

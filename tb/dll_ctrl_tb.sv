@@ -13,6 +13,7 @@ module dll_ctrl_tb;
   localparam real RELEASE_HIGH_S    = 10e-12;
   localparam int  PAUSE_QUIET_PCLK  = 8;       // pauses shorter than this never trip the watchdog
   localparam int  PAUSE_FIRE_PCLK   = 24;      // pauses longer than this always do
+  localparam int  STEP_WATCH_DIVIDED = 1200;   // divided cycles watched after a frequency step
 
   localparam logic [4:0] CTRL = 5'h00, BAND = 5'h04, STATUS = 5'h08, LOCKCFG = 5'h0C,
                          EVENTS = 5'h10;
@@ -228,6 +229,134 @@ module dll_ctrl_tb;
              case_name, result(), outcome, lock_falls, band_of(c, f), error_s * 1e12);
   endtask
 
+  // A step of the input frequency while locked. Outside the guard's window lock must fall within a
+  // few divided cycles, inside it the loss count or tracking takes over. Either way the loop must
+  // end locked at the new frequency, on its fundamental.
+  task automatic case_step;
+    int          taken, falls, regained, divided, fell_after, moves, guard_low_moves, off;
+    real         new_freq, worst;
+    logic [31:0] events;
+    logic        error;
+    string       outcome;
+    if (!$value$plusargs("step_freq=%f", new_freq)) $fatal(1, "no +step_freq given");
+    power_on();
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no first lock");
+    hold(1000);
+    falls = lock_falls;
+
+    // step, then watch locked and the error while it stays high
+    @(negedge ckin);
+    period_fs = 1e15 / new_freq;
+    worst = 0.0;
+    divided = 0;
+    fell_after = -1;
+    moves = 0;
+    guard_low_moves = 0;
+    off = 0;
+    while (divided < STEP_WATCH_DIVIDED) begin
+      @(posedge clk_div);
+      divided++;
+      if (!locked) begin
+        fell_after = divided;
+        break;
+      end
+      if ($abs(error_s) > worst) worst = $abs(error_s);
+      if ($abs(error_s) > LOCK_ERROR_S) off++;
+      if (dut.sequencer.step_up || dut.sequencer.step_down) begin
+        moves++;
+        if (!dut.sequencer.guard_s) guard_low_moves++;
+      end
+    end
+    check(guard_low_moves == 0,
+          $sformatf("tracking moved the band %0d times in locked cycles with the guard low",
+                    guard_low_moves));
+
+    // regained, or tracked, at the new frequency
+    if (fell_after >= 0) begin
+      wait_lock(LOCK_LIMIT_CYCLES, taken);
+      check(locked, "no lock after the step");
+    end
+    regained = lock_falls;
+    hold(1000);
+    check(locked && lock_falls == regained, "lock not held after the step");
+    check($abs(error_s) < LOCK_ERROR_S,
+          $sformatf("error %.2f ps after the step, not at the new frequency", error_s * 1e12));
+    apb_read(EVENTS, events, error);
+    check(events[15:0] == lock_falls, $sformatf("EVENTS counts %0d losses, %0d seen",
+                                               events[15:0], lock_falls));
+    if (fell_after < 0)
+      outcome = $sformatf("kept for %0d divided cycles", STEP_WATCH_DIVIDED);
+    else
+      outcome = $sformatf("fell after %0d divided cycles, regained after %0d input cycles",
+                          fell_after, taken);
+    $display("case %s: %s, %.4g to %.4g GHz, D/T %.3f, locked %s, worst error %.1f ps, %0d divided cycles over 20 ps and %0d band steps while locked, %0d losses, band %0d, error %.2f ps",
+             case_name, result(), freq_hz * 1e-9, new_freq * 1e-9, new_freq / freq_hz, outcome,
+             worst * 1e12, off, moves, lock_falls - falls, band_of(c, f), error_s * 1e12);
+  endtask
+
+  // One or two input edges left out while locked, at a given position in the divided cycle
+  // (0 is the edge that raises clk_div). A lone missing edge must not cost the lock.
+  task automatic drop_edge(input int position);
+    do begin
+      @(posedge core.tap0);
+      #1;
+    end while (core.div.count % 8 != position);
+    @(negedge ckin);
+    clock_on = 1'b0;
+    #(0.75 * period_fs);
+    clock_on = 1'b1;
+  endtask
+
+  task automatic case_missing_edge;
+    int  taken, falls, fires, position, count, guard_low, one_sided, most_one_sided;
+    real worst;
+    if (!$value$plusargs("position=%d", position)) $fatal(1, "no +position given");
+    if (!$value$plusargs("count=%d", count)) count = 1;
+    power_on();
+    wait_lock(LOCK_LIMIT_CYCLES, taken);
+    check(locked, "no first lock");
+    hold(1000);
+    falls = lock_falls;
+    fires = watchdog_fires;
+
+    // The second edge is left out 16 input periods after the first.
+    fork
+      begin
+        drop_edge(position);
+        if (count > 1) begin
+          repeat (15) @(posedge ckin);
+          @(negedge ckin);
+          clock_on = 1'b0;
+          #(0.75 * period_fs);
+          clock_on = 1'b1;
+        end
+      end
+      begin
+        guard_low = 0;
+        most_one_sided = 0;
+        worst = 0.0;
+        repeat (64 + 4 * count) begin
+          @(posedge clk_div);
+          if (!dut.sequencer.guard_s) guard_low++;
+          one_sided = dut.sequencer.bad_run;
+          if (one_sided > most_one_sided) most_one_sided = one_sided;
+          if ($abs(core.period_s - period_fs * 1e-15) < 0.1 * period_fs * 1e-15 &&
+              $abs(error_s) > worst)
+            worst = $abs(error_s);
+        end
+      end
+    join
+    hold(800);
+    check(lock_falls == falls, $sformatf("%0d lock losses after %0d missing edges",
+                                         lock_falls - falls, count));
+    check(watchdog_fires == fires, "the watchdog fired on a missing edge");
+    check(locked, "not locked after the missing edges");
+    $display("case %s: %s, %0d missing at position %0d, %0d divided cycles with the guard low, longest one-sided run %0d, %0d losses, worst error %.1f ps outside the cycles of the missing edges, error %.2f ps",
+             case_name, result(), count, position, guard_low, most_one_sided, lock_falls - falls,
+             worst * 1e12, error_s * 1e12);
+  endtask
+
   // The input clock itself stops for a few microseconds. clk_div stops with it, wherever it
   // happens to be, and the watchdog must take the logic down and hold the fast preset.
   task automatic case_clock_stop;
@@ -257,6 +386,9 @@ module dll_ctrl_tb;
                     band_of(c, f), pre, cp_en));
     apb_read(STATUS, data, error);
     check(!data[2] && !data[0], $sformatf("STATUS reads %h while the clock is absent", data));
+    check(data[6:4] == 3'd1 && data[24:16] == 9'd0,
+          $sformatf("STATUS shows state %0d, band %0d while the logic is held at the preset",
+                    data[6:4], data[24:16]));
 
     // held through the outage, less the three cycles of the status read
     not_preset = 0;
@@ -391,7 +523,7 @@ module dll_ctrl_tb;
     apb_read(CTRL, data, error);
     check(data == 32'h5 && !error, $sformatf("CTRL reads %h after reset", data));
     apb_read(LOCKCFG, data, error);
-    check(data == 32'h0004_2020 && !error, $sformatf("LOCKCFG reads %h after reset", data));
+    check(data == 32'h0041_2020 && !error, $sformatf("LOCKCFG reads %h after reset", data));
     apb_read(5'h14, data, error);
     check(error && data == 32'd0, $sformatf("unmapped 0x14 reads %h, pslverr %0b", data, error));
     apb_write(5'h18, 32'hffff_ffff);
@@ -507,6 +639,8 @@ module dll_ctrl_tb;
     else if (case_kind == "registers")       case_registers();
     else if (case_kind == "top_band")        case_end_band(1'b1);
     else if (case_kind == "bottom_band")     case_end_band(1'b0);
+    else if (case_kind == "step")            case_step();
+    else if (case_kind == "missing_edge")    case_missing_edge();
     else $fatal(1, "unknown case %s", case_kind);
 
     $display("checks_failed = %0d", failures);

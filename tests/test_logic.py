@@ -92,7 +92,8 @@ def params(reverse=False):
     line_t = np.array([-40.0, 125.0])
     line_d = np.array([[(400e-12 + 1e-12 * bands) * (1.2 - i * 0.2) * (1 + 0.5 * j)
                         for i in range(3)] for j in range(2)])
-    scalars = {"vps": 0.35, "vpf": 0.55, "cmp_lo_threshold": 0.32, "cmp_hi_threshold": 0.50}
+    scalars = {"vps": 0.35, "vpf": 0.55, "cmp_lo_threshold": 0.32, "cmp_hi_threshold": 0.50,
+               "tap_offset": 1e-12, "pd_offset": -1e-12}
     return {"scalars": scalars, "line_v": line_v, "line_t": line_t, "line_d": line_d}
 
 
@@ -145,8 +146,17 @@ def test_set_falls_back_to_the_development_set(tmp_path):
     assert logic.params_path("tt", tmp_path).name == "model_tt.params"
 
 
+def all_sets():
+    sets = {}
+    for name in logic.SETS:
+        table = params()
+        sets[name] = logic.frequencies(table, logic.SET_TEMPERATURE[name])
+        sets[name].update(logic.range_ends(table, logic.SET_TEMPERATURE[name]))
+    return sets
+
+
 def test_case_labels_are_unique():
-    sets = {name: logic.frequencies(params(), logic.SET_TEMPERATURE[name]) for name in logic.SETS}
+    sets = all_sets()
     labels = [label for label, _, _, _ in logic.cases(sets)]
     assert len(labels) == len(set(labels))
     assert all(any(name in label for label in labels) for name in logic.SETS)
@@ -181,7 +191,7 @@ def test_cpu_seconds_include_the_simulator_runs():
 
 
 def test_pause_cases_at_every_set():
-    sets = {name: logic.frequencies(params(), logic.SET_TEMPERATURE[name]) for name in logic.SETS}
+    sets = all_sets()
     pauses = {label: plusargs for label, _, _, plusargs in logic.cases(sets) if label.startswith("pause_")}
     assert sorted(pauses) == sorted(f"pause_{name}_{ns}ns" for name in ("tt", "ss", "ff") for ns in (20, 100, 200))
     assert pauses["pause_ss_200ns"] == {"case": "pause", "freq": 1.5e9, "temp": 125.0, "pause_ns": 200}
@@ -198,3 +208,78 @@ def test_pause_case_that_exceeds_its_bound_fails():
     assert logic.parse_case(text, label) == (1, line)
     with pytest.raises(BenchError):
         logic.parse_case(text.replace("checks_failed = 1", "checks_failed = 2"), label)
+
+
+# lock and loss with the guard
+
+def test_range_ends_take_band_0_at_vpf_and_band_511_at_vps_with_the_offset():
+    ends = logic.range_ends(params(), -40.0)
+    # band 0 at vpf = 0.55 is 0.85 times 400 ps, band 511 at vps = 0.35 is 1.1 times 911 ps, and
+    # the detector reads late once D + tap_offset - pd_offset passes T, 2 ps here
+    assert ends["past_fast"] == pytest.approx(1.02 / 342e-12)
+    assert ends["past_slow"] == pytest.approx(1.0 / (1.02 * 1004.1e-12))
+
+
+def test_range_ends_without_a_range_fail():
+    table = params()
+    table["scalars"]["vps"], table["scalars"]["vpf"] = 0.55, 0.35
+    table["line_d"][:, :, 511] = 300e-12
+    with pytest.raises(BenchError):
+        logic.range_ends(table, -40.0)
+
+
+def test_offset_set_moves_pd_offset(tmp_path):
+    source = tmp_path / "a.params"
+    source.write_text("vdd 0.7\npd_offset -3e-13\ntap_offset -2e-13\n")
+    target = logic.offset_set(source, tmp_path / "b.params", 1.5e-12)
+    lines = target.read_text().splitlines()
+    assert lines[0].startswith("#")
+    assert float(lines[2].split()[1]) == pytest.approx(1.3e-12)
+    assert lines[3] == "tap_offset -2e-13"
+
+
+@pytest.mark.parametrize("text", [
+    "vdd 0.7\ntap_offset -2e-13\n",
+    "pd_offset 0\npd_offset 0\ntap_offset 0\n",
+    "pd_offset 0\ntap_offset\n",
+    "pd_offset 0\ntap_offset none\n",
+])
+def test_offset_set_on_a_garbled_file_fails(tmp_path, text):
+    source = tmp_path / "a.params"
+    source.write_text(text)
+    with pytest.raises(BenchError):
+        logic.offset_set(source, tmp_path / "b.params", 1e-12)
+
+
+def test_steps_at_every_set_both_ways():
+    runs = {label: plusargs for label, _, _, plusargs in logic.cases(all_sets())}
+    for name in logic.SETS:
+        steps = [(args["freq"], args["step_freq"]) for label, args in runs.items()
+                 if label.startswith(f"step_{name}_")]
+        assert (1.2e9, 1.8e9) in steps and (1.8e9, 1.2e9) in steps and (1.5e9, 1.25e9) in steps
+        for ratio in (1.1, 1.25, 1.4):
+            assert (1.2e9, pytest.approx(1.2e9 * ratio)) in steps
+            assert (1.8e9, pytest.approx(1.8e9 / ratio)) in steps
+        assert runs[f"step_{name}_1.8_to_1.2GHz"]["temp"] == logic.SET_TEMPERATURE[name]
+        assert runs[f"past_fast_{name}"]["case"] == "unreachable"
+
+
+def test_missing_edges_at_all_eight_positions():
+    runs = {label: plusargs for label, _, _, plusargs in logic.cases(all_sets())}
+    positions = sorted(args["position"] for label, args in runs.items()
+                       if label.startswith("missing_edge_"))
+    assert positions == list(range(8))
+    assert runs["missing_edges_tt_16_apart"]["count"] == 2
+
+
+def test_listed_misses_count_apart():
+    counts = [("a", 2), ("b", 0), ("c", 3), ("d", 1)]
+    totals = logic.tally(counts, {"c": "known", "b": "known"})
+    assert totals == {"cases_failed": 2, "failures": 3, "cases_missed": 1, "misses": 3}
+    assert logic.tally(list(reversed(counts)), {"c": "known", "b": "known"}) == totals
+    assert logic.tally(counts, {})["failures"] == 6
+
+
+def test_listed_misses_are_cases_of_the_bench():
+    labels = {label for label, _, _, _ in logic.cases(all_sets())}
+    assert set(logic.LISTED_MISSES) <= labels
