@@ -47,12 +47,37 @@ late, so the first fine read waits one more divided cycle.
 
 Once released, every divided cycle with late_seen, early_seen and guard all high counts towards
 lock, and any other cycle restarts the count. Lock is declared after `lock_count` such cycles in a
-row (32 by default). While locked, `loss_count` cycles in a row without both flags and the guard
-(32 by default) declare a loss. A loss clears `locked`, counts an event and starts a new start-up
-from the fast level. If the loop has not locked 1024 divided cycles after its release, the
-sequencer ends in FAIL. That is what happens when a pass ends on a harmonic (an input above the
-range), because the guard is then low in every cycle. FAIL holds the middle preset with the pump
-off until a restart, or until `enable` is cleared and set again.
+row (32 by default). While locked, either of two counts declares a loss. Four divided cycles in a
+row with the guard low mean that the line has left the guard's window, about 2T/3 to 4T/3, as after
+a step of the input from 1.2 to 1.8 GHz (D = 1.5T). `loss_count` (K) cycles in a row without both
+flags and the guard catch a loop that stays one-sided for any other reason. A loss clears `locked`,
+counts an event and starts a new start-up from the fast level. If the loop has not locked 1024
+divided cycles after its release, the sequencer ends in FAIL. That is what happens when a pass ends
+on a harmonic (an input above the range), because the guard is then low in every cycle, unless the
+loop's harmonic lock point lies in the guard's narrow high zone just past 2T (doc/lock_range.md).
+FAIL holds the middle preset with the pump off until a restart, or until `enable` is cleared and set
+again.
+
+K must let the loop ride out a band step. When tracking moves the band, the line is off by the
+band step u, and the pump takes u/δ input cycles to bring it back, all of them one-sided. So the
+architecture asks for K·8·δ > 2u at every lock point. `python3 benches/lockrange.py` takes the
+largest 2u/(8δ) over every usable lock point of the three model sets, at 1.2, 1.5 and 1.8 GHz and
+at -40 and 125 °C, with u the larger step to a neighbouring band there. The worst is 224.7 divided
+cycles at ss, in band 15 at 1.5 GHz and -40 °C, where the carry to band 16 is worth 6.84 ps and δ
+is 0.0076 ps. tt needs 49.0 and ff 13.1. K resets to 288, about a quarter above the worst, which
+takes a 10-bit field. tests/test_lockrange.py fails when the reset value in the RTL falls below
+the bound of the committed sets.
+
+The price of that K is paid on a step of the input that leaves D inside the guard's window, which
+only K can catch. A step from 1.2 to 1.5 GHz, for example, leaves D = 1.25T. `locked` then stays
+high for about 290 divided cycles with up to 166 ps of error, or for as long as the pump takes to
+bring the line to the new period where it can do so within K. The logic bench keeps these cases as
+listed misses (doc/failures/logic-loss-count-in-window-steps.md).
+
+A missing input edge makes one cycle of 2T, so its divided cycle sees the guard low and a late,
+and the next one is clean. Neither count comes near its limit, and the lock is kept. Two missing
+edges 16 input cycles apart give two such divided cycles with a clean one between, and the lock is
+kept too.
 
 Inputs from the core (flags and comparators) are sampled on the falling edge of clk_div. The core
 registers them on the rising edge, so the falling edge leaves half a divided cycle for the
@@ -60,11 +85,12 @@ clock-tree delay.
 
 ## Band search and tracking
 
-From release until lock the band is searched: every comparator sample outside the window moves
-the band by one (cmp_hi down, cmp_lo up), followed by a wait of 8 divided cycles. While locked,
-and with `track_en` set, the band tracks: `track_count` consecutive samples on the same side (4 by
-default) move the band by one, followed by the same wait. The band saturates at 0 and 511. At either end it simply holds, and lock is kept as long as
-the loop can still reach T.
+From release until lock the band is searched: every comparator sample outside the window moves the
+band by one (cmp_hi down, cmp_lo up), followed by a wait of 8 divided cycles. While locked, and with
+`track_en` set, the band tracks: `track_count` consecutive samples on the same side (4 by default)
+move the band by one, followed by the same wait. A locked cycle with the guard low clears that run,
+because the comparator then says nothing about the band. The band saturates at 0 and 511. At either
+end it simply holds, and lock is kept as long as the loop can still reach T.
 
 With `force_band` set, the start-up skips the passes and releases at the forced code after the
 preset phase. Search and tracking are off, and the band follows BAND.
@@ -124,14 +150,15 @@ c, f, pre and cp_en come from flops on one rising edge of clk_div. Band b = 16 c
 | | | 6:4 | state (table below) | RO | 0 |
 | | | 24:16 | band | RO | 0 |
 | 0x0C | LOCKCFG | 7:0 | lock_count | RW | 32 |
-| | | 15:8 | loss_count (K) | RW | 32 |
-| | | 19:16 | track_count | RW | 4 |
+| | | 17:8 | loss_count (K) | RW | 288 |
+| | | 23:20 | track_count | RW | 4 |
 | 0x10 | EVENTS | 15:0 | lock losses, write 1 to bit 0 to clear | RW1C | 0 |
 | | | 31:16 | restarts, write 1 to bit 16 to clear | RW1C | 0 |
 
 A count of 0 in LOCKCFG acts as 1. The event counters saturate at 65535. STATUS comes through a
-handshake, so it lags the logic by a few cycles of each clock. While clk_div is absent, `locked`
-reads 0, and state and band keep their last values.
+handshake, so it lags the logic by a few cycles of each clock. The handshake stops with clk_div,
+so while clk_div is absent, and for 16 APB cycles after it returns, STATUS shows the sequencer as
+the watchdog holds it: state PRESET, band 0, `locked` and `fail` 0. Unlisted bits read 0.
 
 | State | Code |
 |---|---|
@@ -171,13 +198,17 @@ their frequencies from the set's line table.
 | unreachable, above and below, each set | FAIL within 20000 input cycles, never locked (input 25 % beyond the line's whole table) |
 | frequency_step (tt) | 1.5 to 1.44 GHz while locked: tracked, or lost and regained, with the loss counted |
 | pause at 20, 100 and 200 ns, each set | ckin stopped low for the pause at 1.5 GHz while locked: vctrl within the pump's bound below, or at vpf when the watchdog has preset it, the watchdog quiet for a gap under 8 APB cycles and fired for one over 24, lock kept without a time-out and regained with one loss after it |
-| clock_stop (tt) | ckin stopped for 3 us: locked falls within 22 APB cycles (16 silent cycles after the last echo), outputs at reset values, clock_present reads 0, fast preset and pump off for the whole outage, lock again after the clock returns, one loss counted |
+| clock_stop (tt) | ckin stopped for 3 us: locked falls within 22 APB cycles (16 silent cycles after the last echo), outputs at reset values, clock_present reads 0 and STATUS shows PRESET at band 0, fast preset and pump off for the whole outage, lock again after the clock returns, one loss counted |
 | registers (tt) | reset values of CTRL and LOCKCFG, pslverr and zero data at 0x14, a write to 0x18 ignored, then a restart at a forced band (3 codes below the one found): lock there, the band held for 2000 input cycles, one restart counted |
 | reset_in_pass (tt) | rst_n in a coarse pass: outputs at reset values at once, lock again |
 | ramp (tt) | -40 to 125 C in 150000 input cycles (100 us at 1.5 GHz), no lost lock, the band moves |
 | top_band (ff) | input period drawn out to halfway between the delays of bands 510 and 511 at the lowest usable vctrl: the band runs to 511 and holds for 1500 divided cycles without a wrap or a loss; the line counts the comparator's requests for a higher band that the saturation refused |
 | bottom_band (tt) | the mirror image: from band 24 at the fast level, the period drawn in to a quarter of the step from band 0 to band 1 at 5 mV over the upper threshold, band 0 held for 1500 divided cycles without a wrap or a loss, refused requests for a lower band counted |
 | top_fine (ff) | T halfway between the delays of bands 503 and 504 at the slow preset level: lock as in the lock cases, found by the upward fine search from coarse code 31 |
+| step, each set | the input steps while locked from 1.2 to 1.8 GHz, 1.8 to 1.2 GHz, 1.5 to 1.25 GHz, and by 10, 25 and 40 % up from 1.2 GHz and down from 1.8 GHz: no tracking step in a locked cycle with the guard low, then lock at the new frequency within 6000 input cycles, held for 1000 with the error under 20 ps; the line gives the divided cycles until `locked` fell and the worst error while it was high |
+| missing_edge (tt, 1.5 GHz) | one input edge left out while locked at each of the eight positions of a divided cycle, and two left out 16 input cycles apart: no loss, the watchdog quiet, still locked 800 input cycles later |
+| past_fast and past_slow, each set | an input 2 % past each end of the range that locks (doc/lock_range.md): FAIL within 20000 input cycles, never locked |
+| harmonic_tt | as past_fast at tt, on a copy of the set with pd_offset at tap_offset + 0.0064T, which puts the loop's lock point on 2T where the guard reads high: FAIL without a lock (a listed miss) |
 | crossings, APB clock at half and twice clk_div, 1.2 and 1.8 GHz | 200 restarts and 200 forced losses at random phase, each counted exactly once, then cleared |
 
 The clock_stop case stops ckin itself. The model's receiver stops toggling with it and starts
@@ -200,18 +231,66 @@ Icarus run it waited for.
 
 ### Results
 
-Run of `make logic` (`signoff sim signoff/dll.toml logic`) at commit f4a3444, with the measured tt,
-ss and ff sets in tests/cases, Icarus 13, one core, with other simulations sharing the machine:
+Run of `signoff sim signoff/dll.toml logic` at commit 1a9ded0, with the measured tt, ss and ff sets
+in tests/cases, Icarus 13, one core, with other simulations sharing the machine (model with
+dll_ctrl):
 
 | Figure | Value |
 |---|---|
-| cases | 36 |
+| cases | 79 |
 | cases_failed | 0 |
+| cases_missed (listed misses that failed) | 20 |
+| misses (their failed checks and assertions) | 2056 |
 | failures | 0 |
 | reset_unknowns | 0 |
-| cpu_s | 80.4 |
+| cpu_s | 167.1 |
 
-The 27 cases other than the pauses printed the same lines as the bench at commit 7a45af8, whose
+The 36 cases that the bench had before the step, missing-edge, past-end and harmonic cases printed
+the same lines as at commit f4a3444, except frequency_step_tt. With K = 288 the loop now tracks the
+step from 1.5 to 1.44 GHz without a loss and ends at band 311, where K = 32 lost lock once and
+found band 324. The bench took 167.1 s of CPU, where its 36 cases took 85.3 s in the CI run on
+4eeaef2.
+
+The steps gave the figures below (same run). Each cell gives the divided cycles from the step until
+`locked` fell, or "kept" when it stayed high for the 1200 divided cycles watched while the loop
+reached the new period, then the worst error while `locked` was high, and in parentheses the
+divided cycles in which that error was over 20 ps. Every step ended locked at the new frequency
+with the error under 1 ps, and no model window assertion fired. Tracking made no band step in a
+locked cycle with the guard low. The steps down from 1.8 GHz divide the frequency by 1.1, 1.25 and
+1.4.
+
+| Step | D/T after it | tt | ss | ff |
+|---|---|---|---|---|
+| 1.2 to 1.8 GHz | 1.500 | fell after 6, 277.3 ps (5) | fell after 6, 277.0 ps (5) | fell after 6, 277.7 ps (5) |
+| 1.8 to 1.2 GHz | 0.667 | fell after 6, 277.9 ps (5) | fell after 6, 278.3 ps (5) | kept, 277.8 ps (257) |
+| 1.5 to 1.25 GHz | 0.833 | kept, 133.5 ps (226) | fell after 291, 134.0 ps (290) | fell after 291, 133.4 ps (290) |
+| 1.2 to 1.32 GHz | 1.100 | fell after 291, 75.3 ps (290) | kept, 74.8 ps (239) | kept, 75.5 ps (89) |
+| 1.2 to 1.5 GHz | 1.250 | fell after 291, 166.2 ps (290) | fell after 290, 165.8 ps (289) | kept, 166.5 ps (208) |
+| 1.2 to 1.68 GHz | 1.400 | fell after 6, 237.6 ps (5) | fell after 6, 237.3 ps (5) | fell after 6, 237.9 ps (5) |
+| 1.8 to 1.636 GHz | 0.909 | kept, 55.8 ps (118) | kept, 56.1 ps (194) | kept, 55.6 ps (81) |
+| 1.8 to 1.44 GHz | 0.800 | fell after 290, 139.1 ps (286) | fell after 291, 139.5 ps (290) | kept, 138.9 ps (180) |
+| 1.8 to 1.286 GHz | 0.714 | fell after 290, 222.4 ps (289) | fell after 291, 222.8 ps (290) | kept, 222.2 ps (219) |
+
+The steps that leave D outside the guard's window (D/T 1.5 and 1.4, and 0.667 at tt and ss) clear
+`locked` 6 divided cycles after the step: the rest of the divided cycle that carries it, four with
+the guard low and one each to register and sample the flags. Every other step keeps the guard high
+and is caught only by K, or not at all where the pump brings the line to the new period within K.
+These 19 cases fail the check that a locked loop never keeps an error over 20 ps for 48 divided
+cycles, and five of them also report vctrl outside the line table while locked. They are listed
+misses. At ff the step from 1.8 to 1.2 GHz lands on the guard's edge at 2T/3, and its larger pump
+step carries D back inside the guard's window within the first divided cycle.
+
+One missing input edge, at any of the eight positions of a divided cycle, gave one divided cycle
+with the guard low and a one-sided run of one, and kept the lock, with the error back within 0.5 ps
+(missing_edge_tt_0 to _7). Two missing edges 16 input cycles apart gave two divided cycles with the
+guard low, never two in a row, and kept the lock too. The inputs 2 % past each end of the range
+that locks ended in FAIL without a lock at every set, past the fast end after 8618 (tt), 8666 (ss)
+and 8762 (ff) input cycles and past the slow end after 2386. harmonic_tt locked on 2T and stayed
+locked until the end of the run, and the model's window check fired in every divided cycle from
+then on, which makes up most of the 2056 misses.
+
+At commit f4a3444 the bench had 36 cases, which took 80.4 s of CPU. The 27 cases other than the
+pauses printed the same lines as the bench at commit 7a45af8, whose
 pump was steered for the whole cycle and which took 60.2 s of CPU in a run on the same machine. The
 rest of the difference is the model's copies of tap0 for the run gate, which add three events and
 their time steps to every tap0 edge. Single runs of the ramp case took 1.2 to 1.8 times as long as
