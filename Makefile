@@ -134,3 +134,9 @@ clean:
 .PHONY: pause
 pause: netlists
 	$(PYTHON) benches/pause.py --out build/pause
+
+# the receiver into S0 and the line at band 256 and the middle preset, at three common modes, 1.2 and
+# 1.8 GHz, every corner and crossing, two decks side by side (outside CI); figures in doc/receiver.md
+.PHONY: rx
+rx: netlists
+	$(PYTHON) benches/rx.py --out build/rx
