@@ -69,13 +69,13 @@ def receiver_lines(common_mode, period):
             "rckp sp ckin_p 50", "rckn sn ckin_n 50", "xrx ckin_p ckin_n rxo vdd vss rx"]
 
 
-def rx_deck(workdir, header, netlist, vctrl, common_mode, freq):
+def rx_deck(workdir, header, netlist, vctrl, common_mode, freq, band=BAND):
     period = 1 / freq
     name = case_name(common_mode, freq)
     body = line.header_lines(name, header, netlist, line.detector_lines(netlist))
     body[:2] = [f"receiver bench: {name}", f"* written by benches/rx.py; run in its folder with ngspice -b {name}.sp"]
-    coarse, fine = band_lines(BAND)
-    body += receiver_lines(common_mode, period) + line.bias_lines(vctrl) + [f"* band {BAND} held"]
+    coarse, fine = band_lines(band)
+    body += receiver_lines(common_mode, period) + line.bias_lines(vctrl) + [f"* band {band} held"]
     body += [f"vhold_c{j} c[{j}] {'vdd' if on else 'vss'} 0" for j, on in enumerate(coarse)]
     body += [f"vhold_f{i} f[{i}] {'vdd' if on else 'vss'} 0" for i, on in enumerate(fine)]
     body += line.line_instance() + line.line_start()
@@ -250,6 +250,8 @@ def main():
                         help="tt, ss, ff or a crossing (repeatable); every one when left out")
     parser.add_argument("--common-mode", type=float, action="append", help="V (repeatable)")
     parser.add_argument("--freq-mhz", type=float, action="append", help="MHz (repeatable)")
+    parser.add_argument("--band", type=int, default=BAND)
+    parser.add_argument("--level", choices=("vpf", "vpm", "vps"), default="vpm", help="preset level of vctrl")
     parser.add_argument("--reuse", action="store_true",
                         help="measure the waveforms of an earlier run in --out again instead of running its decks")
     args = parser.parse_args()
@@ -266,11 +268,11 @@ def main():
         levels, seconds = line.ladder(workdir, header, netlist)
         ladder_cpu += seconds
         log(f"{corner['name']}: {corner['process']}, {corner['vdd']} V, {corner['temp']} C, rscale "
-            f"{corner['params']['rscale']}, cscale {corner['params']['cscale']}; band {BAND}, vctrl at vpm "
-            f"{levels['vpm']:.4f} V")
+            f"{corner['params']['rscale']}, cscale {corner['params']['cscale']}; band {args.band}, vctrl at "
+            f"{args.level} {levels[args.level]:.4f} V")
         for common_mode in common_modes:
             for freq in frequencies:
-                deck = rx_deck(workdir, header, netlist, levels["vpm"], common_mode, freq)
+                deck = rx_deck(workdir, header, netlist, levels[args.level], common_mode, freq, args.band)
                 cases[deck] = {"corner": corner["name"], "common_mode_v": common_mode, "freq_mhz": freq / 1e6,
                                "vdd": corner["vdd"]}
 

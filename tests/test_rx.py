@@ -192,3 +192,11 @@ def test_deck_sources_and_band(tmp_path):
     assert "vhold_f0 f[0] vss 0" in deck
     assert "vcontrol vctrl 0 0.440000" in deck
     assert "xrx ckin_p ckin_n rxo vdd vss rx" in deck
+
+
+def test_deck_at_the_top_band(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pd a b late vdd vss\n.ends\n")
+    deck = rx.rx_deck(tmp_path, tmp_path / "header.spice", netlist, 0.40, 0.30, 1.8e9, band=511).read_text()
+    assert "vhold_c30 c[30] vdd 0" in deck and "vhold_f14 f[14] vdd 0" in deck
+    assert "vckp sp 0 pulse(0.2250 0.3750 " in deck
