@@ -182,8 +182,8 @@ def case_figures(wave, vdd, freq):
         if probe not in v:
             raise BenchError(f"{Path(wave).name} has no {probe}")
     difference = v["v(ckin_p)"] - v["v(ckin_n)"]
-    rises_in = dllmeas.crossings(t, difference, 0.0, "rise")
-    falls_in = dllmeas.crossings(t, difference, 0.0, "fall")
+    every_rise = dllmeas.crossings(t, difference, 0.0, "rise")
+    rises_in, falls_in = every_rise, dllmeas.crossings(t, difference, 0.0, "fall")
     if rises_in.size < SETTLE + MEASURED or falls_in.size < SETTLE + MEASURED:
         raise BenchError(f"{Path(wave).name}: the input has fewer than {SETTLE + MEASURED} cycles")
     rises_in, falls_in = rises_in[SETTLE:SETTLE + MEASURED], falls_in[SETTLE:SETTLE + MEASURED]
@@ -194,7 +194,6 @@ def case_figures(wave, vdd, freq):
     figures["rxo_duty_pct"] = duty_pct(follow(rises_in, dllmeas.crossings(t, v["v(rxo)"], vdd / 2, "rise"), period),
                                        follow(falls_in, dllmeas.crossings(t, v["v(rxo)"], vdd / 2, "fall"), period),
                                        period)
-    every_rise = dllmeas.crossings(t, difference, 0.0, "rise")
     for column, node in ((0, "ck0"), (-1, "ck16")):
         probe = f"v({NODES[column]})"
         if figures["lost_measured"]:
