@@ -22,14 +22,14 @@ outside CI.
 | Bias | the bias cell with vctrl held at the corner's own middle preset level vpm, from an operating point of its ladder |
 | Band | 256 (c = 16, f = 0), held |
 | Corners | tt, ss and ff as the locked limits set them, and the four crossings of doc/crossings.rst, cwire 0.15 fF |
-| Length | 3 input cycles to settle, then 8 measured; ngspice stops once ck16 has had its 13th rising edge, at the latest 13 periods and 4 ns after the start; maximum step T/200 |
+| Length | 3 input cycles to settle, then 8 measured. ngspice stops once ck16 has had its 13th rising edge, at the latest 13 periods and 4 ns after the start. Maximum step T/200 |
 
 The pump gate, the divider and the flags hang on tap buffer outputs and are left out. Every case
 runs in its own deck, two decks side by side.
 
 | Figure | Definition |
 |---|---|
-| Duty at rxo, ck0, ck16 | mean high time over the period at vdd/2 in the 8 measured cycles; each edge is found by following its input edge through ck0, ck1 to ck16, taking the first edge of the same direction after its source within T/2 (within T from the input to ck0) |
+| Duty at rxo, ck0, ck16 | mean high time over the period at vdd/2 in the 8 measured cycles. Each edge is found by following its input edge through ck0, ck1 to ck16, taking the first edge of the same direction after its source within T/2 (within T from the input to ck0) |
 | Rise, fall | 10-90 % of vdd, from the last crossing of the start level before the half-supply crossing to the first crossing of the end level after it, mean of the measured edges |
 | Input to ck0 | from the zero crossing of ckin_p - ckin_n at the receiver's pins to ck0's half-supply crossing, for rising and falling edges |
 | Lost pulses | measured input edges with no edge at ck16 in that chain, plus, over the whole run, the input's rising edges due at ck0 and ck16 before the run ends less the rising edges there |
@@ -125,5 +125,5 @@ load ck0 reads 49.30 % at worst, 0.7 points from 50 % instead of 0.17.
 - Only 150 mV a side and a 50 % input duty. A larger swing, an input duty error and the input
   edge rate are not swept.
 - Device mismatch, noise, a parked or decaying input and a failsafe are not run here.
-- The receiver's power and jitter are not measured by this bench; its power into S0 comes from
+- The receiver's power and jitter are not measured by this bench. Its power into S0 comes from
   the power bench.
