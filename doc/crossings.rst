@@ -61,7 +61,8 @@ deck, so we wrote benches/div8_tb.sp: tap 0's driver, tap buffer and load into d
      - rows range_fast (at most 555.6 ps), range_slow (at least 833.3 ps), band_overlap (at least
        10 %)
    * - receiver
-     - rx_tb.sp, 1.8 GHz, 0.30 V common mode, 0.15 V swing
+     - rx_tb.sp, 1.8 GHz, 0.30 V common mode, 0.15 V swing (into a light load; ``make rx`` runs the
+       receiver into S0 and the line at every crossing, doc/receiver.md)
      - duty_pct, power_uw
      - plan: 50 ± 2 %, 250 µW
    * - detector

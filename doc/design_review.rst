@@ -290,8 +290,16 @@ read of the netlists, benches and run folders found eight more cases.
      - After a 1.2 to 1.8 GHz step while locked, ``locked`` stays high for 33 divided cycles with
        D near 1.5T, and band tracking moves the band meanwhile.
      - breaks function
-     - Lock to fall with the guard, tracking only while the guard holds. Not built yet.
-     - Pending (``signoff/pending``, finding-14-lock-guard).
+     - Lock falls after four divided cycles in a row with the guard low, beside the loss count;
+       tracking counts a sample outside the window only in a cycle whose guard held; the loss count
+       K (10 bits, reset 288) is set from the largest 2u/(8 delta) over every lock point (224.7
+       at ss, band 15, 1.5 GHz, -40 C); the model's window check judges the mean period of each
+       divided cycle. Steps that keep D inside the guard's window are still caught only by K
+       (review of lock detection below, finding 2).
+     - Logic bench at 1a9ded0: steps 1.2 to 1.8 GHz and back, 1.5 to 1.25 GHz and six steps of
+       10 to 40 % at every set, one missing edge at each of eight positions, two edges 16 cycles
+       apart, one input past each end of the range that locks (doc/lock_range.md).
+       ``benches/lockrange.py`` and its test hold the RTL's reset K to the bound.
    * - 15
      - The pump was steered statically, so a clock pause shorter than the watchdog's 16 APB cycles
        kept Icp flowing into Cf with ``locked`` high, about 50 mV in 160 ns at the top of the
@@ -321,8 +329,11 @@ read of the netlists, benches and run folders found eight more cases.
      - The receiver was run only at a 0.30 V common mode into a 2-fin load, nine times lighter than
        S0.
      - risks duty and the slow end
-     - Not built yet.
-     - Pending (finding-17-receiver-load).
+     - None needed. Into S0 and the line at its real bias the duty stays between 49.30 and
+       49.82 % at ck0 and between 48.80 and 49.76 % at ck16, and no pulse is lost.
+     - Receiver bench (``make rx``) at f17147e and 0587ed9: 48 cases over tt, ss, ff, the four
+       crossings, 0.30 to 0.40 V common mode, 1.2 and 1.8 GHz, both ends of S0's load
+       (doc/receiver.md).
    * - 18
      - The window comparators' 4-fin pairs give about 10.6 mV offset sigma, against 10 mV between
        each preset level and its window edge.

@@ -346,7 +346,8 @@ still holds.
 
 | Figure | Value | Limit (plan) | Run |
 |---|---|---|---|
-| Receiver duty cycle, worst | 50.17 % | 50 ± 2 % | rx_tb.sp, ss 125 C, 1.8 GHz, worst of 40 cases over corners, common mode and swing |
+| Receiver duty cycle at ck0, worst, into S0 and the line | 49.30 % | 50 ± 2 % | transistors, receiver bench (make rx) at f17147e, slow_cold, 0.40 V, 1.8 GHz, worst of 42 cases over tt, ss, ff, the four crossings, common modes 0.30 to 0.40 V at 150 mV a side and 1.2 and 1.8 GHz, band 256 at vpm (doc/receiver.md) |
+| Duty cycle at ck16, worst, same cases | 48.80 % | 50 ± 5 % (delay stage) | same run, ss, 0.40 V, 1.8 GHz |
 | Receiver power at 1.8 GHz | 86 µW | 250 µW | rx_tb.sp at tt |
 | Detector offset, nominal devices | -0.002 ps | 1.2 ps | pd_tb.sp at tt, ss and ff at both temperatures, 1.5 GHz |
 | Detector window | early from 0.55T to T, late from T to 1.49T, and late up to 0.53T at the lower edge | (0.5T, 1.5T) | pd_tb.sp and a sweep at tt |
