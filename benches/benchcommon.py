@@ -1,6 +1,8 @@
 """Pieces that the benches share."""
 
+import contextlib
 import os
+import threading
 import tomllib
 from pathlib import Path
 
@@ -86,3 +88,67 @@ def band_lines(band):
         raise BenchError(f"band {band} is outside 0..511")
     coarse, fine = divmod(band, 16)
     return [int(coarse > j) for j in range(31)], [int(i < fine) for i in range(15)]
+
+
+# Simulator processes
+
+_slots = None
+
+
+def workers(name, default):
+    """How many simulator processes a bench may run at once: the environment variable `name` when
+    it is set, else `default`."""
+    text = os.environ.get(name, "").strip()
+    if not text:
+        return default
+    try:
+        count = int(text)
+    except ValueError:
+        raise BenchError(f"{name} = {text!r} is not a whole number") from None
+    if count < 1:
+        raise BenchError(f"{name} = {count}, but a bench needs at least one worker")
+    return count
+
+
+def limit_simulators(count):
+    """At most `count` simulator processes of this bench at once, over every pool it runs."""
+    global _slots
+    if count < 1:
+        raise BenchError(f"a bench needs at least one simulator slot, not {count}")
+    _slots = threading.BoundedSemaphore(count)
+
+
+@contextlib.contextmanager
+def simulator_slot():
+    """Held while one simulator process runs. Without limit_simulators() it never waits."""
+    slots = _slots
+    if slots is None:
+        yield
+        return
+    with slots:
+        yield
+
+
+class CpuTally:
+    """CPU seconds of a bench's simulator runs by part, added from any thread."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self.parts = {}
+
+    def add(self, part, seconds):
+        if not seconds >= 0:
+            raise BenchError(f"{part}: {seconds} CPU seconds")
+        with self._lock:
+            total, count = self.parts.get(part, (0.0, 0))
+            self.parts[part] = (total + seconds, count + 1)
+
+    def total(self):
+        with self._lock:
+            return sum(total for total, _ in self.parts.values())
+
+    def summary(self):
+        with self._lock:
+            parts = list(self.parts.items())
+        return ", ".join(f"{part} {total:.1f} ({count} run{'s' if count > 1 else ''})"
+                         for part, (total, count) in parts)
