@@ -18,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dllmeas  # noqa: E402
-from benchcommon import SPICEINIT, BenchError, band_lines, below_loop, env, log  # noqa: E402
+from benchcommon import SPICEINIT, BenchError, band_lines, below_loop, env, log, simulator_slot, workers  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 1.5e9
@@ -30,6 +30,8 @@ STAGES = 16
 # T/50 aborts with a time step too small at clock_in, the 50 ohm node, so T/200 stays
 MAX_STEP = PERIOD / 200
 CARRY_STEP = PERIOD / 200
+# One deck at a time suits CI, where six line points run beside the loop corners; LINE_WORKERS raises it.
+WORKERS = workers("LINE_WORKERS", 1)
 
 
 # Band code
@@ -144,6 +146,9 @@ def write_deck(path, body, stop, probes, step=MAX_STEP, done=()):
     """A transient deck. The run ends early once every node in done has risen twice to 0.9 vdd."""
     finish = [".option autostop"] if done else []
     finish += [f".meas tran done_{node} when v({node})='0.9*vdd' rise=2" for node in done]
+    # Keep only the written vectors. Saving every node cost a quarter of a chain run's CPU, and the
+    # waves come out byte for byte the same.
+    finish += save_lines(list(probes) + [f"v({node})" for node in done])
     lines = body + finish + [
         f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}",
         ".control",
@@ -157,12 +162,21 @@ def write_deck(path, body, stop, probes, step=MAX_STEP, done=()):
     path.write_text("\n".join(lines) + "\n")
 
 
+def save_lines(vectors):
+    """.save lines for the vectors, each once and in order."""
+    vectors = list(dict.fromkeys(vectors))
+    if not vectors:
+        raise BenchError("a deck must save at least one vector")
+    return [".save " + " ".join(vectors[k:k + 8]) for k in range(0, len(vectors), 8)]
+
+
 def run_deck(path):
     """Run one deck and return its CPU seconds; any sign of a failed run raises."""
-    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    text = process.stdout.read()
-    _, status, usage = os.wait4(process.pid, 0)
+    with simulator_slot():
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        text = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     path.with_suffix(".log").write_text(text)
     bad = [line for line in text.splitlines()
@@ -178,7 +192,7 @@ def run_deck(path):
 
 
 def run_all(decks):
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         return dict(zip(decks, pool.map(run_deck, decks)))
 
 
@@ -193,10 +207,11 @@ def ladder(workdir, header, netlist):
             ".op", ".control", "run",
             "print v(vhi) v(vpf) v(vpm) v(vps) v(vlo) i(vsupply)", "quit", ".endc", ".end"]
     deck.write_text("\n".join(body) + "\n")
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    text = process.stdout.read()
-    _, _, usage = os.wait4(process.pid, 0)
+    with simulator_slot():
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        text = process.stdout.read()
+        _, _, usage = os.wait4(process.pid, 0)
     deck.with_suffix(".log").write_text(text)
     levels = {}
     for name in ("vhi", "vpf", "vpm", "vps", "vlo"):
@@ -493,7 +508,7 @@ def main():
         for number, units in enumerate(CHAINS):
             chains[stage_deck(workdir, f"stages_{end}{number}", header, netlist, vctrl, units)] = (end, units)
 
-    # longest runs first, so the two workers finish together
+    # longest runs first, so the workers finish together
     order = sorted(list(runs) + list(chains), key=lambda deck: (deck.stem[-3:] not in ("511", "496", "495"), deck.stem))
     cpu.update(run_all(order))
 
