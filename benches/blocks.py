@@ -11,7 +11,7 @@ import numpy as np
 
 import dllmeas
 import line
-from benchcommon import BenchError
+from benchcommon import BenchError, simulator_slot, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 RANGE_ENDS = (-40.0, 125.0)
@@ -20,18 +20,20 @@ PUMP_POINTS = 8
 # The loop runs on until the comparators move the band, and the model holds D flat past its table,
 # so the table reaches just past the window. Chains at vlo - 15 mV lost their pulses at ss -40 C.
 LINE_OVERHANG = 0.003
-# MODEL_WORKERS lowers it on a shared machine
-WORKERS = int(os.environ.get("MODEL_WORKERS", "4"))
+# Simulator processes of the model bench at once, over its block runs, model runs and estimate. Two
+# suit CI, where three model corners run beside the loop; MODEL_WORKERS changes it.
+WORKERS = workers("MODEL_WORKERS", 2)
 
 
 # Running decks
 
 def run_text(deck):
     """Run a deck that reports by echo; return its log text and CPU seconds."""
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    text = process.stdout.read()
-    _, status, usage = os.wait4(process.pid, 0)
+    with simulator_slot():
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        text = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     deck.with_suffix(".log").write_text(text)
     bad = [entry for entry in text.splitlines()
@@ -492,6 +494,9 @@ def cmp_schedule(levels):
     return points, segments, at + period
 
 
+WINDOW_PROBES = ("v(clk)", "v(vctrl)", "v(cmp_hi)", "v(cmp_lo)", "v(vhi)", "v(vlo)")
+
+
 def cmp_deck(workdir, header, netlist, levels, careful=False):
     """The window on a slow vctrl ramp. careful: 5 ps steps from zero volts (uic) with gear
     integration, which ff -40 C needs, since there every trapezoidal run from the operating point or
@@ -518,25 +523,30 @@ def cmp_deck(workdir, header, netlist, levels, careful=False):
             "* next stages: a flop input each",
             "nhi_p hi_next cmp_hi vdd vdd pmos_rvt nfin=1", "nhi_n hi_next cmp_hi vss vss nmos_rvt nfin=1",
             "nlo_p lo_next cmp_lo vdd vdd pmos_rvt nfin=1", "nlo_n lo_next cmp_lo vss vss nmos_rvt nfin=1",
+            *line.save_lines(WINDOW_PROBES),
             f".tran 5p {stop:.6e} 0 5p uic" if careful else f".tran 5p {stop:.6e} 0 10p",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {deck.stem}.txt v(clk) v(vctrl) v(cmp_hi) v(cmp_lo) v(vhi) v(vlo)", "quit", ".endc", ".end"]
+            f"wrdata {deck.stem}.txt {' '.join(WINDOW_PROBES)}", "quit", ".endc", ".end"]
     deck.write_text("\n".join(body) + "\n")
     return deck, segments
 
 
-def run_window(workdir, header, netlist, levels):
+def run_window(workdir, header, netlist, levels, cpu=None):
     """The window deck, and its careful form where the first stops; returns the wave file and
-    whether the careful form was needed."""
+    whether the careful form was needed. cpu, a list, gets the CPU seconds of each run that ended."""
     try:
         deck, _ = cmp_deck(workdir, header, netlist, levels)
-        run_wave(deck)
+        _, seconds = run_wave(deck)
+        if cpu is not None:
+            cpu.append(seconds)
         return deck.with_suffix(".txt"), False
     except BenchError as error:
         if "timestep too small" not in str(error).lower():
             raise
     deck, _ = cmp_deck(workdir, header, netlist, levels, careful=True)
-    run_wave(deck)
+    _, seconds = run_wave(deck)
+    if cpu is not None:
+        cpu.append(seconds)
     return deck.with_suffix(".txt"), True
 
 
@@ -587,7 +597,7 @@ def rx_deck(workdir, header, netlist, levels, period):
             f"vcontrol vctrl 0 {levels['vpm']:.6f}", "xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias",
             "* S0 as its load",
             f"xs0 rxo ck0 vn vp {units} vdd vss dstage",
-            f".tran {period / 400:.4e} {12 * period:.5e} 0 {period / 200:.4e}",
+            ".save v(rxo)", f".tran {period / 400:.4e} {12 * period:.5e} 0 {period / 200:.4e}",
             ".control", "run", "set wr_singlescale", "set wr_vecnames", "wrdata receiver.txt v(rxo)", "quit",
             ".endc", ".end"]
     deck.write_text("\n".join(body) + "\n")

@@ -14,7 +14,7 @@ import blocks
 import dllmeas
 import line
 import loop
-from benchcommon import BenchError, log
+from benchcommon import BenchError, log, simulator_slot
 
 PERIOD = line.PERIOD
 FREQ = line.FREQ
@@ -186,9 +186,10 @@ def circuit_lines(title, header, netlist, band, vctrl, vdd):
 def transient_lines(deck, stop, probes):
     # Tighter tolerances than the defaults cost four times the CPU. The kicks come in pairs of both
     # signs instead, which cancels most of what the time points add to a shift.
-    return [f".tran {MAX_STEP / 4:.3e} {stop:.5e} 0 {MAX_STEP:.3e}",
+    vectors = [f"v({node})" for node in probes]
+    return [*line.save_lines(vectors), f".tran {MAX_STEP / 4:.3e} {stop:.5e} 0 {MAX_STEP:.3e}",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {deck.with_suffix('.txt').name} " + " ".join(f"v({node})" for node in probes),
+            f"wrdata {deck.with_suffix('.txt').name} " + " ".join(vectors),
             "quit", ".endc", ".end"]
 
 
@@ -235,10 +236,11 @@ def timing_deck(workdir, header, netlist, point, vdd):
 
 def run(deck, wave=True):
     """Run one deck; returns its CPU seconds. The kit's aborts exit 0, so the log is read too."""
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    text = process.stdout.read()
-    _, status, usage = os.wait4(process.pid, 0)
+    with simulator_slot():
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        text = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     deck.with_suffix(".log").write_text(text)
     bad = [entry for entry in text.splitlines()
@@ -911,7 +913,6 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
         raise NoiseError(f"{init} is missing")
     (folder / ".spiceinit").write_text(init.read_text())
     netlist_text = Path(netlist).read_text()
-    cpu = 0.0
 
     point = lock_point(scalars, tables, temp)
     latency = int(scalars["pd_latency"])
@@ -920,7 +921,7 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
         f"Kd {point['kd'] * 1e9:.3f} ps/mV, Icp {point['icp'] * 1e9:.2f} nA")
 
     deck = timing_deck(folder, header, netlist, point, vdd)
-    cpu += run(deck)
+    parts = {"timing": run(deck)}
     timing = timing_figures(deck.with_suffix(".txt"), netlist_text)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -936,9 +937,10 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
                 noise_runs[node_class.name] = deck, pool.submit(run, deck)
 
             fits, charges = {}, {}
+            parts["device noise"] = 0.0
             for node_class in CLASSES:
                 deck, done = noise_runs[node_class.name]
-                cpu += done.result()
+                parts["device noise"] += done.result()
                 capacitance = echoed(deck.with_suffix(".log").read_text(), "cnode")
                 charges[node_class.name] = kick_charge(capacitance, timing["swing"][node_class.node],
                                                        node_class.fraction)
@@ -955,7 +957,7 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
                                  waves)
                 kick_runs.append((deck, waves, pool.submit(run, deck)))
 
-            cpu += gain_run.result()
+            parts["bias gains"] = gain_run.result()
             text = gain.with_suffix(".log").read_text()
             gains = echoed(text, "gain_vn"), echoed(text, "gain_vp")
             if gains[0] <= 0 or gains[1] >= 0:
@@ -965,7 +967,7 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
             # every stage, so each bias line is taken to carry half of Kd.
             weights = (0.5 / gains[0], 0.5 / gains[1])
             deck = control_deck(folder, header, netlist, point["vctrl"], vdd, point["band"], weights)
-            cpu += pool.submit(run, deck, False).result()
+            parts["control path"] = pool.submit(run, deck, False).result()
             control_tables = {name: read_spectrum(folder / f"noise_control_{name}.txt")
                               for name in ("up", "down", "bias")}
             sweep = common_sweep(control_tables.values())
@@ -980,7 +982,7 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
                 kick_cpu += done.result()
                 t, v = dllmeas.read_wrdata(deck.with_suffix(".txt"))
                 decks.append(read_kick_deck(t, v, timing, waves))
-            cpu += kick_cpu
+            parts["kicks"] = kick_cpu
         except BaseException:
             # decks already running are left to finish, the queued ones never start
             pool.shutdown(cancel_futures=True)
@@ -989,6 +991,9 @@ def estimate(workdir, header, netlist, scalars, tables, temp, vdd, label, worker
     cycles = max(max(waves) + 1 for _, waves, _ in kick_runs)
     log(f"noise: {kicks} kicks in {len(kick_runs)} deck(s) of up to {cycles} cycles, each with its own "
         f"{SETTLE_CYCLES} settling cycles, {kick_cpu:.0f} CPU s in all")
+    cpu = sum(parts.values())
+    log("noise: CPU s " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in parts.items())
+        + f", {cpu:.0f} in all")
     sensitivity, scatter = merge_kick_decks(decks, charges)
     isf = {}
     for node_class in CLASSES:

@@ -340,3 +340,13 @@ def test_duty_known_and_short_fails():
     assert blocks.duty(t, wave, VDD, period) == pytest.approx(0.4, abs=0.005)
     with pytest.raises(BenchError):
         blocks.duty(t[t < 5 * period], wave[t < 5 * period], VDD, period)
+
+
+def test_window_and_receiver_decks_save_what_they_write(tmp_path):
+    levels = {"vhi": 0.55, "vlo": 0.30, "vpf": 0.54, "vpm": 0.42, "vps": 0.31}
+    deck, _ = blocks.cmp_deck(tmp_path, "header.spice", "cells.spice", levels)
+    text = deck.read_text().splitlines()
+    assert ".save " + " ".join(blocks.WINDOW_PROBES) in text
+    assert "wrdata window.txt " + " ".join(blocks.WINDOW_PROBES) in text
+    text = blocks.rx_deck(tmp_path, "header.spice", "cells.spice", levels, 1 / 1.5e9).read_text().splitlines()
+    assert ".save v(rxo)" in text and "wrdata receiver.txt v(rxo)" in text

@@ -686,3 +686,10 @@ def test_kick_charge_takes_each_class_share():
     shares = {node_class.name: node_class.fraction for node_class in noise.CLASSES}
     assert shares["rx_out"] == pytest.approx(2 * shares["stage_mid"])
     assert noise.kick_charge(2e-15, 0.7, shares["rx_pair_a"]) == pytest.approx(0.1 * 2e-15 * 0.7)
+
+
+def test_transients_save_exactly_the_vectors_they_write(tmp_path):
+    lines = noise.transient_lines(tmp_path / "noise_kicks_0.sp", 2e-8, ["ck0", "xline.ck4", "ck0"])
+    assert lines[0] == ".save v(ck0) v(xline.ck4)"
+    assert lines[1].startswith(".tran")
+    assert "wrdata noise_kicks_0.txt v(ck0) v(xline.ck4) v(ck0)" in lines
