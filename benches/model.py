@@ -19,17 +19,19 @@ import line  # noqa: E402
 import modelparams  # noqa: E402
 import modelrun  # noqa: E402
 import noise  # noqa: E402
-from benchcommon import SPICEINIT, BenchError, below_loop, env, log  # noqa: E402
+from benchcommon import SPICEINIT, BenchError, CpuTally, below_loop, env, limit_simulators, log  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PS = 1e12
+CPU = CpuTally()
 
 
 # Measurements
 
 def measure(workdir, header, netlist, vdd, passives):
     """Every block figure that the parameter file needs, at the corner."""
-    levels, _ = line.ladder(workdir, header, netlist)
+    levels, seconds = line.ladder(workdir, header, netlist)
+    CPU.add("ladder", seconds)
     log("ladder " + ", ".join(f"{name} {value:.4f} V" for name, value in levels.items()))
     # Both ends of the range at every corner. At tt the model interpolates its own 25 C, which
     # keeps the bench inside its CPU budget.
@@ -51,7 +53,9 @@ def measure(workdir, header, netlist, vdd, passives):
     # Slow end first, so the workers finish together. Only the chains hold up the second pass, so
     # the long window run at ff goes on beside it.
     order = sorted(chains, key=lambda deck: chains[deck][1])
-    jobs = [(lambda _: blocks.run_window(workdir, header, netlist, levels), "window"), (blocks.run_text, detector)]
+    window_cpu = []
+    jobs = [(lambda _: blocks.run_window(workdir, header, netlist, levels, window_cpu), "window"),
+            (blocks.run_text, detector)]
     jobs += [(blocks.run_wave, deck) for deck in order]
     jobs += [(lambda name, temp=temp: blocks.run_pump(workdir, name, headers[temp], netlist, pump_v, temp), name)
              for temp, name in pumps.items()]
@@ -90,6 +94,13 @@ def measure(workdir, header, netlist, vdd, passives):
         done = {deck: future.result() for deck, future in futures.items()}
     finally:
         pool.shutdown(cancel_futures=True)
+
+    for part, decks in (("chains", chains), ("direct lines", directs), ("supply runs", supplies),
+                        ("pump", pumps.values()), ("detector", [detector]), ("receiver", [receiver])):
+        for deck in decks:
+            CPU.add(part, done[deck][1])
+    for seconds in window_cpu:
+        CPU.add("window", seconds)
 
     direct = {key: line.direct_figures(deck.with_suffix(".txt"), vdd) for deck, key in directs.items()}
 
@@ -193,6 +204,7 @@ def commit_name():
 
 def main():
     below_loop()
+    limit_simulators(blocks.WORKERS)
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))
@@ -228,6 +240,7 @@ def main():
     def noisy():
         jitter, sigma_e = noise.estimate(workdir, header, netlist, scalars, tables, corner_temp, vdd,
                                          f"model bench at {corner}, commit {commit}, transistor schematics")
+        CPU.add("jitter estimate", jitter["noise_cpu_s"])
         params = workdir / "model.params"
         modelparams.write(params, dict(scalars, timing_noise_rms=sigma_e), **tables,
                           header=header_lines + ["timing noise from the jitter estimate"])
@@ -243,6 +256,8 @@ def main():
     usage_self = resource.getrusage(resource.RUSAGE_SELF)
     usage_children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage_self.ru_utime + usage_self.ru_stime + usage_children.ru_utime + usage_children.ru_stime
+    log(f"CPU s by part: {CPU.summary()}; {CPU.total():.0f} s in the runs, {cpu - CPU.total():.0f} s in "
+        f"compiles and the bench itself, with up to {blocks.WORKERS} simulators at once")
     print(f"cpu_s = {cpu:.1f}")
 
 
@@ -364,10 +379,15 @@ def model_jobs(corner_temp):
     return jobs
 
 
+MODEL_PARTS = {"model_lock_tb": "start-ups", "model_ramp_tb": "ramps", "model_bw_tb": "bandwidth runs",
+               "model_supply_tb": "supply model run"}
+
+
 def run_model(params, rundir, job):
     name, top, plusargs = job
+    seconds = []
     try:
-        return modelrun.run(top, params, rundir, plusargs)
+        return modelrun.run(top, params, rundir, plusargs, cpu=seconds)
     except modelrun.ModelError as error:
         # the testbench's own words stay out of our log, where signoff would read them as a crash
         said = [meaning for text, meaning in NO_LOCK.items() if text in str(error)]
@@ -381,6 +401,9 @@ def run_model(params, rundir, job):
             return {"fail": 1, "lock_cycles": float(LOCK_LIMIT), "band": nan, "vctrl": nan, "error_ps": nan,
                     "stopped": checks[0]}
         raise
+    finally:
+        for value in seconds:
+            CPU.add(MODEL_PARTS.get(top, top), value)
 
 
 def ramp_totals(results):
@@ -442,8 +465,9 @@ def model_figures(quiet, noisy, workdir, corner_temp, lowest):
     for top in sorted({top for _, top, _ in jobs}):
         modelrun.compile_bench(top, rundir)
     with ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
-        futures = {name: pool.submit(run_model, quiet, rundir, (name, top, plusargs))
-                   for name, top, plusargs in jobs if top != "model_bw_tb"}
+        # start-ups first, since the estimate waits for them and the ramps do not
+        first = sorted((job for job in jobs if job[1] != "model_bw_tb"), key=lambda job: job[1] != "model_lock_tb")
+        futures = {name: pool.submit(run_model, quiet, rundir, (name, top, plusargs)) for name, top, plusargs in first}
         locks = {name: futures[name].result() for name, _, _ in jobs if name.startswith("lock_")}
 
         # The estimate and the bandwidth runs sit at lock points that a start-up must have reached.

@@ -1,11 +1,14 @@
 """Compile and run a model testbench with Icarus, and collect its figures."""
 
 import math
+import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 import modelparams
+from benchcommon import simulator_slot
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -96,11 +99,11 @@ def parse(text, expect=()):
     return figures
 
 
-def run(top, params, workdir, plusargs=None, expect=None, root=ROOT, extra=()):
+def run(top, params, workdir, plusargs=None, expect=None, root=ROOT, extra=(), cpu=None):
     """Run tb/TOP.sv with +params and the plusargs, return its figures.
 
     params is a file path or a dict as modelparams.read() returns it. extra names more source
-    files to compile, after rtl/.
+    files to compile, after rtl/. cpu, a list, gets the run's CPU seconds.
     """
     workdir = Path(workdir).resolve()
     image = compile_bench(top, workdir, root, extra)
@@ -115,16 +118,25 @@ def run(top, params, workdir, plusargs=None, expect=None, root=ROOT, extra=()):
 
     command = ["vvp", "-n", str(image), f"+params={params}"]
     command += [f"+{name}={value}" for name, value in (plusargs or {}).items()]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
-    except FileNotFoundError:
-        raise ModelError("vvp is not installed") from None
-    output = result.stdout + result.stderr
+    # stderr goes to a file, so that both streams can be read whole after the process is reaped
+    # with its own CPU figures
+    with simulator_slot(), tempfile.TemporaryFile(mode="w+") as errors:
+        try:
+            process = subprocess.Popen(command, cwd=workdir, text=True, stdout=subprocess.PIPE, stderr=errors)
+        except FileNotFoundError:
+            raise ModelError("vvp is not installed") from None
+        output = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+        errors.seek(0)
+        output += errors.read()
+    code = os.waitstatus_to_exitcode(status)
     (workdir / f"{top}.log").write_text(output)
+    if cpu is not None:
+        cpu.append(usage.ru_utime + usage.ru_stime)
 
-    if result.returncode != 0:
+    if code != 0:
         tail = "\n".join(output.splitlines()[-6:])
-        raise ModelError(f"{top} exited with {result.returncode}:\n{tail}")
+        raise ModelError(f"{top} exited with {code}:\n{tail}")
     if expect is None:
         expect = FIGURES.get(top, ())
     return parse(output, expect)

@@ -242,3 +242,19 @@ def test_no_estimate_or_bandwidth_without_a_lock(monkeypatch, tmp_path, capsys):
     assert "lock_cycles_1500 = 8000" in printed
     assert "supply_jitter_pp_ps = 20" in printed
     assert "bandwidth_mhz" not in printed and "jitter_rms_ps" not in printed
+
+
+def test_model_runs_add_their_cpu_to_their_part_even_when_they_fail(monkeypatch):
+    def run(top, params, rundir, plusargs, cpu):
+        cpu.append(2.5 if top == "model_ramp_tb" else 4.0)
+        if top == "model_bw_tb":
+            raise modelrun.ModelError("model_bw_tb exited with 1")
+        return {"ramp_lock_drops": 0.0}
+
+    monkeypatch.setattr(model, "CPU", model.CpuTally())
+    monkeypatch.setattr(modelrun, "run", run)
+    model.run_model("p", "d", ("ramp_1200_rising", "model_ramp_tb", {}))
+    model.run_model("p", "d", ("ramp_1200_falling", "model_ramp_tb", {}))
+    with pytest.raises(modelrun.ModelError):
+        model.run_model("p", "d", ("bw_1200_25", "model_bw_tb", {}))
+    assert model.CPU.parts == {"ramps": (5.0, 2), "bandwidth runs": (4.0, 1)}

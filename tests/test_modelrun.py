@@ -227,9 +227,13 @@ def test_guard_against_harmonics(tmp_path, ratio, guard):
 
 
 def test_both_flags_in_lock(tmp_path):
+    seconds = []
     figures = modelrun.run("model_step_tb", known_params(), tmp_path,
-                           dict(band=0, vstart=V0, period_fs=PERIOD_FS, cycles=400, out="lock.csv"))
+                           dict(band=0, vstart=V0, period_fs=PERIOD_FS, cycles=400, out="lock.csv"), cpu=seconds)
     assert figures["both_flags_fraction"] == 1.0
+    # one run gives one CPU figure, and the figures stay free of it
+    assert len(seconds) == 1 and 0 <= seconds[0] < 60
+    assert "cpu_s" not in figures
 
 
 def banded_params(delay_at_vpm):
