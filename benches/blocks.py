@@ -20,9 +20,10 @@ PUMP_POINTS = 8
 # The loop runs on until the comparators move the band, and the model holds D flat past its table,
 # so the table reaches just past the window. Chains at vlo - 15 mV lost their pulses at ss -40 C.
 LINE_OVERHANG = 0.003
-# Simulator processes of the model bench at once, over its block runs, model runs and estimate. Two
-# suit CI, where three model corners run beside the loop; MODEL_WORKERS changes it.
-WORKERS = workers("MODEL_WORKERS", 2)
+# Simulator processes of the model bench at once, over its block runs, model runs and estimate; the
+# estimate's own pool used to add up to four more. Three suit CI, where three model corners run beside
+# the loop in the spec part and the window fault's full bench at ff sets the fault part's length.
+WORKERS = workers("MODEL_WORKERS", 3)
 
 
 # Running decks
