@@ -146,8 +146,8 @@ def write_deck(path, body, stop, probes, step=MAX_STEP, done=()):
     """A transient deck. The run ends early once every node in done has risen twice to 0.9 vdd."""
     finish = [".option autostop"] if done else []
     finish += [f".meas tran done_{node} when v({node})='0.9*vdd' rise=2" for node in done]
-    # Keep only the written vectors. Saving every node cost a quarter of a chain run's CPU, and the
-    # waves come out byte for byte the same.
+    # Keep only the written vectors, which cuts a direct run's memory to a third with the waves byte
+    # for byte the same. It saves no CPU.
     finish += save_lines(list(probes) + [f"v({node})" for node in done])
     lines = body + finish + [
         f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}",
