@@ -89,3 +89,111 @@ kick schedule in the estimate.
 A second run, on a clean clone of 4eeaef2 (the pause and ripple benches' set-up moved into
 benchcommon, nothing in CI changed), gave every row the same figure and took 3,100 s: spec part
 2,288 s, faults 775 s, 17,398 CPU seconds in the spec benches and 4,855 in the faults' benches.
+
+## Where the model and line benches spend their CPU
+
+In the CI run on 4eeaef2 the spec part's length was set by the loop bench at ss. The file times of
+its run folders give each bench's start and end, counted from the start of the spec part:
+
+| Bench | Started | Ended | Wall | cpu_s |
+|---|---|---|---|---|
+| loop tt, ss, ff | 0 s | 1,884, 2,288, 1,830 s | 1,830 to 2,288 s | 2,266 to 2,656 s |
+| line, six points | 0 s | 541 to 843 s | 541 to 843 s | 254 to 423 s |
+| power tt | 541 s | 2,253 s | 1,712 s | 980 s |
+| mismatch ss | 583 s | 1,950 s | 1,367 s | 1,476 s |
+| model ss, tt, ff | 610 to 735 s | 2,114 to 2,201 s | 1,466 to 1,512 s | 1,876 to 1,918 s |
+| logic | 843 s | 930 s | 87 s | 85 s |
+| window fault: model ff, ss, tt | 0 s in the fault part | 772, 391, 382 s | 382 to 772 s | 813 to 1,727 s |
+| tap buffer fault: mismatch ss | 0 s in the fault part | 699 s | 699 s | 1,373 s |
+
+The line points each averaged half a core over their two workers, and the power bench 0.6 of one,
+because they run below the loop's priority on a machine loaded near 18.
+
+That run logged the line bench's CPU deck by deck. Each point runs eight direct runs of the whole
+line (four of them at vps) and six chain runs, and the direct runs take about three quarters of it.
+
+| Point | 8 direct runs | of which the 4 at vps | 6 chain runs | Bench (cpu_s) |
+|---|---|---|---|---|
+| tt -40 C | 239.9 s | 136.0 s | 85.0 s | 324.9 s |
+| tt 125 C | 220.7 s | 121.4 s | 71.5 s | 292.1 s |
+| ss -40 C | 336.7 s | 227.0 s | 86.4 s | 423.2 s |
+| ss 125 C | 284.3 s | 177.5 s | 84.7 s | 369.1 s |
+| ff -40 C | 205.5 s | 112.9 s | 64.5 s | 270.1 s |
+| ff 125 C | 202.7 s | 109.0 s | 50.9 s | 253.7 s |
+
+Of the model bench it logged only the total (1,876 s at ss), the two supply runs (123 s at ss, 133
+at tt, 128 at ff) and the jitter estimate (716 s at ss, of which 635 s in the two kick decks, and
+703 and 729 s of kicks at tt and ff). The model bench now logs its CPU by part, so the split below
+comes from our run of it at ss on this branch (`signoff sim signoff/dll.toml model --corner ss`,
+two simulators at once, the machine loaded near 8 to 12 by other work). Every figure it printed
+but cpu_s and noise_cpu_s was the same as in the CI run, and its CPU was 1,888 s against 1,876 s.
+
+| Part | Runs | CPU s at ss | Share |
+|---|---|---|---|
+| Chains of the line table (5 vctrl levels at -40 and 125 C) | 30 | 380 | 20 % |
+| Direct lines across a carry | 4 | 109 | 6 % |
+| Supply runs on transistors | 2 | 117 | 6 % |
+| Detector bisection | 1 (27 transients) | 52 | 3 % |
+| Window comparators | 1 | 40 | 2 % |
+| Pump sweeps, receiver, ladder | 4 | 16 | 1 % |
+| Estimate: kick decks | 2 | 637 | 34 % |
+| Estimate: timing run | 1 | 54 | 3 % |
+| Estimate: control path, bias gains, device noise of 9 node classes | 11 | 38 | 2 % |
+| Start-ups (Icarus) | 3 | 3 | |
+| Ramps (Icarus) | 6 | 198 | 10 % |
+| Bandwidth runs (Icarus) | 12 | 230 | 12 % |
+| Supply model run (Icarus) | 1 | 12 | 1 % |
+| Compiles and the bench itself | | 3 | |
+
+The same deck costs very different CPU on this machine depending on what else runs on it. A direct
+run of the CI run's folder (ss, -40 C, band 207) took 36.1 s at 01:52 and 18.6 s an hour later, and
+the kick deck that the CI run logged inside 635 s for two took 284 s alone at a load near 5, against
+637 s for two in our run at a load near 10. The CI run's load near 18 cost more than any one deck's
+own work, so a change to a deck is judged on its instruction count or on pairs of runs started side
+by side.
+
+## Mends in the model and line benches
+
+The mends change how many simulators run at once and what a deck keeps in memory, and nothing that
+a row reads. Every printed figure of the model bench at ss and ff and of the line bench at ss (-40
+and 125 C) on this branch is the same, digit for digit, as in the CI run on 4eeaef2, cpu_s and the
+estimate's own CPU aside, and so is every line of the model bench's log but the CPU figures (runs
+`signoff sim signoff/dll.toml model --corner ss` and `--corner ff`, and `line --corner ss -j 2`).
+
+| Change | Effect |
+|---|---|
+| The line bench runs one deck at a time (LINE_WORKERS, default 1), before two | the six line points of CI start six simulators beside the loop corners instead of twelve; our two ss points ran side by side in 421 s wall (404 and 355 CPU s, against 423 and 369 s and 843 and 734 s wall in the CI run) |
+| The model bench holds at most three simulators at once over its block runs, its model runs and the estimate (MODEL_WORKERS, default 3, one limit for every pool) | its own pool ran four and the estimate's pool up to four more beside it, so the three model corners could run 24 simulators at once in the spec part; now at most 9 |
+| The model runs start with the three start-ups, which the estimate waits for | the estimate no longer waits behind the ramps |
+| Transient decks of the line bench, the model bench's block runs and the estimate keep only the vectors they write (`.save`) | the waves are the same byte for byte, and a direct run needs 22 MB instead of 72 MB; no CPU (below) |
+| The model bench and the estimate log their CPU by part | the table above comes from the log |
+
+The `.save` lines gave 0.4 % fewer instructions on a chain deck (cachegrind, 23.54 against 23.64
+billion), so they do not cut CPU. Pairs of the CI run's decks started side by side had suggested
+otherwise, from 27 % less on a chain deck to 11 % more on the slowest direct run, which is the
+scatter of this machine. They stay because every transient then needs a fraction of the memory,
+with up to twenty simulators at once in a CI run, and because the waves do not change (checked on a chain,
+two direct runs, a supply run, the timing run, a kick deck and both window decks at ff, where the
+first still stops at the same time point and hands over to the careful run).
+
+Our model benches ran with two simulators at once (MODEL_WORKERS=2), on a machine loaded near 8 to
+12 by other work. At ss the bench took 1,168 s wall and 1,888 CPU s, against 1,504 s and 1,876 s in
+the CI run, and at ff 896 s and 1,755 CPU s, against 1,466 s and 1,901 s. At two, the window
+fault's full bench at ff (1,727 CPU s and 772 s wall at four in the CI run) would take about as long
+as our ff run and set the fault part's length, so three is the default. Three has not been run. The CPU that CI gains comes from the lower load, which only
+a CI run can show: in the CI run on 4eeaef2 the spec part's benches used 17,398 CPU s, about a third
+more than on an idle machine.
+
+Three cuts were looked at and not made, because each would move a printed figure:
+
+- The kick schedule is as short as the estimate's rule allows. The receiver's 30 kicks must follow
+  the detector's 8, since a kick on the detector's input node moves ck0, and that chain of 38 kicks
+  sets the schedule's length. None of its taus can go: in the CI run at ss the receiver's pair at
+  +0.9 still moved its edge by 25 % and rxo by 30 % of the peak, and the detector's node at -0.6 by
+  66 %, far above the 10 % that the first and last tau must reach. The line stage's last tau (+1.8,
+  under 1 % of its peak at every corner) could go, but the stage group does not set the length.
+- A bandwidth run's length is set by the testbench's own counts (4,096 settling cycles, at least
+  4,096 a point, more until the point's uncertainty is under 0.1), and its figure moves with its
+  noise when they are cut.
+- The ramps are 100 us long by the specification, and the detector's bisection steps set the
+  resolution of the offset and window edges that go into the model's parameters.
