@@ -166,7 +166,7 @@ estimate's own CPU aside, and so is every line of the model bench's log but the 
 | The model bench holds at most three simulators at once over its block runs, its model runs and the estimate (MODEL_WORKERS, default 3, one limit for every pool) | its own pool ran four and the estimate's pool up to four more beside it, so the three model corners could run 24 simulators at once in the spec part; now at most 9 |
 | The model runs start with the three start-ups, which the estimate waits for | the estimate no longer waits behind the ramps |
 | Transient decks of the line bench, the model bench's block runs and the estimate keep only the vectors they write (`.save`) | the waves are the same byte for byte, and a direct run needs 22 MB instead of 72 MB; no CPU (below) |
-| The model bench and the estimate log their CPU by part | the table above comes from the log |
+| The model bench and the estimate log their CPU by part, and the CPU table after `make signoff` gives each bench run's wall seconds beside its CPU | the tables above come from the logs and the run folders |
 
 The `.save` lines gave 0.4 % fewer instructions on a chain deck (cachegrind, 23.54 against 23.64
 billion), so they do not cut CPU. Pairs of the CI run's decks started side by side had suggested
