@@ -171,18 +171,18 @@ estimate's own CPU aside, and so is every line of the model bench's log but the 
 The `.save` lines gave 0.4 % fewer instructions on a chain deck (cachegrind, 23.54 against 23.64
 billion), so they do not cut CPU. Pairs of the CI run's decks started side by side had suggested
 otherwise, from 27 % less on a chain deck to 11 % more on the slowest direct run, which is the
-scatter of this machine. They stay because every transient then needs a fraction of the memory,
-with up to twenty simulators at once in a CI run, and because the waves do not change (checked on a chain,
-two direct runs, a supply run, the timing run, a kick deck and both window decks at ff, where the
-first still stops at the same time point and hands over to the careful run).
+scatter of this machine. They stay because every transient then needs a fraction of the memory, with
+up to twenty simulators at once in a CI run, and because the waves do not change (checked on a
+chain, two direct runs, a supply run, the timing run, a kick deck and both window decks at ff, where
+the first still stops at the same time point and hands over to the careful run).
 
 Our model benches ran with two simulators at once (MODEL_WORKERS=2), on a machine loaded near 8 to
 12 by other work. At ss the bench took 1,168 s wall and 1,888 CPU s, against 1,504 s and 1,876 s in
-the CI run, and at ff 896 s and 1,755 CPU s, against 1,466 s and 1,901 s. At two, the window
-fault's full bench at ff (1,727 CPU s and 772 s wall at four in the CI run) would take about as long
-as our ff run and set the fault part's length, so three is the default. Three has not been run. The CPU that CI gains comes from the lower load, which only
-a CI run can show: in the CI run on 4eeaef2 the spec part's benches used 17,398 CPU s, about a third
-more than on an idle machine.
+the CI run, and at ff 896 s and 1,755 CPU s, against 1,466 s and 1,901 s. At two, the window fault's
+full bench at ff (1,727 CPU s and 772 s wall at four in the CI run) would take about as long as our
+ff run and set the fault part's length, so three is the default. Three has not been run. The CPU
+that CI gains comes from the lower load, which only a CI run can show: in the CI run on 4eeaef2 the
+spec part's benches used 17,398 CPU s, about a third more than on an idle machine.
 
 Three cuts were looked at and not made, because each would move a printed figure:
 
