@@ -254,13 +254,13 @@ Registers
      - 32
    * -
      -
-     - 15:8
+     - 17:8
      - loss_count (K)
      - RW
-     - 32
+     - 288
    * -
      -
-     - 19:16
+     - 23:20
      - track_count
      - RW
      - 4
@@ -279,8 +279,15 @@ Registers
 
 Unlisted bits read 0. A count of 0 in LOCKCFG acts as 1, and the event counters saturate at 65535.
 STATUS crosses from clk_div by a handshake, so it lags the logic by a few cycles of each clock.
-While clk_div is absent, locked reads 0 and state and band keep their last values. An access to any
-other address sets pslverr and reads 0.
+While clk_div is absent, and for 16 APB cycles after it returns, STATUS shows the logic as the
+watchdog holds it: state PRESET, band 0, locked and fail 0, clock_present 0 while the clock is
+absent. An access to any other address sets pslverr and reads 0.
+
+The reset value of loss_count is set by the band step. After a band step of u picoseconds the loop
+must pull in without a loss, so K * 8 * delta must exceed 2u at every lock point, where delta is the
+pump step there. The largest bound over the model's parameter sets is 224.7 divided cycles (ss, band
+15 next to the carry to 16, 1.5 GHz, -40 C, u = 6.84 ps, delta = 0.0076 ps), so K is 288, which
+needs ten bits (``benches/lockrange.py``; a test holds the RTL's reset value to the bound).
 
 Performance
 -----------
