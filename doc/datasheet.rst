@@ -436,6 +436,106 @@ Start-up and temperature ramps
 Start-up is slowest at ff and 1.2 or 1.5 GHz, where the crossing lies at the slow preset level, so
 the fast and middle passes run to their end first.
 
+Range that locks
+~~~~~~~~~~~~~~~~
+
+The start-up locks on any period that the line reaches from its preset levels, so inputs outside
+1.2 to 1.8 GHz can lock too. The ends below come from the line tables of the model's parameter sets
+by the start-up's own rule (doc/lock_range.md, ``python3 benches/lockrange.py``). They are model
+figures outside 1.2 to 1.8 GHz. An input beyond them ends in FAIL without a lock, which the logic
+bench shows with one input 2 % past each end at every set (run on 1a9ded0). Above 1.8 GHz clk_div
+runs faster than the 225 MHz at which the logic is timed, so every input above 1.8 GHz is
+unspecified even where the line reaches it.
+
+.. list-table:: Model, line tables of the parameter sets (tt on 7885f54, ss and ff on 3e01f36)
+   :header-rows: 1
+
+   * - Corner
+     - Lowest input that locks, -40 / 125 °C
+     - Highest input that locks, -40 / 125 °C
+   * - tt
+     - 0.561 / 0.650 GHz
+     - 4.043 / 3.457 GHz
+   * - ss
+     - 0.301 / 0.399 GHz
+     - 3.032 / 2.596 GHz
+   * - ff
+     - 1.007 / 1.043 GHz
+     - 5.263 / 4.446 GHz
+
+Above the fast end a pass can end on the harmonic at 2T, where only the guard keeps the loop from
+locking. At a tap duty under 50 % the guard reads high in a narrow zone just past 2T (2.0023T to
+2.0070T at the tt set's duty), and in the logic bench one input 2 % past the fast end locked on 2T
+at tt with the detector moved 1.66 ps past the tap offset (case harmonic_tt, a listed miss). A third
+guard sampler on tap 6 would close the zone and is not built.
+
+Input steps while locked
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+While locked, four divided cycles in a row with the guard low declare a loss, so a step of the input
+that takes D out of the guard's window (about 2T/3 to 4T/3) restarts the start-up within six divided
+cycles. A step that leaves D inside the window is caught only by the loss count K = 288, and
+``locked`` can then stay high with a large error until the loop has pulled in or K has run out.
+One missing input edge costs no lock, and neither do two edges 16 input cycles apart. Every step
+below ended locked at the new frequency within 1 ps.
+
+.. list-table:: Model, logic bench on 1a9ded0: divided cycles until locked fell, or "kept", and the worst tap-16 error while locked
+   :header-rows: 1
+
+   * - Step
+     - D/T
+     - tt
+     - ss
+     - ff
+   * - 1.2 to 1.8 GHz
+     - 1.500
+     - fell after 6, 277.3 ps
+     - fell after 6, 277.0 ps
+     - fell after 6, 277.7 ps
+   * - 1.8 to 1.2 GHz
+     - 0.667
+     - fell after 6, 277.9 ps
+     - fell after 6, 278.3 ps
+     - kept, 277.8 ps
+   * - 1.2 to 1.68 GHz
+     - 1.400
+     - fell after 6, 237.6 ps
+     - fell after 6, 237.3 ps
+     - fell after 6, 237.9 ps
+   * - 1.2 to 1.5 GHz
+     - 1.250
+     - fell after 291, 166.2 ps
+     - fell after 290, 165.8 ps
+     - kept, 166.5 ps
+   * - 1.8 to 1.286 GHz
+     - 0.714
+     - fell after 290, 222.4 ps
+     - fell after 291, 222.8 ps
+     - kept, 222.2 ps
+   * - 1.8 to 1.44 GHz
+     - 0.800
+     - fell after 290, 139.1 ps
+     - fell after 291, 139.5 ps
+     - kept, 138.9 ps
+   * - 1.5 to 1.25 GHz
+     - 0.833
+     - kept, 133.5 ps
+     - fell after 291, 134.0 ps
+     - fell after 291, 133.4 ps
+   * - 1.2 to 1.32 GHz
+     - 1.100
+     - fell after 291, 75.3 ps
+     - kept, 74.8 ps
+     - kept, 75.5 ps
+   * - 1.8 to 1.636 GHz
+     - 0.909
+     - kept, 55.8 ps
+     - kept, 56.1 ps
+     - kept, 55.6 ps
+
+Nineteen of these cases keep ``locked`` high with the error over 20 ps for longer than the logic
+bench allows (48 divided cycles) and stand as listed misses (doc/failures/logic-loss-count-in-window-steps.md).
+
 Input pauses
 ~~~~~~~~~~~~
 
