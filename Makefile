@@ -134,3 +134,21 @@ clean:
 .PHONY: pause
 pause: netlists
 	$(PYTHON) benches/pause.py --out build/pause
+
+# window comparators with 30 seeds of threshold offsets at ss: trip points against the ladder and
+# the presets (outside CI); CMP_CORNERS adds tt and ff
+CMP_CORNERS ?= ss
+.PHONY: cmp-mismatch
+cmp-mismatch: netlists
+	@status=0; for corner in $(CMP_CORNERS); do \
+	  $(PYTHON) benches/cmp_mismatch.py --corner $$corner --out build/cmp_mismatch/$$corner || status=1; \
+	done; exit $$status
+
+# the window comparators' kickback into vctrl on the pump's filter, with the ladder in place, at
+# tt, ss, ff and the heavy-passive crossing (outside CI)
+KICK_CORNERS ?= tt ss ff ff_heavy_rc
+.PHONY: kickback
+kickback: netlists
+	@status=0; for corner in $(KICK_CORNERS); do \
+	  $(PYTHON) benches/kickback.py --corner $$corner --out build/kickback/$$corner || status=1; \
+	done; exit $$status
