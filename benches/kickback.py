@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cmp_mismatch  # noqa: E402
 import dllmeas  # noqa: E402
 import line  # noqa: E402
 import modelparams  # noqa: E402
@@ -24,9 +25,10 @@ WORKERS = 2
 # Cf of cells/cp.sch, before cscale
 CF = 0.8e-12
 KICK_LIMIT = 0.2e-3
-# levels inside the window: 2 mV from each edge and the two outer presets
+# levels inside the window: 2 mV from each edge, and the two outer presets on request
 EDGE_INSET = 0.002
-LEVELS = ("vlo_inside", "vps", "vpf", "vhi_inside")
+CHOICES = ("vlo_inside", "vps", "vpf", "vhi_inside")
+LEVELS = ("vlo_inside", "vhi_inside")
 
 
 def corner(name):
@@ -48,7 +50,7 @@ def level(levels, name):
 
 # Deck
 
-def deck(workdir, name, header, netlist, vctrl):
+def deck(workdir, name, header, netlist, vctrl, form=cmp_mismatch.FORMS[0]):
     """vctrl on the pump cell's Cf, released from its level after the operating point, with the
     pump enabled and steered into its dummy (run low), so that only its leakage reaches Cf. The
     window's vctrl pins hang behind a zero-volt source whose current is their charge."""
@@ -61,9 +63,7 @@ def deck(workdir, name, header, netlist, vctrl):
             ".subckt drive in out vdd vss",
             "nip mid in vdd vdd pmos_rvt nfin=2", "nin mid in vss vss nmos_rvt nfin=2",
             "nop out mid vdd vdd pmos_rvt nfin=4", "non out mid vss vss nmos_rvt nfin=4",
-            # 1 fF on the inner node, as in the comparator mismatch bench, where the wire load
-            # alone stopped runs with a time step too small
-            "cmid mid vss 1f", "cout out vss 'cwire*cscale'", ".ends",
+            "cmid mid vss 'cwire*cscale'", "cout out vss 'cwire*cscale'", ".ends",
             f"vclock clk_src 0 pulse(0 'vdd' {period / 2 - 25e-12:.6e} 25p 25p {period / 2 - 25e-12:.6e} {period:.6e})",
             "xdrive_clk clk_src clk vdd vss drive",
             "xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias",
@@ -75,7 +75,7 @@ def deck(workdir, name, header, netlist, vctrl):
             "nhi_p hi_next cmp_hi vdd vdd pmos_rvt nfin=1", "nhi_n hi_next cmp_hi vss vss nmos_rvt nfin=1",
             "nlo_p lo_next cmp_lo vdd vdd pmos_rvt nfin=1", "nlo_n lo_next cmp_lo vss vss nmos_rvt nfin=1",
             f".ic v(vctrl)={vctrl:.6f}",
-            f".tran 5p {stop:.6e} 0 5p",
+            f".tran 5p {stop:.6e} 0 {form[0]}{' uic' if form[1] else ''}",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
             f"wrdata {name}.txt v(clk) v(vctrl) i(vmeter) v(vhi) v(vlo) v(cmp_hi) v(cmp_lo)",
             "quit", ".endc", ".end"]
@@ -156,7 +156,7 @@ def main():
                         help="model parameter set for Icp (default tests/cases/model_PROCESS.params)")
     parser.add_argument("--input-ghz", type=float, default=1.2,
                         help="input frequency of the pump's charge per cycle Icp*T")
-    parser.add_argument("--levels", nargs="+", default=list(LEVELS), choices=LEVELS)
+    parser.add_argument("--levels", nargs="+", default=list(LEVELS), choices=CHOICES)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "kickback")
     args = parser.parse_args()
 
@@ -174,9 +174,17 @@ def main():
     log(f"Icp from {params_path.relative_to(ROOT) if params_path.is_relative_to(ROOT) else params_path} "
         f"at {temp:g} C, input period at {args.input_ghz:g} GHz")
 
-    decks = {name: deck(args.out, f"kick_{name}", header, netlist, level(levels, name)) for name in args.levels}
+    def one(name):
+        def make(form):
+            suffix = "" if form == cmp_mismatch.FORMS[0] else f"_{form[0]}{'_uic' if form[1] else ''}"
+            return deck(args.out, f"kick_{name}{suffix}", header, netlist, level(levels, name), form)
+        path, _, form = cmp_mismatch.run(make)
+        if form != cmp_mismatch.FORMS[0]:
+            log(f"{name}: run with a {form[0]} step limit{' from zero volts' if form[1] else ''}")
+        return path
+
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        list(pool.map(line.run_deck, decks.values()))
+        decks = dict(zip(args.levels, pool.map(one, args.levels)))
 
     misses = []
     for name, path in decks.items():
