@@ -23,12 +23,16 @@ FIRST_SEED = 1
 CLOCK_DIV = blocks.CLOCK_DIV
 HOLD_CYCLES = 2
 WORKERS = 2
+# --reuse takes a run whose deck is unchanged and passed before, for a rerun after a fault of the
+# bench's own
+REUSE = False
 
 # Two ramps a seed through each level. The coarse one runs up only and covers 4.5 sigma of the
-# expected 10.6 mV in 3 mV a decision. The fine one runs up and down in 0.5 mV a decision around
-# the coarse trip, so that a hysteresis of the latch averages out.
+# expected 10.6 mV in 3 mV a decision. The fine one runs up and down in 0.8 mV a decision over
+# 8 mV either side of the coarse trip, so that the latch's hysteresis, up to 4.6 mV at ss, is
+# crossed both ways and averages out.
 COARSE = (0.048, 32)
-FINE = (0.0045, 18)
+FINE = (0.008, 20)
 COARSE_GUARD = 0.003
 FINE_GUARD = 0.002
 
@@ -104,27 +108,55 @@ def run(make):
     step too small. make(form) writes the deck. Returns the deck, CPU seconds and the form used."""
     for form in FORMS:
         path = make(form)
+        done, stopped = path.with_suffix(".ok"), path.with_suffix(".stopped")
+        if REUSE and done.is_file() and done.read_text() == path.read_text() and path.with_suffix(".txt").is_file():
+            return path, 0.0, form
+        if REUSE and stopped.is_file() and stopped.read_text() == path.read_text():
+            continue
         try:
-            return path, line.run_deck(path), form
+            seconds = line.run_deck(path)
+            done.write_text(path.read_text())
+            return path, seconds, form
         except BenchError as error:
             if "timestep too small" not in str(error).lower():
                 raise
+            stopped.write_text(path.read_text())
     raise BenchError(f"{path.name}: every numerical form stopped with a time step too small")
 
 
-def trips(wave, segment, vdd):
-    """Trip point and sense of each comparator from one run's waves."""
+def hysteresis(t, clock, vin, out, vdd, window):
+    """Spread of the inputs at which the decision changes on one ramp up and down, paired as the
+    window bench pairs them: the decision before the next rising edge with the input at its own."""
+    edges = dllmeas.crossings(t, clock, vdd / 2, "rise")
+    edges = edges[(edges > window[0]) & (edges < window[1])]
+    if edges.size < 4:
+        raise BenchError(f"only {edges.size} clock edges in the ramp")
+    period = float(np.median(np.diff(edges)))
+    sampled = np.interp(edges[:-1], t, vin)
+    decision = np.interp(edges[1:] - 0.05 * period, t, out) > vdd / 2
+    changes = np.nonzero(decision[1:] != decision[:-1])[0]
+    if changes.size == 0:
+        raise BenchError("the comparator never changed its decision on the ramp")
+    middles = (sampled[changes] + sampled[changes + 1]) / 2
+    return float(np.max(middles) - np.min(middles))
+
+
+def trips(wave, segment, vdd, with_hysteresis=False):
+    """Trip point and sense of each comparator from one run's waves, and with_hysteresis the
+    spread of its changes."""
     t, v = dllmeas.read_wrdata(wave)
-    found = {}
+    found, spreads = {}, {}
     for name, inp in (("cmp_hi", "v(in_hi)"), ("cmp_lo", "v(in_lo)")):
         guard = FINE_GUARD if "_fine" in Path(wave).stem else COARSE_GUARD
         try:
             found[name] = blocks.comparator(t, v["v(clk)"], v[inp], v[f"v({name})"], vdd, segment, guard)
+            if with_hysteresis:
+                spreads[name] = hysteresis(t, v["v(clk)"], v[inp], v[f"v({name})"], vdd, segment)
         except KeyError as missing:
             raise BenchError(f"{Path(wave).name} has no column {missing}") from None
         except BenchError as error:
             raise BenchError(f"{Path(wave).name}, {name}: {error}") from None
-    return found
+    return (found, spreads) if with_hysteresis else found
 
 
 def with_shifts(text):
@@ -194,7 +226,7 @@ def margins(found, levels):
     for seed, pair in found.items():
         rooms[seed] = {}
         for name, (_, preset, sense) in COMPARATORS.items():
-            trip, measured = pair[name]
+            trip, measured = pair[name][:2]
             if measured != sense:
                 raise BenchError(f"seed {seed}: {name} has sense {measured:+d}, expected {sense:+d}")
             rooms[seed][name] = sense * (trip - levels[preset])
@@ -222,7 +254,10 @@ def run_ramp(workdir, name, header, netlist, levels, vdd, middles, stage, offset
         suffix = "" if form == FORMS[0] else f"_{form[0]}{'_uic' if form[1] else ''}"
         return deck(workdir, name + suffix, header, netlist, levels, waves, stop, offsets, form, shifts)
     used, seconds, form = run(make)
-    return trips(used.with_suffix(".txt"), segment, vdd), seconds, form != FORMS[0]
+    if stage == "coarse":
+        return trips(used.with_suffix(".txt"), segment, vdd), seconds, form != FORMS[0]
+    found, spreads = trips(used.with_suffix(".txt"), segment, vdd, with_hysteresis=True)
+    return {name: (*found[name], spreads[name]) for name in found}, seconds, form != FORMS[0]
 
 
 def measure_seeds(workdir, header, netlist, levels, vdd, seeds, offsets):
@@ -288,8 +323,12 @@ def report(found, nominal, levels):
                   f"{name}_least_room_mv = {room * 1e3:.3f}",
                   f"{name}_least_room_seed = {seed}",
                   f"{name}_least_room_trip_v = {found[seed][name][0]:.5f}"]
-        lines.append(f"{name}_rooms_under_3sigma = "
+        lines.append(f"{name}_seeds_past_preset = "
                      f"{sum(1 for seed in rooms if rooms[seed][name] < 0)}")
+        spreads = [found[seed][name][2] for seed in found if len(found[seed][name]) > 2]
+        if len(spreads) != len(found):
+            raise BenchError(f"{name}: a seed has no hysteresis")
+        lines.append(f"{name}_largest_hysteresis_mv = {max(spreads) * 1e3:.3f}")
     return lines
 
 
@@ -298,10 +337,13 @@ def main():
     parser.add_argument("--corner", default="ss", choices=("tt", "ss", "ff"))
     parser.add_argument("--seeds", type=int, default=SEEDS)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "cmp_mismatch")
+    parser.add_argument("--reuse", action="store_true", help="keep earlier passed runs of unchanged decks")
     parser.add_argument("--sensitivity", action="store_true",
                         help="move one device's threshold at a time instead of drawing seeds")
     args = parser.parse_args()
 
+    global REUSE
+    REUSE = args.reuse
     corner = corner_settings(args.corner)
     args.out.mkdir(parents=True, exist_ok=True)
     header, plain = write_setup(args.out, corner, CELLS)

@@ -65,7 +65,7 @@ def test_worst_of_nothing_fails():
 
 # Trip points from a wave file
 
-def comparator_waves(path, high, low, span=0.048, cycles=32, centres=None, down=True):
+def comparator_waves(path, high, low, span=0.048, cycles=32, centres=None, down=True, hysteresis=0.0):
     """A wave file of ideal clocked comparators on the bench's own ramps: cmp_hi high while in_hi
     was above high at the last rising edge, cmp_lo high while in_lo was below low."""
     period = 1 / cmp_mismatch.CLOCK_DIV
@@ -80,6 +80,16 @@ def comparator_waves(path, high, low, span=0.048, cycles=32, centres=None, down=
     sampled = {name: np.where(last >= 0, np.interp(edges[np.maximum(last, 0)], t, wave), wave[0])
                for name, wave in ramps.items()}
     hi = np.where(sampled["cmp_hi"] > high, VDD, 0.0)
+    if hysteresis:
+        # the decision holds until the input passes the threshold by half the hysteresis
+        state, held = False, np.zeros_like(t)
+        for index, value in enumerate(sampled["cmp_hi"]):
+            if value > high + hysteresis / 2:
+                state = True
+            elif value < high - hysteresis / 2:
+                state = False
+            held[index] = VDD if state else 0.0
+        hi = held
     lo = np.where(sampled["cmp_lo"] < low, VDD, 0.0)
     columns = np.column_stack([t, clock, ramps["cmp_hi"], ramps["cmp_lo"], hi, lo])
     np.savetxt(path, columns, header="time v(clk) v(in_hi) v(in_lo) v(cmp_hi) v(cmp_lo)", comments=" ")
@@ -123,9 +133,9 @@ def test_trips_garbled_file_fails(tmp_path):
 
 def test_trip_outside_the_ramp_fails(tmp_path):
     wave = tmp_path / "seed1_fine.txt"
-    # the fine ramp spans 4.5 mV each side, so a trip 8 mV off its centre is never crossed
+    # the fine ramp spans 8 mV each side, so a trip 12 mV off its centre is never crossed
     segment = comparator_waves(wave, 0.5402, 0.3051, *cmp_mismatch.FINE,
-                               centres={"cmp_hi": 0.5322, "cmp_lo": 0.3051})
+                               centres={"cmp_hi": 0.5282, "cmp_lo": 0.3051})
     with pytest.raises(BenchError, match="cmp_hi"):
         cmp_mismatch.trips(wave, segment, VDD)
 
@@ -184,3 +194,13 @@ def test_coarse_ramp_up_only(tmp_path):
     found = cmp_mismatch.trips(wave, segment, VDD)
     assert found["cmp_hi"][0] == pytest.approx(0.5402, abs=0.0015)
     assert found["cmp_lo"][0] == pytest.approx(0.3051, abs=0.0015)
+
+
+def test_hysteresis_known_answer(tmp_path):
+    wave = tmp_path / "seed1_fine.txt"
+    segment = comparator_waves(wave, 0.5402, 0.3051, *cmp_mismatch.FINE, hysteresis=0.004)
+    found, spreads = cmp_mismatch.trips(wave, segment, VDD, with_hysteresis=True)
+    # the mean of the two changes stays on the threshold, their spread is the hysteresis
+    assert found["cmp_hi"][0] == pytest.approx(0.5402, abs=0.0004)
+    assert spreads["cmp_hi"] == pytest.approx(0.004, abs=0.0008)
+    assert spreads["cmp_lo"] < 0.0008
