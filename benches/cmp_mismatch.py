@@ -30,11 +30,11 @@ REUSE = False
 # Two ramps a seed through each level. The coarse one runs up only and covers 4.5 sigma of the
 # expected 10.6 mV in 3 mV a decision. The fine one runs up and down in 0.8 mV a decision over
 # 8 mV either side of the coarse trip, so that the latch's hysteresis, up to 4.6 mV at ss, is
-# crossed both ways and averages out.
+# crossed both ways and averages out. Decisions within the guard of the trip may go either way.
 COARSE = (0.048, 32)
 FINE = (0.008, 20)
 COARSE_GUARD = 0.003
-FINE_GUARD = 0.002
+FINE_GUARD = 0.0035
 
 COMPARATORS = {"cmp_hi": ("vhi", "vpf", 1), "cmp_lo": ("vlo", "vps", -1)}
 
