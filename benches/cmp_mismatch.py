@@ -344,6 +344,7 @@ def main():
 
     global REUSE
     REUSE = args.reuse
+    args.out = args.out.resolve()
     corner = corner_settings(args.corner)
     args.out.mkdir(parents=True, exist_ok=True)
     header, plain = write_setup(args.out, corner, CELLS)

@@ -160,6 +160,7 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "kickback")
     args = parser.parse_args()
 
+    args.out = args.out.resolve()
     settings = corner(args.corner)
     args.out.mkdir(parents=True, exist_ok=True)
     header, netlist = write_setup(args.out, settings, CELLS)
