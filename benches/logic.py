@@ -17,6 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SETS = ("tt", "ss", "ff")
 SET_TEMPERATURE = {"tt": 25.0, "ss": 125.0, "ff": -40.0}
 FALLBACK_SET = "dev"
+# the ss set with the comparator thresholds of the least-room seeds of the comparator mismatch bench
+SPREAD_SET = "ss_cmp_spread"
 
 # out-of-reach inputs sit this far beyond the line's whole table
 REACH_MARGIN = 1.25
@@ -122,6 +124,11 @@ def cases(sets):
         ("top_fine_ff", "dll_ctrl_tb", "ff",
          {"case": "lock", "freq": sets["ff"]["top_fine"], "temp": -40.0}),
     ]
+    for ghz in (1.2, 1.5, 1.8):
+        runs.append((f"lock_{SPREAD_SET}_{ghz}GHz", "dll_ctrl_tb", SPREAD_SET,
+                     {"case": "lock", "freq": ghz * 1e9, "temp": 125.0}))
+    runs.append((f"ramp_{SPREAD_SET}_1.5GHz", "dll_ctrl_tb", SPREAD_SET,
+                 {"case": "ramp", "freq": 1.5e9, "temp": -40.0, "temp_end": 125.0, "ramp_cycles": 150000}))
     for ghz in (1.2, 1.8):
         for ratio in ("pclk_half", "pclk_twice"):
             runs.append((f"crossings_{ratio}_{ghz}GHz", "dll_ctrl_cross_tb", None,
@@ -231,6 +238,10 @@ def main():
             sets[name] = frequencies(modelparams.read(paths[name]), SET_TEMPERATURE[name])
         except modelparams.ParamError as error:
             raise BenchError(f"parameter set {name}: {error}") from None
+
+    paths[SPREAD_SET] = ROOT / "tests" / "cases" / f"model_{SPREAD_SET}.params"
+    if not paths[SPREAD_SET].is_file():
+        raise BenchError(f"no parameter set {paths[SPREAD_SET]}")
 
     # reset test
     reset_image = workdir / "dll_ctrl_reset_tb.vvp"
