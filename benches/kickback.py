@@ -69,15 +69,16 @@ def deck(workdir, name, header, netlist, vctrl, form=cmp_mismatch.FORMS[0]):
             "xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias",
             "vlate late 0 0", "vrun run 0 0", "ven en 0 'vdd'", "vpre1 pre1 0 0", "vpre0 pre0 0 0",
             "xcp late run en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp",
-            "vmeter vctrl vctrl_window 0",
-            "xwin clk vctrl_window vhi vlo cmp_hi cmp_lo vdd vss window",
+            "xwin clk vctrl vhi vlo cmp_hi cmp_lo vdd vss window",
+            "xbias_ref vctrl_ref vn_ref vp_ref vhi_ref vlo_ref vpf_ref vpm_ref vps_ref vdd vss bias",
+            "xcp_ref late run en pre1 pre0 vpf_ref vpm_ref vps_ref vn_ref vp_ref vctrl_ref vdd vss cp",
             "* next stages: a flop input each",
             "nhi_p hi_next cmp_hi vdd vdd pmos_rvt nfin=1", "nhi_n hi_next cmp_hi vss vss nmos_rvt nfin=1",
             "nlo_p lo_next cmp_lo vdd vdd pmos_rvt nfin=1", "nlo_n lo_next cmp_lo vss vss nmos_rvt nfin=1",
-            f".ic v(vctrl)={vctrl:.6f}",
+            f".ic v(vctrl)={vctrl:.6f} v(vctrl_ref)={vctrl:.6f}",
             f".tran 5p {stop:.6e} 0 {form[0]}{' uic' if form[1] else ''}",
             ".control", "run", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {name}.txt v(clk) v(vctrl) i(vmeter) v(vhi) v(vlo) v(cmp_hi) v(cmp_lo)",
+            f"wrdata {name}.txt v(clk) v(vctrl) v(vctrl_ref) v(vhi) v(vlo) v(cmp_hi) v(cmp_lo)",
             "quit", ".endc", ".end"]
     path.write_text("\n".join(body) + "\n")
     return path
@@ -94,44 +95,37 @@ def cycle_starts(t, clock, vdd):
     return edges - 0.2 * period, period
 
 
-def cumulative(t, current):
-    """Running integral of a current, trapezoidal on the simulator's own time points."""
-    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
-    if t.size < 2 or t.size != current.size:
-        raise BenchError("the current has no usable samples")
-    if not np.all(np.isfinite(current)):
-        raise BenchError("the current holds a value that is not a number")
-    return np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
-
-
 def kickback(t, waves, vdd, cf, settle=SETTLE_CYCLES):
-    """Net charge drawn from vctrl per divided cycle (mean and largest), the step that charge makes
-    on Cf, and the largest excursions of vctrl and of the ladder taps within a cycle."""
+    """Net charge drawn from vctrl per divided cycle, from the drift of vctrl against the copy
+    without the window, the step it makes on Cf, and the largest excursions of vctrl and of the
+    ladder taps within a cycle. The charge is Cf times the step, so positive lowers vctrl."""
     try:
-        clock, vctrl, current = waves["v(clk)"], waves["v(vctrl)"], waves["i(vmeter)"]
+        clock, vctrl, reference = waves["v(clk)"], waves["v(vctrl)"], waves["v(vctrl_ref)"]
         taps = {name: waves[f"v({name})"] for name in ("vhi", "vlo")}
     except KeyError as missing:
         raise BenchError(f"the run has no column {missing}") from None
     if cf <= 0:
         raise BenchError(f"Cf must be positive, got {cf}")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(reference))):
+        raise BenchError("vctrl holds a value that is not a number")
     starts, period = cycle_starts(t, clock, vdd)
     starts = starts[settle:]
     if starts.size < 3:
         raise BenchError("fewer than two whole cycles after the settling cycles")
-    charge = np.interp(starts, t, cumulative(t, current))
-    per_cycle = np.diff(charge)
-    figures = {"period_s": period, "cycles": int(per_cycle.size),
-               "net_charge_c": float(np.mean(per_cycle)),
-               "largest_cycle_charge_c": float(per_cycle[np.argmax(np.abs(per_cycle))])}
-    figures["net_step_v"] = -figures["net_charge_c"] / cf
+    apart = np.interp(starts, t, vctrl) - np.interp(starts, t, reference)
+    steps = np.diff(apart)
+    step = float(np.polyfit(np.arange(apart.size), apart, 1)[0])
+    figures = {"period_s": period, "cycles": int(steps.size), "net_step_v": step,
+               "net_charge_c": -step * cf,
+               "largest_cycle_charge_c": float(-steps[np.argmax(np.abs(steps))] * cf)}
     excursions = {"vctrl": vctrl, **taps}
     for name, wave in excursions.items():
         worst, residue = 0.0, 0.0
         for begin, end in zip(starts[:-1], starts[1:]):
             inside = (t >= begin) & (t <= end)
-            reference = np.interp(begin, t, wave)
-            worst = max(worst, float(np.max(np.abs(wave[inside] - reference))))
-            residue = max(residue, abs(float(np.interp(end, t, wave)) - reference))
+            reference_level = np.interp(begin, t, wave)
+            worst = max(worst, float(np.max(np.abs(wave[inside] - reference_level))))
+            residue = max(residue, abs(float(np.interp(end, t, wave)) - reference_level))
         figures[f"{name}_peak_v"] = worst
         figures[f"{name}_cycle_change_v"] = residue
     return figures

@@ -16,49 +16,48 @@ CF = 0.8e-12
 STEP = PERIOD / 400
 
 
-def pulse(t, centre, charge, width=5 * STEP):
-    """A smooth current pulse that carries charge."""
-    return charge * np.exp(-0.5 * ((t - centre) / width) ** 2) / (width * np.sqrt(2 * np.pi))
-
-
-def waves(charges, bump=1e-4, cycles=kickback.SETTLE_CYCLES + 8, tap_kick=2e-3):
-    """Clock, vctrl and the window's current over whole cycles: in cycle k a pulse right after the
-    rising edge carries charges[k % len(charges)] out of vctrl, and vctrl and vhi carry a short
-    bump inside every cycle."""
+def waves(steps, bump=1e-4, cycles=kickback.SETTLE_CYCLES + 8, tap_kick=2e-3, drift=-3e-7):
+    """Clock, vctrl, its reference copy and the ladder taps over whole cycles: the reference drifts
+    by drift a cycle, vctrl moves by steps[k % len(steps)] more in cycle k, just after the rising
+    edge, and vctrl and vhi carry a short bump inside every cycle."""
     t = np.arange(0, (cycles + 0.5) * PERIOD, STEP)
     phase = (t / PERIOD) % 1
     clock = np.where((phase >= 0.5) & (phase < 0.98), VDD, 0.0)
+    reference = 0.32 + drift * t / PERIOD
     cycle = np.floor(t / PERIOD - 0.5).astype(int)
-    current = np.zeros_like(t)
-    for k in range(cycles):
-        current += pulse(t, (k + 0.55) * PERIOD, charges[k % len(charges)])
+    moved = np.zeros_like(t)
+    total = 0.0
+    for k in range(-1, cycles + 1):
+        after = (cycle == k) & (phase >= 0.55)
+        before_next = (cycle == k) & (phase < 0.55)
+        moved[before_next] = total
+        total += steps[k % len(steps)]
+        moved[after] = total
     inside = (phase >= 0.6) & (phase < 0.62)
-    vctrl = 0.32 + np.where(inside, bump, 0.0)
-    columns = {"v(clk)": clock, "v(vctrl)": vctrl, "i(vmeter)": current,
+    vctrl = reference + moved + np.where(inside, bump, 0.0)
+    columns = {"v(clk)": clock, "v(vctrl)": vctrl, "v(vctrl_ref)": reference,
                "v(vhi)": 0.57 + np.where(inside, tap_kick, 0.0), "v(vlo)": np.full_like(t, 0.31)}
     return t, columns
 
 
 def test_net_charge_and_step_known_answer():
-    t, columns = waves([3e-18])
+    t, columns = waves([-4e-6])
     figures = kickback.kickback(t, columns, VDD, CF)
-    assert figures["net_charge_c"] == pytest.approx(3e-18, rel=0.02)
-    # charge drawn out of vctrl lowers it
-    assert figures["net_step_v"] == pytest.approx(-3e-18 / CF, rel=0.02)
+    # vctrl falling against the reference means charge drawn out of it
+    assert figures["net_step_v"] == pytest.approx(-4e-6, rel=1e-3)
+    assert figures["net_charge_c"] == pytest.approx(4e-6 * CF, rel=1e-3)
     assert figures["cycles"] >= 6
     assert figures["period_s"] == pytest.approx(PERIOD, rel=1e-3)
 
 
-def test_charge_returned_in_the_cycle_nets_to_zero():
-    t, columns = waves([0.0])
-    columns["i(vmeter)"] = sum(pulse(t, (k + 0.55) * PERIOD, 5e-17) - pulse(t, (k + 0.75) * PERIOD, 5e-17)
-                               for k in range(kickback.SETTLE_CYCLES + 8))
+def test_common_drift_cancels():
+    t, columns = waves([0.0], drift=-5e-6)
     figures = kickback.kickback(t, columns, VDD, CF)
-    assert abs(figures["net_charge_c"]) < 1e-20
+    assert abs(figures["net_charge_c"]) < 1e-22
 
 
 def test_excursions_known_answer():
-    t, columns = waves([0.0], bump=1e-4, tap_kick=2e-3)
+    t, columns = waves([0.0], bump=1e-4, tap_kick=2e-3, drift=0.0)
     figures = kickback.kickback(t, columns, VDD, CF)
     assert figures["vctrl_peak_v"] == pytest.approx(1e-4)
     assert figures["vhi_peak_v"] == pytest.approx(2e-3)
@@ -66,37 +65,37 @@ def test_excursions_known_answer():
     assert figures["vhi_cycle_change_v"] == pytest.approx(0.0, abs=1e-15)
 
 
-@pytest.mark.parametrize("charges, largest", [([1e-18, -4e-18], -4e-18), ([-4e-18, 1e-18], -4e-18),
-                                              ([2e-18, 5e-18], 5e-18), ([5e-18, 2e-18], 5e-18)])
-def test_largest_cycle_in_either_order(charges, largest):
-    t, columns = waves(charges)
+@pytest.mark.parametrize("steps, largest", [([1e-6, -4e-6], 4e-6), ([-4e-6, 1e-6], 4e-6),
+                                            ([2e-6, 5e-6], -5e-6), ([5e-6, 2e-6], -5e-6)])
+def test_largest_cycle_in_either_order(steps, largest):
+    t, columns = waves(steps)
     figures = kickback.kickback(t, columns, VDD, CF)
-    assert figures["largest_cycle_charge_c"] == pytest.approx(largest, rel=0.02)
-    assert figures["net_charge_c"] == pytest.approx(np.mean(charges), rel=0.05)
+    assert figures["largest_cycle_charge_c"] == pytest.approx(largest * CF, rel=1e-3)
+    assert figures["net_step_v"] == pytest.approx(np.mean(steps), rel=0.1)
 
 
 def test_missing_column_fails():
-    t, columns = waves([1e-18])
-    del columns["i(vmeter)"]
+    t, columns = waves([1e-6])
+    del columns["v(vctrl_ref)"]
     with pytest.raises(BenchError, match="no column"):
         kickback.kickback(t, columns, VDD, CF)
 
 
-def test_garbled_current_fails():
-    t, columns = waves([1e-18])
-    columns["i(vmeter)"][100] = np.nan
+def test_garbled_vctrl_fails():
+    t, columns = waves([1e-6])
+    columns["v(vctrl)"][100] = np.nan
     with pytest.raises(BenchError, match="not a number"):
         kickback.kickback(t, columns, VDD, CF)
 
 
 def test_run_too_short_fails():
-    t, columns = waves([1e-18], cycles=kickback.SETTLE_CYCLES + 1)
+    t, columns = waves([1e-6], cycles=kickback.SETTLE_CYCLES + 1)
     with pytest.raises(BenchError):
         kickback.kickback(t, columns, VDD, CF)
 
 
 def test_no_filter_fails():
-    t, columns = waves([1e-18])
+    t, columns = waves([1e-6])
     with pytest.raises(BenchError, match="Cf"):
         kickback.kickback(t, columns, VDD, 0.0)
 
