@@ -1,0 +1,35 @@
+# cmp: offset spread of the 4-fin pairs against the 10 mV to the presets
+
+The window comparators were drawn with 4-fin input pairs in the preamplifier and in the latch. The
+comparator mismatch bench at ss (30 seeds, transistors) gave a trip spread of 13.9 mV sigma for
+cmp_hi and 11.3 mV for cmp_lo, 3 sigma of 41.6 and 33.9 mV, against the 9.5 mV that separate each
+outer preset from its window edge at ss. 11 of the 30 seeds put cmp_hi's trip below the fast preset
+(at worst 18.2 mV below, seed 16) and 5 put cmp_lo's above the slow preset (13.7 mV, seed 23), so
+a loop released there starts with a comparator asserted. These figures come from the bench's
+coarse ramp alone (3 mV a decision, upwards only, the ramp of commit 0f50482), because the fine
+ramp of that first version was too narrow for a hysteresis of up to 4.6 mV that some seeds show
+(seed 3, cmp_lo).
+
+By hand, the preamplifier's pair alone gives 10.6 mV. The rest is the latch's own offset divided by
+the preamplifier's gain, about 2.5 at ss (its 0.12 V drop over n kT/q), so a larger preamplifier
+pair alone cannot bring 3 sigma under 10 mV.
+
+Moving the presets inward by the spread was checked on the line tables of the CI run on 4eeaef2
+(model bench, a cubic fit of D over the five vctrl levels, a hand calculation). The passes keep
+hundreds of ps of overlap, but at ff and -40 C D(511) at the slow preset falls from 969 ps to
+about 842 ps for a 25 mV move (864 ps for 20 mV) in the fitted table, whose value at the present
+preset is 4 % above the line bench's 931 ps, so range_slow (833.3 ps) would fail for a move of
+about 20 mV or more. The presets stay where they are.
+
+A resize met the offset budget and was not landed. With a 192-fin preamplifier pair at eight
+times the current and a 96-fin latch pair, 30 seeds at ss gave 2.42 and 1.81 mV sigma (3 sigma 7.3
+and 5.4 mV) and every seed kept room to its preset (run folder mm_ss_r2). But the wide pair's gate
+capacitance carries the latch's kick onto vctrl, 0.4 to 1.5 mV peak within a cycle on the real Cf
+(kickback bench, against 0.011 to 0.037 mV for the 4-fin cell), 4.7 to 5.1 mV on cmp_tb.sp's 50 fF
+stand-in at tt, and the clock-to-out grew to 100 ps. The document "Window comparators" has the
+figures.
+
+Open. The model locks and tracks at ss with the 4-fin cell's worst trips (logic bench case on the set
+model_ss_cmp_spread), so the spread costs lock time, not function, at ss. Offset trimming at
+start-up, or an input stage whose gate area does not grow with its accuracy, would close it, and
+both change the plan.
