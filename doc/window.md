@@ -207,8 +207,8 @@ a pump step.
 The ladder taps carry only their wire load, so the kick there is 2 to 10 mV, far more than on the
 stand-in, but it dies within the cycle behind the ladder's 21 and 35 kohm and less than 0.1 uV is
 left when the next decision samples. Its effect on the decision itself is part of the trip points
-that the window and mismatch benches measure on the same ladder (nominal offsets of -0.75 and
--0.80 mV at ss).
+that the window and mismatch benches measure on the same ladder (nominal offsets of -1.0 and
+-1.1 mV in the model bench's window run at ss in the CI run on 4eeaef2).
 
 The same runs with the 192-fin cell gave peaks of 0.42 to 1.55 mV on vctrl and 22 to 75 mV on the
 taps (run folders kick_resized_runs, read with the first version of the bench, whose peak figures

@@ -14,3 +14,11 @@ an offset of 0.038 mV, with clock-to-out unchanged at 44 ps (82.7 CPU seconds, b
 Note that the ladder taps in the bias cell carry only wire capacitance today, behind about 21 kohm
 at vhi and 35 kohm at vlo (rscale 1), so the bench's 50 fF is itself an assumption that the
 capacitor would make true.
+
+The kickback bench (`make kickback`) later measured the kick on the real nodes at this crossing,
+with the bias cell's ladder and the pump's Cf in place of the stand-ins. vctrl moved by at most
+23 uV within a cycle and by 6 nV net per divided cycle, while the taps kicked by 5.7 mV (V_hi) and
+8.9 mV (V_lo) on their wire load and settled to under 0.1 uV before the next decision (document
+"Window comparators"). Whether the plan's 0.2 mV applies to vctrl, where it is met, or to the tap,
+where the real kick is far larger but gone by the next decision, is open, and the capacitor above is
+not placed.
