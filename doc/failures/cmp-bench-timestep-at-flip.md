@@ -15,5 +15,6 @@ from the operating point and then 5 ps from zero volts, and take the first that 
 stops in every form fails the bench. We did not check here that the forms give the same trip, but
 the window bench found gear and trap at 2 ps equal to 0.1 uV at ff.
 
-The SR latch's inner nodes (lq, lqb) carried no wire load, against the rule that every net a leaf
-drives carries one. They have it now, with the resized comparator.
+The SR latch's inner nodes (lq, lqb) carry no wire load, against the rule that every net a leaf
+drives carries one. Adding it did not remove the stops, and it came with the resized cell, which was
+not landed, so the cell still lacks it.
