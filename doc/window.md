@@ -40,7 +40,7 @@ and it must stay positive, or the loop starts with the comparator already assert
 | `cmp_hi_mean_offset_mv`, `cmp_lo_mean_offset_mv` | mean of trip minus V_hi (V_lo) over the seeds |
 | `cmp_hi_sigma_mv`, `cmp_hi_three_sigma_mv` | standard deviation of the trips over the seeds, and three times it |
 | `cmp_hi_largest_offset_mv` | the trip offset of largest magnitude |
-| `cmp_hi_preset_room_mv` | room with nominal devices, V_hi - vpf (vps - V_lo for cmp_lo) |
+| `cmp_hi_preset_room_mv` | the ladder's room, V_hi - vpf (vps - V_lo for cmp_lo) |
 | `cmp_hi_least_room_mv`, `_seed`, `_trip_v` | the least room over the seeds, its seed and its trip |
 | `cmp_hi_seeds_past_preset` | seeds whose trip lies beyond the preset, so the room is negative |
 | `cmp_hi_largest_hysteresis_mv` | the largest spread between the up and down changes of a seed |
@@ -64,8 +64,8 @@ The cell as drawn, with 4-fin pairs, is far outside the budget (failure note "cm
 the 4-fin pairs against the 10 mV to the presets"). Its figures come from the coarse ramp alone,
 3 mV a decision and upwards only, so each trip carries up to 1.5 mV of rounding and half the seed's
 hysteresis, which reaches 4.6 mV (seed 3, cmp_lo). The run is `benches/cmp_mismatch.py --corner ss`
-with the ramps of commit 0f50482, run folder mm_ss2, 2.7 CPU hours with the later forms and the
-abandoned fine ramps.
+with the ramps of commit 0f50482, run folder mm_ss2. Its fine ramps were stopped, so the bench
+printed no cpu_s, and the coarse trips were read from its wave files with the bench's own functions.
 
 | Figure, 4-fin pairs (coarse ramp) | cmp_hi | cmp_lo |
 |---|---|---|
