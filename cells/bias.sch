@@ -44,28 +44,28 @@ C {res.sym} 900 40 0 0 {name=R7 value="'1k*rscale'"}
 C {lab_pin.sym} 900 10 0 0 {name=l17 lab=vctrl}
 C {lab_pin.sym} 900 70 0 0 {name=l18 lab=vn}
 T {1k: joins the two ports, only gates load vn} 930 30 0 0 0.2 0.2 {}
-T {window and preset ladder, 140k: 5 uA at tt} 1520 -160 0 0 0.2 0.2 {}
-C {res.sym} 1600 40 0 0 {name=R1 value="'25.2k*rscale'"}
+T {window and preset ladder, 17.5k: 40 uA at tt, so vctrl settles to a preset within 40 ns (at 140k it took 240 ns at ss)} 1520 -160 0 0 0.2 0.2 {}
+C {res.sym} 1600 40 0 0 {name=R1 value="'3.15k*rscale'"}
 C {lab_pin.sym} 1600 10 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1600 70 0 0 {name=l20 lab=vhi}
 T {vhi = 0.82 vdd} 1630 30 0 0 0.2 0.2 {}
-C {res.sym} 1600 160 0 0 {name=R2 value="'2k*rscale'"}
+C {res.sym} 1600 160 0 0 {name=R2 value="'0.25k*rscale'"}
 C {lab_pin.sym} 1600 130 0 0 {name=l21 lab=vhi}
 C {lab_pin.sym} 1600 190 0 0 {name=l22 lab=vpf}
 T {10 mV at 0.7 V} 1630 150 0 0 0.2 0.2 {}
-C {res.sym} 1600 280 0 0 {name=R3 value="'23.9k*rscale'"}
+C {res.sym} 1600 280 0 0 {name=R3 value="'2.9875k*rscale'"}
 C {lab_pin.sym} 1600 250 0 0 {name=l23 lab=vpf}
 C {lab_pin.sym} 1600 310 0 0 {name=l24 lab=vpm}
 T {vpm halfway} 1630 270 0 0 0.2 0.2 {}
-C {res.sym} 1600 400 0 0 {name=R4 value="'23.9k*rscale'"}
+C {res.sym} 1600 400 0 0 {name=R4 value="'2.9875k*rscale'"}
 C {lab_pin.sym} 1600 370 0 0 {name=l25 lab=vpm}
 C {lab_pin.sym} 1600 430 0 0 {name=l26 lab=vps}
 T {vpm halfway} 1630 390 0 0 0.2 0.2 {}
-C {res.sym} 1600 520 0 0 {name=R5 value="'2k*rscale'"}
+C {res.sym} 1600 520 0 0 {name=R5 value="'0.25k*rscale'"}
 C {lab_pin.sym} 1600 490 0 0 {name=l27 lab=vps}
 C {lab_pin.sym} 1600 550 0 0 {name=l28 lab=vlo}
 T {10 mV at 0.7 V} 1630 510 0 0 0.2 0.2 {}
-C {res.sym} 1600 640 0 0 {name=R6 value="'63k*rscale'"}
+C {res.sym} 1600 640 0 0 {name=R6 value="'7.875k*rscale'"}
 C {lab_pin.sym} 1600 610 0 0 {name=l29 lab=vlo}
 C {lab_pin.sym} 1600 670 0 0 {name=l30 lab=vss}
 T {vlo = 0.45 vdd: at 0.40 the line at band 496 ran 230 ps a stage at ss -40 C and lost its pulses} 1630 630 0 0 0.2 0.2 {}

@@ -664,54 +664,54 @@ C {lab_pin.sym} 1040 3030 0 0 {name=l419 lab=vss}
 C {lab_pin.sym} 1040 3000 0 0 {name=l420 lab=vss}
 T {sink, several times Icp} 960 2925 0 0 0.2 0.2 {}
 T {preset: level switches onto pset, pset onto vctrl or parked on dummy} -200 3190 0 0 0.2 0.2 {}
-C {nfet.sym} 0 3300 0 0 {name=Ntgfn model=nmos_rvt nfin=4}
+C {nfet.sym} 0 3300 0 0 {name=Ntgfn model=nmos_rvt nfin=16}
 C {lab_pin.sym} 20 3270 0 0 {name=l421 lab=vpf}
 C {lab_pin.sym} -20 3300 0 0 {name=l422 lab=self}
 C {lab_pin.sym} 20 3330 0 0 {name=l423 lab=pset}
 C {lab_pin.sym} 20 3300 0 0 {name=l424 lab=vss}
-T {4 fins: on-resistance well under the ladder} -60 3225 0 0 0.2 0.2 {}
-C {pfet.sym} 170 3300 0 0 {name=Ntgfp model=pmos_rvt nfin=4}
+T {16 fins: on-resistance under the ladder's 5k} -60 3225 0 0 0.2 0.2 {}
+C {pfet.sym} 170 3300 0 0 {name=Ntgfp model=pmos_rvt nfin=16}
 C {lab_pin.sym} 190 3270 0 0 {name=l425 lab=vpf}
 C {lab_pin.sym} 150 3300 0 0 {name=l426 lab=selfb}
 C {lab_pin.sym} 190 3330 0 0 {name=l427 lab=pset}
 C {lab_pin.sym} 190 3300 0 0 {name=l428 lab=vdd}
-T {4 fins: on-resistance well under the ladder} 110 3225 0 0 0.2 0.2 {}
-C {nfet.sym} 340 3300 0 0 {name=Ntgmn model=nmos_rvt nfin=4}
+T {16 fins: on-resistance under the ladder's 5k} 110 3225 0 0 0.2 0.2 {}
+C {nfet.sym} 340 3300 0 0 {name=Ntgmn model=nmos_rvt nfin=16}
 C {lab_pin.sym} 360 3270 0 0 {name=l429 lab=vpm}
 C {lab_pin.sym} 320 3300 0 0 {name=l430 lab=selm}
 C {lab_pin.sym} 360 3330 0 0 {name=l431 lab=pset}
 C {lab_pin.sym} 360 3300 0 0 {name=l432 lab=vss}
-T {4 fins: on-resistance well under the ladder} 280 3225 0 0 0.2 0.2 {}
-C {pfet.sym} 510 3300 0 0 {name=Ntgmp model=pmos_rvt nfin=4}
+T {16 fins: on-resistance under the ladder's 5k} 280 3225 0 0 0.2 0.2 {}
+C {pfet.sym} 510 3300 0 0 {name=Ntgmp model=pmos_rvt nfin=16}
 C {lab_pin.sym} 530 3270 0 0 {name=l433 lab=vpm}
 C {lab_pin.sym} 490 3300 0 0 {name=l434 lab=selmb}
 C {lab_pin.sym} 530 3330 0 0 {name=l435 lab=pset}
 C {lab_pin.sym} 530 3300 0 0 {name=l436 lab=vdd}
-T {4 fins: on-resistance well under the ladder} 450 3225 0 0 0.2 0.2 {}
-C {nfet.sym} 680 3300 0 0 {name=Ntgsn model=nmos_rvt nfin=4}
+T {16 fins: on-resistance under the ladder's 5k} 450 3225 0 0 0.2 0.2 {}
+C {nfet.sym} 680 3300 0 0 {name=Ntgsn model=nmos_rvt nfin=16}
 C {lab_pin.sym} 700 3270 0 0 {name=l437 lab=vps}
 C {lab_pin.sym} 660 3300 0 0 {name=l438 lab=sels}
 C {lab_pin.sym} 700 3330 0 0 {name=l439 lab=pset}
 C {lab_pin.sym} 700 3300 0 0 {name=l440 lab=vss}
-T {4 fins: on-resistance well under the ladder} 620 3225 0 0 0.2 0.2 {}
-C {pfet.sym} 850 3300 0 0 {name=Ntgsp model=pmos_rvt nfin=4}
+T {16 fins: on-resistance under the ladder's 5k} 620 3225 0 0 0.2 0.2 {}
+C {pfet.sym} 850 3300 0 0 {name=Ntgsp model=pmos_rvt nfin=16}
 C {lab_pin.sym} 870 3270 0 0 {name=l441 lab=vps}
 C {lab_pin.sym} 830 3300 0 0 {name=l442 lab=selsb}
 C {lab_pin.sym} 870 3330 0 0 {name=l443 lab=pset}
 C {lab_pin.sym} 870 3300 0 0 {name=l444 lab=vdd}
-T {4 fins: on-resistance well under the ladder} 790 3225 0 0 0.2 0.2 {}
-C {nfet.sym} 1020 3300 0 0 {name=Ntgon model=nmos_rvt nfin=4}
+T {16 fins: on-resistance under the ladder's 5k} 790 3225 0 0 0.2 0.2 {}
+C {nfet.sym} 1020 3300 0 0 {name=Ntgon model=nmos_lvt nfin=16}
 C {lab_pin.sym} 1040 3270 0 0 {name=l445 lab=pset}
 C {lab_pin.sym} 1000 3300 0 0 {name=l446 lab=prea}
 C {lab_pin.sym} 1040 3330 0 0 {name=l447 lab=vctrl}
 C {lab_pin.sym} 1040 3300 0 0 {name=l448 lab=vss}
-T {4 fins, off with both sides at vctrl: no leakage} 960 3225 0 0 0.2 0.2 {}
-C {pfet.sym} 1190 3300 0 0 {name=Ntgop model=pmos_rvt nfin=4}
+T {lvt 16 fins: off with both sides at vctrl, so lvt adds no leakage} 960 3225 0 0 0.2 0.2 {}
+C {pfet.sym} 1190 3300 0 0 {name=Ntgop model=pmos_lvt nfin=16}
 C {lab_pin.sym} 1210 3270 0 0 {name=l449 lab=pset}
 C {lab_pin.sym} 1170 3300 0 0 {name=l450 lab=rel}
 C {lab_pin.sym} 1210 3330 0 0 {name=l451 lab=vctrl}
 C {lab_pin.sym} 1210 3300 0 0 {name=l452 lab=vdd}
-T {4 fins, off with both sides at vctrl: no leakage} 1130 3225 0 0 0.2 0.2 {}
+T {lvt 16 fins: off with both sides at vctrl, so lvt adds no leakage} 1130 3225 0 0 0.2 0.2 {}
 C {nfet.sym} 1360 3300 0 0 {name=Ntgpn model=nmos_rvt nfin=1}
 C {lab_pin.sym} 1380 3270 0 0 {name=l453 lab=pset}
 C {lab_pin.sym} 1340 3300 0 0 {name=l454 lab=rel}
