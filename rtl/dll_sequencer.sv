@@ -31,7 +31,7 @@ module dll_sequencer (
   output logic       restarted
 );
 
-  localparam int PRESET_CYCLES = 4;
+  localparam int PRESET_CYCLES = 16;
   localparam int BAND_WAIT_CYCLES = 8;
   localparam int TIMEOUT_CYCLES = 1024;
 
