@@ -96,6 +96,13 @@ build/xschem/%.spice: cells/%.sch xschemrc $(wildcard cells/devices/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is cut short"; exit 1; }
 
+# vctrl's settling to each preset level at tt, ss, ff and the crossings, against the sequencer's
+# wait, outside CI; the table goes to doc/preset_settling.md
+.PHONY: preset
+preset: netlists
+	$(PYTHON) benches/preset.py --out build/preset
+	cp build/preset/table.md doc/preset_settling.md
+
 # each block's shortest bench at the crossings of the ranges, outside CI; table in build/crossings
 .PHONY: crossings
 crossings: netlists

@@ -748,3 +748,158 @@ def supply_entries(decks, vdd, period):
     rows = [(supply, supply_delays(deck.with_suffix(".txt"), supply, period)) for deck, supply in decks.items()]
     slopes, delays = supply_slopes(rows, vdd)
     return supply_parameters(slopes, delays), slopes, delays
+
+
+# Preset settling
+
+LOGIC = ("0", "'vdd'")
+PRESET_LEVELS = {1: "vpf", 2: "vpm", 3: "vps"}
+PRESET_NAMES = {0: "released", 1: "fast", 2: "middle", 3: "slow"}
+PRESET_START_NAMES = {"zero": "0 V", "vlo": "vlo", "vdd": "vdd", **PRESET_NAMES}
+PRESET_TOLERANCE = 1e-3
+PRESET_START = 10e-9
+PRESET_EDGE = 20e-12
+PRESET_STEP = 50e-12
+PRESET_SEGMENT = 200e-9
+PRESET_RELEASE = 5e-9
+# the model bench's shorter run, which still ends with every level settled to well inside 1 mV
+PRESET_MODEL_SEGMENT = 150e-9
+# Where vctrl starts and the preset codes it then gets, one segment each. reset starts from 0 V,
+# as at power-up, and ends with the release. A loss of lock returns to the fast level from wherever the pump left vctrl,
+# which is anywhere from vlo to the top rail, since band search only follows the window.
+PRESET_RUNS = {"reset": ("zero", (1, 2, 3, 0)), "loss_low": ("vlo", (1,)), "loss_rail": ("vdd", (1,))}
+
+
+def preset_start(where, levels, vdd):
+    if where == "zero":
+        return 0.0
+    if where == "vdd":
+        return vdd
+    if where not in levels:
+        raise BenchError(f"preset start {where} is neither a ladder level, zero nor vdd")
+    return levels[where]
+
+
+def preset_deck(workdir, name, header, netlist, start, codes, segment=PRESET_SEGMENT, step=PRESET_STEP):
+    """Bias and pump cells with Cf. vctrl is held at start by .ic with the preset released, then
+    given each preset code in turn for one segment; returns the deck and the change times."""
+    times = [PRESET_START + k * segment for k in range(len(codes))]
+    stop = times[-1] + segment
+    bits = {"pre1": [(code >> 1) & 1 for code in codes], "pre0": [code & 1 for code in codes]}
+    sources = []
+    for pin, values in bits.items():
+        points, level = ["0 0"], 0
+        for at, value in zip(times, values):
+            if value != level:
+                points += [f"{at:.6e} {LOGIC[level]}", f"{at + PRESET_EDGE:.6e} {LOGIC[value]}"]
+                level = value
+        sources.append(f"v{pin} {pin} 0 pwl({' '.join(points)})")
+    deck = Path(workdir) / f"{name}.sp"
+    body = [f"preset settling: {name}", f".include {header}", f".include {netlist}", ".param mm=0",
+            "vsupply vdd 0 'vdd'", "vground vss 0 0",
+            "* the pump disabled and steered to its dummy, as the sequencer holds it through a preset",
+            "vlate late 0 0", "erun run 0 vdd 0 1", "ven en 0 0", *sources,
+            "xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias",
+            "xcp late run en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp",
+            "* Cold, the bias cell has no operating point that ngspice finds, so every node starts from",
+            "* 0 V (uic) but vctrl, and the bias and pump come up before the first preset change.",
+            f".ic v(vctrl)={start:.6f}",
+            f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic",
+            ".control", "run", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {deck.stem}.txt v(vctrl)", "rusage totcputime", "quit", ".endc", ".end"]
+    deck.write_text("\n".join(body) + "\n")
+    return deck, times
+
+
+def preset_change(t, vctrl, begin, end, level, tolerance=PRESET_TOLERANCE):
+    """One level change: time to within tolerance of level for good, the time constant of the
+    tail, the steepest slope and their ratio to an exponential's start."""
+    t, vctrl = np.asarray(t, dtype=float), np.asarray(vctrl, dtype=float)
+    if t.shape != vctrl.shape or t.ndim != 1:
+        raise BenchError("preset waveform: time and vctrl differ in shape")
+    if not np.all(np.isfinite(vctrl)) or np.any(np.diff(t) <= 0):
+        raise BenchError("preset waveform: vctrl not finite or time not ascending")
+    if not (t[0] <= begin < end <= t[-1] + 1e-15):
+        raise BenchError(f"preset change from {begin:g} s to {end:g} s lies outside the run")
+    inside = (t >= begin) & (t <= end)
+    if np.count_nonzero(inside) < 20:
+        raise BenchError("preset change has fewer than 20 samples")
+    time, error = t[inside] - begin, vctrl[inside] - level
+    step = float(error[0])
+    if abs(step) < 4 * tolerance:
+        raise BenchError(f"preset change starts {step * 1e3:.2f} mV from its level, too close to measure")
+    if abs(error[-1]) > tolerance / 2:
+        raise BenchError(f"vctrl ends {error[-1] * 1e3:.2f} mV from the level, so it did not settle within the run")
+    outside = np.nonzero(np.abs(error) > tolerance)[0]
+    last = outside[-1]
+    # where |error| crosses the tolerance between the last sample outside it and the next
+    e0, e1 = abs(error[last]), abs(error[last + 1])
+    settle = time[last] + (time[last + 1] - time[last]) * (e0 - tolerance) / (e0 - e1)
+
+    tail = (np.abs(error) < 0.3 * abs(step)) & (np.abs(error) > tolerance) & (time < settle)
+    if np.count_nonzero(tail) < 10:
+        raise BenchError("preset change has fewer than 10 samples in its tail to fit")
+    slope, _ = np.polyfit(time[tail], np.log(np.abs(error[tail])), 1)
+    if not slope < 0:
+        raise BenchError("preset error does not decay in its tail")
+    tau = -1.0 / slope
+    rate = float(np.max(np.abs(np.diff(vctrl[inside]) / np.diff(t[inside]))))
+    return {"start": level + step, "level": level, "step": step, "settle": float(settle), "tau": float(tau),
+            "slew": rate, "slew_ratio": rate * tau / abs(step)}
+
+
+def preset_shape(change, limit=0.8):
+    """An RC approach starts at step/tau. A start much slower than that is slew limited."""
+    return "exponential" if change["slew_ratio"] >= limit else "slew-limited"
+
+
+def preset_release(t, vctrl, at, after=PRESET_RELEASE):
+    """The step of vctrl from the release of the preset to after seconds later."""
+    t, vctrl = np.asarray(t, dtype=float), np.asarray(vctrl, dtype=float)
+    if not (t[0] < at and at + after <= t[-1] + 1e-15):
+        raise BenchError(f"preset release at {at:g} s lies outside the run")
+    return float(np.interp(at + after, t, vctrl) - np.interp(at, t, vctrl))
+
+
+def preset_changes(wave, times, start, codes, levels, segment=PRESET_SEGMENT, tolerance=PRESET_TOLERANCE):
+    """Every change of one run, as (code, figures); code 0 releases the preset."""
+    if len(times) != len(codes):
+        raise BenchError("preset run: change times and codes differ in number")
+    t, v = dllmeas.read_wrdata(wave)
+    if "v(vctrl)" not in v:
+        raise BenchError(f"{wave} holds no v(vctrl)")
+    found, before = [], start
+    for at, code in zip(times, codes):
+        if code == 0:
+            found.append((code, {"from": before, "release": preset_release(t, v["v(vctrl)"], at)}))
+        else:
+            figures = preset_change(t, v["v(vctrl)"], at, at + segment, levels[PRESET_LEVELS[code]], tolerance)
+            found.append((code, dict(figures, **{"from": before})))
+        before = code
+    return found
+
+
+def slowest(changes):
+    """The change that takes longest to settle."""
+    if not changes:
+        raise BenchError("no preset changes to compare")
+    return max(changes, key=lambda change: change["settle"])
+
+
+def preset_wait_cycles(settle, divided_period, margin):
+    """Divided cycles that cover settle with margin."""
+    if not (settle > 0 and divided_period > 0 and margin >= 1):
+        raise BenchError("preset wait needs a positive settling time and period and a margin of at least 1")
+    return int(np.ceil(margin * settle / divided_period))
+
+
+def preset_time_constants(workdir, header, netlist, levels, vdd, segment=PRESET_MODEL_SEGMENT):
+    """The model's preset entries from the reset run without its release: 0 V to the fast level,
+    then the middle and the slow one. Returns the entries and the CPU seconds."""
+    where, codes = PRESET_RUNS["reset"]
+    codes = tuple(code for code in codes if code != 0)
+    deck, times = preset_deck(workdir, "preset_model", header, netlist, preset_start(where, levels, vdd), codes,
+                              segment=segment)
+    cpu = line.run_deck(deck)
+    changes = dict(preset_changes(deck.with_suffix(".txt"), times, where, codes, levels, segment=segment))
+    return {f"preset_tau_{PRESET_NAMES[code]}": changes[code]["tau"] for code in (1, 2, 3)}, changes, cpu
