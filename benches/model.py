@@ -56,6 +56,7 @@ def measure(workdir, header, netlist, vdd, passives):
     jobs += [(lambda name, temp=temp: blocks.run_pump(workdir, name, headers[temp], netlist, pump_v, temp), name)
              for temp, name in pumps.items()]
     jobs.append((blocks.run_wave, receiver))
+    jobs.append((lambda _: blocks.preset_time_constants(workdir, header, netlist, levels, vdd), "preset"))
     pool = ThreadPoolExecutor(max_workers=blocks.WORKERS)
     try:
         futures = {deck: pool.submit(runner, deck) for runner, deck in jobs}
@@ -156,6 +157,9 @@ def measure(workdir, header, netlist, vdd, passives):
     t, v = dllmeas.read_wrdata(receiver.with_suffix(".txt"))
     rx_duty = blocks.duty(t, v["v(rxo)"], vdd, line.PERIOD)
     cf = blocks.filter_capacitance(Path(netlist).read_text(), passives)
+    preset, changes, _ = done["preset"]
+    log("preset from 0 V: " + ", ".join(f"{blocks.PRESET_NAMES[code]} within 1 mV after {change['settle'] * 1e9:.1f} ns, "
+                                       f"tau {change['tau'] * 1e9:.2f} ns" for code, change in changes.items()))
     supply, slopes, delays = blocks.supply_entries(supplies, vdd, line.PERIOD)
     log(f"supply at {supply_temp:g} C, band {supply_band}, vctrl {levels['vpm']:.4f} V, per 10 mV: "
         + ", ".join(f"{path} {delays[path] * PS:.2f} ps moves {slopes[path] * PS * 0.01:+.3f} ps"
@@ -169,7 +173,7 @@ def measure(workdir, header, netlist, vdd, passives):
                "cmp_lo_threshold": low_threshold, "cmp_lo_sense": low_sense,
                "pd_offset": pd["pd_offset"] + tap_offset, "pd_latency": pd["pd_latency"],
                "pd_low_edge": pd["pd_low_edge"], "pd_high_edge": pd["pd_high_edge"],
-               "tap_offset": tap_offset, "rx_duty": rx_duty, **supply,
+               "tap_offset": tap_offset, "rx_duty": rx_duty, **supply, **preset,
                # set from the jitter estimate in main()
                "timing_noise_rms": 0.0, "noise_seed": 1}
     tables = {"line_v": line_v, "line_t": line_t, "line_d": line_d, "pump_v": pump_v, "pump_t": pump_t,

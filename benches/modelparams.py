@@ -19,6 +19,11 @@ SCALARS = (
 # the supply was modelled have none of them, so the group is read all or none.
 SUPPLY = ("rx_vdd_sens", "line_vdd_sens", "tap_vdd_sens")
 
+# Time constants in s of vctrl's approach to the fast, middle and slow preset levels, from the
+# preset settling runs at the corner. Sets measured before them have none, so the group is also read
+# all or none, and the model stops on a preset that it cannot settle.
+PRESET = ("preset_tau_fast", "preset_tau_middle", "preset_tau_slow")
+
 # name: number of integer indices in front of the value
 TABLES = {
     "line_nv": 0, "line_v": 1, "line_nt": 0, "line_t": 1, "line_d": 3,
@@ -74,10 +79,11 @@ def write(path, scalars, line_v, line_t, line_d, pump_v, pump_t, pump_up, pump_d
           header=()):
     """Write a parameter file. header lines go first as comments."""
     missing = [name for name in SCALARS if name not in scalars]
-    unknown = [name for name in scalars if name not in SCALARS + SUPPLY]
+    unknown = [name for name in scalars if name not in SCALARS + SUPPLY + PRESET]
     if missing or unknown:
         raise ParamError(f"scalars missing {missing}, unknown {unknown}")
     supply = _supply_group(scalars)
+    preset = _preset_group(scalars)
 
     line_v = _grid(line_v, "line_v")
     line_t = _grid(line_t, "line_t")
@@ -89,7 +95,7 @@ def write(path, scalars, line_v, line_t, line_d, pump_v, pump_t, pump_up, pump_d
                                  ("pump_leak", pump_leak))}
 
     lines = [f"# {text}" for text in header]
-    lines += [f"{name} {_value(scalars[name], name)}" for name in SCALARS + supply]
+    lines += [f"{name} {_value(scalars[name], name)}" for name in SCALARS + supply + preset]
 
     lines.append(f"line_nv {line_v.size}")
     lines += [f"line_v {i} {_value(v, 'line_v')}" for i, v in enumerate(line_v)]
@@ -128,7 +134,7 @@ def _parse(path):
         if not fields:
             continue
         name = fields[0]
-        if name in SCALARS + SUPPLY:
+        if name in SCALARS + SUPPLY + PRESET:
             indices = 0
         elif name in TABLES:
             indices = TABLES[name]
@@ -153,6 +159,23 @@ def _supply_group(scalars):
         missing = [name for name in SUPPLY if name not in present]
         raise ParamError(f"missing entry {missing[0]}: the supply entries come all together or not at all")
     return present
+
+
+def _preset_group(scalars):
+    """The preset time constants present, all of them or none, each positive."""
+    present = tuple(name for name in PRESET if name in scalars)
+    if present and len(present) != len(PRESET):
+        missing = [name for name in PRESET if name not in present]
+        raise ParamError(f"missing entry {missing[0]}: the preset entries come all together or not at all")
+    for name in present:
+        if not scalars[name] > 0:
+            raise ParamError(f"{name} = {scalars[name]} is not a positive time constant")
+    return present
+
+
+def has_preset(params):
+    """Whether a set read by read() carries the preset time constants."""
+    return all(name in params["scalars"] for name in PRESET)
 
 
 def _count(entries, name):
@@ -183,10 +206,11 @@ def read(path):
         if (name,) not in entries:
             raise ParamError(f"missing entry {name}")
         scalars[name] = entries.pop((name,))
-    for name in SUPPLY:
+    for name in SUPPLY + PRESET:
         if (name,) in entries:
             scalars[name] = entries.pop((name,))
     _supply_group(scalars)
+    _preset_group(scalars)
 
     line_nv = _count(entries, "line_nv")
     line_nt = _count(entries, "line_nt")

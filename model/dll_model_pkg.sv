@@ -9,6 +9,9 @@ package dll_model_pkg;
   localparam int SCALARS = 19;
   // rx_vdd_sens, line_vdd_sens, tap_vdd_sens: all or none, since older sets have none
   localparam int SUPPLY_SCALARS = 3;
+  // preset_tau_fast, preset_tau_middle, preset_tau_slow: all or none, since older sets have none
+  localparam int PRESET_SCALARS = 3;
+  localparam int ALL_SCALARS = SCALARS + SUPPLY_SCALARS + PRESET_SCALARS;
 
   // scalars, in the order of the parameter file
   real vdd, cf, vhi, vlo, vpf, vpm, vps;
@@ -17,6 +20,8 @@ package dll_model_pkg;
   real tap_offset, rx_duty, timing_noise_rms, noise_seed;
   real rx_vdd_sens, line_vdd_sens, tap_vdd_sens;
   bit  supply_known = 0;
+  real preset_tau_fast, preset_tau_middle, preset_tau_slow;
+  bit  preset_known = 0;
 
   // tables
   int  line_nv, line_nt, pump_nv, pump_nt;
@@ -36,8 +41,8 @@ package dll_model_pkg;
   int  line_d_count;
   int  line_d_top [0:1];
   int  pump_top [0:2][0:1];
-  bit  scalar_seen [0:SCALARS+SUPPLY_SCALARS-1];
-  real scalar_value [0:SCALARS+SUPPLY_SCALARS-1];
+  bit  scalar_seen [0:ALL_SCALARS-1];
+  real scalar_value [0:ALL_SCALARS-1];
   bit  count_seen [0:3];
   int  count_value [0:3];
   bit  line_v_seen [0:NV_MAX-1];
@@ -71,12 +76,15 @@ package dll_model_pkg;
       19: return "rx_vdd_sens";
       20: return "line_vdd_sens";
       21: return "tap_vdd_sens";
+      22: return "preset_tau_fast";
+      23: return "preset_tau_middle";
+      24: return "preset_tau_slow";
       default: return "";
     endcase
   endfunction
 
   function automatic int scalar_id(string name);
-    for (int id = 0; id < SCALARS + SUPPLY_SCALARS; id++)
+    for (int id = 0; id < ALL_SCALARS; id++)
       if (scalar_name(id) == name) return id;
     return -1;
   endfunction
@@ -276,6 +284,13 @@ package dll_model_pkg;
       for (int id = SCALARS; id < SCALARS + SUPPLY_SCALARS; id++)
         if (!scalar_seen[id])
           $fatal(1, "parameters: missing entry %s (the supply entries come all together)", scalar_name(id));
+    preset_known = 0;
+    for (int id = SCALARS + SUPPLY_SCALARS; id < ALL_SCALARS; id++)
+      if (scalar_seen[id]) preset_known = 1;
+    if (preset_known)
+      for (int id = SCALARS + SUPPLY_SCALARS; id < ALL_SCALARS; id++)
+        if (!scalar_seen[id])
+          $fatal(1, "parameters: missing entry %s (the preset entries come all together)", scalar_name(id));
     for (int id = 0; id < 4; id++)
       if (!count_seen[id])
         $fatal(1, "parameters: missing entry %s", id == 0 ? "line_nv" : id == 1 ? "line_nt" : id == 2 ? "pump_nv" : "pump_nt");
@@ -342,6 +357,9 @@ package dll_model_pkg;
     rx_vdd_sens = supply_known ? scalar_value[19] : 0.0;
     line_vdd_sens = supply_known ? scalar_value[20] : 0.0;
     tap_vdd_sens = supply_known ? scalar_value[21] : 0.0;
+    preset_tau_fast = preset_known ? scalar_value[22] : 0.0;
+    preset_tau_middle = preset_known ? scalar_value[23] : 0.0;
+    preset_tau_slow = preset_known ? scalar_value[24] : 0.0;
 
     // values the model cannot run on
     if (!(vdd > 0.0) || !(cf > 0.0)) $fatal(1, "parameters: vdd and cf must be positive");
@@ -354,6 +372,8 @@ package dll_model_pkg;
     if (!(rx_duty > 0.0 && rx_duty < 1.0)) $fatal(1, "parameters: rx_duty = %g is outside (0, 1)", rx_duty);
     if (timing_noise_rms < 0.0) $fatal(1, "parameters: timing_noise_rms is negative");
     if (noise_seed != real'(int'(noise_seed))) $fatal(1, "parameters: noise_seed must be a whole number");
+    if (preset_known && !(preset_tau_fast > 0.0 && preset_tau_middle > 0.0 && preset_tau_slow > 0.0))
+      $fatal(1, "parameters: the preset time constants must be positive");
     loaded = 1;
   endfunction
 

@@ -41,6 +41,14 @@ module dll_pump_model (
     endcase
   endfunction
 
+  function automatic real preset_tau(logic [1:0] code);
+    case (code)
+      2'd1: return preset_tau_fast;
+      2'd2: return preset_tau_middle;
+      default: return preset_tau_slow;
+    endcase
+  endfunction
+
   // Taps 4, 8 and 12 as transport delays of tap0. A rising tap0 edge moves vctrl in this time
   // step's NBA region, so we wait 1 fs for the delay of the edge just launched and take it off again.
   always @(tap0) begin
@@ -78,9 +86,12 @@ module dll_pump_model (
     on_s = run_time_now();
     run_time_s = 0.0;
     if (edges > 1) begin
+      // The preset approaches its level through the ladder and the switch as an RC, over the time
+      // since the last edge, so a pause of the clock counts too.
       if (pre != 2'd0) begin
+        if (!preset_known) $fatal(1, "preset on a parameter set without preset time constants");
         charge = 0.0;
-        next = preset_level(pre);
+        next = preset_level(pre) + (vctrl - preset_level(pre)) * $exp(-period_s / preset_tau(pre));
       end else begin
         if (cp_en === 1'b1 && pump_valid) begin
           current = pump_late ? pump_current(0, vctrl, temp_c) : -pump_current(1, vctrl, temp_c);

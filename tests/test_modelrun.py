@@ -26,7 +26,8 @@ def known_params(latency=LATENCY, leak=0.0):
     scalars = {name: 0.0 for name in modelparams.SCALARS}
     scalars.update(vdd=0.7, cf=CF, vhi=0.6, vlo=0.3, vpf=0.59, vpm=V0, vps=0.31,
                    cmp_hi_threshold=0.6, cmp_hi_sense=1, cmp_lo_threshold=0.3, cmp_lo_sense=-1,
-                   pd_latency=latency, pd_low_edge=0.53, pd_high_edge=1.49, rx_duty=0.5, noise_seed=1)
+                   pd_latency=latency, pd_low_edge=0.53, pd_high_edge=1.49, rx_duty=0.5, noise_seed=1,
+                   preset_tau_fast=3e-9, preset_tau_middle=4e-9, preset_tau_slow=4e-9)
     line_v = [0.3, 0.6]
     delay = [PERIOD_FS * 1e-15 - KD * (v - V0) for v in line_v]
     line_d = [[[d] * modelparams.BANDS for d in delay]]
