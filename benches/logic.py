@@ -24,6 +24,14 @@ REACH_MARGIN = 1.25
 # input pauses while locked, at 1.5 GHz on every set
 PAUSES_NS = (20, 100, 200)
 
+# Preset cases: the pass whose first codes are read right after its preset, by level before it and
+# its own. The passes overlap, so the middle and slow cases start below the reach of the passes
+# before them and move the input to a crossing at coarse code 2 when their preset is set, mostly
+# above the specified range. The fast case starts from reset at the top of the range.
+PRESET_PASSES = {"fast": (1, None, "vpf"), "middle": (2, "vpf", "vpm"), "slow": (3, "vpm", "vps")}
+PRESET_COARSE = 2
+PRESET_FAST_HZ = 1.8e9
+
 RESULT = re.compile(r"^case (\S+): (pass|FAIL)\b.*$")
 CHECKS = re.compile(r"^checks_failed = (\d+)$")
 FIGURE = re.compile(r"^(reset_samples|reset_unknowns) = (\d+)$")
@@ -87,6 +95,33 @@ def frequencies(params, temp):
     }
 
 
+def preset_frequencies(params, temp):
+    """Start and switch frequencies and the expected coarse code of the preset cases of one set."""
+    scalars = params["scalars"]
+    found = {}
+    for name, (_, before, level) in PRESET_PASSES.items():
+        if before is None:
+            found[f"preset_{name}_start"] = found[f"preset_{name}_switch"] = PRESET_FAST_HZ
+            found[f"preset_{name}_coarse"] = first_late(params, scalars[level], temp, 1.0 / PRESET_FAST_HZ)
+            continue
+        found[f"preset_{name}_start"] = 1.0 / (REACH_MARGIN * line_delay(params, 511, scalars[before], temp))
+        crossing = 0.5 * (line_delay(params, 16 * (PRESET_COARSE - 1), scalars[level], temp)
+                          + line_delay(params, 16 * PRESET_COARSE, scalars[level], temp))
+        found[f"preset_{name}_switch"] = 1.0 / crossing
+        found[f"preset_{name}_coarse"] = PRESET_COARSE
+    return found
+
+
+def first_late(params, vctrl, temp, period):
+    """The first coarse code whose band reads late at one vctrl, which must lie above code 0."""
+    for coarse in range(32):
+        if line_delay(params, 16 * coarse, vctrl, temp) > period:
+            if coarse == 0:
+                raise BenchError(f"band 0 is already slower than {period * 1e12:.1f} ps")
+            return coarse
+    raise BenchError(f"no coarse code reaches {period * 1e12:.1f} ps")
+
+
 def cases(sets):
     """(label, testbench, parameter set, plusargs) for every case of the bench."""
     runs = []
@@ -122,10 +157,23 @@ def cases(sets):
         ("top_fine_ff", "dll_ctrl_tb", "ff",
          {"case": "lock", "freq": sets["ff"]["top_fine"], "temp": -40.0}),
     ]
+    runs += preset_cases(sets)
     for ghz in (1.2, 1.8):
         for ratio in ("pclk_half", "pclk_twice"):
             runs.append((f"crossings_{ratio}_{ghz}GHz", "dll_ctrl_cross_tb", None,
                          {"freq": ghz * 1e9, ratio: None, "seed": 11}))
+    return runs
+
+
+def preset_cases(sets):
+    """A crossing early in each pass, at every set."""
+    runs = []
+    for name, freq in sets.items():
+        for level, (number, _, _) in PRESET_PASSES.items():
+            runs.append((f"preset_{level}_{name}", "dll_ctrl_tb", name,
+                         {"case": "preset", "freq": freq[f"preset_{level}_start"], "temp": SET_TEMPERATURE[name],
+                          "switch_freq": freq[f"preset_{level}_switch"], "pass": number,
+                          "coarse": freq[f"preset_{level}_coarse"]}))
     return runs
 
 
@@ -228,9 +276,13 @@ def main():
         paths[name] = params_path(name)
         print(f"# set {name}: {paths[name].relative_to(ROOT)} at {SET_TEMPERATURE[name]:g} C")
         try:
-            sets[name] = frequencies(modelparams.read(paths[name]), SET_TEMPERATURE[name])
+            params = modelparams.read(paths[name])
         except modelparams.ParamError as error:
             raise BenchError(f"parameter set {name}: {error}") from None
+        if not modelparams.has_preset(params):
+            raise BenchError(f"parameter set {name} has no preset time constants ({', '.join(modelparams.PRESET)}), "
+                             "so the model cannot settle a preset; scripts/preset_params.py adds them")
+        sets[name] = frequencies(params, SET_TEMPERATURE[name]) | preset_frequencies(params, SET_TEMPERATURE[name])
 
     # reset test
     reset_image = workdir / "dll_ctrl_reset_tb.vvp"

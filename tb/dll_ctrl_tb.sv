@@ -488,6 +488,71 @@ module dll_ctrl_tb;
              case_name, result(), band_of(c, f), vctrl, lock_falls - falls, asked, beyond);
   endtask
 
+  // Preset settling. The input starts below the reach of every pass before the one named, and
+  // moves to a period whose crossing lies at coarse code 2 of that pass once its preset is set, so
+  // the pass reads its first codes right after the wait. Every read must come from decisions taken
+  // with vctrl within 1 mV of the level: the flags read at a clk_div edge were set over the divided
+  // cycle that began two edges before.
+  localparam real PRESET_SETTLED_V = 1e-3;
+
+  function automatic real preset_level(input logic [1:0] code);
+    case (code)
+      2'd1: return dll_model_pkg::vpf;
+      2'd2: return dll_model_pkg::vpm;
+      default: return dll_model_pkg::vps;
+    endcase
+  endfunction
+
+  task automatic case_preset;
+    real    switch_hz, off_v [0:2], worst_v;
+    int     pass, expect_coarse, taken, early_reads, reads, found_level, found_coarse;
+    logic   found;
+    if (!$value$plusargs("switch_freq=%f", switch_hz)) $fatal(1, "no +switch_freq given");
+    if (!$value$plusargs("pass=%d", pass)) $fatal(1, "no +pass given");
+    if (!$value$plusargs("coarse=%d", expect_coarse)) $fatal(1, "no +coarse given");
+    off_v = '{1.0, 1.0, 1.0};
+    worst_v = 0.0;
+    early_reads = 0;
+    reads = 0;
+    found = 1'b0;
+    power_on();
+    wait (pre == 2'(pass));
+    @(posedge clk_div);
+    // Down in steps of at most 0.6, because the receiver model times a falling edge from the
+    // cycle before, and a larger step would swallow the next rising edge.
+    while (period_fs > 1e15 / switch_hz) begin
+      period_fs = (0.6 * period_fs > 1e15 / switch_hz) ? 0.6 * period_fs : 1e15 / switch_hz;
+      @(posedge ckin);
+    end
+    while (!locked && !fail && cycles < LOCK_LIMIT_CYCLES) begin
+      @(posedge clk_div);
+      off_v[2] = off_v[1];
+      off_v[1] = off_v[0];
+      off_v[0] = (pre == 2'd0) ? 0.0 : (vctrl > preset_level(pre) ? vctrl - preset_level(pre)
+                                                                  : preset_level(pre) - vctrl);
+      // the sequencer's registers before this edge's update: COARSE and FINE read when the wait is over
+      if ((dut.sequencer.state == 3'd2 || dut.sequencer.state == 3'd3) && dut.sequencer.wait_count == 0) begin
+        reads++;
+        if (off_v[2] > PRESET_SETTLED_V) early_reads++;
+        if (off_v[2] > worst_v) worst_v = off_v[2];
+      end
+      if (!found && dut.sequencer.state == 3'd2 && dut.sequencer.state_n == 3'd3) begin
+        found = 1'b1;
+        found_level = dut.sequencer.level;
+        found_coarse = dut.sequencer.band[8:4];
+      end
+    end
+    taken = cycles;
+    check(locked, $sformatf("no lock within %0d input cycles", LOCK_LIMIT_CYCLES));
+    check(early_reads == 0, $sformatf("%0d of %0d flag reads before vctrl was within %.1f mV of its level (worst %.2f mV)",
+                                      early_reads, reads, PRESET_SETTLED_V * 1e3, worst_v * 1e3));
+    check(found && found_level == pass && found_coarse == expect_coarse,
+          $sformatf("crossing read at level %0d, coarse code %0d, expected level %0d, coarse code %0d",
+                    found_level, found_coarse, pass, expect_coarse));
+    $display("case %s: %s, crossing at level %0d coarse code %0d, %0d reads, worst %.3f mV off the level, lock after %0d input cycles at band %0d",
+             case_name, result(), found_level, found_coarse, reads, worst_v * 1e3, taken, band_of(c, f));
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", case_kind)) $fatal(1, "no +case given");
     if (!$value$plusargs("label=%s", case_name)) case_name = case_kind;
@@ -507,6 +572,7 @@ module dll_ctrl_tb;
     else if (case_kind == "registers")       case_registers();
     else if (case_kind == "top_band")        case_end_band(1'b1);
     else if (case_kind == "bottom_band")     case_end_band(1'b0);
+    else if (case_kind == "preset")          case_preset();
     else $fatal(1, "unknown case %s", case_kind);
 
     $display("checks_failed = %0d", failures);

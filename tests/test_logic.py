@@ -92,7 +92,7 @@ def params(reverse=False):
     line_t = np.array([-40.0, 125.0])
     line_d = np.array([[(400e-12 + 1e-12 * bands) * (1.2 - i * 0.2) * (1 + 0.5 * j)
                         for i in range(3)] for j in range(2)])
-    scalars = {"vps": 0.35, "vpf": 0.55, "cmp_lo_threshold": 0.32, "cmp_hi_threshold": 0.50}
+    scalars = {"vps": 0.35, "vpm": 0.45, "vpf": 0.55, "cmp_lo_threshold": 0.32, "cmp_hi_threshold": 0.50}
     return {"scalars": scalars, "line_v": line_v, "line_t": line_t, "line_d": line_d}
 
 
@@ -146,7 +146,8 @@ def test_set_falls_back_to_the_development_set(tmp_path):
 
 
 def test_case_labels_are_unique():
-    sets = {name: logic.frequencies(params(), logic.SET_TEMPERATURE[name]) for name in logic.SETS}
+    sets = {name: logic.frequencies(params(), logic.SET_TEMPERATURE[name])
+            | logic.preset_frequencies(params(), logic.SET_TEMPERATURE[name]) for name in logic.SETS}
     labels = [label for label, _, _, _ in logic.cases(sets)]
     assert len(labels) == len(set(labels))
     assert all(any(name in label for label in labels) for name in logic.SETS)
@@ -181,7 +182,8 @@ def test_cpu_seconds_include_the_simulator_runs():
 
 
 def test_pause_cases_at_every_set():
-    sets = {name: logic.frequencies(params(), logic.SET_TEMPERATURE[name]) for name in logic.SETS}
+    sets = {name: logic.frequencies(params(), logic.SET_TEMPERATURE[name])
+            | logic.preset_frequencies(params(), logic.SET_TEMPERATURE[name]) for name in logic.SETS}
     pauses = {label: plusargs for label, _, _, plusargs in logic.cases(sets) if label.startswith("pause_")}
     assert sorted(pauses) == sorted(f"pause_{name}_{ns}ns" for name in ("tt", "ss", "ff") for ns in (20, 100, 200))
     assert pauses["pause_ss_200ns"] == {"case": "pause", "freq": 1.5e9, "temp": 125.0, "pause_ns": 200}
