@@ -29,7 +29,10 @@ The current I in cycle n follows the decision about cycle n - L, where L is `pd_
 `pump_up(v)` for a late decision and `-pump_down(v)` for an early one while cp_en is high. Both tables
 are the net current into vctrl with the pump steering into Cf, so they carry the leakage of that
 state, and `pump_leak(v)` covers the rest of the cycle. With cp_en low the whole cycle is leakage,
-and under a preset (pre = 1, 2, 3) vctrl is set to vpf, vpm or vps at the next edge. L = 1 is the
+and under a preset (pre = 1, 2, 3) vctrl approaches vpf, vpm or vps at every edge as an RC,
+v ← level + (v - level)·exp(-t/τ), with t the time since the edge before and τ the set's
+`preset_tau_fast`, `preset_tau_middle` or `preset_tau_slow`. t spans a pause of the clock too, so a
+preset forced by the watchdog has settled when the clock returns. L = 1 is the
 fastest loop that can be built, since the decision about cycle n - 1 only exists at edge n. For
 example, with L = 2 a period step at cycle 100 gives its first early decision about cycle 100, and
 vctrl first moves in cycle 102, so v[103] is the first value that differs.
@@ -112,6 +115,16 @@ to D. They come all three or none, because the sets in tests/cases were measured
 was modelled. Both readers take such a set with the three at zero, and the model stops with `$fatal`
 when a nonzero supply ripple reaches a set without them.
 
+The preset entries `preset_tau_fast`, `preset_tau_middle` and `preset_tau_slow` are in seconds and
+also come all three or none, each positive. The model bench measures them at the corner from the
+bias and pump cells with Cf: vctrl from 0 V to the fast level, then to the middle and the slow one
+(benches/blocks.py, `preset_time_constants`), with τ fitted to the last 30 % of each approach. On
+transistors the approach is an RC through the ladder and the preset switches, with no slew-limited
+start, so one τ a level describes it (doc/preset.md). The logic bench's sets in tests/cases got
+theirs from the same run at their own corner through scripts/preset_params.py, whose line at the
+top of each set names the run. The model stops with `$fatal` on a preset with a set that has
+none, and the logic bench refuses such a set.
+
 tests/cases/model_dev.params is a development set typed in from the README's figures and block
 benches, written by scripts/model_dev_params.py. It was not measured by the model bench, and its
 line table is a fitted form. Its first lines say which figures it matches.
@@ -127,6 +140,7 @@ line table is a fitted form. Its first lines say which figures it matches.
 | line table under lock | top | `locked` is high and vctrl lies outside the line table, once per lock |
 | parameters read | receiver | an input edge arrives before the file was read |
 | supply known | top | `supply_ripple_v` is nonzero on a set without supply entries ($fatal) |
+| preset known | pump | a preset reaches the pump on a set without preset entries ($fatal) |
 
 An assertion prints `ERROR`, which benches/modelrun.py turns into a failed run.
 

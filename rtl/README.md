@@ -20,7 +20,7 @@ own APB clock, which has no relation to clk_div.
 ## Start-up
 
 After reset the sequencer holds vctrl at the fast ladder level (pre = 1) with the band at 0 for
-4 divided cycles, about 32 input cycles, so that vctrl settles. It then runs a coarse pass. Every
+16 divided cycles (`PRESET_CYCLES`, 128 input cycles), so that vctrl settles. It then runs a coarse pass. Every
 two divided cycles it raises the coarse code by one (16 band codes) and reads the flags of the
 divided cycle that follows the step. A late flag before any early one means D < T/2, and the pass
 simply goes on. The first late after an early marks the crossing of T. The sequencer then steps
@@ -42,6 +42,17 @@ at band 320. The fine search starts at 304 and releases at 312, its first late.
 The first decision after a step still sees the old code, because an edge was in flight when the
 code changed. Going up, that can only add an early flag. After the step back it would be a stale
 late, so the first fine read waits one more divided cycle.
+
+Every preset change (reset, each new level, a loss of lock, a restart) waits the same 16 divided
+cycles before the first read. The wait is counted in divided cycles, so it is shortest at 1.8 GHz,
+71.1 ns. The flags of the first read come from the divided cycle that began two edges earlier, so
+vctrl must have settled 14 divided cycles (62.2 ns) after the change. On transistors it settles to
+within 1 mV of every level in at most 39.2 ns, at the slow level at ss and -40 C with the passives
+at 1.2 (`make preset`, doc/preset.md), which leaves 1.6 times that. With the earlier wait of 4
+divided cycles, and the earlier ladder and switches that took up to 240 ns at ss, a pass read its
+first codes on a line that was still moving. Each level costs 96 input cycles more than with 4
+cycles, so the model's start-up at 1.2 GHz takes 1,081, 769 and 2,841 input cycles on the tt, ss
+and ff sets (model, lock testbench on the committed sets), against the limit of 4,000.
 
 ## Lock, loss and FAIL
 
@@ -178,6 +189,7 @@ their frequencies from the set's line table.
 | top_band (ff) | input period drawn out to halfway between the delays of bands 510 and 511 at the lowest usable vctrl: the band runs to 511 and holds for 1500 divided cycles without a wrap or a loss; the line counts the comparator's requests for a higher band that the saturation refused |
 | bottom_band (tt) | the mirror image: from band 24 at the fast level, the period drawn in to a quarter of the step from band 0 to band 1 at 5 mV over the upper threshold, band 0 held for 1500 divided cycles without a wrap or a loss, refused requests for a lower band counted |
 | top_fine (ff) | T halfway between the delays of bands 503 and 504 at the slow preset level: lock as in the lock cases, found by the upward fine search from coarse code 31 |
+| preset fast, middle and slow, each set | a crossing read right after a preset: from reset at 1.8 GHz (fast), or from an input beyond the passes before it that moves to a crossing at coarse code 2 of the middle or slow pass when its preset is set. Every flag read of that pass must come from decisions taken with vctrl within 1 mV of the level, and the crossing must be read at the expected level and coarse code, then lock |
 | crossings, APB clock at half and twice clk_div, 1.2 and 1.8 GHz | 200 restarts and 200 forced losses at random phase, each counted exactly once, then cleared |
 
 The clock_stop case stops ckin itself. The model's receiver stops toggling with it and starts
