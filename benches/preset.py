@@ -106,6 +106,7 @@ def main(argv=None):
     parser.add_argument("--condition", nargs="+", help="corners and crossings to run (all by default)")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "preset")
     parser.add_argument("--segment-ns", type=float, default=blocks.PRESET_SEGMENT * 1e9)
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="simulators at once")
     args = parser.parse_args(argv)
 
     settings = conditions()
@@ -117,7 +118,7 @@ def main(argv=None):
     commit = commit_of()
     cycles = preset_cycles()
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(zip(names, pool.map(lambda name: run_condition(name, settings[name], out,
                                                                       args.segment_ns * 1e-9), names)))
     rows = [row for name in names for row in results[name][0]]
