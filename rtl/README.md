@@ -223,6 +223,13 @@ ss and ff sets in tests/cases, Icarus 13, one core, with other simulations shari
 | reset_unknowns | 0 |
 | cpu_s | 80.4 |
 
+A later run of `make logic` at commit 7d5e37e, with the wait of 16 divided cycles, the model's
+settling preset and the nine preset cases, gave 45 cases, none failed, no failures and no unknown
+reset outputs in 105.5 s of CPU. Every start-up there takes 96 input cycles more for each preset it
+passes through, so the watchdog's relocks in the pause cases below took 848, 768 and 2640 input
+cycles on the tt, ss and ff sets, and lock_ff_1.2GHz 2838. The preset cases read every flag with
+vctrl at most 0.008 mV from its level (model, same run).
+
 The 27 cases other than the pauses printed the same lines as the bench at commit 7a45af8, whose
 pump was steered for the whole cycle and which took 60.2 s of CPU in a run on the same machine. The
 rest of the difference is the model's copies of tap0 for the run gate, which add three events and
