@@ -105,8 +105,15 @@ window edge, so the band search takes no step. Were it to take one, each step ad
 and a new settling. The model rows are the lock testbench (`model_lock_tb`) on the committed sets at
 each set's temperature, through benches/modelrun.py by hand. They reproduce the CI run on 4eeaef2
 with a wait of 4 cycles and grow by 96 input cycles for each preset with 16. The bound leaves 25 %
-under the 4,000 of lock_time, and the ff start-up at 1.2 GHz 29 %. The CI run on this branch has
-not been made, so the lock_time row's own figures at the corners are still those of 4eeaef2.
+under the 4,000 of lock_time, and the ff start-up at 1.2 GHz 29 %.
+
+The model bench itself ran at ff on this branch (`signoff sim signoff/dll.toml model --corner ff` at
+commit ac23e80 with MODEL_WORKERS=1, 1,691 CPU s). Its preset run gave τ of 1.98, 2.81 and 2.91 ns,
+the same as `make preset`, and lock_cycles came to 2,841, 2,689 and 1,073 input cycles at 1.2, 1.5
+and 1.8 GHz (model), against 2,553, 2,401 and 977 in the CI run on 4eeaef2. The ramp rows were
+unchanged (no drop, 1.60 ps), bandwidth gave 145.1 MHz against 148.4 MHz, and pump_mismatch_pct
+0.61 % against 0.50 %. The CI run on this branch has not been made, so the lock_time row's figures
+at tt and ss are still those of 4eeaef2.
 
 ## Model and logic bench
 
