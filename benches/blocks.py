@@ -765,8 +765,9 @@ PRESET_RELEASE = 5e-9
 # the model bench's shorter run, which still ends with every level settled to well inside 1 mV
 PRESET_MODEL_SEGMENT = 150e-9
 # Where vctrl starts and the preset codes it then gets, one segment each. reset starts from 0 V,
-# as at power-up, and ends with the release. A loss of lock returns to the fast level from wherever the pump left vctrl,
-# which is anywhere from vlo to the top rail, since band search only follows the window.
+# as at power-up, and ends with the release. A loss of lock returns to the fast level from
+# wherever the pump left vctrl, anywhere from vlo to the top rail, since band search only follows
+# the window.
 PRESET_RUNS = {"reset": ("zero", (1, 2, 3, 0)), "loss_low": ("vlo", (1,)), "loss_rail": ("vdd", (1,))}
 
 
