@@ -112,8 +112,11 @@ commit ac23e80 with MODEL_WORKERS=1, 1,691 CPU s). Its preset run gave τ of 1.9
 the same as `make preset`, and lock_cycles came to 2,841, 2,689 and 1,073 input cycles at 1.2, 1.5
 and 1.8 GHz (model), against 2,553, 2,401 and 977 in the CI run on 4eeaef2. The ramp rows were
 unchanged (no drop, 1.60 ps), bandwidth gave 145.1 MHz against 148.4 MHz, and pump_mismatch_pct
-0.61 % against 0.50 %. The CI run on this branch has not been made, so the lock_time row's figures
-at tt and ss are still those of 4eeaef2.
+0.61 % against 0.50 %. At ss (same command and commit, 1,908 CPU s) τ came to 5.17, 7.01 and 6.97
+ns, lock_cycles to 769, 817 and 729 against 673, 721 and 633, ramp_tap16 to 5.77 ps against 5.67 ps
+with no drop, pump_mismatch_pct to 4.29 % against 3.9 %, and bandwidth to 14.5 MHz against 12.2 MHz.
+We have not traced the change of bandwidth at ss; both runs meet the row. The CI run on this branch
+has not been made, so the lock_time row's figure at tt is still that of 4eeaef2.
 
 ## Model and logic bench
 
