@@ -10,8 +10,8 @@ The sequencer waits `PRESET_CYCLES` divided cycles after every preset change bef
 flags. The first design had a 140k ladder (5 µA at tt), 4-fin rvt switches and a wait of 4 divided
 cycles, 17.8 to 26.7 ns over 1.8 to 1.2 GHz. At ss with the passives at 1.2 vctrl took 216 to 239 ns
 to come within 1 mV of a level (τ 34 to 50 ns, transistors, the preset bench's reset deck run by hand
-on the cells of commit 896ebe0). A pass therefore read its first codes on a line that was still moving, and the model,
-whose preset was instant, could not show it.
+on the cells of commit 896ebe0). A pass therefore read its first codes on a line that was still
+moving, and the model, whose preset was instant, could not show it.
 
 ## What we changed
 
@@ -28,8 +28,8 @@ then sized the wait from it:
 | `PRESET_CYCLES` (rtl/dll_sequencer.sv) | 4 | 16 | below |
 
 The ladder costs 24.5 µW more at tt (28 µW in all, a hand calculation), against the 248 µW left
-under the 1.2 mW power row by the CI run on 4eeaef2 (0.952 mW at tt). Its lower resistance also lowers the impedance of vhi
-and vlo under the comparators' kickback.
+under the 1.2 mW power row by the CI run on 4eeaef2 (0.952 mW at tt). Its lower resistance also
+lowers the impedance of vhi and vlo under the comparators' kickback.
 
 ## Settling on transistors
 
@@ -62,9 +62,9 @@ step/τ, so nothing limits the slew, and where it exceeds 1 the first nanosecond
 tail because the switches' gate charge kicks vctrl towards the level. The one exception is vlo to
 the fast level at slow_cold, whose start reaches 0.76 of an RC's slope and which the bench therefore
 names slew-limited. It still settles in 26.7 ns with the same τ as the other changes to the fast
-level there, and the model, which takes the reset run's τ, is a little faster than it at the start. The changes from 0 V take longest in volts (about 535 mV) but run at
-the fast level, where the ladder's resistance is lowest, so the slow level is the slowest at six of
-the seven conditions. Releasing the slow level moves vctrl by -0.04 to +0.12 mV through the switches'
+level there. The model takes each level's τ from the reset run, so it does not show that slower
+start. The changes from 0 V are the largest (about 535 mV) but run to the fast level, where the
+ladder's resistance is lowest, so the slow level is the slowest at six of the seven conditions. Releasing the slow level moves vctrl by -0.04 to +0.12 mV through the switches'
 channel charge, far inside the 10 mV between a level and the window edge.
 
 ## The wait
@@ -82,17 +82,18 @@ sets in tests/cases (tt 25 C, ss 125 C, ff -40 C). One divided cycle is 8 input 
 coarse codes 0 to 31 two divided cycles apart (63 cycles), and a pass that ends early at code 31 runs
 the upward fine search to band 511 (30 more). The crossing pass steps back (3 cycles) and reads up to
 16 fine codes (32). After release the loop closes the error, at most one code step u, at the pump's
-step δ of that lock point, and lock takes 32 divided cycles with both flags.
+step δ of that lock point, and lock takes 32 divided cycles with both flags. The sequencer's terms
+are given as divided cycles / input cycles, the loop's in input cycles.
 
 | Term | Bound, any frequency | tt, 1.2 GHz | ss, 1.2 GHz | ff, 1.2 GHz |
 |---|---|---|---|---|
-| preset waits, 16 divided cycles each | 3, 384 | 1, 128 | 1, 128 | 3, 384 |
-| passes without a crossing, 93 divided cycles each | 2, 1,488 | 0 | 0 | 2, 1,488 |
-| coarse steps of the crossing pass | 63 cycles, 504 | to code 24, 392 | to code 14, 232 | to code 26, 424 |
-| step back and fine steps | 35 cycles, 280 | 15 codes, 264 | 4 codes, 88 | 16 codes, 280 |
+| preset waits, 16 divided cycles each | three, 48 / 384 | one, 16 / 128 | one, 16 / 128 | three, 48 / 384 |
+| passes without a crossing, 93 divided cycles each | two, 186 / 1,488 | none | none | two, 186 / 1,488 |
+| coarse steps of the crossing pass | to code 31, 63 / 504 | to code 24, 49 / 392 | to code 14, 29 / 232 | to code 26, 53 / 424 |
+| step back and fine steps | 16 codes, 35 / 280 | 15 codes, 33 / 264 | 4 codes, 11 / 88 | 16 codes, 35 / 280 |
 | loop settling after release, u/δ | 85 (ss, 1.8 GHz, u 1.95 ps, δ 0.023 ps) | 25 (u 1.95 ps, δ 0.078 ps) | 50 (u 3.02 ps, δ 0.061 ps) | 22 (u 1.52 ps, δ 0.070 ps) |
 | lock count, 32 divided cycles | 256 | 256 | 256 | 256 |
-| band search | 0 | 0 | 0 | 0 |
+| band search | none | none | none | none |
 | total, input cycles | 2,997 | 1,065 | 754 | 2,854 |
 | model start-up, PRESET_CYCLES = 16 | | 1,081 | 769 | 2,841 |
 | model start-up, PRESET_CYCLES = 4 | | 985 | 673 | 2,553 |
@@ -115,8 +116,10 @@ unchanged (no drop, 1.60 ps), bandwidth gave 145.1 MHz against 148.4 MHz, and pu
 0.61 % against 0.50 %. At ss (same command and commit, 1,908 CPU s) τ came to 5.17, 7.01 and 6.97
 ns, lock_cycles to 769, 817 and 729 against 673, 721 and 633, ramp_tap16 to 5.77 ps against 5.67 ps
 with no drop, pump_mismatch_pct to 4.29 % against 3.9 %, and bandwidth to 14.5 MHz against 12.2 MHz.
-We have not traced the change of bandwidth at ss; both runs meet the row. The CI run on this branch
-has not been made, so the lock_time row's figure at tt is still that of 4eeaef2.
+We have not traced the change of bandwidth at ss; both runs meet the row. At tt (same command and
+commit, 1,608 CPU s) τ came to 3.27, 4.62 and 4.71 ns, lock_cycles to 1,081, 889 and 881 against 985,
+793 and 785, ramp_tap16 to 2.77 ps with no drop, pump_mismatch_pct to 1.40 % against 1.2 %, and
+bandwidth to 29.2 MHz against 31.0 MHz. The CI run on this branch has not been made.
 
 ## Model and logic bench
 
@@ -151,6 +154,7 @@ of the pump's budget.
 
 ## Not run
 
-The pump bench ran at tt only with the new switches; ss, ff and the crossings are not rerun. The whole-core benches (loop, power, mismatch, model, pause) have not been run with
-the new ladder and switches, and the CI run must rerun all of them, since the bias cell is in every
-transistor bench. The comparators' offset (third review, finding 18) is not part of this bench.
+The pump bench ran at tt only with the new switches; ss, ff and the crossings are not rerun. The
+model bench ran at tt, ss and ff, outside the CI run. The line, loop, power, mismatch,
+window and pause benches have not been run with the new ladder and switches, and the CI run must
+rerun all of them, since the bias cell is in every transistor bench. The comparators' offset (third review, finding 18) is not part of this bench.
