@@ -92,7 +92,7 @@ def params(reverse=False):
     line_t = np.array([-40.0, 125.0])
     line_d = np.array([[(400e-12 + 1e-12 * bands) * (1.2 - i * 0.2) * (1 + 0.5 * j)
                         for i in range(3)] for j in range(2)])
-    scalars = {"vps": 0.35, "vpf": 0.55, "cmp_lo_threshold": 0.32, "cmp_hi_threshold": 0.50,
+    scalars = {"vps": 0.35, "vpm": 0.45, "vpf": 0.55, "cmp_lo_threshold": 0.32, "cmp_hi_threshold": 0.50,
                "tap_offset": 1e-12, "pd_offset": -1e-12}
     return {"scalars": scalars, "line_v": line_v, "line_t": line_t, "line_d": line_d}
 
@@ -152,6 +152,7 @@ def all_sets():
         table = params()
         sets[name] = logic.frequencies(table, logic.SET_TEMPERATURE[name])
         sets[name].update(logic.range_ends(table, logic.SET_TEMPERATURE[name]))
+        sets[name].update(logic.preset_frequencies(table, logic.SET_TEMPERATURE[name]))
     return sets
 
 

@@ -20,7 +20,7 @@ own APB clock, which has no relation to clk_div.
 ## Start-up
 
 After reset the sequencer holds vctrl at the fast ladder level (pre = 1) with the band at 0 for
-4 divided cycles, about 32 input cycles, so that vctrl settles. It then runs a coarse pass. Every
+16 divided cycles (`PRESET_CYCLES`, 128 input cycles), so that vctrl settles. It then runs a coarse pass. Every
 two divided cycles it raises the coarse code by one (16 band codes) and reads the flags of the
 divided cycle that follows the step. A late flag before any early one means D < T/2, and the pass
 simply goes on. The first late after an early marks the crossing of T. The sequencer then steps
@@ -42,6 +42,17 @@ at band 320. The fine search starts at 304 and releases at 312, its first late.
 The first decision after a step still sees the old code, because an edge was in flight when the
 code changed. Going up, that can only add an early flag. After the step back it would be a stale
 late, so the first fine read waits one more divided cycle.
+
+Every preset change (reset, each new level, a loss of lock, a restart) waits the same 16 divided
+cycles before the first read. The wait is counted in divided cycles, so it is shortest at 1.8 GHz,
+71.1 ns. The flags of the first read come from the divided cycle that began two edges earlier, so
+vctrl must have settled 14 divided cycles (62.2 ns) after the change. On transistors it settles to
+within 1 mV of every level in at most 39.2 ns, at the slow level at ss and -40 C with the passives
+at 1.2 (`make preset`, doc/preset.md), which leaves 1.6 times that. With the earlier wait of 4
+divided cycles, and the earlier ladder and switches that took up to 240 ns at ss, a pass read its
+first codes on a line that was still moving. Each level costs 96 input cycles more than with 4
+cycles, so the model's start-up at 1.2 GHz takes 1,081, 769 and 2,841 input cycles on the tt, ss
+and ff sets (model, lock testbench on the committed sets), against the limit of 4,000.
 
 ## Lock, loss and FAIL
 
@@ -209,6 +220,7 @@ their frequencies from the set's line table.
 | missing_edge (tt, 1.5 GHz) | one input edge left out while locked at each of the eight positions of a divided cycle, and two left out 16 input cycles apart: no loss, the watchdog quiet, still locked 800 input cycles later |
 | past_fast and past_slow, each set | an input 2 % past each end of the range that locks (doc/lock_range.md): FAIL within 20000 input cycles, never locked |
 | harmonic_tt | as past_fast at tt, on a copy of the set with pd_offset at tap_offset + 0.0064T, which puts the loop's lock point on 2T where the guard reads high: FAIL without a lock (a listed miss) |
+| preset fast, middle and slow, each set | a crossing read right after a preset: from reset at 1.8 GHz (fast), or from an input beyond the passes before it that moves to a crossing at coarse code 2 of the middle or slow pass when its preset is set. Every flag read of that pass must come from decisions taken with vctrl within 1 mV of the level, and the crossing must be read at the expected level and coarse code, then lock |
 | crossings, APB clock at half and twice clk_div, 1.2 and 1.8 GHz | 200 restarts and 200 forced losses at random phase, each counted exactly once, then cleared |
 
 The clock_stop case stops ckin itself. The model's receiver stops toggling with it and starts
@@ -288,6 +300,13 @@ that locks ended in FAIL without a lock at every set, past the fast end after 86
 and 8762 (ff) input cycles and past the slow end after 2386. harmonic_tt locked on 2T and stayed
 locked until the end of the run, and the model's window check fired in every divided cycle from
 then on, which makes up most of the 2056 misses.
+
+A later run of `make logic` at commit 7d5e37e, with the wait of 16 divided cycles, the model's
+settling preset and the nine preset cases, gave 45 cases, none failed, no failures and no unknown
+reset outputs in 105.5 s of CPU. Every start-up there takes 96 input cycles more for each preset it
+passes through, so the watchdog's relocks in the pause cases below took 848, 768 and 2640 input
+cycles on the tt, ss and ff sets, and lock_ff_1.2GHz 2838. The preset cases read every flag with
+vctrl at most 0.008 mV from its level (model, same run).
 
 At commit f4a3444 the bench had 36 cases, which took 80.4 s of CPU. The 27 cases other than the
 pauses printed the same lines as the bench at commit 7a45af8, whose
