@@ -338,14 +338,20 @@ read of the netlists, benches and run folders found eight more cases.
      - The window comparators' 4-fin pairs give about 10.6 mV offset sigma, against 10 mV between
        each preset level and its window edge.
      - risks start-up and tracking
-     - Not built yet.
-     - Pending (finding-18-cmp-mismatch).
+     - Measured, not fixed: 3 sigma of the trip points is 41.6 mV (cmp_hi) and 33.9 mV (cmp_lo) at
+       ss. Larger pairs broke the kickback budget and moved presets would break range_slow (review
+       of lock detection below, finding 6).
+     - ``make cmp-mismatch`` at ss (doc/window.md); logic bench set ``ss_cmp_spread``; pending
+       finding-18-cmp-mismatch.
    * - 19
      - The preset wait is 4 divided cycles (18 to 27 ns), but vctrl settles to a preset in 111 to
        189 ns, and the model's preset is instant.
      - risks start-up
-     - Not built yet.
-     - Pending (finding-19-preset-wait).
+     - Ladder at 17.5k and 16-fin preset switches (lvt on vctrl's own), so the slowest settling is
+       39.2 ns (slow_cold); a wait of 16 divided cycles; the model's preset settles with the time
+       constants measured at the corner.
+     - ``make preset`` at tt, ss, ff and the four crossings (doc/preset.md); the logic bench's
+       preset cases at every set; lock_time in the CI run.
    * - 20
      - The jitter estimate fitted the shared bias noise on vn and vp with white plus K/f, which
        missed the simulated spectrum 25 to 40 times from 10 to 300 MHz, and sigma_e left that
@@ -559,3 +565,110 @@ findings changed it to the form above.
        ungated model in every cycle of a period step. Logic bench cases ``pause_tt_20ns`` to
        ``pause_ff_200ns`` (finding 15 above). Transistor pauses at tt only (pending,
        pump-gate-corners).
+
+Review of lock detection, the preset and the lock point
+-------------------------------------------------------
+
+Findings 14, 16, 18 and 19 of the third review changed the plan in four places, so we wrote them up
+as one proposal before building. Lock was to fall after four divided cycles in a row with the guard
+low (G = 4), beside the loss count, and band tracking was to count only cycles whose guard held.
+The loss count K was to be set from the smallest pump step, and the model's window check was to
+judge the mean period of each divided cycle. The preset wait was to grow to cover the settling that
+the transistors show, with the model's preset settling too. The comparators were to be run with
+mismatch, and the transistor benches were to start from a committed table of the model's start-up
+ends. A fresh reviewer, given only the specification, the plan and the proposal, found the faults
+below. The table gives what we did with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At a tap duty under 50 % the guard reads high just past 2T, so an input above the range whose
+       pass ends on the harmonic can lock once the guard carries the loss of lock.
+     - risks
+     - Not fixed. A third guard sampler on tap 6 would close the zone and changes the plan. The zone
+       is narrow at the duty the receiver gives (2.0023T to 2.0070T at the tt set's 49.83 %).
+     - Logic bench case ``harmonic_tt`` (a listed miss: the model locks on 2T with the detector
+       moved 1.66 ps past the tap offset); pending guard-harmonic-zone.
+   * - 2
+     - A step that leaves D inside the guard's window (1.2 to 1.5 GHz gives D = 1.25T) is caught
+       only by K, so with a large K ``locked`` stays high with a large error.
+     - risks
+     - Not fixed. The datasheet gives which steps restart and for how long ``locked`` can stay high.
+       A long count only after a band step would fix it and changes the plan.
+     - Logic bench steps of 10, 25 and 40 % both ways at every set: 19 listed misses; pending
+       lock-in-window-steps.
+   * - 3
+     - The bound on K is the largest 2u/(8 delta) over all lock points, not the value at the
+       smallest step, and clamping K to the 8-bit field would break it silently.
+     - breaks function if clamped
+     - K is set from the largest bound over every usable lock point of the three parameter sets
+       (224.7 at ss, band 15, 1.5 GHz, -40 C), so K = 288 and the field is ten bits. The pump step
+       stays outside the plan's 0.035 to 0.18 ps (pending pump-step-spread).
+     - ``benches/lockrange.py`` and its test, which fails when the RTL's reset K drops under the
+       bound of the committed sets; the model ramps at every corner in the CI run.
+   * - 4
+     - A longer fixed wait and the slow settling at the smallest step could take the start-up past
+       4,000 input cycles, and the proposal gave no bound with every term.
+     - risks
+     - The preset was made faster instead of the wait much longer (ladder 140k to 17.5k, preset
+       switches 4 to 16 fins), and the wait is 16 divided cycles. The bound with every term is
+       2,997 input cycles (hand calculation, doc/preset.md).
+     - lock_time in the CI run at every corner; the model bench at tt, ss and ff on the preset
+       branch: 1,081 / 769 / 2,841 input cycles at 1.2 GHz.
+   * - 5
+     - The settling was not measured at every level change, at the crossings or at the passives'
+       high end, and might be slew-limited.
+     - risks
+     - ``make preset`` measures every level change, from 0 V, from vlo and from the rail, at tt,
+       ss, ff and the four crossings. The slowest is 39.2 ns (slow_cold, middle to slow); 34 of 35
+       approaches are exponential. The model's preset settles with the time constants that the model
+       bench's preset run measures at its corner.
+     - ``make preset`` at 7d5e37e (doc/preset_settling.md); the logic bench's preset cases at every
+       set, which fail on a flag read with vctrl over 1 mV from its level.
+   * - 6
+     - The comparators' offset sigma near 10.6 mV is already over the 10 mV budget at one sigma,
+       40-fin pairs would break the kickback budget, and moving the presets inward uses up the range.
+     - risks
+     - Not fixed. Measured at ss, 3 sigma is 41.6 mV (cmp_hi) and 33.9 mV (cmp_lo). A 192-fin
+       preamplifier pair met the offset (7.3 and 5.4 mV) but kicked vctrl by 0.4 to 1.5 mV and was
+       not landed. Moving the presets by the 30 mV needed would fail range_slow at ff. The model still
+       locks and tracks at ss with the worst seeds' trip points.
+     - ``make cmp-mismatch`` at ss (doc/window.md); logic bench set ``ss_cmp_spread`` (start-ups at
+       1.2, 1.5 and 1.8 GHz and the ramp); pending finding-18-cmp-mismatch.
+   * - 7
+     - A committed table of lock points breaks the rule that each bench takes its figures from its
+       own runs at its corner, and a point 0.8 mV from a trip point makes a tolerance row either
+       flaky or blind.
+     - risks
+     - The table was dropped. The loop, power and mismatch benches each find the start-up's release
+       point (the sequencer's pass and its first late code) from their own open-loop runs at their
+       corner and release or start there.
+     - Loop bench at every corner, power at tt and mismatch at ss in the CI run.
+   * - 8
+     - A mean-period window check hides a one-cycle excursion and gives no allowance for the G + 2
+       cycles of latency after a step.
+     - minor
+     - The check compares the mean D of each divided cycle with the mean of its 8 input periods and
+       fires after more than 6 divided cycles in a row outside while locked. A planted one-cycle
+       excursion is not built.
+     - Logic bench step and missing-edge cases: no window assertion fired in any of them.
+   * - 9
+     - G = 4 was not shown against a missing edge at each position, or against two missing edges.
+     - minor
+     - None needed.
+     - Logic bench: one missing edge at each of the eight positions of a divided cycle and two edges
+       16 input cycles apart, with no loss.
+   * - 10
+     - The range that the line reaches runs past the divider's budget and the logic's timed clock.
+     - risks
+     - The datasheet gives the range that locks from the line tables as model figures, calls every
+       input above 1.8 GHz unspecified, and says that inputs past either end end in FAIL.
+     - Logic bench cases past_fast and past_slow at every set (doc/lock_range.md). A divider sweep
+       at ff and -40 C and timing at the highest clk_div are not run.
