@@ -250,6 +250,12 @@ def cases(sets):
         ("top_fine_ff", "dll_ctrl_tb", "ff",
          {"case": "lock", "freq": sets["ff"]["top_fine"], "temp": -40.0}),
     ]
+    for ghz in (1.2, 1.5, 1.8):
+        runs.append((f"lock_{SPREAD_SET}_{ghz}GHz", "dll_ctrl_tb", SPREAD_SET,
+                     {"case": "lock", "freq": ghz * 1e9, "temp": 125.0}))
+    runs.append((f"ramp_{SPREAD_SET}_1.5GHz", "dll_ctrl_tb", SPREAD_SET,
+                 {"case": "ramp", "freq": 1.5e9, "temp": -40.0, "temp_end": 125.0, "ramp_cycles": 150000}))
+    runs += preset_cases(sets)
     for ghz in (1.2, 1.8):
         for ratio in ("pclk_half", "pclk_twice"):
             runs.append((f"crossings_{ratio}_{ghz}GHz", "dll_ctrl_cross_tb", None,
