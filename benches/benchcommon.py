@@ -1,8 +1,10 @@
 """Pieces that the benches share."""
 
+import math
 import os
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dll.limits.toml"
@@ -86,3 +88,101 @@ def band_lines(band):
         raise BenchError(f"band {band} is outside 0..511")
     coarse, fine = divmod(band, 16)
     return [int(coarse > j) for j in range(31)], [int(i < fine) for i in range(15)]
+
+
+# Where the start-up releases vctrl
+
+# preset levels in the order of the sequencer's passes, with their preset codes
+PRESET_LEVELS = (("vpf", 1), ("vpm", 2), ("vps", 3))
+TOP_BAND = 511
+FIRST_BAND = 256
+# the crossing is bracketed by two neighbouring codes once a measured code lies this close to it
+NEAR_CODES = 16
+RELEASE_ROUNDS = 4
+
+
+class ReleasePoint(NamedTuple):
+    level: str
+    preset: int
+    band: int
+    margins: dict
+
+
+def release_point(measure, period, first_band=FIRST_BAND, near=NEAR_CODES, rounds=RELEASE_ROUNDS):
+    """Preset level and band at which the sequencer's start-up releases vctrl, from open-loop runs.
+
+    `measure` takes a list of (level, band) points and returns a dict of the detector's margin at
+    each, in seconds: the node delay D less the period and the detector's offset, so that a
+    positive margin reads late. A pass holds the crossing when band 511 reads late at its level,
+    and the fine search then ends at the first late code. The search stops at a late code whose
+    neighbour below has been run and reads early.
+    """
+    margins = {}
+
+    def run(points):
+        new = [point for point in dict.fromkeys(points) if point not in margins]
+        found = measure(new)
+        for point in new:
+            if point not in found:
+                raise BenchError(f"the runs gave no margin at {point[0]}, band {point[1]}")
+            value = float(found[point])
+            if not math.isfinite(value):
+                raise BenchError(f"the margin at {point[0]}, band {point[1]} is not a number")
+            margins[point] = value
+
+    def codes(level):
+        return {band: value for (name, band), value in margins.items() if name == level}
+
+    for level, preset in PRESET_LEVELS:
+        shaped = [name for name, _ in PRESET_LEVELS if len(codes(name)) >= 2]
+        run([(level, TOP_BAND)] + ([] if shaped else [(level, first_band)]))
+        if margins[(level, TOP_BAND)] <= 0:
+            continue
+
+        for _ in range(rounds):
+            at = codes(level)
+            late = min(band for band, value in at.items() if value > 0)
+            early = [band for band, value in at.items() if value <= 0 and band < late]
+            if early and max(early) == late - 1:
+                return ReleasePoint(level, preset, late, dict(margins))
+            if late == 0:
+                raise BenchError(f"band 0 reads late at {level}, so the pass sees no early first")
+            guess = _crossing(at, period, codes(shaped[0]) if shaped else {})
+            lowest = max(early) + 1 if early else 1
+            candidate = min(late, max(lowest, math.floor(guess) + 1))
+            single = min(late, max(lowest, round(guess)))
+            if min(abs(band - guess) for band in at) <= near or single in at:
+                run([(level, candidate - 1), (level, candidate)])
+            else:
+                run([(level, single)])
+        raise BenchError(f"no early code next to a late one at {level} after {rounds} rounds of runs")
+    raise BenchError("band 511 reads late at no preset level, so the start-up would end in FAIL")
+
+
+def _crossing(at, period, shape):
+    """Fractional code where the margin crosses zero: the secant of the two codes nearest to it, or
+    with one code, the delay of another level scaled to it. A stage's delay is its load over its
+    current, so D(b) at one level is D(b) at another times a constant."""
+    if len(at) >= 2:
+        (first, low), (second, high) = sorted(at.items(), key=lambda item: abs(item[1]))[:2]
+        slope = (high - low) / (second - first)
+        if not slope > 0:
+            raise BenchError(f"the delay does not grow with the band: {dict(sorted(at.items()))}")
+        return first - low / slope
+    if len(shape) < 2:
+        raise BenchError("one code at this level and no other level with two codes to scale from")
+    bands = sorted(shape)
+    slope, offset = _line(bands, [shape[band] + period for band in bands])
+    if not slope > 0:
+        raise BenchError(f"the delay does not grow with the band: {dict(sorted(shape.items()))}")
+    (band, value), = at.items()
+    target = (offset + slope * band) * period / (value + period)
+    return (target - offset) / slope
+
+
+def _line(x, y):
+    """Least-squares slope and offset of y against x."""
+    mean_x, mean_y = sum(x) / len(x), sum(y) / len(y)
+    slope = (sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y))
+             / sum((a - mean_x) ** 2 for a in x))
+    return slope, mean_y - slope * mean_x
