@@ -97,7 +97,7 @@ PRESET_LEVELS = (("vpf", 1), ("vpm", 2), ("vps", 3))
 TOP_BAND = 511
 FIRST_BAND = 256
 # the crossing is bracketed by two neighbouring codes once a measured code lies this close to it
-NEAR_CODES = 16
+NEAR_CODES = 4
 RELEASE_ROUNDS = 4
 
 
@@ -105,52 +105,68 @@ class ReleasePoint(NamedTuple):
     level: str
     preset: int
     band: int
-    margins: dict
+    errors: dict
+    late: dict
+
+
+def reads_late(error, decisions, period, skip=2):
+    """Whether the sequencer reads a band run as late. Inside the detector's window (D within T/2 of
+    T) that is the detector's own reading, late if any decision after the first `skip` cycles is,
+    since one late sets late_seen. Outside it the sign of the tap-16 error decides, because a pass
+    meets the crossing before it reaches such a code."""
+    if not math.isfinite(error):
+        raise BenchError("the tap-16 error of a band run is not a number")
+    if abs(error) >= period / 2:
+        return error > 0
+    read = [int(value) for value in list(decisions)[skip:]]
+    if not read or any(value not in (0, 1) for value in read):
+        raise BenchError(f"a band run gave decisions {list(decisions)}, so the detector's reading is unknown")
+    return any(read)
 
 
 def release_point(measure, period, first_band=FIRST_BAND, near=NEAR_CODES, rounds=RELEASE_ROUNDS):
     """Preset level and band at which the sequencer's start-up releases vctrl, from open-loop runs.
 
-    `measure` takes a list of (level, band) points and returns a dict of the detector's margin at
-    each, in seconds: the node delay D less the period and the detector's offset, so that a
-    positive margin reads late. A pass holds the crossing when band 511 reads late at its level,
-    and the fine search then ends at the first late code. The search stops at a late code whose
-    neighbour below has been run and reads early.
+    `measure` takes a list of (level, band) points and returns, for each, the tap-16 error D - T in
+    seconds and whether the sequencer reads it late (reads_late). A pass holds the crossing when
+    band 511 reads late at its level, and the fine search then ends at the first late code. The
+    search stops at a late code whose neighbour below has been run and reads early. Codes are
+    chosen by the secant of the error, whose zero lies within a picosecond of the detector's.
     """
-    margins = {}
+    errors, late = {}, {}
 
     def run(points):
-        new = [point for point in dict.fromkeys(points) if point not in margins]
+        new = [point for point in dict.fromkeys(points) if point not in errors]
         found = measure(new)
         for point in new:
             if point not in found:
-                raise BenchError(f"the runs gave no margin at {point[0]}, band {point[1]}")
-            value = float(found[point])
-            if not math.isfinite(value):
-                raise BenchError(f"the margin at {point[0]}, band {point[1]} is not a number")
-            margins[point] = value
+                raise BenchError(f"the runs gave no reading at {point[0]}, band {point[1]}")
+            error, reading = found[point]
+            if not math.isfinite(float(error)) or reading not in (True, False):
+                raise BenchError(f"the reading at {point[0]}, band {point[1]} is garbled: {found[point]}")
+            errors[point], late[point] = float(error), bool(reading)
 
     def codes(level):
-        return {band: value for (name, band), value in margins.items() if name == level}
+        return {band: value for (name, band), value in errors.items() if name == level}
 
     for level, preset in PRESET_LEVELS:
         shaped = [name for name, _ in PRESET_LEVELS if len(codes(name)) >= 2]
         run([(level, TOP_BAND)] + ([] if shaped else [(level, first_band)]))
-        if margins[(level, TOP_BAND)] <= 0:
+        if not late[(level, TOP_BAND)]:
             continue
 
         for _ in range(rounds):
             at = codes(level)
-            late = min(band for band, value in at.items() if value > 0)
-            early = [band for band, value in at.items() if value <= 0 and band < late]
-            if early and max(early) == late - 1:
-                return ReleasePoint(level, preset, late, dict(margins))
-            if late == 0:
+            first = min(band for band in at if late[(level, band)])
+            early = [band for band in at if not late[(level, band)] and band < first]
+            if early and max(early) == first - 1:
+                return ReleasePoint(level, preset, first, dict(errors), dict(late))
+            if first == 0:
                 raise BenchError(f"band 0 reads late at {level}, so the pass sees no early first")
             guess = _crossing(at, period, codes(shaped[0]) if shaped else {})
             lowest = max(early) + 1 if early else 1
-            candidate = min(late, max(lowest, math.floor(guess) + 1))
-            single = min(late, max(lowest, round(guess)))
+            candidate = min(first, max(lowest, math.floor(guess) + 1))
+            single = min(first, max(lowest, round(guess)))
             if min(abs(band - guess) for band in at) <= near or single in at:
                 run([(level, candidate - 1), (level, candidate)])
             else:
@@ -160,7 +176,7 @@ def release_point(measure, period, first_band=FIRST_BAND, near=NEAR_CODES, round
 
 
 def _crossing(at, period, shape):
-    """Fractional code where the margin crosses zero: the secant of the two codes nearest to it, or
+    """Fractional code where the error crosses zero: the secant of the two codes nearest to it, or
     with one code, the delay of another level scaled to it. A stage's delay is its load over its
     current, so D(b) at one level is D(b) at another times a constant."""
     if len(at) >= 2:

@@ -8,15 +8,16 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import benchcommon  # noqa: E402
-from benchcommon import BenchError, release_point  # noqa: E402
+from benchcommon import BenchError, reads_late, release_point  # noqa: E402
 
 PERIOD = 666.7e-12
 LEVELS = ("vpf", "vpm", "vps")
 
 
 def line(scale, unit=2.0e-12, fixed=250e-12, carry=1.0e-12, offset=0.0):
-    """Margin of a line whose delay is its load over its current: `scale` is the slowdown of each
-    level, and every carry from an even coarse code adds `carry` on top of an ordinary step."""
+    """Tap-16 error of a line whose delay is its load over its current, less the detector's offset:
+    `scale` is the slowdown of each level, and every carry from an even coarse code adds `carry`
+    on top of an ordinary step."""
     def margin(level, band):
         carries = sum(1 for c in range(1, band // 16 + 1) if c % 2 == 1)
         delay = (fixed + unit * band + carry * carries) * scale[level]
@@ -25,7 +26,7 @@ def line(scale, unit=2.0e-12, fixed=250e-12, carry=1.0e-12, offset=0.0):
 
 
 def sequencer(margin):
-    """The sequencer's passes as dll_sequencer runs them, reading late where the margin is positive."""
+    """The sequencer's passes as dll_sequencer runs them, reading late where `margin` is positive."""
     for level in LEVELS:
         seen_early = False
         for coarse in range(32):
@@ -45,13 +46,14 @@ def sequencer(margin):
 
 
 class Runs:
-    def __init__(self, margin):
-        self.margin, self.points, self.rounds = margin, [], 0
+    """Band runs whose detector reads late `offset` past the error's zero."""
+    def __init__(self, margin, offset=0.0):
+        self.margin, self.offset, self.points, self.rounds = margin, offset, [], 0
 
     def __call__(self, points):
         self.rounds += 1
         self.points += points
-        return {point: self.margin(*point) for point in points}
+        return {point: (self.margin(*point), self.margin(*point) > self.offset) for point in points}
 
 
 @pytest.mark.parametrize("scale, level", [
@@ -67,7 +69,8 @@ def test_release_point_matches_the_sequencer(scale, level):
     assert found.level == level
     assert found.preset == dict(benchcommon.PRESET_LEVELS)[level]
     assert margin(level, found.band) > 0 >= margin(level, found.band - 1)
-    assert found.margins == {point: margin(*point) for point in runs.points}
+    assert found.errors == {point: margin(*point) for point in runs.points}
+    assert found.late == {point: margin(*point) > 0 for point in runs.points}
     assert len(runs.points) <= 7
 
 
@@ -79,17 +82,16 @@ def test_release_point_at_the_fast_level_costs_five_runs():
 
 
 @pytest.mark.parametrize("offset", [-0.6e-12, 0.6e-12])
-def test_release_point_follows_the_detector_offset(offset):
-    # a crossing 0.1 ps past a code: the offset's sign decides between it and the next
+def test_release_point_follows_the_detector_not_the_error(offset):
+    # a crossing 0.1 ps past code 200: the detector's own offset decides between it and the next
     scale = {"vpf": 1.0, "vpm": 1.4, "vps": 2.0}
-    base = line(scale)
-    exact = PERIOD / scale["vpf"]
-    unit = 2.0e-12
-    shift = exact - (250e-12 + unit * 200 + 1.0e-12 * 6) - 0.1e-12
-    margin = line(scale, fixed=250e-12 + shift, offset=offset)
-    assert base is not margin
-    found = release_point(Runs(margin), PERIOD)
+    shift = PERIOD - (250e-12 + 2.0e-12 * 200 + 1.0e-12 * 6) - 0.1e-12
+    margin = line(scale, fixed=250e-12 + shift)
+    runs = Runs(margin, offset)
+    found = release_point(runs, PERIOD)
     assert found.band == (200 if offset < 0 else 201)
+    assert found.late[("vpf", found.band)] and not found.late[("vpf", found.band - 1)]
+    assert sequencer(lambda level, band: margin(level, band) - offset) == ("vpf", found.band)
 
 
 def test_release_point_in_the_top_fine_codes():
@@ -118,19 +120,40 @@ def test_release_point_falling_delay_fails():
         release_point(Runs(margin), PERIOD)
 
 
-@pytest.mark.parametrize("bad", ["missing", "nan"])
+@pytest.mark.parametrize("bad", ["missing", "nan", "reading"])
 def test_release_point_garbled_runs_fail(bad):
     margin = line({"vpf": 1.0, "vpm": 1.4, "vps": 2.0})
 
     def measure(points):
-        found = {point: margin(*point) for point in points}
+        found = {point: (margin(*point), margin(*point) > 0) for point in points}
         if bad == "missing":
             found.pop(points[-1])
+        elif bad == "nan":
+            found[points[-1]] = (math.nan, True)
         else:
-            found[points[-1]] = math.nan
+            found[points[-1]] = (margin(*points[-1]), "late")
         return found
     with pytest.raises(BenchError):
         release_point(measure, PERIOD)
+
+
+@pytest.mark.parametrize("error, decisions, late", [
+    (-0.9e-12, [1, 0, 0, 0, 0, 0], False),
+    (-0.9e-12, [0, 0, 0, 1, 0, 0], True),
+    (+1.8e-12, [1, 1, 1, 1, 1, 1], True),
+    # D = 2.6 T reads early at the detector, but the pass has met its crossing long before
+    (1094e-12, [1, 0, 0, 0, 0, 0], True),
+    (-400e-12, [1, 1, 1, 1, 1, 1], False),
+])
+def test_reads_late_known_answers(error, decisions, late):
+    assert reads_late(error, decisions, PERIOD) is late
+
+
+@pytest.mark.parametrize("error, decisions", [(math.nan, [0, 0, 0, 0]), (0.1e-12, [1, 0]),
+                                              (0.1e-12, [0, 0, 2, 0])])
+def test_reads_late_garbled_fails(error, decisions):
+    with pytest.raises(BenchError):
+        reads_late(error, decisions, PERIOD)
 
 
 def test_release_point_scales_the_fast_level_to_the_slow_one():
