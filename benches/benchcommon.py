@@ -98,7 +98,7 @@ TOP_BAND = 511
 FIRST_BAND = 256
 # the crossing is bracketed by two neighbouring codes once a measured code lies this close to it
 NEAR_CODES = 4
-RELEASE_ROUNDS = 4
+RELEASE_ROUNDS = 6
 
 
 class ReleasePoint(NamedTuple):
@@ -155,12 +155,14 @@ def release_point(measure, period, first_band=FIRST_BAND, near=NEAR_CODES, round
         if not late[(level, TOP_BAND)]:
             continue
 
-        for _ in range(rounds):
+        for attempt in range(rounds + 1):
             at = codes(level)
             first = min(band for band in at if late[(level, band)])
             early = [band for band in at if not late[(level, band)] and band < first]
             if early and max(early) == first - 1:
                 return ReleasePoint(level, preset, first, dict(errors), dict(late))
+            if attempt == rounds:
+                break
             if first == 0:
                 raise BenchError(f"band 0 reads late at {level}, so the pass sees no early first")
             guess = _crossing(at, period, codes(shaped[0]) if shaped else {})

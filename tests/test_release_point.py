@@ -166,3 +166,15 @@ def test_release_point_scales_the_fast_level_to_the_slow_one():
     assert found.level == "vps"
     slow = [band for level, band in runs.points if level == "vps"]
     assert slow[0] == 511 and sorted(slow[1:]) == [found.band - 1, found.band]
+
+
+def test_release_point_checks_after_its_last_round():
+    # the detector reads late 2 ps past the error's zero, so the secant's pair misses first
+    margin = line({"vpf": 1.0, "vpm": 1.4, "vps": 2.0})
+    runs = Runs(margin, 2.0e-12)
+    found = release_point(runs, PERIOD)
+    rounds = runs.rounds - 1
+    assert found.band == sequencer(lambda level, band: margin(level, band) - 2.0e-12)[1]
+    assert release_point(Runs(margin, 2.0e-12), PERIOD, rounds=rounds).band == found.band
+    with pytest.raises(BenchError, match="rounds"):
+        release_point(Runs(margin, 2.0e-12), PERIOD, rounds=rounds - 1)
