@@ -15,21 +15,27 @@ import blocks  # noqa: E402
 import dllmeas  # noqa: E402
 import modelparams  # noqa: E402
 import modelrun  # noqa: E402
-from benchcommon import BenchError, band_lines, env, log, signoff_run  # noqa: E402
+from benchcommon import (PRESET_LEVELS, BenchError, band_lines, env, log, reads_late, release_point,  # noqa: E402
+                         signoff_run)
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 1.5e9
 PERIOD = 1.0 / FREQ
 
+# the pause bench's lock point at the middle preset
 BAND_CODES = (192, 320)
-BAND_CYCLES = 8
 BAND_OFFSET = 2
-# band runs added where the crossing lies outside the codes run
-BAND_EXTRA = 2
 FIT_OFFSETS = (-0.015, 0.0, 0.015)
+BAND_CYCLES = 8
 FIT_CYCLES = 8
-SETTLE_CYCLES = 400
+# From the release level the pump raises vctrl by up to a band step over Kd, 4 to 13 mV, and the
+# limit cycle reaches a little below the level.
+RELEASE_FIT_OFFSETS = (-0.0075, 0.0, 0.015)
 RELEASE_CYCLE = 60
+SETTLE_WINDOW = 64
+# after the expected slew, to reach the limit cycle
+SETTLE_SPARE = 24
+SETTLE_MAX_CYCLES = 600
 PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo")
 HELD_CYCLES = 32
 HELD_WINDOW = 32
@@ -53,7 +59,7 @@ STEP_MARGIN = 1.4
 STEP_TAIL = 6
 STEP_MAX_CYCLES = 90
 SLOPE_SKIP = 3
-PUMP_OFFSETS = (-0.015, -0.0075, 0.0, 0.0075, 0.015)
+RELEASE_PUMP_OFFSETS = (-0.0075, 0.0, 0.0075, 0.015, 0.0225)
 DETECTOR_ROUNDS = 12
 MODEL_STEP_CYCLE = 200
 MODEL_ALIGN = 24
@@ -221,6 +227,36 @@ def ladder(workdir, header, netlist):
     return levels
 
 
+def band_run(workdir, point, ladder_levels, header, netlist):
+    """Whole core, pump off, vctrl held at a preset level: the tap-16 error, the node error at the
+    detector's inputs, the detector's own decisions and whether the sequencer reads the run late."""
+    level, band = point
+    wave, seconds = open_loop(workdir, f"band_{level}_{band}", band, ladder_levels[level], BAND_CYCLES, header,
+                              netlist, dict(PRESET_LEVELS)[level])
+    t, v = dllmeas.read_wrdata(wave)
+    vdd = float(env("SIGNOFF_VDD"))
+    tap_error = chained_delay(t, v, vdd, 2) - PERIOD
+    decisions = []
+    if abs(tap_error) < PERIOD / 2:
+        decisions = list(cycle_series(wave, "v(xcore.tap0)", "v(xcore.late)", "v(xcore.vctrl)", vdd)[2])
+    return {"tap_error": tap_error, "node_error": tap_error - buffer_skew(t, v, vdd), "decisions": decisions,
+            "late": reads_late(tap_error, decisions, PERIOD), "wave": wave, "cpu_s": seconds}
+
+
+def buffer_skew(t, v, vdd, skip=2):
+    """Delay of tap buffer 16 less that of tap buffer 0, each the median from a node's rising edge
+    to its tap's next one."""
+    delays = []
+    for node, tap in (("v(xcore.ck0)", "v(xcore.tap0)"), ("v(xcore.ck16)", "v(tap16)")):
+        nodes = settled(dllmeas.crossings(t, v[node], vdd / 2, "rise"))
+        taps = dllmeas.crossings(t, v[tap], vdd / 2, "rise")
+        steps = [taps[taps > edge][0] - edge for edge in nodes[skip:] if np.any(taps > edge)]
+        if not steps:
+            raise BenchError(f"{tap} has no edge after {node}'s")
+        delays.append(float(np.median(steps)))
+    return delays[1] - delays[0]
+
+
 def settled(edges):
     """Edges after the first two periods; the runs start from zero volts on every node (uic)."""
     return edges[edges > 2 * PERIOD]
@@ -259,7 +295,7 @@ def delays(wave, skip):
 
 
 def settle_deck(workdir, band, fit, edge_k, header, netlist, cycles, release, behavioural=(), name="settle",
-                vmid=0.55):
+                vmid=0.55, preset=2):
     """Behavioural receiver and line from the fit; detector, pump, bias, window, divider, flags and the
     tap buffers that they need are transistors, except the blocks named in `behavioural` (pd, cp, obs),
     which the swap runs replace by stand-ins."""
@@ -294,11 +330,11 @@ def settle_deck(workdir, band, fit, edge_k, header, netlist, cycles, release, be
         body += ["xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias",
                  "xcp late vdd cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp",
                  f".ic v(vctrl)={vmid:.5f} v(vn)={vmid:.5f}"]
-    body += release_lines(release)
+    body += release_lines(release, preset)
     probes = ["v(tap0)", "v(tap16)", "v(vctrl)", "v(late)"]
     if "cp" not in behavioural:
         probes += [f"v(xcp.{node})" for node in PUMP_NODES]
-    write_deck(deck, f"{name}: behavioural line at band {band}, released at cycle {release}",
+    write_deck(deck, f"{name}: behavioural line at band {band}, preset {preset}, released at cycle {release}",
                body, f"{cycles * PERIOD:.4e}", probes, STEP)
     return deck
 
@@ -314,21 +350,24 @@ STANDIN_PD = [
     ".model pddac dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)",
 ]
 STANDIN_CP = [
-    "* stand-in pump: Icp into an ideal Cf, steered by late while cp_en, held at the middle level by preset",
+    "* stand-in pump: Icp into an ideal Cf, steered by late while cp_en, held at its start level by preset",
     ".param cf_standin=1p icp_standin='60u*cf_standin/tper'",
     "cfs vctrl 0 {cf_standin}",
     "bcp 0 vctrl i='(v(cp_en)>vdd/2)*icp_standin*(2*(v(late)>vdd/2)-1)'",
-    "bpre 0 vctrl i='(v(pre1)>vdd/2)*1e-4*(vmid_standin-v(vctrl))'",
+    "bpre 0 vctrl i='((v(pre1)+v(pre0))>vdd/2)*1e-4*(vmid_standin-v(vctrl))'",
     ".ic v(vctrl)={vmid_standin}",
 ]
 
 
-def release_lines(release):
-    """Preset at the middle level and pump off until the release cycle, through real drivers."""
+def release_lines(release, preset=2):
+    """Preset held (1 fast, 2 middle, 3 slow level) and pump off until the release cycle, through
+    real drivers."""
+    if preset not in (1, 2, 3):
+        raise BenchError(f"preset {preset} is not a ladder level")
     t = release * PERIOD
-    lines = [f"vpre1 npre1 0 pwl(0 {{vdd}} {t:.4e} {{vdd}} {t + 20e-12:.4e} 0)",
-             "vpre0 npre0 0 0",
-             f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})"]
+    lines = [f"vpre{bit} npre{bit} 0 pwl(0 {{vdd}} {t:.4e} {{vdd}} {t + 20e-12:.4e} 0)"
+             if (preset >> bit) & 1 else f"vpre{bit} npre{bit} 0 0" for bit in (1, 0)]
+    lines.append(f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})")
     for net, src in (("pre1", "npre1"), ("pre0", "npre0"), ("cp_en", "ncpe")):
         lines += [f"xr1_{net} {src} nr_{net} vdd 0 drvinv nf=2", f"xr2_{net} nr_{net} {net} vdd 0 drvinv nf=2"]
     return lines
@@ -760,124 +799,115 @@ def main():
             raise BenchError(f"spice/{name} is missing")
     cpu = {}
 
-    # band run: two codes at the middle preset level place T inside a band
+    # band runs: where the sequencer's start-up releases vctrl, with the detector block beside them
     mark = _child_cpu()
     ladder_levels = ladder(workdir, header, netlist)
     log("ladder: " + ", ".join(f"{k} {v:.4f} V" for k, v in ladder_levels.items()))
-    with ThreadPoolExecutor(2) as pool:
-        jobs = {b: pool.submit(open_loop, workdir, f"band{b}", b, ladder_levels["vpm"], BAND_CYCLES, header,
-                               netlist, 2)
-                for b in BAND_CODES}
-        waves = {b: job.result()[0] for b, job in jobs.items()}
-    low, high = BAND_CODES
-    vdd_level = float(env("SIGNOFF_VDD"))
-    err = {}
-    for b, wave in waves.items():
-        t, v = dllmeas.read_wrdata(wave)
-        err[b] = chained_delay(t, v, vdd_level, 2) - PERIOD
-    t, v = dllmeas.read_wrdata(waves[low])
-    vmid = float(np.mean(v["v(xcore.vctrl)"][t > t[-1] / 2]))
-    step = (err[high] - err[low]) / (high - low)
-    if step <= 0:
-        raise BenchError(f"band run: delay does not grow with the band ({err})")
-    # D(b) bends, so one more code from a secant of the nearer pair places the crossing
-    guess = min(511, max(0, int(round(low - err[low] / step))))
-    if guess not in err:
-        wave, _ = open_loop(workdir, f"band{guess}", guess, ladder_levels["vpm"], BAND_CYCLES, header, netlist, 2)
-        t, v = dllmeas.read_wrdata(wave)
-        err[guess] = chained_delay(t, v, vdd_level, 2) - PERIOD
-    # A crossing found by extrapolation can miss by several codes where D(b) bends, and the fit
-    # run then misses the settled vctrl, so a band outside the codes run gets a run of its own.
-    for extra in range(BAND_EXTRA + 1):
-        codes = sorted(err, key=lambda b: abs(err[b]))[:2]
-        first, second = codes
-        step = (err[second] - err[first]) / (second - first) if second != first else step
-        if step <= 0:
-            raise BenchError(f"band run: delay does not grow with the band ({err})")
-        lock_band = min(511, max(0, int(round(first - err[first] / step))))
-        if min(err) <= lock_band <= max(err) or lock_band in err or extra == BAND_EXTRA:
-            break
-        wave, _ = open_loop(workdir, f"band{lock_band}", lock_band, ladder_levels["vpm"], BAND_CYCLES, header,
-                            netlist, 2)
-        t, v = dllmeas.read_wrdata(wave)
-        err[lock_band] = chained_delay(t, v, vdd_level, 2) - PERIOD
-    band = min(511, max(0, lock_band + BAND_OFFSET))
-    cpu["band"] = _child_cpu() - mark
-    log("band run: " + ", ".join(f"error {err[b]*1e12:.2f} ps at {b}" for b in sorted(err))
-        + f"; {step*1e12:.3f} ps a code near the crossing, vpm {vmid:.4f} V; band {band} "
-        f"({BAND_OFFSET:+d} codes from the crossing, for a phase error at release)")
-
-    # fit run: D(v) of the whole core at that band, pump off
-    mark = _child_cpu()
-    levels = [vmid + dv for dv in FIT_OFFSETS]
+    runs = {}
     with ThreadPoolExecutor(3) as pool:
-        jobs = [pool.submit(open_loop, workdir, f"fit{k}", band, v, FIT_CYCLES, header, netlist)
-                for k, v in enumerate(levels)]
-        waves = [job.result()[0] for job in jobs]
+        detector_job = pool.submit(detector_block, workdir, header, netlist)
+
+        def measure(points):
+            jobs = {point: pool.submit(band_run, workdir, point, ladder_levels, header, netlist)
+                    for point in points}
+            runs.update({point: job.result() for point, job in jobs.items()})
+            return {point: (runs[point]["tap_error"], runs[point]["late"]) for point in points}
+
+        release = release_point(measure, PERIOD)
+        detector = detector_job.result()
+    level_v = ladder_levels[release.level]
+    band = release.band
+    below = runs[(release.level, band - 1)]
+    at_release = runs[(release.level, band)]
+    step = at_release["node_error"] - below["node_error"]
+    cpu["band"] = _child_cpu() - mark - detector["cpu_s"]
+    for (name, code), run in sorted(runs.items()):
+        log(f"band run: {name}, band {code}, node error {run['node_error']*1e12:+.2f} ps, "
+            f"tap-16 error {run['tap_error']*1e12:+.2f} ps, decisions {''.join(map(str, run['decisions']))}, "
+            f"{'late' if run['late'] else 'early'}")
+    log(f"detector block: offset {detector['offset']*1e12:+.3f} ps, decision {detector['decision']*1e12:.1f} ps "
+        f"after ck0")
+    log(f"release: preset {release.preset} ({release.level} {level_v:.4f} V), band {band}, node error "
+        f"{at_release['node_error']*1e12:+.2f} ps, {step*1e12:.3f} ps from band {band - 1}, {len(runs)} band runs")
+
+    # fit run: D(v) of the whole core at the release band, pump off; the band run there is its middle point
+    mark = _child_cpu()
+    levels = [level_v + dv for dv in RELEASE_FIT_OFFSETS]
+    pump_levels = np.array([level_v + dv for dv in RELEASE_PUMP_OFFSETS])
+    with ThreadPoolExecutor(3) as pool:
+        jobs = {k: pool.submit(open_loop, workdir, f"fit{k}", band, v, FIT_CYCLES, header, netlist)
+                for k, v in enumerate(levels) if v != level_v}
+        pump_job = pool.submit(pump_block, workdir, header, netlist, pump_levels)
+        waves = [jobs[k].result()[0] if k in jobs else at_release["wave"] for k in range(len(levels))]
+        pump = pump_job.result()
     measured = [delays(w, 4) for w in waves]
     tap_err = np.array([m[0] for m in measured])
     node_delay = np.array([m[1] for m in measured]) + PERIOD
     held_v = np.array([m[2] for m in measured])
     fit = dllmeas.fit_delay(held_v, node_delay, order=2)
-    kd = dllmeas.delay_gain(fit, vmid)
+    kd_release = dllmeas.delay_gain(fit, float(np.clip(level_v, *fit.domain)))
     tap_offset = float(np.mean(tap_err - (node_delay - PERIOD)))
-    t, v = dllmeas.read_wrdata(waves[1])
+    t, v = dllmeas.read_wrdata(at_release["wave"])
     rise, fall = dllmeas.transition_times(t, v["v(xcore.ck0)"], vdd)
     edge = float(np.mean(np.concatenate([rise, fall])))
     edge_k = 1.386 * PERIOD / (2 * np.pi * edge)
-    cpu["fit"] = _child_cpu() - mark
+    cpu["blocks"] = pump["cpu_s"] + detector["cpu_s"]
+    cpu["fit"] = _child_cpu() - mark - pump["cpu_s"]
     for level, e in zip(held_v, tap_err):
         log(f"fit run: vctrl {level:.4f} V, tap-16 error {e*1e12:+.2f} ps")
-    log(f"fit run: Kd {kd*1e9:.3f} ps/mV, tap minus node offset {tap_offset*1e12:+.2f} ps, "
-        f"ck0 edge {edge*1e12:.1f} ps")
+    log(f"fit run: Kd {kd_release*1e9:.3f} ps/mV at the release level, tap minus node offset "
+        f"{tap_offset*1e12:+.2f} ps, ck0 edge {edge*1e12:.1f} ps")
+    for level, up, down, leak in zip(pump_levels, pump["up"], pump["down"], pump["leak"]):
+        log(f"pump block: vctrl {level:.4f} V, up {up*1e9:.2f} nA, down {down*1e9:.2f} nA, "
+            f"leakage {leak*1e12:+.2f} pA")
+
+    # settle run length from the pump step expected at release, as the step run is sized
+    cf = netlist_capacitor(netlist, "cp", "Cf", float(env("SIGNOFF_CSCALE")))
+    icp_release = float(np.interp(level_v, pump_levels, (pump["up"] + pump["down"]) / 2))
+    release_step = kd_release * icp_release * PERIOD / cf
+    if not release_step > 0:
+        raise BenchError(f"expected pump step {release_step:.3e} s at release is not positive")
+    # the release band is the first late code, so the lock point lies within one code step of it
+    settle_cycles = min(SETTLE_MAX_CYCLES, RELEASE_CYCLE + int(np.ceil(STEP_MARGIN * step / release_step))
+                        + SETTLE_SPARE + SETTLE_WINDOW)
+    log(f"settle run: Icp {icp_release*1e9:.2f} nA at release, expected step {release_step*1e12:.4f} ps a cycle, "
+        f"{settle_cycles} cycles")
 
     # swap runs (LOOP_SWAPS=1, outside CI): stand-ins replaced one block at a time
     if os.environ.get("LOOP_SWAPS") == "1":
         for stage, standins in enumerate(SWAP_STAGES):
             mark = _child_cpu()
-            deck = settle_deck(workdir, band, fit, edge_k, header, netlist, SETTLE_CYCLES, RELEASE_CYCLE,
-                               standins, f"swap{stage}", vmid)
+            deck = settle_deck(workdir, band, fit, edge_k, header, netlist, settle_cycles, RELEASE_CYCLE,
+                               standins, f"swap{stage}", level_v, release.preset)
             run_deck(deck)
             at, e, late, vc = cycle_series(deck.with_suffix(".txt"), "v(tap0)", "v(late)", "v(vctrl)", vdd)
             keep = at > (RELEASE_CYCLE + 2) * PERIOD
-            within, both, figures, why = judge(e[keep], late[keep])
+            within, both, figures, why = judge(e[keep], late[keep], SETTLE_WINDOW)
             names = ", ".join(standins) or "none"
             log(f"swap run {stage}: stand-ins {names}; within 10 ps {within}, both decisions {both} {why}")
             print(f"swap{stage}_locked = {int(within and both)}")
             print(f"swap{stage}_cpu_s = {_child_cpu() - mark:.1f}")
 
-    # settle run, with the pump and detector block runs for the model beside it
+    # settle run: released at the release band and level with the pump on, as the sequencer does
     mark = _child_cpu()
-    deck = settle_deck(workdir, band, fit, edge_k, header, netlist, SETTLE_CYCLES, RELEASE_CYCLE, ("obs",),
-                       vmid=vmid)
-    pump_levels = np.array([vmid + dv for dv in PUMP_OFFSETS])
-    with ThreadPoolExecutor(3) as pool:
-        settle_job = pool.submit(run_deck, deck)
-        pump_job = pool.submit(pump_block, workdir, header, netlist, pump_levels)
-        detector_job = pool.submit(detector_block, workdir, header, netlist)
-        settle_job.result()
-        pump = pump_job.result()
-        detector = detector_job.result()
+    deck = settle_deck(workdir, band, fit, edge_k, header, netlist, settle_cycles, RELEASE_CYCLE, ("obs",),
+                       vmid=level_v, preset=release.preset)
+    run_deck(deck)
     at, err_s, late_s, vctrl_s = cycle_series(deck.with_suffix(".txt"), "v(tap0)", "v(late)", "v(vctrl)", vdd)
-    cpu["blocks"] = pump["cpu_s"] + detector["cpu_s"]
-    cpu["settle"] = _child_cpu() - mark - cpu["blocks"]
+    cpu["settle"] = _child_cpu() - mark
     released = at > (RELEASE_CYCLE + 2) * PERIOD
-    within_s, both_s, fig_s, why_s = judge(err_s[released], late_s[released])
+    within_s, both_s, fig_s, why_s = judge(err_s[released], late_s[released], SETTLE_WINDOW)
     save_series(workdir / "settle_cycles.csv", at, err_s, late_s, vctrl_s)
     start_error = float(err_s[released][0]) if released.any() else float("nan")
     settled_v = float(np.mean(vctrl_s[-32:]))
     t_s, v_s = dllmeas.read_wrdata(deck.with_suffix(".txt"))
     pump_state = {node: float(v_s[f"v(xcp.{node})"][-1]) for node in PUMP_NODES}
-    log(f"settle run: error at release {start_error*1e12:+.2f} ps, settled vctrl {settled_v:.5f} V, "
-        f"within 10 ps {within_s}, both decisions {both_s} {why_s}")
-    for level, up, down, leak in zip(pump_levels, pump["up"], pump["down"], pump["leak"]):
-        log(f"pump block: vctrl {level:.4f} V, up {up*1e9:.2f} nA, down {down*1e9:.2f} nA, "
-            f"leakage {leak*1e12:+.2f} pA")
-    log(f"detector block: offset {detector['offset']*1e12:+.3f} ps, decision {detector['decision']*1e12:.1f} ps "
-        f"after ck0")
+    kd = dllmeas.delay_gain(fit, settled_v)
+    log(f"settle run: error at release {start_error*1e12:+.2f} ps, settled vctrl {settled_v:.5f} V "
+        f"({(ladder_levels['vhi'] - settled_v)*1e3:.2f} mV under vhi, {(settled_v - ladder_levels['vlo'])*1e3:.2f} mV "
+        f"over vlo), Kd there {kd*1e9:.3f} ps/mV, within 10 ps {within_s}, both decisions {both_s} {why_s}")
 
     # step size in cycles from the pump step expected at the lock point
-    cf = netlist_capacitor(netlist, "cp", "Cf", float(env("SIGNOFF_CSCALE")))
     icp = float(np.interp(settled_v, pump_levels, (pump["up"] + pump["down"]) / 2))
     expected = kd * icp * PERIOD / cf
     if not expected > 0:
@@ -940,9 +970,17 @@ def main():
     locked = int(within_s and both_s and within_h and both_h)
     print(f"locked = {locked}")
     print(f"band = {band}")
+    print(f"release_band = {band}")
+    print(f"release_level = {release.preset}")
+    print(f"release_vctrl_v = {level_v:.5f}")
+    print(f"release_error_ps = {at_release['tap_error'] * 1e12:.3f}")
+    print(f"release_node_error_ps = {at_release['node_error'] * 1e12:.3f}")
+    print(f"band_runs = {len(runs)}")
+    print(f"settled_vctrl_v = {settled_v:.5f}")
+    print(f"settled_under_vhi_mv = {(ladder_levels['vhi'] - settled_v) * 1e3:.2f}")
     print(f"kd_ps_per_mv = {kd * 1e9:.4f}")
     print(f"settle_start_error_ps = {start_error * 1e12:.3f}")
-    print(f"settle_cycles = {SETTLE_CYCLES}")
+    print(f"settle_cycles = {settle_cycles}")
     if fig_s is not None:
         print(f"settle_dither_pp_ps = {fig_s['peak_to_peak'] * 1e12:.3f}")
     if fig_h is not None:

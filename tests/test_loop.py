@@ -396,3 +396,46 @@ def test_held_start_bad_input_fails():
         loop.held_start(0.42, v, [1e-12, 0.0, -1e-12], -0.6e-9)
     with pytest.raises(Exception):
         loop.held_start(0.42, v, [1e-12, 0.0], 0.6e-9)
+
+
+def nodes_and_taps(skew0, skew16, delay=660e-12, cycles=10, vdd=0.7, step=1e-12):
+    """ck0, ck16 and their tap buffer outputs, each a clock with 10 ps linear edges."""
+    t = np.arange(0, cycles * PERIOD, step)
+    edge = 10e-12
+
+    def clock(shift):
+        x = (t - 100e-12 - shift) % PERIOD
+        rising = np.clip(x / edge, 0, 1)
+        falling = np.clip(1 - (x - PERIOD / 2) / edge, 0, 1)
+        return vdd * np.where(x < PERIOD / 2, rising, falling)
+    return t, {"v(xcore.ck0)": clock(0), "v(xcore.tap0)": clock(skew0),
+               "v(xcore.ck16)": clock(delay), "v(tap16)": clock(delay + skew16)}
+
+
+@pytest.mark.parametrize("skew0, skew16", [(20e-12, 21.4e-12), (21.4e-12, 20e-12)])
+def test_buffer_skew_known_answer_both_orders(skew0, skew16):
+    t, v = nodes_and_taps(skew0, skew16)
+    assert loop.buffer_skew(t, v, 0.7) == pytest.approx(skew16 - skew0, abs=0.05e-12)
+
+
+def test_buffer_skew_dead_tap_fails():
+    t, v = nodes_and_taps(20e-12, 21e-12)
+    v["v(tap16)"] = np.zeros_like(t)
+    with pytest.raises(loop.BenchError):
+        loop.buffer_skew(t, v, 0.7)
+
+
+@pytest.mark.parametrize("preset, held", [(1, {"0"}), (2, {"1"}), (3, {"1", "0"})])
+def test_release_lines_hold_the_preset_bits(preset, held):
+    lines = loop.release_lines(60, preset)
+    for bit in ("1", "0"):
+        source = next(line for line in lines if line.startswith(f"vpre{bit} "))
+        assert ("pwl(" in source) == (bit in held)
+    enable = next(line for line in lines if line.startswith("vcpe "))
+    assert f"{60 * PERIOD:.4e}" in enable
+
+
+@pytest.mark.parametrize("preset", [0, 4])
+def test_release_lines_bad_preset_fails(preset):
+    with pytest.raises(loop.BenchError):
+        loop.release_lines(60, preset)
