@@ -15,7 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import dllmeas  # noqa: E402
 import loop  # noqa: E402
-from benchcommon import SPICEINIT, BenchError, below_loop, env, log  # noqa: E402
+from benchcommon import (PRESET_LEVELS, SPICEINIT, BenchError, below_loop, env, log, reads_late,  # noqa: E402
+                         release_point)
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 1.8e9
@@ -39,16 +40,18 @@ BLOCKS = ("receiver", "line", "tap_buffers", "detector", "pump", "pump_gate", "w
 TAP_BUFFERS = 17
 SUPPLY = "vdd"
 
-BAND_CODES = (128, 384)
 BAND_CYCLES = 5
-# a third band run only when the secant of the first two misses the crossing by more codes than this
-BAND_RETRY_CODES = 2
+# A five-cycle run reads three decisions. The first still carries the start from zero volts, and
+# the next two lie within 0.2 ps of the settled error.
+BAND_SKIP = 1
 FIT_STEP = 0.015
 # The loop settles with tap 16 a little off the next input edge: +0.36, -0.10 and +0.47 ps at tt, ss
 # and ff in this bench's held runs. The held run starts in the middle, because the pump moves tap 16
 # by only 0.03 ps a cycle.
 LOCK_ERROR = 0.2e-12
 CYCLE_LIMIT = 60
+# the held run keeps this many cycles however many band runs the release point took
+HELD_MIN = 35
 ENABLE_CYCLE = 2
 # the first cycles still carry the start from zero volts, so averaging never starts before this one
 FIRST_AVERAGED = 6
@@ -191,7 +194,8 @@ def core_deck(workdir, name, split, band, cycles, vctrl, preset=0, enable=None, 
                  "xdcp1 ncpe ndcp vdd_drv 0 drvinv nf=2", "xdcp2 ndcp cp_en vdd_drv 0 drvinv nf=2"]
     body.append(f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vn)={vctrl:.6f}")
     body += [f".ic v(xcore.xcp.{node})={value:.6f}" for node, value in (pump_state or {}).items()]
-    probes = ["v(xcore.tap0)"] + [f"v(tap{k})" for k in range(1, 17)] + ["v(xcore.vctrl)", "v(xcore.late)"]
+    probes = ["v(xcore.tap0)"] + [f"v(tap{k})" for k in range(1, 17)] + ["v(xcore.vctrl)", "v(xcore.late)",
+                                                                       "v(xcore.ck0)", "v(xcore.ck16)"]
     if enable is not None:
         probes += [f"i({SUPPLY})"] + [f"i(vsense_{block})" for block in BLOCKS]
     title = f"{name}: whole core at 1.8 GHz, band {band}, vctrl {vctrl:.5f} V, preset {preset}"
@@ -269,29 +273,19 @@ def line_delay(t, v, vdd, period):
 
 
 def open_loop(workdir, name, split, band, vctrl, preset):
-    """Tap-16 delay and mean vctrl of one short run with the pump off."""
+    """Tap-16 delay, mean vctrl, the node delay at the detector's inputs and the detector's
+    decisions, of one short run with the pump off."""
     deck = core_deck(workdir, name, split, band, BAND_CYCLES, vctrl, preset)
     seconds = loop.run_deck(deck)
     t, v = dllmeas.read_wrdata(deck.with_suffix(".txt"))
     vdd = float(env("SIGNOFF_VDD"))
     delay = line_delay(t, v, vdd, PERIOD)
     level = float(np.mean(wave(v, "v(xcore.vctrl)")[t > t[-1] / 2]))
-    log(f"{name}: band {band}, vctrl {level:.5f} V, D {delay * 1e12:.2f} ps, {seconds:.1f} s")
-    return delay, level
-
-
-def crossing_band(delays, period):
-    """Code nearest to where D(b) crosses the period, by the secant of the two measured codes nearest
-    to it. Returns the code, its delay on that secant and the step per code."""
-    if len(delays) < 2:
-        raise PowerError("the crossing needs delays at two codes")
-    near = sorted(delays, key=lambda code: abs(delays[code] - period))[:2]
-    low, high = sorted(near)
-    step = (delays[high] - delays[low]) / (high - low)
-    if not step > 0:
-        raise PowerError(f"the delay does not grow with the band: {delays}")
-    code = int(min(511, max(0, round(low + (period - delays[low]) / step))))
-    return code, delays[low] + (code - low) * step, step
+    node = delay - loop.buffer_skew(t, v, vdd)
+    decisions = cycle_decisions(t, v, vdd, PERIOD)[2] if abs(delay - PERIOD) < PERIOD / 2 else []
+    log(f"{name}: band {band}, vctrl {level:.5f} V, D {delay * 1e12:.2f} ps, at the nodes {node * 1e12:.2f} ps, "
+        f"decisions {''.join(map(str, decisions))}, {seconds:.1f} s")
+    return delay, level, node, decisions
 
 
 def start_level(delay, level, delay_up, level_up, target):
@@ -402,43 +396,43 @@ def main():
     split = write_split_core(workdir)
     cpu = {}
 
-    # band runs: two codes at the middle preset, then the nearest code at two vctrl levels
+    # band runs: where the sequencer's start-up releases vctrl
     mark = _child_cpu()
     levels = loop.ladder(workdir, header, netlist)
     log("ladder: " + ", ".join(f"{name} {value:.4f} V" for name, value in levels.items()))
-    runs = 0
+    found = {}
+    presets = dict(PRESET_LEVELS)
     with ThreadPoolExecutor(2) as pool:
-        jobs = {code: pool.submit(open_loop, workdir, f"band{code}", split, code, levels["vpm"], 2)
-                for code in BAND_CODES}
-        delays = {code: job.result()[0] for code, job in jobs.items()}
-    runs += len(BAND_CODES)
-    guess, _, step = crossing_band(delays, PERIOD)
-    log(f"band runs: {step * 1e12:.3f} ps a code, crossing near band {guess}")
+        def measure(points):
+            jobs = {point: pool.submit(open_loop, workdir, f"band_{point[0]}_{point[1]}", split, point[1],
+                                       levels[point[0]], presets[point[0]])
+                    for point in points}
+            found.update({point: job.result() for point, job in jobs.items()})
+            return {point: (found[point][0] - PERIOD,
+                            reads_late(found[point][0] - PERIOD, found[point][3], PERIOD, BAND_SKIP))
+                    for point in points}
 
-    # Kd at the guessed code; a third band run only when that code missed the crossing
-    with ThreadPoolExecutor(2) as pool:
-        middle = pool.submit(open_loop, workdir, f"kd{guess}_mid", split, guess, levels["vpm"], 2)
-        upper = pool.submit(open_loop, workdir, f"kd{guess}_up", split, guess, levels["vpm"] + FIT_STEP, 0)
-        (delay_mid, level_mid), (delay_up, level_up) = middle.result(), upper.result()
-    runs += 2
-    target = PERIOD + LOCK_ERROR
-    delays[guess] = delay_mid
-    band, delay, _ = crossing_band(delays, target)
-    if abs(band - guess) > BAND_RETRY_CODES:
-        delays[band] = open_loop(workdir, f"band{band}", split, band, levels["vpm"], 2)[0]
-        runs += 1
-        band, delay, _ = crossing_band(delays, target)
-    start_v, kd = start_level(delay, level_mid, delay + delay_up - delay_mid, level_up, target)
+        release = release_point(measure, PERIOD)
+    runs = len(found)
+
+    # Kd at the release band, from the release level and a free run above it
+    band, level_v = release.band, levels[release.level]
+    delay_mid, level_mid, _, _ = found[(release.level, band)]
+    delay_up, level_up, _, _ = open_loop(workdir, f"kd{band}_up", split, band, level_v + FIT_STEP, 0)
+    runs += 1
+    start_v, kd = start_level(delay_mid, level_mid, delay_up, level_up, PERIOD + LOCK_ERROR)
     # vctrl steps up by about half a mV while the core starts from zero volts; the free Kd run shows
     # by how much, so the held run's initial condition is lowered by the same
-    kick = level_up - (levels["vpm"] + FIT_STEP)
+    kick = level_up - (level_v + FIT_STEP)
     cpu["band"] = _child_cpu() - mark
+    log(f"release: preset {release.preset} ({release.level} {level_v:.4f} V), band {band}, tap-16 error "
+        f"{release.errors[(release.level, band)] * 1e12:+.2f} ps, {runs - 1} band runs")
     log(f"start: band {band}, Kd {kd * 1e9:.3f} ps/mV, vctrl {start_v:.5f} V, "
         f"start kick {kick * 1e3:+.2f} mV")
 
     # held run: pump enabled, supply currents averaged over whole cycles in lock
     mark = _child_cpu()
-    held_cycles = CYCLE_LIMIT - runs * BAND_CYCLES
+    held_cycles = max(HELD_MIN, CYCLE_LIMIT - runs * BAND_CYCLES)
     state = pump_state(workdir, start_v)
     deck = core_deck(workdir, "held", split, band, held_cycles, start_v - kick, 0, ENABLE_CYCLE, state)
     loop.run_deck(deck)
@@ -456,6 +450,11 @@ def main():
     log(f"held run: decisions {''.join(map(str, late[enabled]))}, averaged from cycle {first} to {stop}")
 
     print(f"band = {band}")
+    print(f"release_band = {band}")
+    print(f"release_level = {release.preset}")
+    print(f"release_vctrl_v = {level_v:.5f}")
+    print(f"release_error_ps = {release.errors[(release.level, band)] * 1e12:.3f}")
+    print(f"band_runs = {runs - 1}")
     print(f"vctrl_start_v = {start_v:.5f}")
     print(f"kd_ps_per_mv = {kd * 1e9:.4f}")
     print(f"transistor_cycles = {runs * BAND_CYCLES + held_cycles}")

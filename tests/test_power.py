@@ -209,28 +209,6 @@ def test_cycle_decisions_missing_late_fails():
 
 # Band and start level
 
-def test_crossing_band_known_answer_both_orders():
-    delays = {128: 480e-12, 384: 760e-12}
-    code, delay, step = power.crossing_band(delays, PERIOD)
-    assert step == pytest.approx(280e-12 / 256)
-    assert code == round(128 + (PERIOD - 480e-12) / step)
-    assert delay == pytest.approx(480e-12 + (code - 128) * step)
-    assert power.crossing_band(dict(reversed(list(delays.items()))), PERIOD)[0] == code
-
-
-def test_crossing_band_takes_the_nearest_pair():
-    delays = {128: 480e-12, 384: 760e-12, 200: 552e-12}
-    code, _, step = power.crossing_band(delays, PERIOD)
-    # 128 and 200 lie nearest: 1 ps a code, and 3.56 ps short at 200
-    assert step == pytest.approx(1e-12)
-    assert code == 204
-
-
-def test_crossing_band_falling_delay_fails():
-    with pytest.raises(power.PowerError):
-        power.crossing_band({128: 760e-12, 384: 480e-12}, PERIOD)
-
-
 def test_start_level_known_answer():
     # Kd 0.6 ps/mV: 3 ps too slow at 0.45 V needs 5 mV more
     level, kd = power.start_level(PERIOD + 3e-12, 0.45, PERIOD + 3e-12 - 9e-12, 0.465, PERIOD)
