@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dllmeas  # noqa: E402
 import line  # noqa: E402
-from benchcommon import SPICEINIT, BenchError, band_lines, below_loop, env, log  # noqa: E402
+from benchcommon import SPICEINIT, BenchError, band_lines, below_loop, env, log, reads_late, release_point  # noqa: E402
 
 FREQ = 1.5e9
 PERIOD = 1.0 / FREQ
@@ -25,15 +25,18 @@ WORKERS = 3
 
 # The first rising edge finds the off plates pulled below ground (see line.py), and the next
 # still carries 0.1 ps of it in places, so launches 2 and 3 are averaged. Launch 3 reaches
-# tap 16 by about 4.2 periods. The search runs only need launch 2, which allows D up to 2.2 T.
+# tap 16 by about 4.2 periods. The search runs only need launch 2.
 LAUNCHES = (2, 3)
 SEARCH_LAUNCHES = (2,)
 LAUNCH_DELAY = 50e-12
 # a stage or a buffer slower than this has lost its edge
 LONGEST_HOP = PERIOD / 4
 
-# Nominal search for the lock point
-SEARCH_BANDS = (128, 192)
+# Nominal search for the lock point. Band 511 at the fast level delays launch 2 by about 2.6 T
+# at ss, so the search runs are a period longer than the seeded ones.
+SEARCH_CYCLES = 5.5
+# the first decision after two periods still carries the start from zero volts
+SEARCH_SKIP = 1
 VCTRL_PROBE = 0.010
 LOCK_TOLERANCE = 0.2e-12
 VCTRL_STEPS = 3
@@ -47,7 +50,7 @@ GROUPS = {"line": ("dstage", "bias"), "tap": ("tapbuf",)}
 SETS = {"full": {"line": 1, "tap": 1}, "line": {"line": 1, "tap": 0}, "taps": {"line": 0, "tap": 1}}
 
 PROBES = ([f"v(tap{k})" for k in range(TAPS)]
-          + ["v(ck0)"] + [f"v(xline.ck{k})" for k in range(1, 16)] + ["v(ck16)"])
+          + ["v(ck0)"] + [f"v(xline.ck{k})" for k in range(1, 16)] + ["v(ck16)", "v(late)"])
 
 
 # Edge times
@@ -101,6 +104,18 @@ def settled_times(nodes, taps, tolerance=0.5e-12):
     if movement > tolerance:
         raise dllmeas.MeasurementError(f"edge times move by {movement * 1e12:.2f} ps between launches")
     return relative_nodes.mean(axis=0), relative_taps.mean(axis=0), movement
+
+
+def detector_decisions(time, waves, vdd, period=PERIOD):
+    """The detector's output half a period after every rising edge of ck0 past the first two
+    periods, 1 for late."""
+    for name in ("v(ck0)", "v(late)"):
+        if name not in waves:
+            raise dllmeas.MeasurementError(f"the wave has no {name}")
+    rises = dllmeas.crossings(time, waves["v(ck0)"], vdd / 2, "rise")
+    at = rises[rises > 2 * period] + period / 2
+    at = at[at < time[-1]]
+    return (np.interp(at, time, waves["v(late)"]) > vdd / 2).astype(int)
 
 
 # Statistics
@@ -197,7 +212,7 @@ def guard_loads():
     return lines
 
 
-def deck(workdir, name, header, netlist, band, vctrl, switches):
+def deck(workdir, name, header, netlist, band, vctrl, switches, cycles=CYCLES):
     coarse, fine = band_lines(band)
     ties = [f"vhold_c{j} c[{j}] {'vdd' if on else 'vss'} 0" for j, on in enumerate(coarse)]
     ties += [f"vhold_f{i} f[{i}] {'vdd' if on else 'vss'} 0" for i, on in enumerate(fine)]
@@ -206,7 +221,7 @@ def deck(workdir, name, header, netlist, band, vctrl, switches):
     body += [f".param mm_line={switches['line']} mm_tap={switches['tap']}"]
     body += line.clock_lines(LAUNCH_DELAY) + line.bias_lines(vctrl) + ties
     body += line.line_instance() + guard_loads() + line.line_start()
-    line.write_deck(path, body, CYCLES * PERIOD, PROBES)
+    line.write_deck(path, body, cycles * PERIOD, PROBES)
     return path
 
 
@@ -223,39 +238,56 @@ class Runner:
         self.workdir, self.header, self.netlist, self.vdd = workdir, header, netlist, vdd
         self.cpu = {}
 
-    def run(self, jobs, launches=LAUNCHES):
+    def run(self, jobs, launches=LAUNCHES, cycles=CYCLES):
         """jobs: name -> (header, band, vctrl, switches). Returns name -> (nodes, taps, spread)."""
-        decks = {name: deck(self.workdir, name, header, self.netlist, band, vctrl, switches)
+        decks = {name: deck(self.workdir, name, header, self.netlist, band, vctrl, switches, cycles)
                  for name, (header, band, vctrl, switches) in jobs.items()}
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             seconds = dict(zip(decks, pool.map(line.run_deck, decks.values())))
         self.cpu.update(seconds)
         return {name: measure(path, self.vdd, launches) for name, path in decks.items()}
 
+    def decisions(self, name):
+        """The detector's decisions in one run's wave file."""
+        try:
+            t, v = dllmeas.read_wrdata(self.workdir / f"{name}.txt")
+            return detector_decisions(t, v, self.vdd)
+        except dllmeas.MeasurementError as error:
+            raise BenchError(f"{name}.txt: {error}") from None
+
 
 # Lock point with nominal devices
 
-def lock_point(runner, vpm):
-    """Band and vctrl where ck16 lags ck0 by one period, as the loop locks them."""
+def lock_point(runner, levels):
+    """Band and vctrl where the loop settles after the start-up: the band and preset level at which
+    the sequencer releases vctrl, then the vctrl there at which ck16 lags ck0 by one period. The
+    detector's offset (-0.002 ps in the detector bench) is left out."""
     off = {"line": 0, "tap": 0}
 
     def error(result):
         return result[0][16] - result[0][0] - PERIOD
 
-    found = runner.run({f"band{b}": (runner.header, b, vpm, off) for b in SEARCH_BANDS}, SEARCH_LAUNCHES)
-    errors = {b: error(found[f"band{b}"]) for b in SEARCH_BANDS}
-    low, high = SEARCH_BANDS
-    slope = (errors[high] - errors[low]) / (high - low)
-    if slope <= 0:
-        raise BenchError(f"delay does not grow with the band: {errors}")
-    band = int(np.clip(round(low - errors[low] / slope), 0, 511))
-    log("band search at vpm: " + ", ".join(f"band {b} {errors[b] * 1e12:+.2f} ps" for b in SEARCH_BANDS)
-        + f", {slope * 1e12:.2f} ps a code; band {band}")
+    def measure(points):
+        names = {point: f"band_{point[0]}_{point[1]}" for point in points}
+        found = runner.run({name: (runner.header, band, levels[level], off) for (level, band), name in names.items()},
+                           SEARCH_LAUNCHES, SEARCH_CYCLES)
+        readings = {}
+        for point, name in names.items():
+            decisions = runner.decisions(name)
+            readings[point] = (error(found[name]), reads_late(error(found[name]), decisions, PERIOD, SEARCH_SKIP))
+            log(f"{name}: ck16 - ck0 - T {readings[point][0] * 1e12:+.2f} ps, decisions "
+                f"{''.join(map(str, decisions))}")
+        return readings
 
-    # vctrl by secant at that band
-    levels = {f"vctrl{k}": vpm + k * VCTRL_PROBE for k in range(2)}
-    found = runner.run({name: (runner.header, band, v, off) for name, v in levels.items()}, SEARCH_LAUNCHES)
-    probes = {v: error(found[name]) for name, v in levels.items()}
+    release = release_point(measure, PERIOD)
+    band, level_v = release.band, levels[release.level]
+    log(f"released at preset {release.preset} ({release.level} {level_v:.4f} V), band {band}, "
+        f"{len(release.errors)} band runs")
+
+    # vctrl by secant at that band, from the release level up as the pump moves it
+    upper = level_v + VCTRL_PROBE
+    found = runner.run({"vctrl1": (runner.header, band, upper, off)}, SEARCH_LAUNCHES, SEARCH_CYCLES)
+    probes = {level_v: release.errors[(release.level, band)], upper: error(found["vctrl1"])}
     nominal = None
     for step in range(VCTRL_STEPS):
         (v1, e1), (v2, e2) = sorted(probes.items(), key=lambda item: abs(item[1]))[:2]
@@ -266,7 +298,7 @@ def lock_point(runner, vpm):
         probes[vctrl] = error(nominal)
         log(f"vctrl {vctrl:.5f} V: ck16 - ck0 - T {probes[vctrl] * 1e12:+.3f} ps")
         if abs(probes[vctrl]) < LOCK_TOLERANCE:
-            return band, vctrl, nominal
+            return band, vctrl, nominal, release
     raise BenchError(f"no vctrl within {LOCK_TOLERANCE * 1e12} ps of lock at band {band} in {VCTRL_STEPS} steps")
 
 
@@ -324,13 +356,14 @@ def main():
     runner.cpu["ladder"] = ladder_cpu
 
     # lock point with nominal devices
-    band, vctrl, nominal = lock_point(runner, levels["vpm"])
+    band, vctrl, nominal, release = lock_point(runner, levels)
     _, nominal_taps, _ = nominal
     search_cpu = sum(runner.cpu.values())
 
     # every seed with offsets on the line, bias and buffers
     ps = 1e12
-    figures = {"band": band, "vctrl_v": vctrl}
+    figures = {"band": band, "vctrl_v": vctrl, "release_band": band, "release_level": release.preset,
+               "release_vctrl_v": levels[release.level], "band_runs": len(release.errors)}
     figures["spacing_nominal_rms_ps"] = rms(spacing_errors(nominal_taps)) * ps
     nodes, taps, settle = seeded(runner, header_text, band, vctrl, SETS["full"], "full")
     figures.update(report("spacing", nodes, taps, nominal_taps))

@@ -253,3 +253,74 @@ def test_seed_line_replaced():
     assert ".option seed=1 " not in text
     assert text.count(".option seed=") == 1 and ".option seed=17" in text
     assert ".temp 125" in text
+
+
+# Lock point after the start-up
+
+LEVELS = {"vhi": 0.545, "vpf": 0.536, "vpm": 0.422, "vps": 0.309, "vlo": 0.299}
+
+
+class FakeRunner:
+    """Nominal line whose delay is (250 ps + 2 ps a code) times a factor that falls by 1 % a mV,
+    and whose detector reads late `offset` past one period."""
+    header = "header.spice"
+
+    def __init__(self, fast=1.0, offset=0.0):
+        self.fast, self.offset, self.jobs, self.late = fast, offset, [], {}
+
+    def delay(self, band, vctrl):
+        return (250 * PS + 2 * PS * band) * self.fast * (1 + 10.0 * (LEVELS["vpf"] - vctrl))
+
+    def run(self, jobs, launches=mismatch.LAUNCHES, cycles=mismatch.CYCLES):
+        self.jobs += list(jobs.items())
+        found = {}
+        for name, (_, band, vctrl, switches) in jobs.items():
+            assert switches == {"line": 0, "tap": 0}
+            nodes = np.linspace(0, self.delay(band, vctrl), 17)
+            found[name] = (nodes, nodes + BUFFER, 0.0)
+            self.late[name] = int(self.delay(band, vctrl) > PERIOD + self.offset)
+        return found
+
+    def decisions(self, name):
+        return np.array([1, self.late[name], self.late[name]])
+
+
+@pytest.mark.parametrize("fast, level", [(1.0, "vpf"), (0.3, "vpm"), (0.2, "vps")])
+def test_lock_point_starts_at_the_release_band(fast, level):
+    runner = FakeRunner(fast)
+    band, vctrl, nominal, release = mismatch.lock_point(runner, LEVELS)
+    assert release.level == level
+    first_late = min(b for b in range(512) if runner.delay(b, LEVELS[level]) > PERIOD)
+    assert band == release.band == first_late
+    assert runner.delay(band, vctrl) == pytest.approx(PERIOD, abs=mismatch.LOCK_TOLERANCE)
+    # the pump only raises vctrl from a late release
+    assert vctrl >= LEVELS[level]
+    assert nominal[0][16] - nominal[0][0] == pytest.approx(PERIOD, abs=mismatch.LOCK_TOLERANCE)
+
+
+@pytest.mark.parametrize("offset", [-1.5 * PS, 1.5 * PS])
+def test_lock_point_follows_the_detector(offset):
+    runner = FakeRunner(1.0, offset)
+    band, _, _, release = mismatch.lock_point(runner, LEVELS)
+    first_late = min(b for b in range(512) if runner.delay(b, LEVELS["vpf"]) > PERIOD + offset)
+    assert band == first_late
+
+
+def test_detector_decisions_read_half_a_period_after_ck0():
+    t = np.arange(0, 6 * PERIOD, 1 * PS)
+    ck0 = VDD * (((t - 10 * PS) % PERIOD) < PERIOD / 2)
+    late = VDD * (((t // PERIOD) % 2) == 1)
+    decisions = mismatch.detector_decisions(t, {"v(ck0)": ck0, "v(late)": late}, VDD)
+    # ck0 rises 10 ps after 2T to 5T, and late is high from 3T to 4T and from 5T on
+    assert list(decisions) == [0, 1, 0, 1]
+
+
+def test_detector_decisions_without_late_fail():
+    t = np.arange(0, 6 * PERIOD, 1 * PS)
+    with pytest.raises(MeasurementError):
+        mismatch.detector_decisions(t, {"v(ck0)": VDD * ((t % PERIOD) < PERIOD / 2)}, VDD)
+
+
+def test_lock_point_without_a_crossing_fails():
+    with pytest.raises(BenchError):
+        mismatch.lock_point(FakeRunner(0.1), LEVELS)
