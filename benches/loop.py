@@ -904,8 +904,7 @@ def main():
     pump_state = {node: float(v_s[f"v(xcp.{node})"][-1]) for node in PUMP_NODES}
     kd = dllmeas.delay_gain(fit, settled_v)
     log(f"settle run: error at release {start_error*1e12:+.2f} ps, settled vctrl {settled_v:.5f} V "
-        f"({(ladder_levels['vhi'] - settled_v)*1e3:.2f} mV under vhi, {(settled_v - ladder_levels['vlo'])*1e3:.2f} mV "
-        f"over vlo), Kd there {kd*1e9:.3f} ps/mV, within 10 ps {within_s}, both decisions {both_s} {why_s}")
+        f"({(ladder_levels['vhi'] - settled_v)*1e3:.2f} mV under vhi), Kd there {kd*1e9:.3f} ps/mV, within 10 ps {within_s}, both decisions {both_s} {why_s}")
 
     # step size in cycles from the pump step expected at the lock point
     icp = float(np.interp(settled_v, pump_levels, (pump["up"] + pump["down"]) / 2))
@@ -977,7 +976,8 @@ def main():
     print(f"release_node_error_ps = {at_release['node_error'] * 1e12:.3f}")
     print(f"band_runs = {len(runs)}")
     print(f"settled_vctrl_v = {settled_v:.5f}")
-    print(f"settled_under_vhi_mv = {(ladder_levels['vhi'] - settled_v) * 1e3:.2f}")
+    print(f"held_vctrl_v = {np.mean(vctrl_h):.5f}")
+    print(f"held_under_vhi_mv = {(ladder_levels['vhi'] - np.mean(vctrl_h)) * 1e3:.2f}")
     print(f"kd_ps_per_mv = {kd * 1e9:.4f}")
     print(f"settle_start_error_ps = {start_error * 1e12:.3f}")
     print(f"settle_cycles = {settle_cycles}")

@@ -281,7 +281,7 @@ def open_loop(workdir, name, split, band, vctrl, preset):
     vdd = float(env("SIGNOFF_VDD"))
     delay = line_delay(t, v, vdd, PERIOD)
     level = float(np.mean(wave(v, "v(xcore.vctrl)")[t > t[-1] / 2]))
-    node = delay - loop.buffer_skew(t, v, vdd)
+    node = delay - loop.buffer_skew(t, v, vdd, skip=0)
     decisions = cycle_decisions(t, v, vdd, PERIOD)[2] if abs(delay - PERIOD) < PERIOD / 2 else []
     log(f"{name}: band {band}, vctrl {level:.5f} V, D {delay * 1e12:.2f} ps, at the nodes {node * 1e12:.2f} ps, "
         f"decisions {''.join(map(str, decisions))}, {seconds:.1f} s")
