@@ -384,18 +384,41 @@ DC operating point.
 | Run | What is transistors | What it gives |
 |---|---|---|
 | ladder | bias cell | the window and preset levels at the corner |
-| band | whole core, pump off, vctrl at the middle preset | the band at which T lies, from two codes |
-| fit | whole core, pump off, vctrl at three levels | D(vctrl) of ck16 against ck0, Kd and the edge time |
-| settle | detector, pump and bias, with tap buffers on tap0 and tap16; receiver and line are a stand-in that follows the fit | release from the middle preset with the band four codes off the crossing, until the loop has settled |
-| pump | bias cell and pump, vctrl swept in DC over five levels around the middle preset, by the model bench's method (benches/blocks.py) | Icp up and down and the leakage, for the model |
+| band | whole core, pump off, vctrl held at a preset level | the preset level and band at which the start-up releases vctrl (below) |
 | detector | detector between two line-like nodes with tap buffers | its offset and the delay from ck0 to the late output, for the model |
+| fit | whole core, pump off, at the release band, vctrl from 7.5 mV under the release level to 15 mV over it | D(vctrl) of ck16 against ck0, Kd and the edge time |
+| pump | bias cell and pump, vctrl swept in DC over five levels from 7.5 mV under the release level to 22.5 mV over it, by the model bench's method (benches/blocks.py) | Icp up and down and the leakage, for the model |
+| settle | detector, pump and bias, with tap buffers on tap0 and tap16; receiver and line are a stand-in that follows the fit | held at the release level until cycle 60, then released at the release band with the pump on, until the loop has settled |
 | held and step | whole core, every tap loaded by 2 fF | the loop started at the settled vctrl and held for 40 cycles (the held figures), then the input period 1 ps longer from cycle 40 (the recovery) |
 | model step | the real-number model, with parameters from the runs above | the same step in the model |
 
-The pump and detector runs go beside the settle run, so they add CPU time but little wall time.
-The held figures come from the cycles before the period step of the one transistor run; until
+The detector run goes beside the first band runs and the pump run beside the fit runs, so they add
+CPU time but little wall time. The held figures come from the cycles before the period step of the one transistor run; until
 commit 8dd5d84 a separate 40-cycle held run repeated them beside the step run, at about 450 CPU
 seconds a corner.
+
+### Where the start-up releases vctrl
+
+The sequencer releases vctrl at the preset level of the pass that found the crossing, in the first
+code that its detector reads late, so every transistor run of the loop starts there. The bench
+follows the same passes with open-loop runs of the whole core (`release_point` in
+benches/benchcommon.py). A pass holds the crossing when band 511 reads late at its level, so band
+511 is run at the fast level first, and at the middle and slow levels only while the level before
+reads early. Band 256 at the fast level gives a second code for the secant of the tap-16 error, and
+further codes follow the secant until a code that reads late has its neighbour below run and
+reading early. That code is the release band. A pass that starts at another level scales the fast
+level's D(b) to its own band 511, since a stage's delay is its load over its current.
+
+A run reads late as the sequencer would read it, from the core's own detector after the first two
+cycles, late if any decision is. Where D lies more than T/2 from T the detector is outside its
+window, and the sign of the tap-16 error decides, because a pass meets its crossing long before
+such a code. The detector's own reading matters, because in the core it reads early up to about a
+picosecond past the point where ck16 crosses the next ck0 (doc/failures/loop-release-detector-reading.md).
+
+The settle run is held at the release level until cycle 60 and then released with the pump on. From
+the first late code the lock point lies within one code step, so the run is sized like the step
+run: 1.4 times that step over the pump step expected at the release level, plus 24 cycles to reach
+the limit cycle and the 64 cycles that lock is judged on, 600 cycles at most.
 
 The held runs start at the settled vctrl moved by the tap-16 error that the fit run's whole core
 shows there, over Kd. The settle run's line is behavioural up to the tap buffers, so it settles where

@@ -8,11 +8,15 @@ are tied and vctrl is held by a source.
 
 ## Lock point
 
-We first find the point where nominal devices lock, so that every seed runs at the band and vctrl of
-the real loop. Two runs at the middle preset level (bands 128 and 192) give the band where ck16 lags
-ck0 by one period, by secant. Two runs at that band, at vpm and vpm + 10 mV, then give vctrl by
-secant, and a third run at that vctrl must land within 0.2 ps of one period (up to three tries). The
-last run is the nominal reference for the seeded ones.
+We first find the point where the loop settles after the start-up, so that every seed runs at the
+band and vctrl of the real loop. Runs with nominal devices follow the sequencer's passes as the loop
+bench does (README, Where the start-up releases vctrl) and give the release band and preset level.
+A run reads late from the decisions of the deck's own detector on ck0 and ck16, and the secant runs
+on ck16 - ck0 - T. These runs are 5.5 periods long, because at band 511 of the fast level launch 2
+reaches tap 16 about 2.6 T later at ss. From the release level and 10 mV above it at the release
+band, vctrl then follows by secant, as the pump would move it, and a further run at that vctrl must
+land within 0.2 ps of one period (up to three tries). The last run is the nominal reference for the
+seeded ones.
 
 ## Seeds
 

@@ -26,19 +26,20 @@ power that the 50 ohm clock sources deliver into ckin_p and ckin_n.
 
 Every run starts from zero volts except vctrl (and the pump's replica and dummy nodes in the held
 run), because the TSPC stages have no DC operating point. All runs are at 1.8 GHz and together use
-at most 60 transistor cycles.
+60 transistor cycles, or more when the band runs take more than five runs.
 
 | Run | Cycles | What it gives |
 |---|---|---|
-| ladder | operating point | vpm, the middle preset level |
-| band128, band384 | 5 each, side by side | D(b) at the middle preset, and a first crossing code by their secant |
-| kd runs | 5 each, side by side | D at that code at vpm and at vpm + 15 mV, so the local Kd |
-| band run | 5, only when the crossing moved by more than 2 codes | D at the new code, for the band nearest the crossing |
+| ladder | operating point | the preset levels |
+| band runs | 5 each, two side by side | the preset level and band at which the start-up releases vctrl, as the loop bench finds them (README, Where the start-up releases vctrl) |
+| kd run | 5 | D at the release band at the release level + 15 mV, so the local Kd with the band run there |
 | pump state | operating point | bias and pump alone at the start level |
-| held | the rest of the 60 | the whole core with the pump enabled from cycle 2 |
+| held | the rest of the 60, at least 35 | the whole core with the pump enabled from cycle 2 |
 
-The delay D is summed from the tap-to-tap steps, so it pairs without doubt at any band. The held run
-starts at the band nearest the crossing and at the vctrl where the local Kd puts tap 16 0.2 ps late
+The delay D is summed from the tap-to-tap steps, so it pairs without doubt at any band. A five-cycle
+band run reads three decisions of the core's detector, and the first of them still carries the start
+from zero volts, so the search reads the other two. The held run starts at the release band, where
+the pump would take vctrl from the release level, and at the vctrl where the local Kd puts tap 16 0.2 ps late
 (`LOCK_ERROR` in the bench). The loop settles between -0.1 and +0.5 ps over the corners, and the
 pump moves tap 16 by only about 0.03 ps a cycle, so the start has to lie close to the lock point.
 Note that vctrl steps up by about half a millivolt while the core starts from zero, so the initial
@@ -59,6 +60,7 @@ averaged. The bench exits non-zero when a run fails or the loop is not locked.
 | `power_mw` | core supply power, the row power (at most 1.2 mW at tt) |
 | `power_BLOCK_mw` | each share of the table above |
 | `band`, `vctrl_start_v`, `kd_ps_per_mv` | the held run's band, its start level and the local Kd |
+| `release_band`, `release_level`, `release_vctrl_v`, `release_error_ps`, `band_runs` | the release point: band, preset code (1 fast, 2 middle, 3 slow), the level's voltage, the tap-16 error there with the pump off, and the band runs it took |
 | `cycles_averaged`, `both_decisions`, `locked` | the averaged window and the lock check |
 | `phase_error_mean_ps` | mean tap-16 error over the averaged cycles |
 | `transistor_cycles` | cycles of every run together |
