@@ -412,8 +412,9 @@ level's D(b) to its own band 511, since a stage's delay is its load over its cur
 A run reads late as the sequencer would read it, from the core's own detector after the first two
 cycles, late if any decision is. Where D lies more than T/2 from T the detector is outside its
 window, and the sign of the tap-16 error decides, because a pass meets its crossing long before
-such a code. The detector's own reading matters, because in the core it reads early up to about a
-picosecond past the point where ck16 crosses the next ck0 (doc/failures/loop-release-detector-reading.md).
+such a code. The detector's own reading matters, because in the core it still reads early while ck16
+trails the next ck0 by a fraction of a picosecond, about 1.3 ps at ss
+(doc/failures/loop-release-detector-reading.md).
 
 The settle run is held at the release level until cycle 60 and then released with the pump on. From
 the first late code the lock point lies within one code step, so the run is sized like the step
