@@ -738,8 +738,12 @@ Open items
 - After a frequency step across the range while locked (1.2 to 1.8 GHz, for example), ``locked``
   stays high for loss_count divided cycles with the line outside the detector's window, and band
   tracking moves the band meanwhile.
-- The transistor loop, power and mismatch runs settle at the middle preset, while a start-up ends a
-  few mV from a window edge.
+- The transistor loop, power and mismatch benches now start where the start-up releases vctrl, but
+  the figures of this datasheet come from runs that settled at the middle preset. At ss the loop
+  released at the fast level then holds vctrl at 0.5435 V, 1.75 mV under vhi (loop bench at ss,
+  transistors, outside CI) and 0.75 mV under the high comparator's threshold of 0.5443 V (model
+  bench, CI run). A comparator offset larger than that would make the logic step the band down
+  after release. The loop at tt and ff has not been run at the release point yet.
 - The receiver has been run only at a 0.30 V common mode into a load much lighter than S0.
 - The window comparators' offset (about 10.6 mV sigma from their 4-fin pairs) has not been run
   against the 10 mV between each preset level and its window edge.

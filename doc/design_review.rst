@@ -315,8 +315,17 @@ read of the netlists, benches and run folders found eight more cases.
        a window edge, while the transistor loop, power and mismatch runs settle at the middle
        preset.
      - voids the transistor rows' operating point
-     - Not built yet.
-     - Pending (finding-16-lock-point).
+     - The loop, power and mismatch benches follow the sequencer's passes with their own open-loop
+       runs at the corner and start where it releases vctrl: the preset level of the first pass
+       whose band 511 reads late, and the first code that the core's detector reads late there
+       (README, Where the start-up releases vctrl). The loop's settle run releases there with the
+       pump on.
+     - Loop bench at ss (branch run on 7926eba, transistors): released at the fast level (0.5358 V),
+       band 170, and held with vctrl at 0.5435 V, 1.75 mV under vhi, phase error -0.10 ps, dither
+       0.17 ps, model_match 3.1 %. Power bench at tt (b269381): band 250 of the fast level,
+       0.995 mW. Mismatch bench at ss (881a8b5): band 169 of the fast level, spacing 1.95 ps rms
+       against 2 ps. The loop at tt and ff waits for the CI run (pending,
+       finding-16-lock-point).
    * - 17
      - The receiver was run only at a 0.30 V common mode into a 2-fin load, nine times lighter than
        S0.

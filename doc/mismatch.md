@@ -103,6 +103,28 @@ give about 0.9 ps each against 0.45 ps, while the line alone is well inside its 
 starved devices have 16 to 32 fins. The failure note "Mismatch: tap buffers and band share over their
 budgets" has the numbers and the changes that would restore the budget.
 
+### At the release point
+
+The bench now seeds at the point where the start-up leaves the loop. A run of
+`signoff sim signoff/dll.toml mismatch --corner ss` on the branch at commit 881a8b5 (transistors,
+outside CI) released at band 169 of the fast level (0.5358 V) and settled at 0.5428 V, near the top
+of the window. The row is still met, with only 0.05 ps to spare.
+
+| Figure | Release point (band 169, 0.5428 V) | Middle preset (band 150, 0.4179 V, CI run) |
+|---|---|---|
+| Spacing error at the taps, the row | 1.95 ps | 1.83 ps |
+| Nominal devices: band and load | 1.32 ps | 1.29 ps |
+| At the line nodes: stage and band | 1.35 ps | 1.35 ps |
+| Buffers' part, tap minus node | 1.43 ps | 1.29 ps |
+| Less the nominal errors | 1.48 ps | 1.33 ps |
+| Worst single spacing error | 5.75 ps | 5.80 ps |
+| TB16 less TB0 over seeds | 1.41 ps rms | 1.30 ps rms |
+| CPU: search, 30 seeds, whole bench | 398, 1,349, 1,748 s | 196, 1,279, 1,476 s |
+
+The tap buffers' share grows at the release point and the line's own share stays as it was. The
+cause has not been looked into. The search takes eight runs of 5.5 periods (six band runs, the
+vctrl probe and one vctrl step) against five of 4.5 periods before.
+
 The loop locks ck16 to ck0, so it removes the line's own spread of t_16 but keeps the skew of TB16
 against TB0. That skew is 1.30 ps rms under mismatch, against 0.5 ps for both buffers in the plan's
 phase error budget, which is set for nominal devices. The datasheet's phase error under mismatch

@@ -100,3 +100,26 @@ rx_tb.sp at tt.
 
 At ff the core draws 1.31 mW, above the 1.2 mW that the specification sets at tt alone, so the
 figure only goes into the datasheet. The line takes three quarters there as well.
+
+### At the release point
+
+The table above comes from runs that started from the middle preset. A run of
+`signoff sim signoff/dll.toml power --corner tt` on the branch at commit b269381 (transistors,
+outside CI) started where the start-up releases vctrl at 1.8 GHz: band 250 of the fast level
+(0.5640 V), from which the pump brings vctrl up to 0.5670 V. The model bench's start-up at tt and
+1.8 GHz ended in the same band in the CI run on 4eeaef2.
+
+| Figure | Release point (band 250, 0.5670 V) | Middle preset (band 229, 0.4437 V, CI run on 4eeaef2) |
+|---|---|---|
+| Core power (the row) | 995.0 µW | 952.3 µW |
+| Line | 744.2 µW | 705.9 µW |
+| Pump and bias | 73.5 µW | 69.2 µW |
+| Receiver, tap buffers, detector, pump gate, window, divider | 85.6, 60.8, 10.1, 13.4, 5.6, 1.8 µW | 85.6, 60.8, 10.1, 13.4, 5.5, 1.8 µW |
+| Kd at the held band | 0.170 ps/mV | 0.467 ps/mV |
+| Runs before the held run (5 cycles each), held run cycles | 5, 35 | 5, 35 |
+| Whole input cycles averaged | 16 (13 to 29) | 16 (12 to 28) |
+| Mean tap-16 error over them | +0.39 ps | +0.36 ps |
+| CPU of the bench (band runs, held run) | 913 s (360, 552), 14.4 min wall | 980 s (378, 601) |
+
+The row is met with 205 µW to spare. The line draws 38 µW more at the top of the window. ss and ff
+have not been run at the release point.
