@@ -12,7 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dllmeas  # noqa: E402
 import line  # noqa: E402
-from benchcommon import SPICEINIT, BenchError, band_lines, below_loop, env, log, reads_late, release_point  # noqa: E402
+from benchcommon import (TOP_BAND, SPICEINIT, BenchError, band_lines, below_loop, env, log, reads_late,  # noqa: E402
+                         release_point)
 
 FREQ = 1.5e9
 PERIOD = 1.0 / FREQ
@@ -33,8 +34,8 @@ LAUNCH_DELAY = 50e-12
 LONGEST_HOP = PERIOD / 4
 
 # Nominal search for the lock point. Band 511 at the fast level delays launch 2 by about 2.6 T
-# at ss, so the search runs are a period longer than the seeded ones.
-SEARCH_CYCLES = 5.5
+# at ss, so its runs are a period longer than the others.
+TOP_CYCLES = 5.5
 # the first decision after two periods still carries the start from zero volts
 SEARCH_SKIP = 1
 VCTRL_PROBE = 0.010
@@ -238,9 +239,12 @@ class Runner:
         self.workdir, self.header, self.netlist, self.vdd = workdir, header, netlist, vdd
         self.cpu = {}
 
-    def run(self, jobs, launches=LAUNCHES, cycles=CYCLES):
-        """jobs: name -> (header, band, vctrl, switches). Returns name -> (nodes, taps, spread)."""
-        decks = {name: deck(self.workdir, name, header, self.netlist, band, vctrl, switches, cycles)
+    def run(self, jobs, launches=LAUNCHES, cycles=None):
+        """jobs: name -> (header, band, vctrl, switches), and cycles: name -> run length in periods
+        where it is not CYCLES. Returns name -> (nodes, taps, spread)."""
+        cycles = cycles or {}
+        decks = {name: deck(self.workdir, name, header, self.netlist, band, vctrl, switches,
+                            cycles.get(name, CYCLES))
                  for name, (header, band, vctrl, switches) in jobs.items()}
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             seconds = dict(zip(decks, pool.map(line.run_deck, decks.values())))
@@ -270,7 +274,8 @@ def lock_point(runner, levels):
     def measure(points):
         names = {point: f"band_{point[0]}_{point[1]}" for point in points}
         found = runner.run({name: (runner.header, band, levels[level], off) for (level, band), name in names.items()},
-                           SEARCH_LAUNCHES, SEARCH_CYCLES)
+                           SEARCH_LAUNCHES,
+                           {name: TOP_CYCLES for (_, band), name in names.items() if band == TOP_BAND})
         readings = {}
         for point, name in names.items():
             decisions = runner.decisions(name)
@@ -286,7 +291,7 @@ def lock_point(runner, levels):
 
     # vctrl by secant at that band, from the release level up as the pump moves it
     upper = level_v + VCTRL_PROBE
-    found = runner.run({"vctrl1": (runner.header, band, upper, off)}, SEARCH_LAUNCHES, SEARCH_CYCLES)
+    found = runner.run({"vctrl1": (runner.header, band, upper, off)}, SEARCH_LAUNCHES)
     probes = {level_v: release.errors[(release.level, band)], upper: error(found["vctrl1"])}
     nominal = None
     for step in range(VCTRL_STEPS):

@@ -266,13 +266,14 @@ class FakeRunner:
     header = "header.spice"
 
     def __init__(self, fast=1.0, offset=0.0):
-        self.fast, self.offset, self.jobs, self.late = fast, offset, [], {}
+        self.fast, self.offset, self.jobs, self.late, self.cycles = fast, offset, [], {}, {}
 
     def delay(self, band, vctrl):
         return (250 * PS + 2 * PS * band) * self.fast * (1 + 10.0 * (LEVELS["vpf"] - vctrl))
 
-    def run(self, jobs, launches=mismatch.LAUNCHES, cycles=mismatch.CYCLES):
+    def run(self, jobs, launches=mismatch.LAUNCHES, cycles=None):
         self.jobs += list(jobs.items())
+        self.cycles.update({name: (cycles or {}).get(name, mismatch.CYCLES) for name in jobs})
         found = {}
         for name, (_, band, vctrl, switches) in jobs.items():
             assert switches == {"line": 0, "tap": 0}
@@ -296,6 +297,10 @@ def test_lock_point_starts_at_the_release_band(fast, level):
     # the pump only raises vctrl from a late release
     assert vctrl >= LEVELS[level]
     assert nominal[0][16] - nominal[0][0] == pytest.approx(PERIOD, abs=mismatch.LOCK_TOLERANCE)
+    # only band 511 needs the longer run
+    assert {name for name, value in runner.cycles.items() if value == mismatch.TOP_CYCLES} == {
+        name for name, job in runner.jobs if job[1] == 511}
+    assert set(runner.cycles.values()) == {mismatch.CYCLES, mismatch.TOP_CYCLES}
 
 
 @pytest.mark.parametrize("offset", [-1.5 * PS, 1.5 * PS])

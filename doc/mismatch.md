@@ -12,8 +12,8 @@ We first find the point where the loop settles after the start-up, so that every
 band and vctrl of the real loop. Runs with nominal devices follow the sequencer's passes as the loop
 bench does (README, Where the start-up releases vctrl) and give the release band and preset level.
 A run reads late from the decisions of the deck's own detector on ck0 and ck16, and the secant runs
-on ck16 - ck0 - T. These runs are 5.5 periods long, because at band 511 of the fast level launch 2
-reaches tap 16 about 2.6 T later at ss. From the release level and 10 mV above it at the release
+on ck16 - ck0 - T. The runs at band 511 are 5.5 periods long, because there launch 2 reaches tap 16
+about 2.6 T later at ss. From the release level and 10 mV above it at the release
 band, vctrl then follows by secant, as the pump would move it, and a further run at that vctrl must
 land within 0.2 ps of one period (up to three tries). The last run is the nominal reference for the
 seeded ones.
@@ -122,8 +122,10 @@ of the window. The row is still met, with only 0.05 ps to spare.
 | CPU: search, 30 seeds, whole bench | 398, 1,349, 1,748 s | 196, 1,279, 1,476 s |
 
 The tap buffers' share grows at the release point and the line's own share stays as it was. The
-cause has not been looked into. The search takes eight runs of 5.5 periods (six band runs, the
-vctrl probe and one vctrl step) against five of 4.5 periods before.
+cause has not been looked into. The search in that run took eight runs of 5.5 periods (six band
+runs, the vctrl probe and one vctrl step) against five of 4.5 periods before. Since then only the
+run at band 511 is 5.5 periods long, which should take about a sixth off the search's CPU (an
+estimate; the bench has not been run since).
 
 The loop locks ck16 to ck0, so it removes the line's own spread of t_16 but keeps the skew of TB16
 against TB0. That skew is 1.30 ps rms under mismatch, against 0.5 ps for both buffers in the plan's
