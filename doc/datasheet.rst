@@ -743,7 +743,9 @@ Open items
   released at the fast level then holds vctrl at 0.5435 V, 1.75 mV under vhi (loop bench at ss,
   transistors, outside CI) and 0.75 mV under the high comparator's threshold of 0.5443 V (model
   bench, CI run). A comparator offset larger than that would make the logic step the band down
-  after release. The loop at tt and ff has not been run at the release point yet.
+  after release. At ff and 1.8 GHz the lock point of the release band lies 0.4 mV over that
+  threshold (power bench at ff, transistors, outside CI), so the band steps down once after
+  release there. The loop at ff has not been run at the release point yet.
 - The receiver has been run only at a 0.30 V common mode into a load much lighter than S0.
 - The window comparators' offset (about 10.6 mV sigma from their 4-fin pairs) has not been run
   against the 10 mV between each preset level and its window edge.

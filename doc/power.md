@@ -121,5 +121,11 @@ outside CI) started where the start-up releases vctrl at 1.8 GHz: band 250 of th
 | Mean tap-16 error over them | +0.39 ps | +0.36 ps |
 | CPU of the bench (band runs, held run) | 913 s (360, 552), 14.4 min wall | 980 s (378, 601) |
 
-The row is met with 205 µW to spare. The line draws 38 µW more at the top of the window. ss and ff
-have not been run at the release point.
+The row is met with 205 µW to spare. The line draws 38 µW more at the top of the window.
+
+A run at ff on the branch at commit bc486ad released at band 444 of the fast level (0.5922 V) after
+six band runs and held the loop from 0.6021 V: 1.378 mW (line 1,032 µW, receiver 128 µW, pump and
+bias 115 µW, tap buffers 68 µW), mean tap-16 error +0.52 ps over 16 cycles, 70 transistor cycles,
+1,012 CPU seconds and 14.7 minutes. That point lies 0.4 mV over the high comparator's threshold, so
+the IP would step the band down to 443 before lock (doc/failures/release-ff-over-cmp-hi.md). ss has
+not been run at the release point.
