@@ -276,7 +276,8 @@ carry (`make carry` at commit 034db29, with a 10 ps coarse/fine skew) is 2.10 an
 ### Power
 
 The power bench (benches/power.py) runs the whole transistor core at 1.8 GHz with every tap loaded
-by 2 fF, started from the band and vctrl that its own short band runs find, and averages each
+by 2 fF, started at the band where the start-up releases vctrl and at the vctrl that the pump
+reaches from there, both from its own short band runs, and averages each
 block's supply current over whole divided cycles once both decisions have been seen. The band-line
 drivers and the clock sources are the bench's and are left out. The row is at tt (CI run). The ss
 and ff columns come from `signoff sim signoff/dll.toml power --corner X` on the power branch at
@@ -300,7 +301,7 @@ flow, which is not built yet, so the goal total_power_mw is still open.
 ### Tap spacing under mismatch
 
 The mismatch bench (benches/mismatch.py) runs line, bias and tap buffers open loop at 1.5 GHz at
-ss, at the band and vctrl that nominal devices lock to, over 30 seeds with every device's threshold
+ss, at the release band and the vctrl at which nominal devices lock there, over 30 seeds with every device's threshold
 offset by agauss(0, 15 mV/sqrt(nfin)) through delvtrand. Rising edges only. Spacing error is
 (t_k − t_k−1) − t_16/16 at the tap buffer outputs, pooled over 16 spacings and 30 seeds (CI run
 unless named).
