@@ -123,9 +123,9 @@ of the window. The row is still met, with only 0.05 ps to spare.
 
 The tap buffers' share grows at the release point and the line's own share stays as it was. The
 cause has not been looked into. The search in that run took eight runs of 5.5 periods (six band
-runs, the vctrl probe and one vctrl step) against five of 4.5 periods before. Since then only the
-run at band 511 is 5.5 periods long, which should take about a sixth off the search's CPU (an
-estimate; the bench has not been run since).
+runs, the vctrl probe and one vctrl step) against five of 4.5 periods before. Since commit bc486ad only
+the run at band 511 is 5.5 periods long. A run there gave the same release point and the same
+figures to the last digit, with 295 CPU seconds in the search and 1,479 in the whole bench.
 
 The loop locks ck16 to ck0, so it removes the line's own spread of t_16 but keeps the skew of TB16
 against TB0. That skew is 1.30 ps rms under mismatch, against 0.5 ps for both buffers in the plan's
