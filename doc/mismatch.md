@@ -8,11 +8,15 @@ are tied and vctrl is held by a source.
 
 ## Lock point
 
-We first find the point where nominal devices lock, so that every seed runs at the band and vctrl of
-the real loop. Two runs at the middle preset level (bands 128 and 192) give the band where ck16 lags
-ck0 by one period, by secant. Two runs at that band, at vpm and vpm + 10 mV, then give vctrl by
-secant, and a third run at that vctrl must land within 0.2 ps of one period (up to three tries). The
-last run is the nominal reference for the seeded ones.
+We first find the point where the loop settles after the start-up, so that every seed runs at the
+band and vctrl of the real loop. Runs with nominal devices follow the sequencer's passes as the loop
+bench does (README, Where the start-up releases vctrl) and give the release band and preset level.
+A run reads late from the decisions of the deck's own detector on ck0 and ck16, and the secant runs
+on ck16 - ck0 - T. The runs at band 511 are 5.5 periods long, because there launch 2 reaches tap 16
+about 2.6 T later at ss. From the release level and 10 mV above it at the release
+band, vctrl then follows by secant, as the pump would move it, and a further run at that vctrl must
+land within 0.2 ps of one period (up to three tries). The last run is the nominal reference for the
+seeded ones.
 
 ## Seeds
 
@@ -98,6 +102,30 @@ largest at f = 8, and a scratch run of the full set at band 152 gave 1.87 ps the
 give about 0.9 ps each against 0.45 ps, while the line alone is well inside its budget, since the
 starved devices have 16 to 32 fins. The failure note "Mismatch: tap buffers and band share over their
 budgets" has the numbers and the changes that would restore the budget.
+
+### At the release point
+
+The bench now seeds at the point where the start-up leaves the loop. A run of
+`signoff sim signoff/dll.toml mismatch --corner ss` on the branch at commit 881a8b5 (transistors,
+outside CI) released at band 169 of the fast level (0.5358 V) and settled at 0.5428 V, near the top
+of the window. The row is still met, with only 0.05 ps to spare.
+
+| Figure | Release point (band 169, 0.5428 V) | Middle preset (band 150, 0.4179 V, CI run) |
+|---|---|---|
+| Spacing error at the taps, the row | 1.95 ps | 1.83 ps |
+| Nominal devices: band and load | 1.32 ps | 1.29 ps |
+| At the line nodes: stage and band | 1.35 ps | 1.35 ps |
+| Buffers' part, tap minus node | 1.43 ps | 1.29 ps |
+| Less the nominal errors | 1.48 ps | 1.33 ps |
+| Worst single spacing error | 5.75 ps | 5.80 ps |
+| TB16 less TB0 over seeds | 1.41 ps rms | 1.30 ps rms |
+| CPU: search, 30 seeds, whole bench | 398, 1,349, 1,748 s | 196, 1,279, 1,476 s |
+
+The tap buffers' share grows at the release point and the line's own share stays as it was. The
+cause has not been looked into. The search in that run took eight runs of 5.5 periods (six band
+runs, the vctrl probe and one vctrl step) against five of 4.5 periods before. Since commit bc486ad only
+the run at band 511 is 5.5 periods long. A run there gave the same release point and the same
+figures to the last digit, with 295 CPU seconds in the search and 1,479 in the whole bench.
 
 The loop locks ck16 to ck0, so it removes the line's own spread of t_16 but keeps the skew of TB16
 against TB0. That skew is 1.30 ps rms under mismatch, against 0.5 ps for both buffers in the plan's

@@ -26,19 +26,20 @@ power that the 50 ohm clock sources deliver into ckin_p and ckin_n.
 
 Every run starts from zero volts except vctrl (and the pump's replica and dummy nodes in the held
 run), because the TSPC stages have no DC operating point. All runs are at 1.8 GHz and together use
-at most 60 transistor cycles.
+60 transistor cycles, or more when the band runs take more than five runs.
 
 | Run | Cycles | What it gives |
 |---|---|---|
-| ladder | operating point | vpm, the middle preset level |
-| band128, band384 | 5 each, side by side | D(b) at the middle preset, and a first crossing code by their secant |
-| kd runs | 5 each, side by side | D at that code at vpm and at vpm + 15 mV, so the local Kd |
-| band run | 5, only when the crossing moved by more than 2 codes | D at the new code, for the band nearest the crossing |
+| ladder | operating point | the preset levels |
+| band runs | 5 each, two side by side | the preset level and band at which the start-up releases vctrl, as the loop bench finds them (README, Where the start-up releases vctrl) |
+| kd run | 5 | D at the release band at the release level + 15 mV, so the local Kd with the band run there |
 | pump state | operating point | bias and pump alone at the start level |
-| held | the rest of the 60 | the whole core with the pump enabled from cycle 2 |
+| held | the rest of the 60, at least 35 | the whole core with the pump enabled from cycle 2 |
 
-The delay D is summed from the tap-to-tap steps, so it pairs without doubt at any band. The held run
-starts at the band nearest the crossing and at the vctrl where the local Kd puts tap 16 0.2 ps late
+The delay D is summed from the tap-to-tap steps, so it pairs without doubt at any band. A five-cycle
+band run reads three decisions of the core's detector, and the first of them still carries the start
+from zero volts, so the search reads the other two. The held run starts at the release band, where
+the pump would take vctrl from the release level, and at the vctrl where the local Kd puts tap 16 0.2 ps late
 (`LOCK_ERROR` in the bench). The loop settles between -0.1 and +0.5 ps over the corners, and the
 pump moves tap 16 by only about 0.03 ps a cycle, so the start has to lie close to the lock point.
 Note that vctrl steps up by about half a millivolt while the core starts from zero, so the initial
@@ -59,6 +60,7 @@ averaged. The bench exits non-zero when a run fails or the loop is not locked.
 | `power_mw` | core supply power, the row power (at most 1.2 mW at tt) |
 | `power_BLOCK_mw` | each share of the table above |
 | `band`, `vctrl_start_v`, `kd_ps_per_mv` | the held run's band, its start level and the local Kd |
+| `release_band`, `release_level`, `release_vctrl_v`, `release_error_ps`, `band_runs` | the release point: band, preset code (1 fast, 2 middle, 3 slow), the level's voltage, the tap-16 error there with the pump off, and the band runs it took |
 | `cycles_averaged`, `both_decisions`, `locked` | the averaged window and the lock check |
 | `phase_error_mean_ps` | mean tap-16 error over the averaged cycles |
 | `transistor_cycles` | cycles of every run together |
@@ -98,3 +100,32 @@ rx_tb.sp at tt.
 
 At ff the core draws 1.31 mW, above the 1.2 mW that the specification sets at tt alone, so the
 figure only goes into the datasheet. The line takes three quarters there as well.
+
+### At the release point
+
+The table above comes from runs that started from the middle preset. A run of
+`signoff sim signoff/dll.toml power --corner tt` on the branch at commit b269381 (transistors,
+outside CI) started where the start-up releases vctrl at 1.8 GHz: band 250 of the fast level
+(0.5640 V), from which the pump brings vctrl up to 0.5670 V. The model bench's start-up at tt and
+1.8 GHz ended in the same band in the CI run on 4eeaef2.
+
+| Figure | Release point (band 250, 0.5670 V) | Middle preset (band 229, 0.4437 V, CI run on 4eeaef2) |
+|---|---|---|
+| Core power (the row) | 995.0 µW | 952.3 µW |
+| Line | 744.2 µW | 705.9 µW |
+| Pump and bias | 73.5 µW | 69.2 µW |
+| Receiver, tap buffers, detector, pump gate, window, divider | 85.6, 60.8, 10.1, 13.4, 5.6, 1.8 µW | 85.6, 60.8, 10.1, 13.4, 5.5, 1.8 µW |
+| Kd at the held band | 0.170 ps/mV | 0.467 ps/mV |
+| Runs before the held run (5 cycles each), held run cycles | 5, 35 | 5, 35 |
+| Whole input cycles averaged | 16 (13 to 29) | 16 (12 to 28) |
+| Mean tap-16 error over them | +0.39 ps | +0.36 ps |
+| CPU of the bench (band runs, held run) | 913 s (360, 552), 14.4 min wall | 980 s (378, 601) |
+
+The row is met with 205 µW to spare. The line draws 38 µW more at the top of the window.
+
+A run at ff on the branch at commit bc486ad released at band 444 of the fast level (0.5922 V) after
+six band runs and held the loop from 0.6021 V: 1.378 mW (line 1,032 µW, receiver 128 µW, pump and
+bias 115 µW, tap buffers 68 µW), mean tap-16 error +0.52 ps over 16 cycles, 70 transistor cycles,
+1,012 CPU seconds and 14.7 minutes. That point lies 0.4 mV over the high comparator's threshold, so
+the IP would step the band down to 443 before lock (doc/failures/release-ff-over-cmp-hi.md). ss has
+not been run at the release point.
