@@ -436,6 +436,14 @@ Start-up and temperature ramps
 Start-up is slowest at ff and 1.2 or 1.5 GHz, where the crossing lies at the slow preset level, so
 the fast and middle passes run to their end first.
 
+After reset and after every preset change the sequencer waits 16 divided cycles (128 input cycles,
+71.1 ns at 1.8 GHz and 106.7 ns at 1.2 GHz) before it reads the flags. vctrl comes within 1 mV of a
+preset level in 22.8, 33.4 and 14.3 ns at tt, ss and ff, and in 39.2 ns at worst over the crossings
+(slow_cold, middle to slow level; transistors, ``make preset`` at 7d5e37e, doc/preset.md). Counting
+every term of the sequencer (three preset waits, two passes without a crossing, a whole crossing
+pass, the fine steps, the loop's settling at the smallest step and the lock count), a start-up
+takes at most 2,997 input cycles (hand calculation from the model's parameter sets, doc/preset.md).
+
 Range that locks
 ~~~~~~~~~~~~~~~~
 
@@ -619,6 +627,25 @@ mostly the bias noise on vn and vp that every stage shares, 32 to 37 %. The band
 because the detector's noise is smallest there and at 1.2 GHz the line must lock low in the window,
 where Kd and with it the pump step are largest. The fix is a pump current shaped against Kd, which
 is not made in this version.
+
+Input receiver and window comparators
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Into S0 and the line at band 256 and the middle preset level, the duty at ck0 stays between 49.30
+and 49.82 % and at ck16 between 48.80 and 49.76 % for common modes of 0.30 to 0.40 V at 150 mV a
+side, at 1.2 and 1.8 GHz, at tt, ss, ff and the four crossings, and no pulse is lost along the line
+(transistors, ``make rx`` at f17147e, 42 cases, doc/receiver.md). The input to ck0 delay is 53 to
+112 ps.
+
+The window comparators' trip points spread widely under threshold mismatch. Over 30 seeds at ss
+the sigma is 13.9 mV for cmp_hi and 11.3 mV for cmp_lo, so 3 sigma (41.6 and 33.9 mV) is far over
+the 9.5 mV between each outer preset level and its window edge, and 11 and 5 of the 30 seeds trip
+past their preset (transistors, ``make cmp-mismatch`` at ss, coarse ramp, doc/window.md). The model
+with the widest seeds' trip points still locks at 1.2, 1.5 and 1.8 GHz at ss, 224 to 384 input
+cycles later than with the nominal ones, and keeps lock through the 165 °C ramp (logic bench, set
+ss_cmp_spread). On the real vctrl node the comparators move vctrl by at most 37 µV within a cycle
+and leave under 0.1 % of a pump step per divided cycle (transistors, ``make kickback`` at tt, ss,
+ff and ff_heavy_rc, doc/window.md).
 
 Supply ripple
 ~~~~~~~~~~~~~

@@ -511,6 +511,10 @@ points and each planted fault gets three cores.
 | `make wires` | every bench at every corner with the wire load doubled, then doc/wires.rst |
 | `make window` | the window comparators at typical: thresholds against the ladder (offset budget 10 mV) and their sense; fails on a miss |
 | `make pause` | the whole transistor core at tt from the loop bench's lock point, with the input stopped for 20, 100 and 200 ns low, 100 ns high and 100 ns parked; figures in doc/pause.md |
+| `make rx` | the receiver into S0 and the line at its real bias, three common modes, 1.2 and 1.8 GHz, every corner and crossing; figures in doc/receiver.md |
+| `make preset` | vctrl's settling to each preset level after every change the sequencer makes, at tt, ss, ff and the crossings; fails when the wait is shorter than 1.5 times the slowest; doc/preset_settling.md |
+| `make cmp-mismatch` | the window comparators with 30 seeded threshold offsets at ss: trip points against the ladder and the presets (doc/window.md) |
+| `make kickback` | the comparators' net charge into vctrl on the pump's filter with the ladder in place, at tt, ss, ff and ff_heavy_rc (doc/window.md) |
 
 ## Layout of the project
 
