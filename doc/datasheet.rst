@@ -869,23 +869,25 @@ Open items
   the 50 MHz bandwidth cannot all hold until the pump current is shaped against Kd.
 - The pump gate's pauses have been run on transistors at tt only. The other corners, a decaying
   input swing and an input parked with noise and offset in the receiver are not run.
-- After a frequency step across the range while locked (1.2 to 1.8 GHz, for example), ``locked``
-  stays high for loss_count divided cycles with the line outside the detector's window, and band
-  tracking moves the band meanwhile.
-- The transistor loop, power and mismatch benches now start where the start-up releases vctrl, but
-  the figures of this datasheet come from runs that settled at the middle preset. At ss the loop
-  released at the fast level then holds vctrl at 0.5435 V, 1.75 mV under vhi (loop bench at ss,
-  transistors, outside CI) and 0.75 mV under the high comparator's threshold of 0.5443 V (model
-  bench, CI run). A comparator offset larger than that would make the logic step the band down
-  after release. At ff and 1.8 GHz the lock point of the release band lies 0.4 mV over that
-  threshold (power bench at ff, transistors, outside CI), so the band steps down once after
-  release there. The loop at ff has not been run at the release point yet.
-- The receiver has been run only at a 0.30 V common mode into a load much lighter than S0.
-- The window comparators' offset (about 10.6 mV sigma from their 4-fin pairs) has not been run
-  against the 10 mV between each preset level and its window edge.
-- The preset wait of 4 divided cycles (18 to 27 ns) is shorter than the 111 to 189 ns that vctrl
-  takes to settle to a preset, and the model's preset is instant.
-- The comparators' net kickback charge into vctrl is not measured.
-- The comparator kickback at ff, 0.735 V and -40 °C with the passives at 1.2 is 0.203 mV against
-  its budget of 0.2 mV.
+- A step of the input that leaves D inside the guard's window (about 2T/3 to 4T/3) is caught only
+  by the loss count K = 288, so ``locked`` can stay high for up to 291 divided cycles with an error of
+  up to 278 ps (Input steps while locked). Nineteen logic bench cases stand as listed misses.
+- At a tap duty under 50 % the guard reads high in a narrow zone just past 2T, where the model locks
+  on the harmonic of an input above the range in one case. A third guard sampler is not built.
+- At ss the loop released at the fast level holds vctrl 1.75 mV under vhi (loop bench at ss,
+  transistors, outside CI), 0.75 mV under the high comparator's nominal threshold. At ff and 1.8 GHz
+  the lock point of the release band lies 0.4 mV over that threshold (power bench at ff,
+  transistors, outside CI), so the logic steps the band down once after release there, which the
+  transistor benches do not model.
+- The model's detector decides where ck16 crosses the next ck0, while the core's own detector reads
+  early up to about 1.3 ps past it, so the model's start-up can end one code below the transistors'
+  (band 169 against 170 at ss and 1.5 GHz).
+- The window comparators' trip points spread with 3 sigma of 41.6 and 33.9 mV at ss against the 10 mV
+  budget. The model still locks and tracks with the widest seeds' trip points, but the offset is not
+  fixed.
+- The pump bench with the faster preset switches has been run at tt only.
+- The comparator kickback at ff, 0.735 V and -40 °C with the passives at 1.2 is 0.203 mV on the
+  comparator bench's assumed 50 fF against its budget of 0.2 mV. On the real nodes vctrl moves by at
+  most 37 µV, while the ladder taps, with their wire load only, kick by 2 to 10 mV and settle before
+  the next decision.
 - An edge in flight moves by up to 7.33 ps at a carry at ss against its budget of 3 ps.
