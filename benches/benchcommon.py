@@ -175,14 +175,19 @@ class ReleasePoint(NamedTuple):
     late: dict
 
 
+# Decisions are read only where D lies within this share of T from T: the detector reads early from
+# 0.55T, and tap-16 edges further out pair with tap0 edges ambiguously.
+DETECTOR_REACH = 0.45
+
+
 def reads_late(error, decisions, period, skip=2):
-    """Whether the sequencer reads a band run as late. Inside the detector's window (D within T/2 of
-    T) that is the detector's own reading, late if any decision after the first `skip` cycles is,
-    since one late sets late_seen. Outside it the sign of the tap-16 error decides, because a pass
-    meets the crossing before it reaches such a code."""
+    """Whether the sequencer reads a band run as late. Inside the detector's window (D within
+    DETECTOR_REACH * T of T) that is the detector's own reading, late if any decision after the first
+    `skip` cycles is, since one late sets late_seen. Outside it the sign of the tap-16 error decides,
+    because a pass meets the crossing before it reaches such a code."""
     if not math.isfinite(error):
         raise BenchError("the tap-16 error of a band run is not a number")
-    if abs(error) >= period / 2:
+    if abs(error) >= DETECTOR_REACH * period:
         return error > 0
     read = [int(value) for value in list(decisions)[skip:]]
     if not read or any(value not in (0, 1) for value in read):

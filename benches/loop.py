@@ -15,7 +15,7 @@ import blocks  # noqa: E402
 import dllmeas  # noqa: E402
 import modelparams  # noqa: E402
 import modelrun  # noqa: E402
-from benchcommon import (PRESET_LEVELS, BenchError, band_lines, env, log, reads_late, release_point,  # noqa: E402
+from benchcommon import (DETECTOR_REACH, PRESET_LEVELS, BenchError, band_lines, env, log, reads_late, release_point,  # noqa: E402
                          signoff_run)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -237,7 +237,7 @@ def band_run(workdir, point, ladder_levels, header, netlist):
     vdd = float(env("SIGNOFF_VDD"))
     tap_error = chained_delay(t, v, vdd, 2) - PERIOD
     decisions = []
-    if abs(tap_error) < PERIOD / 2:
+    if abs(tap_error) < DETECTOR_REACH * PERIOD:
         decisions = list(cycle_series(wave, "v(xcore.tap0)", "v(xcore.late)", "v(xcore.vctrl)", vdd)[2])
     return {"tap_error": tap_error, "node_error": tap_error - buffer_skew(t, v, vdd), "decisions": decisions,
             "late": reads_late(tap_error, decisions, PERIOD), "wave": wave, "cpu_s": seconds}

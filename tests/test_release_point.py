@@ -144,6 +144,9 @@ def test_release_point_garbled_runs_fail(bad):
     # D = 2.6 T reads early at the detector, but the pass has met its crossing long before
     (1094e-12, [1, 0, 0, 0, 0, 0], True),
     (-400e-12, [1, 1, 1, 1, 1, 1], False),
+    # D = 0.54 T and 1.46 T: beyond the detector's reach, where its edges pair ambiguously
+    (-306e-12, [], False),
+    (+306e-12, [], True),
 ])
 def test_reads_late_known_answers(error, decisions, late):
     assert reads_late(error, decisions, PERIOD) is late
