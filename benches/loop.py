@@ -295,7 +295,7 @@ def delays(wave, skip):
 
 
 def settle_deck(workdir, band, fit, edge_k, header, netlist, cycles, release, behavioural=(), name="settle",
-                vmid=0.55, preset=2):
+                vmid=0.55, preset=2, pump_state=None):
     """Behavioural receiver and line from the fit; detector, pump, bias, window, divider, flags and the
     tap buffers that they need are transistors, except the blocks named in `behavioural` (pd, cp, obs),
     which the swap runs replace by stand-ins."""
@@ -330,6 +330,7 @@ def settle_deck(workdir, band, fit, edge_k, header, netlist, cycles, release, be
         body += ["xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias",
                  "xcp late vdd cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp",
                  f".ic v(vctrl)={vmid:.5f} v(vn)={vmid:.5f}"]
+        body += [f".ic v(xcp.{node})={value:.6f}" for node, value in (pump_state or {}).items()]
     body += release_lines(release, preset)
     probes = ["v(tap0)", "v(tap16)", "v(vctrl)", "v(late)"]
     if "cp" not in behavioural:
@@ -890,8 +891,13 @@ def main():
 
     # settle run: released at the release band and level with the pump on, as the sequencer does
     mark = _child_cpu()
+    # The pump's replica and dummy start from their operating point at the release level. From zero
+    # volts they take longer than the preset hold to settle, and at ff such a cold pump moved vctrl
+    # by a tenth of its step, so the run never reached its limit cycle.
+    import power
+    start_state = power.pump_state(workdir, level_v)
     deck = settle_deck(workdir, band, fit, edge_k, header, netlist, settle_cycles, RELEASE_CYCLE, ("obs",),
-                       vmid=level_v, preset=release.preset)
+                       vmid=level_v, preset=release.preset, pump_state=start_state)
     run_deck(deck)
     at, err_s, late_s, vctrl_s = cycle_series(deck.with_suffix(".txt"), "v(tap0)", "v(late)", "v(vctrl)", vdd)
     cpu["settle"] = _child_cpu() - mark

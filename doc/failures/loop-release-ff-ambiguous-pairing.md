@@ -11,3 +11,15 @@ The detector itself reads early only from 0.55T (pd_tb.sp at tt), so between 0.4
 decisions say nothing that the error's sign does not. The search now reads decisions only within
 0.45T of T (DETECTOR_REACH in benches/benchcommon.py) and takes the sign of the error beyond, in
 the loop, power and mismatch benches alike, with known-answer tests at -306 and +306 ps.
+
+## The settle run's cold pump at ff
+
+With the search mended, the settle run at ff released at the slow level (vps 0.341 V, band 339, Kd
+5.5 ps/mV) and read late in every cycle for its whole length. The pump's replica and dummy started
+from zero volts (uic) and were still slewing 118 ns later (the replica at 0.386 V against 0.341 V at
+its operating point), so the up current reached about a tenth of its 11.9 nA and vctrl moved 1 uV a
+cycle instead of 12. At tt and ss the release lies where Kd is 0.2 ps/mV, so the same cold start
+cost only a few cycles. The settle run now starts the pump's nodes from their operating point at the
+release level, the same deck that the power bench uses for its held run. Rerun by hand on the ff
+settle deck with those initial conditions, the loop reached its limit cycle with both decisions and
+the error within 0.16 ps.
