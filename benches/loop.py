@@ -36,7 +36,7 @@ SETTLE_WINDOW = 64
 # after the expected slew, to reach the limit cycle
 SETTLE_SPARE = 24
 SETTLE_MAX_CYCLES = 600
-PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo")
+PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo", "pset", "rel", "prea")
 HELD_CYCLES = 32
 HELD_WINDOW = 32
 ENABLE_CYCLE = 3
@@ -944,9 +944,11 @@ def main():
             f"{np.mean(err_h)*1e12:+.2f} ps, within 10 ps {within_h}, both decisions {both_h} {why_h}")
         if both_h:
             break
-        # one-sided: the detector's lock point lies further in the direction of its decisions
+        # One-sided: the detector's lock point lies further in the direction of its decisions, by
+        # at least the run's own mean error. Where Kd is steep (5.4 ps/mV at ff on the slow level)
+        # the start's charge kick into vctrl alone is worth several picoseconds.
         direction = 1.0 if np.mean(late_h) > 0.5 else -1.0
-        start_v = start_v + direction * HELD_STEP / kd
+        start_v = start_v + direction * max(HELD_STEP, abs(float(np.mean(err_h)))) / kd
     save_series(workdir / "held_cycles.csv", at_h, err_h, late_h, vctrl_h)
     core_cycles = step_cycles * (attempt + 1)
 

@@ -57,7 +57,7 @@ ENABLE_CYCLE = 2
 FIRST_AVERAGED = 6
 # the comparators and the divider run on clk_div, so the average takes whole divided cycles
 DIVIDED = 8
-PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo")
+PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo", "pset", "rel", "prea")
 
 
 class PowerError(BenchError):
