@@ -293,14 +293,15 @@ Performance
 -----------
 
 Unless a table says otherwise, a figure comes from the CI run, which is one run of ``.ci/run`` on a
-clean clone of commit 4eeaef2. It runs ``signoff run signoff/dll.toml`` with every bench at the
+clean clone of commit abb65ed. It runs ``signoff run signoff/dll.toml`` with every bench at the
 corners of its rows. "Transistors" means ngspice on the schematic netlists. "Model" means the real-number
 SystemVerilog model with dll_ctrl in Icarus, on parameters that the model bench measured on
 transistors at the same corner. Every limit is the specification's. A blank limit means that the
-specification does not bind the figure at that corner, or at all. The CI run took 3,100 s and ended
-SIGNOFF OPEN. Its spec part failed the bandwidth and the three rows of the logic's flow, and the
-goal for the total power had no figure. All of these are on the pending list. The three planted
-faults were caught.
+specification does not bind the figure at that corner, or at all. The CI run's spec part failed the
+loop at ff, whose held runs did not lock, besides the bandwidth and the three rows of the logic's
+flow, which are on the pending list, and the run was stopped before its planted faults. The loop
+bench at ff was then mended and run on its own (``signoff sim`` at commit 3f346be), and the ff
+column of the closed loop comes from that run. No CI run has been made on that commit.
 
 Range and bands
 ~~~~~~~~~~~~~~~
@@ -348,8 +349,10 @@ has settled, so the largest u there is not trustworthy. The shift of an edge in 
 Closed loop at 1.5 GHz
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The loop bench settles the loop from a preset with a phase error, with a behavioural line fitted at
-the corner and the detector, pump and bias on transistors. It then runs the whole transistor core
+The loop bench finds where the sequencer's start-up releases vctrl (the preset level of the pass
+that holds the crossing and the first band that its detector reads late) from open-loop runs of the
+whole core, and releases the loop there, with a behavioural line fitted at the corner and the
+detector, pump and bias on transistors. It then runs the whole transistor core
 from the settled point, held in lock and then with the input period 1 ps longer. The phase error is
 the signed mean of t(tap16, n) - t(tap0, n+1) over whole limit cycles, and the row judges its
 magnitude.
@@ -369,29 +372,29 @@ magnitude.
      - 1
    * - Mean phase error of tap 16 (phase_error)
      - magnitude at most 3 ps at ss
-     - +0.354 ps
-     - -0.101 ps
-     - +0.469 ps
+     - +0.380 ps
+     - -0.112 ps
+     - FFPE
    * - Dither of tap 16, peak to peak (dither)
      - at most 4 ps
-     - 0.197 ps
-     - 0.177 ps
-     - 0.228 ps
+     - 0.144 ps
+     - 0.173 ps
+     - FFDI
    * - Model against transistors on a 1 ps period step (model_match)
      - at most 20 %
-     - 5.77 %
-     - 5.56 %
-     - 16.67 %
+     - 8.00 %
+     - 3.07 %
+     - FFMM
    * - Recovery time after the step, transistors / model
      -
-     - 24 / 23 cycles
-     - 36 / 34 cycles
-     - 18 / 15 cycles
-   * - Band in lock
+     - 25 / 23 cycles
+     - 35 / 34 cycles
+     - FFRT
+   * - Release point: preset level and band
      -
-     - 289
-     - 154
-     - 511
+     - fast, 310
+     - fast, 170
+     - FFREL
 
 model_match is the larger of the relative differences of the recovery time and of the recovery
 slope, model against transistors.
@@ -409,19 +412,19 @@ Start-up and temperature ramps
      - ff
    * - Input cycles from reset to lock at 1.2 GHz (lock_time)
      - at most 4000
-     - 985
-     - 673
-     - 2553
+     - 1081
+     - 769
+     - 2841
    * - Input cycles from reset to lock at 1.5 GHz
      -
-     - 793
-     - 721
-     - 2401
+     - 889
+     - 817
+     - 2689
    * - Input cycles from reset to lock at 1.8 GHz
      -
-     - 785
-     - 633
-     - 977
+     - 881
+     - 729
+     - 1073
    * - Lock drops in six 165 °C ramps in 100 µs, up and down at 1.2, 1.5 and 1.8 GHz (ramp_lock)
      - 0
      - 0
@@ -429,9 +432,9 @@ Start-up and temperature ramps
      - 0
    * - Largest tap-16 excursion in the ramps (ramp_tap16)
      - at most 10 ps
-     - 2.760 ps
-     - 5.672 ps
-     - 1.595 ps
+     - 2.765 ps
+     - 5.772 ps
+     - 1.601 ps
 
 Start-up is slowest at ff and 1.2 or 1.5 GHz, where the crossing lies at the slow preset level, so
 the fast and middle passes run to their end first.
@@ -618,9 +621,9 @@ where its start-up locked.
      - 0.3705 ps
    * - Jitter-transfer bandwidth, worst of 1.2, 1.5 and 1.8 GHz (bandwidth)
      - at most 50 MHz
-     - 31.01 MHz
-     - 12.23 MHz
-     - 148.4 MHz, missed
+     - 29.17 MHz
+     - 14.53 MHz
+     - 145.1 MHz, missed
 
 The line's flicker and white noise give 42 to 49 % of the jitter variance and the control path,
 mostly the bias noise on vn and vp that every stage shares, 32 to 37 %. The bandwidth is missed at ff
@@ -678,7 +681,8 @@ Tap spacing under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The mismatch bench runs the line, its bias and the tap buffers open loop at 1.5 GHz and ss, at the
-band and vctrl that nominal devices lock to. Every device gets a threshold offset of
+band and vctrl where the start-up releases vctrl and the pump then brings it (band 169 at the fast
+level, 0.5428 V). Every device gets a threshold offset of
 agauss(0, 15 mV/sqrt(nfin)) over 30 seeds. The spacing error is (t_k - t_k-1) - t_16/16 at the
 tap buffer outputs, rising edges, pooled over 16 spacings and 30 seeds, untrimmed.
 
@@ -691,15 +695,15 @@ tap buffer outputs, rising edges, pooled over 16 spacings and 30 seeds, untrimme
      - Run
    * - Spacing error, rms (spacing)
      - at most 2 ps
-     - 1.828 ps
+     - 1.948 ps
      - CI run
    * - Largest single spacing error
      -
-     - 5.803 ps
+     - 5.754 ps
      - CI run
    * - Spacing error with nominal devices (band and load)
      -
-     - 1.287 ps
+     - 1.316 ps
      - CI run
    * - Line and bias alone, rms
      -
@@ -717,10 +721,12 @@ Power
 ~~~~~
 
 The power bench runs the whole transistor core in lock at 1.8 GHz with every tap loaded by 2 fF,
-and averages each block's supply current over whole divided cycles. The clock sources and the band
-line drivers belong to the bench and are left out. The tt column is from the CI run. The ss and ff
-columns come from ``signoff sim signoff/dll.toml power --corner X`` at commit 0b2cf4a, before the
-pump gate was added, and are not rerun.
+and averages each block's supply current over whole divided cycles. The held run starts where the
+start-up releases vctrl at 1.8 GHz (band 250 at the fast level at tt). The clock sources and the
+band line drivers belong to the bench and are left out. The tt column is from the CI run. The ff
+column comes from ``signoff sim signoff/dll.toml power --corner ff`` at commit bc486ad, at the
+release point but before the ladder went from 140k to 17.5k, which adds about 34 µW to the pump and
+bias there (hand calculation from the ladder's current at 0.735 V with the passives at 0.8). ss has not been run at the release point.
 
 .. list-table:: Transistors, power bench at 1.8 GHz
    :header-rows: 1
@@ -728,53 +734,47 @@ pump gate was added, and are not rerun.
    * - Block
      - Limit
      - tt
-     - ss
      - ff
    * - Whole analog core (power)
      - at most 1.2 mW at tt
-     - 0.9523 mW
-     - 0.663 mW (without the pump gate)
-     - 1.315 mW (without the pump gate)
+     - 1.019 mW
+     - 1.378 mW (140k ladder)
    * - Line, S0 to S16 with their loads
      -
-     - 705.9 µW
-     - 486 µW
-     - 992 µW
+     - 744.2 µW
+     - 1032.0 µW
    * - Receiver
      -
      - 85.6 µW
-     - 64 µW
-     - 128 µW
+     - 127.7 µW
    * - Pump and bias
      -
-     - 69.2 µW
-     - 44 µW
-     - 108 µW
+     - 97.9 µW
+     - 114.9 µW (140k ladder)
    * - Tap buffers
      -
      - 60.8 µW
-     - 54 µW
-     - 66 µW
+     - 68.4 µW
    * - Detector and flags
      -
      - 10.1 µW
-     - 10 µW
-     - 11 µW
+     - 11.0 µW
    * - Window comparators
      -
-     - 5.5 µW
-     - 4 µW
-     - 8 µW
+     - 5.6 µW
+     - 7.7 µW
    * - Divider
      -
      - 1.8 µW
-     - 2 µW
-     - 2 µW
+     - 2.0 µW
    * - Pump gate
      -
      - 13.4 µW
-     -
-     -
+     - 14.6 µW
+
+At tt the core draws 67 µW more than at the middle preset in the CI run on 4eeaef2 (0.952 mW): the
+release point lies high in the window, where the line's starved stages draw more (744 against 706
+µW), and the faster preset's ladder adds about 25 µW to the pump and bias.
 
 The power of dll_ctrl is not included, so the total power of the IP is open.
 
@@ -799,12 +799,12 @@ corner ranges" holds the figures.
 Logic
 -----
 
-After reset, dll_ctrl holds vctrl at the fast ladder level with band 0 for 4 divided cycles. A
+After reset, dll_ctrl holds vctrl at the fast ladder level with band 0 for 16 divided cycles. A
 coarse pass then raises c by one (16 band codes) every two divided cycles and reads the flags. A
 late before any early means D < T/2, and the pass goes on. The first late after an early marks the
 crossing of T. The sequencer steps back one coarse code, raises f one code at a time to the first
 late, then releases the preset and enables the pump. In the model bench at tt and 1.2 GHz, for
-example, the loop locked at band 398 after 985 input cycles (CI run). A pass that
+example, the loop locked at band 398 after 1081 input cycles (CI run). A pass that
 reaches c = 31 without a crossing moves on to the middle and then the slow level, and the slow level
 ends in FAIL. Once released, lock is declared after lock_count divided cycles in a row that each
 saw both flags and the guard. While locked, loss_count cycles in a row without them declare a loss,

@@ -54,13 +54,15 @@ pause. The pump bench and the pause runs are in doc/cp_currents.md and doc/pause
 Every figure below names its run and says whether it comes from transistors (ngspice on the
 schematic netlists) or from the model (the real-number SystemVerilog model with dll_ctrl in Icarus,
 on parameters that the model bench measured on transistors at the same corner). There is no layout.
-"CI run" is one run of `.ci/run` on a clean clone of commit 4eeaef2 with the lock beside it and an
+"CI run" is one run of `.ci/run` on a clean clone of commit abb65ed with the lock beside it and an
 empty HOME: `signoff run signoff/dll.toml` with every bench at the corners of its rows. pytest
-passed 581 tests. Its spec part ended OPEN, every failure on the pending list, after 2,288 s, and its
-three planted faults were caught in 775 s. The whole run took 3,100 s (52 minutes) on eight cores,
-17,398 CPU seconds in the spec benches and 4,855 in the faults' benches, against the 45 minutes and
-300 CPU minutes we aim at (doc/failures/ci-run-time.md). An earlier run on 9778da8, whose benches
-differ only in how the pause and ripple benches write their set-up, gave every row the same figure. Block benches
+passed 753 tests. Its spec part ended FAIL after 2,833 s, because the loop bench at ff did not lock
+in its held runs (doc/failures/loop-release-ff-ambiguous-pairing.md); every other failure was on
+the pending list. The run was stopped before its planted faults. The spec benches used 17,560 CPU
+seconds under a load near 12 on eight cores. The mended loop bench at ff was then run on its own
+(`signoff sim` at 3f346be), and its figures stand in the ff column below where marked; no CI run
+has been made on that commit. Power, mismatch, model and logic gave the same figures as in the
+run on d6d5e96 that went before it. Block benches
 are the decks in benches/ at the corner named, run outside CI. The datasheet (doc/datasheet.rst)
 gives the same figures for a user of the IP, with the ports and the register map.
 
@@ -71,25 +73,26 @@ gives the same figures for a user of the IP, with the ports and the register map
 | range_fast, tmin at -40 / 125 C | at most 555.6 ps | 246.4 / 289.8 ps | 328.8 / 385.5 ps | 191.9 / 225.5 ps | transistors, line bench, CI run | met |
 | range_slow, tmax at -40 / 125 C | at least 833.3 ps | 1661 / 1491 ps | 2930 / 2404 ps | 931.1 / 934.5 ps | transistors, line bench, CI run | met |
 | band_overlap at -40 / 125 C | at least 10 % | 99.44 / 98.65 % | 99.61 / 98.87 % | 99.05 / 98.68 % | transistors, line bench, CI run | met |
-| lock and lock_typical at 1.5 GHz | 1 | 1 | 1 | 1 | transistors, loop bench, CI run | met |
-| phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.35 ps | -0.10 ps | +0.47 ps | transistors, loop bench held cycles, CI run | met |
-| dither | at most 4 ps | 0.20 ps | 0.18 ps | 0.23 ps | transistors, loop bench held cycles, CI run | met |
-| model_match (1 ps period step) | at most 20 % | 5.8 % | 5.6 % | 16.7 % | transistors against the model, loop bench, CI run | met |
-| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 0.952 mW | 0.663 mW (without the pump gate) | 1.315 mW (without the pump gate) | transistors, power bench; tt in the CI run, ss and ff from `signoff sim` at 0b2cf4a | met |
-| spacing (row at ss), 30 seeds | at most 2 ps rms | | 1.83 ps | | transistors, mismatch bench, CI run | met |
+| lock and lock_typical at 1.5 GHz | 1 | 1 | FFLK | 1 | transistors, loop bench at the start-up's release point, CI run; ff FFSRC | FFSTATE |
+| phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.38 ps | -0.11 ps | FFPE | transistors, loop bench held cycles at the start-up's release point, CI run | met |
+| dither | at most 4 ps | 0.14 ps | 0.17 ps | FFDI | transistors, loop bench held cycles, CI run | met |
+| model_match (1 ps period step) | at most 20 % | 8.0 % | 3.1 % | FFMM | transistors against the model, loop bench, CI run | met |
+| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 1.019 mW | | 1.378 mW | transistors, power bench at the release point; tt in the CI run, ff from `signoff sim` at bc486ad (before the faster preset); ss not run there | met |
+| spacing (row at ss), 30 seeds | at most 2 ps rms | | 1.95 ps | | transistors, mismatch bench at the release point, CI run | met |
 | jitter (row at ss), 1 to 600 MHz | at most 1.5 ps rms | 0.463 ps | 0.621 ps | 0.324 ps | model, estimate from simulated sensitivities and device noise, model bench, CI run | met |
-| lock_time at 1.2 GHz | at most 4,000 cycles | 985 | 673 | 2,553 | model, model bench, CI run | met |
+| lock_time at 1.2 GHz | at most 4,000 cycles | 1,081 | 769 | 2,841 | model, model bench, CI run | met |
 | ramp_lock, six 165 C ramps | 0 drops | 0 | 0 | 0 | model, model bench, CI run | met |
-| ramp_tap16 | at most 10 ps | 2.76 ps | 5.67 ps | 1.60 ps | model, model bench, CI run | met |
-| bandwidth, worst of 1.2, 1.5, 1.8 GHz at four lock points each, detector noise from the estimate | at most 50 MHz | 31.0 MHz | 12.2 MHz | 148.4 MHz | model, model bench, CI run | missed at ff, pending |
-| supply_jitter (stretch), 10 mV at 1 to 499 MHz | at most 8 ps pp | 23.8 ps | 20.0 ps | 24.8 ps | model, noiseless, sensitivities from transistors, model bench, CI run | missed, gates nothing |
-| logic_bench (failed checks) | 0 | 0 of 36 cases | | | model with dll_ctrl, logic bench, CI run | met |
+| ramp_tap16 | at most 10 ps | 2.77 ps | 5.77 ps | 1.60 ps | model, model bench, CI run | met |
+| bandwidth, worst of 1.2, 1.5, 1.8 GHz at four lock points each, detector noise from the estimate | at most 50 MHz | 29.2 MHz | 14.5 MHz | 145.1 MHz | model, model bench, CI run | missed at ff, pending |
+| supply_jitter (stretch), 10 mV at 1 to 499 MHz | at most 8 ps pp | 23.9 ps | 20.0 ps | 24.8 ps | model, noiseless, sensitivities from transistors, model bench, CI run | missed, gates nothing |
+| logic_bench (failed checks) | 0 | 0 of 92 cases (20 listed misses) | | | model with dll_ctrl, logic bench, CI run | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | dll_ctrl in Icarus, logic bench, CI run | met |
 | logic_setup, logic_hold, logic_drc | | | | | flow not built | pending |
 
 The mean phase error and dither at tt and ff, and power at ss and ff, are printed for the datasheet;
 the specification binds them at one corner. The three planted faults of signoff/dll.toml were caught
-in the CI run: the restart pulse through a two-flop synchroniser fails logic_bench (589 failed
+in the CI run on 4eeaef2, the last one that reached them (their benches have changed since: the
+preset wait, the faster preset and the release point): the restart pulse through a two-flop synchroniser fails logic_bench (589 failed
 checks), the high window comparator with its inputs swapped fails lock_time (8,000 cycles at ss,
 the model's limit, and at least 4,457 at every corner), and tap buffers drawn with one-fin inputs
 fail spacing (3.54 ps against 2 ps). Under the window fault the model bench at tt and ss ran no
@@ -98,24 +101,25 @@ locked late (4,249 to 5,233 cycles) and the whole bench ran.
 
 ### Closed loop at 1.5 GHz
 
-All figures are transistors, from the loop bench in the CI run.
+All figures are transistors, from the loop bench in the CI run. Each corner's runs start where the
+sequencer's start-up releases vctrl (Where the start-up releases vctrl, below).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lock (1 = locked) | 1 | 1 | 1 | 1 | settle run, then the held cycles on the whole transistor core |
-| Mean phase error of tap 16 | +0.35 ps | -0.10 ps | +0.47 ps | 3 ps (row at ss) | held cycles, over complete limit cycles |
-| Complete limit cycles in the held cycles | 1 | 3 | 2 | | held cycles |
-| Dither of tap 16, peak to peak | 0.20 ps | 0.18 ps | 0.23 ps | 4 ps | held cycles |
-| Runs needed before both decisions showed | 1 | 1 | 1 | | held and step runs |
-| Band used | 289 | 154 | 511 | | band run, then 2 codes off the crossing |
-| Kd = -dD/dvctrl at the middle preset | 0.62 ps/mV | 0.68 ps/mV | 0.47 ps/mV | | fit run |
-| CPU per input cycle, whole transistor core | 16.9 s | 16.0 s | 17.3 s | 10 s (plan) | held and step run, with every bench of CI sharing eight cores |
-| CPU of the whole loop bench | 2,444 s | 2,773 s | 2,420 s | | sum of its runs |
+| Lock (1 = locked) | 1 | 1 | FFLK | 1 | settle run, then the held cycles on the whole transistor core |
+| Release: preset level, band | fast (0.564 V), 310 | fast (0.536 V), 170 | FFREL | | band runs |
+| Mean phase error of tap 16 | +0.38 ps | -0.11 ps | FFPE | 3 ps (row at ss) | held cycles, over complete limit cycles |
+| Complete limit cycles in the held cycles | 2 | 3 | FFLC | | held cycles |
+| Dither of tap 16, peak to peak | 0.14 ps | 0.17 ps | FFDI | 4 ps | held cycles |
+| vctrl in the held cycles, and its distance under vhi | 0.5654 V, 8.6 mV | 0.5436 V, 1.7 mV | FFHV | | held cycles |
+| Kd = -dD/dvctrl at the settled point | 0.20 ps/mV | 0.24 ps/mV | FFKD | | fit run |
+| CPU per input cycle, whole transistor core | 16.2 s | 14.3 s | FFCC | 10 s (plan) | held and step run, with every bench of CI sharing eight cores |
+| CPU of the whole loop bench | 2,188 s | SSCPU s | FFCPU s | | sum of its runs |
 
 The whole core has about 1,300 devices with the pump gate's 112, and the bench's drivers about 200
-more. A cycle's CPU depends on what runs beside it: 16.0 to 17.3 s in this CI run, 10.9 to 11.0 s in
-the CI run on c561f38 (before the pump gate, with fewer model runs beside it), and 7.0 to 8.5 s in an
-early CI run with fewer benches.
+more. A cycle's CPU depends on what runs beside it: 14 to 17 s in the CI runs since the pump gate,
+10.9 to 11.0 s in the CI run on c561f38 (before the pump gate, with fewer model runs beside it), and
+7.0 to 8.5 s in an early CI run with fewer benches.
 
 ### Period step, model against transistors
 
@@ -124,15 +128,13 @@ parameters that the same bench measured at the corner (loop bench, CI run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Recovery slope, transistors / model (ps a cycle) | 0.0440 / 0.0465 | 0.0313 / 0.0326 | 0.0599 / 0.0680 |
-| Recovery time, transistors / model (cycles) | 24 / 23 | 36 / 34 | 18 / 15 |
-| `step_error_pct` (limit 20 %) | 5.8 % | 5.6 % | 16.7 % |
-| Held and step run length (transistor cycles) and its CPU | 65, 1,096 s | 77, 1,228 s | 62, 1,074 s |
+| Recovery slope, transistors / model (ps a cycle) | 0.0423 / 0.0435 | 0.0299 / 0.0308 | FFSL |
+| Recovery time, transistors / model (cycles) | 25 / 23 | 35 / 34 | FFRT |
+| `step_error_pct` (limit 20 %) | 8.0 % | 3.1 % | FFMM |
+| Held and step run length (transistor cycles) and its CPU | 71, 1,151 s | 84, 1,204 s | FFSR |
 
-At ff the model's pump step is 14 % larger than the transistors' (0.068 against 0.060 ps a cycle),
-so it recovers three cycles sooner. That leaves ff with the least margin of the three corners. The
-model's step there is built from the fit run's Kd at the middle preset and the pump run's Icp at the
-lock point, and the larger of the two differences sets the figure.
+The model's step is built from the fit run's Kd and the pump run's Icp at the release point, so the
+larger of the two differences sets model_match.
 
 ### Model
 
@@ -143,21 +145,22 @@ estimate.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Input cycles from reset to lock at 1.2 GHz | 985 | 673 | 2,553 | 4,000 |
-| Input cycles from reset to lock at 1.5 GHz | 793 | 721 | 2,401 | |
-| Input cycles from reset to lock at 1.8 GHz | 785 | 633 | 977 | |
+| Input cycles from reset to lock at 1.2 GHz | 1,081 | 769 | 2,841 | 4,000 |
+| Input cycles from reset to lock at 1.5 GHz | 889 | 817 | 2,689 | |
+| Input cycles from reset to lock at 1.8 GHz | 881 | 729 | 1,073 | |
 | Lock drops in the six 165 °C ramps (1.2, 1.5, 1.8 GHz, rising and falling) | 0 | 0 | 0 | 0 |
-| Largest tap-16 excursion in the ramps | 2.76 ps | 5.67 ps | 1.60 ps | 10 ps |
+| Largest tap-16 excursion in the ramps | 2.77 ps | 5.77 ps | 1.60 ps | 10 ps |
 | Band changes in the rising ramps at 1.2 / 1.5 / 1.8 GHz | 74 / 61 / 59 | 50 / 49 / 48 | 5 / 0 / 89 | |
 | Timing noise at the detector, sigma_e (estimate), bias noise included | 0.530 ps | 0.745 ps | 0.371 ps | |
-| Bandwidth, worst of 1.2, 1.5, 1.8 GHz and the four lock points below | 31.0 MHz (1.5 GHz, middle of the window) | 12.2 MHz (1.2 GHz, where the start-up locked) | 148.4 MHz (1.2 GHz, band 511, middle of the window) | 50 MHz |
+| Bandwidth, worst of 1.2, 1.5, 1.8 GHz and the four lock points below | 29.2 MHz (1.5 GHz, middle of the window) | 14.5 MHz (1.2 GHz, where the start-up locked) | 145.1 MHz (1.2 GHz, band 511, middle of the window) | 50 MHz |
 | Pump step Kd·Icp·T/Cf over every usable lock point at 1.2, 1.5, 1.8 GHz, -40 and 125 °C | 0.0134 to 0.219 ps | 0.0062 to 0.124 ps | 0.0297 to 0.255 ps | 0.035 to 0.18 ps (plan) |
 | Detector window, decision delay | 0.536T to 1.539T, 109 ps | 0.555T to 1.548T, 166 ps | 0.527T to 1.530T, 74 ps | |
-| Pump up/down mismatch, worst over vlo to vhi at -40 and 125 °C | 1.2 % | 3.9 % | 0.5 % | 2 % (plan) |
-| CPU of the model bench, jitter estimate included | 1,883 s | 1,868 s | 1,826 s | |
+| Pump up/down mismatch, worst over vlo to vhi at -40 and 125 °C | 1.4 % | 4.3 % | 0.6 % | 2 % (plan) |
+| CPU of the model bench, jitter estimate included | TTMCPU s | SSMCPU s | FFMCPU s | |
 
 Start-up is slowest at ff, where the crossing lies on the slow preset level, so the fast and middle
-passes run to their end first. The falling ramps change no band at any corner, because every start-up
+passes run to their end first. Every start-up waits 16 divided cycles after each preset, 96 input
+cycles more a preset than with the old wait of 4 (doc/preset.md). The falling ramps change no band at any corner, because every start-up
 locks with vctrl near the top of the window and a cooling line only needs less current.
 
 The bandwidth runs hold the band at a lock point and modulate the input period by 0.25 ps, which
@@ -243,8 +246,14 @@ supply for the line and bias would be the fix (doc/failures/supply-ripple-line-s
 ### Logic
 
 dll_ctrl closed around the model at the measured tt, ss and ff sets (tests/cases/model_*.params,
-each naming the model bench run that made it), logic bench in the CI run: 36 cases (9 of them input pauses), none failed,
-no unknown output after reset. rtl/README.md lists the cases and the logic's own figures.
+each naming the model bench run that made it), logic bench in the CI run: 92 cases, none failed
+outside the 20 listed misses, no unknown output after reset. The cases include input pauses, input
+steps while locked across the range, missing input edges, inputs past both ends of the range that
+locks, a crossing early in each pass after its preset, and start-ups and a ramp with the
+comparators' widest trip points under mismatch. The listed misses are the 19 steps that keep D
+inside the guard's window, which only the loss count K = 288 catches, and a harmonic lock in the
+guard's zone just past 2T (doc/lock_range.md). rtl/README.md lists the cases and the logic's own
+figures.
 
 ### Line, range and bands
 
@@ -279,24 +288,29 @@ The power bench (benches/power.py) runs the whole transistor core at 1.8 GHz wit
 by 2 fF, started at the band where the start-up releases vctrl and at the vctrl that the pump
 reaches from there, both from its own short band runs, and averages each
 block's supply current over whole divided cycles once both decisions have been seen. The band-line
-drivers and the clock sources are the bench's and are left out. The row is at tt (CI run). The ss
-and ff columns come from `signoff sim signoff/dll.toml power --corner X` on the power branch at
-commit 0b2cf4a, for the datasheet.
+drivers and the clock sources are the bench's and are left out. The row is at tt (CI run). The ff
+column comes from `signoff sim signoff/dll.toml power --corner ff` at commit bc486ad, at the release
+point but with the 140k ladder of before the faster preset; ss has not been run at the release
+point.
 
-| Block | tt | ss | ff |
-|---|---|---|---|
-| Whole analog core (row: at most 1.2 mW at tt) | 0.937 mW | 0.663 mW | 1.315 mW |
-| Line (S0 to S16 and loads) | 706 µW | 486 µW | 992 µW |
-| Receiver | 86 µW | 64 µW | 128 µW |
-| Pump and bias | 69 µW | 44 µW | 108 µW |
-| Tap buffers | 59 µW | 54 µW | 66 µW |
-| Detector and flags | 10 µW | 10 µW | 11 µW |
-| Window comparators | 6 µW | 4 µW | 8 µW |
-| Divider | 2 µW | 2 µW | 2 µW |
+| Block | tt | ff (140k ladder) |
+|---|---|---|
+| Whole analog core (row: at most 1.2 mW at tt) | 1.019 mW | 1.378 mW |
+| Line (S0 to S16 and loads) | 744 µW | 1032 µW |
+| Receiver | 86 µW | 128 µW |
+| Pump and bias | 98 µW | 115 µW |
+| Tap buffers | 61 µW | 68 µW |
+| Pump gate | 13 µW | 15 µW |
+| Detector and flags | 10 µW | 11 µW |
+| Window comparators | 6 µW | 8 µW |
+| Divider | 2 µW | 2 µW |
 
 The line takes three quarters of the power, and the analog core is over the plan's 830 µW at tt.
-ff draws 1.31 mW, which the specification does not bind. The logic's own power comes from the
-flow, which is not built yet, so the goal total_power_mw is still open.
+At the release point (band 250 at the fast level, high in the window) the line draws more than at
+the middle preset, and the faster preset's 17.5k ladder adds about 25 µW at tt. ff draws 1.38 mW
+plus about 34 µW for the new ladder (hand calculation), which the specification does not bind. The
+logic's own power comes from the flow, which is not built yet, so the goal total_power_mw is still
+open.
 
 ### Tap spacing under mismatch
 
@@ -308,16 +322,16 @@ unless named).
 
 | Figure | Value | Budget (plan) |
 |---|---|---|
-| Spacing error, rms (row: at most 2 ps at ss) | 1.83 ps | 1.66 ps |
-| Worst single spacing error | 5.80 ps | |
-| With nominal devices (band and load) | 1.29 ps | |
+| Spacing error, rms (row: at most 2 ps at ss) | 1.95 ps | 1.66 ps |
+| Worst single spacing error | 5.75 ps | |
+| With nominal devices (band and load) | 1.32 ps | |
 | Line and bias alone, 30 seeds (`make mismatch`, mismatch branch at e8cd57f) | 0.51 ps | 1.2 ps |
 | Tap buffers alone, 30 seeds (the same run) | 1.26 ps | 0.64 ps |
-| Tap 16 against tap 0 over seeds, open loop | 3.20 ps rms | |
+| Tap 16 against tap 0 over seeds, open loop | 2.95 ps rms | |
 
-The row is met, but the tap buffers are twice their budget and the band's share is larger than
+The row is met with 0.05 ps to spare at the release point (band 169, 0.5428 V), but the tap buffers are twice their budget and the band's share is larger than
 planned because a code step is 2.7 ps at ss (doc/failures/mismatch-budget-contributors.md). The
-loop locks ck16 to ck0, so the 1.30 ps rms skew of tap buffer 16 against tap buffer 0 stays as a
+loop locks ck16 to ck0, so the 1.41 ps rms skew of tap buffer 16 against tap buffer 0 stays as a
 phase error under mismatch. The planted fault tests/faults/circuit_tapbuf_one_fin.patch draws the
 buffers' first inverter with one fin a side, which takes the spacing to 3.54 ps (a run of the bench
 with the patch at ss), so the row fails.

@@ -243,19 +243,22 @@ Icarus run it waited for.
 
 ### Results
 
-Run of `signoff sim signoff/dll.toml logic` at commit 1a9ded0, with the measured tt, ss and ff sets
-in tests/cases, Icarus 13, one core, with other simulations sharing the machine (model with
-dll_ctrl):
+The logic bench in the CI run on a clean clone of commit abb65ed, with the measured tt, ss and ff
+sets in tests/cases and the comparator-spread set, Icarus 13, one core, with every bench of CI
+sharing the machine (model with dll_ctrl):
 
 | Figure | Value |
 |---|---|
-| cases | 79 |
+| cases | 92 |
 | cases_failed | 0 |
 | cases_missed (listed misses that failed) | 20 |
-| misses (their failed checks and assertions) | 2056 |
+| misses (their failed checks and assertions) | 2044 |
 | failures | 0 |
 | reset_unknowns | 0 |
-| cpu_s | 167.1 |
+| cpu_s | 234.7 |
+
+The 92 cases are the 79 of the run on 1a9ded0 described below, the nine preset cases and the four
+cases on the comparator-spread set (start-ups at 1.2, 1.5 and 1.8 GHz and the 165 C ramp).
 
 The 36 cases that the bench had before the step, missing-edge, past-end and harmonic cases printed
 the same lines as at commit f4a3444, except frequency_step_tt. With K = 288 the loop now tracks the

@@ -197,3 +197,16 @@ Three cuts were looked at and not made, because each would move a printed figure
   noise when they are cut.
 - The ramps are 100 us long by the specification, and the detector's bisection steps set the
   resolution of the offset and window edges that go into the model's parameters.
+
+## The run on abb65ed
+
+With the release point, the faster preset and the new benches' cases, a clean clone of abb65ed ran
+its spec part in 2,833 s (47 minutes). The spec benches used 17,560 CPU seconds, about as many as
+on 4eeaef2, but the load stayed near 12 instead of 18, because the line bench now runs one deck at a
+time and the model bench at most three simulators over all its pools. The model bench took 1,730
+to 1,745 CPU s a corner (about 1,900 before) and the line points 233 to 397 s. The loop bench set
+the length: at ff its first held run read early in every cycle and the second did too, so it ran
+two held and step runs (3,194 CPU s, 2,833 s wall), and at ss it took 2,232 s. The run was stopped
+before its faults to free the machine for the mended loop bench. The mends left are the loop's
+second held run (its start now moves by the first run's own mean error, so a repeat should be rare),
+its band runs (597 to 861 CPU s a corner), and a cheaper kick schedule in the estimate.

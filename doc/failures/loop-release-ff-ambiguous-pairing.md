@@ -23,3 +23,20 @@ cost only a few cycles. The settle run now starts the pump's nodes from their op
 release level, the same deck that the power bench uses for its held run. Rerun by hand on the ff
 settle deck with those initial conditions, the loop reached its limit cycle with both decisions and
 the error within 0.16 ps.
+
+## The held run's start kick at ff
+
+The CI run on a clean clone of abb65ed then failed lock at ff in the held runs. The settle run had
+locked, but both held runs on the whole core read early in every cycle (mean errors -3.77 and -2.77
+ps). At the start of a held run every node the bench does not set begins at 0 V, and in the first
+100 ps vctrl rose from its initial 0.3418 V to 0.3425 V. The 16-fin preset switch onto vctrl, new
+with the faster preset, couples its pmos gate's rise to the rail into vctrl, and the comparators'
+inputs and the pump's steering add the rest. At the slow level at ff Kd is 5.4 ps/mV, so those
+0.7 mV put tap 16 4 ps early, and the retry moved the start by only 1 ps. At tt and ss, where Kd is
+0.2 ps/mV, the same kick is worth 0.15 ps.
+
+Two mends followed. The held and power decks now start the preset switches' gates (rel, prea) and
+their shared node (pset) at their released state, which took the kick from 0.75 to 0.55 mV in a
+four-cycle run of the ff deck by hand, and a one-sided held run moves its start by at least its own
+mean error over Kd. The loop bench at ff was run again on the mended bench outside CI
+(`signoff sim signoff/dll.toml loop --corner ff` at 3f346be); no CI run has been made on it.
