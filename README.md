@@ -113,8 +113,8 @@ sequencer's start-up releases vctrl (Where the start-up releases vctrl, below).
 | Dither of tap 16, peak to peak | 0.14 ps | 0.17 ps | FFDI | 4 ps | held cycles |
 | vctrl in the held cycles, and its distance under vhi | 0.5654 V, 8.6 mV | 0.5436 V, 1.7 mV | FFHV | | held cycles |
 | Kd = -dD/dvctrl at the settled point | 0.20 ps/mV | 0.24 ps/mV | FFKD | | fit run |
-| CPU per input cycle, whole transistor core | 16.2 s | 14.3 s | FFCC | 10 s (plan) | held and step run, with every bench of CI sharing eight cores |
-| CPU of the whole loop bench | 2,188 s | SSCPU s | FFCPU s | | sum of its runs |
+| CPU per input cycle, whole transistor core | 14.9 s | 14.0 s | FFCC | 10 s (plan) | held and step run, with every bench of CI sharing eight cores |
+| CPU of the whole loop bench | 2,188 s | 2,585 s | FFCPU s | | sum of its runs |
 
 The whole core has about 1,300 devices with the pump gate's 112, and the bench's drivers about 200
 more. A cycle's CPU depends on what runs beside it: 14 to 17 s in the CI runs since the pump gate,
@@ -131,7 +131,7 @@ parameters that the same bench measured at the corner (loop bench, CI run).
 | Recovery slope, transistors / model (ps a cycle) | 0.0423 / 0.0435 | 0.0299 / 0.0308 | FFSL |
 | Recovery time, transistors / model (cycles) | 25 / 23 | 35 / 34 | FFRT |
 | `step_error_pct` (limit 20 %) | 8.0 % | 3.1 % | FFMM |
-| Held and step run length (transistor cycles) and its CPU | 71, 1,151 s | 84, 1,204 s | FFSR |
+| Held and step run length (transistor cycles) and its CPU | 71, 1,061 s | 84, 1,176 s | FFSR |
 
 The model's step is built from the fit run's Kd and the pump run's Icp at the release point, so the
 larger of the two differences sets model_match.
@@ -156,7 +156,7 @@ estimate.
 | Pump step Kd·Icp·T/Cf over every usable lock point at 1.2, 1.5, 1.8 GHz, -40 and 125 °C | 0.0134 to 0.219 ps | 0.0062 to 0.124 ps | 0.0297 to 0.255 ps | 0.035 to 0.18 ps (plan) |
 | Detector window, decision delay | 0.536T to 1.539T, 109 ps | 0.555T to 1.548T, 166 ps | 0.527T to 1.530T, 74 ps | |
 | Pump up/down mismatch, worst over vlo to vhi at -40 and 125 °C | 1.4 % | 4.3 % | 0.6 % | 2 % (plan) |
-| CPU of the model bench, jitter estimate included | TTMCPU s | SSMCPU s | FFMCPU s | |
+| CPU of the model bench, jitter estimate included | 1,734 s | 1,745 s | 1,730 s | |
 
 Start-up is slowest at ff, where the crossing lies on the slow preset level, so the fast and middle
 passes run to their end first. Every start-up waits 16 divided cycles after each preset, 96 input
