@@ -300,8 +300,9 @@ transistors at the same corner. Every limit is the specification's. A blank limi
 specification does not bind the figure at that corner, or at all. The CI run's spec part failed the
 loop at ff, whose held runs did not lock, besides the bandwidth and the three rows of the logic's
 flow, which are on the pending list, and the run was stopped before its planted faults. The loop
-bench at ff was then mended and run on its own (``signoff sim`` at commit 3f346be), and the ff
-column of the closed loop comes from that run. No CI run has been made on that commit.
+bench at ff was then mended and run on its own (``signoff sim`` at commit 3f346be). Its settle run
+locked at the release point, but its first held run read early in every cycle, and its second had
+not finished when this was written, so the closed loop at ff is not measured here.
 
 Range and bands
 ~~~~~~~~~~~~~~~
@@ -369,32 +370,32 @@ magnitude.
      - 1
      - 1
      - 1
-     - 1
+     - 0, missed
    * - Mean phase error of tap 16 (phase_error)
      - magnitude at most 3 ps at ss
      - +0.380 ps
      - -0.112 ps
-     - FFPE
+     - not measured
    * - Dither of tap 16, peak to peak (dither)
      - at most 4 ps
      - 0.144 ps
      - 0.173 ps
-     - FFDI
+     - not measured
    * - Model against transistors on a 1 ps period step (model_match)
      - at most 20 %
      - 8.00 %
      - 3.07 %
-     - FFMM
+     - not measured
    * - Recovery time after the step, transistors / model
      -
      - 25 / 23 cycles
      - 35 / 34 cycles
-     - FFRT
+     - not measured
    * - Release point: preset level and band
      -
      - fast, 310
      - fast, 170
-     - FFREL
+     - slow (0.341 V), 339
 
 model_match is the larger of the relative differences of the recovery time and of the recovery
 slope, model against transistors.

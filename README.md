@@ -59,9 +59,11 @@ empty HOME: `signoff run signoff/dll.toml` with every bench at the corners of it
 passed 753 tests. Its spec part ended FAIL after 2,833 s, because the loop bench at ff did not lock
 in its held runs (doc/failures/loop-release-ff-ambiguous-pairing.md); every other failure was on
 the pending list. The run was stopped before its planted faults. The spec benches used 17,560 CPU
-seconds under a load near 12 on eight cores. The mended loop bench at ff was then run on its own
-(`signoff sim` at 3f346be), and its figures stand in the ff column below where marked; no CI run
-has been made on that commit. Power, mismatch, model and logic gave the same figures as in the
+seconds under a load near 12 on eight cores. The loop bench at ff, mended, was then run on its own
+(`signoff sim` at 3f346be): its settle run locked at the release point (slow level, band 339), but
+its first held run still read early in every cycle (mean error -2.71 ps), and its second, started
+0.5 mV lower, had not finished when this was written, so the ff column of the closed loop is not
+measured. Power, mismatch, model and logic gave the same figures as in the
 run on d6d5e96 that went before it. Block benches
 are the decks in benches/ at the corner named, run outside CI. The datasheet (doc/datasheet.rst)
 gives the same figures for a user of the IP, with the ports and the register map.
@@ -73,10 +75,10 @@ gives the same figures for a user of the IP, with the ports and the register map
 | range_fast, tmin at -40 / 125 C | at most 555.6 ps | 246.4 / 289.8 ps | 328.8 / 385.5 ps | 191.9 / 225.5 ps | transistors, line bench, CI run | met |
 | range_slow, tmax at -40 / 125 C | at least 833.3 ps | 1661 / 1491 ps | 2930 / 2404 ps | 931.1 / 934.5 ps | transistors, line bench, CI run | met |
 | band_overlap at -40 / 125 C | at least 10 % | 99.44 / 98.65 % | 99.61 / 98.87 % | 99.05 / 98.68 % | transistors, line bench, CI run | met |
-| lock and lock_typical at 1.5 GHz | 1 | 1 | FFLK | 1 | transistors, loop bench at the start-up's release point, CI run; ff FFSRC | FFSTATE |
-| phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.38 ps | -0.11 ps | FFPE | transistors, loop bench held cycles at the start-up's release point, CI run | met |
-| dither | at most 4 ps | 0.14 ps | 0.17 ps | FFDI | transistors, loop bench held cycles, CI run | met |
-| model_match (1 ps period step) | at most 20 % | 8.0 % | 3.1 % | FFMM | transistors against the model, loop bench, CI run | met |
+| lock and lock_typical at 1.5 GHz | 1 | 1 | 0 | 1 | transistors, loop bench at the start-up's release point, CI run | missed at ff, pending |
+| phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.38 ps | -0.11 ps | not measured | transistors, loop bench held cycles at the start-up's release point, CI run | met |
+| dither | at most 4 ps | 0.14 ps | 0.17 ps | not measured | transistors, loop bench held cycles, CI run | met |
+| model_match (1 ps period step) | at most 20 % | 8.0 % | 3.1 % | not measured | transistors against the model, loop bench, CI run | met |
 | power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 1.019 mW | | 1.378 mW | transistors, power bench at the release point; tt in the CI run, ff from `signoff sim` at bc486ad (before the faster preset); ss not run there | met |
 | spacing (row at ss), 30 seeds | at most 2 ps rms | | 1.95 ps | | transistors, mismatch bench at the release point, CI run | met |
 | jitter (row at ss), 1 to 600 MHz | at most 1.5 ps rms | 0.463 ps | 0.621 ps | 0.324 ps | model, estimate from simulated sensitivities and device noise, model bench, CI run | met |
@@ -106,15 +108,15 @@ sequencer's start-up releases vctrl (Where the start-up releases vctrl, below).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lock (1 = locked) | 1 | 1 | FFLK | 1 | settle run, then the held cycles on the whole transistor core |
-| Release: preset level, band | fast (0.564 V), 310 | fast (0.536 V), 170 | FFREL | | band runs |
-| Mean phase error of tap 16 | +0.38 ps | -0.11 ps | FFPE | 3 ps (row at ss) | held cycles, over complete limit cycles |
-| Complete limit cycles in the held cycles | 2 | 3 | FFLC | | held cycles |
-| Dither of tap 16, peak to peak | 0.14 ps | 0.17 ps | FFDI | 4 ps | held cycles |
-| vctrl in the held cycles, and its distance under vhi | 0.5654 V, 8.6 mV | 0.5436 V, 1.7 mV | FFHV | | held cycles |
-| Kd = -dD/dvctrl at the settled point | 0.20 ps/mV | 0.24 ps/mV | FFKD | | fit run |
-| CPU per input cycle, whole transistor core | 14.9 s | 14.0 s | FFCC | 10 s (plan) | held and step run, with every bench of CI sharing eight cores |
-| CPU of the whole loop bench | 2,188 s | 2,585 s | FFCPU s | | sum of its runs |
+| Lock (1 = locked) | 1 | 1 | 0 | 1 | settle run, then the held cycles on the whole transistor core |
+| Release: preset level, band | fast (0.564 V), 310 | fast (0.536 V), 170 | slow (0.341 V), 339 | | band runs |
+| Mean phase error of tap 16 | +0.38 ps | -0.11 ps | not measured | 3 ps (row at ss) | held cycles, over complete limit cycles |
+| Complete limit cycles in the held cycles | 2 | 3 | not measured | | held cycles |
+| Dither of tap 16, peak to peak | 0.14 ps | 0.17 ps | not measured | 4 ps | held cycles |
+| vctrl in the held cycles, and its distance under vhi | 0.5654 V, 8.6 mV | 0.5436 V, 1.7 mV | not measured | | held cycles |
+| Kd = -dD/dvctrl at the settled point | 0.20 ps/mV | 0.24 ps/mV | 5.42 ps/mV | | fit run |
+| CPU per input cycle, whole transistor core | 14.9 s | 14.0 s | not measured | 10 s (plan) | held and step run, with every bench of CI sharing eight cores |
+| CPU of the whole loop bench | 2,188 s | 2,585 s | not measured s | | sum of its runs |
 
 The whole core has about 1,300 devices with the pump gate's 112, and the bench's drivers about 200
 more. A cycle's CPU depends on what runs beside it: 14 to 17 s in the CI runs since the pump gate,
@@ -128,10 +130,10 @@ parameters that the same bench measured at the corner (loop bench, CI run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Recovery slope, transistors / model (ps a cycle) | 0.0423 / 0.0435 | 0.0299 / 0.0308 | FFSL |
-| Recovery time, transistors / model (cycles) | 25 / 23 | 35 / 34 | FFRT |
-| `step_error_pct` (limit 20 %) | 8.0 % | 3.1 % | FFMM |
-| Held and step run length (transistor cycles) and its CPU | 71, 1,061 s | 84, 1,176 s | FFSR |
+| Recovery slope, transistors / model (ps a cycle) | 0.0423 / 0.0435 | 0.0299 / 0.0308 | not measured |
+| Recovery time, transistors / model (cycles) | 25 / 23 | 35 / 34 | not measured |
+| `step_error_pct` (limit 20 %) | 8.0 % | 3.1 % | not measured |
+| Held and step run length (transistor cycles) and its CPU | 71, 1,061 s | 84, 1,176 s | not measured |
 
 The model's step is built from the fit run's Kd and the pump run's Icp at the release point, so the
 larger of the two differences sets model_match.
