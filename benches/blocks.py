@@ -28,8 +28,9 @@ WORKERS = workers("MODEL_WORKERS", 3)
 
 # Running decks
 
-def run_text(deck):
-    """Run a deck that reports by echo; return its log text and CPU seconds."""
+def run_text(deck, allow=()):
+    """Run a deck that reports by echo; return its log text and CPU seconds. A log line that names
+    one of `allow` is not taken as a failure."""
     with simulator_slot():
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, text=True,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -38,8 +39,9 @@ def run_text(deck):
     code = os.waitstatus_to_exitcode(status)
     deck.with_suffix(".log").write_text(text)
     bad = [entry for entry in text.splitlines()
-           if entry.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in entry.lower()
-           or "aborted" in entry.lower() or "no such vector" in entry.lower()]
+           if (entry.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in entry.lower()
+               or "aborted" in entry.lower() or "no such vector" in entry.lower())
+           and not any(name in entry for name in allow)]
     seconds = usage.ru_utime + usage.ru_stime
     if code != 0 or bad:
         error = BenchError(f"{deck.name} failed: " + "; ".join(bad[:3] or [f"exit {code}"]))
@@ -511,13 +513,8 @@ def cmp_deck(workdir, header, netlist, levels, careful=False):
             f".include {ROOT / 'spice' / 'window.spice'}", ".param mm=0",
             ".option method=gear" if careful else ".option method=trap",
             "vsupply vdd 0 'vdd'", "vground vss 0 0",
-            ".subckt drive in out vdd vss",
-            "nip mid in vdd vdd pmos_rvt nfin=2", "nin mid in vss vss nmos_rvt nfin=2",
-            "nop out mid vdd vdd pmos_rvt nfin=4", "non out mid vss vss nmos_rvt nfin=4",
-            "cmid mid vss 'cwire*cscale'", "cout out vss 'cwire*cscale'", ".ends",
             # rising edges at half periods, so each one samples a point of the PWL
-            f"vclock clk_src 0 pulse(0 'vdd' {period / 2 - 25e-12:.6e} 25p 25p {period / 2 - 25e-12:.6e} {period:.6e})",
-            "xdrive_clk clk_src clk vdd vss drive",
+            *clock_drive_lines(period),
             f"vcontrol vctrl 0 pwl({pwl})",
             "xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias",
             "xwin clk vctrl vhi vlo cmp_hi cmp_lo vdd vss window",
@@ -551,23 +548,41 @@ def run_window(workdir, header, netlist, levels, cpu=None):
     return deck.with_suffix(".txt"), True
 
 
-def comparator(t, clock, vctrl, out, vdd, window, guard=0.003):
-    """Threshold and sense of a clocked comparator from a slow vctrl ramp up and down.
+def clock_drive_lines(period):
+    """A two-inverter driver (subckt drive) and the comparators' clock clk through it, rising at
+    every half period."""
+    return [".subckt drive in out vdd vss",
+            "nip mid in vdd vdd pmos_rvt nfin=2", "nin mid in vss vss nmos_rvt nfin=2",
+            "nop out mid vdd vdd pmos_rvt nfin=4", "non out mid vss vss nmos_rvt nfin=4",
+            "cmid mid vss 'cwire*cscale'", "cout out vss 'cwire*cscale'", ".ends",
+            f"vclock clk_src 0 pulse(0 'vdd' {period / 2 - 25e-12:.6e} 25p 25p {period / 2 - 25e-12:.6e} {period:.6e})",
+            "xdrive_clk clk_src clk vdd vss drive"]
 
-    Each decision is the output just before the next rising clock edge, paired with vctrl at
-    its own edge. The threshold is the mean of the midpoints where the decision changes.
-    Sense +1 means the output is high while vctrl is above the threshold.
-    """
+
+def ramp_decisions(t, clock, vin, out, vdd, window):
+    """A clocked comparator's decisions on a ramp: each is the output just before the next rising
+    clock edge, paired with the input at its own edge. Returns the sampled inputs, the decisions and
+    the indices after which the decision changes, of which there must be one at least."""
     edges = dllmeas.crossings(t, clock, vdd / 2, "rise")
     edges = edges[(edges > window[0]) & (edges < window[1])]
     if edges.size < 4:
         raise BenchError(f"only {edges.size} clock edges in the ramp")
     period = float(np.median(np.diff(edges)))
-    sampled = np.interp(edges[:-1], t, vctrl)
+    sampled = np.interp(edges[:-1], t, vin)
     decision = np.interp(edges[1:] - 0.05 * period, t, out) > vdd / 2
     changes = np.nonzero(decision[1:] != decision[:-1])[0]
     if changes.size == 0:
         raise BenchError("the comparator never changed its decision on the ramp")
+    return sampled, decision, changes
+
+
+def comparator(t, clock, vctrl, out, vdd, window, guard=0.003):
+    """Threshold and sense of a clocked comparator from a slow vctrl ramp up and down.
+
+    The threshold is the mean of the midpoints where the decision changes (ramp_decisions).
+    Sense +1 means the output is high while vctrl is above the threshold.
+    """
+    sampled, decision, changes = ramp_decisions(t, clock, vctrl, out, vdd, window)
     if changes.size > 4:
         raise BenchError(f"the comparator changed its decision {changes.size} times on one ramp")
     threshold = float(np.mean((sampled[changes] + sampled[changes + 1]) / 2))

@@ -81,12 +81,7 @@ def deck(workdir, name, header, netlist, levels, waves, stop, offsets=True, form
             ".param " + " ".join(f"shift_{device.lower()}={(shifts or {}).get(device, 0):g}" for device in PROBED),
             ".option method=gear",
             "vsupply vdd 0 'vdd'", "vground vss 0 0",
-            ".subckt drive in out vdd vss",
-            "nip mid in vdd vdd pmos_rvt nfin=2", "nin mid in vss vss nmos_rvt nfin=2",
-            "nop out mid vdd vdd pmos_rvt nfin=4", "non out mid vss vss nmos_rvt nfin=4",
-            "cmid mid vss 'cwire*cscale'", "cout out vss 'cwire*cscale'", ".ends",
-            f"vclock clk_src 0 pulse(0 'vdd' {period / 2 - 25e-12:.6e} 25p 25p {period / 2 - 25e-12:.6e} {period:.6e})",
-            "xdrive_clk clk_src clk vdd vss drive",
+            *blocks.clock_drive_lines(period),
             f"vin_hi in_hi 0 pwl({pwl(waves['cmp_hi'])})",
             f"vin_lo in_lo 0 pwl({pwl(waves['cmp_lo'])})",
             f"vcontrol vctrl 0 {levels['vpm']:.6f}",
@@ -127,16 +122,7 @@ def run(make):
 def hysteresis(t, clock, vin, out, vdd, window):
     """Spread of the inputs at which the decision changes on one ramp up and down, paired as the
     window bench pairs them: the decision before the next rising edge with the input at its own."""
-    edges = dllmeas.crossings(t, clock, vdd / 2, "rise")
-    edges = edges[(edges > window[0]) & (edges < window[1])]
-    if edges.size < 4:
-        raise BenchError(f"only {edges.size} clock edges in the ramp")
-    period = float(np.median(np.diff(edges)))
-    sampled = np.interp(edges[:-1], t, vin)
-    decision = np.interp(edges[1:] - 0.05 * period, t, out) > vdd / 2
-    changes = np.nonzero(decision[1:] != decision[:-1])[0]
-    if changes.size == 0:
-        raise BenchError("the comparator never changed its decision on the ramp")
+    sampled, _, changes = blocks.ramp_decisions(t, clock, vin, out, vdd, window)
     middles = (sampled[changes] + sampled[changes + 1]) / 2
     return float(np.max(middles) - np.min(middles))
 

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import cmp_mismatch  # noqa: E402
 import dllmeas  # noqa: E402
 import line  # noqa: E402
@@ -60,12 +61,7 @@ def deck(workdir, name, header, netlist, vctrl, form=cmp_mismatch.FORMS[0]):
     body = [f"kickback: {name}", f".include {header}", f".include {netlist}",
             f".include {ROOT / 'spice' / 'window.spice'}", ".param mm=0", ".option method=gear",
             "vsupply vdd 0 'vdd'", "vground vss 0 0",
-            ".subckt drive in out vdd vss",
-            "nip mid in vdd vdd pmos_rvt nfin=2", "nin mid in vss vss nmos_rvt nfin=2",
-            "nop out mid vdd vdd pmos_rvt nfin=4", "non out mid vss vss nmos_rvt nfin=4",
-            "cmid mid vss 'cwire*cscale'", "cout out vss 'cwire*cscale'", ".ends",
-            f"vclock clk_src 0 pulse(0 'vdd' {period / 2 - 25e-12:.6e} 25p 25p {period / 2 - 25e-12:.6e} {period:.6e})",
-            "xdrive_clk clk_src clk vdd vss drive",
+            *blocks.clock_drive_lines(period),
             "xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias",
             "vlate late 0 0", "vrun run 0 0", "ven en 0 'vdd'", "vpre1 pre1 0 0", "vpre0 pre0 0 0",
             "xcp late run en pre1 pre0 vpf vpm vps vn vp vctrl vdd vss cp",

@@ -2,9 +2,7 @@
 """Receiver bench: cells/rx.sch into S0 and the line at its real bias, open loop, outside CI."""
 
 import argparse
-import os
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import crossings  # noqa: E402
 import dllmeas  # noqa: E402
 import line  # noqa: E402
@@ -92,18 +91,10 @@ def rx_deck(workdir, header, netlist, vctrl, common_mode, freq, band=BAND):
 def run_deck(deck):
     """Run one deck and return its CPU seconds. A done_ck16 that never fired is left to the
     edge counts; any other sign of a failed run raises."""
-    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, text=True,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    text = process.stdout.read()
-    _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    deck.with_suffix(".log").write_text(text)
-    bad = [entry for entry in text.splitlines()
-           if (entry.lower().lstrip().startswith(("error", "fatal")) or "timestep too small" in entry.lower()
-               or "aborted" in entry.lower() or "no such vector" in entry.lower()) and "done_ck16" not in entry]
-    if code != 0 or bad or not deck.with_suffix(".txt").is_file():
-        raise BenchError(f"{deck.name} failed: " + "; ".join(bad[:3] or [f"exit {code}"]))
-    return usage.ru_utime + usage.ru_stime
+    _, seconds = blocks.run_text(deck, allow=("done_ck16",))
+    if not deck.with_suffix(".txt").is_file():
+        raise BenchError(f"{deck.name} failed: no {deck.with_suffix('.txt').name}")
+    return seconds
 
 
 # Measurements
