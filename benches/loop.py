@@ -821,6 +821,8 @@ def main():
     below = runs[(release.level, band - 1)]
     at_release = runs[(release.level, band)]
     step = at_release["node_error"] - below["node_error"]
+    # the core's detector flips between the release band and the one below
+    flip_error = (below["tap_error"] + at_release["tap_error"]) / 2
     cpu["band"] = _child_cpu() - mark - detector["cpu_s"]
     for (name, code), run in sorted(runs.items()):
         log(f"band run: {name}, band {code}, node error {run['node_error']*1e12:+.2f} ps, "
@@ -944,11 +946,13 @@ def main():
             f"{np.mean(err_h)*1e12:+.2f} ps, within 10 ps {within_h}, both decisions {both_h} {why_h}")
         if both_h:
             break
-        # One-sided: the detector's lock point lies further in the direction of its decisions, by
-        # at least the run's own mean error. Where Kd is steep (5.4 ps/mV at ff on the slow level)
-        # the start's charge kick into vctrl alone is worth several picoseconds.
+        # One-sided: the detector's lock point lies further in the direction of its decisions. The
+        # start moves by the run's own mean error less the error at which the core's detector
+        # flipped in the band runs, at least by HELD_STEP. Where Kd is steep (5.4 ps/mV at ff on
+        # the slow level) the start's charge kick into vctrl alone is worth several picoseconds,
+        # and a start at zero error there leaves no whole limit cycle before the step.
         direction = 1.0 if np.mean(late_h) > 0.5 else -1.0
-        start_v = start_v + direction * max(HELD_STEP, abs(float(np.mean(err_h)))) / kd
+        start_v = start_v + direction * max(HELD_STEP, abs(float(np.mean(err_h)) - flip_error)) / kd
     save_series(workdir / "held_cycles.csv", at_h, err_h, late_h, vctrl_h)
     core_cycles = step_cycles * (attempt + 1)
 

@@ -40,3 +40,14 @@ their shared node (pset) at their released state, which took the kick from 0.75 
 four-cycle run of the ff deck by hand, and a one-sided held run moves its start by at least its own
 mean error over Kd. The loop bench at ff was run again on the mended bench outside CI
 (`signoff sim signoff/dll.toml loop --corner ff` at 3f346be); no CI run has been made on it.
+
+## The held window at ff
+
+The mended bench's own run at ff (3f346be) locked its settle run and still missed lock. Its first
+held run read early throughout (mean -2.71 ps, the kick now 0.55 mV). The retry, moved by that mean
+error, started at -0.46 ps and rose to +0.74 ps over its 28 held cycles, but the core's detector
+read late only from about +0.6 ps, so the first late came at cycle 22 and no whole limit cycle fit
+before the step. The band runs had already shown where the detector flips: band 338 read early at
+-0.20 ps and band 339 late at +1.29 ps. The retry now moves the start by the run's mean error less
+that flip point (the mean of the release pair's tap-16 errors), so the second held run starts near
+the detector's own lock point. tt and ss lock on their first held run and are not touched.
