@@ -928,12 +928,17 @@ def main():
 
     # one run holds the loop for the held figures and then steps the period
     start_v = held_start(settled_v, held_v, tap_err, kd)
+    # vctrl steps up while the whole core starts from zero volts; the free fit runs show by how
+    # much, so the held run's initial condition is lowered by the same, as in the power bench
+    free = np.array([k for k, v in enumerate(levels) if v != level_v])
+    kick = float(np.mean(held_v[free] - np.asarray(levels)[free]))
     log(f"held start: settled vctrl {settled_v:.5f} V, where the fit run puts tap 16 at "
-        f"{(start_v - settled_v) * kd * 1e12:+.2f} ps, so the held runs start at {start_v:.5f} V")
+        f"{(start_v - settled_v) * kd * 1e12:+.2f} ps, so the held runs start at {start_v:.5f} V; "
+        f"start kick {kick * 1e3:+.2f} mV")
     step_time = starts[STEP_CYCLE]
     cpu["step"] = 0.0
     for attempt in range(HELD_ATTEMPTS):
-        step_deck = held_deck(workdir, f"step{attempt}", band, start_v, step_cycles, ENABLE_CYCLE, header,
+        step_deck = held_deck(workdir, f"step{attempt}", band, start_v - kick, step_cycles, ENABLE_CYCLE, header,
                               netlist, pump_state, clock)
         cpu["step"] += run_deck(step_deck)
         at, err_t, late_t, vctrl_t = cycle_series(step_deck.with_suffix(".txt"), "v(xcore.tap0)",

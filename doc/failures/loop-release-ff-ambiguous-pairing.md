@@ -51,3 +51,8 @@ before the step. The band runs had already shown where the detector flips: band 
 -0.20 ps and band 339 late at +1.29 ps. The retry now moves the start by the run's mean error less
 that flip point (the mean of the release pair's tap-16 errors), so the second held run starts near
 the detector's own lock point. tt and ss lock on their first held run and are not touched.
+
+The power bench had long met the same kick by lowering its held run's initial condition by the kick
+that its free Kd run shows. The loop bench now does the same with its free fit runs (+0.75 mV at ff
+in the CI run on abb65ed, +0.2 mV at tt and under 0.1 mV at ss), so its first held run at ff should
+start near its lock point, and the retry above remains for a run that is still one-sided.
