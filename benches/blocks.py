@@ -261,6 +261,12 @@ PUMP_SUBSTEPS = 8
 # The 1 TOhm sweep failed at -40 C at tt, ss and ff alike, after up to 97 CPU s, so cold sweeps
 # start at 100 GOhm.
 PUMP_SHUNTS = (1e12, 1e11)
+
+# every node of the pump that is neither a port nor a logic gate's output
+PUMP_NODES = ("rel", "prea", "pset", "pb", "nb", "vpu", "rep", "dummy", "bo", "rx", "bx", "nt", "btail", "rtail",
+              "upr", "dnr", "upx", "dnx", "ref_1", "ref_2", "ref_3", "ref_4", "ref_5", "ref_6", "ref_7",
+              "mir_1", "mir_2", "mir_3", "mir_4", "mir_5", "mir_6", "mir_7", "mir_8", "nbd_1", "nbd_2", "nbd_3",
+              "dn_1", "dn_2", "dn_3", "dnr_1", "dnr_2", "dnr_3", "rt_1", "rt_2", "rt_3", "tb_1", "tb_2", "tb_3")
 COLD_SHUNTS = (1e11,)
 
 

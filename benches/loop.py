@@ -36,7 +36,7 @@ SETTLE_WINDOW = 64
 # after the expected slew, to reach the limit cycle
 SETTLE_SPARE = 24
 SETTLE_MAX_CYCLES = 600
-PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo", "pset", "rel", "prea")
+PUMP_NODES = blocks.PUMP_NODES
 HELD_CYCLES = 32
 HELD_WINDOW = 32
 ENABLE_CYCLE = 3
@@ -55,8 +55,9 @@ PERIOD_STEP = 1.0e-12
 # long, near cycle 20, which leaves two whole limit cycles before the step.
 STEP_CYCLE = HELD_CYCLES
 STEP_MARGIN = 1.4
-# after the reversal, the rest of one limit cycle
-STEP_TAIL = 6
+# after the reversal, the rest of one limit cycle: at ff its late half lasts five cycles, and the
+# recovery there runs about 15 % slower than the expected step
+STEP_TAIL = 10
 STEP_MAX_CYCLES = 90
 SLOPE_SKIP = 3
 RELEASE_PUMP_OFFSETS = (-0.0075, 0.0, 0.0075, 0.015, 0.0225)
@@ -330,11 +331,9 @@ def settle_deck(workdir, band, fit, edge_k, header, netlist, cycles, release, be
         body += ["xbias vctrl vn vp vhi vlo vpf vpm vps vdd 0 bias",
                  "xcp late vdd cp_en pre1 pre0 vpf vpm vps vn vp vctrl vdd 0 cp",
                  f".ic v(vctrl)={vmid:.5f} v(vn)={vmid:.5f}"]
-        body += [f".ic v(xcp.{node})={value:.6f}" for node, value in (pump_state or {}).items()]
+        body += [f".ic v({path})={value:.6f}" for path, value in (pump_state or {}).items()]
     body += release_lines(release, preset)
     probes = ["v(tap0)", "v(tap16)", "v(vctrl)", "v(late)"]
-    if "cp" not in behavioural:
-        probes += [f"v(xcp.{node})" for node in PUMP_NODES]
     write_deck(deck, f"{name}: behavioural line at band {band}, preset {preset}, released at cycle {release}",
                body, f"{cycles * PERIOD:.4e}", probes, STEP)
     return deck
@@ -374,6 +373,24 @@ def release_lines(release, preset=2):
     return lines
 
 
+# The kit's BSIM-CMG models come in through OSDI, and under uic their charges start from zero, so in
+# the first femtoseconds every node without a linear capacitor to ground jumps away from its .ic
+# value. The pump's replica loop and the bias mirrors run on nA and need tens of ns to come back,
+# and vctrl took a kick of 0.5 to 0.75 mV. Each start node is therefore held at its value through a
+# switch for the first 50 ps, which lets the charges settle before the clock's first edge arrives.
+START_CLAMP = 50e-12
+
+
+def start_clamps(state, prefix):
+    """Initial conditions that hold: .ic and a switch to a source at the value until START_CLAMP."""
+    lines = [f"vclampctl nclampctl 0 pwl(0 1 {START_CLAMP:.3e} 1 {START_CLAMP + 10e-12:.3e} 0)",
+             ".model swclamp sw vt=0.5 vh=0 ron=100 roff=1e16"]
+    for k, (path, value) in enumerate(state.items()):
+        lines += [f".ic v({prefix}{path})={value:.6f}", f"vcl{k} ncl{k} 0 {value:.6f}",
+                  f"scl{k} {prefix}{path} ncl{k} nclampctl 0 swclamp"]
+    return lines
+
+
 def held_deck(workdir, name, band, vctrl, cycles, enable, header, netlist, pump_state, clock=None):
     """Whole transistor core from a settled vctrl, pump enabled after `enable` cycles."""
     deck = workdir / f"{name}.sp"
@@ -382,10 +399,9 @@ def held_deck(workdir, name, band, vctrl, cycles, enable, header, netlist, pump_
     body += driver_lines(band, 0, 0)
     t = enable * PERIOD
     body += [f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})",
-             "xr1_cpe ncpe nr_cpe vdd 0 drvinv nf=2", "xr2_cpe nr_cpe cp_en vdd 0 drvinv nf=2",
-             f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vn)={vctrl:.6f}"]
-    # the pump's replica and dummy settle in tens of ns from zero, so they start where the settle run left them
-    body += [f".ic v(xcore.xcp.{node})={value:.6f}" for node, value in pump_state.items()]
+             "xr1_cpe ncpe nr_cpe vdd 0 drvinv nf=2", "xr2_cpe nr_cpe cp_en vdd 0 drvinv nf=2"]
+    # the pump and bias start at their operating point, since they settle in tens of ns from zero
+    body += start_clamps({"vctrl": vctrl, "vn": vctrl, **pump_state}, "xcore.")
     probes = ["v(xcore.tap0)", "v(tap16)", "v(xcore.ck0)", "v(xcore.ck16)", "v(xcore.vctrl)", "v(xcore.late)",
               "v(late_seen)", "v(early_seen)", "v(guard)", "v(clk_div)"]
     title = "held" if clock is None else "period step"
@@ -753,9 +769,14 @@ def model_step(workdir, params, band, start_v, transistors):
     return recovery(series["error_s"], series["late"], int(stepped[0]), 0)
 
 
-def aligned_step_cycle(model_late, transistor_before, first, last, longest=8, shortest=4):
+def aligned_step_cycle(model_late, transistor_before, first, last, longest=8, shortest=2):
     """First cycle in [first, last) whose preceding model decisions equal the last decisions before
-    the transistor step, trying the longest match first."""
+    the transistor step, trying the longest match first.
+
+    The model's limit cycle can be shorter than the transistors' (three cycles a side against five
+    at ff), so a match may be shorter than the transistors' half cycle: four late decisions before
+    the step then align with the model's last three.
+    """
     model_late = np.asarray(model_late).astype(int)
     before = np.asarray(transistor_before).astype(int)
     if last > model_late.size or first < longest:
@@ -891,31 +912,14 @@ def main():
             print(f"swap{stage}_locked = {int(within and both)}")
             print(f"swap{stage}_cpu_s = {_child_cpu() - mark:.1f}")
 
-    # settle run: released at the release band and level with the pump on, as the sequencer does
-    mark = _child_cpu()
-    # The pump's replica and dummy start from their operating point at the release level. From zero
-    # volts they take longer than the preset hold to settle, and at ff such a cold pump moved vctrl
-    # by a tenth of its step, so the run never reached its limit cycle.
+    # The held runs start where the fit runs put tap 16 on the input edge, so the settle run and the
+    # held runs are independent and run side by side.
     import power
-    start_state = power.pump_state(workdir, level_v)
-    deck = settle_deck(workdir, band, fit, edge_k, header, netlist, settle_cycles, RELEASE_CYCLE, ("obs",),
-                       vmid=level_v, preset=release.preset, pump_state=start_state)
-    run_deck(deck)
-    at, err_s, late_s, vctrl_s = cycle_series(deck.with_suffix(".txt"), "v(tap0)", "v(late)", "v(vctrl)", vdd)
-    cpu["settle"] = _child_cpu() - mark
-    released = at > (RELEASE_CYCLE + 2) * PERIOD
-    within_s, both_s, fig_s, why_s = judge(err_s[released], late_s[released], SETTLE_WINDOW)
-    save_series(workdir / "settle_cycles.csv", at, err_s, late_s, vctrl_s)
-    start_error = float(err_s[released][0]) if released.any() else float("nan")
-    settled_v = float(np.mean(vctrl_s[-32:]))
-    t_s, v_s = dllmeas.read_wrdata(deck.with_suffix(".txt"))
-    pump_state = {node: float(v_s[f"v(xcp.{node})"][-1]) for node in PUMP_NODES}
-    kd = dllmeas.delay_gain(fit, settled_v)
-    log(f"settle run: error at release {start_error*1e12:+.2f} ps, settled vctrl {settled_v:.5f} V "
-        f"({(ladder_levels['vhi'] - settled_v)*1e3:.2f} mV under vhi), Kd there {kd*1e9:.3f} ps/mV, within 10 ps {within_s}, both decisions {both_s} {why_s}")
+    start_v = held_start(held_v, tap_err)
+    kd = dllmeas.delay_gain(fit, float(np.clip(start_v, *fit.domain)))
 
     # step size in cycles from the pump step expected at the lock point
-    icp = float(np.interp(settled_v, pump_levels, (pump["up"] + pump["down"]) / 2))
+    icp = float(np.interp(start_v, pump_levels, (pump["up"] + pump["down"]) / 2))
     expected = kd * icp * PERIOD / cf
     if not expected > 0:
         raise BenchError(f"expected pump step {expected:.3e} s is not positive")
@@ -923,41 +927,76 @@ def main():
                       STEP_CYCLE + int(np.ceil(STEP_MARGIN * PERIOD_STEP / expected)) + STEP_TAIL)
     starts, _ = stepped_edges(PERIOD, PERIOD_STEP, STEP_CYCLE, step_cycles + 2)
     clock = stepped_clock(PERIOD, PERIOD_STEP, STEP_CYCLE, step_cycles + 2)
+    step_time = starts[STEP_CYCLE]
+    log(f"held start: the fit run puts tap 16 on the input edge at {start_v:.5f} V, Kd there {kd*1e9:.3f} ps/mV")
     log(f"step run: Cf {cf*1e12:.3f} pF, Icp {icp*1e9:.2f} nA, expected step {expected*1e12:.4f} ps a cycle, "
         f"period +{PERIOD_STEP*1e12:.1f} ps at cycle {STEP_CYCLE}, {step_cycles} cycles")
 
-    # one run holds the loop for the held figures and then steps the period
-    start_v = held_start(settled_v, held_v, tap_err, kd)
-    # vctrl steps up while the whole core starts from zero volts; the free fit runs show by how
-    # much, so the held run's initial condition is lowered by the same, as in the power bench
-    free = np.array([k for k, v in enumerate(levels) if v != level_v])
-    kick = float(np.mean(held_v[free] - np.asarray(levels)[free]))
-    log(f"held start: settled vctrl {settled_v:.5f} V, where the fit run puts tap 16 at "
-        f"{(start_v - settled_v) * kd * 1e12:+.2f} ps, so the held runs start at {start_v:.5f} V; "
-        f"start kick {kick * 1e3:+.2f} mV")
-    step_time = starts[STEP_CYCLE]
-    cpu["step"] = 0.0
-    for attempt in range(HELD_ATTEMPTS):
-        step_deck = held_deck(workdir, f"step{attempt}", band, start_v - kick, step_cycles, ENABLE_CYCLE, header,
-                              netlist, pump_state, clock)
-        cpu["step"] += run_deck(step_deck)
-        at, err_t, late_t, vctrl_t = cycle_series(step_deck.with_suffix(".txt"), "v(xcore.tap0)",
-                                                  "v(xcore.late)", "v(xcore.vctrl)", vdd)
-        enabled = at > (ENABLE_CYCLE + 2) * PERIOD
-        held = enabled & (np.arange(at.size) < step_index_of(at, step_time))
-        err_h, late_h, vctrl_h, at_h = err_t[held], late_t[held], vctrl_t[held], at[held]
-        within_h, both_h, fig_h, why_h = judge(err_h, late_h, min(HELD_WINDOW, err_h.size))
-        log(f"held run {attempt}: start vctrl {start_v:.5f} V, {err_h.size} cycles before the step, mean error "
-            f"{np.mean(err_h)*1e12:+.2f} ps, within 10 ps {within_h}, both decisions {both_h} {why_h}")
-        if both_h:
-            break
-        # One-sided: the detector's lock point lies further in the direction of its decisions. The
-        # start moves by the run's own mean error less the error at which the core's detector
-        # flipped in the band runs, at least by HELD_STEP. Where Kd is steep (5.4 ps/mV at ff on
-        # the slow level) the start's charge kick into vctrl alone is worth several picoseconds,
-        # and a start at zero error there leaves no whole limit cycle before the step.
-        direction = 1.0 if np.mean(late_h) > 0.5 else -1.0
-        start_v = start_v + direction * max(HELD_STEP, abs(float(np.mean(err_h)) - flip_error)) / kd
+    def settle():
+        """Released at the release band and level with the pump on, as the sequencer does."""
+        # The pump's replica and dummy start from their operating point at the release level. From
+        # zero volts they take longer than the preset hold to settle, and at ff such a cold pump
+        # moved vctrl by a tenth of its step, so the run never reached its limit cycle.
+        deck = settle_deck(workdir, band, fit, edge_k, header, netlist, settle_cycles, RELEASE_CYCLE, ("obs",),
+                           vmid=level_v, preset=release.preset, pump_state=power.pump_state(workdir, level_v))
+        seconds = run_deck(deck)
+        return cycle_series(deck.with_suffix(".txt"), "v(tap0)", "v(late)", "v(vctrl)", vdd), seconds
+
+    def held(start_v):
+        """Kick run, then the held and step runs, a second one where the first stays one-sided."""
+        # When the clamps let go, the core's first edges move vctrl by about half a mV before the
+        # pump is enabled. A run of the same deck up to the enable measures it, and the held runs
+        # start lower by as much, so that vctrl stands at the fit's lock point when the pump starts.
+        kick_deck = held_deck(workdir, "kick", band, start_v, ENABLE_CYCLE, ENABLE_CYCLE, header, netlist,
+                              power.pump_state(workdir, start_v), clock)
+        kick_cpu = run_deck(kick_deck)
+        t_k, v_k = dllmeas.read_wrdata(kick_deck.with_suffix(".txt"))
+        kick = float(np.interp(ENABLE_CYCLE * PERIOD, t_k, v_k["v(xcore.vctrl)"])) - start_v
+        log(f"kick run: vctrl moved {kick * 1e3:+.3f} mV from its start to the pump's enable")
+        start_v -= kick
+        runs, step_cpu = [], 0.0
+        for attempt in range(HELD_ATTEMPTS):
+            deck = held_deck(workdir, f"step{attempt}", band, start_v, step_cycles, ENABLE_CYCLE, header,
+                             netlist, power.pump_state(workdir, start_v), clock)
+            step_cpu += run_deck(deck)
+            series = cycle_series(deck.with_suffix(".txt"), "v(xcore.tap0)", "v(xcore.late)", "v(xcore.vctrl)",
+                                  vdd)
+            at = series[0]
+            enabled = at > (ENABLE_CYCLE + 2) * PERIOD
+            window = enabled & (np.arange(at.size) < step_index_of(at, step_time))
+            err_h, late_h = series[1][window], series[2][window]
+            verdict = judge(err_h, late_h, min(HELD_WINDOW, err_h.size))
+            log(f"held run {attempt}: start vctrl {start_v:.5f} V, {err_h.size} cycles before the step, mean error "
+                f"{np.mean(err_h)*1e12:+.2f} ps, within 10 ps {verdict[0]}, both decisions {verdict[1]} {verdict[3]}")
+            runs.append((series, enabled, window, verdict))
+            if verdict[1]:
+                break
+            # One-sided: the detector's lock point lies further in the direction of its decisions.
+            # The start moves by the run's own mean error less the error at which the core's
+            # detector flipped in the band runs, at least by HELD_STEP. Where Kd is steep (5.4 ps/mV
+            # at ff on the slow level) a start at zero error leaves no whole limit cycle before the step.
+            direction = 1.0 if np.mean(late_h) > 0.5 else -1.0
+            start_v = start_v + direction * max(HELD_STEP, abs(float(np.mean(err_h)) - flip_error)) / kd
+        return runs, start_v, kick, kick_cpu, step_cpu
+
+    with ThreadPoolExecutor(2) as pool:
+        settle_job = pool.submit(settle)
+        held_job = pool.submit(held, start_v)
+        (at, err_s, late_s, vctrl_s), cpu["settle"] = settle_job.result()
+        runs, start_v, kick, cpu["kick"], cpu["step"] = held_job.result()
+
+    released = at > (RELEASE_CYCLE + 2) * PERIOD
+    within_s, both_s, fig_s, why_s = judge(err_s[released], late_s[released], SETTLE_WINDOW)
+    save_series(workdir / "settle_cycles.csv", at, err_s, late_s, vctrl_s)
+    start_error = float(err_s[released][0]) if released.any() else float("nan")
+    settled_v = float(np.mean(vctrl_s[-32:]))
+    log(f"settle run: error at release {start_error*1e12:+.2f} ps, settled vctrl {settled_v:.5f} V "
+        f"({(ladder_levels['vhi'] - settled_v)*1e3:.2f} mV under vhi), within 10 ps {within_s}, "
+        f"both decisions {both_s} {why_s}")
+
+    (at, err_t, late_t, vctrl_t), enabled, window, (within_h, both_h, fig_h, why_h) = runs[-1]
+    attempt = len(runs) - 1
+    err_h, late_h, vctrl_h, at_h = err_t[window], late_t[window], vctrl_t[window], at[window]
     save_series(workdir / "held_cycles.csv", at_h, err_h, late_h, vctrl_h)
     core_cycles = step_cycles * (attempt + 1)
 
@@ -998,6 +1037,7 @@ def main():
     print(f"kd_ps_per_mv = {kd * 1e9:.4f}")
     print(f"settle_start_error_ps = {start_error * 1e12:.3f}")
     print(f"settle_cycles = {settle_cycles}")
+    print(f"start_kick_mv = {kick * 1e3:.4f}")
     if fig_s is not None:
         print(f"settle_dither_pp_ps = {fig_s['peak_to_peak'] * 1e12:.3f}")
     if fig_h is not None:
@@ -1025,20 +1065,19 @@ def main():
     print(f"cpu_s = {own.user + own.system + _child_cpu():.1f}")
 
 
-def held_start(settled_v, fit_v, tap_error, kd):
-    """Start of the held runs: the settled vctrl, moved by the tap-16 error that the fit run's whole
-    core shows there, over Kd.
-
-    The settle run's line is behavioural up to the tap buffers, so it settles where the node delay
-    matches and misses the tap buffers' own offset (1.4 ps at ss), which the fit run measures.
-    """
-    tap_fit = dllmeas.fit_delay(fit_v, np.asarray(tap_error, dtype=float) + PERIOD, order=2)
-    low, high = tap_fit.domain
-    if not low <= settled_v <= high:
-        raise BenchError(f"settled vctrl {settled_v:.5f} V lies outside the fit run's {low:.5f} to {high:.5f} V")
-    if not kd > 0:
-        raise BenchError(f"Kd {kd:.3e} s/V is not positive")
-    return settled_v + (tap_fit(settled_v) - PERIOD) / kd
+def held_start(fit_v, tap_error):
+    """Start of the held runs: the vctrl at which the fit runs' whole core puts tap 16 on the next
+    input edge (a quadratic through their tap-16 errors)."""
+    try:
+        tap_fit = dllmeas.fit_delay(fit_v, np.asarray(tap_error, dtype=float) + PERIOD, order=2)
+        start = dllmeas.control_for_delay(tap_fit, PERIOD)
+    except dllmeas.MeasurementError as error:
+        raise BenchError(f"no held start from the fit runs: {error}") from None
+    # the roots of a nearly straight fit come out to a tenth of a mV, so Newton steps finish them
+    slope = tap_fit.deriv()
+    for _ in range(3):
+        start -= (tap_fit(start) - PERIOD) / slope(start)
+    return float(start)
 
 
 def save_series(path, at, err, late, vctrl):

@@ -57,7 +57,9 @@ ENABLE_CYCLE = 2
 FIRST_AVERAGED = 6
 # the comparators and the divider run on clk_div, so the average takes whole divided cycles
 DIVIDED = 8
-PUMP_NODES = ("rep", "vpu", "dummy", "nb", "pb", "bo", "pset", "rel", "prea")
+PUMP_NODES = blocks.PUMP_NODES
+# the bias cell's own nodes and outputs, which start the held runs beside the pump
+BIAS_NODES = ("xbias.pa", "xbias.na", "vp", "vhi", "vlo", "vpf", "vpm", "vps")
 
 
 class PowerError(BenchError):
@@ -192,8 +194,7 @@ def core_deck(workdir, name, split, band, cycles, vctrl, preset=0, enable=None, 
         t = enable * PERIOD
         body += [f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})",
                  "xdcp1 ncpe ndcp vdd_drv 0 drvinv nf=2", "xdcp2 ndcp cp_en vdd_drv 0 drvinv nf=2"]
-    body.append(f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vn)={vctrl:.6f}")
-    body += [f".ic v(xcore.xcp.{node})={value:.6f}" for node, value in (pump_state or {}).items()]
+    body += loop.start_clamps({"vctrl": vctrl, "vn": vctrl, **(pump_state or {})}, "xcore.")
     probes = ["v(xcore.tap0)"] + [f"v(tap{k})" for k in range(1, 17)] + ["v(xcore.vctrl)", "v(xcore.late)",
                                                                        "v(xcore.ck0)", "v(xcore.ck16)"]
     if enable is not None:
@@ -226,9 +227,11 @@ quit
 
 
 def pump_state(workdir, vctrl):
-    """Operating point of the pump's replica and dummy at the start level. From zero volts they take
-    tens of ns to settle, longer than the whole run, so the held run starts from these."""
-    nodes = " ".join(f"v(xcp.{node})" for node in PUMP_NODES)
+    """Operating point of the pump and the bias cell at the start level, keyed by node path inside the
+    core (xcp.rep, xbias.pa, vp). From zero volts the pump's replica loop and the bias take tens of
+    ns to settle, longer than a held run, so the held runs start from these."""
+    paths = [f"xcp.{node}" for node in PUMP_NODES] + list(BIAS_NODES)
+    nodes = " ".join(f"v({path})" for path in paths)
     # The operating point fails at ff without a shunt on every node, as the model bench's pump sweeps
     # do, so it takes the same shunts, smallest first.
     for shunt in blocks.PUMP_SHUNTS:
@@ -240,9 +243,9 @@ def pump_state(workdir, vctrl):
         state = {}
         for line in result.stdout.splitlines():
             parts = line.replace("=", " ").split()
-            if len(parts) == 2 and parts[0].startswith("v(xcp.") and parts[0][6:-1] in PUMP_NODES:
-                state[parts[0][6:-1]] = float(parts[1])
-        if result.returncode == 0 and len(state) == len(PUMP_NODES):
+            if len(parts) == 2 and parts[0].startswith("v(") and parts[0][2:-1] in paths:
+                state[parts[0][2:-1]] = float(parts[1])
+        if result.returncode == 0 and len(state) == len(paths):
             return state
     raise PowerError(f"pump operating point failed with every shunt: found {sorted(state)}")
 

@@ -316,6 +316,9 @@ def test_aligned_step_cycle_matches_the_transistor_phase():
     # the longest match wins over an earlier shorter one
     model = np.array([0] * 10 + [1, 0, 1, 1, 0, 0] + [1, 1, 0, 0, 0, 0, 1, 1] + [0] * 10)
     assert loop.aligned_step_cycle(model, [1, 1, 0, 0, 0, 0, 1, 1], 8, 30) == 24
+    # a model limit cycle shorter than the transistors' aligns at the end of its late half
+    model = np.tile([0, 0, 0, 1, 1, 1], 10)
+    assert loop.aligned_step_cycle(model, [0, 0, 0, 0, 0, 1, 1, 1, 1, 1], 20, 40) == 24
 
 
 def test_aligned_step_cycle_without_a_match_fails():
@@ -377,25 +380,24 @@ def test_block_figures_parse_or_fail(monkeypatch, tmp_path, code, text, ok):
             loop._ngspice_figures(deck, ["offset"])
 
 
-def test_held_start_moves_by_the_fit_error():
+def test_held_start_is_the_fit_zero():
     kd = 0.68e-9
     v = np.array([0.4077, 0.4227, 0.4377])
-    error = -kd * (v - 0.4350)
-    start = loop.held_start(0.43733, v, error, kd)
-    assert start == pytest.approx(0.4350, abs=1e-6)
-    # a late tap moves the start up, an early one down
-    assert loop.held_start(0.4300, v, error, kd) > 0.4300
-    assert loop.held_start(0.4370, v, error, kd) < 0.4370
+    assert loop.held_start(v, -kd * (v - 0.4350)) == pytest.approx(0.4350, abs=1e-6)
+    # the same errors read in the other order of the levels give the same start
+    assert loop.held_start(v[::-1], (-kd * (v - 0.4350))[::-1]) == pytest.approx(0.4350, abs=1e-6)
+    # a tap 1 ps later everywhere needs a faster line, so a higher vctrl
+    assert loop.held_start(v, -kd * (v - 0.4350) + 1e-12) == pytest.approx(0.4350 + 1e-12 / kd, abs=1e-6)
 
 
 def test_held_start_bad_input_fails():
     v = np.array([0.40, 0.42, 0.44])
     with pytest.raises(loop.BenchError):
-        loop.held_start(0.45, v, [1e-12, 0.0, -1e-12], 0.6e-9)
+        loop.held_start(v, [5e-12, 4e-12, 3e-12])
     with pytest.raises(loop.BenchError):
-        loop.held_start(0.42, v, [1e-12, 0.0, -1e-12], -0.6e-9)
-    with pytest.raises(Exception):
-        loop.held_start(0.42, v, [1e-12, 0.0], 0.6e-9)
+        loop.held_start(v, [1e-12, 0.0])
+    with pytest.raises(loop.BenchError):
+        loop.held_start(v, [1e-12, float("nan"), -1e-12])
 
 
 def nodes_and_taps(skew0, skew16, delay=660e-12, cycles=10, vdd=0.7, step=1e-12):

@@ -56,3 +56,30 @@ The power bench had long met the same kick by lowering its held run's initial co
 that its free Kd run shows. The loop bench now does the same with its free fit runs (+0.75 mV at ff
 in the CI run on abb65ed, +0.2 mV at tt and under 0.1 mV at ss), so its first held run at ff should
 start near its lock point, and the retry above remains for a run that is still one-sided.
+
+## The held run's pump at ff
+
+The bench with the kick correction above (94d45e0, run on its own at ff) missed lock again, now the
+other way. Both held runs read late in every cycle, and vctrl stood at 0.34165 V for 30 cycles
+while `late` was high, so the pump's up current was gone. The held deck set vctrl, vn and nine of
+the pump's nodes with `.ic` under `uic`, and we found that those values do not hold. The kit's
+BSIM-CMG models come in through OSDI, and their charges start from zero under `uic`, so in the
+first step every node without a linear capacitor to ground leaves its initial value. In a deck of
+the pump and bias alone, started from their own operating point, pb went from 0.44 to 0.73 V and vn
+from 0.341 to 0.362 V within 33 fs. The replica amplifier that sets vpu runs on nA with a 10 fF
+capacitor, so it needs about 100 ns to come back. After 8 ns vpu still stood at 0.61 V against
+0.49 V, which turns the up source off at ff. At tt and ss the same start cost much less, because
+Kd there is 0.2 ps/mV and the pump's current is ten times larger.
+
+The held and power decks now hold each start node at its value through a switch for the first 50
+ps (loop.start_clamps): vctrl, vn, every analog node of the pump and the bias cell's nodes, from an
+operating point of the pump and bias at the start level. With the clamps the pump's nodes stayed
+within 1 mV of that point over 12 ns, and vctrl rose by about 10 uV a cycle while `late` was high.
+When the clamps open, the core's first edges still move vctrl, by -0.55 mV at ff, before the pump is
+enabled. A three-cycle run of the same deck measures that move, and the held run starts higher by
+as much. The free fit runs' kick is no longer used, since those runs have no clamps.
+
+With this the held run at ff locked on its first attempt (phase error +0.49 ps, dither 0.40 ps),
+but its period step was not compared. The recovery at ff ran about 15 % slower than the expected
+step and the late half of its limit cycle lasts five cycles, so the run ended before the decisions
+turned back. The step run now goes on for ten cycles after the expected recovery instead of six.
