@@ -954,7 +954,7 @@ def main():
         kick = float(np.interp(ENABLE_CYCLE * PERIOD, t_k, v_k["v(xcore.vctrl)"])) - start_v
         log(f"kick run: vctrl moved {kick * 1e3:+.3f} mV from its start to the pump's enable")
         start_v -= kick
-        runs, step_cpu = [], 0.0
+        tries, step_cpu = [], 0.0
         for attempt in range(HELD_ATTEMPTS):
             deck = held_deck(workdir, f"step{attempt}", band, start_v, step_cycles, ENABLE_CYCLE, header,
                              netlist, power.pump_state(workdir, start_v), clock)
@@ -968,7 +968,7 @@ def main():
             verdict = judge(err_h, late_h, min(HELD_WINDOW, err_h.size))
             log(f"held run {attempt}: start vctrl {start_v:.5f} V, {err_h.size} cycles before the step, mean error "
                 f"{np.mean(err_h)*1e12:+.2f} ps, within 10 ps {verdict[0]}, both decisions {verdict[1]} {verdict[3]}")
-            runs.append((series, enabled, window, verdict))
+            tries.append((series, enabled, window, verdict))
             if verdict[1]:
                 break
             # One-sided: the detector's lock point lies further in the direction of its decisions.
@@ -977,13 +977,13 @@ def main():
             # at ff on the slow level) a start at zero error leaves no whole limit cycle before the step.
             direction = 1.0 if np.mean(late_h) > 0.5 else -1.0
             start_v = start_v + direction * max(HELD_STEP, abs(float(np.mean(err_h)) - flip_error)) / kd
-        return runs, start_v, kick, kick_cpu, step_cpu
+        return tries, start_v, kick, kick_cpu, step_cpu
 
     with ThreadPoolExecutor(2) as pool:
         settle_job = pool.submit(settle)
         held_job = pool.submit(held, start_v)
         (at, err_s, late_s, vctrl_s), cpu["settle"] = settle_job.result()
-        runs, start_v, kick, cpu["kick"], cpu["step"] = held_job.result()
+        tries, start_v, kick, cpu["kick"], cpu["step"] = held_job.result()
 
     released = at > (RELEASE_CYCLE + 2) * PERIOD
     within_s, both_s, fig_s, why_s = judge(err_s[released], late_s[released], SETTLE_WINDOW)
@@ -994,8 +994,8 @@ def main():
         f"({(ladder_levels['vhi'] - settled_v)*1e3:.2f} mV under vhi), within 10 ps {within_s}, "
         f"both decisions {both_s} {why_s}")
 
-    (at, err_t, late_t, vctrl_t), enabled, window, (within_h, both_h, fig_h, why_h) = runs[-1]
-    attempt = len(runs) - 1
+    (at, err_t, late_t, vctrl_t), enabled, window, (within_h, both_h, fig_h, why_h) = tries[-1]
+    attempt = len(tries) - 1
     err_h, late_h, vctrl_h, at_h = err_t[window], late_t[window], vctrl_t[window], at[window]
     save_series(workdir / "held_cycles.csv", at_h, err_h, late_h, vctrl_h)
     core_cycles = step_cycles * (attempt + 1)

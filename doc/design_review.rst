@@ -146,9 +146,11 @@ Second review of the plan
      - voids the phase error and dither rows
      - The held run must show both decisions. Until it does, its start is moved by the mean error
        over Kd and the run repeated. Phase error and dither are taken over complete limit cycles only,
-       and the bench reports no figure where both decisions do not occur. The held runs now start at
-       the settled vctrl moved by the tap-16 error that the fit run's whole core shows there, since
-       the behavioural settle line misses the tap buffers' offset (1.4 ps at ss).
+       and the bench reports no figure where both decisions do not occur. The held runs now start
+       where the fit runs' whole core puts tap 16 on the input edge, since the behavioural settle
+       line misses the tap buffers' offset (1.4 ps at ss), less the move of vctrl that a kick run
+       shows before the pump's enable, with the pump and bias held at their operating point for
+       the first 50 ps.
      - Loop bench ``held`` runs and ``loop.held_limit_cycles`` at every corner. Before the start was
        corrected, the first held run at ss saw only early decisions (mean -1.05 ps, where the fit run
        predicted about -1.3 ps) and the second, moved by 1 ps over Kd, locked. The period step only

@@ -397,7 +397,10 @@ bench at ss on commit 005429c, whose jitter estimate gave the same 0.621 ps as t
 A whole transistor run from a preset to lock would take hours at the loop's small step, so the loop
 bench (benches/loop.py) splits it as the specification allows. Every run starts from zero volts on
 every node except vctrl, which is set to its starting level (`uic`), because the TSPC stages have no
-DC operating point.
+DC operating point. Under `uic` the OSDI models' charges start from zero, so a node without a
+linear capacitor to ground leaves its initial value in the first step. The held runs therefore also
+start the pump and bias cell at their operating point and hold every such node there through a
+switch for the first 50 ps (doc/failures/loop-release-ff-ambiguous-pairing.md).
 
 | Run | What is transistors | What it gives |
 |---|---|---|
@@ -407,11 +410,12 @@ DC operating point.
 | fit | whole core, pump off, at the release band, vctrl from 7.5 mV under the release level to 15 mV over it | D(vctrl) of ck16 against ck0, Kd and the edge time |
 | pump | bias cell and pump, vctrl swept in DC over five levels from 7.5 mV under the release level to 22.5 mV over it, by the model bench's method (benches/blocks.py) | Icp up and down and the leakage, for the model |
 | settle | detector, pump and bias, with tap buffers on tap0 and tap16; receiver and line are a stand-in that follows the fit | held at the release level until cycle 60, then released at the release band with the pump on, until the loop has settled |
-| held and step | whole core, every tap loaded by 2 fF | the loop started at the settled vctrl and held for 40 cycles (the held figures), then the input period 1 ps longer from cycle 40 (the recovery) |
+| kick | whole core, every tap loaded by 2 fF, for the three cycles before the pump's enable | how far the core's first edges move vctrl before the pump starts |
+| held and step | whole core, every tap loaded by 2 fF | the loop started where the fit run puts tap 16 on the input edge, less the kick, and held until cycle 32 (the held figures), then the input period 1 ps longer from cycle 32 (the recovery) |
 | model step | the real-number model, with parameters from the runs above | the same step in the model |
 
-The detector run goes beside the first band runs and the pump run beside the fit runs, so they add
-CPU time but little wall time. The held figures come from the cycles before the period step of the one transistor run; until
+The detector run goes beside the first band runs, the pump run beside the fit runs and the settle
+run beside the kick, held and step runs, so they add CPU time but little wall time. The held figures come from the cycles before the period step of the one transistor run; until
 commit 8dd5d84 a separate 40-cycle held run repeated them beside the step run, at about 450 CPU
 seconds a corner.
 
@@ -439,15 +443,17 @@ the first late code the lock point lies within one code step, so the run is size
 run: 1.4 times that step over the pump step expected at the release level, plus 24 cycles to reach
 the limit cycle and the 64 cycles that lock is judged on, 600 cycles at most.
 
-The held runs start at the settled vctrl moved by the tap-16 error that the fit run's whole core
-shows there, over Kd. The settle run's line is behavioural up to the tap buffers, so it settles where
-the node delay matches and misses the buffers' own offset, which is 1.4 ps at ss. Before this
-correction the first held run at ss always started 1.05 ps early and had to be repeated.
+The held runs start at the vctrl where a quadratic through the fit runs' tap-16 errors crosses
+zero. Those runs are the whole core, so the start includes the tap buffers' own offset (1.4 ps at
+ss), which the settle run's behavioural line misses. When the start clamps let go, the core's first
+edges still move vctrl before the pump is enabled (-0.25 mV at tt and ss, -0.55 mV at ff). A kick
+run of the same deck up to the enable measures that, and the held run starts higher by as much.
 
 The held run must show both decisions before the step. If its decisions there are all one-sided,
-its start is moved by 1 ps over Kd in the direction of the decisions and the whole run is repeated
-once (two runs at most, since each costs about twelve CPU minutes), so that a fit error cannot
-leave the loop short of its lock point. Phase error and dither are taken over the complete limit
+its start is moved over Kd in the direction of the decisions, by its mean error less the error at
+which the core's detector flipped in the band runs and at least 1 ps, and the whole run is
+repeated once (two runs at most, since each costs about ten CPU minutes), so that a fit error
+cannot leave the loop short of its lock point. Phase error and dither are taken over the complete limit
 cycles of the held cycles only (`benches/dllmeas.py`). `locked` is 1 when the settle run stays
 within 10 ps for its last 64 cycles and the held run for its 28 cycles between the pump's enable
 and the step, both with both decisions. The loop reaches its six-cycle limit cycle about 15 cycles
