@@ -293,16 +293,13 @@ Performance
 -----------
 
 Unless a table says otherwise, a figure comes from the CI run, which is one run of ``.ci/run`` on a
-clean clone of commit abb65ed. It runs ``signoff run signoff/dll.toml`` with every bench at the
+clean clone of commit c3b6888. It runs ``signoff run signoff/dll.toml`` with every bench at the
 corners of its rows. "Transistors" means ngspice on the schematic netlists. "Model" means the real-number
 SystemVerilog model with dll_ctrl in Icarus, on parameters that the model bench measured on
 transistors at the same corner. Every limit is the specification's. A blank limit means that the
-specification does not bind the figure at that corner, or at all. The CI run's spec part failed the
-loop at ff, whose held runs did not lock, besides the bandwidth and the three rows of the logic's
-flow, which are on the pending list, and the run was stopped before its planted faults. The loop
-bench at ff was then mended and run on its own (``signoff sim`` at commit 3f346be). Its settle run
-locked at the release point, but its first held run read early in every cycle, and its second had
-not finished when this was written, so the closed loop at ff is not measured here.
+specification does not bind the figure at that corner, or at all. The CI run's spec part met 16 of
+its 20 rows. The bandwidth at ff and the three rows of the logic's flow were missed, and all four are
+on the pending list. The three planted faults were caught.
 
 Range and bands
 ~~~~~~~~~~~~~~~
@@ -354,7 +351,8 @@ The loop bench finds where the sequencer's start-up releases vctrl (the preset l
 that holds the crossing and the first band that its detector reads late) from open-loop runs of the
 whole core, and releases the loop there, with a behavioural line fitted at the corner and the
 detector, pump and bias on transistors. It then runs the whole transistor core
-from the settled point, held in lock and then with the input period 1 ps longer. The phase error is
+from the point where its fit runs put tap 16 on the input edge, held in lock and then with the
+input period 1 ps longer. The phase error is
 the signed mean of t(tap16, n) - t(tap0, n+1) over whole limit cycles, and the row judges its
 magnitude.
 
@@ -370,27 +368,27 @@ magnitude.
      - 1
      - 1
      - 1
-     - 0, missed
+     - 1
    * - Mean phase error of tap 16 (phase_error)
      - magnitude at most 3 ps at ss
-     - +0.380 ps
-     - -0.112 ps
-     - not measured
+     - +0.376 ps
+     - -0.104 ps
+     - +0.493 ps
    * - Dither of tap 16, peak to peak (dither)
      - at most 4 ps
-     - 0.144 ps
-     - 0.173 ps
-     - not measured
+     - 0.199 ps
+     - 0.174 ps
+     - 0.403 ps
    * - Model against transistors on a 1 ps period step (model_match)
      - at most 20 %
-     - 8.00 %
-     - 3.07 %
-     - not measured
+     - 4.90 %
+     - 5.41 %
+     - 19.05 %
    * - Recovery time after the step, transistors / model
      -
-     - 25 / 23 cycles
-     - 35 / 34 cycles
-     - not measured
+     - 26 / 25 cycles
+     - 37 / 35 cycles
+     - 21 / 17 cycles
    * - Release point: preset level and band
      -
      - fast, 310
@@ -725,9 +723,10 @@ The power bench runs the whole transistor core in lock at 1.8 GHz with every tap
 and averages each block's supply current over whole divided cycles. The held run starts where the
 start-up releases vctrl at 1.8 GHz (band 250 at the fast level at tt). The clock sources and the
 band line drivers belong to the bench and are left out. The tt column is from the CI run. The ff
-column comes from ``signoff sim signoff/dll.toml power --corner ff`` at commit bc486ad, at the
-release point but before the ladder went from 140k to 17.5k, which adds about 34 µW to the pump and
-bias there (hand calculation from the ladder's current at 0.735 V with the passives at 0.8). ss has not been run at the release point.
+column comes from ``signoff sim signoff/dll.toml power --corner ff`` at commit a8e3d0c, the bench of
+the CI run, held at its release point (band 444 at the fast level). At ss the bench stops in its
+release search, because band 511 at the fast level gives a delay over 2T at 1.8 GHz and its taps no
+longer pair with the input edges, so ss has no figure.
 
 .. list-table:: Transistors, power bench at 1.8 GHz
    :header-rows: 1
@@ -738,8 +737,8 @@ bias there (hand calculation from the ladder's current at 0.735 V with the passi
      - ff
    * - Whole analog core (power)
      - at most 1.2 mW at tt
-     - 1.019 mW
-     - 1.378 mW (140k ladder)
+     - 1.020 mW
+     - 1.412 mW
    * - Line, S0 to S16 with their loads
      -
      - 744.2 µW
@@ -750,8 +749,8 @@ bias there (hand calculation from the ladder's current at 0.735 V with the passi
      - 127.7 µW
    * - Pump and bias
      -
-     - 97.9 µW
-     - 114.9 µW (140k ladder)
+     - 98.0 µW
+     - 148.6 µW
    * - Tap buffers
      -
      - 60.8 µW
@@ -759,7 +758,7 @@ bias there (hand calculation from the ladder's current at 0.735 V with the passi
    * - Detector and flags
      -
      - 10.1 µW
-     - 11.0 µW
+     - 11.1 µW
    * - Window comparators
      -
      - 5.6 µW
@@ -875,10 +874,10 @@ Open items
   up to 278 ps (Input steps while locked). Nineteen logic bench cases stand as listed misses.
 - At a tap duty under 50 % the guard reads high in a narrow zone just past 2T, where the model locks
   on the harmonic of an input above the range in one case. A third guard sampler is not built.
-- At ss the loop released at the fast level holds vctrl 1.75 mV under vhi (loop bench at ss,
-  transistors, outside CI), 0.75 mV under the high comparator's nominal threshold. At ff and 1.8 GHz
+- At ss the loop released at the fast level holds vctrl 1.74 mV under vhi (loop bench at ss,
+  transistors, CI run), 0.74 mV under the high comparator's nominal threshold. At ff and 1.8 GHz
   the lock point of the release band lies 0.4 mV over that threshold (power bench at ff,
-  transistors, outside CI), so the logic steps the band down once after release there, which the
+  transistors, commit a8e3d0c, outside CI), so the logic steps the band down once after release there, which the
   transistor benches do not model.
 - The model's detector decides where ck16 crosses the next ck0, while the core's own detector reads
   early up to about 1.3 ps past it, so the model's start-up can end one code below the transistors'

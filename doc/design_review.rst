@@ -336,11 +336,15 @@ read of the netlists, benches and run folders found eight more cases.
        0.995 mW. Mismatch bench at ss (881a8b5): band 169 of the fast level, spacing 1.95 ps rms
        against 2 ps. Loop bench at tt (b269381): band 310 of the fast level, held at 0.5654 V, phase
        error +0.40 ps, model_match 7.4 %. At ff and 1.8 GHz the lock point of the release band lies
-       0.4 mV over cmp_hi's threshold (power bench, doc/failures/release-ff-over-cmp-hi.md). In the
-       CI run on abb65ed the loop at ff released at the slow level but its held runs read early in
-       every cycle, from a start kick of 0.7 mV where Kd is 5.4 ps/mV; the mended bench ran at ff
-       outside CI (doc/failures/loop-release-ff-ambiguous-pairing.md; pending,
-       finding-16-lock-point).
+       0.4 mV over cmp_hi's threshold (power bench, doc/failures/release-ff-over-cmp-hi.md). The
+       loop at ff first failed its held runs: under uic the OSDI charges start from zero, so the
+       pump's replica loop and the bias left their start values and the up current vanished for
+       tens of ns (doc/failures/loop-release-ff-ambiguous-pairing.md). With the start nodes held for
+       50 ps and a kick run, the CI run on c3b6888 met every loop row at every corner: released at
+       fast 310 / fast 170 / slow 339 (tt / ss / ff), phase error +0.38 / -0.10 / +0.49 ps, dither
+       0.20 / 0.17 / 0.40 ps, model_match 4.9 / 5.4 / 19.1 %; power at tt 1.020 mW; spacing at ss
+       1.95 ps. Power at ff 1.412 mW at its release point (a8e3d0c); at ss the power bench stops in
+       its release search at 1.8 GHz (pending, datasheet).
    * - 17
      - The receiver was run only at a 0.30 V common mode into a 2-fin load, nine times lighter than
        S0.

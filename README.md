@@ -54,19 +54,15 @@ pause. The pump bench and the pause runs are in doc/cp_currents.md and doc/pause
 Every figure below names its run and says whether it comes from transistors (ngspice on the
 schematic netlists) or from the model (the real-number SystemVerilog model with dll_ctrl in Icarus,
 on parameters that the model bench measured on transistors at the same corner). There is no layout.
-"CI run" is one run of `.ci/run` on a clean clone of commit abb65ed with the lock beside it and an
+"CI run" is one run of `.ci/run` on a clean clone of commit c3b6888 with the lock beside it and an
 empty HOME: `signoff run signoff/dll.toml` with every bench at the corners of its rows. pytest
-passed 753 tests. Its spec part ended FAIL after 2,833 s, because the loop bench at ff did not lock
-in its held runs (doc/failures/loop-release-ff-ambiguous-pairing.md); every other failure was on
-the pending list. The run was stopped before its planted faults. The spec benches used 17,560 CPU
-seconds under a load near 12 on eight cores. The loop bench at ff, mended, was then run on its own
-(`signoff sim` at 3f346be): its settle run locked at the release point (slow level, band 339), but
-its first held run still read early in every cycle (mean error -2.71 ps), and its second, started
-0.5 mV lower, had not finished when this was written, so the ff column of the closed loop is not
-measured. Power, mismatch, model and logic gave the same figures as in the
-run on d6d5e96 that went before it. Block benches
-are the decks in benches/ at the corner named, run outside CI. The datasheet (doc/datasheet.rst)
-gives the same figures for a user of the IP, with the ports and the register map.
+passed 753 tests, the spec part ended OPEN after 1,070 s with 16 of 20 rows met (the misses are
+bandwidth at ff and the three rows of the logic's flow, all pending), the three planted faults were
+caught in 330 s, and the whole run took 1,421 s (24 minutes). The spec benches used 8,422 CPU
+seconds and the faults' benches 2,090. Commit 5b19ddd after it changes only a printed count of the
+loop bench (band_runs, which had counted the held runs) and the docs. Block benches are the decks in
+benches/ at the corner named, run outside CI. The datasheet (doc/datasheet.rst) gives the same
+figures for a user of the IP, with the ports and the register map.
 
 ### Sign-off rows
 
@@ -75,11 +71,11 @@ gives the same figures for a user of the IP, with the ports and the register map
 | range_fast, tmin at -40 / 125 C | at most 555.6 ps | 246.4 / 289.8 ps | 328.8 / 385.5 ps | 191.9 / 225.5 ps | transistors, line bench, CI run | met |
 | range_slow, tmax at -40 / 125 C | at least 833.3 ps | 1661 / 1491 ps | 2930 / 2404 ps | 931.1 / 934.5 ps | transistors, line bench, CI run | met |
 | band_overlap at -40 / 125 C | at least 10 % | 99.44 / 98.65 % | 99.61 / 98.87 % | 99.05 / 98.68 % | transistors, line bench, CI run | met |
-| lock and lock_typical at 1.5 GHz | 1 | 1 | 0 | 1 | transistors, loop bench at the start-up's release point, CI run | missed at ff, pending |
-| phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.38 ps | -0.11 ps | not measured | transistors, loop bench held cycles at the start-up's release point, CI run | met |
-| dither | at most 4 ps | 0.14 ps | 0.17 ps | not measured | transistors, loop bench held cycles, CI run | met |
-| model_match (1 ps period step) | at most 20 % | 8.0 % | 3.1 % | not measured | transistors against the model, loop bench, CI run | met |
-| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 1.019 mW | | 1.378 mW | transistors, power bench at the release point; tt in the CI run, ff from `signoff sim` at bc486ad (before the faster preset); ss not run there | met |
+| lock and lock_typical at 1.5 GHz | 1 | 1 | 1 | 1 | transistors, loop bench at the start-up's release point, CI run | met |
+| phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.38 ps | -0.10 ps | +0.49 ps | transistors, loop bench held cycles at the start-up's release point, CI run | met |
+| dither | at most 4 ps | 0.20 ps | 0.17 ps | 0.40 ps | transistors, loop bench held cycles, CI run | met |
+| model_match (1 ps period step) | at most 20 % | 4.9 % | 5.4 % | 19.1 % | transistors against the model, loop bench, CI run | met |
+| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 1.020 mW | not measured | 1.412 mW | transistors, power bench at the release point; tt in the CI run, ff from `signoff sim` at a8e3d0c; at ss the bench stops on band 511 of its search, whose D is over 2T at 1.8 GHz | met |
 | spacing (row at ss), 30 seeds | at most 2 ps rms | | 1.95 ps | | transistors, mismatch bench at the release point, CI run | met |
 | jitter (row at ss), 1 to 600 MHz | at most 1.5 ps rms | 0.463 ps | 0.621 ps | 0.324 ps | model, estimate from simulated sensitivities and device noise, model bench, CI run | met |
 | lock_time at 1.2 GHz | at most 4,000 cycles | 1,081 | 769 | 2,841 | model, model bench, CI run | met |
@@ -87,19 +83,18 @@ gives the same figures for a user of the IP, with the ports and the register map
 | ramp_tap16 | at most 10 ps | 2.77 ps | 5.77 ps | 1.60 ps | model, model bench, CI run | met |
 | bandwidth, worst of 1.2, 1.5, 1.8 GHz at four lock points each, detector noise from the estimate | at most 50 MHz | 29.2 MHz | 14.5 MHz | 145.1 MHz | model, model bench, CI run | missed at ff, pending |
 | supply_jitter (stretch), 10 mV at 1 to 499 MHz | at most 8 ps pp | 23.9 ps | 20.0 ps | 24.8 ps | model, noiseless, sensitivities from transistors, model bench, CI run | missed, gates nothing |
-| logic_bench (failed checks) | 0 | 0 of 92 cases (20 listed misses) | | | model with dll_ctrl, logic bench, CI run | met |
+| logic_bench (failed checks) | 0 | 0 of 92 cases (20 listed misses, 2,044 missed checks) | | | model with dll_ctrl, logic bench, CI run | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | dll_ctrl in Icarus, logic bench, CI run | met |
 | logic_setup, logic_hold, logic_drc | | | | | flow not built | pending |
 
 The mean phase error and dither at tt and ff, and power at ss and ff, are printed for the datasheet;
 the specification binds them at one corner. The three planted faults of signoff/dll.toml were caught
-in the CI run on 4eeaef2, the last one that reached them (their benches have changed since: the
-preset wait, the faster preset and the release point): the restart pulse through a two-flop synchroniser fails logic_bench (589 failed
+in the CI run: the restart pulse through a two-flop synchroniser fails logic_bench (596 failed
 checks), the high window comparator with its inputs swapped fails lock_time (8,000 cycles at ss,
-the model's limit, and at least 4,457 at every corner), and tap buffers drawn with one-fin inputs
-fail spacing (3.54 ps against 2 ps). Under the window fault the model bench at tt and ss ran no
-jitter estimate or bandwidth runs, because some start-ups never locked, while at ff every start-up
-locked late (4,249 to 5,233 cycles) and the whole bench ran.
+the model's limit, 6,329 at tt and 4,745 at ff), and tap buffers drawn with one-fin inputs fail
+spacing (3.81 ps against 2 ps). Under the window fault the model bench at tt and ss ran no jitter
+estimate or bandwidth runs, because some start-ups never locked, while at ff every start-up locked
+late and the whole bench ran.
 
 ### Closed loop at 1.5 GHz
 
@@ -108,20 +103,22 @@ sequencer's start-up releases vctrl (Where the start-up releases vctrl, below).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lock (1 = locked) | 1 | 1 | 0 | 1 | settle run, then the held cycles on the whole transistor core |
+| Lock (1 = locked) | 1 | 1 | 1 | 1 | settle run, then the held cycles on the whole transistor core |
 | Release: preset level, band | fast (0.564 V), 310 | fast (0.536 V), 170 | slow (0.341 V), 339 | | band runs |
-| Mean phase error of tap 16 | +0.38 ps | -0.11 ps | not measured | 3 ps (row at ss) | held cycles, over complete limit cycles |
-| Complete limit cycles in the held cycles | 2 | 3 | not measured | | held cycles |
-| Dither of tap 16, peak to peak | 0.14 ps | 0.17 ps | not measured | 4 ps | held cycles |
-| vctrl in the held cycles, and its distance under vhi | 0.5654 V, 8.6 mV | 0.5436 V, 1.7 mV | not measured | | held cycles |
-| Kd = -dD/dvctrl at the settled point | 0.20 ps/mV | 0.24 ps/mV | 5.42 ps/mV | | fit run |
-| CPU per input cycle, whole transistor core | 14.9 s | 14.0 s | not measured | 10 s (plan) | held and step run, with every bench of CI sharing eight cores |
-| CPU of the whole loop bench | 2,188 s | 2,585 s | not measured s | | sum of its runs |
+| Move of vctrl before the pump's enable | -0.25 mV | -0.26 mV | -0.55 mV | | kick run |
+| Mean phase error of tap 16 | +0.38 ps | -0.10 ps | +0.49 ps | 3 ps (row at ss) | held cycles, over complete limit cycles |
+| Complete limit cycles in the held cycles | 3 | 3 | 1 | | held cycles |
+| Dither of tap 16, peak to peak | 0.20 ps | 0.17 ps | 0.40 ps | 4 ps | held cycles |
+| vctrl in the held cycles, and its distance under vhi | 0.5653 V, 8.7 mV | 0.5436 V, 1.7 mV | 0.3418 V, 260.9 mV | | held cycles |
+| Kd = -dD/dvctrl at the held start | 0.20 ps/mV | 0.24 ps/mV | 5.42 ps/mV | | fit run |
+| CPU per input cycle, whole transistor core | 7.6 s | 7.1 s | 7.7 s | 10 s (plan) | held and step run, with every bench of CI sharing eight cores |
+| CPU of the whole loop bench | 1,160 s | 1,334 s | 1,210 s | | sum of its runs |
 
 The whole core has about 1,300 devices with the pump gate's 112, and the bench's drivers about 200
-more. A cycle's CPU depends on what runs beside it: 14 to 17 s in the CI runs since the pump gate,
-10.9 to 11.0 s in the CI run on c561f38 (before the pump gate, with fewer model runs beside it), and
-7.0 to 8.5 s in an early CI run with fewer benches.
+more. A cycle's CPU depends on what runs beside it and on the machine: 7.1 to 7.7 s in the CI run, and
+14 to 17 s in the CI runs on 9778da8 to abb65ed. The model bench, whose runs did not change after
+abb65ed, used 1,730 to 1,745 CPU s a corner there and 837 to 866 s in this run, so the same work
+cost about half the CPU this time. We do not know why, and a later run may cost more again.
 
 ### Period step, model against transistors
 
@@ -130,10 +127,15 @@ parameters that the same bench measured at the corner (loop bench, CI run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Recovery slope, transistors / model (ps a cycle) | 0.0423 / 0.0435 | 0.0299 / 0.0308 | not measured |
-| Recovery time, transistors / model (cycles) | 25 / 23 | 35 / 34 | not measured |
-| `step_error_pct` (limit 20 %) | 8.0 % | 3.1 % | not measured |
-| Held and step run length (transistor cycles) and its CPU | 71, 1,061 s | 84, 1,176 s | not measured |
+| Recovery slope, transistors / model (ps a cycle) | 0.0415 / 0.0435 | 0.0299 / 0.0308 | 0.0625 / 0.0712 |
+| Recovery time, transistors / model (cycles) | 26 / 25 | 37 / 35 | 21 / 17 |
+| `step_error_pct` (limit 20 %) | 4.9 % | 5.4 % | 19.1 % |
+| Held and step run length (transistor cycles) and its CPU | 75, 566 s | 88, 623 s | 63, 484 s |
+
+At ff the model's limit cycle is three cycles a side against the transistors' five, and its
+recovery slope is 14 % steeper. The model's Cf is the pump cell's own capacitor, while the gates on
+vctrl add about 15 % to it (an AC run of the earlier pulsed-pump work, 0.735 against 0.64 pF at ff),
+so the model's step is that much larger. This leaves model_match at ff close to its limit.
 
 The model's step is built from the fit run's Kd and the pump run's Icp at the release point, so the
 larger of the two differences sets model_match.
@@ -158,7 +160,7 @@ estimate.
 | Pump step Kd·Icp·T/Cf over every usable lock point at 1.2, 1.5, 1.8 GHz, -40 and 125 °C | 0.0134 to 0.219 ps | 0.0062 to 0.124 ps | 0.0297 to 0.255 ps | 0.035 to 0.18 ps (plan) |
 | Detector window, decision delay | 0.536T to 1.539T, 109 ps | 0.555T to 1.548T, 166 ps | 0.527T to 1.530T, 74 ps | |
 | Pump up/down mismatch, worst over vlo to vhi at -40 and 125 °C | 1.4 % | 4.3 % | 0.6 % | 2 % (plan) |
-| CPU of the model bench, jitter estimate included | 1,734 s | 1,745 s | 1,730 s | |
+| CPU of the model bench, jitter estimate included | 861 s | 866 s | 837 s | |
 
 Start-up is slowest at ff, where the crossing lies on the slow preset level, so the fast and middle
 passes run to their end first. Every start-up waits 16 divided cycles after each preset, 96 input
@@ -263,12 +265,12 @@ Transistors, line bench in the CI run, at each corner and temperature end.
 
 | Run | tmin (ps) | tmax (ps) | overlap (%) | u max / min (ps) | rise minus fall D (ps) | line CPU (s) |
 |---|---|---|---|---|---|---|
-| line tt, -40 C | 246.4 | 1661 | 99.44 | 3.92 / 0.43 | +0.80 | 354 |
-| line tt, 125 C | 289.8 | 1491 | 98.65 | 3.32 / 0.58 | -1.85 | 314 |
-| line ss, -40 C | 328.8 | 2930 | 99.61 | 7.88 / 0.64 | -2.02 | 446 |
-| line ss, 125 C | 385.5 | 2404 | 98.87 | 5.22 / 0.83 | +4.81 | 394 |
-| line ff, -40 C | 191.9 | 931.1 | 99.05 | 2.02 / 0.20 | +0.20 | 292 |
-| line ff, 125 C | 225.5 | 934.5 | 98.68 | 2.01 / 0.43 | +0.72 | 272 |
+| line tt, -40 C | 246.4 | 1661 | 99.44 | 3.92 / 0.43 | +0.80 | 149 |
+| line tt, 125 C | 289.8 | 1491 | 98.65 | 3.32 / 0.58 | -1.85 | 131 |
+| line ss, -40 C | 328.8 | 2930 | 99.61 | 7.88 / 0.64 | -2.02 | 199 |
+| line ss, 125 C | 385.5 | 2404 | 98.87 | 5.22 / 0.83 | +4.81 | 171 |
+| line ff, -40 C | 191.9 | 931.1 | 99.05 | 2.02 / 0.20 | +0.20 | 120 |
+| line ff, 125 C | 225.5 | 934.5 | 98.68 | 2.01 / 0.43 | +0.72 | 111 |
 | Limit | at most 555.6 | at least 833.3 | at least 10 | plan: 0 < u at most 3, at most 1.6 at ss | | |
 
 At band 0 and the fast end, the 20-80 % rising edge times of ck0, ck8 and ck16 are 9.6, 9.1 and
@@ -291,16 +293,16 @@ by 2 fF, started at the band where the start-up releases vctrl and at the vctrl 
 reaches from there, both from its own short band runs, and averages each
 block's supply current over whole divided cycles once both decisions have been seen. The band-line
 drivers and the clock sources are the bench's and are left out. The row is at tt (CI run). The ff
-column comes from `signoff sim signoff/dll.toml power --corner ff` at commit bc486ad, at the release
-point but with the 140k ladder of before the faster preset; ss has not been run at the release
-point.
+column comes from `signoff sim signoff/dll.toml power --corner ff` at commit a8e3d0c (the same
+bench as in the CI run). At ss and 1.8 GHz the bench stops in its release search, because band 511
+at the fast level has D over 2T there and its tap edges no longer pair, so ss has no figure.
 
-| Block | tt | ff (140k ladder) |
+| Block | tt | ff |
 |---|---|---|
-| Whole analog core (row: at most 1.2 mW at tt) | 1.019 mW | 1.378 mW |
+| Whole analog core (row: at most 1.2 mW at tt) | 1.020 mW | 1.412 mW |
 | Line (S0 to S16 and loads) | 744 µW | 1032 µW |
 | Receiver | 86 µW | 128 µW |
-| Pump and bias | 98 µW | 115 µW |
+| Pump and bias | 98 µW | 149 µW |
 | Tap buffers | 61 µW | 68 µW |
 | Pump gate | 13 µW | 15 µW |
 | Detector and flags | 10 µW | 11 µW |
@@ -309,10 +311,9 @@ point.
 
 The line takes three quarters of the power, and the analog core is over the plan's 830 µW at tt.
 At the release point (band 250 at the fast level, high in the window) the line draws more than at
-the middle preset, and the faster preset's 17.5k ladder adds about 25 µW at tt. ff draws 1.38 mW
-plus about 34 µW for the new ladder (hand calculation), which the specification does not bind. The
-logic's own power comes from the flow, which is not built yet, so the goal total_power_mw is still
-open.
+the middle preset. ff draws 1.41 mW at its release point (band 444 of the fast level), which the
+specification does not bind. The logic's own power comes from the flow, which is not built yet, so
+the goal total_power_mw is still open.
 
 ### Tap spacing under mismatch
 
@@ -335,8 +336,8 @@ The row is met with 0.05 ps to spare at the release point (band 169, 0.5428 V), 
 planned because a code step is 2.7 ps at ss (doc/failures/mismatch-budget-contributors.md). The
 loop locks ck16 to ck0, so the 1.41 ps rms skew of tap buffer 16 against tap buffer 0 stays as a
 phase error under mismatch. The planted fault tests/faults/circuit_tapbuf_one_fin.patch draws the
-buffers' first inverter with one fin a side, which takes the spacing to 3.54 ps (a run of the bench
-with the patch at ss), so the row fails.
+buffers' first inverter with one fin a side, which takes the spacing to 3.81 ps (the fault's run
+in the CI run), so the row fails.
 
 ### Crossings
 
@@ -500,7 +501,7 @@ the corner, and never from the step run.
 
 Both loops sit somewhere in their limit cycles when the step arrives, and that alone can move the
 recovery time by L + 1 cycles either way. The model therefore runs once without a step, and the
-step is then placed in the first model cycle whose last eight decisions (or fewer, down to four)
+step is then placed in the first model cycle whose last eight decisions (or fewer, down to two)
 repeat the last ones before the transistor step. Both recoveries are written to
 `step_recovery.csv` in the run folder, by cycle from the step.
 

@@ -210,3 +210,24 @@ two held and step runs (3,194 CPU s, 2,833 s wall), and at ss it took 2,232 s. T
 before its faults to free the machine for the mended loop bench. The mends left are the loop's
 second held run (its start now moves by the first run's own mean error, so a repeat should be rare),
 its band runs (597 to 861 CPU s a corner), and a cheaper kick schedule in the estimate.
+
+## The run on c3b6888
+
+The loop bench at ff now locks on its first held run (the start clamps and the kick run of the
+failure note "Loop bench at ff: a band run beyond the detector's reach"), and its settle run goes
+beside the kick, held and step runs, since the held start now comes from the fit runs. On a clean
+clone of c3b6888 the whole CI run took 1,421 s (24 minutes): pytest and the netlists about 30 s,
+the spec part 1,070 s and the planted faults 330 s. The spec benches used 8,422 CPU seconds and the
+faults' benches 2,090, about 175 CPU minutes in all, so the run is inside both of our bounds.
+
+| Bench | CPU a corner on c3b6888 | On abb65ed | Wall on c3b6888 |
+|---|---|---|---|
+| loop | 1,160 / 1,334 / 1,210 s (tt / ss / ff) | 2,188 / 2,585 / 3,194 s | 838 / 989 / 894 s |
+| model | 861 / 866 / 837 s | 1,734 / 1,745 / 1,730 s | 744 / 765 / 652 s |
+| mismatch (ss) | 731 s | about 1,500 s | 762 s |
+| line (6 points) | 881 s | about 2,000 s | 220 to 509 s each |
+
+The loop's gain at ff comes from one held run instead of two. Everywhere else the same runs cost
+about half the CPU of the earlier runs: the model bench did exactly the runs of abb65ed and printed
+the same figures. We do not know what made the machine that much faster for this run, so a later
+run on a busier machine may take longer again. The margin is about 20 minutes.
