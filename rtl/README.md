@@ -243,7 +243,7 @@ Icarus run it waited for.
 
 ### Results
 
-The logic bench in the CI run on a clean clone of commit abb65ed, with the measured tt, ss and ff
+The logic bench in the CI run on a clean clone of commit c3b6888, with the measured tt, ss and ff
 sets in tests/cases and the comparator-spread set, Icarus 13, one core, with every bench of CI
 sharing the machine (model with dll_ctrl):
 
@@ -255,7 +255,7 @@ sharing the machine (model with dll_ctrl):
 | misses (their failed checks and assertions) | 2044 |
 | failures | 0 |
 | reset_unknowns | 0 |
-| cpu_s | 234.7 |
+| cpu_s | 91.3 |
 
 The 92 cases are the 79 of the run on 1a9ded0 described below, the nine preset cases and the four
 cases on the comparator-spread set (start-ups at 1.2, 1.5 and 1.8 GHz and the 165 C ramp).
