@@ -884,7 +884,8 @@ Open items
   (band 169 against 170 at ss and 1.5 GHz).
 - The window comparators' trip points spread with 3 sigma of 41.6 and 33.9 mV at ss against the 10 mV
   budget. The model still locks and tracks with the widest seeds' trip points, but the offset is not
-  fixed.
+  fixed. A cascoded 192-fin preamplifier met the spread (7.5 and 7.8 mV) but put gate leakage and a
+  slow node on vctrl near V_lo, so it is not part of this version (document "Window comparators").
 - The pump bench with the faster preset switches has been run at tt only.
 - The comparator kickback at ff, 0.735 V and -40 °C with the passives at 1.2 is 0.203 mV on the
   comparator bench's assumed 50 fF against its budget of 0.2 mV. On the real nodes vctrl moves by at

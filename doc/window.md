@@ -12,7 +12,8 @@ preset starts inside the window that the comparators see.
 The cell is a resistively loaded preamplifier, a StrongARM latch on the preamplifier's outputs and a
 NAND SR latch that holds the decision through the reset phase. The preamplifier keeps the latch's
 kick away from vctrl and from the ladder taps, and it sets the latch's input common mode whatever the
-level of vctrl.
+level of vctrl. Its 4-fin pairs miss the offset budget. Two wider cells were drawn and measured
+(below), and neither is in cells/cmp.sch.
 
 | Block | Budget (the architecture, Blocks) |
 |---|---|
@@ -60,7 +61,7 @@ Transistors (schematic netlists), corner ss (0.665 V, 125 C, passives at 1.2), 3
 gives V_hi 0.5453 V, vpf 0.5358 V, vps 0.3088 V and V_lo 0.2993 V, so each outer preset sits 9.5 mV
 inside its edge.
 
-The cell as drawn, with 4-fin pairs, is far outside the budget (failure note "cmp: offset spread of
+The 4-fin cell is far outside the budget (failure note "cmp: offset spread of
 the 4-fin pairs against the 10 mV to the presets"). Its figures come from the coarse ramp alone,
 3 mV a decision and upwards only, so each trip carries up to 1.5 mV of rounding and half the seed's
 hysteresis, which reaches 4.6 mV (seed 3, cmp_lo). The run is `benches/cmp_mismatch.py --corner ss`
@@ -115,9 +116,78 @@ carries the latch's kick onto vctrl: 0.4 to 1.5 mV peak within a cycle on the re
 by Kd times the kick once a divided cycle, up to several ps low in the window at ss where Kd reaches
 14 ps/mV. cmp_tb.sp at tt gave 4.7 to 5.1 mV of kick on its 50 fF ladder stand-in (0.14 mV before)
 and a clock-to-out of 100 ps (44 ps before), and the two comparators draw about 27 uW more at ss
-(operating points of the two cells). The cell in cells/cmp.sch therefore keeps its 4-fin pairs, and
-finding 18 stays open. Offset trimming at start-up, or an input stage whose gate area does not grow
-with its accuracy, would be the next step, and both change the plan.
+(operating points of the two cells). That cell was not landed, and the cascoded cell below takes its
+wide pair.
+
+### Cascoded preamplifier
+
+A second attempt kept the 192-fin pair at eight times the current and put a cascode, gate at vdd,
+between each pair device and its load. It was drawn on a branch (commits 1178f6f and 380d798) that
+was not merged, so the table below gives the whole change against cells/cmp.sch. The headroom sets the sizes. At V_hi and ss the
+input sits only 0.12 V under the supply, and the load's drop, the cascode and the pair share what is
+left above the tail. An lvt pair leaves the tail so high that the cascode and the pair get about
+60 mV each, so the cascode isolates poorly and the gain falls to 2.6. An rvt pair sits about 70 mV
+lower on its tail, which leaves room for a larger drop and a cascode in saturation. The price is at
+V_lo, where the tail keeps 0.12 V at ss but only 68 mV at ff and -40 C. The tail then gives about
+80 % of its current there, and the gain is still 5.5.
+
+| Device | Size | Reason |
+|---|---|---|
+| Npa, Npb (preamplifier pair) | rvt, 192 fins | pair sigma 1.5 mV, and its lower tail makes room for the cascode at V_hi |
+| Nka, Nkb (cascodes, gate at vdd) | rvt, 96 fins | pair and cascode keep 0.09 and 0.07 V at V_hi, ss |
+| Rla, Rlb (loads) | 15 kohm | 0.145 V drop, gain 3.5 at V_hi and 3.4 at V_lo, ss |
+| Npt, Nbd, Rb | 16 fins, 8 fins, 37.5 kohm | as in the 192-fin resize |
+| Nsa, Nsb (latch pair) | 48 fins | its offset over the preamplifier's gain under 1 mV, half the kick of 96 fins |
+| Nca, Ncb, Nqa, Nqb | 6 fins | as in the 192-fin resize |
+| Nst, reset devices, SR latch | unchanged | clk_div's load stays as it was |
+
+The gain and the isolation (the swing at a pair drain for a swing at the load node, at low
+frequency) come from operating points of the preamplifier alone, both inputs at the level:
+
+| Preamplifier, ss | Gain at V_hi | Gain at V_lo | Isolation at V_hi |
+|---|---|---|---|
+| 192-fin lvt pair, no cascode, 12.5 kohm | 2.87 | 2.92 | 1 |
+| lvt pair, 48-fin lvt cascodes, 12.5 kohm | 2.60 | 3.01 | 0.22 |
+| rvt pair, 96-fin rvt cascodes, 15 kohm | 3.53 | 3.37 | 0.14 |
+
+The first cascoded try used the lvt pair (commit 1178f6f, run folder /work/runs/cmp2/mm_ss). It
+missed the spread by a little and its kick at ff reached 0.25 mV, so the rvt pair replaced it.
+
+| Figure (fine ramp, transistors, schematic) | lvt pair, cmp_hi | lvt pair, cmp_lo | rvt pair, cmp_hi | rvt pair, cmp_lo |
+|---|---|---|---|---|
+| Offset with nominal devices | +0.05 mV | +0.05 mV | +0.05 mV | +0.05 mV |
+| Mean offset over the seeds | -0.32 mV | -0.06 mV | -0.19 mV | -0.09 mV |
+| Sigma / 3 sigma | 3.20 / 9.61 mV | 2.99 / 8.96 mV | 2.49 / 7.48 mV | 2.60 / 7.80 mV |
+| Largest offset | -7.55 mV | +8.25 mV | -5.55 mV | +6.65 mV |
+| Least room to the preset (seed) | +1.95 mV (16) | +1.25 mV (15) | +3.95 mV (16) | +2.85 mV (15) |
+| Seeds past the preset | 0 of 30 | 0 of 30 | 0 of 30 | 0 of 30 |
+| Largest hysteresis | 1.20 mV | 1.20 mV | 1.20 mV | 1.20 mV |
+| CPU seconds | 1,725 | | 1,588 | |
+
+The rvt cell's figures are `benches/cmp_mismatch.py --corner ss` at commit 380d798, run folder
+/work/runs/cmp2/mm_ss_b. Both comparators now meet 3 sigma under 9.5 mV. The nominal offset fell from
+-2.5 mV to +0.05 mV, which we take to mean that the cascodes also keep the kick off the ladder taps.
+The two comparators draw 40.9 uA more than the 4-fin cells at ss (27 uW) and 39.7 uA more at tt
+(28 uW), from operating points of the two cells with clk_div low.
+
+The window bench (benches/window.py, ramps of 2 mV a decision) puts both thresholds on the ladder
+levels at every corner. At ff both of its numerical forms stopped with a time step too small, so
+the ff figures come from its own deck rerun by hand with gear steps of at most 3 ps from the
+operating point (run folder /work/runs/cmp2/window_ff_manual).
+
+| Corner | cmp_hi offset | cmp_lo offset | Senses | Run folder |
+|---|---|---|---|---|
+| tt | 0.00 mV | 0.00 mV | +1, -1 | /work/runs/cmp2/window_tt |
+| ss | 0.00 mV | 0.00 mV | +1, -1 | /work/runs/cmp2/window_ss |
+| ff | 0.00 mV | +0.05 mV | +1, -1 | /work/runs/cmp2/window_ff_manual (the bench failed) |
+
+cmp_tb.sp at tt (run folder /work/runs/cmp2/cmp_tb_tt) gives offsets of 0.17 to 0.41 mV, a
+clock-to-out of 77 to 81 ps (44 ps for the 4-fin cell) and 0.23 to 0.47 mV of kick on its 50 fF
+tap stand-in. Its comparator rows at the crossings (`benches/crossings.py --block cmp`, run folder
+/work/runs/cmp2/crossings) decide every case, with offsets up to 7.96 mV at fast_hot, but the kick
+on the stand-in is 0.55 to 1.64 mV at three of the four crossings, over the 0.2 mV row. Two of the
+tt maxima fall on the first measured cycle, so part of them may be the slow drain node of the next
+section settling, which we have not separated.
 
 ### Start-up and tracking at the worst trips
 
@@ -214,9 +284,57 @@ The same runs with the 192-fin cell gave peaks of 0.42 to 1.55 mV on vctrl and 2
 taps (run folders kick_resized_runs, read with the first version of the bench, whose peak figures
 come from vctrl itself and stand).
 
+### Results of the cascoded cell
+
+Transistors, the rvt cascoded cell (not merged), `benches/kickback.py` at commit 380d798, run
+folders /work/runs/cmp2/kick_b/CORNER. ff and ff_heavy_rc again ran with 5 ps steps from zero volts.
+
+| Corner | Level | Net charge a divided cycle | Net over Icp*T | Peak on vctrl | Peak on V_hi / V_lo | CPU |
+|---|---|---|---|---|---|---|
+| tt | V_lo + 2 mV | +417 zC | 4.6e-2 | 26.9 uV | 2.1 / 1.4 mV | 127 s |
+| tt | V_hi - 2 mV | +4.8 zC | 2.2e-5 | 102 uV | 0.6 / 0.6 mV | |
+| ss | V_lo + 2 mV | -80 zC | 8.6e-3 | 51.7 uV | 2.2 / 1.9 mV | 65 s |
+| ss | V_hi - 2 mV | -0.5 zC | 3.1e-6 | 105 uV | 1.3 / 1.4 mV | |
+| ff | V_lo + 2 mV | -3,877 zC | 0.50 | 29.5 uV | 2.4 / 1.4 mV | 169 s |
+| ff | V_hi - 2 mV | +21 zC | 6.5e-5 | 148 uV | 0.3 / 0.3 mV | |
+| ff_heavy_rc | V_lo + 2 mV | -3,513 zC | 0.45 | 30.0 uV | 3.7 / 2.0 mV | 175 s |
+| ff_heavy_rc | V_hi - 2 mV | +14 zC | 4.3e-5 | 119 uV | 0.7 / 0.6 mV | |
+
+The peak on vctrl stays under 0.2 mV at every corner, but it is 3 to 15 times the 4-fin cell's and
+reaches 0.15 mV at ff, V_hi - 2 mV, where cmp_hi is balanced and decides slowly. The kick on the taps
+is smaller than the 4-fin cell's, and nothing is left of it at the next decision.
+
+The net charge misses 0.1 % of a pump step near V_lo at every corner, for two reasons:
+
+- Gate leakage. The wide pair of cmp_hi, whose gate is vctrl, is off near V_lo, and its gate sits
+  about 0.2 V under its drain. The edge tunnelling there puts 23.6 pA into vctrl at ss and 12.0 pA at
+  tt (operating points, against 0.6 and 0.35 pA for the 4-fin cells). Near V_hi the cells draw 7.4 pA
+  at ss. At ss this is the whole net charge, 0.21 % of Icp near V_lo and close to the pump's own
+  leakage of about 30 pA. It scales with the pair's gate area, so any pair wide enough for the offset
+  has it.
+- A slow node. The off device's drain (dn or dp) has no current but the off device's leakage, so
+  after a move of vctrl it settles through the cascode in deep subthreshold, and the wide pair's
+  gate-drain capacitance carries its drift onto vctrl. At tt the bench's run from the operating point
+  shows it as steps of 8.4 uV a cycle that shrink about four times in four cycles. At ff the runs
+  start from zero volts, and the drift is still 60 uV a cycle after four cycles, which is where the
+  0.50 comes from. Neither is a steady current, but a move of vctrl is followed by a charge of up to
+  the gate-drain capacitance times the drain's move, which the 4-fin cell never had.
+
+A scratch run at ff, V_lo + 2 mV (run folder /work/runs/cmp2/var) with 1 Mohm from each of dn and
+dp to vss, so that the cascode always carries about 0.5 uA, brought the drift from 66 uV in the
+first cycle to under 6 uV in every cycle, with the same peak. It was not put in the cell or run
+through the other benches.
+
+The cascoded cell therefore stays off main. It meets the offset, but it adds gate leakage and a slow
+node on vctrl near V_lo, where the loop at ff locks (0.342 V against V_lo 0.331 V), and its kick on
+the ladder stand-in misses at three crossings. cells/cmp.sch keeps its 4-fin pairs, and finding 18
+stays open (signoff/pending, finding-18-cmp-mismatch). The next try adds the bleed to the cell,
+reruns the kickback bench and cmp_tb.sp, and then runs the loop bench at ff with the cell to judge
+the leakage against the loop's static phase error.
+
 ## Not run
 
-The mismatch bench ran at ss only. tt and ff, and the 192-fin cell at any corner but ss, were not
-run. `--sensitivity` (one device's threshold at a time) is built and its pieces are tested, but it
+The mismatch bench ran at ss only. tt and ff, the 192-fin cell at any corner but ss, and the
+cascoded cell at tt and ff were not run. `--sensitivity` (one device's threshold at a time) is built and its pieces are tested, but it
 has not been run. The kickback bench ran at two levels a corner, not at the presets, and not at the
 other crossings.

@@ -33,3 +33,27 @@ Open. The model locks and tracks at ss with the 4-fin cell's worst trips (logic 
 model_ss_cmp_spread), so the spread costs lock time, not function, at ss. Offset trimming at
 start-up, or an input stage whose gate area does not grow with its accuracy, would close it, and
 both change the plan.
+
+## Cascoded preamplifier
+
+The resize's kick came from the latch's swing on the preamplifier outputs, which reached the wide
+pair's gates through their gate-drain capacitance. We kept the 192-fin pair and put a cascode, gate
+at vdd, between each pair device and its load (commit 380d798 on a branch that was not merged,
+transistors, schematic; the document "Window comparators" gives every device). With an rvt
+pair, 96-fin rvt cascodes, 15 kohm loads and a 48-fin latch pair, 30 seeds at ss give 3 sigma of
+7.5 mV for cmp_hi and 7.8 mV for cmp_lo, every seed keeps at least 2.8 mV of room to its preset,
+and the nominal offset is +0.05 mV (run folder /work/runs/cmp2/mm_ss_b). The peak kick on vctrl
+is 27 to 148 uV at tt, ss, ff and ff_heavy_rc. An lvt pair with lvt cascodes, tried first, left
+too little headroom at V_hi and ss (3 sigma 9.6 mV for cmp_hi, kick 0.25 mV at ff).
+
+This is not closed. The wide pair's gate leakage puts 24 pA into vctrl near V_lo at ss (0.6 pA for
+the 4-fin cell), so the kickback bench's net charge there is 0.9 % of a pump step against 0.1 %.
+The off device's drain floats on its own leakage and drifts for many cycles after vctrl moves,
+which the bench reads as net charge at tt (4.6 %) and at ff from zero volts (50 %). cmp_tb.sp's
+kick on its 50 fF tap stand-in reaches 0.23 to 0.47 mV at tt and up to 1.6 mV at fast_hot, the
+clock-to-out is 77 to 81 ps at tt, and the two cells draw 41 uA more. A resistor bleed of about
+0.5 uA from each drain to vss removed the drift in one scratch run at ff. Whether the leakage is
+acceptable is a question for the loop's static phase error, not for this cell. The document
+"Window comparators" has the figures.
+
+The cascoded cell was not merged, and cells/cmp.sch keeps the 4-fin cell.
