@@ -60,7 +60,10 @@ passed 753 tests, the spec part ended OPEN after 1,070 s with 16 of 20 rows met 
 bandwidth at ff and the three rows of the logic's flow, all pending), the three planted faults were
 caught in 330 s, and the whole run took 1,421 s (24 minutes). The spec benches used 8,422 CPU
 seconds and the faults' benches 2,090. Commit 5b19ddd after it changes only a printed count of the
-loop bench (band_runs, which had counted the held runs) and the docs. Block benches are the decks in
+loop bench (band_runs, which had counted the held runs) and the docs. A second CI run on a clean
+clone of e070b9b gave every row the same figure in 2,345 s (39 minutes), with 13,662 CPU seconds
+in the spec benches and 3,524 in the faults', because the machine gave each run about 1.6 times
+the CPU of the first (doc/failures/ci-run-time.md). Block benches are the decks in
 benches/ at the corner named, run outside CI. The datasheet (doc/datasheet.rst) gives the same
 figures for a user of the IP, with the ports and the register map.
 

@@ -231,3 +231,10 @@ The loop's gain at ff comes from one held run instead of two. Everywhere else th
 about half the CPU of the earlier runs: the model bench did exactly the runs of abb65ed and printed
 the same figures. We do not know what made the machine that much faster for this run, so a later
 run on a busier machine may take longer again. The margin is about 20 minutes.
+
+A second run on a clean clone of e070b9b (the same benches, with the loop's band_runs count mended)
+gave every row the same figure and took 2,345 s (39 minutes): spec part 1,760 s, faults 551 s. Its
+spec benches used 13,662 CPU seconds and the faults' benches 3,524, about 286 CPU minutes, so the
+same work cost 1.6 times the CPU of the run on c3b6888. Both runs are inside 45 minutes and 300 CPU
+minutes, the second with little to spare, so the CPU of the spec benches is the figure to watch
+when the flow is added.
