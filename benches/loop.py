@@ -932,13 +932,16 @@ def main():
     log(f"step run: Cf {cf*1e12:.3f} pF, Icp {icp*1e9:.2f} nA, expected step {expected*1e12:.4f} ps a cycle, "
         f"period +{PERIOD_STEP*1e12:.1f} ps at cycle {STEP_CYCLE}, {step_cycles} cycles")
 
+    # The pump and bias start the settle run from their operating point at the release level. From
+    # zero volts they take longer than the preset hold to settle, and at ff such a cold pump moved
+    # vctrl by a tenth of its step, so the run never reached its limit cycle. Every operating point
+    # writes the same deck name, so this one runs before the held runs' thread starts.
+    settle_state = power.pump_state(workdir, level_v)
+
     def settle():
         """Released at the release band and level with the pump on, as the sequencer does."""
-        # The pump's replica and dummy start from their operating point at the release level. From
-        # zero volts they take longer than the preset hold to settle, and at ff such a cold pump
-        # moved vctrl by a tenth of its step, so the run never reached its limit cycle.
         deck = settle_deck(workdir, band, fit, edge_k, header, netlist, settle_cycles, RELEASE_CYCLE, ("obs",),
-                           vmid=level_v, preset=release.preset, pump_state=power.pump_state(workdir, level_v))
+                           vmid=level_v, preset=release.preset, pump_state=settle_state)
         seconds = run_deck(deck)
         return cycle_series(deck.with_suffix(".txt"), "v(tap0)", "v(late)", "v(vctrl)", vdd), seconds
 
