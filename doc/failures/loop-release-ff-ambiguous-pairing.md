@@ -83,3 +83,11 @@ With this the held run at ff locked on its first attempt (phase error +0.49 ps, 
 but its period step was not compared. The recovery at ff ran about 15 % slower than the expected
 step and the late half of its limit cycle lasts five cycles, so the run ended before the decisions
 turned back. The step run now goes on for ten cycles after the expected recovery instead of six.
+
+Two faults of the bench itself came up on the way. The first version of the parallel settle and
+held runs reused the name of the band-run table for the list of held runs, so the printed
+band_runs counted held runs (CI run on c3b6888, band_runs = 1); the name was changed in 5b19ddd.
+A read of the change then found that the settle run's and the held runs' operating points of the
+pump were written to the same deck name from two threads at once, so either run could have started
+from the other's level. The settle run's operating point is now taken before the held runs' thread
+starts (1332190). Both CI runs before that mend gave the same figures.
