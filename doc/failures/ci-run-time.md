@@ -238,3 +238,9 @@ spec benches used 13,662 CPU seconds and the faults' benches 3,524, about 286 CP
 same work cost 1.6 times the CPU of the run on c3b6888. Both runs are inside 45 minutes and 300 CPU
 minutes, the second with little to spare, so the CPU of the spec benches is the figure to watch
 when the flow is added.
+
+A third run on a clean clone of 1332190 (the loop bench's settle run now takes its pump operating
+point before the held runs start) again gave every row the same figure. It took 1,507 s (25
+minutes): spec part 1,134 s and faults 342 s, with 8,854 and 2,148 CPU seconds (183 CPU minutes).
+So the CPU of the same work has varied by 1.6 times between runs on this machine, and the budget
+for the flow has to be kept against the dearer of them.
