@@ -91,7 +91,7 @@ deck, so we wrote benches/div8_tb.sp: tap 0's driver, tap buffer and load into d
 The corner runs already cover one crossing. The ss corner's line bench sweeps -40 C at 0.665 V
 with the passives at 1.2, which is slow_cold, and so do the pump currents of ``make pump`` at ss,
 -40 C. Our slow_cold runs repeat both to the last digit (328.8 ps, 2930 ps and 99.61 % for the
-line, 0.46 % and 0.24 % for the pump), which also shows that the crossing runner sets the same
+line, 0.68 % and 0.33 % for the pump), which also shows that the crossing runner sets the same
 conditions as signoff. The other three crossings are new.
 
 Results
@@ -107,6 +107,9 @@ described under Bench faults. Each block and crossing ran on its own, one simula
 example ``benches/crossings.py --crossing fast_hot --block flags --out
 build/crossings_fix/flags-fast_hot``, which leaves its results.csv in that folder. These eight
 runs took 1,440 CPU seconds (1,180 for flags, 260 for the comparators).
+
+The pump rows come from a rerun at commit c9e058b with the faster preset (the 17.5 kohm ladder and
+the 16-fin preset switches), ``benches/crossings.py --block cp``, 222 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -190,16 +193,16 @@ runs took 1,440 CPU seconds (1,180 for flags, 260 for the comparators).
      - 221
      - above 0
    * - pump mismatch, worst (%)
-     - 0.46
-     - 0.07
-     - 0.05
-     - 0.09
+     - 0.68
+     - 0.12
+     - 0.10
+     - 0.18
      - at most 2
    * - pump leakage, worst (%)
-     - 0.24
-     - 0.02
-     - 0.03
+     - 0.33
+     - 0.04
      - 0.05
+     - 0.10
      - at most 2
    * - comparator cases that decided
      - 3 of 3

@@ -886,7 +886,6 @@ Open items
   budget. The model still locks and tracks with the widest seeds' trip points, but the offset is not
   fixed. A cascoded 192-fin preamplifier met the spread (7.5 and 7.8 mV) but put gate leakage and a
   slow node on vctrl near V_lo, so it is not part of this version (document "Window comparators").
-- The pump bench with the faster preset switches has been run at tt only.
 - The comparator kickback at ff, 0.735 V and -40 °C with the passives at 1.2 is 0.203 mV on the
   comparator bench's assumed 50 fF against its budget of 0.2 mV. On the real nodes vctrl moves by at
   most 37 µV, while the ladder taps, with their wire load only, kick by 2 to 10 mV and settle before

@@ -565,7 +565,8 @@ findings changed it to the form above.
      - ``make pump`` at tt, ss and ff at -40 and 125 °C on commit ce95a67 (doc/cp_currents.md):
        with run low the current into vctrl lies within 0.4 pA of the leakage at every level, and one
        run pulse injects -7.8 to +6.1 aC, which happens once a pause, against 15 to 94 aC steered in
-       the same 0.5 ns pulse.
+       the same 0.5 ns pulse. The rerun with the faster preset (``make pump`` at c9e058b) gives
+       0.45 pA and -7.9 to +6.1 aC.
    * - 4
      - The gate's input loaded tap8 (and with the second XOR tap4 and tap12) beyond the other taps,
        and replaced part of tap0's linear dummy with a gate.

@@ -189,8 +189,8 @@ against Kd, not made yet (doc/failures/model-bandwidth-noiseless.md). A pump ste
 fixed pulse after each falling tap0 edge met the row in the model at every corner but failed lock and
 model_match at ff on transistors, so it was not landed (doc/failures/pump-pulsed-not-landed.md). The model bench's pump
 mismatch at ss comes from the sweep's bottom point, vlo itself, where Icp is about 1 nA. Over the
-usable window the pump bench (`make pump` at commit ce95a67, with the pump gate) gives 0.42 % at worst
-with its usual 1 TOhm shunts and 0.87 % at tt -40 C, the one run that needed 100 GOhm shunts.
+usable window the pump bench (`make pump` at commit c9e058b, with the pump gate and the faster preset) gives 0.68 % at worst
+with its usual 1 TOhm shunts and 1.01 % at tt -40 C, the one run that needed 100 GOhm shunts.
 
 The parameter file holds the ladder levels and Cf from the netlist, the comparators' thresholds and
 senses, the detector's offset, window edges and latency, the receiver's duty cycle, D(b, vctrl) for
@@ -375,8 +375,8 @@ still holds.
 | Both flags in every divided cycle | 8 of 8 | all | flags_tb.sp at tt, ss 125 C, ss at 1.8 GHz, ss -40 C, ff -40 C |
 | Divider | divides by 8 from 1.2 to 1.8 GHz | every corner | div8 decks at tt, ss and ff at both temperatures |
 | Pump Icp at vlo+10 mV, vpm, vhi-10 mV | 1.47, 41.1, 156 nA (ss -40 C) to 44.2, 179, 386 nA (ff 125 C) | | cp_corners.py --currents-only, tt, ss and ff at -40 and 125 C |
-| Pump up/down mismatch and leakage over the window | 0.42 % and 0.21 % of Icp at 1 TOhm shunts (ss -40 C, vlo+10 mV), 0.87 % and 0.48 % at tt -40 C with 100 GOhm shunts, worst of nine levels in six runs | 2 % | cp_corners.py --currents-only at ce95a67 with the pump gate (doc/cp_currents.md); doc/failures/cp-up-leakage.md, doc/failures/cp-tb-cold-sweep-run-gate.md |
-| Pump current into vctrl with run low, charge of one run pulse | within 0.4 pA of the leakage; -7.8 to +6.1 aC | | the same runs |
+| Pump up/down mismatch and leakage over the window | 0.68 % and 0.33 % of Icp at 1 TOhm shunts (ss -40 C, vlo+10 mV), 1.01 % and 0.55 % at tt -40 C with 100 GOhm shunts, worst of nine levels in six runs | 2 % | `make pump` at c9e058b with the pump gate, the 17.5 kohm ladder and the 16-fin preset switches (doc/cp_currents.md); the four crossings pass too (doc/crossings.rst); doc/failures/cp-up-leakage.md, doc/failures/cp-tb-cold-sweep-run-gate.md |
+| Pump current into vctrl with run low, charge of one run pulse | within 0.45 pA of the leakage; -7.9 to +6.1 aC | | the same runs |
 | Comparator offset, kickback on the ladder tap | 0.044 mV, 0.143 mV | 10 mV, 0.2 mV | cmp_tb.sp at tt, worst of three common modes (crossings rerun at 3f6e1bd and the deck before it) |
 
 The stand-ins were swapped for transistors one block at a time at tt (`make swaps`), and the loop
