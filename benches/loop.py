@@ -236,11 +236,13 @@ def band_run(workdir, point, ladder_levels, header, netlist):
                               netlist, dict(PRESET_LEVELS)[level])
     t, v = dllmeas.read_wrdata(wave)
     vdd = float(env("SIGNOFF_VDD"))
-    tap_error = chained_delay(t, v, vdd, 2) - PERIOD
+    delay, whole = band_delay(t, v, vdd, 2)
+    tap_error = delay - PERIOD
     decisions = []
     if abs(tap_error) < DETECTOR_REACH * PERIOD:
         decisions = list(cycle_series(wave, "v(xcore.tap0)", "v(xcore.late)", "v(xcore.vctrl)", vdd)[2])
-    return {"tap_error": tap_error, "node_error": tap_error - buffer_skew(t, v, vdd), "decisions": decisions,
+    node_error = tap_error - buffer_skew(t, v, vdd) if whole else float("nan")
+    return {"tap_error": tap_error, "node_error": node_error, "decisions": decisions,
             "late": reads_late(tap_error, decisions, PERIOD), "wave": wave, "cpu_s": seconds}
 
 
@@ -258,16 +260,22 @@ def buffer_skew(t, v, vdd, skip=2):
     return delays[1] - delays[0]
 
 
-def settled(edges):
+def settled(edges, period=PERIOD):
     """Edges after the first two periods; the runs start from zero volts on every node (uic)."""
-    return edges[edges > 2 * PERIOD]
+    return edges[edges > 2 * period]
 
 
-def chained_delay(t, v, vdd, skip):
-    """Tap-16 delay from the tap-to-tap steps, each far under half a period, so any D pairs without doubt."""
-    names = ["v(xcore.tap0)"] + [f"v(tap{k})" for k in range(1, 17)]
-    edges = [settled(dllmeas.crossings(t, v[name], vdd / 2, "rise")) for name in names]
-    total = 0.0
+TAPS = ["v(xcore.tap0)"] + [f"v(tap{k})" for k in range(1, 17)]
+
+
+def tap_steps(t, v, vdd, skip, period=PERIOD):
+    """Rising edges after the first two periods at taps 0 to 16, and the tap-to-tap steps from tap 0
+    on, as far as the edges got: each settled edge pairs with the next edge at the tap ahead."""
+    missing = [name for name in TAPS if name not in v]
+    if missing:
+        raise BenchError(f"the waveform has no {', '.join(missing)}")
+    edges = [settled(dllmeas.crossings(t, v[name], vdd / 2, "rise"), period) for name in TAPS]
+    stages = []
     for before, after in zip(edges, edges[1:]):
         steps = []
         for edge in before[skip:]:
@@ -275,9 +283,47 @@ def chained_delay(t, v, vdd, skip):
             if later.size:
                 steps.append(later[0] - edge)
         if not steps:
-            raise BenchError("a tap has no edge after its neighbour's; the line did not run")
+            break
+        stages.append(steps)
+    return edges, stages
+
+
+def chained_delay(t, v, vdd, skip, period=PERIOD):
+    """Tap-16 delay from the tap-to-tap steps, each far under half a period, so any D pairs without doubt."""
+    _, stages = tap_steps(t, v, vdd, skip, period)
+    if len(stages) < 16:
+        raise BenchError("a tap has no edge after its neighbour's; the line did not run")
+    return _median_sum(stages)
+
+
+def _median_sum(stages):
+    total = 0.0
+    for steps in stages:
         total += float(np.median(steps))
     return total
+
+
+def band_delay(t, v, vdd, skip, period=PERIOD):
+    """Tap-16 delay of a band run, and whether it is whole.
+
+    On a slow band the run can end before the edges reach tap 16. The shortest step of every stage
+    they did reach is then summed, which D cannot be under, since an edge lost on the way only
+    lengthens a step. That floor stands for D only beyond the detector's reach, where the sequencer
+    reads the error's sign alone.
+    """
+    edges, stages = tap_steps(t, v, vdd, skip, period)
+    if len(stages) == 16:
+        return _median_sum(stages), True
+    reached = len(stages)
+    beyond = [k for k in range(reached + 1, 17) if edges[k].size]
+    if beyond:
+        raise BenchError(f"tap {reached + 1} has no edge after tap {reached}'s but tap {beyond[-1]} has edges, "
+                         "so the line did not run")
+    floor = sum(min(steps) for steps in stages)
+    if floor - period < DETECTOR_REACH * period:
+        raise BenchError(f"the edges reached tap {reached} only, and D of at least {floor * 1e12:.1f} ps "
+                         "lies within the detector's reach")
+    return floor, False
 
 
 def delays(wave, skip):

@@ -15,8 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import dllmeas  # noqa: E402
 import loop  # noqa: E402
-from benchcommon import (PRESET_LEVELS, SPICEINIT, BenchError, below_loop, env, log, reads_late,  # noqa: E402
-                         release_point)
+from benchcommon import (DETECTOR_REACH, PRESET_LEVELS, SPICEINIT, BenchError, below_loop, env, log,  # noqa: E402
+                         reads_late, release_point)
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 1.8e9
@@ -258,37 +258,31 @@ def wave(columns, name):
     return columns[name]
 
 
-def line_delay(t, v, vdd, period):
-    """Tap-16 delay summed from the tap-to-tap steps after the first two periods, so that any delay
-    pairs without doubt."""
-    names = ["v(xcore.tap0)"] + [f"v(tap{k})" for k in range(1, 17)]
-    edges = []
-    for name in names:
-        rises = dllmeas.crossings(t, wave(v, name), vdd / 2, "rise")
-        edges.append(rises[rises > 2 * period])
-    total = 0.0
-    for before, after in zip(edges, edges[1:]):
-        steps = [after[after > edge][0] - edge for edge in before if np.any(after > edge)]
-        if not steps:
-            raise PowerError("a tap has no edge after its neighbour's, so the line did not run")
-        total += float(np.median(steps))
-    return total
+def band_reading(t, v, vdd):
+    """Tap-16 delay, mean vctrl over the second half, whether the delay is whole (loop.band_delay)
+    and the detector's decisions of a band run. The decisions are read only within the detector's
+    reach, as in the loop bench."""
+    delay, whole = loop.band_delay(t, v, vdd, 0, PERIOD)
+    level = float(np.mean(wave(v, "v(xcore.vctrl)")[t > t[-1] / 2]))
+    decisions = cycle_decisions(t, v, vdd, PERIOD)[2] if abs(delay - PERIOD) < DETECTOR_REACH * PERIOD else []
+    return delay, level, whole, decisions
 
 
 def open_loop(workdir, name, split, band, vctrl, preset):
-    """Tap-16 delay, mean vctrl, the node delay at the detector's inputs and the detector's
-    decisions, of one short run with the pump off."""
+    """band_reading of one short run with the pump off."""
     deck = core_deck(workdir, name, split, band, BAND_CYCLES, vctrl, preset)
     seconds = loop.run_deck(deck)
     t, v = dllmeas.read_wrdata(deck.with_suffix(".txt"))
     vdd = float(env("SIGNOFF_VDD"))
-    delay = line_delay(t, v, vdd, PERIOD)
-    level = float(np.mean(wave(v, "v(xcore.vctrl)")[t > t[-1] / 2]))
-    node = delay - loop.buffer_skew(t, v, vdd, skip=0)
-    decisions = cycle_decisions(t, v, vdd, PERIOD)[2] if abs(delay - PERIOD) < PERIOD / 2 else []
-    log(f"{name}: band {band}, vctrl {level:.5f} V, D {delay * 1e12:.2f} ps, at the nodes {node * 1e12:.2f} ps, "
-        f"decisions {''.join(map(str, decisions))}, {seconds:.1f} s")
-    return delay, level, node, decisions
+    delay, level, whole, decisions = band_reading(t, v, vdd)
+    if whole:
+        node = delay - loop.buffer_skew(t, v, vdd, skip=0)
+        reading = f"D {delay * 1e12:.2f} ps, at the nodes {node * 1e12:.2f} ps"
+    else:
+        reading = f"D over {delay * 1e12:.2f} ps (the run ended before its edges reached tap 16)"
+    log(f"{name}: band {band}, vctrl {level:.5f} V, {reading}, decisions {''.join(map(str, decisions))}, "
+        f"{seconds:.1f} s")
+    return delay, level, whole, decisions
 
 
 def start_level(delay, level, delay_up, level_up, target):
@@ -420,9 +414,11 @@ def main():
 
     # Kd at the release band, from the release level and a free run above it
     band, level_v = release.band, levels[release.level]
-    delay_mid, level_mid, _, _ = found[(release.level, band)]
-    delay_up, level_up, _, _ = open_loop(workdir, f"kd{band}_up", split, band, level_v + FIT_STEP, 0)
+    delay_mid, level_mid, whole_mid, _ = found[(release.level, band)]
+    delay_up, level_up, whole_up, _ = open_loop(workdir, f"kd{band}_up", split, band, level_v + FIT_STEP, 0)
     runs += 1
+    if not (whole_mid and whole_up):
+        raise PowerError(f"a Kd run at band {band} ended before its edges reached tap 16")
     start_v, kd = start_level(delay_mid, level_mid, delay_up, level_up, PERIOD + LOCK_ERROR)
     # vctrl steps up by about half a mV while the core starts from zero volts; the free Kd run shows
     # by how much, so the held run's initial condition is lowered by the same
