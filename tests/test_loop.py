@@ -61,6 +61,87 @@ def test_chained_delay_dead_tap_fails():
         loop.chained_delay(t, v, 0.7, 2)
 
 
+# Band runs at 1.8 GHz, five cycles, from rest
+
+FAST = 1 / 1.8e9
+
+
+def front(stages, cycles=5, lost=None, vdd=0.7, step=1e-12):
+    """17 taps of a line started from rest, 10 ps edges. Pulse j reaches tap k at
+    100 ps + j * T + k * stages[j]; `lost` = (pulse, tap) drops that pulse from that tap on."""
+    t = np.arange(0, cycles * FAST, step)
+    waves = {}
+    for k, name in enumerate(loop.TAPS):
+        wave = np.zeros_like(t)
+        for pulse, stage in enumerate(stages):
+            if lost and pulse == lost[0] and k >= lost[1]:
+                continue
+            rise = 100e-12 + pulse * FAST + k * stage
+            wave += np.clip((t - rise) / 10e-12, 0, 1) - np.clip((t - rise - FAST / 2) / 10e-12, 0, 1)
+        waves[name] = vdd * wave
+    return t, waves
+
+
+def test_band_delay_whole_run():
+    t, v = front([40e-12] * 5)
+    delay, whole = loop.band_delay(t, v, 0.7, 0, FAST)
+    assert whole
+    assert delay == pytest.approx(640e-12, abs=0.5e-12)
+    assert delay == loop.chained_delay(t, v, 0.7, 0, FAST)
+
+
+def test_band_delay_floor_when_the_run_ends_first():
+    # the edges reach tap 15 at 2.65 ns and tap 16 only after the run's 2.78 ns
+    t, v = front([170e-12] * 5)
+    delay, whole = loop.band_delay(t, v, 0.7, 0, FAST)
+    assert not whole
+    assert delay == pytest.approx(15 * 170e-12, abs=0.5e-12)
+    with pytest.raises(loop.BenchError):
+        loop.chained_delay(t, v, 0.7, 0, FAST)
+
+
+@pytest.mark.parametrize("stages, floor", [
+    # the shortest step of a stage is its first sample, then a later one
+    ([170e-12] * 3 + [190e-12] * 2, 15 * 170e-12),
+    ([190e-12] * 3 + [170e-12] * 2, 5 * 170e-12 + 9 * 190e-12),
+])
+def test_band_delay_floor_takes_the_shortest_step(stages, floor):
+    delay, whole = loop.band_delay(*front(stages), 0.7, 0, FAST)
+    assert not whole
+    assert delay == pytest.approx(floor, abs=0.5e-12)
+
+
+def test_band_delay_floor_past_a_lost_pulse():
+    # the first pulse dies before tap 12, so tap 11's first edge pairs with the second pulse there
+    t, v = front([170e-12] * 5, lost=(0, 12))
+    delay, whole = loop.band_delay(t, v, 0.7, 0, FAST)
+    assert not whole
+    assert delay == pytest.approx(12 * 170e-12, abs=0.5e-12)
+
+
+def test_band_delay_dead_tap_with_edges_beyond_fails():
+    t, v = front([40e-12] * 5)
+    v["v(tap9)"] = np.zeros_like(t)
+    with pytest.raises(loop.BenchError, match="did not run"):
+        loop.band_delay(t, v, 0.7, 0, FAST)
+
+
+def test_band_delay_floor_within_the_detector_reach_fails():
+    # taps 11 to 16 dead: the floor of 11 stages is 440 ps, near enough to T to be read
+    t, v = front([40e-12] * 5)
+    for k in range(11, 17):
+        v[f"v(tap{k})"] = np.zeros_like(t)
+    with pytest.raises(loop.BenchError, match="reach"):
+        loop.band_delay(t, v, 0.7, 0, FAST)
+
+
+def test_band_delay_missing_tap_fails():
+    t, v = front([40e-12] * 5)
+    del v["v(tap16)"]
+    with pytest.raises(loop.BenchError):
+        loop.band_delay(t, v, 0.7, 0, FAST)
+
+
 def test_judge_limit_cycle_and_sign():
     late = np.array([1, 1, 0, 0] * 16)
     err = np.where(late == 1, 0.3e-12, 0.1e-12)

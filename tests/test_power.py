@@ -1,4 +1,4 @@
-"""Known answers for the power bench's averaging, lock window and netlist split."""
+"""Known answers for the power bench's band runs, averaging, lock window and netlist split."""
 
 import sys
 from pathlib import Path
@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import power  # noqa: E402
+from benchcommon import reads_late  # noqa: E402
 
 PERIOD = power.PERIOD
 VDD = 0.7
@@ -205,6 +206,55 @@ def test_cycle_decisions_missing_late_fails():
     v = {"v(xcore.tap0)": ramp_clock(t, np.zeros(8)), "v(tap16)": ramp_clock(t, np.full(7, PERIOD))}
     with pytest.raises(power.PowerError):
         power.cycle_decisions(t, v, VDD, PERIOD)
+
+
+# Band runs
+
+def band_run(delay, late, cycles=5, vctrl=0.535):
+    """A band run from rest: tap k follows tap 0 by k/16 of `delay`, late held at `late`."""
+    t = np.arange(0, cycles * PERIOD, 0.5e-12)
+    v = {"v(xcore.tap0)": ramp_clock(t, np.zeros(cycles))}
+    for k in range(1, 17):
+        v[f"v(tap{k})"] = ramp_clock(t, np.full(cycles, k * delay / 16))
+    v["v(xcore.late)"] = np.full_like(t, VDD * late)
+    v["v(xcore.vctrl)"] = np.full_like(t, vctrl)
+    return t, v
+
+
+@pytest.mark.parametrize("error, late", [(1.5e-12, 1), (-1.5e-12, 0), (1.5e-12, 0)])
+def test_band_reading_within_the_reach(error, late):
+    delay, level, whole, decisions = power.band_reading(*band_run(PERIOD + error, late), VDD)
+    assert whole
+    assert delay - PERIOD == pytest.approx(error, abs=0.2e-12)
+    assert level == pytest.approx(0.535)
+    assert len(decisions) >= 2 and set(decisions) == {late}
+
+
+@pytest.mark.parametrize("share", [0.53, 1.47])
+def test_band_reading_beyond_the_reach_reads_the_sign(share):
+    # between 0.45T and 0.5T from T the detector's pairing is ambiguous, so it is not read
+    delay, _, whole, decisions = power.band_reading(*band_run(share * PERIOD, 1 - int(share > 1)), VDD)
+    assert whole
+    assert delay == pytest.approx(share * PERIOD, abs=0.2e-12)
+    assert list(decisions) == []
+    assert reads_late(delay - PERIOD, decisions, PERIOD, power.BAND_SKIP) is (share > 1)
+
+
+def test_band_reading_run_ended_before_tap_16():
+    # 170 ps a stage: tap 15 rises at 2.65 ns, tap 16 only after the run's 2.78 ns
+    delay, _, whole, decisions = power.band_reading(*band_run(16 * 170e-12, 0), VDD)
+    assert not whole
+    assert delay == pytest.approx(15 * 170e-12, abs=0.5e-12)
+    assert list(decisions) == []
+    assert reads_late(delay - PERIOD, decisions, PERIOD, power.BAND_SKIP)
+
+
+@pytest.mark.parametrize("name", ["v(xcore.vctrl)", "v(xcore.late)"])
+def test_band_reading_missing_wave_fails(name):
+    t, v = band_run(PERIOD + 1e-12, 1)
+    del v[name]
+    with pytest.raises(power.PowerError):
+        power.band_reading(t, v, VDD)
 
 
 # Band and start level
