@@ -14,6 +14,7 @@ do, to 0.1 %, which catches a supply path that no source senses.
 | tap_buffers | the 17 tap buffers, each driving its 2 fF (tap0's load is the divider, the flags and ctap0) |
 | detector | xpd and xflags |
 | pump | xcp and xbias (replica bias and ladder) |
+| pump_gate | xpg (the pump gate, one inverter on every tap) |
 | window | the two comparators |
 | divider | the three TSPC stages |
 
@@ -36,16 +37,23 @@ run), because the TSPC stages have no DC operating point. All runs are at 1.8 GH
 | pump state | operating point | bias and pump alone at the start level |
 | held | the rest of the 60, at least 35 | the whole core with the pump enabled from cycle 2 |
 
-The delay D is summed from the tap-to-tap steps, so it pairs without doubt at any band. A five-cycle
-band run reads three decisions of the core's detector, and the first of them still carries the start
-from zero volts, so the search reads the other two. The held run starts at the release band, where
-the pump would take vctrl from the release level, and at the vctrl where the local Kd puts tap 16 0.2 ps late
-(`LOCK_ERROR` in the bench). The loop settles between -0.1 and +0.5 ps over the corners, and the
-pump moves tap 16 by only about 0.03 ps a cycle, so the start has to lie close to the lock point.
-Note that vctrl steps up by about half a millivolt while the core starts from zero, so the initial
-condition is lowered by the step that the free kd run shows. The pump's replica and dummy take tens
-of nanoseconds to settle from zero, longer than the held run, so they start from the operating point
-of the bias and pump cells at the start level.
+The delay D is summed from the tap-to-tap steps (loop.band_delay, shared with the loop bench), so it
+pairs without doubt at any band. A five-cycle band run reads three decisions of the core's detector,
+and the first of them still carries the start from zero volts, so the search reads the other two.
+As in the loop bench, the decisions are read only where D lies within 0.45T of T, and further out the
+sign of the error decides. At ss band 511 of the fast level is so slow that the run ends before its
+edges reach tap 16. The shortest steps of the stages they did reach then add up to a floor of D
+(2.32T there), which reads late by its sign (failure note "Power bench at ss: the release search
+stopped at 1.8 GHz").
+
+The held run starts at the release band, where the pump would take vctrl from the release level, and
+at the vctrl where the local Kd puts tap 16 0.2 ps late (`LOCK_ERROR` in the bench). The loop
+settles between -0.1 and +0.5 ps over the corners, and the pump moves tap 16 by only about 0.03 ps a
+cycle, so the start has to lie close to the lock point. Note that vctrl moves by a few tenths of a
+millivolt while the core starts from zero (+0.14, -0.12 and +0.32 mV at tt, ss and ff in the runs
+below), so the initial condition is lowered by the move that the free kd run shows. The pump's
+replica and dummy take tens of nanoseconds to settle from zero, longer than the held run, so they
+start from the operating point of the bias and pump cells at the start level.
 
 The average starts at the first whole input cycle after the detector's first change of decision,
 and never before cycle 6. It runs over whole divided cycles (8 input cycles), because the
@@ -68,64 +76,52 @@ averaged. The bench exits non-zero when a run fails or the loop is not locked.
 
 ## Results
 
-Transistors (the schematic netlists), one power bench run at each corner with `signoff sim`, outside
-CI, while other benches shared the eight cores. Every figure below comes from the same version of
-the bench, and each run used exactly 60 transistor cycles. Shares are in % of the core's total at
-that corner.
+Transistors (the schematic netlists), one run of `signoff sim signoff/dll.toml power --corner X` at
+commit 76bc2b0 for each corner, outside CI. Each held run started where the start-up releases vctrl.
+The tt figures equal, digit for digit, those of the bench before its band runs took the floor of D
+(a run of 7ae4fe4), and the CI run's 1.020 mW. Shares are in % of the core's total at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Core power (`power_mw`, at most 1.2 mW at tt) | 937.2 µW | 662.8 µW | 1314.8 µW |
-| Line (S0 to S16, dummy stage, loads) | 705.9 µW, 75.3 % | 486.4 µW, 73.4 % | 992.1 µW, 75.5 % |
-| Receiver | 85.6 µW, 9.1 % | 63.6 µW, 9.6 % | 127.7 µW, 9.7 % |
-| Pump and bias | 69.2 µW, 7.4 % | 43.5 µW, 6.6 % | 108.3 µW, 8.2 % |
-| Tap buffers, 17 into 2 fF | 59.2 µW, 6.3 % | 53.7 µW, 8.1 % | 66.2 µW, 5.0 % |
-| Detector and flags | 10.1 µW, 1.1 % | 9.6 µW, 1.5 % | 11.0 µW, 0.8 % |
-| Window comparators | 5.5 µW, 0.6 % | 4.4 µW, 0.7 % | 7.5 µW, 0.6 % |
-| Divider | 1.8 µW, 0.2 % | 1.7 µW, 0.3 % | 2.0 µW, 0.2 % |
-| Band of the held run | 229 | 105 | 418 |
-| Kd at the kd runs' code (217, 112, 422) | 0.467 ps/mV | 0.499 ps/mV | 0.362 ps/mV |
-| Band runs, held run cycles | 5, 35 | 5, 35 | 5, 35 |
-| Whole input cycles averaged | 16 (12 to 28) | 16 (18 to 34) | 16 (13 to 29) |
-| Mean tap-16 error over them | +0.36 ps | -0.10 ps | +0.47 ps |
-| CPU of the bench (band runs, held run) | 522 s (207, 314) | 505 s (203, 301) | 602 s (229, 372) |
+| Core power (`power_mw`, at most 1.2 mW at tt) | 1019.6 µW | 735.4 µW | 1412.1 µW |
+| Line (S0 to S16, dummy stage, loads) | 744.2 µW, 73.0 % | 523.9 µW, 71.2 % | 1032.0 µW, 73.1 % |
+| Pump and bias | 98.0 µW, 9.6 % | 64.6 µW, 8.8 % | 148.6 µW, 10.5 % |
+| Receiver | 85.6 µW, 8.4 % | 63.6 µW, 8.6 % | 127.7 µW, 9.0 % |
+| Tap buffers, 17 into 2 fF | 60.8 µW, 6.0 % | 55.0 µW, 7.5 % | 68.4 µW, 4.8 % |
+| Pump gate | 13.4 µW, 1.3 % | 12.5 µW, 1.7 % | 14.6 µW, 1.0 % |
+| Detector and flags | 10.1 µW, 1.0 % | 9.7 µW, 1.3 % | 11.1 µW, 0.8 % |
+| Window comparators | 5.6 µW, 0.6 % | 4.5 µW, 0.6 % | 7.7 µW, 0.5 % |
+| Divider | 1.8 µW, 0.2 % | 1.7 µW, 0.2 % | 2.0 µW, 0.1 % |
+| Release band, fast level | 250 (0.5640 V) | 123 (0.5358 V) | 444 (0.5922 V) |
+| Tap-16 error at the release band, pump off | +0.79 ps | +0.28 ps | +1.41 ps |
+| Band runs, Kd at the release band | 4, 0.1705 ps/mV | 8, 0.1925 ps/mV | 6, 0.1190 ps/mV |
+| Held run's start, cycles | 0.56701 V, 35 | 0.53564 V, 35 | 0.60208 V, 35 |
+| Transistor cycles of the bench | 60 | 80 | 70 |
+| Whole input cycles averaged | 24 (10 to 34) | 8 (22 to 30) | 24 (9 to 33) |
+| Mean tap-16 error over them | +0.375 ps | -0.101 ps | +0.535 ps |
+| CPU of the bench (band runs, held run) | 393.7 s (152.2, 241.0) | 498.7 s (279.1, 219.1) | 455.7 s (234.7, 220.5) |
 
 Both decisions were read in the averaged cycles at every corner, so the loop was in lock there. The
-row is met at tt with 263 µW to spare, which the logic's own power must fit into (the goal
-total_power_mw). The plan's budget for the analog core (830 µW at tt and 1.8 GHz) is exceeded by 107
+row is met at tt with 180 µW to spare, which the logic's own power must fit into (the goal
+total_power_mw). The plan's budget for the analog core (830 µW at tt and 1.8 GHz) is exceeded by 190
 µW, and the line alone takes three quarters of the total. The receiver and the tap buffers are well
 inside their budgets (250 and 150 µW). The bias cell's own budget (60 µW) cannot be checked from the
 pump and bias share, which also holds the pump. The receiver's share agrees with the 86 µW of
 rx_tb.sp at tt.
 
-At ff the core draws 1.31 mW, above the 1.2 mW that the specification sets at tt alone, so the
-figure only goes into the datasheet. The line takes three quarters there as well.
+At ff the core draws 1.41 mW, above the 1.2 mW that the specification sets at tt alone, so the
+figure only goes into the datasheet. The run at a8e3d0c gave 1.412 mW as well. The release point
+there lies 0.4 mV over the high comparator's threshold, so the IP would step the band down to 443
+before lock (failure note "power: at ff and 1.8 GHz the lock point of the release band lies over
+cmp_hi").
 
-### At the release point
+At ss the held run read late for its first 18 cycles, since it starts about 0.3 ps later than the
+loop settles there, and only one divided cycle was left to average, the least that the lock check
+accepts.
 
-The table above comes from runs that started from the middle preset. A run of
-`signoff sim signoff/dll.toml power --corner tt` on the branch at commit b269381 (transistors,
-outside CI) started where the start-up releases vctrl at 1.8 GHz: band 250 of the fast level
-(0.5640 V), from which the pump brings vctrl up to 0.5670 V. The model bench's start-up at tt and
-1.8 GHz ended in the same band in the CI run on 4eeaef2.
+### From the middle preset
 
-| Figure | Release point (band 250, 0.5670 V) | Middle preset (band 229, 0.4437 V, CI run on 4eeaef2) |
-|---|---|---|
-| Core power (the row) | 995.0 µW | 952.3 µW |
-| Line | 744.2 µW | 705.9 µW |
-| Pump and bias | 73.5 µW | 69.2 µW |
-| Receiver, tap buffers, detector, pump gate, window, divider | 85.6, 60.8, 10.1, 13.4, 5.6, 1.8 µW | 85.6, 60.8, 10.1, 13.4, 5.5, 1.8 µW |
-| Kd at the held band | 0.170 ps/mV | 0.467 ps/mV |
-| Runs before the held run (5 cycles each), held run cycles | 5, 35 | 5, 35 |
-| Whole input cycles averaged | 16 (13 to 29) | 16 (12 to 28) |
-| Mean tap-16 error over them | +0.39 ps | +0.36 ps |
-| CPU of the bench (band runs, held run) | 913 s (360, 552), 14.4 min wall | 980 s (378, 601) |
-
-The row is met with 205 µW to spare. The line draws 38 µW more at the top of the window.
-
-A run at ff on the branch at commit bc486ad released at band 444 of the fast level (0.5922 V) after
-six band runs and held the loop from 0.6021 V: 1.378 mW (line 1,032 µW, receiver 128 µW, pump and
-bias 115 µW, tap buffers 68 µW), mean tap-16 error +0.52 ps over 16 cycles, 70 transistor cycles,
-1,012 CPU seconds and 14.7 minutes. That point lies 0.4 mV over the high comparator's threshold, so
-the IP would step the band down to 443 before lock (doc/failures/release-ff-over-cmp-hi.md). ss has
-not been run at the release point.
+Earlier versions of the bench and the pump started the held run from the middle preset (band 229
+at tt, 105 at ss and 418 at ff), with 937.2 µW at tt, 662.8 µW at ss and 1314.8 µW at ff. At tt the
+line draws 38 µW more at the release point (744.2 µW) than at the middle preset (705.9 µW in the CI
+run on 4eeaef2), because vctrl lies high in the window there.
