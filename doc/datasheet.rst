@@ -722,11 +722,10 @@ Power
 The power bench runs the whole transistor core in lock at 1.8 GHz with every tap loaded by 2 fF,
 and averages each block's supply current over whole divided cycles. The held run starts where the
 start-up releases vctrl at 1.8 GHz (band 250 at the fast level at tt). The clock sources and the
-band line drivers belong to the bench and are left out. The tt column is from the CI run. The ff
-column comes from ``signoff sim signoff/dll.toml power --corner ff`` at commit a8e3d0c, the bench of
-the CI run, held at its release point (band 444 at the fast level). At ss the bench stops in its
-release search, because band 511 at the fast level gives a delay over 2T at 1.8 GHz and its taps no
-longer pair with the input edges, so ss has no figure.
+band line drivers belong to the bench and are left out. The tt column is from the CI run. The ss
+and ff columns come from ``signoff sim signoff/dll.toml power --corner ss`` (and ``--corner ff``)
+at commit 76bc2b0, whose tt run repeats the CI run's figures digit for digit. Each run is held at
+its own release point (band 250, 123 and 444 at the fast level at tt, ss and ff).
 
 .. list-table:: Transistors, power bench at 1.8 GHz
    :header-rows: 1
@@ -734,42 +733,52 @@ longer pair with the input edges, so ss has no figure.
    * - Block
      - Limit
      - tt
+     - ss
      - ff
    * - Whole analog core (power)
      - at most 1.2 mW at tt
      - 1.020 mW
+     - 0.735 mW
      - 1.412 mW
    * - Line, S0 to S16 with their loads
      -
      - 744.2 µW
+     - 523.9 µW
      - 1032.0 µW
    * - Receiver
      -
      - 85.6 µW
+     - 63.6 µW
      - 127.7 µW
    * - Pump and bias
      -
      - 98.0 µW
+     - 64.6 µW
      - 148.6 µW
    * - Tap buffers
      -
      - 60.8 µW
+     - 55.0 µW
      - 68.4 µW
    * - Detector and flags
      -
      - 10.1 µW
+     - 9.7 µW
      - 11.1 µW
    * - Window comparators
      -
      - 5.6 µW
+     - 4.5 µW
      - 7.7 µW
    * - Divider
      -
      - 1.8 µW
+     - 1.7 µW
      - 2.0 µW
    * - Pump gate
      -
      - 13.4 µW
+     - 12.5 µW
      - 14.6 µW
 
 At tt the core draws 67 µW more than at the middle preset in the CI run on 4eeaef2 (0.952 mW): the

@@ -78,7 +78,7 @@ figures for a user of the IP, with the ports and the register map.
 | phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.38 ps | -0.10 ps | +0.49 ps | transistors, loop bench held cycles at the start-up's release point, CI run | met |
 | dither | at most 4 ps | 0.20 ps | 0.17 ps | 0.40 ps | transistors, loop bench held cycles, CI run | met |
 | model_match (1 ps period step) | at most 20 % | 4.9 % | 5.4 % | 19.1 % | transistors against the model, loop bench, CI run | met |
-| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 1.020 mW | not measured | 1.412 mW | transistors, power bench at the release point; tt in the CI run, ff from `signoff sim` at a8e3d0c; at ss the bench stops on band 511 of its search, whose D is over 2T at 1.8 GHz | met |
+| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 1.020 mW | 0.735 mW | 1.412 mW | transistors, power bench at the release point; tt in the CI run, ss and ff from `signoff sim` at 76bc2b0 | met |
 | spacing (row at ss), 30 seeds | at most 2 ps rms | | 1.95 ps | | transistors, mismatch bench at the release point, CI run | met |
 | jitter (row at ss), 1 to 600 MHz | at most 1.5 ps rms | 0.463 ps | 0.621 ps | 0.324 ps | model, estimate from simulated sensitivities and device noise, model bench, CI run | met |
 | lock_time at 1.2 GHz | at most 4,000 cycles | 1,081 | 769 | 2,841 | model, model bench, CI run | met |
@@ -295,27 +295,30 @@ The power bench (benches/power.py) runs the whole transistor core at 1.8 GHz wit
 by 2 fF, started at the band where the start-up releases vctrl and at the vctrl that the pump
 reaches from there, both from its own short band runs, and averages each
 block's supply current over whole divided cycles once both decisions have been seen. The band-line
-drivers and the clock sources are the bench's and are left out. The row is at tt (CI run). The ff
-column comes from `signoff sim signoff/dll.toml power --corner ff` at commit a8e3d0c (the same
-bench as in the CI run). At ss and 1.8 GHz the bench stops in its release search, because band 511
-at the fast level has D over 2T there and its tap edges no longer pair, so ss has no figure.
+drivers and the clock sources are the bench's and are left out. The row is at tt (CI run). The ss
+and ff columns come from `signoff sim signoff/dll.toml power --corner ss` (and `--corner ff`) at
+commit 76bc2b0, whose tt run gave the CI run's figures digit for digit. At ss a band run high in
+the search ends before its edges reach tap 16 (D is about 3T at band 511), so the bench reads such a
+run late from the shortest steps it saw, the floor of D (doc/failures/power-ss-release-search-beyond-2t.md).
 
-| Block | tt | ff |
-|---|---|---|
-| Whole analog core (row: at most 1.2 mW at tt) | 1.020 mW | 1.412 mW |
-| Line (S0 to S16 and loads) | 744 µW | 1032 µW |
-| Receiver | 86 µW | 128 µW |
-| Pump and bias | 98 µW | 149 µW |
-| Tap buffers | 61 µW | 68 µW |
-| Pump gate | 13 µW | 15 µW |
-| Detector and flags | 10 µW | 11 µW |
-| Window comparators | 6 µW | 8 µW |
-| Divider | 2 µW | 2 µW |
+| Block | tt | ss | ff |
+|---|---|---|---|
+| Whole analog core (row: at most 1.2 mW at tt) | 1.020 mW | 0.735 mW | 1.412 mW |
+| Line (S0 to S16 and loads) | 744 µW | 524 µW | 1032 µW |
+| Receiver | 86 µW | 64 µW | 128 µW |
+| Pump and bias | 98 µW | 65 µW | 149 µW |
+| Tap buffers | 61 µW | 55 µW | 68 µW |
+| Pump gate | 13 µW | 13 µW | 15 µW |
+| Detector and flags | 10 µW | 10 µW | 11 µW |
+| Window comparators | 6 µW | 5 µW | 8 µW |
+| Divider | 2 µW | 2 µW | 2 µW |
+| Release band, fast level | 250 | 123 | 444 |
 
 The line takes three quarters of the power, and the analog core is over the plan's 830 µW at tt.
 At the release point (band 250 at the fast level, high in the window) the line draws more than at
 the middle preset. ff draws 1.41 mW at its release point (band 444 of the fast level), which the
-specification does not bind. The logic's own power comes from the flow, which is not built yet, so
+specification does not bind. At ss the held run averaged a single divided cycle, the least that
+its lock check accepts, because it read late for its first 18 cycles. The logic's own power comes from the flow, which is not built yet, so
 the goal total_power_mw is still open.
 
 ### Tap spacing under mismatch
