@@ -10,43 +10,63 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=inn}
 C {opin.sym} -400 120 0 0 {name=p4 lab=out}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-T {preamplifier: isolates the inputs from the latch and fixes its common mode} -200 190 0 0 0.2 0.2 {}
-C {res.sym} 0 300 0 0 {name=Rb value="'300k*rscale'"}
+T {cascoded preamplifier: isolates the inputs from the latch and fixes its common mode} -200 190 0 0 0.2 0.2 {}
+C {res.sym} 0 300 0 0 {name=Rb value="'37.5k*rscale'"}
 C {lab_pin.sym} 0 270 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 330 0 0 {name=l2 lab=nbias}
-T {sets about 1.5 uA of bias} -40 225 0 0 0.2 0.2 {}
-C {nfet.sym} 170 300 0 0 {name=Nbd model=nmos_rvt nfin=1}
+T {about 10 uA of bias, eight times the 4-fin cell} -40 225 0 0 0.2 0.2 {}
+C {nfet.sym} 170 300 0 0 {name=Nbd model=nmos_rvt nfin=8}
 C {lab_pin.sym} 190 270 0 0 {name=l3 lab=nbias}
 C {lab_pin.sym} 150 300 0 0 {name=l4 lab=nbias}
 C {lab_pin.sym} 190 330 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 190 300 0 0 {name=l6 lab=vss}
-T {bias diode} 110 225 0 0 0.2 0.2 {}
-C {nfet.sym} 340 300 0 0 {name=Npt model=nmos_rvt nfin=2}
+T {bias diode, 8 fins for the current} 110 225 0 0 0.2 0.2 {}
+C {nfet.sym} 340 300 0 0 {name=Npt model=nmos_rvt nfin=16}
 C {lab_pin.sym} 360 270 0 0 {name=l7 lab=ptail}
 C {lab_pin.sym} 320 300 0 0 {name=l8 lab=nbias}
 C {lab_pin.sym} 360 330 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 360 300 0 0 {name=l10 lab=vss}
 T {tail, twice the diode} 280 225 0 0 0.2 0.2 {}
-C {nfet.sym} 510 300 0 0 {name=Npa model=nmos_lvt nfin=4}
-C {lab_pin.sym} 530 270 0 0 {name=l11 lab=an}
+C {nfet.sym} 510 300 0 0 {name=Npa model=nmos_rvt nfin=192}
+C {lab_pin.sym} 530 270 0 0 {name=l11 lab=dn}
 C {lab_pin.sym} 490 300 0 0 {name=l12 lab=inp}
 C {lab_pin.sym} 530 330 0 0 {name=l13 lab=ptail}
 C {lab_pin.sym} 530 300 0 0 {name=l14 lab=vss}
-T {lvt 4 fins: works at 0.35 V, mismatch} 450 225 0 0 0.2 0.2 {}
-C {nfet.sym} 680 300 0 0 {name=Npb model=nmos_lvt nfin=4}
-C {lab_pin.sym} 700 270 0 0 {name=l15 lab=ap}
+T {rvt 192 fins: 1.5 mV pair sigma. rvt drops the tail, which leaves room for the cascode at V_hi} 450 225 0 0 0.2 0.2 {}
+C {nfet.sym} 680 300 0 0 {name=Npb model=nmos_rvt nfin=192}
+C {lab_pin.sym} 700 270 0 0 {name=l15 lab=dp}
 C {lab_pin.sym} 660 300 0 0 {name=l16 lab=inn}
 C {lab_pin.sym} 700 330 0 0 {name=l17 lab=ptail}
 C {lab_pin.sym} 700 300 0 0 {name=l18 lab=vss}
-T {lvt 4 fins: works at 0.35 V, mismatch} 620 225 0 0 0.2 0.2 {}
-C {res.sym} 850 300 0 0 {name=Rla value="'100k*rscale'"}
+T {rvt 192 fins: 1.5 mV pair sigma. rvt drops the tail, which leaves room for the cascode at V_hi} 620 225 0 0 0.2 0.2 {}
+C {res.sym} 850 300 0 0 {name=Rla value="'15k*rscale'"}
 C {lab_pin.sym} 850 270 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 850 330 0 0 {name=l20 lab=an}
-T {load: 0.1 V drop leaves headroom at 0.7 V in} 810 225 0 0 0.2 0.2 {}
-C {res.sym} 1020 300 0 0 {name=Rlb value="'100k*rscale'"}
+T {load: 0.15 V drop with the bleed for a gain of 3.5 at V_hi, ss} 810 225 0 0 0.2 0.2 {}
+C {res.sym} 1020 300 0 0 {name=Rlb value="'15k*rscale'"}
 C {lab_pin.sym} 1020 270 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1020 330 0 0 {name=l22 lab=ap}
 T {same as Rla} 980 225 0 0 0.2 0.2 {}
+C {nfet.sym} 1190 300 0 0 {name=Nka model=nmos_rvt nfin=96}
+C {lab_pin.sym} 1210 270 0 0 {name=l141 lab=an}
+C {lab_pin.sym} 1170 300 0 0 {name=l142 lab=vdd}
+C {lab_pin.sym} 1210 330 0 0 {name=l143 lab=dn}
+C {lab_pin.sym} 1210 300 0 0 {name=l144 lab=vss}
+T {cascode, gate at vdd: keeps the latch's swing off the pair's drains. rvt 96 fins splits the room at V_hi, ss evenly with the pair} 1130 175 0 0 0.2 0.2 {}
+C {nfet.sym} 1360 300 0 0 {name=Nkb model=nmos_rvt nfin=96}
+C {lab_pin.sym} 1380 270 0 0 {name=l145 lab=ap}
+C {lab_pin.sym} 1340 300 0 0 {name=l146 lab=vdd}
+C {lab_pin.sym} 1380 330 0 0 {name=l147 lab=dp}
+C {lab_pin.sym} 1380 300 0 0 {name=l148 lab=vss}
+T {same as Nka} 1300 225 0 0 0.2 0.2 {}
+C {res.sym} 1530 300 0 0 {name=Rda value="'1000k*rscale'"}
+C {lab_pin.sym} 1530 270 0 0 {name=l153 lab=dn}
+C {lab_pin.sym} 1530 330 0 0 {name=l154 lab=vss}
+T {bleed, about 0.5 uA: the off side's cascode keeps conducting, so dn settles within a cycle instead of drifting on leakage, and it sits lower, which cuts the gate leakage into vctrl at V_lo by a third (ss) to a half (tt, ff)} 1470 125 0 0 0.2 0.2 {}
+C {res.sym} 1700 300 0 0 {name=Rdb value="'1000k*rscale'"}
+C {lab_pin.sym} 1700 270 0 0 {name=l155 lab=dp}
+C {lab_pin.sym} 1700 330 0 0 {name=l156 lab=vss}
+T {same as Rda} 1640 225 0 0 0.2 0.2 {}
 T {StrongARM latch, evaluates while clk is high} -200 490 0 0 0.2 0.2 {}
 C {nfet.sym} 0 600 0 0 {name=Nst model=nmos_rvt nfin=4}
 C {lab_pin.sym} 20 570 0 0 {name=l23 lab=stail}
@@ -54,42 +74,42 @@ C {lab_pin.sym} -20 600 0 0 {name=l24 lab=clk}
 C {lab_pin.sym} 20 630 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l26 lab=vss}
 T {clocked tail, 4 fins} -60 525 0 0 0.2 0.2 {}
-C {nfet.sym} 170 600 0 0 {name=Nsa model=nmos_rvt nfin=4}
+C {nfet.sym} 170 600 0 0 {name=Nsa model=nmos_rvt nfin=48}
 C {lab_pin.sym} 190 570 0 0 {name=l27 lab=xa}
 C {lab_pin.sym} 150 600 0 0 {name=l28 lab=ap}
 C {lab_pin.sym} 190 630 0 0 {name=l29 lab=stail}
 C {lab_pin.sym} 190 600 0 0 {name=l30 lab=vss}
-T {input pair, 4 fins for offset} 110 525 0 0 0.2 0.2 {}
-C {nfet.sym} 340 600 0 0 {name=Nsb model=nmos_rvt nfin=4}
+T {input pair, 48 fins: 1.2 mV over the preamplifier gain} 110 525 0 0 0.2 0.2 {}
+C {nfet.sym} 340 600 0 0 {name=Nsb model=nmos_rvt nfin=48}
 C {lab_pin.sym} 360 570 0 0 {name=l31 lab=xb}
 C {lab_pin.sym} 320 600 0 0 {name=l32 lab=an}
 C {lab_pin.sym} 360 630 0 0 {name=l33 lab=stail}
 C {lab_pin.sym} 360 600 0 0 {name=l34 lab=vss}
-T {input pair, 4 fins for offset} 280 525 0 0 0.2 0.2 {}
-C {nfet.sym} 510 600 0 0 {name=Nca model=nmos_rvt nfin=2}
+T {input pair, 48 fins: 1.2 mV over the preamplifier gain} 280 525 0 0 0.2 0.2 {}
+C {nfet.sym} 510 600 0 0 {name=Nca model=nmos_rvt nfin=6}
 C {lab_pin.sym} 530 570 0 0 {name=l35 lab=sb}
 C {lab_pin.sym} 490 600 0 0 {name=l36 lab=rb}
 C {lab_pin.sym} 530 630 0 0 {name=l37 lab=xa}
 C {lab_pin.sym} 530 600 0 0 {name=l38 lab=vss}
-T {cross-coupled, 2 fins} 450 525 0 0 0.2 0.2 {}
-C {nfet.sym} 680 600 0 0 {name=Ncb model=nmos_rvt nfin=2}
+T {cross-coupled, 6 fins for the latch's own offset} 450 525 0 0 0.2 0.2 {}
+C {nfet.sym} 680 600 0 0 {name=Ncb model=nmos_rvt nfin=6}
 C {lab_pin.sym} 700 570 0 0 {name=l39 lab=rb}
 C {lab_pin.sym} 660 600 0 0 {name=l40 lab=sb}
 C {lab_pin.sym} 700 630 0 0 {name=l41 lab=xb}
 C {lab_pin.sym} 700 600 0 0 {name=l42 lab=vss}
-T {cross-coupled, 2 fins} 620 525 0 0 0.2 0.2 {}
-C {pfet.sym} 850 600 0 0 {name=Nqa model=pmos_rvt nfin=2}
+T {cross-coupled, 6 fins for the latch's own offset} 620 525 0 0 0.2 0.2 {}
+C {pfet.sym} 850 600 0 0 {name=Nqa model=pmos_rvt nfin=6}
 C {lab_pin.sym} 870 570 0 0 {name=l43 lab=sb}
 C {lab_pin.sym} 830 600 0 0 {name=l44 lab=rb}
 C {lab_pin.sym} 870 630 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 870 600 0 0 {name=l46 lab=vdd}
-T {cross-coupled, 2 fins} 790 525 0 0 0.2 0.2 {}
-C {pfet.sym} 1020 600 0 0 {name=Nqb model=pmos_rvt nfin=2}
+T {cross-coupled, 6 fins for the latch's own offset} 790 525 0 0 0.2 0.2 {}
+C {pfet.sym} 1020 600 0 0 {name=Nqb model=pmos_rvt nfin=6}
 C {lab_pin.sym} 1040 570 0 0 {name=l47 lab=rb}
 C {lab_pin.sym} 1000 600 0 0 {name=l48 lab=sb}
 C {lab_pin.sym} 1040 630 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1040 600 0 0 {name=l50 lab=vdd}
-T {cross-coupled, 2 fins} 960 525 0 0 0.2 0.2 {}
+T {cross-coupled, 6 fins for the latch's own offset} 960 525 0 0 0.2 0.2 {}
 C {pfet.sym} 1190 600 0 0 {name=Nra model=pmos_rvt nfin=1}
 C {lab_pin.sym} 1210 570 0 0 {name=l51 lab=sb}
 C {lab_pin.sym} 1170 600 0 0 {name=l52 lab=clk}
@@ -227,3 +247,9 @@ C {lab_pin.sym} 1100 1230 0 0 {name=l138 lab=vss}
 C {capa.sym} 1200 1200 0 0 {name=Cw12 value="'cwire*cscale'"}
 C {lab_pin.sym} 1200 1170 0 0 {name=l139 lab=qd}
 C {lab_pin.sym} 1200 1230 0 0 {name=l140 lab=vss}
+C {capa.sym} 1300 1200 0 0 {name=Cw13 value="'cwire*cscale'"}
+C {lab_pin.sym} 1300 1170 0 0 {name=l149 lab=dn}
+C {lab_pin.sym} 1300 1230 0 0 {name=l150 lab=vss}
+C {capa.sym} 1400 1200 0 0 {name=Cw14 value="'cwire*cscale'"}
+C {lab_pin.sym} 1400 1170 0 0 {name=l151 lab=dp}
+C {lab_pin.sym} 1400 1230 0 0 {name=l152 lab=vss}
