@@ -9,11 +9,12 @@ which also gives the three preset levels. The fast and slow presets sit 10 mV in
 edges (vpf = V_hi - 10 mV, vps = V_lo + 10 mV, about 9.5 mV at ss), so that a loop released at a
 preset starts inside the window that the comparators see.
 
-The cell is a resistively loaded preamplifier, a StrongARM latch on the preamplifier's outputs and a
-NAND SR latch that holds the decision through the reset phase. The preamplifier keeps the latch's
-kick away from vctrl and from the ladder taps, and it sets the latch's input common mode whatever the
-level of vctrl. Its 4-fin pairs miss the offset budget. Two wider cells were drawn and measured
-(below), and neither is in cells/cmp.sch.
+The cell is a cascoded, resistively loaded preamplifier, a StrongARM latch on the preamplifier's
+outputs and a NAND SR latch that holds the decision through the reset phase. The preamplifier keeps
+the latch's kick away from vctrl and from the ladder taps, and it sets the latch's input common mode
+whatever the level of vctrl. The first cell's 4-fin pairs missed the offset budget, and three wider
+cells followed (below). The fourth, a 192-fin pair with cascodes and a bleed from each pair drain,
+is the one in cells/cmp.sch (The bled cascoded cell).
 
 | Block | Budget (the architecture, Blocks) |
 |---|---|
@@ -123,7 +124,7 @@ wide pair.
 
 A second attempt kept the 192-fin pair at eight times the current and put a cascode, gate at vdd,
 between each pair device and its load. It was drawn on a branch (commits 1178f6f and 380d798) that
-was not merged, so the table below gives the whole change against cells/cmp.sch. The headroom sets the sizes. At V_hi and ss the
+was not merged, so the table below gives the whole change against the 4-fin cell. The headroom sets the sizes. At V_hi and ss the
 input sits only 0.12 V under the supply, and the load's drop, the cascode and the pair share what is
 left above the tail. An lvt pair leaves the tail so high that the cascode and the pair get about
 60 mV each, so the cascode isolates poorly and the gain falls to 2.6. An rvt pair sits about 70 mV
@@ -251,7 +252,7 @@ LEVEL is `vlo_inside` (V_lo + 2 mV) or `vhi_inside` (V_hi - 2 mV). The bench fai
 the peak on vctrl exceeds 0.2 mV.
 ### Results
 
-Transistors, the 4-fin cell of cells/cmp.sch, `benches/kickback.py` at commit 83fc392, run
+Transistors, the 4-fin cell (cells/cmp.sch before commit 7f4204e), `benches/kickback.py` at commit 83fc392, run
 folders kick_present_ref/CORNER. vctrl sits 2 mV inside V_lo or V_hi. ff and ff_heavy_rc ran with 5 ps
 steps from zero volts, since their runs from the operating point stopped. A zC is 1e-21 C.
 
@@ -325,16 +326,210 @@ dp to vss, so that the cascode always carries about 0.5 uA, brought the drift fr
 first cycle to under 6 uV in every cycle, with the same peak. It was not put in the cell or run
 through the other benches.
 
-The cascoded cell therefore stays off main. It meets the offset, but it adds gate leakage and a slow
-node on vctrl near V_lo, where the loop at ff locks (0.342 V against V_lo 0.331 V), and its kick on
-the ladder stand-in misses at three crossings. cells/cmp.sch keeps its 4-fin pairs, and finding 18
-stays open (signoff/pending, finding-18-cmp-mismatch). The next try adds the bleed to the cell,
-reruns the kickback bench and cmp_tb.sp, and then runs the loop bench at ff with the cell to judge
-the leakage against the loop's static phase error.
+The cascoded cell therefore did not land as drawn. It met the offset, but it added gate leakage and
+a slow node on vctrl near V_lo, where the loop at ff locks (0.342 V against V_lo 0.331 V), and its
+kick on the ladder stand-in missed at three crossings. The next section adds the bleed to the cell
+and judges the leakage against the loop's static phase error.
+
+## The bled cascoded cell
+
+The cell in cells/cmp.sch (commit 7f4204e) is the rvt cascoded cell above with one resistor from
+each pair drain to vss. The off device's drain no longer floats on leakage, since the bleed keeps
+about 0.5 uA in its cascode, and the drain settles within a cycle after vctrl moves. The bleed also
+holds that drain lower (85 mV at ss, 139 mV at tt and ff), which cuts the window's gate leakage into
+vctrl at V_lo by a third at ss and by half at tt and ff. Every resistor scales with rscale.
+
+| Device | Size | Reason |
+|---|---|---|
+| Rb | 37.5 kohm | about 10 uA of bias, eight times the 4-fin cell |
+| Nbd (bias diode) | rvt, 8 fins | for that current |
+| Npt (tail) | rvt, 16 fins | twice the diode |
+| Npa, Npb (preamplifier pair) | rvt, 192 fins | pair sigma 1.5 mV, and its lower tail makes room for the cascode at V_hi |
+| Nka, Nkb (cascodes, gate at vdd) | rvt, 96 fins | pair and cascode keep 0.089 and 0.068 V at V_hi, ss, with the bleed |
+| Rla, Rlb (loads) | 15 kohm | 0.15 V drop with the bleed, gain 3.5 at V_hi, ss |
+| Rda, Rdb (bleeds, dn and dp to vss) | 1 Mohm | about 0.5 uA keeps the off cascode on, so dn and dp settle within a cycle |
+| Nsa, Nsb (latch pair) | rvt, 48 fins | its offset over the preamplifier's gain under 1 mV |
+| Nca, Ncb, Nqa, Nqb (cross-coupled) | 6 fins | the latch's own offset |
+| Nst, Nra to Nrd, SR latch, output and dummy inverters | as in the 4-fin cell | clk_div's load stays as it was |
+
+All figures in this section are transistors on the schematic netlists, from the tree of commit
+7f4204e. The runs were made just before that commit, from a cells/cmp.sch with the same netlist and
+an earlier wording of one label. Run folders are under /work/runs/cmp4.
+
+### Bleed and headroom
+
+The bleed adds its current to the load, so the load's drop grows and the cascode at V_hi, ss loses
+some of its room. Operating points of one preamplifier with both inputs at the level, clk_div low
+(scratch decks, run folders op/sweep_tt, op/sweep_ss and op/sweep_ff), gave these figures for three
+bleeds. The leakage is the current that the whole window puts into vctrl with vctrl at V_lo.
+
+| Bleed, each drain | none | 2 Mohm | 1 Mohm | 0.5 Mohm |
+|---|---|---|---|---|
+| Gain at V_hi, ss | 3.53 | 3.51 | 3.49 | 3.44 |
+| Gain at V_lo, ss | 3.37 | 3.36 | 3.35 | 3.33 |
+| Load drop at V_hi, ss | 0.146 V | 0.149 V | 0.153 V | 0.159 V |
+| Pair / cascode drain-source voltage at V_hi, ss | 0.092 / 0.073 V | 0.090 / 0.070 V | 0.089 / 0.068 V | 0.087 / 0.064 V |
+| Window leakage into vctrl at V_lo, ss / tt / ff | 24.2 / 12.3 / 6.1 pA | 17.7 / 6.5 / 3.1 pA | 15.9 / 5.8 / 2.8 pA | 14.2 / 5.3 / 2.6 pA |
+
+1 Mohm takes most of the leakage cut and the settling for 4 mV of the cascode's room and 1 % of the
+gain, so the headroom at V_hi, ss still holds. A mismatch of 1 % between the two bleeds would move
+about 5 nA, which the pair's transconductance turns into some 20 uV at the input.
+
+### Thresholds, offset spread and the block bench
+
+The window bench (`signoff sim signoff/dll.toml window --corner CORNER`) puts both thresholds on the
+ladder levels with the right sense at every corner. At tt and ff the run from the operating point
+stopped with a time step too small and the bench's own careful form (5 ps gear steps from zero
+volts) measured the comparators, so the bench passes where the cell without the bleed had failed at
+ff.
+
+| Corner | cmp_hi offset | cmp_lo offset | Senses | CPU | Run folder |
+|---|---|---|---|---|---|
+| tt | 0.00 mV | 0.00 mV | +1, -1 | 56 s | window_tt |
+| ss | 0.00 mV | 0.00 mV | +1, -1 | 23 s | window_ss |
+| ff | 0.00 mV | 0.00 mV | +1, -1 | 44 s | window_ff |
+
+The comparator mismatch bench (`benches/cmp_mismatch.py --corner ss --out /work/runs/cmp4/mm_ss`, 30
+seeds, fine ramp) took 1,572 CPU s and meets the spread with every seed inside its preset.
+
+| Figure, ss | cmp_hi | cmp_lo |
+|---|---|---|
+| Offset with nominal devices | +0.05 mV | +0.05 mV |
+| Mean offset over the seeds | -0.17 mV | -0.07 mV |
+| Sigma / 3 sigma | 2.50 / 7.51 mV | 2.58 / 7.75 mV |
+| Largest offset | -5.55 mV | +6.65 mV |
+| Least room to the preset (seed) | +3.95 mV (16) | +2.85 mV (15) |
+| Seeds past the preset | 0 of 30 | 0 of 30 |
+| Largest hysteresis | 1.20 mV | 1.20 mV |
+
+cmp_tb.sp ran at tt from a copy in run folder cmp_tb_tt whose include names the cell's netlist by
+its absolute path (51 CPU s). Its comparator rows at the crossings come from `benches/crossings.py
+--block cmp --out /work/runs/cmp4/crossings` (204 CPU s).
+
+| Figure | cm054 | cm035 | cm070 |
+|---|---|---|---|
+| Offset, tt | 0.24 mV | 0.19 mV | 0.45 mV |
+| Clock-to-out, tt | 77 ps | 78 ps | 82 ps |
+| Kick on the 50 fF tap stand-in, tt | 0.32 mV | 0.25 mV | 0.51 mV |
+
+| Crossing | Cases decided | Largest offset | Kick on the stand-in (row at most 0.2 mV) |
+|---|---|---|---|
+| slow_cold | 3 of 3 | 0.07 mV | 0.09 mV, met |
+| fast_hot | 3 of 3 | 8.03 mV (cm070) | 1.71 mV, missed |
+| ss_light_rc | 3 of 3 | 0.50 mV | 0.59 mV, missed |
+| ff_heavy_rc | 3 of 3 | 0.57 mV | 0.69 mV, missed |
+
+The bleed does not change the stand-in's kick, which is within 0.07 mV of the cell without it. A
+scratch copy of the tt deck at cm070 (run folder cmp_tb_look) shows it as a dip of 0.5 mV on inn
+about 100 ps after every rising clk_div edge, gone before the next decision, which points to the
+latch's kick coming back through the cascodes and the wide pair's gate-drain capacitance. The
+stand-in (50 kohm with 50 fF) is a harder load than the real taps. On the real ladder the kickback bench below
+reads 0.3 to 4.0 mV on the taps, less than the 4-fin cell's 4.0 to 10.4 mV, and nothing of it is
+left at the next decision. The 0.2 mV block budget is still missed on the stand-in at tt and at
+three crossings.
+
+### Kickback and leakage into vctrl
+
+`benches/kickback.py --corner CORNER --out /work/runs/cmp4/kick/CORNER`. ff and ff_heavy_rc ran with
+5 ps steps from zero volts, since their runs from the operating point stopped.
+
+| Corner | Level | Net charge a divided cycle | Step on Cf | Net over Icp*T | Peak on vctrl | Peak on V_hi / V_lo, left at the next decision | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | V_lo + 2 mV | -24.9 zC | +31.2 nV | 2.8e-3 | 29.8 uV | 2.3 / 1.4 mV, under 0.1 uV | 64 s |
+| tt | V_hi - 2 mV | -1.9 zC | +2.4 nV | 8.7e-6 | 104 uV | 0.7 / 0.6 mV, under 0.1 uV | |
+| ss | V_lo + 2 mV | -67.9 zC | +70.7 nV | 7.3e-3 | 56.3 uV | 2.1 / 2.0 mV, under 0.1 uV | 58 s |
+| ss | V_hi - 2 mV | -0.6 zC | +0.7 nV | 4.3e-6 | 107 uV | 1.3 / 1.5 mV, under 0.1 uV | |
+| ff | V_lo + 2 mV | -27.6 zC | +43.2 nV | 3.6e-3 | 33.3 uV | 2.4 / 1.3 mV, under 0.1 uV | 177 s |
+| ff | V_hi - 2 mV | +19.4 zC | -30.3 nV | 5.9e-5 | 151 uV | 0.3 / 0.4 mV, under 0.1 uV | |
+| ff_heavy_rc | V_lo + 2 mV | +267 zC | -278 nV | 3.4e-2 | 33.3 uV | 4.0 / 2.0 mV, under 0.1 uV | 154 s |
+| ff_heavy_rc | V_hi - 2 mV | +12.1 zC | -12.6 nV | 3.7e-5 | 121 uV | 0.8 / 0.7 mV, under 0.1 uV | |
+
+The slow node is gone. From the operating point, at tt and ss, every cycle after the first steps
+vctrl by the same 0.03 uV (tt) or 0.07 uV (ss), where the cell without the bleed stepped by 8.4 uV
+at tt, shrinking about four times in four cycles. That steady step is the gate leakage: 5.8 pA at tt
+and 15.9 pA at ss (operating points above) over a divided cycle are 26 and 71 zC, against 24.9 and
+67.9 zC measured. The peak on vctrl stays under the 0.2 mV budget at every corner, at most 0.15 mV
+at ff, V_hi - 2 mV. The net charge near V_lo is still over 0.1 % of a pump step at every corner,
+0.28 % at tt and 0.73 % at ss, and since it is a steady leakage it is judged against the loop below.
+
+At ff and ff_heavy_rc the runs start from zero volts, and the difference vctrl - vctrl_ref wanders
+by up to 5.7 uV a cycle in both signs instead of drifting, which gives the largest cycle at ff
+(-3.7 aC) and the 3.4 % at ff_heavy_rc. A 40-cycle scratch copy of the ff_heavy_rc deck (run folder
+kick_diag) shows that the window's own nodes (dn, dp and both tails) stay within 0.1 mV from the
+fifth cycle on, while vctrl starts 3.5 mV above vctrl_ref, which we put down to the wide pairs' gate
+charge landing on vctrl as the window powers up from zero volts. The two pumps then sit at different
+levels, and their leakage and slow settling at -40 C no longer cancel. The slope over cycles 4 to 39
+is +0.023 uV a cycle (-22 zC, 0.29 % of a pump step). The same deck with the 4-fin cell starts 0.11
+mV apart and wanders by under 0.1 uV a cycle. A twin window on the reference ladder changed nothing,
+so the ladder's load is not the cause.
+
+### Closed loop and power
+
+The loop bench ran at every corner (`signoff sim signoff/dll.toml loop --corner CORNER -j 3`, run
+folders loop_tt, loop_ss, loop_ff), and every loop row is met. The CI figures are those of the CI
+run with the 4-fin cell.
+
+| Figure | tt | ss | ff | CI run, tt / ss / ff |
+|---|---|---|---|---|
+| Lock | 1 | 1 | 1 | 1 / 1 / 1 |
+| Mean phase error of tap 16 (row at ss, at most 3 ps) | +0.40 ps | -0.10 ps | +0.44 ps | +0.38 / -0.10 / +0.49 ps |
+| Complete limit cycles in the held cycles | 2 | 3 | 2 | 3 / 3 / 1 |
+| Dither, peak to peak (at most 4 ps) | 0.14 ps | 0.18 ps | 0.37 ps | 0.20 / 0.17 / 0.40 ps |
+| model_match (at most 20 %) | 7.7 % | 2.9 % | 14.9 % | 4.9 / 5.4 / 19.1 % |
+| Release band | 311 | 170 | 344 | 310 / 170 / 339 |
+| vctrl in the held cycles, and its distance under V_hi | 0.5752 V, -1.2 mV | 0.5436 V, 1.8 mV | 0.3431 V, 259.6 mV | 0.5653 V, 8.7 mV / 0.5436 V, 1.7 mV / 0.3418 V, 260.9 mV |
+| Move of vctrl before the pump's enable (kick run) | +5.59 mV | +4.13 mV | +2.55 mV | -0.25 / -0.26 / -0.55 mV |
+| CPU of the whole loop bench | 1,246 s | 1,338 s | 1,213 s | 1,160 / 1,334 / 1,210 s |
+
+The leakage does not show in the phase error. At the held vctrl the window puts -3.5 pA (tt), -7.4
+pA (ss) and +2.3 pA (ff) into vctrl (operating points, run folder op/lock_CORNER, against -0.03,
+-0.08 and +0.20 pA for the 4-fin cell). That is 1.8e-4 of Icp at ff (12.7 nA at the held start) and
+less at tt and ss, and a tenth or less of the pump's own leakage, which the loop bench's pump block
+puts at about 30 pA at ff, 55 pA at tt and 75 pA at ss. Over a divided cycle at 1.5 GHz the 2.3 pA
+at ff move vctrl by 19.5 nV, or 1.0e-4 ps of delay at Kd 5.3 ps/mV, against 0.07 ps for one pump
+step. The bang-bang loop cancels that with one extra pump decision in about 700 at most, and the
+mean phase moves by a similar fraction of a step, about 1e-4 ps. The measured phase errors differ
+from the CI run by +0.02, 0.00 and -0.05 ps, which is within what the different release bands and
+limit-cycle counts give.
+
+The cell changes the loop bench's start, though. In every whole-core run from zero volts vctrl now
+moves by +2.6 to +5.6 mV in the first nanosecond, against -0.25 to -0.55 mV with the 4-fin cell. The
+held runs take the move out through their kick run, but the band runs do not, so at tt they read
+band 310 early and release at 311, and the loop then holds vctrl 1.2 mV above V_hi, where cmp_hi
+would be asserted in the real loop. At ff the release moves from band 339 to 344. Scratch copies of
+the tt band run at band 310 (run folder band_diag) put vctrl at 0.5691 V at 0.5 ns and 0.5656 V at 5
+ns, with a tap-16 error of +0.13 ps. With the 4-fin cell the same deck holds 0.5626 to 0.5637 V and
+reads +0.71 ps. Holding the window's analog nodes, the ladder taps, vctrl and vn at their operating
+point for the first 50 ps lowered the move only to 2.7 mV (+0.42 ps). In the same runs clk_div rises
+slowly over the first nanosecond as the divider starts, both latches evaluate slowly during it, and
+the preamplifier outputs sag by about 50 mV. We think the wide pairs carry that onto vctrl and the
+ladder (V_hi stays 3 mV high for over a nanosecond). This was not proven, and no bench was changed
+for it. In the chip the window runs long before a release, so the move should not happen there, but
+the loop bench's tt release band and lock point now depend on it.
+
+The power bench (`signoff sim signoff/dll.toml power --corner tt -j 2`, run folder power_tt, 429 CPU
+s) gives 1.060 mW for the whole analog core, 40 uW more than the 1.020 mW of the CI run and within
+the 1.2 mW row. The window comparators draw 44.2 uW (6 uW before), the line 745.8 uW (744 uW, at
+release band 251 instead of 250), and the other blocks as before. The goal total_power_mw then
+leaves 140 uW for the logic. The bleeds take about 1.8 uA of this at tt, 1.3 uW.
+
+### Open with this cell
+
+- The kick on cmp_tb.sp's 50 fF tap stand-in is 0.25 to 0.51 mV at tt and 0.59 to 1.71 mV at three
+  crossings, against the 0.2 mV budget.
+- The net charge near V_lo is the pair's gate leakage, 0.28 to 0.73 % of a pump step against the
+  0.1 % of the review of the pump step. The loop shows no effect of it.
+- Whole-core runs from zero volts see vctrl move by up to 5.6 mV at the start, which moves the
+  loop bench's release band at tt and ff and puts its tt lock point above V_hi.
+- The clock-to-out is 77 to 82 ps at tt and up to 114 ps at ss_light_rc (44 ps for the 4-fin cell),
+  well inside a divided cycle.
 
 ## Not run
 
 The mismatch bench ran at ss only. tt and ff, the 192-fin cell at any corner but ss, and the
-cascoded cell at tt and ff were not run. `--sensitivity` (one device's threshold at a time) is built and its pieces are tested, but it
-has not been run. The kickback bench ran at two levels a corner, not at the presets, and not at the
-other crossings.
+cascoded cells at tt and ff were not run. `--sensitivity` (one device's threshold at a time) is built
+and its pieces are tested, but it has not been run, and its list of devices does not yet hold the
+cascodes Nka and Nkb. The kickback bench ran at two levels a corner, not at the presets, and not at
+the other crossings. With the bled cell, the model bench (which measures the comparators' thresholds
+for the model) and the power bench at ff were not run, and the logic bench still uses parameter sets
+measured with the 4-fin cell.
