@@ -56,4 +56,46 @@ clock-to-out is 77 to 81 ps at tt, and the two cells draw 41 uA more. A resistor
 acceptable is a question for the loop's static phase error, not for this cell. The document
 "Window comparators" has the figures.
 
-The cascoded cell was not merged, and cells/cmp.sch keeps the 4-fin cell.
+The cascoded cell was not merged as drawn.
+
+## Drain bleeds
+
+The slow node had a plain cause. The off pair device carries no current, so its drain and the
+cascode above it sit in deep subthreshold and settle through leakage alone. We put a 1 Mohm resistor
+(times rscale) from each pair drain to vss, so the cascode always carries about 0.5 uA. The cell is
+in cells/cmp.sch from commit 7f4204e (transistors, schematic, the document "Window comparators",
+section "The bled cascoded cell", has every device and figure, with run folders under
+/work/runs/cmp4). The bleed costs 4 mV of the cascode's room and 1 % of the preamplifier's gain at
+V_hi and ss, and it holds the off drain lower, which also cuts the window's gate leakage into vctrl
+at V_lo by a third at ss and by half at tt and ff.
+
+| Figure | Cell without the bleed | With the bleed |
+|---|---|---|
+| 3 sigma of the trips at ss, cmp_hi / cmp_lo | 7.48 / 7.80 mV | 7.51 / 7.75 mV |
+| Least room to the preset at ss, cmp_hi / cmp_lo | +3.95 / +2.85 mV | +3.95 / +2.85 mV |
+| Net charge near V_lo over a pump step, tt / ss / ff | 4.6 / 0.86 / 50 % | 0.28 / 0.73 / 0.36 % |
+| Window's gate leakage into vctrl at V_lo, tt / ss / ff | 12.3 / 24.2 / 6.1 pA | 5.8 / 15.9 / 2.8 pA |
+| Peak kick on vctrl, largest over the corners | 148 uV | 151 uV |
+| Kick on cmp_tb.sp's tap stand-in, tt | 0.23 to 0.47 mV | 0.25 to 0.51 mV |
+| Window bench at ff | stopped in both numerical forms | passes |
+
+The drift is gone. At tt and ss the net charge is now exactly the gate leakage, a steady 0.03 and
+0.07 uV a divided cycle. At ff and ff_heavy_rc the kickback bench starts from zero volts and its
+difference wanders by a few uV a cycle, because vctrl starts 3.5 mV away from the reference copy.
+Over 36 cycles at ff_heavy_rc its fitted slope is 0.29 % of a pump step.
+
+The loop bench ran with the cell at tt, ss and ff and met every loop row: lock 1/1/1, phase error
++0.40/-0.10/+0.44 ps, dither 0.14/0.18/0.37 ps and model_match 7.7/2.9/14.9 %, against
++0.38/-0.10/+0.49 ps, 0.20/0.17/0.40 ps and 4.9/5.4/19.1 % in the CI run. The leakage at the lock
+point is 1.8e-4 of Icp at ff and a tenth of the pump's own leakage, and its effect on the mean phase
+is about 1e-4 ps, so the 0.1 % rule on the net charge is missed without a cost that the loop shows.
+The power bench gives 1.060 mW at tt, 40 uW more than the CI run.
+
+Three things stay open with this cell. The kick on cmp_tb.sp's 50 fF tap stand-in misses the
+0.2 mV budget at tt and at three crossings (up to 1.71 mV at fast_hot), although the real ladder
+taps see less kick than with the 4-fin cell and keep none of it at the next decision. The net
+charge near V_lo is 0.28 to 0.73 % of a pump step against 0.1 %. And in whole-core runs from zero
+volts vctrl moves by up to 5.6 mV in the first nanosecond (-0.25 to -0.55 mV with the 4-fin cell),
+which moved the loop bench's release band at tt from 310 to 311 and its tt lock point to 1.2 mV above
+V_hi. We think the slow first edge of clk_div, as the divider starts, makes both latches evaluate
+slowly and the wide pairs carry that onto vctrl, but this was not proven.
