@@ -639,15 +639,17 @@ side, at 1.2 and 1.8 GHz, at tt, ss, ff and the four crossings, and no pulse is 
 (transistors, ``make rx`` at f17147e, 42 cases, doc/receiver.md). The input to ck0 delay is 53 to
 112 ps.
 
-The window comparators' trip points spread widely under threshold mismatch. Over 30 seeds at ss
-the sigma is 13.9 mV for cmp_hi and 11.3 mV for cmp_lo, so 3 sigma (41.6 and 33.9 mV) is far over
-the 9.5 mV between each outer preset level and its window edge, and 11 and 5 of the 30 seeds trip
-past their preset (transistors, ``make cmp-mismatch`` at ss, coarse ramp, doc/window.md). The model
-with the widest seeds' trip points still locks at 1.2, 1.5 and 1.8 GHz at ss, 224 to 384 input
-cycles later than with the nominal ones, and keeps lock through the 165 °C ramp (logic bench, set
-ss_cmp_spread). On the real vctrl node the comparators move vctrl by at most 37 µV within a cycle
-and leave under 0.1 % of a pump step per divided cycle (transistors, ``make kickback`` at tt, ss,
-ff and ff_heavy_rc, doc/window.md).
+Each window comparator has a 192-fin preamplifier pair with cascodes and a small bleed from each
+pair drain, so that its offset stays well inside the 9.5 mV between each outer preset level and its
+window edge. Over 30 seeds of threshold mismatch at ss, 3 sigma of the trip points is 7.51 mV for
+cmp_hi and 7.75 mV for cmp_lo, and every seed keeps at least 2.85 mV of room to its preset
+(transistors, ``benches/cmp_mismatch.py --corner ss`` at commit 7f4204e, doc/window.md). The
+thresholds sit on the ladder levels with the right sense at tt, ss and ff (window bench). On the
+real vctrl node the comparators move vctrl by at most 0.15 mV within a cycle. Their gate leakage
+puts 3 to 16 pA into vctrl near V_lo, a steady 0.28 to 0.73 % of a pump step a divided cycle at tt
+and ss, and at the loop's lock points a tenth or less of the pump's own leakage (transistors,
+``make kickback`` at tt, ss, ff and ff_heavy_rc, commit 7f4204e). The two comparators draw about
+44 µW at tt and 1.8 GHz.
 
 Supply ripple
 ~~~~~~~~~~~~~
@@ -801,8 +803,9 @@ of the loop, the power and the spacing still holds.
 Each block's shortest bench was also run once, outside CI, at the crossings of the corner ranges
 (ss at -40 °C, ff at 0.665 V and 125 °C, and the passives against the transistors), with
 ``make crossings`` and a rerun of the flags and comparator decks at commit 3f6e1bd. Every block
-works at every crossing. The one figure over its budget is the comparator kickback at ff, 0.735 V
-and -40 °C with the passives at 1.2 (0.203 mV against 0.2 mV). The document "Crossings of the
+works at every crossing. The figures over their budget are the window comparators' kicks on the
+comparator bench's 50 fF stand-in for a ladder tap, 1.71, 0.59 and 0.69 mV at fast_hot,
+ss_light_rc and ff_heavy_rc against 0.2 mV (``benches/crossings.py --block cmp`` at 7f4204e). The document "Crossings of the
 corner ranges" holds the figures.
 
 Logic
@@ -891,12 +894,10 @@ Open items
 - The model's detector decides where ck16 crosses the next ck0, while the core's own detector reads
   early up to about 1.3 ps past it, so the model's start-up can end one code below the transistors'
   (band 169 against 170 at ss and 1.5 GHz).
-- The window comparators' trip points spread with 3 sigma of 41.6 and 33.9 mV at ss against the 10 mV
-  budget. The model still locks and tracks with the widest seeds' trip points, but the offset is not
-  fixed. A cascoded 192-fin preamplifier met the spread (7.5 and 7.8 mV) but put gate leakage and a
-  slow node on vctrl near V_lo, so it is not part of this version (document "Window comparators").
-- The comparator kickback at ff, 0.735 V and -40 °C with the passives at 1.2 is 0.203 mV on the
-  comparator bench's assumed 50 fF against its budget of 0.2 mV. On the real nodes vctrl moves by at
-  most 37 µV, while the ladder taps, with their wire load only, kick by 2 to 10 mV and settle before
-  the next decision.
+- The window comparators' kick on the comparator bench's 50 fF stand-in for a ladder tap is 0.25
+  to 0.51 mV at tt and up to 1.71 mV at the crossings, against its budget of 0.2 mV. On the real
+  ladder the taps kick by 0.3 to 4.0 mV and settle before the next decision.
+- With the cascoded comparators every whole-core run from zero volts sees vctrl jump by a few
+  millivolts in its first nanosecond, which moves the loop bench's release band by one code at tt
+  and five at ff, so that at tt its held vctrl lies about 1.2 mV over V_hi.
 - An edge in flight moves by up to 7.33 ps at a carry at ss against its budget of 3 ps.

@@ -358,11 +358,13 @@ read of the netlists, benches and run folders found eight more cases.
      - The window comparators' 4-fin pairs give about 10.6 mV offset sigma, against 10 mV between
        each preset level and its window edge.
      - risks start-up and tracking
-     - Measured, not fixed: 3 sigma of the trip points is 41.6 mV (cmp_hi) and 33.9 mV (cmp_lo) at
-       ss. Larger pairs broke the kickback budget and moved presets would break range_slow (review
-       of lock detection below, finding 6).
-     - ``make cmp-mismatch`` at ss (doc/window.md); logic bench set ``ss_cmp_spread``; pending
-       finding-18-cmp-mismatch.
+     - An rvt 192-fin preamplifier pair with 96-fin cascodes and a 1 Mohm bleed from each pair
+       drain (fourth attempt): 3 sigma of the trip points is 7.51 mV (cmp_hi) and 7.75 mV (cmp_lo)
+       at ss, against 41.6 and 33.9 mV for the 4-fin pairs. Its kick on cmp_tb.sp's 50 fF stand-in,
+       its net charge into vctrl near V_lo and a start-up move in the whole-core benches stay open.
+     - ``make cmp-mismatch`` at ss at 7f4204e (doc/window.md); kickback bench and loop bench at tt,
+       ss and ff with the cell; CI run; pending crossing-cmp-kickback, kickback-vctrl-net and
+       loop-start-move.
    * - 19
      - The preset wait is 4 divided cycles (18 to 27 ns), but vctrl settles to a preset in 111 to
        189 ns, and the model's preset is instant.

@@ -349,9 +349,11 @@ in the CI run), so the row fails.
 
 Each block's shortest bench was run once, outside CI, at the crossings of the corner ranges: ss at
 -40 C, ff at 0.665 V and 125 C, and the passives against the transistors (0.8 on ss, 1.2 on ff), see
-doc/crossings.rst (`make crossings`). Every block works at every crossing. The comparator's kickback
-at ff, 0.735 V and -40 C with the passives at 1.2 is 0.203 mV against the plan's 0.2 mV, on the
-bench's assumed 50 fF behind the ladder tap, and it is listed in `signoff/pending`. Two testbench
+doc/crossings.rst (`make crossings`). Every block works at every crossing. The cascoded window
+comparators kick the bench's assumed 50 fF behind the ladder tap by 1.71, 0.59 and 0.69 mV at
+fast_hot, ss_light_rc and ff_heavy_rc against the plan's 0.2 mV (`benches/crossings.py --block cmp`
+at 7f4204e), and this is listed in `signoff/pending`; on the real ladder the taps settle before the
+next decision (doc/window.md). Two testbench
 faults found there (the flags bench counted a start-up cycle at ff and 125 C, the comparator bench
 used a common mode above a 0.665 V supply) were fixed and rerun.
 
@@ -380,7 +382,8 @@ still holds.
 | Pump Icp at vlo+10 mV, vpm, vhi-10 mV | 1.47, 41.1, 156 nA (ss -40 C) to 44.2, 179, 386 nA (ff 125 C) | | cp_corners.py --currents-only, tt, ss and ff at -40 and 125 C |
 | Pump up/down mismatch and leakage over the window | 0.68 % and 0.33 % of Icp at 1 TOhm shunts (ss -40 C, vlo+10 mV), 1.01 % and 0.55 % at tt -40 C with 100 GOhm shunts, worst of nine levels in six runs | 2 % | `make pump` at c9e058b with the pump gate, the 17.5 kohm ladder and the 16-fin preset switches (doc/cp_currents.md); the four crossings pass too (doc/crossings.rst); doc/failures/cp-up-leakage.md, doc/failures/cp-tb-cold-sweep-run-gate.md |
 | Pump current into vctrl with run low, charge of one run pulse | within 0.45 pA of the leakage; -7.9 to +6.1 aC | | the same runs |
-| Comparator offset, kickback on the ladder tap | 0.044 mV, 0.143 mV | 10 mV, 0.2 mV | cmp_tb.sp at tt, worst of three common modes (crossings rerun at 3f6e1bd and the deck before it) |
+| Comparator offset, kickback on the ladder tap | 0.45 mV, 0.51 mV | 10 mV, 0.2 mV | cmp_tb.sp at tt at 7f4204e (the cascoded cell), worst of three common modes; the kick misses (doc/window.md) |
+| Comparator trip points under mismatch, 3 sigma | 7.51 mV (cmp_hi), 7.75 mV (cmp_lo) | 9.5 mV to the preset | `benches/cmp_mismatch.py --corner ss` at 7f4204e, 30 seeds (doc/window.md) |
 
 The stand-ins were swapped for transistors one block at a time at tt (`make swaps`), and the loop
 locked at every step: stand-in detector and pump, then the transistor detector, then the transistor
