@@ -37,6 +37,17 @@ loop: netlists
 logic:
 	$(SIGNOFF) sim signoff/dll.toml logic
 
+# dll_ctrl through the stock OpenROAD flow: routed layout, timing at both corners, skews and power
+flow:
+	$(SIGNOFF) sim signoff/dll.toml flow --out build/flow
+
+# PNG of the routed logic in doc/plots from the GDS of the last `make flow` (generated, committed)
+FLOW_RUN ?= build/flow/spec/flow/tt
+.PHONY: flow flow-plot
+flow-plot:
+	klayout -zz -r flow/layout_png.py -rd gds=$(FLOW_RUN)/results/asap7/dll_ctrl/base/6_final.gds \
+	  -rd out=doc/plots/flow_layout.png
+
 # synthesis check of dll_ctrl: no latch, no error
 synth:
 	yosys -q -p "read_slang rtl/*.sv; synth -top dll_ctrl; check -assert"
