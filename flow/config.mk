@@ -33,5 +33,5 @@ export PLACE_DENSITY     = 0.60
 export IO_CONSTRAINTS    = $(FLOW_DIR)/pins.tcl
 
 # The router is clean after four or five passes here. A set-up that leaves violations it can't
-# mend stops after 12 rather than 64, so that the bench fails in minutes.
-export DETAILED_ROUTE_END_ITERATION = 12
+# mend stops after 8 rather than 64, so that the bench fails in minutes.
+export DETAILED_ROUTE_END_ITERATION = 8
