@@ -81,6 +81,7 @@ foreach net [get_nets *] {
   }
   set drivers [get_pins -quiet -of_objects $net -filter "direction == output"]
   if {[llength $drivers] != 1} continue
+  # a register's output keeps the register's activity
   if {[lindex [get_property [lindex $drivers 0] activity] 2] eq "user"} continue
   set_power_activity -pins $drivers -density $density -duty $duty
   incr nets

@@ -511,7 +511,8 @@ repeat the last ones before the transistor step. Both recoveries are written to
 ## Building and testing
 
 The project needs these tools on the machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem,
-Python 3.11 with numpy, Icarus Verilog and Yosys, and `signoff`, the project's sign-off command.
+Python 3.11 with numpy, Icarus Verilog and Yosys, OpenROAD with the OpenROAD flow scripts in
+$FLOW_HOME and KLayout for the logic's flow, and `signoff`, the project's sign-off command.
 `signoff run signoff/dll.toml` prints a verdict as its last line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. After the
 sign-off run, `make test` prints the CPU seconds of every bench run from the `cpu_s` figure that each
@@ -528,6 +529,8 @@ points and each planted fault gets three cores.
 | `make carry` | the line bench with its carry-step runs, at ss and ff |
 | `make logic` | the logic bench: dll_ctrl closed around the core model in Icarus, crossing cases and the reset test |
 | `make synth` | synthesis of dll_ctrl with Yosys, which must give no latch and no error |
+| `make flow` | dll_ctrl through the stock OpenROAD flow to a routed layout, then its timing at the slow and fast corners, the skews of the lines into the core and its power on the logic bench's lock case (doc/flow.md) |
+| `make flow-plot` | redraws doc/plots/flow_layout.png from the GDS of the last `make flow` |
 | `make pump` | the pump currents of cp_tb.sp with run high and low, and the charge of one run pulse, at tt, ss and ff, each at -40 and 125 C, with their table in doc/cp_currents.md |
 | `make model` | the model bench at typical: block measurements, parameter file and model runs |
 | `make power` | the power bench at typical: the whole core in lock at 1.8 GHz, with each block's share |
