@@ -62,7 +62,9 @@ First review of the plan
        after; the logic samples on the falling edge.
      - Flags bench (benches/flags_tb.sp: divider, detector and flags into a flop clocked through a
        clock-tree delay, alternating decisions): both flags in 8 of 8 divided cycles at tt, ss, ss at
-       1.8 GHz, ss at -40 C and ff. Run outside CI, as it takes 8 to 10 CPU minutes.
+       1.8 GHz, ss at -40 C and ff. Run outside CI, as it takes 8 to 10 CPU minutes. The flow's
+       constraints (flow/constraint.sdc) give the core's outputs 1 ns of the half period, and the
+       flow bench times them at the slow and fast corners in CI (doc/flow.md).
    * - 6
      - Pulses between the APB clock and clk_div were dropped at some clock ratios, and ``locked``
        stayed high through a clock outage.
@@ -343,8 +345,8 @@ read of the netlists, benches and run folders found eight more cases.
        50 ps and a kick run, the CI run on c3b6888 met every loop row at every corner: released at
        fast 310 / fast 170 / slow 339 (tt / ss / ff), phase error +0.38 / -0.10 / +0.49 ps, dither
        0.20 / 0.17 / 0.40 ps, model_match 4.9 / 5.4 / 19.1 %; power at tt 1.020 mW; spacing at ss
-       1.95 ps. Power at ff 1.412 mW at its release point (a8e3d0c); at ss the power bench stops in
-       its release search at 1.8 GHz (pending, datasheet).
+       1.95 ps. Power at ss 0.735 mW and at ff 1.412 mW at their release points (power bench at
+       76bc2b0, whose band runs read a run that ends before tap 16 from the floor of its delay).
    * - 17
      - The receiver was run only at a 0.30 V common mode into a 2-fin load, nine times lighter than
        S0.
@@ -546,7 +548,7 @@ findings changed it to the form above.
        drifted by -25.3 µV. The limit cycle after the return sat 0.036 ps below its band before the
        pause, under one pump step, which the bench counts as no return, so ``make pause`` fails on
        this case. A receiver with noise and offset, a decaying swing, the other corners and a
-       failsafe are not run (pending, pump-gate-corners and finding-17-receiver-load).
+       failsafe are not run (pending, pump-gate-corners).
    * - 2
      - tap8 is not D/2 in the line: the fine units sit on stages 0 to f-1, so tap8 - D/2 =
        (min(f, 8) - f/2) u, up to 4u, and duty errors of the input and the taps add to it. With one
@@ -659,12 +661,14 @@ below. The table gives what we did with each.
      - The comparators' offset sigma near 10.6 mV is already over the 10 mV budget at one sigma,
        40-fin pairs would break the kickback budget, and moving the presets inward uses up the range.
      - risks
-     - Not fixed. Measured at ss, 3 sigma is 41.6 mV (cmp_hi) and 33.9 mV (cmp_lo). A 192-fin
-       preamplifier pair met the offset (7.3 and 5.4 mV) but kicked vctrl by 0.4 to 1.5 mV and was
-       not landed. Moving the presets by the 30 mV needed would fail range_slow at ff. The model still
-       locks and tracks at ss with the worst seeds' trip points.
-     - ``make cmp-mismatch`` at ss (doc/window.md); logic bench set ``ss_cmp_spread`` (start-ups at
-       1.2, 1.5 and 1.8 GHz and the ramp); pending finding-18-cmp-mismatch.
+     - Fixed in the fourth attempt. Measured at ss, 3 sigma was 41.6 mV (cmp_hi) and 33.9 mV
+       (cmp_lo) for the 4-fin pairs. A 192-fin preamplifier pair met the offset but kicked vctrl by
+       0.4 to 1.5 mV, and with cascodes it left a slow drain node on vctrl. With cascodes and a 1
+       Mohm bleed from each pair drain, 3 sigma is 7.51 and 7.75 mV and vctrl's peak kick at most
+       0.15 mV. Moving the presets by the 30 mV needed would have failed range_slow at ff.
+     - ``make cmp-mismatch`` at ss at 7f4204e (doc/window.md); ``make kickback``; the loop bench at
+       tt, ss and ff with the cell; logic bench set ``ss_cmp_spread`` for the 4-fin cell's trips;
+       pending crossing-cmp-kickback, kickback-vctrl-net and loop-start-move.
    * - 7
      - A committed table of lock points breaks the rule that each bench takes its figures from its
        own runs at its corner, and a point 0.8 mV from a trip point makes a tolerance row either
