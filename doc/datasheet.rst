@@ -787,7 +787,8 @@ At tt the core draws 67 µW more than at the middle preset in the CI run on 4eea
 release point lies high in the window, where the line's starved stages draw more (744 against 706
 µW), and the faster preset's ladder adds about 25 µW to the pump and bias.
 
-The power of dll_ctrl is not included, so the total power of the IP is open.
+With the logic's 0.214 mW at 225 MHz (flow bench at b28d9ee), the IP draws about 1.23 mW at tt
+and 1.8 GHz, over the specification's total of 1.2 mW. The line takes most of it.
 
 Wire load and corner crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -837,9 +838,39 @@ so it ends in FAIL.
      - 0
      - 0
 
-The logic's timing, routing and power come from the stock OpenROAD flow, which is not part of this
-version. The rows logic_setup, logic_hold and logic_drc and the total power are open on the
-sign-off's pending list (``signoff/pending``), and no figure is given for them.
+The logic goes through the kit's stock OpenROAD flow on asap7 (flow/, doc/flow.md): 1991 cells
+in 285.6 µm², clk_div at 225 MHz and pclk at 450 MHz, timed one corner at a time on the routed
+layout with a 5 % derate. The power comes from the logic bench's lock case at 1.8 GHz on the tt
+set, with pclk at 222 MHz, at the typical corner. The figures below are from the routed logic in
+``make flow`` at commit b28d9ee. LVS is not run, because the flow's ``make lvs`` fails as installed.
+
+.. list-table:: Routed logic, flow bench
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Worst setup slack at the slow corner (logic_setup)
+     - at least 0
+     - 0.469 ns
+   * - Worst hold slack at the fast corner (logic_hold)
+     - at least 0
+     - 0.0194 ns
+   * - Router's violations (logic_drc)
+     - 0
+     - 0
+   * - Power at 225 MHz, typical corner (logic_power, stretch)
+     -
+     - 0.214 mW
+   * - Skew of the 46 band lines at their pins, slow / fast corner
+     -
+     - 73.8 / 30.7 ps
+   * - Skew of pre and cp_en at their pins, slow / fast corner
+     -
+     - 59.2 / 24.3 ps
+
+The skew runs from the earliest edge of the early analysis to the latest of the late one, over both
+directions, and is what an edge in flight sees between a carry's two lines.
 
 Plots
 -----
@@ -867,6 +898,11 @@ leaves the loop in lock as it was.
    Phase noise of tap 16 by source at 1.5 GHz, ss (estimate from simulated sensitivities and
    device noise, model bench at ss, commit 005429c, whose estimate equals the CI run's 0.621 ps).
 
+.. figure:: plots/flow_layout.png
+
+   The routed logic, metals only, on a die of 28.3 µm square (``make flow-plot`` from the GDS of
+   ``make flow`` at commit b28d9ee, generated).
+
 Open items
 ----------
 
@@ -874,8 +910,7 @@ Open items
   fixed width after each falling tap0 edge met the row in the model at every corner (at most
   12.75 MHz, at ff). In the CI run on ce200f4 its transistor loop failed lock and model_match at
   ff, so it is not part of this version, and the Performance section does not use that run.
-- The logic's OpenROAD flow is not built, so logic_setup, logic_hold, logic_drc, the logic's power
-  and the total power have no figure, and the planted layout fault does not exist yet.
+- The IP's total power at tt, analog core and logic, is about 1.23 mW against 1.2 mW.
 - The pump step spreads from 0.0062 ps (ss) to 0.255 ps (ff) over corners, lock points and
   frequencies (model bench, CI run), against the plan's 0.035 to 0.18 ps. Loss of lock, settling and
   the 50 MHz bandwidth cannot all hold until the pump current is shaped against Kd.
