@@ -111,6 +111,10 @@ runs took 1,440 CPU seconds (1,180 for flags, 260 for the comparators).
 The pump rows come from a rerun at commit c9e058b with the faster preset (the 17.5 kohm ladder and
 the 16-fin preset switches), ``benches/crossings.py --block cp``, 222 CPU seconds.
 
+The comparator rows are those of the 4-fin cell. The cascoded cell that replaced it decides every
+case at every crossing too, with offsets up to 8.03 mV at fast_hot, and its kick on the stand-in is
+given in the document "Window comparators" (commit 7f4204e).
+
 .. list-table::
    :header-rows: 1
 
