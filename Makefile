@@ -17,7 +17,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # One job more than cores: the three loop corners start at once beside the six line points, and
-# each of the three planted faults gets three, so the window fault's model benches run side by side.
+# each planted fault that reruns a corner row gets three, so the window fault's model benches run side by side.
 # The benches' own pools are sized for that load: the line bench runs one deck at a time
 # (LINE_WORKERS) and the model bench at most three simulators over all its pools (MODEL_WORKERS).
 # Raise them when a bench runs alone, for example `MODEL_WORKERS=6 make model`.
