@@ -53,17 +53,16 @@ pause. The pump bench and the pause runs are in doc/cp_currents.md and doc/pause
 
 Every figure below names its run and says whether it comes from transistors (ngspice on the
 schematic netlists) or from the model (the real-number SystemVerilog model with dll_ctrl in Icarus,
-on parameters that the model bench measured on transistors at the same corner). There is no layout.
-"CI run" is one run of `.ci/run` on a clean clone of commit c3b6888 with the lock beside it and an
+on parameters that the model bench measured on transistors at the same corner). The analog core
+has no layout. The logic's figures come from its routed layout in the kit's stock OpenROAD flow.
+"CI run" is one run of `.ci/run` on a clean clone of commit 4d81045 with the lock beside it and an
 empty HOME: `signoff run signoff/dll.toml` with every bench at the corners of its rows. pytest
-passed 753 tests, the spec part ended OPEN after 1,070 s with 16 of 20 rows met (the misses are
-bandwidth at ff and the three rows of the logic's flow, all pending), the three planted faults were
-caught in 330 s, and the whole run took 1,421 s (24 minutes). The spec benches used 8,422 CPU
-seconds and the faults' benches 2,090. Commit 5b19ddd after it changes only a printed count of the
-loop bench (band_runs, which had counted the held runs) and the docs. A second CI run on a clean
-clone of e070b9b gave every row the same figure in 2,345 s (39 minutes), with 13,662 CPU seconds
-in the spec benches and 3,524 in the faults', because the machine gave each run about 1.6 times
-the CPU of the first (doc/failures/ci-run-time.md). Block benches are the decks in
+passed 796 tests, the spec part ended OPEN after 1,206 s with 19 of 20 rows met (the miss is the
+bandwidth at ff, pending), the goal total_power_mw was missed (pending), the four planted faults were
+caught in 558 s, and the whole run took 1,790 s (30 minutes). The spec benches used 9,336 CPU
+seconds and the faults' benches about 3,040. Commits after 4d81045 change only docs and a Makefile
+comment. The runs before it (on c3b6888, e070b9b and 1332190) had the 4-fin window comparators and
+no flow (doc/failures/ci-run-time.md). Block benches are the decks in
 benches/ at the corner named, run outside CI. The datasheet (doc/datasheet.rst) gives the same
 figures for a user of the IP, with the ports and the register map.
 
@@ -74,28 +73,33 @@ figures for a user of the IP, with the ports and the register map.
 | range_fast, tmin at -40 / 125 C | at most 555.6 ps | 246.4 / 289.8 ps | 328.8 / 385.5 ps | 191.9 / 225.5 ps | transistors, line bench, CI run | met |
 | range_slow, tmax at -40 / 125 C | at least 833.3 ps | 1661 / 1491 ps | 2930 / 2404 ps | 931.1 / 934.5 ps | transistors, line bench, CI run | met |
 | band_overlap at -40 / 125 C | at least 10 % | 99.44 / 98.65 % | 99.61 / 98.87 % | 99.05 / 98.68 % | transistors, line bench, CI run | met |
-| lock and lock_typical at 1.5 GHz | 1 | 1 | 1 | 1 | transistors, loop bench at the start-up's release point, CI run | met |
-| phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.38 ps | -0.10 ps | +0.49 ps | transistors, loop bench held cycles at the start-up's release point, CI run | met |
-| dither | at most 4 ps | 0.20 ps | 0.17 ps | 0.40 ps | transistors, loop bench held cycles, CI run | met |
-| model_match (1 ps period step) | at most 20 % | 4.9 % | 5.4 % | 19.1 % | transistors against the model, loop bench, CI run | met |
-| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 1.020 mW | 0.735 mW | 1.412 mW | transistors, power bench at the release point; tt in the CI run, ss and ff from `signoff sim` at 76bc2b0 | met |
+| lock and lock_typical at 1.5 GHz | 1 | 1 | 1 | 1 | transistors, loop bench at the start-up's release point (fast 311, fast 170, slow 344), CI run | met |
+| phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.40 ps | -0.10 ps | +0.44 ps | transistors, loop bench held cycles at the start-up's release point, CI run | met |
+| dither | at most 4 ps | 0.14 ps | 0.18 ps | 0.37 ps | transistors, loop bench held cycles, CI run | met |
+| model_match (1 ps period step) | at most 20 % | 7.7 % | 2.9 % | 14.9 % | transistors against the model, loop bench, CI run | met |
+| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 1.060 mW | 0.735 mW | 1.412 mW | transistors, power bench at the release point; tt in the CI run, ss and ff from `signoff sim` at 76bc2b0 with the 4-fin comparators, which drew about 40 µW less at tt | met |
 | spacing (row at ss), 30 seeds | at most 2 ps rms | | 1.95 ps | | transistors, mismatch bench at the release point, CI run | met |
 | jitter (row at ss), 1 to 600 MHz | at most 1.5 ps rms | 0.463 ps | 0.621 ps | 0.324 ps | model, estimate from simulated sensitivities and device noise, model bench, CI run | met |
 | lock_time at 1.2 GHz | at most 4,000 cycles | 1,081 | 769 | 2,841 | model, model bench, CI run | met |
 | ramp_lock, six 165 C ramps | 0 drops | 0 | 0 | 0 | model, model bench, CI run | met |
-| ramp_tap16 | at most 10 ps | 2.77 ps | 5.77 ps | 1.60 ps | model, model bench, CI run | met |
+| ramp_tap16 | at most 10 ps | 2.77 ps | 5.77 ps | 1.62 ps | model, model bench, CI run | met |
 | bandwidth, worst of 1.2, 1.5, 1.8 GHz at four lock points each, detector noise from the estimate | at most 50 MHz | 29.2 MHz | 14.5 MHz | 145.1 MHz | model, model bench, CI run | missed at ff, pending |
 | supply_jitter (stretch), 10 mV at 1 to 499 MHz | at most 8 ps pp | 23.9 ps | 20.0 ps | 24.8 ps | model, noiseless, sensitivities from transistors, model bench, CI run | missed, gates nothing |
 | logic_bench (failed checks) | 0 | 0 of 92 cases (20 listed misses, 2,044 missed checks) | | | model with dll_ctrl, logic bench, CI run | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | dll_ctrl in Icarus, logic bench, CI run | met |
-| logic_setup, logic_hold, logic_drc | | | | | flow not built | pending |
+| logic_setup, slow corner, 5 % derate | at least 0 | 0.469 ns | | | routed logic, flow bench, CI run | met |
+| logic_hold, fast corner, 5 % derate | at least 0 | 0.0194 ns | | | routed logic, flow bench, CI run | met |
+| logic_drc, router's violations | 0 | 0 | | | routed logic, flow bench, CI run | met |
+| logic_power (stretch), 225 MHz, lock workload | | 0.214 mW | | | routed logic at the typical corner, flow bench, CI run | measured |
+| goal total_power_mw, power plus logic_power | at most 1.2 mW | 1.274 mW | | | CI run | missed, pending |
 
 The mean phase error and dither at tt and ff, and power at ss and ff, are printed for the datasheet;
-the specification binds them at one corner. The three planted faults of signoff/dll.toml were caught
+the specification binds them at one corner. The four planted faults of signoff/dll.toml were caught
 in the CI run: the restart pulse through a two-flop synchroniser fails logic_bench (596 failed
 checks), the high window comparator with its inputs swapped fails lock_time (8,000 cycles at ss,
-the model's limit, 6,329 at tt and 4,745 at ff), and tap buffers drawn with one-fin inputs fail
-spacing (3.81 ps against 2 ps). Under the window fault the model bench at tt and ss ran no jitter
+the model's limit, 6,329 at tt and 4,617 at ff), tap buffers drawn with one-fin inputs fail
+spacing (3.81 ps against 2 ps), and band-line pins drawn as wide as the M5 track pitch fail
+logic_drc (183 violations). Under the window fault the model bench at tt and ss ran no jitter
 estimate or bandwidth runs, because some start-ups never locked, while at ff every start-up locked
 late and the whole bench ran.
 
@@ -295,31 +299,45 @@ The power bench (benches/power.py) runs the whole transistor core at 1.8 GHz wit
 by 2 fF, started at the band where the start-up releases vctrl and at the vctrl that the pump
 reaches from there, both from its own short band runs, and averages each
 block's supply current over whole divided cycles once both decisions have been seen. The band-line
-drivers and the clock sources are the bench's and are left out. The row is at tt (CI run). The ss
-and ff columns come from `signoff sim signoff/dll.toml power --corner ss` (and `--corner ff`) at
-commit 76bc2b0, whose tt run gave the CI run's figures digit for digit. At ss a band run high in
-the search ends before its edges reach tap 16 (D is about 3T at band 511), so the bench reads such a
-run late from the shortest steps it saw, the floor of D (doc/failures/power-ss-release-search-beyond-2t.md).
+drivers and the clock sources are the bench's and are left out. The tt column is the CI run, with
+the cascoded window comparators. The ss and ff columns come from `signoff sim signoff/dll.toml power
+--corner ss` (and `--corner ff`) at commit 76bc2b0, which still had the 4-fin comparators, so they
+lack the comparators' added 38 µW or so. At ss a band run high in the search ends before its edges
+reach tap 16 (D is about 3T at band 511), so the bench reads such a run late from the shortest
+steps it saw, the floor of D (doc/failures/power-ss-release-search-beyond-2t.md).
 
-| Block | tt | ss | ff |
+| Block | tt, CI run | ss, 76bc2b0 | ff, 76bc2b0 |
 |---|---|---|---|
-| Whole analog core (row: at most 1.2 mW at tt) | 1.020 mW | 0.735 mW | 1.412 mW |
-| Line (S0 to S16 and loads) | 744 µW | 524 µW | 1032 µW |
+| Whole analog core (row: at most 1.2 mW at tt) | 1.060 mW | 0.735 mW | 1.412 mW |
+| Line (S0 to S16 and loads) | 746 µW | 524 µW | 1032 µW |
 | Receiver | 86 µW | 64 µW | 128 µW |
 | Pump and bias | 98 µW | 65 µW | 149 µW |
 | Tap buffers | 61 µW | 55 µW | 68 µW |
 | Pump gate | 13 µW | 13 µW | 15 µW |
 | Detector and flags | 10 µW | 10 µW | 11 µW |
-| Window comparators | 6 µW | 5 µW | 8 µW |
+| Window comparators | 44 µW | 5 µW (4-fin) | 8 µW (4-fin) |
 | Divider | 2 µW | 2 µW | 2 µW |
-| Release band, fast level | 250 | 123 | 444 |
+| Release band, fast level | 251 | 123 | 444 |
 
 The line takes three quarters of the power, and the analog core is over the plan's 830 µW at tt.
-At the release point (band 250 at the fast level, high in the window) the line draws more than at
+At the release point (band 251 at the fast level, high in the window) the line draws more than at
 the middle preset. ff draws 1.41 mW at its release point (band 444 of the fast level), which the
 specification does not bind. At ss the held run averaged a single divided cycle, the least that
-its lock check accepts, because it read late for its first 18 cycles. The logic's own power comes from the flow, which is not built yet, so
-the goal total_power_mw is still open.
+its lock check accepts, because it read late for its first 18 cycles. With the routed logic's
+0.214 mW (flow bench, CI run) the IP draws 1.274 mW at tt, over the goal of 1.2 mW. About half of
+the logic's power is its clock network and most of the rest the flops' internal power, with pclk
+at 222 MHz in the workload.
+
+### Routed logic
+
+The flow bench (flow/run.py, `make flow`, doc/flow.md) takes dll_ctrl through the kit's stock
+OpenROAD flow on asap7, with clk_div at 225 MHz and pclk at 450 MHz, and times the routed layout one
+corner at a time with a 5 % derate. In the CI run the logic has 1,991 cells in 285.6 µm² on a die
+28.3 µm square. The worst setup slack at the slow corner is 0.469 ns (paddr through the read
+multiplexer to prdata), the worst hold slack at the fast corner 0.0194 ns, and the router leaves no
+violation. The 46 band lines reach their pins within 73.8 ps of each other at the slow corner and
+30.7 ps at the fast one, and pre and cp_en within 59.2 and 24.3 ps. The flow's `make lvs` fails as
+installed on this machine, so LVS of the logic is not run, and neither is the flow's KLayout DRC.
 
 ### Tap spacing under mismatch
 
