@@ -293,13 +293,13 @@ Performance
 -----------
 
 Unless a table says otherwise, a figure comes from the CI run, which is one run of ``.ci/run`` on a
-clean clone of commit c3b6888. It runs ``signoff run signoff/dll.toml`` with every bench at the
+clean clone of commit 4d81045. It runs ``signoff run signoff/dll.toml`` with every bench at the
 corners of its rows. "Transistors" means ngspice on the schematic netlists. "Model" means the real-number
 SystemVerilog model with dll_ctrl in Icarus, on parameters that the model bench measured on
 transistors at the same corner. Every limit is the specification's. A blank limit means that the
-specification does not bind the figure at that corner, or at all. The CI run's spec part met 16 of
-its 20 rows. The bandwidth at ff and the three rows of the logic's flow were missed, and all four are
-on the pending list. The three planted faults were caught.
+specification does not bind the figure at that corner, or at all. The CI run's spec part met 19 of
+its 20 rows. The bandwidth at ff was missed and is on the pending list, and so is the goal for the
+IP's total power. The four planted faults were caught.
 
 Range and bands
 ~~~~~~~~~~~~~~~
@@ -371,29 +371,29 @@ magnitude.
      - 1
    * - Mean phase error of tap 16 (phase_error)
      - magnitude at most 3 ps at ss
-     - +0.376 ps
-     - -0.104 ps
-     - +0.493 ps
+     - +0.395 ps
+     - -0.102 ps
+     - +0.440 ps
    * - Dither of tap 16, peak to peak (dither)
      - at most 4 ps
-     - 0.199 ps
-     - 0.174 ps
-     - 0.403 ps
+     - 0.143 ps
+     - 0.184 ps
+     - 0.366 ps
    * - Model against transistors on a 1 ps period step (model_match)
      - at most 20 %
-     - 4.90 %
-     - 5.41 %
-     - 19.05 %
+     - 7.69 %
+     - 2.86 %
+     - 14.85 %
    * - Recovery time after the step, transistors / model
      -
-     - 26 / 25 cycles
-     - 37 / 35 cycles
-     - 21 / 17 cycles
+     - 26 / 24 cycles
+     - 35 / 34 cycles
+     - 20 / 18 cycles
    * - Release point: preset level and band
      -
-     - fast, 310
+     - fast, 311
      - fast, 170
-     - slow (0.341 V), 339
+     - slow (0.341 V), 344
 
 model_match is the larger of the relative differences of the recovery time and of the recovery
 slope, model against transistors.
@@ -431,9 +431,9 @@ Start-up and temperature ramps
      - 0
    * - Largest tap-16 excursion in the ramps (ramp_tap16)
      - at most 10 ps
-     - 2.765 ps
+     - 2.766 ps
      - 5.772 ps
-     - 1.601 ps
+     - 1.622 ps
 
 Start-up is slowest at ff and 1.2 or 1.5 GHz, where the crossing lies at the slow preset level, so
 the fast and middle passes run to their end first.
@@ -726,8 +726,8 @@ and averages each block's supply current over whole divided cycles. The held run
 start-up releases vctrl at 1.8 GHz (band 250 at the fast level at tt). The clock sources and the
 band line drivers belong to the bench and are left out. The tt column is from the CI run. The ss
 and ff columns come from ``signoff sim signoff/dll.toml power --corner ss`` (and ``--corner ff``)
-at commit 76bc2b0, whose tt run repeats the CI run's figures digit for digit. Each run is held at
-its own release point (band 250, 123 and 444 at the fast level at tt, ss and ff).
+at commit 76bc2b0, before the cascoded window comparators, which add about 38 µW at tt. Each run is
+held at its own release point (band 251, 123 and 444 at the fast level at tt, ss and ff).
 
 .. list-table:: Transistors, power bench at 1.8 GHz
    :header-rows: 1
@@ -739,12 +739,12 @@ its own release point (band 250, 123 and 444 at the fast level at tt, ss and ff)
      - ff
    * - Whole analog core (power)
      - at most 1.2 mW at tt
-     - 1.020 mW
+     - 1.060 mW
      - 0.735 mW
      - 1.412 mW
    * - Line, S0 to S16 with their loads
      -
-     - 744.2 µW
+     - 745.8 µW
      - 523.9 µW
      - 1032.0 µW
    * - Receiver
@@ -754,7 +754,7 @@ its own release point (band 250, 123 and 444 at the fast level at tt, ss and ff)
      - 127.7 µW
    * - Pump and bias
      -
-     - 98.0 µW
+     - 98.3 µW
      - 64.6 µW
      - 148.6 µW
    * - Tap buffers
@@ -769,7 +769,7 @@ its own release point (band 250, 123 and 444 at the fast level at tt, ss and ff)
      - 11.1 µW
    * - Window comparators
      -
-     - 5.6 µW
+     - 44.2 µW
      - 4.5 µW
      - 7.7 µW
    * - Divider
@@ -783,12 +783,12 @@ its own release point (band 250, 123 and 444 at the fast level at tt, ss and ff)
      - 12.5 µW
      - 14.6 µW
 
-At tt the core draws 67 µW more than at the middle preset in the CI run on 4eeaef2 (0.952 mW): the
-release point lies high in the window, where the line's starved stages draw more (744 against 706
-µW), and the faster preset's ladder adds about 25 µW to the pump and bias.
+At tt the line draws more at the release point, high in the window, than at the middle preset
+(746 against 706 µW in the CI run on 4eeaef2), and the two window comparators draw 44 µW, for their
+wide preamplifier pairs.
 
-With the logic's 0.214 mW at 225 MHz (flow bench at b28d9ee), the IP draws about 1.23 mW at tt
-and 1.8 GHz, over the specification's total of 1.2 mW. The line takes most of it.
+With the logic's 0.214 mW at 225 MHz (flow bench, CI run), the IP draws 1.274 mW at tt and 1.8
+GHz, over the specification's total of 1.2 mW. The line takes most of it.
 
 Wire load and corner crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -831,7 +831,7 @@ so it ends in FAIL.
    * - Figure
      - Limit
      - Value
-   * - Failed checks over 36 cases, closed around the model at tt, ss and ff (logic_bench)
+   * - Failed checks over 92 cases (20 of them listed misses), closed around the model at tt, ss and ff (logic_bench)
      - 0
      - 0
    * - Unknown outputs after reset (logic_reset)
@@ -842,7 +842,7 @@ The logic goes through the kit's stock OpenROAD flow on asap7 (flow/, doc/flow.m
 in 285.6 µm², clk_div at 225 MHz and pclk at 450 MHz, timed one corner at a time on the routed
 layout with a 5 % derate. The power comes from the logic bench's lock case at 1.8 GHz on the tt
 set, with pclk at 222 MHz, at the typical corner. The figures below are from the routed logic in
-``make flow`` at commit b28d9ee. LVS is not run, because the flow's ``make lvs`` fails as installed.
+the CI run (``make flow`` at commit b28d9ee printed the same). LVS is not run, because the flow's ``make lvs`` fails as installed.
 
 .. list-table:: Routed logic, flow bench
    :header-rows: 1
@@ -875,28 +875,27 @@ directions, and is what an edge in flight sees between a carry's two lines.
 Plots
 -----
 
-The plots were drawn by the project's plot script from the bench runs named under each, and were
-not redrawn from the CI run. The lock transient and the tuning curves predate the pump gate, which
-leaves the loop in lock as it was.
+The plots were drawn by the project's plot script (``scripts/plots.py``, generated PNG files) from
+the bench folders of the CI run, except the routed logic, which ``make flow-plot`` draws.
 
 .. figure:: plots/tuning_tt.png
 
    Tuning curves at tt, -40 and 125 °C, at the usable fast and slow ends (transistors, line bench
-   at tt, committed with commit 195a767).
+   at tt, CI run).
 
 .. figure:: plots/lock_transient_tt.png
 
-   Lock transient at tt and 1.5 GHz, settle run and held run (transistors, loop bench at tt in the
-   CI run of commit 195a767).
+   Lock transient at tt and 1.5 GHz, settle run and held run (transistors, loop bench at tt, CI
+   run).
 
 .. figure:: plots/startup_tt.png
 
-   Start-up from reset at 1.2 GHz, tt (model, model bench at tt in the CI run of commit fcd9728).
+   Start-up from reset at 1.2 GHz, tt (model, model bench at tt, CI run).
 
 .. figure:: plots/phase_noise_ss.png
 
    Phase noise of tap 16 by source at 1.5 GHz, ss (estimate from simulated sensitivities and
-   device noise, model bench at ss, commit 005429c, whose estimate equals the CI run's 0.621 ps).
+   device noise, model bench at ss, CI run, 0.621 ps rms).
 
 .. figure:: plots/flow_layout.png
 
@@ -910,7 +909,7 @@ Open items
   fixed width after each falling tap0 edge met the row in the model at every corner (at most
   12.75 MHz, at ff). In the CI run on ce200f4 its transistor loop failed lock and model_match at
   ff, so it is not part of this version, and the Performance section does not use that run.
-- The IP's total power at tt, analog core and logic, is about 1.23 mW against 1.2 mW.
+- The IP's total power at tt, analog core and logic, is 1.274 mW against 1.2 mW.
 - The pump step spreads from 0.0062 ps (ss) to 0.255 ps (ff) over corners, lock points and
   frequencies (model bench, CI run), against the plan's 0.035 to 0.18 ps. Loss of lock, settling and
   the 50 MHz bandwidth cannot all hold until the pump current is shaped against Kd.
@@ -921,7 +920,7 @@ Open items
   up to 278 ps (Input steps while locked). Nineteen logic bench cases stand as listed misses.
 - At a tap duty under 50 % the guard reads high in a narrow zone just past 2T, where the model locks
   on the harmonic of an input above the range in one case. A third guard sampler is not built.
-- At ss the loop released at the fast level holds vctrl 1.74 mV under vhi (loop bench at ss,
+- At ss the loop released at the fast level holds vctrl 1.75 mV under vhi (loop bench at ss,
   transistors, CI run), 0.74 mV under the high comparator's nominal threshold. At ff and 1.8 GHz
   the lock point of the release band lies 0.4 mV over that threshold (power bench at ff,
   transistors, commit a8e3d0c, outside CI), so the logic steps the band down once after release there, which the
