@@ -102,7 +102,8 @@ These are the kit's Liberty corners, not the transistor corners of the analog ro
 All figures below come from the routed logic, in `make flow` (`signoff sim signoff/dll.toml flow
 --out build/flow`) at commit b28d9ee, with two cores, on a machine that ran the layout fault's
 flow beside it. A run at commit f15ee43, with the router stopped after 12 passes, printed the same
-figures.
+figures, and so did the flow bench and the layout fault (183 violations) in the CI run on a clean
+clone of 4d81045.
 
 | Figure | Value | Row |
 |---|---|---|

@@ -244,3 +244,9 @@ point before the held runs start) again gave every row the same figure. It took 
 minutes): spec part 1,134 s and faults 342 s, with 8,854 and 2,148 CPU seconds (183 CPU minutes).
 So the CPU of the same work has varied by 1.6 times between runs on this machine, and the budget
 for the flow has to be kept against the dearer of them.
+
+The run on 4d81045 adds the flow bench and the layout fault, and has the cascoded window
+comparators. It took 1,790 s (30 minutes): spec part 1,206 s and faults 558 s. The spec benches used
+9,336 CPU seconds (the flow bench 520 of them, with two cores) and the faults' benches about 3,040
+(the layout fault's flow 768), about 206 CPU minutes in all. The flow bench's two threads raised the
+load to about 16 for the first quarter of an hour.
