@@ -243,7 +243,7 @@ Icarus run it waited for.
 
 ### Results
 
-The logic bench in the CI run on a clean clone of commit c3b6888, with the measured tt, ss and ff
+The logic bench in the CI run on a clean clone of commit 4d81045, with the measured tt, ss and ff
 sets in tests/cases and the comparator-spread set, Icarus 13, one core, with every bench of CI
 sharing the machine (model with dll_ctrl):
 
@@ -255,7 +255,7 @@ sharing the machine (model with dll_ctrl):
 | misses (their failed checks and assertions) | 2044 |
 | failures | 0 |
 | reset_unknowns | 0 |
-| cpu_s | 91.3 |
+| cpu_s | 84.3 |
 
 The 92 cases are the 79 of the run on 1a9ded0 described below, the nine preset cases and the four
 cases on the comparator-spread set (start-ups at 1.2, 1.5 and 1.8 GHz and the 165 C ramp).
@@ -372,4 +372,8 @@ the four crossing cases, where restarts are counted twice with the APB clock at 
 about half are lost at twice. The other 7 are the two ff failures above.
 
 `yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"` gives 1495 generic cells, 320 of them flops,
-and no latch (`make synth` passes). The OpenROAD flow has not been run on this logic here.
+and no latch (`make synth` passes). Through the kit's stock OpenROAD flow on asap7 (`make flow`,
+doc/flow.md) it routes to 1991 cells with 0.469 ns of setup slack at the slow corner and 0.0194 ns
+of hold slack at the fast one, both with a 5 % derate, and no router violation (CI run on 4d81045).
+The flow keeps dll_band_out as its own module in synthesis, so that every band line leaves its own
+flop.
