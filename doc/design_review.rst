@@ -342,10 +342,11 @@ read of the netlists, benches and run folders found eight more cases.
        loop at ff first failed its held runs: under uic the OSDI charges start from zero, so the
        pump's replica loop and the bias left their start values and the up current vanished for
        tens of ns (doc/failures/loop-release-ff-ambiguous-pairing.md). With the start nodes held for
-       50 ps and a kick run, the CI run on c3b6888 met every loop row at every corner: released at
-       fast 310 / fast 170 / slow 339 (tt / ss / ff), phase error +0.38 / -0.10 / +0.49 ps, dither
-       0.20 / 0.17 / 0.40 ps, model_match 4.9 / 5.4 / 19.1 %; power at tt 1.020 mW; spacing at ss
-       1.95 ps. Power at ss 0.735 mW and at ff 1.412 mW at their release points (power bench at
+       50 ps and a kick run, the CI run on c3b6888 met every loop row at every corner. With the
+       cascoded comparators the CI run on 4d81045 did too: released at fast 311 / fast 170 / slow
+       344 (tt / ss / ff), phase error +0.40 / -0.10 / +0.44 ps, dither 0.14 / 0.18 / 0.37 ps,
+       model_match 7.7 / 2.9 / 14.9 %; power at tt 1.060 mW; spacing at ss 1.95 ps. The release
+       bands moved with the comparators' start-up kick (pending loop-start-move). Power at ss 0.735 mW and at ff 1.412 mW at their release points (power bench at
        76bc2b0, whose band runs read a run that ends before tap 16 from the floor of its delay).
    * - 17
      - The receiver was run only at a 0.30 V common mode into a 2-fin load, nine times lighter than
