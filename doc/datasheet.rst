@@ -726,8 +726,8 @@ and averages each block's supply current over whole divided cycles. The held run
 start-up releases vctrl at 1.8 GHz (band 250 at the fast level at tt). The clock sources and the
 band line drivers belong to the bench and are left out. The tt column is from the CI run. The ss
 and ff columns come from ``signoff sim signoff/dll.toml power --corner ss`` (and ``--corner ff``)
-at commit 76bc2b0, before the cascoded window comparators, which add about 38 µW at tt. Each run is
-held at its own release point (band 251, 123 and 444 at the fast level at tt, ss and ff).
+at commit 91e97bb, whose circuits and benches are those of the CI run. Each run is held at its own
+release point (band 251, 124 and 444 at the fast level at tt, ss and ff).
 
 .. list-table:: Transistors, power bench at 1.8 GHz
    :header-rows: 1
@@ -740,12 +740,12 @@ held at its own release point (band 251, 123 and 444 at the fast level at tt, ss
    * - Whole analog core (power)
      - at most 1.2 mW at tt
      - 1.060 mW
-     - 0.735 mW
-     - 1.412 mW
+     - 0.768 mW
+     - 1.465 mW
    * - Line, S0 to S16 with their loads
      -
      - 745.8 µW
-     - 523.9 µW
+     - 525.7 µW
      - 1032.0 µW
    * - Receiver
      -
@@ -755,7 +755,7 @@ held at its own release point (band 251, 123 and 444 at the fast level at tt, ss
    * - Pump and bias
      -
      - 98.3 µW
-     - 64.6 µW
+     - 64.8 µW
      - 148.6 µW
    * - Tap buffers
      -
@@ -770,8 +770,8 @@ held at its own release point (band 251, 123 and 444 at the fast level at tt, ss
    * - Window comparators
      -
      - 44.2 µW
-     - 4.5 µW
-     - 7.7 µW
+     - 34.7 µW
+     - 60.3 µW
    * - Divider
      -
      - 1.8 µW

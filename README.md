@@ -77,7 +77,7 @@ figures for a user of the IP, with the ports and the register map.
 | phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.40 ps | -0.10 ps | +0.44 ps | transistors, loop bench held cycles at the start-up's release point, CI run | met |
 | dither | at most 4 ps | 0.14 ps | 0.18 ps | 0.37 ps | transistors, loop bench held cycles, CI run | met |
 | model_match (1 ps period step) | at most 20 % | 7.7 % | 2.9 % | 14.9 % | transistors against the model, loop bench, CI run | met |
-| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 1.060 mW | 0.735 mW | 1.412 mW | transistors, power bench at the release point; tt in the CI run, ss and ff from `signoff sim` at 76bc2b0 with the 4-fin comparators, which drew about 40 µW less at tt | met |
+| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 1.060 mW | 0.768 mW | 1.465 mW | transistors, power bench at the release point; tt in the CI run, ss and ff from `signoff sim` at 91e97bb | met |
 | spacing (row at ss), 30 seeds | at most 2 ps rms | | 1.95 ps | | transistors, mismatch bench at the release point, CI run | met |
 | jitter (row at ss), 1 to 600 MHz | at most 1.5 ps rms | 0.463 ps | 0.621 ps | 0.324 ps | model, estimate from simulated sensitivities and device noise, model bench, CI run | met |
 | lock_time at 1.2 GHz | at most 4,000 cycles | 1,081 | 769 | 2,841 | model, model bench, CI run | met |
@@ -299,29 +299,28 @@ The power bench (benches/power.py) runs the whole transistor core at 1.8 GHz wit
 by 2 fF, started at the band where the start-up releases vctrl and at the vctrl that the pump
 reaches from there, both from its own short band runs, and averages each
 block's supply current over whole divided cycles once both decisions have been seen. The band-line
-drivers and the clock sources are the bench's and are left out. The tt column is the CI run, with
-the cascoded window comparators. The ss and ff columns come from `signoff sim signoff/dll.toml power
---corner ss` (and `--corner ff`) at commit 76bc2b0, which still had the 4-fin comparators, so they
-lack the comparators' added 38 µW or so. At ss a band run high in the search ends before its edges
-reach tap 16 (D is about 3T at band 511), so the bench reads such a run late from the shortest
-steps it saw, the floor of D (doc/failures/power-ss-release-search-beyond-2t.md).
+drivers and the clock sources are the bench's and are left out. The tt column is the CI run. The
+ss and ff columns come from `signoff sim signoff/dll.toml power --corner ss` (and `--corner ff`) at
+commit 91e97bb, whose circuits and benches are those of the CI run. At ss a band run high in the
+search ends before its edges reach tap 16 (D is about 3T at band 511), so the bench reads such a run
+late from the shortest steps it saw, the floor of D (doc/failures/power-ss-release-search-beyond-2t.md).
 
-| Block | tt, CI run | ss, 76bc2b0 | ff, 76bc2b0 |
+| Block | tt, CI run | ss, 91e97bb | ff, 91e97bb |
 |---|---|---|---|
-| Whole analog core (row: at most 1.2 mW at tt) | 1.060 mW | 0.735 mW | 1.412 mW |
-| Line (S0 to S16 and loads) | 746 µW | 524 µW | 1032 µW |
+| Whole analog core (row: at most 1.2 mW at tt) | 1.060 mW | 0.768 mW | 1.465 mW |
+| Line (S0 to S16 and loads) | 746 µW | 526 µW | 1032 µW |
 | Receiver | 86 µW | 64 µW | 128 µW |
 | Pump and bias | 98 µW | 65 µW | 149 µW |
 | Tap buffers | 61 µW | 55 µW | 68 µW |
 | Pump gate | 13 µW | 13 µW | 15 µW |
 | Detector and flags | 10 µW | 10 µW | 11 µW |
-| Window comparators | 44 µW | 5 µW (4-fin) | 8 µW (4-fin) |
+| Window comparators | 44 µW | 35 µW | 60 µW |
 | Divider | 2 µW | 2 µW | 2 µW |
-| Release band, fast level | 251 | 123 | 444 |
+| Release band, fast level | 251 | 124 | 444 |
 
 The line takes three quarters of the power, and the analog core is over the plan's 830 µW at tt.
 At the release point (band 251 at the fast level, high in the window) the line draws more than at
-the middle preset. ff draws 1.41 mW at its release point (band 444 of the fast level), which the
+the middle preset. ff draws 1.46 mW at its release point (band 444 of the fast level), which the
 specification does not bind. At ss the held run averaged a single divided cycle, the least that
 its lock check accepts, because it read late for its first 18 cycles. With the routed logic's
 0.214 mW (flow bench, CI run) the IP draws 1.274 mW at tt, over the goal of 1.2 mW. About half of

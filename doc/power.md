@@ -119,6 +119,25 @@ At ss the held run read late for its first 18 cycles, since it starts about 0.3 
 loop settles there, and only one divided cycle was left to average, the least that the lock check
 accepts.
 
+### With the cascoded comparators
+
+The window comparators then became the cascoded cell with its 192-fin preamplifier pairs (commit
+7f4204e, document "Window comparators"). The same bench in the CI run on 4d81045 (tt) and by
+`signoff sim` at 91e97bb (ss and ff), transistors, gave these figures. Every other block is within
+2 µW of the table above.
+
+| Figure | tt, CI run | ss | ff |
+|---|---|---|---|
+| Core power | 1060.0 µW | 767.8 µW | 1464.7 µW |
+| Window comparators | 44.2 µW | 34.7 µW | 60.3 µW |
+| Line | 745.8 µW | 525.7 µW | 1032.0 µW |
+| Release band, fast level | 251 | 124 | 444 |
+| Mean tap-16 error, cycles averaged | +0.385 ps, 16 | -0.099 ps, 8 | +0.512 ps, 16 |
+| CPU of the bench | 471.7 s | 500.9 s | 462.0 s |
+
+The row keeps 140 µW at tt, less than the routed logic's 0.214 mW (doc/flow.md), so the goal
+total_power_mw is missed at 1.274 mW.
+
 ### From the middle preset
 
 Earlier versions of the bench and the pump started the held run from the middle preset (band 229
