@@ -250,3 +250,5 @@ comparators. It took 1,790 s (30 minutes): spec part 1,206 s and faults 558 s. T
 9,336 CPU seconds (the flow bench 520 of them, with two cores) and the faults' benches about 3,040
 (the layout fault's flow 768), about 206 CPU minutes in all. The flow bench's two threads raised the
 load to about 16 for the first quarter of an hour.
+A second run on a clean clone of 0576617 (docs and the pending list changed since 4d81045) gave every
+row the same figure in 1,730 s (29 minutes), with 8,952 and 3,055 CPU seconds (200 CPU minutes).
