@@ -336,11 +336,6 @@ def main():
     print(f"power_mw = {power_mw(text['typical']):.4f}")
 
 
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 if __name__ == "__main__":
     # the figure is printed on a failed run too, because the CPU was spent all the same
     status = 0
@@ -349,5 +344,5 @@ if __name__ == "__main__":
     except (FlowError, logic.BenchError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         status = 1
-    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+    print(f"cpu_s = {logic.cpu_seconds():.1f}", flush=True)
     sys.exit(status)

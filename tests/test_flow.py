@@ -14,7 +14,65 @@ FlowError = flow.FlowError
 
 SLOW = (CASES / "flow_sta_slow.txt").read_text()
 TYPICAL = (CASES / "flow_sta_typical.txt").read_text()
-VCD = (CASES / "flow_workload.vcd").read_text()
+# A short waveform in the shape that Icarus writes, built here rather than kept as a file: one
+# clock pair, a bus that starts unknown, two registers and a parameter that must not count as activity.
+VCD = """$date
+	a hand-written waveform for the flow bench's tests
+$end
+$timescale
+	1fs
+$end
+$scope module dll_ctrl_tb $end
+$var wire 1 ! ckin $end
+$scope module dut $end
+$var wire 1 " clk_div $end
+$var wire 3 # paddr [2:0] $end
+$var reg 1 $ rst_n $end
+$var parameter 4 % WIDTH [3:0] $end
+$scope module band_out $end
+$var reg 2 & pre [1:0] $end
+$var wire 1 " clk_div $end
+$upscope $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+$comment The parameter is shown once. $end
+$dumpall
+b100 %
+$end
+#0
+$dumpvars
+0!
+0"
+bx #
+0$
+b1 &
+$end
+#100000
+1"
+1!
+b101 #
+#200000
+0"
+1$
+#300000
+1"
+0!
+b1 #
+#400000
+0"
+b10 &
+#500000
+1"
+b0 #
+#600000
+0"
+#700000
+1"
+#800000
+0"
+b1 &
+"""
 
 
 # timing
