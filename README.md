@@ -92,7 +92,7 @@ figures for a user of the IP, with the ports and the register map.
 | logic_hold, fast corner, 5 % derate | at least 0 | 0.0194 ns | | | routed logic, flow bench, CI run | met |
 | logic_drc, router's violations | 0 | 0 | | | routed logic, flow bench, CI run | met |
 | logic_power (stretch), 225 MHz, lock workload | | 0.214 mW | | | routed logic at the typical corner, flow bench, CI run | measured |
-| goal total_power_mw, power plus logic_power | at most 1.2 mW | 1.274 mW | | | CI run | missed, pending |
+| goal total_power_mw, power plus logic_power | at most 1.2 mW | 1.274 mW | | | transistors (core) and routed logic, CI run | missed, pending |
 
 The mean phase error and dither at tt and ff, and power at ss and ff, are printed for the datasheet;
 the specification binds them at one corner. The four planted faults of signoff/dll.toml were caught
