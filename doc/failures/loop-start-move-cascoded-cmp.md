@@ -4,8 +4,8 @@ With the cascoded window comparators, every whole-core run that starts from zero
 sees vctrl jump by +2.6 to +5.6 mV in its first nanosecond, where the 4-fin cell gave -0.25 to
 -0.55 mV (loop bench at tt, ss and ff, transistors, run folders of commit 7f4204e). We think the
 slow first clk_div edge lets both latches evaluate slowly, and the wide pairs' gate capacitance
-carries that onto vctrl, but this is not proven. Holding the window's nodes, the ladder and vctrl at
-their operating point for the first 50 ps only cut the jump to 2.7 mV.
+carries that onto vctrl, but this is not proven. Clamping the window's nodes, the ladder and vctrl
+at their operating point at the start only cut the jump to 2.7 mV (scratch band runs).
 
 The held runs measure the move in their kick run and start by it, so the loop rows stand. The band
 runs do not, and a 5-cycle band run ends long before the preset has pulled vctrl back. The release
