@@ -62,7 +62,10 @@ bandwidth at ff, pending), the goal total_power_mw was missed (pending), the fou
 caught in 558 s, and the whole run took 1,790 s (30 minutes). The spec benches used 9,336 CPU
 seconds and the faults' benches about 3,040. Commits after 4d81045 change only docs, the pending
 list and a Makefile comment, and a second CI run on a clean clone of 0576617 gave every row the same
-figure in 1,730 s (29 minutes), with 8,952 CPU seconds in the spec benches and 3,055 in the faults'. The runs before it (on c3b6888, e070b9b and 1332190) had the 4-fin window comparators and
+figure in 1,730 s (29 minutes), with 8,952 CPU seconds in the spec benches and 3,055 in the faults'.
+A third, on a clean clone of 78b1580 (the flow bench's test waveform moved into its test, and its CPU
+count shared with the logic bench), again gave every row the same figure, in 1,622 s (27 minutes)
+with 8,428 and 2,914 CPU seconds. Commits after it change only docs and the pending list's reasons. The runs before it (on c3b6888, e070b9b and 1332190) had the 4-fin window comparators and
 no flow (doc/failures/ci-run-time.md). Block benches are the decks in
 benches/ at the corner named, run outside CI. The datasheet (doc/datasheet.rst) gives the same
 figures for a user of the IP, with the ports and the register map.

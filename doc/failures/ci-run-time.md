@@ -252,3 +252,5 @@ comparators. It took 1,790 s (30 minutes): spec part 1,206 s and faults 558 s. T
 load to about 16 for the first quarter of an hour.
 A second run on a clean clone of 0576617 (docs and the pending list changed since 4d81045) gave every
 row the same figure in 1,730 s (29 minutes), with 8,952 and 3,055 CPU seconds (200 CPU minutes).
+A third run on a clean clone of 78b1580 gave every row the same figure in 1,622 s (27 minutes), with
+8,428 and 2,914 CPU seconds (189 CPU minutes).
