@@ -700,3 +700,69 @@ below. The table gives what we did with each.
        input above 1.8 GHz unspecified, and says that inputs past either end end in FAIL.
      - Logic bench cases past_fast and past_slow at every set (doc/lock_range.md). A divider sweep
        at ff and -40 C and timing at the highest clk_div are not run.
+
+Review of a loss count long only after a band step
+--------------------------------------------------
+
+A step of the input that leaves D inside the guard's window is caught only by the loss count, and
+with K = 288 ``locked`` stays high with a large error for up to 290 divided cycles (pending
+lock-in-window-steps). We proposed two limits on the one-sided run: a short K_s = 32 (a new LOCKCFG
+field) for every run, and the present K = 288 only for a run that a tracking band step started
+while the loop was dithering (one-sided run under 4 at the step, flag cleared at the next good
+cycle). The proposal went to a fresh reviewer with only the specification, the plan and the
+proposal, who stopped at the five faults below. The change was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The first sampled cycle after a step belongs to the cycle before it and is still good, so
+       the flag clears before the recovery starts and the recovery is judged against K_s = 32
+       instead of up to 224.7 divided cycles. A tracking step in the 165 C ramp would drop lock.
+     - breaks ramp_lock
+     - Not built. A flag held for the first cycles after a step would mend this one.
+     - None (the change was not built).
+   * - 2
+     - An input step that arrives while the tracking run is already at 3 (as it is before every
+       tracking step of a ramp, or with vctrl at a window edge) gets a band step at a one-sided run
+       of 0 or 1, so it is given the long limit. A step from 1.25 to 1.5 GHz with vctrl at V_hi
+       would keep ``locked`` high with about 125 ps of error for 288 divided cycles.
+     - breaks function
+     - Not built. Checking the direction of the run against the band step, or capping the long
+       limit at the expected recovery of that band, would narrow the case without closing it.
+     - None (the change was not built).
+   * - 3
+     - K_s = 32 is 32 * 8 * 0.0062 = 1.6 ps of tap-16 correction at the smallest step, where the
+       plan's K = 32 is 9 ps at its 0.035 ps. The 2 ps period step of the model-to-transistor
+       comparison takes 40 divided cycles at that step, and a supply step over 1.6 ps of line delay
+       would also report a loss and restart the loop.
+     - breaks model_match and function
+     - No short count can serve both: the in-window steps need a loss within 48 divided cycles,
+       and the smallest step needs more than 40 for a 2 ps disturbance. The change needs the pump
+       step inside the plan's 0.035 to 0.18 ps first (pending pump-step-spread).
+     - Analysis from the measured step (``model.step_min_ps`` in the CI run).
+   * - 4
+     - The bound 224.7 holds only where the largest unit step and the smallest pump step do not
+       meet. With the global extremes the bound is 2 * 7.9 / (8 * 0.0062) = 318.5, and the proposal
+       gave no bound with supply, Cf spread and pump mismatch.
+     - risks
+     - The bound is taken per lock point of the three measured sets (``benches/lockrange.py``),
+       which hold the supply of each corner. Cf spread and pump mismatch are not in it.
+     - ``tests/test_lockrange.py``; the model ramps at every corner in the CI run.
+   * - 5
+     - The threshold of 4 is fixed while track_count is programmable, a forced band in lock was not
+       covered, and the two limits must cross to clk_div in one handshake.
+     - risks
+     - Not built. LOCKCFG already crosses in one handshake of 22 bits.
+     - None (the change was not built).
+
+With findings 2 and 3 the change cannot close the in-window steps while the pump step spreads from
+0.0062 to 0.255 ps, so lock-in-window-steps stays pending with pump-step-spread. The reviewer also
+noted that the proposal's "1.8 GHz down by 40 %" is a 40 % longer period, not a 40 % lower
+frequency, which is how the logic bench's step cases are set.

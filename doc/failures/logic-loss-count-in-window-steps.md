@@ -14,6 +14,21 @@ cycle. With K = 32 (a copy of the RTL run by hand on the six tt cases) lock fall
 divided cycles and the check passes, but two of the six still fail, because vctrl leaves the line
 table while locked (1.5 to 1.25 GHz and 1.2 to 1.32 GHz).
 
-This is open. The cases stay in the bench as listed misses. A count that stays long only for the
-cycles after a band step, and short otherwise, would serve both, and so would a pump step that
-does not spread 20 times over a corner, which the pending row pump-step-spread keeps.
+## Attempts
+
+1. K = 32 for every loss, on a copy of the RTL run by hand on the six tt cases (above). Lock fell
+   in time in four of them, but K = 32 drops lock at a tracking step wherever 2u/(8 delta) is over
+   32, which the measured sets reach at every corner (review of the pulsed pump, finding 1).
+2. The loss count held off after a tracking step until 4 divided cycles in a row show both flags
+   and the guard, K = 32 otherwise. It was built with the pulsed pump, whose step stays near the
+   plan's, and left with it when that pump failed lock at ff on transistors
+   (doc/failures/pump-pulsed-not-landed.md). With today's step spread it has the same fault as 3.
+3. Two limits, a short K_s = 32 for every one-sided run and K = 288 only for a run started by a
+   tracking step taken while the loop dithered. A fresh reviewer found five faults and it was not
+   built (design review, review of a loss count long only after a band step). The binding one is
+   that no short count serves both cases: the in-window steps need a loss within 48 divided
+   cycles, while at the smallest step (0.0062 ps at ss) a 2 ps disturbance already takes 40.
+
+So the row is out of reach while the pump step spreads from 0.0062 to 0.255 ps. The cases stay in
+the bench as listed misses, and the fix waits on a pump step inside the plan's 0.035 to 0.18 ps
+(pending pump-step-spread), with which K = 32 serves both.
