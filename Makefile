@@ -97,6 +97,14 @@ pump: netlists
 	$(PYTHON) benches/cp_corners.py --currents-only
 	cp build/cp_corners/table.md doc/cp_currents.md
 
+# the pump step over every lock point of the model bench's sets at tt, ss and ff, as built and with
+# Icp or Cf shaped (doc/pump_step.md); reads a sign-off run's model folders, or those of
+# `signoff sim signoff/dll.toml model --corner tt,ss,ff` with MODEL_RUN=build/signoff/dll.sim.model/spec/model
+MODEL_RUN ?= build/signoff/dll/spec/model
+.PHONY: pump-step
+pump-step:
+	$(PYTHON) benches/pump_step.py --run $(MODEL_RUN) --out build/pump_step
+
 # PNG plots in doc/plots from the last loop and line runs at typical (generated, committed)
 plots:
 	$(PYTHON) scripts/plots.py
