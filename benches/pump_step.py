@@ -113,7 +113,7 @@ def annotate(run, points, reading):
         point["coarse"] = point["band"] // 16
         point["level"] = level_of(scalars, point["vctrl"])
         if reading == "smooth":
-            # The lock point stays where the model's own table puts it; only Kd there changes.
+            # The lock point stays where the model's own table puts it, and only Kd there changes.
             column = [np.interp(point["temp"], line_t, table[:, i, point["band"]]) for i in range(line_v.size)]
             point["kd"] = -float(cubic_slope(line_v, column, point["vctrl"]))
             point["step"] = point["kd"] * point["icp"] / point["freq"] / scalars["cf"]

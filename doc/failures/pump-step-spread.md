@@ -6,7 +6,7 @@ with T squared. Over the usable lock points at 1.2, 1.5 and 1.8 GHz and -40 and 
 0.0134 to 0.2195 ps at tt, 0.0062 to 0.1236 ps at ss and 0.0297 to 0.2554 ps at ff
 (`model.step_min_ps` and `model.step_max_ps` in the CI runs on 4eeaef2 and 78b1580, model on the
 measured tables), 41 times in all against the plan's 0.035 to 0.18 ps. With that spread the loss
-count K = 32 drops lock at a tracking step wherever 2u/(8·delta) passes 32 (up to 224.9 at ss),
+count K = 32 drops lock at a tracking step wherever 2u/(8·delta) passes 32 (up to 224.9 at ss on the tables of the CI run on 78b1580),
 settling at the smallest steps takes thousands of cycles, and the bandwidth at ff is 145.1 MHz
 against 50 MHz (dll:spec:bandwidth). The in-window steps of the logic bench wait on it too
 (pending lock-in-window-steps).
@@ -16,10 +16,10 @@ against 50 MHz (dll:spec:bandwidth). The in-window steps of the logic bench wait
 1. Cf times 2.5, in the model only. On the ff parameter file with the detector's timing noise typed
    in at 0.5 ps, the worst bandwidth fell from 97 to 32 MHz, and start-up (2,577 cycles at ff and
    1.2 GHz) and the 165 C ramps still held (failure note on the model's bandwidth without the
-   detector's noise, section A larger Cf, in the model only). A fresh reviewer showed that no Cf
-   serves both ends: a Cf that brings the largest steps under 0.1 ps leaves the smallest near
-   0.001 ps, far under what K = 32, settling and the loop bench's period step need (design review,
-   review of the pump step, findings 1 to 4). It was not made. Fitted as one scale on the plan's
+   detector's noise, section A larger Cf, in the model only). Its fresh review showed that no Cf
+   serves both ends, because a Cf that brings the largest steps under 0.1 ps leaves the smallest
+   near 0.001 ps, far under what K = 32, settling and the loop bench's period step need (design
+   review, review of the pump step, findings 1 to 4). It was not made. Fitted as one scale on the plan's
    range, this kind does best at twice today's step (Cf halved, not raised), with margin 0.35.
 2. A pulsed pump, steered into Cf only during a fixed pulse after each falling tap0 edge, so that
    delta = T·tau·S·Icp/Cf. Built from 159cb92 to d087135 and run: the model bench at 0c80525 gave
