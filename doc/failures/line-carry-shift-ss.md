@@ -72,19 +72,21 @@ All three are on copies in the run folder, none in the product.
 
 1. Make before break at a set delay d. The line that switches units on (c[c] on a step up, the fine
    lines on a step down) leads the other by d. At 255/256, d = 30, 60, 90 and 120 ps gave 3.47,
-   0.90, 2.09 and 4.17 ps. At d = 45, 60 and 75 ps the three carries gave:
+   0.90, 2.09 and 4.17 ps. At d = 45 to 75 ps the three carries gave (239/240 from two runs, the
+   second with 13 edges at 60 ps and 12 at 70 ps):
 
    | d | 255/256 | 127/128 | 239/240 |
    |---|---|---|---|
    | 45 ps | | 2.15 ps | 4.00 ps |
-   | 60 ps | 0.90 ps | 1.08 ps | 2.80 ps |
+   | 60 ps | 0.90 ps | 1.08 ps | 2.80 and 2.99 ps |
+   | 70 ps | | | 2.59 ps |
    | 75 ps | | 1.60 ps | 2.88 ps |
 
    The unit step is unchanged (3.2, 1.9 and 3.6 ps). Below d of about 50 ps the early edges are
    back, and above about 90 ps the overlap, in which fifteen stages carry both units, makes edges
-   late. At this corner the window that keeps all three carries under 3 ps lies between about 50 and
-   80 ps, and the cross-node carry keeps only just under it. The window is narrower than the routed
-   skew.
+   late. At this corner the window that keeps all three carries under 3 ps lies between about 55 and
+   80 ps, and the cross-node carry keeps only just under it (2.6 to 3.0 ps). The window is narrower
+   than the routed skew.
 2. A carry split into two steps of clk_div. Any split keeps either both units or neither in fifteen
    stages for a divided cycle, a code 16 steps (about 50 ps) away, so the ramp row would fail on every
    carry. Not run. Attempt 1 is the same split with the two steps 60 ps apart.
@@ -111,6 +113,7 @@ in the project.
 | 255/256, make before break, d = 30 to 120 ps | 0.90 ps at 60 ps | 221 s |
 | 127/128, make before break, d = 45 to 75 ps | 1.08 ps at 60 ps | 184 s |
 | 239/240, make before break, d = 45 to 75 ps | 2.80 ps at 60 ps | 177 s |
+| 239/240, make before break, d = 60 and 70 ps, 24 steps | 2.99 ps at 60 ps, 2.59 ps at 70 ps | 190 s |
 | 479/480, half unit, bench's skews | 2.19 ps, u 1.57 ps | 164 s |
 | one carry with vn and vp probed | vn, vp within their ripple | 25 s |
 
@@ -130,7 +133,7 @@ carries reach 2.6 to 4.8 ps. An edge in flight on that cycle lands beyond the ne
 shift above, so adding it gives 5.77 + 6.99 = 12.8 ps with the bench's skews and 5.77 + 10.76 = 16.5
 ps with the routed skew, against the row's 10 ps. The row is at risk on the present line (a model
 figure with a transistor shift at -40 C and 1.5 GHz added, not a run of both together). With the
-make before break of attempt 1 at d = 60 ps the same sum is 5.77 + 2.80 = 8.6 ps.
+make before break of attempt 1 at d = 60 ps the same sum is 5.77 + 2.99 = 8.8 ps.
 
 ## Proposal, not built
 
