@@ -766,3 +766,64 @@ With findings 2 and 3 the change cannot close the in-window steps while the pump
 0.0062 to 0.255 ps, so lock-in-window-steps stays pending with pump-step-spread. The reviewer also
 noted that the proposal's "1.8 GHz down by 40 %" is a 40 % longer period, not a 40 % lower
 frequency, which is how the logic bench's step cases are set.
+
+Review of make before break on the band lines
+---------------------------------------------
+
+An edge in flight moves by about 7 ps at a band carry at ss, because a carry switches units in
+every stage under the edges in the line (doc/failures/line-carry-shift-ss.md). Study decks at ss,
+-40 C and vctrl at the middle preset level showed that switching the line that turns units on about
+60 ps ahead of the one that turns them off brings the shift under 3 ps. We proposed retiming every
+band line next to the line and driving its switches through a gate with a delayed falling edge. The
+proposal and its measurements went to a fresh reviewer with only the specification and the plan,
+who stopped at the five faults below. The change was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The window of 55 to 80 ps is 1.06 to 1.54 stage delays of the deck's 52 ps stage. In lock a
+       stage is T/16, so at 1.8 GHz the window is about 37 to 53 ps, and no fixed delay serves both
+       ends. The margin at the one point run is small (2.59 to 2.99 ps at 239/240 against 3 ps) from
+       one to three edges a setting.
+     - breaks the carry budget at 1.8 GHz
+     - Not built. A delay from a starved replica stage on vn and vp, at about 1.25 stage delays.
+     - None yet. The sweep it needs: d at the lock points of 1.2, 1.5 and 1.8 GHz, at ss -40 C and
+       ff 125 C, vctrl at both window ends, every carry type both ways.
+   * - 2
+     - The retiming clock is not named. On clk_div's rising edge it races the logic's 73.8 ps line
+       skew and can split a carry over two divided cycles; from a tap it loads that tap; and it adds
+       latency that the sequencer's search and the model do not hold.
+     - breaks function if retimed on the same edge
+     - Not built. Retime on clk_div's falling edge with the exception in the SDC, and model the
+       latency.
+     - None yet (routed setup and hold at slow and fast).
+   * - 3
+     - 46 flops, 46 gates and their delay chains add power to a core already 74 uW over the goal.
+     - breaks the power goal
+     - Not built. Clock the retiming flops only when the code changes.
+     - None yet (power bench with the cells).
+   * - 4
+     - A coarse line loads a switch in every stage, a fine line one switch, so their crossing times
+       differ by some delta and the lead is d - delta one way and d + delta the other. The decks
+       set each step at the lines' own crossings, not through real drivers.
+     - risks
+     - Not built. Size each driver to its load.
+     - None yet (the flop, gate, delay and driver chain at ss -40 C and ff 125 C).
+   * - 5
+     - The change adds about 1,100 devices to about 1,300 (an estimate of 1,480 CPU s a corner for
+       the loop bench), more than a 64-unit stage's 512 extra switches. The 64-unit stage also
+       halves u, which make before break leaves at up to 7.88 ps, but its one run had no routed
+       skew and no added switch capacitance, and it takes lock at 1.2 GHz to about 3,716 cycles.
+     - risks
+     - Compare both under the routed skew at ss and ff before choosing.
+     - None yet.
+
+The carry shift stays pending (carry-shift-ss). The ramp row's model figure at ss (5.77 ps) does not
+include the shift, and with it the excursion could reach 12.8 ps (16.5 ps with the routed skew).
