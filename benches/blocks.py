@@ -11,7 +11,7 @@ import numpy as np
 
 import dllmeas
 import line
-from benchcommon import BenchError, simulator_slot, workers
+from benchcommon import BenchError, band_lines, simulator_slot, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 RANGE_ENDS = (-40.0, 125.0)
@@ -352,43 +352,71 @@ def pump_mismatch(up, down):
 
 # Detector
 
-PD_CIRCUIT = """.param fin=1.5e9 per={1/fin} edge=25p start=50p
-.csparam vdd={vdd}
-.csparam per={per}
-.csparam start={start}
-.csparam edge={edge}
+# The detector sees ck0 and ck16 as the core drives them, since its offset depends on their edges:
+# ck0 comes from S0 behind the receiver and ck16 from S16 behind two more stages, and at ss the
+# slower ck0 puts the decision 1.3 ps past the node crossing. Faster line-like drivers read zero.
+PD_CIRCUIT = """.param fin=1.5e9 per={{1/fin}} edge=25p start=50p
+.csparam vdd={{vdd}}
+.csparam per={{per}}
+.csparam start={{start}}
+.csparam edge={{edge}}
 .option method=trap
-vsupply vdd 0 {vdd}
-* line-like clock nodes: 50 ohm source, then an inverter into a stage input's load and a tap buffer
-.subckt node_driver in out vdd vss
-rsrc in in_r 50
-xinv1 in_r mid vdd vss node_inv nf=2
-xinv2 mid out vdd vss node_inv nf=1
-cline out vss 0.25f
-xtap out tap vdd vss tapbuf
-ctap tap vss 2f
-.ends
+vsupply vdd 0 {{vdd}}
+vground vss 0 0
+
+* a is ck0: forwarded clock into a receiver and S0, with S1 and tap buffer 0 on it
+vap ap 0 pulse(0.25 0.45 {{start}} {{edge}} {{edge}} {{per/2-edge}} {{per}})
+ban an 0 v=0.7-v(ap)
+rap ap a_p 50
+ran an a_n 50
+xrxa a_p a_n rxa vdd vss rx
+xs0 rxa a vn vp {coarse} f[0] vdd vss dstage
+xs1 a ck1 vn vp {coarse} f[0] vdd vss dstage
+xtb0 a tap0 vdd vss tapbuf
+xtb1 ck1 tap1 vdd vss tapbuf
+
+* b is ck16: a receiver, then S14 to S16 as at the end of the line, with the dummy stage and tap
+* buffer 16 on it; its clock is the sum of two sources so that its delay can alternate by cycle
+vb1 bp bp_mid pulse(0.25 0.45 {{start+per}} {{edge}} {{edge}} {{per/2-edge}} {{per}})
+vb2 bp_mid 0 pulse(0 0 0 {{edge}} {{edge}} {{per/2-edge}} {{2*per}})
+bbn bn 0 v=0.7-v(bp)
+rbp bp b_p 50
+rbn bn b_n 50
+xrxb b_p b_n rxb vdd vss rx
+xs14 rxb ck14 vn vp {coarse} f[13] vdd vss dstage
+xs15 ck14 ck15 vn vp {coarse} f[14] vdd vss dstage
+xs16 ck15 b vn vp {coarse} vss vdd vss dstage
+xdummy b dummy_out vn vp {coarse} f[0] vdd vss dstage
+xtb14 ck14 tap14 vdd vss tapbuf
+xtb15 ck15 tap15 vdd vss tapbuf
+xtb16 b tap16 vdd vss tapbuf
+csampler0 tap0 vss 2f
+csampler1 tap1 vss 2f
+csampler14 tap14 vss 2f
+csampler15 tap15 vss 2f
+csampler16 tap16 vss 2f
+
+* bias and band lines of the lock point
+vcontrol vctrl 0 {vctrl:.6f}
+xbias vctrl vn vp vhi vlo vpf vpm vps vdd vss bias
+{holds}
+
+xpd a b late vdd vss pd
+
+* next stages: pump switch and flags input
+xload1 late load_n vdd vss node_inv nf=2
+xload2 late load_f vdd vss node_inv nf=1
 .subckt node_inv in out vdd vss nf=1
 Np out in vdd vdd pmos_rvt nfin=nf asej='nf*9.18e-16' adej='nf*9.18e-16' psej='nf*5.4e-8+6.8e-8' pdej='nf*5.4e-8+6.8e-8'
 Nn out in vss vss nmos_rvt nfin=nf asej='nf*9.18e-16' adej='nf*9.18e-16' psej='nf*5.4e-8+6.8e-8' pdej='nf*5.4e-8+6.8e-8'
-cw out vss {cwire*cscale}
+cw out vss {{cwire*cscale}}
 .ends
-* b is the sum of two sources so that its delay can alternate from cycle to cycle
-va a_src 0 pulse(0 {vdd} {start} {edge} {edge} {per/2-edge} {per})
-vb1 b_src b_mid pulse(0 {vdd} {start+per} {edge} {edge} {per/2-edge} {per})
-vb2 b_mid 0 pulse(0 0 0 {edge} {edge} {per/2-edge} {2*per})
-xda a_src a vdd 0 node_driver
-xdb b_src b vdd 0 node_driver
-xpd a b late vdd 0 pd
-* next stages: pump switch and flags input
-xload1 late load_n vdd 0 node_inv nf=2
-xload2 late load_f vdd 0 node_inv nf=1
 """
 
-# one decision after four cycles with b delayed by `frac` periods; sets the variable result to 1
-# for late, since destroy all also drops vectors made after the run
-PD_DECIDE = """let td = start + {frac} * per
-alter @vb1[pulse] = [ 0 $&vdd $&td $&edge $&edge $&pw $&per ]
+# one decision with b's pins `frac` periods after a's; sets the variable result to 1 for late,
+# since destroy all also drops vectors made after the run
+PD_DECIDE = """let td = start + {frac} * per - shift
+alter @vb1[pulse] = [ 0.25 0.45 $&td $&edge $&edge $&pw $&per ]
 alter @vb2[pulse] = [ 0 0 0 $&edge $&edge $&pw $&per ]
 tran 1p $&t_sample 0 4p uic
 let vlate = v(late)[length(v(late)) - 1]
@@ -398,13 +426,50 @@ if vlate > vh
 end
 destroy all"""
 
+# a's fifth edge, and the edge of b that follows it within half a period before or after
+PD_PINS = """meas tran ta when v(a)=$&vh rise=1 td=$&t_look
+let t_from = ta - per/2
+meas tran tb when v(b)=$&vh rise=1 td=$&t_from"""
 
-def pd_deck(workdir, header, netlist, edge_steps=5, offset_steps=9):
-    """Window edges and offset by bisection of b's delay, then the decision delay."""
+
+def detector_band(band):
+    """The lock band itself, or the code above it when its fine code is 0.
+
+    S0 carries S1's fine unit and S16 none, so for 15 codes in 16 ck0 has one unit more load than
+    ck16 and the detector decides about a picosecond later (0.86 ps at tt, 1.33 ps at ss). At a fine
+    code of 0 the two loads match and the offset is near zero. The model takes one offset, so we
+    measure it where the fine unit is on.
+    """
+    if not 0 <= band <= 511:
+        raise BenchError(f"band {band} is outside 0..511")
+    return band + 1 if band % 16 == 0 else band
+
+
+def pd_deck(workdir, header, netlist, vctrl, band, edge_steps=5, offset_steps=9):
+    """Window edges and offset by bisection of b's delay at the band and vctrl of a lock point,
+    then the decision delay."""
     deck = Path(workdir) / "detector.sp"
-    control = [".control", "let vh = vdd/2", "let pw = per/2 - edge", "let t_sample = start + 4.4*per",
+    coarse_on, fine_on = band_lines(band)
+    coarse = " ".join(f"c[{j}]" for j in range(30, -1, -1))
+    holds = [f"vhold_c{j} c[{j}] {'vdd' if on else 'vss'} 0" for j, on in enumerate(coarse_on)]
+    holds += [f"vhold_f{i} f[{i}] {'vdd' if on else 'vss'} 0" for i, on in enumerate(fine_on)]
+    circuit = PD_CIRCUIT.format(coarse=coarse, vctrl=vctrl, holds="\n".join(holds))
+    control = [".control", "let vh = vdd/2", "let pw = per/2 - edge", "let t_look = start + 3.5*per",
                "let vhs_v = vdd/2", "set vhs = \"$&vhs_v\"", "let level = 0.1*vdd", "set v10 = \"$&level\"",
-               "let level = 0.9*vdd", "set v90 = \"$&level\""]
+               "let level = 0.2*vdd", "set v20 = \"$&level\"", "let level = 0.8*vdd", "set v80 = \"$&level\"",
+               "let level = 0.9*vdd", "set v90 = \"$&level\"",
+               # b's path is two stages longer: one run with the sources a period apart gives the
+               # lag at the pins, and every later run puts b's source that much earlier
+               "let t_sample = start + 5.5*per", "let td = start + per",
+               "alter @vb1[pulse] = [ 0.25 0.45 $&td $&edge $&edge $&pw $&per ]",
+               "tran 1p $&t_sample 0 4p uic", PD_PINS,
+               "meas tran a_rise trig v(a) val=$v20 rise=1 td=$&t_look targ v(a) val=$v80 rise=1 td=$&t_look",
+               "meas tran b_rise trig v(b) val=$v20 rise=1 td=$&t_from targ v(b) val=$v80 rise=1 td=$&t_from",
+               "echo \"pd_a_rise = $&a_rise\"", "echo \"pd_b_rise = $&b_rise\"",
+               "let lag = tb - ta", "echo \"pd_path_lag = $&lag\"", "set lag_s = \"$&lag\"",
+               "let path = ta - start - 4*per", "set path_s = \"$&path\"", "destroy all",
+               # the decision after a's fifth edge has settled well before its sixth
+               "let shift = $lag_s", "let path = $path_s", "let t_sample = start + 4.4*per + path"]
     # each bracket must show the decision it is bisected on at both ends
     for name, low, high in (("low", 0.40, 0.70), ("high", 1.30, 1.60)):
         control += [f"let lo = {low}", f"let hi = {high}"]
@@ -419,25 +484,27 @@ def pd_deck(workdir, header, netlist, edge_steps=5, offset_steps=9):
     control += ["let n = 0", f"while n < {offset_steps}", "let x = (lo + hi)/2", PD_DECIDE.format(frac="x"),
                 "if $result", "let hi = x", "else", "let lo = x", "end", "let n = n + 1", "end",
                 "let mid = (lo + hi)/2", "let bracket = (hi - lo)*per", "echo \"pd_bracket = $&bracket\"",
-                # the same skew at the detector pins, where the drivers end
-                "let td = start + mid*per", "alter @vb1[pulse] = [ 0 $&vdd $&td $&edge $&edge $&pw $&per ]",
-                "tran 1p $&t_sample 0 4p uic",
-                "meas tran ta when v(a)=$&vh rise=5", "meas tran tb when v(b)=$&vh rise=4",
-                "let offset = tb - ta", "echo \"pd_pin_offset = $&offset\"",
-                "let source_offset = (mid - 1)*per", "echo \"pd_source_offset = $&source_offset\"", "destroy all",
+                # the same skew measured at the pins
+                "let td = start + mid*per - shift", "alter @vb1[pulse] = [ 0.25 0.45 $&td $&edge $&edge $&pw $&per ]",
+                "tran 1p $&t_sample 0 4p uic", PD_PINS,
+                "let offset = tb - ta", "echo \"pd_pin_offset = $&offset\"", "destroy all",
                 # alternating decisions 5 ps either side: delay from a's edge to the settled output
                 "let per2 = 2*per", "let t_stop = start + 8.9*per",
-                "let dlate = start + mid*per + 5p", "let dearly = start + (mid + 1)*per - 5p",
-                "alter @vb1[pulse] = [ 0 $&vdd $&dlate $&edge $&edge $&pw $&per2 ]",
-                "alter @vb2[pulse] = [ 0 $&vdd $&dearly $&edge $&edge $&pw $&per2 ]",
+                "let dlate = start + mid*per - shift + 5p", "let dearly = start + (mid + 1)*per - shift - 5p",
+                "alter @vb1[pulse] = [ 0.25 0.45 $&dlate $&edge $&edge $&pw $&per2 ]",
+                "alter @vb2[pulse] = [ 0 0.2 $&dearly $&edge $&edge $&pw $&per2 ]",
                 "tran 1p $&t_stop 0 4p uic",
-                "meas tran t_late_edge when v(a)=$vhs rise=8", "meas tran t_late_set when v(late)=$v90 rise=last",
-                "meas tran t_early_edge when v(a)=$vhs rise=9", "meas tran t_early_set when v(late)=$v10 fall=last",
+                # a's eighth and ninth edges read late and early; a decision that does not settle
+                # within the period after its edge shows as a delay of a period or more
+                "let t_look = start + 6.5*per + path", "meas tran t_late_edge when v(a)=$vhs rise=1 td=$&t_look",
+                "meas tran t_late_set when v(late)=$v90 rise=1 td=$&t_late_edge",
+                "let t_look = start + 7.5*per + path", "meas tran t_early_edge when v(a)=$vhs rise=1 td=$&t_look",
+                "meas tran t_early_set when v(late)=$v10 fall=1 td=$&t_early_edge",
                 "let decision_late = t_late_set - t_late_edge", "let decision_early = t_early_set - t_early_edge",
                 "echo \"pd_decision_late = $&decision_late\"", "echo \"pd_decision_early = $&decision_early\"",
                 "quit", ".endc"]
     body = ["model bench: detector window, offset and decision delay", f".include {header}",
-            f".include {netlist}", ".param mm=0", PD_CIRCUIT] + control + [".end"]
+            f".include {netlist}", ".param mm=0", circuit] + control + [".end"]
     deck.write_text("\n".join(body) + "\n")
     return deck
 
@@ -452,12 +519,22 @@ def pd_figures(text, period):
     delay = max(echoed(text, "pd_decision_late"), echoed(text, "pd_decision_early"))
     if not 0 < delay < period:
         raise BenchError(f"detector decision delay {delay:.4g} s is not within one period")
+    # b's edges pair with a's half a period either side, so b's longer path must lag by less
+    lag = echoed(text, "pd_path_lag")
+    if not 0 < lag < period / 2:
+        raise BenchError(f"detector: b's path lags a's by {lag:.4g} s, not two stages")
+    edges = {name: echoed(text, f"pd_{name}_rise") for name in ("a", "b")}
+    for name, rise in edges.items():
+        if not 0 < rise < period / 2:
+            raise BenchError(f"detector: the rising edge at {name} takes {rise:.4g} s")
     figures = {
         "pd_offset": echoed(text, "pd_pin_offset"),
         "pd_low_edge": echoed(text, "pd_low_edge"),
         "pd_high_edge": echoed(text, "pd_high_edge"),
         "pd_decision_delay": delay,
         "pd_latency": latency_cycles(delay, period),
+        "pd_a_rise": edges["a"],
+        "pd_b_rise": edges["b"],
     }
     if not 0 < figures["pd_low_edge"] < 1 < figures["pd_high_edge"] < 2:
         raise BenchError(f"detector window edges {figures['pd_low_edge']:.3f} and {figures['pd_high_edge']:.3f} "

@@ -41,21 +41,19 @@ def measure(workdir, header, netlist, vdd, passives):
     pump_v = np.linspace(levels["vlo"], levels["vhi"], blocks.PUMP_POINTS)
     pump_t = line_t
 
-    # first pass: chains, pump, detector, comparators, receiver
+    # first pass: chains, pump, comparators, receiver
     chains, pumps = {}, {}
     for temp in line_t:
         for deck, key in blocks.chain_decks(workdir, f"t{temp:+.0f}", headers[temp], netlist, line_v).items():
             chains[deck] = (temp,) + key
         pumps[temp] = f"pump_t{temp:+.0f}"
-    detector = blocks.pd_deck(workdir, header, netlist)
     _, segments, _ = blocks.cmp_schedule(levels)
     receiver = blocks.rx_deck(workdir, header, netlist, levels, line.PERIOD)
     # Slow end first, so the workers finish together. Only the chains hold up the second pass, so
     # the long window run at ff goes on beside it.
     order = sorted(chains, key=lambda deck: chains[deck][1])
     window_cpu = []
-    jobs = [(lambda _: blocks.run_window(workdir, header, netlist, levels, window_cpu), "window"),
-            (blocks.run_text, detector)]
+    jobs = [(lambda _: blocks.run_window(workdir, header, netlist, levels, window_cpu), "window")]
     jobs += [(blocks.run_wave, deck) for deck in order]
     jobs += [(lambda name, temp=temp: blocks.run_pump(workdir, name, headers[temp], netlist, pump_v, temp), name)
              for temp, name in pumps.items()]
@@ -78,7 +76,8 @@ def measure(workdir, header, netlist, vdd, passives):
                 log(f"stage delay ps at {temp:g} C, vctrl {vctrl:.4f} V: "
                     + " ".join(f"{d * PS:.2f}" for d in stage[temp][index]))
 
-        # second pass: whole lines across one carry from an even c near D = T, at the middle vctrl
+        # second pass: whole lines across one carry from an even c near D = T, at the middle vctrl,
+        # and the supply runs and the detector at the lock band of the middle vctrl
         pd_lines = line.detector_lines(netlist)
         carries, directs = {}, {}
         for temp in line_t:
@@ -91,6 +90,9 @@ def measure(workdir, header, netlist, vdd, passives):
         supply_temp = float(env("SIGNOFF_TEMP"))
         supply_band = blocks.supply_band(stage, reference, supply_temp, line.PERIOD)
         supplies = blocks.supply_decks(workdir, header, netlist, levels["vpm"], supply_band, vdd)
+        pd_band = blocks.detector_band(supply_band)
+        detector = blocks.pd_deck(workdir, header, netlist, levels["vpm"], pd_band)
+        futures[detector] = pool.submit(blocks.run_text, detector)
         futures.update({deck: pool.submit(blocks.run_wave, deck) for deck in list(directs) + list(supplies)})
         done = {deck: future.result() for deck, future in futures.items()}
     finally:
@@ -153,9 +155,10 @@ def measure(workdir, header, netlist, vdd, passives):
 
     # detector, comparators, receiver, filter
     pd = blocks.pd_figures(done[detector][0], line.PERIOD)
-    log(f"detector: offset {pd['pd_offset'] * PS:+.3f} ps at the pins, window {pd['pd_low_edge']:.3f}T to "
-        f"{pd['pd_high_edge']:.3f}T, decision delay {pd['pd_decision_delay'] * PS:.1f} ps, "
-        f"so latency {pd['pd_latency']} cycles")
+    log(f"detector at band {pd_band}, vctrl {levels['vpm']:.4f} V: ck0 edge {pd['pd_a_rise'] * PS:.1f} ps, "
+        f"ck16 edge {pd['pd_b_rise'] * PS:.1f} ps (20 to 80 %), offset {pd['pd_offset'] * PS:+.3f} ps at the pins, "
+        f"window {pd['pd_low_edge']:.3f}T to {pd['pd_high_edge']:.3f}T, decision delay "
+        f"{pd['pd_decision_delay'] * PS:.1f} ps, so latency {pd['pd_latency']} cycles")
     wave, careful = done["window"]
     if careful:
         log("window: the run from the operating point stopped with a time step too small, so the "

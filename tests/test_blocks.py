@@ -241,7 +241,10 @@ def test_pump_mismatch_garbled_fails(up, down):
 
 # Detector
 
-PD_TEXT = """pd_low_lo_late = 1
+PD_TEXT = """pd_a_rise = 4.06e-11
+pd_b_rise = 3.53e-11
+pd_path_lag = 7.84e-11
+pd_low_lo_late = 1
 pd_low_hi_late = 0
 pd_low_edge = 5.359375e-01
 pd_high_lo_late = 1
@@ -250,8 +253,7 @@ pd_high_edge = 1.539063e+00
 pd_offset_lo_late = 0
 pd_offset_hi_late = 1
 pd_bracket = 3.9e-14
-pd_pin_offset = -2.0e-14
-pd_source_offset = 1.0e-14
+pd_pin_offset = 1.333e-12
 pd_decision_late = 1.09e-10
 pd_decision_early = 9.5e-11
 """
@@ -259,21 +261,76 @@ pd_decision_early = 9.5e-11
 
 def test_pd_figures():
     figures = blocks.pd_figures(PD_TEXT, 1 / 1.5e9)
-    assert figures["pd_offset"] == pytest.approx(-2e-14)
+    assert figures["pd_offset"] == pytest.approx(1.333e-12)
     assert figures["pd_low_edge"] == pytest.approx(0.5359375)
     assert figures["pd_high_edge"] == pytest.approx(1.539063)
     assert figures["pd_decision_delay"] == pytest.approx(1.09e-10)
     assert figures["pd_latency"] == 1
+    assert figures["pd_a_rise"] == pytest.approx(4.06e-11)
+    assert figures["pd_b_rise"] == pytest.approx(3.53e-11)
+
+
+def test_pd_figures_late_decision_is_the_slower():
+    text = PD_TEXT.replace("pd_decision_early = 9.5e-11", "pd_decision_early = 1.2e-10")
+    assert blocks.pd_figures(text, 1 / 1.5e9)["pd_decision_delay"] == pytest.approx(1.2e-10)
 
 
 @pytest.mark.parametrize("old, new", [("pd_low_hi_late = 0", "pd_low_hi_late = 1"),
                                       ("pd_offset_lo_late = 0", "pd_offset_lo_late = 1"),
                                       ("pd_high_edge = 1.539063e+00", "pd_high_edge = 0.9"),
                                       ("pd_decision_late = 1.09e-10", "pd_decision_late = 7e-10"),
-                                      ("pd_pin_offset = -2.0e-14\n", "")])
+                                      ("pd_pin_offset = 1.333e-12\n", ""),
+                                      ("pd_path_lag = 7.84e-11", "pd_path_lag = -7.84e-11"),
+                                      ("pd_path_lag = 7.84e-11", "pd_path_lag = 5.88e-10"),
+                                      ("pd_a_rise = 4.06e-11\n", ""),
+                                      ("pd_b_rise = 3.53e-11", "pd_b_rise = 0")])
 def test_pd_figures_bad_bracket_or_missing_fails(old, new):
     with pytest.raises(BenchError):
         blocks.pd_figures(PD_TEXT.replace(old, new), 1 / 1.5e9)
+
+
+def pd_stages(text):
+    """Instance name to (input, output, fine line) of every delay stage in a detector deck."""
+    stages = {}
+    for entry in text.splitlines():
+        words = entry.split()
+        if words and words[-1] == "dstage":
+            stages[words[0]] = (words[1], words[2], words[-4])
+    return stages
+
+
+def test_pd_deck_drives_the_pins_as_the_core(tmp_path):
+    text = blocks.pd_deck(tmp_path, "header.spice", "cells.spice", 0.4223, 170).read_text()
+    stages = pd_stages(text)
+    # ck0 behind the receiver and S0, ck16 behind two more stages and S16 with no fine unit
+    assert stages["xs0"] == ("rxa", "a", "f[0]")
+    assert stages["xs16"] == ("ck15", "b", "vss")
+    assert stages["xs14"][0] == "rxb" and stages["xs15"] == ("ck14", "ck15", "f[14]")
+    assert stages["xdummy"][0] == "b" and stages["xs1"][0] == "a"
+    assert "xpd a b late vdd vss pd" in text
+    assert "vcontrol vctrl 0 0.422300" in text
+    # band 170 is c = 10, f = 10
+    holds = dict(entry.split()[1:3] for entry in text.splitlines() if entry.startswith("vhold_"))
+    assert [holds[f"c[{j}]"] for j in (0, 9, 10, 30)] == ["vdd", "vdd", "vss", "vss"]
+    assert [holds[f"f[{i}]"] for i in (0, 9, 10, 14)] == ["vdd", "vdd", "vss", "vss"]
+    # every decision moves b's source earlier by the lag of its longer path
+    assert text.count("- shift") >= 5
+
+
+@pytest.mark.parametrize("band, chosen", [(151, 151), (288, 289), (0, 1), (511, 511), (497, 497)])
+def test_detector_band_has_the_fine_unit_on(band, chosen):
+    assert blocks.detector_band(band) == chosen
+
+
+@pytest.mark.parametrize("band", [-1, 512])
+def test_detector_band_outside_the_code_fails(band):
+    with pytest.raises(BenchError):
+        blocks.detector_band(band)
+
+
+def test_pd_deck_band_outside_the_code_fails(tmp_path):
+    with pytest.raises(BenchError):
+        blocks.pd_deck(tmp_path, "header.spice", "cells.spice", 0.4223, 512)
 
 
 @pytest.mark.parametrize("delay, cycles", [(0.1, 1), (0.99, 1), (1.2, 2), (2.5, 3)])
