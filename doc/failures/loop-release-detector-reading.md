@@ -54,20 +54,21 @@ at the corner (`pd_deck`, then `pd_figures`). The model bench runs below read th
 | ss | -0.019 ps | +1.227 ps (151, 0.4223 V) | +1.333 ps (170, 0.5436 V) | +1.3 ps |
 | ff | -0.013 ps | +0.296 ps (511, 0.4667 V) | +0.435 ps (339, 0.3418 V) | +0.25 ps |
 
-At tt band 288 (fine part 0, vpm) the new deck gives +0.035 ps, and at ss band 160 at vpf
--0.065 ps. Only the upper window edge at ss moved, by one bisection step (1.548T to 1.558T). The
-decision delay grew by up to 5 ps, and the latency stays one cycle. The deck costs 155 to 185 CPU s a corner against 24 s
-before, because every decision now runs two receivers and six stages.
+At tt band 288 (fine part 0, vpm) the new deck gives +0.035 ps, and at ss band 160 at vpf -0.065 ps.
+Only the upper window edge at ss moved, by one bisection step (1.548T to 1.558T). The decision delay
+grew by up to 5 ps, and the latency stays one cycle. The deck costs 155 to 185 CPU s a corner (189 s
+in the model bench at tt) against 24 s before, because every decision now runs two receivers and six
+stages.
 
-The model bench at ss on d5f4e79 (`signoff sim signoff/dll.toml model --corner ss`, two workers,
-886 CPU s) still ends its start-up at 1.5 GHz at band 169 (vctrl 0.5389 V, mean tap-16 error
-+0.55 ps). The model's line table puts band 169 at vpf and 125 °C at +2.16 ps past the node crossing,
-and a direct run of the model bench's own line deck at that point gives +2.15 ps, with the same ck0
-and ck16 edges as the core (41.1 and 35.4 ps). The table therefore holds its deck. The loop bench's
-band run of the whole core read -0.09 ps there (a branch run with the cascoded comparators, whose
-start kick moves vctrl by +4.1 mV) and +0.57 ps with the 4-fin cell (above), so the line deck is 1.2 to 1.6 ps slower than the core at
-this point. The core's margin between band 169 and its detector is only 0.76 ps, so the model still
-reads band 169 late.
+The model bench at ss on d5f4e79 (`signoff sim signoff/dll.toml model --corner ss`, two workers, 886
+CPU s) still ends its start-up at 1.5 GHz at band 169 (vctrl 0.5389 V, mean tap-16 error +0.55 ps).
+The model's line table puts band 169 at vpf and 125 °C at +2.16 ps past the node crossing, and a
+direct run of the model bench's own line deck at that point gives +2.15 ps, with the same ck0 and
+ck16 edges as the core (41.1 and 35.4 ps). The table therefore holds its deck. The loop bench's band
+run of the whole core read -0.09 ps there (a branch run with the cascoded comparators, whose start
+kick moves vctrl by +4.1 mV) and +0.57 ps with the 4-fin cell (above), so the line deck is 1.2 to
+1.6 ps slower than the core at this point. The core's margin between band 169 and its detector is
+only 0.76 ps, so the model still reads band 169 late.
 
 The gap comes mostly from the state that each run starts in. We held vctrl at 0.5378 V (where the
 band run sat after its start kick) by a source in a copy of the core and ran band 169 at ss from
@@ -85,10 +86,10 @@ in the run folder on d5f4e79, about 80 CPU s for each core run.
 
 With equal loads on taps 0 and 16 the detector decides at the tap crossing. The same deck with the
 tap crossings measured as well (d5f4e79 with that change, not kept) put ck16's tap 0.025 ps after
-the next ck0's at ss and 0.019 ps at tt, at the model bench's points. The model compares the tap-level
-error, so a set whose `pd_offset` is that tap figure would not depend on the mix of fine codes in
-`tap_offset`. It would not move the release at ss either, since the table's band 169 lies 1.49 ps
-past the tap crossing there.
+the next ck0's at ss and 0.019 ps at tt, at the model bench's points. The model compares the
+tap-level error, so a set whose `pd_offset` is that tap figure would not depend on the mix of fine
+codes in `tap_offset`. It would not move the release at ss either, since the table's band 169 lies
+1.49 ps past the tap crossing there.
 
 The model bench at tt and ff on the same commit (two workers, 1,005 and 990 CPU s) gives these
 figures, with the CI run on 78b1580 in parentheses. The rows that held still hold.
@@ -103,15 +104,15 @@ figures, with the CI run on 78b1580 in parentheses. The rows that held still hol
 | Pump step, least and largest | 0.0135, 0.221 ps (0.0134, 0.220) | 0.0061, 0.124 ps (0.0062, 0.124) | 0.0295, 0.255 ps (0.0297, 0.255) |
 | supply_jitter | 24.6 ps (23.9) | 20.7 ps (20.0) | 25.1 ps (24.8) |
 
-The bandwidth at tt comes within 1.2 MHz of its limit. Its widest run locks at vpm, which is a knot of
-the line table, and the model's D is linear between knots. The higher offset moved that lock point at
-1.2 GHz from 0.4453 to 0.4441 V, just below the knot, where the segment's Kd is 1.31 ps/mV against
-0.51 ps/mV above it, so the run went from 15.9 to 48.8 MHz. The figure therefore depends on which
-side of a knot a lock point falls, more than on the offset itself.
+The bandwidth at tt comes within 1.2 MHz of its limit. Its widest run locks at vpm, which is a knot
+of the line table, and the model's D is linear between knots. The higher offset moved that lock
+point at 1.2 GHz from 0.4453 to 0.4441 V, just below the knot, where the segment's Kd is 1.31 ps/mV
+against 0.51 ps/mV above it, so the run went from 15.9 to 48.8 MHz. The figure therefore depends on
+which side of a knot a lock point falls, more than on the offset itself.
 
 model_match cannot move from this change. The loop bench's model step takes `pd_offset` from its own
 detector deck in benches/loop.py, which still drives the detector between line-like nodes. As an
-estimate, we ran the loop bench's model step (`model_step` in benches/loop.py) again outside the bench
-on that branch run's ss parameter set (band 170, step error 2.86 %, the CI run's figure) with
-`pd_offset` raised by 1.335 ps, to the core's offset. The model then recovers in 33 cycles at
-0.0310 ps a cycle against 34 at 0.0305, so step_error_pct would go to 5.7 %.
+estimate, we ran the loop bench's model step (`model_step` in benches/loop.py) again outside the
+bench on that branch run's ss parameter set (band 170, step error 2.86 %, the CI run's figure) with
+`pd_offset` raised by 1.335 ps, to the core's offset. The model then recovers in 33 cycles at 0.0310
+ps a cycle against 34 at 0.0305, so step_error_pct would go to 5.7 %.
