@@ -71,18 +71,18 @@ kick moves vctrl by +4.1 mV) and +0.57 ps with the 4-fin cell (above), so the li
 only 0.76 ps, so the model still reads band 169 late.
 
 We looked for the gap's cause at vctrl 0.5378 V, where the band run sat after its start kick, with
-vctrl held by a source in a copy of the core. Run from zero volts as the loop bench runs it, the core
-put ck16 +0.01 ps after the next ck0 from the third cycle on, as the band run did (-0.03 ps), with the
-loop bench's time step or one of T/200 alike. Without the pump gate, pump, window, divider and
-flags, and with 2 fF on tap 0, it read the same to 0.03 ps, and 1 nS on every node changed nothing.
-Started from its operating point, the same core read +1.28 ps in its third cycle and drifted down
-slowly, to 0.94 ps after 5 ns (0.71 ps after 16 ns). The model bench's line deck read +1.62 ps from
-its operating point (+1.60 ps without its 1 nS shunts) and +1.30 ps from zero volts, drifting to
-0.74 ps after 8 ns. So the line's delay at this point depends on the run's start and its first
-nanoseconds by more than a picosecond, and only the zero-volt core settles at once. The off units'
-floating plates are the likely seat, but we have not found what sets them apart in the zero-volt
-core, nor which state the IP keeps after a long run. These are transistor decks in the run folder
-on d5f4e79, about 80 CPU s for each core run.
+vctrl held by a source in a copy of the core. Run from zero volts as the loop bench runs it, the
+core put ck16 +0.01 ps after the next ck0 from the third cycle on, as the band run did (-0.03 ps),
+with the loop bench's time step or one of T/200 alike. Without the pump gate, pump, window, divider
+and flags, and with 2 fF on tap 0, it read the same to 0.03 ps, and 1 nS on every node changed
+nothing. Started from its operating point, the same core read +1.28 ps in its third cycle and
+drifted down slowly, to 0.94 ps after 5 ns (0.71 ps after 16 ns). The model bench's line deck read
++1.62 ps from its operating point (+1.60 ps without its 1 nS shunts) and +1.30 ps from zero volts,
+drifting to 0.74 ps after 8 ns. So the line's delay at this point depends on the run's start and its
+first nanoseconds by more than a picosecond, and only the zero-volt core settles at once. The off
+units' floating plates are the likely seat, but we have not found what sets them apart in the
+zero-volt core, nor which state the IP keeps after a long run. These are transistor decks in the run
+folder on d5f4e79, about 80 CPU s for each core run.
 
 With equal loads on taps 0 and 16 the detector decides at the tap crossing. The same deck with the
 tap crossings measured as well (d5f4e79 with that change, not kept) put ck16's tap 0.025 ps after
