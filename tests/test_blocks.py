@@ -315,6 +315,10 @@ def test_pd_deck_drives_the_pins_as_the_core(tmp_path):
     assert [holds[f"f[{i}]"] for i in (0, 9, 10, 14)] == ["vdd", "vdd", "vss", "vss"]
     # every decision moves b's source earlier by the lag of its longer path
     assert text.count("- shift") >= 5
+    # late is positive: b's edge after a's, paired within half a period
+    assert "let offset = tb - ta" in text and "let lag = tb - ta" in text
+    assert "let t_from = ta - per/2" in text
+    assert "meas tran tb when v(b)=$&vh rise=1 td=$&t_from" in text
 
 
 @pytest.mark.parametrize("band, chosen", [(151, 151), (288, 289), (0, 1), (511, 511), (497, 497)])
