@@ -10,6 +10,9 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export SYNTH_CANONICALIZE_TCL = $(FLOW_DIR)/synth_keep.tcl
 
+# dll_clock_gate takes the platform's clock gate (CLKGATE_MAP_FILE), the kit's ICGx1
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
+
 # The flow takes ABC's target from the first period in the SDC; we give it pclk's, the shorter.
 export ABC_CLOCK_PERIOD_IN_PS = 2222
 

@@ -51,22 +51,36 @@ module dll_regs (
   assign pready  = 1'b1;
   assign pslverr = psel && penable && !mapped;
 
+  // The control registers change only on a write, and the event counters and the status hold
+  // only on an event, a clear or an outage, so each group runs on its own gated clock.
+  logic config_clk, event_clk, event_enable;
+
+  dll_clock_gate config_gate (.clk(pclk), .enable(write), .gated_clk(config_clk));
+
+  assign event_enable = (write && paddr == ADDR_EVENTS) || loss_event || restart_event ||
+                        locked_at_outage || clock_absent || status_hold != 5'd0;
+
+  dll_clock_gate event_gate (.clk(pclk), .enable(event_enable), .gated_clk(event_clk));
+
   // control registers
   always_ff @(posedge pclk or negedge presetn)
+    if (!presetn)
+      restart <= 1'b0;
+    else
+      restart <= write && paddr == ADDR_CTRL && pwdata[1];
+
+  always_ff @(posedge config_clk or negedge presetn)
     if (!presetn) begin
       enable      <= 1'b1;
       track_en    <= 1'b1;
       force_band  <= 1'b0;
-      restart     <= 1'b0;
       forced_band <= 9'd0;
       lock_count  <= 8'd32;
       loss_count  <= LOSS_COUNT_RESET;
       track_count <= 4'd4;
     end else begin
-      restart <= 1'b0;
       if (write && paddr == ADDR_CTRL) begin
         enable     <= pwdata[0];
-        restart    <= pwdata[1];
         track_en   <= pwdata[2];
         force_band <= pwdata[3];
       end
@@ -83,12 +97,16 @@ module dll_regs (
   assign locked_at_outage = clock_absent && !clock_absent_d && status_locked;
 
   always_ff @(posedge pclk or negedge presetn)
-    if (!presetn) begin
-      loss_total     <= '0;
-      restart_total  <= '0;
+    if (!presetn)
       clock_absent_d <= 1'b0;
-    end else begin
+    else
       clock_absent_d <= clock_absent;
+
+  always_ff @(posedge event_clk or negedge presetn)
+    if (!presetn) begin
+      loss_total    <= '0;
+      restart_total <= '0;
+    end else begin
       if (write && paddr == ADDR_EVENTS && pwdata[0])
         loss_total <= '0;
       else if ((loss_event || locked_at_outage) && loss_total != 16'hffff)
@@ -103,7 +121,7 @@ module dll_regs (
   // outage and for a few cycles after the clock returns. STATUS shows the held sequencer instead,
   // until 16 APB cycles after the outage, by when a value sent after it has arrived as long as
   // pclk runs at most four times faster than clk_div (as the watchdog needs too).
-  always_ff @(posedge pclk or negedge presetn)
+  always_ff @(posedge event_clk or negedge presetn)
     if (!presetn)
       status_hold <= '0;
     else if (clock_absent)

@@ -212,7 +212,8 @@ module dll_sequencer (
 
       RUN: begin
         // lock and loss
-        good_run_n = good ? ((good_run == 8'hff) ? good_run : good_run + 8'd1) : 8'd0;
+        if (!locked)
+          good_run_n = good ? ((good_run == 8'hff) ? good_run : good_run + 8'd1) : 8'd0;
         bad_run_n  = good ? 10'd0 : ((bad_run == 10'h3ff) ? bad_run : bad_run + 10'd1);
 
         // A line outside the guard's window has left lock, so a few such cycles clear it well
@@ -297,37 +298,50 @@ module dll_sequencer (
     end
   end
 
+  // The search registers hold while the loop stays locked, so they run on a clock that is
+  // gated off then. The band and the run counts keep clk_div.
+  logic search_clk, search_enable;
+
+  assign search_enable = !(state == RUN && locked && state_n == RUN);
+
+  dll_clock_gate search_gate (.clk(clk_div), .enable(search_enable), .gated_clk(search_clk));
+
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) begin
-      state        <= PRESET;
-      level        <= 2'd1;
       band         <= 9'd0;
       wait_count   <= 4'(PRESET_CYCLES - 1);
-      timeout      <= '0;
-      good_run     <= '0;
       bad_run      <= '0;
       guard_low_run <= '0;
       outside_run  <= '0;
       outside_high <= 1'b0;
-      seen_early   <= 1'b0;
-      top          <= 1'b0;
-      locked       <= 1'b0;
-      fail         <= 1'b0;
     end else begin
-      state        <= state_n;
-      level        <= level_n;
       band         <= band_n;
       wait_count   <= wait_n;
-      timeout      <= timeout_n;
-      good_run     <= good_run_n;
       bad_run      <= bad_run_n;
       guard_low_run <= guard_low_run_n;
       outside_run  <= outside_run_n;
       outside_high <= outside_high_n;
-      seen_early   <= seen_early_n;
-      top          <= top_n;
-      locked       <= locked_n;
-      fail         <= fail_n;
+    end
+
+  always_ff @(posedge search_clk or negedge rst_n)
+    if (!rst_n) begin
+      state      <= PRESET;
+      level      <= 2'd1;
+      timeout    <= '0;
+      good_run   <= '0;
+      seen_early <= 1'b0;
+      top        <= 1'b0;
+      locked     <= 1'b0;
+      fail       <= 1'b0;
+    end else begin
+      state      <= state_n;
+      level      <= level_n;
+      timeout    <= timeout_n;
+      good_run   <= good_run_n;
+      seen_early <= seen_early_n;
+      top        <= top_n;
+      locked     <= locked_n;
+      fail       <= fail_n;
     end
 
   // preset level and pump enable follow the next state
@@ -361,6 +375,10 @@ module dll_sequencer (
         else $error("dll_sequencer: band moved from %0d to %0d in one step", band, band_n);
       assert (!(locked && fail))
         else $error("dll_sequencer: locked and fail together");
+      assert (search_enable || {state_n, level_n, timeout_n, good_run_n, seen_early_n, top_n,
+                                locked_n, fail_n} == {state, level, timeout, good_run, seen_early,
+                                                      top, locked, fail})
+        else $error("dll_sequencer: a search register changes with its clock gated off");
     end
 `endif
 
