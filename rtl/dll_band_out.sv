@@ -27,15 +27,7 @@ module dll_band_out (
       fine_lines[i] = (fine > 4'(i));
   end
 
-  // The lines change only when the band, the preset or the pump enable does, which in lock is
-  // seldom, so the output flops run on a clock gated by that change.
-  logic lines_clk, change;
-
-  assign change = {coarse_lines, fine_lines, pre_next, cp_en_next} != {c, f, pre, cp_en};
-
-  dll_clock_gate lines_gate (.clk(clk_div), .enable(change), .gated_clk(lines_clk));
-
-  always_ff @(posedge lines_clk or negedge rst_n)
+  always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) begin
       c     <= '0;
       f     <= '0;
