@@ -16,6 +16,7 @@ own APB clock, which has no relation to clk_div.
 | dll_sync_bus.sv | handshake for multi-bit values |
 | dll_sync_level.sv | two-flop synchroniser for levels |
 | dll_reset_sync.sv | reset that asserts at once and releases on the clock |
+| dll_clock_gate.sv | latch-based clock gate |
 
 ## Start-up
 
@@ -122,6 +123,29 @@ and output flops) in reset, which clears `locked` at once and puts the outputs a
 values: band 0, fast preset, pump off. When clk_div returns, the echoes resume and the start-up
 begins again. The echo takes about 3 cycles of each clock, so pclk may run up to about four
 times faster than clk_div. An outage while locked counts as a lock loss in EVENTS.
+
+## Clock gating
+
+Most registers hold for long stretches: the APB registers between writes, the handshakes' data
+between rounds, and the sequencer's search registers while the loop is locked. Each such group is
+clocked through dll_clock_gate, which latches its enable while the clock is low and ANDs it with the
+clock, so the gated clock cannot glitch. The flow maps the gate to the kit's integrated clock gate
+(doc/flow.md). Nothing changes at the ports.
+
+| Gate | Clock | Registers | Enable |
+|---|---|---|---|
+| config_gate (dll_regs) | pclk | CTRL but restart, BAND, LOCKCFG | an APB write to a mapped address |
+| event_gate (dll_regs) | pclk | EVENTS, the status hold | a clear of EVENTS, a loss or restart event, an outage, the status hold still counting |
+| source_gate (dll_sync_bus) | source | the value sent | a new round, when the acknowledge has come back |
+| dest_gate (dll_sync_bus) | destination | the value received | a request that is not yet acknowledged |
+| search_gate (dll_sequencer) | clk_div | state, level, timeout, good run, seen_early, top, locked, fail | any cycle but a locked one that stays in RUN |
+
+The restart pulse and the outage flag stay on pclk. The band, the run counts that decide loss and
+tracking, and the input samplers stay on clk_div, and so do the output flops, because a gate in
+front of them spread the band lines' arrival (doc/failures/total-power-over-goal.md). The good run
+only decides lock, so it stops counting once the loop has locked and holds with the other search
+registers. An assertion in the sequencer checks that no search register would change while its
+gate is off. A register added to a gated group must change only when the group's enable is high.
 
 ## Ports
 
@@ -371,9 +395,18 @@ two-flop synchroniser. Applied to a copy of this branch at aeb341f, it gives 596
 the four crossing cases, where restarts are counted twice with the APB clock at half clk_div and
 about half are lost at twice. The other 7 are the two ff failures above.
 
-`yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"` gives 1495 generic cells, 320 of them flops,
-and no latch (`make synth` passes). Through the kit's stock OpenROAD flow on asap7 (`make flow`,
-doc/flow.md) it routes to 1991 cells with 0.469 ns of setup slack at the slow corner and 0.0194 ns
-of hold slack at the fast one, both with a 5 % derate, and no router violation (CI run on 4d81045).
-The flow keeps dll_band_out as its own module in synthesis, so that every band line leaves its own
+With the clock gates (commit 0f371a0) the logic bench printed exactly the lines that it prints at
+8c62b7f for every case and for the reset test, apart from file paths and CPU times: 92 cases, none
+failed, 20 listed misses with 2044 misses, no failure and no unknown reset output, in 75.8 s of
+CPU (`signoff sim signoff/dll.toml logic`, model with dll_ctrl). The sequencer's assertion on its
+gated registers never fired. `tests/faults/logic_restart_two_flop.patch` on a copy of 2f21ab4 still
+gives 596 failures in four failed cases.
+
+`yosys -p "read_slang rtl/*.sv; synth -top dll_ctrl"` gives 1622 generic cells (1569 at 8c62b7f), 336 of them flops,
+and 9 latches, those of the clock gates in their plain form (`make synth` passes). Through the
+kit's stock OpenROAD flow on asap7 (`make flow`, doc/flow.md) the gates become ICGx1 cells, and the
+logic routes to 1962 cells with 0.493 ns of setup slack at the slow corner and 0.0193 ns of hold
+slack at the fast one, both with a 5 % derate, and no router violation. It draws 0.129 mW on the
+lock workload, against 0.214 mW before the gates (`make flow` at 2f21ab4, CI run on 4d81045). The
+flow keeps dll_band_out as its own module in synthesis, so that every band line leaves its own
 flop.
