@@ -38,12 +38,12 @@ fails in minutes.
 The clock gates of the RTL (dll_clock_gate, rtl/README.md) reach the kit's ICGx1 through the
 platform's own hook. config.mk defines OPENROAD_CLKGATE, so the module instantiates the platform's
 OPENROAD_CLKGATE cell (its CLKGATE_MAP_FILE, which the flow reads with the RTL), and that cell is
-ICGx1_ASAP7_75t_R. The platform lists the ICG cells as don't-use, which only keeps the resizer from
-adding or resizing them. CTS takes each gate's clock pin as a sink of its clock and builds a tree
-of its own behind every gate, 13 clock nets in all, and the timer checks every gate's enable
-against its clock pin with the Liberty's setup and hold arcs. At the slow corner the enables have at
-least 1.07 ns of setup slack (the event counters' gate, from the APB inputs), and at the fast corner
-at least 95 ps of hold slack.
+ICGx1_ASAP7_75t_R. The platform lists the ICG cells as don't-use, so the flow adds none of its own
+and leaves the nine gates at ICGx1 to the end. CTS takes each gate's clock pin as a sink of its
+clock and builds a tree of its own behind every gate, 13 clock nets in all, and the timer checks
+every gate's enable against its clock pin with the Liberty's setup and hold arcs. At the slow
+corner the enables have at least 1.07 ns of setup slack (the event counters' gate, from the APB
+inputs), and at the fast corner at least 95 ps of hold slack.
 
 The pins that go to the core lie on the bottom edge and the APB pins on the top edge. The 46 band
 lines leave in thermometer order, c[0] to c[30] and then f[0] to f[14], on neighbouring M5 tracks
@@ -131,9 +131,9 @@ The worst setup path at the slow corner runs from paddr through the read multipl
 Inside clk_div the worst setup slack is 1.26 ns, into the coarse output flops. The worst hold slack
 is that of the 20 ps margin the flow repairs to. `check_setup` finds no unconstrained path, and no
 net breaks a slew, capacitance or fanout limit, at either corner (a session by hand on the same
-run). Synthesis alone gives 1799
-cells and 259.6 µm². Before the clock gates (CI run on 4d81045, and a run by hand at 8c62b7f) the
-logic had 1991 cells, 0.469 ns of setup slack, 0.0194 ns of hold slack and drew 0.2144 mW.
+run). Synthesis alone gives 1799 cells and 259.6 µm². Before the clock gates (CI run on 4d81045,
+and a run by hand at 8c62b7f) the logic had 1991 cells, 0.469 ns of setup slack, 0.0194 ns of hold
+slack and drew 0.2144 mW.
 
 The total power goal adds this figure to the core's power row. The logic's share is 0.13 mW.
 
@@ -184,8 +184,7 @@ Of the 7237 pins, 1040 were set from the waveform or as ties.
 The output of every clock gate keeps its RTL name (regs.config_clk, for example), so a gated clock
 takes its activity from the waveform, and the tree behind the gate inherits it. Without that,
 OpenSTA would propagate the activity through the gate from its enable and its clock as if the two
-were independent, which gives 0.1341 mW on the same run instead of 0.1291 mW. The registers behind
-a gate, and its enable, still take their own activity from the waveform.
+were independent, which gives 0.1341 mW on the same run instead of 0.1291 mW.
 
 ## The layout fault
 

@@ -84,8 +84,8 @@ the whole bench. At both corners every gate's enable meets its setup and hold ch
 1.07 ns and 95 ps to spare (a session by hand on that run).
 
 What is left in lock is mostly clk_div's own tree, which still feeds 115 flops (the output flops,
-the band, the run counts and the crossings' control flops) through 16 BUFx16f leaf buffers and a
-root, about 44 µW, and those flops' clock pins, about 30 µW.
+the band, the run counts, the input samplers and the crossings' control and synchroniser flops)
+through 16 BUFx16f leaf buffers and a root, 43.9 µW, and those flops' clock pins, about 33 µW.
 
 ## Attempt 2: a gate on the output flops (not landed)
 
