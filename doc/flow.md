@@ -193,10 +193,13 @@ pitch, where an M5 wire is 0.024 µm wide. On neighbouring tracks each pin then 
 and the router is left with violations at the pins that it cannot mend. The fault's entry in
 signoff/dll.toml expects the row logic_drc to fail.
 
-Applied to a copy of commit b28d9ee, `signoff sim signoff/dll.toml flow` printed 183 violations
-(logic_drc missed), all on M5 at the band pins, 72 of spacing and 111 of rectangle-only shapes.
-Setup, hold and power stayed as above. The flow took 564 s of wall time there, because the router
-runs all nine passes over the violations, and the whole bench 9 min 38 s.
+Applied to a copy of commit b7272b5, which has the clock gates, `signoff sim signoff/dll.toml flow`
+printed 177 violations (logic_drc missed), all at the band pins, 172 on M5 and 5 on M4: 68 of
+spacing, 105 of rectangle-only shapes and 4 of end-of-line rules. Setup, hold and power stayed as
+above. The flow took 887 s of wall time and 1329 s of CPU there, because the router runs all nine
+passes over the violations, and the whole bench 15 min 2 s on the loaded machine. Before the clock
+gates, at commit b28d9ee, the fault gave 183 violations, 72 of spacing and 111 of rectangle-only
+shapes.
 
 ## What is not run
 
