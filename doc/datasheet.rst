@@ -342,7 +342,10 @@ The usable window is the comparator window less 10 mV at each end. A carry from 
 moves tap 16 by about twice an ordinary step. The slow-end runs at ss and -40 °C stop before tap 16
 has settled, so the largest u there is not trustworthy. The shift of an edge in flight at a carry is
 2.10 and 1.95 ps at ff and 6.99 and 7.33 ps at ss, at -40 and 125 °C (``make carry`` at commit
-034db29, transistors, with a 10 ps skew between coarse and fine lines).
+034db29, transistors, with a 10 ps skew between coarse and fine lines). With the routed logic's
+73.8 ps skew between the lines a study deck at ss and -40 °C gave 10.76 ps. The model's ramps do
+not hold this shift, so at ss the ramp's largest tap-16 excursion could reach about 12.8 ps on the
+real line, over the 10 ps of its row.
 
 Closed loop at 1.5 GHz
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -934,4 +937,5 @@ Open items
 - With the cascoded comparators every whole-core run from zero volts sees vctrl jump by a few
   millivolts in its first nanosecond, which moves the loop bench's release band by one code at tt
   and five at ff, so that at tt its held vctrl lies about 1.2 mV over V_hi.
-- An edge in flight moves by up to 7.33 ps at a carry at ss against its budget of 3 ps.
+- An edge in flight moves by up to 7.33 ps at a carry at ss against its budget of 3 ps (10.76 ps
+  with the routed skew between the band lines), which puts the ramp row at ss at risk.

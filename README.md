@@ -293,9 +293,14 @@ The band step misses the plan's 3 ps at tt and ss, and carries from an even coar
 twice an ordinary step (doc/failures/dstage-split-carry-step.md). The ss -40 C slow-end runs stop
 before tap 16 has settled, so u there is not trustworthy. The shift of an edge in flight at a
 carry (`make carry` at commit 034db29, with a 10 ps coarse/fine skew) is 2.10 and 1.95 ps at ff
-(-40 and 125 C), within the plan's 3 ps, but 6.99 and 7.33 ps at ss, where a unit is worth up to
-7.9 ps. That misses the budget and is listed in `signoff/pending`
-(doc/failures/line-carry-shift-ss.md).
+(-40 and 125 C), within the plan's 3 ps, but 6.99 and 7.33 ps at ss. The shift comes from units
+switched under the edges in flight, which a carry does in every stage, rather than from the size
+of a unit, and with the routed logic's 73.8 ps skew between coarse and fine lines a study deck at ss
+gave 10.76 ps. Added to the model's largest ramp excursion at ss (5.77 ps, just after a carry) it
+would give 12.8 ps against the ramp row's 10 ps, so the ramp row at ss is at risk on the real line.
+Switching the lines that turn units on about 60 ps ahead of the others gave under 3 ps at one
+point, and a fresh review of that change found five faults, so it is not built. The row is listed
+in `signoff/pending` (doc/failures/line-carry-shift-ss.md).
 
 ### Power
 
