@@ -827,3 +827,51 @@ who stopped at the five faults below. The change was not built.
 
 The carry shift stays pending (carry-shift-ss). The ramp row's model figure at ss (5.77 ps) does not
 include the shift, and with it the excursion could reach 12.8 ps (16.5 ps with the routed skew).
+
+Review of a third guard term
+----------------------------
+
+At a tap duty under 50 % the guard reads high just past 2T (pending guard-harmonic-zone). We
+proposed two more samplers in the flags cell, on tap 6 and tap 10 at tap0's rising edge, with the
+guard also needing tap 6 low or tap 10 high. At D = T the term holds for every duty, and at 2T it
+fails for any duty from 25 to 75 %. A copy of the model's flags with the term closed the harmonic
+case in the logic bench (model with the RTL, every set: ``harmonic_tt`` ended in FAIL after 8,730
+input cycles and locked 0 times, every other case as before, branch run on 8bbca39, 105 CPU s). The
+proposal went to a fresh reviewer with only the specification, the plan and the proposal, who found
+the guard's logic sound (at D = T, 2T, 3T, the window's edges and with missing edges) and the four
+faults below. The change was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Taps 6 and 10 get a sampler load the other taps lack. A shift of D on them adds about D/2
+       rms to the spacing, which breaks the row (1.95 ps at ss) near D = 0.9 ps.
+     - risks spacing
+     - Not built. An identical sampler on every tap, the unused outputs left open.
+     - None yet (mismatch bench at ss with the cell, and with doubled wires).
+   * - 2
+     - The new samplers load tap0, which the phase error is measured against.
+     - risks phase_error
+     - Not built. Take the load out of tap0's dummy.
+     - None yet (tap buffer bench with tap0's real load, then the loop bench).
+   * - 3
+     - At a 45 or 55 % tap duty tap0's falling edge lies 0.075T (41.7 ps at 1.8 GHz) from the rising
+       edges of taps 6 and 10, so the samplers' kick lands near edges that clock the lane samplers.
+     - risks spacing and dither
+     - Not built.
+     - None yet (tap buffers and flags on transistors at a forced 45 and 55 % duty).
+   * - 4
+     - The zone is set by the samplers' own offsets and setup, which the model lacks, and the
+       harmonic case runs the receiver, taps, flags and divider at 3.87 GHz, outside the range
+       they are built for.
+     - risks the fix itself
+     - Not built. The case's input is 2 % past the tt set's fast range end (the highest input the
+       start-up locks on), which is above 1.8 GHz and unspecified.
+     - None yet (a transistor run at 3.87 GHz at D near 2.006T; a planted bug that drops the term).

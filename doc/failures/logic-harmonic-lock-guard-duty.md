@@ -15,3 +15,14 @@ harmonic_tt).
 This is open and kept as a listed miss. The input is above 1.8 GHz and so unspecified, but the
 shift that it needs is of the order of the detector's offset budget. A third guard sampler on tap
 6, which is high at 2T and low at T, would close the zone. It changes the plan and is not built.
+
+## Attempt
+
+A third guard term, tap 6 low or tap 10 high at every tap0 edge, on a copy of the model's flags:
+the harmonic case ended in FAIL after 8,730 input cycles and never locked, and every other case of
+the logic bench gave its old result (model with the RTL, every set, branch run on 8bbca39). A fresh
+review found the term's logic sound and four risks in building it (tap loads against the spacing
+row, tap0's load against the phase error, the samplers' kick near lane edges, and the samplers'
+own offsets at an input outside the range), so it is not built (design review, review of a third
+guard term). One attempt is recorded.
+
