@@ -150,11 +150,13 @@ wire-runs: netlists
 clean:
 	rm -rf build
 
-# pauses of the input clock on the whole transistor core at tt, from the loop bench's lock point
-# (its band run and fit run), three decks side by side; figures in doc/pause.md
+# pauses of the input clock on the whole transistor core at one corner (PAUSE_CORNER), from the loop
+# bench's lock point (its band run and fit run) and a kick run, three decks side by side; figures in
+# doc/pause.md
+PAUSE_CORNER ?= tt
 .PHONY: pause
 pause: netlists
-	$(PYTHON) benches/pause.py --out build/pause
+	$(PYTHON) benches/pause.py --corner $(PAUSE_CORNER) --out build/pause/$(PAUSE_CORNER)
 
 # the receiver into S0 and the line at band 256 and the middle preset, at three common modes, 1.2 and
 # 1.8 GHz, every corner and crossing, two decks side by side (outside CI); figures in doc/receiver.md

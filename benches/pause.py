@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pauses of the input clock on the whole transistor core at tt, started at the loop bench's lock point."""
+"""Pauses of the input clock on the whole transistor core at one corner, started at the loop bench's lock point."""
 
 import argparse
 import json
@@ -12,7 +12,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import blocks  # noqa: E402
 import dllmeas  # noqa: E402
 import loop  # noqa: E402
 import power  # noqa: E402
@@ -104,12 +103,11 @@ def pause_deck(workdir, name, header, netlist, lock, points, stop, title):
     body += loop.driver_lines(lock["band"], 0, 0)
     t = ENABLE_CYCLE * PERIOD
     body += [f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})",
-             "xr1_cpe ncpe nr_cpe vdd 0 drvinv nf=2", "xr2_cpe nr_cpe cp_en vdd 0 drvinv nf=2",
-             f".ic v(xcore.vctrl)={lock['vctrl']:.6f} v(xcore.vn)={lock['vctrl']:.6f}"]
-    body += [f".ic v(xcore.xcp.{node})={value:.6f}" for node, value in lock["pump"].items()]
+             "xr1_cpe ncpe nr_cpe vdd 0 drvinv nf=2", "xr2_cpe nr_cpe cp_en vdd 0 drvinv nf=2"]
+    body += loop.start_clamps({"vctrl": lock["start"], "vn": lock["start"], **lock["state"]}, "xcore.")
     probes = ["v(xcore.tap0)", "v(tap4)", "v(tap8)", "v(tap12)", "v(tap16)", "v(xcore.vctrl)", "v(xcore.late)",
               "v(xcore.run)", "v(ckin_p)", "v(ckin_n)"]
-    loop.write_deck(deck, f"{title}: whole transistor core at band {lock['band']}, vctrl {lock['vctrl']:.6f}",
+    loop.write_deck(deck, f"{title}: whole transistor core at band {lock['band']}, vctrl {lock['start']:.6f}",
                     body, f"{stop:.5e}", probes, STEP)
     return deck
 
@@ -118,7 +116,7 @@ def pause_deck(workdir, name, header, netlist, lock, points, stop, title):
 
 def find_lock_point(workdir, header, netlist, vdd, jobs):
     """The loop bench's band (its band run, two codes past the crossing) and the vctrl at which its
-    fit run puts tap 16 on the next input edge, with the pump's operating point there."""
+    fit run puts tap 16 on the next input edge."""
     levels = loop.ladder(workdir, header, netlist)
     vpm = levels["vpm"]
 
@@ -157,38 +155,42 @@ def find_lock_point(workdir, header, netlist, vdd, jobs):
     vctrl = dllmeas.control_for_delay(fit, PERIOD)
     for level, delay in zip(held_v, tap_delay):
         log(f"fit run: vctrl {level:.4f} V, tap-16 error {(delay - PERIOD) * 1e12:+.2f} ps")
-    pump = pump_state(workdir, header, netlist, vctrl)
-    return {"band": band, "vctrl": vctrl, "kd_ps_per_mv": dllmeas.delay_gain(fit, vctrl) * 1e9, "pump": pump}
+    return {"band": band, "vctrl": vctrl, "kd_ps_per_mv": dllmeas.delay_gain(fit, vctrl) * 1e9}
 
 
-def pump_state(workdir, header, netlist, vctrl):
-    """Operating point of the pump's replica and dummy at the start level, as the power bench takes it."""
-    nodes = " ".join(f"v(xcp.{node})" for node in loop.PUMP_NODES)
-    found = {}
-    for shunt in blocks.PUMP_SHUNTS:
-        deck = workdir / f"pump_state_r{shunt:.0e}.sp"
-        deck.write_text(power.PUMP_DECK.format(header=header, netlist=netlist, vctrl=vctrl, nodes=nodes,
-                                               shunt=shunt))
-        returncode, text, _ = loop.ngspice(deck)
-        found = {}
-        for line in text.splitlines():
-            parts = line.replace("=", " ").split()
-            if len(parts) == 2 and parts[0].startswith("v(xcp.") and parts[0][6:-1] in loop.PUMP_NODES:
-                found[parts[0][6:-1]] = float(parts[1])
-        if returncode == 0 and len(found) == len(loop.PUMP_NODES):
-            return found
-    raise BenchError(f"pump operating point failed with every shunt: found {sorted(found)}")
+def start_kick(workdir, header, netlist, lock):
+    """Start level and state for the decks, as the loop bench's held runs take them. The core's first
+    edges move vctrl before the pump is enabled (a few mV with the cascoded window comparators), so a
+    run of the deck up to the enable measures the move and the decks start lower by as much."""
+    state = power.pump_state(workdir, lock["vctrl"])
+    trial = {**lock, "start": lock["vctrl"], "state": state}
+    starts = paused_edges(PERIOD, [(PERIOD, "low")], ENABLE_CYCLE + 2, 2)
+    points = clock_points(starts, PERIOD, [(PERIOD, "low")], ENABLE_CYCLE + 2, 2)
+    deck = pause_deck(workdir, "kick", header, netlist, trial, points, ENABLE_CYCLE * PERIOD, "kick run")
+    loop.run_deck(deck)
+    t, v = dllmeas.read_wrdata(deck.with_suffix(".txt"))
+    kick = float(np.interp(ENABLE_CYCLE * PERIOD, t, v["v(xcore.vctrl)"])) - lock["vctrl"]
+    log(f"kick run: vctrl moved {kick * 1e3:+.3f} mV from its start to the pump's enable")
+    start = lock["vctrl"] - kick
+    return {"kick": kick, "start": start, "state": power.pump_state(workdir, start)}
 
 
-def read_lock_point(path):
+def read_lock_point(path, corner):
     try:
         lock = json.loads(Path(path).read_text())
-        lock = {"band": int(lock["band"]), "vctrl": float(lock["vctrl"]),
-                "pump": {node: float(lock["pump"][node]) for node in loop.PUMP_NODES}}
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        lock = {"corner": str(lock["corner"]), "band": int(lock["band"]), "vctrl": float(lock["vctrl"]),
+                "kick": float(lock["kick"]), "start": float(lock["start"]),
+                "state": {str(node): float(value) for node, value in lock["state"].items()}}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise BenchError(f"lock point {path}: {error}") from None
-    if not 0 <= lock["band"] <= 511 or not 0 < lock["vctrl"] < 1:
-        raise BenchError(f"lock point {path}: band {lock['band']} or vctrl {lock['vctrl']} out of range")
+    if lock["corner"] != corner:
+        raise BenchError(f"lock point {path} was found at {lock['corner']}, not at {corner}")
+    if not 0 <= lock["band"] <= 511 or not 0 < lock["vctrl"] < 1 or not 0 < lock["start"] < 1:
+        raise BenchError(f"lock point {path}: band {lock['band']}, vctrl {lock['vctrl']} or start "
+                         f"{lock['start']} out of range")
+    missing = [f"xcp.{node}" for node in loop.PUMP_NODES if f"xcp.{node}" not in lock["state"]]
+    if missing:
+        raise BenchError(f"lock point {path}: no start state for {missing}")
     return lock
 
 
@@ -375,18 +377,21 @@ def measure(wave, pauses, starts, vdd, cf):
 
 # Run
 
-def write_setup(workdir):
-    corner = benchcommon.corner_settings("tt")
+def write_setup(workdir, name="tt"):
+    corner = benchcommon.corner_settings(name)
     header, netlist = benchcommon.write_setup(workdir, corner, CELLS)
     vdd, cscale = corner["vdd"], corner["params"]["cscale"]
     # the loop bench's helpers read the corner from the environment, as under signoff
-    os.environ.update({"SIGNOFF_VDD": str(vdd), "SIGNOFF_CSCALE": str(cscale), "SIGNOFF_TEMP": str(corner["temp"])})
+    os.environ.update({"SIGNOFF_VDD": str(vdd), "SIGNOFF_CSCALE": str(cscale), "SIGNOFF_TEMP": str(corner["temp"]),
+                       "SIGNOFF_CORNER": corner["name"], "SIGNOFF_HEADER": str(header),
+                       "SIGNOFF_NETLIST": str(netlist)})
     return header, netlist, vdd, cscale
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "pause")
+    parser.add_argument("--corner", default="tt", help="a corner of the locked limits (tt, ss, ff)")
     parser.add_argument("--pauses", nargs="+", default=list(PAUSES),
                         help="one deck a word, its pauses in the order run and joined by commas, each a length "
                              "in ns and low, high or parked")
@@ -399,18 +404,22 @@ def main():
     args.out = args.out.resolve()
     args.out.mkdir(parents=True, exist_ok=True)
     kept = {path: path.read_text() for path in args.out.glob("*.sp*") if path.suffix in (".sp", ".spice")}
-    header, netlist, vdd, cscale = write_setup(args.out)
+    header, netlist, vdd, cscale = write_setup(args.out, args.corner)
     groups = [[parse_pause(text) for text in group.split(",")] for group in args.pauses]
 
     mark = loop._child_cpu()
     if args.lock:
-        lock = read_lock_point(args.lock)
+        lock = read_lock_point(args.lock, args.corner)
     else:
-        lock = find_lock_point(args.out, header, netlist, vdd, args.jobs)
+        lock = {"corner": args.corner, **find_lock_point(args.out, header, netlist, vdd, args.jobs)}
+        lock.update(start_kick(args.out, header, netlist, lock))
         (args.out / "lock.json").write_text(json.dumps(lock, indent=1) + "\n")
         print(f"lock_cpu_s = {loop._child_cpu() - mark:.1f}")
+    print(f"corner = {args.corner}")
     print(f"band = {lock['band']}")
-    print(f"vctrl_start_v = {lock['vctrl']:.6f}")
+    print(f"vctrl_lock_v = {lock['vctrl']:.6f}")
+    print(f"start_kick_mv = {lock['kick'] * 1e3:.4f}")
+    print(f"vctrl_start_v = {lock['start']:.6f}")
     if args.lock_only:
         return
 

@@ -170,15 +170,68 @@ def test_return_cycles_never_back_fails():
         pause.return_cycles(np.array([0.0, 0.1e-12, 1e-12]), -0.1e-12, 0.2e-12)
 
 
+def lock_file(path, **changes):
+    state = {f"xcp.{node}": 0.3 for node in pause.loop.PUMP_NODES}
+    lock = {"corner": "ss", "band": 289, "vctrl": 0.45, "kick": 0.004, "start": 0.446, "state": state}
+    lock.update(changes)
+    path.write_text(json.dumps(lock))
+    return lock
+
+
 def test_read_lock_point(tmp_path):
     path = tmp_path / "lock.json"
-    pump = {node: 0.3 for node in pause.loop.PUMP_NODES}
-    path.write_text(json.dumps({"band": 289, "vctrl": 0.45, "pump": pump}))
-    assert pause.read_lock_point(path) == {"band": 289, "vctrl": 0.45, "pump": pump}
-    del pump["bo"]
-    path.write_text(json.dumps({"band": 289, "vctrl": 0.45, "pump": pump}))
-    with pytest.raises(BenchError):
-        pause.read_lock_point(path)
+    lock = lock_file(path)
+    assert pause.read_lock_point(path, "ss") == lock
     path.write_text("{band: 289")
     with pytest.raises(BenchError):
-        pause.read_lock_point(path)
+        pause.read_lock_point(path, "ss")
+
+
+@pytest.mark.parametrize("changes", [{"corner": "tt"}, {"corner": None}, {"kick": None}, {"start": 1.2},
+                                     {"state": {"xcp.bo": 0.3}}, {"state": [0.3]}, {"band": 600}])
+def test_read_lock_point_other_corner_or_garbled_fails(tmp_path, changes):
+    path = tmp_path / "lock.json"
+    lock_file(path, **changes)
+    with pytest.raises(BenchError):
+        pause.read_lock_point(path, "ss")
+
+
+def test_read_lock_point_without_kick_fails(tmp_path):
+    path = tmp_path / "lock.json"
+    lock = lock_file(path)
+    del lock["kick"]
+    path.write_text(json.dumps(lock))
+    with pytest.raises(BenchError, match="kick"):
+        pause.read_lock_point(path, "ss")
+
+
+def test_pause_deck_starts_at_the_kicked_level(tmp_path):
+    lock = {"band": 289, "start": 0.446, "state": {"xcp.bo": 0.31}}
+    starts = pause.paused_edges(pause.PERIOD, [(20e-9, "low")], 4, 2)
+    points = pause.clock_points(starts, pause.PERIOD, [(20e-9, "low")], 4, 2)
+    deck = pause.pause_deck(tmp_path, "deck", "h.spice", "n.spice", lock, points, 1e-9, "test")
+    text = deck.read_text()
+    assert ".ic v(xcore.vctrl)=0.446000" in text and ".ic v(xcore.vn)=0.446000" in text
+    assert ".ic v(xcore.xcp.bo)=0.310000" in text and "vctrl 0.446000" in text.splitlines()[0]
+
+
+def test_write_setup_takes_the_corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    monkeypatch.setattr(pause.benchcommon, "ROOT", tmp_path)
+    for env in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(env, raising=False)
+    cells = tmp_path / "build" / "xschem"
+    cells.mkdir(parents=True)
+    for cell in pause.CELLS:
+        (cells / f"{cell}.spice").write_text(f"* {cell}\n")
+    for env in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CSCALE", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(env, raising=False)
+    header, _, vdd, cscale = pause.write_setup(tmp_path, "ss")
+    assert (vdd, cscale) == (0.665, 1.2)
+    assert "7nm_SS.pm" in header.read_text() and ".temp 125" in header.read_text()
+    assert pause.os.environ["SIGNOFF_TEMP"] == "125" and pause.os.environ["SIGNOFF_CORNER"] == "ss"
+    assert pause.os.environ["SIGNOFF_HEADER"] == str(header)
+    header, _, vdd, _ = pause.write_setup(tmp_path, "ff")
+    assert vdd == 0.735 and ".temp -40" in header.read_text()
+    with pytest.raises(BenchError):
+        pause.write_setup(tmp_path, "nokit")
