@@ -99,18 +99,48 @@ def parse(text, expect=()):
     return figures
 
 
-def run(top, params, workdir, plusargs=None, expect=None, root=ROOT, extra=(), cpu=None):
+def with_input_duty(params, duty):
+    """A parameter set for an input of the given duty. The model's receiver times tap0's fall by
+    rx_duty, which the model bench measures at a 50 % input, so we take the receiver to pass the
+    input's duty error on one for one and shift rx_duty by it."""
+    if not isinstance(params, dict):
+        try:
+            params = modelparams.read(params)
+        except modelparams.ParamError as error:
+            raise ModelError(str(error)) from None
+    try:
+        duty = float(duty)
+    except (TypeError, ValueError):
+        raise ModelError(f"input duty {duty!r} is not a number") from None
+    if not 0.0 < duty < 1.0:
+        raise ModelError(f"input duty {duty} lies outside (0, 1)")
+    scalars = dict(params["scalars"])
+    scalars["rx_duty"] = scalars["rx_duty"] + duty - 0.5
+    if not 0.0 < scalars["rx_duty"] < 1.0:
+        raise ModelError(f"an input duty of {duty} puts rx_duty at {scalars['rx_duty']}, outside (0, 1)")
+    return {**params, "scalars": scalars}
+
+
+def run(top, params, workdir, plusargs=None, expect=None, root=ROOT, extra=(), cpu=None, input_duty=None):
     """Run tb/TOP.sv with +params and the plusargs, return its figures.
 
     params is a file path or a dict as modelparams.read() returns it. extra names more source
-    files to compile, after rtl/. cpu, a list, gets the run's CPU seconds.
+    files to compile, after rtl/. cpu, a list, gets the run's CPU seconds. input_duty, when given,
+    shifts rx_duty as with_input_duty() does and reaches the testbench as +input_duty.
     """
     workdir = Path(workdir).resolve()
     image = compile_bench(top, workdir, root, extra)
 
+    header = ()
+    if input_duty is not None:
+        source = params if not isinstance(params, dict) else "the parameter set given"
+        params = with_input_duty(params, input_duty)
+        plusargs = {**(plusargs or {}), "input_duty": f"{float(input_duty):g}"}
+        header = (f"{source} with rx_duty shifted to {params['scalars']['rx_duty']:.6f} for an input duty of "
+                  f"{float(input_duty):g}",)
     if isinstance(params, dict):
         path = workdir / f"{top}.params"
-        modelparams.write(path, **params)
+        modelparams.write(path, **params, header=header)
         params = path
     params = Path(params).resolve()
     if not params.is_file():

@@ -29,8 +29,8 @@ module model_ramp_tb;
                  .cp_en, .locked, .fail, .pclk, .presetn, .psel(1'b0), .penable(1'b0), .pwrite(1'b0),
                  .paddr(5'd0), .pwdata(32'd0), .prdata, .pready, .pslverr);
 
-  real freq_hz, temp_start;
-  longint period_fs;
+  real freq_hz, temp_start, input_duty;
+  longint period_fs, high_fs;
   int direction, max_cycles, settle_cycles;
   string out;
   int file;
@@ -52,10 +52,13 @@ module model_ramp_tb;
     if (!$value$plusargs("max_cycles=%d", max_cycles)) max_cycles = 8000;
     if (!$value$plusargs("settle_cycles=%d", settle_cycles)) settle_cycles = 512;
     if (!$value$plusargs("out=%s", out)) out = "ramp.csv";
+    if (!$value$plusargs("input_duty=%f", input_duty)) input_duty = 0.5;
     if (direction != 1 && direction != -1) $fatal(1, "+dir must be 1 or -1");
+    if (!(input_duty > 0.0 && input_duty < 1.0)) $fatal(1, "+input_duty must lie between 0 and 1");
     temp_start = direction > 0 ? -40.0 : 125.0;
     temp_c = temp_start;
     period_fs = longint'(1.0e15 / freq_hz);
+    high_fs = longint'($floor(input_duty * period_fs));
     ramp_cycles = int'(RAMP_S * freq_hz);
     file = $fopen(out, "w");
     if (file == 0) $fatal(1, "cannot write %s", out);
@@ -80,8 +83,8 @@ module model_ramp_tb;
     #10000;
     forever begin
       ckin = 1'b1;
-      #(period_fs / 2) ckin = 1'b0;
-      #(period_fs - period_fs / 2);
+      #(high_fs) ckin = 1'b0;
+      #(period_fs - high_fs);
     end
   end
 
