@@ -114,14 +114,13 @@ def pause_deck(workdir, name, header, netlist, lock, points, stop, title):
 
 # Lock point
 
-def find_lock_point(workdir, header, netlist, vdd, jobs):
-    """The loop bench's band (its band run, two codes past the crossing) and the vctrl at which its
-    fit run puts tap 16 on the next input edge."""
-    levels = loop.ladder(workdir, header, netlist)
-    vpm = levels["vpm"]
+def band_crossing(workdir, header, netlist, vdd, jobs, level, preset):
+    """Band runs at one preset level: the band whose tap-16 error crosses zero, by the secant of the
+    runs, unrounded and unclamped, so that a crossing beyond the codes shows."""
 
     def band_error(band):
-        wave, _ = loop.open_loop(workdir, f"band{band}", band, vpm, loop.BAND_CYCLES, header, netlist, 2)
+        wave, _ = loop.open_loop(workdir, f"band_{preset}_{band}", band, level, loop.BAND_CYCLES, header,
+                                 netlist, preset)
         t, v = dllmeas.read_wrdata(wave)
         return loop.chained_delay(t, v, vdd, 2) - PERIOD
 
@@ -136,17 +135,44 @@ def find_lock_point(workdir, header, netlist, vdd, jobs):
         err[guess] = band_error(guess)
     first, second = sorted(err, key=lambda band: abs(err[band]))[:2]
     step = (err[second] - err[first]) / (second - first)
-    crossing = min(511, max(0, int(round(first - err[first] / step))))
-    band = min(511, crossing + loop.BAND_OFFSET)
-    log("band run: " + ", ".join(f"error {err[b] * 1e12:+.2f} ps at {b}" for b in sorted(err))
-        + f"; crossing at {crossing}, band {band}")
+    if not step > 0:
+        raise BenchError(f"band run: delay does not grow with the band ({err})")
+    crossing = first - err[first] / step
+    log(f"band run at preset {preset} ({level:.4f} V): "
+        + ", ".join(f"error {err[b] * 1e12:+.2f} ps at {b}" for b in sorted(err)) + f"; crossing at {crossing:.1f}")
+    return crossing
+
+
+def lock_level(crossing_at):
+    """Preset level and crossing band for the lock point: the middle level, or the slow (fast) one
+    when the middle level's crossing lies above band 511 (below band 0)."""
+    name = "vpm"
+    crossing = crossing_at(name)
+    if not -0.5 <= crossing <= 511.5:
+        name = "vps" if crossing > 511.5 else "vpf"
+        crossing = crossing_at(name)
+        if not -0.5 <= crossing <= 511.5:
+            raise BenchError(f"band run: the crossing lies at {crossing:.1f} at {name} too, outside the codes")
+    return name, crossing
+
+
+def find_lock_point(workdir, header, netlist, vdd, jobs):
+    """The loop bench's band (its band run at the middle preset level, two codes past the crossing)
+    and the vctrl at which its fit run puts tap 16 on the next input edge. Where the middle level
+    leaves the crossing above band 511 (below band 0), the runs move to the slow (fast) level."""
+    levels = loop.ladder(workdir, header, netlist)
+    presets = dict(benchcommon.PRESET_LEVELS)
+    name, crossing = lock_level(
+        lambda name: band_crossing(workdir, header, netlist, vdd, jobs, levels[name], presets[name]))
+    band = min(511, int(round(crossing)) + loop.BAND_OFFSET)
+    log(f"band {band} at {name}")
 
     def fit_point(item):
         index, level = item
         wave, _ = loop.open_loop(workdir, f"fit{index}", band, level, loop.FIT_CYCLES, header, netlist)
         return loop.delays(wave, 4)
 
-    offsets = [vpm + dv for dv in loop.FIT_OFFSETS]
+    offsets = [levels[name] + dv for dv in loop.FIT_OFFSETS]
     with ThreadPoolExecutor(min(jobs, 3)) as pool:
         measured = list(pool.map(fit_point, enumerate(offsets)))
     held_v = np.array([m[2] for m in measured])
@@ -155,7 +181,7 @@ def find_lock_point(workdir, header, netlist, vdd, jobs):
     vctrl = dllmeas.control_for_delay(fit, PERIOD)
     for level, delay in zip(held_v, tap_delay):
         log(f"fit run: vctrl {level:.4f} V, tap-16 error {(delay - PERIOD) * 1e12:+.2f} ps")
-    return {"band": band, "vctrl": vctrl, "kd_ps_per_mv": dllmeas.delay_gain(fit, vctrl) * 1e9}
+    return {"band": band, "level": name, "vctrl": vctrl, "kd_ps_per_mv": dllmeas.delay_gain(fit, vctrl) * 1e9}
 
 
 def start_kick(workdir, header, netlist, lock):

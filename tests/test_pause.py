@@ -170,6 +170,29 @@ def test_return_cycles_never_back_fails():
         pause.return_cycles(np.array([0.0, 0.1e-12, 1e-12]), -0.1e-12, 0.2e-12)
 
 
+@pytest.mark.parametrize("crossings, expected", [
+    ({"vpm": 287.2}, ("vpm", 287.2)),
+    ({"vpm": 516.3, "vps": 341.8}, ("vps", 341.8)),
+    ({"vpm": -4.0, "vpf": 12.0}, ("vpf", 12.0)),
+    ({"vpm": 511.4}, ("vpm", 511.4)),
+])
+def test_lock_level_known_answer(crossings, expected):
+    asked = []
+
+    def crossing_at(name):
+        asked.append(name)
+        return crossings[name]
+
+    assert pause.lock_level(crossing_at) == expected
+    assert asked == list(crossings)
+
+
+@pytest.mark.parametrize("crossings", [{"vpm": 516.3, "vps": 530.0}, {"vpm": -4.0, "vpf": -1.0}])
+def test_lock_level_beyond_the_codes_at_both_fails(crossings):
+    with pytest.raises(BenchError, match="outside the codes"):
+        pause.lock_level(lambda name: crossings[name])
+
+
 def lock_file(path, **changes):
     state = {f"xcp.{node}": 0.3 for node in pause.loop.PUMP_NODES}
     lock = {"corner": "ss", "band": 289, "vctrl": 0.45, "kick": 0.004, "start": 0.446, "state": state}
