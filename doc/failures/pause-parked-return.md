@@ -14,6 +14,15 @@ cycle one step lower rather than to the same one. The parked stretch ends with h
 low before the next edge, which gives the first cycles after the return a different start from the
 stopped pauses. Why this lands one step lower has not been traced.
 
+## At ss and ff
+
+The parked case ran again at ss and ff on the bench at commit e0bd29f, with the cascoded window
+comparators, the kick run and the start clamps. At ss it met the bench's criterion: the error was
+back in its band (-0.248 to +0.053 ps) after 3 cycles and the limit cycle after the return held both
+decisions (-0.198 to +0.014 ps). At ff it fails, but on the bench's 12-cycle windows, which no case
+at ff fills (doc/failures/pause-limit-cycle-window.md), not on a shifted limit cycle. tt was not run
+again, so whether the shift at tt recurs with the present core is not known.
+
 ## Fix
 
 None yet. The case stays in the bench as a miss, and its criterion is not widened. The open
