@@ -29,6 +29,9 @@ That reading is not a limit cycle and does not replace the criterion.
 
 Longer stretches after each pause, with windows of two whole limit cycles, would let the bench
 judge ss and ff. That changes the bench's criterion and the decks, so it is left for review rather
-than made here. Why the limit cycle is longer than the window at these corners has not been traced.
-At tt every case found its band and limit cycle, but the tt decks ran with the 4-fin comparators,
-and their waveforms were not kept.
+than made here. The loop bench's held runs with the cascoded comparators find only 2, 3 and 2
+complete limit cycles in their 48 held cycles at tt, ss and ff (Window comparators, section Closed
+loop and power), so long limit cycles are not peculiar to the pause decks, and a rerun at tt may
+well meet the same windows. Why the limit cycle takes so many cycles has not been traced. At tt
+every case found its band and limit cycle, but the tt decks ran with the 4-fin comparators, and
+their waveforms were not kept.
