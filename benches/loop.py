@@ -16,11 +16,13 @@ import dllmeas  # noqa: E402
 import modelparams  # noqa: E402
 import modelrun  # noqa: E402
 from benchcommon import (DETECTOR_REACH, PRESET_LEVELS, BenchError, band_lines, env, log, reads_late, release_point,  # noqa: E402
-                         signoff_run)
+                         signoff_run, workers)
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQ = 1.5e9
 PERIOD = 1.0 / FREQ
+# simulators at once over all the bench's pools; CI runs the three corners side by side
+WORKERS = workers("LOOP_WORKERS", 3)
 
 # the pause bench's lock point at the middle preset
 BAND_CODES = (192, 320)
@@ -146,10 +148,12 @@ def core_instance():
             "+ pre1 pre0 cp_en late_seen early_seen guard cmp_hi cmp_lo clk_div vdd 0 dll_core"] + loads
 
 
-def write_deck(path, title, body, stop, probes, step):
-    lines = [f"* {title}"] + body + [
+def write_deck(path, title, body, stop, probes, step, start=None):
+    """A transient deck that writes `probes`. Without `start` it runs from zero volts under uic, and
+    with it (the .ic lines of warm_lines) from an operating point held at those voltages."""
+    lines = [f"* {title}"] + body + list(start or []) + [
         ".option method=trap",
-        f".tran {step} {stop} uic",
+        f".tran {step} {stop}" + (" uic" if start is None else ""),
         ".control",
         "run",
         "set wr_singlescale",
@@ -191,21 +195,135 @@ def _child_cpu():
     return total
 
 
+# Warm starts
+
+# Under uic every node starts at zero volts, and the OSDI models' charges start from zero too, so the
+# first steps move vctrl. With the cascoded comparators that is +2.6 to +5.6 mV, most of it as the
+# window's wide pairs see their tails and drains come up from zero. Every whole-core run therefore
+# starts where a short warm-up of its own deck, at the same band and level, ended, and an operating
+# point holds the nodes there until the run starts, with vctrl, vn and the pump set to the run's own
+# values. The window, the ladder and the divider then start in their running state.
+WARM_CYCLES = 3
+# the warm-up saves only its last point
+WARM_SAVED = 2e-12
+
+
+def warm_up(path, title, body, cycles, period, step):
+    """Run `body` from zero volts under uic for whole input periods; returns the node voltages at
+    its end (final_state) and the run's CPU seconds."""
+    stop = cycles * period
+    lines = [f"* {title}"] + body + [
+        ".option method=trap",
+        f".tran {step} {stop:.6e} {stop - WARM_SAVED:.6e} {step} uic",
+        ".control",
+        "run",
+        "set filetype=ascii",
+        f"write {path.with_suffix('.raw').name}",
+        "quit",
+        ".endc",
+        ".end"]
+    path.write_text("\n".join(lines) + "\n")
+    returncode, log_text, seconds = ngspice(path)
+    bad = [line for line in log_text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line
+           or "simulation(s) aborted" in line]
+    if returncode != 0 or bad:
+        raise BenchError(f"{path.name} failed: " + "; ".join(bad[:3] or [f"exit {returncode}"]))
+    return final_state(path.with_suffix(".raw"), stop), seconds
+
+
+def final_state(path, stop):
+    """Node voltages at the last point of an ASCII raw file, by node name, leaving out the models'
+    own inner nodes (n1#di). The last point must lie at `stop`."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"the warm-up wrote no {path.name}")
+    lines = path.read_text().splitlines()
+    try:
+        head = lines.index("Variables:")
+        tail = next(k for k, line in enumerate(lines) if line.startswith("Values:"))
+    except (ValueError, StopIteration):
+        raise BenchError(f"{path.name} is not an ASCII raw file") from None
+    names = []
+    for line in lines[head + 1:tail]:
+        fields = line.split()
+        if len(fields) != 3 or fields[0] != str(len(names)):
+            raise BenchError(f"{path.name}: garbled variable line '{line.strip()}'")
+        names.append((fields[1], fields[2]))
+    values = []
+    for line in lines[tail + 1:]:
+        fields = line.split()
+        if fields:
+            try:
+                values.append(float(fields[-1]))
+            except ValueError:
+                raise BenchError(f"{path.name}: '{line.strip()}' is not a number") from None
+    if not names or names[0][0] != "time" or not values or len(values) % len(names):
+        raise BenchError(f"{path.name}: {len(values)} values for {len(names)} variables")
+    last = dict(zip([name for name, _ in names], values[-len(names):]))
+    if abs(last["time"] - stop) > 1e-15 + 1e-6 * stop:
+        raise BenchError(f"{path.name} ends at {last['time']:.6e} s, not at {stop:.6e} s")
+    return {name[2:-1]: value for (name, kind), value in zip(names, values[-len(names):])
+            if kind == "voltage" and name.startswith("v(") and "#" not in name}
+
+
+def source_nodes(body):
+    """Nodes of the deck's own voltage sources, outside its subcircuits, but ground."""
+    nodes, inside = set(), False
+    for line in "\n".join(body).splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            inside = True
+        elif word == ".ends":
+            inside = False
+        elif not inside and word.startswith("v") and len(fields) >= 3:
+            nodes.update(fields[1:3])
+    return nodes - {"0"}
+
+
+def warm_lines(state, body, fixed):
+    """.ic lines for every node of `state` but those of the deck's sources, with the nodes of `fixed`
+    set to their own values."""
+    missing = [node for node in fixed if node not in state]
+    if missing:
+        raise BenchError(f"the warm-up has no node {', '.join(missing[:3])}")
+    driven = source_nodes(body)
+    values = {**state, **fixed}
+    return [f".ic v({node})={value:.6f}" for node, value in values.items() if node not in driven]
+
+
+def core_start(vctrl, pump_state=None, prefix="xcore."):
+    """The nodes a whole-core run sets itself at its start: vctrl, vn and the pump's operating point."""
+    fixed = {f"{prefix}vctrl": vctrl, f"{prefix}vn": vctrl}
+    fixed.update({f"{prefix}{path}": value for path, value in (pump_state or {}).items()})
+    return fixed
+
+
 # Runs
 
-def open_loop(workdir, name, band, vctrl, cycles, header, netlist, pre=0):
-    """Whole core, pump off, vctrl started at a level (and held there by a preset, if one is given)."""
+def open_loop(workdir, name, band, vctrl, cycles, header, netlist, pre=0, warm=False):
+    """Whole core, pump off, vctrl started at a level (and held there by a preset, if one is given).
+    With `warm` the run starts from its own warm-up (warm_up)."""
     deck = workdir / f"{name}.sp"
     body = header_lines(header, netlist, ["line.spice", "div8.spice", "window.spice", "dll_core.spice"])
     body += [DRVINV, "vdd vdd 0 {vdd}"] + clock_source(PERIOD) + core_instance()
     body += driver_lines(band, pre, 0) + ["xdcp llo ndcp vdd 0 drvinv nf=2", "xdcp2 ndcp cp_en vdd 0 drvinv nf=2"]
-    if vctrl is not None:
+    title = f"open loop {name}: band {band}, vctrl {vctrl}, preset {pre}"
+    start, seconds = None, 0.0
+    if warm:
+        state, seconds = warm_up(workdir / f"{name}_warm.sp", f"warm-up of {title}",
+                                 body + [f".ic v(xcore.vctrl)={vctrl} v(xcore.vn)={vctrl}"], WARM_CYCLES, PERIOD,
+                                 STEP)
+        start = warm_lines(state, body, core_start(vctrl))
+    elif vctrl is not None:
         body.append(f".ic v(xcore.vctrl)={vctrl} v(xcore.vn)={vctrl}")
     probes = ["v(xcore.tap0)", "v(xcore.ck0)", "v(xcore.ck16)", "v(xcore.vctrl)", "v(xcore.late)"]
     probes += [f"v(tap{k})" for k in range(1, 17)]
-    write_deck(deck, f"open loop {name}: band {band}, vctrl {vctrl}, preset {pre}",
-               body, f"{cycles * PERIOD:.4e}", probes, STEP)
-    seconds = run_deck(deck)
+    write_deck(deck, title, body, f"{cycles * PERIOD:.4e}", probes, STEP, start)
+    seconds += run_deck(deck)
     return deck.with_suffix(".txt"), seconds
 
 
@@ -233,7 +351,7 @@ def band_run(workdir, point, ladder_levels, header, netlist):
     detector's inputs, the detector's own decisions and whether the sequencer reads the run late."""
     level, band = point
     wave, seconds = open_loop(workdir, f"band_{level}_{band}", band, ladder_levels[level], BAND_CYCLES, header,
-                              netlist, dict(PRESET_LEVELS)[level])
+                              netlist, dict(PRESET_LEVELS)[level], warm=True)
     t, v = dllmeas.read_wrdata(wave)
     vdd = float(env("SIGNOFF_VDD"))
     delay, whole = band_delay(t, v, vdd, 2)
@@ -419,41 +537,27 @@ def release_lines(release, preset=2):
     return lines
 
 
-# The kit's BSIM-CMG models come in through OSDI, and under uic their charges start from zero, so in
-# the first femtoseconds every node without a linear capacitor to ground jumps away from its .ic
-# value. The pump's replica loop and the bias mirrors run on nA and need tens of ns to come back,
-# and vctrl took a kick of 0.5 to 0.75 mV. Each start node is therefore held at its value through a
-# switch for the first 50 ps, which lets the charges settle before the clock's first edge arrives.
-START_CLAMP = 50e-12
-
-
-def start_clamps(state, prefix):
-    """Initial conditions that hold: .ic and a switch to a source at the value until START_CLAMP."""
-    lines = [f"vclampctl nclampctl 0 pwl(0 1 {START_CLAMP:.3e} 1 {START_CLAMP + 10e-12:.3e} 0)",
-             ".model swclamp sw vt=0.5 vh=0 ron=100 roff=1e16"]
-    for k, (path, value) in enumerate(state.items()):
-        lines += [f".ic v({prefix}{path})={value:.6f}", f"vcl{k} ncl{k} 0 {value:.6f}",
-                  f"scl{k} {prefix}{path} ncl{k} nclampctl 0 swclamp"]
-    return lines
-
-
 def held_deck(workdir, name, band, vctrl, cycles, enable, header, netlist, pump_state, clock=None):
-    """Whole transistor core from a settled vctrl, pump enabled after `enable` cycles."""
+    """Whole transistor core from a settled vctrl, pump enabled after `enable` cycles. The run starts
+    from its own warm-up with the pump off, and the pump and bias from their operating point, since
+    they settle in tens of ns from zero. Returns the deck and the warm-up's CPU seconds."""
     deck = workdir / f"{name}.sp"
     body = header_lines(header, netlist, ["line.spice", "div8.spice", "window.spice", "dll_core.spice"])
     body += [DRVINV, "vdd vdd 0 {vdd}"] + (clock or clock_source(PERIOD)) + core_instance()
     body += driver_lines(band, 0, 0)
+    title = "held" if clock is None else "period step"
+    title = f"{title}: whole transistor core at band {band}, vctrl {vctrl:.6f}"
+    drivers = ["xr1_cpe ncpe nr_cpe vdd 0 drvinv nf=2", "xr2_cpe nr_cpe cp_en vdd 0 drvinv nf=2"]
+    state, seconds = warm_up(workdir / f"{name}_warm.sp", f"warm-up of {title}, pump off",
+                             body + ["vcpe ncpe 0 0"] + drivers + [f".ic v(xcore.vctrl)={vctrl} v(xcore.vn)={vctrl}"],
+                             WARM_CYCLES, PERIOD, STEP)
     t = enable * PERIOD
-    body += [f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})",
-             "xr1_cpe ncpe nr_cpe vdd 0 drvinv nf=2", "xr2_cpe nr_cpe cp_en vdd 0 drvinv nf=2"]
-    # the pump and bias start at their operating point, since they settle in tens of ns from zero
-    body += start_clamps({"vctrl": vctrl, "vn": vctrl, **pump_state}, "xcore.")
+    body += [f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})"] + drivers
     probes = ["v(xcore.tap0)", "v(tap16)", "v(xcore.ck0)", "v(xcore.ck16)", "v(xcore.vctrl)", "v(xcore.late)",
               "v(late_seen)", "v(early_seen)", "v(guard)", "v(clk_div)"]
-    title = "held" if clock is None else "period step"
-    write_deck(deck, f"{title}: whole transistor core at band {band}, vctrl {vctrl:.6f}",
-               body, f"{cycles * PERIOD:.4e}", probes, STEP)
-    return deck
+    write_deck(deck, title, body, f"{cycles * PERIOD:.4e}", probes, STEP,
+               warm_lines(state, body, core_start(vctrl, pump_state)))
+    return deck, seconds
 
 
 # Block runs for the model's parameters
@@ -872,7 +976,7 @@ def main():
     ladder_levels = ladder(workdir, header, netlist)
     log("ladder: " + ", ".join(f"{k} {v:.4f} V" for k, v in ladder_levels.items()))
     runs = {}
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         detector_job = pool.submit(detector_block, workdir, header, netlist)
 
         def measure(points):
@@ -904,8 +1008,8 @@ def main():
     mark = _child_cpu()
     levels = [level_v + dv for dv in RELEASE_FIT_OFFSETS]
     pump_levels = np.array([level_v + dv for dv in RELEASE_PUMP_OFFSETS])
-    with ThreadPoolExecutor(3) as pool:
-        jobs = {k: pool.submit(open_loop, workdir, f"fit{k}", band, v, FIT_CYCLES, header, netlist)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {k: pool.submit(open_loop, workdir, f"fit{k}", band, v, FIT_CYCLES, header, netlist, warm=True)
                 for k, v in enumerate(levels) if v != level_v}
         pump_job = pool.submit(pump_block, workdir, header, netlist, pump_levels)
         waves = [jobs[k].result()[0] if k in jobs else at_release["wave"] for k in range(len(levels))]
@@ -993,21 +1097,21 @@ def main():
 
     def held(start_v):
         """Kick run, then the held and step runs, a second one where the first stays one-sided."""
-        # When the clamps let go, the core's first edges move vctrl by about half a mV before the
-        # pump is enabled. A run of the same deck up to the enable measures it, and the held runs
-        # start lower by as much, so that vctrl stands at the fit's lock point when the pump starts.
-        kick_deck = held_deck(workdir, "kick", band, start_v, ENABLE_CYCLE, ENABLE_CYCLE, header, netlist,
-                              power.pump_state(workdir, start_v), clock)
-        kick_cpu = run_deck(kick_deck)
+        # The window's decisions and the pump's start still move vctrl a little before the pump is
+        # enabled. A run of the same deck up to the enable measures it, and the held runs start lower
+        # by as much, so that vctrl stands at the fit's lock point when the pump starts.
+        kick_deck, kick_cpu = held_deck(workdir, "kick", band, start_v, ENABLE_CYCLE, ENABLE_CYCLE, header, netlist,
+                                        power.pump_state(workdir, start_v), clock)
+        kick_cpu += run_deck(kick_deck)
         t_k, v_k = dllmeas.read_wrdata(kick_deck.with_suffix(".txt"))
         kick = float(np.interp(ENABLE_CYCLE * PERIOD, t_k, v_k["v(xcore.vctrl)"])) - start_v
         log(f"kick run: vctrl moved {kick * 1e3:+.3f} mV from its start to the pump's enable")
         start_v -= kick
         tries, step_cpu = [], 0.0
         for attempt in range(HELD_ATTEMPTS):
-            deck = held_deck(workdir, f"step{attempt}", band, start_v, step_cycles, ENABLE_CYCLE, header,
-                             netlist, power.pump_state(workdir, start_v), clock)
-            step_cpu += run_deck(deck)
+            deck, warm_cpu = held_deck(workdir, f"step{attempt}", band, start_v, step_cycles, ENABLE_CYCLE, header,
+                                       netlist, power.pump_state(workdir, start_v), clock)
+            step_cpu += warm_cpu + run_deck(deck)
             series = cycle_series(deck.with_suffix(".txt"), "v(xcore.tap0)", "v(xcore.late)", "v(xcore.vctrl)",
                                   vdd)
             at = series[0]
@@ -1028,7 +1132,7 @@ def main():
             start_v = start_v + direction * max(HELD_STEP, abs(float(np.mean(err_h)) - flip_error)) / kd
         return tries, start_v, kick, kick_cpu, step_cpu
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(min(2, WORKERS)) as pool:
         settle_job = pool.submit(settle)
         held_job = pool.submit(held, start_v)
         (at, err_s, late_s, vctrl_s), cpu["settle"] = settle_job.result()
@@ -1047,7 +1151,7 @@ def main():
     attempt = len(tries) - 1
     err_h, late_h, vctrl_h, at_h = err_t[window], late_t[window], vctrl_t[window], at[window]
     save_series(workdir / "held_cycles.csv", at_h, err_h, late_h, vctrl_h)
-    core_cycles = step_cycles * (attempt + 1)
+    core_cycles = (WARM_CYCLES + step_cycles) * (attempt + 1)
 
     # transistor recovery from the period step
     save_series(workdir / "step_cycles.csv", at, err_t, late_t, vctrl_t)

@@ -183,25 +183,31 @@ def core_lines():
 # Decks
 
 def core_deck(workdir, name, split, band, cycles, vctrl, preset=0, enable=None, pump_state=None):
-    """Whole transistor core at 1.8 GHz. Pump off unless `enable` gives the cycle that turns it on."""
+    """Whole transistor core at 1.8 GHz. Pump off unless `enable` gives the cycle that turns it on.
+    The run starts from its own warm-up with the pump off (loop.warm_up), with vctrl, vn and the
+    pump's operating point set. Returns the deck and the warm-up's CPU seconds."""
     deck = workdir / f"{name}.sp"
     body = loop.header_lines(env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), ["div8.spice", "window.spice"])
     body += [f".include {split}", loop.DRVINV] + supply_lines() + loop.clock_source(PERIOD) + core_lines()
     body += loop.driver_lines(band, preset, 0, vdd_net="vdd_drv")
+    drivers = ["xdcp1 ncpe ndcp vdd_drv 0 drvinv nf=2", "xdcp2 ndcp cp_en vdd_drv 0 drvinv nf=2"]
+    title = f"{name}: whole core at 1.8 GHz, band {band}, vctrl {vctrl:.5f} V, preset {preset}"
+    state, seconds = loop.warm_up(workdir / f"{name}_warm.sp", f"warm-up of {title}, pump off",
+                                  body + ["vcpe ncpe 0 0"] + drivers
+                                  + [f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vn)={vctrl:.6f}"],
+                                  loop.WARM_CYCLES, PERIOD, STEP)
     if enable is None:
-        body += ["xdcp1 llo ndcp vdd_drv 0 drvinv nf=2", "xdcp2 ndcp cp_en vdd_drv 0 drvinv nf=2"]
+        body += ["vcpe ncpe 0 0"] + drivers
     else:
         t = enable * PERIOD
-        body += [f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})",
-                 "xdcp1 ncpe ndcp vdd_drv 0 drvinv nf=2", "xdcp2 ndcp cp_en vdd_drv 0 drvinv nf=2"]
-    body += loop.start_clamps({"vctrl": vctrl, "vn": vctrl, **(pump_state or {})}, "xcore.")
+        body += [f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})"] + drivers
     probes = ["v(xcore.tap0)"] + [f"v(tap{k})" for k in range(1, 17)] + ["v(xcore.vctrl)", "v(xcore.late)",
                                                                        "v(xcore.ck0)", "v(xcore.ck16)"]
     if enable is not None:
         probes += [f"i({SUPPLY})"] + [f"i(vsense_{block})" for block in BLOCKS]
-    title = f"{name}: whole core at 1.8 GHz, band {band}, vctrl {vctrl:.5f} V, preset {preset}"
-    loop.write_deck(deck, title, body, f"{cycles * PERIOD:.5e}", probes, STEP)
-    return deck
+    loop.write_deck(deck, title, body, f"{cycles * PERIOD:.5e}", probes, STEP,
+                    loop.warm_lines(state, body, loop.core_start(vctrl, pump_state)))
+    return deck, seconds
 
 
 PUMP_DECK = """* pump state at the start level: bias and pump alone, vctrl held, cp_en high, late low
@@ -270,8 +276,8 @@ def band_reading(t, v, vdd):
 
 def open_loop(workdir, name, split, band, vctrl, preset):
     """band_reading of one short run with the pump off."""
-    deck = core_deck(workdir, name, split, band, BAND_CYCLES, vctrl, preset)
-    seconds = loop.run_deck(deck)
+    deck, seconds = core_deck(workdir, name, split, band, BAND_CYCLES, vctrl, preset)
+    seconds += loop.run_deck(deck)
     t, v = dllmeas.read_wrdata(deck.with_suffix(".txt"))
     vdd = float(env("SIGNOFF_VDD"))
     delay, level, whole, decisions = band_reading(t, v, vdd)
@@ -420,8 +426,8 @@ def main():
     if not (whole_mid and whole_up):
         raise PowerError(f"a Kd run at band {band} ended before its edges reached tap 16")
     start_v, kd = start_level(delay_mid, level_mid, delay_up, level_up, PERIOD + LOCK_ERROR)
-    # vctrl steps up by about half a mV while the core starts from zero volts; the free Kd run shows
-    # by how much, so the held run's initial condition is lowered by the same
+    # the free Kd run shows how far vctrl moves on its own after the start, so the held run's
+    # initial condition is lowered by the same
     kick = level_up - (level_v + FIT_STEP)
     cpu["band"] = _child_cpu() - mark
     log(f"release: preset {release.preset} ({release.level} {level_v:.4f} V), band {band}, tap-16 error "
@@ -433,7 +439,7 @@ def main():
     mark = _child_cpu()
     held_cycles = max(HELD_MIN, CYCLE_LIMIT - runs * BAND_CYCLES)
     state = pump_state(workdir, start_v)
-    deck = core_deck(workdir, "held", split, band, held_cycles, start_v - kick, 0, ENABLE_CYCLE, state)
+    deck, _ = core_deck(workdir, "held", split, band, held_cycles, start_v - kick, 0, ENABLE_CYCLE, state)
     loop.run_deck(deck)
     cpu["held"] = _child_cpu() - mark
     t, v = dllmeas.read_wrdata(deck.with_suffix(".txt"))
@@ -456,7 +462,7 @@ def main():
     print(f"band_runs = {runs - 1}")
     print(f"vctrl_start_v = {start_v:.5f}")
     print(f"kd_ps_per_mv = {kd * 1e9:.4f}")
-    print(f"transistor_cycles = {runs * BAND_CYCLES + held_cycles}")
+    print(f"transistor_cycles = {(runs + 1) * loop.WARM_CYCLES + runs * BAND_CYCLES + held_cycles}")
     print(f"cycles_averaged = {max(averaged, 0)}")
     print(f"both_decisions = {int(both)}")
     print(f"locked = {locked}")
