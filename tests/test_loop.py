@@ -522,3 +522,90 @@ def test_release_lines_hold_the_preset_bits(preset, held):
 def test_release_lines_bad_preset_fails(preset):
     with pytest.raises(loop.BenchError):
         loop.release_lines(60, preset)
+
+
+# Warm starts
+
+def raw_file(path, names, points):
+    """An ASCII raw file as ngspice writes it: `names` as (name, kind) after time, and rows of values."""
+    lines = ["Title: * warm-up", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names) + 1}", f"No. Points: {len(points)}", "Variables:", "\t0\ttime\ttime"]
+    lines += [f"\t{k}\t{name}\t{kind}" for k, (name, kind) in enumerate(names, 1)]
+    lines.append("Values:")
+    for index, row in enumerate(points):
+        lines.append(f" {index}\t{row[0]:.16e}")
+        lines += [f"\t{value:.16e}" for value in row[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+WARM_NAMES = [("v(xcore.vctrl)", "voltage"), ("v(n.xcore.xwin.xhigh.npa#di)", "voltage"),
+              ("v(xcore.xwin.xhigh.ptail)", "voltage"), ("v(c[3])", "voltage"), ("i(vdd)", "current")]
+
+
+def test_final_state_takes_the_last_point_and_node_voltages(tmp_path):
+    stop = 3 * PERIOD
+    path = raw_file(tmp_path / "warm.raw", WARM_NAMES,
+                    [(stop - 1e-12, 0.569, 0.1, 0.31, 0.7, -1e-3), (stop, 0.5655, 0.2, 0.33, 0.0, -2e-3)])
+    state = loop.final_state(path, stop)
+    assert state == pytest.approx({"xcore.vctrl": 0.5655, "xcore.xwin.xhigh.ptail": 0.33, "c[3]": 0.0})
+
+
+def test_final_state_short_of_its_stop_fails(tmp_path):
+    path = raw_file(tmp_path / "warm.raw", WARM_NAMES, [(2 * PERIOD, 0.5655, 0.2, 0.33, 0.0, -2e-3)])
+    with pytest.raises(loop.BenchError):
+        loop.final_state(path, 3 * PERIOD)
+
+
+@pytest.mark.parametrize("damage", ["missing", "binary", "short", "word", "order"])
+def test_final_state_missing_or_garbled_fails(tmp_path, damage):
+    stop = 3 * PERIOD
+    path = raw_file(tmp_path / "warm.raw", WARM_NAMES, [(stop, 0.5655, 0.2, 0.33, 0.0, -2e-3)])
+    text = path.read_text()
+    if damage == "missing":
+        path.unlink()
+    elif damage == "binary":
+        path.write_text(text.replace("Values:", "Binary:"))
+    elif damage == "short":
+        path.write_text(text.rstrip().rsplit("\n", 1)[0] + "\n")
+    elif damage == "word":
+        lines = text.splitlines()
+        lines[-3] = "\tabc"
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        path.write_text(text.replace("\t2\tv(n.xcore", "\t7\tv(n.xcore"))
+    with pytest.raises(loop.BenchError):
+        loop.final_state(path, stop)
+
+
+BODY = [".include header.spice", loop.DRVINV, "vdd vdd 0 {vdd}", "vckp sp 0 pulse(0.25 0.45 20p)",
+        "rckp sp ckin_p 50", "Vsense_line vdd vdd_line 0", "xcore ckin_p ckin_n vdd 0 dll_core"]
+
+
+def test_source_nodes_are_the_top_level_sources_only():
+    assert loop.source_nodes(BODY) == {"vdd", "sp", "vdd_line"}
+
+
+def test_warm_lines_fix_the_start_and_leave_the_sources():
+    state = {"vdd": 0.7, "sp": 0.25, "ckin_p": 0.25, "xcore.vctrl": 0.5685, "xcore.vn": 0.5684,
+             "xcore.xwin.xhigh.ptail": 0.3301, "xcore.xcp.rep": 0.41}
+    lines = loop.warm_lines(state, BODY, loop.core_start(0.564, {"xcp.rep": 0.5339}))
+    assert sorted(lines) == sorted([".ic v(ckin_p)=0.250000", ".ic v(xcore.vctrl)=0.564000",
+                                    ".ic v(xcore.vn)=0.564000", ".ic v(xcore.xwin.xhigh.ptail)=0.330100",
+                                    ".ic v(xcore.xcp.rep)=0.533900"])
+
+
+def test_warm_lines_node_missing_from_the_warm_up_fails():
+    with pytest.raises(loop.BenchError):
+        loop.warm_lines({"xcore.vctrl": 0.5685}, BODY, loop.core_start(0.564))
+
+
+def test_write_deck_starts_warm_without_uic(tmp_path):
+    deck = tmp_path / "band.sp"
+    loop.write_deck(deck, "band", BODY, "5.3e-09", ["v(xcore.vctrl)"], loop.STEP)
+    assert f".tran {loop.STEP} 5.3e-09 uic" in deck.read_text()
+    loop.write_deck(deck, "band", BODY, "5.3e-09", ["v(xcore.vctrl)"], loop.STEP, [".ic v(xcore.vctrl)=0.564000"])
+    text = deck.read_text()
+    assert f".tran {loop.STEP} 5.3e-09\n" in text and "uic" not in text
+    assert text.index(".ic v(xcore.vctrl)=0.564000") < text.index(".tran")
