@@ -492,20 +492,12 @@ mean phase moves by a similar fraction of a step, about 1e-4 ps. The measured ph
 from the CI run by +0.02, 0.00 and -0.05 ps, which is within what the different release bands and
 limit-cycle counts give.
 
-The cell changes the loop bench's start, though. In every whole-core run from zero volts vctrl now
-moves by +2.6 to +5.6 mV in the first nanosecond, against -0.25 to -0.55 mV with the 4-fin cell. The
-held runs take the move out through their kick run, but the band runs do not, so at tt they read
-band 310 early and release at 311, and the loop then holds vctrl 1.2 mV above V_hi, where cmp_hi
-would be asserted in the real loop. At ff the release moves from band 339 to 344. Scratch copies of
-the tt band run at band 310 (run folder band_diag) put vctrl at 0.5691 V at 0.5 ns and 0.5656 V at 5
-ns, with a tap-16 error of +0.13 ps. With the 4-fin cell the same deck holds 0.5626 to 0.5637 V and
-reads +0.71 ps. Holding the window's analog nodes, the ladder taps, vctrl and vn at their operating
-point for the first 50 ps lowered the move only to 2.7 mV (+0.42 ps). In the same runs clk_div rises
-slowly over the first nanosecond as the divider starts, both latches evaluate slowly during it, and
-the preamplifier outputs sag by about 50 mV. We think the wide pairs carry that onto vctrl and the
-ladder (V_hi stays 3 mV high for over a nanosecond). This was not proven, and no bench was changed
-for it. In the chip the window runs long before a release, so the move should not happen there, but
-the loop bench's tt release band and lock point now depend on it.
+The cell changed the loop bench's start, though. In every whole-core run from zero volts vctrl
+moved by +2.6 to +5.6 mV in the first nanosecond, against -0.25 to -0.55 mV with the 4-fin cell.
+The held runs took the move out through their kick run, but the band runs did not, so at tt they
+read band 310 early and released at 311, and the loop then held vctrl 1.2 mV above V_hi, where cmp_hi
+would be asserted in the real loop. At ff the release moved from band 339 to 344. The runs now start
+warm (next section), and the table above is the record of the cold start.
 
 The power bench (`signoff sim signoff/dll.toml power --corner tt -j 2`, run folder power_tt, 429 CPU
 s) gives 1.060 mW for the whole analog core, 40 uW more than the 1.020 mW of the CI run and within
@@ -513,14 +505,58 @@ the 1.2 mW row. The window comparators draw 44.2 uW (6 uW before), the line 745.
 release band 251 instead of 250), and the other blocks as before. The goal total_power_mw then
 leaves 140 uW for the logic. The bleeds take about 1.8 uA of this at tt, 1.3 uW.
 
+### Warm starts of the whole-core runs
+
+The move came from the simulation's start, not from the cell at work. Under uic the OSDI models'
+charges start from zero, so the wide pairs' gate charge lands on vctrl in the first time step, and
+the preamplifiers' tails and drains then come up from zero volts through the same gate capacitance
+(failure note "Loop bench: the cascoded comparators kick vctrl at the start of every run"). In the
+IP the preamplifiers are biased as long as the supply is up. Starting the clock on a biased window,
+with nothing holding vctrl, moved it by 0.3 mV at most (scratch run at tt).
+
+Every whole-core run of the loop and power benches therefore starts where a three-period warm-up of
+its own deck, at the same band and level, ended (`warm_up` in benches/loop.py). A DC operating point
+holds every node at those voltages, with vctrl, vn and (in the held runs) the pump set to the run's
+own values, and the run starts from it without uic. In the band runs vctrl now stays within 0.16 mV
+of its preset level, and the kick run reads under 0.03 mV.
+
+| Figure, loop bench, transistors | tt | ff |
+|---|---|---|
+| Lock | 1 | 1 |
+| Release band | 310 (fast level) | 338 (slow level) |
+| vctrl in the held cycles | 0.5652 V | 0.3415 V |
+| Its distance under V_hi / over V_lo | 8.8 / 250.2 mV | 261.2 / 10.8 mV |
+| Mean phase error of tap 16 | +0.41 ps | +0.47 ps |
+| Complete limit cycles in the held cycles | 3 | 1 |
+| Dither, peak to peak | 0.20 ps | 0.43 ps |
+| model_match | 6.2 % | 19.1 % |
+| Move of vctrl before the pump's enable (kick run) | -0.03 mV | +0.004 mV |
+| CPU of the whole loop bench | 1,368 s | 1,718 s |
+
+The runs are `LOOP_WORKERS=2 signoff sim signoff/dll.toml loop --corner CORNER` at commit abebff3
+(two simulators at a time, run folders /work/runs/loop-start/loop_tt and loop_ff). The held vctrl
+lies inside the window at both corners, and at tt the release band and the held vctrl are those of
+the 4-fin cell's CI run again. At ff model_match is 19.1 %, as in that CI run, where the cold start
+had given 14.9 %. It is the recovery time, 21 transistor cycles against 17 in the model, and it is
+met with little room.
+
+The power bench starts warm in the same way. At tt (`signoff sim signoff/dll.toml power --corner tt`
+at commit 4e93aad, run folder /work/runs/loop-start/power_tt, transistors) it releases at band 250,
+as in the CI run with the 4-fin cell (251 from the cold start), and gives 1.058 mW for the whole
+analog core, with 44.1 uW in the window comparators and 744.2 uW in the line. Its start kick is
+-0.02 mV.
+
+The warm-ups add three periods to every whole-core run, and a start from zero volts is the slowest
+part of a run. The loop bench took 10 % more CPU at tt and 42 % more at ff, and the power bench 790
+CPU s against 429 s. On an equal load a five-period power band run took 43 s cold and 45 s warm, and
+its warm-up 36 s.
+
 ### Open with this cell
 
 - The kick on cmp_tb.sp's 50 fF tap stand-in is 0.25 to 0.51 mV at tt and 0.59 to 1.71 mV at three
   crossings, against the 0.2 mV budget.
 - The net charge near V_lo is the pair's gate leakage, 0.28 to 0.73 % of a pump step against the
   0.1 % of the review of the pump step. The loop shows no effect of it.
-- Whole-core runs from zero volts see vctrl move by up to 5.6 mV at the start, which moves the
-  loop bench's release band at tt and ff and puts its tt lock point above V_hi.
 - The clock-to-out is 77 to 82 ps at tt and up to 114 ps at ss_light_rc (44 ps for the 4-fin cell),
   well inside a divided cycle.
 
@@ -532,4 +568,4 @@ and its pieces are tested, but it has not been run, and its list of devices does
 cascodes Nka and Nkb. The kickback bench ran at two levels a corner, not at the presets, and not at
 the other crossings. With the bled cell, the model bench (which measures the comparators' thresholds
 for the model) and the power bench at ff were not run, and the logic bench still uses parameter sets
-measured with the 4-fin cell.
+measured with the 4-fin cell. The loop bench with warm starts ran at tt and ff only, not at ss.
