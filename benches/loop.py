@@ -197,12 +197,12 @@ def _child_cpu():
 
 # Warm starts
 
-# Under uic every node starts at zero volts, and the OSDI models' charges start from zero too, so the
-# first steps move vctrl. With the cascoded comparators that is +2.6 to +5.6 mV, most of it as the
-# window's wide pairs see their tails and drains come up from zero. Every whole-core run therefore
-# starts where a short warm-up of its own deck, at the same band and level, ended, and an operating
-# point holds the nodes there until the run starts, with vctrl, vn and the pump set to the run's own
-# values. The window, the ladder and the divider then start in their running state.
+# Under uic every node starts at zero volts and the OSDI models do not start from charges that
+# belong to the initial voltages. With the cascoded comparators vctrl then moves by +2.6 to +5.6 mV
+# in the first nanosecond through the wide pairs' gates, as their tails and drains come up from zero.
+# Every whole-core run therefore starts where a short warm-up of its own deck, at the same band and
+# level, ended. An operating point holds the nodes there until the run starts, with vctrl, vn and the
+# pump set to the run's own values, so the window, the ladder and the divider start running.
 WARM_CYCLES = 3
 # the warm-up saves only its last point
 WARM_SAVED = 2e-12

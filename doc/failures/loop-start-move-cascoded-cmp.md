@@ -3,8 +3,8 @@
 With the cascoded window comparators, every whole-core run that starts from zero volts under uic
 saw vctrl jump by +2.6 to +5.6 mV in its first nanosecond, where the 4-fin cell gave -0.25 to
 -0.55 mV (loop bench at tt, ss and ff, transistors, run folders of commit 7f4204e). The held runs
-measure the move in their kick run and start by it. The band runs did not, and a band run ends long
-before the preset has pulled vctrl back. The release band moved from 310 to 311 at tt and from 339
+measured the move in their kick run and started by it. The band runs did not, and a band run ends
+long before the preset has pulled vctrl back. The release band moved from 310 to 311 at tt and from 339
 to 344 at ff, and at tt the held vctrl lay 1.2 mV over V_hi (CI run on 4d81045), where the IP's
 cmp_hi would assert.
 
@@ -22,28 +22,31 @@ Short runs of the tt band deck at band 310 with the fast preset (transistors, sc
 /work/runs/loop-start/exp/tt, commit 8c62b7f) split the move in two.
 
 - The first time step. vctrl reads 0.5649 V at 33 fs and 0.5659 V at 2 ps against its initial
-  0.5640 V. Under uic the OSDI models' charges start from zero, whatever the initial voltages. A
-  single 192-fin rvt device with its gate on 0.8 pF at 0.564 V, source at 0.33 V and drain at 0.44 V
-  (the pair's operating point) moves the gate by +4.05 mV in the first step. The same device moves
-  it by nothing with source and drain at 0 V, and by nothing without uic (a DC operating point
-  first). Giving the model's inner drain node an initial condition does not help. With the window's
-  nodes clamped at their operating point, as in the first trial, this step is +6.5 mV.
+  0.5640 V. A single 192-fin rvt device with its gate on 0.8 pF at 0.564 V, source at 0.33 V and
+  drain at 0.44 V (the pair's operating point) moves the gate by +4.05 mV in the first step under
+  uic. It moves it by nothing with source and drain at 0 V, and by nothing without uic (a DC
+  operating point first). With source and drain behind 1 kohm and set by `.ic`, the first step pulls
+  them down to 0.04 and 0.07 V. We read this as the OSDI models starting under uic from charges that
+  do not belong to the initial voltages. An initial condition on the model's inner drain node does
+  not help. With the window's nodes clamped at their operating point, as in the first trial, this
+  step is +6.5 mV.
 - The preamplifiers' start. From zero volts the tail of cmp_hi comes up to 0.33 V in about 500 ps and
   that of cmp_lo to 0.31 V in about 1 ns, and the pair drains follow. The wide pairs' gate
   capacitance carries this onto vctrl, which rises from 0.5657 V at 50 ps to 0.5691 V at 500 ps.
-  During the same time clk_div sits between 0.26 and 0.54 V, since the divider starts from zero,
-  and both latches are half evaluated until it falls at 0.9 ns.
+  During the same time clk_div creeps from 0.26 to 0.54 V, since the divider starts from zero, and
+  both latches evaluate on that slow edge until it falls at 0.9 ns.
 
 The preset then pulls vctrl back with a time constant of about 7 ns (5.1 mV over vpf at 0.5 ns, 4.4
 mV at 1.5 ns). Its current flows into the ladder, so vpf and V_hi also stand 3 to 4 mV high. The
-bleeds were not separated from the rest. The 4-fin cell's pairs are 48 times narrower, so the same
-two effects stayed under 0.6 mV.
+bleeds were not separated from the rest. The 4-fin cell's pairs are 48 times narrower, and its
+whole start move was -0.25 to -0.55 mV.
 
 The IP itself does not see this. Its preamplifiers are biased whenever the supply is up, so they
 settle long before a release. To bound the part that clk_div adds, a scratch run at tt let the core
 warm up for 12 cycles with the input clock stopped (clk_div stood at 0.54 V), and then started the
 clock with the pump and the preset off, so that nothing held vctrl. Over the next 8 ns vctrl moved
-by +0.14 to +0.27 mV (run folder /work/runs/loop-start/exp/tt2, clockstart). That is a one-off at
+by +0.14 to +0.27 mV (run folder /work/runs/loop-start/exp/tt2, clockstart), part of which may be
+the window's state, left by the warm-up with vctrl 7 mV higher. That is a one-off at
 the first divided cycles, under the preset in the real start-up, so no circuit change is proposed.
 
 ## Fix: warm starts
