@@ -507,10 +507,11 @@ leaves 140 uW for the logic. The bleeds take about 1.8 uA of this at tt, 1.3 uW.
 
 ### Warm starts of the whole-core runs
 
-The move came from the simulation's start, not from the cell at work. Under uic the OSDI models'
-charges start from zero, so the wide pairs' gate charge lands on vctrl in the first time step, and
-the preamplifiers' tails and drains then come up from zero volts through the same gate capacitance
-(failure note "Loop bench: the cascoded comparators kick vctrl at the start of every run"). In the
+The move came from the simulation's start, not from the cell at work. Under uic the OSDI models do
+not start from charges that belong to the initial voltages, so the wide pairs move vctrl in the
+first time step, and the preamplifiers' tails and drains then come up from zero volts through the
+same gate capacitance (failure note "Loop bench: the cascoded comparators kick vctrl at the start of
+every run"). In the
 IP the preamplifiers are biased as long as the supply is up. Starting the clock on a biased window,
 with nothing holding vctrl, moved it by 0.3 mV at most (scratch run at tt).
 
