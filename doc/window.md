@@ -471,7 +471,7 @@ run with the 4-fin cell.
 
 | Figure | tt | ss | ff | CI run, tt / ss / ff |
 |---|---|---|---|---|
-| Lock | 1 | 1 | 1 | 1 / 1 / 1 |
+| Lock | 1 | 1 | 1 | 1 | 1 / 1 / 1 |
 | Mean phase error of tap 16 (row at ss, at most 3 ps) | +0.40 ps | -0.10 ps | +0.44 ps | +0.38 / -0.10 / +0.49 ps |
 | Complete limit cycles in the held cycles | 2 | 3 | 2 | 3 / 3 / 1 |
 | Dither, peak to peak (at most 4 ps) | 0.14 ps | 0.18 ps | 0.37 ps | 0.20 / 0.17 / 0.40 ps |
@@ -521,23 +521,24 @@ holds every node at those voltages, with vctrl, vn and (in the held runs) the pu
 own values, and the run starts from it without uic. In the band runs vctrl now stays within 0.16 mV
 of its preset level, and the kick run reads under 0.03 mV.
 
-| Figure, loop bench, transistors | tt | ff |
-|---|---|---|
-| Lock | 1 | 1 |
-| Release band | 310 (fast level) | 338 (slow level) |
-| vctrl in the held cycles | 0.5652 V | 0.3415 V |
-| Its distance under V_hi / over V_lo | 8.8 / 250.2 mV | 261.2 / 10.8 mV |
-| Mean phase error of tap 16 | +0.41 ps | +0.47 ps |
-| Complete limit cycles in the held cycles | 3 | 1 |
-| Dither, peak to peak | 0.20 ps | 0.43 ps |
-| model_match | 6.2 % | 19.1 % |
-| Move of vctrl before the pump's enable (kick run) | -0.03 mV | +0.004 mV |
-| CPU of the whole loop bench | 1,368 s | 1,718 s |
+| Figure, loop bench, transistors | tt | ss | ff |
+|---|---|---|---|
+| Lock | 1 | 1 | 1 |
+| Release band | 310 (fast level) | 170 (fast level) | 338 (slow level) |
+| vctrl in the held cycles | 0.5652 V | 0.5436 V | 0.3415 V |
+| Its distance under V_hi / over V_lo | 8.8 / 250.2 mV | 1.7 / 244.3 mV | 261.2 / 10.8 mV |
+| Mean phase error of tap 16 | +0.41 ps | -0.11 ps | +0.47 ps |
+| Complete limit cycles in the held cycles | 3 | 3 | 1 |
+| Dither, peak to peak | 0.20 ps | 0.15 ps | 0.43 ps |
+| model_match | 6.2 % | 7.9 % | 19.1 % |
+| Move of vctrl before the pump's enable (kick run) | -0.03 mV | -0.04 mV | +0.004 mV |
+| CPU of the whole loop bench | 1,368 s | 1,561 s | 1,718 s |
 
-The runs are `LOOP_WORKERS=2 signoff sim signoff/dll.toml loop --corner CORNER` at commit abebff3
-(two simulators at a time, run folders /work/runs/loop-start/loop_tt and loop_ff). The held vctrl
-lies inside the window at both corners, and at tt the release band and the held vctrl are those of
-the 4-fin cell's CI run again. At ff model_match is 19.1 %, as in that CI run, where the cold start
+The runs are `LOOP_WORKERS=2 signoff sim signoff/dll.toml loop --corner CORNER` (two simulators at a
+time, run folders /work/runs/loop-start/loop_CORNER), at commit abebff3 for tt and ff and at aa4cecf,
+with the same bench code, for ss. The held vctrl lies inside the window at every corner, and at tt
+the release band and the held vctrl are those of the 4-fin cell's CI run again. At ss they are as
+they were from the cold start (band 170, 1.8 mV under V_hi). At ff model_match is 19.1 %, as in that CI run, where the cold start
 had given 14.9 %. It is the recovery time, 21 transistor cycles against 17 in the model, and it is
 met with little room.
 
@@ -548,8 +549,8 @@ analog core, with 44.1 uW in the window comparators and 744.2 uW in the line. It
 -0.02 mV.
 
 The warm-ups add three periods to every whole-core run, and a start from zero volts is the slowest
-part of a run. The loop bench took 10 % more CPU at tt and 42 % more at ff, and the power bench 790
-CPU s against 429 s. On an equal load a five-period power band run took 43 s cold and 45 s warm, and
+part of a run. The loop bench took 10 % more CPU at tt, 17 % more at ss and 42 % more at ff, and the power
+bench 790 CPU s against 429 s. On an equal load a five-period power band run took 43 s cold and 45 s warm, and
 its warm-up 36 s.
 
 ### Open with this cell
@@ -569,4 +570,4 @@ and its pieces are tested, but it has not been run, and its list of devices does
 cascodes Nka and Nkb. The kickback bench ran at two levels a corner, not at the presets, and not at
 the other crossings. With the bled cell, the model bench (which measures the comparators' thresholds
 for the model) and the power bench at ff were not run, and the logic bench still uses parameter sets
-measured with the 4-fin cell. The loop bench with warm starts ran at tt and ff only, not at ss.
+measured with the 4-fin cell.

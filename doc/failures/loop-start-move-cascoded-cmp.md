@@ -93,7 +93,9 @@ against 429 s cold).
 
 ## What is left
 
-The loop bench was not rerun at ss, and the power bench (which now starts warm in the same way) ran
-at tt only. The settle run still starts its transistor window from zero volts, but it holds the
+At ss the warm loop bench releases at band 170 and holds vctrl 1.7 mV under V_hi as before, with a
+kick run of -0.04 mV, -0.11 ps of phase error and 7.9 % model_match (`LOOP_WORKERS=2 signoff sim
+signoff/dll.toml loop --corner ss` at commit aa4cecf, /work/runs/loop-start/loop_ss, 1,561 CPU s
+against 1,338 s cold). The power bench ran warm at tt only. The settle run still starts its transistor window from zero volts, but it holds the
 preset for 60 cycles, about six of the preset's time constants, before the release. The pause bench
 finds its own lock point with the loop bench's open-loop runs and still starts them from zero volts.
