@@ -96,6 +96,24 @@ def paused_clock(points):
     return lines + ["rckp sp ckin_p 50", "rckn sn ckin_n 50"]
 
 
+# The pause decks still start under uic, where the kit's BSIM-CMG models (through OSDI) start
+# their charges from zero, so in the first femtoseconds every node without a linear capacitor to
+# ground jumps away from its .ic value. Each start node is held at its value through a switch for
+# the first 50 ps, and the kick run measures what is left of vctrl's move. The loop and power
+# benches start from a warm-up instead (doc/window.md).
+START_CLAMP = 50e-12
+
+
+def start_clamps(state, prefix):
+    """Initial conditions that hold: .ic and a switch to a source at the value until START_CLAMP."""
+    lines = [f"vclampctl nclampctl 0 pwl(0 1 {START_CLAMP:.3e} 1 {START_CLAMP + 10e-12:.3e} 0)",
+             ".model swclamp sw vt=0.5 vh=0 ron=100 roff=1e16"]
+    for k, (path, value) in enumerate(state.items()):
+        lines += [f".ic v({prefix}{path})={value:.6f}", f"vcl{k} ncl{k} 0 {value:.6f}",
+                  f"scl{k} {prefix}{path} ncl{k} nclampctl 0 swclamp"]
+    return lines
+
+
 def pause_deck(workdir, name, header, netlist, lock, points, stop, title):
     deck = workdir / f"{name}.sp"
     body = loop.header_lines(header, netlist, ["line.spice", "div8.spice", "window.spice", "dll_core.spice"])
@@ -104,7 +122,7 @@ def pause_deck(workdir, name, header, netlist, lock, points, stop, title):
     t = ENABLE_CYCLE * PERIOD
     body += [f"vcpe ncpe 0 pwl(0 0 {t:.4e} 0 {t + 20e-12:.4e} {{vdd}})",
              "xr1_cpe ncpe nr_cpe vdd 0 drvinv nf=2", "xr2_cpe nr_cpe cp_en vdd 0 drvinv nf=2"]
-    body += loop.start_clamps({"vctrl": lock["start"], "vn": lock["start"], **lock["state"]}, "xcore.")
+    body += start_clamps({"vctrl": lock["start"], "vn": lock["start"], **lock["state"]}, "xcore.")
     probes = ["v(xcore.tap0)", "v(tap4)", "v(tap8)", "v(tap12)", "v(tap16)", "v(xcore.vctrl)", "v(xcore.late)",
               "v(xcore.run)", "v(ckin_p)", "v(ckin_n)"]
     loop.write_deck(deck, f"{title}: whole transistor core at band {lock['band']}, vctrl {lock['start']:.6f}",
