@@ -934,8 +934,5 @@ Open items
 - The window comparators' kick on the comparator bench's 50 fF stand-in for a ladder tap is 0.25
   to 0.51 mV at tt and up to 1.71 mV at the crossings, against its budget of 0.2 mV. On the real
   ladder the taps kick by 0.3 to 4.0 mV and settle before the next decision.
-- With the cascoded comparators every whole-core run from zero volts sees vctrl jump by a few
-  millivolts in its first nanosecond, which moves the loop bench's release band by one code at tt
-  and five at ff, so that at tt its held vctrl lies about 1.2 mV over V_hi.
 - An edge in flight moves by up to 7.33 ps at a carry at ss against its budget of 3 ps (10.76 ps
   with the routed skew between the band lines), which puts the ramp row at ss at risk.

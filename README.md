@@ -430,12 +430,13 @@ flow-plot` from the flow's GDS.
 ## How the closed loop is checked
 
 A whole transistor run from a preset to lock would take hours at the loop's small step, so the loop
-bench (benches/loop.py) splits it as the specification allows. Every run starts from zero volts on
-every node except vctrl, which is set to its starting level (`uic`), because the TSPC stages have no
-DC operating point. Under `uic` the OSDI models' charges start from zero, so a node without a
-linear capacitor to ground leaves its initial value in the first step. The held runs therefore also
-start the pump and bias cell at their operating point and hold every such node there through a
-switch for the first 50 ps (doc/failures/loop-release-ff-ambiguous-pairing.md).
+bench (benches/loop.py) splits it as the specification allows. The TSPC stages have no DC operating
+point, and under `uic` the OSDI models' charges start from zero, so a node without a linear capacitor
+to ground leaves its initial value in the first step and the wide comparator pairs then kicked
+vctrl by several millivolts. Every whole-core run therefore begins with a three-period warm-up of its
+own deck under `uic`, with the pump off, and starts from a DC operating point that holds every node
+at the warm-up's last values, with vctrl at the run's level and, in the held runs, the pump and bias
+cell at their operating point (doc/window.md, doc/failures/loop-start-move-cascoded-cmp.md).
 
 | Run | What is transistors | What it gives |
 |---|---|---|
@@ -480,9 +481,9 @@ the limit cycle and the 64 cycles that lock is judged on, 600 cycles at most.
 
 The held runs start at the vctrl where a quadratic through the fit runs' tap-16 errors crosses
 zero. Those runs are the whole core, so the start includes the tap buffers' own offset (1.4 ps at
-ss), which the settle run's behavioural line misses. When the start clamps let go, the core's first
-edges still move vctrl before the pump is enabled (-0.25 mV at tt and ss, -0.55 mV at ff). A kick
-run of the same deck up to the enable measures that, and the held run starts higher by as much.
+ss), which the settle run's behavioural line misses. A kick run of the same deck up to the pump's
+enable measures how far the core's first edges move vctrl (under 0.05 mV with the warm starts), and
+the held run starts higher by as much.
 
 The held run must show both decisions before the step. If its decisions there are all one-sided,
 its start is moved over Kd in the direction of the decisions, by its mean error less the error at

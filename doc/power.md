@@ -25,8 +25,9 @@ power that the 50 ohm clock sources deliver into ckin_p and ckin_n.
 
 ## How the bench gets to lock
 
-Every run starts from zero volts except vctrl (and the pump's replica and dummy nodes in the held
-run), because the TSPC stages have no DC operating point. All runs are at 1.8 GHz and together use
+Every run starts from the end of a three-period warm-up of its own deck with the pump off, as in the
+loop bench, because the TSPC stages have no DC operating point and a start from zero volts kicks
+vctrl through the comparators' wide pairs. All runs are at 1.8 GHz and together use
 60 transistor cycles, or more when the band runs take more than five runs.
 
 | Run | Cycles | What it gives |
@@ -39,7 +40,7 @@ run), because the TSPC stages have no DC operating point. All runs are at 1.8 GH
 
 The delay D is summed from the tap-to-tap steps (loop.band_delay, shared with the loop bench), so it
 pairs without doubt at any band. A five-cycle band run reads three decisions of the core's detector,
-and the first of them still carries the start from zero volts, so the search reads the other two.
+and the search reads the last two, as it did when the runs started from zero volts.
 As in the loop bench, the decisions are read only where D lies within 0.45T of T, and further out the
 sign of the error decides. At ss band 511 of the fast level is so slow that the run ends before its
 edges reach tap 16. The shortest steps of the stages they did reach then add up to a floor of D
