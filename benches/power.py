@@ -41,8 +41,8 @@ TAP_BUFFERS = 17
 SUPPLY = "vdd"
 
 BAND_CYCLES = 5
-# A five-cycle run reads three decisions. The first still carries the start from zero volts, and
-# the next two lie within 0.2 ps of the settled error.
+# A five-cycle run reads three decisions. The first carried the start from zero volts before the
+# runs were warmed up, and the search still reads only the next two.
 BAND_SKIP = 1
 FIT_STEP = 0.015
 # The loop settles with tap 16 a little off the next input edge: +0.36, -0.10 and +0.47 ps at tt, ss
@@ -53,7 +53,7 @@ CYCLE_LIMIT = 60
 # the held run keeps this many cycles however many band runs the release point took
 HELD_MIN = 35
 ENABLE_CYCLE = 2
-# the first cycles still carry the start from zero volts, so averaging never starts before this one
+# averaging never starts before this cycle, which kept clear of the cold start before the warm-ups
 FIRST_AVERAGED = 6
 # the comparators and the divider run on clk_div, so the average takes whole divided cycles
 DIVIDED = 8
