@@ -109,6 +109,26 @@ offset is still open. After the park the loop settled into a limit cycle of both
 return for it and fails. This is a shift of the limit cycle by less than one pump step (about
 0.04 ps at tap 16), not a loss of lock.
 
+### Rerun at tt with the cascoded comparators
+
+The tt decks were run again with the cascoded window comparators, the kick run and the start
+clamps (`python3 benches/pause.py --corner tt --jobs 3` at commit 255d9a9, transistors, 4,624 CPU s
+for the decks and 414 s for the lock point). The lock point moved to band 290 and a start vctrl of
+0.451357 V, after a start kick of +3.62 mV that the kick run measured.
+
+| Figure | 20 ns low | 100 ns low | 200 ns low | 100 ns high | 100 ns parked |
+|---|---|---|---|---|---|
+| run falls after the last tap0 edge | 561.2 ps | 561.2 ps | 561.3 ps | 568.6 ps | 561.2 ps |
+| vctrl drift over the quiet window | -5.19 µV | -27.40 µV | -55.23 µV | -27.18 µV | -27.40 µV |
+| Mean current into Cf | -222 pA | -222 pA | -222 pA | -220 pA | -222 pA |
+| Tap-16 error before, and first three after | +0.482; -0.252, +0.202, +0.404 ps | +0.482; -0.270, +0.275, +0.388 ps | +0.399; -0.061, +0.278, +0.488 ps | +0.451; +0.051, +0.246, +0.378 ps | +0.482; -0.269, +0.175, +0.486 ps |
+| Cycles until the error stays in the band | 2 | 5 | 13 | 1 | 2 |
+| Limit cycle after the return | yes | yes | yes | yes | yes |
+
+Every case now returns to its band and holds a limit cycle after it, the parked one included, so
+`make pause` passes at tt. The parked case's miss in the earlier decks was a limit cycle one pump
+step lower, and in this run the loop came back to the same band.
+
 ## Results at ss and ff
 
 Transistors, from the pause decks of the bench at commit e0bd29f. The lock-only run at ss and its

@@ -28,3 +28,11 @@ again, so whether the shift at tt recurs with the present core is not known.
 None yet. The case stays in the bench as a miss, and its criterion is not widened. The open
 questions about a parked receiver (noise, offset, a failsafe) are on the pending list under
 pump-gate-corners and the receiver's finding.
+
+## Rerun
+
+With the cascoded comparators, the kick run and the start clamps (pause bench at tt on 255d9a9,
+transistors), the parked case came back inside its band after two cycles and held a limit cycle,
+and every case of `make pause` passed at tt. The shift in the earlier decks was not traced and may
+come back with another start, so the note stays.
+
