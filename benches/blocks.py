@@ -15,7 +15,11 @@ from benchcommon import BenchError, band_lines, simulator_slot, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 RANGE_ENDS = (-40.0, 125.0)
-LINE_LEVELS = 5
+# vctrl points of the line table, as fractions of its span. Kd rises about fifty times from the top
+# of the window to its starved end, so the points crowd there. The middle point is vpm, where the
+# carry and supply runs are made.
+LINE_POINTS = (0.0, 0.05, 0.10, 0.15, 0.25, 0.35, 0.5, 0.65, 0.8, 1.0)
+LINE_MIDDLE = LINE_POINTS.index(0.5)
 PUMP_POINTS = 8
 # The loop runs on until the comparators move the band, and the model holds D flat past its table,
 # so the table reaches just past the window. Chains at vlo - 15 mV lost their pulses at ss -40 C.
@@ -145,12 +149,15 @@ def filter_capacitance(netlist_text, params, cell="cp", node="vctrl"):
 
 # Delay line
 
-def line_levels(levels, count=LINE_LEVELS):
+def line_levels(levels, points=LINE_POINTS):
     """vctrl grid of the line table over the window and just past it."""
     low, high = levels["vlo"] - LINE_OVERHANG, levels["vhi"] + LINE_OVERHANG
     if not levels["vlo"] < levels["vhi"] or low <= 0:
         raise BenchError(f"window from {levels['vlo']:.4f} to {levels['vhi']:.4f} V gives no line table")
-    return np.linspace(low, high, count)
+    points = np.asarray(points, dtype=float)
+    if points.size < 3 or points[0] != 0.0 or points[-1] != 1.0 or np.any(np.diff(points) <= 0):
+        raise BenchError(f"line table points {list(points)} must rise from 0 to 1 in at least three steps")
+    return low + (high - low) * points
 
 
 def chain_decks(workdir, tag, header, netlist, vctrls):

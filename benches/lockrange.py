@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import linetable  # noqa: E402
 import model  # noqa: E402
 import modelparams  # noqa: E402
 from benchcommon import BenchError  # noqa: E402
@@ -27,14 +28,14 @@ DUTIES = (0.45, 0.475, 0.5, 0.525, 0.55)
 
 def band_step(params, temp_index, band, vctrl):
     """The larger of the steps from band to its neighbours, in s, at vctrl and one table temperature."""
-    line_v = np.asarray(params["line_v"], dtype=float)
-    table = np.asarray(params["line_d"], dtype=float)[temp_index]
-    here = np.interp(vctrl, line_v, table[:, band])
+    curve = linetable.Line(params["line_v"], params["line_t"], params["line_d"])
+    temp = float(np.asarray(params["line_t"], dtype=float)[temp_index])
+    here = curve.delay(band, vctrl, temp)
     steps = []
     if band + 1 < BANDS:
-        steps.append(np.interp(vctrl, line_v, table[:, band + 1]) - here)
+        steps.append(curve.delay(band + 1, vctrl, temp) - here)
     if band > 0:
-        steps.append(here - np.interp(vctrl, line_v, table[:, band - 1]))
+        steps.append(here - curve.delay(band - 1, vctrl, temp))
     if not steps or not all(math.isfinite(step) for step in steps):
         raise BenchError(f"no band step at band {band}")
     return max(abs(step) for step in steps)
@@ -59,15 +60,15 @@ def lock_range(params):
     reads late from its first code and ends on a harmonic. Band 511 must read late at the slow
     preset, or the last pass finds no crossing."""
     scalars = params["scalars"]
-    line_v = np.asarray(params["line_v"], dtype=float)
     table = np.asarray(params["line_d"], dtype=float)
     if table.ndim != 3 or table.shape[2] != BANDS or np.any(table <= 0):
         raise BenchError("the line table has the wrong shape or a delay that is not positive")
+    curve = linetable.Line(params["line_v"], params["line_t"], table)
     offset = scalars["tap_offset"] - scalars["pd_offset"]
     ranges = {}
-    for j, temp in enumerate(np.asarray(params["line_t"], dtype=float)):
-        shortest = np.interp(scalars["vpf"], line_v, table[j, :, 0]) + offset
-        longest = np.interp(scalars["vps"], line_v, table[j, :, BANDS - 1]) + offset
+    for temp in np.asarray(params["line_t"], dtype=float):
+        shortest = curve.delay(0, scalars["vpf"], temp) + offset
+        longest = curve.delay(BANDS - 1, scalars["vps"], temp) + offset
         if not 0 < shortest < longest:
             raise BenchError(f"no range at {temp:g} C: band 0 at vpf {shortest:g} s, band 511 at vps {longest:g} s")
         ranges[float(temp)] = (float(shortest), float(longest))

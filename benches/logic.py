@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import linetable  # noqa: E402
 import modelparams  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -93,10 +94,9 @@ def params_path(name, root=ROOT):
 
 
 def line_delay(params, band, vctrl, temp):
-    """D(b, vctrl, temp) from the table, linear and clamped at the ends as in the model."""
-    per_temp = [np.interp(vctrl, params["line_v"], params["line_d"][j, :, band])
-                for j in range(len(params["line_t"]))]
-    return float(np.interp(temp, params["line_t"], per_temp))
+    """D(b, vctrl, temp) from the table, read as the model reads it."""
+    curve = linetable.Line(params["line_v"], params["line_t"], params["line_d"])
+    return float(curve.delay(band, vctrl, temp))
 
 
 def frequencies(params, temp):

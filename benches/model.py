@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import dllmeas  # noqa: E402
 import line  # noqa: E402
+import linetable  # noqa: E402
 import modelparams  # noqa: E402
 import modelrun  # noqa: E402
 import noise  # noqa: E402
@@ -66,7 +67,7 @@ def measure(workdir, header, netlist, vdd, passives):
             futures[deck].result()
 
         # stage delays at every level, vctrl and temperature
-        reference = blocks.LINE_LEVELS // 2
+        reference = blocks.LINE_MIDDLE
         stage = {}
         for temp in line_t:
             runs = [(index, units, line.chain_delays(deck.with_suffix(".txt"), len(units), vdd))
@@ -293,8 +294,8 @@ def lock_points(params, frequencies=FREQUENCIES, margin=WINDOW_MARGIN, temps=Non
     period, at each temperature of the line table (or at temps, interpolated as the model does),
     with vctrl where the detector's decisions balance and the pump step there.
 
-    D is piecewise linear in vctrl, as the model reads it, and Kd is the slope of the segment that
-    holds the lock point. The step is Kd * Icp * T / Cf with the pump's up and down currents in turn.
+    D and Kd = -dD/dvctrl come from the model's own reading of the table (linetable.Line). The step
+    is Kd * Icp * T / Cf with the pump's up and down currents in turn.
     """
     missing = [name for name in ("line_v", "line_t", "line_d", "pump_v", "pump_t", "pump_up", "pump_down")
                if name not in params]
@@ -306,8 +307,7 @@ def lock_points(params, frequencies=FREQUENCIES, margin=WINDOW_MARGIN, temps=Non
     table = np.asarray(params["line_d"], dtype=float)
     if table.ndim != 3 or table.shape[:2] != (line_t.size, line_v.size) or table.shape[2] != BANDS:
         raise BenchError("the line table has the wrong shape")
-    if np.any(table <= 0) or np.any(np.diff(table, axis=1) >= 0):
-        raise BenchError("the line table must be positive and fall with vctrl at every band")
+    curve = linetable.Line(line_v, line_t, table)
     low, high = scalars["vlo"] + margin, scalars["vhi"] - margin
     if not low < high:
         raise BenchError("the usable window is empty")
@@ -318,29 +318,25 @@ def lock_points(params, frequencies=FREQUENCIES, margin=WINDOW_MARGIN, temps=Non
             raise BenchError(f"{name} must be positive")
     if not scalars["cf"] > 0:
         raise BenchError("cf must be positive")
-    if temps is not None:
-        table = np.array([[[np.interp(temp, line_t, table[:, i, band]) for band in range(BANDS)]
-                           for i in range(line_v.size)] for temp in temps])
-        line_t = np.asarray(temps, dtype=float)
+    temps = line_t if temps is None else np.asarray(temps, dtype=float)
 
     # The model's detector reads late when D + tap_offset - T passes pd_offset.
     offset = scalars["tap_offset"] - scalars["pd_offset"]
+    every = np.arange(BANDS)
     points = []
-    for j, temp in enumerate(line_t):
-        slow = np.array([np.interp(low, line_v, table[j, :, band]) for band in range(BANDS)]) + offset
-        fast = np.array([np.interp(high, line_v, table[j, :, band]) for band in range(BANDS)]) + offset
+    for temp in temps:
+        slow = curve.delay(every, low, temp) + offset
+        fast = curve.delay(every, high, temp) + offset
         for freq in frequencies:
             period = 1 / freq
             for band in np.nonzero((fast <= period) & (period <= slow))[0]:
-                column = table[j, :, band] + offset
-                i = int(np.clip(np.searchsorted(-column, -period) - 1, 0, line_v.size - 2))
-                kd = -(column[i + 1] - column[i]) / (line_v[i + 1] - line_v[i])
-                vctrl = line_v[i] + (column[i] - period) / kd
+                vctrl = curve.crossing(int(band), period - offset, temp)
+                kd = float(curve.kd(int(band), vctrl, temp))
                 for name in ("pump_up", "pump_down"):
                     current = np.array([np.interp(vctrl, pump_v, row) for row in np.asarray(params[name], dtype=float)])
                     icp = float(np.interp(temp, pump_t, current))
                     points.append({"band": int(band), "vctrl": float(vctrl), "freq": freq, "temp": float(temp),
-                                   "kd": float(kd), "icp": icp, "direction": name[5:],
+                                   "kd": kd, "icp": icp, "direction": name[5:],
                                    "step": float(kd * icp * period / scalars["cf"])})
     missing = [freq for freq in frequencies if not any(point["freq"] == freq for point in points)]
     if missing:

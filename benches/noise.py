@@ -13,6 +13,7 @@ import numpy as np
 import blocks
 import dllmeas
 import line
+import linetable
 import loop
 from benchcommon import BenchError, log, simulator_slot
 
@@ -137,25 +138,18 @@ class NoiseError(BenchError):
 
 def lock_point(scalars, tables, temp, period=PERIOD):
     """Band, vctrl, Kd and Icp where the line table gives D = T at temp, as the model reads its tables."""
-    line_t = np.asarray(tables["line_t"], dtype=float)
     line_v = np.asarray(tables["line_v"], dtype=float)
-    table = np.asarray(tables["line_d"], dtype=float)
-    if table.ndim != 3 or table.shape[:2] != (line_t.size, line_v.size):
-        raise NoiseError("line table has the wrong shape")
-    delay = np.array([[np.interp(temp, line_t, table[:, i, b]) for b in range(table.shape[2])]
-                      for i in range(line_v.size)]) + scalars["tap_offset"]
-    middle = line_v.size // 2
-    band = int(np.argmin(np.abs(delay[middle] - period)))
-    column = delay[:, band]
-    if np.any(np.diff(column) >= 0):
-        raise NoiseError(f"D of band {band} does not fall with vctrl")
-    if not column[-1] <= period <= column[0]:
+    try:
+        curve = linetable.Line(line_v, tables["line_t"], tables["line_d"])
+    except BenchError as error:
+        raise NoiseError(str(error)) from None
+    offset = scalars["tap_offset"]
+    middle = 0.5 * (line_v[0] + line_v[-1])
+    band = int(np.argmin(np.abs(curve.delay(slice(None), middle, temp) + offset - period)))
+    if not curve.delay(band, line_v[-1], temp) + offset <= period <= curve.delay(band, line_v[0], temp) + offset:
         raise NoiseError(f"band {band} does not reach D = T inside the line table")
-    vctrl = float(np.interp(period, column[::-1], line_v[::-1]))
-    # The table is piecewise linear, so its slope jumps at every grid point. Kd is taken across
-    # the two segments around the nearest grid point.
-    near = int(np.clip(np.argmin(np.abs(line_v - vctrl)), 1, line_v.size - 2))
-    kd = -(column[near + 1] - column[near - 1]) / (line_v[near + 1] - line_v[near - 1])
+    vctrl = float(curve.crossing(band, period - offset, temp))
+    kd = float(curve.kd(band, vctrl, temp))
 
     pump_t = np.asarray(tables["pump_t"], dtype=float)
     pump_v = np.asarray(tables["pump_v"], dtype=float)

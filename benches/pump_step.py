@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import linetable  # noqa: E402
 import lockrange  # noqa: E402
 import model  # noqa: E402
 import modelparams  # noqa: E402
@@ -67,31 +68,9 @@ def read_run(folder, limits=LIMITS):
 
 def cubic_slope(x, y, at):
     """Slope at `at` of the monotone cubic (Fritsch and Carlson) through the points x, y."""
-    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
-    if x.size < 3:
+    if np.asarray(x).size < 3:
         raise BenchError("a monotone cubic needs at least three points")
-    width = np.diff(x)
-    secant = np.diff(y) / width
-    knots = np.zeros_like(y)
-    for k in range(1, x.size - 1):
-        if secant[k - 1] * secant[k] > 0:
-            first, second = 2 * width[k] + width[k - 1], width[k] + 2 * width[k - 1]
-            knots[k] = (first + second) / (first / secant[k - 1] + second / secant[k])
-
-    def end(near, far, slope, next_slope):
-        value = ((2 * near + far) * slope - near * next_slope) / (near + far)
-        if np.sign(value) != np.sign(slope):
-            return 0.0
-        if np.sign(slope) != np.sign(next_slope) and abs(value) > abs(3 * slope):
-            return 3 * slope
-        return value
-
-    knots[0] = end(width[0], width[1], secant[0], secant[1])
-    knots[-1] = end(width[-1], width[-2], secant[-1], secant[-2])
-    i = int(np.clip(np.searchsorted(x, at) - 1, 0, x.size - 2))
-    t = (at - x[i]) / width[i]
-    return ((6 * t * t - 6 * t) * (y[i] - y[i + 1]) / width[i]
-            + (3 * t * t - 4 * t + 1) * knots[i] + (3 * t * t - 2 * t) * knots[i + 1])
+    return linetable.slope(x, np.asarray(y, dtype=float), linetable.knot_slopes(x, y), at)
 
 
 # Lock points

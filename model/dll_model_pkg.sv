@@ -28,6 +28,8 @@ package dll_model_pkg;
   real line_v [0:NV_MAX-1];
   real line_t [0:NT_MAX-1];
   real line_d [0:NT_MAX-1][0:NV_MAX-1][0:BANDS-1];
+  // dD/dv at each table point, set by line_slopes() from the table alone
+  real line_k [0:NT_MAX-1][0:NV_MAX-1][0:BANDS-1];
   real pump_v [0:NV_MAX-1];
   real pump_t [0:NT_MAX-1];
   real pump_up [0:NT_MAX-1][0:NV_MAX-1];
@@ -374,34 +376,83 @@ package dll_model_pkg;
     if (noise_seed != real'(int'(noise_seed))) $fatal(1, "parameters: noise_seed must be a whole number");
     if (preset_known && !(preset_tau_fast > 0.0 && preset_tau_middle > 0.0 && preset_tau_slow > 0.0))
       $fatal(1, "parameters: the preset time constants must be positive");
+    line_slopes();
     loaded = 1;
+  endfunction
+
+  // Slopes of the monotone cubic (Fritsch and Carlson) through D(v) of every band and table
+  // temperature. The line's Kd rises several times towards the starved end, and a straight
+  // segment between points made it jump at each one, so a lock point's pump step depended on
+  // which side of a point it fell. With two points the cubic is the straight line.
+  function automatic void line_slopes();
+    real width [0:NV_MAX-2];
+    real secant [0:NV_MAX-2];
+    real near, far, end_slope;
+    for (int i = 0; i < line_nv - 1; i++) width[i] = line_v[i + 1] - line_v[i];
+    for (int j = 0; j < line_nt; j++)
+      for (int b = 0; b < BANDS; b++) begin
+        for (int i = 0; i < line_nv; i++) line_k[j][i][b] = 0.0;
+        if (line_nv < 2) continue;
+        for (int i = 0; i < line_nv - 1; i++) begin
+          secant[i] = (line_d[j][i + 1][b] - line_d[j][i][b]) / width[i];
+          if (!(secant[i] < 0.0))
+            $fatal(1, "parameters: line_d %0d %0d %0d to %0d must fall as vctrl rises", j, i, b, i + 1);
+        end
+        if (line_nv == 2) begin
+          line_k[j][0][b] = secant[0];
+          line_k[j][1][b] = secant[0];
+          continue;
+        end
+
+        // inner points: weighted harmonic mean of the two secants
+        for (int i = 1; i < line_nv - 1; i++) begin
+          near = 2.0 * width[i] + width[i - 1];
+          far = width[i] + 2.0 * width[i - 1];
+          line_k[j][i][b] = (near + far) / (near / secant[i - 1] + far / secant[i]);
+        end
+
+        // ends: three-point formula, kept to the end secant's sign
+        end_slope = ((2.0 * width[0] + width[1]) * secant[0] - width[0] * secant[1]) / (width[0] + width[1]);
+        line_k[j][0][b] = end_slope > 0.0 ? 0.0 : end_slope;
+        end_slope = ((2.0 * width[line_nv - 2] + width[line_nv - 3]) * secant[line_nv - 2]
+                     - width[line_nv - 2] * secant[line_nv - 3]) / (width[line_nv - 2] + width[line_nv - 3]);
+        line_k[j][line_nv - 1][b] = end_slope > 0.0 ? 0.0 : end_slope;
+      end
   endfunction
 
   // Interpolation reads the arrays directly, because a function call per grid point made the
   // model three times slower in Icarus.
 
-  // D(b, v, temp): linear in v and temp, clamped at the table ends
+  // D(b, v, temp): cubic Hermite in v on the slopes of line_slopes(), linear in temp, held at
+  // the table ends
   function automatic real line_delay(int band, real v, real temp);
     int i = 0;
     int j = 0;
     real wv = 0.0;
     real wt = 0.0;
+    real width = 0.0;
+    real h00 = 1.0, h10 = 0.0, h01 = 0.0, h11 = 0.0;
     real low, high;
     if (line_nv > 1) begin
       while (i < line_nv - 2 && line_v[i + 1] < v) i++;
-      wv = (v - line_v[i]) / (line_v[i + 1] - line_v[i]);
+      width = line_v[i + 1] - line_v[i];
+      wv = (v - line_v[i]) / width;
       wv = wv < 0.0 ? 0.0 : wv > 1.0 ? 1.0 : wv;
+      h01 = wv * wv * (3.0 - 2.0 * wv);
+      h00 = 1.0 - h01;
+      h10 = wv * (1.0 - wv) * (1.0 - wv) * width;
+      h11 = wv * wv * (wv - 1.0) * width;
     end
     if (line_nt > 1) begin
       while (j < line_nt - 2 && line_t[j + 1] < temp) j++;
       wt = (temp - line_t[j]) / (line_t[j + 1] - line_t[j]);
       wt = wt < 0.0 ? 0.0 : wt > 1.0 ? 1.0 : wt;
     end
-    low = line_d[j][i][band];
-    if (wv > 0.0) low = low + wv * (line_d[j][i + 1][band] - low);
+    low = h00 * line_d[j][i][band] + h10 * line_k[j][i][band];
+    if (wv > 0.0) low = low + h01 * line_d[j][i + 1][band] + h11 * line_k[j][i + 1][band];
     if (wt == 0.0) return low;
-    high = line_d[j + 1][i][band];
-    if (wv > 0.0) high = high + wv * (line_d[j + 1][i + 1][band] - high);
+    high = h00 * line_d[j + 1][i][band] + h10 * line_k[j + 1][i][band];
+    if (wv > 0.0) high = high + h01 * line_d[j + 1][i + 1][band] + h11 * line_k[j + 1][i + 1][band];
     return low + wt * (high - low);
   endfunction
 

@@ -99,9 +99,18 @@ LEVELS = {"vhi": 0.574, "vlo": 0.315}
 
 
 def test_line_levels_reach_past_the_window():
-    grid = blocks.line_levels(LEVELS, 5)
+    grid = blocks.line_levels(LEVELS)
     assert grid[0] == pytest.approx(0.312) and grid[-1] == pytest.approx(0.577)
     assert np.all(np.diff(grid) > 0)
+    # the middle point is vpm, and the starved end has the finest steps
+    assert grid[blocks.LINE_MIDDLE] == pytest.approx(0.4445)
+    assert np.argmin(np.diff(grid)) == 0 and grid[1] - grid[0] == pytest.approx(0.05 * 0.265)
+
+
+@pytest.mark.parametrize("points", [(0.0, 0.5, 0.4, 1.0), (0.0, 1.0), (0.1, 0.5, 1.0), (0.0, 0.5, 0.9)])
+def test_line_levels_bad_points_fail(points):
+    with pytest.raises(BenchError):
+        blocks.line_levels(LEVELS, points)
 
 
 @pytest.mark.parametrize("levels", [{"vhi": 0.39, "vlo": 0.40}, {"vhi": 0.40, "vlo": 0.002}])
