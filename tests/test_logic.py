@@ -84,11 +84,13 @@ def test_garbled_reset_output_fails(text):
 
 # parameter sets
 
-def params(reverse=False):
+def params(reverse=False, line_v=(0.30, 0.45, 0.60)):
+    """D = (400 ps + b) times 1.2, 1.0 and 0.8 at the three vctrl points, and 1.5 times that at 125 C.
+    The default points make D straight in vctrl, which the model's cubic keeps straight."""
     bands = np.arange(512)
     if reverse:
         bands = bands[::-1]
-    line_v = np.array([0.30, 0.40, 0.60])
+    line_v = np.array(line_v)
     line_t = np.array([-40.0, 125.0])
     line_d = np.array([[(400e-12 + 1e-12 * bands) * (1.2 - i * 0.2) * (1 + 0.5 * j)
                         for i in range(3)] for j in range(2)])
@@ -100,9 +102,16 @@ def params(reverse=False):
 def test_line_delay_interpolates_and_clamps():
     table = params()
     # halfway in vctrl and in temperature: (1.1 * 1.0 + 1.1 * 1.5) / 2 of band 100
-    assert logic.line_delay(table, 100, 0.35, 42.5) == pytest.approx(500e-12 * 1.1 * 1.25)
+    assert logic.line_delay(table, 100, 0.375, 42.5) == pytest.approx(500e-12 * 1.1 * 1.25)
     assert logic.line_delay(table, 0, 0.10, -60.0) == pytest.approx(400e-12 * 1.2)
     assert logic.line_delay(table, 511, 0.70, 200.0) == pytest.approx(911e-12 * 0.8 * 1.5)
+
+
+def test_line_delay_follows_the_model_cubic():
+    # Points at 0.30, 0.40 and 0.60 V bend the line. Slopes -2.333 and -1.385 per volt at the
+    # first two points give 1.08814 at 0.35 V, where a straight segment would give 1.1.
+    table = params(line_v=(0.30, 0.40, 0.60))
+    assert logic.line_delay(table, 100, 0.35, -40.0) == pytest.approx(500e-12 * 1.088141, rel=1e-6)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -117,8 +126,8 @@ def test_out_of_reach_frequencies(reverse):
 def test_top_band_period_is_drawn_out():
     freq = logic.frequencies(params(), -40.0)
     # band 488 at vps = 0.35, then halfway between bands 510 and 511 at 0.315 V
-    assert freq["top_start"] == pytest.approx(1.0 / (888e-12 * 1.1))
-    assert freq["top_end"] == pytest.approx(1.0 / (910.5e-12 * 1.17))
+    assert freq["top_start"] == pytest.approx(1.0 / (888e-12 * (1.2 - 0.2 / 3)))
+    assert freq["top_end"] == pytest.approx(1.0 / (910.5e-12 * 1.18))
 
 
 def test_top_band_stops_at_the_bottom_of_the_table():
@@ -165,17 +174,16 @@ def test_case_labels_are_unique():
 
 def test_top_fine_period_lies_between_bands_503_and_504_at_the_slow_level():
     freq = logic.frequencies(params(), -40.0)
-    # vps = 0.35 lies halfway between the first two vctrl points, so D is 1.1 times (400 ps + b)
-    assert freq["top_fine"] == pytest.approx(1.0 / (903.5e-12 * 1.1))
+    # vps = 0.35 lies a third of the way between the first two vctrl points
+    assert freq["top_fine"] == pytest.approx(1.0 / (903.5e-12 * (1.2 - 0.2 / 3)))
     assert freq["top_fine"] < freq["top_start"]
 
 
 def test_bottom_band_period_is_drawn_in():
     freq = logic.frequencies(params(), -40.0)
-    # band 24 at vpf = 0.55 (0.85 times), then a quarter of the way from band 0 to band 1 at
-    # 0.505 V (0.895 times)
-    assert freq["bottom_start"] == pytest.approx(1.0 / (424e-12 * 0.85))
-    assert freq["bottom_end"] == pytest.approx(1.0 / (400.25e-12 * 0.895))
+    # band 24 at vpf = 0.55, then a quarter of the way from band 0 to band 1 at 0.505 V
+    assert freq["bottom_start"] == pytest.approx(1.0 / (424e-12 * (1.0 - 0.2 * 0.10 / 0.15)))
+    assert freq["bottom_end"] == pytest.approx(1.0 / (400.25e-12 * (1.0 - 0.2 * 0.055 / 0.15)))
 
 
 def test_bottom_band_stops_at_the_top_of_the_table():
@@ -215,17 +223,17 @@ def test_pause_case_that_exceeds_its_bound_fails():
 
 def test_range_ends_take_band_0_at_vpf_and_band_511_at_vps_with_the_offset():
     ends = logic.range_ends(params(), -40.0)
-    # band 0 at vpf = 0.55 is 0.85 times 400 ps, band 511 at vps = 0.35 is 1.1 times 911 ps, and
-    # the detector reads late once D + tap_offset - pd_offset passes T, 2 ps here
-    assert ends["past_fast"] == pytest.approx(1.02 / 342e-12)
-    assert ends["past_slow"] == pytest.approx(1.0 / (1.02 * 1004.1e-12))
+    # band 0 at vpf = 0.55 is 0.8667 times 400 ps, band 511 at vps = 0.35 is 1.1333 times 911 ps,
+    # and the detector reads late once D + tap_offset - pd_offset passes T, 2 ps here
+    assert ends["past_fast"] == pytest.approx(1.02 / (400e-12 * (1.0 - 0.2 / 1.5) + 2e-12))
+    assert ends["past_slow"] == pytest.approx(1.0 / (1.02 * (911e-12 * (1.2 - 0.2 / 3) + 2e-12)))
 
 
 def test_range_ends_without_a_range_fail():
     table = params()
     table["scalars"]["vps"], table["scalars"]["vpf"] = 0.55, 0.35
-    table["line_d"][:, :, 511] = 300e-12
-    with pytest.raises(BenchError):
+    table["line_d"][:, :, 511] = 0.9 * table["line_d"][:, :, 0]
+    with pytest.raises(BenchError, match="no range"):
         logic.range_ends(table, -40.0)
 
 
