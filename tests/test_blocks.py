@@ -104,7 +104,7 @@ def test_line_levels_reach_past_the_window():
     assert np.all(np.diff(grid) > 0)
     # the middle point is vpm, and the starved end has the finest steps
     assert grid[blocks.LINE_MIDDLE] == pytest.approx(0.4445)
-    assert np.argmin(np.diff(grid)) == 0 and grid[1] - grid[0] == pytest.approx(0.05 * 0.265)
+    assert np.argmin(np.diff(grid)) == 0 and grid[1] - grid[0] == pytest.approx(0.075 * 0.265)
 
 
 @pytest.mark.parametrize("points", [(0.0, 0.5, 0.4, 1.0), (0.0, 1.0), (0.1, 0.5, 1.0), (0.0, 0.5, 0.9)])

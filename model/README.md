@@ -10,11 +10,19 @@ model bench measures at a corner.
 Cycle n runs from input edge n to edge n+1, and T[n] is its length. The band code b = 16c + f, the
 control voltage v[n] and the temperature at edge n set the delay of that edge:
 
-    D[n] = D(b, v[n], temp) + tap_offset          line table, linear in v and temp, clamped at its ends
+    D[n] = D(b, v[n], temp) + tap_offset          line table, monotone cubic in v, linear in temp, held at its ends
     e[n] = D[n] - T[n]                            t(tap16, n) - t(tap0, n+1), the port error_s
     s[n] = late when e[n] + noise > pd_offset     decided at edge n+1
     R[n] = time in cycle n with run high          run = (tap0 ⊕ tap8) | (tap4 ⊕ tap12)
     v[n+1] = v[n] + (I · R[n] + pump_leak(v) · (T[n] - R[n])) / Cf      clamped to [0, vdd]
+
+The line table holds D of every band at a few vctrl points, crowded towards the starved end where
+Kd rises fastest. Between the points the model takes the monotone cubic of Fritsch and Carlson: the
+slope at an inner point is the weighted harmonic mean of the secants on either side, and at an end
+point it comes from a three-point formula. D and Kd are then continuous in vctrl, so the pump step
+of a lock point no longer depends on which side of a point it falls, and a straight table stays
+straight. The model stops on a table that does not fall with vctrl at every band. The benches read
+the table the same way through benches/linetable.py.
 
 The pump steers Icp into Cf only while run is high, and into its dummy branch otherwise. Tap k is
 tap0 delayed by k·D/16, and the model makes taps 4, 8 and 12 as transport delays of tap0, each
@@ -208,10 +216,9 @@ of 0.25 ps moved the -3 dB point at 1.5 GHz from 5.4 to 7.0 MHz, so the figure i
 small-signal one.
 
 The lock points come from the parameter file alone (`lock_points` in benches/model.py). A band can
-lock at a frequency when its D over the usable window, read as the model reads it (piecewise linear
-in vctrl, linear in temperature), reaches T. The lock point is the vctrl where
-D + tap_offset - pd_offset = T, which is where the model's detector reads late and early alike, and
-Kd is the slope of the table segment that holds it. Over every such point at 1.2, 1.5 and 1.8 GHz,
+lock at a frequency when its D over the usable window, read as the model reads it (benches/linetable.py),
+reaches T. The lock point is the vctrl where D + tap_offset - pd_offset = T, which is where the
+model's detector reads late and early alike, and Kd is -dD/dvctrl of the cubic there. Over every such point at 1.2, 1.5 and 1.8 GHz,
 at -40 and 125 °C and with the sourcing and sinking currents in turn, the bench prints the smallest
 and the largest pump step Kd·Icp·T/Cf as `step_min_ps` and `step_max_ps`, and logs where each lies.
 At ss (commit 005429c) the 889 lock points give 0.0062 ps (band 11, 1.5 GHz, -40 °C, Kd 5.0 ps/mV,
