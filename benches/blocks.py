@@ -16,9 +16,11 @@ from benchcommon import BenchError, band_lines, simulator_slot, workers
 ROOT = Path(__file__).resolve().parent.parent
 RANGE_ENDS = (-40.0, 125.0)
 # vctrl points of the line table, as fractions of its span. Kd rises about fifty times from the top
-# of the window to its starved end, so the points crowd there. The middle point is vpm, where the
-# carry and supply runs are made.
-LINE_POINTS = (0.0, 0.075, 0.15, 0.25, 0.35, 0.5, 0.65, 0.8, 1.0)
+# of the window to its starved end, so the points crowd there. At ff -40 C the top is so flat that
+# points 42 to 56 mV apart differed by less than the chains' scatter and the table rose with vctrl
+# at ten bands, so the upper points stay a quarter of the span apart. The middle point is vpm,
+# where the carry and supply runs are made.
+LINE_POINTS = (0.0, 0.075, 0.15, 0.25, 0.35, 0.5, 0.75, 1.0)
 LINE_MIDDLE = LINE_POINTS.index(0.5)
 PUMP_POINTS = 8
 # The loop runs on until the comparators move the band, and the model holds D flat past its table,
