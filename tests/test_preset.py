@@ -259,8 +259,9 @@ def test_measured_sets_carry_the_preset_entries(name):
 
 def table(reverse=False):
     bands = np.arange(512)[::-1] if reverse else np.arange(512)
-    line_v = np.array([0.30, 0.40, 0.60])
-    line_d = np.array([[(400e-12 + 1e-12 * bands) * (1.2 - i * 0.2) for i in range(3)]])
+    # points at vps, vpm and vpf, so the figures need no reading between them
+    line_v = np.array([0.35, 0.45, 0.55])
+    line_d = np.array([[(400e-12 + 1e-12 * bands) * k for k in (1.1, 0.95, 0.85)]])
     return {"scalars": {"vpf": 0.55, "vpm": 0.45, "vps": 0.35}, "line_v": line_v, "line_t": np.array([25.0]),
             "line_d": line_d}
 
