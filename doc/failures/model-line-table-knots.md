@@ -55,7 +55,7 @@ We first chose the nine-point table, but at ff and -40 °C its upper points, 42 
 differed by less than the chains' scatter, and the table rose with vctrl by up to 1.1 ps at ten
 bands, so the model bench stopped (run below). The line there changes by only about a picosecond
 over 40 mV at the lowest bands. The eight-point table keeps the upper points a quarter of the span
-apart (66 to 69 mV), as the five-point table did. Its extra error against the nine points lies in
+apart (66 to 69 mV), as the five-point table did. Its largest error (32.4 % at 0.564 V) lies in
 the upper quarter of the window, where Kd and the pump step are smallest. Kd therefore stays within
 10 % of the reference over 96.2 % of the lock region at tt, not everywhere.
 
