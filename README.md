@@ -202,7 +202,8 @@ with its usual 1 TOhm shunts and 1.01 % at tt -40 C, the one run that needed 100
 
 The parameter file holds the ladder levels and Cf from the netlist, the comparators' thresholds and
 senses, the detector's offset, window edges and latency, the receiver's duty cycle, D(b, vctrl) for
-every band at five vctrl levels from vlo - 3 mV to vhi + 3 mV, and Icp up and down and leakage at
+every band at eight vctrl levels from vlo - 3 mV to vhi + 3 mV (crowded at the starved end and read
+as a monotone cubic, doc/failures/model-line-table-knots.md), and Icp up and down and leakage at
 eight levels from vlo to vhi. The line and pump tables are measured at -40 and 125 °C at every
 corner, and the model interpolates between them, at tt also for the corner's own 25 °C. D(b) is
 summed from stage delays in short chains, as the line bench does, and two whole-line runs at the
