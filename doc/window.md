@@ -14,7 +14,9 @@ outputs and a NAND SR latch that holds the decision through the reset phase. The
 the latch's kick away from vctrl and from the ladder taps, and it sets the latch's input common mode
 whatever the level of vctrl. The first cell's 4-fin pairs missed the offset budget, and three wider
 cells followed (below). The fourth, a 192-fin pair with cascodes and a bleed from each pair drain,
-is the one in cells/cmp.sch (The bled cascoded cell).
+met it but kicked the ladder taps and leaked into vctrl (The bled cascoded cell). The cell in
+cells/cmp.sch adds cascode gates that follow their own input, capacitors on the preamplifier outputs
+and a clocked dummy against the latch's kick (Input-following cascodes).
 
 | Block | Budget (the architecture, Blocks) |
 |---|---|
@@ -515,6 +517,8 @@ leaves 140 uW for the logic. The bleeds take about 1.8 uA of this at tt, 1.3 uW.
 
 ### Open with this cell
 
+The next cell closes the first two items.
+
 - The kick on cmp_tb.sp's 50 fF tap stand-in is 0.25 to 0.51 mV at tt and 0.59 to 1.71 mV at three
   crossings, against the 0.2 mV budget.
 - The net charge near V_lo is the pair's gate leakage, 0.28 to 0.73 % of a pump step against the
@@ -524,12 +528,194 @@ leaves 140 uW for the logic. The bleeds take about 1.8 uA of this at tt, 1.3 uW.
 - The clock-to-out is 77 to 82 ps at tt and up to 114 ps at ss_light_rc (44 ps for the 4-fin cell),
   well inside a divided cycle.
 
+## Input-following cascodes
+
+The cell in cells/cmp.sch (commit 2a91622) is the bled cascoded cell with three additions, one
+against the gate leakage into vctrl and two against the latch's kick. The failure note "cmp: the
+bled cascoded cell's kick on the tap and its gate leakage into vctrl" gives the mechanisms and the
+attempts that were dropped.
+
+The leakage is edge tunnelling from the pair drains into the gates. Near V_lo the drains sat 0.13 to
+0.25 V above vctrl, the off device of cmp_hi highest, because its cascode carries only the bleed.
+Each cascode gate now follows its own input instead of sitting at vdd. A pmos source follower lifts
+the input by about 0.2 V onto the cascode gate (vka, vkb), so near V_lo the pair drains sit close to
+vctrl and the tunnelling from drain and source nearly cancels. Near V_hi the follower has no room
+left and its resistor pulls the gate up to vdd, which keeps the old cell's headroom there.
+
+The kick starts in the latch. As clk_div rises, the StrongARM tail and inner nodes fall by 0.4 to
+0.7 V, and the latch pair's gate capacitance pulls both preamplifier outputs down by about 70 mV
+(tt). The cascodes passed 9 % of that to the pair drains, and 30 to 40 % at fast_hot, where the
+cascode has only 50 mV and sits in triode. The 192-fin pair then carried it onto the tap. Now 60 fF
+on each output divides the charge, and a 32-fin dummy on each output, with its source and drain on a
+local copy of the clock (clkd), gives back the channel charge that the latch pair takes. The dummy
+follows the latch pair's own charge over the corners, where a fixed capacitor from the clock could
+not.
+
+| Device | Size | Reason |
+|---|---|---|
+| Nfa, Nfb (followers, gate on inp / inn) | pmos rvt, 4 fins | lift the input by 0.23, 0.17 and 0.27 V at tt, ss and ff near V_lo, and 4 fins keep the lift's own mismatch near 7.5 mV |
+| Rfa, Rfb (vdd to vka / vkb) | 500 kohm | 0.2 to 0.3 uA near V_lo, and the gate at vdd once the follower turns off near V_hi |
+| Cfa, Cfb (vka / vkb to vss) | 20 fF | hold the cascode gate against the latch's kick |
+| Nka, Nkb (cascodes) | as before, gates on vka / vkb | |
+| Cla, Clb (an / ap to vss) | 60 fF | divide the latch's charge; 15 kohm times 60 fF settles in 0.9 ns at tt and 1.4 ns at ss, inside a clock phase |
+| Nbap, Nban, Nbbp, Nbbn (clkb, clkd) | rvt, 1 and 2 fins | the dummies' clock, so clk_div sees 10 fins of gate a comparator instead of 8 |
+| Nna, Nnb (dummies, gate on an / ap) | nmos rvt, 32 fins | cancel best at tt and fast_hot (24 and 48 fins were tried) |
+
+Every other device is as in the bled cell. All figures below are transistors on the schematic
+netlists of commit 2a91622, each bench run alone with one simulator at a time, run folders under
+/work/runs/cmp-kick.
+
+### Operating points
+
+The window on the bias cell's ladder, clk_div held low, a zero-volt source in series with the
+window's vctrl pins (run folders var/base and var/new). Current drawn from vctrl is positive, so a
+negative figure pushes vctrl up. The preamplifier's gain is (ap - an) over a 1 mV input step
+around the level.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Window's current from vctrl at V_lo + 2 mV, bled cell / now | -5.68 / +0.06 pA | -15.55 / +0.08 pA | -2.75 / -0.05 pA |
+| Same at V_hi - 2 mV | +3.54 / +3.53 pA | +7.42 / +7.62 pA | +1.78 / +1.77 pA |
+| Largest over the window as a share of a pump step, at nine levels from V_lo to V_hi | 0.37 / 0.018 % | 0.80 / 0.045 % | 0.28 / 0.030 % |
+| Gain at V_hi / V_lo, bled cell | 5.13 / 4.28 | 3.49 / 3.35 | |
+| Gain at V_hi / V_lo, now | 5.15 / 4.32 | 3.50 / 3.39 | |
+| Pair / cascode drain-source voltage at V_hi, bled cell / now | 0.108 / 0.112, 0.104 / 0.116 V | 0.092 / 0.071, 0.068 / 0.099 V | 0.119 / 0.135, 0.118 / 0.135 V |
+
+The share of a pump step is the current times a divided cycle (4.44 ns) over Icp times an input
+period at 1.2 GHz, with Icp from the model parameter set at the level. At V_hi and ss the follower
+still conducts a little and holds the cascode gate 27 mV under vdd, so the room moves from the pair
+to the cascode, while the gain stays as it was.
+
+### Thresholds, offset spread and the block bench
+
+The window bench (`signoff sim signoff/dll.toml window -j 1 --corner CORNER`, run folders
+r1/window_CORNER) puts both thresholds on the ladder levels with the right sense at every corner.
+At ff the bench's own careful form measured them.
+
+| Corner | cmp_hi offset | cmp_lo offset | Senses | CPU |
+|---|---|---|---|---|
+| tt | 0.00 mV | 0.00 mV | +1, -1 | 26.5 s |
+| ss | 0.00 mV | 0.00 mV | +1, -1 | 26.1 s |
+| ff | 0.00 mV | 0.00 mV | +1, -1 | 49.6 s |
+
+The comparator mismatch bench (`benches/cmp_mismatch.py --corner ss --out
+/work/runs/cmp-kick/r1/mm_ss`, 30 seeds, fine ramp, one simulator at a time) took 2,131 CPU s. It
+meets the spread with every seed inside its preset, with more room than the bled cell.
+
+| Figure, ss | cmp_hi | cmp_lo | Bled cell, cmp_hi / cmp_lo |
+|---|---|---|---|
+| Offset with nominal devices | -0.15 mV | -0.15 mV | +0.05 / +0.05 mV |
+| Mean offset over the seeds | -0.26 mV | -0.39 mV | -0.17 / -0.07 mV |
+| Sigma / 3 sigma | 2.30 / 6.89 mV | 1.92 / 5.77 mV | 2.50 / 7.51, 2.58 / 7.75 mV |
+| Largest offset | -4.55 mV | -3.35 mV | -5.55 / +6.65 mV |
+| Least room to the preset (seed) | +4.96 mV (16) | +6.65 mV (21) | +3.95 (16) / +2.85 mV (15) |
+| Seeds past the preset | 0 of 30 | 0 of 30 | 0 / 0 of 30 |
+| Largest hysteresis | 2.00 mV | 1.20 mV | 1.20 / 1.20 mV |
+
+The largest hysteresis of cmp_hi grew by one step of the fine ramp (0.8 mV). We have not separated
+its cause, and the output capacitors' memory of the last decision at ss is the likely one. The trip
+is the mean of the up and down changes, so the hysteresis stays out of the offsets.
+
+cmp_tb.sp at tt ran from a copy whose include names the cell's netlist by its absolute path (run
+folder r1/cmp_tb_tt, 65 s). Its comparator rows at the crossings come from `benches/crossings.py
+--block cmp --out /work/runs/cmp-kick/r1/crossings` with one simulator at a time (275 CPU s).
+
+| Figure | cm054 | cm035 | cm070 |
+|---|---|---|---|
+| Offset, tt | -0.002 mV | -0.003 mV | +0.010 mV |
+| Clock-to-out, tt | 74 ps | 75 ps | 78 ps |
+| Kick on the 50 fF tap stand-in, tt | 0.021 mV | 0.019 mV | 0.028 mV |
+
+| Crossing | Cases decided | Largest offset | Kick on the stand-in (at most 0.2 mV) | Clock-to-out | CPU |
+|---|---|---|---|---|---|
+| slow_cold | 3 of 3 | 0.007 mV | 0.012 mV, met | 96 to 101 ps | 70 s |
+| fast_hot | 3 of 3 | 0.194 mV (cm070) | 0.122 mV, met | 70 to 75 ps | 69 s |
+| ss_light_rc | 3 of 3 | 0.127 mV | 0.045 mV, met | 103 to 109 ps | 68 s |
+| ff_heavy_rc | 3 of 3 | 0.006 mV | 0.025 mV, met | 53 to 57 ps | 69 s |
+
+The kick on the stand-in now meets the 0.2 mV budget at tt and at every crossing. The largest,
+0.122 mV, is at fast_hot with both inputs at the supply, where the pair and cascode are both in
+triode. The offsets that the bled cell showed at fast_hot (up to 8.03 mV at the supply) came from
+the same kick and are gone.
+
+### Kickback and leakage into vctrl
+
+`benches/kickback.py --corner CORNER --out /work/runs/cmp-kick/r1/kick/CORNER`, one level at a time.
+At tt and ss the runs start from the operating point (with a 5 ps step limit where the first form
+stopped). At ff and ff_heavy_rc the operating point fails, as it did for the bled cell, so they run
+from zero volts.
+
+| Corner | Level | Net charge a divided cycle | Net over Icp*T | Peak on vctrl | Peak on V_hi / V_lo, left at the next decision | CPU |
+|---|---|---|---|---|---|---|
+| tt | V_lo + 2 mV | +1.6 zC | 1.7e-4 | 1.9 uV | 0.27 / 0.13 mV, under 0.1 uV | 99 s |
+| tt | V_hi - 2 mV | +15.7 zC | 7.0e-5 | 7.3 uV | 0.04 / 0.04 mV, under 0.1 uV | |
+| ss | V_lo + 2 mV | +0.5 zC | 5.6e-5 | 2.2 uV | 0.18 / 0.08 mV, under 0.1 uV | 98 s |
+| ss | V_hi - 2 mV | +31.0 zC | 2.1e-4 | 6.8 uV | 0.04 / 0.06 mV, under 0.1 uV | |
+| ff | V_lo + 2 mV | -76 zC | 9.8e-3 | 6.7 uV | 0.43 / 0.24 mV, 0.02 mV | 165 s |
+| ff | V_hi - 2 mV | -6,565 zC | 2.0e-2 | 153 uV | 0.09 / 0.07 mV, 0.02 mV | |
+| ff_heavy_rc | V_lo + 2 mV | -16,987 zC | 2.19 | 337 uV (over 0.2 mV) | 0.43 / 0.19 mV | 188 s |
+| ff_heavy_rc | V_hi - 2 mV | -76,663 zC | 0.23 | 898 uV (over 0.2 mV) | 0.24 / 0.23 mV | |
+
+At tt and ss the net charge near V_lo is now 0.017 % and 0.0056 % of a pump step, against 0.28 and
+0.73 % for the bled cell, and it matches the operating points above (0.06 and 0.08 pA times a
+divided cycle are 0.3 and 0.4 zC). The peak on vctrl fell from 30 to 107 uV to 2 to 7 uV, and the
+kick on the real taps from 0.6 to 2.3 mV at tt and ss to under 0.3 mV.
+
+The ff and ff_heavy_rc rows are the start from zero volts, not the window's steady charge. As the
+wide pairs' channels leave inversion, their gates give up charge onto vctrl. On the ff deck at
+V_hi - 2 mV that moves vctrl 12.9 mV above vctrl_ref, and the bled cell moves it by 12.8 mV on the
+same deck (run folder conv/old_ff). The bled cell did it before the first clock edge, while this
+cell takes 5 divided cycles at ff and about 10 at ff_heavy_rc, because the cascode gate node (500
+kohm and 20 fF) charges slowly from zero volts and the wide pairs' drains follow it. The bench's 4
+settling cycles then end inside the move. Scratch copies of the two V_lo decks run for 56 cycles
+(run folder long, 178 and 175 CPU s) show the move over by cycle 5 at ff and by cycle 12 at
+ff_heavy_rc. After it, vctrl - vctrl_ref wanders by up to 9 uV with no steady slope, as it did with
+the bled cell, since the two pumps then sit 3 to 4 mV apart and their own slow settling at -40 C no
+longer cancels. Fitted over cycles 12 to 56 the net charge is 0.97 % (ff) and 0.096 % (ff_heavy_rc)
+of a pump step, and over cycles 24 to 56 it is 1.2 % and 0.94 %, so the fit reads the wander, not
+the window, whose DC current at ff is 0.05 pA (operating point, 0.003 %). The peak on vctrl after
+cycle 12 is 6 and 3 uV.
+
+### Power
+
+A transient of the window alone on the bias cell's ladder at tt, vctrl held at 0.565 V (the loop's
+lock point at tt) and clk_div at 225 MHz, averaged over 16 divided cycles (run folder pw). The
+bled cell reads 44.17 uW there, the power bench's 44.2 uW.
+
+| Cell | Window power, tt |
+|---|---|
+| Bled cell | 44.17 uW |
+| Followers and capacitors only | 44.30 uW |
+| This cell | 45.75 uW |
+
+The cell adds 1.6 uW, 3.6 % of the window and 0.15 % of the core. The followers take 0.1 uW, and
+the dummies' clock takes 1.45 uW, since clkd moves the channel charge of two 32-fin gates every
+cycle. We keep it because nothing cheaper held the kick under 0.2 mV at fast_hot. The output
+capacitors alone left 0.31 mV there even at 80 fF, and a capacitor from clk_div would have put about
+the same charge on the divider's output.
+
+### Open with this cell
+
+- From zero volts the window moves vctrl by as much as the bled cell did, but over 5 to 10
+  divided cycles at ff instead of before the first clock edge. No whole-core run from zero volts
+  was made with this cell, so its effect on the loop bench's band runs and release bands (pending
+  loop-start-move) is not known, and the loop bench needs rerunning with it.
+- The kickback bench at ff and ff_heavy_rc starts from zero volts and reads the end of that move,
+  so it misses 0.1 % there (pending kickback-vctrl-net).
+- The cancellation of the leakage rests on the model's tunnelling at both terminals. Each
+  follower's own mismatch moves its lift by about 7.5 mV sigma, which moves the leakage near V_lo
+  at ss by about 0.5 pA, a quarter of the 0.1 % share.
+- The output capacitors settle in 1.4 ns at ss against a 2.2 ns clock phase. The mismatch bench's
+  hysteresis shows what is left of the last decision (above).
+
 ## Not run
 
 The mismatch bench ran at ss only. tt and ff, the 192-fin cell at any corner but ss, and the
 cascoded cells at tt and ff were not run. `--sensitivity` (one device's threshold at a time) is built
 and its pieces are tested, but it has not been run, and its list of devices does not yet hold the
-cascodes Nka and Nkb. The kickback bench ran at two levels a corner, not at the presets, and not at
-the other crossings. With the bled cell, the model bench (which measures the comparators' thresholds
-for the model) and the power bench at ff were not run, and the logic bench still uses parameter sets
-measured with the 4-fin cell.
+cascodes, the followers or the dummies. The kickback bench ran at two levels a corner, not at the
+presets, and not at the other crossings. With the bled cell, the model bench (which measures the
+comparators' thresholds for the model) and the power bench at ff were not run, and the logic bench
+still uses parameter sets measured with the 4-fin cell. With the cell of commit 2a91622, the loop,
+model and mismatch benches at tt and ff were not run, and no whole-core run from zero volts was
+made.
