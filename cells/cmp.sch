@@ -49,13 +49,13 @@ C {lab_pin.sym} 1020 330 0 0 {name=l22 lab=ap}
 T {same as Rla} 980 225 0 0 0.2 0.2 {}
 C {nfet.sym} 1190 300 0 0 {name=Nka model=nmos_rvt nfin=96}
 C {lab_pin.sym} 1210 270 0 0 {name=l141 lab=an}
-C {lab_pin.sym} 1170 300 0 0 {name=l142 lab=vka}
+C {lab_pin.sym} 1170 300 0 0 {name=l142 lab=vdd}
 C {lab_pin.sym} 1210 330 0 0 {name=l143 lab=dn}
 C {lab_pin.sym} 1210 300 0 0 {name=l144 lab=vss}
-T {cascode: keeps the latch's swing off the pair's drains. rvt 96 fins splits the room at V_hi, ss evenly with the pair. Its gate follows its own input (vka, below)} 1130 175 0 0 0.2 0.2 {}
+T {cascode, gate at vdd: keeps the latch's swing off the pair's drains. rvt 96 fins splits the room at V_hi, ss evenly with the pair} 1130 175 0 0 0.2 0.2 {}
 C {nfet.sym} 1360 300 0 0 {name=Nkb model=nmos_rvt nfin=96}
 C {lab_pin.sym} 1380 270 0 0 {name=l145 lab=ap}
-C {lab_pin.sym} 1340 300 0 0 {name=l146 lab=vkb}
+C {lab_pin.sym} 1340 300 0 0 {name=l146 lab=vdd}
 C {lab_pin.sym} 1380 330 0 0 {name=l147 lab=dp}
 C {lab_pin.sym} 1380 300 0 0 {name=l148 lab=vss}
 T {same as Nka} 1300 225 0 0 0.2 0.2 {}
@@ -253,87 +253,3 @@ C {lab_pin.sym} 1300 1230 0 0 {name=l150 lab=vss}
 C {capa.sym} 1400 1200 0 0 {name=Cw14 value="'cwire*cscale'"}
 C {lab_pin.sym} 1400 1170 0 0 {name=l151 lab=dp}
 C {lab_pin.sym} 1400 1230 0 0 {name=l152 lab=vss}
-T {cascode gates: each follows its own input up by about 0.2 V and stops at vdd} -200 1390 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1500 0 0 {name=Nfa model=pmos_rvt nfin=4}
-C {lab_pin.sym} 20 1470 0 0 {name=lNfad lab=vss}
-C {lab_pin.sym} -20 1500 0 0 {name=lNfag lab=inp}
-C {lab_pin.sym} 20 1530 0 0 {name=lNfas lab=vka}
-C {lab_pin.sym} 20 1500 0 0 {name=lNfab lab=vdd}
-T {source follower, 4 fins rvt: about 0.2 V over inp near V_lo, off near V_hi so vka sits at vdd there} -60 1425 0 0 0.2 0.2 {}
-C {pfet.sym} 170 1500 0 0 {name=Nfb model=pmos_rvt nfin=4}
-C {lab_pin.sym} 190 1470 0 0 {name=lNfbd lab=vss}
-C {lab_pin.sym} 150 1500 0 0 {name=lNfbg lab=inn}
-C {lab_pin.sym} 190 1530 0 0 {name=lNfbs lab=vkb}
-C {lab_pin.sym} 190 1500 0 0 {name=lNfbb lab=vdd}
-T {same as Nfa} 110 1455 0 0 0.2 0.2 {}
-C {res.sym} 340 1500 0 0 {name=Rfa value="'500k*rscale'"}
-C {lab_pin.sym} 340 1470 0 0 {name=lRfat lab=vdd}
-C {lab_pin.sym} 340 1530 0 0 {name=lRfab lab=vka}
-T {0.2 to 0.3 uA near V_lo: pair drains sit near the input, so its gate leakage into vctrl nearly cancels} 300 1455 0 0 0.2 0.2 {}
-C {res.sym} 510 1500 0 0 {name=Rfb value="'500k*rscale'"}
-C {lab_pin.sym} 510 1470 0 0 {name=lRfbt lab=vdd}
-C {lab_pin.sym} 510 1530 0 0 {name=lRfbb lab=vkb}
-T {same as Rfa} 470 1425 0 0 0.2 0.2 {}
-C {capa.sym} 680 1500 0 0 {name=Cfa value="'20f*cscale'"}
-C {lab_pin.sym} 680 1470 0 0 {name=lCfat lab=vka}
-C {lab_pin.sym} 680 1530 0 0 {name=lCfab lab=vss}
-T {holds vka against the latch's kick through the cascode} 640 1425 0 0 0.2 0.2 {}
-C {capa.sym} 850 1500 0 0 {name=Cfb value="'20f*cscale'"}
-C {lab_pin.sym} 850 1470 0 0 {name=lCfbt lab=vkb}
-C {lab_pin.sym} 850 1530 0 0 {name=lCfbb lab=vss}
-T {same as Cfa} 810 1455 0 0 0.2 0.2 {}
-T {kick on the preamplifier outputs} -200 1690 0 0 0.2 0.2 {}
-C {capa.sym} 0 1800 0 0 {name=Cla value="'60f*cscale'"}
-C {lab_pin.sym} 0 1770 0 0 {name=lClat lab=an}
-C {lab_pin.sym} 0 1830 0 0 {name=lClab lab=vss}
-T {divides the latch's kick on an; 15k times 60f settles well inside a clock phase} -40 1725 0 0 0.2 0.2 {}
-C {capa.sym} 170 1800 0 0 {name=Clb value="'60f*cscale'"}
-C {lab_pin.sym} 170 1770 0 0 {name=lClbt lab=ap}
-C {lab_pin.sym} 170 1830 0 0 {name=lClbb lab=vss}
-T {same as Cla} 130 1755 0 0 0.2 0.2 {}
-C {pfet.sym} 340 1800 0 0 {name=Nbap model=pmos_rvt nfin=1}
-C {lab_pin.sym} 360 1770 0 0 {name=lNbapd lab=clkb}
-C {lab_pin.sym} 320 1800 0 0 {name=lNbapg lab=clk}
-C {lab_pin.sym} 360 1830 0 0 {name=lNbaps lab=vdd}
-C {lab_pin.sym} 360 1800 0 0 {name=lNbapb lab=vdd}
-C {nfet.sym} 510 1800 0 0 {name=Nban model=nmos_rvt nfin=1}
-C {lab_pin.sym} 530 1770 0 0 {name=lNband lab=clkb}
-C {lab_pin.sym} 490 1800 0 0 {name=lNbang lab=clk}
-C {lab_pin.sym} 530 1830 0 0 {name=lNbans lab=vss}
-C {lab_pin.sym} 530 1800 0 0 {name=lNbanb lab=vss}
-T {local clock for the dummies, so clk_div's load grows by one inverter only} 300 1725 0 0 0.2 0.2 {}
-C {pfet.sym} 680 1800 0 0 {name=Nbbp model=pmos_rvt nfin=2}
-C {lab_pin.sym} 700 1770 0 0 {name=lNbbpd lab=clkd}
-C {lab_pin.sym} 660 1800 0 0 {name=lNbbpg lab=clkb}
-C {lab_pin.sym} 700 1830 0 0 {name=lNbbps lab=vdd}
-C {lab_pin.sym} 700 1800 0 0 {name=lNbbpb lab=vdd}
-C {nfet.sym} 850 1800 0 0 {name=Nbbn model=nmos_rvt nfin=2}
-C {lab_pin.sym} 870 1770 0 0 {name=lNbbnd lab=clkd}
-C {lab_pin.sym} 830 1800 0 0 {name=lNbbng lab=clkb}
-C {lab_pin.sym} 870 1830 0 0 {name=lNbbns lab=vss}
-C {lab_pin.sym} 870 1800 0 0 {name=lNbbnb lab=vss}
-T {2 fins: drives both dummies} 640 1755 0 0 0.2 0.2 {}
-C {nfet.sym} 1020 1800 0 0 {name=Nna model=nmos_rvt nfin=32}
-C {lab_pin.sym} 1040 1770 0 0 {name=lNnad lab=clkd}
-C {lab_pin.sym} 1000 1800 0 0 {name=lNnag lab=an}
-C {lab_pin.sym} 1040 1830 0 0 {name=lNnas lab=clkd}
-C {lab_pin.sym} 1040 1800 0 0 {name=lNnab lab=vss}
-T {dummy, source and drain on clkd: gives an the channel charge that Nsb takes from it as the latch fires. 32 fins cancels best at tt and fast_hot} 980 1655 0 0 0.2 0.2 {}
-C {nfet.sym} 1190 1800 0 0 {name=Nnb model=nmos_rvt nfin=32}
-C {lab_pin.sym} 1210 1770 0 0 {name=lNnbd lab=clkd}
-C {lab_pin.sym} 1170 1800 0 0 {name=lNnbg lab=ap}
-C {lab_pin.sym} 1210 1830 0 0 {name=lNnbs lab=clkd}
-C {lab_pin.sym} 1210 1800 0 0 {name=lNnbb lab=vss}
-T {same as Nna} 1150 1755 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1200 0 0 {name=Cw15 value="'cwire*cscale'"}
-C {lab_pin.sym} 1500 1170 0 0 {name=lCw15t lab=vka}
-C {lab_pin.sym} 1500 1230 0 0 {name=lCw15b lab=vss}
-C {capa.sym} 1600 1200 0 0 {name=Cw16 value="'cwire*cscale'"}
-C {lab_pin.sym} 1600 1170 0 0 {name=lCw16t lab=vkb}
-C {lab_pin.sym} 1600 1230 0 0 {name=lCw16b lab=vss}
-C {capa.sym} 1700 1200 0 0 {name=Cw17 value="'cwire*cscale'"}
-C {lab_pin.sym} 1700 1170 0 0 {name=lCw17t lab=clkb}
-C {lab_pin.sym} 1700 1230 0 0 {name=lCw17b lab=vss}
-C {capa.sym} 1800 1200 0 0 {name=Cw18 value="'cwire*cscale'"}
-C {lab_pin.sym} 1800 1170 0 0 {name=lCw18t lab=clkd}
-C {lab_pin.sym} 1800 1230 0 0 {name=lCw18b lab=vss}
