@@ -111,12 +111,9 @@ runs took 1,440 CPU seconds (1,180 for flags, 260 for the comparators).
 The pump rows come from a rerun at commit c9e058b with the faster preset (the 17.5 kohm ladder and
 the 16-fin preset switches), ``benches/crossings.py --block cp``, 222 CPU seconds.
 
-The comparator rows are those of the cell with input-following cascodes (commit 2a91622),
-``benches/crossings.py --block cmp`` one simulator at a time, run folder
-/work/runs/cmp-kick/r1/crossings, 275 CPU seconds. The 4-fin cell gave 0.019, 5.82, 5.79 and
-0.089 mV of offset and 0.102, 0.167, 0.099 and 0.203 mV of kick, and the bled cascoded cell before
-this one gave up to 8.03 mV of offset and 0.09, 1.71, 0.59 and 0.69 mV of kick (document "Window
-comparators").
+The comparator rows are those of the 4-fin cell. The cascoded cell that replaced it decides every
+case at every crossing too, with offsets up to 8.03 mV at fast_hot, and its kick on the stand-in is
+given in the document "Window comparators" (commit 7f4204e).
 
 .. list-table::
    :header-rows: 1
@@ -218,16 +215,16 @@ comparators").
      - 3 of 3
      - 3 of 3
    * - comparator offset, worst (mV)
-     - 0.007
-     - 0.194
-     - 0.127
-     - 0.006
+     - 0.019
+     - 5.82
+     - 5.79
+     - 0.089
      - at most 10
    * - comparator kickback on inn, worst (mV)
-     - 0.012
-     - 0.122
-     - 0.045
-     - 0.025
+     - 0.102
+     - 0.167
+     - 0.099
+     - **0.203**
      - at most 0.2
    * - divider ratio at 1.2 / 1.8 GHz
      - 8 / 8
@@ -262,10 +259,10 @@ CPU seconds of each run:
      - 134
      - 123
    * - cmp_tb.sp
-     - 70
-     - 69
-     - 68
-     - 69
+     - 58
+     - 56
+     - 73
+     - 73
    * - div8_tb.sp
      - 53
      - 48
@@ -299,11 +296,12 @@ slow_cold and 3.78 ps at ss_light_rc, against the plan's 3 ps, which is the know
 What misses
 -----------
 
-No row of the table misses now. The comparators' kick on the tap was the last: the 4-fin cell
-kicked it by 0.203 mV at ff_heavy_rc and the bled cascoded cell by up to 1.71 mV at fast_hot. The
-present cell holds the kick under 0.13 mV at every crossing, with
-capacitors and a clocked dummy on the preamplifier outputs instead of a capacitor on the ladder taps
-(failure note "cmp: the bled cascoded cell's kick on the tap and its gate leakage into vctrl").
+Comparators at ff_heavy_rc. Kickback on inn is 0.203 mV at half the supply (0.368 V), the case left
+open at ff, -40 C (failure note "cmp: capacitors on the preamplifier outputs"). Before the common
+modes followed the supply it was 0.204 mV at 0.35 V. With 100 fF on the tap instead of 50 fF the
+same deck gave 0.102 mV (failure note "cmp: kickback on the ladder tap over 0.2 mV at ff with heavy
+passives"). This needs a circuit change, a capacitor on the ladder taps in the bias cell, which is
+not made here.
 
 Bench faults
 ------------
