@@ -113,7 +113,11 @@ the 16-fin preset switches), ``benches/crossings.py --block cp``, 222 CPU second
 
 The comparator rows are those of the 4-fin cell. The cascoded cell that replaced it decides every
 case at every crossing too, with offsets up to 8.03 mV at fast_hot, and its kick on the stand-in is
-given in the document "Window comparators" (commit 7f4204e).
+given in the document "Window comparators" (commit 7f4204e). A later cell with input-following
+cascodes and a clocked dummy on the preamplifier outputs (commit 2a91622) held the kick to 0.012,
+0.122, 0.045 and 0.025 mV and the offset to 0.19 mV at most (``benches/crossings.py --block cmp``,
+run folder /work/runs/cmp-kick/r1/crossings, 275 CPU seconds), but it was not landed (document
+"Window comparators", section "Input-following cascodes").
 
 .. list-table::
    :header-rows: 1
