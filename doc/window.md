@@ -14,9 +14,11 @@ outputs and a NAND SR latch that holds the decision through the reset phase. The
 the latch's kick away from vctrl and from the ladder taps, and it sets the latch's input common mode
 whatever the level of vctrl. The first cell's 4-fin pairs missed the offset budget, and three wider
 cells followed (below). The fourth, a 192-fin pair with cascodes and a bleed from each pair drain,
-met it but kicked the ladder taps and leaked into vctrl (The bled cascoded cell). The cell in
-cells/cmp.sch adds cascode gates that follow their own input, capacitors on the preamplifier outputs
-and a clocked dummy against the latch's kick (Input-following cascodes).
+is the one in cells/cmp.sch (The bled cascoded cell). It meets the offset budget but kicks the
+ladder taps and leaks into vctrl. A fifth cell with cascode gates that follow their own input,
+capacitors on the preamplifier outputs and a clocked dummy met both on the block benches, but it was
+not landed, because its slow start from zero volts kept the power bench's loop from locking at tt
+(Input-following cascodes).
 
 | Block | Budget (the architecture, Blocks) |
 |---|---|
@@ -517,7 +519,7 @@ leaves 140 uW for the logic. The bleeds take about 1.8 uA of this at tt, 1.3 uW.
 
 ### Open with this cell
 
-The next cell closes the first two items.
+The fifth cell closed the first two items on the block benches but was not landed (next section).
 
 - The kick on cmp_tb.sp's 50 fF tap stand-in is 0.25 to 0.51 mV at tt and 0.59 to 1.71 mV at three
   crossings, against the 0.2 mV budget.
@@ -530,8 +532,9 @@ The next cell closes the first two items.
 
 ## Input-following cascodes
 
-The cell in cells/cmp.sch (commit 2a91622) is the bled cascoded cell with three additions, one
-against the gate leakage into vctrl and two against the latch's kick. The failure note "cmp: the
+The cell of commit 2a91622 is the bled cascoded cell with three additions, one against the gate
+leakage into vctrl and two against the latch's kick. It was reverted in commit 3d138ae, and
+cells/cmp.sch holds the bled cell again (Whole-core start, below). The failure note "cmp: the
 bled cascoded cell's kick on the tap and its gate leakage into vctrl" gives the mechanisms and the
 attempts that were dropped.
 
@@ -694,19 +697,36 @@ cycle. We keep it because nothing cheaper held the kick under 0.2 mV at fast_hot
 capacitors alone left 0.31 mV there even at 80 fF, and a capacitor from clk_div would have put about
 the same charge on the divider's output.
 
-### Open with this cell
+### Whole-core start
 
-- From zero volts the window moves vctrl by as much as the bled cell did, but over 5 to 10
-  divided cycles at ff instead of before the first clock edge. No whole-core run from zero volts
-  was made with this cell, so its effect on the loop bench's band runs and release bands (pending
-  loop-start-move) is not known, and the loop bench needs rerunning with it.
-- The kickback bench at ff and ff_heavy_rc starts from zero volts and reads the end of that move,
-  so it misses 0.1 % there (pending kickback-vctrl-net).
-- The cancellation of the leakage rests on the model's tunnelling at both terminals. Each
-  follower's own mismatch moves its lift by about 7.5 mV sigma, which moves the leakage near V_lo
-  at ss by about 0.5 pA, a quarter of the 0.1 % share.
-- The output capacitors settle in 1.4 ns at ss against a 2.2 ns clock phase. The mismatch bench's
-  hysteresis shows what is left of the last decision (above).
+The power bench (`signoff sim signoff/dll.toml power -j 1 --corner tt`, run folder r1/power_tt, 477
+CPU s) ran with this cell and failed: the loop was not in lock over the averaged cycles. The
+release point was as before (fast preset, band 250, tap-16 error +1.06 ps), and the kick run read a
+start move of -0.33 mV, against +5.59 mV for the bled cell in the loop bench. In the held run,
+which starts from zero volts like every whole-core run, vctrl then rose by 2.4 mV between 4 and
+14 ns. We put that down to the cascode gates of cmp_hi (500 kohm and 20 fF, with the follower off
+near V_hi) charging up with the wide pairs' drains behind them, as in the kickback bench at ff. The kick run is too short to see that, and the 60 held
+cycles were too few for the pump to bring the loop back, so every decision read the same way.
+
+In the chip the window settles long before a release, so the slow start does not reach the loop
+there. The benches start from zero volts, though, and the power row is a sign-off row, so the cell
+was not landed. A faster cascode gate node would have to come with a rerun of every bench above:
+
+- Cfa of 5 fF instead of 20 fF kept the kick on cmp_tb.sp's stand-in at fast_hot at 0.16 mV
+  (scratch, cm054 and cm070 only) and cuts the time constant about four times.
+- A smaller Rfa with a wider follower keeps the lift and shortens it further, for about 1 uA more
+  in the window.
+- The output capacitors and the clocked dummy have no slow node, so they could go in without the
+  followers, which would fix the kick and leave the leakage as it is.
+
+Besides the start, this cell left:
+
+- The kickback bench at ff and ff_heavy_rc starts from zero volts and reads the end of the slow
+  start, so it misses 0.1 % there.
+- The window draws 1.6 uW more at tt.
+- The leakage cancellation rests on the kit's tunnelling model at drain and source, and each
+  follower's own mismatch (7.5 mV sigma on its lift) moves the leakage near V_lo at ss by about
+  0.5 pA, a quarter of the 0.1 % share.
 
 ## Not run
 
@@ -716,6 +736,6 @@ and its pieces are tested, but it has not been run, and its list of devices does
 cascodes, the followers or the dummies. The kickback bench ran at two levels a corner, not at the
 presets, and not at the other crossings. With the bled cell, the model bench (which measures the
 comparators' thresholds for the model) and the power bench at ff were not run, and the logic bench
-still uses parameter sets measured with the 4-fin cell. With the cell of commit 2a91622, the loop,
-model and mismatch benches at tt and ff were not run, and no whole-core run from zero volts was
-made.
+still uses parameter sets measured with the 4-fin cell. With the cell of commit 2a91622, the loop
+and model benches and the mismatch bench at tt and ff were not run, and the power bench ran at tt
+only.

@@ -4,9 +4,9 @@ The bled cascoded cell (commit 7f4204e) met the offset budget but missed two oth
 0.25 to 0.51 mV of kick on its 50 fF tap stand-in at tt and up to 1.71 mV at fast_hot, against
 0.2 mV, and the kickback bench read a steady net charge into vctrl near V_lo of 0.28 % (tt), 0.73 %
 (ss), 0.36 % (ff) and 3.4 % (ff_heavy_rc) of a pump step a divided cycle, against 0.1 %. The cell of
-commit 2a91622 meets the kick budget at tt and at every crossing, and the leakage budget at tt and
-ss (transistors, schematic). At ff and ff_heavy_rc the kickback bench, which starts there from zero
-volts, still misses (What is left, below). The document "Window comparators",
+commit 2a91622 met the kick budget at tt and at every crossing, and the leakage budget at tt and ss
+(transistors, schematic), but it was reverted in commit 3d138ae: its cascode gate node starts
+slowly from zero volts, and the power bench's loop at tt did not lock with it (Not landed, below). The document "Window comparators",
 section "Input-following cascodes", has the device table and the bench figures. Scratch runs are in
 /work/runs/cmp-kick (op, var, tb), and the runs below name their folders there.
 
@@ -83,7 +83,7 @@ The capacitor on the ladder taps in the bias cell was not tried. The stand-in is
 so the capacitor would not change the bench, and with the fixes above the real taps kick by under
 0.3 mV at tt and ss and 0.45 mV at ff (kickback bench).
 
-## Result
+## Result of the cell
 
 Runs on commit 2a91622, one simulator at a time, folders under /work/runs/cmp-kick/r1.
 
@@ -114,8 +114,18 @@ What is left:
   follows is the two pumps' wander of up to 9 uV, which gives 0.1 to 1.2 % depending on the cycles
   fitted. A smaller Cfa shortens the move: 5 fF kept fast_hot's kick at 0.16 mV on cmp_tb.sp
   (scratch, cm054 and cm070 only), but the mismatch and kickback benches were not rerun with it.
-- The same slower start-up reaches every whole-core run from zero volts. The loop bench was not run
-  with this cell.
+- The same slower start-up reaches every whole-core run from zero volts (Not landed, below).
 - The window draws 1.6 uW more at tt, 1.45 uW of it the dummies' clock.
 - The leakage cancellation rests on the kit's tunnelling model at drain and source. Each follower's
   own mismatch (7.5 mV sigma on its lift) moves the leakage near V_lo at ss by about 0.5 pA.
+
+## Not landed
+
+The power bench at tt (`signoff sim signoff/dll.toml power -j 1 --corner tt`, run folder
+r1/power_tt, 477 CPU s) failed with this cell: the loop was not in lock over the averaged cycles.
+Its held run starts from zero volts, and vctrl rose by 2.4 mV between 4 and 14 ns, which we put
+down to the cascode gates of cmp_hi charging through 500 kohm with the follower off near V_hi. The
+kick run, which the bench uses to correct the start, read -0.33 mV and did not see it. The power
+row is a sign-off row, so the cell was reverted and the bled cell is back in cells/cmp.sch. The
+next attempt needs a cascode gate node that settles within a nanosecond or two from zero volts
+(a smaller Cfa, or a smaller Rfa with a wider follower), and every bench above rerun with it.
