@@ -253,52 +253,3 @@ C {lab_pin.sym} 1300 1230 0 0 {name=l150 lab=vss}
 C {capa.sym} 1400 1200 0 0 {name=Cw14 value="'cwire*cscale'"}
 C {lab_pin.sym} 1400 1170 0 0 {name=l151 lab=dp}
 C {lab_pin.sym} 1400 1230 0 0 {name=l152 lab=vss}
-T {kick on the preamplifier outputs} -200 1690 0 0 0.2 0.2 {}
-C {capa.sym} 0 1800 0 0 {name=Cla value="'60f*cscale'"}
-C {lab_pin.sym} 0 1770 0 0 {name=lClat lab=an}
-C {lab_pin.sym} 0 1830 0 0 {name=lClab lab=vss}
-T {divides the latch's kick on an; 15k times 60f settles well inside a clock phase} -40 1725 0 0 0.2 0.2 {}
-C {capa.sym} 170 1800 0 0 {name=Clb value="'60f*cscale'"}
-C {lab_pin.sym} 170 1770 0 0 {name=lClbt lab=ap}
-C {lab_pin.sym} 170 1830 0 0 {name=lClbb lab=vss}
-T {same as Cla} 130 1755 0 0 0.2 0.2 {}
-C {pfet.sym} 340 1800 0 0 {name=Nbap model=pmos_rvt nfin=1}
-C {lab_pin.sym} 360 1770 0 0 {name=lNbapd lab=clkb}
-C {lab_pin.sym} 320 1800 0 0 {name=lNbapg lab=clk}
-C {lab_pin.sym} 360 1830 0 0 {name=lNbaps lab=vdd}
-C {lab_pin.sym} 360 1800 0 0 {name=lNbapb lab=vdd}
-C {nfet.sym} 510 1800 0 0 {name=Nban model=nmos_rvt nfin=1}
-C {lab_pin.sym} 530 1770 0 0 {name=lNband lab=clkb}
-C {lab_pin.sym} 490 1800 0 0 {name=lNbang lab=clk}
-C {lab_pin.sym} 530 1830 0 0 {name=lNbans lab=vss}
-C {lab_pin.sym} 530 1800 0 0 {name=lNbanb lab=vss}
-T {local clock for the dummies, so clk_div's load grows by one inverter only} 300 1725 0 0 0.2 0.2 {}
-C {pfet.sym} 680 1800 0 0 {name=Nbbp model=pmos_rvt nfin=2}
-C {lab_pin.sym} 700 1770 0 0 {name=lNbbpd lab=clkd}
-C {lab_pin.sym} 660 1800 0 0 {name=lNbbpg lab=clkb}
-C {lab_pin.sym} 700 1830 0 0 {name=lNbbps lab=vdd}
-C {lab_pin.sym} 700 1800 0 0 {name=lNbbpb lab=vdd}
-C {nfet.sym} 850 1800 0 0 {name=Nbbn model=nmos_rvt nfin=2}
-C {lab_pin.sym} 870 1770 0 0 {name=lNbbnd lab=clkd}
-C {lab_pin.sym} 830 1800 0 0 {name=lNbbng lab=clkb}
-C {lab_pin.sym} 870 1830 0 0 {name=lNbbns lab=vss}
-C {lab_pin.sym} 870 1800 0 0 {name=lNbbnb lab=vss}
-T {2 fins: drives both dummies} 640 1755 0 0 0.2 0.2 {}
-C {nfet.sym} 1020 1800 0 0 {name=Nna model=nmos_rvt nfin=32}
-C {lab_pin.sym} 1040 1770 0 0 {name=lNnad lab=clkd}
-C {lab_pin.sym} 1000 1800 0 0 {name=lNnag lab=an}
-C {lab_pin.sym} 1040 1830 0 0 {name=lNnas lab=clkd}
-C {lab_pin.sym} 1040 1800 0 0 {name=lNnab lab=vss}
-T {dummy, source and drain on clkd: gives an the channel charge that Nsb takes from it as the latch fires. 32 fins cancels best at tt and fast_hot} 980 1655 0 0 0.2 0.2 {}
-C {nfet.sym} 1190 1800 0 0 {name=Nnb model=nmos_rvt nfin=32}
-C {lab_pin.sym} 1210 1770 0 0 {name=lNnbd lab=clkd}
-C {lab_pin.sym} 1170 1800 0 0 {name=lNnbg lab=ap}
-C {lab_pin.sym} 1210 1830 0 0 {name=lNnbs lab=clkd}
-C {lab_pin.sym} 1210 1800 0 0 {name=lNnbb lab=vss}
-T {same as Nna} 1150 1755 0 0 0.2 0.2 {}
-C {capa.sym} 1700 1200 0 0 {name=Cw17 value="'cwire*cscale'"}
-C {lab_pin.sym} 1700 1170 0 0 {name=lCw17t lab=clkb}
-C {lab_pin.sym} 1700 1230 0 0 {name=lCw17b lab=vss}
-C {capa.sym} 1800 1200 0 0 {name=Cw18 value="'cwire*cscale'"}
-C {lab_pin.sym} 1800 1170 0 0 {name=lCw18t lab=clkd}
-C {lab_pin.sym} 1800 1230 0 0 {name=lCw18b lab=vss}
