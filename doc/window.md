@@ -693,9 +693,7 @@ bled cell reads 44.17 uW there, the power bench's 44.2 uW.
 
 The cell adds 1.6 uW, 3.6 % of the window and 0.15 % of the core. The followers take 0.1 uW, and
 the dummies' clock takes 1.45 uW, since clkd moves the channel charge of two 32-fin gates every
-cycle. We keep it because nothing cheaper held the kick under 0.2 mV at fast_hot. The output
-capacitors alone left 0.31 mV there even at 80 fF, and a capacitor from clk_div would have put about
-the same charge on the divider's output.
+cycle.
 
 ### Whole-core start
 
@@ -717,7 +715,11 @@ was not landed. A faster cascode gate node would have to come with a rerun of ev
 - A smaller Rfa with a wider follower keeps the lift and shortens it further, for about 1 uA more
   in the window.
 - The output capacitors and the clocked dummy have no slow node, so they could go in without the
-  followers, which would fix the kick and leave the leakage as it is.
+  followers, which would fix the kick and leave the leakage as it is. That cell (commit c57a59c,
+  reverted) met the kick at tt and every crossing (0.102 mV at worst, fast_hot), the offset at ss
+  (3 sigma 7.08 and 6.57 mV) and the power bench's lock at tt (45.7 uW in the window), and the
+  window bench at ss and ff, but at tt the window bench stopped in both numerical forms, so it was
+  not landed (failure note, section "The capacitors and the dummy alone").
 
 Besides the start, this cell left:
 

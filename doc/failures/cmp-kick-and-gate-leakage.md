@@ -129,3 +129,19 @@ kick run, which the bench uses to correct the start, read -0.33 mV and did not s
 row is a sign-off row, so the cell was reverted and the bled cell is back in cells/cmp.sch. The
 next attempt needs a cascode gate node that settles within a nanosecond or two from zero volts
 (a smaller Cfa, or a smaller Rfa with a wider follower), and every bench above rerun with it.
+
+## The capacitors and the dummy alone (not landed)
+
+The output capacitors and the clocked dummy have no slow node, so they were tried in the bled cell
+on their own (commit c57a59c, cascode gates at vdd, no followers, reverted after the runs below,
+run folders /work/runs/cmp-kick/r2). cmp_tb.sp gave 0.012 to 0.014 mV of kick at tt (75 s) and
+0.008, 0.102, 0.031 and 0.012 mV at slow_cold, fast_hot, ss_light_rc and ff_heavy_rc, with offsets
+of 0.125 mV at most (crossings, 258 CPU s). The mismatch bench at ss gave 3 sigma of 7.08 and 6.57
+mV, no seed past its preset, least room +4.16 and +6.25 mV and hysteresis 1.20 mV (1,966 CPU s).
+The power bench at tt locked (phase error +0.38 ps, release band 251, start kick +6.50 mV) with
+1.0615 mW for the core and 45.7 uW for the window, 1.5 uW more than the bled cell for the dummies'
+clock (455 CPU s, run on the same netlist just before the commit). The window bench put the
+thresholds on the ladder at ss and ff (23.6 and 47.8 CPU s), but at tt both of its numerical forms
+stopped with a time step too small at the clock driver (node xdrive_clk.mid), so the thresholds at
+tt were not measured and the cell was not landed in the time we had. Its next step is the window
+bench at tt with another step limit, then the kickback and loop benches.
