@@ -346,7 +346,10 @@ read of the netlists, benches and run folders found eight more cases.
        cascoded comparators the CI run on 4d81045 did too: released at fast 311 / fast 170 / slow
        344 (tt / ss / ff), phase error +0.40 / -0.10 / +0.44 ps, dither 0.14 / 0.18 / 0.37 ps,
        model_match 7.7 / 2.9 / 14.9 %; power at tt 1.060 mW; spacing at ss 1.95 ps. The release
-       bands moved with the comparators' start-up kick (pending loop-start-move). Power at ss 0.735 mW and at ff 1.412 mW at their release points (power bench at
+       bands moved with the comparators' start-up kick, which was the simulator's cold start under
+       uic; every whole-core run now starts from a short warm-up of its own deck, and the loop bench
+       released at fast 310 / fast 170 / slow 338 with every loop row met (loop bench at tt, ss and
+       ff on abebff3 and aa4cecf, doc/failures/loop-start-move-cascoded-cmp.md). Power at ss 0.735 mW and at ff 1.412 mW at their release points (power bench at
        76bc2b0, whose band runs read a run that ends before tap 16 from the floor of its delay).
    * - 17
      - The receiver was run only at a 0.30 V common mode into a 2-fin load, nine times lighter than
@@ -364,10 +367,12 @@ read of the netlists, benches and run folders found eight more cases.
      - An rvt 192-fin preamplifier pair with 96-fin cascodes and a 1 Mohm bleed from each pair
        drain (fourth attempt): 3 sigma of the trip points is 7.51 mV (cmp_hi) and 7.75 mV (cmp_lo)
        at ss, against 41.6 and 33.9 mV for the 4-fin pairs. Its kick on cmp_tb.sp's 50 fF stand-in,
-       its net charge into vctrl near V_lo and a start-up move in the whole-core benches stay open.
+       its net charge into vctrl near V_lo (gate tunnelling from the pair drains) stay open. Two
+       cells that met both on their block benches were not landed, one because the power bench's
+       loop did not lock with it and one because the window bench stopped at tt
+       (doc/failures/cmp-kick-and-gate-leakage.md).
      - ``make cmp-mismatch`` at ss at 7f4204e (doc/window.md); kickback bench and loop bench at tt,
-       ss and ff with the cell; CI run; pending crossing-cmp-kickback, kickback-vctrl-net and
-       loop-start-move.
+       ss and ff with the cell; CI run; pending crossing-cmp-kickback and kickback-vctrl-net.
    * - 19
      - The preset wait is 4 divided cycles (18 to 27 ns), but vctrl settles to a preset in 111 to
        189 ns, and the model's preset is instant.
@@ -669,7 +674,7 @@ below. The table gives what we did with each.
        0.15 mV. Moving the presets by the 30 mV needed would have failed range_slow at ff.
      - ``make cmp-mismatch`` at ss at 7f4204e (doc/window.md); ``make kickback``; the loop bench at
        tt, ss and ff with the cell; logic bench set ``ss_cmp_spread`` for the 4-fin cell's trips;
-       pending crossing-cmp-kickback, kickback-vctrl-net and loop-start-move.
+       pending crossing-cmp-kickback and kickback-vctrl-net.
    * - 7
      - A committed table of lock points breaks the rule that each bench takes its figures from its
        own runs at its corner, and a point 0.8 mV from a trip point makes a tolerance row either
