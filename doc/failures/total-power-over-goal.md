@@ -95,3 +95,11 @@ behind the new gate spread the band lines: their skew at the slow corner grew fr
 (spread 62.8 ps, last edge 399.2 ps) and at the fast corner from 31.7 to 49.9 ps. A carry switches
 lines in both groups, so that skew goes into the line's carry budget, and the change was reverted
 (commit 2f21ab4). A balanced tree behind that gate was not tried.
+
+## Result
+
+With the clock gates the goal is met: the analog core draws 1.058 mW at tt (power bench, with the
+warm starts) and the routed logic 0.129 mW (flow bench), 1.187 mW in all against 1.2 mW, in the
+spec part of the CI run on fc57133 (transistors for the core, routed logic for the logic). The row
+left signoff/pending.
+
