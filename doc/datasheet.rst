@@ -293,13 +293,13 @@ Performance
 -----------
 
 Unless a table says otherwise, a figure comes from the CI run, which is one run of ``.ci/run`` on a
-clean clone of commit 4d81045. It runs ``signoff run signoff/dll.toml`` with every bench at the
+clean clone of commit 4ea7a8b. It runs ``signoff run signoff/dll.toml`` with every bench at the
 corners of its rows. "Transistors" means ngspice on the schematic netlists. "Model" means the real-number
 SystemVerilog model with dll_ctrl in Icarus, on parameters that the model bench measured on
 transistors at the same corner. Every limit is the specification's. A blank limit means that the
 specification does not bind the figure at that corner, or at all. The CI run's spec part met 19 of
-its 20 rows. The bandwidth at ff was missed and is on the pending list, and so is the goal for the
-IP's total power. The four planted faults were caught.
+its 20 rows. The bandwidth at ff was missed and is on the pending list. The goal for the IP's total
+power was met.
 
 Range and bands
 ~~~~~~~~~~~~~~~
@@ -374,29 +374,29 @@ magnitude.
      - 1
    * - Mean phase error of tap 16 (phase_error)
      - magnitude at most 3 ps at ss
-     - +0.395 ps
-     - -0.102 ps
-     - +0.440 ps
+     - +0.406 ps
+     - -0.106 ps
+     - +0.473 ps
    * - Dither of tap 16, peak to peak (dither)
      - at most 4 ps
-     - 0.143 ps
-     - 0.184 ps
-     - 0.366 ps
+     - 0.201 ps
+     - 0.148 ps
+     - 0.432 ps
    * - Model against transistors on a 1 ps period step (model_match)
      - at most 20 %
-     - 7.69 %
-     - 2.86 %
-     - 14.85 %
+     - 6.14 %
+     - 7.89 %
+     - 19.05 %
    * - Recovery time after the step, transistors / model
      -
-     - 26 / 24 cycles
-     - 35 / 34 cycles
-     - 20 / 18 cycles
+     - 26 / 25 cycles
+     - 38 / 35 cycles
+     - 21 / 17 cycles
    * - Release point: preset level and band
      -
-     - fast, 311
+     - fast, 310
      - fast, 170
-     - slow (0.341 V), 344
+     - slow (0.341 V), 338
 
 model_match is the larger of the relative differences of the recovery time and of the recovery
 slope, model against transistors.
@@ -414,19 +414,19 @@ Start-up and temperature ramps
      - ff
    * - Input cycles from reset to lock at 1.2 GHz (lock_time)
      - at most 4000
-     - 1081
-     - 769
-     - 2841
+     - 1097
+     - 729
+     - 2873
    * - Input cycles from reset to lock at 1.5 GHz
      -
-     - 889
-     - 817
-     - 2689
+     - 913
+     - 953
+     - 2577
    * - Input cycles from reset to lock at 1.8 GHz
      -
-     - 881
-     - 729
-     - 1073
+     - 905
+     - 737
+     - 1097
    * - Lock drops in six 165 °C ramps in 100 µs, up and down at 1.2, 1.5 and 1.8 GHz (ramp_lock)
      - 0
      - 0
@@ -434,9 +434,9 @@ Start-up and temperature ramps
      - 0
    * - Largest tap-16 excursion in the ramps (ramp_tap16)
      - at most 10 ps
-     - 2.766 ps
-     - 5.772 ps
-     - 1.622 ps
+     - 1.863 ps
+     - 4.475 ps
+     - 1.278 ps
 
 Start-up is slowest at ff and 1.2 or 1.5 GHz, where the crossing lies at the slow preset level, so
 the fast and middle passes run to their end first.
@@ -613,25 +613,26 @@ where its start-up locked.
      - ff
    * - Added jitter at tap 16, rms, 1 to 600 MHz, estimate (jitter)
      - at most 1.5 ps at ss
-     - 0.4632 ps
-     - 0.6213 ps
-     - 0.324 ps
+     - 0.4206 ps
+     - 0.586 ps
+     - 0.2954 ps
    * - Timing noise at the detector, sigma_e, estimate
      -
-     - 0.5297 ps
-     - 0.7454 ps
-     - 0.3705 ps
+     - 0.4891 ps
+     - 0.7132 ps
+     - 0.3455 ps
    * - Jitter-transfer bandwidth, worst of 1.2, 1.5 and 1.8 GHz (bandwidth)
      - at most 50 MHz
-     - 29.17 MHz
-     - 14.53 MHz
-     - 145.1 MHz, missed
+     - 45.21 MHz
+     - 14.91 MHz
+     - 98.63 MHz, missed
 
-The line's flicker and white noise give 42 to 49 % of the jitter variance and the control path,
-mostly the bias noise on vn and vp that every stage shares, 32 to 37 %. The bandwidth is missed at ff
-because the detector's noise is smallest there and at 1.2 GHz the line must lock low in the window,
-where Kd and with it the pump step are largest. The fix is a pump current shaped against Kd, which
-is not made in this version.
+The line's flicker and white noise give 50 to 55 % of the jitter variance and the control path,
+mostly the bias noise on vn and vp that every stage shares, 24 to 25 %. The model reads its line
+table of eight vctrl points as a monotone cubic, so Kd follows the measured curve between the points
+(doc/failures/model-line-table-knots.md). The bandwidth is missed at ff because the detector's noise
+is smallest there and at 1.2 GHz the line must lock at band 511, where Kd and with it the pump step
+are largest. The fix is a pump current shaped against Kd, which is not made in this version.
 
 Input receiver and window comparators
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -730,7 +731,8 @@ start-up releases vctrl at 1.8 GHz (band 250 at the fast level at tt). The clock
 band line drivers belong to the bench and are left out. The tt column is from the CI run. The ss
 and ff columns come from ``signoff sim signoff/dll.toml power --corner ss`` (and ``--corner ff``)
 at commit 91e97bb, whose circuits and benches are those of the CI run. Each run is held at its own
-release point (band 251, 124 and 444 at the fast level at tt, ss and ff).
+release point (band 250, 124 and 444 at the fast level at tt, ss and ff). The tt run starts every
+whole-core run from a short warm-up of its own deck, the ss and ff runs from zero volts.
 
 .. list-table:: Transistors, power bench at 1.8 GHz
    :header-rows: 1
@@ -742,12 +744,12 @@ release point (band 251, 124 and 444 at the fast level at tt, ss and ff).
      - ff
    * - Whole analog core (power)
      - at most 1.2 mW at tt
-     - 1.060 mW
+     - 1.058 mW
      - 0.768 mW
      - 1.465 mW
    * - Line, S0 to S16 with their loads
      -
-     - 745.8 µW
+     - 744.2 µW
      - 525.7 µW
      - 1032.0 µW
    * - Receiver
@@ -757,7 +759,7 @@ release point (band 251, 124 and 444 at the fast level at tt, ss and ff).
      - 127.7 µW
    * - Pump and bias
      -
-     - 98.3 µW
+     - 98.0 µW
      - 64.8 µW
      - 148.6 µW
    * - Tap buffers
@@ -772,7 +774,7 @@ release point (band 251, 124 and 444 at the fast level at tt, ss and ff).
      - 11.1 µW
    * - Window comparators
      -
-     - 44.2 µW
+     - 44.1 µW
      - 34.7 µW
      - 60.3 µW
    * - Divider
@@ -790,8 +792,9 @@ At tt the line draws more at the release point, high in the window, than at the 
 (746 against 706 µW in the CI run on 4eeaef2), and the two window comparators draw 44 µW, for their
 wide preamplifier pairs.
 
-With the logic's 0.214 mW at 225 MHz (flow bench, CI run), the IP draws 1.274 mW at tt and 1.8
-GHz, over the specification's total of 1.2 mW. The line takes most of it.
+With the logic's 0.129 mW at 225 MHz (routed logic with its clock gates, flow bench, CI run), the IP
+draws 1.187 mW at tt and 1.8 GHz, under the specification's total of 1.2 mW. The line takes most of
+it.
 
 Wire load and corner crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -841,11 +844,11 @@ so it ends in FAIL.
      - 0
      - 0
 
-The logic goes through the kit's stock OpenROAD flow on asap7 (flow/, doc/flow.md): 1991 cells
-in 285.6 µm², clk_div at 225 MHz and pclk at 450 MHz, timed one corner at a time on the routed
+The logic goes through the kit's stock OpenROAD flow on asap7 (flow/, doc/flow.md): 1962 cells
+with nine clock gates on its idle register groups, clk_div at 225 MHz and pclk at 450 MHz, timed one corner at a time on the routed
 layout with a 5 % derate. The power comes from the logic bench's lock case at 1.8 GHz on the tt
 set, with pclk at 222 MHz, at the typical corner. The figures below are from the routed logic in
-the CI run (``make flow`` at commit b28d9ee printed the same). LVS is not run, because the flow's ``make lvs`` fails as installed.
+the CI run (``make flow`` at commit 2f21ab4 printed the same). LVS is not run, because the flow's ``make lvs`` fails as installed.
 
 .. list-table:: Routed logic, flow bench
    :header-rows: 1
@@ -855,22 +858,22 @@ the CI run (``make flow`` at commit b28d9ee printed the same). LVS is not run, b
      - Value
    * - Worst setup slack at the slow corner (logic_setup)
      - at least 0
-     - 0.469 ns
+     - 0.493 ns
    * - Worst hold slack at the fast corner (logic_hold)
      - at least 0
-     - 0.0194 ns
+     - 0.0193 ns
    * - Router's violations (logic_drc)
      - 0
      - 0
    * - Power at 225 MHz, typical corner (logic_power, stretch)
      -
-     - 0.214 mW
+     - 0.129 mW
    * - Skew of the 46 band lines at their pins, slow / fast corner
      -
-     - 73.8 / 30.7 ps
+     - 74.9 / 31.7 ps
    * - Skew of pre and cp_en at their pins, slow / fast corner
      -
-     - 59.2 / 24.3 ps
+     - 59.3 / 24.6 ps
 
 The skew runs from the earliest edge of the early analysis to the latest of the late one, over both
 directions, and is what an edge in flight sees between a carry's two lines.
@@ -879,7 +882,9 @@ Plots
 -----
 
 The plots were drawn by the project's plot script (``scripts/plots.py``, generated PNG files) from
-the bench folders of the CI run, except the routed logic, which ``make flow-plot`` draws.
+the bench folders of a CI run's spec part on commit fc57133, whose benches and circuits are those of
+the CI run on 4ea7a8b (only the pending list differs), except the routed logic, which ``make
+flow-plot`` draws.
 
 .. figure:: plots/tuning_tt.png
 
@@ -898,12 +903,12 @@ the bench folders of the CI run, except the routed logic, which ``make flow-plot
 .. figure:: plots/phase_noise_ss.png
 
    Phase noise of tap 16 by source at 1.5 GHz, ss (estimate from simulated sensitivities and
-   device noise, model bench at ss, CI run, 0.621 ps rms).
+   device noise, model bench at ss, 0.586 ps rms).
 
 .. figure:: plots/flow_layout.png
 
    The routed logic, metals only, on a die of 28.3 µm square (``make flow-plot`` from the GDS of
-   ``make flow`` at commit b28d9ee, generated).
+   ``make flow`` at commit 2f21ab4, generated).
 
 Open items
 ----------
@@ -912,12 +917,13 @@ Open items
   fixed width after each falling tap0 edge met the row in the model at every corner (at most
   12.75 MHz, at ff). In the CI run on ce200f4 its transistor loop failed lock and model_match at
   ff, so it is not part of this version, and the Performance section does not use that run.
-- The IP's total power at tt, analog core and logic, is 1.274 mW against 1.2 mW.
-- The pump step spreads from 0.0062 ps (ss) to 0.255 ps (ff) over corners, lock points and
+- The pump step spreads from 0.0069 ps (ss) to 0.161 ps (ff) over corners, lock points and
   frequencies (model bench, CI run), against the plan's 0.035 to 0.18 ps. Loss of lock, settling and
   the 50 MHz bandwidth cannot all hold until the pump current is shaped against Kd.
-- The pump gate's pauses have been run on transistors at tt only. The other corners, a decaying
-  input swing and an input parked with noise and offset in the receiver are not run.
+- The pump gate's pauses have been run on transistors at tt, ss and ff (doc/pause.md). The pump
+  stops with the clock at every corner, and every pause returns at tt, but the pause bench fails two
+  cases at ss and all five at ff because its 12-cycle windows are shorter than the limit cycles
+  there. A decaying input swing and an input parked with noise and offset are not run.
 - A step of the input that leaves D inside the guard's window (about 2T/3 to 4T/3) is caught only
   by the loss count K = 288, so ``locked`` can stay high for up to 291 divided cycles with an error of
   up to 278 ps (Input steps while locked). Nineteen logic bench cases stand as listed misses.
@@ -928,9 +934,9 @@ Open items
   the lock point of the release band lies 0.4 mV over that threshold (power bench at ff,
   transistors, commit a8e3d0c, outside CI), so the logic steps the band down once after release there, which the
   transistor benches do not model.
-- The model's detector decides where ck16 crosses the next ck0, while the core's own detector reads
-  early up to about 1.3 ps past it, so the model's start-up can end one code below the transistors'
-  (band 169 against 170 at ss and 1.5 GHz).
+- The model's detector now reads the core's own offset (+0.86, +1.23 and +0.30 ps at tt, ss and
+  ff), but the model's start-up at ss and 1.5 GHz still ends one code below the transistors' (band
+  169 against 170), because its line deck places that band later than the core does.
 - The window comparators' kick on the comparator bench's 50 fF stand-in for a ladder tap is 0.25
   to 0.51 mV at tt and up to 1.71 mV at the crossings, against its budget of 0.2 mV. On the real
   ladder the taps kick by 0.3 to 4.0 mV and settle before the next decision.

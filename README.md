@@ -77,25 +77,25 @@ figures for a user of the IP, with the ports and the register map.
 | range_fast, tmin at -40 / 125 C | at most 555.6 ps | 246.4 / 289.8 ps | 328.8 / 385.5 ps | 191.9 / 225.5 ps | transistors, line bench, CI run | met |
 | range_slow, tmax at -40 / 125 C | at least 833.3 ps | 1661 / 1491 ps | 2930 / 2404 ps | 931.1 / 934.5 ps | transistors, line bench, CI run | met |
 | band_overlap at -40 / 125 C | at least 10 % | 99.44 / 98.65 % | 99.61 / 98.87 % | 99.05 / 98.68 % | transistors, line bench, CI run | met |
-| lock and lock_typical at 1.5 GHz | 1 | 1 | 1 | 1 | transistors, loop bench at the start-up's release point (fast 311, fast 170, slow 344), CI run | met |
-| phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.40 ps | -0.10 ps | +0.44 ps | transistors, loop bench held cycles at the start-up's release point, CI run | met |
-| dither | at most 4 ps | 0.14 ps | 0.18 ps | 0.37 ps | transistors, loop bench held cycles, CI run | met |
-| model_match (1 ps period step) | at most 20 % | 7.7 % | 2.9 % | 14.9 % | transistors against the model, loop bench, CI run | met |
-| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 1.060 mW | 0.768 mW | 1.465 mW | transistors, power bench at the release point; tt in the CI run, ss and ff from `signoff sim` at 91e97bb | met |
+| lock and lock_typical at 1.5 GHz | 1 | 1 | 1 | 1 | transistors, loop bench at the start-up's release point (fast 310, fast 170, slow 338), CI run | met |
+| phase_error (row at ss), magnitude of the mean | at most 3 ps | +0.41 ps | -0.11 ps | +0.47 ps | transistors, loop bench held cycles at the start-up's release point, CI run | met |
+| dither | at most 4 ps | 0.20 ps | 0.15 ps | 0.43 ps | transistors, loop bench held cycles, CI run | met |
+| model_match (1 ps period step) | at most 20 % | 6.1 % | 7.9 % | 19.1 % | transistors against the model, loop bench, CI run | met |
+| power (row at tt), 1.8 GHz, every tap loaded | at most 1.2 mW | 1.058 mW | 0.768 mW | 1.465 mW | transistors, power bench at the release point; tt in the CI run, ss and ff from `signoff sim` at 91e97bb (cold starts) | met |
 | spacing (row at ss), 30 seeds | at most 2 ps rms | | 1.95 ps | | transistors, mismatch bench at the release point, CI run | met |
-| jitter (row at ss), 1 to 600 MHz | at most 1.5 ps rms | 0.463 ps | 0.621 ps | 0.324 ps | model, estimate from simulated sensitivities and device noise, model bench, CI run | met |
-| lock_time at 1.2 GHz | at most 4,000 cycles | 1,081 | 769 | 2,841 | model, model bench, CI run | met |
+| jitter (row at ss), 1 to 600 MHz | at most 1.5 ps rms | 0.421 ps | 0.586 ps | 0.295 ps | model, estimate from simulated sensitivities and device noise, model bench, CI run | met |
+| lock_time at 1.2 GHz | at most 4,000 cycles | 1,097 | 729 | 2,873 | model, model bench, CI run | met |
 | ramp_lock, six 165 C ramps | 0 drops | 0 | 0 | 0 | model, model bench, CI run | met |
-| ramp_tap16 | at most 10 ps | 2.77 ps | 5.77 ps | 1.62 ps | model, model bench, CI run | met |
-| bandwidth, worst of 1.2, 1.5, 1.8 GHz at four lock points each, detector noise from the estimate | at most 50 MHz | 29.2 MHz | 14.5 MHz | 145.1 MHz | model, model bench, CI run | missed at ff, pending |
-| supply_jitter (stretch), 10 mV at 1 to 499 MHz | at most 8 ps pp | 23.9 ps | 20.0 ps | 24.8 ps | model, noiseless, sensitivities from transistors, model bench, CI run | missed, gates nothing |
-| logic_bench (failed checks) | 0 | 0 of 92 cases (20 listed misses, 2,044 missed checks) | | | model with dll_ctrl, logic bench, CI run | met |
+| ramp_tap16 | at most 10 ps | 1.86 ps | 4.48 ps | 1.28 ps | model, model bench, CI run (the shift of an edge in flight at a carry is not in the model, see the line) | met |
+| bandwidth, worst of 1.2, 1.5, 1.8 GHz at four lock points each, detector noise from the estimate | at most 50 MHz | 45.2 MHz | 14.9 MHz | 98.6 MHz | model, model bench, CI run | missed at ff, pending |
+| supply_jitter (stretch), 10 mV at 1 to 499 MHz | at most 8 ps pp | 23.2 ps | 20.0 ps | 24.2 ps | model, noiseless, sensitivities from transistors, model bench, CI run | missed, gates nothing |
+| logic_bench (failed checks) | 0 | 0 of 92 cases (20 listed misses, 2,001 missed checks) | | | model with dll_ctrl, logic bench, CI run | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | dll_ctrl in Icarus, logic bench, CI run | met |
-| logic_setup, slow corner, 5 % derate | at least 0 | 0.469 ns | | | routed logic, flow bench, CI run | met |
+| logic_setup, slow corner, 5 % derate | at least 0 | 0.493 ns | | | routed logic, flow bench, CI run | met |
 | logic_hold, fast corner, 5 % derate | at least 0 | 0.0194 ns | | | routed logic, flow bench, CI run | met |
 | logic_drc, router's violations | 0 | 0 | | | routed logic, flow bench, CI run | met |
-| logic_power (stretch), 225 MHz, lock workload | | 0.214 mW | | | routed logic at the typical corner, flow bench, CI run | measured |
-| goal total_power_mw, power plus logic_power | at most 1.2 mW | 1.274 mW | | | transistors (core) and routed logic, CI run | missed, pending |
+| logic_power (stretch), 225 MHz, lock workload | | 0.129 mW | | | routed logic at the typical corner, flow bench, CI run | measured |
+| goal total_power_mw, power plus logic_power | at most 1.2 mW | 1.187 mW | | | transistors (core) and routed logic, CI run | met |
 
 The mean phase error and dither at tt and ff, and power at ss and ff, are printed for the datasheet;
 the specification binds them at one corner. The four planted faults of signoff/dll.toml were caught
@@ -115,21 +115,22 @@ sequencer's start-up releases vctrl (Where the start-up releases vctrl, below).
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Lock (1 = locked) | 1 | 1 | 1 | 1 | settle run, then the held cycles on the whole transistor core |
-| Release: preset level, band | fast (0.564 V), 310 | fast (0.536 V), 170 | slow (0.341 V), 339 | | band runs |
-| Move of vctrl before the pump's enable | -0.25 mV | -0.26 mV | -0.55 mV | | kick run |
-| Mean phase error of tap 16 | +0.38 ps | -0.10 ps | +0.49 ps | 3 ps (row at ss) | held cycles, over complete limit cycles |
+| Release: preset level, band | fast (0.564 V), 310 | fast (0.536 V), 170 | slow (0.341 V), 338 | | band runs |
+| Move of vctrl before the pump's enable | -0.03 mV | -0.04 mV | +0.004 mV | | kick run, after the warm-up |
+| Mean phase error of tap 16 | +0.41 ps | -0.11 ps | +0.47 ps | 3 ps (row at ss) | held cycles, over complete limit cycles |
 | Complete limit cycles in the held cycles | 3 | 3 | 1 | | held cycles |
-| Dither of tap 16, peak to peak | 0.20 ps | 0.17 ps | 0.40 ps | 4 ps | held cycles |
-| vctrl in the held cycles, and its distance under vhi | 0.5653 V, 8.7 mV | 0.5436 V, 1.7 mV | 0.3418 V, 260.9 mV | | held cycles |
-| Kd = -dD/dvctrl at the held start | 0.20 ps/mV | 0.24 ps/mV | 5.42 ps/mV | | fit run |
-| CPU per input cycle, whole transistor core | 7.6 s | 7.1 s | 7.7 s | 10 s (plan) | held and step run, with every bench of CI sharing eight cores |
-| CPU of the whole loop bench | 1,160 s | 1,334 s | 1,210 s | | sum of its runs |
+| Dither of tap 16, peak to peak | 0.20 ps | 0.15 ps | 0.43 ps | 4 ps | held cycles |
+| vctrl in the held cycles, and its distance under vhi | 0.5652 V, 8.8 mV | 0.5436 V, 1.7 mV | 0.3415 V, 261.2 mV | | held cycles |
+| Kd = -dD/dvctrl at the held start | 0.20 ps/mV | 0.24 ps/mV | 5.45 ps/mV | | fit run |
+| CPU per input cycle, whole transistor core | 8.4 s | 8.0 s | 8.8 s | 10 s (plan) | held and step run, with every bench of CI sharing eight cores |
+| CPU of the whole loop bench | 1,549 s | 1,685 s | 1,662 s | | sum of its runs, warm-ups included |
 
 The whole core has about 1,300 devices with the pump gate's 112, and the bench's drivers about 200
-more. A cycle's CPU depends on what runs beside it and on the machine: 7.1 to 7.7 s in the CI run, and
-14 to 17 s in the CI runs on 9778da8 to abb65ed. The model bench, whose runs did not change after
-abb65ed, used 1,730 to 1,745 CPU s a corner there and 837 to 866 s in this run, so the same work
-cost about half the CPU this time. We do not know why, and a later run may cost more again.
+more. A cycle's CPU depends on what runs beside it and on the machine: 8.0 to 8.8 s in the CI run, 7.1
+to 7.7 s in the run on 4d81045, and 14 to 17 s in the CI runs on 9778da8 to abb65ed. The model bench used 1,730 to 1,745 CPU s a corner in
+the runs on 9778da8 to abb65ed and 837 to 866 s on 4d81045 for the same work, and 1,244 to 1,309 s
+in the CI run, which adds the detector driven through the core's own stages and the eight-point
+line table. The CPU of the same work has varied by up to two times between runs on this machine.
 
 ### Period step, model against transistors
 
@@ -138,10 +139,10 @@ parameters that the same bench measured at the corner (loop bench, CI run).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Recovery slope, transistors / model (ps a cycle) | 0.0415 / 0.0435 | 0.0299 / 0.0308 | 0.0625 / 0.0712 |
-| Recovery time, transistors / model (cycles) | 26 / 25 | 37 / 35 | 21 / 17 |
-| `step_error_pct` (limit 20 %) | 4.9 % | 5.4 % | 19.1 % |
-| Held and step run length (transistor cycles) and its CPU | 75, 566 s | 88, 623 s | 63, 484 s |
+| Recovery slope, transistors / model (ps a cycle) | 0.0410 / 0.0435 | 0.0295 / 0.0308 | 0.0616 / 0.0686 |
+| Recovery time, transistors / model (cycles) | 26 / 25 | 38 / 35 | 21 / 17 |
+| `step_error_pct` (limit 20 %) | 6.1 % | 7.9 % | 19.1 % |
+| Held and step run length (transistor cycles) and its CPU | 75, 655 s | 88, 727 s | 63, 583 s |
 
 At ff the model's limit cycle is three cycles a side against the transistors' five, and its
 recovery slope is 14 % steeper. The model's Cf is the pump cell's own capacitor, while the gates on
@@ -160,18 +161,18 @@ estimate.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Input cycles from reset to lock at 1.2 GHz | 1,081 | 769 | 2,841 | 4,000 |
-| Input cycles from reset to lock at 1.5 GHz | 889 | 817 | 2,689 | |
-| Input cycles from reset to lock at 1.8 GHz | 881 | 729 | 1,073 | |
+| Input cycles from reset to lock at 1.2 GHz | 1,097 | 729 | 2,873 | 4,000 |
+| Input cycles from reset to lock at 1.5 GHz | 913 | 953 | 2,577 | |
+| Input cycles from reset to lock at 1.8 GHz | 905 | 737 | 1,097 | |
 | Lock drops in the six 165 °C ramps (1.2, 1.5, 1.8 GHz, rising and falling) | 0 | 0 | 0 | 0 |
-| Largest tap-16 excursion in the ramps | 2.77 ps | 5.77 ps | 1.60 ps | 10 ps |
-| Band changes in the rising ramps at 1.2 / 1.5 / 1.8 GHz | 74 / 61 / 59 | 50 / 49 / 48 | 5 / 0 / 89 | |
-| Timing noise at the detector, sigma_e (estimate), bias noise included | 0.530 ps | 0.745 ps | 0.371 ps | |
-| Bandwidth, worst of 1.2, 1.5, 1.8 GHz and the four lock points below | 29.2 MHz (1.5 GHz, middle of the window) | 14.5 MHz (1.2 GHz, where the start-up locked) | 145.1 MHz (1.2 GHz, band 511, middle of the window) | 50 MHz |
-| Pump step Kd·Icp·T/Cf over every usable lock point at 1.2, 1.5, 1.8 GHz, -40 and 125 °C | 0.0134 to 0.219 ps | 0.0062 to 0.124 ps | 0.0297 to 0.255 ps | 0.035 to 0.18 ps (plan) |
-| Detector window, decision delay | 0.536T to 1.539T, 109 ps | 0.555T to 1.548T, 166 ps | 0.527T to 1.530T, 74 ps | |
+| Largest tap-16 excursion in the ramps | 1.86 ps | 4.48 ps | 1.28 ps | 10 ps |
+| Band changes in the rising ramps at 1.2 / 1.5 / 1.8 GHz | 74 / 61 / 60 | 51 / 50 / 49 | 0 / 0 / 90 | |
+| Timing noise at the detector, sigma_e (estimate), bias noise included | 0.489 ps | 0.713 ps | 0.346 ps | |
+| Bandwidth, worst of 1.2, 1.5, 1.8 GHz and the four lock points below | 45.2 MHz (1.2 GHz, band 233, the slowest lock point) | 14.9 MHz (1.2 GHz, band 137, the slowest lock point) | 98.6 MHz (1.2 GHz, band 511, middle of the window) | 50 MHz |
+| Pump step Kd·Icp·T/Cf over every usable lock point at 1.2, 1.5, 1.8 GHz, -40 and 125 °C | 0.0234 to 0.0994 ps | 0.0069 to 0.0639 ps | 0.0415 to 0.161 ps | 0.035 to 0.18 ps (plan) |
+| Detector window, decision delay, offset at the pins | 0.536T to 1.539T, 114.5 ps, +0.86 ps | 0.555T to 1.558T, 166.8 ps, +1.23 ps | 0.527T to 1.530T, 77.9 ps, +0.30 ps | |
 | Pump up/down mismatch, worst over vlo to vhi at -40 and 125 °C | 1.4 % | 4.3 % | 0.6 % | 2 % (plan) |
-| CPU of the model bench, jitter estimate included | 861 s | 866 s | 837 s | |
+| CPU of the model bench, jitter estimate included | 1,309 s | 1,285 s | 1,244 s | |
 
 Start-up is slowest at ff, where the crossing lies on the slow preset level, so the fast and middle
 passes run to their end first. Every start-up waits 16 divided cycles after each preset, 96 input
@@ -238,9 +239,9 @@ Every column comes from the CI run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Added jitter at tap 16, rms, 1 to 600 MHz (estimate) | 0.463 ps | 0.621 ps | 0.324 ps | 1.5 ps (row at ss) |
-| Timing noise at the detector, sigma_e (estimate), and its bias part | 0.530 ps, 0.302 ps | 0.745 ps, 0.375 ps | 0.371 ps, 0.207 ps | |
-| Share of the line / receiver / tap buffer / detector / control path | 44 / 8 / 10 / 1 / 37 % | 49 / 10 / 8 / 0.4 / 32 % | 42 / 7 / 11 / 3 / 36 % | |
+| Added jitter at tap 16, rms, 1 to 600 MHz (estimate) | 0.421 ps | 0.586 ps | 0.295 ps | 1.5 ps (row at ss) |
+| Timing noise at the detector, sigma_e (estimate), and its bias part | 0.489 ps, 0.227 ps | 0.713 ps, 0.305 ps | 0.346 ps, 0.158 ps | |
+| Share of the line / receiver / tap buffer / detector / control path | 53 / 9 / 12 / 1 / 25 % | 55 / 11 / 9 / 0.4 / 24 % | 50 / 8 / 14 / 3 / 25 % | |
 
 At every corner the line's flicker and white noise and the bias noise on vn and vp, which every
 stage shares, set most of the jitter. The kit's models do give flicker noise, and every node class has it.
