@@ -845,7 +845,7 @@ so it ends in FAIL.
      - 0
 
 The logic goes through the kit's stock OpenROAD flow on asap7 (flow/, doc/flow.md): 1962 cells
-with nine clock gates on its idle register groups, clk_div at 225 MHz and pclk at 450 MHz, timed one corner at a time on the routed
+in 281.8 µm² with nine clock gates on its idle register groups, clk_div at 225 MHz and pclk at 450 MHz, timed one corner at a time on the routed
 layout with a 5 % derate. The power comes from the logic bench's lock case at 1.8 GHz on the tt
 set, with pclk at 222 MHz, at the typical corner. The figures below are from the routed logic in
 the CI run (``make flow`` at commit 2f21ab4 printed the same). LVS is not run, because the flow's ``make lvs`` fails as installed.
