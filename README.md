@@ -318,8 +318,8 @@ late from the shortest steps it saw, the floor of D (doc/failures/power-ss-relea
 
 | Block | tt, CI run | ss, 91e97bb | ff, 91e97bb |
 |---|---|---|---|
-| Whole analog core (row: at most 1.2 mW at tt) | 1.060 mW | 0.768 mW | 1.465 mW |
-| Line (S0 to S16 and loads) | 746 µW | 526 µW | 1032 µW |
+| Whole analog core (row: at most 1.2 mW at tt) | 1.058 mW | 0.768 mW | 1.465 mW |
+| Line (S0 to S16 and loads) | 744 µW | 526 µW | 1032 µW |
 | Receiver | 86 µW | 64 µW | 128 µW |
 | Pump and bias | 98 µW | 65 µW | 149 µW |
 | Tap buffers | 61 µW | 55 µW | 68 µW |
@@ -327,16 +327,17 @@ late from the shortest steps it saw, the floor of D (doc/failures/power-ss-relea
 | Detector and flags | 10 µW | 10 µW | 11 µW |
 | Window comparators | 44 µW | 35 µW | 60 µW |
 | Divider | 2 µW | 2 µW | 2 µW |
-| Release band, fast level | 251 | 124 | 444 |
+| Release band, fast level | 250 | 124 | 444 |
 
 The line takes three quarters of the power, and the analog core is over the plan's 830 µW at tt.
-At the release point (band 251 at the fast level, high in the window) the line draws more than at
+At the release point (band 250 at the fast level, high in the window) the line draws more than at
 the middle preset. ff draws 1.46 mW at its release point (band 444 of the fast level), which the
 specification does not bind. At ss the held run averaged a single divided cycle, the least that
 its lock check accepts, because it read late for its first 18 cycles. With the routed logic's
-0.214 mW (flow bench, CI run) the IP draws 1.274 mW at tt, over the goal of 1.2 mW. About half of
-the logic's power is its clock network and most of the rest the flops' internal power, with pclk
-at 222 MHz in the workload.
+0.129 mW (flow bench, CI run) the IP draws 1.187 mW at tt, under the goal of 1.2 mW. The logic drew
+0.214 mW before nine clock gates were placed on its idle register groups (APB registers, event
+counters, the handshakes' data and the sequencer's search registers), most of it in the clock
+network and the flops' clock pins (doc/failures/total-power-over-goal.md).
 
 ### Routed logic
 

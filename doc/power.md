@@ -136,8 +136,14 @@ The window comparators then became the cascoded cell with its 192-fin preamplifi
 | Mean tap-16 error, cycles averaged | +0.385 ps, 16 | -0.099 ps, 8 | +0.512 ps, 16 |
 | CPU of the bench | 471.7 s | 500.9 s | 462.0 s |
 
-The row keeps 140 µW at tt, less than the routed logic's 0.214 mW (doc/flow.md), so the goal
-total_power_mw is missed at 1.274 mW.
+### With warm starts and the clock gates
+
+Every whole-core run of the bench now starts from a short warm-up of its own deck. In the CI run on
+4ea7a8b (its spec part, first run on fc57133) the bench released at band 250 of the fast level at
+tt and gave 1058.1 µW for the core (line 744.2 µW, window 44.1 µW), with a mean tap-16 error of
++0.391 ps over 16 cycles and 679 CPU s. The routed logic, with clock gates on its idle register
+groups, draws 0.129 mW (doc/flow.md), so the IP draws 1.187 mW at tt and meets the goal
+total_power_mw of 1.2 mW. ss and ff were not run again with the warm starts.
 
 ### From the middle preset
 
