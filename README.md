@@ -55,18 +55,16 @@ Every figure below names its run and says whether it comes from transistors (ngs
 schematic netlists) or from the model (the real-number SystemVerilog model with dll_ctrl in Icarus,
 on parameters that the model bench measured on transistors at the same corner). The analog core
 has no layout. The logic's figures come from its routed layout in the kit's stock OpenROAD flow.
-"CI run" is one run of `.ci/run` on a clean clone of commit 4d81045 with the lock beside it and an
+"CI run" is one run of `.ci/run` on a clean clone of commit 4ea7a8b with the lock beside it and an
 empty HOME: `signoff run signoff/dll.toml` with every bench at the corners of its rows. pytest
-passed 796 tests, the spec part ended OPEN after 1,206 s with 19 of 20 rows met (the miss is the
-bandwidth at ff, pending), the goal total_power_mw was missed (pending), the four planted faults were
-caught in 558 s, and the whole run took 1,790 s (30 minutes). The spec benches used 9,336 CPU
-seconds and the faults' benches about 3,040. Commits after 4d81045 change only docs, the pending
-list and a Makefile comment, and a second CI run on a clean clone of 0576617 gave every row the same
-figure in 1,730 s (29 minutes), with 8,952 CPU seconds in the spec benches and 3,055 in the faults'.
-A third, on a clean clone of 78b1580 (the flow bench's test waveform moved into its test, and its CPU
-count shared with the logic bench), again gave every row the same figure, in 1,622 s (27 minutes)
-with 8,428 and 2,914 CPU seconds. Commits after it change only docs and the pending list's reasons. The runs before it (on c3b6888, e070b9b and 1332190) had the 4-fin window comparators and
-no flow (doc/failures/ci-run-time.md). Block benches are the decks in
+passed 902 tests, the spec part ended OPEN after 1,534 s with 19 of 20 rows met (the miss is the
+bandwidth at ff, pending), the goal total_power_mw was met at 1.187 mW, the four planted faults were
+caught in 781 s, and the whole run took 2,458 s (41 minutes). The spec benches used 11,845 CPU
+seconds and the faults' benches about 4,300 (doc/failures/ci-run-time.md). An earlier run of the
+spec part on fc57133, which differs only in the pending list, gave every figure the same and was
+stopped in its faults part once the goal was met. Commits after 4ea7a8b change only docs. The runs
+before them (on 4d81045, 0576617 and 78b1580) had no warm starts, the five-point line table, the
+detector driven from fast edges and no clock gates in the logic. Block benches are the decks in
 benches/ at the corner named, run outside CI. The datasheet (doc/datasheet.rst) gives the same
 figures for a user of the IP, with the ports and the register map.
 
@@ -100,10 +98,10 @@ figures for a user of the IP, with the ports and the register map.
 The mean phase error and dither at tt and ff, and power at ss and ff, are printed for the datasheet;
 the specification binds them at one corner. The four planted faults of signoff/dll.toml were caught
 in the CI run: the restart pulse through a two-flop synchroniser fails logic_bench (596 failed
-checks), the high window comparator with its inputs swapped fails lock_time (8,000 cycles at ss,
-the model's limit, 6,329 at tt and 4,617 at ff), tap buffers drawn with one-fin inputs fail
+checks), the high window comparator with its inputs swapped fails lock_time (8,000 cycles at tt,
+the model's limit, 7,713 at ss and 3,209 at ff), tap buffers drawn with one-fin inputs fail
 spacing (3.81 ps against 2 ps), and band-line pins drawn as wide as the M5 track pitch fail
-logic_drc (183 violations). Under the window fault the model bench at tt and ss ran no jitter
+logic_drc (177 violations). Under the window fault the model bench at tt and ss ran no jitter
 estimate or bandwidth runs, because some start-ups never locked, while at ff every start-up locked
 late and the whole bench ran.
 

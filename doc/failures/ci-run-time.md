@@ -254,3 +254,13 @@ A second run on a clean clone of 0576617 (docs and the pending list changed sinc
 row the same figure in 1,730 s (29 minutes), with 8,952 and 3,055 CPU seconds (200 CPU minutes).
 A third run on a clean clone of 78b1580 gave every row the same figure in 1,622 s (27 minutes), with
 8,428 and 2,914 CPU seconds (189 CPU minutes).
+
+The CI run on a clean clone of 4ea7a8b took 2,458 s (41 minutes): spec part 1,534 s and faults
+781 s, with 11,845 CPU seconds in the spec benches and about 4,300 in the faults' (the window
+fault's three model corners 2,229, the layout fault's flow 1,210, the tap buffer fault's mismatch
+bench 777, the logic fault 86), about 269 CPU minutes in all. Both are inside 45 minutes and 300 CPU
+minutes, with less to spare than before. The new cost is the warm-up of every whole-core run (the
+loop bench 1,448 to 1,583 CPU s a corner, from 1,160 to 1,334), the detector driven through the
+core's stages and the eight-point line table in the model bench (1,257 to 1,340 s, from 837 to
+866), the power bench's warm-ups (686 s, from 429) and the clock gates in the flow (872 s, from
+520). The loop and model benches are where a later change must save first.
