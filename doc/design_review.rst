@@ -816,7 +816,7 @@ who stopped at the five faults below. The change was not built.
      - None yet (power bench with the cells).
    * - 4
      - A coarse line loads a switch in every stage, a fine line one switch, so their crossing times
-       differ by some delta and the lead is d - delta one way and d + delta the other. The decks
+       differ by some delta and the head start is d - delta one way and d + delta the other. The decks
        set each step at the lines' own crossings, not through real drivers.
      - risks
      - Not built. Size each driver to its load.
