@@ -62,7 +62,7 @@ bandwidth at ff, pending), the goal total_power_mw was met at 1.187 mW, the four
 caught in 781 s, and the whole run took 2,458 s (41 minutes). The spec benches used 11,845 CPU
 seconds and the faults' benches about 4,300 (doc/failures/ci-run-time.md). An earlier run of the
 spec part on fc57133, which differs only in the pending list, gave every figure the same and was
-stopped in its faults part once the goal was met. Commits after 4ea7a8b change only docs. The runs
+stopped in its faults part once the goal was met. A last run on a clean clone of c0f719e (one wording change in the design review) gave every row the same figure, exit 0 in 2,454 s (spec 1,585 s, faults 4 of 4 in 730 s, 12,248 CPU s in the spec benches). Commits after it change only docs. The runs
 before them (on 4d81045, 0576617 and 78b1580) had no warm starts, the five-point line table, the
 detector driven from fast edges and no clock gates in the logic. Block benches are the decks in
 benches/ at the corner named, run outside CI. The datasheet (doc/datasheet.rst) gives the same
